@@ -1,0 +1,21 @@
+* Schematic for LVS of dicelo_hd__c2s_1, written by hand from the device list in c2s.toml.
+* Two-input Muller C-element, Sutherland form. W and L in um (the kit's combined library
+* sets .option scale=1u).
+.subckt dicelo_hd__c2s_1 A B Y VPWR VGND VPB VNB
+* pull-down of Yb: A and B in series
+XMN1 Yb A na VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+XMN2 na B VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
+* (A || B) in series with the feedback device gated by Y
+XMN3 Yb A nb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN4 Yb B nb VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN5 nb Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* pull-up of Yb
+XMP1 Yb A pa VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMP2 pa B VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+XMP3 Yb A pb VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP4 Yb B pb VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+XMP5 pb Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
+* output inverter
+XMN6 Y Yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMP6 Y Yb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
+.ends
