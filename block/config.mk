@@ -1,0 +1,32 @@
+# OpenROAD-flow-scripts configuration of the Dicelo block (platform sky130hd).
+# dicelo.flow.run_block runs it as
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<this file> WORK_HOME=<run folder> NUM_CORES=<n>
+#        ADDITIONAL_LEFS=... ADDITIONAL_LIBS=... ADDITIONAL_GDS=... finish
+# and the command-line values of the three ADDITIONAL_* variables (from dicelo.paths) override
+# the defaults below; tests/test_block_sdc.py checks that the two agree.
+BLOCK_DIR   := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+DICELO_ROOT := $(abspath $(BLOCK_DIR)/..)
+
+export DESIGN_NAME     = dicelo_muller3
+export DESIGN_NICKNAME = dicelo_muller3
+export PLATFORM        = sky130hd
+
+export VERILOG_FILES = $(BLOCK_DIR)/dicelo_muller3.v
+export SDC_FILE      = $(BLOCK_DIR)/constraint.sdc
+
+# Our cell's views: abstract, timing (tt), layout (built, not committed).
+export ADDITIONAL_LEFS = $(DICELO_ROOT)/cells/c2s/dicelo_hd__c2s_1.lef
+export ADDITIONAL_LIBS = $(DICELO_ROOT)/lib/dicelo_hd__tt_025C_1v80.lib
+export ADDITIONAL_GDS  = $(DICELO_ROOT)/build/dicelo_hd__c2s_1/gds/dicelo_hd__c2s_1.gds
+
+# Keep the instantiated C-elements and inverters as they are (no swap, resize or removal).
+export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
+# Signal pins on the top and bottom edges, on met2 (see io_pins.tcl for why).
+export PRE_IO_PLACEMENT_TCL = $(BLOCK_DIR)/io_pins.tcl
+
+# A small die: the sky130hd power grid's met4/met5 straps have a 27.1 um pitch.
+export DIE_AREA  = 0 0 50 50
+export CORE_AREA = 5.52 5.44 44.62 43.52
+
+# Fixed seed for the detailed router.
+export OR_SEED = 42

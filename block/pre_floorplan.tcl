@@ -1,0 +1,15 @@
+# Sourced by OpenROAD-flow-scripts right after the synthesised netlist is loaded
+# (PRE_FLOORPLAN_TCL in config.mk). Marks the block's own instances dont_touch so that the
+# flow's repair steps neither swap the C-elements for another master nor resize or remove
+# the acknowledge inverters. The mark is stored in the database and holds for later steps.
+set dicelo_cells [get_cells -filter "ref_name == dicelo_hd__c2s_1" *]
+if { [llength $dicelo_cells] == 0 } {
+  error "pre_floorplan.tcl: no dicelo_hd__c2s_1 instance in the netlist"
+}
+set dicelo_invs [get_cells -filter "ref_name == sky130_fd_sc_hd__inv_1" i_*]
+if { [llength $dicelo_invs] == 0 } {
+  error "pre_floorplan.tcl: no acknowledge inverter i_* in the netlist"
+}
+set_dont_touch $dicelo_cells
+set_dont_touch $dicelo_invs
+puts "dicelo: dont_touch on [llength $dicelo_cells] C-elements and [llength $dicelo_invs] inverters"

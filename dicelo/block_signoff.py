@@ -1,0 +1,283 @@
+"""Sign-off of the routed block (sign-off step 6) and the interface of steps 6 and 7.
+
+On the merged GDS that the flow wrote (our cell's layout, the kit's cells, the routing):
+- Magic DRC, full style (dicelo.magic.drc_full), limit [block] magic_drc_max;
+- the kit's KLayout deck (dicelo.klayout_drc), limits from [klayout_drc];
+- Magic extraction (dicelo.magic.extract) and netgen LVS (dicelo.lvs.netgen_lvs) against the
+  routed netlist: write_verilog -include_pwr_gnd from the final database (OpenROAD), turned
+  into SPICE here, with the cells' SPICE (our schematic, and the kit's cells' SPICE read where
+  it lies in $PDK_ROOT) included by absolute path.
+Then OpenSTA (dicelo.sta.run_sta) on the routed netlist with per-corner parasitics.
+
+    result = dicelo.flow.run_block(num_cores, run_dir)       # raises on a miss
+    report = signoff_block(result, run_dir)                  # raises on a miss
+"""
+from __future__ import annotations
+
+import re
+import time
+from pathlib import Path
+
+from . import flow, sta
+from .spec import load_cell, load_spec, pdk_dir
+from .tools import ToolError, require_file, run
+
+
+class SignoffError(RuntimeError):
+    """The routed block misses a sign-off limit, or a step could not run."""
+
+
+# ---------------------------------------------------------------------------------------------
+# Reference netlist for LVS
+# ---------------------------------------------------------------------------------------------
+
+def write_pg_verilog(odb: Path, run_dir: Path) -> Path:
+    """write_verilog -include_pwr_gnd from the routed database (one OpenROAD call). Physical
+    cells (taps, fillers) are kept: their supply pins are in the netlist."""
+    odb = require_file(odb, "routed database")
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    out = run_dir / "block_pg.v"
+    if out.exists():
+        out.unlink()
+    tcl = run_dir / "write_pg_verilog.tcl"
+    tcl.write_text(f"read_db {odb.resolve()}\nwrite_verilog -include_pwr_gnd {out.resolve()}\n")
+    run("write_pg_verilog", ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                             tcl.name], run_dir, kind="openroad")
+    return require_file(out, "power-aware netlist")
+
+
+def kit_spice(spec: dict | None = None) -> Path:
+    spec = spec or load_spec()
+    kit = spec["library"]["kit_library"]
+    return pdk_dir(spec) / "libs.ref" / kit / "spice" / f"{kit}.spice"
+
+
+_SUBCKT = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.I)
+
+
+def subckt_ports(spice_text: str) -> dict[str, list[str]]:
+    """cell -> port list from .subckt lines (continuation lines '+' joined)."""
+    out: dict[str, list[str]] = {}
+    lines = spice_text.splitlines()
+    i = 0
+    while i < len(lines):
+        m = _SUBCKT.match(lines[i].strip())
+        if m:
+            ports = m.group(2).split()
+            j = i + 1
+            while j < len(lines) and lines[j].startswith("+"):
+                ports += lines[j][1:].split()
+                j += 1
+            out[m.group(1)] = [p for p in ports if "=" not in p]
+            i = j
+        else:
+            i += 1
+    return out
+
+
+def _vname(tok: str) -> str:
+    """A Verilog identifier as a SPICE node name (escaped names lose the backslash)."""
+    tok = tok.strip()
+    if tok.startswith("\\"):
+        tok = tok[1:]
+    return tok
+
+
+_MOD = re.compile(r"^\s*module\s+(\S+)\s*\((.*?)\)\s*$", re.S)
+_DECL = re.compile(r"^\s*(input|output|inout|wire)\b(.*)$", re.S)
+_INST = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", re.S)
+_CONN = re.compile(r"\.(\\\S+\s|[A-Za-z_][\w$]*)\s*\(\s*([^()]*?)\s*\)")
+
+
+def parse_structural_verilog(text: str) -> dict:
+    """The one module of a flat netlist as written by OpenROAD's write_verilog:
+    {'name', 'ports', 'instances': [(master, name, {pin: net or None})]}.
+    Raises on anything it does not read (assign statements, buses, several modules)."""
+    body = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    body = re.sub(r"//[^\n]*", "", body)
+    if body.count("endmodule") != 1:
+        raise ToolError(f"netlist: {body.count('endmodule')} modules, expected 1")
+    body = body[:body.index("endmodule")]
+    stmts = [s for s in body.split(";") if s.strip()]
+    m = _MOD.match(stmts[0])
+    if not m:
+        raise ToolError(f"netlist: no module header in {stmts[0][:80]!r}")
+    name = m.group(1)
+    ports = [_vname(p) for p in m.group(2).split(",") if p.strip()]
+    insts = []
+    for s in stmts[1:]:
+        if _DECL.match(s):
+            if re.match(r"^\s*(input|output|inout|wire)\s*\[", s):
+                raise ToolError(f"netlist: bus declaration not handled: {s.strip()[:80]!r}")
+            continue
+        im = _INST.match(s)
+        if not im or im.group(1) in ("assign",):
+            raise ToolError(f"netlist: unparsed statement {s.strip()[:120]!r}")
+        conns: dict[str, str | None] = {}
+        inner = im.group(3)
+        for cm in _CONN.finditer(inner):
+            conns[_vname(cm.group(1))] = _vname(cm.group(2)) if cm.group(2).strip() else None
+        rest = _CONN.sub("", inner).replace(",", "").strip()
+        if rest:
+            raise ToolError(f"netlist: instance {im.group(2)}: unparsed connections {rest!r}")
+        insts.append((_vname(im.group(1)), _vname(im.group(2)), conns))
+    return {"name": name, "ports": ports, "instances": insts}
+
+
+def verilog_to_spice(netlist: dict, cell_ports: dict[str, list[str]], includes: list[Path]) -> str:
+    """SPICE of the netlist: one X line per instance, pins in the order of the cell's .subckt.
+    A pin the netlist leaves open gets a net of its own; a pin the .subckt lacks, or a cell
+    with no .subckt, raises."""
+    lines = [f"* Reference netlist of {netlist['name']} for LVS, written by "
+             "dicelo.block_signoff.verilog_to_spice from the routed database's netlist."]
+    lines += [f".include {Path(p).resolve()}" for p in includes]
+    lines.append(f".subckt {netlist['name']} " + " ".join(netlist["ports"]))
+    for master, inst, conns in netlist["instances"]:
+        if master not in cell_ports:
+            raise ToolError(f"netlist: no .subckt for cell {master} (instance {inst})")
+        order = cell_ports[master]
+        extra = [p for p in conns if p not in order]
+        if extra:
+            raise ToolError(f"netlist: {inst} ({master}) connects pins {extra} its .subckt lacks")
+        nets = []
+        for p in order:
+            n = conns.get(p)
+            nets.append(n if n else f"{inst}__open_{p}")
+        lines.append(f"X{inst} " + " ".join(nets) + f" {master}")
+    lines += [".ends", ""]
+    return "\n".join(lines)
+
+
+def reference_spice(pg_verilog: Path, run_dir: Path, spec: dict | None = None,
+                    port_order: list[str] | None = None) -> Path:
+    """The routed netlist as SPICE, including our cell's schematic and the kit's SPICE.
+    With port_order (the same set of names as the netlist's ports) the top .subckt lists its
+    ports in that order."""
+    spec = spec or load_spec()
+    ours = load_cell(*flow.CELL, spec).schematic
+    kit = kit_spice(spec)
+    includes = [require_file(kit, "kit SPICE"), require_file(ours, "our cell's schematic")]
+    ports: dict[str, list[str]] = {}
+    for p in includes:
+        ports.update(subckt_ports(p.read_text(errors="replace")))
+    nl = parse_structural_verilog(Path(pg_verilog).read_text())
+    if port_order is not None:
+        if sorted(port_order) != sorted(nl["ports"]):
+            raise ToolError(f"ports differ: layout {sorted(port_order)}, "
+                            f"netlist {sorted(nl['ports'])}")
+        nl["ports"] = list(port_order)
+    out = Path(run_dir) / "block_ref.spice"
+    out.write_text(verilog_to_spice(nl, ports, includes))
+    return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The gates
+# ---------------------------------------------------------------------------------------------
+
+def klayout_gate(gds: Path, top: str, run_dir: Path, spec: dict | None = None) -> dict:
+    """The kit's KLayout deck on the merged GDS, judged with [klayout_drc]'s limits."""
+    from . import klayout_drc as kd
+    res = kd.klayout_drc(gds, top, run_dir, spec)
+    try:
+        kd.check_klayout_drc(res, spec)
+    except kd.DrcError as e:
+        raise SignoffError(f"KLayout DRC of {top}: {e}") from e
+    return res
+
+
+def sta_gate(result: dict, run_dir: Path, spec: dict | None = None) -> dict:
+    """OpenSTA on the routed netlist, each corner with its own extracted parasitics."""
+    return sta.run_sta(result["verilog"], run_dir, sdc=result["source_sdc"], odb=result["odb"],
+                       spec=spec)
+
+
+def magic_drc_gate(gds: Path, top: str, run_dir: Path, spec: dict | None = None) -> dict:
+    """Magic full-style DRC on the merged GDS (dicelo.magic.drc_full), limit [block]
+    magic_drc_max. With the kit's tap cells in every row the tap and latch-up rules apply and
+    must pass."""
+    from . import magic
+    spec = spec or load_spec()
+    res = magic.drc_full(gds, top, run_dir, spec["block"]["magic_box_margin_um"])
+    bad = judge_magic_drc(res, spec)
+    if bad:
+        raise SignoffError(f"Magic DRC (full) of {top}: {bad}")
+    return res
+
+
+def judge_magic_drc(res: dict, spec: dict | None = None) -> list[str]:
+    """Listed errors (by rule) and Magic's own tile count, each against [block] magic_drc_max;
+    a result without them is a miss."""
+    spec = spec or load_spec()
+    lim = spec["block"]["magic_drc_max"]
+    if not isinstance(res, dict) or "total" not in res or "tiles" not in res:
+        return [f"Magic DRC result without counts: {res!r}"]
+    out = []
+    if res["total"] > lim:
+        out.append(f"{res['total']} listed errors > {lim}: {res.get('rules')}")
+    if res["tiles"] > lim:
+        out.append(f"{res['tiles']} error tiles > {lim}")
+    return out
+
+
+def lvs_gate(result: dict, run_dir: Path, spec: dict | None = None) -> dict:
+    """Magic extraction of the merged GDS against the routed netlist, compared by netgen."""
+    from . import lvs, magic
+    spec = spec or load_spec()
+    run_dir = Path(run_dir)
+    top = result["design"]
+    pg = write_pg_verilog(result["odb"], run_dir)
+    lay = magic.extract(result["gds"], top, run_dir / "extract", parasitics=False)
+    # The block's top-level port order is defined nowhere (netgen matches pins by name and
+    # dicelo.lvs checks the order): the reference takes the extraction's order, provided the
+    # two have the same set of ports.
+    ref = reference_spice(pg, run_dir, spec, port_order=lvs.subckt_ports(lay, top))
+    verdict = lvs.netgen_lvs(lay, top, ref, top, run_dir / "netgen")
+    return {"pg_verilog": pg, "reference": ref, "layout_spice": lay, "verdict": verdict}
+
+
+def signoff_block(result: dict, run_dir: Path, spec: dict | None = None) -> dict:
+    """Sign-off steps 6 and 7 on a routed block (the dict run_block returned). Raises
+    SignoffError or ToolError on any miss; returns each step's result and 'wall_s'."""
+    spec = spec or load_spec()
+    t0 = time.monotonic()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for k in ("gds", "odb", "verilog", "source_sdc", "design"):
+        if k not in result:
+            raise SignoffError(f"flow result lacks {k!r}")
+    gds = require_file(result["gds"], "routed GDS")
+    top = result["design"]
+    out = {"magic_drc": magic_drc_gate(gds, top, run_dir / "magic_drc", spec),
+           "klayout_drc": klayout_gate(gds, top, run_dir / "klayout_drc", spec),
+           "lvs": lvs_gate(result, run_dir / "lvs", spec),
+           "sta": sta_gate(result, run_dir / "sta", spec)}
+    out["wall_s"] = time.monotonic() - t0
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    """python -m dicelo.block_signoff [--cores N]: flow into build/block/flow, sign-off into
+    build/block/signoff; prints the figures."""
+    import argparse
+    from . import paths
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cores", type=int, default=2)
+    a = ap.parse_args(argv)
+    res = flow.run_block(a.cores, paths.step_dir("block", "flow"))
+    print(f"flow: {res['wall_s']:.1f} s, route DRC {res['route_drc']}, "
+          f"antenna {res['antenna_violations']}, gds {res['gds']}")
+    so = signoff_block(res, paths.step_dir("block", "signoff"))
+    s = so["sta"]
+    print(f"Magic DRC: {so['magic_drc']['total']} errors; KLayout: {so['klayout_drc']['total']} "
+          f"items over {so['klayout_drc']['rules_run']} rules; LVS match: "
+          f"{so['lvs']['verdict']['match']}")
+    for c, f in s["corners"].items():
+        print(f"STA {c}: setup {f['setup_slack_ns']:.3f} ns, hold {f['hold_slack_ns']:.3f} ns")
+    print(f"sign-off: {so['wall_s']:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,191 @@
+"""Comparison with the kit: sky130_fd_sc_hd__maj3_1 with its output X fed back to input C
+is a two-input C-element (X = A&B | (A|B)&X).  It is extracted with parasitic C from the
+kit's own layout (read where it lies under $PDK_ROOT), then run through the same benches as
+our cell (dicelo.charlib: same input slew, same load, same corners).
+
+Figures for the report, per corner, at the middle point of the spec's [liberty] axes:
+50 % delay of each arc, rise and fall; 20-80 % output transition; energy drawn from the
+supply per output transition; leakage (mean over the six stable states, and each state);
+area (our cell from its LEF or a given width, the kit cell from the kit's LEF).
+
+The extraction is dicelo.magic.extract (devices and parasitic C, coupling included).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from . import magic, paths
+from .charlib import CharError, Dut, bench_settings, cell_by_name, characterise
+from .liberty import cell_area_um2, lef_size_nm, netlist_for
+from .spec import load_spec, pdk_dir
+from .tools import ToolError, require_file
+
+
+# --------------------------------------------------------------------------- the kit cell
+
+
+def kit_dir(spec: dict) -> Path:
+    return pdk_dir(spec) / "libs.ref" / spec["library"]["kit_library"]
+
+
+def kit_mag(spec: dict) -> Path:
+    return kit_dir(spec) / "mag" / f"{spec['library']['reference_cell']}.mag"
+
+
+def kit_lef(spec: dict) -> Path:
+    kit = spec["library"]["kit_library"]
+    return kit_dir(spec) / "lef" / f"{kit}.lef"
+
+
+def extract_kit_cell(run_dir: Path, spec: dict | None = None) -> Path:
+    """Magic extraction of the kit's reference cell with parasitic C (coupling included,
+    no threshold) by dicelo.magic.extract, from the kit's .mag where it lies; returns the
+    SPICE file after checking it has the cell, transistors and capacitors."""
+    spec = spec or load_spec()
+    cell = spec["library"]["reference_cell"]
+    mag = require_file(kit_mag(spec), "kit layout")
+    out = magic.extract(mag, cell, Path(run_dir), parasitics=True)
+    text = require_file(out, "Magic extraction of the kit cell").read_text()
+    if not re.search(rf"^\.subckt {re.escape(cell)} ", text, flags=re.M):
+        raise ToolError(f"{out}: no .subckt {cell}")
+    devices = re.findall(r"^X\S+ .*sky130_fd_pr__[np]fet", text, flags=re.M)
+    caps = re.findall(r"^C\S+ \S+ \S+ [0-9.]+f", text, flags=re.M)
+    if not devices or not caps:
+        raise ToolError(f"{out}: {len(devices)} transistors, {len(caps)} non-zero capacitors")
+    return out
+
+
+def reference_dut(netlist: Path, spec: dict | None = None) -> Dut:
+    """maj3 as a C-element: A and B the inputs, X the output, C tied to X."""
+    spec = spec or load_spec()
+    return Dut(subckt=spec["library"]["reference_cell"], netlist=Path(netlist),
+               inputs=("A", "B"), output="X", feedback=("C",))
+
+
+def kit_area_um2(spec: dict) -> tuple[float, str]:
+    cell = spec["library"]["reference_cell"]
+    w, h = lef_size_nm(kit_lef(spec), cell)
+    return w * h / 1e6, f"kit LEF SIZE {w} nm x {h} nm"
+
+
+# --------------------------------------------------------------------------- figures
+
+
+def greatest(entries: list[tuple[float, str]]) -> tuple[float, str]:
+    """The largest value and its label (the worst delay, energy or leakage)."""
+    if not entries:
+        raise CharError("no values to take the worst of")
+    v, where = entries[0]
+    for x, w in entries[1:]:
+        if x > v:
+            v, where = x, w
+    return v, where
+
+
+def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | None = None) -> dict:
+    """Report figures from characterise() results by corner (SI in, ns / fJ / nW out)."""
+    spec = spec or load_spec()
+    if not results:
+        raise CharError("no corners")
+    first = next(iter(results.values()))
+    b = bench_settings(first["corner"], spec)
+    i, j = b.mid
+    out = {"cell": first["cell"], "netlist": first["netlist"],
+           "area_um2": area[0], "area_source": area[1],
+           "slew_ns": b.slews[i] * 1e9, "load_pf": b.loads[j] * 1e12, "corners": {}}
+    delays, energies, leaks, trans = [], [], [], []
+    for corner, r in results.items():
+        c = {"delay_rise_ns": {}, "delay_fall_ns": {}, "transition_rise_ns": {},
+             "transition_fall_ns": {}, "energy_rise_fj": {}, "energy_fall_fj": {}}
+        for pin, a in r["arcs"].items():
+            arc = f"{pin}->{r['output']}"
+            for key, tab, scale in (("delay_rise_ns", "cell_rise", 1e9),
+                                    ("delay_fall_ns", "cell_fall", 1e9),
+                                    ("transition_rise_ns", "rise_transition", 1e9),
+                                    ("transition_fall_ns", "fall_transition", 1e9),
+                                    ("energy_rise_fj", "energy_rise", 1e15),
+                                    ("energy_fall_fj", "energy_fall", 1e15)):
+                c[key][arc] = a[tab][i][j] * scale
+            for e in ("rise", "fall"):
+                delays.append((c[f"delay_{e}_ns"][arc], f"{corner} {arc} {e}"))
+                trans.append((c[f"transition_{e}_ns"][arc], f"{corner} {arc} {e}"))
+                energies.append((c[f"energy_{e}_fj"][arc], f"{corner} {arc} {e}"))
+        states = {w: p * 1e9 for w, p in r["leakage"]["states"].items()}
+        c["leakage_nw"] = {"mean": r["leakage"]["cell"] * 1e9, "states": states,
+                           "greatest": greatest([(p, w) for w, p in states.items()])[0]}
+        leaks.append((c["leakage_nw"]["mean"], corner))
+        c["input_cap_ff"] = {p: d["capacitance"] * 1e15 for p, d in r["pins"].items()}
+        out["corners"][corner] = c
+    out["worst"] = {k: dict(zip(("value", "where"), greatest(v))) for k, v in
+                    (("delay_ns", delays), ("transition_ns", trans), ("energy_fj", energies),
+                     ("leakage_mean_nw", leaks))}
+    return out
+
+
+def figures(cell_name: str, netlist: Path | str, corners: list[str], run_dir: Path | None = None,
+            spec: dict | None = None, jobs: int = 1, width_nm: int | None = None,
+            results: dict[str, dict] | None = None) -> dict:
+    """Report figures of one of our cells from `netlist` at `corners`.  `results` (corner ->
+    characterise() dict) reuses a characterisation already run from the same netlist."""
+    spec = spec or load_spec()
+    cell = cell_by_name(cell_name, spec)
+    run_dir = Path(run_dir) if run_dir else paths.step_dir(cell_name, "compare")
+    res = {}
+    for c in corners:
+        r = (results or {}).get(c)
+        if r is None or Path(r["netlist"]).resolve() != Path(netlist).resolve():
+            r = characterise(cell, netlist, c, run_dir / c, spec, jobs=jobs)
+        res[c] = r
+    return summarise(res, cell_area_um2(cell, spec, None, width_nm), spec)
+
+
+def reference_figures(corners: list[str], run_dir: Path | None = None, spec: dict | None = None,
+                      jobs: int = 1) -> dict:
+    """The kit's maj3 with X fed back to C, extracted from the kit layout, same benches."""
+    spec = spec or load_spec()
+    ref = spec["library"]["reference_cell"]
+    run_dir = Path(run_dir) if run_dir else paths.step_dir(ref, "compare")
+    netlist = extract_kit_cell(run_dir / "extract", spec)
+    dut = reference_dut(netlist, spec)
+    res = {c: characterise(dut, None, c, run_dir / c, spec, jobs=jobs) for c in corners}
+    out = summarise(res, kit_area_um2(spec), spec)
+    out["feedback"] = "X fed back to C"
+    return out
+
+
+def ratios(ours: dict, ref: dict) -> dict:
+    """ours / reference for the worst figures and the area."""
+    out = {"area": ours["area_um2"] / ref["area_um2"]}
+    for k in ours["worst"]:
+        out[k] = ours["worst"][k]["value"] / ref["worst"][k]["value"]
+    return out
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dicelo.compare_ref")
+    ap.add_argument("--cell", default="dicelo_hd__c2s_1")
+    ap.add_argument("--netlist", default="pex", help="pex | schematic | path")
+    ap.add_argument("--corner", action="append")
+    ap.add_argument("--width-nm", type=int)
+    ap.add_argument("--jobs", type=int, default=1)
+    ap.add_argument("--out", type=Path, help="write the figures as JSON here")
+    a = ap.parse_args(argv)
+    spec = load_spec()
+    corners = a.corner or list(spec["corners"])
+    nl = netlist_for(cell_by_name(a.cell, spec), a.netlist)
+    data = {"ours": figures(a.cell, nl, corners, None, spec, a.jobs, a.width_nm),
+            "reference": reference_figures(corners, None, spec, a.jobs)}
+    data["ratio"] = ratios(data["ours"], data["reference"])
+    text = json.dumps(data, indent=1)
+    if a.out:
+        a.out.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

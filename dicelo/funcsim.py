@@ -1,0 +1,692 @@
+"""Functional simulation gate: the cell's netlist in ngspice against its Verilog model in Icarus.
+
+Stimulus: derived from the cell definition's `next_state` expression (cells/<f>/<f>.toml).
+From the start state (every input 0, Y = [funcsim] initial_y) every state reachable by
+flipping one input at a time is found, and a walk of input vectors is built that takes every
+such single-input transition (edge) from every reachable state at least once. For the
+C-element that is the six states 000, 010, 100, 111, 011, 101 (A B Y) and their twelve edges,
+which include both hold states (A != B with Y = 0 and with Y = 1).
+
+ngspice (one session per corner, one thread, dicelo.ngspice.simulate): instance X1 gets the
+walk, one vector per [funcsim] step_period_ns, inputs ramped with the spec's slew, Y loaded
+with [funcsim] load_pf. In the same deck, one more instance per hold state (inputs tied to
+the rails, output started at the held value with .nodeset) must keep its output through the
+DC operating point that starts the transient and to the end. Every input, Y and hold output
+is sampled sample_before_end_ns before each step ends: above high_frac * VDD is 1, below
+low_frac * VDD is 0, anything between is an error.
+
+The hold instances were added because a 2 ns walk does not see a state that is kept only by
+charge: with the feedback device MN5 removed from the schematic, the walk alone passed at tt
+and ss (the inner node held for the whole step). At DC such a node is set by leakage; with
+MN5 removed the PMOS leakage flips the held Y = 1 states at tt and ss, so the gate fails.
+The mirror damage (MP5 removed) is NOT caught: leakage keeps the floating node where it
+should be. Missing devices are LVS's to find.
+
+Icarus (iverilog -g2012 -gspecify, vvp): the model gets the same vectors, sampled at the
+same times, once without and once with `USE_POWER_PINS`; each must equal next_state at every
+step. Then each corner's ngspice samples are compared with the model's step by step. Any
+mismatch, error or lost hold state at any step of any corner fails the gate, and the message
+names the corner(s).
+
+`check_function(netlist, cell, corners, run_dir)` is the gate; `python -m dicelo.funcsim`
+runs it on the extraction with parasitic C (dicelo.paths.pex_spice) at every corner."""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+import time
+from collections import deque
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import ngspice, paths
+from .spec import Cell, load_cell, load_spec
+from .tools import ToolError, require, require_file, run
+
+
+class GateFail(ToolError):
+    """The functional simulation gate found a miss (or could not decide)."""
+
+
+class ExprError(ToolError):
+    pass
+
+
+# --------------------------------------------------------------------------------------------
+# next_state expressions: a small parser for the Verilog-style subset the cell files use
+# (identifiers, 0/1 constants, ~ ! & && ^ | || and parentheses), evaluated in 0/1 or in
+# three-valued logic (None = x).
+
+_TOKEN = re.compile(r"\s*(?:(1'b[01]|[01])|([A-Za-z_][A-Za-z0-9_]*)|(&&|\|\||[~!&|^()]))")
+X = None  # the unknown value in three-valued evaluation
+
+
+@dataclass(frozen=True)
+class Node:
+    op: str                 # 'const', 'var', '~', '&', '^', '|'
+    args: tuple = ()
+    value: int | str = 0    # the constant, or the variable's name
+
+
+def parse_expr(text: str, names: list[str]) -> Node:
+    """Parse `text`; every identifier must be one of `names`."""
+    toks: list[tuple[str, str]] = []
+    pos = 0
+    text = text.strip()
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if not m or m.end() == pos:
+            raise ExprError(f"next_state: cannot read {text[pos:]!r} in {text!r}")
+        const, ident, op = m.groups()
+        if const is not None:
+            toks.append(("const", const[-1]))
+        elif ident is not None:
+            if ident not in names:
+                raise ExprError(f"next_state: unknown name {ident!r} in {text!r} (known: {names})")
+            toks.append(("var", ident))
+        else:
+            toks.append(("op", {"&&": "&", "||": "|", "!": "~"}.get(op, op)))
+        pos = m.end()
+    if not toks:
+        raise ExprError("next_state is empty")
+    i = 0
+
+    def peek():
+        return toks[i] if i < len(toks) else ("end", "")
+
+    def take(kind, val=None):
+        nonlocal i
+        t = peek()
+        if t[0] != kind or (val is not None and t[1] != val):
+            raise ExprError(f"next_state: expected {val or kind} at token {i} in {text!r}")
+        i += 1
+        return t
+
+    def binary(level):
+        ops = ["|", "^", "&"]
+        if level == len(ops):
+            return unary()
+        left = binary(level + 1)
+        while peek() == ("op", ops[level]):
+            take("op", ops[level])
+            left = Node(ops[level], (left, binary(level + 1)))
+        return left
+
+    def unary():
+        t = peek()
+        if t == ("op", "~"):
+            take("op", "~")
+            return Node("~", (unary(),))
+        if t == ("op", "("):
+            take("op", "(")
+            n = binary(0)
+            take("op", ")")
+            return n
+        if t[0] == "const":
+            take("const")
+            return Node("const", value=int(t[1]))
+        if t[0] == "var":
+            take("var")
+            return Node("var", value=t[1])
+        raise ExprError(f"next_state: unexpected {t[1] or 'end'!r} in {text!r}")
+
+    tree = binary(0)
+    if i != len(toks):
+        raise ExprError(f"next_state: trailing {toks[i][1]!r} in {text!r}")
+    return tree
+
+
+def eval3(node: Node, env: dict[str, int | None]) -> int | None:
+    """Three-valued (0, 1, None for x) evaluation."""
+    if node.op == "const":
+        return node.value
+    if node.op == "var":
+        return env[node.value]
+    vals = [eval3(a, env) for a in node.args]
+    if node.op == "~":
+        return None if vals[0] is None else 1 - vals[0]
+    a, b = vals
+    if node.op == "&":
+        if a == 0 or b == 0:
+            return 0
+        return 1 if (a, b) == (1, 1) else None
+    if node.op == "|":
+        if a == 1 or b == 1:
+            return 1
+        return 0 if (a, b) == (0, 0) else None
+    if node.op == "^":
+        return None if a is None or b is None else a ^ b
+    raise ExprError(f"unknown operator {node.op}")
+
+
+# --------------------------------------------------------------------------------------------
+# State graph and stimulus
+
+@dataclass(frozen=True)
+class Step:
+    inputs: tuple[int, ...]     # input values in cell.inputs order during this step
+    expected: int               # Y expected at the end of the step (from next_state)
+    edge: tuple | None          # (from_state, flipped input) taken at the step's start; None at step 0
+
+
+@dataclass
+class Stimulus:
+    inputs: list[str]
+    output: str
+    steps: list[Step]
+    states: list[tuple]         # reachable stable states, each (inputs..., y)
+    edges: list[tuple]          # every (state, input name) single-input transition
+    holds: list[tuple]          # reachable states whose inputs also hold the other Y: (inputs..., y)
+
+    def covered(self) -> set[tuple]:
+        return {s.edge for s in self.steps if s.edge is not None}
+
+
+class Machine:
+    """The cell's next-state function over its inputs and its single output."""
+
+    def __init__(self, cell: Cell):
+        if len(cell.outputs) != 1:
+            raise ExprError(f"{cell.name}: the stimulus generator handles one output, got {cell.outputs}")
+        self.inputs = list(cell.inputs)
+        self.output = cell.outputs[0]
+        self.tree = parse_expr(cell.next_state, self.inputs + [self.output])
+
+    def f(self, inputs: tuple[int, ...], y: int | None) -> int | None:
+        env = dict(zip(self.inputs, inputs))
+        env[self.output] = y
+        return eval3(self.tree, env)
+
+    def settle(self, inputs: tuple[int, ...], y: int) -> int:
+        """Iterate next_state until Y is stable; a cycle is an error (the function oscillates)."""
+        seen = [y]
+        while True:
+            y2 = self.f(inputs, y)
+            if y2 is None:
+                raise ExprError(f"next_state gives x for inputs {inputs}, Y={y}")
+            if y2 == y:
+                return y
+            if y2 in seen:
+                raise ExprError(f"next_state has no stable Y for inputs {inputs} (oscillates)")
+            seen.append(y2)
+            y = y2
+
+
+def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
+    """A walk that takes every single-input transition from every reachable state."""
+    spec = spec or load_spec()
+    m = Machine(cell)
+    n = len(m.inputs)
+    start_in = (0,) * n
+    y0 = int(spec["funcsim"]["initial_y"])
+    if y0 not in (0, 1):
+        raise ExprError(f"[funcsim] initial_y must be 0 or 1, got {y0}")
+    if m.settle(start_in, y0) != y0:
+        raise ExprError(f"start state inputs {start_in} Y={y0} is not stable under next_state")
+    start = start_in + (y0,)
+
+    def succ(state, k):
+        ins = list(state[:n])
+        ins[k] ^= 1
+        ins = tuple(ins)
+        return ins + (m.settle(ins, state[n]),)
+
+    # reachable states, breadth first, in a fixed order
+    states, edges, graph = [start], [], {}
+    q = deque([start])
+    while q:
+        s = q.popleft()
+        for k in range(n):
+            t = succ(s, k)
+            graph[(s, m.inputs[k])] = t
+            edges.append((s, m.inputs[k]))
+            if t not in states:
+                states.append(t)
+                q.append(t)
+    holds = [s for s in states if m.f(s[:n], 1 - s[n]) == 1 - s[n]]
+
+    # greedy walk: take an uncovered edge from here, else the shortest path to one
+    steps = [Step(start_in, y0, None)]
+    todo = set(edges)
+    cur = start
+    while todo:
+        path = _path_to_uncovered(cur, m.inputs, graph, todo)
+        if path is None:
+            raise ExprError("stimulus: uncovered transitions are unreachable")
+        for edge in path:
+            cur = graph[edge]
+            todo.discard(edge)
+            steps.append(Step(cur[:n], cur[n], edge))
+    stim = Stimulus(m.inputs, m.output, steps, states, edges, holds)
+    missing = set(edges) - stim.covered()
+    if missing:
+        raise ExprError(f"stimulus misses transitions {sorted(missing)}")
+    return stim
+
+
+def _path_to_uncovered(cur, inputs, graph, todo):
+    q = deque([(cur, [])])
+    seen = {cur}
+    while q:
+        s, path = q.popleft()
+        for k in inputs:
+            e = (s, k)
+            if e in todo:
+                return path + [e]
+        for k in inputs:
+            t = graph[(s, k)]
+            if t not in seen:
+                seen.add(t)
+                q.append((t, path + [(s, k)]))
+    return None
+
+
+def state_name(stim: Stimulus, state: tuple) -> str:
+    return " ".join(f"{nm}={v}" for nm, v in zip(stim.inputs + [stim.output], state))
+
+
+# --------------------------------------------------------------------------------------------
+# Timing of the steps (shared by both benches)
+
+def ramp_ns(spec: dict) -> float:
+    """Full 0-100 % ramp time of a linear input whose 20-80 % slew is [funcsim] input_slew_ns."""
+    lib = spec["liberty"]
+    frac = (lib["slew_upper_pct"] - lib["slew_lower_pct"]) / 100.0
+    return spec["funcsim"]["input_slew_ns"] / frac
+
+
+def sample_times_ns(n_steps: int, spec: dict) -> np.ndarray:
+    fs = spec["funcsim"]
+    T = fs["step_period_ns"]
+    if not 0 < fs["sample_before_end_ns"] < T - ramp_ns(spec):
+        raise GateFail("[funcsim] sample_before_end_ns must lie after the input ramp and before the step's end")
+    return (np.arange(n_steps) + 1) * T - fs["sample_before_end_ns"]
+
+
+def classify(v: float, vdd: float, spec: dict) -> int | None:
+    """1 above high_frac*VDD, 0 below low_frac*VDD, None (an error) in between or not finite."""
+    fs = spec["funcsim"]
+    if not 0 < fs["low_frac"] < fs["high_frac"] < 1:
+        raise GateFail(f"[funcsim] needs 0 < low_frac < high_frac < 1, got {fs['low_frac']}, {fs['high_frac']}")
+    if not np.isfinite(v):
+        return None
+    if v > fs["high_frac"] * vdd:
+        return 1
+    if v < fs["low_frac"] * vdd:
+        return 0
+    return None
+
+
+# --------------------------------------------------------------------------------------------
+# ngspice side
+
+def subckt_ports(netlist: Path, name: str) -> list[str]:
+    """Port names of `.subckt name ...` in a SPICE file (continuation lines joined)."""
+    lines = []
+    for ln in Path(netlist).read_text(errors="replace").splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:]
+        else:
+            lines.append(ln)
+    for ln in lines:
+        t = ln.split()
+        if len(t) >= 2 and t[0].lower() == ".subckt" and t[1].lower() == name.lower():
+            return [p for p in t[2:] if "=" not in p]
+    raise GateFail(f"no .subckt {name} in {netlist}")
+
+
+def hold_node(k: int) -> str:
+    return f"HY{k}"
+
+
+def spice_vectors(stim: Stimulus) -> list[str]:
+    names = [s.upper() for s in stim.inputs + [stim.output]]
+    return [f"v({s})" for s in names + [hold_node(k) for k in range(len(stim.holds))]]
+
+
+def spice_deck(netlist: Path, cell: Cell, stim: Stimulus, corner: str, spec: dict,
+               name: str = "funcsim") -> str:
+    """The bench, in one deck:
+
+    * X1: the walk. One PWL source per input, the load on Y.
+    * XH<k>: one instance per hold state (an input vector under which both Y values are
+      stable), inputs tied to the rails, its output HY<k> started at the held value by
+      .nodeset and loaded like Y. Its output must stay at the held value through the DC
+      operating point that starts the transient and to the end: a state kept only by charge
+      on an inner node is then decided by leakage.
+    The control block writes the inputs, Y and every HY<k> with wrdata to <name>.data."""
+    fs = spec["funcsim"]
+    vdd = float(spec["corners"][corner]["vdd"])
+    ports = subckt_ports(netlist, cell.name)
+    if sorted(p.upper() for p in ports) != sorted(p.upper() for p in cell.ports):
+        raise GateFail(f"{netlist}: .subckt {cell.name} ports {ports} differ from the cell's {cell.ports}")
+    tie = {cell.supply.upper(): "VPWR_T", cell.nwell.upper(): "VPWR_T", cell.ground.upper(): "0",
+           cell.pwell.upper(): "0"}
+    T, r = fs["step_period_ns"], ramp_ns(spec)
+    n = len(stim.steps)
+    lines = [f"* functional bench for {cell.name} at corner {corner}: {n} steps of {T} ns, "
+             f"{len(stim.holds)} hold instances",
+             ngspice.corner_header(corner, spec).rstrip(),
+             f".include {Path(netlist).resolve()}",
+             f"VPWR VPWR_T 0 {vdd}"]
+    for k, pin in enumerate(stim.inputs):
+        pts = [(0.0, stim.steps[0].inputs[k])]
+        for j in range(1, n):
+            a, b = stim.steps[j - 1].inputs[k], stim.steps[j].inputs[k]
+            if a != b:
+                pts += [(j * T, a), (j * T + r, b)]
+        pwl = " ".join(f"{t:.6g}n {v * vdd:.6g}" for t, v in pts)
+        lines.append(f"V{pin} {pin.upper()} 0 PWL({pwl})")
+    conn = [tie.get(p.upper(), p.upper()) for p in ports]
+    lines += [f"X1 {' '.join(conn)} {cell.name}",
+              f"CLOAD {stim.output.upper()} 0 {fs['load_pf']}p"]
+    nodeset = []
+    for k, st in enumerate(stim.holds):
+        level = {nm.upper(): ("VPWR_T" if v else "0") for nm, v in zip(stim.inputs, st)}
+        level[stim.output.upper()] = hold_node(k)
+        hconn = [tie.get(p.upper(), level.get(p.upper(), p.upper())) for p in ports]
+        lines += [f"* hold state {state_name(stim, st)}",
+                  f"XH{k} {' '.join(hconn)} {cell.name}",
+                  f"CH{k} {hold_node(k)} 0 {fs['load_pf']}p"]
+        nodeset.append(f"v({hold_node(k)})={st[-1] * vdd:.6g}")
+    if nodeset:
+        lines.append(".nodeset " + " ".join(nodeset))
+    lines += [".control",
+              f"tran {fs['max_step_ps']}p {n * T:.6g}n 0 {fs['max_step_ps']}p",
+              f"wrdata {name}.data " + " ".join(spice_vectors(stim)),
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def spice_samples(data: dict[str, np.ndarray], stim: Stimulus, vdd: float, spec: dict,
+                  corner: str) -> dict:
+    """Sample every input, Y and each hold output shortly before the end of each step and
+    classify each sample.
+
+    Returns {"y": [0|1|None per step], "y_volts", "errors": [bench input or Y between the
+    thresholds], "holds": [{"state", "held", "failed_steps", "volts"}], "hold_failures": [...]}."""
+    times = sample_times_ns(len(stim.steps), spec) * 1e-9
+    need = ["x"] + spice_vectors(stim)
+    missing = [v for v in need if v not in data]
+    if missing:
+        raise GateFail(f"{corner}: ngspice data lacks {missing}")
+    x = data["x"]
+    if len(x) < 2 or not np.all(np.diff(x) >= 0):
+        raise GateFail(f"{corner}: ngspice time axis is not increasing")
+    if x[0] > 0 or x[-1] < times[-1]:
+        raise GateFail(f"{corner}: ngspice data covers {x[0]:.3g}..{x[-1]:.3g} s, "
+                       f"the last sample is at {times[-1]:.3g} s")
+    names = stim.inputs + [stim.output]
+    volts = {nm: np.interp(times, x, data[f"v({nm.upper()})"]) for nm in names}
+    fs = spec["funcsim"]
+    y, errors = [], []
+    for j, step in enumerate(stim.steps):
+        for k, nm in enumerate(stim.inputs):
+            got = classify(volts[nm][j], vdd, spec)
+            if got != step.inputs[k]:
+                errors.append(f"step {j}: bench input {nm} = {volts[nm][j]:.3f} V, "
+                              f"vector says {step.inputs[k]}")
+        yv = classify(volts[stim.output][j], vdd, spec)
+        if yv is None:
+            errors.append(f"step {j}: {stim.output} = {volts[stim.output][j]:.3f} V is not above "
+                          f"{fs['high_frac']}*VDD nor below {fs['low_frac']}*VDD")
+        y.append(yv)
+    holds, hold_failures = [], []
+    for k, st in enumerate(stim.holds):
+        hv = np.interp(times, x, data[f"v({hold_node(k)})"])
+        bad = [j for j, v in enumerate(hv) if classify(v, vdd, spec) != st[-1]]
+        h = {"state": state_name(stim, st), "held": not bad, "failed_steps": bad,
+             "volts": [round(float(v), 4) for v in hv]}
+        holds.append(h)
+        if bad:
+            hold_failures.append(f"hold state {h['state']}: {stim.output} not held at "
+                                 f"{len(bad)} of {len(times)} samples (first at step {bad[0]}: "
+                                 f"{hv[bad[0]]:.3f} V)")
+    return {"y": y, "y_volts": [float(v) for v in volts[stim.output]], "errors": errors,
+            "holds": holds, "hold_failures": hold_failures}
+
+
+def run_spice(netlist: Path, cell: Cell, stim: Stimulus, corner: str, run_dir: Path,
+              spec: dict) -> dict:
+    """One ngspice session for one corner; returns the samples."""
+    name = f"funcsim_{corner}"
+    deck = spice_deck(netlist, cell, stim, corner, spec, name)
+    data = ngspice.simulate(deck, run_dir, name=name, vectors=spice_vectors(stim),
+                            timeout=float(spec["funcsim"]["timeout_s"]))
+    if not isinstance(data, dict):
+        raise GateFail(f"{corner}: ngspice returned no data")
+    vdd = float(spec["corners"][corner]["vdd"])
+    return spice_samples(data, stim, vdd, spec, corner)
+
+
+# --------------------------------------------------------------------------------------------
+# Icarus side
+
+POWER_VARIANTS = {"plain": False, "power_pins": True}   # without / with `define USE_POWER_PINS
+
+
+def verilog_bench(cell: Cell, stim: Stimulus, spec: dict, power_pins: bool = False) -> str:
+    """Test bench: the same vectors, one per step; Y displayed sample_before_end_ns before
+    each step ends. With power_pins the supplies are driven 1 (VPWR, VPB) and 0 (VGND, VNB)."""
+    fs = spec["funcsim"]
+    T, s = fs["step_period_ns"], fs["sample_before_end_ns"]
+    ins = stim.inputs
+    pins = ins + [stim.output]
+    supplies = [(cell.supply, 1), (cell.ground, 0), (cell.nwell, 1), (cell.pwell, 0)]
+    if power_pins:
+        pins = pins + [p for p, _ in supplies]
+    conns = ", ".join(f".{p}({p})" for p in pins)
+    out = ["`timescale 1ns / 1ps", "module funcsim_tb;",
+           f"    reg {', '.join(ins)};", f"    wire {stim.output};"]
+    if power_pins:
+        out += [f"    wire {p} = 1'b{v};" for p, v in supplies]
+    out += [f"    {cell.name} dut ({conns});", "    initial begin"]
+    for j, step in enumerate(stim.steps):
+        sets = " ".join(f"{nm} = 1'b{v};" for nm, v in zip(ins, step.inputs))
+        out.append(f"        {sets}")
+        out.append(f"        #{T - s:.6g} $display(\"SAMPLE {j} %b\", {stim.output});")
+        out.append(f"        #{s:.6g};")
+    out += [f"        $display(\"DONE {len(stim.steps)}\");", "        $finish;", "    end",
+            "endmodule", ""]
+    return "\n".join(out)
+
+
+def run_verilog(model: Path, cell: Cell, stim: Stimulus, run_dir: Path, spec: dict,
+                power_pins: bool = False) -> dict:
+    """Compile the model and the bench with Icarus (specify delays on) and read the samples."""
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    model = require_file(model, "Verilog model")
+    tb = run_dir / "funcsim_tb.v"
+    tb.write_text(verilog_bench(cell, stim, spec, power_pins))
+    t0 = time.monotonic()
+    defs = ["-DUSE_POWER_PINS"] if power_pins else []
+    timeout = float(spec["funcsim"]["timeout_s"])
+    run("iverilog", ["iverilog", "-g2012", "-gspecify", *defs, "-o", "funcsim.vvp",
+                     "-s", "funcsim_tb", str(Path(model).resolve()), tb.name],
+        run_dir, kind="iverilog", timeout=timeout)
+    require_file(run_dir / "funcsim.vvp", "Icarus output")
+    log = run("vvp", ["vvp", "-n", "funcsim.vvp"], run_dir, kind="vvp", timeout=timeout)
+    y = parse_vvp(log, len(stim.steps))
+    return {"y": y, "wall_s": round(time.monotonic() - t0, 2)}
+
+
+_SAMPLE = re.compile(r"SAMPLE (\d+) ([01xXzZ])")
+
+
+def parse_vvp(log: str, n_steps: int) -> list[int | None]:
+    """Samples from the bench's SAMPLE lines; 'x'/'z' become None. Needs each step exactly
+    once, no unreadable SAMPLE line, and the DONE line."""
+    got: dict[int, int | None] = {}
+    done = False
+    for ln in log.splitlines():
+        ln = ln.strip()
+        if ln.startswith("SAMPLE"):
+            m = _SAMPLE.fullmatch(ln)
+            if not m:
+                raise GateFail(f"vvp output: unreadable line {ln!r}")
+            j = int(m.group(1))
+            if j in got:
+                raise GateFail(f"vvp output: step {j} sampled twice")
+            got[j] = {"0": 0, "1": 1}.get(m.group(2))
+        elif ln == f"DONE {n_steps}":
+            done = True
+    if not done or sorted(got) != list(range(n_steps)):
+        raise GateFail(f"vvp output: {len(got)} samples of {n_steps}, DONE line {'seen' if done else 'missing'}")
+    return [got[j] for j in range(n_steps)]
+
+
+# --------------------------------------------------------------------------------------------
+# Comparison and the gate
+
+def compare(corner: str, spice: dict, verilog_y: list, stim: Stimulus) -> dict:
+    """Step-by-step comparison of one corner's ngspice samples with the model's."""
+    if len(spice["y"]) != len(stim.steps) or len(verilog_y) != len(stim.steps):
+        raise GateFail(f"{corner}: sample counts differ: ngspice {len(spice['y'])}, "
+                       f"verilog {len(verilog_y)}, steps {len(stim.steps)}")
+    mism = []
+    for j, (s, v) in enumerate(zip(spice["y"], verilog_y)):
+        if s is None or v is None or s != v:
+            mism.append({"step": j, "inputs": stim.steps[j].inputs, "spice": s,
+                         "spice_v": round(spice["y_volts"][j], 4), "verilog": v,
+                         "expected": stim.steps[j].expected})
+    return {"corner": corner, "steps": len(stim.steps), "mismatches": mism,
+            "errors": list(spice["errors"]), "holds": spice["holds"],
+            "hold_failures": list(spice["hold_failures"])}
+
+
+def judge(results: dict[str, dict]) -> None:
+    """Raise GateFail naming every corner with a mismatch, an error or a lost hold state;
+    pass only when there is none."""
+    if not results:
+        raise GateFail("no corner was simulated")
+    bad = {c: r for c, r in results.items()
+           if r["mismatches"] or r["errors"] or r["hold_failures"] or r["steps"] == 0}
+    if bad:
+        parts = []
+        for c, r in bad.items():
+            parts.append(f"corner {c}: {len(r['mismatches'])} mismatching step(s) of {r['steps']}, "
+                         f"{len(r['errors'])} error(s), {len(r['hold_failures'])} hold state(s) lost; "
+                         f"first: {r['mismatches'][:3]} {r['errors'][:3]} {r['hold_failures'][:3]}")
+        raise GateFail("functional simulation failed at corner(s) " + ", ".join(bad) + "\n"
+                       + "\n".join(parts))
+
+
+def _write_report(run_dir: Path, out: dict) -> None:
+    (run_dir / "funcsim_report.json").write_text(json.dumps(out, indent=1, default=str) + "\n")
+
+
+def check_function(netlist: Path, cell: Cell, corners: list[str], run_dir: Path, *,
+                   model: Path | None = None, spec: dict | None = None) -> dict:
+    """The gate. ngspice on `netlist` (one session per corner, one thread) against the cell's
+    Verilog model (default: the committed cells/<f>/<name>.v) in Icarus, on the stimulus
+    from next_state. The model runs twice, without and with USE_POWER_PINS; each run must
+    give next_state's value at every step before any corner is simulated.
+
+    Returns {"cell", "netlist", "model", "stimulus", "verilog": {variant: {"y", "wall_s"}},
+    "corners": {corner: {"steps", "mismatches", "errors", "holds", "hold_failures",
+    "wall_s", "vdd", "y_volts"}}, "wall_s", "verdict"} and writes it to
+    run_dir/funcsim_report.json. Raises GateFail (a ToolError) on any miss, with the
+    results so far in its `results` attribute; a missing tool or file, a failed run or
+    output that cannot be read is a GateFail naming the corner, or a ToolError."""
+    t_all = time.monotonic()
+    spec = spec or load_spec()
+    run_dir = Path(run_dir)
+    if not corners:
+        raise GateFail("no corners given")
+    for c in corners:
+        if c not in spec["corners"]:
+            raise GateFail(f"unknown corner {c!r} (spec has {list(spec['corners'])})")
+    for exe in ("ngspice", "iverilog", "vvp"):
+        require(exe)
+    try:
+        require_file(ngspice.model_lib(spec), "ngspice model library")
+    except (RuntimeError, ToolError) as e:   # pdk_dir raises RuntimeError for a missing kit
+        raise GateFail(f"process kit: {e}") from e
+    netlist = require_file(netlist, "cell netlist")
+    model = Path(model or cell.folder / f"{cell.name}.v")
+    stim = build_stimulus(cell, spec)
+    sample_times_ns(len(stim.steps), spec)   # checks the [funcsim] timing before any run
+    expected = [s.expected for s in stim.steps]
+    out = {"cell": cell.name, "netlist": str(netlist), "model": str(model),
+           "stimulus": {"steps": len(stim.steps), "states": len(stim.states),
+                        "edges": len(stim.edges),
+                        "holds": [state_name(stim, h) for h in stim.holds],
+                        "vectors": [s.inputs for s in stim.steps], "expected": expected},
+           "verilog": {}, "corners": {}, "verdict": "FAIL"}
+    run_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        for variant, pp in POWER_VARIANTS.items():
+            vl = run_verilog(model, cell, stim, run_dir / f"verilog_{variant}", spec, pp)
+            out["verilog"][variant] = vl
+            if vl["y"] != expected:
+                bad = [j for j, (a, b) in enumerate(zip(vl["y"], expected)) if a != b]
+                raise GateFail(f"Verilog model {model} ({variant}) differs from next_state at steps {bad}")
+        vl_y = out["verilog"]["plain"]["y"]
+        for c in corners:
+            t0 = time.monotonic()
+            try:
+                sp = run_spice(netlist, cell, stim, c, run_dir / c, spec)
+            except GateFail as e:
+                raise GateFail(f"corner {c}: {e}") from e
+            except ToolError as e:
+                raise GateFail(f"corner {c}: ngspice run or its output failed: {e}") from e
+            r = compare(c, sp, vl_y, stim)
+            r["wall_s"] = round(time.monotonic() - t0, 2)
+            r["vdd"] = float(spec["corners"][c]["vdd"])
+            r["y_volts"] = [round(v, 4) for v in sp["y_volts"]]
+            out["corners"][c] = r
+        judge(out["corners"])
+    except GateFail as e:
+        out["error"] = str(e)
+        out["wall_s"] = round(time.monotonic() - t_all, 2)
+        _write_report(run_dir, out)
+        e.results = out
+        raise
+    out["verdict"] = "PASS"
+    out["wall_s"] = round(time.monotonic() - t_all, 2)
+    _write_report(run_dir, out)
+    return out
+
+
+def summary(out: dict) -> str:
+    lines = [f"{out['cell']}: {out['verdict']} ({out['stimulus']['steps']} steps, "
+             f"{len(out['stimulus']['holds'])} hold states, netlist {out['netlist']})"]
+    for c, r in out["corners"].items():
+        lines.append(f"  {c}: {r['steps']} steps, {len(r['mismatches'])} mismatches, "
+                     f"{len(r['errors'])} errors, {len(r['hold_failures'])} hold states lost, "
+                     f"{r['wall_s']} s")
+    return "\n".join(lines)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dicelo.funcsim")
+    ap.add_argument("--cell", default="c2s:1", help="function:drive (default c2s:1)")
+    ap.add_argument("--netlist", help="default: the extraction with parasitic C (dicelo.paths.pex_spice)")
+    ap.add_argument("--corner", action="append", help="corner (default: every corner of the spec)")
+    ap.add_argument("--model", help="default: the committed model cells/<f>/<name>.v")
+    a = ap.parse_args(argv)
+    spec = load_spec()
+    fn, drive = a.cell.split(":")
+    cell = load_cell(fn, int(drive), spec)
+    netlist = Path(a.netlist) if a.netlist else paths.pex_spice(cell.name)
+    corners = a.corner or list(spec["corners"])
+    try:
+        out = check_function(netlist, cell, corners, paths.step_dir(cell.name, "funcsim"),
+                             model=Path(a.model) if a.model else None, spec=spec)
+    except ToolError as e:
+        res = getattr(e, "results", None)
+        if res:
+            print(summary(res))
+        print(f"FAIL: {e}")
+        return 1
+    print(summary(out))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

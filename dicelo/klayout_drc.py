@@ -1,0 +1,192 @@
+"""The kit's KLayout DRC deck (sky130A_mr.drc) in batch, its lyrdb report parsed, and a gate.
+
+The deck runs no rule at all unless its rule groups are switched on (`-rd feol=1` ...), and then
+still writes a report that has no items: `rules_run` (the number of rule categories in the
+report) is what tells a real run from an empty one, and the gate checks it against the spec.
+
+Interface:
+    result = klayout_drc(gds, top, run_dir)      # runs the deck, parses the report
+    check_klayout_drc(result, spec)               # raises DrcError unless clean and complete
+"""
+from __future__ import annotations
+
+import re
+import xml.etree.ElementTree as ET
+from pathlib import Path
+
+from .spec import load_spec, pdk_dir
+from .tools import ToolError, require_file, run
+
+
+class DrcError(RuntimeError):
+    """The layout violates a rule, or the run cannot be trusted to have checked it."""
+
+
+# One coordinate pair in an lyrdb value: "(x,y;x,y)" etc., in um.
+_NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
+_PAIR = re.compile(rf"({_NUM}),({_NUM})")
+_VALUE_KINDS = ("edge-pair:", "polygon:", "edge:", "box:", "path:")
+
+
+def deck_path(spec: dict | None = None) -> Path:
+    spec = spec or load_spec()
+    return pdk_dir(spec) / spec["klayout_drc"]["deck"]
+
+
+def deck_command(gds: Path, top: str, report: Path, spec: dict | None = None,
+                 switches: dict | None = None) -> list[str]:
+    """The batch command line: absolute paths, the rule-group switches and one thread."""
+    spec = spec or load_spec()
+    cfg = spec["klayout_drc"]
+    sw = dict(cfg["switches"] if switches is None else switches)
+    cmd = ["klayout", "-b", "-r", str(deck_path(spec).resolve()),
+           "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+           "-rd", f"report={Path(report).resolve()}", "-rd", f"thr={cfg['threads']}"]
+    for k, v in sw.items():
+        cmd += ["-rd", f"{k}={v}"]
+    return cmd
+
+
+def run_deck(gds: Path, top: str, run_dir: Path, spec: dict | None = None,
+             switches: dict | None = None, name: str = "klayout_drc") -> Path:
+    """One deck run; returns the report path. A crash, a missing input or a missing report raises."""
+    spec = spec or load_spec()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = Path(gds).resolve()
+    require_file(gds, "GDS for KLayout DRC")
+    require_file(deck_path(spec), "KLayout DRC deck")
+    report = run_dir / f"{name}.lyrdb"
+    if report.exists():
+        report.unlink()            # a report left from an earlier run must not pass for this one
+    run(name, deck_command(gds, top, report, spec, switches), run_dir, kind="klayout",
+        timeout=spec["klayout_drc"]["timeout_s"])
+    return require_file(report, "KLayout DRC report (lyrdb)")
+
+
+def _categories(node: ET.Element, prefix: str = "") -> dict[str, str]:
+    """Category name -> description, sub-categories as 'parent.child'."""
+    out: dict[str, str] = {}
+    for cat in node.findall("category"):
+        name = (cat.findtext("name") or "").strip()
+        if not name:
+            raise ToolError("lyrdb: a category without a name")
+        full = prefix + name
+        out[full] = (cat.findtext("description") or "").strip()
+        sub = cat.find("categories")
+        if sub is not None:
+            out.update(_categories(sub, full + "."))
+    return out
+
+
+def _unquote(s: str) -> str:
+    s = s.strip()
+    if len(s) >= 2 and s[0] == s[-1] == "'":
+        s = s[1:-1]
+    return s
+
+
+def _value_bbox(text: str) -> tuple[float, float, float, float]:
+    """Bounding box (um) of one lyrdb value such as 'edge-pair: (x,y;x,y)|(x,y;x,y)'."""
+    t = text.strip()
+    if not t.startswith(_VALUE_KINDS):
+        raise ToolError(f"lyrdb: unparsed value {text!r}")
+    pts = [(float(a), float(b)) for a, b in _PAIR.findall(t)]
+    if not pts:
+        raise ToolError(f"lyrdb: value without coordinates {text!r}")
+    xs = [p[0] for p in pts]
+    ys = [p[1] for p in pts]
+    return (min(xs), min(ys), max(xs), max(ys))
+
+
+def parse_lyrdb(path: Path) -> dict:
+    """Categories (the rules that ran), items with their multiplicity, cell and bounding box.
+
+    Raises ToolError on a missing, empty or garbled report, an item of an unknown category,
+    or a value that cannot be read."""
+    path = require_file(Path(path), "lyrdb report")
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise ToolError(f"lyrdb: not readable XML: {path}: {e}") from e
+    if root.tag != "report-database":
+        raise ToolError(f"lyrdb: root element is <{root.tag}>, not <report-database>: {path}")
+    cats_el = root.find("categories")
+    items_el = root.find("items")
+    if cats_el is None:
+        raise ToolError(f"lyrdb: no <categories> section: {path}")
+    if items_el is None:
+        raise ToolError(f"lyrdb: no <items> section: {path}")
+    descriptions = _categories(cats_el)
+    categories = list(descriptions)
+    known = set(categories)
+    items = []
+    violations: dict[str, int] = {}
+    for it in items_el.findall("item"):
+        cat = _unquote(it.findtext("category") or "")
+        if cat not in known:
+            raise ToolError(f"lyrdb: item of unknown category {cat!r}: {path}")
+        mult_text = (it.findtext("multiplicity") or "1").strip()
+        try:
+            mult = int(mult_text)
+        except ValueError as e:
+            raise ToolError(f"lyrdb: multiplicity {mult_text!r} is not an integer: {path}") from e
+        if mult < 1:
+            raise ToolError(f"lyrdb: multiplicity {mult} < 1: {path}")
+        vals = [v.text or "" for v in it.findall("values/value")]
+        boxes = [_value_bbox(v) for v in vals]
+        bbox = None
+        if boxes:
+            bbox = (min(b[0] for b in boxes), min(b[1] for b in boxes),
+                    max(b[2] for b in boxes), max(b[3] for b in boxes))
+        items.append({"category": cat, "cell": (it.findtext("cell") or "").strip(),
+                      "multiplicity": mult, "bbox_um": bbox})
+        violations[cat] = violations.get(cat, 0) + mult
+    return {"top_cell": (root.findtext("top-cell") or "").strip(), "categories": categories,
+            "descriptions": descriptions,
+            "rules_run": len(categories), "items": items, "violations": violations,
+            "total": sum(violations.values())}
+
+
+def klayout_drc(gds: Path, top: str, run_dir: Path, spec: dict | None = None,
+                switches: dict | None = None) -> dict:
+    """Run the kit's deck on `top` in `gds`; return the parsed report.
+
+    Keys: deck, gds, top, report, switches, top_cell, categories, descriptions (category ->
+    text), rules_run, items (category, cell, multiplicity, bbox_um), violations (category ->
+    summed multiplicity), total."""
+    spec = spec or load_spec()
+    report = run_deck(gds, top, run_dir, spec, switches)
+    res = parse_lyrdb(report)
+    if res["top_cell"] != top:
+        raise ToolError(f"lyrdb: top cell {res['top_cell']!r}, expected {top!r}: {report}")
+    res.update({"deck": str(deck_path(spec)), "gds": str(Path(gds).resolve()), "top": top,
+                "report": str(report),
+                "switches": dict(spec["klayout_drc"]["switches"] if switches is None else switches)})
+    return res
+
+
+def check_klayout_drc(result: dict, spec: dict | None = None,
+                      required_categories: list[str] | None = None) -> None:
+    """Gate: raises DrcError on any violation, when no rule or fewer rules than
+    [klayout_drc] min_rules_run ran, or when a category in `required_categories` did not run."""
+    spec = spec or load_spec()
+    cfg = spec["klayout_drc"]
+    for key in ("rules_run", "violations", "total", "categories"):
+        if key not in result:
+            raise DrcError(f"KLayout DRC result lacks '{key}': the run did not complete")
+    n = result["rules_run"]
+    if n <= 0:
+        raise DrcError("KLayout DRC ran no rule (are the feol/beol/offgrid switches on?)")
+    if n < cfg["min_rules_run"]:
+        raise DrcError(f"KLayout DRC ran {n} rules, fewer than the minimum {cfg['min_rules_run']}")
+    missing = [c for c in (required_categories or []) if c not in result["categories"]]
+    if missing:
+        raise DrcError(f"KLayout DRC did not run the rules {missing}")
+    total = sum(result["violations"].values())
+    if total != result["total"]:
+        raise DrcError(f"KLayout DRC result inconsistent: total {result['total']} != sum {total}")
+    if total > cfg["max_violations"]:
+        worst = sorted(result["violations"].items(), key=lambda kv: (-kv[1], kv[0]))
+        listing = ", ".join(f"{k}: {v}" for k, v in worst)
+        raise DrcError(f"KLayout DRC: {total} violations (limit {cfg['max_violations']}): {listing}")

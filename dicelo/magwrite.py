@@ -1,0 +1,243 @@
+"""Draw a placed and routed cell and write it as a Magic .mag (magscale 1 2: 5 nm units).
+
+Every dimension comes from the template (dicelo.layout.Template) and the rule table."""
+from __future__ import annotations
+
+from collections import defaultdict
+from pathlib import Path
+
+from .layout import LayoutError, Template, Terminals, pad_offsets, terminals
+from .place import Placement
+from .spec import Cell
+
+Rect = tuple[int, int, int, int]        # x1, y1, x2, y2 in nm
+
+PMOS_LAYER = {"pfet_01v8": "scpmos", "pfet_01v8_hvt": "scpmoshvt"}
+NMOS_LAYER = {"nfet_01v8": "scnmos"}
+
+# paint order: contacts after the layers they join
+LAYER_ORDER = ["nwell", "pwell", "ndiff", "pdiff", "scnmos", "scpmos", "scpmoshvt", "poly",
+               "locali", "metal1", "ndiffc", "pdiffc", "polycont", "viali"]
+
+PORT_CLASS = {"input": "signal input", "output": "signal output",
+              "power": "power bidirectional", "ground": "ground bidirectional"}
+
+
+class Drawing:
+    def __init__(self, name: str, width: int, height: int):
+        self.name = name
+        self.width = width
+        self.height = height
+        self.rects: dict[str, list[Rect]] = defaultdict(list)
+        self.labels: list[tuple[str, Rect, str, int, str]] = []   # layer, rect, text, port, class
+
+    def add(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> None:
+        if x2 <= x1 or y2 <= y1:
+            raise LayoutError(f"{self.name}: empty {layer} rect {x1},{y1},{x2},{y2}")
+        for v in (x1, y1, x2, y2):
+            if v % 5:
+                raise LayoutError(f"{self.name}: {layer} coordinate {v} nm is off the 5 nm grid")
+        self.rects[layer].append((x1, y1, x2, y2))
+
+    def label(self, layer: str, rect: Rect, text: str, port: int, cls: str) -> None:
+        self.labels.append((layer, rect, text, port, cls))
+
+    def mag_text(self) -> str:
+        out = ["magic", "tech sky130A", "magscale 1 2", "timestamp 0"]
+        for layer in LAYER_ORDER:
+            rs = self.rects.get(layer)
+            if not rs:
+                continue
+            out.append(f"<< {layer} >>")
+            for (x1, y1, x2, y2) in rs:
+                out.append(f"rect {x1 // 5} {y1 // 5} {x2 // 5} {y2 // 5}")
+        unknown = set(self.rects) - set(LAYER_ORDER)
+        if unknown:
+            raise LayoutError(f"{self.name}: layers not in the paint order: {sorted(unknown)}")
+        out.append("<< labels >>")
+        for layer, (x1, y1, x2, y2), text, port, cls in self.labels:
+            out.append(f"flabel {layer} s {x1 // 5} {y1 // 5} {x2 // 5} {y2 // 5} 0 FreeSans 200 0 0 0 {text}")
+            out.append(f"port {port} nsew {cls}")
+        out.append("<< properties >>")
+        out.append(f"string FIXED_BBOX 0 0 {self.width // 5} {self.height // 5}")
+        out.append("string LEFclass CORE")
+        out.append("string LEFsite unithd")
+        out.append("string LEFsymmetry X Y R90")
+        out.append("<< end >>")
+        return "\n".join(out) + "\n"
+
+
+def contact_y(tp: Template) -> dict[str, int]:
+    """Centre of the diffusion contacts: as close to the rail as li.3 to the li1 rail allows
+    with the contact's li1 pad enclosing it by li.5 above and below, and no closer to the
+    rail than diffusion enclosure (licon.5a) from the device edge."""
+    r = tp.rules
+    half = r.licon_size // 2
+    n = max(tp.li_rail_w // 2 + r.li_spacing + r.li_enclose_licon_one_dir + half,
+            tp.n_base + r.diff_enclose_licon + half)
+    p = min(tp.height - tp.li_rail_w // 2 - r.li_spacing - r.li_enclose_licon_one_dir - half,
+            tp.p_top - r.diff_enclose_licon - half)
+    return {"n": n, "p": p}
+
+
+def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
+    r = tp.rules
+    term = terminals(cell, pl)
+    rt = pl.routing
+    W = tp.width_for(pl.slots)
+    H = tp.height
+    dr = Drawing(cell.name, W, H)
+    half_l = tp.gate_l // 2
+    lic = r.licon_size // 2
+    li_w = r.li_width // 2
+    cy = contact_y(tp)
+
+    # ---- wells
+    dr.add("nwell", -tp.nwell_overhang, tp.nwell_bottom, W + tp.nwell_overhang, H + tp.nwell_overhang)
+    dr.add("pwell", 0, -tp.li_rail_w // 2, W, tp.n_top_max)
+
+    # ---- devices: channel rectangles
+    for d in cell.devices:
+        g = pl.slot[d.name]
+        gx = tp.gate_x(g)
+        if d.is_n:
+            if d.type not in NMOS_LAYER:
+                raise LayoutError(f"{cell.name}: no layer for {d.type}")
+            y1, y2 = tp.n_base, tp.n_base + d.w
+            if y2 > tp.n_top_max:
+                raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is wider than the N row allows "
+                                  f"({tp.n_top_max - tp.n_base} nm)")
+            dr.add(NMOS_LAYER[d.type], gx - half_l, y1, gx + half_l, y2)
+        else:
+            if d.type not in PMOS_LAYER:
+                raise LayoutError(f"{cell.name}: no layer for {d.type}")
+            y1, y2 = tp.p_top - d.w, tp.p_top
+            if y1 < tp.p_bottom_min:
+                raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is wider than the P row allows "
+                                  f"({tp.p_top - tp.p_bottom_min} nm)")
+            dr.add(PMOS_LAYER[d.type], gx - half_l, y1, gx + half_l, y2)
+        if d.w < r.gate_width_min:
+            raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
+                              f"({r['gate_width_min'].rule})")
+        if d.l != tp.gate_l:
+            raise LayoutError(f"{cell.name}: {d.name} l={d.l} nm; the template draws {tp.gate_l} nm")
+
+    # ---- source/drain diffusion and contacts
+    occupied = {(("n" if d.is_n else "p"), pl.slot[d.name]) for d in cell.devices}
+    end = tp.diff_end_ext()
+    for (row, c), w in term.col_w.items():
+        cx = tp.col_x(c)
+        x1 = tp.gate_x(c - 1) + half_l if (row, c - 1) in occupied else cx - end
+        x2 = tp.gate_x(c) - half_l if (row, c) in occupied else cx + end
+        if row == "n":
+            dr.add("ndiff", x1, tp.n_base, x2, tp.n_base + w)
+        else:
+            dr.add("pdiff", x1, tp.p_top - w, x2, tp.p_top)
+        if (row, c) in term.contacts:
+            y = cy[row]
+            dr.add("ndiffc" if row == "n" else "pdiffc", cx - lic, y - lic, cx + lic, y + lic)
+            pad = lic + r.li_enclose_licon_one_dir
+            dr.add("locali", cx - li_w, y - pad, cx + li_w, y + pad)
+            net = term.contacts[(row, c)]
+            if net == cell.ground:
+                dr.add("locali", cx - li_w, 0, cx + li_w, y)
+            elif net == cell.supply:
+                dr.add("locali", cx - li_w, y, cx + li_w, H)
+            elif row == "n":      # join the pad to the contact track node
+                dr.add("locali", cx - li_w, y, cx + li_w, tp.track_y(tp.n_track) + li_w)
+            else:
+                dr.add("locali", cx - li_w, tp.track_y(tp.p_track) - li_w, cx + li_w, y)
+
+    # ---- poly gates and poly contact pads
+    offs = pad_offsets(tp, list(rt.gate_track))
+    slot_devs: dict[int, list] = defaultdict(list)
+    for d in cell.devices:
+        slot_devs[pl.slot[d.name]].append(d)
+    pw, ph = tp.poly_pad_w // 2, tp.poly_pad_h // 2
+    for g, k in rt.gate_track.items():
+        gx, ty, s = tp.gate_x(g), tp.track_y(k), offs[g]
+        nd = [d for d in slot_devs[g] if d.is_n]
+        pd = [d for d in slot_devs[g] if not d.is_n]
+        pad = (gx + s - pw, ty - ph, gx + s + pw, ty + ph)
+        dr.add("poly", *pad)
+        bottom = tp.n_base - r.poly_endcap if nd else pad[1]
+        top = tp.p_top + r.poly_endcap if pd else pad[3]
+        cuts = []
+        if nd:
+            cuts.append((tp.n_base, tp.n_base + nd[0].w))
+        if pd:
+            cuts.append((tp.p_top - pd[0].w, tp.p_top))
+        y = bottom
+        for (c1, c2) in sorted(cuts):
+            if c1 > y:
+                dr.add("poly", gx - half_l, y, gx + half_l, c1)
+            y = c2
+        if top > y:
+            dr.add("poly", gx - half_l, y, gx + half_l, top)
+        dr.add("polycont", gx + s - lic, ty - lic, gx + s + lic, ty + lic)
+        dr.add("locali", gx + s - lic - r.li_enclose_licon_one_dir, ty - li_w,
+               gx + s + lic + r.li_enclose_licon_one_dir, ty + li_w)
+
+    # ---- li1 routing: node squares and edges
+    def node_rect(u, hw, hh):
+        x, y = tp.col_x(u[0]), tp.track_y(u[1])
+        return (x - hw, y - hh, x + hw, y + hh)
+    for u in rt.own:
+        dr.add("locali", *node_rect(u, li_w, li_w))
+    for (a, b) in rt.edges:
+        ra, rb = node_rect(a, li_w, li_w), node_rect(b, li_w, li_w)
+        dr.add("locali", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+
+    # ---- met1 and mcon
+    m1_hw = lic + r.met1_enclose_mcon
+    m1_hh = lic + r.met1_enclose_mcon_one_dir
+    m1_half = r.li_width // 2          # met1 wires as wide as li1 ones: the same track pitch holds
+    for (a, b) in rt.m1_edges:
+        if a[0] == b[0]:                 # vertical: as wide as a via pad
+            ra, rb = node_rect(a, m1_hw, m1_hw), node_rect(b, m1_hw, m1_hw)
+        else:
+            ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
+        dr.add("metal1", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+    for u in rt.vias:
+        dr.add("metal1", *node_rect(u, m1_hw, m1_hh))
+        dr.add("viali", *node_rect(u, lic, lic))
+
+    # ---- rails: li1 and met1 along both edges, mcon on the li1 x tracks
+    lr = tp.li_rail_w // 2
+    mr = tp.rail_w // 2
+    dr.add("locali", 0, -lr, W, lr)
+    dr.add("locali", 0, H - lr, W, H + lr)
+    dr.add("metal1", 0, -mr, W, mr)
+    dr.add("metal1", 0, H - mr, W, H + mr)
+    for k in range(W // tp.site):
+        x = tp.site * k + tp.site // 2
+        dr.add("viali", x - lic, -lic, x + lic, lic)
+        dr.add("viali", x - lic, H - lic, x + lic, H + lic)
+
+    # ---- pins: signal pins on a gate pad of their net, at the li1 track crossing
+    port_no = {p: i + 1 for i, p in enumerate(cell.ports)}
+    for p in cell.inputs + cell.outputs:
+        gs = sorted(g for g, dv in slot_devs.items() if dv and dv[0].g == p)
+        if not gs:
+            raise LayoutError(f"{cell.name}: pin {p} has no gate pad to sit on")
+        g = gs[0]
+        gx, ty = tp.gate_x(g), tp.track_y(rt.gate_track[g])
+        cls = PORT_CLASS["input" if p in cell.inputs else "output"]
+        dr.label("locali", (gx - li_w, ty - li_w, gx + li_w, ty + li_w), p, port_no[p], cls)
+    x = tp.site // 2
+    dr.label("metal1", (x - lic, H - lic, x + lic, H + lic), cell.supply, port_no[cell.supply],
+             PORT_CLASS["power"])
+    dr.label("metal1", (x - lic, -lic, x + lic, lic), cell.ground, port_no[cell.ground],
+             PORT_CLASS["ground"])
+    dr.label("nwell", (x - lic, H - lic, x + lic, H + lic), cell.nwell, port_no[cell.nwell],
+             PORT_CLASS["power"])
+    dr.label("pwell", (x - lic, -lic, x + lic, lic), cell.pwell, port_no[cell.pwell],
+             PORT_CLASS["ground"])
+    return dr
+
+
+def write_mag(dr: Drawing, path: Path) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(dr.mag_text())
+    return path

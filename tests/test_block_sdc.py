@@ -1,0 +1,254 @@
+"""The block's sources against the specification: the SDC's values, derates, limits and loop
+cut; the corner-to-RC pairs and corner Liberty files STA uses; config.mk's cell views.
+
+Planted cases are copies of the committed SDC (or of the spec dict) changed by the test."""
+import copy
+import re
+from pathlib import Path
+
+import pytest
+
+from dicelo import flow, paths, sta
+from dicelo.spec import load_spec
+from dicelo.tools import ToolError
+
+SPEC = load_spec()
+SDC_TEXT = flow.SDC_FILE.read_text() if flow.SDC_FILE.is_file() else ""
+
+# SDC line -> spec key for every numeric value the SDC carries.
+NUMERIC = [
+    (r"^(create_clock -name \S+ -period )(\S+)$", "clock_period_ns"),
+    (r"^(set_input_delay )(\S+)( -clock)", "input_delay_ns"),
+    (r"^(set_output_delay )(\S+)( -clock)", "output_delay_ns"),
+    (r"^(set_input_transition )(\S+)", "input_transition_ns"),
+    (r"^(set_load )(\S+)", "load_pf"),
+    (r"^(set_timing_derate -early )(\S+)$", "derate_early"),
+    (r"^(set_timing_derate -late )(\S+)$", "derate_late"),
+    (r"^(set_max_transition )(\S+)", "max_transition_ns"),
+    (r"^(set_max_capacitance )(\S+)", "max_capacitance_pf"),
+    (r"^(set_max_fanout )(\S+)", "max_fanout"),
+]
+
+
+def planted(pattern: str, new_value: str) -> str:
+    """Deliberate test damage: a copy of the committed SDC with one value replaced."""
+    out, n = re.subn(pattern, lambda m: m.group(1) + new_value + (m.group(3) if m.lastindex >= 3 else ""),
+                     SDC_TEXT, flags=re.M)
+    assert n == 1, pattern
+    return out
+
+
+def test_committed_sources_are_generated_from_spec():
+    assert SDC_TEXT == flow.sdc_text(SPEC)
+    assert flow.verilog_path(SPEC).read_text() == flow.verilog_text(SPEC)
+    flow.check_sources(SPEC)
+
+
+def test_committed_sdc_matches_spec():
+    assert flow.sdc_mismatches(SDC_TEXT, SPEC) == []
+    flow.check_sdc(flow.SDC_FILE, SPEC)
+
+
+def test_sdc_values_read_back_equal_spec():
+    f = flow.parse_sdc(SDC_TEXT)
+    s = SPEC["sdc"]
+    assert f["create_clock"] == (s["virtual_clock"], str(s["clock_period_ns"]))
+    assert float(f["derate_early"][0]) == s["derate_early"]
+    assert float(f["derate_late"][0]) == s["derate_late"]
+    assert float(f["set_max_transition"][0]) == s["max_transition_ns"]
+    assert float(f["set_max_capacitance"][0]) == s["max_capacitance_pf"]
+    assert float(f["set_max_fanout"][0]) == s["max_fanout"]
+    assert sorted(f["set_disable_timing"][0].split()) == sorted(flow.loop_cut_instances(SPEC))
+
+
+@pytest.mark.parametrize("pattern,key", NUMERIC, ids=[k for _, k in NUMERIC])
+@pytest.mark.parametrize("factor", [0.9, 1.1], ids=["low", "high"])
+def test_planted_sdc_with_one_value_off_fails(pattern, key, factor):
+    want = SPEC["sdc"][key]
+    off = planted(pattern, repr(float(want) * factor) if isinstance(want, float)
+                  else str(int(want) + (1 if factor > 1 else -1)))
+    bad = flow.sdc_mismatches(off, SPEC)
+    assert len(bad) == 1 and bad[0].startswith(key), bad
+
+
+def test_planted_sdc_off_by_small_step_fails_each_side():
+    # Just past the specification's value on each side, for the derates.
+    for key, pat in (("derate_early", NUMERIC[5][0]), ("derate_late", NUMERIC[6][0])):
+        for d in (-0.001, 0.001):
+            off = planted(pat, repr(SPEC["sdc"][key] + d))
+            assert flow.sdc_mismatches(off, SPEC), (key, d)
+
+
+def test_planted_sdc_wrong_clock_name_fails():
+    off = SDC_TEXT.replace(f"-clock {SPEC['sdc']['virtual_clock']} [all_outputs]",
+                           "-clock other [all_outputs]")
+    assert off != SDC_TEXT
+    assert any("clock other" in b for b in flow.sdc_mismatches(off, SPEC))
+
+
+def test_planted_sdc_loop_cut_missing_one_instance_fails():
+    cut = flow.loop_cut_instances(SPEC)
+    off = SDC_TEXT.replace("{" + " ".join(cut) + "}", "{" + " ".join(cut[1:]) + "}")
+    assert off != SDC_TEXT
+    assert any("set_disable_timing" in b for b in flow.sdc_mismatches(off, SPEC))
+
+
+def test_planted_sdc_extra_cut_instance_fails():
+    cut = flow.loop_cut_instances(SPEC)
+    last = flow.inv_instances(SPEC)[-1]
+    off = SDC_TEXT.replace("{" + " ".join(cut) + "}", "{" + " ".join(cut + [last]) + "}")
+    assert any("set_disable_timing" in b for b in flow.sdc_mismatches(off, SPEC))
+
+
+def test_sdc_missing_command_fails():
+    off = "\n".join(ln for ln in SDC_TEXT.splitlines() if "set_timing_derate -late" not in ln)
+    with pytest.raises(ToolError, match="missing commands"):
+        flow.parse_sdc(off)
+
+
+def test_sdc_unparsed_line_fails():
+    with pytest.raises(ToolError, match="unparsed line"):
+        flow.parse_sdc(SDC_TEXT + "set_clock_uncertainty 0.1 [all_clocks]\n")
+
+
+def test_sdc_duplicate_command_fails():
+    with pytest.raises(ToolError, match="twice"):
+        flow.parse_sdc(SDC_TEXT + "set_max_fanout 10 [current_design]\n")
+
+
+def test_missing_sdc_fails(tmp_path):
+    with pytest.raises(ToolError, match="missing or empty"):
+        flow.check_sdc(tmp_path / "constraint.sdc", SPEC)
+
+
+def test_empty_sdc_fails(tmp_path):
+    p = tmp_path / "constraint.sdc"
+    p.write_text("")
+    with pytest.raises(ToolError):
+        flow.check_sdc(p, SPEC)
+
+
+# --- the loop cut on the netlist --------------------------------------------------------------
+
+def test_loop_cut_breaks_every_loop_of_the_source():
+    v = flow.verilog_path(SPEC).read_text()
+    cycles = flow.find_cycles(flow.arc_graph(v, SPEC))
+    assert len(cycles) == SPEC["block"]["stages"] - 1
+    assert flow.loop_cut_problems(v, flow.loop_cut_instances(SPEC), SPEC) == []
+
+
+def test_loop_cut_missing_one_inverter_leaves_one_loop():
+    v = flow.verilog_path(SPEC).read_text()
+    cut = flow.loop_cut_instances(SPEC)
+    for drop in cut:
+        bad = flow.loop_cut_problems(v, [i for i in cut if i != drop], SPEC)
+        assert len(bad) == 1 and bad[0].startswith("loop not cut") and drop in bad[0]
+
+
+def test_loop_cut_with_instance_on_no_loop_fails():
+    v = flow.verilog_path(SPEC).read_text()
+    cut = flow.loop_cut_instances(SPEC) + [flow.inv_instances(SPEC)[-1]]
+    assert flow.loop_cut_problems(v, cut, SPEC) == [
+        f"cut instance {flow.inv_instances(SPEC)[-1]} is on no loop"]
+
+
+def test_longer_pipeline_generates_matching_cut():
+    spec = copy.deepcopy(SPEC)
+    spec["block"]["stages"] = 5
+    v = flow.verilog_text(spec)
+    assert flow.loop_cut_problems(v, flow.loop_cut_instances(spec), spec) == []
+    assert flow.sdc_mismatches(flow.sdc_text(spec), spec) == []
+    assert len(flow.find_cycles(flow.arc_graph(v, spec))) == 4
+
+
+def test_one_stage_is_refused():
+    spec = copy.deepcopy(SPEC)
+    spec["block"]["stages"] = 1
+    with pytest.raises(ValueError):
+        flow.verilog_text(spec)
+
+
+# --- corner pairs: Liberty and RC rule set per corner ----------------------------------------
+
+def test_every_corner_has_an_rc_pair_and_its_rules_exist():
+    assert set(SPEC["sdc"]["corner_rc"]) == set(SPEC["corners"])
+    for c in SPEC["corners"]:
+        p = sta.rc_rules(c, SPEC)
+        assert p.is_file(), p
+        assert p.name == (f"rules.openrcx.{SPEC['library']['pdk']}."
+                          f"{SPEC['sdc']['corner_rc'][c]}.calibre")
+
+
+def test_corner_without_rc_pair_fails():
+    spec = copy.deepcopy(SPEC)
+    del spec["sdc"]["corner_rc"]["ss"]
+    with pytest.raises(ToolError, match="no RC rule set"):
+        sta.corner_inputs(spec)
+
+
+def test_rc_pair_naming_no_rule_set_fails(tmp_path):
+    spec = copy.deepcopy(SPEC)
+    spec["sdc"]["corner_rc"]["tt"] = "nosuchset"
+    odb = tmp_path / "stand_in.odb"
+    odb.write_text("not read: the rule set is checked first\n")
+    with pytest.raises(ToolError, match="RC rules of corner tt"):
+        sta.extract_spef(odb, "tt", tmp_path, spec)
+
+
+def test_wrong_kit_name_fails():
+    spec = copy.deepcopy(SPEC)
+    spec["library"]["pdk"] = "nokit"
+    with pytest.raises(RuntimeError, match="nokit"):
+        sta.rc_rules("tt", spec)
+
+
+def test_sta_script_pairs_corner_liberty_and_spef():
+    corners = sta.corner_inputs(SPEC)
+    spef = {c: Path(f"/x/{c}.spef") for c in corners}
+    text = sta.sta_script(Path("/x/n.v"), flow.SDC_FILE, corners, spef, SPEC)
+    for c, cfg in SPEC["corners"].items():
+        libs = re.findall(rf"^read_liberty -corner {c} (\S+)$", text, re.M)
+        assert len(libs) == 2
+        assert all(cfg["liberty_name"] in Path(p).name for p in libs), libs
+        assert any(Path(p).name.startswith(SPEC["library"]["kit_library"]) for p in libs)
+        assert any(Path(p).name.startswith(SPEC["library"]["name"]) for p in libs)
+        assert re.search(rf"^read_spef -corner {c} /x/{c}\.spef$", text, re.M)
+    assert re.search(r"^define_corners " + " ".join(SPEC["corners"]) + "$", text, re.M)
+
+
+# --- config.mk --------------------------------------------------------------------------------
+
+def _config_values() -> dict:
+    vals = {}
+    for ln in flow.CONFIG_MK.read_text().splitlines():
+        m = re.match(r"^export\s+(\w+)\s*=\s*(.*)$", ln)
+        if m:
+            vals[m.group(1)] = m.group(2).strip()
+    return vals
+
+
+def test_config_mk_agrees_with_paths_and_spec():
+    v = _config_values()
+    root = str(flow.ROOT)
+
+    def expand(s: str) -> str:
+        return s.replace("$(DICELO_ROOT)", root).replace("$(BLOCK_DIR)", str(flow.BLOCK_DIR))
+
+    assert v["DESIGN_NAME"] == SPEC["block"]["design"]
+    assert v["PLATFORM"] == flow.PLATFORM
+    assert expand(v["ADDITIONAL_LEFS"]) == str(flow.cell_lef(SPEC))
+    assert expand(v["ADDITIONAL_LIBS"]) == str(flow.cell_liberty("tt", SPEC))
+    assert expand(v["ADDITIONAL_GDS"]) == str(paths.gds_path(flow.cell_name(SPEC)))
+    assert expand(v["VERILOG_FILES"]) == str(flow.verilog_path(SPEC))
+    assert expand(v["SDC_FILE"]) == str(flow.SDC_FILE)
+    assert expand(v["PRE_FLOORPLAN_TCL"]) == str(flow.PRE_FLOORPLAN_TCL)
+    assert expand(v["PRE_IO_PLACEMENT_TCL"]) == str(flow.IO_PINS_TCL)
+    assert re.fullmatch(r"\d+", v["OR_SEED"])
+
+
+def test_make_command_carries_cell_views_and_cores(tmp_path):
+    mv = flow.make_vars(3, tmp_path, SPEC)
+    assert f"NUM_CORES=3" in mv
+    assert f"WORK_HOME={tmp_path.resolve()}" in mv
+    assert f"ADDITIONAL_LIBS={flow.cell_liberty('tt', SPEC)}" in mv
+    assert f"DESIGN_CONFIG={flow.CONFIG_MK}" in mv

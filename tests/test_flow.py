@@ -1,0 +1,315 @@
+"""The routed block: the flow's postconditions (dicelo.flow) and the block's sign-off
+(dicelo.block_signoff), first on hand-written inputs in tests/cases/block/, then on one real
+flow run and its sign-off (module fixture, about two minutes on 2 cores).
+
+Damaged inputs are copies made by the functions marked 'Deliberate test damage' below."""
+from pathlib import Path
+
+import pytest
+
+from dicelo import block_signoff as bs
+from dicelo import flow
+from dicelo.spec import load_spec
+from dicelo.tools import ToolError
+
+SPEC = load_spec()
+CASES = Path(__file__).parent / "cases" / "block"
+CELL = flow.cell_name(SPEC)
+LIM = SPEC["block"]
+
+
+# --- the router's reports ----------------------------------------------------------------------
+
+def test_route_drc_report_counts_violations():
+    assert flow.parse_route_drc_report((CASES / "route_drc_two.rpt").read_text()) == 2
+    assert flow.parse_route_drc_report("") == 0
+    assert flow.parse_route_drc_report("\n\n") == 0
+
+
+def test_route_drc_report_garbled_fails():
+    with pytest.raises(ToolError, match="unparsed"):
+        flow.parse_route_drc_report("something the router never writes\n")
+
+
+def test_route_log_takes_the_last_iteration():
+    assert flow.parse_route_log((CASES / "route_ok.log").read_text()) == 0
+    assert flow.parse_route_log((CASES / "route_bad.log").read_text()) == 1
+
+
+def test_route_log_without_counts_or_completion_fails():
+    text = (CASES / "route_ok.log").read_text()
+    with pytest.raises(ToolError, match="DRT-0199"):
+        flow.parse_route_log("\n".join(l for l in text.splitlines() if "DRT-0199" not in l))
+    with pytest.raises(ToolError, match="did not complete"):
+        flow.parse_route_log("\n".join(l for l in text.splitlines() if "DRT-0198" not in l))
+
+
+def test_antenna_count():
+    assert flow.parse_antenna_log((CASES / "route_ok.log").read_text()) == 0
+    assert flow.parse_antenna_log((CASES / "route_bad.log").read_text()) == 2
+    with pytest.raises(ToolError, match="ANT-0002"):
+        flow.parse_antenna_log("[INFO DRT-0198] Complete detail routing.\n")
+
+
+def test_unrouted_count():
+    assert flow.parse_unrouted((CASES / "route_ok.log").read_text()) == 0
+    assert flow.parse_unrouted("[ERROR] Design has unrouted nets.\n") == 1
+
+
+@pytest.mark.parametrize("key,limit_key", list(flow.ROUTE_LIMITS.items()))
+def test_route_limits_inside_and_past(key, limit_key):
+    base = {k: LIM[lk] for k, lk in flow.ROUTE_LIMITS.items()}      # all just inside
+    assert flow.judge_route(base, SPEC) == []
+    past = dict(base, **{key: LIM[limit_key] + 1})                   # one just past
+    bad = flow.judge_route(past, SPEC)
+    assert len(bad) == 1 and bad[0].startswith(key)
+
+
+def test_route_count_missing_fails():
+    counts = {k: 0 for k in flow.ROUTE_LIMITS}
+    del counts["antenna_violations"]
+    assert flow.judge_route(counts, SPEC) == ["antenna_violations: not counted"]
+
+
+def test_flow_outputs_missing_fail(tmp_path):
+    with pytest.raises(ToolError, match="missing or empty final GDS"):
+        flow.check_flow_outputs(tmp_path, SPEC)
+
+
+# --- the cells kept through the flow --------------------------------------------------------------
+
+def _source_instances() -> dict:
+    return flow.netlist_instances(flow.verilog_path(SPEC).read_text())
+
+
+def test_source_netlist_keeps_its_cells():
+    inst = _source_instances()
+    flow.check_kept(inst, SPEC)
+    assert sum(1 for m in inst.values() if m == CELL) == LIM["stages"]
+
+
+def test_swapped_c_element_fails():
+    inst = _source_instances()
+    inst["c_2"] = "sky130_fd_sc_hd__maj3_1"      # as if the flow had swapped one instance
+    with pytest.raises(ToolError, match="c_2"):
+        flow.check_kept(inst, SPEC)
+
+
+def test_resized_inverter_or_lost_instance_fails():
+    inst = _source_instances()
+    inst["i_3"] = "sky130_fd_sc_hd__inv_2"
+    with pytest.raises(ToolError, match="i_3"):
+        flow.check_kept(inst, SPEC)
+    inst = _source_instances()
+    del inst["c_1"]
+    with pytest.raises(ToolError, match="c_1"):
+        flow.check_kept(inst, SPEC)
+
+
+def test_extra_c_element_fails():
+    inst = _source_instances()
+    inst["c_9"] = CELL
+    with pytest.raises(ToolError, match="c_9"):
+        flow.check_kept(inst, SPEC)
+
+
+# --- the reference netlist for LVS -------------------------------------------------------------
+
+PORTS = {
+    CELL: ["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"],
+    "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+    "sky130_fd_sc_hd__tapvpwrvgnd_1": ["VGND", "VPWR"],
+    "sky130_fd_sc_hd__conb_1": ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"],
+}
+
+
+def test_subckt_ports_read_from_spice_text():
+    text = ".SUBCKT a X Y\n+ Z W\n.ends\n.subckt b P Q m=1\n.ends\n"
+    assert bs.subckt_ports(text) == {"a": ["X", "Y", "Z", "W"], "b": ["P", "Q"]}
+
+
+def test_structural_verilog_to_spice():
+    nl = bs.parse_structural_verilog((CASES / "pg_netlist.v").read_text())
+    assert nl["name"] == "dicelo_muller3"
+    assert nl["ports"] == ["ain", "aout", "rin", "rout", "VSS", "VDD"]
+    assert [i[1] for i in nl["instances"]] == ["TAP_0", "c_1", "i_2", "tie"]
+    sp = bs.verilog_to_spice(nl, PORTS, [])
+    lines = sp.splitlines()
+    assert ".subckt dicelo_muller3 ain aout rin rout VSS VDD" in lines
+    assert f"Xc_1 rin n[2] aout VDD VSS VDD VSS {CELL}" in lines
+    assert "Xi_2 c2 VSS VSS VDD VDD n[2] sky130_fd_sc_hd__inv_1" in lines
+    assert "XTAP_0 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
+    # an open pin gets a net of its own
+    assert "Xtie tie__open_HI c2 VSS VSS VDD VDD sky130_fd_sc_hd__conb_1" in lines
+
+
+def test_reference_with_unknown_cell_fails():
+    nl = bs.parse_structural_verilog((CASES / "pg_netlist.v").read_text())
+    ports = {k: v for k, v in PORTS.items() if k != CELL}
+    with pytest.raises(ToolError, match="no .subckt"):
+        bs.verilog_to_spice(nl, ports, [])
+
+
+def test_reference_with_pin_the_subckt_lacks_fails():
+    nl = bs.parse_structural_verilog((CASES / "pg_netlist.v").read_text())
+    ports = dict(PORTS, **{CELL: ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]})
+    with pytest.raises(ToolError, match="lacks"):
+        bs.verilog_to_spice(nl, ports, [])
+
+
+def test_garbled_netlist_fails():
+    text = (CASES / "pg_netlist.v").read_text()
+    with pytest.raises(ToolError, match="unparsed"):
+        bs.parse_structural_verilog(text.replace(" wire c2;", " assign c2 = rin;"))
+    with pytest.raises(ToolError, match="modules"):
+        bs.parse_structural_verilog(text.replace("endmodule", ""))
+    with pytest.raises(ToolError, match="bus"):
+        bs.parse_structural_verilog(text.replace(" wire c2;", " wire [1:0] c2;"))
+
+
+def test_real_schematic_and_kit_spice_have_the_block_cells():
+    ports = bs.subckt_ports(bs.kit_spice(SPEC).read_text(errors="replace"))
+    ports.update(bs.subckt_ports(flow.load_cell(*flow.CELL, SPEC).schematic.read_text()))
+    assert ports[CELL] == SPEC["template"]["pins"]
+    for c in (LIM["inverter"], SPEC["library"]["tap_cell"]):
+        assert c in ports
+
+
+def test_reference_takes_the_layout_port_order(tmp_path):
+    nl_path = CASES / "pg_netlist.v"
+    order = ["VDD", "VSS", "ain", "aout", "rin", "rout"]
+    ref = bs.reference_spice(nl_path, tmp_path, SPEC, port_order=order)
+    assert f".subckt dicelo_muller3 {' '.join(order)}" in ref.read_text().splitlines()
+    with pytest.raises(ToolError, match="ports differ"):
+        bs.reference_spice(nl_path, tmp_path, SPEC, port_order=order[:-1] + ["other"])
+
+
+# --- Magic DRC limit ------------------------------------------------------------------------------
+
+def test_magic_drc_limit_inside_and_past():
+    n = LIM["magic_drc_max"]
+    assert bs.judge_magic_drc({"total": n, "tiles": n, "rules": {}}, SPEC) == []
+    assert len(bs.judge_magic_drc({"total": n + 1, "tiles": n, "rules": {"x": 1}}, SPEC)) == 1
+    assert len(bs.judge_magic_drc({"total": n, "tiles": n + 1, "rules": {}}, SPEC)) == 1
+
+
+def test_magic_drc_result_without_counts_fails():
+    assert bs.judge_magic_drc({"rules": {}}, SPEC)
+    assert bs.judge_magic_drc(None, SPEC)
+
+
+# --- one real flow run and its sign-off --------------------------------------------------------
+# The flow runs once per test session into build/block/pytest_flow (about two minutes on
+# FLOW_CORES cores); the sign-off into build/block/pytest_signoff.
+
+FLOW_CORES = 2
+
+
+@pytest.fixture(scope="module")
+def routed():
+    from dicelo import paths
+    return flow.run_block(FLOW_CORES, paths.step_dir("block", "pytest_flow"), SPEC)
+
+
+@pytest.fixture(scope="module")
+def signed(routed):
+    from dicelo import paths
+    return bs.signoff_block(routed, paths.step_dir("block", "pytest_signoff"), SPEC)
+
+
+def test_flow_routes_the_block_clean(routed):
+    for k, lk in flow.ROUTE_LIMITS.items():
+        assert routed[k] <= LIM[lk]
+    flow.check_kept(routed["instances"], SPEC)
+    taps = [i for i, m in routed["instances"].items() if m == SPEC["library"]["tap_cell"]]
+    assert routed["gds"].stat().st_size > 0 and routed["wall_s"] > 0
+    assert taps == []            # 6_final.v leaves physical cells out; the GDS has them
+
+
+def test_signoff_passes(signed):
+    assert signed["magic_drc"]["total"] == 0 and signed["magic_drc"]["tiles"] == 0
+    assert signed["klayout_drc"]["total"] == 0
+    assert signed["klayout_drc"]["rules_run"] >= SPEC["klayout_drc"]["min_rules_run"]
+    assert signed["lvs"]["verdict"]["match"]
+    s = signed["sta"]
+    assert set(s["spef"]) == set(SPEC["corners"])
+    for c in SPEC["corners"]:
+        assert s["corners"][c]["setup_slack_ns"] >= LIM["sta_setup_slack_min_ns"]
+    assert signed["wall_s"] > 0
+
+
+def test_routed_netlist_has_tap_cells_for_lvs(signed):
+    pg = bs.parse_structural_verilog(Path(signed["lvs"]["pg_verilog"]).read_text())
+    masters = [m for m, _, _ in pg["instances"]]
+    assert masters.count(SPEC["library"]["tap_cell"]) > 0
+    assert masters.count(CELL) == LIM["stages"]
+
+
+def _copy_gds(routed, tmp_path, name, edit):
+    """Deliberate test damage: a copy of the routed GDS changed by `edit(layout, top)`."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(routed["gds"]))
+    edit(ly, ly.cell(routed["design"]))
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _drop_taps(ly, top):
+    """Deliberate test damage: every tap cell instance removed from the block."""
+    tap = ly.cell(SPEC["library"]["tap_cell"]).cell_index()
+    gone = [i for i in top.each_inst() if i.cell_index == tap]
+    assert gone
+    for i in gone:
+        i.delete()
+
+
+def _met1_speck(ly, top):
+    """Deliberate test damage: an isolated 0.1 um square of met1 (68/20) in the block."""
+    import klayout.db as kdb
+    top.shapes(ly.layer(68, 20)).insert(kdb.DBox(10.0, 10.0, 10.1, 10.1))
+
+
+def test_block_without_taps_fails_magic_tap_rules(routed, tmp_path):
+    gds = _copy_gds(routed, tmp_path, "no_taps", _drop_taps)
+    with pytest.raises(bs.SignoffError) as e:
+        bs.magic_drc_gate(gds, routed["design"], tmp_path / "drc", SPEC)
+    assert "LU." in str(e.value)
+
+
+def test_one_met1_speck_fails_magic_and_klayout(routed, tmp_path):
+    gds = _copy_gds(routed, tmp_path, "speck", _met1_speck)
+    with pytest.raises(bs.SignoffError, match="met1"):
+        bs.magic_drc_gate(gds, routed["design"], tmp_path / "drc", SPEC)
+    with pytest.raises(bs.SignoffError, match="m1"):
+        bs.klayout_gate(gds, routed["design"], tmp_path / "kl", SPEC)
+
+
+def _swap_ab(text: str, inst: str) -> str:
+    """Deliberate test damage: the nets on pins A and B of one C-element swapped in the
+    reference netlist."""
+    lines = text.splitlines()
+    for k, ln in enumerate(lines):
+        t = ln.split()
+        if t and t[0] == f"X{inst}" and t[-1] == CELL:
+            t[1], t[2] = t[2], t[1]
+            lines[k] = " ".join(t)
+            return "\n".join(lines) + "\n"
+    raise AssertionError(f"no X{inst}")
+
+
+def test_reference_with_swapped_inputs_fails_lvs(signed, tmp_path):
+    from dicelo import lvs
+    lay = signed["lvs"]["layout_spice"]
+    bad = tmp_path / "swapped.spice"
+    bad.write_text(_swap_ab(Path(signed["lvs"]["reference"]).read_text(), "c_2"))
+    top = SPEC["block"]["design"]
+    with pytest.raises(lvs.LvsFail):
+        lvs.netgen_lvs(lay, top, bad, top, tmp_path / "netgen")
+
+
+def test_missing_gds_fails_signoff(routed, tmp_path):
+    res = dict(routed, gds=tmp_path / "absent.gds")
+    with pytest.raises(ToolError, match="missing or empty routed GDS"):
+        bs.signoff_block(res, tmp_path, SPEC)

@@ -1,0 +1,412 @@
+"""Functional simulation gate (dicelo/funcsim.py).
+
+Most tests run the real gate (real Icarus runs of a model generated from
+tests/cases/funcsim/arcs_tt.lib) with dicelo.ngspice.simulate replaced by a stand-in that
+writes an ideal wrdata file, optionally with planted values, and reads it with the real
+dicelo.ngspice.read_wrdata. The tests named test_ngspice_* run ngspice on the hand-written
+schematic and on damaged copies of it (tests/cases/funcsim/*.patch)."""
+from __future__ import annotations
+
+import copy
+import dataclasses
+import json
+import os
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dicelo import ROOT, funcsim, ngspice
+from dicelo.spec import load_cell, load_spec
+from dicelo.tools import ToolError
+from dicelo.verilog_model import write_model
+
+CASES = ROOT / "tests" / "cases" / "funcsim"
+SPEC = load_spec()
+CELL = load_cell("c2s", 1, SPEC)
+CORNERS = ["tt", "ss"]
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory) -> Path:
+    """The cell's model with the delays of the hand-written Liberty fragment (the committed
+    model is checked in tests/test_verilog_model.py)."""
+    d = tmp_path_factory.mktemp("model")
+    return write_model(CELL, SPEC, CASES / "arcs_tt.lib", d / f"{CELL.name}.v")
+
+
+# --------------------------------------------------------------------------------------------
+# Stimulus
+
+def c_element(a: int, b: int, y: int) -> int:
+    """Reference written here, independent of the next_state parser."""
+    return 1 if (a and b) else 0 if not (a or b) else y
+
+
+def test_stimulus_takes_every_edge_from_every_state():
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    want_states = {(0, 0, 0), (0, 1, 0), (1, 0, 0), (1, 1, 1), (0, 1, 1), (1, 0, 1)}
+    assert set(stim.states) == want_states
+    assert set(stim.holds) == {(1, 0, 0), (0, 1, 0), (1, 0, 1), (0, 1, 1)}
+    # replay the vectors with the reference and collect the edges they take
+    assert stim.steps[0].inputs == (0, 0) and stim.steps[0].expected == 0
+    state = (0, 0, 0)
+    taken = set()
+    for prev, step in zip(stim.steps, stim.steps[1:]):
+        flips = [k for k in range(2) if prev.inputs[k] != step.inputs[k]]
+        assert len(flips) == 1, f"{prev.inputs} -> {step.inputs} is not a single-input change"
+        y = c_element(*step.inputs, state[2])
+        assert step.expected == y
+        taken.add((state, "AB"[flips[0]]))
+        state = step.inputs + (y,)
+    every_edge = {(s, pin) for s in want_states for pin in "AB"}
+    assert taken == every_edge
+    assert len(every_edge) == 12
+    # both hold states are visited: A != B with Y = 0 and with Y = 1
+    visited = {st.inputs + (st.expected,) for st in stim.steps}
+    assert {(1, 0, 0), (0, 1, 0)} & visited and {(1, 0, 1), (0, 1, 1)} & visited
+
+
+def test_stimulus_follows_next_state_expression():
+    and2 = dataclasses.replace(CELL, next_state="A & B")
+    stim = funcsim.build_stimulus(and2, SPEC)
+    assert set(stim.states) == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (1, 1, 1)}
+    assert stim.holds == []
+    assert all(s.expected == (s.inputs[0] & s.inputs[1]) for s in stim.steps)
+
+
+@pytest.mark.parametrize("expr", ["A & Q", "A & & B", "", "(A | B", "~Y"])
+def test_bad_next_state_fails(expr):
+    with pytest.raises(ToolError):
+        funcsim.build_stimulus(dataclasses.replace(CELL, next_state=expr), SPEC)
+
+
+# --------------------------------------------------------------------------------------------
+# Sampling thresholds and sample time
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_thresholds_each_side(corner):
+    vdd = SPEC["corners"][corner]["vdd"]
+    lo, hi = SPEC["funcsim"]["low_frac"], SPEC["funcsim"]["high_frac"]
+    assert funcsim.classify((lo - 0.01) * vdd, vdd, SPEC) == 0       # 0.19 VDD: a 0
+    assert funcsim.classify((lo + 0.01) * vdd, vdd, SPEC) is None    # 0.21 VDD: an error
+    assert funcsim.classify((hi - 0.01) * vdd, vdd, SPEC) is None    # 0.79 VDD: an error
+    assert funcsim.classify((hi + 0.01) * vdd, vdd, SPEC) == 1       # 0.81 VDD: a 1
+    assert funcsim.classify(float("nan"), vdd, SPEC) is None
+
+
+def test_sample_time_limits():
+    spec = copy.deepcopy(SPEC)
+    T, r = spec["funcsim"]["step_period_ns"], funcsim.ramp_ns(spec)
+    for s, ok in ((T - r - 0.001, True), (T - r + 0.001, False), (0.001, True), (0.0, False)):
+        spec["funcsim"]["sample_before_end_ns"] = s
+        if ok:
+            assert funcsim.sample_times_ns(3, spec)[-1] == pytest.approx(3 * T - s)
+        else:
+            with pytest.raises(funcsim.GateFail):
+                funcsim.sample_times_ns(3, spec)
+
+
+# --------------------------------------------------------------------------------------------
+# The gate with a stand-in for ngspice
+
+def ideal_columns(stim, vdd: float, spec: dict) -> dict[str, list[tuple[float, float]]]:
+    """Per vector, (time s, volts) points that hold each step's ideal value from 0.2 ns into
+    the step to 1 ps before its end (the sample time lies between)."""
+    T = spec["funcsim"]["step_period_ns"] * 1e-9
+    cols = {}
+    names = [n.upper() for n in stim.inputs + [stim.output]]
+    for v in funcsim.spice_vectors(stim):
+        pts = []
+        for j, step in enumerate(stim.steps):
+            node = v[2:-1]
+            if node in names:
+                val = (list(step.inputs) + [step.expected])[names.index(node)]
+            else:
+                val = stim.holds[int(node[2:])][-1]
+            t0 = 0.0 if j == 0 else j * T + 0.2e-9
+            pts += [(t0, val * vdd), ((j + 1) * T - 1e-12, val * vdd)]
+        cols[v] = pts
+    return cols
+
+
+def fake_simulate(plant: dict | None = None, text: str | None = None):
+    """A stand-in for dicelo.ngspice.simulate. `plant` maps (corner, vector, step) to the
+    volts both points of that step get; `text` replaces the whole data file."""
+    plant = plant or {}
+
+    def simulate(deck, run_dir, name="sim", vectors=None, timeout=3600):
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        (run_dir / f"{name}.cir").write_text(deck)
+        corner = name.removeprefix("funcsim_")
+        stim = funcsim.build_stimulus(CELL, SPEC)
+        cols = ideal_columns(stim, SPEC["corners"][corner]["vdd"], SPEC)
+        for (c, vec, j), volts in plant.items():
+            if c == corner:
+                cols[vec][2 * j] = (cols[vec][2 * j][0], volts)
+                cols[vec][2 * j + 1] = (cols[vec][2 * j + 1][0], volts)
+        data = run_dir / f"{name}.data"
+        if text is not None:
+            data.write_text(text)
+        else:
+            rows = []
+            for i in range(len(cols[vectors[0]])):
+                rows.append(" ".join(f"{cols[v][i][0]:.9e} {cols[v][i][1]:.9e}" for v in vectors))
+            data.write_text("\n".join(rows) + "\n")
+        return ngspice.read_wrdata(data, vectors)
+    return simulate
+
+
+def gate(tmp_path, model, monkeypatch, corners=CORNERS, **kw):
+    monkeypatch.setattr(funcsim.ngspice, "simulate", fake_simulate(**kw))
+    return funcsim.check_function(CELL.schematic, CELL, corners, tmp_path / "run", model=model,
+                                  spec=SPEC)
+
+
+def test_ideal_data_passes_and_reports(tmp_path, model, monkeypatch):
+    out = gate(tmp_path, model, monkeypatch)
+    assert out["verdict"] == "PASS"
+    n = len(funcsim.build_stimulus(CELL, SPEC).steps)
+    for c in CORNERS:
+        r = out["corners"][c]
+        assert r["steps"] == n and r["mismatches"] == [] and r["errors"] == []
+        assert [h["held"] for h in r["holds"]] == [True] * 4
+        assert r["wall_s"] >= 0
+    assert set(out["verilog"]) == {"plain", "power_pins"}
+    rep = json.loads((tmp_path / "run" / "funcsim_report.json").read_text())
+    assert rep["verdict"] == "PASS" and set(rep["corners"]) == set(CORNERS)
+
+
+def first_step(stim, y: int) -> int:
+    return next(j for j, s in enumerate(stim.steps) if s.expected == y)
+
+
+@pytest.mark.parametrize("bad", CORNERS)
+def test_one_corner_one_step_differs(tmp_path, model, monkeypatch, bad):
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    j = first_step(stim, 1)
+    good = [c for c in CORNERS if c != bad][0]
+    with pytest.raises(funcsim.GateFail) as ei:
+        gate(tmp_path, model, monkeypatch, plant={(bad, "v(Y)", j): 0.0})
+    msg = str(ei.value)
+    assert f"failed at corner(s) {bad}\n" in msg and f"corner {good}:" not in msg
+    res = ei.value.results["corners"]
+    assert [m["step"] for m in res[bad]["mismatches"]] == [j]
+    assert res[good]["mismatches"] == []
+    rep = json.loads((tmp_path / "run" / "funcsim_report.json").read_text())
+    assert rep["verdict"] == "FAIL"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("frac_from_limit, passes", [(-0.01, True), (+0.01, False)])
+def test_low_threshold_through_gate(tmp_path, model, monkeypatch, corner, frac_from_limit, passes):
+    """A 0 sampled at 0.19 VDD passes; at 0.21 VDD it is an error that fails the gate."""
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    j = first_step(stim, 0)
+    vdd = SPEC["corners"][corner]["vdd"]
+    v = (SPEC["funcsim"]["low_frac"] + frac_from_limit) * vdd
+    if passes:
+        gate(tmp_path, model, monkeypatch, plant={(corner, "v(Y)", j): v})
+    else:
+        with pytest.raises(funcsim.GateFail, match=f"failed at corner\\(s\\) {corner}\n"):
+            gate(tmp_path, model, monkeypatch, plant={(corner, "v(Y)", j): v})
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("frac_from_limit, passes", [(+0.01, True), (-0.01, False)])
+def test_high_threshold_through_gate(tmp_path, model, monkeypatch, corner, frac_from_limit, passes):
+    """A 1 sampled at 0.81 VDD passes; at 0.79 VDD it is an error that fails the gate."""
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    j = first_step(stim, 1)
+    vdd = SPEC["corners"][corner]["vdd"]
+    v = (SPEC["funcsim"]["high_frac"] + frac_from_limit) * vdd
+    if passes:
+        gate(tmp_path, model, monkeypatch, plant={(corner, "v(Y)", j): v})
+    else:
+        with pytest.raises(funcsim.GateFail, match=f"failed at corner\\(s\\) {corner}\n"):
+            gate(tmp_path, model, monkeypatch, plant={(corner, "v(Y)", j): v})
+
+
+def test_one_hold_state_lost_at_one_corner(tmp_path, model, monkeypatch):
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    k = stim.holds.index((0, 1, 1))
+    with pytest.raises(funcsim.GateFail) as ei:
+        gate(tmp_path, model, monkeypatch, plant={("ss", f"v(HY{k})", 5): 0.0})
+    assert "failed at corner(s) ss\n" in str(ei.value)
+    holds = ei.value.results["corners"]["ss"]["holds"]
+    assert [h["held"] for h in holds] == [i != k for i in range(len(holds))]
+    assert holds[k]["state"] == "A=0 B=1 Y=1" and holds[k]["failed_steps"] == [5]
+    assert ei.value.results["corners"]["tt"]["hold_failures"] == []
+
+
+def test_bench_input_off_its_vector_fails(tmp_path, model, monkeypatch):
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    j = next(j for j, s in enumerate(stim.steps) if s.inputs[0] == 1)
+    with pytest.raises(funcsim.GateFail, match="bench input A"):
+        gate(tmp_path, model, monkeypatch, plant={("tt", "v(A)", j): 0.0})
+
+
+@pytest.mark.parametrize("text", ["", "0.0 garbled\n", "1e-9 0 1e-9 0\n",
+                                  "0 0 0 0 0 0 0 0 0 0 0 0 0 0\n1e-9 0 1e-9 0 1e-9 0 1e-9 0 "
+                                  "1e-9 0 1e-9 0 1e-9 0\n"])
+def test_garbled_empty_or_short_data_fails(tmp_path, model, monkeypatch, text):
+    """Empty file, unparsed line, wrong column count, data ending before the last sample."""
+    with pytest.raises(funcsim.GateFail, match="corner tt"):
+        gate(tmp_path, model, monkeypatch, corners=["tt"], text=text)
+
+
+# --------------------------------------------------------------------------------------------
+# Cannot run: never a pass
+
+def path_without(tmp_path: Path, missing: str) -> str:
+    d = tmp_path / "bin"
+    d.mkdir()
+    for exe in ("ngspice", "iverilog", "vvp"):
+        if exe != missing:
+            os.symlink(shutil.which(exe), d / exe)
+    return str(d)
+
+
+@pytest.mark.parametrize("missing", ["iverilog", "vvp", "ngspice"])
+def test_missing_tool_fails(tmp_path, model, monkeypatch, missing):
+    monkeypatch.setenv("PATH", path_without(tmp_path, missing))
+    with pytest.raises(ToolError, match=missing):
+        funcsim.check_function(CELL.schematic, CELL, CORNERS, tmp_path / "run", model=model)
+
+
+def test_wrong_kit_fails(tmp_path, model):
+    spec = copy.deepcopy(SPEC)
+    spec["library"]["pdk"] = "nokit"
+    with pytest.raises(funcsim.GateFail, match="nokit"):
+        funcsim.check_function(CELL.schematic, CELL, CORNERS, tmp_path / "run", model=model, spec=spec)
+
+
+def test_ngspice_time_out_fails(tmp_path, model, monkeypatch):
+    """A run longer than [funcsim] timeout_s fails (ngspice alone takes seconds to load the
+    kit's models, so a 1 s limit is passed at the first corner)."""
+    spec = copy.deepcopy(SPEC)
+    spec["funcsim"]["timeout_s"] = 1.0
+    monkeypatch.setattr(funcsim, "run_verilog", lambda *a, **k: {
+        "y": [s.expected for s in funcsim.build_stimulus(CELL, SPEC).steps], "wall_s": 0})
+    with pytest.raises(funcsim.GateFail, match="corner tt: .*timed out"):
+        funcsim.check_function(CELL.schematic, CELL, ["tt"], tmp_path / "run", model=model, spec=spec)
+
+
+@pytest.mark.parametrize("corners", [[], ["tt", "nocorner"]])
+def test_bad_corner_list_fails(tmp_path, model, corners):
+    with pytest.raises(funcsim.GateFail):
+        funcsim.check_function(CELL.schematic, CELL, corners, tmp_path / "run", model=model)
+
+
+def test_missing_netlist_or_model_fails(tmp_path, model):
+    with pytest.raises(ToolError, match="cell netlist"):
+        funcsim.check_function(tmp_path / "none.spice", CELL, ["tt"], tmp_path / "r1", model=model)
+    with pytest.raises(ToolError, match="Verilog model"):
+        funcsim.check_function(CELL.schematic, CELL, ["tt"], tmp_path / "r2", model=tmp_path / "none.v")
+
+
+def test_netlist_without_cell_or_with_other_ports_fails(tmp_path, model):
+    text = CELL.schematic.read_text()
+    other = tmp_path / "other.spice"
+    other.write_text(text.replace(f".subckt {CELL.name}", ".subckt some_other_cell"))
+    with pytest.raises(funcsim.GateFail, match="no .subckt"):
+        funcsim.check_function(other, CELL, ["tt"], tmp_path / "r1", model=model)
+    ports = tmp_path / "ports.spice"
+    ports.write_text(text.replace("A B Y VPWR VGND VPB VNB", "A B Z VPWR VGND VPB VNB"))
+    with pytest.raises(funcsim.GateFail, match="ports"):
+        funcsim.check_function(ports, CELL, ["tt"], tmp_path / "r2", model=model)
+
+
+def test_model_off_next_state_fails_before_ngspice(tmp_path, model, monkeypatch):
+    # Deliberate test bug, applied to a copy of the model: the UDP forgets Y = 1 when
+    # A = 1, B = 0.
+    bad = tmp_path / "bad.v"
+    text = model.read_text()
+    assert text.count("1 0 : 1 : 1 ;") == 1
+    bad.write_text(text.replace("1 0 : 1 : 1 ;", "1 0 : 1 : 0 ;"))
+
+    def no_ngspice(*a, **k):
+        raise AssertionError("ngspice must not run")
+    monkeypatch.setattr(funcsim.ngspice, "simulate", no_ngspice)
+    with pytest.raises(funcsim.GateFail, match="differs from next_state"):
+        funcsim.check_function(CELL.schematic, CELL, ["tt"], tmp_path / "run", model=bad)
+
+
+@pytest.mark.parametrize("log, ok", [
+    ("SAMPLE 0 0\nSAMPLE 1 1\nDONE 2\n", True),
+    ("SAMPLE 0 0\nDONE 2\n", False),                    # a step missing
+    ("SAMPLE 0 0\nSAMPLE 1 1\n", False),                # no DONE line
+    ("SAMPLE 0 0\nSAMPLE 0 1\nSAMPLE 1 1\nDONE 2\n", False),   # a step twice
+    ("SAMPLE 0 0\nSAMPLE one 1\nSAMPLE 1 1\nDONE 2\n", False),  # unreadable
+])
+def test_parse_vvp(log, ok):
+    if ok:
+        assert funcsim.parse_vvp(log, 2) == [0, 1]
+    else:
+        with pytest.raises(funcsim.GateFail):
+            funcsim.parse_vvp(log, 2)
+
+
+def test_parse_vvp_x_is_not_a_value():
+    assert funcsim.parse_vvp("SAMPLE 0 x\nSAMPLE 1 z\nDONE 2\n", 2) == [None, None]
+
+
+def test_deck_holds_every_hold_state():
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    deck = funcsim.spice_deck(CELL.schematic, CELL, stim, "ss", SPEC)
+    assert deck.count(f" {CELL.name}\n") == 1 + len(stim.holds)
+    assert re.search(r"^\.nodeset v\(HY0\)=0 v\(HY1\)=0 v\(HY2\)=1\.6 v\(HY3\)=1\.6$", deck, re.M)
+    assert ".temp 100" in deck and " ss\n" in deck
+    assert "XH2 0 VPWR_T HY2 VPWR_T 0 VPWR_T 0" in deck       # A=0 B=1 Y=1
+
+
+# --------------------------------------------------------------------------------------------
+# ngspice runs
+
+def apply_patch(text: str, patch: Path) -> str:
+    """Apply a unified diff's hunks by content (each hunk's old lines must occur once)."""
+    lines = patch.read_text().splitlines()
+    start = next(i for i, ln in enumerate(lines) if ln.startswith("--- "))
+    hunks, cur = [], None
+    for ln in lines[start + 2:]:
+        if ln.startswith("@@"):
+            cur = ([], [])
+            hunks.append(cur)
+        elif cur is not None and ln[:1] in (" ", "-", "+"):
+            if ln[0] in " -":
+                cur[0].append(ln[1:])
+            if ln[0] in " +":
+                cur[1].append(ln[1:])
+    assert hunks
+    for old, new in hunks:
+        a, b = "\n".join(old) + "\n", "\n".join(new) + "\n"
+        assert text.count(a) == 1, f"{patch.name} does not apply"
+        text = text.replace(a, b)
+    return text
+
+
+def test_ngspice_real_cell_passes_tt_and_ss(tmp_path):
+    """The gate as sign-off runs it, with the committed model, on the hand-written schematic
+    (the extraction with parasitic C is under build/ and not in a fresh clone)."""
+    out = funcsim.check_function(CELL.schematic, CELL, CORNERS, tmp_path / "run")
+    assert out["model"] == str(CELL.folder / f"{CELL.name}.v")
+    assert out["verdict"] == "PASS"
+    for c in CORNERS:
+        r = out["corners"][c]
+        assert r["steps"] == 19 and r["mismatches"] == [] and r["errors"] == []
+        assert all(h["held"] for h in r["holds"]) and len(r["holds"]) == 4
+        assert 0 < r["wall_s"] < SPEC["funcsim"]["timeout_s"]
+        assert (tmp_path / "run" / c / ".spiceinit").read_text().count("num_threads=1") == 1
+
+
+@pytest.mark.parametrize("patch, what", [("no_mn5.patch", "hold_failures"),
+                                         ("no_mn2.patch", "mismatches")])
+def test_ngspice_damaged_schematic_fails(tmp_path, model, patch, what):
+    damaged = tmp_path / f"{CELL.name}.spice"
+    damaged.write_text(apply_patch(CELL.schematic.read_text(), CASES / patch))
+    with pytest.raises(funcsim.GateFail, match="failed at corner\\(s\\) tt") as ei:
+        funcsim.check_function(damaged, CELL, ["tt"], tmp_path / "run", model=model)
+    assert ei.value.results["corners"]["tt"][what]
