@@ -36,6 +36,9 @@ class Template:
     track_pitch: int
     nwell_bottom: int
     nwell_overhang: int
+    nsdm_top: int
+    psdm_bottom: int
+    implant_past_edge: int
     gate_l: int = 150
 
     # -- vertical plan -------------------------------------------------------------------
@@ -154,7 +157,9 @@ def template_from_spec(spec: dict, rules: Rules) -> Template:
     return Template(rules=rules, height=t["row_height_nm"], site=t["site_nm"],
                     rail_w=t["rail_width_nm"], li_rail_w=t["li1_rail_width_nm"],
                     track_y0=t["li1_track_y0_nm"], track_pitch=t["li1_track_y_pitch_nm"],
-                    nwell_bottom=t["nwell_bottom_nm"], nwell_overhang=t["nwell_overhang_nm"])
+                    nwell_bottom=t["nwell_bottom_nm"], nwell_overhang=t["nwell_overhang_nm"],
+                    nsdm_top=t["nsdm_top_nm"], psdm_bottom=t["psdm_bottom_nm"],
+                    implant_past_edge=t["implant_past_edge_nm"])
 
 
 # ----------------------------------------------------------------------------------------

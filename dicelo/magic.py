@@ -147,7 +147,7 @@ def write_lef(mag: Path, top: str, out: Path, run_dir: Path) -> Path:
     run_dir = Path(run_dir).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
     script = (f"{_search_path([Path(mag).parent])}\n{_load(mag, top)}"
-              f"lef write {run_dir / top}.lef -hide -pinonly\nputs \"DICELO-LEF-DONE\"")
+              f"lef write {run_dir / top}.lef\nputs \"DICELO-LEF-DONE\"")
     log = run_magic("lef", script, run_dir)
     if "DICELO-LEF-DONE" not in log:
         raise ToolError(f"lef write of {top} did not finish")

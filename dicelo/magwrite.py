@@ -30,6 +30,7 @@ class Drawing:
         self.height = height
         self.rects: dict[str, list[Rect]] = defaultdict(list)
         self.labels: list[tuple[str, Rect, str, int, str]] = []   # layer, rect, text, port, class
+        self.hints: dict[str, Rect] = {}                             # implant drawn by mask hint
 
     def add(self, layer: str, x1: int, y1: int, x2: int, y2: int) -> None:
         if x2 <= x1 or y2 <= y1:
@@ -60,6 +61,8 @@ class Drawing:
             out.append(f"port {port} nsew {cls}")
         out.append("<< properties >>")
         out.append(f"string FIXED_BBOX 0 0 {self.width // 5} {self.height // 5}")
+        for layer, (x1, y1, x2, y2) in sorted(self.hints.items()):
+            out.append(f"string MASKHINTS_{layer} {x1 // 5} {y1 // 5} {x2 // 5} {y2 // 5}")
         out.append("string LEFclass CORE")
         out.append("string LEFsite unithd")
         out.append("string LEFsymmetry X Y R90")
@@ -94,6 +97,10 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
 
     # ---- wells
     dr.add("nwell", -tp.nwell_overhang, tp.nwell_bottom, W + tp.nwell_overhang, H + tp.nwell_overhang)
+    # ---- implants across the whole width, as the kit's rows have them, so that a neighbour's
+    #      implant meets ours at the cell edge (nsdm.1, psdm.1); Magic adds them as mask hints
+    dr.hints["NSDM"] = (0, -tp.implant_past_edge, W, tp.nsdm_top)
+    dr.hints["PSDM"] = (0, tp.psdm_bottom, W, H + tp.implant_past_edge)
     dr.add("pwell", 0, -tp.li_rail_w // 2, W, tp.n_top_max)
 
     # ---- devices: channel rectangles
@@ -189,14 +196,11 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
         dr.add("locali", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
 
     # ---- met1 and mcon
-    m1_hw = lic + r.met1_enclose_mcon
-    m1_hh = lic + r.met1_enclose_mcon_one_dir
+    m1_hw = lic + r.met1_enclose_mcon_one_dir     # via pads wide in x, short in y: the next
+    m1_hh = lic + r.met1_enclose_mcon             # track's met1 stays m1.2 away
     m1_half = r.li_width // 2          # met1 wires as wide as li1 ones: the same track pitch holds
     for (a, b) in rt.m1_edges:
-        if a[0] == b[0]:                 # vertical: as wide as a via pad
-            ra, rb = node_rect(a, m1_hw, m1_hw), node_rect(b, m1_hw, m1_hw)
-        else:
-            ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
+        ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
         dr.add("metal1", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
     for u in rt.vias:
         dr.add("metal1", *node_rect(u, m1_hw, m1_hh))

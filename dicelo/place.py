@@ -19,7 +19,7 @@ from dataclasses import dataclass
 import z3
 
 from .layout import LayoutError, Routing, Template, terminals
-from .route import route
+from .route import route_sat
 from .spec import Cell, Device
 
 
@@ -72,25 +72,31 @@ def min_slots(row: list[Device], cell: Cell) -> int:
     return len(row) + 2 * (runs - 1)
 
 
-def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 40) -> Placement:
+def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6,
+          improve_steps: int = 0) -> Placement:
     """Fewest gate slots at which some placement routes; among the first `per_width`
-    placements the solver gives at that width, the one with the cheapest routing."""
+    placements the solver gives at that width, the one whose first routing is shortest,
+    whose routing is then shortened `improve_steps` times."""
     ndev = [d for d in cell.devices if d.is_n]
     pdev = [d for d in cell.devices if not d.is_n]
     lb = max(min_slots(ndev, cell), min_slots(pdev, cell))
     t0 = time.monotonic()
     tried = 0
+    rails = (cell.supply, cell.ground)
     for slots in range(lb, lb + max_extra_slots + 1):
         best = None
         for pl in _enumerate(cell, tp, slots, per_width):
             tried += 1
             try:
-                pl.routing = route(cell.name, tp, terminals(cell, pl), (cell.supply, cell.ground))
+                pl.routing = route_sat(cell.name, tp, terminals(cell, pl), rails, improve_steps=0)
             except LayoutError:
                 continue
             if best is None or pl.routing.length < best.routing.length:
                 best = pl
         if best is not None:
+            if improve_steps:
+                best.routing = route_sat(cell.name, tp, terminals(cell, best), rails,
+                                         improve_steps=improve_steps)
             best.solve_s = time.monotonic() - t0
             best.tried = tried
             return best
@@ -133,6 +139,10 @@ def _enumerate(cell: Cell, tp: Template, S: int, limit: int):
                     continue
                 # -- abutting devices share a diffusion column: the facing nets must agree
                 opt.add(z3.Implies(x[j.name] == x[i.name] + 1, right(i) == left(j)))
+                # -- and their widths: a step in a shared column cannot keep both poly.4 to
+                #    the narrow gate and poly.7 past the wide one within one contacted pitch
+                if i.w != j.w:
+                    opt.add(x[j.name] != x[i.name] + 1)
                 # -- a diffusion break needs two empty slots (diffusion spacing between the
                 #    two end contacts): a device two slots on has a device between
                 others = [x[k.name] == x[i.name] + 1 for k in row if k is not i and k is not j]

@@ -187,7 +187,8 @@ def _route_order(order, terms, fixed, fixed_edges, cols, tracks, m1_tracks, cost
 
 
 def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, str],
-              costs: RouteCosts = RouteCosts(), improve_steps: int = 4) -> Routing:
+              costs: RouteCosts = RouteCosts(), improve_steps: int = 4,
+              improve_rlimit: int = 20_000_000) -> Routing:
     """The same grid and rules as `route`, solved exactly by z3 (the pad tracks included):
     a routing is found whenever one exists.  Variables: own_<layer>_<c>_<k>_<net> (node),
     e_/m1e_ (edges), via_ (mcon), gt_slot<g> (pad of slot g on the high gate track)."""
@@ -233,16 +234,12 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
         s.add(z3.Implies(v, z3.And(m1own[(e[0], n)], m1own[(e[1], n)])))
     for (u, n), v in via.items():
         s.add(z3.Implies(v, z3.And(own[(u, n)], m1own[(u, n)])))
-    # -- mcon.2: no vias on neighbouring tracks of a column; m1.2: met1 of two nets not on
-    #    neighbouring tracks of a column (a via pad reaches within m1.2 of the next track)
+    # -- mcon.2: no vias on neighbouring tracks of a column (the via's met1 pad is wide in x
+    #    and short in y, so met1 of another net on the next track keeps m1.2)
     for (c, k) in m1_nodes:
         if (c, k + 1) in m1_nodes:
             s.add(z3.Not(z3.And(z3.Or([via[((c, k), n)] for n in sig]),
                                 z3.Or([via[((c, k + 1), n)] for n in sig]))))
-            for a in sig:
-                for b in sig:
-                    if a != b:
-                        s.add(z3.Not(z3.And(m1own[((c, k), a)], m1own[((c, k + 1), b)])))
     # -- diffusion contacts of signal nets own their node
     for (row, c), net in term.contacts.items():
         if net in sig:
@@ -287,10 +284,12 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
         raise LayoutError(f"in-cell routing of {cell_name}: solver says "
                           f"{'no routing exists' if res == z3.unsat else 'undecided'}")
     m = s.model()
-    # -- shorter routing: tighten the bound a fixed number of times (a count, not a clock)
+    # -- shorter routing: tighten the bound a fixed number of times, each search bounded by
+    #    z3's resource count (a count, not a clock); an undecided step ends the search
+    s.set("rlimit", improve_rlimit)
     for _ in range(improve_steps):
         s.push()
-        s.add(length < m.eval(length).as_long())
+        s.add(length < m.eval(length, model_completion=True).as_long())
         if s.check() != z3.sat:
             s.pop()
             break
@@ -298,14 +297,57 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
         s.pop()
 
     def true(v):
-        return z3.is_true(m.eval(v))
-    r_edges = {e: n for (e, n), v in use.items() if true(v)}
-    r_m1 = {e: n for (e, n), v in m1use.items() if true(v)}
-    r_via = {u: n for (u, n), v in via.items() if true(v)}
+        return z3.is_true(m.eval(v, model_completion=True))
+    gate_track = {g: (hi_t if true(gt[g]) else lo_t) for g in term.gates}
+    # -- keep, per net, a spanning tree of what the solver used, then drop branches that
+    #    lead to no terminal (the solver is not asked for the shortest routing)
+    r_edges, r_m1, r_via = {}, {}, {}
+    for n in sig:
+        li_e = [e for e in li_edges if true(use[(e, n)])]
+        m1_e = [e for e in m1_edges if true(m1use[(e, n)])]
+        vs = [u for u in m1_nodes if true(via[(u, n)])]
+        pads = {(((g, gate_track[g]), (g + 1, gate_track[g]))) for g, m_ in term.gates.items() if m_ == n}
+        terminals_ = {("li",) + u for e in pads for u in e}
+        terminals_ |= {("li", c, ktrack[row]) for (row, c), m_ in term.contacts.items() if m_ == n}
+        graph: dict = {}
+        links = [(("li",) + a, ("li",) + b, ("li", e)) for e in li_e for a, b in [e]]
+        links += [(("m1",) + a, ("m1",) + b, ("m1", e)) for e in m1_e for a, b in [e]]
+        links += [(("li",) + u, ("m1",) + u, ("via", u)) for u in vs]
+        for a, b, tag in links:
+            graph.setdefault(a, []).append((b, tag))
+            graph.setdefault(b, []).append((a, tag))
+        start = sorted(terminals_)[0]
+        seen, tree = {start}, []
+        queue = [start]
+        for a in queue:                       # breadth-first spanning tree
+            for b, tag in sorted(graph.get(a, [])):
+                if b not in seen:
+                    seen.add(b)
+                    tree.append((a, b, tag))
+                    queue.append(b)
+        missing = terminals_ - seen
+        if missing:
+            raise LayoutError(f"in-cell routing of {cell_name}: net {n} leaves {sorted(missing)} "
+                              f"unconnected")
+        keep = list(tree)
+        while True:                           # drop leaves that are not terminals
+            deg: dict = {}
+            for a, b, _ in keep:
+                deg[a] = deg.get(a, 0) + 1
+                deg[b] = deg.get(b, 0) + 1
+            drop = {u for u, d in deg.items() if d == 1 and u not in terminals_}
+            if not drop:
+                break
+            keep = [t for t in keep if t[0] not in drop and t[1] not in drop]
+        for a, b, (kind, x) in keep:
+            {"li": r_edges, "m1": r_m1, "via": r_via}[kind][x] = n
+        for e in pads:
+            r_edges[e] = n
     needed = {u for e in r_edges for u in e} | set(r_via)
-    r_own = {u: n for (u, n), v in own.items() if true(v) and u in needed}
+    r_own = {u: r_edges.get(next((e for e in r_edges if u in e), None)) for u in needed}
+    r_own.update({u: n for u, n in r_via.items()})
     for (row, c), net in term.contacts.items():
         r_own[(c, ktrack[row])] = net
-    return Routing(gate_track={g: (hi_t if true(gt[g]) else lo_t) for g in term.gates},
-                   own=r_own, edges=r_edges, m1_edges=r_m1, vias=r_via,
-                   length=m.eval(length).as_long())
+    total = (len(r_edges) * costs.li + len(r_m1) * costs.m1 + len(r_via) * costs.via)
+    return Routing(gate_track=gate_track, own=r_own, edges=r_edges, m1_edges=r_m1, vias=r_via,
+                   length=total)

@@ -16,6 +16,6 @@ XMP3 Yb A pb VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP4 Yb B pb VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XMP5 pb Y VPWR VPB sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * output inverter
-XMN6 Y Yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.52 l=0.15
+XMN6 Y Yb VGND VNB sky130_fd_pr__nfet_01v8 w=0.55 l=0.15
 XMP6 Y Yb VPWR VPB sky130_fd_pr__pfet_01v8 w=0.63 l=0.15
 .ends

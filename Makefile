@@ -1,0 +1,33 @@
+# Dicelo: two commands do all set-up on a fresh machine.
+#   make build   the main job: every cell from source to sign-off, the routed block, the report
+#   make test    the build, then the tests (CI runs this through .ci/run)
+PYTHON ?= python3
+VENV   := .venv
+PY     := $(VENV)/bin/python
+CORES  ?= $(shell nproc)
+JOBS   ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && echo 6 || echo $$n)
+
+.PHONY: setup build test views clean
+
+setup: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+build: setup
+	$(PY) -m dicelo.build --cores $(CORES)
+
+# rewrite the committed LEF, Liberty and Verilog model from a fresh build
+views: setup
+	$(PY) -m dicelo.build --cores $(CORES) --update-views
+
+test: setup
+	$(PY) -m dicelo.build --cores $(CORES); b=$$?; \
+	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) tests; t=$$?; \
+	[ $$t -eq 5 ] && { echo "pytest ran no test"; t=1; }; \
+	echo "build exit $$b, tests exit $$t"; [ $$b -eq 0 ] && [ $$t -eq 0 ]
+
+clean:
+	rm -rf build

@@ -1,0 +1,283 @@
+"""The main job: every cell from its source through layout and each sign-off gate, the routed
+block, the report and the unmet list.
+
+    python -m dicelo.build                 # build and check; exit 1 on any miss
+    python -m dicelo.build --update-views  # also rewrite the committed LEF, Liberty, model
+
+Each step writes into build/<cell>/<step>/ and is timed; the report gives each step's wall
+time.  A step that cannot run is a miss, never a pass."""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import platform
+import subprocess
+import sys
+import time
+import traceback
+from pathlib import Path
+
+from . import ROOT, paths
+from .contexts import contexts
+from .layout import template_from_spec
+from .lvs import netgen_lvs
+from .magic import drc_full, extract, write_gds, write_lef
+from .magwrite import draw, write_mag
+from .place import place
+from .rules import load_rules
+from .spec import Cell, all_cells, load_spec
+from .tools import ToolError
+
+
+class GateFail(ToolError):
+    pass
+
+
+class Steps:
+    """Runs named steps, times them, and keeps going past a miss only where later steps do
+    not depend on the failed one."""
+
+    def __init__(self):
+        self.rows: list[dict] = []
+
+    def run(self, name: str, fn, *a, **kw):
+        t0 = time.monotonic()
+        row = {"step": name, "ok": False, "wall_s": None, "detail": ""}
+        self.rows.append(row)
+        print(f"[dicelo] {name} ...", flush=True)
+        try:
+            out = fn(*a, **kw)
+            row["ok"] = True
+            return out
+        except Exception as e:          # every failure is recorded as a miss
+            row["detail"] = f"{type(e).__name__}: {e}"
+            print(f"[dicelo] {name}: MISS\n{row['detail']}", flush=True)
+            if not isinstance(e, ToolError):
+                traceback.print_exc()
+            raise
+        finally:
+            row["wall_s"] = round(time.monotonic() - t0, 1)
+            print(f"[dicelo] {name}: {'ok' if row['ok'] else 'MISS'} ({row['wall_s']} s)", flush=True)
+
+    @property
+    def failed(self) -> list[dict]:
+        return [r for r in self.rows if not r["ok"]]
+
+
+# --------------------------------------------------------------------------------- steps
+def step_layout(cell: Cell, spec: dict) -> dict:
+    tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
+    pl = place(cell, tp)
+    dr = draw(cell, tp, pl)
+    mag = write_mag(dr, paths.mag_path(cell.name))
+    summary = {"cell": cell.name, "width_nm": dr.width, "height_nm": dr.height,
+               "gate_slots": pl.slots, "placements_tried": pl.tried,
+               "slot": pl.slot, "flipped": pl.flipped,
+               "gate_track": {str(k): v for k, v in pl.routing.gate_track.items()},
+               "li1_edges": len(pl.routing.edges), "met1_edges": len(pl.routing.m1_edges),
+               "mcon": len(pl.routing.vias), "solve_s": round(pl.solve_s, 1)}
+    (mag.parent / "layout.json").write_text(json.dumps(summary, indent=1))
+    return {"mag": mag, "summary": summary}
+
+
+def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
+    ctx = contexts(cell.name, mag, paths.step_dir(cell.name, "contexts"), spec)
+    out = {}
+    for k, p in ctx.items():
+        r = drc_full(p, p.stem, paths.step_dir(cell.name, f"drc_magic_{k}"), search=[mag.parent])
+        out[k] = r
+        if r["rules"] or r["tiles"]:
+            raise GateFail(f"Magic DRC (full) on {k}: {r['rules']} ({r['tiles']} tiles)")
+    return {"contexts": {k: str(v) for k, v in ctx.items()}, "results": out}
+
+
+def step_klayout_drc(cell: Cell, mag: Path, spec: dict) -> dict:
+    from .klayout_drc import check_klayout_drc, klayout_drc
+    ctx_dir = paths.step_dir(cell.name, "contexts")
+    out = {}
+    for k in ("taps", "array"):
+        ctx = ctx_dir / f"ctx_{k}_{cell.name}.mag"
+        gds = write_gds(ctx, ctx.stem, paths.step_dir(cell.name, "contexts_gds") / f"{ctx.stem}.gds",
+                        paths.step_dir(cell.name, f"gds_{k}"), search=[mag.parent])
+        r = klayout_drc(gds, ctx.stem, paths.step_dir(cell.name, f"drc_klayout_{k}"))
+        check_klayout_drc(r, spec)
+        out[k] = {"rules_run": r["rules_run"], "total": r["total"]}
+    return out
+
+
+def step_lvs(cell: Cell, mag: Path) -> dict:
+    sp = extract(mag, cell.name, paths.extracted_spice(cell.name).parent, parasitics=False)
+    return netgen_lvs(sp, cell.name, cell.schematic, cell.name, paths.step_dir(cell.name, "lvs"),
+                      ports=cell.ports)
+
+
+def step_lef(cell: Cell, mag: Path, update: bool) -> dict:
+    new = write_lef(mag, cell.name, paths.step_dir(cell.name, "lef") / f"{cell.name}.lef",
+                    paths.step_dir(cell.name, "lef_run"))
+    committed = cell.folder / f"{cell.name}.lef"
+    if update:
+        committed.write_text(new.read_text())
+    from .lefcheck import check_lef
+    check_lef(committed, new, cell)
+    return {"lef": str(committed)}
+
+
+def step_liberty(spec: dict, update: bool, jobs: int) -> dict:
+    from .liberty import gate, regenerate
+    out = {}
+    for corner in spec["corners"]:
+        if update:
+            p = paths.liberty_path(spec["corners"][corner]["liberty_name"], spec["library"]["name"])
+            regenerate(corner, p, spec, "pex", None, None, jobs)
+        miss = gate(corner, spec, "pex", jobs)
+        out[corner] = miss
+        if miss:
+            raise GateFail(f"Liberty check at {corner}: {miss[:5]}")
+    return out
+
+
+def step_model(cell: Cell, spec: dict, update: bool) -> None:
+    from .verilog_model import check_model, write_model
+    if update:
+        write_model(cell, spec)
+    check_model(cell, spec)
+
+
+def step_independent(spec: dict) -> dict:
+    from .charlib import independent_check
+    out = {}
+    for corner in spec["corners"]:
+        miss = independent_check(corner, "pex", spec)
+        out[corner] = miss
+        if miss:
+            raise GateFail(f"independent bench at {corner}: {miss[:5]}")
+    return out
+
+
+def step_funcsim(cell: Cell, spec: dict) -> dict:
+    from .funcsim import check_function
+    return check_function(paths.pex_spice(cell.name), cell, list(spec["corners"]),
+                          paths.step_dir(cell.name, "funcsim"))
+
+
+def step_xor(cell: Cell, spec: dict) -> dict:
+    from .xor import check_xor, xor_against_kit
+    x = xor_against_kit(paths.gds_path(cell.name), cell.name, paths.step_dir(cell.name, "xor"))
+    check_xor(x, spec)
+    return {"compared": x["compared"], "equal": x["equal_cells"]}
+
+
+def step_compare(cell: Cell, spec: dict, width_nm: int, jobs: int) -> dict:
+    from .compare_ref import figures, ratios, reference_figures
+    corners = list(spec["corners"])
+    ours = figures(cell.name, paths.pex_spice(cell.name), corners, spec=spec, jobs=jobs,
+                   width_nm=width_nm)
+    ref = reference_figures(corners, spec=spec, jobs=jobs)
+    return {"ours": ours, "reference": ref, "ratios": ratios(ours, ref)}
+
+
+def step_block(spec: dict, cores: int) -> dict:
+    from .block_signoff import signoff_block
+    from .flow import run_block
+    res = run_block(cores, paths.BUILD / "block" / "flow", spec)
+    sig = signoff_block(res, paths.BUILD / "block" / "signoff", spec)
+    return {"flow": res, "signoff": sig}
+
+
+# --------------------------------------------------------------------------------- main
+def run_name() -> str:
+    try:
+        rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                             text=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
+                               text=True).stdout.strip()
+    except OSError:
+        rev, dirty = "unknown", ""
+    stamp = time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime())
+    return f"{stamp} commit {rev}{'+changes' if dirty else ''} on {platform.node()} ({os.cpu_count()} cores)"
+
+
+def build(update: bool = False, cores: int | None = None, block: bool = True) -> int:
+    spec = load_spec()
+    cores = cores or os.cpu_count() or 2
+    jobs = min(3, cores)
+    steps = Steps()
+    results: dict = {"run": run_name(), "cells": {}, "steps": steps.rows}
+    for cell in all_cells(spec):
+        res: dict = {}
+        results["cells"][cell.name] = res
+        try:
+            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec)
+            res["layout"] = lay["summary"]
+            mag = lay["mag"]
+            steps.run(f"{cell.name}: GDS", write_gds, mag, cell.name, paths.gds_path(cell.name),
+                      paths.step_dir(cell.name, "gds_run"))
+        except Exception:
+            continue
+        # the sign-off steps below depend on the layout only (function on the extraction)
+        for key, label, fn, args in (
+                ("drc_magic", "Magic DRC (full)", step_magic_drc, (cell, mag, spec)),
+                ("drc_klayout", "KLayout DRC (kit deck)", step_klayout_drc, (cell, mag, spec)),
+                ("lvs", "extraction and LVS", step_lvs, (cell, mag)),
+                ("pex", "extraction with parasitic C", extract,
+                 (mag, cell.name, paths.pex_spice(cell.name).parent, True)),
+                ("lef", "LEF", step_lef, (cell, mag, update)),
+                ("funcsim", "function after extraction (tt, ss)", step_funcsim, (cell, spec)),
+                ("xor", "XOR against the kit's cells", step_xor, (cell, spec))):
+            if key == "funcsim" and "pex" not in res:
+                continue
+            try:
+                res[key] = steps.run(f"{cell.name}: {label}", fn, *args)
+            except Exception:
+                pass
+    try:
+        results["liberty"] = steps.run("Liberty (tt, ss) from extraction", step_liberty, spec, update, jobs)
+        for cell in all_cells(spec):
+            steps.run(f"{cell.name}: Verilog model from Liberty", step_model, cell, spec, update)
+        results["independent"] = steps.run("independent bench against Liberty", step_independent, spec)
+    except Exception:
+        pass
+    for cell in all_cells(spec):
+        lay = results["cells"].get(cell.name, {}).get("layout")
+        if lay:
+            try:
+                results["cells"][cell.name]["compare"] = steps.run(
+                    f"{cell.name}: figures beside {spec['library']['reference_cell']}", step_compare,
+                    cell, spec, lay["width_nm"], jobs)
+            except Exception:
+                pass
+    if block:
+        try:
+            results["block"] = steps.run("block: place and route, sign-off, STA", step_block, spec, cores)
+        except Exception:
+            pass
+    from .report import write_reports
+    write_reports(results, spec)
+    from .unmet import print_unmet
+    print_unmet(results, spec)
+    if steps.failed:
+        print(f"[dicelo] {len(steps.failed)} step(s) missed:")
+        for r in steps.failed:
+            print(f"  - {r['step']}: {r['detail'].splitlines()[0] if r['detail'] else ''}")
+        return 1
+    print("[dicelo] every step passed")
+    return 0
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m dicelo.build")
+    ap.add_argument("--update-views", action="store_true",
+                    help="rewrite the committed LEF, Liberty and Verilog model from this run")
+    ap.add_argument("--cores", type=int, help="cores for the flow (default: all)")
+    ap.add_argument("--no-block", action="store_true", help="skip the routed block (a miss)")
+    a = ap.parse_args(argv)
+    rc = build(a.update_views, a.cores, not a.no_block)
+    if a.no_block:
+        print("[dicelo] the routed block was not run (--no-block): this run is not a sign-off")
+        rc = rc or 1
+    return rc
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,71 @@
+"""The short report a build writes for each cell (reports/<cell>.md, and build/report.json):
+area, delay, switching energy and leakage at each corner beside the kit's reference cell, the
+sign-off verdicts, and each step's wall time.  It names the run that made it."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+from . import ROOT, paths
+
+
+def _fmt(v, nd=3):
+    return "-" if v is None else f"{v:.{nd}f}"
+
+
+def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
+    ref_name = spec["library"]["reference_cell"]
+    lines = [f"# {name}", "", f"Made by the build run {results['run']}.", ""]
+    lay = res.get("layout")
+    if lay:
+        lines += [f"Layout: {lay['width_nm'] / 1000:.2f} x {lay['height_nm'] / 1000:.2f} um "
+                  f"({lay['width_nm'] // spec['template']['site_nm']} sites), {lay['gate_slots']} gate slots, "
+                  f"in-cell routing {lay['li1_edges']} li1 and {lay['met1_edges']} met1 grid edges, "
+                  f"{lay['mcon']} mcon; {lay['placements_tried']} placements tried.", ""]
+    cmp = res.get("compare")
+    if cmp:
+        ours, ref = cmp["ours"], cmp["reference"]
+        lines += [f"## Beside {ref_name} (output X fed back to input C)", "",
+                  f"Same benches: input slew {ours['slew_ns']:.3f} ns (20-80 %), load "
+                  f"{ours['load_pf'] * 1000:.1f} fF; ours from {Path(ours['netlist']).name} "
+                  f"(Magic extraction with parasitic C), the kit cell extracted from its own layout.", "",
+                  f"| figure | corner | {name} | {ref_name} |", "|---|---|---|---|",
+                  f"| area (um2) | - | {ours['area_um2']:.3f} | {ref['area_um2']:.3f} |"]
+        for corner, c in ours["corners"].items():
+            r = ref["corners"][corner]
+            for key, label in (("delay_rise_ns", "rise delay (ns)"), ("delay_fall_ns", "fall delay (ns)"),
+                               ("energy_rise_fj", "energy, output rise (fJ)"),
+                               ("energy_fall_fj", "energy, output fall (fJ)")):
+                worst_o = max(c[key].values())
+                worst_r = max(r[key].values())
+                lines.append(f"| {label}, worst arc | {corner} | {_fmt(worst_o, 4)} | {_fmt(worst_r, 4)} |")
+            lines.append(f"| leakage, mean of states (nW) | {corner} | {_fmt(c['leakage_nw']['mean'], 4)} | "
+                         f"{_fmt(r['leakage_nw']['mean'], 4)} |")
+        lines.append("")
+    lines += ["## Sign-off", ""]
+    for key, label in (("drc_magic", "Magic DRC, full style (between taps; abutment array)"),
+                       ("drc_klayout", "kit KLayout deck (feol, beol, offgrid)"),
+                       ("lvs", "Magic extraction + netgen LVS, port order held"),
+                       ("funcsim", "ngspice on the extraction against the Verilog model"),
+                       ("xor", "XOR of diff, poly, li1, met1 against every kit cell")):
+        lines.append(f"- {label}: {'pass' if key in res else 'not passed in this run'}")
+    x = res.get("xor")
+    if x:
+        lines.append(f"  - kit cells compared: {x['compared']}; equal: {len(x['equal'])}")
+    lines += ["", "## Steps and wall time", "", "| step | result | wall (s) |", "|---|---|---|"]
+    for r in results["steps"]:
+        if name in r["step"] or ":" not in r["step"]:
+            lines.append(f"| {r['step']} | {'pass' if r['ok'] else 'MISS'} | {r['wall_s']} |")
+    return "\n".join(lines) + "\n"
+
+
+def write_reports(results: dict, spec: dict) -> None:
+    paths.BUILD.mkdir(exist_ok=True)
+    (paths.BUILD / "report.json").write_text(json.dumps(results, indent=1, default=str))
+    out = ROOT / "reports"
+    out.mkdir(exist_ok=True)
+    for name, res in results["cells"].items():
+        text = cell_report(name, res, results, spec)
+        (paths.BUILD / f"report_{name}.md").write_text(text)
+        (out / f"{name}.md").write_text(text)
+        print(text)

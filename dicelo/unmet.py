@@ -1,0 +1,61 @@
+"""The one list of unmet figures: every figure not met, and every cell, row and fault of the
+mission not built yet.  CI prints it; it is empty only when all are built and pass."""
+from __future__ import annotations
+
+# Mission items not built yet, each with why it is on the list.  An item leaves this list
+# only with the code, the gate and the tests that build and check it.
+NOT_BUILT = [
+    ("cell", "C2, Martin form (weak-feedback keeper)", "not built"),
+    ("cell", "C2, Van Berkel form (symmetric three-transistor feedback stacks)", "not built"),
+    ("cell", "asymmetric C2, plus-input sense", "not built"),
+    ("cell", "asymmetric C2, minus-input sense", "not built"),
+    ("cell", "C2 with active-low reset", "not built"),
+    ("cell", "C3", "not built"),
+    ("drive", "x2 drives of every cell", "not built"),
+    ("drive", "x4 drives of every cell", "not built"),
+    ("cell", "standby variants with pfet_01v8_hvt pull-ups", "not built"),
+    ("cell", "dual-rail weak-conditioned half-buffer (WCHB) of two C-elements", "not built"),
+    ("cell", "OR2-based completion detector", "not built"),
+    ("block", "four-stage dual-rail pipeline block with its handshake simulation", "not built"),
+    ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in c2s.toml"),
+    ("loop", "Monte Carlo hold and overwrite yield", "not built"),
+    ("rules", "the rule table tested against the kit in full",
+     "partial: see dicelo.rulecheck.untested_rules() below"),
+    ("fault", "poly-to-diffusion patch (damaged copy caught by DRC)", "not built"),
+    ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
+    ("cell", "two-way mutex with a metastability filter", "not built"),
+    ("report", "reduced-supply report", "not built"),
+]
+
+
+def unmet(results: dict | None, spec: dict) -> list[str]:
+    rows = [f"[{kind}] {what}: {why}" for kind, what, why in NOT_BUILT]
+    try:
+        from .rulecheck import untested_rules
+        rows += [f"[rules] not tested against the kit: {r}" for r in untested_rules()]
+    except Exception as e:       # the list cannot be shortened by a failure to read it
+        rows.append(f"[rules] untested rules could not be listed: {e}")
+    if results is None:
+        rows.append("[build] no build results: every gate is unmet")
+        return rows
+    for r in results.get("steps", []):
+        if not r["ok"]:
+            rows.append(f"[gate] {r['step']}: missed ({(r['detail'] or '').splitlines()[0][:200] if r['detail'] else ''})")
+    ref = spec["library"]["reference_cell"]
+    for name, res in results.get("cells", {}).items():
+        cmp = res.get("compare")
+        if not cmp:
+            rows.append(f"[figure] {name}: no comparison with {ref} in this run")
+            continue
+        for k, v in cmp["ratios"].items():
+            if v > 1.0:
+                rows.append(f"[figure] {name}: {k} is {v:.2f} x {ref}'s (not met: worse than the kit)")
+    return rows
+
+
+def print_unmet(results: dict | None, spec: dict) -> list[str]:
+    rows = unmet(results, spec)
+    print(f"UNMET LIST ({len(rows)} rows)")
+    for r in rows:
+        print(f"  - {r}")
+    return rows

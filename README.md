@@ -1,0 +1,79 @@
+# Dicelo
+
+Dicelo generates Muller C-element standard cells for the sky130A process kit
+(`$PDK_ROOT/sky130A`) and signs them off as a library designer would: Magic and the kit's
+KLayout deck for DRC, Magic extraction and netgen for LVS, ngspice on the extraction, a Liberty
+characterised from the extraction, and the cell placed and routed in a real block by the
+OpenROAD flow. Each cell stands beside the kit's `sky130_fd_sc_hd__maj3_1` with its output fed
+back, measured on the same benches.
+
+## The two commands
+
+On a fresh machine of this project's kind (the EDA tools, `$PDK_ROOT` and `$FLOW_HOME` as the
+machine provides them):
+
+```sh
+make build     # the main job: set-up, every cell from source to sign-off, the block, the report
+make test      # set-up, the same build, then the tests; .ci/run calls this
+```
+
+Both create a project-local Python environment in `.venv` from `requirements.txt` first.
+`make views` rewrites the committed LEF, Liberty and Verilog model from a fresh build (use it
+after a change to a cell, then commit what it wrote).
+
+## What a build does
+
+For each cell (`cells/<function>/<function>.toml`, every drive inside):
+
+1. **Layout.** `dicelo/place.py` places the devices with z3 (solver variables named after the
+   devices, `x_MN3`, `f_MN3`): order in the N and P rows, orientation for diffusion sharing,
+   gate columns, at the fewest gate slots for which a placement routes. `dicelo/route.py`
+   routes on a grid of li1 nodes on the kit's li1 y tracks; where li1 cannot pass the band of
+   poly pads it uses met1 with mcon (an exact z3 model; each constraint block is commented).
+   `dicelo/magwrite.py` draws the cell in the row template (2.72 um, 0.46 um sites, met1 rails
+   0.48 um, pins on li1 at li1 track crossings, nwell, `scnmos`/`scpmos` devices so that Magic
+   writes areaid.standardc over the cell) and writes a Magic `.mag`. Every dimension comes from
+   the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each).
+2. **GDS** from Magic (never committed).
+3. **Magic DRC, full style**, on the cell between two kit tap cells and on an abutment array
+   (two rows, the upper flipped to share VPWR, the cell abutting itself and a kit cell on each
+   side, taps at both ends).
+4. **The kit's KLayout deck** (`sky130A_mr.drc`, feol, beol and offgrid on) on the same layouts;
+   it also fails when fewer rules ran than the specification's minimum.
+5. **Magic extraction and netgen LVS** against the hand-written schematic in the cell's folder,
+   with the kit's netgen setup. A pass needs netgen's match line, no property or pin errors,
+   and the same port order in both subcircuit lines and the cell definition.
+6. **Extraction with parasitic capacitance** for simulation.
+7. **LEF** from the layout; the committed LEF must equal it.
+8. **Function after extraction**: ngspice at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), one
+   session per corner, walks every input transition and both hold states; the sampled output
+   must equal what the cell's Verilog model gives under Icarus Verilog.
+9. **XOR** of diffusion, poly, li1 and met1 against every sky130_fd_sc_hd cell: none may equal ours.
+
+Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
+figures within 1 % or 0.5 ps of the regenerated ones), the **Verilog model** with delays from
+the Liberty, one arc re-simulated by an **independent bench**, the **figures beside maj3**, and
+the **block**: a Muller pipeline in `block/` placed and routed by the flow in `$FLOW_HOME` on
+sky130hd with our LEF, Liberty and GDS, its merged GDS through Magic DRC, the kit's KLayout
+deck and Magic/netgen LVS, and OpenSTA on it with the state-holding loops cut in the SDC.
+
+The build writes `reports/<cell>.md` (area, delay, energy and leakage at both corners beside
+maj3, the sign-off verdicts, each step's wall time, and the run that made it) and prints the
+**unmet list**: every figure not met and every cell, row and fault of the mission not built yet.
+
+## Layout of the repository
+
+- `spec/dicelo.toml`: the specification; every limit a gate or test applies is read from it.
+- `rules/sky130A.toml`: the rule table.
+- `cells/<function>/`: the cell definition (ports, devices, W/L, nets), the hand-written LVS
+  schematic, the generated LEF and Verilog model.
+- `lib/`: Liberty files, one per corner.
+- `block/`: the routed block's Verilog, flow configuration and SDC.
+- `dicelo/`: the Python package; `tests/`: pytest (hand-written inputs in `tests/cases/`).
+
+## Notes on the stack
+
+- z3-solver, numpy, scipy, pytest and the klayout module come from PyPI into `.venv`.
+- The flow's `make lvs` fails as installed; the block is signed off with Magic and netgen.
+- The in-cell routing uses met1 (with mcon) where li1 cannot cross the band of poly pads; that
+  met1 is an obstruction in the LEF.
