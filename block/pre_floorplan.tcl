@@ -10,6 +10,14 @@ set dicelo_invs [get_cells -filter "ref_name == sky130_fd_sc_hd__inv_1" i_*]
 if { [llength $dicelo_invs] == 0 } {
   error "pre_floorplan.tcl: no acknowledge inverter i_* in the netlist"
 }
+# Power pins first: global_connect leaves dont_touch instances alone (seen here: their
+# VPWR/VGND stayed open in write_verilog -include_pwr_gnd), so connect them before the mark.
+# The same pin patterns as the platform's pdn.tcl.
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
+add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VGND} -ground
+add_global_connection -net {VSS} -inst_pattern {.*} -pin_pattern {VNB}
+global_connect
 set_dont_touch $dicelo_cells
 set_dont_touch $dicelo_invs
 puts "dicelo: dont_touch on [llength $dicelo_cells] C-elements and [llength $dicelo_invs] inverters"

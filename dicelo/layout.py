@@ -213,6 +213,7 @@ class Routing:
     m1_edges: dict[tuple[tuple[int, int], tuple[int, int]], str]  # met1 node pair -> net
     vias: dict[tuple[int, int], str]                            # mcon at node -> net
     length: int
+    pins: dict[str, tuple] = field(default_factory=dict)        # pin net -> li1 edge it sits on
 
 
 def pad_offsets(tp: Template, slots: list[int]) -> dict[int, int]:

@@ -221,11 +221,11 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     # ---- pins: signal pins on a gate pad of their net, at the li1 track crossing
     port_no = {p: i + 1 for i, p in enumerate(cell.ports)}
     for p in cell.inputs + cell.outputs:
-        gs = sorted(g for g, dv in slot_devs.items() if dv and dv[0].g == p)
-        if not gs:
-            raise LayoutError(f"{cell.name}: pin {p} has no gate pad to sit on")
-        g = gs[0]
-        gx, ty = tp.gate_x(g), tp.track_y(rt.gate_track[g])
+        e = rt.pins.get(p)
+        if e is None:
+            raise LayoutError(f"{cell.name}: the router placed no pin {p}")
+        (c, k), _ = e
+        gx, ty = tp.gate_x(c), tp.track_y(k)      # the li1 x track between columns c and c+1
         cls = PORT_CLASS["input" if p in cell.inputs else "output"]
         dr.label("locali", (gx - li_w, ty - li_w, gx + li_w, ty + li_w), p, port_no[p], cls)
     x = tp.site // 2

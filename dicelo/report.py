@@ -9,6 +9,14 @@ from pathlib import Path
 from . import ROOT, paths
 
 
+def worst_arc(values: dict[str, float]) -> tuple[float, str]:
+    """The greatest value over arcs (the worst delay or energy) and the arc it is on."""
+    if not values:
+        raise ValueError("no arcs")
+    arc = max(values, key=lambda k: values[k])
+    return values[arc], arc
+
+
 def _fmt(v, nd=3):
     return "-" if v is None else f"{v:.{nd}f}"
 
@@ -36,8 +44,8 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
             for key, label in (("delay_rise_ns", "rise delay (ns)"), ("delay_fall_ns", "fall delay (ns)"),
                                ("energy_rise_fj", "energy, output rise (fJ)"),
                                ("energy_fall_fj", "energy, output fall (fJ)")):
-                worst_o = max(c[key].values())
-                worst_r = max(r[key].values())
+                worst_o = worst_arc(c[key])[0]
+                worst_r = worst_arc(r[key])[0]
                 lines.append(f"| {label}, worst arc | {corner} | {_fmt(worst_o, 4)} | {_fmt(worst_r, 4)} |")
             lines.append(f"| leakage, mean of states (nW) | {corner} | {_fmt(c['leakage_nw']['mean'], 4)} | "
                          f"{_fmt(r['leakage_nw']['mean'], 4)} |")

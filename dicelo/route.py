@@ -188,7 +188,7 @@ def _route_order(order, terms, fixed, fixed_edges, cols, tracks, m1_tracks, cost
 
 def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, str],
               costs: RouteCosts = RouteCosts(), improve_steps: int = 4,
-              improve_rlimit: int = 20_000_000) -> Routing:
+              improve_rlimit: int = 20_000_000, pins: tuple[str, ...] = ()) -> Routing:
     """The same grid and rules as `route`, solved exactly by z3 (the pad tracks included):
     a routing is found whenever one exists.  Variables: own_<layer>_<c>_<k>_<net> (node),
     e_/m1e_ (edges), via_ (mcon), gt_slot<g> (pad of slot g on the high gate track)."""
@@ -284,17 +284,19 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
         raise LayoutError(f"in-cell routing of {cell_name}: solver says "
                           f"{'no routing exists' if res == z3.unsat else 'undecided'}")
     m = s.model()
-    # -- shorter routing: tighten the bound a fixed number of times, each search bounded by
-    #    z3's resource count (a count, not a clock); an undecided step ends the search
+    # -- less met1: tighten a bound on the met1 edges and mcon a fixed number of times, each
+    #    search bounded by z3's resource count (a count, not a clock); an undecided step ends it
+    m1_count = z3.Sum([z3.If(v, 1, 0) for v in m1use.values()] + [z3.If(v, 1, 0) for v in via.values()])
     s.set("rlimit", improve_rlimit)
     for _ in range(improve_steps):
         s.push()
-        s.add(length < m.eval(length, model_completion=True).as_long())
+        s.add(m1_count < m.eval(m1_count, model_completion=True).as_long())
         if s.check() != z3.sat:
             s.pop()
             break
         m = s.model()
         s.pop()
+        s.add(m1_count <= m.eval(m1_count, model_completion=True).as_long())
 
     def true(v):
         return z3.is_true(m.eval(v, model_completion=True))
@@ -349,5 +351,21 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
     for (row, c), net in term.contacts.items():
         r_own[(c, ktrack[row])] = net
     total = (len(r_edges) * costs.li + len(r_m1) * costs.m1 + len(r_via) * costs.via)
+    # -- pin label: on a horizontal li1 edge of its net (the edge crosses a li1 x track at a li1
+    #    y track), where possible one with no met1 of the cell on its two nodes and no mcon pad
+    #    beside them, so that the block's router finds room to land an mcon
+    m1_used = {u for e in r_m1 for u in e} | set(r_via)
+    pin_edge = {}
+    for p in pins:
+        # no met1 on the edge's two nodes, and no mcon pad on the tracks beside them
+        free = [e for e, n in sorted(r_edges.items()) if n == p and e[0][1] == e[1][1]
+                and not any((cc, e[0][1]) in m1_used for cc in (e[0][0], e[1][0]))
+                and not any((cc, kk) in r_via for cc in (e[0][0], e[1][0])
+                            for kk in (e[0][1] - 1, e[0][1] + 1))]
+        pads = [(((g, gate_track[g]), (g + 1, gate_track[g]))) for g, m_ in sorted(term.gates.items())
+                if m_ == p]
+        # a preference, not a check: without a clear edge the pin sits on the net's first
+        # poly pad; whether the block's router reaches it is judged by the routed block
+        pin_edge[p] = free[0] if free else pads[0]
     return Routing(gate_track=gate_track, own=r_own, edges=r_edges, m1_edges=r_m1, vias=r_via,
-                   length=total)
+                   length=total, pins=pin_edge)

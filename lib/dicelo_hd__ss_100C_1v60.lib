@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: cells/c2s/dicelo_hd__c2s_1.spice sha256 90ec15ec3f15ffd1, area from width_nm argument: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 56bb7b0249c914b2, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -39,32 +39,32 @@ library ("dicelo_hd__ss_100C_1v60") {
         index_2 ("0.0005, 0.005, 0.02");
     }
     cell ("dicelo_hd__c2s_1") {
-        area : 10.0096;
+        area : 15.0144;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 1.160406;
+        cell_leakage_power : 1.171936;
         leakage_power () {
             when : "!A&!B&!Y";
-            value : 1.36096;
+            value : 1.36926;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 1.365086;
+            value : 1.375264;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 1.103784;
+            value : 1.117426;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 1.363894;
+            value : 1.375472;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 1.524714;
+            value : 1.537443;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.243998;
+            value : 0.2567495;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -88,17 +88,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00260305;
-            rise_capacitance : 0.002637256;
-            fall_capacitance : 0.002568843;
+            capacitance : 0.004982424;
+            rise_capacitance : 0.00500682;
+            fall_capacitance : 0.004958027;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002490473;
-            rise_capacitance : 0.002550473;
-            fall_capacitance : 0.002430474;
+            capacitance : 0.004094793;
+            rise_capacitance : 0.004149666;
+            fall_capacitance : 0.00403992;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1060403, 0.1675661, 0.3423635", \
-                    "0.1206325, 0.1819786, 0.3569826", \
-                    "0.1716083, 0.2338628, 0.4091791");
+                    values ("0.2199023, 0.2858599, 0.4664356", \
+                    "0.2349493, 0.3008558, 0.4815502", \
+                    "0.2922628, 0.3576924, 0.5382866");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1568772, 0.2131031, 0.330891", \
-                    "0.1647565, 0.2207084, 0.3382473", \
-                    "0.2138344, 0.2697392, 0.3875506");
+                    values ("0.345538, 0.4090357, 0.5447509", \
+                    "0.3541766, 0.4176446, 0.5533363", \
+                    "0.3981532, 0.4613963, 0.5971116");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.04493662, 0.1158135, 0.3662095", \
-                    "0.04482806, 0.1157223, 0.3661388", \
-                    "0.04930577, 0.1169161, 0.3659155");
+                    values ("0.08705243, 0.1561052, 0.3990456", \
+                    "0.08696509, 0.1560057, 0.3989177", \
+                    "0.0870438, 0.156101, 0.3987221");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.04313731, 0.08593237, 0.2064683", \
-                    "0.04291082, 0.08566886, 0.2061045", \
-                    "0.043624, 0.08619628, 0.2060328");
+                    values ("0.08752621, 0.1322092, 0.2495554", \
+                    "0.0874539, 0.1321093, 0.2493969", \
+                    "0.08744936, 0.1322024, 0.2493789");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1034236, 0.1646713, 0.3393642", \
-                    "0.1177483, 0.1787719, 0.3534465", \
-                    "0.1608169, 0.2235173, 0.3986672");
+                    values ("0.2134152, 0.2791328, 0.4586525", \
+                    "0.2287014, 0.2943678, 0.4739998", \
+                    "0.2781255, 0.3434467, 0.5235207");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1538255, 0.2096552, 0.3271657", \
-                    "0.166902, 0.2226837, 0.3400911", \
-                    "0.2101036, 0.266165, 0.3839469");
+                    values ("0.333062, 0.3959567, 0.5307951", \
+                    "0.346567, 0.409573, 0.5445007", \
+                    "0.3885566, 0.4513949, 0.5865341");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.04485484, 0.1157584, 0.3661636", \
-                    "0.04470075, 0.1155537, 0.3659475", \
-                    "0.04900622, 0.1171297, 0.3659122");
+                    values ("0.08698884, 0.1560967, 0.3990579", \
+                    "0.08687409, 0.1559154, 0.398771", \
+                    "0.08736391, 0.1562887, 0.3987431");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.04292492, 0.08573487, 0.206138", \
-                    "0.04285824, 0.08563629, 0.2059149", \
-                    "0.0438836, 0.08628534, 0.2060791");
+                    values ("0.08707221, 0.131937, 0.2496714", \
+                    "0.08705097, 0.1318769, 0.2495851", \
+                    "0.08710327, 0.1320225, 0.2495697");
                 }
             }
         }

@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: cells/c2s/dicelo_hd__c2s_1.spice sha256 90ec15ec3f15ffd1, area from width_nm argument: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 56bb7b0249c914b2, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -39,32 +39,32 @@ library ("dicelo_hd__tt_025C_1v80") {
         index_2 ("0.0005, 0.005, 0.02");
     }
     cell ("dicelo_hd__c2s_1") {
-        area : 10.0096;
+        area : 15.0144;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 0.1482763;
+        cell_leakage_power : 0.1481497;
         leakage_power () {
             when : "!A&!B&!Y";
-            value : 0.1847708;
+            value : 0.1846507;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 0.1849371;
+            value : 0.1848174;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 0.1173583;
+            value : 0.1172231;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 0.1849452;
+            value : 0.1847912;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 0.203099;
+            value : 0.2029964;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.01454731;
+            value : 0.0144193;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -88,17 +88,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002679368;
-            rise_capacitance : 0.00271499;
-            fall_capacitance : 0.002643746;
+            capacitance : 0.005060718;
+            rise_capacitance : 0.005087428;
+            fall_capacitance : 0.005034009;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002563519;
-            rise_capacitance : 0.002628793;
-            fall_capacitance : 0.002498245;
+            capacitance : 0.004170556;
+            rise_capacitance : 0.004232071;
+            fall_capacitance : 0.004109041;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06986205, 0.1136905, 0.2431559", \
-                    "0.08350897, 0.1269679, 0.2566673", \
-                    "0.1175507, 0.1630402, 0.2935492");
+                    values ("0.1391935, 0.1850269, 0.3170533", \
+                    "0.1529807, 0.1987056, 0.3307695", \
+                    "0.2032489, 0.2488261, 0.3807809");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1046538, 0.1421411, 0.220064", \
-                    "0.1126443, 0.1498683, 0.2276309", \
-                    "0.1592405, 0.1987566, 0.2777088");
+                    values ("0.2298108, 0.2727646, 0.3644636", \
+                    "0.2362619, 0.2791509, 0.3708045", \
+                    "0.2822441, 0.3249082, 0.4166243");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03126358, 0.08525812, 0.2749073", \
-                    "0.03118831, 0.08516728, 0.2748112", \
-                    "0.03603779, 0.08812624, 0.2750206");
+                    values ("0.05857032, 0.1110063, 0.2965905", \
+                    "0.05850232, 0.1109128, 0.2964613", \
+                    "0.06053331, 0.1118129, 0.2965024");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02897208, 0.05787301, 0.1350631", \
-                    "0.02884306, 0.05771234, 0.1348169", \
-                    "0.03197178, 0.06083474, 0.1358189");
+                    values ("0.05854497, 0.08946842, 0.1663548", \
+                    "0.05846721, 0.08937596, 0.1662097", \
+                    "0.05855286, 0.08958488, 0.166279");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06857808, 0.1122047, 0.2415723", \
-                    "0.08051737, 0.1238869, 0.2533587", \
-                    "0.1096436, 0.1549794, 0.2853933");
+                    values ("0.1355666, 0.1812402, 0.3124998", \
+                    "0.1483004, 0.1938758, 0.3252561", \
+                    "0.1883029, 0.2341843, 0.3660007");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1027056, 0.1399415, 0.2176887", \
-                    "0.1143019, 0.1514716, 0.229216", \
-                    "0.1520507, 0.1917496, 0.2708485");
+                    values ("0.2204472, 0.2629308, 0.3539823", \
+                    "0.2311941, 0.2737626, 0.3649136", \
+                    "0.2724976, 0.3148794, 0.4062367");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03117366, 0.08519566, 0.2748622", \
-                    "0.03119403, 0.08509509, 0.2747146", \
-                    "0.03538718, 0.08768889, 0.2750708");
+                    values ("0.05850775, 0.1109518, 0.2965343", \
+                    "0.05847461, 0.1108997, 0.2963905", \
+                    "0.06127021, 0.112188, 0.2965652");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02883715, 0.05774533, 0.1348604", \
-                    "0.02884332, 0.05772834, 0.1347906", \
-                    "0.03121203, 0.06096643, 0.1359555");
+                    values ("0.05823679, 0.08921699, 0.1663799", \
+                    "0.05823306, 0.0891982, 0.1663415", \
+                    "0.05840768, 0.08945708, 0.1663817");
                 }
             }
         }

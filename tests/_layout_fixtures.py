@@ -1,0 +1,400 @@
+"""Shared helpers for the layout, DRC, LVS, LEF and damage tests (tests/test_layout.py,
+tests/test_magic_drc.py, tests/test_lvs.py, tests/test_lef.py, tests/test_damage.py).
+
+- `layout_products()`: the generated layout of dicelo_hd__c2s_1 and its placement.  The build's
+  products (build/<cell>/layout/<cell>.mag and layout.json) are copied into a session folder
+  when they exist; otherwise the cell is placed, routed and drawn once per test session (the
+  placer takes one to two minutes) and the result is shared between xdist workers through a
+  file lock.  Tests never write into the build's own product folders.
+- `MagDoc`: a .mag file as lines, with its rectangles by layer, so that a test can change one
+  shape in a COPY and write it back.
+- plane connectivity of li1 / met1 shapes (`components`), by touching or overlapping rectangles,
+  used to find the shapes of one net and to check that a net's terminals are joined.
+- `load_damage(name)`: a deliberate test-bug transform from tests/cases/damage/.
+- `apply_patch(text, patch)`: a unified diff applied by content.
+"""
+from __future__ import annotations
+
+import fcntl
+import importlib.util
+import json
+import math
+import os
+import shutil
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import pytest
+
+from dicelo import ROOT, paths
+from dicelo.layout import Template, template_from_spec, terminals
+from dicelo.place import Placement
+from dicelo.rules import load_rules
+from dicelo.spec import load_cell, load_spec
+from dicelo.tools import run, single_thread_env
+
+TESTS = Path(__file__).resolve().parent
+DAMAGE = TESTS / "cases" / "damage"
+SPEC = load_spec()
+RULES = load_rules(SPEC["library"]["pdk"])
+CELL = load_cell("c2s", 1, SPEC)
+TP: Template = template_from_spec(SPEC, RULES)
+UNIT = 5                      # nm per Magic internal unit (magscale 1 2)
+
+# Magic layer types that carry li1 and met1 (contacts carry the layers they join)
+LI_TYPES = ("locali", "ndiffc", "pdiffc", "polycont", "viali")
+M1_TYPES = ("metal1", "viali")
+
+
+# ------------------------------------------------------------------------------ .mag files
+@dataclass(frozen=True)
+class Shape:
+    idx: int                  # line index in the file
+    layer: str
+    rect: tuple[int, int, int, int]     # internal units (5 nm)
+
+    @property
+    def nm(self) -> tuple[int, int, int, int]:
+        return tuple(v * UNIT for v in self.rect)
+
+    @property
+    def cx_nm(self) -> float:
+        return (self.rect[0] + self.rect[2]) * UNIT / 2
+
+    @property
+    def cy_nm(self) -> float:
+        return (self.rect[1] + self.rect[3]) * UNIT / 2
+
+
+class MagDoc:
+    """A .mag as a list of lines; rect lines can be changed or removed, the rest is kept."""
+
+    def __init__(self, text: str):
+        self.lines: list[str | None] = text.splitlines()
+
+    @classmethod
+    def read(cls, path: Path) -> "MagDoc":
+        return cls(Path(path).read_text())
+
+    def text(self) -> str:
+        return "\n".join(ln for ln in self.lines if ln is not None) + "\n"
+
+    def write(self, path: Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(self.text())
+        return path
+
+    def shapes(self, *layers: str) -> list[Shape]:
+        out, layer = [], None
+        for i, ln in enumerate(self.lines):
+            if ln is None:
+                continue
+            if ln.startswith("<< ") and ln.endswith(" >>"):
+                layer = ln[3:-3]
+            elif ln.startswith("rect ") and layer is not None:
+                x1, y1, x2, y2 = (int(v) for v in ln.split()[1:5])
+                if not layers or layer in layers:
+                    out.append(Shape(i, layer, (x1, y1, x2, y2)))
+        return out
+
+    def set_rect(self, idx: int, rect: tuple[int, int, int, int]) -> None:
+        assert self.lines[idx].startswith("rect "), self.lines[idx]
+        self.lines[idx] = "rect " + " ".join(str(v) for v in rect)
+
+    def delete(self, idx: int) -> None:
+        assert self.lines[idx].startswith("rect "), self.lines[idx]
+        self.lines[idx] = None
+
+    def labels(self) -> list[dict]:
+        """flabel lines with the `port` line after each: layer, rect (internal units), text,
+        port number, port class words."""
+        out = []
+        lines = [ln for ln in self.lines if ln is not None]
+        for i, ln in enumerate(lines):
+            if ln.startswith("flabel "):
+                w = ln.split()
+                lab = {"layer": w[1], "rect": tuple(int(v) for v in w[3:7]), "text": w[-1],
+                       "port": None, "class": ""}
+                if i + 1 < len(lines) and lines[i + 1].startswith("port "):
+                    p = lines[i + 1].split()
+                    lab["port"] = int(p[1])
+                    lab["class"] = " ".join(p[3:])
+                out.append(lab)
+        return out
+
+    def prop(self, name: str) -> str | None:
+        for ln in self.lines:
+            if ln is not None and ln.startswith(f"string {name} "):
+                return ln[len(f"string {name} "):]
+        return None
+
+
+# ------------------------------------------------------------------------------ geometry
+def touches(a, b) -> bool:
+    """Rectangles share area or an edge of positive length (a corner alone does not join)."""
+    ix = min(a[2], b[2]) - max(a[0], b[0])
+    iy = min(a[3], b[3]) - max(a[1], b[1])
+    return ix >= 0 and iy >= 0 and (ix > 0 or iy > 0)
+
+
+def distance(a, b) -> float:
+    """Euclidean distance between rectangles (0 when they touch or overlap)."""
+    dx = max(0, max(a[0], b[0]) - min(a[2], b[2]))
+    dy = max(0, max(a[1], b[1]) - min(a[3], b[3]))
+    return math.hypot(dx, dy)
+
+
+def components(shapes: list[Shape], planes=(LI_TYPES, M1_TYPES)) -> dict[int, int]:
+    """Union of shapes that touch on a common plane: shape idx -> component id (the smallest
+    idx in it)."""
+    parent = {s.idx: s.idx for s in shapes}
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for plane in planes:
+        on = [s for s in shapes if s.layer in plane]
+        for i, a in enumerate(on):
+            for b in on[i + 1:]:
+                if touches(a.rect, b.rect):
+                    ra, rb = find(a.idx), find(b.idx)
+                    if ra != rb:
+                        parent[max(ra, rb)] = min(ra, rb)
+    return {i: find(i) for i in parent}
+
+
+def conductor_shapes(doc: MagDoc) -> list[Shape]:
+    return doc.shapes(*sorted(set(LI_TYPES) | set(M1_TYPES)))
+
+
+def net_terminal_shapes(doc: MagDoc, pl: Placement, net: str, cell=CELL, tp: Template = TP
+                        ) -> list[Shape]:
+    """The contact shapes that are terminals of `net` in the placed cell: the diffusion
+    contacts on the net's contact columns and the poly contacts of its gate slots."""
+    term = terminals(cell, pl)
+    out = []
+    for (row, c), n in sorted(term.contacts.items()):
+        if n != net:
+            continue
+        layer = "ndiffc" if row == "n" else "pdiffc"
+        hit = [s for s in doc.shapes(layer) if s.cx_nm == tp.col_x(c)]
+        assert len(hit) == 1, f"{layer} at column {c}: {hit}"
+        out += hit
+    for g, n in sorted(term.gates.items()):
+        if n != net:
+            continue
+        hit = [s for s in doc.shapes("polycont") if abs(s.cx_nm - tp.gate_x(g)) < tp.site / 2]
+        assert len(hit) == 1, f"polycont of slot {g}: {hit}"
+        out += hit
+    return out
+
+
+def net_joined(doc: MagDoc, pl: Placement, net: str) -> bool:
+    """True when every terminal of `net` lies in one li1/met1 component of the drawing."""
+    comp = components(conductor_shapes(doc))
+    ts = net_terminal_shapes(doc, pl, net)
+    return len({comp[s.idx] for s in ts}) == 1
+
+
+# ------------------------------------------------------------------------------ products
+PLACE_SCRIPT = """
+import json, sys
+from pathlib import Path
+from dicelo.layout import template_from_spec
+from dicelo.magwrite import draw, write_mag
+from dicelo.place import place
+from dicelo.rules import load_rules
+from dicelo.spec import load_cell, load_spec
+from dicelo.tools import run, single_thread_env
+out = Path(sys.argv[1])
+spec = load_spec()
+cell = load_cell("c2s", 1, spec)
+tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
+pl = place(cell, tp)
+dr = draw(cell, tp, pl)
+write_mag(dr, out / f"{cell.name}.mag")
+(out / "layout.json").write_text(json.dumps({"cell": cell.name, "width_nm": dr.width,
+    "height_nm": dr.height, "gate_slots": pl.slots, "slot": pl.slot, "flipped": pl.flipped,
+    "gate_track": {str(k): v for k, v in pl.routing.gate_track.items()}}, indent=1))
+"""
+
+
+def _placement_from_summary(summary: dict) -> Placement:
+    return Placement(cell=summary["cell"], slots=summary["gate_slots"], slot=dict(summary["slot"]),
+                     flipped=dict(summary["flipped"]), routing=None)
+
+
+def _shared_dir(tmp_path_factory) -> Path:
+    """A folder shared by every xdist worker of this session (the parent of the workers'
+    base temp folders under xdist, the base temp folder otherwise)."""
+    base = tmp_path_factory.getbasetemp()
+    return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
+
+
+# the sources the generated layout depends on: build products older than any of them were
+# made by other code or data and are not used
+LAYOUT_SOURCES = ["dicelo/place.py", "dicelo/route.py", "dicelo/layout.py", "dicelo/magwrite.py",
+                  "dicelo/rules.py", "rules/sky130A.toml", "spec/dicelo.toml", "cells/c2s/c2s.toml"]
+
+
+def stale(product: Path) -> bool:
+    t = Path(product).stat().st_mtime
+    return any((ROOT / f).stat().st_mtime > t for f in LAYOUT_SOURCES)
+
+
+def layout_products(tmp_path_factory) -> dict:
+    """{'mag': Path, 'summary': dict, 'placement': Placement, 'source': str} for the cell,
+    in a folder of this session.  From the build's products when both files are there, agree
+    on the cell and are newer than the layout code and data (LAYOUT_SOURCES); otherwise
+    placed, routed and drawn once here."""
+    shared = _shared_dir(tmp_path_factory) / "dicelo_layout"
+    shared.mkdir(parents=True, exist_ok=True)
+    mag = shared / f"{CELL.name}.mag"
+    js = shared / "layout.json"
+    with open(shared / ".lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not (mag.is_file() and js.is_file()):
+            bmag = paths.mag_path(CELL.name)
+            bjs = bmag.parent / "layout.json"
+            source = None
+            if bmag.is_file() and bjs.is_file() and not stale(bmag):
+                # copy the pair and check it was not rewritten meanwhile (a build may run)
+                before = bjs.read_text()
+                shutil.copyfile(bmag, mag)
+                after = bjs.read_text()
+                if before == after and json.loads(before).get("cell") == CELL.name \
+                        and bmag.stat().st_mtime <= bjs.stat().st_mtime:
+                    js.write_text(after)
+                    source = f"build products {bmag.parent}"
+            if source is None:
+                # placed in a fresh Python process, as the build does: the router's z3 result
+                # depends on what z3 was asked earlier in the same process
+                run("place_and_draw", [sys.executable, "-c", PLACE_SCRIPT, str(shared)], shared,
+                    kind="python", timeout=1800, cwd=ROOT,
+                    env=single_thread_env({"PYTHONPATH": str(ROOT)}))
+                source = "placed and drawn in this test session (fresh process)"
+            (shared / "source.txt").write_text(source)
+        fcntl.flock(lock, fcntl.LOCK_UN)
+    summary = json.loads(js.read_text())
+    return {"mag": mag, "summary": summary, "placement": _placement_from_summary(summary),
+            "source": (shared / "source.txt").read_text()}
+
+
+def copy_mag(src: Path, folder: Path, doc: MagDoc | None = None) -> Path:
+    """A copy of the cell's .mag (or of `doc`) in `folder`, under the cell's own name so
+    that contexts referring to the cell by name find this copy first."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    out = folder / f"{CELL.name}.mag"
+    if doc is None:
+        shutil.copyfile(src, out)
+    else:
+        doc.write(out)
+    return out
+
+
+# ------------------------------------------------------------------------------ damage files
+def load_damage(name: str):
+    """Import tests/cases/damage/<name>.py (a deliberate test bug) as a module."""
+    path = DAMAGE / f"{name}.py"
+    text = path.read_text()
+    assert "DELIBERATE TEST BUG" in "\n".join(text.splitlines()[:3]), path
+    spec = importlib.util.spec_from_file_location(f"damage_{name}", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def apply_patch(text: str, patch: Path) -> str:
+    """Apply a unified diff's hunks by content (each hunk's old lines must occur once)."""
+    lines = Path(patch).read_text().splitlines()
+    assert "DELIBERATE TEST BUG" in "\n".join(lines[:3]), patch
+    start = next(i for i, ln in enumerate(lines) if ln.startswith("--- "))
+    hunks, cur = [], None
+    for ln in lines[start + 2:]:
+        if ln.startswith("@@"):
+            cur = ([], [])
+            hunks.append(cur)
+        elif cur is not None and ln[:1] in (" ", "-", "+"):
+            if ln[0] in " -":
+                cur[0].append(ln[1:])
+            if ln[0] in " +":
+                cur[1].append(ln[1:])
+    assert hunks, patch
+    for old, new in hunks:
+        a, b = "\n".join(old) + "\n", "\n".join(new) + "\n"
+        assert text.count(a) == 1, f"{Path(patch).name} does not apply"
+        text = text.replace(a, b)
+    return text
+
+
+# ------------------------------------------------------------------------------ tool runs
+def run_step_magic_drc(mag: Path, folder: Path, monkeypatch) -> dict:
+    """dicelo.build.step_magic_drc on `mag`, with every step folder under `folder` (the
+    build's own folders are never written)."""
+    from dicelo import build
+
+    def step_dir(name: str, step: str) -> Path:
+        d = Path(folder) / step
+        d.mkdir(parents=True, exist_ok=True)
+        return d
+    monkeypatch.setattr(paths, "step_dir", step_dir)
+    return build.step_magic_drc(CELL, Path(mag), SPEC)
+
+
+def cell_read_from(log_text: str) -> str | None:
+    """The folder Magic read our cell from, as its log says."""
+    import re
+    m = re.search(rf"^Cell {re.escape(CELL.name)} read from path (\S+)", log_text, re.M)
+    return m.group(1) if m else None
+
+
+@pytest.fixture(scope="session")
+def products(tmp_path_factory):
+    return layout_products(tmp_path_factory)
+
+
+@pytest.fixture(scope="session")
+def clean_extraction(products, tmp_path_factory) -> Path:
+    """Magic extraction (devices only) of an unchanged copy of the generated cell."""
+    from dicelo.magic import extract
+    d = tmp_path_factory.mktemp("clean_extract")
+    mag = copy_mag(products["mag"], d / "cell")
+    return extract(mag, CELL.name, d / "extract", parasitics=False)
+
+
+@pytest.fixture(scope="session")
+def clean_lvs(clean_extraction, tmp_path_factory) -> dict:
+    """netgen_lvs of the clean extraction against the committed schematic; the run folder is
+    kept for tests that need a real netgen log and report."""
+    from dicelo.lvs import netgen_lvs
+    d = tmp_path_factory.mktemp("clean_lvs")
+    v = netgen_lvs(clean_extraction, CELL.name, CELL.schematic, CELL.name, d, ports=CELL.ports)
+    return {"verdict": v, "dir": d, "log": (d / "netgen.log").read_text(),
+            "report": (d / "lvs.out").read_text()}
+
+
+@pytest.fixture(scope="session")
+def regenerated_lef(products, tmp_path_factory) -> Path:
+    """The LEF Magic writes from the generated cell, in a session folder."""
+    from dicelo.magic import write_lef
+    d = tmp_path_factory.mktemp("lef")
+    mag = copy_mag(products["mag"], d / "cell")
+    return write_lef(mag, CELL.name, d / f"{CELL.name}.lef", d / "run")
+
+
+@pytest.fixture(scope="session")
+def clean_drc(products, tmp_path_factory) -> dict:
+    """step_magic_drc on an unchanged copy (both contexts): the results and the run folder."""
+    mp = pytest.MonkeyPatch()
+    d = tmp_path_factory.mktemp("clean_drc")
+    mag = copy_mag(products["mag"], d / "cell")
+    try:
+        res = run_step_magic_drc(mag, d, mp)
+    finally:
+        mp.undo()
+    return {"result": res, "dir": d, "mag": mag}

@@ -1,0 +1,63 @@
+"""The build's step runner, the report's worst values and the unmet list."""
+import pytest
+
+from dicelo.build import Steps
+from dicelo.report import worst_arc
+from dicelo.spec import load_spec
+from dicelo.tools import ToolError
+from dicelo.unmet import NOT_BUILT, unmet
+
+
+@pytest.mark.parametrize("vals", [{"A->Y": 0.10, "B->Y": 0.25}, {"A->Y": 0.25, "B->Y": 0.10}])
+def test_worst_arc_is_the_greatest_in_either_order(vals):
+    v, arc = worst_arc(vals)
+    assert v == 0.25
+    assert vals[arc] == 0.25
+
+
+def test_worst_arc_of_nothing_fails():
+    with pytest.raises(ValueError):
+        worst_arc({})
+
+
+def test_a_failing_step_is_recorded_as_a_miss_and_raises():
+    st = Steps()
+
+    def bad():
+        raise ToolError("planted failure")
+    with pytest.raises(ToolError):
+        st.run("planted", bad)
+    assert st.failed and st.failed[0]["step"] == "planted"
+    assert "planted failure" in st.failed[0]["detail"]
+    assert st.rows[0]["wall_s"] is not None
+
+
+def test_a_passing_step_is_not_a_miss():
+    st = Steps()
+    assert st.run("fine", lambda: 3) == 3
+    assert not st.failed
+
+
+def test_unmet_list_holds_mission_rows_and_missed_steps():
+    spec = load_spec()
+    rows = unmet({"steps": [{"step": "x: LVS", "ok": False, "detail": "no match"}], "cells": {}}, spec)
+    assert any("x: LVS" in r for r in rows)
+    for _, what, _ in NOT_BUILT:
+        assert any(what in r for r in rows)
+
+
+def test_unmet_list_without_results_is_never_empty():
+    rows = unmet(None, load_spec())
+    assert any("no build results" in r for r in rows)
+
+
+@pytest.mark.parametrize("ratio,listed", [(1.01, True), (0.99, False)])
+def test_a_figure_worse_than_the_kit_is_listed(ratio, listed):
+    res = {"steps": [], "cells": {"c": {"compare": {"ratios": {"area": ratio}}}}}
+    rows = unmet(res, load_spec())
+    assert any("area is" in r for r in rows) == listed
+
+
+def test_a_cell_without_comparison_is_listed():
+    rows = unmet({"steps": [], "cells": {"c": {}}}, load_spec())
+    assert any("no comparison" in r for r in rows)

@@ -1,0 +1,280 @@
+"""Damaged copies that sign-off must catch.
+
+Each damage is a deliberate test bug in tests/cases/damage/ (a transform or a patch), applied
+here to a COPY of the generated .mag, of the schematic or of the LEF in a tmp folder; the
+product code has no switch for any of them.  The real tools run on the copies: Magic (full
+DRC in the two placement contexts, extraction), netgen with the kit's setup, Magic's LEF
+writer.  The list:
+
+ 1. li1 spacing 5 nm under li.3            -> Magic DRC (full) fails naming li.3;
+    the same edge moved to exactly li.3    -> passes
+ 2. the only contact of a diffusion region of node nb deleted  -> LVS fails
+ 3. the met1/li1 shape joining the parts of Yb deleted          -> LVS fails
+ 4. one device's W or L just past netgen's tolerance (both sides) -> LVS fails;
+    just inside                                                   -> passes
+ 5. ports A and B swapped in the schematic's subcircuit line     -> LVS fails (netgen
+    itself matches: it pairs pins by name)
+ 6. LEF pin A's shapes shifted                                    -> LEF check fails;
+    the unchanged copy                                            -> passes
+ 7. garbled or removed inputs: empty / missing extracted netlist, netgen report without the
+    match line, Magic DRC log without its end marker or with an unparsed line, LEF without a
+    pin or with a height that is not the row height            -> each fails
+ 8. a copy that fails Magic DRC in the abutment array only (the taps context is clean)
+                                                                  -> the DRC step fails
+"""
+from __future__ import annotations
+
+import math
+import re
+import shutil
+from fractions import Fraction
+from pathlib import Path
+
+import pytest
+
+import _layout_fixtures as lf
+from _layout_fixtures import CELL, RULES, SPEC, UNIT, MagDoc
+from _layout_fixtures import clean_drc, clean_extraction, clean_lvs, products, regenerated_lef  # noqa: F401
+from dicelo import lvs as lvs_mod
+from dicelo.build import GateFail
+from dicelo.layout import terminals
+from dicelo.lefcheck import LefFail, check_lef
+from dicelo.lvs import BAD, MATCH, LvsFail, netgen_lvs
+from dicelo.magic import extract, parse_drc_log
+from dicelo.tools import ToolError
+
+T = SPEC["template"]
+TOL = SPEC["tolerances"]["netgen_wl_rel"]
+COMMITTED_LEF = CELL.folder / f"{CELL.name}.lef"
+
+
+def damaged_mag(products, folder: Path, name: str, *args, **kw):
+    doc = MagDoc.read(products["mag"])
+    info = lf.load_damage(name).apply(doc, *args, **kw)
+    return lf.copy_mag(products["mag"], folder / "cell", doc), info, doc
+
+
+def drc_rules(folder: Path, ctx: str) -> dict:
+    return parse_drc_log((folder / f"drc_magic_{ctx}" / "drc.log").read_text())["rules"]
+
+
+def assert_read_our_copy(folder: Path, ctx: str, mag: Path):
+    log = (folder / f"drc_magic_{ctx}" / "drc.log").read_text()
+    assert lf.cell_read_from(log) == str(mag.parent.resolve()), "Magic read another copy of the cell"
+
+
+def extract_and_lvs(mag: Path, folder: Path, schematic: Path = CELL.schematic) -> dict:
+    sp = extract(mag, CELL.name, folder / "extract", parasitics=False)
+    return netgen_lvs(sp, CELL.name, schematic, CELL.name, folder / "lvs", ports=CELL.ports)
+
+
+# ------------------------------------------------------------------ 1. spacing under its rule
+@pytest.mark.parametrize("under_nm, fails", [(UNIT, True), (0, False)])
+def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
+        products, tmp_path, monkeypatch, under_nm, fails):
+    rule = RULES["li_spacing"]
+    mag, info, doc = damaged_mag(products, tmp_path, "li_spacing_cut", rule.value - under_nm,
+                                 rule.value, lf)
+    a, b = info["new_rect"], info["partner"].rect
+    assert lf.distance(a, b) * UNIT == rule.value - under_nm       # the copy has that gap
+    assert info["gap_nm"] > rule.value                               # it was wider before
+    if fails:
+        with pytest.raises(GateFail, match=rf"on taps: \{{'{re.escape(rule.rule)}': \d+"):
+            lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+        assert set(drc_rules(tmp_path, "taps")) == {rule.rule}
+    else:
+        res = lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+        assert all(r["rules"] == {} and r["tiles"] == 0 for r in res["results"].values())
+        assert set(res["results"]) == {"taps", "array"}
+        assert_read_our_copy(tmp_path, "array", mag)
+    assert_read_our_copy(tmp_path, "taps", mag)
+
+
+# ------------------------------------------------------------------ 2. a node's contact removed
+def test_2_removed_only_contact_of_a_diffusion_region_fails_lvs(products, tmp_path):
+    """The inner node nb (N row) when the placement contacts it; else pb or Yb."""
+    pl = products["placement"]
+    contacts = terminals(CELL, pl).contacts
+    net, row = next((n, r) for n, r in (("nb", "n"), ("pb", "p"), ("Yb", "n"))
+                    if (r, n) in {(rr, nn) for (rr, _), nn in contacts.items()})
+    mag, info, _ = damaged_mag(products, tmp_path, "remove_contact", pl, lf, net=net, row=row)
+    assert info["shape"].layer == ("ndiffc" if row == "n" else "pdiffc")
+    with pytest.raises(LvsFail, match="do not match"):
+        extract_and_lvs(mag, tmp_path)
+
+
+# ------------------------------------------------------------------ 3. inner node cut
+def test_3_cut_inner_node_yb_fails_lvs(products, tmp_path):
+    pl = products["placement"]
+    assert lf.net_joined(MagDoc.read(products["mag"]), pl, "Yb")
+    mag, info, doc = damaged_mag(products, tmp_path, "cut_inner_node", pl, lf, net="Yb")
+    assert not lf.net_joined(doc, pl, "Yb")
+    with pytest.raises(LvsFail, match="do not match"):
+        extract_and_lvs(mag, tmp_path)
+
+
+# ------------------------------------------------------------------ 4. W or L at the tolerance
+def rel(a: Fraction, b: Fraction) -> Fraction:
+    """netgen's judgement of a property pair: 2|a-b|/(a+b), failing above the tolerance."""
+    return 2 * abs(a - b) / (a + b)
+
+
+def tolerance_values(v_nm: int, tol: float, side: str) -> tuple[str, str]:
+    """(just inside, just past) values in um, on a 0.1 nm step, above or below v."""
+    v, t, step = Fraction(v_nm, 1000), Fraction(str(tol)), Fraction(1, 10000)
+    if side == "up":
+        edge = v * (2 + t) / (2 - t)
+        inside = math.floor(edge / step) * step
+        past = inside + step
+    else:
+        edge = v * (2 - t) / (2 + t)
+        inside = math.ceil(edge / step) * step
+        past = inside - step
+    assert rel(inside, v) <= t < rel(past, v)
+    return f"{float(inside):.4f}", f"{float(past):.4f}"
+
+
+def test_tolerance_values_are_just_inside_and_past():
+    assert tolerance_values(420, 0.01, "up") == ("0.4242", "0.4243")
+    assert tolerance_values(420, 0.01, "down") == ("0.4159", "0.4158")
+    assert tolerance_values(150, 0.01, "up") == ("0.1515", "0.1516")
+
+
+def _device(name):
+    return next(d for d in CELL.devices if d.name == name)
+
+
+@pytest.mark.parametrize("device, prop", [("MN3", "w"), ("MP1", "w"), ("MN1", "l")])
+@pytest.mark.parametrize("side", ["up", "down"])
+@pytest.mark.parametrize("past", [False, True])
+def test_4_device_w_or_l_at_netgens_tolerance(clean_extraction, tmp_path, device, prop, side, past):
+    d = _device(device)
+    inside, beyond = tolerance_values(getattr(d, prop), TOL, side)
+    value = beyond if past else inside
+    sch = tmp_path / f"{CELL.name}.spice"
+    sch.write_text(lf.load_damage("device_prop").apply(CELL.schematic.read_text(), d.name, prop, value))
+    assert sch.read_text() != CELL.schematic.read_text()
+    if past:
+        with pytest.raises(LvsFail, match="Property errors were found"):
+            netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+    else:
+        v = netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+        assert v["match"] and v["problems"] == []
+
+
+def test_4_the_kits_netgen_tolerance_is_the_specs():
+    """The MOS block of the kit's netgen setup sets tolerance {w T} {l T} for nfet_01v8 and
+    pfet_01v8; T must be spec [tolerances] netgen_wl_rel."""
+    text = lvs_mod.netgen_setup(Path(".")).read_text()
+    blocks = re.split(r"\nset devices \{\}\n", text)
+    mos = [b for b in blocks if re.search(r"lappend devices sky130_fd_pr__nfet_01v8\n", b)
+           and re.search(r"lappend devices sky130_fd_pr__pfet_01v8\n", b)]
+    assert len(mos) == 1
+    tols = re.findall(r"tolerance \{(\w) ([\d.]+)\} \{(\w) ([\d.]+)\}", mos[0])
+    assert tols, "no tolerance line in the MOS block"
+    for t in tols:
+        vals = {t[0]: float(t[1]), t[2]: float(t[3])}
+        assert vals == {"w": TOL, "l": TOL}
+
+
+# ------------------------------------------------------------------ 5. ports swapped
+def test_5_swapped_ports_in_the_subckt_line_fail_our_lvs_not_netgens(clean_extraction, tmp_path):
+    sch = tmp_path / f"{CELL.name}.spice"
+    sch.write_text(lf.apply_patch(CELL.schematic.read_text(), lf.DAMAGE / "swap_ports_ab.patch"))
+    with pytest.raises(LvsFail) as e:
+        netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+    msg = str(e.value)
+    assert "port order differs" in msg
+    # netgen on its own matched: the report has the match line and none of the failure lines
+    report = (tmp_path / "lvs" / "lvs.out").read_text()
+    assert MATCH in report and not [b for b in BAD if b in report]
+    problems = msg.split(" fails: ", 1)[1].split("\n", 1)[0]
+    assert not [b for b in BAD if b in problems] and "no match line" not in problems
+
+
+def test_5_swapped_ports_on_both_sides_fail_against_the_cell_definition(tmp_path):
+    """The same swapped header on both netlists: netgen matches and the two headers agree;
+    the cell definition's port order (c2s.toml) still fails it."""
+    sch = tmp_path / f"{CELL.name}.spice"
+    sch.write_text(lf.apply_patch(CELL.schematic.read_text(), lf.DAMAGE / "swap_ports_ab.patch"))
+    lay = tmp_path / "layout" / f"{CELL.name}.spice"       # netgen refuses one file twice
+    lay.parent.mkdir()
+    shutil.copyfile(sch, lay)
+    with pytest.raises(LvsFail, match="is not the cell definition's") as e:
+        netgen_lvs(lay, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+    assert "port order differs" not in str(e.value)
+    # without the cell definition's order the same pair passes: the check is that argument
+    v = netgen_lvs(lay, CELL.name, sch, CELL.name, tmp_path / "lvs2")
+    assert v["match"]
+
+
+# ------------------------------------------------------------------ 6. LEF pin moved
+def test_6_lef_pin_moved_off_its_shape_fails_and_the_unchanged_copy_passes(regenerated_lef, tmp_path):
+    assert COMMITTED_LEF.is_file(), f"no committed LEF {COMMITTED_LEF}"
+    same = tmp_path / "same.lef"
+    shutil.copyfile(COMMITTED_LEF, same)
+    check_lef(same, regenerated_lef, CELL)
+    moved = tmp_path / "moved.lef"
+    moved.write_text(lf.load_damage("lef_pin_shift").apply(COMMITTED_LEF.read_text(), 0,
+                                                           T["li1_track_y_pitch_nm"] // 2, "A"))
+    with pytest.raises(LefFail, match="differs from the regenerated one") as e:
+        check_lef(moved, regenerated_lef, CELL)
+    assert "PIN A has no li1 shape on a li1 track crossing" in str(e.value)
+
+
+# ------------------------------------------------------------------ 7. garbled or removed inputs
+@pytest.mark.parametrize("damage", ["netlist_empty", "netlist_removed"])
+def test_7_empty_or_missing_extracted_netlist_fails(clean_extraction, tmp_path, damage):
+    sp = tmp_path / clean_extraction.name
+    shutil.copyfile(clean_extraction, sp)
+    lf.load_damage(damage).apply(sp)
+    with pytest.raises(ToolError, match="missing or empty layout netlist"):
+        netgen_lvs(sp, CELL.name, CELL.schematic, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+
+
+def test_7_netgen_report_without_the_match_line_fails(clean_extraction, clean_lvs, tmp_path, monkeypatch):
+    """netgen is replaced by a stand-in that writes copies of a real run's log and report
+    with the match line removed."""
+    g = lf.load_damage("netgen_no_match_line")
+
+    def fake_run(name, cmd, run_dir, **kw):
+        Path(cmd[-2]).write_text(g.apply(clean_lvs["report"]))
+        return g.apply(clean_lvs["log"])
+    monkeypatch.setattr(lvs_mod, "run", fake_run)
+    with pytest.raises(LvsFail, match="no match line"):
+        netgen_lvs(clean_extraction, CELL.name, CELL.schematic, CELL.name, tmp_path, ports=CELL.ports)
+
+
+@pytest.mark.parametrize("damage, msg", [("drc_log_no_end", "missing its begin or end marker"),
+                                         ("drc_log_unparsed_line", "unparsed line")])
+def test_7_garbled_magic_drc_log_fails(clean_drc, damage, msg):
+    log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
+    assert parse_drc_log(log)["tiles"] == 0                        # the real log parses
+    with pytest.raises(ToolError, match=msg):
+        parse_drc_log(lf.load_damage(damage).apply(log))
+
+
+def test_7_lef_without_a_pin_or_off_the_row_height_fails(regenerated_lef, tmp_path):
+    text = regenerated_lef.read_text()
+    lef = tmp_path / "nopin.lef"
+    lef.write_text(lf.load_damage("lef_drop_pin").apply(text, "VPB"))
+    with pytest.raises(LefFail, match=r"no PIN VPB"):
+        check_lef(lef, lef, CELL)
+    w = round(float(re.search(r"SIZE ([\d.]+) BY", text).group(1)) * 1000)
+    lef = tmp_path / "height.lef"
+    lef.write_text(lf.load_damage("lef_size").apply(text, w, T["row_height_nm"] + UNIT))
+    with pytest.raises(LefFail, match="is not the row height"):
+        check_lef(lef, lef, CELL)
+
+
+# ------------------------------------------------------------------ 8. one context fails
+def test_8_array_only_failure_fails_the_drc_step(products, tmp_path, monkeypatch):
+    mag, info, _ = damaged_mag(products, tmp_path, "poly_top_extend", T["row_height_nm"],
+                               RULES.poly_spacing, lf)
+    rule = RULES["poly_spacing"].rule
+    with pytest.raises(GateFail, match=rf"on array: \{{'{re.escape(rule)}': \d+"):
+        lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+    assert drc_rules(tmp_path, "taps") == {}                    # the other context passed
+    assert set(drc_rules(tmp_path, "array")) == {rule}
+    for ctx in ("taps", "array"):
+        assert_read_our_copy(tmp_path, ctx, mag)
