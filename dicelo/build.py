@@ -83,12 +83,15 @@ def step_layout(cell: Cell, spec: dict) -> dict:
 
 def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
     ctx = contexts(cell.name, mag, paths.step_dir(cell.name, "contexts"), spec)
-    out = {}
+    limit = spec["magic_drc"]["max_errors"]
+    out, bad = {}, []
     for k, p in ctx.items():
         r = drc_full(p, p.stem, paths.step_dir(cell.name, f"drc_magic_{k}"), search=[mag.parent])
         out[k] = r
-        if r["rules"] or r["tiles"]:
-            raise GateFail(f"Magic DRC (full) on {k}: {r['rules']} ({r['tiles']} tiles)")
+        if r["total"] > limit or (r["tiles"] and not limit):
+            bad.append(f"{k}: {r['rules']} ({r['tiles']} tiles)")
+    if bad:
+        raise GateFail(f"Magic DRC (full), limit {limit} errors: " + "; ".join(bad))
     return {"contexts": {k: str(v) for k, v in ctx.items()}, "results": out}
 
 

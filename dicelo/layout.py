@@ -39,6 +39,7 @@ class Template:
     nsdm_top: int
     psdm_bottom: int
     implant_past_edge: int
+    pin_access_pad: int
     gate_l: int = 150
 
     # -- vertical plan -------------------------------------------------------------------
@@ -159,7 +160,8 @@ def template_from_spec(spec: dict, rules: Rules) -> Template:
                     track_y0=t["li1_track_y0_nm"], track_pitch=t["li1_track_y_pitch_nm"],
                     nwell_bottom=t["nwell_bottom_nm"], nwell_overhang=t["nwell_overhang_nm"],
                     nsdm_top=t["nsdm_top_nm"], psdm_bottom=t["psdm_bottom_nm"],
-                    implant_past_edge=t["implant_past_edge_nm"])
+                    implant_past_edge=t["implant_past_edge_nm"],
+                    pin_access_pad=t["pin_access_pad_nm"])
 
 
 # ----------------------------------------------------------------------------------------
@@ -214,6 +216,7 @@ class Routing:
     vias: dict[tuple[int, int], str]                            # mcon at node -> net
     length: int
     pins: dict[str, tuple] = field(default_factory=dict)        # pin net -> li1 edge it sits on
+    pin_vias: dict[str, tuple] = field(default_factory=dict)    # pin net -> node of its access mcon
 
 
 def pad_offsets(tp: Template, slots: list[int]) -> dict[int, int]:

@@ -101,7 +101,10 @@ def parse_drc_log(log: str) -> dict:
             continue
         if not ln.startswith("DICELO-DRC|"):
             raise ToolError(f"unparsed line in Magic DRC report: {ln!r}")
-        _, n, msg = ln.split("|", 2)
+        parts = ln.split("|", 2)
+        if len(parts) != 3 or not parts[1].isdigit() or not parts[2].strip():
+            raise ToolError(f"unparsed line in Magic DRC report: {ln!r}")
+        _, n, msg = parts
         m = re.search(r"\(([^()]+)\)\s*$", msg)
         rule = m.group(1) if m else msg
         rules[rule] = rules.get(rule, 0) + int(n)

@@ -70,6 +70,13 @@ class Drawing:
         return "\n".join(out) + "\n"
 
 
+def _isqrt_ceil(n: int) -> int:
+    r = int(n ** 0.5)
+    while r * r < n:
+        r += 1
+    return r
+
+
 def contact_y(tp: Template) -> dict[str, int]:
     """Centre of the diffusion contacts: as close to the rail as li.3 to the li1 rail allows
     with the contact's li1 pad enclosing it by li.5 above and below, and no closer to the
@@ -202,8 +209,17 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     for (a, b) in rt.m1_edges:
         ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
         dr.add("metal1", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
+    m1_ends = {n for e in rt.m1_edges for n in e}
+    lone_half = -(-_isqrt_ceil(r.met1_area) // 10) * 5         # a square pad of met1.6 area
+    access = set(rt.pin_vias.values())
     for u in rt.vias:
-        dr.add("metal1", *node_rect(u, m1_hw, m1_hh))
+        if u in access:             # a pin's access: room for the block router's via1 landing
+            half = max(tp.pin_access_pad // 2, lone_half)
+            dr.add("metal1", *node_rect(u, half, half))
+        elif u in m1_ends:
+            dr.add("metal1", *node_rect(u, m1_hw, m1_hh))
+        else:                       # a pin's access via alone on met1: met1.6 sets its size
+            dr.add("metal1", *node_rect(u, max(m1_hw, lone_half), max(m1_hh, lone_half)))
         dr.add("viali", *node_rect(u, lic, lic))
 
     # ---- rails: li1 and met1 along both edges, mcon on the li1 x tracks

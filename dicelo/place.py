@@ -72,23 +72,11 @@ def min_slots(row: list[Device], cell: Cell) -> int:
     return len(row) + 2 * (runs - 1)
 
 
-def hpwl(cell: Cell, pl: Placement) -> int:
-    """Half-column span summed over the signal nets: the estimate placements are ranked by."""
-    pos: dict[str, list[int]] = {}
-    for d in cell.devices:
-        g = pl.slot[d.name]
-        pos.setdefault(pl.left_net(d), []).append(2 * g)
-        pos.setdefault(pl.right_net(d), []).append(2 * g + 2)
-        pos.setdefault(d.g, []).append(2 * g + 1)
-    skip = {cell.supply, cell.ground, cell.nwell, cell.pwell}
-    return sum(max(v) - min(v) for n, v in pos.items() if n not in skip)
-
-
 def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6,
-          improve_steps: int = 6, enum_limit: int = 400) -> Placement:
-    """Fewest gate slots at which some placement routes.  At each width the solver gives up to
-    `enum_limit` placements; the `per_width` with the smallest half-column span are routed,
-    and the shortest routing wins."""
+          improve_steps: int = 0) -> Placement:
+    """Fewest gate slots at which some placement routes.  At each width the first `per_width`
+    placements the solver gives are routed, and the shortest routing wins (`improve_steps`
+    rounds of met1 reduction each, none by default)."""
     ndev = [d for d in cell.devices if d.is_n]
     pdev = [d for d in cell.devices if not d.is_n]
     lb = max(min_slots(ndev, cell), min_slots(pdev, cell))
@@ -97,8 +85,7 @@ def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6
     rails = (cell.supply, cell.ground)
     for slots in range(lb, lb + max_extra_slots + 1):
         best = None
-        found = sorted(_enumerate(cell, tp, slots, enum_limit), key=lambda q: hpwl(cell, q))
-        for pl in found[:per_width]:
+        for pl in _enumerate(cell, tp, slots, per_width):
             tried += 1
             try:
                 pl.routing = route_sat(cell.name, tp, terminals(cell, pl), rails, improve_steps=improve_steps,

@@ -248,6 +248,19 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
     for g, net in term.gates.items():
         s.add(z3.Implies(z3.Not(gt[g]), use[(((g, lo_t), (g + 1, lo_t)), net)]))
         s.add(z3.Implies(gt[g], use[(((g, hi_t), (g + 1, hi_t)), net)]))
+    # -- pin access from above: each pin net has an mcon whose met1 pad (a square that holds
+    #    the block router's via1 landing, met1 0.32 x 0.26 um) has no met1 at all on the tracks
+    #    above and below (another net's would break m1.2, its own would leave a notch)
+    pin_via = {}
+    for p in pins:
+        if p not in sig:
+            raise LayoutError(f"{cell_name}: pin {p} is not a routed net")
+        pin_via[p] = {u: z3.Bool(f"pinvia_{p}_{vn(u)}") for u in m1_nodes}
+        s.add(z3.Or(list(pin_via[p].values())))
+        for (c, k), v in pin_via[p].items():
+            side = [(c, k + d) for d in (-1, 1) if (c, k + d) in m1_nodes]
+            s.add(z3.Implies(v, z3.And([via[((c, k), p)]] +
+                                       [z3.Not(m1own[(w, n)]) for w in side for n in sig])))
     # -- connectivity: one root per net; every other owned node steps down in level
     big = 2 * (len(li_nodes) + len(m1_nodes))
     for n in sig:
@@ -311,6 +324,9 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
         pads = {(((g, gate_track[g]), (g + 1, gate_track[g]))) for g, m_ in term.gates.items() if m_ == n}
         terminals_ = {("li",) + u for e in pads for u in e}
         terminals_ |= {("li", c, ktrack[row]) for (row, c), m_ in term.contacts.items() if m_ == n}
+        if n in pin_via:            # the pin's access via stays (its li1 and met1 ends)
+            u = min(u for u, v in pin_via[n].items() if true(v))
+            terminals_ |= {("li",) + u, ("m1",) + u}
         graph: dict = {}
         links = [(("li",) + a, ("li",) + b, ("li", e)) for e in li_e for a, b in [e]]
         links += [(("m1",) + a, ("m1",) + b, ("m1", e)) for e in m1_e for a, b in [e]]
@@ -351,21 +367,16 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
     for (row, c), net in term.contacts.items():
         r_own[(c, ktrack[row])] = net
     total = (len(r_edges) * costs.li + len(r_m1) * costs.m1 + len(r_via) * costs.via)
-    # -- pin label: on a horizontal li1 edge of its net (the edge crosses a li1 x track at a li1
-    #    y track), where possible one with no met1 of the cell on its two nodes and no mcon pad
-    #    beside them, so that the block's router finds room to land an mcon
-    m1_used = {u for e in r_m1 for u in e} | set(r_via)
+    # -- pin labels: each pin sits on its net's first poly pad (the pad's li1 crosses a li1 x
+    #    track at a li1 y track); its access via (constrained above) stays in the routing.
+    #    Whether the block's router reaches the pin is judged by the routed block.
     pin_edge = {}
     for p in pins:
-        # no met1 on the edge's two nodes, and no mcon pad on the tracks beside them
-        free = [e for e, n in sorted(r_edges.items()) if n == p and e[0][1] == e[1][1]
-                and not any((cc, e[0][1]) in m1_used for cc in (e[0][0], e[1][0]))
-                and not any((cc, kk) in r_via for cc in (e[0][0], e[1][0])
-                            for kk in (e[0][1] - 1, e[0][1] + 1))]
-        pads = [(((g, gate_track[g]), (g + 1, gate_track[g]))) for g, m_ in sorted(term.gates.items())
+        pads = [((g, gate_track[g]), (g + 1, gate_track[g])) for g, m_ in sorted(term.gates.items())
                 if m_ == p]
-        # a preference, not a check: without a clear edge the pin sits on the net's first
-        # poly pad; whether the block's router reaches it is judged by the routed block
-        pin_edge[p] = free[0] if free else pads[0]
+        if not pads:
+            raise LayoutError(f"in-cell routing of {cell_name}: pin {p} has no poly pad")
+        pin_edge[p] = pads[0]
+    access = {p: min(u for u, v in ch.items() if true(v)) for p, ch in pin_via.items()}
     return Routing(gate_track=gate_track, own=r_own, edges=r_edges, m1_edges=r_m1, vias=r_via,
-                   length=total, pins=pin_edge)
+                   length=total, pins=pin_edge, pin_vias=access)

@@ -25,6 +25,14 @@ NOT_BUILT = [
     ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
+    ("note", "shared sign-off notes: the flow's GDS can fail the kit deck's m3.6 with a met3 "
+     "pin on a side edge (seen here; block/io_pins.tcl puts pins on met2, top and bottom)",
+     "the notes file is read-only here: the finding waits for whoever keeps it"),
+    ("layout", "pin access checked only through the routed block",
+     "the cell's router keeps met1 off the tracks beside each pin's access mcon; no test of "
+     "the cell alone judges pin access"),
+    ("layout", "placement and routing reproducible only per process",
+     "z3 keeps terms across calls in one process; the build places once per process"),
 ]
 
 

@@ -249,8 +249,8 @@ def stale(product: Path) -> bool:
 def layout_products(tmp_path_factory) -> dict:
     """{'mag': Path, 'summary': dict, 'placement': Placement, 'source': str} for the cell,
     in a folder of this session.  From the build's products when both files are there, agree
-    on the cell and are newer than the layout code and data (LAYOUT_SOURCES); otherwise
-    placed, routed and drawn once here."""
+    on the cell and are newer than the layout code and data (LAYOUT_SOURCES), or whatever
+    their age when DICELO_LAYOUT_FROM_BUILD=1; otherwise placed, routed and drawn once here."""
     shared = _shared_dir(tmp_path_factory) / "dicelo_layout"
     shared.mkdir(parents=True, exist_ok=True)
     mag = shared / f"{CELL.name}.mag"
@@ -261,7 +261,8 @@ def layout_products(tmp_path_factory) -> dict:
             bmag = paths.mag_path(CELL.name)
             bjs = bmag.parent / "layout.json"
             source = None
-            if bmag.is_file() and bjs.is_file() and not stale(bmag):
+            take_old = os.environ.get("DICELO_LAYOUT_FROM_BUILD") == "1"
+            if bmag.is_file() and bjs.is_file() and (take_old or not stale(bmag)):
                 # copy the pair and check it was not rewritten meanwhile (a build may run)
                 before = bjs.read_text()
                 shutil.copyfile(bmag, mag)
@@ -269,7 +270,9 @@ def layout_products(tmp_path_factory) -> dict:
                 if before == after and json.loads(before).get("cell") == CELL.name \
                         and bmag.stat().st_mtime <= bjs.stat().st_mtime:
                     js.write_text(after)
-                    source = f"build products {bmag.parent}"
+                    source = f"build products {bmag.parent}" + \
+                        (" (older than the layout code; DICELO_LAYOUT_FROM_BUILD=1)"
+                         if stale(bmag) else "")
             if source is None:
                 # placed in a fresh Python process, as the build does: the router's z3 result
                 # depends on what z3 was asked earlier in the same process
@@ -389,12 +392,18 @@ def regenerated_lef(products, tmp_path_factory) -> Path:
 
 @pytest.fixture(scope="session")
 def clean_drc(products, tmp_path_factory) -> dict:
-    """step_magic_drc on an unchanged copy (both contexts): the results and the run folder."""
+    """step_magic_drc on an unchanged copy: the results (None when the step failed, with the
+    failure in 'error'), the run folder and the copy.  Tests that need real Magic logs use
+    the folder whatever the verdict; the test of the verdict asserts it."""
+    from dicelo.build import GateFail
     mp = pytest.MonkeyPatch()
     d = tmp_path_factory.mktemp("clean_drc")
     mag = copy_mag(products["mag"], d / "cell")
+    res, err = None, None
     try:
         res = run_step_magic_drc(mag, d, mp)
+    except GateFail as e:
+        err = str(e)
     finally:
         mp.undo()
-    return {"result": res, "dir": d, "mag": mag}
+    return {"result": res, "error": err, "dir": d, "mag": mag}

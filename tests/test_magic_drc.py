@@ -65,16 +65,15 @@ def test_parse_rejects_garbled_logs(log, msg):
 
 @pytest.mark.parametrize("line", ["DICELO-DRC|x|msg (a.1)", "DICELO-DRC|3"])
 def test_parse_rejects_a_record_with_a_bad_count(line):
-    """A record whose count is not a number, or that lacks its message, stops the parse (with
-    ValueError from int() or the unpacking, not ToolError: see the report)."""
-    with pytest.raises((ToolError, ValueError)):
+    """A record whose count is not a number, or that lacks its message, is an unparsed line."""
+    with pytest.raises(ToolError, match="unparsed line"):
         parse_drc_log(f"DICELO-DRC-BEGIN\n{line}\nDICELO-DRC-END 1\n")
 
 
 @pytest.mark.parametrize("damage, msg", [("drc_log_no_end", "begin or end marker"),
                                          ("drc_log_unparsed_line", "unparsed line")])
 def test_garbled_copy_of_a_real_log_fails(clean_drc, damage, msg):
-    log = (clean_drc["dir"] / "drc_magic_array" / "drc.log").read_text()
+    log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
     parse_drc_log(log)
     with pytest.raises(ToolError, match=msg):
         parse_drc_log(lf.load_damage(damage).apply(log))
@@ -82,6 +81,7 @@ def test_garbled_copy_of_a_real_log_fails(clean_drc, damage, msg):
 
 # ------------------------------------------------------------------ the step, real runs
 def test_clean_copy_passes_both_contexts_reading_our_copy(clean_drc):
+    assert clean_drc["error"] is None, clean_drc["error"]
     res = clean_drc["result"]
     assert set(res["results"]) == {"taps", "array"}
     for k, r in res["results"].items():
