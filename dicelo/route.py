@@ -1,20 +1,13 @@
 """In-cell router: li1 on a grid of contact columns x li1 tracks, with met1 (mcon to li1)
-on the inner tracks where li1 cannot pass the band of poly pads.
-
-Plain and deterministic: the poly pad tracks are enumerated (neighbouring pads of different
-nets alternate tracks); nets are routed one at a time as trees grown by a shortest-path search
-from the tree to the nearest unconnected terminal; net orders are tried in a fixed sequence,
-a fixed number of them.  The cheapest complete routing found wins."""
+on the inner tracks where li1 cannot pass the band of poly pads.  Solved exactly by z3: a
+routing is found whenever one exists on the grid under the rules encoded here."""
 from __future__ import annotations
 
-import heapq
-import itertools
 from dataclasses import dataclass
 
+import z3
+
 from .layout import LayoutError, Routing, Template, Terminals
-
-Node = tuple[str, int, int]      # (layer 'li' | 'm1', column, track)
-
 
 @dataclass
 class RouteCosts:
@@ -23,176 +16,12 @@ class RouteCosts:
     via: int = 2
 
 
-def _pad_assignments(term: Terminals, lo: int, hi: int, limit: int):
-    """Poly pad track per gate slot.  Neighbouring slots of different nets share the column
-    between them, so their pads take different tracks."""
-    slots = sorted(term.gates)
-    count = 0
-    for bits in itertools.product((lo, hi), repeat=len(slots)):
-        a = dict(zip(slots, bits))
-        if any(g + 1 in a and a[g] == a[g + 1] and term.gates[g] != term.gates[g + 1] for g in slots):
-            continue
-        yield a
-        count += 1
-        if count >= limit:
-            return
-
-
-def route(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, str],
-          costs: RouteCosts = RouteCosts(), max_pad_sets: int = 32, max_orders: int = 240) -> Routing:
-    cols = list(range(1, term.ncols + 1))
-    tracks = tp.tracks
-    m1_tracks = tracks[1:-1]
-    lo, hi = tp.gate_tracks
-    ktrack = {"n": tp.n_track, "p": tp.p_track}
-    sig = sorted({n for n in (*term.contacts.values(), *term.gates.values()) if n not in rails})
-    best: Routing | None = None
-    for pads in _pad_assignments(term, lo, hi, max_pad_sets):
-        # fixed ownership: contacts, rail contacts, pads
-        fixed: dict[Node, str] = {}
-        fixed_edges: dict[tuple[Node, Node], str] = {}
-        clash = False
-        for (row, c), net in term.contacts.items():
-            fixed[("li", c, ktrack[row])] = net
-        for g, net in term.gates.items():
-            k = pads[g]
-            for u in (("li", g, k), ("li", g + 1, k)):
-                if fixed.get(u, net) != net:
-                    clash = True
-                fixed[u] = net
-            fixed_edges[(("li", g, k), ("li", g + 1, k))] = net
-        if clash:
-            continue
-        terms: dict[str, list[set[Node]]] = {n: [] for n in sig}
-        for (row, c), net in term.contacts.items():
-            if net in terms:
-                terms[net].append({("li", c, ktrack[row])})
-        for g, net in term.gates.items():
-            if net in terms:
-                terms[net].append({("li", g, pads[g]), ("li", g + 1, pads[g])})
-        # hardest nets first: those on both rows, then those with more terminals
-        rows_of = {n: {row for (row, _), m in term.contacts.items() if m == n} for n in sig}
-        prio = sorted(sig, key=lambda n: (-len(rows_of[n]), -len(terms[n]), n))
-        orders = itertools.islice(itertools.permutations(prio), max_orders)
-        for order in orders:
-            r = _route_order(order, terms, fixed, fixed_edges, cols, tracks, m1_tracks, costs)
-            if r is None:
-                continue
-            own, edges, m1e, vias, cost = r
-            if best is None or cost < best.length:
-                li_own = {(c, k): n for (layer, c, k), n in own.items() if layer == "li"}
-                li_edges = {((a[1], a[2]), (b[1], b[2])): n for (a, b), n in edges.items()}
-                m1_edges = {((a[1], a[2]), (b[1], b[2])): n for (a, b), n in m1e.items()}
-                best = Routing(gate_track=dict(pads), own=li_own, edges=li_edges,
-                               m1_edges=m1_edges, vias=dict(vias), length=cost)
-            break       # the first order that completes for this pad set
-    if best is None:
-        raise LayoutError(f"in-cell routing of {cell_name}: no complete routing found "
-                          f"({max_pad_sets} pad sets x {max_orders} net orders)")
-    return best
-
-
-def _route_order(order, terms, fixed, fixed_edges, cols, tracks, m1_tracks, costs):
-    own: dict[Node, str] = dict(fixed)
-    edges = {e: n for e, n in fixed_edges.items()}
-    m1e: dict = {}
-    vias: dict[tuple[int, int], str] = {}
-    total = len(fixed_edges) * costs.li
-
-    def neighbours(u: Node):
-        layer, c, k = u
-        if layer == "li":
-            for dc, dk in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                if c + dc in cols and k + dk in tracks:
-                    yield ("li", c + dc, k + dk), costs.li, "li"
-            if k in m1_tracks:
-                yield ("m1", c, k), costs.via, "via"
-        else:
-            for dc, dk in ((1, 0), (-1, 0), (0, 1), (0, -1)):
-                if c + dc in cols and k + dk in m1_tracks:
-                    yield ("m1", c + dc, k + dk), costs.m1, "m1"
-            yield ("li", c, k), costs.via, "via"
-
-    def via_ok(c, k, net):
-        # mcon.2: no via on a neighbouring track of the same column
-        return not any(vias.get((c, k + dk)) is not None for dk in (1, -1))
-
-    def m1_ok(v: Node, net: str) -> bool:
-        # met1 of another net on the neighbouring track of this column is closer than m1.2
-        return all(own.get(("m1", v[1], v[2] + dk), net) == net for dk in (1, -1))
-
-    for net in order:
-        tlist = terms[net]
-        if not tlist:
-            continue
-        tree: set[Node] = set(tlist[0])
-        remaining = [t for t in tlist[1:]]
-        # terminals already joined through fixed pads count as reached
-        while remaining:
-            remaining = [t for t in remaining if not (t & tree)]
-            if not remaining:
-                break
-            targets = set().union(*remaining)
-            dist = {u: 0 for u in tree}
-            prev: dict[Node, tuple[Node, str]] = {}
-            heap = [(0, u) for u in sorted(tree)]
-            heapq.heapify(heap)
-            found = None
-            while heap:
-                d, u = heapq.heappop(heap)
-                if d > dist.get(u, 1 << 30):
-                    continue
-                if u in targets:
-                    found = u
-                    break
-                for v, w, kind in neighbours(u):
-                    o = own.get(v)
-                    if o is not None and o != net:
-                        continue
-                    if kind == "via" and not via_ok(u[1], u[2], net) and (u[1], u[2]) not in vias:
-                        continue
-                    if v[0] == "m1" and not m1_ok(v, net):
-                        continue
-                    nd = d + w
-                    if nd < dist.get(v, 1 << 30):
-                        dist[v] = nd
-                        prev[v] = (u, kind)
-                        heapq.heappush(heap, (nd, v))
-            if found is None:
-                return None
-            # walk back and claim the path
-            v = found
-            while v not in tree:
-                u, kind = prev[v]
-                own[v] = net
-                own[u] = own.get(u, net)
-                if kind == "li":
-                    e = (min(u, v), max(u, v))
-                    if e not in edges:
-                        edges[e] = net
-                        total += costs.li
-                elif kind == "m1":
-                    e = (min(u, v), max(u, v))
-                    m1e[e] = net
-                    total += costs.m1
-                else:
-                    vias[(u[1], u[2])] = net
-                    total += costs.via
-                tree.add(v)
-                v = u
-            for t in remaining:
-                if found in t:
-                    tree |= t
-    return own, edges, m1e, vias, total
-
-
 def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, str],
               costs: RouteCosts = RouteCosts(), improve_steps: int = 4,
               improve_rlimit: int = 20_000_000, pins: tuple[str, ...] = ()) -> Routing:
-    """The same grid and rules as `route`, solved exactly by z3 (the pad tracks included):
-    a routing is found whenever one exists.  Variables: own_<layer>_<c>_<k>_<net> (node),
-    e_/m1e_ (edges), via_ (mcon), gt_slot<g> (pad of slot g on the high gate track)."""
-    import z3
+    """Route every net of a placed cell on the grid, the poly pad tracks included.
+    Variables: own_<layer>_<c>_<k>_<net> (node), e_/m1e_ (edges), via_ (mcon), gt_slot<g>
+    (pad of slot g on the high gate track), pinvia_<net>_<c>_<k> (a pin's access mcon)."""
 
     cols = list(range(1, term.ncols + 1))
     tracks = tp.tracks

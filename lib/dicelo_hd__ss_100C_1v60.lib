@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 56bb7b0249c914b2, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 23be59a2675dfb17, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -88,17 +88,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004982424;
-            rise_capacitance : 0.00500682;
-            fall_capacitance : 0.004958027;
+            capacitance : 0.003640092;
+            rise_capacitance : 0.003663693;
+            fall_capacitance : 0.00361649;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004094793;
-            rise_capacitance : 0.004149666;
-            fall_capacitance : 0.00403992;
+            capacitance : 0.004633751;
+            rise_capacitance : 0.004627702;
+            fall_capacitance : 0.004639799;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2199023, 0.2858599, 0.4664356", \
-                    "0.2349493, 0.3008558, 0.4815502", \
-                    "0.2922628, 0.3576924, 0.5382866");
+                    values ("0.2140588, 0.2772839, 0.455792", \
+                    "0.2298129, 0.2930331, 0.4717752", \
+                    "0.2875601, 0.350346, 0.5294974");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.345538, 0.4090357, 0.5447509", \
-                    "0.3541766, 0.4176446, 0.5533363", \
-                    "0.3981532, 0.4613963, 0.5971116");
+                    values ("0.3206147, 0.3804396, 0.5128035", \
+                    "0.3315366, 0.3914144, 0.5238022", \
+                    "0.378221, 0.4379346, 0.570522");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08705243, 0.1561052, 0.3990456", \
-                    "0.08696509, 0.1560057, 0.3989177", \
-                    "0.0870438, 0.156101, 0.3987221");
+                    values ("0.09499654, 0.1645784, 0.4090353", \
+                    "0.09488864, 0.1644144, 0.4088414", \
+                    "0.09531224, 0.1646886, 0.408672");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08752621, 0.1322092, 0.2495554", \
-                    "0.0874539, 0.1321093, 0.2493969", \
-                    "0.08744936, 0.1322024, 0.2493789");
+                    values ("0.09372056, 0.1372571, 0.2539252", \
+                    "0.09365885, 0.1371338, 0.2537559", \
+                    "0.09375232, 0.1372881, 0.2537092");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2134152, 0.2791328, 0.4586525", \
-                    "0.2287014, 0.2943678, 0.4739998", \
-                    "0.2781255, 0.3434467, 0.5235207");
+                    values ("0.2217446, 0.2849686, 0.4630811", \
+                    "0.2369525, 0.3001488, 0.4784716", \
+                    "0.2856445, 0.3484296, 0.5273575");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.333062, 0.3959567, 0.5307951", \
-                    "0.346567, 0.409573, 0.5445007", \
-                    "0.3885566, 0.4513949, 0.5865341");
+                    values ("0.3406854, 0.4023606, 0.5356123", \
+                    "0.3530045, 0.41483, 0.5482041", \
+                    "0.3936425, 0.455256, 0.5889094");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08698884, 0.1560967, 0.3990579", \
-                    "0.08687409, 0.1559154, 0.398771", \
-                    "0.08736391, 0.1562887, 0.3987431");
+                    values ("0.0949165, 0.1644756, 0.4089741", \
+                    "0.09478852, 0.1642852, 0.4086781", \
+                    "0.0953901, 0.164715, 0.408651");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08707221, 0.131937, 0.2496714", \
-                    "0.08705097, 0.1318769, 0.2495851", \
-                    "0.08710327, 0.1320225, 0.2495697");
+                    values ("0.09696095, 0.1406834, 0.2558223", \
+                    "0.09693226, 0.1405998, 0.2557088", \
+                    "0.09701973, 0.1407943, 0.2556854");
                 }
             }
         }

@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 56bb7b0249c914b2, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 23be59a2675dfb17, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -44,27 +44,27 @@ library ("dicelo_hd__tt_025C_1v80") {
         cell_leakage_power : 0.1481497;
         leakage_power () {
             when : "!A&!B&!Y";
-            value : 0.1846507;
+            value : 0.1846508;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 0.1848174;
+            value : 0.1848176;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 0.1172231;
+            value : 0.117223;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 0.1847912;
+            value : 0.1847911;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 0.2029964;
+            value : 0.2029962;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.0144193;
+            value : 0.01441933;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -88,17 +88,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.005060718;
-            rise_capacitance : 0.005087428;
-            fall_capacitance : 0.005034009;
+            capacitance : 0.003718118;
+            rise_capacitance : 0.003743934;
+            fall_capacitance : 0.003692302;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004170556;
-            rise_capacitance : 0.004232071;
-            fall_capacitance : 0.004109041;
+            capacitance : 0.00470843;
+            rise_capacitance : 0.004708024;
+            fall_capacitance : 0.004708837;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1391935, 0.1850269, 0.3170533", \
-                    "0.1529807, 0.1987056, 0.3307695", \
-                    "0.2032489, 0.2488261, 0.3807809");
+                    values ("0.1367631, 0.1811832, 0.3121129", \
+                    "0.1509758, 0.195283, 0.3264044", \
+                    "0.2001357, 0.2443806, 0.3757958");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2298108, 0.2727646, 0.3644636", \
-                    "0.2362619, 0.2791509, 0.3708045", \
-                    "0.2822441, 0.3249082, 0.4166243");
+                    values ("0.212408, 0.2528334, 0.3421633", \
+                    "0.221131, 0.2615655, 0.35092", \
+                    "0.2691883, 0.3094734, 0.3990401");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05857032, 0.1110063, 0.2965905", \
-                    "0.05850232, 0.1109128, 0.2964613", \
-                    "0.06053331, 0.1118129, 0.2965024");
+                    values ("0.0646619, 0.1176317, 0.3041108", \
+                    "0.06459567, 0.1175338, 0.3039561", \
+                    "0.0672689, 0.1186849, 0.3040432");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05854497, 0.08946842, 0.1663548", \
-                    "0.05846721, 0.08937596, 0.1662097", \
-                    "0.05855286, 0.08958488, 0.166279");
+                    values ("0.0625784, 0.09265456, 0.1690435", \
+                    "0.06253263, 0.09257713, 0.1689171", \
+                    "0.06277288, 0.09286059, 0.1689608");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1355666, 0.1812402, 0.3124998", \
-                    "0.1483004, 0.1938758, 0.3252561", \
-                    "0.1883029, 0.2341843, 0.3660007");
+                    values ("0.1414646, 0.1858784, 0.3165325", \
+                    "0.1541173, 0.198416, 0.3292682", \
+                    "0.1933029, 0.2377775, 0.3691779");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2204472, 0.2629308, 0.3539823", \
-                    "0.2311941, 0.2737626, 0.3649136", \
-                    "0.2724976, 0.3148794, 0.4062367");
+                    values ("0.2247281, 0.2665131, 0.3567327", \
+                    "0.2342324, 0.2761218, 0.3664773", \
+                    "0.2747709, 0.3164649, 0.4071027");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05850775, 0.1109518, 0.2965343", \
-                    "0.05847461, 0.1108997, 0.2963905", \
-                    "0.06127021, 0.112188, 0.2965652");
+                    values ("0.06459255, 0.1175456, 0.3040428", \
+                    "0.06455596, 0.1174919, 0.3038952", \
+                    "0.06755721, 0.1188516, 0.3040674");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05823679, 0.08921699, 0.1663799", \
-                    "0.05823306, 0.0891982, 0.1663415", \
-                    "0.05840768, 0.08945708, 0.1663817");
+                    values ("0.06442762, 0.09524327, 0.1707363", \
+                    "0.06442191, 0.0952294, 0.1706904", \
+                    "0.06469256, 0.09557086, 0.1707384");
                 }
             }
         }
