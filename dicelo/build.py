@@ -66,9 +66,9 @@ class Steps:
 
 
 # --------------------------------------------------------------------------------- steps
-def step_layout(cell: Cell, spec: dict) -> dict:
+def step_layout(cell: Cell, spec: dict, workers: int = 1) -> dict:
     tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
-    pl = place(cell, tp)
+    pl = place(cell, tp, workers=workers)
     dr = draw(cell, tp, pl)
     mag = write_mag(dr, paths.mag_path(cell.name))
     summary = {"cell": cell.name, "width_nm": dr.width, "height_nm": dr.height,
@@ -211,7 +211,7 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
         res: dict = {}
         results["cells"][cell.name] = res
         try:
-            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec)
+            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec, cores)
             res["layout"] = lay["summary"]
             mag = lay["mag"]
             steps.run(f"{cell.name}: GDS", write_gds, mag, cell.name, paths.gds_path(cell.name),

@@ -157,5 +157,35 @@ def write_lef(mag: Path, top: str, out: Path, run_dir: Path) -> Path:
     src = require_file(run_dir / f"{top}.lef", "LEF")
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
-    out.write_text(src.read_text())
+    out.write_text(add_cut_obstructions(src.read_text(), top, Path(mag)))
     return out
+
+
+def add_cut_obstructions(lef: str, top: str, mag: Path) -> str:
+    """Magic's LEF carries no cut layers; the cell's own mcon (off the rails) are added as
+    mcon obstructions, so that the block router keeps mcon.2 to them."""
+    text = Path(mag).read_text()
+    m = re.search(r"<< viali >>\n(.*?)(?=<<)", text, re.S)
+    height = None
+    bb = re.search(r"string FIXED_BBOX \S+ \S+ \S+ (\S+)", text)
+    if bb:
+        height = int(bb.group(1))
+    rects = []
+    for ln in (m.group(1).splitlines() if m else []):
+        x1, y1, x2, y2 = (int(v) for v in ln.split()[1:5])
+        if height is not None and (y1 < 0 < y2 or y1 < height < y2):
+            continue                     # the rails' mcon
+        rects.append((x1, y1, x2, y2))
+    if not rects:
+        return lef
+    scale = 0.005                        # magscale 1 2: 5 nm units
+    body = "      LAYER mcon ;\n" + "".join(
+        f"        RECT {x1 * scale:.3f} {y1 * scale:.3f} {x2 * scale:.3f} {y2 * scale:.3f} ;\n"
+        for x1, y1, x2, y2 in sorted(rects))
+    end = f"END {top}"
+    i = lef.rindex(end)
+    head, tail = lef[:i], lef[i:]
+    if "  OBS" in head:
+        j = head.rindex("  END")
+        return head[:j] + body + head[j:] + tail
+    return head + "  OBS\n" + body + "  END\n" + tail

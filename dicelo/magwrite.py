@@ -193,11 +193,19 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
                gx + s + lic + r.li_enclose_licon_one_dir, ty + li_w)
 
     # ---- li1 routing: node squares and edges
+    contact_nodes = {(c, tp.n_track if row == "n" else tp.p_track) for (row, c) in term.contacts}
     def node_rect(u, hw, hh):
         x, y = tp.col_x(u[0]), tp.track_y(u[1])
         return (x - hw, y - hh, x + hw, y + hh)
+    li_ends = {n for e in rt.edges for n in e}
+    li_area_half = -(-r.li_area // r.li_width) // 2           # li.6 with li1 of li.1 width
     for u in rt.own:
-        dr.add("locali", *node_rect(u, li_w, li_w))
+        if u in rt.vias and u not in li_ends and u not in contact_nodes:
+            # an access mcon's li1 alone: long enough in x for li.6 (no li1 of another net
+            # sits on the neighbouring columns' node within li.3 of it)
+            dr.add("locali", *node_rect(u, max(li_w, li_area_half), li_w))
+        else:
+            dr.add("locali", *node_rect(u, li_w, li_w))
     for (a, b) in rt.edges:
         ra, rb = node_rect(a, li_w, li_w), node_rect(b, li_w, li_w)
         dr.add("locali", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))

@@ -13,7 +13,9 @@ slot of MN3, `f_MN3` is true when MN3 is flipped (drain on the left).
 from __future__ import annotations
 
 import itertools
+import multiprocessing
 import time
+from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
 import z3
@@ -72,27 +74,40 @@ def min_slots(row: list[Device], cell: Cell) -> int:
     return len(row) + 2 * (runs - 1)
 
 
+def _route_one(args) -> Routing | None:
+    """Route one placement (run in a fresh process, so that each z3 solve starts clean)."""
+    cell, tp, pl, rails, improve_steps = args
+    try:
+        return route_sat(cell.name, tp, terminals(cell, pl), rails, improve_steps=improve_steps,
+                         pins=tuple(cell.inputs + cell.outputs))
+    except LayoutError:
+        return None
+
+
 def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6,
-          improve_steps: int = 0) -> Placement:
+          improve_steps: int = 0, workers: int = 1) -> Placement:
     """Fewest gate slots at which some placement routes.  At each width the first `per_width`
-    placements the solver gives are routed, and the shortest routing wins (`improve_steps`
-    rounds of met1 reduction each, none by default)."""
+    placements the solver gives are routed (each in its own process, `workers` at a time), and
+    the shortest routing wins (`improve_steps` rounds of met1 reduction each, none by
+    default)."""
     ndev = [d for d in cell.devices if d.is_n]
     pdev = [d for d in cell.devices if not d.is_n]
     lb = max(min_slots(ndev, cell), min_slots(pdev, cell))
     t0 = time.monotonic()
     tried = 0
     rails = (cell.supply, cell.ground)
+    ctx = multiprocessing.get_context("spawn")
     for slots in range(lb, lb + max_extra_slots + 1):
+        cands = list(_enumerate(cell, tp, slots, per_width))
+        if not cands:
+            continue
+        tried += len(cands)
+        with ProcessPoolExecutor(max_workers=max(1, min(workers, len(cands))), mp_context=ctx) as ex:
+            routed = list(ex.map(_route_one, [(cell, tp, pl, rails, improve_steps) for pl in cands]))
         best = None
-        for pl in _enumerate(cell, tp, slots, per_width):
-            tried += 1
-            try:
-                pl.routing = route_sat(cell.name, tp, terminals(cell, pl), rails, improve_steps=improve_steps,
-                                       pins=tuple(cell.inputs + cell.outputs))
-            except LayoutError:
-                continue
-            if best is None or pl.routing.length < best.routing.length:
+        for pl, r in zip(cands, routed):
+            if r is not None and (best is None or r.length < best.routing.length):
+                pl.routing = r
                 best = pl
         if best is not None:
             best.solve_s = time.monotonic() - t0

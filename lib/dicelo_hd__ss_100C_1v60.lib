@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 23be59a2675dfb17, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 73da30ef90e813c3, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -88,17 +88,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003640092;
-            rise_capacitance : 0.003663693;
-            fall_capacitance : 0.00361649;
+            capacitance : 0.003680495;
+            rise_capacitance : 0.003708151;
+            fall_capacitance : 0.003652839;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004633751;
-            rise_capacitance : 0.004627702;
-            fall_capacitance : 0.004639799;
+            capacitance : 0.004617086;
+            rise_capacitance : 0.00464797;
+            fall_capacitance : 0.004586202;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2140588, 0.2772839, 0.455792", \
-                    "0.2298129, 0.2930331, 0.4717752", \
-                    "0.2875601, 0.350346, 0.5294974");
+                    values ("0.2209503, 0.2845191, 0.463647", \
+                    "0.2367551, 0.3003202, 0.4796868", \
+                    "0.2945697, 0.3576506, 0.5373751");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3206147, 0.3804396, 0.5128035", \
-                    "0.3315366, 0.3914144, 0.5238022", \
-                    "0.378221, 0.4379346, 0.570522");
+                    values ("0.3306088, 0.3893971, 0.5210521", \
+                    "0.3416857, 0.4005283, 0.5322142", \
+                    "0.3883675, 0.4470242, 0.5788875");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09499654, 0.1645784, 0.4090353", \
-                    "0.09488864, 0.1644144, 0.4088414", \
-                    "0.09531224, 0.1646886, 0.408672");
+                    values ("0.09746511, 0.167073, 0.4114261", \
+                    "0.09735664, 0.1669139, 0.411228", \
+                    "0.09771204, 0.1671733, 0.4110667");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09372056, 0.1372571, 0.2539252", \
-                    "0.09365885, 0.1371338, 0.2537559", \
-                    "0.09375232, 0.1372881, 0.2537092");
+                    values ("0.09543683, 0.1382871, 0.2555869", \
+                    "0.09536523, 0.1381596, 0.2554073", \
+                    "0.095457, 0.1383136, 0.255369");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2217446, 0.2849686, 0.4630811", \
-                    "0.2369525, 0.3001488, 0.4784716", \
-                    "0.2856445, 0.3484296, 0.5273575");
+                    values ("0.2296265, 0.2931848, 0.4718498", \
+                    "0.2446852, 0.3082201, 0.4871115", \
+                    "0.2934146, 0.3564833, 0.535946");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3406854, 0.4023606, 0.5356123", \
-                    "0.3530045, 0.41483, 0.5482041", \
-                    "0.3936425, 0.455256, 0.5889094");
+                    values ("0.3512617, 0.4105436, 0.5421113", \
+                    "0.3634206, 0.4228652, 0.5545775", \
+                    "0.4037648, 0.4629811, 0.5949532");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0949165, 0.1644756, 0.4089741", \
-                    "0.09478852, 0.1642852, 0.4086781", \
-                    "0.0953901, 0.164715, 0.408651");
+                    values ("0.09742285, 0.1669973, 0.4113777", \
+                    "0.09729352, 0.1668048, 0.4110825", \
+                    "0.0978332, 0.1672222, 0.4110568");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09696095, 0.1406834, 0.2558223", \
-                    "0.09693226, 0.1405998, 0.2557088", \
-                    "0.09701973, 0.1407943, 0.2556854");
+                    values ("0.09666459, 0.1393784, 0.2562671", \
+                    "0.09664209, 0.139308, 0.2561568", \
+                    "0.0967308, 0.1395033, 0.2561502");
                 }
             }
         }

@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 23be59a2675dfb17, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 73da30ef90e813c3, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -48,23 +48,23 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 0.1848176;
+            value : 0.1848174;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 0.117223;
+            value : 0.1172228;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 0.1847911;
+            value : 0.1847913;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 0.2029962;
+            value : 0.2029963;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.01441933;
+            value : 0.01441955;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -88,17 +88,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003718118;
-            rise_capacitance : 0.003743934;
-            fall_capacitance : 0.003692302;
+            capacitance : 0.003758441;
+            rise_capacitance : 0.003788338;
+            fall_capacitance : 0.003728544;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00470843;
-            rise_capacitance : 0.004708024;
-            fall_capacitance : 0.004708837;
+            capacitance : 0.004692148;
+            rise_capacitance : 0.004729147;
+            fall_capacitance : 0.004655149;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -114,30 +114,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1367631, 0.1811832, 0.3121129", \
-                    "0.1509758, 0.195283, 0.3264044", \
-                    "0.2001357, 0.2443806, 0.3757958");
+                    values ("0.1410451, 0.1857248, 0.3170814", \
+                    "0.1552873, 0.1998565, 0.3314", \
+                    "0.2048555, 0.2492365, 0.3810034");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.212408, 0.2528334, 0.3421633", \
-                    "0.221131, 0.2615655, 0.35092", \
-                    "0.2691883, 0.3094734, 0.3990401");
+                    values ("0.2195639, 0.259328, 0.3481035", \
+                    "0.2283771, 0.2681449, 0.3569469", \
+                    "0.2763126, 0.3158971, 0.4048768");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0646619, 0.1176317, 0.3041108", \
-                    "0.06459567, 0.1175338, 0.3039561", \
-                    "0.0672689, 0.1186849, 0.3040432");
+                    values ("0.06642162, 0.1193395, 0.3057029", \
+                    "0.06634231, 0.1192404, 0.3055483", \
+                    "0.06869975, 0.1203009, 0.3056326");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0625784, 0.09265456, 0.1690435", \
-                    "0.06253263, 0.09257713, 0.1689171", \
-                    "0.06277288, 0.09286059, 0.1689608");
+                    values ("0.06419013, 0.09345926, 0.1700714", \
+                    "0.06413734, 0.09337836, 0.1699374", \
+                    "0.06436811, 0.0936564, 0.1699934");
                 }
             }
             timing () {
@@ -147,30 +147,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1414646, 0.1858784, 0.3165325", \
-                    "0.1541173, 0.198416, 0.3292682", \
-                    "0.1933029, 0.2377775, 0.3691779");
+                    values ("0.146308, 0.1909716, 0.3220018", \
+                    "0.1588798, 0.2034349, 0.3346666", \
+                    "0.1983836, 0.2429778, 0.3747103");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2247281, 0.2665131, 0.3567327", \
-                    "0.2342324, 0.2761218, 0.3664773", \
-                    "0.2747709, 0.3164649, 0.4071027");
+                    values ("0.2325725, 0.27275, 0.3615511", \
+                    "0.2418669, 0.2821519, 0.3711027", \
+                    "0.2821699, 0.3222166, 0.4114052");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06459255, 0.1175456, 0.3040428", \
-                    "0.06455596, 0.1174919, 0.3038952", \
-                    "0.06755721, 0.1188516, 0.3040674");
+                    values ("0.06635959, 0.1192673, 0.3056416", \
+                    "0.06632266, 0.1192117, 0.3054941", \
+                    "0.06920551, 0.1204677, 0.3056584");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06442762, 0.09524327, 0.1707363", \
-                    "0.06442191, 0.0952294, 0.1706904", \
-                    "0.06469256, 0.09557086, 0.1707384");
+                    values ("0.06497769, 0.09435722, 0.1706841", \
+                    "0.06497809, 0.09434996, 0.1706403", \
+                    "0.06523631, 0.0946861, 0.1707056");
                 }
             }
         }

@@ -88,8 +88,8 @@ module dicelo_hd__c2s_1 (
     buf buf0 (Y, state_pg);
 
     specify
-        (A +=> Y) = (0.1953, 0.2616);  // rise, fall
-        (B +=> Y) = (0.1984, 0.2761);  // rise, fall
+        (A +=> Y) = (0.1999, 0.2681);  // rise, fall
+        (B +=> Y) = (0.2034, 0.2822);  // rise, fall
     endspecify
 endmodule
 `endcelldefine
