@@ -102,8 +102,12 @@ def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6
         if not cands:
             continue
         tried += len(cands)
-        with ProcessPoolExecutor(max_workers=max(1, min(workers, len(cands))), mp_context=ctx) as ex:
-            routed = list(ex.map(_route_one, [(cell, tp, pl, rails, improve_steps) for pl in cands]))
+        jobs = [(cell, tp, pl, rails, improve_steps) for pl in cands]
+        if workers > 1:
+            with ProcessPoolExecutor(max_workers=min(workers, len(cands)), mp_context=ctx) as ex:
+                routed = list(ex.map(_route_one, jobs))
+        else:
+            routed = [_route_one(j) for j in jobs]
         best = None
         for pl, r in zip(cands, routed):
             if r is not None and (best is None or r.length < best.routing.length):

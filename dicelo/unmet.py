@@ -31,8 +31,10 @@ NOT_BUILT = [
     ("layout", "pin access checked only through the routed block",
      "the cell's router keeps met1 off the tracks beside each pin's access mcon; no test of "
      "the cell alone judges pin access"),
-    ("layout", "placement and routing reproducible only per process",
-     "z3 keeps terms across calls in one process; the build places once per process"),
+    ("layout", "placement reproducible only per process",
+     "z3 keeps terms across calls in one process: the build routes each candidate placement in "
+     "a fresh process and enumerates placements once per build; a second place() in one "
+     "process may give another cell"),
 ]
 
 

@@ -79,7 +79,7 @@ def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
     assert lf.distance(a, b) * UNIT == rule.value - under_nm       # the copy has that gap
     assert info["gap_nm"] > rule.value                               # it was wider before
     if fails:
-        with pytest.raises(GateFail, match=rf"on taps: \{{'{re.escape(rule.rule)}': \d+"):
+        with pytest.raises(GateFail, match=rf"taps: \{{'{re.escape(rule.rule)}': \d+"):
             lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
         assert set(drc_rules(tmp_path, "taps")) == {rule.rule}
     else:
@@ -273,7 +273,7 @@ def test_8_array_only_failure_fails_the_drc_step(products, tmp_path, monkeypatch
     mag, info, _ = damaged_mag(products, tmp_path, "poly_top_extend", T["row_height_nm"],
                                RULES.poly_spacing, lf)
     rule = RULES["poly_spacing"].rule
-    with pytest.raises(GateFail, match=rf"on array: \{{'{re.escape(rule)}': \d+"):
+    with pytest.raises(GateFail, match=rf"array: \{{'{re.escape(rule)}': \d+"):
         lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
     assert drc_rules(tmp_path, "taps") == {}                    # the other context passed
     assert set(drc_rules(tmp_path, "array")) == {rule}

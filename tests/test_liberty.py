@@ -268,13 +268,16 @@ def test_time_relative_tolerance(tmp_path, corner, table, factor, ok):
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("delta_ps,ok", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
 def test_time_absolute_tolerance(tmp_path, corner, delta_ps, ok):
-    """The 0.5 ps limit on the smallest transition, where 1 % is below 0.5 ps."""
-    text = committed(corner).read_text()
-    v = table_values(text, "B", "fall_transition")
-    x, i, j = min((v[i][j], i, j) for i in range(3) for j in range(3))
-    assert x * SPEC["tolerances"]["liberty_rel"] < SPEC["tolerances"]["liberty_abs_ns"] * 0.98
-    miss = _miss(tmp_path, corner, f"B->Y fall_transition[{i}][{j}] {delta_ps:+} ps",
-                 lambda t: set_entry(t, "B", "fall_transition", i, j, lambda y: y + delta_ps / 1000))
+    """The 0.5 ps limit where 1 % of the entry is below 0.5 ps.  The committed tables have no
+    entry that small, so both sides get one: a copy with B->Y fall_transition[0][0] set to
+    30 ps is the reference, and the same copy moved by delta_ps is checked against it."""
+    small = 0.030
+    assert small * SPEC["tolerances"]["liberty_rel"] < SPEC["tolerances"]["liberty_abs_ns"] * 0.98
+    ref = damaged(committed(corner), tmp_path / "ref.lib", "B->Y fall_transition[0][0] set to 30 ps",
+                  lambda t: set_entry(t, "B", "fall_transition", 0, 0, lambda y: small))
+    bad = damaged(ref, tmp_path / "bad.lib", f"B->Y fall_transition[0][0] {delta_ps:+} ps",
+                  lambda t: set_entry(t, "B", "fall_transition", 0, 0, lambda y: y + delta_ps / 1000))
+    miss = liberty.check_liberty(bad, ref, SPEC)
     assert (miss == []) if ok else (len(miss) == 1 and "fall_transition" in miss[0])
 
 
@@ -342,7 +345,7 @@ def test_absolute_tolerances(kind, key, small, limit, frac, ok):
     ("timing sense made negative", lambda t: t.replace('"positive_unate"', '"negative_unate"', 1)),
     ("a kit footprint", lambda t: t.replace('"dicelo_c2s"', '"sky130_fd_sc_hd__maj3"')),
     ("characterised from another netlist",
-     lambda t: t.replace("cells/c2s/dicelo_hd__c2s_1.spice", "build/other.spice")),
+     lambda t: t.replace("pex/dicelo_hd__c2s_1.spice", "pex/other.spice")),
 ])
 def test_damaged_copy_fails(tmp_path, corner, what, edit):
     assert _miss(tmp_path, corner, what, edit) != []

@@ -147,7 +147,7 @@ def test_step_fails_when_one_context_fails_and_the_other_passes(products, tmp_pa
     results = {"taps": _clean(), "array": _clean()}
     results[bad] = _fail()
     ran = _plant(monkeypatch, tmp_path, results)
-    with pytest.raises(GateFail, match=rf"on {bad}: \{{'li\.3': 2\}}"):
+    with pytest.raises(GateFail, match=rf"{bad}: \{{'li\.3': 2\}}"):
         lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
     assert bad in ran
 
@@ -159,7 +159,7 @@ def test_step_limit_zero_tiles_passes_and_one_tile_fails(products, tmp_path, mon
     one = _clean()
     one["tiles"] = 1              # a tile counted with no rule listed still fails the step
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": one})
-    with pytest.raises(GateFail, match="on array"):
+    with pytest.raises(GateFail, match="array: "):
         lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
 
 
