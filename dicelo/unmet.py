@@ -60,6 +60,17 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
         for k, v in cmp["ratios"].items():
             if v > 1.0:
                 rows.append(f"[figure] {name}: {k} is {v:.2f} x {ref}'s (not met: worse than the kit)")
+        from .report import worst_arc
+        for corner, c in cmp.get("ours", {}).get("corners", {}).items():
+            r = cmp.get("reference", {}).get("corners", {}).get(corner)
+            if r is None:
+                rows.append(f"[figure] {name}: no {ref} figures at {corner}")
+                continue
+            for key in ("delay_rise_ns", "delay_fall_ns", "energy_rise_fj", "energy_fall_fj"):
+                o, w = worst_arc(c[key])[0], worst_arc(r[key])[0]
+                if o > w:
+                    rows.append(f"[figure] {name}: {key} at {corner} is {o:.4g} against {ref}'s "
+                                f"{w:.4g} (not met: worse than the kit)")
     return rows
 
 

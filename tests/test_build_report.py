@@ -61,3 +61,15 @@ def test_a_figure_worse_than_the_kit_is_listed(ratio, listed):
 def test_a_cell_without_comparison_is_listed():
     rows = unmet({"steps": [], "cells": {"c": {}}}, load_spec())
     assert any("no comparison" in r for r in rows)
+
+
+@pytest.mark.parametrize("ours,theirs,listed", [(0.21, 0.20, True), (0.19, 0.20, False)])
+def test_a_corner_figure_worse_than_the_kit_is_listed(ours, theirs, listed):
+    c = {"delay_rise_ns": {"A->Y": ours, "B->Y": 0.1}, "delay_fall_ns": {"A->Y": 0.1},
+         "energy_rise_fj": {"A->Y": 1.0}, "energy_fall_fj": {"A->Y": 1.0}}
+    r = {"delay_rise_ns": {"A->Y": theirs}, "delay_fall_ns": {"A->Y": 0.1},
+         "energy_rise_fj": {"A->Y": 1.0}, "energy_fall_fj": {"A->Y": 1.0}}
+    res = {"steps": [], "cells": {"c": {"compare": {"ratios": {}, "ours": {"corners": {"tt": c}},
+                                                    "reference": {"corners": {"tt": r}}}}}}
+    rows = unmet(res, load_spec())
+    assert any("delay_rise_ns at tt" in x for x in rows) == listed

@@ -407,12 +407,11 @@ def test_gate_that_cannot_run_is_a_miss(tmp_path):
     assert len(miss) == 1 and "not regenerated" in miss[0]
 
 
-def test_gate_without_width_is_a_miss(tmp_path):
+def test_area_without_lef_or_width_is_an_error(tmp_path):
+    """No LEF where it is looked for and no width given: the area cannot be written."""
     cell = cell_by_name(CELL, SPEC)
-    if liberty.default_lef(cell).is_file():
-        pytest.skip("the cell's LEF exists: the width comes from it")
-    miss = liberty.gate("tt", SPEC, netlist="schematic", run_root=tmp_path)
-    assert len(miss) == 1 and "no width_nm" in miss[0]
+    with pytest.raises(liberty.LibertyError, match="no width_nm"):
+        liberty.cell_area_um2(cell, SPEC, lef=tmp_path / "missing.lef")
 
 
 @pytest.mark.parametrize("corner", CORNERS)

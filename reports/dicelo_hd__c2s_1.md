@@ -1,6 +1,6 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T11:32:37Z commit 5d5e509+changes on vm (8 cores).
+Made by the build run 2026-12-17T12:04:24Z commit ff0b769 on vm (8 cores).
 
 Layout: 5.52 x 2.72 um (12 sites), 10 gate slots, in-cell routing 45 li1 and 24 met1 grid edges, 14 mcon; 6 placements tried.
 
@@ -35,16 +35,16 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 338.4 |
-| dicelo_hd__c2s_1: GDS | pass | 0.5 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 317.5 |
+| dicelo_hd__c2s_1: GDS | pass | 1.1 |
 | dicelo_hd__c2s_1: Magic DRC (full) | pass | 2.1 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 10.2 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 13.1 |
 | dicelo_hd__c2s_1: extraction and LVS | pass | 0.5 |
-| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.4 |
+| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.5 |
 | dicelo_hd__c2s_1: LEF | pass | 0.5 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 18.3 |
-| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.8 |
-| Liberty (tt, ss) from extraction | pass | 49.7 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 21.3 |
+| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
+| Liberty (tt, ss) from extraction | pass | 24.4 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 22.1 |
-| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 51.0 |
+| independent bench against Liberty | pass | 21.8 |
+| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 49.3 |
