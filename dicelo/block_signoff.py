@@ -249,10 +249,14 @@ def signoff_block(result: dict, run_dir: Path, spec: dict | None = None) -> dict
             raise SignoffError(f"flow result lacks {k!r}")
     gds = require_file(result["gds"], "routed GDS")
     top = result["design"]
-    out = {"magic_drc": magic_drc_gate(gds, top, run_dir / "magic_drc", spec),
-           "klayout_drc": klayout_gate(gds, top, run_dir / "klayout_drc", spec),
-           "lvs": lvs_gate(result, run_dir / "lvs", spec),
-           "sta": sta_gate(result, run_dir / "sta", spec)}
+    out: dict = {"walls_s": {}}
+    for key, gate, args in (("magic_drc", magic_drc_gate, (gds, top, run_dir / "magic_drc", spec)),
+                            ("klayout_drc", klayout_gate, (gds, top, run_dir / "klayout_drc", spec)),
+                            ("lvs", lvs_gate, (result, run_dir / "lvs", spec)),
+                            ("sta", sta_gate, (result, run_dir / "sta", spec))):
+        t1 = time.monotonic()
+        out[key] = gate(*args)
+        out["walls_s"][key] = time.monotonic() - t1
     out["wall_s"] = time.monotonic() - t0
     return out
 

@@ -60,11 +60,33 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
     x = res.get("xor")
     if x:
         lines.append(f"  - kit cells compared: {x['compared']}; equal: {len(x['equal'])}")
+    lines += block_lines(results.get("block"))
     lines += ["", "## Steps and wall time", "", "| step | result | wall (s) |", "|---|---|---|"]
+    others = [c for c in results["cells"] if c != name]
     for r in results["steps"]:
-        if name in r["step"] or ":" not in r["step"]:
+        if not any(r["step"].startswith(f"{c}:") for c in others):
             lines.append(f"| {r['step']} | {'pass' if r['ok'] else 'MISS'} | {r['wall_s']} |")
     return "\n".join(lines) + "\n"
+
+
+def block_lines(block: dict | None) -> list[str]:
+    """The routed block's verdicts and the wall time of its flow and its sign-off."""
+    if not block:
+        return ["", "## Routed block", "", "- not passed in this run"]
+    f, s = block["flow"], block["signoff"]
+    lines = ["", "## Routed block", "",
+             f"- flow (OpenROAD, sky130hd): {f['wall_s']:.1f} s; route DRC {f['route_drc']}, "
+             f"antenna violations {f['antenna_violations']}",
+             f"- Magic DRC (full) on the merged GDS: {s['magic_drc']['total']} errors",
+             f"- kit KLayout deck: {s['klayout_drc']['total']} items over {s['klayout_drc']['rules_run']} rules",
+             f"- Magic extraction + netgen LVS against the routed netlist: "
+             f"{'match' if s['lvs']['verdict']['match'] else 'no match'}"]
+    for c, v in s["sta"]["corners"].items():
+        lines.append(f"- OpenSTA {c}: setup slack {v['setup_slack_ns']:.3f} ns, "
+                     f"hold slack {v['hold_slack_ns']:.3f} ns")
+    walls = ", ".join(f"{k} {v:.1f} s" for k, v in s.get("walls_s", {}).items())
+    lines.append(f"- sign-off wall: {s['wall_s']:.1f} s ({walls})")
+    return lines
 
 
 def write_reports(results: dict, spec: dict) -> None:

@@ -80,3 +80,24 @@ def print_unmet(results: dict | None, spec: dict) -> list[str]:
     for r in rows:
         print(f"  - {r}")
     return rows
+
+
+def main() -> int:
+    """python -m dicelo.unmet: print the list from the last build's build/report.json (with no
+    such file every gate is unmet).  `make test` runs it last, so CI ends with the list."""
+    import json
+    from . import paths
+    from .spec import load_spec
+    f = paths.BUILD / "report.json"
+    results = None
+    if f.is_file():
+        try:
+            results = json.loads(f.read_text())
+        except ValueError as e:
+            print(f"[dicelo] {f} does not parse: {e}")
+    print_unmet(results, load_spec())
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

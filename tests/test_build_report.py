@@ -73,3 +73,43 @@ def test_a_corner_figure_worse_than_the_kit_is_listed(ours, theirs, listed):
                                                     "reference": {"corners": {"tt": r}}}}}}
     rows = unmet(res, load_spec())
     assert any("delay_rise_ns at tt" in x for x in rows) == listed
+
+
+def _results(block):
+    return {"run": "test run", "cells": {"lib__a_1": {}, "lib__b_1": {}}, "block": block,
+            "steps": [{"step": "lib__a_1: layout", "ok": True, "wall_s": 1.0},
+                      {"step": "lib__b_1: layout", "ok": True, "wall_s": 2.0},
+                      {"step": "Liberty (tt, ss) from extraction", "ok": True, "wall_s": 3.0},
+                      {"step": "block: place and route, sign-off, STA", "ok": False, "wall_s": 4.0}]}
+
+
+def test_report_gives_each_step_of_its_cell_and_the_library_with_wall_time():
+    from dicelo.report import cell_report
+    text = cell_report("lib__a_1", {}, _results(None), load_spec())
+    assert "| lib__a_1: layout | pass | 1.0 |" in text
+    assert "| Liberty (tt, ss) from extraction | pass | 3.0 |" in text
+    assert "| block: place and route, sign-off, STA | MISS | 4.0 |" in text
+    assert "lib__b_1: layout" not in text
+    assert "## Routed block" in text and "not passed in this run" in text
+
+
+def test_report_gives_the_blocks_verdicts():
+    from dicelo.report import cell_report
+    block = {"flow": {"wall_s": 100.0, "route_drc": 0, "antenna_violations": 0},
+             "signoff": {"magic_drc": {"total": 0}, "klayout_drc": {"total": 0, "rules_run": 250},
+                         "lvs": {"verdict": {"match": True}}, "wall_s": 50.0,
+                         "sta": {"corners": {"tt": {"setup_slack_ns": 1.5, "hold_slack_ns": 0.2}}}}}
+    text = cell_report("lib__a_1", {}, _results(block), load_spec())
+    assert "flow (OpenROAD, sky130hd): 100.0 s" in text
+    assert "OpenSTA tt: setup slack 1.500 ns, hold slack 0.200 ns" in text
+    assert "netgen LVS against the routed netlist: match" in text
+
+
+@pytest.mark.parametrize("content", [None, "{not json"])
+def test_unmet_main_with_a_missing_or_garbled_report_lists_every_gate_unmet(content, tmp_path, monkeypatch, capsys):
+    from dicelo import paths, unmet as um
+    monkeypatch.setattr(paths, "BUILD", tmp_path)
+    if content is not None:
+        (tmp_path / "report.json").write_text(content)
+    um.main()
+    assert "no build results: every gate is unmet" in capsys.readouterr().out
