@@ -25,7 +25,7 @@ views: setup
 
 test: setup
 	$(PY) -m dicelo.build --cores $(CORES); b=$$?; \
-	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) tests; t=$$?; \
+	$(PY) -m pytest -q -p no:cacheprovider -n $(JOBS) --dist loadgroup tests; t=$$?; \
 	[ $$t -eq 5 ] && { echo "pytest ran no test"; t=1; }; \
 	$(PY) -m dicelo.unmet; \
 	echo "build exit $$b, tests exit $$t"; [ $$b -eq 0 ] && [ $$t -eq 0 ]

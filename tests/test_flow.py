@@ -12,6 +12,10 @@ from dicelo import flow
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
 
+# One flow run per test session: every test here goes to one xdist worker (make test runs
+# pytest with --dist loadgroup), so the module fixtures below never run twice in one folder.
+pytestmark = pytest.mark.xdist_group("block_flow")
+
 SPEC = load_spec()
 CASES = Path(__file__).parent / "cases" / "block"
 CELL = flow.cell_name(SPEC)
