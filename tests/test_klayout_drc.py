@@ -286,12 +286,12 @@ def test_deck_time_out_fails(clean_gds, tmp_path):
 
 
 def test_deck_on_our_cell():
-    """The gate on our cell's GDS (built by the layout step). Skipped, with this reason, when
-    that GDS has not been built in this tree."""
+    """The gate on our cell's GDS (built by the layout step). Fails when that GDS has
+    not been built in this tree: a check that cannot run is never a pass or a skip."""
     from dicelo.paths import gds_path
     gds = gds_path("dicelo_hd__c2s_1")
     if not gds.is_file():
-        pytest.skip(f"our cell's GDS is not built here: {gds}")
+        pytest.fail(f"our cell's GDS is not built here (make test builds it first): {gds}")
     from dicelo.paths import step_dir
     r = klayout_drc(gds, "dicelo_hd__c2s_1", step_dir("dicelo_hd__c2s_1", "klayout_drc_test"))
     check_klayout_drc(r, SPEC)

@@ -250,11 +250,11 @@ def test_gate_incomplete_result_fails():
 
 
 def test_our_cell_against_the_kit():
-    """The gate on our cell's GDS (built by the layout step). Skipped, with this reason, when
-    that GDS has not been built in this tree."""
+    """The gate on our cell's GDS (built by the layout step). Fails when that GDS has
+    not been built in this tree: a check that cannot run is never a pass or a skip."""
     from dicelo.paths import gds_path, step_dir
     gds = gds_path("dicelo_hd__c2s_1")
     if not gds.is_file():
-        pytest.skip(f"our cell's GDS is not built here: {gds}")
+        pytest.fail(f"our cell's GDS is not built here (make test builds it first): {gds}")
     r = xor_against_kit(gds, "dicelo_hd__c2s_1", step_dir("dicelo_hd__c2s_1", "xor_test"))
     check_xor(r, SPEC)
