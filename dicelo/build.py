@@ -172,11 +172,22 @@ def step_xor(cell: Cell, spec: dict) -> dict:
 
 
 def step_compare(cell: Cell, spec: dict, width_nm: int, jobs: int) -> dict:
-    from .compare_ref import figures, ratios, reference_figures
+    """The figures beside the kit's cell, each of both cells' figures then re-simulated by
+    the independent bench (a miss fails the step)."""
+    from .charlib import as_dut
+    from .compare_ref import (compare_independent_figures, figures, independent_figures, ratios,
+                              reference_dut, reference_figures)
     corners = list(spec["corners"])
     ours = figures(cell.name, paths.pex_spice(cell.name), corners, spec=spec, jobs=jobs,
                    width_nm=width_nm)
     ref = reference_figures(corners, spec=spec, jobs=jobs)
+    miss = []
+    for who, dut, figs in ((cell.name, as_dut(cell, ours["netlist"]), ours),
+                           (spec["library"]["reference_cell"], reference_dut(ref["netlist"], spec), ref)):
+        ind = independent_figures(dut, corners, paths.step_dir(cell.name, f"compare_indep_{dut.subckt}"), spec)
+        miss += [f"{who}: {m}" for m in compare_independent_figures(figs, ind, spec)]
+    if miss:
+        raise GateFail(f"report figures against the independent bench: {miss[:6]}")
     return {"ours": ours, "reference": ref, "ratios": ratios(ours, ref)}
 
 

@@ -574,9 +574,13 @@ def independent_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
             f"meas tran qs_r_{tag} integ i(vs_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
             f"meas tran qs_f_{tag} integ i(vs_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}",
             f"meas tran qh_r_{tag} integ i(vh_{tag}) from={_fmt(T)} to={_fmt(2 * T)}",
-            f"meas tran qh_f_{tag} integ i(vh_{tag}) from={_fmt(3 * T)} to={_fmt(4 * T)}"]
+            f"meas tran qh_f_{tag} integ i(vh_{tag}) from={_fmt(3 * T)} to={_fmt(4 * T)}",
+            # charge from the supply over the period after each switching edge (output rise
+            # at 2T, output fall at 4T): times the supply, the switching energy
+            f"meas tran qd_r_{tag} integ i(vdd_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
+            f"meas tran qd_f_{tag} integ i(vdd_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}"]
         names += [f"{k}_{tag}" for k in ("d_rise", "d_fall", "t_rise", "t_fall", "y1", "y2", "y3",
-                                          "y4", "qs_r", "qs_f", "qh_r", "qh_f")]
+                                          "y4", "qs_r", "qs_f", "qh_r", "qh_f", "qd_r", "qd_f")]
     for k, st in enumerate(stable_states()):
         conn = {dut.inputs[0]: f"la{k}", dut.inputs[1]: f"lb{k}", dut.output: f"lo{k}",
                 dut.supply: f"ld{k}", dut.nwell: f"ld{k}", dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
@@ -602,7 +606,8 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
     """Re-simulate both arcs at the middle slew and load, the input charges and the leakage
     of every stable state with the independent bench.  Returns {"arcs": {pin: {cell_rise,
     cell_fall, rise_transition, fall_transition}}, "pins": {pin: {rise_switching,
-    rise_holding, fall_switching, fall_holding}}, "leakage": {when: W}} in SI units."""
+    rise_holding, fall_switching, fall_holding}}, "energy": {pin: {rise, fall}} (J drawn from
+    the supply per output transition), "leakage": {when: W}} in SI units."""
     spec = spec or load_spec()
     dut = as_dut(cell, netlist)
     b = bench_settings(corner, spec)
@@ -613,7 +618,7 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
     if missing:
         raise CharError(f"independent bench: no meas result for {missing} in {run_dir}")
     v = b.vdd
-    res: dict = {"arcs": {}, "pins": {p: {} for p in dut.inputs}, "leakage": {}}
+    res: dict = {"arcs": {}, "pins": {p: {} for p in dut.inputs}, "energy": {}, "leakage": {}}
     for sw, hold in ((1, 0), (0, 1)):
         s_pin, h_pin = dut.inputs[sw], dut.inputs[hold]
         tag = s_pin.lower()
@@ -625,6 +630,7 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
         res["arcs"][s_pin] = {"cell_rise": got[f"d_rise_{tag}"], "cell_fall": got[f"d_fall_{tag}"],
                               "rise_transition": got[f"t_rise_{tag}"],
                               "fall_transition": got[f"t_fall_{tag}"]}
+        res["energy"][s_pin] = {"rise": -got[f"qd_r_{tag}"] * v, "fall": -got[f"qd_f_{tag}"] * v}
         res["pins"][s_pin]["rise_switching"] = -got[f"qs_r_{tag}"] / v
         res["pins"][s_pin]["fall_switching"] = got[f"qs_f_{tag}"] / v
         res["pins"][h_pin]["rise_holding"] = -got[f"qh_r_{tag}"] / v

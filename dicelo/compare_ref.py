@@ -157,6 +157,64 @@ def reference_figures(corners: list[str], run_dir: Path | None = None, spec: dic
     return out
 
 
+def compare_independent_figures(figs: dict, indep: dict[str, dict], spec: dict | None = None) -> list[str]:
+    """The report's figures (summarise(), ns / fJ / nW) against dicelo.charlib's independent
+    bench run on the same netlist (corner -> independent_bench() result, SI): every arc's
+    delay and transition within [tolerances] independent_rel or independent_abs_ns, its
+    switching energy within [charlib] independent_energy_rel or independent_energy_abs_fj,
+    each leakage state and their mean within the independent_leakage tolerances.  A figure
+    the bench did not give, or a corner it did not run, is a miss.  Returns the misses."""
+    from .liberty import within
+    spec = spec or load_spec()
+    tol, ch = spec["tolerances"], spec["charlib"]
+    t_tol = (tol["independent_rel"], tol["independent_abs_ns"])
+    e_tol = (ch["independent_energy_rel"], ch["independent_energy_abs_fj"])
+    l_tol = (ch["independent_leakage_rel"], ch["independent_leakage_abs_nw"])
+    miss: list[str] = []
+
+    def cmp(where, got, ref, t):
+        if not within(got, ref, *t):
+            miss.append(f"{where}: report {got:.6g}, independent bench {ref:.6g}")
+
+    for corner, c in figs["corners"].items():
+        ind = indep.get(corner)
+        if ind is None:
+            miss.append(f"{corner}: the independent bench did not run")
+            continue
+        for key, src, name, scale, t in (
+                ("delay_rise_ns", "arcs", "cell_rise", 1e9, t_tol),
+                ("delay_fall_ns", "arcs", "cell_fall", 1e9, t_tol),
+                ("transition_rise_ns", "arcs", "rise_transition", 1e9, t_tol),
+                ("transition_fall_ns", "arcs", "fall_transition", 1e9, t_tol),
+                ("energy_rise_fj", "energy", "rise", 1e15, e_tol),
+                ("energy_fall_fj", "energy", "fall", 1e15, e_tol)):
+            for arc, v in c[key].items():
+                pin = arc.split("->")[0]
+                ref = ind.get(src, {}).get(pin, {}).get(name)
+                if ref is None:
+                    miss.append(f"{corner} {arc} {key}: not in the independent bench")
+                    continue
+                cmp(f"{corner} {arc} {key}", v, ref * scale, t)
+        states = c["leakage_nw"]["states"]
+        ind_states = {w: p * 1e9 for w, p in ind.get("leakage", {}).items()}
+        if set(states) != set(ind_states):
+            miss.append(f"{corner} leakage states: report {sorted(states)}, independent bench "
+                        f"{sorted(ind_states)}")
+        for w in set(states) & set(ind_states):
+            cmp(f"{corner} leakage when {w} (nW)", states[w], ind_states[w], l_tol)
+        if ind_states:
+            cmp(f"{corner} leakage mean (nW)", c["leakage_nw"]["mean"],
+                sum(ind_states.values()) / len(ind_states), l_tol)
+    return miss
+
+
+def independent_figures(dut: Dut, corners: list[str], run_dir: Path, spec: dict | None = None) -> dict:
+    """dicelo.charlib.independent_bench at each corner (corner -> result)."""
+    from .charlib import independent_bench
+    spec = spec or load_spec()
+    return {c: independent_bench(dut, None, c, Path(run_dir) / c, spec) for c in corners}
+
+
 def ratios(ours: dict, ref: dict) -> dict:
     """ours / reference for the worst figures and the area."""
     out = {"area": ours["area_um2"] / ref["area_um2"]}

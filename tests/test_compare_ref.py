@@ -162,3 +162,117 @@ def test_our_figures_and_ratios(ours, reference):
     r = compare_ref.ratios(f, reference)
     assert r["area"] == pytest.approx(f["area_um2"] / 10.0096)
     assert set(r) == {"area", "delay_ns", "transition_ns", "energy_fj", "leakage_mean_nw"}
+
+
+# --------------------------------------------------------------------------- against the independent bench
+
+def _indep_from(res: dict) -> dict:
+    """An independent_bench()-shaped result equal to the middle entries of a _fake() result."""
+    out = {"arcs": {}, "energy": {}, "leakage": dict(res["leakage"]["states"]), "pins": {}}
+    for p, a in res["arcs"].items():
+        out["arcs"][p] = {k: a[k][1][1] for k in ("cell_rise", "cell_fall", "rise_transition",
+                                                  "fall_transition")}
+        out["energy"][p] = {"rise": a["energy_rise"][1][1], "fall": a["energy_fall"][1][1]}
+    return out
+
+
+def _pair():
+    res = {c: _fake(c, scale={"tt": 1.0, "ss": 2.0}[c]) for c in CORNERS}
+    figs = compare_ref.summarise(res, (10.0, "test"), SPEC)
+    return figs, {c: _indep_from(r) for c, r in res.items()}
+
+
+def _limits(kind):
+    tol, ch = SPEC["tolerances"], SPEC["charlib"]
+    return {"time": (tol["independent_rel"], tol["independent_abs_ns"]),
+            "energy": (ch["independent_energy_rel"], ch["independent_energy_abs_fj"]),
+            "leakage": (ch["independent_leakage_rel"], ch["independent_leakage_abs_nw"])}[kind]
+
+
+def test_equal_figures_pass():
+    figs, ind = _pair()
+    assert compare_ref.compare_independent_figures(figs, ind, SPEC) == []
+
+
+# one figure in one corner on one arc moved just inside / just past its limit, both sides,
+# while every other figure agrees
+ITEMS = [("arcs", "cell_rise", "delay_rise_ns", 1e9, "time"),
+         ("arcs", "cell_fall", "delay_fall_ns", 1e9, "time"),
+         ("arcs", "rise_transition", "transition_rise_ns", 1e9, "time"),
+         ("arcs", "fall_transition", "transition_fall_ns", 1e9, "time"),
+         ("energy", "rise", "energy_rise_fj", 1e15, "energy"),
+         ("energy", "fall", "energy_fall_fj", 1e15, "energy")]
+
+
+@pytest.mark.parametrize("item", ITEMS, ids=[i[2] for i in ITEMS])
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("past", [False, True])
+def test_one_figure_just_inside_or_past_its_limit(item, corner, side, past):
+    src, name, key, scale, kind = item
+    figs, ind = _pair()
+    rel, abs_ = _limits(kind)
+    ref_si = ind[corner][src]["B"][name]
+    lim = max(rel * ref_si * scale, abs_)                 # in the report's unit
+    figs["corners"][corner][key]["B->Y"] = ref_si * scale + side * lim * (1.001 if past else 0.999)
+    miss = compare_ref.compare_independent_figures(figs, ind, SPEC)
+    assert bool(miss) == past
+    if past:
+        assert len(miss) == 1 and f"{corner} B->Y {key}" in miss[0]
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("side", [+1, -1])
+@pytest.mark.parametrize("past", [False, True])
+def test_one_leakage_state_just_inside_or_past_its_limit(corner, side, past):
+    figs, ind = _pair()
+    rel, abs_ = _limits("leakage")
+    ref = ind[corner]["leakage"]["s2"] * 1e9
+    lim = max(rel * ref, abs_)
+    figs["corners"][corner]["leakage_nw"]["states"]["s2"] = ref + side * lim * (1.001 if past else 0.999)
+    miss = compare_ref.compare_independent_figures(figs, ind, SPEC)
+    assert bool(miss) == past
+    if past:
+        assert any(f"{corner} leakage when s2" in m for m in miss)
+
+
+def test_leakage_mean_past_its_limit_fails():
+    figs, ind = _pair()
+    figs["corners"]["ss"]["leakage_nw"]["mean"] *= 1.02
+    miss = compare_ref.compare_independent_figures(figs, ind, SPEC)
+    assert len(miss) == 1 and "ss leakage mean" in miss[0]
+
+
+def test_rise_and_fall_energy_swapped_fails():
+    figs, ind = _pair()
+    e = figs["corners"]["tt"]
+    e["energy_rise_fj"], e["energy_fall_fj"] = e["energy_fall_fj"], e["energy_rise_fj"]
+    assert compare_ref.compare_independent_figures(figs, ind, SPEC)
+
+
+def test_energy_halved_fails():
+    figs, ind = _pair()
+    figs["corners"]["tt"]["energy_fall_fj"]["A->Y"] /= 2
+    assert compare_ref.compare_independent_figures(figs, ind, SPEC)
+
+
+@pytest.mark.parametrize("damage", ["corner", "energy", "leakage_state"])
+def test_missing_independent_figures_fail(damage):
+    figs, ind = _pair()
+    if damage == "corner":
+        del ind["ss"]
+    elif damage == "energy":
+        del ind["tt"]["energy"]["A"]
+    else:
+        del ind["tt"]["leakage"]["s1"]
+    assert compare_ref.compare_independent_figures(figs, ind, SPEC)
+
+
+def test_report_figures_of_both_cells_agree_with_the_independent_bench(ours, reference, tmp_path):
+    """The figures the report gives (ours from the recorded extraction, maj3 from the kit's
+    layout) against dicelo.charlib's independent bench on the same netlists."""
+    f, rec = ours
+    for figs, dut in ((f, charlib.as_dut(CELL, f["netlist"])),
+                      (reference, compare_ref.reference_dut(reference["netlist"], SPEC))):
+        ind = compare_ref.independent_figures(dut, CORNERS, tmp_path / dut.subckt, SPEC)
+        assert compare_ref.compare_independent_figures(figs, ind, SPEC) == []

@@ -52,7 +52,9 @@ For each cell (`cells/<function>/<function>.toml`, every drive inside):
 
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
 figures within 1 % or 0.5 ps of the regenerated ones), the **Verilog model** with delays from
-the Liberty, one arc re-simulated by an **independent bench**, the **figures beside maj3**, and
+the Liberty, one arc re-simulated by an **independent bench**, the **figures beside maj3**
+(every delay, transition, switching energy and leakage figure of both cells re-simulated by
+the independent bench), and
 the **block**: a Muller pipeline in `block/` placed and routed by the flow in `$FLOW_HOME` on
 sky130hd with our LEF, Liberty and GDS, its merged GDS through Magic DRC, the kit's KLayout
 deck and Magic/netgen LVS, and OpenSTA on it with the state-holding loops cut in the SDC.
