@@ -12,6 +12,10 @@ from dicelo.spec import load_spec
 
 import test_liberty as tl
 
+# The module fixtures below run in shared folders under build/test_cache: every test here goes
+# to one xdist worker (make test runs pytest with --dist loadgroup), so no two run at once.
+pytestmark = pytest.mark.xdist_group("charlib")
+
 SPEC = load_spec()
 CELL = "dicelo_hd__c2s_1"
 CORNERS = list(SPEC["corners"])
