@@ -1,6 +1,6 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T12:04:24Z commit ff0b769 on vm (8 cores).
+Made by the build run 2026-12-17T13:13:26Z commit feed33d on vm (8 cores).
 
 Layout: 5.52 x 2.72 um (12 sites), 10 gate slots, in-cell routing 45 li1 and 24 met1 grid edges, 14 mcon; 6 placements tried.
 
@@ -31,20 +31,31 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 - XOR of diff, poly, li1, met1 against every kit cell: pass
   - kit cells compared: 446; equal: 0
 
+## Routed block
+
+- flow (OpenROAD, sky130hd): 59.3 s; route DRC 0, antenna violations 0
+- Magic DRC (full) on the merged GDS: 0 errors
+- kit KLayout deck: 0 items over 236 rules
+- Magic extraction + netgen LVS against the routed netlist: match
+- OpenSTA tt: setup slack 8.024 ns, hold slack 1.246 ns
+- OpenSTA ss: setup slack 7.524 ns, hold slack 1.365 ns
+- sign-off wall: 10.4 s (magic_drc 1.5 s, klayout_drc 5.7 s, lvs 1.4 s, sta 1.7 s)
+
 ## Steps and wall time
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 317.5 |
-| dicelo_hd__c2s_1: GDS | pass | 1.1 |
-| dicelo_hd__c2s_1: Magic DRC (full) | pass | 2.1 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 13.1 |
-| dicelo_hd__c2s_1: extraction and LVS | pass | 0.5 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 315.4 |
+| dicelo_hd__c2s_1: GDS | pass | 0.4 |
+| dicelo_hd__c2s_1: Magic DRC (full) | pass | 2.4 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 11.2 |
+| dicelo_hd__c2s_1: extraction and LVS | pass | 0.4 |
 | dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.5 |
-| dicelo_hd__c2s_1: LEF | pass | 0.5 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 21.3 |
+| dicelo_hd__c2s_1: LEF | pass | 0.4 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 21.9 |
 | dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
-| Liberty (tt, ss) from extraction | pass | 24.4 |
+| Liberty (tt, ss) from extraction | pass | 25.4 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 21.8 |
-| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 49.3 |
+| independent bench against Liberty | pass | 25.5 |
+| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 118.4 |
+| block: place and route, sign-off, STA | pass | 69.7 |
