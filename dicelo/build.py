@@ -200,6 +200,14 @@ def step_block(spec: dict, cores: int) -> dict:
 
 
 # --------------------------------------------------------------------------------- main
+def usable_cores() -> int:
+    """Cores this process may run on (its CPU affinity, as nproc counts them)."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except (AttributeError, OSError):
+        return os.cpu_count() or 1
+
+
 def run_name() -> str:
     try:
         rev = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
@@ -209,12 +217,12 @@ def run_name() -> str:
     except OSError:
         rev, dirty = "unknown", ""
     stamp = time.strftime("%Y-%m-%dT%H:%M:%SZ", time.gmtime())
-    return f"{stamp} commit {rev}{'+changes' if dirty else ''} on {platform.node()} ({os.cpu_count()} cores)"
+    return f"{stamp} commit {rev}{'+changes' if dirty else ''} on {platform.node()} ({usable_cores()} cores usable)"
 
 
 def build(update: bool = False, cores: int | None = None, block: bool = True) -> int:
     spec = load_spec()
-    cores = cores or os.cpu_count() or 2
+    cores = cores or usable_cores()
     jobs = min(3, cores)
     steps = Steps()
     results: dict = {"run": run_name(), "cells": {}, "steps": steps.rows}
