@@ -21,6 +21,10 @@ Both create a project-local Python environment in `.venv` from `requirements.txt
 `make views` rewrites the committed LEF, Liberty and Verilog model from a fresh build (use it
 after a change to a cell, then commit what it wrote).
 
+CI (`.ci/run` on a clean clone with an empty HOME) took 751 s on 6 cores (commit a02e98d) and
+958 s on 2 cores (commit 68e55c3, whose code differs only in how the report counts cores),
+both runs of 2026-12-17, 798 tests each; the layout step alone is 5 to 6 minutes of that.
+
 ## What a build does
 
 For each cell (`cells/<function>/<function>.toml`, every drive inside):
