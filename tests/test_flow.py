@@ -24,6 +24,31 @@ LIM = SPEC["block"]
 
 # --- the router's reports ----------------------------------------------------------------------
 
+# Lines in the form of the detailed router's and the antenna checker's log, written here:
+# the last iteration clean and no antenna violation, then the last iteration with one
+# violation and two antenna violations.
+ROUTE_OK = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 3.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0198] Complete detail routing.
+[INFO ANT-0002] Found 0 net violations.
+[INFO ANT-0001] Found 0 pin violations.
+"""
+
+ROUTE_BAD = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 0.
+[INFO DRT-0195] Start 1st optimization iteration.
+[INFO DRT-0199]   Number of violations = 1.
+[INFO DRT-0198] Complete detail routing.
+[INFO ANT-0002] Found 2 net violations.
+[INFO ANT-0001] Found 2 pin violations.
+"""
+
+
+
 def test_route_drc_report_counts_violations():
     assert flow.parse_route_drc_report((CASES / "route_drc_two.rpt").read_text()) == 2
     assert flow.parse_route_drc_report("") == 0
@@ -36,12 +61,12 @@ def test_route_drc_report_garbled_fails():
 
 
 def test_route_log_takes_the_last_iteration():
-    assert flow.parse_route_log((CASES / "route_ok.log").read_text()) == 0
-    assert flow.parse_route_log((CASES / "route_bad.log").read_text()) == 1
+    assert flow.parse_route_log(ROUTE_OK) == 0
+    assert flow.parse_route_log(ROUTE_BAD) == 1
 
 
 def test_route_log_without_counts_or_completion_fails():
-    text = (CASES / "route_ok.log").read_text()
+    text = ROUTE_OK
     with pytest.raises(ToolError, match="DRT-0199"):
         flow.parse_route_log("\n".join(l for l in text.splitlines() if "DRT-0199" not in l))
     with pytest.raises(ToolError, match="did not complete"):
@@ -49,14 +74,14 @@ def test_route_log_without_counts_or_completion_fails():
 
 
 def test_antenna_count():
-    assert flow.parse_antenna_log((CASES / "route_ok.log").read_text()) == 0
-    assert flow.parse_antenna_log((CASES / "route_bad.log").read_text()) == 2
+    assert flow.parse_antenna_log(ROUTE_OK) == 0
+    assert flow.parse_antenna_log(ROUTE_BAD) == 2
     with pytest.raises(ToolError, match="ANT-0002"):
         flow.parse_antenna_log("[INFO DRT-0198] Complete detail routing.\n")
 
 
 def test_unrouted_count():
-    assert flow.parse_unrouted((CASES / "route_ok.log").read_text()) == 0
+    assert flow.parse_unrouted(ROUTE_OK) == 0
     assert flow.parse_unrouted("[ERROR] Design has unrouted nets.\n") == 1
 
 

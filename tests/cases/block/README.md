@@ -1,3 +1,4 @@
 Hand-written inputs for tests/test_flow.py, in the formats of the tools' outputs seen on this
-machine (OpenROAD detailed router log lines, its DRC report, write_verilog netlists).
+machine (the OpenROAD detailed router's DRC report, write_verilog netlists; the router's log
+lines are strings in tests/test_flow.py).
 They are not tool output.
