@@ -23,6 +23,8 @@ from dicelo.spec import load_cell, load_spec
 from dicelo.tools import ToolError
 from dicelo.verilog_model import write_model
 
+from _layout_fixtures import apply_patch
+
 CASES = ROOT / "tests" / "cases" / "funcsim"
 SPEC = load_spec()
 CELL = load_cell("c2s", 1, SPEC)
@@ -366,26 +368,6 @@ def test_deck_holds_every_hold_state():
 # --------------------------------------------------------------------------------------------
 # ngspice runs
 
-def apply_patch(text: str, patch: Path) -> str:
-    """Apply a unified diff's hunks by content (each hunk's old lines must occur once)."""
-    lines = patch.read_text().splitlines()
-    start = next(i for i, ln in enumerate(lines) if ln.startswith("--- "))
-    hunks, cur = [], None
-    for ln in lines[start + 2:]:
-        if ln.startswith("@@"):
-            cur = ([], [])
-            hunks.append(cur)
-        elif cur is not None and ln[:1] in (" ", "-", "+"):
-            if ln[0] in " -":
-                cur[0].append(ln[1:])
-            if ln[0] in " +":
-                cur[1].append(ln[1:])
-    assert hunks
-    for old, new in hunks:
-        a, b = "\n".join(old) + "\n", "\n".join(new) + "\n"
-        assert text.count(a) == 1, f"{patch.name} does not apply"
-        text = text.replace(a, b)
-    return text
 
 
 def test_ngspice_real_cell_passes_tt_and_ss(tmp_path):
