@@ -126,14 +126,15 @@ def step_lef(cell: Cell, mag: Path, update: bool) -> dict:
     return {"lef": str(committed)}
 
 
-def step_liberty(spec: dict, update: bool, jobs: int) -> dict:
+def step_liberty(spec: dict, update: bool, jobs: int, keep: dict) -> dict:
+    """`keep[corner][cell]` receives the characterisation, for the figures step."""
     from .liberty import gate, regenerate
     out = {}
     for corner in spec["corners"]:
         if update:
             p = paths.liberty_path(spec["corners"][corner]["liberty_name"], spec["library"]["name"])
             regenerate(corner, p, spec, "pex", None, None, jobs)
-        miss = gate(corner, spec, "pex", jobs)
+        miss = gate(corner, spec, "pex", jobs, keep=keep.setdefault(corner, {}))
         out[corner] = miss
         if miss:
             raise GateFail(f"Liberty check at {corner}: {miss[:5]}")
@@ -147,11 +148,12 @@ def step_model(cell: Cell, spec: dict, update: bool) -> None:
     check_model(cell, spec)
 
 
-def step_independent(spec: dict) -> dict:
+def step_independent(spec: dict, keep: dict) -> dict:
+    """`keep[corner][cell]` receives the independent bench's results, for the figures step."""
     from .charlib import independent_check
     out = {}
     for corner in spec["corners"]:
-        miss = independent_check(corner, "pex", spec)
+        miss = independent_check(corner, "pex", spec, keep=keep.setdefault(corner, {}))
         out[corner] = miss
         if miss:
             raise GateFail(f"independent bench at {corner}: {miss[:5]}")
@@ -171,23 +173,33 @@ def step_xor(cell: Cell, spec: dict) -> dict:
     return {"compared": x["compared"], "equal": x["equal_cells"]}
 
 
-def step_compare(cell: Cell, spec: dict, width_nm: int, jobs: int) -> dict:
-    """The figures beside the kit's cell, each of both cells' figures then re-simulated by
-    the independent bench (a miss fails the step)."""
-    from .charlib import as_dut
-    from .compare_ref import (compare_independent_figures, figures, independent_figures, ratios,
-                              reference_dut, reference_figures)
+def step_reference(spec: dict, jobs: int) -> dict:
+    """The kit's reference cell on our benches, once per build; each of its figures then
+    re-simulated by the independent bench (a miss fails the step)."""
+    from .compare_ref import (compare_independent_figures, independent_figures, reference_dut,
+                              reference_figures)
     corners = list(spec["corners"])
-    ours = figures(cell.name, paths.pex_spice(cell.name), corners, spec=spec, jobs=jobs,
-                   width_nm=width_nm)
     ref = reference_figures(corners, spec=spec, jobs=jobs)
-    miss = []
-    for who, dut, figs in ((cell.name, as_dut(cell, ours["netlist"]), ours),
-                           (spec["library"]["reference_cell"], reference_dut(ref["netlist"], spec), ref)):
-        ind = independent_figures(dut, corners, paths.step_dir(cell.name, f"compare_indep_{dut.subckt}"), spec)
-        miss += [f"{who}: {m}" for m in compare_independent_figures(figs, ind, spec)]
+    name = spec["library"]["reference_cell"]
+    ind = independent_figures(reference_dut(ref["netlist"], spec), corners,
+                              paths.step_dir(name, "independent"), spec)
+    miss = compare_independent_figures(ref, ind, spec)
     if miss:
-        raise GateFail(f"report figures against the independent bench: {miss[:6]}")
+        raise GateFail(f"{name}: figures against the independent bench: {miss[:6]}")
+    return ref
+
+
+def step_compare(cell: Cell, spec: dict, width_nm: int, ref: dict, char: dict, indep: dict) -> dict:
+    """Our cell's figures beside the kit's, from the Liberty step's characterisation (`char`,
+    corner -> cell -> result), each checked against the independent bench's run of the
+    independent step (`indep`, same shape); a miss fails the step."""
+    from .compare_ref import compare_independent_figures, figures, ratios
+    corners = list(spec["corners"])
+    ours = figures(cell.name, paths.pex_spice(cell.name), corners, spec=spec, width_nm=width_nm,
+                   results={c: char[c][cell.name] for c in corners})
+    miss = compare_independent_figures(ours, {c: indep[c][cell.name] for c in corners}, spec)
+    if miss:
+        raise GateFail(f"{cell.name}: figures against the independent bench: {miss[:6]}")
     return {"ours": ours, "reference": ref, "ratios": ratios(ours, ref)}
 
 
@@ -253,20 +265,29 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
                 res[key] = steps.run(f"{cell.name}: {label}", fn, *args)
             except Exception:
                 pass
+    char: dict = {}         # corner -> cell -> characterisation (Liberty step)
+    indep: dict = {}        # corner -> cell -> independent bench (independent step)
     try:
-        results["liberty"] = steps.run("Liberty (tt, ss) from extraction", step_liberty, spec, update, jobs)
+        results["liberty"] = steps.run("Liberty (tt, ss) from extraction", step_liberty, spec, update,
+                                       jobs, char)
         for cell in all_cells(spec):
             steps.run(f"{cell.name}: Verilog model from Liberty", step_model, cell, spec, update)
-        results["independent"] = steps.run("independent bench against Liberty", step_independent, spec)
+        results["independent"] = steps.run("independent bench against Liberty", step_independent,
+                                           spec, indep)
     except Exception:
         pass
+    ref_name = spec["library"]["reference_cell"]
+    try:
+        ref = steps.run(f"{ref_name}: figures on our benches", step_reference, spec, jobs)
+    except Exception:
+        ref = None
     for cell in all_cells(spec):
         lay = results["cells"].get(cell.name, {}).get("layout")
-        if lay:
+        if lay and ref and "independent" in results:
             try:
                 results["cells"][cell.name]["compare"] = steps.run(
-                    f"{cell.name}: figures beside {spec['library']['reference_cell']}", step_compare,
-                    cell, spec, lay["width_nm"], jobs)
+                    f"{cell.name}: figures beside {ref_name}", step_compare,
+                    cell, spec, lay["width_nm"], ref, char, indep)
             except Exception:
                 pass
     if block:

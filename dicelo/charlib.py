@@ -709,9 +709,10 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
 
 
 def independent_check(corner: str, netlist: str = "pex", spec: dict | None = None,
-                      run_dir: Path | None = None) -> list[str]:
+                      run_dir: Path | None = None, keep: dict | None = None) -> list[str]:
     """Every cell's committed Liberty entry at `corner` against the independent bench run on
-    `netlist` ('pex', 'schematic' or a path).  A run that cannot complete is a miss."""
+    `netlist` ('pex', 'schematic' or a path).  A run that cannot complete is a miss.  `keep`,
+    when given, receives each cell's independent_bench() result by cell name."""
     from .liberty import netlist_for, parse_liberty
     from .spec import all_cells
     spec = spec or load_spec()
@@ -729,6 +730,8 @@ def independent_check(corner: str, netlist: str = "pex", spec: dict | None = Non
         except (ToolError, OSError) as e:
             miss.append(f"{corner}: {cell.name}: independent bench not run: {e}")
             continue
+        if keep is not None:
+            keep[cell.name] = ind
         miss += [f"{corner}: {cell.name}: {m}" for m in
                  compare_independent(lib["cells"][cell.name], ind, spec, cell.outputs[0])]
     return miss

@@ -662,8 +662,9 @@ def netlist_for(cell: Cell, which: str) -> Path:
 
 def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = "pex",
                run_root: Path | None = None, width_nm: dict[str, int] | None = None,
-               jobs: int = 1, cells: list[Cell] | None = None) -> Path:
-    """Characterise every cell at `corner` and write the library to `out`."""
+               jobs: int = 1, cells: list[Cell] | None = None, keep: dict | None = None) -> Path:
+    """Characterise every cell at `corner` and write the library to `out`.  `keep`, when
+    given, receives each cell's characterise() result by cell name (for the figures step)."""
     from .charlib import characterise
     spec = spec or load_spec()
     results = {}
@@ -677,22 +678,24 @@ def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = 
         r = characterise(cell, nl, corner, rd, spec, jobs=jobs)
         r["area_um2"], r["area_source"] = area
         results[cell.name] = r
+    if keep is not None:
+        keep.update(results)
     return write_liberty(results, corner, out, spec)
 
 
 def gate(corner: str, spec: dict | None = None, netlist: str = "pex", jobs: int = 1,
          width_nm: dict[str, int] | None = None, committed: Path | None = None,
-         run_root: Path | None = None) -> list[str]:
+         run_root: Path | None = None, keep: dict | None = None) -> list[str]:
     """The Liberty check for one corner: regenerate (into run_root, default
     build/liberty/<corner>) and compare with the committed file.  A run that cannot complete
-    is a miss, never a pass."""
+    is a miss, never a pass.  `keep` as for regenerate()."""
     spec = spec or load_spec()
     name = spec["corners"][corner]["liberty_name"]
     committed = Path(committed) if committed else paths.liberty_path(name, spec["library"]["name"])
     root = Path(run_root) if run_root else paths.BUILD / "liberty" / corner
     out = root / committed.name
     try:
-        regenerate(corner, out, spec, netlist, root / "runs", width_nm, jobs)
+        regenerate(corner, out, spec, netlist, root / "runs", width_nm, jobs, keep=keep)
     except (ToolError, OSError, KeyError) as e:
         return [f"{corner}: Liberty not regenerated: {e}"]
     return check_liberty(committed, out, spec)

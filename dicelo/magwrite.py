@@ -3,6 +3,7 @@
 Every dimension comes from the template (dicelo.layout.Template) and the rule table."""
 from __future__ import annotations
 
+import math
 from collections import defaultdict
 from pathlib import Path
 
@@ -68,13 +69,6 @@ class Drawing:
         out.append("string LEFsymmetry X Y R90")
         out.append("<< end >>")
         return "\n".join(out) + "\n"
-
-
-def _isqrt_ceil(n: int) -> int:
-    r = int(n ** 0.5)
-    while r * r < n:
-        r += 1
-    return r
 
 
 def contact_y(tp: Template) -> dict[str, int]:
@@ -218,7 +212,7 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
         ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
         dr.add("metal1", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
     m1_ends = {n for e in rt.m1_edges for n in e}
-    lone_half = -(-_isqrt_ceil(r.met1_area) // 10) * 5         # a square pad of met1.6 area
+    lone_half = -(-(math.isqrt(r.met1_area - 1) + 1) // 10) * 5         # a square pad of met1.6 area
     access = set(rt.pin_vias.values())
     for u in rt.vias:
         if u in access:             # a pin's access: room for the block router's via1 landing

@@ -11,10 +11,8 @@ from . import ROOT, paths
 
 def worst_arc(values: dict[str, float]) -> tuple[float, str]:
     """The greatest value over arcs (the worst delay or energy) and the arc it is on."""
-    if not values:
-        raise ValueError("no arcs")
-    arc = max(values, key=lambda k: values[k])
-    return values[arc], arc
+    from .compare_ref import greatest
+    return greatest([(v, arc) for arc, v in values.items()])
 
 
 def _fmt(v, nd=3):

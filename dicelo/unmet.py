@@ -39,6 +39,7 @@ NOT_BUILT = [
 
 
 def unmet(results: dict | None, spec: dict) -> list[str]:
+    from .report import worst_arc
     rows = [f"[{kind}] {what}: {why}" for kind, what, why in NOT_BUILT]
     try:
         from .rulecheck import untested_rules
@@ -60,7 +61,6 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
         for k, v in cmp["ratios"].items():
             if v > 1.0:
                 rows.append(f"[figure] {name}: {k} is {v:.2f} x {ref}'s (not met: worse than the kit)")
-        from .report import worst_arc
         for corner, c in cmp.get("ours", {}).get("corners", {}).items():
             r = cmp.get("reference", {}).get("corners", {}).get(corner)
             if r is None:

@@ -16,7 +16,7 @@ def test_worst_arc_is_the_greatest_in_either_order(vals):
 
 
 def test_worst_arc_of_nothing_fails():
-    with pytest.raises(ValueError):
+    with pytest.raises(ToolError, match="no values"):
         worst_arc({})
 
 

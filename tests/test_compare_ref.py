@@ -272,11 +272,31 @@ def test_missing_independent_figures_fail(damage):
     assert compare_ref.compare_independent_figures(figs, ind, SPEC)
 
 
-def test_report_figures_of_both_cells_agree_with_the_independent_bench(ours, reference, tmp_path):
-    """The figures the report gives (ours from the recorded extraction, maj3 from the kit's
-    layout) against dicelo.charlib's independent bench on the same netlists."""
-    f, rec = ours
-    for figs, dut in ((f, charlib.as_dut(CELL, f["netlist"])),
-                      (reference, compare_ref.reference_dut(reference["netlist"], SPEC))):
-        ind = compare_ref.independent_figures(dut, CORNERS, tmp_path / dut.subckt, SPEC)
-        assert compare_ref.compare_independent_figures(figs, ind, SPEC) == []
+def _step_inputs():
+    cell = charlib.cell_by_name(CELL, SPEC)
+    char, indep = {}, {}
+    for c in CORNERS:
+        r = _fake(c, cell=CELL, scale={"tt": 1.0, "ss": 2.0}[c])
+        r["netlist"] = str(paths.pex_spice(CELL))
+        char[c] = {CELL: r}
+        indep[c] = {CELL: _indep_from(r)}
+    return cell, char, indep
+
+
+def test_figures_step_takes_the_liberty_steps_characterisation_and_the_independent_run():
+    from dicelo.build import step_compare
+    cell, char, indep = _step_inputs()
+    ref = compare_ref.summarise({c: _fake(c) for c in CORNERS}, (10.0, "test"), SPEC)
+    out = step_compare(cell, SPEC, 5520, ref, char, indep)
+    assert out["ours"]["corners"]["ss"]["delay_rise_ns"]["B->Y"] == pytest.approx(0.4)
+    assert out["ratios"]["area"] == pytest.approx(5.52 * 2.72 / 10.0)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_figures_step_fails_when_one_independent_figure_disagrees(corner):
+    from dicelo.build import GateFail, step_compare
+    cell, char, indep = _step_inputs()
+    indep[corner][CELL]["energy"]["A"]["fall"] *= 1.01
+    ref = compare_ref.summarise({c: _fake(c) for c in CORNERS}, (10.0, "test"), SPEC)
+    with pytest.raises(GateFail, match=f"{corner} A->Y energy_fall_fj"):
+        step_compare(cell, SPEC, 5520, ref, char, indep)
