@@ -350,3 +350,25 @@ def test_independent_absolute_limits(indep, kind, frac, ok):
 def test_independent_check_that_cannot_run_is_a_miss(tmp_path):
     miss = charlib.independent_check("tt", str(tmp_path / "none.spice"), SPEC, tmp_path)
     assert len(miss) == 1 and "not run" in miss[0]
+
+
+def test_independent_bench_without_an_energy_meas_fails(monkeypatch, tmp_path):
+    """A log that lacks one of the supply-charge meas results is a failed run, not a zero."""
+    dut = charlib.as_dut(CELL, recorded_netlist("tt"))
+    _, names = charlib.independent_deck(dut, charlib.bench_settings("tt", SPEC))
+    assert {"qd_r_a", "qd_f_a", "qd_r_b", "qd_f_b"} <= set(names)
+    log = "\n".join(f"{n} = 1.0e-3" for n in names if n != "qd_f_b")
+    monkeypatch.setattr(charlib, "_simulate", lambda *a, **k: log)
+    with pytest.raises(charlib.CharError, match="qd_f_b"):
+        charlib.independent_bench(dut, None, "tt", tmp_path, SPEC)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_independent_energy_of_an_output_rise_holds_at_least_the_loads_cv2(indep, corner):
+    """Charging the load draws C V^2 from the supply (half of it stored); the output fall
+    draws a positive amount too.  Catches a sign or a halving in the measurement."""
+    b = charlib.bench_settings(corner, SPEC)
+    cv2 = b.loads[b.mid[1]] * b.vdd ** 2
+    for pin, e in indep[corner]["energy"].items():
+        assert e["rise"] >= cv2, (pin, e)
+        assert e["fall"] > 0, (pin, e)

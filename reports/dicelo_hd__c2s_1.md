@@ -1,6 +1,6 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T13:26:17Z commit a02e98d on vm (6 cores usable).
+Made by the build run 2026-12-17T14:02:43Z commit 7a12e64 on vm (8 cores usable).
 
 Layout: 5.52 x 2.72 um (12 sites), 10 gate slots, in-cell routing 45 li1 and 24 met1 grid edges, 14 mcon; 6 placements tried.
 
@@ -33,29 +33,30 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 55.6 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 56.1 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
 - OpenSTA tt: setup slack 8.024 ns, hold slack 1.246 ns
 - OpenSTA ss: setup slack 7.524 ns, hold slack 1.365 ns
-- sign-off wall: 9.5 s (magic_drc 1.5 s, klayout_drc 4.8 s, lvs 1.6 s, sta 1.6 s)
+- sign-off wall: 10.6 s (magic_drc 1.6 s, klayout_drc 5.7 s, lvs 1.6 s, sta 1.8 s)
 
 ## Steps and wall time
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 320.0 |
-| dicelo_hd__c2s_1: GDS | pass | 0.7 |
-| dicelo_hd__c2s_1: Magic DRC (full) | pass | 3.6 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 12.8 |
-| dicelo_hd__c2s_1: extraction and LVS | pass | 0.5 |
-| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.6 |
-| dicelo_hd__c2s_1: LEF | pass | 0.6 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 20.8 |
-| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.6 |
-| Liberty (tt, ss) from extraction | pass | 26.5 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 314.4 |
+| dicelo_hd__c2s_1: GDS | pass | 0.4 |
+| dicelo_hd__c2s_1: Magic DRC (full) | pass | 1.9 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 7.8 |
+| dicelo_hd__c2s_1: extraction and LVS | pass | 0.4 |
+| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.3 |
+| dicelo_hd__c2s_1: LEF | pass | 0.3 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 13.7 |
+| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
+| Liberty (tt, ss) from extraction | pass | 17.4 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 23.1 |
-| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 108.0 |
-| block: place and route, sign-off, STA | pass | 65.2 |
+| independent bench against Liberty | pass | 17.8 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 50.1 |
+| dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 |
+| block: place and route, sign-off, STA | pass | 66.7 |
