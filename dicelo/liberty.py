@@ -59,6 +59,31 @@ def units(spec: dict) -> dict:
     }
 
 
+# --------------------------------------------------------------------------- energy
+
+
+def internal_energy(supply_energy_j: float, load_f: float, vdd: float) -> float:
+    """Liberty internal energy (J) of one output transition: the energy drawn from the cell's
+    supply over the transition's event window minus 0.5 * C_load * VDD^2, for both output
+    edges.  SI in, SI out.
+
+    This is the kit's own convention.  In the kit's Liberty
+    (sky130_fd_sc_hd__tt_025C_1v80.lib, cell sky130_fd_sc_hd__inv_1, internal_power related
+    to A; read for this function) at the largest load, 0.1812843 pF, fall_power is
+    -0.2944 pJ and rise_power +0.2964 to +0.2988 pJ, where 0.5 * C * VDD^2 = 0.2937 pJ: a
+    rising output draws C * VDD^2 from the supply, half of it stored on the load, so the
+    internal part is the draw minus that half (about +0.5 C V^2 at large loads); a falling
+    output draws almost nothing from the supply and the load's stored half is released to
+    ground, so its internal part is the draw minus the same half (about -0.5 C V^2).  A tool
+    adds 0.5 * C * VDD^2 per output transition as switching power on top of these tables."""
+    for x, what in ((supply_energy_j, "supply energy"), (load_f, "load"), (vdd, "vdd")):
+        if not isinstance(x, (int, float)) or not math.isfinite(x):
+            raise LibertyError(f"internal_energy: {what} {x!r} is not a finite number")
+    if load_f < 0 or vdd <= 0:
+        raise LibertyError(f"internal_energy: load {load_f} F, vdd {vdd} V")
+    return float(supply_energy_j) - 0.5 * float(load_f) * float(vdd) ** 2
+
+
 # --------------------------------------------------------------------------- area
 
 

@@ -149,6 +149,21 @@ def test_parse_the_kits_liberty():
     assert m["area"] == pytest.approx(10.0096)
 
 
+# --------------------------------------------------------------------------- internal energy
+
+
+def test_internal_energy_is_supply_energy_minus_half_cv2():
+    """Rise: the supply gives C V^2 (+ internal) -> about +0.5 C V^2; fall: the supply gives
+    about nothing -> about -0.5 C V^2 (the kit's convention, see internal_energy)."""
+    c, v = 2e-14, 1.8
+    assert liberty.internal_energy(c * v * v + 1e-15, c, v) == pytest.approx(0.5 * c * v * v + 1e-15)
+    assert liberty.internal_energy(1e-15, c, v) == pytest.approx(1e-15 - 0.5 * c * v * v)
+    assert liberty.internal_energy(1e-15, 0.0, v) == pytest.approx(1e-15)
+    for bad in ((float("nan"), c, v), (1e-15, -c, v), (1e-15, c, 0.0), (1e-15, c, float("inf"))):
+        with pytest.raises(liberty.LibertyError):
+            liberty.internal_energy(*bad)
+
+
 # --------------------------------------------------------------------------- writer
 
 
