@@ -5,17 +5,48 @@ Units come from spec [liberty] (time_unit, cap_unit_pf) and [charlib] (voltage, 
 leakage power, pulling resistance).  Characterisation results (dicelo.charlib) are in SI and
 are converted here.
 
-A C-element's output Y holds state: its next value depends on Y itself, so it has no
-combinational `function`.  Y is written without a `function` attribute and with one timing
-group per input, `timing_sense : positive_unate` and `timing_type : combinational`: OpenSTA
-and OpenROAD read such a pin as an opaque output with delay arcs from A and B, which is what
-static timing needs (every change of Y follows a same-direction change of A or B).  A
-`function` such as "A&B" would be false (Y stays 1 with A = 1, B = 0), and a tool could
-then restructure or swap the cell by it.
+State.  A C-element's output Y holds state: its next value depends on Y itself, so it has no
+combinational `function` (a `function` such as "A&B" would be false: Y stays 1 with A = 1,
+B = 0, and a tool could then restructure or swap the cell by it).  The state is given to
+tools as the kit's state-holding cells give it (sky130_fd_sc_hd__dlclkp_1 in the kit's
+Liberty was read as an example): a `statetable ("A B", "IQ")` whose table is derived from
+the cell definition's next_state (evaluated over every input row and both held values;
+statetable_rows), an internal pin IQ (`direction : internal`, `internal_node : "IQ"`), and
+`state_function : "IQ"` on Y.  The timing stays as before: one timing group per input,
+`timing_sense : positive_unate`, `timing_type : combinational` (every change of Y follows a
+same-direction change of A or B), which is what static timing needs.
+What the tools were seen to do with this (runs on this machine, OpenSTA 3.1.0, Yosys 0.69):
+OpenSTA's `report_lib_cell` lists "IQ internal" beside A, B (input) and Y (output) and the
+arcs "A -> Y combinational" and "B -> Y combinational", with no warning; the arcs and their
+delays are the same as without the statetable.  Without the internal pin group OpenSTA
+lists IQ with direction "unknown", hence the pin.  OpenSTA counts the cell under
+"Combinational" in report_power and does not propagate activity through Y (it has no
+function): a power run must annotate Y's activity.  Yosys `read_liberty -lib` imports the
+cell as a blackbox with ports A, B, Y; Yosys `read_liberty` without -lib stops with "Missing
+function on output Y" (so does the file without the statetable), and the flow's
+`read_liberty -ignore_miss_func` imports 0 cells from this file, as before.
+
+Energy.  For each input P the output's group has `internal_power ()` with `related_pin : P`,
+`rise_power` (output rising) and `fall_power` (output falling) over the delay tables' axes
+(template dicelo_power_template), each entry internal_energy() of the characterisation's
+supply energy over the event window at that point: supply energy - 0.5 C_load VDD^2, the
+kit's convention.  The energy unit of these tables is capacitive_load_unit x voltage_unit^2
+(1 pF x (1 V)^2 = 1 pJ).  Established with OpenSTA 3.1.0 (`sta -no_init -no_splash -exit`):
+a copy of this library with constant tables (A: rise 0.004, fall -0.002; B: rise 0.006,
+fall -0.001), one instance in a netlist, `create_clock -period 10`, `set_power_activity
+-input -activity 0.1` and `set_power_activity -pins [get_pins u1/Y] -activity 0.1` (1e7
+transitions per second), `report_power -instances`: internal power 1.75e-8 W = 1e7/s x
+1.75 fJ, the mean over A and B of the mean of rise and fall (0.00175) read as pJ; the same
+copy with `capacitive_load_unit (1, "ff")` gave 1.75e-11 W, so OpenSTA scales the tables by
+the capacitance unit times the voltage unit squared.  The switching power it reported,
+8.1e-8 W for 0.005 pF, is 0.5 C VDD^2 per transition, which is why the tables leave that
+half out.  tests/test_liberty.py::test_opensta_internal_power_in_pj repeats this on the
+committed files.
 """
 from __future__ import annotations
 
 import argparse
+import itertools
 import math
 import re
 import sys
@@ -31,7 +62,10 @@ class LibertyError(ToolError):
 
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")      # output rising, output falling
 TEMPLATE = "dicelo_delay_template"
+POWER_TEMPLATE = "dicelo_power_template"
+STATE_NODE = "IQ"        # the statetable's internal node and the internal pin that carries it
 
 
 # --------------------------------------------------------------------------- units
@@ -52,11 +86,13 @@ def units(spec: dict) -> dict:
         "cap": float(lib["cap_unit_pf"]) * 1e-12,
         "power": _unit_scale(ch["leakage_power_unit"],
                              {"pW": 1e-12, "nW": 1e-9, "uW": 1e-6, "mW": 1e-3}, "power"),
+        "voltage": _unit_scale(ch["voltage_unit"], {"mV": 1e-3, "V": 1.0}, "voltage"),
         "time_unit": lib["time_unit"], "cap_unit_pf": float(lib["cap_unit_pf"]),
         "voltage_unit": ch["voltage_unit"], "current_unit": ch["current_unit"],
         "leakage_power_unit": ch["leakage_power_unit"],
         "pulling_resistance_unit": ch["pulling_resistance_unit"],
-    }
+    } | {"energy": float(lib["cap_unit_pf"]) * 1e-12
+         * _unit_scale(ch["voltage_unit"], {"mV": 1e-3, "V": 1.0}, "voltage") ** 2}
 
 
 # --------------------------------------------------------------------------- energy
@@ -82,6 +118,120 @@ def internal_energy(supply_energy_j: float, load_f: float, vdd: float) -> float:
     if load_f < 0 or vdd <= 0:
         raise LibertyError(f"internal_energy: load {load_f} F, vdd {vdd} V")
     return float(supply_energy_j) - 0.5 * float(load_f) * float(vdd) ** 2
+
+
+# --------------------------------------------------------------------------- statetable
+
+_LEVEL = {0: "L", 1: "H"}
+_IN_SYMBOLS = {"L", "H", "-", "R", "F", "~R", "~F", "L/H", "H/L"}
+_CUR_SYMBOLS = {"L", "H", "-", "L/H", "H/L"}
+_NEXT_SYMBOLS = {"L", "H", "-", "N", "X", "L/H", "H/L"}
+
+
+def next_state_fn(cell: Cell):
+    """f(inputs, q) -> next value of the cell's output, from the cell definition's next_state
+    (inputs in cell.inputs order, q the held output; 0/1 each)."""
+    from .funcsim import eval3, parse_expr
+    if len(cell.outputs) != 1:
+        raise LibertyError(f"{cell.name}: a statetable is written for one output")
+    out = cell.outputs[0]
+    tree = parse_expr(cell.next_state, list(cell.inputs) + [out])
+
+    def f(ins: tuple[int, ...], q: int) -> int:
+        v = eval3(tree, {**dict(zip(cell.inputs, ins)), out: q})
+        if v not in (0, 1):
+            raise LibertyError(f"{cell.name}: next_state {cell.next_state!r} is not 0/1 at "
+                               f"{dict(zip(cell.inputs, ins))}, {out}={q}")
+        return v
+    return f
+
+
+def _input_rows(cell: Cell) -> list[tuple[int, ...]]:
+    return list(itertools.product((0, 1), repeat=len(cell.inputs)))
+
+
+def holds_state(cell: Cell) -> bool:
+    """True when next_state depends on the output itself for some input row."""
+    f = next_state_fn(cell)
+    return any(f(r, 0) != f(r, 1) for r in _input_rows(cell))
+
+
+def statetable_rows(cell: Cell) -> list[tuple[tuple[str, ...], tuple[str, ...], tuple[str, ...]]]:
+    """Rows (inputs, current state, next state) of the Liberty statetable, from next_state
+    evaluated over every input row and both values of the held output: an output that does
+    not depend on the held value gives one row with current '-' and next L or H; one that
+    keeps it gives '-' : N (hold); any other gives one row per held value."""
+    f = next_state_fn(cell)
+    rows = []
+    for r in _input_rows(cell):
+        ins = tuple(_LEVEL[v] for v in r)
+        n0, n1 = f(r, 0), f(r, 1)
+        if n0 == n1:
+            rows.append((ins, ("-",), (_LEVEL[n0],)))
+        elif (n0, n1) == (0, 1):
+            rows.append((ins, ("-",), ("N",)))
+        else:
+            rows += [(ins, ("L",), (_LEVEL[n0],)), (ins, ("H",), (_LEVEL[n1],))]
+    return rows
+
+
+def statetable_text(rows) -> str:
+    """The `table` attribute's string: rows joined by ', ', columns by ' : '."""
+    return ", ".join(" : ".join(" ".join(col) for col in row) for row in rows)
+
+
+def statetable_misses(lib_cell: dict, cell: Cell) -> list[str]:
+    """A parsed Liberty cell (parse_liberty) against the cell definition: the statetable's
+    inputs are the cell's inputs in order, its one internal node is carried by an internal
+    pin and gives the output (state_function or internal_node), and for every input row and
+    both held values the table's next state equals next_state.  Returns the misses."""
+    name, out = cell.name, cell.outputs[0]
+    st = lib_cell.get("statetable")
+    if not holds_state(cell):
+        return [f"{name}: next_state holds no state but the Liberty has a statetable"] if st else []
+    if st is None:
+        return [f"{name}: no statetable (next_state {cell.next_state!r} holds state)"]
+    miss = []
+    if st["inputs"] != list(cell.inputs):
+        miss.append(f"{name} statetable inputs {st['inputs']}, the cell's are {list(cell.inputs)}")
+        return miss
+    if len(st["internal"]) != 1:
+        return [f"{name} statetable internal nodes {st['internal']}: expected one"]
+    node = st["internal"][0]
+    ipin = lib_cell["pins"].get(node)
+    if ipin is None or ipin.get("direction") != "internal" or ipin.get("internal_node") != node:
+        miss.append(f"{name}: no internal pin {node} with internal_node {node}")
+    op = lib_cell["pins"].get(out, {})
+    if node not in (op.get("state_function"), op.get("internal_node")):
+        miss.append(f"{name}/{out}: state_function {op.get('state_function')} and internal_node "
+                    f"{op.get('internal_node')}, neither is the statetable node {node}")
+    if op.get("function") is not None:
+        miss.append(f"{name}/{out} has a function ({op['function']}) but holds state")
+    f = next_state_fn(cell)
+    level = {"L": (0,), "H": (1,), "-": (0, 1)}
+    for ins, cur, nxt in st["rows"]:
+        bad = [x for x in ins + cur if x not in level] + [x for x in nxt if x not in ("L", "H", "N")]
+        if bad:
+            miss.append(f"{name} statetable row {ins} : {cur} : {nxt}: symbols {bad} are not "
+                        "level values this check reads")
+    if miss:
+        return miss
+    for r in _input_rows(cell):
+        for q in (0, 1):
+            got = set()
+            for ins, cur, nxt in st["rows"]:
+                if all(v in level[x] for v, x in zip(r, ins)) and q in level[cur[0]]:
+                    got.add(q if nxt[0] == "N" else level[nxt[0]][0])
+            where = (f"{name} statetable at " + " ".join(f"{p}={v}" for p, v in zip(cell.inputs, r))
+                     + f" {node}={q}")
+            want = f(r, q)
+            if not got:
+                miss.append(f"{where}: no row (next_state gives {want})")
+            elif len(got) > 1:
+                miss.append(f"{where}: rows disagree")
+            elif got != {want}:
+                miss.append(f"{where}: table gives {got.pop()}, next_state gives {want}")
+    return miss
 
 
 # --------------------------------------------------------------------------- area
@@ -155,16 +305,22 @@ def footprint(cell_name: str) -> str:
     return f"dicelo_{m.group(1)}"
 
 
-def liberty_text(results_by_cell: dict[str, dict], corner: str, spec: dict | None = None) -> str:
+def liberty_text(results_by_cell: dict[str, dict], corner: str, spec: dict | None = None,
+                 cells: dict[str, Cell] | None = None) -> str:
     """Library text for one corner. Each result is dicelo.charlib.characterise's dict plus
-    'area_um2' and 'area_source'."""
+    'area_um2' and 'area_source'.  `cells` (name -> Cell, default every cell under cells/)
+    gives each cell's next_state for its statetable."""
     spec = spec or load_spec()
     u = units(spec)
+    cells = cells if cells is not None else {c.name: c for c in all_cells(spec)}
     c = spec["corners"][corner]
     lib, libname = spec["liberty"], f"{spec['library']['name']}__{c['liberty_name']}"
     if not results_by_cell:
         raise LibertyError("no cells to write")
     vdd = float(c["vdd"])
+    for n, r in results_by_cell.items():
+        if "vdd" in r and not within(float(r["vdd"]), vdd, 0.0, 0.0):
+            raise LibertyError(f"{n}: characterised at {r['vdd']} V, corner {corner} is {vdd} V")
     missing = [n for n, r in results_by_cell.items() if "area_source" not in r]
     if missing:
         raise LibertyError(f"{missing}: no area_um2 / area_source in the results (see cell_area_um2)")
@@ -210,15 +366,39 @@ def liberty_text(results_by_cell: dict[str, dict], corner: str, spec: dict | Non
           '        variable_2 : "total_output_net_capacitance";',
           f'        index_1 ("{_row(idx1)}");',
           f'        index_2 ("{_row(idx2)}");',
+          "    }",
+          f'    power_lut_template ("{POWER_TEMPLATE}") {{',
+          '        variable_1 : "input_transition_time";',
+          '        variable_2 : "total_output_net_capacitance";',
+          f'        index_1 ("{_row(idx1)}");',
+          f'        index_2 ("{_row(idx2)}");',
           "    }"]
     for name in sorted(results_by_cell):
-        L += _cell_text(results_by_cell[name], u, idx1, idx2)
+        if name not in cells:
+            raise LibertyError(f"{name}: no cell definition (cells/) for its statetable")
+        L += _cell_text(results_by_cell[name], u, idx1, idx2, cells[name], vdd)
     L += ["}", ""]
     return "\n".join(L)
 
 
-def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float]) -> list[str]:
+def _table_text(t: str, template: str, vals, idx1, idx2) -> list[str]:
+    rows = ', \\\n                    '.join(f'"{_row(v)}"' for v in vals)
+    return [f'                {t} ("{template}") {{',
+            f'                    index_1 ("{_row(idx1)}");',
+            f'                    index_2 ("{_row(idx2)}");',
+            f"                    values ({rows});",
+            "                }"]
+
+
+def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float], cell: Cell,
+               vdd: float) -> list[str]:
     name, out = r["cell"], r["output"]
+    if cell.name != name or list(cell.outputs) != [out] or list(cell.inputs) != list(r["pins"]):
+        raise LibertyError(f"{name}: result pins {list(r['pins'])} -> {out} differ from the cell "
+                           f"definition {cell.inputs} -> {cell.outputs}")
+    state = holds_state(cell)
+    if state and STATE_NODE in cell.ports:
+        raise LibertyError(f"{name}: the statetable node name {STATE_NODE} is a port")
     if [s / u["time"] for s in r["index_1_s"]] != idx1 or [x / u["cap"] for x in r["index_2_f"]] != idx2:
         raise LibertyError(f"{name}: table axes differ from the library template")
     ins = list(r["pins"])
@@ -248,9 +428,15 @@ def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float]) -> list[s
               '            related_ground_pin : "VGND";',
               "        }"]
     L += [f'        pin ("{out}") {{',
-          '            direction : "output";',
-          "            /* No function: the output holds state (see dicelo/liberty.py). */",
-          '            related_power_pin : "VPWR";',
+          '            direction : "output";']
+    if state:
+        L += ["            /* No function: the output holds state; the statetable below gives it",
+              "               (see dicelo/liberty.py). */",
+              f'            state_function : "{STATE_NODE}";']
+    else:
+        raise LibertyError(f"{name}: next_state {cell.next_state!r} holds no state; this writer "
+                           "writes state-holding cells only")
+    L += ['            related_power_pin : "VPWR";',
           '            related_ground_pin : "VGND";']
     for pin in ins:
         arcs = r["arcs"][pin]
@@ -258,32 +444,53 @@ def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float]) -> list[s
               f'                related_pin : "{pin}";',
               '                timing_sense : "positive_unate";',
               '                timing_type : "combinational";']
-        for t in TABLES:
+        for t in TABLES + ("energy_rise", "energy_fall"):
             vals = arcs[t]
             if len(vals) != len(idx1) or any(len(v) != len(idx2) for v in vals):
                 raise LibertyError(f"{name} {pin}->{out} {t}: table shape differs from the axes")
-            rows = ', \\\n                    '.join(f'"{_row(x / u["time"] for x in v)}"'
-                                                      for v in vals)
-            L += [f'                {t} ("{TEMPLATE}") {{',
-                  f'                    index_1 ("{_row(idx1)}");',
-                  f'                    index_2 ("{_row(idx2)}");',
-                  f"                    values ({rows});",
-                  "                }"]
+        for t in TABLES:
+            L += _table_text(t, TEMPLATE, [[x / u["time"] for x in v] for v in arcs[t]], idx1, idx2)
+        L += ["            }",
+              "            internal_power () {",
+              f'                related_pin : "{pin}";']
+        for t, e in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+            vals = [[internal_energy(x, load, vdd) / u["energy"]
+                     for x, load in zip(v, r["index_2_f"])] for v in arcs[e]]
+            L += _table_text(t, POWER_TEMPLATE, vals, idx1, idx2)
         L += ["            }"]
-    L += ["        }", "    }"]
+    L += ["        }",
+          f'        pin ("{STATE_NODE}") {{',
+          '            direction : "internal";',
+          f'            internal_node : "{STATE_NODE}";',
+          '            related_power_pin : "VPWR";',
+          '            related_ground_pin : "VGND";',
+          "        }",
+          f'        statetable ("{" ".join(cell.inputs)}", "{STATE_NODE}") {{',
+          f'            table : "{statetable_text(statetable_rows(cell))}";',
+          "        }",
+          "    }"]
     return L
 
 
 def write_liberty(results_by_cell: dict[str, dict], corner: str, path: Path | str,
-                  spec: dict | None = None) -> Path:
-    """Write the library for `corner` to `path` and read it back as a postcondition."""
+                  spec: dict | None = None, cells: dict[str, Cell] | None = None) -> Path:
+    """Write the library for `corner` to `path` and read it back as a postcondition: every
+    cell is there with its structure (required_missing) and a statetable that gives its
+    next_state.  `cells` as for liberty_text."""
+    spec = spec or load_spec()
+    cells = cells if cells is not None else {c.name: c for c in all_cells(spec)}
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty_text(results_by_cell, corner, spec))
+    path.write_text(liberty_text(results_by_cell, corner, spec, cells))
     parsed = parse_liberty(path)
     for name in results_by_cell:
         if name not in parsed["cells"]:
             raise LibertyError(f"{path}: cell {name} not read back")
+    bad = required_missing(parsed, str(path), cells)
+    for name in results_by_cell:
+        bad += statetable_misses(parsed["cells"][name], cells[name])
+    if bad:
+        raise LibertyError(f"{path}: written file fails its read-back: {bad}")
     return path
 
 
@@ -430,18 +637,49 @@ def _flat(v) -> list[float]:
     return [x for r in v for x in r] if v and isinstance(v[0], list) else list(v)
 
 
+def _statetable(g: dict, what: str) -> dict:
+    """{'inputs': [...], 'internal': [...], 'rows': [(inputs, current, next), ...]} from a
+    statetable group; each row's parts are tuples of symbols.  A malformed table raises."""
+    if len(g["args"]) != 2:
+        raise LibertyError(f"{what}: statetable needs (inputs, internal nodes), got {g['args']}")
+    inputs, internal = g["args"][0].split(), g["args"][1].split()
+    if not inputs or not internal or len(set(inputs + internal)) != len(inputs + internal):
+        raise LibertyError(f"{what}: statetable names {g['args']}")
+    table = g["attrs"].get("table")
+    if not table or not table.strip():
+        raise LibertyError(f"{what}: statetable without a table")
+    rows = []
+    for text in table.split(","):
+        parts = [p.split() for p in text.split(":")]
+        if len(parts) != 3 or [len(p) for p in parts] != [len(inputs), len(internal), len(internal)]:
+            raise LibertyError(f"{what}: statetable row {text.strip()!r} does not have "
+                               f"{len(inputs)} inputs : {len(internal)} : {len(internal)} columns")
+        for syms, allowed in zip(parts, (_IN_SYMBOLS, _CUR_SYMBOLS, _NEXT_SYMBOLS)):
+            bad = [x for x in syms if x not in allowed]
+            if bad:
+                raise LibertyError(f"{what}: statetable row {text.strip()!r}: symbols {bad}")
+        rows.append(tuple(tuple(p) for p in parts))
+    return {"inputs": inputs, "internal": internal, "rows": rows}
+
+
 def parse_liberty(path: Path | str) -> dict:
     """Read a Liberty file into {'library', 'attrs', 'complex', 'cells': {name: {'area',
     'cell_footprint', 'cell_leakage_power', 'leakage': {when: value}, 'pg_pins': {name:
-    attrs}, 'pins': {name: {'direction', 'capacitance', 'rise_capacitance',
-    'fall_capacitance', 'function', 'timing': {related_pin: {'timing_sense', 'timing_type',
-    'tables': {name: {'index_1', 'index_2', 'values'}}}}}}}}}.  Numbers in the file's
-    units. Raises LibertyError on a missing, empty or unparsable file."""
+    attrs}, 'statetable': None or {'inputs', 'internal', 'rows'} (see _statetable),
+    'pins': {name: {'direction', 'capacitance', 'rise_capacitance', 'fall_capacitance',
+    'function', 'internal_node', 'state_function', 'timing': {related_pin: {'timing_sense',
+    'timing_type', 'tables': {name: {'index_1', 'index_2', 'values'}}}}, 'internal_power':
+    {related_pin: {'rise_power': table, 'fall_power': table}}}}}}}.  A `when` is added to a
+    timing or internal_power key as ' when <cond>'; an internal_power group without
+    related_pin (the kit's input pins) has key ''.  Numbers in the file's units. Raises
+    LibertyError on a missing, empty or unparsable file, and on a malformed table or
+    statetable."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"missing Liberty file {path}")
     tree = parse_tree(path.read_text(errors="replace"), str(path))
     templates = {g["args"][0]: g for g in _groups(tree, "lu_table_template") if g["args"]}
+    ptemplates = {g["args"][0]: g for g in _groups(tree, "power_lut_template") if g["args"]}
     out = {"library": tree["args"][0] if tree["args"] else "", "attrs": dict(tree["attrs"]),
            "complex": {k: v[-1] for k, v in tree["complex"].items()}, "cells": {}}
     for cg in _groups(tree, "cell"):
@@ -455,7 +693,12 @@ def parse_liberty(path: Path | str) -> dict:
                 "cell_footprint": a.get("cell_footprint"),
                 "cell_leakage_power": (_float(a["cell_leakage_power"], f"{name} leakage")
                                        if "cell_leakage_power" in a else None),
-                "leakage": {}, "pg_pins": {}, "pins": {}}
+                "leakage": {}, "pg_pins": {}, "pins": {}, "statetable": None}
+        sts = _groups(cg, "statetable")
+        if len(sts) > 1:
+            raise LibertyError(f"{path}: {name} has {len(sts)} statetables")
+        if sts:
+            cell["statetable"] = _statetable(sts[0], f"{path}: {name}")
         for lg in _groups(cg, "leakage_power"):
             when = lg["attrs"].get("when", "")
             if when in cell["leakage"]:
@@ -466,7 +709,8 @@ def parse_liberty(path: Path | str) -> dict:
         for pg in _groups(cg, "pin"):
             pname = pg["args"][0]
             pa = pg["attrs"]
-            pin = {"direction": pa.get("direction"), "function": pa.get("function")}
+            pin = {k: pa.get(k) for k in ("direction", "function", "internal_node",
+                                          "state_function")}
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 pin[k] = _float(pa[k], f"{name}/{pname} {k}") if k in pa else None
             pin["timing"] = {}
@@ -495,6 +739,23 @@ def parse_liberty(path: Path | str) -> dict:
                 pin["timing"][key] = {"timing_sense": tg["attrs"].get("timing_sense"),
                                       "timing_type": tg["attrs"].get("timing_type"),
                                       "tables": tables}
+            pin["internal_power"] = {}
+            for ig in _groups(pg, "internal_power"):
+                rel, when = ig["attrs"].get("related_pin", ""), ig["attrs"].get("when")
+                key = rel + (f" when {when}" if when else "")
+                what = f"{name}/{pname} internal_power from {rel or '(no related pin)'}"
+                if key in pin["internal_power"]:
+                    raise LibertyError(f"{path}: {what}: two groups {key!r}")
+                tables = {}
+                for t in ig["groups"]:
+                    if t["kind"] not in POWER_TABLES + ("power",):
+                        raise LibertyError(f"{path}: {what}: unknown group {t['kind']}")
+                    if t["kind"] in tables:
+                        raise LibertyError(f"{path}: {what} {t['kind']} twice")
+                    tables[t["kind"]] = _table(t, ptemplates, f"{what} {t['kind']}")
+                if not tables:
+                    raise LibertyError(f"{path}: {what}: no power table")
+                pin["internal_power"][key] = tables
             cell["pins"][pname] = pin
         out["cells"][name] = cell
     if not out["cells"]:
@@ -511,20 +772,35 @@ def tolerances(spec: dict) -> dict[str, tuple[float, float]]:
     return {"time": (t["liberty_rel"], t["liberty_abs_ns"] * 1e-9 / u["time"]),
             "cap": (ch["liberty_cap_rel"], ch["liberty_cap_abs_pf"] * 1e-12 / u["cap"]),
             "leakage": (ch["liberty_leakage_rel"], ch["liberty_leakage_abs_nw"] * 1e-9 / u["power"]),
-            "area": (0.0, ch["liberty_area_abs_um2"])}
+            "area": (0.0, ch["liberty_area_abs_um2"]),
+            "energy": (ch["liberty_energy_rel"], ch["liberty_energy_abs_fj"] * 1e-15 / u["energy"])}
+
+
+_ROUNDING_REL = float(load_spec()["liberty"]["compare_rounding_rel"])
 
 
 def within(got: float, ref: float, rel: float, abs_: float) -> bool:
-    """|got - ref| <= max(rel * |ref|, abs); the limit itself passes (a relative 1e-9 margin
-    absorbs floating-point rounding at the boundary)."""
-    return abs(got - ref) <= max(rel * abs(ref), abs_) * (1 + 1e-9) + 1e-300
+    """|got - ref| <= max(rel * |ref|, abs); the limit itself passes (the relative margin
+    [liberty] compare_rounding_rel absorbs floating-point rounding at the boundary; a
+    zero limit means equal)."""
+    return abs(got - ref) <= max(rel * abs(ref), abs_) * (1 + _ROUNDING_REL)
 
 
-def required_missing(lib: dict, what: str) -> list[str]:
+def required_missing(lib: dict, what: str, cells: dict[str, Cell] | None = None) -> list[str]:
     """Structure every dicelo cell must have: area, footprint, leakage, input pins with
-    capacitance, an output with the four tables from every input."""
+    capacitance, an output with the four delay tables and internal_power rise_power and
+    fall_power from every input, and a statetable for a cell whose next_state holds state
+    (`cells`: name -> Cell, default every cell under cells/) or whose output has no
+    function."""
     miss = []
+    if cells is None:
+        cells = {c.name: c for c in all_cells()}
     for name, c in lib["cells"].items():
+        cdef = cells.get(name)
+        stateful = holds_state(cdef) if cdef else any(
+            d["direction"] == "output" and d["function"] is None for d in c["pins"].values())
+        if stateful and c.get("statetable") is None:
+            miss.append(f"{what}: {name} has no statetable")
         for k in ("area", "cell_footprint", "cell_leakage_power"):
             if c.get(k) is None:
                 miss.append(f"{what}: {name} has no {k}")
@@ -547,6 +823,14 @@ def required_missing(lib: dict, what: str) -> list[str]:
                 for t in TABLES:
                     if t not in arc["tables"]:
                         miss.append(f"{what}: {name}/{o} from {p} has no {t}")
+            for p in ins:
+                ip = c["pins"][o].get("internal_power", {}).get(p)
+                if ip is None:
+                    miss.append(f"{what}: {name}/{o} has no internal_power from {p}")
+                    continue
+                for t in POWER_TABLES:
+                    if t not in ip:
+                        miss.append(f"{what}: {name}/{o} internal_power from {p} has no {t}")
     return miss
 
 
@@ -580,8 +864,12 @@ def check_liberty(committed: Path | str | dict, regenerated: Path | str | dict,
                   spec: dict | None = None) -> list[str]:
     """Every figure of the committed library against the regenerated one, within the spec's
     tolerances; structure (cells, pins, arcs, tables, leakage states, axes) must be equal.
+    Statetables must be equal, and each must give next_state of the cell definition
+    (statetable_misses) in both files; internal_power entries within [charlib]
+    liberty_energy_rel / liberty_energy_abs_fj.
     Returns the misses; empty means pass.  A file that cannot be read is a miss."""
     spec = spec or load_spec()
+    cells = {c.name: c for c in all_cells(spec)}
     libs = {}
     miss: list[str] = []
     for what, x in (("committed", committed), ("regenerated", regenerated)):
@@ -592,7 +880,13 @@ def check_liberty(committed: Path | str | dict, regenerated: Path | str | dict,
     if miss:
         return miss
     got, ref = libs["committed"], libs["regenerated"]
-    miss += required_missing(got, "committed") + required_missing(ref, "regenerated")
+    miss += required_missing(got, "committed", cells) + required_missing(ref, "regenerated", cells)
+    for what, lib in (("committed", got), ("regenerated", ref)):
+        for name, c in lib["cells"].items():
+            if name not in cells:
+                miss.append(f"{what}: {name} is not a cell defined under cells/")
+            else:
+                miss += [f"{what}: {m}" for m in statetable_misses(c, cells[name])]
     tol = tolerances(spec)
     if got["library"] != ref["library"]:
         miss.append(f"library name: committed {got['library']} regenerated {ref['library']}")
@@ -618,9 +912,12 @@ def check_liberty(committed: Path | str | dict, regenerated: Path | str | dict,
             _cmp(miss, f"{name} leakage_power when {w}", g["leakage"][w], r["leakage"][w],
                  tol["leakage"])
         _keys(miss, f"{name} pg_pin", g["pg_pins"], r["pg_pins"])
+        if g["statetable"] != r["statetable"]:
+            miss.append(f"{name} statetable: committed {g['statetable']} "
+                        f"regenerated {r['statetable']}")
         for p in _keys(miss, f"{name} pin", g["pins"], r["pins"]):
             gp, rp = g["pins"][p], r["pins"][p]
-            for k in ("direction", "function"):
+            for k in ("direction", "function", "internal_node", "state_function"):
                 if gp[k] != rp[k]:
                     miss.append(f"{name}/{p} {k}: committed {gp[k]} regenerated {rp[k]}")
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
@@ -632,15 +929,21 @@ def check_liberty(committed: Path | str | dict, regenerated: Path | str | dict,
                         miss.append(f"{name} {rel}->{p} {k}: committed {ga[k]} regenerated {ra[k]}")
                 for t in _keys(miss, f"{name} {rel}->{p} table", ga["tables"], ra["tables"]):
                     _cmp_table(miss, f"{name} {rel}->{p} {t}", ga["tables"][t], ra["tables"][t],
-                               tol["time"])
+                               tol["time"], spec)
+            for rel in _keys(miss, f"{name}/{p} internal_power from", gp["internal_power"],
+                             rp["internal_power"]):
+                ga, ra = gp["internal_power"][rel], rp["internal_power"][rel]
+                for t in _keys(miss, f"{name} {rel}->{p} internal_power table", ga, ra):
+                    _cmp_table(miss, f"{name} {rel}->{p} {t}", ga[t], ra[t], tol["energy"], spec)
     return miss
 
 
-def _cmp_table(miss, where, g, r, tol):
+def _cmp_table(miss, where, g, r, tol, spec):
+    idx_rel = float(spec["liberty"]["index_match_rel"])
     for k in ("index_1", "index_2", "index_3"):
         a, b = g.get(k), r.get(k)
         if (a is None) != (b is None) or a is not None and (
-                len(a) != len(b) or not all(within(x, y, 1e-6, 0) for x, y in zip(a, b))):
+                len(a) != len(b) or not all(within(x, y, idx_rel, 0) for x, y in zip(a, b))):
             miss.append(f"{where} {k}: committed {a} regenerated {b}")
             return
     gv, rv = g["values"], r["values"]
@@ -693,7 +996,8 @@ def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = 
     from .charlib import characterise
     spec = spec or load_spec()
     results = {}
-    for cell in cells or all_cells(spec):
+    cells = cells or all_cells(spec)
+    for cell in cells:
         nl = netlist_for(cell, netlist)
         if not nl.is_file():
             raise LibertyError(f"{cell.name}: netlist {nl} ({netlist}) does not exist")
@@ -705,15 +1009,17 @@ def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = 
         results[cell.name] = r
     if keep is not None:
         keep.update(results)
-    return write_liberty(results, corner, out, spec)
+    return write_liberty(results, corner, out, spec, {c.name: c for c in cells})
 
 
 def gate(corner: str, spec: dict | None = None, netlist: str = "pex", jobs: int = 1,
          width_nm: dict[str, int] | None = None, committed: Path | None = None,
          run_root: Path | None = None, keep: dict | None = None) -> list[str]:
     """The Liberty check for one corner: regenerate (into run_root, default
-    build/liberty/<corner>) and compare with the committed file.  A run that cannot complete
-    is a miss, never a pass.  `keep` as for regenerate()."""
+    build/liberty/<corner>) and compare with the committed file (check_liberty: every
+    figure within its tolerance, statetables equal, and each file's statetable against the
+    cell definition's next_state by statetable_misses).  A run that cannot complete is a
+    miss, never a pass.  `keep` as for regenerate()."""
     spec = spec or load_spec()
     name = spec["corners"][corner]["liberty_name"]
     committed = Path(committed) if committed else paths.liberty_path(name, spec["library"]["name"])

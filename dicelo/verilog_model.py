@@ -17,7 +17,8 @@ supply1/supply0 nets inside the module, as in the kit's models.
 Timing: a specify block with one positive-unate path per input, (IN +=> Y) = (rise, fall):
 the Liberty cell_rise and cell_fall entries of the timing arc related_pin IN -> Y at the
 spec's [funcsim] nominal_slew_ns and nominal_load_pf, which must be index points of the
-tables (no interpolation), read from the model corner's Liberty file
+tables (no interpolation; matched within [liberty] index_match_rel), read from the model
+corner's Liberty file
 (lib/<library>__<liberty_name>.lib, [funcsim] model_corner). The file is read with
 dicelo.liberty.parse_liberty; every lu_table_template must have input_net_transition as
 variable_1 and total_output_net_capacitance as variable_2 (transposed tables are refused).
@@ -94,9 +95,11 @@ def read_delay_tables(path: Path, cell_name: str, out_pin: str) -> dict:
     return out
 
 
-def _index(points: list[float], want: float, what: str) -> int:
+def _index(points: list[float], want: float, what: str, rel: float) -> int:
+    """Position of `want` in `points`, matched within the relative tolerance `rel`
+    ([liberty] index_match_rel)."""
     for i, p in enumerate(points):
-        if abs(p - want) <= 1e-9 * max(1.0, abs(want)):
+        if abs(p - want) <= rel * abs(want):
             return i
     raise LibertyError(f"nominal {what} {want} is not an index point of the table {points}")
 
@@ -115,8 +118,9 @@ def arc_delays(lib_path: Path, cell: Cell, spec: dict) -> dict[str, tuple[float,
             if kind not in arc:
                 raise LibertyError(f"{lib_path}: no {kind} table for arc {pin} -> {out_pin}")
             t = arc[kind]
-            i = _index(t["slew_ns"], fs["nominal_slew_ns"], "slew (ns)")
-            j = _index(t["load_pf"], fs["nominal_load_pf"], "load (pF)")
+            rel = float(spec["liberty"]["index_match_rel"])
+            i = _index(t["slew_ns"], fs["nominal_slew_ns"], "slew (ns)", rel)
+            j = _index(t["load_pf"], fs["nominal_load_pf"], "load (pF)", rel)
             v = t["values_ns"][i][j]
             if not v > 0:
                 raise LibertyError(f"{lib_path}: {kind} {pin} -> {out_pin} = {v} is not positive")

@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 73da30ef90e813c3, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 c323b3f065cc2be1, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -34,6 +34,12 @@ library ("dicelo_hd__ss_100C_1v60") {
     slew_derate_from_library : 1;
     lu_table_template ("dicelo_delay_template") {
         variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.05, 0.2");
+        index_2 ("0.0005, 0.005, 0.02");
+    }
+    power_lut_template ("dicelo_power_template") {
+        variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.2");
         index_2 ("0.0005, 0.005, 0.02");
@@ -104,7 +110,9 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("Y") {
             direction : "output";
-            /* No function: the output holds state (see dicelo/liberty.py). */
+            /* No function: the output holds state; the statetable below gives it
+               (see dicelo/liberty.py). */
+            state_function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -140,6 +148,23 @@ library ("dicelo_hd__ss_100C_1v60") {
                     "0.095457, 0.1383136, 0.255369");
                 }
             }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.01252313, 0.01851345, 0.03783977", \
+                    "0.0124719, 0.01847053, 0.0378423", \
+                    "0.01211652, 0.01805444, 0.03748487");
+                }
+                fall_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.02076104, 0.01518895, -0.003907475", \
+                    "0.02055265, 0.01499262, -0.004087767", \
+                    "0.02012313, 0.01454, -0.00450509");
+                }
+            }
             timing () {
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -173,6 +198,32 @@ library ("dicelo_hd__ss_100C_1v60") {
                     "0.0967308, 0.1395033, 0.2561502");
                 }
             }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.01130731, 0.01730138, 0.03657747", \
+                    "0.01106894, 0.01706987, 0.03639654", \
+                    "0.01059706, 0.01653161, 0.03593099");
+                }
+                fall_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.02262436, 0.01704873, -0.002127735", \
+                    "0.0223531, 0.01679221, -0.002362032", \
+                    "0.0218644, 0.01627181, -0.002842878");
+                }
+            }
+        }
+        pin ("IQ") {
+            direction : "internal";
+            internal_node : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        statetable ("A B", "IQ") {
+            table : "L L : - : L, L H : - : N, H L : - : N, H H : - : H";
         }
     }
 }

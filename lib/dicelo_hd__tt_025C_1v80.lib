@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 73da30ef90e813c3, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 c323b3f065cc2be1, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -34,6 +34,12 @@ library ("dicelo_hd__tt_025C_1v80") {
     slew_derate_from_library : 1;
     lu_table_template ("dicelo_delay_template") {
         variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.05, 0.2");
+        index_2 ("0.0005, 0.005, 0.02");
+    }
+    power_lut_template ("dicelo_power_template") {
+        variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.05, 0.2");
         index_2 ("0.0005, 0.005, 0.02");
@@ -104,7 +110,9 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("Y") {
             direction : "output";
-            /* No function: the output holds state (see dicelo/liberty.py). */
+            /* No function: the output holds state; the statetable below gives it
+               (see dicelo/liberty.py). */
+            state_function : "IQ";
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             timing () {
@@ -140,6 +148,23 @@ library ("dicelo_hd__tt_025C_1v80") {
                     "0.06436811, 0.0936564, 0.1699934");
                 }
             }
+            internal_power () {
+                related_pin : "A";
+                rise_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.01544915, 0.02306066, 0.04758795", \
+                    "0.01529942, 0.02289948, 0.0474929", \
+                    "0.01468343, 0.02217204, 0.04681708");
+                }
+                fall_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.0260985, 0.0190169, -0.005179312", \
+                    "0.02550629, 0.01843557, -0.005737714", \
+                    "0.02491053, 0.01778834, -0.006323833");
+                }
+            }
             timing () {
                 related_pin : "B";
                 timing_sense : "positive_unate";
@@ -173,6 +198,32 @@ library ("dicelo_hd__tt_025C_1v80") {
                     "0.06523631, 0.0946861, 0.1707056");
                 }
             }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.0138407, 0.02145703, 0.04592663", \
+                    "0.01346231, 0.021062, 0.0455968", \
+                    "0.01268474, 0.02018927, 0.04481841");
+                }
+                fall_power ("dicelo_power_template") {
+                    index_1 ("0.01, 0.05, 0.2");
+                    index_2 ("0.0005, 0.005, 0.02");
+                    values ("0.02826029, 0.02116869, -0.003137999", \
+                    "0.02766513, 0.02058645, -0.003690244", \
+                    "0.02694779, 0.01980365, -0.004397196");
+                }
+            }
+        }
+        pin ("IQ") {
+            direction : "internal";
+            internal_node : "IQ";
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+        }
+        statetable ("A B", "IQ") {
+            table : "L L : - : L, L H : - : N, H L : - : N, H H : - : H";
         }
     }
 }

@@ -5,6 +5,7 @@ below; each copy's first line says it is a deliberate test bug."""
 from __future__ import annotations
 
 import copy
+import dataclasses
 import re
 from pathlib import Path
 
@@ -122,6 +123,20 @@ def test_parse_hand_written_case():
     b = c["pins"]["Y"]["timing"]["B"]["tables"]
     assert b["rise_transition"]["values"][1][0] == 1.03
     assert b["fall_transition"]["values"][0][1] == 1.06
+    # internal_power by related pin; indices from the power template when the table has none
+    ip = c["pins"]["Y"]["internal_power"]
+    assert set(ip) == {"A", "B"}
+    assert ip["A"]["rise_power"]["values"] == [[0.002, 0.004], [0.006, 0.008]]
+    assert ip["A"]["fall_power"]["values"] == [[-0.001, -0.003], [-0.005, -0.007]]
+    assert ip["A"]["fall_power"]["index_2"] == [0.001, 0.01]
+    assert ip["B"]["rise_power"]["values"][1][0] == 0.016
+    assert ip["B"]["fall_power"]["values"][0][1] == -0.013
+    # the statetable (written over continuation lines) and the pins that carry its node
+    assert c["statetable"] == {"inputs": ["A", "B"], "internal": ["Q"], "rows": [
+        (("L", "L"), ("-",), ("L",)), (("L", "H"), ("-",), ("N",)),
+        (("H", "L"), ("-",), ("N",)), (("H", "H"), ("-",), ("H",))]}
+    assert c["pins"]["Y"]["state_function"] == "Q"
+    assert (c["pins"]["Q"]["direction"], c["pins"]["Q"]["internal_node"]) == ("internal", "Q")
     assert liberty.required_missing(lib, "small") == []
 
 
@@ -130,6 +145,45 @@ def test_parse_hand_written_case():
 def test_parse_errors(name):
     with pytest.raises(liberty.LibertyError):
         liberty.parse_liberty(CASES / name)
+
+
+SMALL_DAMAGE = [
+    ("a statetable row missing its next state",
+     lambda t: t.replace("H L : - : N", "H L : - :")),
+    ("a statetable row with three inputs", lambda t: t.replace("L H : - : N", "L H L : - : N")),
+    ("a statetable row with two current states", lambda t: t.replace("L H : - : N", "L H : - - : N")),
+    ("a statetable row with an unknown symbol", lambda t: t.replace("H H : - : H", "H H : - : Z")),
+    ("a statetable without its table", lambda t: re.sub(r'table : "[^"]*";', "", t)),
+    ("a statetable with an empty table", lambda t: re.sub(r'table : "[^"]*";', 'table : "";', t)),
+    ("a statetable without its internal node",
+     lambda t: t.replace('statetable ("A B", "Q")', 'statetable ("A B")')),
+    ("a statetable whose node is also an input",
+     lambda t: t.replace('statetable ("A B", "Q")', 'statetable ("A B", "A")')),
+    ("two statetables",
+     lambda t: t.replace('        statetable ("A B", "Q") {',
+                         '        statetable ("A B", "Q") { table : "L L : - : L"; }\n'
+                         '        statetable ("A B", "Q") {')),
+    ("an internal_power row one value short",
+     lambda t: t.replace('"0.016, 0.018"', '"0.016"')),
+    ("an internal_power entry that is not a number", lambda t: t.replace("-0.005,", "-0.0x5,")),
+    ("an internal_power table of unknown kind", lambda t: t.replace("rise_power (\"p2x2\") {\n",
+                                                                      "rise_powr (\"p2x2\") {\n")),
+    ("an internal_power table twice",
+     lambda t: t.replace('rise_power ("p2x2") { values', 'fall_power ("p2x2") { values')),
+    ("an internal_power group without tables",
+     lambda t: re.sub(r'(related_pin : "B";)\s*rise_power[^\n]*\n\s*fall_power[^\n]*\n', r"\1\n",
+                      t)),
+    ("two internal_power groups from A",
+     lambda t: t.replace('internal_power () {\n                related_pin : "B";',
+                         'internal_power () {\n                related_pin : "A";')),
+]
+
+
+@pytest.mark.parametrize("what,edit", SMALL_DAMAGE, ids=[w for w, _ in SMALL_DAMAGE])
+def test_parse_garbled_statetable_or_power_fails(tmp_path, what, edit):
+    bad = damaged(CASES / "small.lib", tmp_path / "bad.lib", what, edit)
+    with pytest.raises(liberty.LibertyError):
+        liberty.parse_liberty(bad)
 
 
 def test_parse_empty_file(tmp_path):
@@ -211,13 +265,135 @@ def test_write_and_read_back(tmp_path):
         assert t["tables"]["fall_transition"]["values"][2][0] == pytest.approx(0.004 * k * 3)
         assert t["tables"]["cell_rise"]["index_1"] == SPEC["liberty"]["index_1_slew_ns"]
         assert t["tables"]["cell_rise"]["index_2"] == SPEC["liberty"]["index_2_load_pf"]
+    # internal_power: supply energy minus 0.5 C V^2 at each load, in pJ (pF x V^2), output
+    # rising in rise_power and falling in fall_power, [slew][load] as the delay tables
+    vdd = SPEC["corners"]["tt"]["vdd"]
+    for rel in ("A", "B"):
+        ip = c["pins"]["Y"]["internal_power"][rel]
+        for t, e in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
+            assert ip[t]["index_1"] == SPEC["liberty"]["index_1_slew_ns"]
+            assert ip[t]["index_2"] == SPEC["liberty"]["index_2_load_pf"]
+            for i in range(3):
+                for j in range(3):
+                    want = (r["arcs"][rel][e][i][j] - 0.5 * r["index_2_f"][j] * vdd ** 2) / 1e-12
+                    assert ip[t]["values"][i][j] == pytest.approx(want, rel=1e-6), (rel, t, i, j)
+    assert ip["fall_power"]["values"][2][1] == pytest.approx(
+        (2e-15 * 13 - 0.5 * 5e-15 * vdd ** 2) * 1e12, rel=1e-6)
+    # the statetable from next_state, its node on an internal pin, Y given by it
+    node = liberty.STATE_NODE
+    assert c["statetable"] == {"inputs": ["A", "B"], "internal": [node], "rows": [
+        (("L", "L"), ("-",), ("L",)), (("L", "H"), ("-",), ("N",)),
+        (("H", "L"), ("-",), ("N",)), (("H", "H"), ("-",), ("H",))]}
+    assert c["pins"]["Y"]["state_function"] == node
+    assert (c["pins"][node]["direction"], c["pins"][node]["internal_node"]) == ("internal", node)
+    assert liberty.statetable_misses(c, cell_by_name(CELL, SPEC)) == []
+    assert liberty.required_missing(lib, "written") == []
 
 
-def test_write_refuses_bad_shape(tmp_path):
+@pytest.mark.parametrize("table", ["cell_fall", "energy_rise", "energy_fall"])
+def test_write_refuses_bad_shape(tmp_path, table):
     r = _result()
-    r["arcs"]["B"]["cell_fall"] = r["arcs"]["B"]["cell_fall"][:2]
+    r["arcs"]["B"][table] = r["arcs"]["B"][table][:2]
     with pytest.raises(liberty.LibertyError):
         liberty.write_liberty({CELL: r}, "tt", tmp_path / "x.lib", SPEC)
+
+
+def test_write_refuses_a_result_at_another_supply(tmp_path):
+    r = _result()
+    r["vdd"] = SPEC["corners"]["ss"]["vdd"]
+    with pytest.raises(liberty.LibertyError, match="characterised at"):
+        liberty.write_liberty({CELL: r}, "tt", tmp_path / "x.lib", SPEC)
+
+
+# --------------------------------------------------------------------------- statetable
+
+
+C2S = cell_by_name(CELL, SPEC)
+
+
+def _variant(next_state: str):
+    """The c2s cell definition with another next_state (a cell that does not exist yet)."""
+    return dataclasses.replace(C2S, next_state=next_state)
+
+
+def c_element(a: int, b: int, y: int) -> int:
+    return 1 if (a and b) else 0 if not (a or b) else y
+
+
+def test_statetable_of_the_c_element():
+    """Rows from next_state: both low -> L, both high -> H, unequal -> N (hold); the same as
+    the C-element written out here, at every input row and held value."""
+    rows = liberty.statetable_rows(C2S)
+    assert rows == [(("L", "L"), ("-",), ("L",)), (("L", "H"), ("-",), ("N",)),
+                    (("H", "L"), ("-",), ("N",)), (("H", "H"), ("-",), ("H",))]
+    f = liberty.next_state_fn(C2S)
+    assert all(f((a, b), y) == c_element(a, b, y) for a in (0, 1) for b in (0, 1) for y in (0, 1))
+    assert liberty.holds_state(C2S)
+    assert liberty.statetable_text(rows) == "L L : - : L, L H : - : N, H L : - : N, H H : - : H"
+
+
+@pytest.mark.parametrize("next_state,rows", [
+    # asymmetric: B only helps Y rise
+    ("(A & B) | (A & Y)", [(("L", "L"), ("-",), ("L",)), (("L", "H"), ("-",), ("L",)),
+                           (("H", "L"), ("-",), ("N",)), (("H", "H"), ("-",), ("H",))]),
+    # a row where the next state inverts the held one needs a row per held value
+    ("(A & ~Y) | (~A & Y) | B", [(("L", "L"), ("-",), ("N",)), (("L", "H"), ("-",), ("H",)),
+                                (("H", "L"), ("L",), ("H",)), (("H", "L"), ("H",), ("L",)),
+                                (("H", "H"), ("-",), ("H",))]),
+])
+def test_statetable_follows_other_next_states(tmp_path, next_state, rows):
+    cell = _variant(next_state)
+    assert liberty.statetable_rows(cell) == rows
+    p = liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC, {CELL: cell})
+    c = liberty.parse_liberty(p)["cells"][CELL]
+    assert c["statetable"]["rows"] == rows
+    assert liberty.statetable_misses(c, cell) == []
+    # and the C-element's definition does not accept that table
+    assert liberty.statetable_misses(c, C2S) != []
+
+
+def test_writer_refuses_a_cell_that_holds_no_state(tmp_path):
+    cell = _variant("A & B")
+    assert not liberty.holds_state(cell)
+    with pytest.raises(liberty.LibertyError, match="holds no state"):
+        liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC, {CELL: cell})
+
+
+def _written(tmp_path) -> Path:
+    return liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC)
+
+
+@pytest.mark.parametrize("what,edit,expect", [
+    ("statetable row H H flipped to L", lambda t: t.replace("H H : - : H", "H H : - : L"),
+     "A=1 B=1 IQ=0: table gives 0, next_state gives 1"),
+    ("statetable row L L flipped to H", lambda t: t.replace("L L : - : L", "L L : - : H"),
+     "A=0 B=0 IQ=1: table gives 1, next_state gives 0"),
+    ("statetable hold row made L", lambda t: t.replace("H L : - : N", "H L : - : L"),
+     "A=1 B=0 IQ=1: table gives 0"),
+    ("statetable row L H removed", lambda t: t.replace("L H : - : N, ", ""), "A=0 B=1 IQ=0: no row"),
+    ("statetable inputs swapped", lambda t: t.replace('statetable ("A B"', 'statetable ("B A"'),
+     "statetable inputs"),
+    ("state_function removed", lambda t: t.replace('state_function : "IQ";', ""),
+     "neither is the statetable node"),
+    ("internal pin made an output", lambda t: t.replace('direction : "internal";',
+                                                        'direction : "output";'),
+     "no internal pin IQ"),
+    ("a row that contradicts another", lambda t: t.replace("H H : - : H", "H H : - : H, H - : - : L"),
+     "rows disagree"),
+])
+def test_statetable_against_next_state(tmp_path, what, edit, expect):
+    assert liberty.STATE_NODE == "IQ"      # the edits name it
+    bad = damaged(_written(tmp_path), tmp_path / "bad.lib", what, edit)
+    miss = liberty.statetable_misses(liberty.parse_liberty(bad)["cells"][CELL], C2S)
+    assert any(expect in m for m in miss), miss
+
+
+def test_statetable_missing(tmp_path):
+    bad = damaged(_written(tmp_path), tmp_path / "bad.lib", "statetable removed",
+                  lambda t: remove_group(t, "statetable ("))
+    lib = liberty.parse_liberty(bad)
+    assert liberty.statetable_misses(lib["cells"][CELL], C2S) != []
+    assert any("no statetable" in m for m in liberty.required_missing(lib, "damaged"))
 
 
 def test_lef_width_gives_area():
@@ -234,6 +410,16 @@ def test_lef_width_gives_area():
 
 # --------------------------------------------------------------------------- committed files
 
+TOL = SPEC["tolerances"]
+CH = SPEC["charlib"]
+# (factor, passes): at the relative limit on each side, and 10 % of the limit past it
+def rel_cases(rel: float) -> list[tuple[float, bool]]:
+    return [(1 - rel, True), (1 + rel, True), (1 - 1.1 * rel, False), (1 + 1.1 * rel, False)]
+
+
+# (fraction of the absolute limit, passes): 2 % inside and 2 % past it on each side
+ABS_CASES = [(0.98, True), (-0.98, True), (1.02, False), (-1.02, False)]
+
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_committed_file_is_complete(corner):
@@ -244,9 +430,19 @@ def test_committed_file_is_complete(corner):
     assert c["cell_footprint"] == "dicelo_c2s"
     assert c["pins"]["Y"]["function"] is None
     assert len(c["leakage"]) == 6
-    assert c["cell_leakage_power"] == pytest.approx(sum(c["leakage"].values()) / 6, rel=1e-6)
+    assert c["cell_leakage_power"] == pytest.approx(sum(c["leakage"].values()) / 6,
+                                                    rel=SPEC["liberty"]["index_match_rel"])
     rec = liberty.recorded_inputs(lib)[CELL]
     assert c["area"] == pytest.approx(rec["width_nm"] * SPEC["template"]["row_height_nm"] / 1e6)
+    # the statetable gives next_state, and the energy tables follow the kit's convention: an
+    # output rise costs more than an output fall at the same point, and at the largest load
+    # the fall entry is negative (the load's 0.5 C V^2 is released to ground)
+    assert liberty.statetable_misses(c, C2S) == []
+    j = len(SPEC["liberty"]["index_2_load_pf"]) - 1
+    for rel in ("A", "B"):
+        ip = c["pins"]["Y"]["internal_power"][rel]
+        for i in range(len(SPEC["liberty"]["index_1_slew_ns"])):
+            assert ip["fall_power"]["values"][i][j] < 0 < ip["rise_power"]["values"][i][j]
 
 
 def _miss(tmp_path, corner, what, edit):
@@ -262,52 +458,114 @@ def test_one_delay_halved_fails(tmp_path, corner):
 
 
 def _largest(text, rel, table):
+    """(|entry|, i, j) of the entry of largest magnitude."""
     v = table_values(text, rel, table)
-    return max(((v[i][j], i, j) for i in range(len(v)) for j in range(len(v[0]))))
+    return max(((abs(v[i][j]), i, j) for i in range(len(v)) for j in range(len(v[0]))))
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("table", liberty.TABLES)
-@pytest.mark.parametrize("factor,ok", [(0.99, True), (1.01, True), (0.989, False), (1.011, False)])
-def test_time_relative_tolerance(tmp_path, corner, table, factor, ok):
-    """The relative limit on the largest entry of each table (where 1 % > 0.5 ps): one
-    entry changed, every other figure equal; exactly that entry fails."""
+@pytest.mark.parametrize("case", range(4))
+def test_time_relative_tolerance(tmp_path, corner, table, case):
+    """The relative limit on the largest entry of each table (where it is above the absolute
+    one): one entry changed, every other figure equal; exactly that entry fails."""
+    factor, ok = rel_cases(TOL["liberty_rel"])[case]
     text = committed(corner).read_text()
     x, i, j = _largest(text, "A", table)
-    assert x * SPEC["tolerances"]["liberty_rel"] > SPEC["tolerances"]["liberty_abs_ns"]
+    assert x * TOL["liberty_rel"] > TOL["liberty_abs_ns"]
     miss = _miss(tmp_path, corner, f"A->Y {table}[{i}][{j}] x {factor}",
                  lambda t: set_entry(t, "A", table, i, j, lambda v: v * factor))
     assert (miss == []) if ok else (len(miss) == 1 and f"{table}[{i}][{j}]" in miss[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("delta_ps,ok", [(0.49, True), (-0.49, True), (0.51, False), (-0.51, False)])
-def test_time_absolute_tolerance(tmp_path, corner, delta_ps, ok):
-    """The 0.5 ps limit where 1 % of the entry is below 0.5 ps.  The committed tables have no
+@pytest.mark.parametrize("frac,ok", ABS_CASES)
+def test_time_absolute_tolerance(tmp_path, corner, frac, ok):
+    """The absolute limit where the relative one is below it.  The committed tables have no
     entry that small, so both sides get one: a copy with B->Y fall_transition[0][0] set to
-    30 ps is the reference, and the same copy moved by delta_ps is checked against it."""
-    small = 0.030
-    assert small * SPEC["tolerances"]["liberty_rel"] < SPEC["tolerances"]["liberty_abs_ns"] * 0.98
-    ref = damaged(committed(corner), tmp_path / "ref.lib", "B->Y fall_transition[0][0] set to 30 ps",
+    half the absolute limit over the relative one is the reference, and the same copy moved
+    by frac x the absolute limit is checked against it."""
+    lim = TOL["liberty_abs_ns"]
+    small = 0.5 * lim / TOL["liberty_rel"]
+    ref = damaged(committed(corner), tmp_path / "ref.lib", f"B->Y fall_transition[0][0] set to {small} ns",
                   lambda t: set_entry(t, "B", "fall_transition", 0, 0, lambda y: small))
-    bad = damaged(ref, tmp_path / "bad.lib", f"B->Y fall_transition[0][0] {delta_ps:+} ps",
-                  lambda t: set_entry(t, "B", "fall_transition", 0, 0, lambda y: y + delta_ps / 1000))
+    bad = damaged(ref, tmp_path / "bad.lib", f"B->Y fall_transition[0][0] {frac:+} x {lim} ns",
+                  lambda t: set_entry(t, "B", "fall_transition", 0, 0, lambda y: y + frac * lim))
     miss = liberty.check_liberty(bad, ref, SPEC)
     assert (miss == []) if ok else (len(miss) == 1 and "fall_transition" in miss[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("rel", ["A", "B"])
+@pytest.mark.parametrize("table", liberty.POWER_TABLES)
+@pytest.mark.parametrize("case", range(4))
+def test_energy_relative_tolerance(tmp_path, corner, rel, table, case):
+    """[charlib] liberty_energy_rel on the internal_power entry of largest magnitude of each
+    table (fall entries there are negative: the limit is on |entry|)."""
+    factor, ok = rel_cases(CH["liberty_energy_rel"])[case]
+    text = committed(corner).read_text()
+    x, i, j = _largest(text, rel, table)
+    assert x * CH["liberty_energy_rel"] > CH["liberty_energy_abs_fj"] * 1e-3    # pJ
+    miss = _miss(tmp_path, corner, f"{rel}->Y {table}[{i}][{j}] x {factor}",
+                 lambda t: set_entry(t, rel, table, i, j, lambda v: v * factor))
+    assert (miss == []) if ok else (len(miss) == 1 and f"{rel}->Y {table}[{i}][{j}]" in miss[0])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", liberty.POWER_TABLES)
+@pytest.mark.parametrize("frac,ok", ABS_CASES)
+def test_energy_absolute_tolerance(tmp_path, corner, table, frac, ok):
+    """[charlib] liberty_energy_abs_fj near zero (internal energies pass through zero): the
+    reference copy has A->Y <table>[0][0] set to half the absolute limit over the relative
+    one, the checked copy moves it by frac x the absolute limit."""
+    lim = CH["liberty_energy_abs_fj"] * 1e-3                  # pJ, the file's energy unit
+    small = 0.5 * lim / CH["liberty_energy_rel"]
+    ref = damaged(committed(corner), tmp_path / "ref.lib", f"A->Y {table}[0][0] set to {small} pJ",
+                  lambda t: set_entry(t, "A", table, 0, 0, lambda y: small))
+    bad = damaged(ref, tmp_path / "bad.lib", f"A->Y {table}[0][0] {frac:+} x {lim} pJ",
+                  lambda t: set_entry(t, "A", table, 0, 0, lambda y: y + frac * lim))
+    miss = liberty.check_liberty(bad, ref, SPEC)
+    assert (miss == []) if ok else (len(miss) == 1 and f"{table}[0][0]" in miss[0])
+
+
+def test_energy_unit_is_cap_unit_times_voltage_unit_squared():
+    u = liberty.units(SPEC)
+    assert u["energy"] == pytest.approx(SPEC["liberty"]["cap_unit_pf"] * 1e-12 * u["voltage"] ** 2)
+    assert liberty.tolerances(SPEC)["energy"] == pytest.approx(
+        (CH["liberty_energy_rel"], CH["liberty_energy_abs_fj"] * 1e-15 / u["energy"]))
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("case", range(4))
+def test_table_index_tolerance(tmp_path, corner, case):
+    """[liberty] index_match_rel: a table's index point moved by the limit passes, 10 %
+    past it fails (committed against regenerated)."""
+    factor, ok = rel_cases(SPEC["liberty"]["index_match_rel"])[case]
+    text = committed(corner).read_text()
+    k = text.index("index_2 (", text.index("rise_power (", text.index('related_pin : "B";')))
+    e = text.index(")", k)
+    pts = [float(x) for x in text[k + len('index_2 ("'):e - 1].split(",")]
+    new = f'index_2 ("{", ".join(repr(x) for x in pts[:-1] + [pts[-1] * factor])}")'
+    bad = damaged(committed(corner), tmp_path / "bad.lib", f"B->Y rise_power index_2 last x {factor}",
+                  lambda t: t[:k] + new + t[e + 1:])
+    miss = liberty.check_liberty(bad, committed(corner), SPEC)
+    assert (miss == []) if ok else (len(miss) == 1 and "rise_power index_2" in miss[0])
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("attr", ["capacitance", "rise_capacitance", "fall_capacitance"])
-@pytest.mark.parametrize("factor,ok", [(0.99, True), (1.01, True), (0.989, False), (1.011, False)])
-def test_capacitance_relative_tolerance(tmp_path, corner, attr, factor, ok):
+@pytest.mark.parametrize("case", range(4))
+def test_capacitance_relative_tolerance(tmp_path, corner, attr, case):
+    factor, ok = rel_cases(CH["liberty_cap_rel"])[case]
     miss = _miss(tmp_path, corner, f"B {attr} x {factor}",
                  lambda t: set_pin_attr(t, "B", attr, lambda v: v * factor))
     assert (miss == []) if ok else (len(miss) == 1 and f"/B {attr}" in miss[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("factor,ok", [(0.99, True), (1.01, True), (0.989, False), (1.011, False)])
-def test_leakage_relative_tolerance(tmp_path, corner, factor, ok):
+@pytest.mark.parametrize("case", range(4))
+def test_leakage_relative_tolerance(tmp_path, corner, case):
+    factor, ok = rel_cases(CH["liberty_leakage_rel"])[case]
     miss = _miss(tmp_path, corner, f"leakage A&!B&Y x {factor}",
                  lambda t: set_leakage(t, "A&!B&Y", lambda v: v * factor))
     assert (miss == []) if ok else (len(miss) == 1 and "A&!B&Y" in miss[0])
@@ -316,14 +574,17 @@ def test_leakage_relative_tolerance(tmp_path, corner, factor, ok):
     assert (miss == []) if ok else (len(miss) == 1 and "cell_leakage_power" in miss[0])
 
 
-@pytest.mark.parametrize("kind,key,small,limit", [
-    ("cap", "capacitance", 0.0005, SPEC["charlib"]["liberty_cap_abs_pf"]),
-    ("leakage", None, 0.00001, SPEC["charlib"]["liberty_leakage_abs_nw"]),
-    ("area", None, 10.0, SPEC["charlib"]["liberty_area_abs_um2"])])
-@pytest.mark.parametrize("frac,ok", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
-def test_absolute_tolerances(kind, key, small, limit, frac, ok):
+@pytest.mark.parametrize("kind,key,lim,rel", [
+    ("cap", "capacitance", CH["liberty_cap_abs_pf"], CH["liberty_cap_rel"]),
+    ("leakage", None, CH["liberty_leakage_abs_nw"], CH["liberty_leakage_rel"]),
+    ("area", None, CH["liberty_area_abs_um2"], None)])
+@pytest.mark.parametrize("frac,ok", ABS_CASES)
+def test_absolute_tolerances(kind, key, lim, rel, frac, ok):
     """Absolute limits on values small enough that the relative limit is below them (the
-    committed figures are larger, so these run on parsed copies with a small value set)."""
+    committed figures are larger, so these run on parsed copies with a small value set:
+    half the absolute limit over the relative one; the area has only an absolute limit,
+    so any value does)."""
+    small = 0.5 * lim / rel if rel is not None else SPEC["template"]["row_height_nm"] / 1000
     ref = liberty.parse_liberty(committed("tt"))
     c = ref["cells"][CELL]
     if kind == "cap":
@@ -335,11 +596,11 @@ def test_absolute_tolerances(kind, key, small, limit, frac, ok):
     got = copy.deepcopy(ref)
     g = got["cells"][CELL]
     if kind == "cap":
-        g["pins"]["A"][key] += frac * limit
+        g["pins"]["A"][key] += frac * lim
     elif kind == "leakage":
-        g["leakage"]["!A&!B&!Y"] += frac * limit
+        g["leakage"]["!A&!B&!Y"] += frac * lim
     else:
-        g["area"] += frac * limit
+        g["area"] += frac * lim
     miss = liberty.check_liberty(got, ref, SPEC)
     assert (miss == []) if ok else len(miss) == 1
 
@@ -361,9 +622,30 @@ def test_absolute_tolerances(kind, key, small, limit, frac, ok):
     ("a kit footprint", lambda t: t.replace('"dicelo_c2s"', '"sky130_fd_sc_hd__maj3"')),
     ("characterised from another netlist",
      lambda t: t.replace("pex/dicelo_hd__c2s_1.spice", "pex/other.spice")),
+    ("the internal_power group from A removed", lambda t: remove_group(t, "internal_power () {")),
+    ("B->Y rise_power removed", lambda t: remove_table(t, "B", "rise_power")),
+    ("A->Y fall_power removed", lambda t: remove_table(t, "A", "fall_power")),
+    ("rise_power and fall_power swapped", lambda t: swap_names(t, "rise_power", "fall_power")),
+    ("the statetable removed", lambda t: remove_group(t, "statetable (")),
+    ("the statetable garbled (a row without its next state)",
+     lambda t: t.replace("H H : - : H", "H H : -")),
+    ("a statetable row flipped", lambda t: t.replace("L L : - : L", "L L : - : H")),
+    ("the internal pin removed", lambda t: remove_group(t, f'pin ("{liberty.STATE_NODE}") {{')),
+    ("the output's state_function removed",
+     lambda t: re.sub(r'\n\s*state_function : "[^"]*";', "", t)),
 ])
 def test_damaged_copy_fails(tmp_path, corner, what, edit):
     assert _miss(tmp_path, corner, what, edit) != []
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_flipped_statetable_row_fails_against_next_state(tmp_path, corner):
+    """The same flipped row in both files (so they are equal) still fails: the statetable
+    must give the cell definition's next_state."""
+    bad = damaged(committed(corner), tmp_path / "bad.lib", "statetable row H H flipped to L",
+                  lambda t: t.replace("H H : - : H", "H H : - : L"))
+    miss = liberty.check_liberty(bad, bad, SPEC)
+    assert any("A=1 B=1" in m and "next_state gives 1" in m for m in miss), miss
 
 
 def test_missing_files_fail(tmp_path):
@@ -376,18 +658,54 @@ def test_missing_files_fail(tmp_path):
 
 
 STRICT = [r"^Error", r"^\[ERROR", r"^Warning", r"^\[WARNING"]
+STA_DIGITS = 8          # report_power digits; the comparison allows one unit in the last
+
+
+def _top_v(run_dir: Path) -> Path:
+    p = run_dir / "top.v"
+    p.write_text(f"module top(a, b, y);\n  input a, b;\n  output y;\n"
+                 f"  {CELL} u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    return p
+
+
+def opensta_lib_cell(lib_path: Path, run_dir: Path) -> list[str]:
+    """OpenSTA reads the file without a warning; report_lib_cell lists A and B as inputs, Y
+    as output, the statetable's node as an internal pin, and the arcs A -> Y and B -> Y.
+    Returns the problems (empty: all seen)."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    (run_dir / "t.tcl").write_text("\n".join([
+        f"read_liberty {lib_path}",
+        f"report_lib_cell [get_lib_cells */{CELL}]",
+        f"foreach p [get_lib_pins */{CELL}/*] {{ puts \"libpin [get_name $p] "
+        f"[get_property $p direction]\" }}", ""]))
+    try:
+        log = run("sta_lib", ["sta", "-no_init", "-no_splash", "-exit", "t.tcl"], run_dir,
+                  kind="sta", fatal=STRICT, timeout=120)
+    except Exception as e:          # ToolError: a failed run is a problem, not a pass
+        return [f"sta failed: {e}"]
+    problems = []
+    want = {"A": "input", "B": "input", "Y": "output", liberty.STATE_NODE: "internal"}
+    got = dict(re.findall(r"^libpin (\S+) (\S+)$", log, flags=re.M))
+    if got != want:
+        problems.append(f"pins {got}, expected {want}")
+    if not re.search(rf"^\s*{liberty.STATE_NODE} internal\s*$", log, flags=re.M):
+        problems.append("report_lib_cell has no internal pin line")
+    for p in ("A", "B"):
+        if not re.search(rf"{p} -> Y\s+combinational", log):
+            problems.append(f"no arc {p} -> Y")
+    return problems
 
 
 @pytest.mark.parametrize("corner", CORNERS)
 def test_opensta_reads_committed(tmp_path, corner):
-    """OpenSTA reads the file without a warning, sees both arcs, and times A->Y fall at the
-    table's middle point."""
+    """OpenSTA reads the file without a warning, shows the internal state pin and both arcs,
+    and times A->Y fall at the table's middle point."""
+    assert opensta_lib_cell(committed(corner), tmp_path / "lib_cell") == []
     lib = liberty.parse_liberty(committed(corner))
     libname = lib["library"]
     slew, load = SPEC["liberty"]["index_1_slew_ns"][1], SPEC["liberty"]["index_2_load_pf"][1]
-    (tmp_path / "top.v").write_text(
-        f"module top(a, b, y);\n  input a, b;\n  output y;\n"
-        f"  {CELL} u1 (.A(a), .B(b), .Y(y));\nendmodule\n")
+    _top_v(tmp_path)
+    digits = 6
     (tmp_path / "t.tcl").write_text("\n".join([
         f"read_liberty {committed(corner)}",
         f"report_lib_cell {libname}/{CELL}",
@@ -397,14 +715,108 @@ def test_opensta_reads_committed(tmp_path, corner):
         "set_output_delay 0 -clock vclk [get_ports y]",
         f"set_input_transition {slew} [get_ports {{a b}}]",
         f"set_load {load} [get_ports y]",
-        "report_checks -from a -fall_to y -format end -digits 6",
-        "report_checks -from a -fall_to y -digits 6", ""]))
+        f"report_checks -from a -fall_to y -format end -digits {digits}",
+        f"report_checks -from a -fall_to y -digits {digits}", ""]))
     log = run("sta", ["sta", "-no_init", "-no_splash", "-exit", "t.tcl"], tmp_path, kind="sta",
               fatal=STRICT, timeout=120)
     assert re.search(r"A -> Y\s+combinational", log) and re.search(r"B -> Y\s+combinational", log)
     want = lib["cells"][CELL]["pins"]["Y"]["timing"]["A"]["tables"]["cell_fall"]["values"][1][1]
     m = re.search(r"([0-9.]+)\s+([0-9.]+) v u1/Y", log)
-    assert m and float(m.group(1)) == pytest.approx(want, abs=2e-6)
+    assert m and float(m.group(1)) == pytest.approx(want, abs=2 * 10 ** -digits)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_opensta_internal_power_in_pj(tmp_path, corner):
+    """OpenSTA reads the internal_power tables in pJ (capacitive_load_unit x voltage_unit^2):
+    with every input and Y toggling `act` times per clock period, the cell's internal power
+    is the transition rate times the mean, over A and B, of the mean of the rise_power and
+    fall_power entries at the middle slew and load (both index points, no interpolation)."""
+    lib = liberty.parse_liberty(committed(corner))
+    ip = lib["cells"][CELL]["pins"]["Y"]["internal_power"]
+    slew, load = SPEC["liberty"]["index_1_slew_ns"][1], SPEC["liberty"]["index_2_load_pf"][1]
+    period_ns, act = 10.0, 0.1
+    _top_v(tmp_path)
+    (tmp_path / "p.tcl").write_text("\n".join([
+        f"read_liberty {committed(corner)}",
+        f"read_verilog {tmp_path / 'top.v'}", "link_design top",
+        f"create_clock -name vclk -period {period_ns}",
+        "set_input_delay 0 -clock vclk [get_ports {a b}]",
+        "set_output_delay 0 -clock vclk [get_ports y]",
+        f"set_input_transition {slew} [get_ports {{a b}}]",
+        f"set_load {load} [get_ports y]",
+        f"set_power_activity -input -activity {act}",
+        f"set_power_activity -pins [get_pins u1/Y] -activity {act}",
+        f"report_power -instances [get_cells u1] -digits {STA_DIGITS}", ""]))
+    log = run("sta_power", ["sta", "-no_init", "-no_splash", "-exit", "p.tcl"], tmp_path,
+              kind="sta", fatal=STRICT, timeout=120)
+    m = re.search(r"^\s*([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+([-0-9.e+]+)\s+u1\s*$", log,
+                  flags=re.M)
+    assert m, log
+    rate = act / (period_ns * 1e-9)                               # transitions per second
+    per_pin = [(ip[p]["rise_power"]["values"][1][1] + ip[p]["fall_power"]["values"][1][1]) / 2
+               for p in ("A", "B")]
+    want = rate * sum(per_pin) / len(per_pin) * 1e-12             # pJ -> J
+    assert float(m.group(1)) == pytest.approx(want, rel=10 ** (1 - STA_DIGITS))
+    vdd = SPEC["corners"][corner]["vdd"]
+    assert float(m.group(2)) == pytest.approx(rate * 0.5 * load * 1e-12 * vdd ** 2,
+                                              rel=10 ** (1 - STA_DIGITS))
+
+
+STA_DAMAGE = [
+    ("the second half of the file cut off", lambda t: t[:len(t) // 2]),
+    ("a statetable row without its next state", lambda t: t.replace("H H : - : H", "H H : -")),
+    ("a rise_power row one value short",
+     lambda t: re.sub(r'(rise_power \([^)]*\) \{\s*index_1 \([^)]*\);\s*index_2 \([^)]*\);'
+                      r'\s*values \(")([^,"]*), ', r"\1", t, count=1)),
+    ("the internal pin removed", lambda t: remove_group(t, f'pin ("{liberty.STATE_NODE}") {{')),
+    ("the B -> Y timing group removed",
+     lambda t: t[:t.index("timing () {", t.index('related_pin : "A";'))]
+     + remove_group(t[t.index("timing () {", t.index('related_pin : "A";')):], "timing () {")),
+]
+
+
+@pytest.mark.parametrize("what,edit", STA_DAMAGE, ids=[w for w, _ in STA_DAMAGE])
+def test_opensta_garbled_copy_fails(tmp_path, what, edit):
+    bad = damaged(committed("tt"), tmp_path / "bad.lib", what, edit)
+    assert opensta_lib_cell(bad, tmp_path / "run") != []
+
+
+def yosys_imports(lib_path: Path, run_dir: Path) -> list[str]:
+    """Yosys `read_liberty -lib` imports the cell with ports A, B, Y and prints no warning.
+    Returns the problems (empty: imported)."""
+    try:
+        log = run("yosys", ["yosys", "-p", f"read_liberty -lib {lib_path}; "
+                                           f"select -list ={CELL} ={CELL}/*"],
+                  run_dir, kind="yosys", fatal=[r"ERROR", r"^Warning"], timeout=120)
+    except Exception as e:          # ToolError: a failed run is a problem, not a pass
+        return [f"yosys failed: {e}"]
+    problems = []
+    if not re.search(r"^Imported 1 cell types from liberty file\.$", log, flags=re.M):
+        problems.append("yosys did not import one cell")
+    listed = set(re.findall(rf"^({re.escape(CELL)}(?:/\S+)?)$", log, flags=re.M))
+    want = {CELL} | {f"{CELL}/{p}" for p in ("A", "B", "Y")}
+    if listed != want:
+        problems.append(f"yosys lists {sorted(listed)}, expected {sorted(want)}")
+    return problems
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_yosys_imports_committed(tmp_path, corner):
+    assert yosys_imports(committed(corner), tmp_path) == []
+
+
+YOSYS_DAMAGE = [
+    ("the second half of the file cut off", lambda t: t[:len(t) // 2]),
+    ("a closing brace removed", lambda t: t[:t.rindex("}")] + t[t.rindex("}") + 1:]),
+    ("the cell renamed", lambda t: t.replace(f'cell ("{CELL}")', f'cell ("{CELL}x")')),
+    ("pin B removed", lambda t: remove_group(t, 'pin ("B") {')),
+]
+
+
+@pytest.mark.parametrize("what,edit", YOSYS_DAMAGE, ids=[w for w, _ in YOSYS_DAMAGE])
+def test_yosys_garbled_copy_fails(tmp_path, what, edit):
+    bad = damaged(committed("tt"), tmp_path / "bad.lib", what, edit)
+    assert yosys_imports(bad, tmp_path / "run") != []
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -434,6 +846,6 @@ def test_gate_regenerates_the_committed_file(tmp_path, corner):
     """Regenerate from the inputs the committed file records and compare: must pass."""
     rec = liberty.recorded_inputs(committed(corner))[CELL]
     width = {CELL: rec["width_nm"]} if rec["area_from"] == "width_nm argument" else None
-    miss = liberty.gate(corner, SPEC, netlist=rec["netlist"], width_nm=width, jobs=3,
+    miss = liberty.gate(corner, SPEC, netlist=rec["netlist"], width_nm=width, jobs=2,
                         run_root=tmp_path)
     assert miss == []

@@ -107,6 +107,20 @@ def test_nominal_point_off_the_table_fails(key, value):
         vm.arc_delays(ARCS, CELL, spec)
 
 
+@pytest.mark.parametrize("key", ["nominal_slew_ns", "nominal_load_pf"])
+@pytest.mark.parametrize("factor, ok", [(0.9, True), (-0.9, True), (1.1, False), (-1.1, False)])
+def test_nominal_point_match_tolerance(key, factor, ok):
+    """[liberty] index_match_rel: a nominal point 0.9 x the limit from an index point matches
+    it, 1.1 x the limit away does not (on either side)."""
+    spec = copy.deepcopy(SPEC)
+    spec["funcsim"][key] *= 1 + factor * spec["liberty"]["index_match_rel"]
+    if ok:
+        assert same_delays(vm.arc_delays(ARCS, CELL, spec), ARCS_DELAYS)
+    else:
+        with pytest.raises(ToolError, match="not an index point"):
+            vm.arc_delays(ARCS, CELL, spec)
+
+
 def _scale_numbers(s: str, f: float) -> str:
     return re.sub(r"\d+\.\d+", lambda m: repr(round(float(m.group()) * f, 9)), s)
 

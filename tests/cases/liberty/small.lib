@@ -1,11 +1,19 @@
 /* Hand-written test input for dicelo.liberty.parse_liberty: one cell, 2 x 2 tables,
-   a table taking its indices from the template, a comment, continuation lines. */
+   a table taking its indices from the template, a comment, continuation lines,
+   internal_power tables (one taking its indices from a power template), an internal
+   pin and a statetable written over continuation lines. */
 library ("small_tt") {
     time_unit : "1ns";
     capacitive_load_unit (1, "pf");
     leakage_power_unit : "1nW";
     lu_table_template ("t2x2") {
         variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.1");
+        index_2 ("0.001, 0.01");
+    }
+    power_lut_template ("p2x2") {
+        variable_1 : "input_transition_time";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.1");
         index_2 ("0.001, 0.01");
@@ -36,6 +44,18 @@ library ("small_tt") {
         }
         pin ("Y") {
             direction : "output";
+            state_function : "Q";
+            internal_power () {
+                related_pin : "A";
+                rise_power ("p2x2") {
+                    index_1 ("0.01, 0.1");
+                    index_2 ("0.001, 0.01");
+                    values ("0.002, 0.004", "0.006, 0.008");
+                }
+                fall_power ("p2x2") {
+                    values ("-0.001, -0.003", "-0.005, -0.007");
+                }
+            }
             timing () {
                 related_pin : "A";
                 timing_sense : "positive_unate";
@@ -65,6 +85,21 @@ library ("small_tt") {
                 rise_transition ("t2x2") { values ("1.01, 1.02", "1.03, 1.04"); }
                 fall_transition ("t2x2") { values ("1.05, 1.06", "1.07, 1.08"); }
             }
+            internal_power () {
+                related_pin : "B";
+                rise_power ("p2x2") { values ("0.012, 0.014", "0.016, 0.018"); }
+                fall_power ("p2x2") { values ("-0.011, -0.013", "-0.015, -0.017"); }
+            }
+        }
+        pin ("Q") {
+            direction : "internal";
+            internal_node : "Q";
+        }
+        statetable ("A B", "Q") {
+            table : "L L : - : L, \
+                     L H : - : N, \
+                     H L : - : N, \
+                     H H : - : H";
         }
     }
 }
