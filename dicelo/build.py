@@ -34,6 +34,9 @@ class GateFail(ToolError):
     pass
 
 
+VIEWS_RESULT = "rewritten by this views run, compared with itself: not a pass"
+
+
 class Steps:
     """Runs named steps, times them, and keeps going past a miss only where later steps do
     not depend on the failed one."""
@@ -41,9 +44,13 @@ class Steps:
     def __init__(self):
         self.rows: list[dict] = []
 
-    def run(self, name: str, fn, *a, **kw):
+    def run(self, name: str, fn, *a, views: bool = False, **kw):
+        """`views=True` marks a step of a views run (--update-views) that rewrites a committed
+        view and then compares it with itself: its row says so and is not a pass."""
         t0 = time.monotonic()
         row = {"step": name, "ok": False, "wall_s": None, "detail": ""}
+        if views:
+            row["result"] = VIEWS_RESULT
         self.rows.append(row)
         print(f"[dicelo] {name} ...", flush=True)
         try:
@@ -86,9 +93,11 @@ def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
     limit = spec["magic_drc"]["max_errors"]
     out, bad = {}, []
     for k, p in ctx.items():
-        r = drc_full(p, p.stem, paths.step_dir(cell.name, f"drc_magic_{k}"), search=[mag.parent])
+        # drc_full fails when our cell is not read in full or lacks a [layout_required] layer
+        r = drc_full(p, p.stem, paths.step_dir(cell.name, f"drc_magic_{k}"), search=[mag.parent],
+                     spec=spec)
         out[k] = r
-        if r["total"] > limit or (r["tiles"] and not limit):
+        if r["total"] > limit or r["tiles"] > limit:      # errors listed, error tiles counted
             bad.append(f"{k}: {r['rules']} ({r['tiles']} tiles)")
     if bad:
         raise GateFail(f"Magic DRC (full), limit {limit} errors: " + "; ".join(bad))
@@ -96,21 +105,24 @@ def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
 
 
 def step_klayout_drc(cell: Cell, mag: Path, spec: dict) -> dict:
-    from .klayout_drc import check_klayout_drc, klayout_drc
-    ctx_dir = paths.step_dir(cell.name, "contexts")
+    from .klayout_drc import check_cell_layers, check_klayout_drc, klayout_drc
+    ctx = contexts(cell.name, mag, paths.step_dir(cell.name, "contexts"), spec)
     out = {}
     for k in ("taps", "array"):
-        ctx = ctx_dir / f"ctx_{k}_{cell.name}.mag"
-        gds = write_gds(ctx, ctx.stem, paths.step_dir(cell.name, "contexts_gds") / f"{ctx.stem}.gds",
-                        paths.step_dir(cell.name, f"gds_{k}"), search=[mag.parent])
-        r = klayout_drc(gds, ctx.stem, paths.step_dir(cell.name, f"drc_klayout_{k}"))
+        gds = write_gds(ctx[k], ctx[k].stem,
+                        paths.step_dir(cell.name, "contexts_gds") / f"{ctx[k].stem}.gds",
+                        paths.step_dir(cell.name, f"gds_{k}"), search=[mag.parent], spec=spec)
+        # our cell in the context's GDS has shapes on every [layout_required] layer
+        shapes = check_cell_layers(gds, cell.name, spec)
+        r = klayout_drc(gds, ctx[k].stem, paths.step_dir(cell.name, f"drc_klayout_{k}"), spec)
         check_klayout_drc(r, spec)
-        out[k] = {"rules_run": r["rules_run"], "total": r["total"]}
+        out[k] = {"rules_run": r["rules_run"], "total": r["total"], "shapes": shapes}
     return out
 
 
 def step_lvs(cell: Cell, mag: Path) -> dict:
-    sp = extract(mag, cell.name, paths.extracted_spice(cell.name).parent, parasitics=False)
+    # the folder of paths.extracted_spice; extract fails when our cell is not read in full
+    sp = extract(mag, cell.name, paths.step_dir(cell.name, "extract"), parasitics=False)
     return netgen_lvs(sp, cell.name, cell.schematic, cell.name, paths.step_dir(cell.name, "lvs"),
                       ports=cell.ports)
 
@@ -237,7 +249,7 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
     cores = cores or usable_cores()
     jobs = min(3, cores)
     steps = Steps()
-    results: dict = {"run": run_name(), "cells": {}, "steps": steps.rows}
+    results: dict = {"run": run_name(), "views_run": update, "cells": {}, "steps": steps.rows}
     for cell in all_cells(spec):
         res: dict = {}
         results["cells"][cell.name] = res
@@ -262,16 +274,18 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
             if key == "funcsim" and "pex" not in res:
                 continue
             try:
-                res[key] = steps.run(f"{cell.name}: {label}", fn, *args)
+                res[key] = steps.run(f"{cell.name}: {label}", fn, *args,
+                                     views=update and key == "lef")
             except Exception:
                 pass
     char: dict = {}         # corner -> cell -> characterisation (Liberty step)
     indep: dict = {}        # corner -> cell -> independent bench (independent step)
     try:
         results["liberty"] = steps.run("Liberty (tt, ss) from extraction", step_liberty, spec, update,
-                                       jobs, char)
+                                       jobs, char, views=update)
         for cell in all_cells(spec):
-            steps.run(f"{cell.name}: Verilog model from Liberty", step_model, cell, spec, update)
+            steps.run(f"{cell.name}: Verilog model from Liberty", step_model, cell, spec, update,
+                      views=update)
         results["independent"] = steps.run("independent bench against Liberty", step_independent,
                                            spec, indep)
     except Exception:
@@ -304,7 +318,11 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
         for r in steps.failed:
             print(f"  - {r['step']}: {r['detail'].splitlines()[0] if r['detail'] else ''}")
         return 1
-    print("[dicelo] every step passed")
+    if update:
+        print("[dicelo] views run: every step ran; the LEF, Liberty and Verilog model were "
+              "rewritten and compared with themselves; a build without --update-views judges them")
+    else:
+        print("[dicelo] every step passed")
     return 0
 
 

@@ -15,12 +15,12 @@ DC operating point that starts the transient and to the end. Every input, Y and 
 is sampled sample_before_end_ns before each step ends: above high_frac * VDD is 1, below
 low_frac * VDD is 0, anything between is an error.
 
-The hold instances were added because a 2 ns walk does not see a state that is kept only by
-charge: with the feedback device MN5 removed from the schematic, the walk alone passed at tt
-and ss (the inner node held for the whole step). At DC such a node is set by leakage; with
-MN5 removed the PMOS leakage flips the held Y = 1 states at tt and ss, so the gate fails.
-The mirror damage (MP5 removed) is NOT caught: leakage keeps the floating node where it
-should be. Missing devices are LVS's to find.
+The hold instances are there because a walk of 2 ns steps need not see a state that is kept
+only by charge: a floating inner node can keep its charge for a whole step. At DC such a node
+is set by leakage. tests/test_funcsim.py applies tests/cases/funcsim/no_mn5.patch (the feedback
+device MN5 removed) to a copy of the schematic and the gate must fail it through its hold
+instances. No test here removes MP5 (the mirror damage); whether the gate would catch it is
+not known. Missing devices are LVS's to find.
 
 Icarus (iverilog -g2012 -gspecify, vvp): the model gets the same vectors, sampled at the
 same times, once without and once with `USE_POWER_PINS`; each must equal next_state at every

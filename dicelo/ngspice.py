@@ -39,6 +39,10 @@ def simulate(deck: str, run_dir: Path, name: str = "sim", vectors: list[str] | N
     (run_dir / ".spiceinit").write_text(SPICEINIT)
     cir = run_dir / f"{name}.cir"
     cir.write_text(deck)
+    # outputs of an earlier run in this folder are deleted first: a deck that writes nothing
+    # must fail, never hand back the old run's vectors
+    for old in (run_dir / f"{name}.data", run_dir / f"{name}.log"):
+        old.unlink(missing_ok=True)
     log = run(name, ["ngspice", "-b", cir.name], run_dir, kind="ngspice", timeout=timeout)
     if vectors is None:
         return log

@@ -22,6 +22,10 @@ def _fmt(v, nd=3):
 def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
     ref_name = spec["library"]["reference_cell"]
     lines = [f"# {name}", "", f"Made by the build run {results['run']}.", ""]
+    if results.get("views_run"):
+        lines += ["This is a views run (--update-views): it rewrote the committed LEF, Liberty and "
+                  "Verilog model and then compared each with itself, so those rows are not a pass; "
+                  "a build without --update-views judges them.", ""]
     lay = res.get("layout")
     if lay:
         lines += [f"Layout: {lay['width_nm'] / 1000:.2f} x {lay['height_nm'] / 1000:.2f} um "
@@ -63,8 +67,15 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
     others = [c for c in results["cells"] if c != name]
     for r in results["steps"]:
         if not any(r["step"].startswith(f"{c}:") for c in others):
-            lines.append(f"| {r['step']} | {'pass' if r['ok'] else 'MISS'} | {r['wall_s']} |")
+            lines.append(f"| {r['step']} | {step_result(r)} | {r['wall_s']} |")
     return "\n".join(lines) + "\n"
+
+
+def step_result(row: dict) -> str:
+    """A step's verdict for the report: MISS, pass, or what a views run did instead."""
+    if not row["ok"]:
+        return "MISS"
+    return row.get("result") or "pass"
 
 
 def block_lines(block: dict | None) -> list[str]:

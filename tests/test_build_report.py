@@ -113,3 +113,66 @@ def test_unmet_main_with_a_missing_or_garbled_report_lists_every_gate_unmet(cont
         (tmp_path / "report.json").write_text(content)
     um.main()
     assert "no build results: every gate is unmet" in capsys.readouterr().out
+
+
+def test_a_views_step_is_marked_and_is_not_a_pass():
+    from dicelo.build import VIEWS_RESULT
+    from dicelo.report import step_result
+    st = Steps()
+    st.run("lib__a_1: LEF", lambda: None, views=True)
+    st.run("lib__a_1: GDS", lambda: None)
+    assert step_result(st.rows[0]) == VIEWS_RESULT and "not a pass" in VIEWS_RESULT
+    assert step_result(st.rows[1]) == "pass"
+
+
+def test_a_failed_views_step_is_a_miss():
+    from dicelo.report import step_result
+    st = Steps()
+
+    def bad():
+        raise ToolError("planted failure")
+    with pytest.raises(ToolError):
+        st.run("lib__a_1: LEF", bad, views=True)
+    assert step_result(st.rows[0]) == "MISS"
+
+
+@pytest.mark.parametrize("views", [True, False])
+def test_report_of_a_views_run_says_so_and_its_view_rows_do_not_say_pass(views):
+    from dicelo.build import VIEWS_RESULT
+    from dicelo.report import cell_report
+    res = _results(None)
+    res["views_run"] = views
+    res["steps"].append({"step": "lib__a_1: LEF", "ok": True, "wall_s": 0.5,
+                         **({"result": VIEWS_RESULT} if views else {})})
+    text = cell_report("lib__a_1", {}, res, load_spec())
+    assert ("This is a views run" in text) == views
+    assert ("| lib__a_1: LEF | pass |" in text) == (not views)
+
+
+def _ci_limit_line() -> str:
+    from dicelo import ROOT
+    lines = [ln for ln in (ROOT / ".ci" / "run").read_text().splitlines()
+             if ln.startswith("limit_min=")]
+    assert len(lines) == 1, ".ci/run must read its time limit from the specification once"
+    return lines[0]
+
+
+def test_ci_takes_its_time_limit_from_the_specification(tmp_path):
+    import subprocess
+    from dicelo import ROOT
+    limit = load_spec()["ci"]["time_limit_min"]
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "dicelo.toml").write_text((ROOT / "spec" / "dicelo.toml").read_text())
+    out = subprocess.run(["bash", "-c", _ci_limit_line() + '; echo "$limit_min"'], cwd=tmp_path,
+                         capture_output=True, text=True)
+    assert out.stdout.strip() == str(limit)
+    assert "timeout" in (ROOT / ".ci" / "run").read_text().split(_ci_limit_line(), 1)[1]
+
+
+def test_ci_without_a_readable_limit_fails(tmp_path):
+    import subprocess
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "dicelo.toml").write_text("[ci]\n")
+    out = subprocess.run(["bash", "-c", "set -e; " + _ci_limit_line() + '; echo "got $limit_min"'],
+                         cwd=tmp_path, capture_output=True, text=True)
+    assert out.returncode != 0 and "got" not in out.stdout
