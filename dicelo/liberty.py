@@ -396,8 +396,10 @@ def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float], cell: Cel
     if cell.name != name or list(cell.outputs) != [out] or list(cell.inputs) != list(r["pins"]):
         raise LibertyError(f"{name}: result pins {list(r['pins'])} -> {out} differ from the cell "
                            f"definition {cell.inputs} -> {cell.outputs}")
-    state = holds_state(cell)
-    if state and STATE_NODE in cell.ports:
+    if not holds_state(cell):
+        raise LibertyError(f"{name}: next_state {cell.next_state!r} holds no state; this writer "
+                           "writes state-holding cells only")
+    if STATE_NODE in cell.ports:
         raise LibertyError(f"{name}: the statetable node name {STATE_NODE} is a port")
     if [s / u["time"] for s in r["index_1_s"]] != idx1 or [x / u["cap"] for x in r["index_2_f"]] != idx2:
         raise LibertyError(f"{name}: table axes differ from the library template")
@@ -429,14 +431,10 @@ def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float], cell: Cel
               "        }"]
     L += [f'        pin ("{out}") {{',
           '            direction : "output";']
-    if state:
-        L += ["            /* No function: the output holds state; the statetable below gives it",
-              "               (see dicelo/liberty.py). */",
-              f'            state_function : "{STATE_NODE}";']
-    else:
-        raise LibertyError(f"{name}: next_state {cell.next_state!r} holds no state; this writer "
-                           "writes state-holding cells only")
-    L += ['            related_power_pin : "VPWR";',
+    L += ["            /* No function: the output holds state; the statetable below gives it",
+          "               (see dicelo/liberty.py). */",
+          f'            state_function : "{STATE_NODE}";',
+          '            related_power_pin : "VPWR";',
           '            related_ground_pin : "VGND";']
     for pin in ins:
         arcs = r["arcs"][pin]

@@ -359,6 +359,12 @@ def test_writer_refuses_a_cell_that_holds_no_state(tmp_path):
         liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC, {CELL: cell})
 
 
+def test_writer_refuses_a_state_node_named_like_a_port(tmp_path):
+    cell = dataclasses.replace(C2S, ports=C2S.ports + [liberty.STATE_NODE])
+    with pytest.raises(liberty.LibertyError, match="is a port"):
+        liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC, {CELL: cell})
+
+
 def _written(tmp_path) -> Path:
     return liberty.write_liberty({CELL: _result()}, "tt", tmp_path / "x.lib", SPEC)
 
