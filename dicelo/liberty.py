@@ -15,7 +15,8 @@ statetable_rows), an internal pin IQ (`direction : internal`, `internal_node : "
 `state_function : "IQ"` on Y.  The timing stays as before: one timing group per input,
 `timing_sense : positive_unate`, `timing_type : combinational` (every change of Y follows a
 same-direction change of A or B), which is what static timing needs.
-What the tools were seen to do with this (runs on this machine, OpenSTA 3.1.0, Yosys 0.69):
+What the tools were seen to do with this (runs of 2026-12-17 on this machine, OpenSTA 3.1.0,
+Yosys 0.69):
 OpenSTA's `report_lib_cell` lists "IQ internal" beside A, B (input) and Y (output) and the
 arcs "A -> Y combinational" and "B -> Y combinational", with no warning; the arcs and their
 delays are the same as without the statetable.  Without the internal pin group OpenSTA
@@ -31,13 +32,15 @@ Energy.  For each input P the output's group has `internal_power ()` with `relat
 (template dicelo_power_template), each entry internal_energy() of the characterisation's
 supply energy over the event window at that point: supply energy - 0.5 C_load VDD^2, the
 kit's convention.  The energy unit of these tables is capacitive_load_unit x voltage_unit^2
-(1 pF x (1 V)^2 = 1 pJ).  Established with OpenSTA 3.1.0 (`sta -no_init -no_splash -exit`):
+(1 pF x (1 V)^2 = 1 pJ).  Established with OpenSTA 3.1.0 (`sta -no_init -no_splash -exit`,
+runs of 2026-12-17 on this machine):
 a copy of this library with constant tables (A: rise 0.004, fall -0.002; B: rise 0.006,
 fall -0.001), one instance in a netlist, `create_clock -period 10`, `set_power_activity
 -input -activity 0.1` and `set_power_activity -pins [get_pins u1/Y] -activity 0.1` (1e7
 transitions per second), `report_power -instances`: internal power 1.75e-8 W = 1e7/s x
 1.75 fJ, the mean over A and B of the mean of rise and fall (0.00175) read as pJ; the same
-copy with `capacitive_load_unit (1, "ff")` gave 1.75e-11 W, so OpenSTA scales the tables by
+copy with `capacitive_load_unit (1, "ff")` (index_2 rewritten in fF) gave 1.75e-11 W, so
+OpenSTA scales the tables by
 the capacitance unit times the voltage unit squared.  The switching power it reported,
 8.1e-8 W for 0.005 pF, is 0.5 C VDD^2 per transition, which is why the tables leave that
 half out.  tests/test_liberty.py::test_opensta_internal_power_in_pj repeats this on the
