@@ -1,13 +1,17 @@
 """Placement contexts for sign-off: the cell between two kit tap cells, and an abutment array
 (two rows, the upper one flipped to share VPWR, the cell abutting itself, a kit cell on each
-side, and taps at both row ends).  Written as Magic .mag cells that `use` the others."""
+side, and taps at both row ends).  Written as Magic .mag cells that `use` the others, each use
+naming the folder its cell is read from (our cell's folder, the kit's mag folder): Magic then
+reads each cell from that folder and, when dicelo.magic has loaded it before the context, does
+not report a second path for it."""
 from __future__ import annotations
 
 import re
 from pathlib import Path
 
-from .magic import kit_mag_dir
+from .magic import check_mag_files, kit_mag_dir, read_mag
 from .spec import load_spec
+from .tools import ToolError
 
 # kit cells placed beside ours in the abutment array
 KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
@@ -16,14 +20,15 @@ KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
 def mag_bbox(mag: Path) -> tuple[int, int, int, int]:
     m = re.search(r"string FIXED_BBOX (-?\d+) (-?\d+) (-?\d+) (-?\d+)", Path(mag).read_text())
     if not m:
-        raise ValueError(f"{mag}: no FIXED_BBOX")
+        raise ToolError(f"{mag}: no FIXED_BBOX (the cell's box, which places it in a context)")
     return tuple(int(v) for v in m.groups())
 
 
-def _use(cell: str, inst: str, bbox, x: int, y: int, flip: bool) -> list[str]:
+def _use(cell: str, inst: str, bbox, x: int, y: int, flip: bool, folder: Path) -> list[str]:
     # transform a b c d e f: x' = a x + b y + c, y' = d x + e y + f (Magic internal units)
     t = f"transform 1 0 {x} 0 -1 {y}" if flip else f"transform 1 0 {x} 0 1 {y}"
-    return [f"use {cell}  {inst}", "timestamp 0", t, "box " + " ".join(str(v) for v in bbox)]
+    return [f"use {cell}  {inst} {Path(folder).resolve()}", "timestamp 0", t,
+            "box " + " ".join(str(v) for v in bbox)]
 
 
 def write_context(name: str, rows: list[list[str]], cell_mag: Path, out_dir: Path,
@@ -43,7 +48,7 @@ def write_context(name: str, rows: list[list[str]], cell_mag: Path, out_dir: Pat
             bb = mag_bbox(mag)
             height = bb[3] - bb[1]
             y = 0 if r == 0 else 2 * height
-            lines += _use(cell, f"{cell}_{n}", bb, x, y, flip=(r == 1))
+            lines += _use(cell, f"{cell}_{n}", bb, x, y, flip=(r == 1), folder=mag.parent)
             x += bb[2] - bb[0]
             n += 1
     lines.append("<< end >>")
@@ -55,6 +60,8 @@ def write_context(name: str, rows: list[list[str]], cell_mag: Path, out_dir: Pat
 
 def contexts(cell_name: str, cell_mag: Path, out_dir: Path, spec: dict | None = None) -> dict[str, Path]:
     spec = spec or load_spec()
+    # a cell Magic would not read in full is refused here, with the cause named
+    check_mag_files([read_mag(cell_mag)], f"contexts of {cell_name}: ")
     tap = spec["library"]["tap_cell"]
     left, right = KIT_NEIGHBOURS
     between_taps = [[tap, cell_name, tap]]

@@ -4,7 +4,12 @@ The deck runs no rule at all unless its rule groups are switched on (`-rd feol=1
 still writes a report that has no items: `rules_run` (the number of rule categories in the
 report) is what tells a real run from an empty one, and the gate checks it against the spec.
 
+The deck passes a layout with no shapes at all (0 items over every rule), so the gate also
+counts our cell's shapes on each layer of [layout_required] in the GDS (klayout.db in-process)
+and fails a cell missing any one of them.
+
 Interface:
+    shapes = check_cell_layers(gds, cell, spec)   # raises DrcError when a required layer is empty
     result = klayout_drc(gds, top, run_dir)      # runs the deck, parses the report
     check_klayout_drc(result, spec)               # raises DrcError unless clean and complete
 """
@@ -18,7 +23,7 @@ from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file, run
 
 
-class DrcError(RuntimeError):
+class DrcError(ToolError):
     """The layout violates a rule, or the run cannot be trusted to have checked it."""
 
 
@@ -26,6 +31,51 @@ class DrcError(RuntimeError):
 _NUM = r"-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?"
 _PAIR = re.compile(rf"({_NUM}),({_NUM})")
 _VALUE_KINDS = ("edge-pair:", "polygon:", "edge:", "box:", "path:")
+
+
+def cell_layer_counts(gds: Path, cell: str, spec: dict | None = None) -> dict[str, int]:
+    """Shapes of `cell` (its subcells included) on each [layout_required] layer of `gds`,
+    by kit layer name.  A GDS that cannot be read, or that has no cell `cell`, raises."""
+    import klayout.db as kdb
+    spec = spec or load_spec()
+    req = spec["layout_required"]
+    if not req:
+        raise ToolError("spec [layout_required] names no layer")
+    gds = require_file(Path(gds), "GDS for the layer check")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ToolError(f"cannot read GDS {gds}: {e}") from e
+    c = ly.cell(cell)
+    if c is None:
+        raise ToolError(f"cell {cell!r} is not in {gds}")
+    out = {}
+    for name, v in req.items():
+        layer, datatype = (int(x) for x in v["gds"].split("/"))
+        idx = ly.find_layer(layer, datatype)
+        n = 0
+        if idx is not None:
+            it = c.begin_shapes_rec(idx)
+            while not it.at_end():
+                n += 1
+                it.next()
+        out[name] = n
+    return out
+
+
+def check_cell_layers(gds: Path, cell: str, spec: dict | None = None) -> dict[str, int]:
+    """Gate: raises DrcError when `cell` in `gds` has no shape on a [layout_required] layer;
+    returns the shape count of each."""
+    spec = spec or load_spec()
+    counts = cell_layer_counts(gds, cell, spec)
+    missing = [k for k, n in counts.items() if n <= 0]
+    if missing:
+        raise DrcError(f"{cell} in {Path(gds).name} has no shapes on the required layers "
+                       f"{missing} ([layout_required]: "
+                       + ", ".join(f"{k} {spec['layout_required'][k]['gds']}" for k in missing)
+                       + ")")
+    return counts
 
 
 def deck_path(spec: dict | None = None) -> Path:

@@ -11,6 +11,8 @@ tests/test_magic_drc.py, tests/test_lvs.py, tests/test_lef.py, tests/test_damage
 - plane connectivity of li1 / met1 shapes (`components`), by touching or overlapping rectangles,
   used to find the shapes of one net and to check that a net's terminals are joined.
 - `load_damage(name)`: a deliberate test-bug transform from tests/cases/damage/.
+- `run_step_magic_drc`, `run_step_klayout_drc`, `run_step_lvs`, `run_step_lef`: the build's steps with every
+  step folder under a test's own folder (`step_dirs_under`).
 - `apply_patch(text, patch)`: a unified diff applied by content.
 """
 from __future__ import annotations
@@ -336,17 +338,46 @@ def apply_patch(text: str, patch: Path) -> str:
 
 
 # ------------------------------------------------------------------------------ tool runs
-def run_step_magic_drc(mag: Path, folder: Path, monkeypatch) -> dict:
-    """dicelo.build.step_magic_drc on `mag`, with every step folder under `folder` (the
-    build's own folders are never written)."""
-    from dicelo import build
-
+def step_dirs_under(folder: Path, monkeypatch) -> None:
+    """Every build step folder (dicelo.paths.step_dir) under `folder` for this test, so that
+    the build's own folders are never written."""
     def step_dir(name: str, step: str) -> Path:
         d = Path(folder) / step
         d.mkdir(parents=True, exist_ok=True)
         return d
     monkeypatch.setattr(paths, "step_dir", step_dir)
-    return build.step_magic_drc(CELL, Path(mag), SPEC)
+
+
+def run_step_magic_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC) -> dict:
+    """dicelo.build.step_magic_drc on `mag`, with every step folder under `folder` (the
+    build's own folders are never written)."""
+    from dicelo import build
+    step_dirs_under(folder, monkeypatch)
+    return build.step_magic_drc(CELL, Path(mag), spec)
+
+
+def run_step_klayout_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC) -> dict:
+    """dicelo.build.step_klayout_drc on `mag` (contexts, their GDS from Magic, the layer check
+    and the kit's deck), every step folder under `folder`."""
+    from dicelo import build
+    step_dirs_under(folder, monkeypatch)
+    return build.step_klayout_drc(CELL, Path(mag), spec)
+
+
+def run_step_lvs(mag: Path, folder: Path, monkeypatch) -> dict:
+    """dicelo.build.step_lvs on `mag` (Magic extraction, netgen), every step folder under
+    `folder`."""
+    from dicelo import build
+    step_dirs_under(folder, monkeypatch)
+    return build.step_lvs(CELL, Path(mag))
+
+
+def run_step_lef(mag: Path, folder: Path, monkeypatch) -> dict:
+    """dicelo.build.step_lef on `mag` without rewriting the committed LEF (update=False), every
+    step folder under `folder`."""
+    from dicelo import build
+    step_dirs_under(folder, monkeypatch)
+    return build.step_lef(CELL, Path(mag), False)
 
 
 def cell_read_from(log_text: str) -> str | None:

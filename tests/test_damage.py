@@ -21,6 +21,9 @@ writer.  The list:
     pin or with a height that is not the row height            -> each fails
  8. a copy that fails Magic DRC in the abutment array only (the taps context is clean)
                                                                   -> the DRC step fails
+ 9. a .mag copy Magic would not read in full (a blank line mid-file, a line of another form,
+    a cell cut short or empty, no magscale) -> each step that runs Magic on it (GDS, Magic DRC,
+    KLayout DRC, extraction + LVS, LEF) fails with a ToolError naming the cause
 """
 from __future__ import annotations
 
@@ -37,6 +40,7 @@ from _layout_fixtures import CELL, RULES, SPEC, UNIT, MagDoc
 from _layout_fixtures import clean_drc, clean_extraction, clean_lvs, products, regenerated_lef  # noqa: F401
 from dicelo import lvs as lvs_mod
 from dicelo.build import GateFail
+from dicelo.magic import write_gds
 from dicelo.layout import terminals
 from dicelo.lefcheck import LefFail, check_lef
 from dicelo.lvs import BAD, MATCH, LvsFail, netgen_lvs
@@ -279,3 +283,60 @@ def test_8_array_only_failure_fails_the_drc_step(products, tmp_path, monkeypatch
     assert set(drc_rules(tmp_path, "array")) == {rule}
     for ctx in ("taps", "array"):
         assert_read_our_copy(tmp_path, ctx, mag)
+
+
+# ------------------------------------------------------------------ 9. .mag not read in full
+NO_LAYERS = (r"no shapes on the required layers \[" + ", ".join(f"'{k}'" for k in SPEC["layout_required"])
+             + r"\]")
+# garble -> (its transform, the transform's arguments, what the failure must name)
+GARBLES = {
+    "blank_line": ("mag_blank_line", (), r"unread line in << \w+ >>: ''"),
+    "rect_3_numbers": ("mag_foreign_line", ("rect 1 2 3",), r"unread line in << \w+ >>: 'rect 1 2 3'"),
+    "xyz_line": ("mag_foreign_line", ("xyz",), r"unread line in << \w+ >>: 'xyz'"),
+    "no_shapes": ("mag_empty_cell", ("no_shapes",), NO_LAYERS),
+    "header_end": ("mag_empty_cell", ("header_end",), NO_LAYERS),
+    "header_only": ("mag_empty_cell", ("header_only",), r"no << end >> line"),
+    "end_only": ("mag_empty_cell", ("end_only",), r'line 1: not "magic"'),
+    "no_magscale": ("mag_no_magscale", (), r"no magscale line"),
+}
+
+
+def garbled_mag(products, folder: Path, garble: str) -> Path:
+    name, args, _ = GARBLES[garble]
+    text = lf.load_damage(name).apply(products["mag"].read_text(), *args)
+    assert text != products["mag"].read_text()
+    out = folder / "cell" / f"{CELL.name}.mag"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def _gds(mag, folder, monkeypatch):
+    return write_gds(mag, CELL.name, folder / "gds" / f"{CELL.name}.gds", folder / "gds_run")
+
+
+STEPS = {
+    "gds": _gds,
+    "magic_drc": lf.run_step_magic_drc,
+    "klayout_drc": lf.run_step_klayout_drc,
+    "extraction_lvs": lf.run_step_lvs,
+    "lef": lf.run_step_lef,
+}
+
+
+@pytest.mark.parametrize("step", sorted(STEPS))
+def test_9_clean_copy_passes_each_step(products, tmp_path, monkeypatch, step):
+    """The control: the unchanged copy passes every step the garbled copies must fail."""
+    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    STEPS[step](mag, tmp_path, monkeypatch)
+
+
+@pytest.mark.parametrize("step", sorted(STEPS))
+@pytest.mark.parametrize("garble", sorted(GARBLES))
+def test_9_mag_not_read_in_full_fails_each_step(products, tmp_path, monkeypatch, garble, step):
+    mag = garbled_mag(products, tmp_path, garble)
+    msg = GARBLES[garble][2]
+    if garble == "header_end" and step in ("magic_drc", "klayout_drc"):
+        msg = "no FIXED_BBOX"         # the DRC contexts need the cell's box before Magic runs
+    with pytest.raises(ToolError, match=msg):
+        STEPS[step](mag, tmp_path, monkeypatch)

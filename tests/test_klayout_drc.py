@@ -1,7 +1,12 @@
 """The kit's KLayout deck as a gate (dicelo/klayout_drc.py).
 
 Parser and gate tests use hand-written reports in tests/cases/rules/; the deck itself is run
-(klayout -b, one thread) on small layouts drawn here with klayout.db, into tmp_path."""
+(klayout -b, one thread) on small layouts drawn here with klayout.db, into tmp_path.
+
+The deck passes a layout with no shapes, so the gate also checks that our cell has shapes on
+every layer of [layout_required] (check_cell_layers): on layouts drawn here, on copies of our
+cell's GDS with one layer deleted (tests/cases/damage/gds_drop_layer.py), and in the build's
+step on a context whose GDS lost a layer."""
 from __future__ import annotations
 
 import copy
@@ -9,6 +14,9 @@ from pathlib import Path
 
 import pytest
 
+import _layout_fixtures as lf
+from _layout_fixtures import CELL
+from _layout_fixtures import products  # noqa: F401  (session fixture)
 from dicelo import klayout_drc as kd
 from dicelo.klayout_drc import DrcError, check_klayout_drc, klayout_drc, parse_lyrdb
 from dicelo.rulecheck import load_rules
@@ -295,3 +303,109 @@ def test_deck_on_our_cell():
     from dicelo.paths import step_dir
     r = klayout_drc(gds, "dicelo_hd__c2s_1", step_dir("dicelo_hd__c2s_1", "klayout_drc_test"))
     check_klayout_drc(r, SPEC)
+
+
+# ------------------------------------------------------------------ layers a cell must have
+REQUIRED = SPEC["layout_required"]
+
+
+def _ld(text: str) -> tuple[int, int]:
+    a, b = text.split("/")
+    return int(a), int(b)
+
+
+def required_boxes(skip: tuple[str, ...] = ()) -> list:
+    """One box on each [layout_required] layer but those in `skip`."""
+    return [(_ld(v["gds"]), (i * 1000, 0, i * 1000 + 500, 500))
+            for i, (k, v) in enumerate(REQUIRED.items()) if k not in skip]
+
+
+def test_cell_with_every_required_layer_passes(tmp_path):
+    gds = draw(tmp_path / "all.gds", "ALL", required_boxes() + required_boxes())
+    assert kd.check_cell_layers(gds, "ALL", SPEC) == {k: 2 for k in REQUIRED}
+
+
+@pytest.mark.parametrize("layer", sorted(REQUIRED))
+def test_cell_missing_one_required_layer_fails(tmp_path, layer):
+    gds = draw(tmp_path / "one_missing.gds", "MISSING", required_boxes(skip=(layer,)))
+    with pytest.raises(DrcError, match=rf"no shapes on the required layers \['{layer}'\]"):
+        kd.check_cell_layers(gds, "MISSING", SPEC)
+
+
+def test_cell_without_shapes_fails_naming_every_layer(tmp_path):
+    """The deck itself passes this cell (0 items); the layer check does not."""
+    gds = draw(tmp_path / "empty.gds", "EMPTY", [])
+    names = ", ".join(f"'{k}'" for k in REQUIRED)
+    with pytest.raises(DrcError, match=rf"no shapes on the required layers \[{names}\]"):
+        kd.check_cell_layers(gds, "EMPTY", SPEC)
+    r = klayout_drc(gds, "EMPTY", tmp_path / "deck")
+    assert r["total"] == 0 and r["rules_run"] >= MIN_RULES
+
+
+def test_layer_check_counts_shapes_in_subcells(tmp_path):
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    top, sub = ly.create_cell("TOP"), ly.create_cell("SUB")
+    for (l, d), b in required_boxes():
+        sub.shapes(ly.layer(l, d)).insert(kdb.Box(*b))
+    top.insert(kdb.CellInstArray(sub.cell_index(), kdb.Trans()))
+    ly.write(str(tmp_path / "hier.gds"))
+    assert kd.check_cell_layers(tmp_path / "hier.gds", "TOP", SPEC) == {k: 1 for k in REQUIRED}
+
+
+def test_layer_check_refuses_a_missing_cell_and_an_unreadable_gds(tmp_path):
+    gds = draw(tmp_path / "all.gds", "ALL", required_boxes())
+    with pytest.raises(ToolError, match="not in"):
+        kd.check_cell_layers(gds, "OTHER", SPEC)
+    cut = tmp_path / "cut.gds"                        # damaged copy: first 100 bytes only
+    cut.write_bytes(gds.read_bytes()[:100])
+    with pytest.raises(ToolError):
+        kd.check_cell_layers(cut, "ALL", SPEC)
+    with pytest.raises(ToolError, match="missing"):
+        kd.check_cell_layers(tmp_path / "absent.gds", "ALL", SPEC)
+
+
+def test_layer_check_needs_a_layer_list(tmp_path):
+    gds = draw(tmp_path / "all.gds", "ALL", required_boxes())
+    spec = copy.deepcopy(SPEC)
+    spec["layout_required"] = {}
+    with pytest.raises(ToolError, match="names no layer"):
+        kd.check_cell_layers(gds, "ALL", spec)
+
+
+@pytest.fixture(scope="module")
+def our_gds(products, tmp_path_factory):
+    """Our cell's GDS written by Magic from a copy of the generated cell, and the taps
+    context's GDS."""
+    from dicelo import contexts, magic
+    d = tmp_path_factory.mktemp("our_gds")
+    mag = lf.copy_mag(products["mag"], d / "cell")
+    cell = magic.write_gds(mag, CELL.name, d / "cell.gds", d / "run")
+    ctx = contexts.contexts(CELL.name, mag, d / "ctx", SPEC)["taps"]
+    taps = magic.write_gds(ctx, ctx.stem, d / "taps.gds", d / "run_taps", search=[mag.parent])
+    return {"cell": cell, "taps": taps}
+
+
+@pytest.mark.parametrize("layer", sorted(REQUIRED))
+def test_our_cell_missing_one_required_layer_fails(our_gds, tmp_path, layer):
+    counts = kd.check_cell_layers(our_gds["cell"], CELL.name, SPEC)
+    assert all(n > 0 for n in counts.values())
+    bad = lf.load_damage("gds_drop_layer").apply(our_gds["cell"], tmp_path / "drop.gds", CELL.name,
+                                                  [REQUIRED[layer]["gds"]])
+    with pytest.raises(DrcError, match=rf"no shapes on the required layers \['{layer}'\]"):
+        kd.check_cell_layers(bad, CELL.name, SPEC)
+
+
+def test_step_fails_when_our_cell_in_a_context_lost_a_layer(products, our_gds, tmp_path, monkeypatch):
+    """The build's KLayout step with Magic's GDS writer replaced by a stand-in that returns a
+    copy of the real taps context GDS whose cell lost its met1: the step fails on the layer
+    check, naming met1 (the kit's tap cells beside it still have met1)."""
+    from dicelo import build
+    layer = "met1"
+    bad = lf.load_damage("gds_drop_layer").apply(our_gds["taps"], tmp_path / "taps_drop.gds",
+                                                  CELL.name, [REQUIRED[layer]["gds"]])
+    monkeypatch.setattr(build, "write_gds", lambda *a, **kw: bad)
+    with pytest.raises(DrcError, match=rf"{CELL.name} in taps_drop.gds has no shapes on the "
+                                       rf"required layers \['{layer}'\]"):
+        lf.run_step_klayout_drc(products["mag"], tmp_path, monkeypatch)

@@ -4,12 +4,20 @@ two placement contexts (dicelo.build.step_magic_drc, dicelo.contexts).
 The parser is fed logs written here and garbled copies of a real log; the step is run for real
 on an unchanged copy of the generated cell (both contexts must be clean) and with a stand-in
 for drc_full that plants a failure in one context.  Damaged layouts are in tests/test_damage.py.
-The step's limit is zero error tiles in every context (it is written into step_magic_drc; the
-spec holds no key for it).
+The step's limit is [magic_drc] max_errors, applied to the errors listed and to the error tiles
+Magic counts; the box margin and Magic's time-out are [magic_drc] box_margin_um and timeout_s.
+
+The read check of dicelo.magic (our .mag read in full, the layers of [layout_required]) is run
+on garbled copies (tests/cases/damage/mag_*.py): each of its parts on its own (the file check,
+what Magic printed while reading our cell, Magic's read warnings, what Magic holds against what
+the file holds), so that a change of Magic's wording alone does not let a garbled cell pass.
 """
 from __future__ import annotations
 
 from pathlib import Path
+
+import copy
+import re
 
 import pytest
 
@@ -153,14 +161,44 @@ def test_step_fails_when_one_context_fails_and_the_other_passes(products, tmp_pa
 
 
 def test_step_limit_zero_tiles_passes_and_one_tile_fails(products, tmp_path, monkeypatch):
+    limit = SPEC["magic_drc"]["max_errors"]
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": _clean()})
     res = lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
     assert set(res["results"]) == {"taps", "array"}
     one = _clean()
-    one["tiles"] = 1              # a tile counted with no rule listed still fails the step
+    one["tiles"] = limit + 1      # a tile counted with no rule listed still fails the step
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": one})
     with pytest.raises(GateFail, match="array: "):
         lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
+
+
+def _counted(total: int, tiles: int) -> dict:
+    r = _fail("li.3", total) if total else _clean()
+    r["tiles"] = tiles
+    return r
+
+
+@pytest.mark.parametrize("extra", [0, 2])
+def test_step_judges_errors_and_tiles_against_the_limit_whatever_its_value(
+        products, tmp_path, monkeypatch, extra):
+    """The spec's limit (extra = 0) and a spec copy with a limit 2 higher: errors and tiles at
+    the limit pass; one error or one tile past it fails, whichever of the two counts is past
+    (also with the other count under the limit, where the limit leaves room for it)."""
+    spec = copy.deepcopy(SPEC)
+    spec["magic_drc"]["max_errors"] += extra
+    limit = spec["magic_drc"]["max_errors"]
+    cases = [(limit, limit, False), (limit + 1, limit, True), (limit, limit + 1, True)]
+    if limit:
+        cases += [(limit - 1, limit + 1, True), (limit + 1, limit - 1, True),
+                  (limit - 1, limit - 1, False)]
+    for total, tiles, fails in cases:
+        _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": _counted(total, tiles)})
+        if fails:
+            with pytest.raises(GateFail, match=rf"limit {limit} errors: array: "):
+                lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch, spec)
+        else:
+            res = lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch, spec)
+            assert res["results"]["array"]["tiles"] == tiles, (total, tiles)
 
 
 def test_step_fails_when_a_context_cannot_run(products, tmp_path, monkeypatch):
@@ -172,7 +210,7 @@ def test_step_fails_when_a_context_cannot_run(products, tmp_path, monkeypatch):
 def test_contexts_refuse_a_cell_without_fixed_bbox(tmp_path):
     mag = tmp_path / f"{CELL.name}.mag"
     mag.write_text("magic\ntech sky130A\nmagscale 1 2\n<< end >>\n")
-    with pytest.raises(ValueError, match="no FIXED_BBOX"):
+    with pytest.raises(ToolError, match="no FIXED_BBOX"):
         ctx_mod.contexts(CELL.name, mag, tmp_path / "ctx", SPEC)
 
 
@@ -181,3 +219,279 @@ def test_fatal_magic_line_fails_the_run(tmp_path):
     with pytest.raises(ToolError, match="fatal line"):
         magic.run_magic("bad", "no_such_command_here", tmp_path)
 
+
+
+# ------------------------------------------------------------------ limits read from the spec
+def _stop_at_magic(monkeypatch, seen: dict):
+    """A stand-in for the tool runner that records Magic's time-out and stops the run."""
+    def fake_run(name, cmd, run_dir, **kw):
+        seen["timeout"] = kw.get("timeout")
+        seen["script"] = (Path(run_dir) / cmd[-1]).read_text()
+        raise ToolError("stand-in: Magic not run")
+    monkeypatch.setattr(magic, "run", fake_run)
+
+
+@pytest.mark.parametrize("margin_um", [None, 3.5])
+def test_drc_box_margin_is_the_specs(products, tmp_path, monkeypatch, margin_um):
+    """drc_full grows the box by [magic_drc] box_margin_um (a spec copy with another value is
+    followed); a caller's own margin (the block's) wins over it."""
+    spec = copy.deepcopy(SPEC)
+    if margin_um is not None:
+        spec["magic_drc"]["box_margin_um"] = margin_um
+    want = spec["magic_drc"]["box_margin_um"]
+    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    seen = {}
+    _stop_at_magic(monkeypatch, seen)
+    with pytest.raises(ToolError, match="stand-in"):
+        drc_full(mag, CELL.name, tmp_path / "drc", spec=spec)
+    units_per_um = 1000 // lf.UNIT
+    assert re.search(rf"^set m {round(want * units_per_um)}$", seen["script"], re.M)
+    with pytest.raises(ToolError, match="stand-in"):
+        drc_full(mag, CELL.name, tmp_path / "drc", want + 1, spec=spec)
+    assert re.search(rf"^set m {round((want + 1) * units_per_um)}$", seen["script"], re.M)
+
+
+def test_magic_time_out_is_the_specs(products, tmp_path, monkeypatch):
+    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    seen = {}
+    _stop_at_magic(monkeypatch, seen)
+    for fn in (lambda s: drc_full(mag, CELL.name, tmp_path / "drc", spec=s),
+               lambda s: magic.write_gds(mag, CELL.name, tmp_path / "g.gds", tmp_path / "g", spec=s),
+               lambda s: magic.extract(mag, CELL.name, tmp_path / "x", False, spec=s),
+               lambda s: magic.write_lef(mag, CELL.name, tmp_path / "l.lef", tmp_path / "l", spec=s)):
+        spec = copy.deepcopy(SPEC)
+        for t in (spec["magic_drc"]["timeout_s"], spec["magic_drc"]["timeout_s"] + 1):
+            spec["magic_drc"]["timeout_s"] = t
+            with pytest.raises(ToolError, match="stand-in"):
+                fn(spec)
+            assert seen["timeout"] == t
+
+
+def test_a_magic_run_past_its_time_out_fails(products, tmp_path):
+    """A spec copy whose Magic time-out is shorter than Magic's start-up: the run fails."""
+    spec = copy.deepcopy(SPEC)
+    spec["magic_drc"]["timeout_s"] = 0.01
+    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    with pytest.raises(ToolError, match="timed out"):
+        drc_full(mag, CELL.name, tmp_path / "drc", spec=spec)
+
+
+# ------------------------------------------------------------------ our cell read in full
+# garble -> (transform, its arguments, what Magic's full check names)
+READ_GARBLES = {
+    "blank_line": ("mag_blank_line", (), r'Expected "use" line but saw'),
+    "xyz_line": ("mag_foreign_line", ("xyz",), r'Expected "use" line but saw: xyz'),
+    "header_only": ("mag_empty_cell", ("header_only",), r"contained format error"),
+    "end_only": ("mag_empty_cell", ("end_only",), r'First line in file must be \\"magic\\"|'
+                                                  r'First line in file must be "magic"'),
+    "no_magscale": ("mag_no_magscale", (), r"Scaled magic input cell dicelo_hd__c2s_1"),
+    "bad_layer": ("mag_bad_layer", (), r'Unrecognized layer \(type\) name "foolayer"'),
+    "no_shapes": ("mag_empty_cell", ("no_shapes",), r"no shapes on the required layers"),
+}
+
+
+def garbled_copy(products, folder: Path, name: str, *args) -> Path:
+    text = lf.load_damage(name).apply(products["mag"].read_text(), *args)
+    out = folder / "cell" / f"{CELL.name}.mag"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(text)
+    return out
+
+
+def magic_read(layout: Path, folder: Path, search=()) -> tuple[str, list]:
+    """Magic loads `layout` with dicelo's read report and nothing else (no file check): the
+    log and our cells, for check_read."""
+    cells = magic.our_cells(layout, list(search))
+    script = (magic._search_path([layout.parent, *search]) + "\n" + magic.read_check_tcl(cells)
+              + magic._load(layout, layout.stem))
+    return magic.run_magic("read", script, folder), cells
+
+
+def without_wording(log: str) -> str:
+    """The log with every line Magic printed on stderr (markers kept) and every READ_WARNINGS
+    line removed: what is left for check_read is Magic's report of what it holds."""
+    out, _, err = log.partition("\n--- stderr ---\n")
+    keep = [ln for ln in out.splitlines() if not any(re.search(p, ln) for p in magic.READ_WARNINGS)]
+    marks = [ln for ln in err.splitlines() if ln.startswith("DICELO-")]
+    return "\n".join(keep) + "\n--- stderr ---\n" + "\n".join(marks) + "\n"
+
+
+@pytest.fixture(scope="module")
+def clean_read(products, tmp_path_factory):
+    d = tmp_path_factory.mktemp("clean_read")
+    mag = lf.copy_mag(products["mag"], d / "cell")
+    log, cells = magic_read(mag, d / "run")
+    return {"log": log, "cells": cells, "mag": mag}
+
+
+def test_clean_copy_is_read_in_full(clean_read):
+    found = magic.check_read(clean_read["log"], clean_read["cells"])
+    assert set(found[CELL.name]) == set(SPEC["layout_required"])
+    assert all(found[CELL.name].values())
+    magic.check_mag_files(clean_read["cells"])
+
+
+@pytest.mark.parametrize("garble", sorted(READ_GARBLES))
+def test_magic_read_of_a_garbled_copy_fails_and_without_its_wording_too(products, tmp_path, garble):
+    name, args, msg = READ_GARBLES[garble]
+    mag = garbled_copy(products, tmp_path, name, *args)
+    log, cells = magic_read(mag, tmp_path / "run")
+    with pytest.raises(ToolError, match=msg):
+        magic.check_read(log, cells)
+    # what Magic holds against what the file holds, and the required layers, on their own
+    bare = without_wording(log)
+    assert not any(re.search(p, bare) for p in magic.READ_WARNINGS)
+    with pytest.raises(ToolError, match=r"in Magic, .* in the file|no shapes on the required layers"):
+        magic.check_read(bare, cells)
+
+
+def test_blank_line_in_our_cell_inside_a_context_fails(products, tmp_path):
+    """The case Magic goes on with what it read: our cell as a subcell of the taps context."""
+    mag = garbled_copy(products, tmp_path, "mag_blank_line")
+    ctx = ctx_mod.write_context("ctx_taps", [[SPEC["library"]["tap_cell"], CELL.name,
+                                              SPEC["library"]["tap_cell"]]], mag, tmp_path / "ctx")
+    log, cells = magic_read(ctx, tmp_path / "run", [mag.parent])
+    assert [c.name for c in cells] == [CELL.name, "ctx_taps"]
+    with pytest.raises(ToolError, match=r'dicelo_hd__c2s_1: Magic printed while reading it: '
+                                        r'Expected "use" line'):
+        magic.check_read(log, cells)
+    with pytest.raises(ToolError, match=r"dicelo_hd__c2s_1: \w+ spans nothing in Magic"):
+        magic.check_read(without_wording(log), cells)
+
+
+def test_a_line_magic_reads_past_silently_is_refused_by_the_file_check(products, tmp_path):
+    """`rect 1 2 3`: Magic 8.3 prints nothing and holds what the file's other lines hold; only
+    dicelo's own reading of the file refuses it."""
+    mag = garbled_copy(products, tmp_path, "mag_foreign_line", "rect 1 2 3")
+    log, cells = magic_read(mag, tmp_path / "run")
+    magic.check_read(log, cells)
+    with pytest.raises(ToolError, match=r"unread line in << \w+ >>: 'rect 1 2 3'"):
+        magic.check_mag_files(cells)
+
+
+@pytest.mark.parametrize("line, where, anchor, fails", [
+    ("File dicelo_hd__c2s_1 contained format error", "stdout", "Cell dicelo_hd__c2s_1 read", True),
+    ("File sky130_fd_sc_hd__tapvpwrvgnd_1 contained format error", "stdout",
+     "Cell dicelo_hd__c2s_1 read", False),
+    ('Expected "use" line but saw: x', "stdout", "Cell dicelo_hd__c2s_1 read", True),
+    ("any line at all", "stderr", "DICELO-READ-END dicelo_hd__c2s_1", True),
+    ("any line at all", "stderr", "DICELO-KIT-END", False),
+])
+def test_read_messages_fail_when_about_our_cell(clean_drc, line, where, anchor, fails):
+    """A real context log with one planted line: a read warning naming our cell fails, one
+    naming a kit cell does not, one naming no cell fails; any line on stderr while our cell is
+    read fails, a line while a kit cell is read is not judged by that rule."""
+    log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
+    ctx = Path(clean_drc["result"]["contexts"]["taps"])
+    cells = magic.our_cells(ctx, [clean_drc["mag"].parent])
+    magic.check_read(log, cells)
+    planted = lf.load_damage("magic_log_line").apply(log, line, where, anchor)
+    assert line in planted and planted != log
+    if fails:
+        with pytest.raises(ToolError, match=re.escape(line)):
+            magic.check_read(planted, cells)
+    else:
+        magic.check_read(planted, cells)
+
+
+def test_the_kits_read_note_is_outside_our_cells_markers(clean_drc):
+    """The kit's tap cell prints a mask-hint note when read; it is read before our cells, between
+    its own markers."""
+    log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
+    err = log.partition("\n--- stderr ---\n")[2]
+    tap = SPEC["library"]["tap_cell"]
+    kit = err.split(f"DICELO-KIT-BEGIN {tap}\n", 1)[1].split(f"DICELO-KIT-END {tap}", 1)[0]
+    assert "Mask-hint" in kit
+
+
+def test_our_cells_are_the_layout_and_what_it_uses_from_our_folders(clean_drc, tmp_path):
+    ctx = Path(clean_drc["result"]["contexts"]["array"])
+    cells = magic.our_cells(ctx, [clean_drc["mag"].parent])
+    assert [c.name for c in cells] == [CELL.name, ctx.stem]
+    assert cells[0].path == clean_drc["mag"].resolve()
+    # a kit cell is not ours
+    kit = magic.kit_mag_dir() / f"{SPEC['library']['tap_cell']}.mag"
+    assert magic.our_cells(kit) == []
+    # a use naming a folder that does not hold the cell, and a cell found nowhere, fail
+    text = ctx.read_text()
+    bad = tmp_path / "ctx_bad.mag"
+    bad.write_text(text.replace(str(clean_drc["mag"].parent.resolve()), str(tmp_path / "absent")))
+    with pytest.raises(ToolError, match="does not exist"):
+        magic.our_cells(bad)
+    nowhere = tmp_path / "ctx_nowhere.mag"
+    nowhere.write_text(re.sub(rf"^use {CELL.name}  (\S+) \S+$", r"use no_such_cell  \1", text,
+                              flags=re.M))
+    with pytest.raises(ToolError, match="uses no_such_cell, which is in none of"):
+        magic.our_cells(nowhere)
+
+
+# ------------------------------------------------------------------ layers a cell must have
+@pytest.mark.parametrize("layer", sorted(SPEC["layout_required"]))
+def test_cell_missing_one_required_layer_fails_the_drc_step(products, tmp_path, monkeypatch, layer):
+    """Every other required layer is there: the step names this one alone."""
+    mag = garbled_copy(products, tmp_path, "mag_drop_layer", layer)
+    with pytest.raises(ToolError, match=rf"no shapes on the required layers \['{layer}'\]"):
+        lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+
+
+def test_cell_without_shapes_fails_the_drc_step_naming_every_layer(products, tmp_path, monkeypatch):
+    mag = garbled_copy(products, tmp_path, "mag_empty_cell", "no_shapes")
+    names = ", ".join(f"'{k}'" for k in SPEC["layout_required"])
+    with pytest.raises(ToolError, match=rf"no shapes on the required layers \[{names}\]"):
+        lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+
+
+def test_clean_drc_reports_every_required_layer_of_our_cell(clean_drc):
+    for k, r in clean_drc["result"]["results"].items():
+        assert set(r["required"]) == {CELL.name}, k
+        assert set(r["required"][CELL.name]) == set(SPEC["layout_required"])
+        assert all(r["required"][CELL.name].values()), k
+
+
+# ------------------------------------------------------------------ GDS copied, not written
+@pytest.fixture(scope="module")
+def clean_gds_run(products, tmp_path_factory):
+    d = tmp_path_factory.mktemp("gds_run")
+    mag = lf.copy_mag(products["mag"], d / "cell")
+    gds = magic.write_gds(mag, CELL.name, d / "out" / f"{CELL.name}.gds", d / "run")
+    return {"mag": mag, "gds": gds, "log": (d / "run" / "gds.log").read_text()}
+
+
+def test_gds_copy_properties_are_refused_before_magic_runs(products, clean_gds_run, tmp_path):
+    g = clean_gds_run["gds"]
+    mag = garbled_copy(products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
+    with pytest.raises(ToolError, match="property GDS_FILE"):
+        magic.write_gds(mag, CELL.name, tmp_path / "out.gds", tmp_path / "run")
+    assert not (tmp_path / "run" / "gds.log").exists()
+
+
+def test_magic_copies_bytes_for_a_cell_with_gds_copy_properties(products, clean_gds_run, tmp_path):
+    """Past the file check (run here by hand), Magic prints its copy line for our cell, and
+    gds_copy_lines finds it."""
+    g = clean_gds_run["gds"]
+    mag = garbled_copy(products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
+    cells = magic.our_cells(mag)
+    script = (magic._search_path([mag.parent]) + "\n" + magic.read_check_tcl(cells)
+              + magic._load(mag, CELL.name) + f"gds write {tmp_path / 'out.gds'}\n")
+    log = magic.run_magic("gds", script, tmp_path / "run")
+    assert [ln for ln in magic.gds_copy_lines(log, cells) if CELL.name in ln]
+
+
+def test_a_planted_copying_output_line_fails_write_gds(clean_gds_run, tmp_path, monkeypatch):
+    assert not magic.gds_copy_lines(clean_gds_run["log"], magic.our_cells(clean_gds_run["mag"]))
+    planted = lf.load_damage("magic_log_line").apply(
+        clean_gds_run["log"], f"   Copying output for cell {CELL.name} from /elsewhere.gds",
+        "stdout", f"Cell {CELL.name} read")
+    monkeypatch.setattr(magic, "run_magic", lambda *a, **kw: planted)
+    with pytest.raises(ToolError, match="copied bytes from another GDS"):
+        magic.write_gds(clean_gds_run["mag"], CELL.name, tmp_path / "out.gds", tmp_path / "run")
+
+
+def test_the_kits_cells_are_copied_from_the_kits_gds_and_pass(clean_drc, tmp_path):
+    """The taps context's GDS: Magic copies the kit's tap cell from the kit's GDS; that line
+    names a kit cell and the write passes."""
+    ctx = Path(clean_drc["result"]["contexts"]["taps"])
+    magic.write_gds(ctx, ctx.stem, tmp_path / "ctx.gds", tmp_path / "run",
+                    search=[clean_drc["mag"].parent])
+    log = (tmp_path / "run" / "gds.log").read_text()
+    assert re.search(rf"Copying output for cell {SPEC['library']['tap_cell']} ", log)
