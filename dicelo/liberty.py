@@ -69,6 +69,7 @@ POWER_TABLES = ("rise_power", "fall_power")      # output rising, output falling
 TEMPLATE = "dicelo_delay_template"
 POWER_TEMPLATE = "dicelo_power_template"
 STATE_NODE = "IQ"        # the statetable's internal node and the internal pin that carries it
+PRINT_DIGITS = 7         # significant digits of every number the writer prints
 
 
 # --------------------------------------------------------------------------- units
@@ -292,7 +293,7 @@ def _rel(p: Path | str) -> str:
 def _n(x: float) -> str:
     if not math.isfinite(x):
         raise LibertyError(f"non-finite figure {x}")
-    return f"{x:.7g}"
+    return f"{x:.{PRINT_DIGITS}g}"
 
 
 def _row(xs) -> str:

@@ -436,8 +436,9 @@ def test_committed_file_is_complete(corner):
     assert c["cell_footprint"] == "dicelo_c2s"
     assert c["pins"]["Y"]["function"] is None
     assert len(c["leakage"]) == 6
+    # the mean as printed: equal to the printed states' mean within the print's rounding
     assert c["cell_leakage_power"] == pytest.approx(sum(c["leakage"].values()) / 6,
-                                                    rel=SPEC["liberty"]["index_match_rel"])
+                                                    rel=10 ** (1 - liberty.PRINT_DIGITS))
     rec = liberty.recorded_inputs(lib)[CELL]
     assert c["area"] == pytest.approx(rec["width_nm"] * SPEC["template"]["row_height_nm"] / 1e6)
     # the statetable gives next_state, and the energy tables follow the kit's convention: an
