@@ -28,3 +28,20 @@ and none has a switch for any of these damages. Each file's first lines say so.
 | mag_gds_copy_props.py | .mag copy | test_magic_drc | the GDS step (file check; Magic's "Copying output" line) |
 | magic_log_line.py | Magic log copy | test_magic_drc | the read check (a line about our cell) and the GDS step ("Copying output") |
 | gds_drop_layer.py | GDS copy | test_klayout_drc | the KLayout gate's layer check, naming the layer dropped |
+
+## What Magic 8.3.629 printed for the .mag garbles
+
+Runs of `load` on garbled copies of the generated cell (and of the kit's inv_1) in a scratch
+folder, 2026-12-17, the kit's magicrc, `-dnull -noconsole`; stdout / stderr as run() logs them:
+
+| garble | Magic printed | what Magic then held |
+|---|---|---|
+| blank line mid-file | stderr `Expected "use" line but saw: ` + the next line, `File <cell> contained format error`; stdout `Creating new cell` | as the top cell: an empty new cell; as a subcell: the shapes read before the line |
+| `xyz` mid-file | stderr `Expected "use" line but saw: xyz`, `File <cell> contained format error` | as for the blank line |
+| `rect 1 2 3` mid-file | nothing | every other shape (the line is skipped) |
+| cut short (no `<< end >>`), header only | stderr `File <cell> contained format error` | as for the blank line |
+| `<< end >>` only, empty file | stderr `First line in file must be "magic"; instead saw: ...`, `File <cell> contained format error` | an empty new cell |
+| header + `<< end >>` | only the zero-timestamp note | an empty cell |
+| unknown layer section | stderr `Unrecognized layer (type) name "foolayer"` | every shape but that section's |
+| no `magscale` | stdout `Scaled magic input cell <cell> geometry by factor of 2` | every shape at twice its size |
+| clean cell (ours and the kit's) | stderr `Mask-hint property number of values is not divisible by four.  Truncated.` (twice) and, for timestamp 0, `"<cell>" has a zero timestamp; ...` | the whole cell, MASKHINTS_* values as in the file |
