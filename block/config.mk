@@ -21,7 +21,7 @@ export ADDITIONAL_GDS  = $(DICELO_ROOT)/build/dicelo_hd__c2s_1/gds/dicelo_hd__c2
 
 # Keep the instantiated C-elements and inverters as they are (no swap, resize or removal).
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/pre_floorplan.tcl
-# Signal pins on the top and bottom edges, on met2 (see io_pins.tcl for why).
+# Signal pins on the top and bottom edges, on met2 (see io_pins.tcl).
 export PRE_IO_PLACEMENT_TCL = $(BLOCK_DIR)/io_pins.tcl
 
 # A small die: the sky130hd power grid's met4/met5 straps have a 27.1 um pitch.

@@ -12,6 +12,10 @@ set_timing_derate -late 1.05
 set_max_transition 1.5 [current_design]
 set_max_capacitance 0.1 [current_design]
 set_max_fanout 10 [current_design]
-# State-holding loops c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B are cut
-# at the inner acknowledge inverters, so no arc of a C-element is disabled.
-set_disable_timing [get_cells {i_2 i_3}]
+# State-holding loops c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B -> c_k.Y
+# (k = 1 .. n-1) are cut at the arc B->Y of c_k, where stage k+1's acknowledge enters
+# stage k. OpenSTA 3.1.0 breaks every loop on the netlist's structure whatever this
+# file says (block/README.md); on this netlist it breaks each at that same arc.
+# dicelo.sta fails unless the arcs OpenSTA reports as disabled are exactly these.
+# A->Y of every stage, B->Y of the last stage and every inverter stay timed.
+set_disable_timing -from B -to Y [get_cells {c_1 c_2}]

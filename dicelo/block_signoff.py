@@ -31,9 +31,11 @@ class SignoffError(RuntimeError):
 # Reference netlist for LVS
 # ---------------------------------------------------------------------------------------------
 
-def write_pg_verilog(odb: Path, run_dir: Path) -> Path:
-    """write_verilog -include_pwr_gnd from the routed database (one OpenROAD call). Physical
-    cells (taps, fillers) are kept: their supply pins are in the netlist."""
+def write_pg_verilog(odb: Path, run_dir: Path, spec: dict | None = None) -> Path:
+    """write_verilog -include_pwr_gnd from the routed database (one OpenROAD call, which
+    fails after [block] openroad_timeout_s). Physical cells (taps, fillers) are kept: their
+    supply pins are in the netlist."""
+    spec = spec or load_spec()
     odb = require_file(odb, "routed database")
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
@@ -43,7 +45,8 @@ def write_pg_verilog(odb: Path, run_dir: Path) -> Path:
     tcl = run_dir / "write_pg_verilog.tcl"
     tcl.write_text(f"read_db {odb.resolve()}\nwrite_verilog -include_pwr_gnd {out.resolve()}\n")
     run("write_pg_verilog", ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-                             tcl.name], run_dir, kind="openroad")
+                             tcl.name], run_dir, kind="openroad",
+        timeout=float(spec["block"]["openroad_timeout_s"]))
     return require_file(out, "power-aware netlist")
 
 
@@ -227,7 +230,7 @@ def lvs_gate(result: dict, run_dir: Path, spec: dict | None = None) -> dict:
     spec = spec or load_spec()
     run_dir = Path(run_dir)
     top = result["design"]
-    pg = write_pg_verilog(result["odb"], run_dir)
+    pg = write_pg_verilog(result["odb"], run_dir, spec)
     lay = magic.extract(result["gds"], top, run_dir / "extract", parasitics=False)
     # The block's top-level port order is defined nowhere (netgen matches pins by name and
     # dicelo.lvs checks the order): the reference takes the extraction's order, provided the

@@ -8,14 +8,18 @@ the disabled edges, worst setup and hold paths (JSON), limit violators, and for 
 C-element instance the delay calculation of its A->Y and B->Y arcs and a timed path through
 each arc that a constrained path crosses.
 
-OpenSTA 3.1.0 finds loops on the netlist's structure whatever the SDC disables, and then
-disables an arc of its own choosing on each loop. The session sets
-sta_dynamic_loop_breaking so that no arc is removed for that reason; the SDC's
-set_disable_timing is then the only cut, and the gate checks that it lies on every loop.
+OpenSTA 3.1.0 finds loops on the netlist's structure whatever the SDC disables (its
+levelizer does not look at set_disable_timing) and disables one arc of its own choosing on
+each loop (reason `loop` in report_disabled_edges). The SDC cuts each loop at an arc of a
+C-element (dicelo.flow.loop_cut_arcs); the gate requires the set of arcs OpenSTA reports as
+disabled, for any reason, to be exactly the set the SDC names, each of them with reason
+`constraint`. An arc OpenSTA disables that the SDC does not name, or an SDC cut that OpenSTA
+does not report, fails the step: a cut of OpenSTA's own choosing never passes unseen.
 
 `run_sta(...)` is the gate: it raises ToolError on a failed read (missing file, garbled or
-missing Liberty, a cell no Liberty defines), on a loop the SDC does not cut, on a missing arc
-or section, or on a limit from [block] missed; otherwise it returns the figures."""
+missing Liberty, a cell no Liberty defines), on disabled arcs that differ from the SDC's cut,
+on a loop the SDC does not cut, on a missing arc or section, on a time-out ([sta] timeout_s)
+or on a limit from [block] missed; otherwise it returns the figures."""
 from __future__ import annotations
 
 import json
@@ -28,8 +32,12 @@ from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file, run
 
 MARK = "DICELO-SECTION"
+# Fatal lines of a session. A reader's warning about a line of an input file (Liberty,
+# Verilog, SDC, SPEF: 'Warning NNNN: <file> line N, ...', e.g. 'table row has 3 input values
+# but 2 are required' for a garbled statetable) is fatal: what that line said was not read.
 STA_FATAL = [r"^Error", r"^\[ERROR", r"Creating black box", r"^Warning.* not found",
-             r"^Warning: .*line \d+, .*(syntax|unknown|not supported|undefined)"]
+             r"^Warning: .*line \d+, .*(syntax|unknown|not supported|undefined)",
+             r"^Warning \d+: .* line \d+,"]
 ARCS = ("A", "B")                          # C-element inputs, each with an arc to Y
 
 
@@ -85,7 +93,8 @@ def extract_spef(odb: Path, corner: str, run_dir: Path, spec: dict | None = None
                    f"extract_parasitics -ext_model_file {rules}\n"
                    f"write_spef {spef.resolve()}\n")
     run(f"rcx_{corner}", ["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-                          tcl.name], run_dir, kind="openroad")
+                          tcl.name], run_dir, kind="openroad",
+        timeout=float(spec["sta"]["rcx_timeout_s"]))
     require_file(spef, f"SPEF of corner {corner}")
     if "*D_NET" not in spef.read_text(errors="replace"):
         raise ToolError(f"{spef}: no *D_NET section")
@@ -98,14 +107,14 @@ def extract_spef(odb: Path, corner: str, run_dir: Path, spec: dict | None = None
 
 def timed_arcs(spec: dict | None = None) -> list[tuple[str, str]]:
     """(instance, input) of the C-element arcs that a constrained path crosses once the SDC's
-    cut is applied: A->Y of every stage; B->Y of a stage whose B comes from an inverter the
-    SDC leaves timed (only the last stage, fed from the ack input)."""
+    cut is applied: A->Y of every stage; B->Y of a stage whose B->Y the SDC leaves timed
+    (only the last stage, fed from the ack input)."""
     spec = spec or load_spec()
-    cut = set(flow.loop_cut_instances(spec))
+    cut = {(i, f) for i, f, _ in flow.loop_cut_arcs(spec)}
     out = []
-    for k, inst in enumerate(flow.c_instances(spec), start=1):
+    for inst in flow.c_instances(spec):
         out.append((inst, "A"))
-        if f"i_{k + 1}" not in cut:
+        if (inst, "B") not in cut:
             out.append((inst, "B"))
     return out
 
@@ -114,8 +123,7 @@ def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None
                spec: dict | None = None) -> str:
     spec = spec or load_spec()
     design = flow.block_cfg(spec)["design"]
-    lines = ["set sta_dynamic_loop_breaking 1",
-             "define_corners " + " ".join(corners)]
+    lines = ["define_corners " + " ".join(corners)]
     for c, ci in corners.items():
         for lib in ci["liberty"]:
             lines.append(f"read_liberty -corner {c} {Path(lib).resolve()}")
@@ -130,6 +138,12 @@ def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None
         lines.extend(cmds)
         lines.append(f'puts "{MARK} END {name}"')
 
+    cell = flow.cell_name(spec)
+    section("lib_pins",
+            "foreach lib [get_libs *] {",
+            f"  foreach p [get_lib_pins -quiet [get_name $lib]/{cell}/*] {{",
+            '    puts "[get_property $lib filename] [get_name $p] [get_property $p direction]"',
+            "  }", "}")
     section("loops", "check_setup -verbose -loops")
     section("disabled", "report_disabled_edges")
     timed = timed_arcs(spec)
@@ -152,14 +166,15 @@ def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None
     return "\n".join(lines) + "\n"
 
 
-def sta_run(script: str, run_dir: Path, name: str = "sta", timeout: float = 600) -> str:
-    """One `sta` session (one thread)."""
+def sta_run(script: str, run_dir: Path, name: str = "sta", spec: dict | None = None) -> str:
+    """One `sta` session (one thread); it fails after [sta] timeout_s."""
+    spec = spec or load_spec()
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / f"{name}.tcl"
     tcl.write_text(script)
     return run(name, ["sta", "-no_init", "-no_splash", "-threads", "1", "-exit", tcl.name],
-               run_dir, kind="sta", fatal=STA_FATAL, timeout=timeout)
+               run_dir, kind="sta", fatal=STA_FATAL, timeout=float(spec["sta"]["timeout_s"]))
 
 
 # ---------------------------------------------------------------------------------------------
@@ -219,31 +234,150 @@ def parse_loops(text: str) -> list[list[str]]:
     return loops
 
 
+# Reasons report_disabled_edges gives (OpenSTA 3.1.0, edge_disable_reason_verbose in
+# sta/tcl/Sta.tcl), joined by ", "; `constant` may be followed by a sense and pin values.
+DISABLE_REASONS = ("constraint", "constant", "cond_default", "loop",
+                   "timing_enable_preset_clear_arcs")
+
+
 def parse_disabled(text: str) -> list[tuple[str, str, str, str]]:
-    """report_disabled_edges: (instance or driver pin, from, to, reasons)."""
+    """report_disabled_edges: (instance, from, to, reasons) for an arc of a cell ('inst from
+    to [when: cond] reasons'), (driver pin, '', load pin, reasons) for a wire. A line without
+    a known reason, or with a head of another length, raises."""
     out = []
     for ln in text.splitlines():
         if not ln.strip():
             continue
-        parts = ln.split(None, 3)
-        if len(parts) < 3:
+        tok = ln.split()
+        k = next((i for i, w in enumerate(tok) if w.rstrip(",") in DISABLE_REASONS), None)
+        if k is None or k == 0:
             raise ToolError(f"disabled edges: unparsed line {ln!r}")
-        if len(parts) == 3:          # net edge: driver pin, load pin, reasons
-            parts = [parts[0], "", parts[1], parts[2]]
-        out.append(tuple(parts))
+        head, reasons = tok[:k], " ".join(tok[k:])
+        if "when:" in head:
+            w = head.index("when:")
+            head = head[:w] if w == 3 else head
+        if len(head) == 3:
+            out.append((head[0], head[1], head[2], reasons))
+        elif len(head) == 2:
+            out.append((head[0], "", head[1], reasons))
+        else:
+            raise ToolError(f"disabled edges: unparsed line {ln!r}")
     return out
 
 
-def check_loops_cut(loops: list[list[str]], cut: list[str]) -> None:
-    """Every loop must pass through an arc the SDC disables (input A to output Y of one of
-    the cut inverters)."""
+def disable_reasons(row: tuple[str, str, str, str]) -> set[str]:
+    """The reasons of one parse_disabled row: {'constraint', 'loop', ...}."""
+    return {r.split()[0] for r in row[3].split(",") if r.strip()}
+
+
+def disabled_vs_sdc(disabled: list[tuple[str, str, str, str]],
+                    sdc_arcs: set[tuple[str, str, str]]) -> list[str]:
+    """Differences between the arcs OpenSTA reports as disabled (any reason) and the arcs the
+    SDC disables: an arc disabled but not named by the SDC, an SDC arc not reported, an SDC
+    arc reported without the reason `constraint`. Empty when the two are one set."""
+    bad = []
+    seen = {}
+    for row in disabled:
+        arc = (row[0], row[1], row[2])
+        seen[arc] = disable_reasons(row)
+        if arc not in sdc_arcs:
+            bad.append(f"{flow.arc_name(arc) if row[1] else row[0] + ' -> ' + row[2]} "
+                       f"disabled by OpenSTA ({row[3]}) but not named by the SDC")
+    for arc in sorted(sdc_arcs):
+        if arc not in seen:
+            bad.append(f"SDC cut {flow.arc_name(arc)} not reported as disabled")
+        elif "constraint" not in seen[arc]:
+            bad.append(f"SDC cut {flow.arc_name(arc)} disabled only for {sorted(seen[arc])}")
+    return bad
+
+
+def check_loops_cut(loops: list[list[str]], cut: list[tuple[str, str, str]]) -> None:
+    """Every loop must pass through an arc the SDC disables (its input pin directly followed
+    by its output pin, on one instance)."""
     bad = []
     for lp in loops:
-        pins = set(lp)
-        if not any(f"{i}/A" in pins and f"{i}/Y" in pins for i in cut):
+        steps = set(zip(lp, lp[1:] + lp[:1]))
+        if not any((f"{i}/{f}", f"{i}/{t}") in steps for i, f, t in cut):
             bad.append(" -> ".join(lp))
     if bad:
         raise ToolError("loops not cut by the SDC's set_disable_timing: " + "; ".join(bad))
+
+
+def parse_lib_pins(text: str) -> dict[str, dict[str, str]]:
+    """The lib_pins section: Liberty file -> {pin: direction} of our cell as OpenSTA read it."""
+    out: dict[str, dict[str, str]] = {}
+    for ln in text.splitlines():
+        if not ln.strip():
+            continue
+        parts = ln.split()
+        if len(parts) != 3:
+            raise ToolError(f"lib_pins section: unparsed line {ln!r}")
+        out.setdefault(str(Path(parts[0]).resolve()), {})[parts[1]] = parts[2]
+    return out
+
+
+def _group(text: str, keyword: str, name: str) -> str | None:
+    """The text of the first `keyword ("name") { ... }` group (braces matched), or None."""
+    m = re.search(rf'\b{keyword}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
+    if not m:
+        return None
+    depth, i = 1, m.end()
+    while depth:
+        if i >= len(text):
+            raise ToolError(f"Liberty: {keyword} {name} group not closed")
+        depth += text[i] == "{"
+        depth -= text[i] == "}"
+        i += 1
+    return text[m.start():i]
+
+
+def liberty_internal_pins(text: str, cell: str) -> list[str] | None:
+    """Pins of `cell` that a Liberty file declares with direction internal (sorted), or None
+    when the file does not define the cell."""
+    body = _group(text, "cell", cell)
+    if body is None:
+        return None
+    out = []
+    for m in re.finditer(r'\bpin\s*\(\s*"?(\w+)"?\s*\)\s*\{', body):
+        pin = _group(body[m.start():], "pin", m.group(1))
+        if re.search(r'\bdirection\s*:\s*"?internal"?\s*;', pin):
+            out.append(m.group(1))
+    return sorted(out)
+
+
+def liberty_state_nodes(text: str, cell: str) -> list[str]:
+    """Internal nodes named by the statetable of `cell` (its second list), sorted; [] when the
+    cell has no statetable."""
+    body = _group(text, "cell", cell) or ""
+    m = re.search(r'\bstatetable\s*\(\s*"([^"]*)"\s*,\s*"([^"]*)"\s*\)', body)
+    return sorted(m.group(2).split()) if m else []
+
+
+def state_pins(lib_pins: dict[str, dict[str, str]], corners: dict, cell: str) -> dict[str, list[str]]:
+    """Per corner, the internal pins OpenSTA reports for our cell in the corner's Liberty
+    files that define it; each must equal the pins the file declares internal. A corner whose
+    files define the cell nowhere, or a file OpenSTA shows without the cell, raises."""
+    out: dict[str, list[str]] = {}
+    for c, ci in corners.items():
+        got: list[str] = []
+        found = False
+        for lib in ci["liberty"]:
+            want = liberty_internal_pins(Path(lib).read_text(errors="replace"), cell)
+            if want is None:
+                continue
+            found = True
+            pins = lib_pins.get(str(Path(lib).resolve()))
+            if not pins:
+                raise ToolError(f"{c}: OpenSTA shows no pin of {cell} from {lib}")
+            seen = sorted(p for p, d in pins.items() if d == "internal")
+            if seen != want:
+                raise ToolError(f"{c}: {lib} declares internal pins {want} of {cell}, "
+                                f"OpenSTA reports {seen}")
+            got += seen
+        if not found:
+            raise ToolError(f"{c}: no Liberty file of the corner defines {cell}")
+        out[c] = sorted(got)
+    return out
 
 
 def parse_checks_json(text: str, what: str) -> list[dict]:
@@ -339,6 +473,18 @@ def parse_dcalc(text: str, frm: str, to: str = "Y") -> dict:
     return res
 
 
+def pvt_mismatch(dcalc: dict, corner: dict, spec: dict | None = None) -> str | None:
+    """The arc's PVT (report_dcalc's V and T) against the corner's vdd and temp_c, each within
+    [sta] pvt_abs; a message when either differs, else None."""
+    spec = spec or load_spec()
+    tol = float(spec["sta"]["pvt_abs"])
+    if abs(dcalc["vdd"] - float(corner["vdd"])) > tol \
+            or abs(dcalc["temp"] - float(corner["temp_c"])) > tol:
+        return (f"Liberty of V={dcalc['vdd']} T={dcalc['temp']}, "
+                f"corner is V={corner['vdd']} T={corner['temp_c']}")
+    return None
+
+
 def check_through(checks: list[dict], inst: str, pin: str, cell: str, what: str) -> float:
     """A reported path must cross inst/pin then inst/Y of `cell`; returns its slack (ns)."""
     for c in checks:
@@ -368,8 +514,28 @@ def judge_corners(figures: dict[str, dict], spec: dict | None = None) -> list[st
     return fails
 
 
-def evaluate(log: str, corners: dict, spec: dict | None = None) -> dict:
-    """Apply the gate to one session's log. Raises on any miss; returns the figures."""
+def check_cut(sections: dict[str, str], sdc_text: str) -> dict:
+    """The loop-cut part of the gate on a session's sections: the arcs OpenSTA reports as
+    disabled (any reason) must be exactly the arcs `sdc_text` disables, and every loop it
+    lists must hold one of them. Raises on a miss; returns 'loops' (count), 'disabled' (rows)
+    and 'sta_loop_edges' (the rows with reason loop)."""
+    for name in ("disabled", "loops"):
+        if name not in sections:
+            raise ToolError(f"STA log: missing section {name!r}")
+    sdc_arcs = flow.sdc_disabled_arcs(sdc_text)
+    disabled = parse_disabled(sections["disabled"])
+    bad = disabled_vs_sdc(disabled, sdc_arcs)
+    if bad:
+        raise ToolError("arcs OpenSTA disables differ from the SDC's cut: " + "; ".join(bad))
+    loops = parse_loops(sections["loops"])
+    check_loops_cut(loops, sorted(sdc_arcs))
+    return {"loops": len(loops), "disabled": disabled,
+            "sta_loop_edges": [d for d in disabled if "loop" in disable_reasons(d)]}
+
+
+def evaluate(log: str, corners: dict, sdc_text: str, spec: dict | None = None) -> dict:
+    """Apply the gate to one session's log, `sdc_text` being the SDC that session read.
+    Raises on any miss; returns the figures."""
     spec = spec or load_spec()
     cell = flow.cell_name(spec)
     sec = split_sections(log)
@@ -379,20 +545,9 @@ def evaluate(log: str, corners: dict, spec: dict | None = None) -> dict:
             raise ToolError(f"STA log: missing section {name!r}")
         return sec[name]
 
-    cut = flow.loop_cut_instances(spec)
-    loops = parse_loops(get("loops"))
-    check_loops_cut(loops, cut)
-    disabled = parse_disabled(get("disabled"))
-    constrained = {d[0] for d in disabled if "constraint" in d[3]}
-    missing_cut = [i for i in cut if i not in constrained]
-    if missing_cut:
-        raise ToolError(f"SDC cut not applied to {missing_cut} (report_disabled_edges)")
-    wrong = [d for d in disabled if "constraint" in d[3] and d[0] not in cut]
-    if wrong:
-        raise ToolError(f"arcs disabled by the SDC that are no loop cut: {wrong}")
-
-    res: dict = {"loops": len(loops), "sta_loop_edges": [d for d in disabled if "loop" in d[3]],
-                 "corners": {}}
+    res: dict = check_cut(sec, sdc_text)
+    res.update({"state_pins": state_pins(parse_lib_pins(get("lib_pins")), corners, cell),
+                "corners": {}})
     fails = []
     for c in corners:
         corner = spec["corners"][c]
@@ -405,10 +560,9 @@ def evaluate(log: str, corners: dict, spec: dict | None = None) -> dict:
                 d = parse_dcalc(get(f"dcalc {c} {inst} {a}"), a)
                 if d["sense"] != "positive_unate":
                     fails.append(f"{c} {inst} {a}->Y: arc sense {d['sense']}")
-                if abs(d["vdd"] - float(corner["vdd"])) > 1e-6 \
-                        or abs(d["temp"] - float(corner["temp_c"])) > 1e-6:
-                    fails.append(f"{c} {inst} {a}->Y: Liberty of V={d['vdd']} T={d['temp']}, "
-                                 f"corner is V={corner['vdd']} T={corner['temp_c']}")
+                bad_pvt = pvt_mismatch(d, corner, spec)
+                if bad_pvt:
+                    fails.append(f"{c} {inst} {a}->Y: {bad_pvt}")
                 arcs[f"{inst} {a}->Y"] = d
         through = {}
         for inst, a in timed_arcs(spec):
@@ -447,7 +601,7 @@ def run_sta(netlist: Path, run_dir: Path, sdc: Path | None = None, odb: Path | N
         for lib in ci["liberty"]:
             require_file(lib, f"Liberty of corner {c}")
     spef = {c: extract_spef(odb, c, run_dir, spec) for c in corners} if odb else None
-    log = sta_run(sta_script(netlist, sdc, corners, spef, spec), run_dir)
-    res = evaluate(log, corners, spec)
+    log = sta_run(sta_script(netlist, sdc, corners, spef, spec), run_dir, spec=spec)
+    res = evaluate(log, corners, sdc.read_text(), spec)
     res.update({"spef": spef, "log": run_dir / "sta.log", "wall_s": time.monotonic() - t0})
     return res

@@ -58,7 +58,9 @@ def test_sdc_values_read_back_equal_spec():
     assert float(f["set_max_transition"][0]) == s["max_transition_ns"]
     assert float(f["set_max_capacitance"][0]) == s["max_capacitance_pf"]
     assert float(f["set_max_fanout"][0]) == s["max_fanout"]
-    assert sorted(f["set_disable_timing"][0].split()) == sorted(flow.loop_cut_instances(SPEC))
+    frm, to, cells = f["set_disable_timing"]
+    assert sorted((i, frm, to) for i in cells.split()) == sorted(flow.loop_cut_arcs(SPEC))
+    assert flow.sdc_disabled_arcs(SDC_TEXT) == set(flow.loop_cut_arcs(SPEC))
 
 
 @pytest.mark.parametrize("pattern,key", NUMERIC, ids=[k for _, k in NUMERIC])
@@ -79,6 +81,20 @@ def test_planted_sdc_off_by_small_step_fails_each_side():
             assert flow.sdc_mismatches(off, SPEC), (key, d)
 
 
+@pytest.mark.parametrize("key,pat", [("clock_period_ns", NUMERIC[0][0]),
+                                     ("derate_late", NUMERIC[6][0])])
+def test_sdc_value_tolerance_inside_and_past_each_side(key, pat):
+    # [sdc] value_rel: within it the SDC agrees, twice it (either side) it does not
+    want, rel = SPEC["sdc"][key], SPEC["sdc"]["value_rel"]
+    scale = max(1.0, abs(want))
+    for sign in (-1, 1):
+        inside = planted(pat, repr(want + sign * 0.5 * rel * scale))
+        assert flow.sdc_mismatches(inside, SPEC) == [], (key, sign)
+        past = planted(pat, repr(want + sign * 2 * rel * scale))
+        bad = flow.sdc_mismatches(past, SPEC)
+        assert len(bad) == 1 and bad[0].startswith(key), (key, sign, bad)
+
+
 def test_planted_sdc_wrong_clock_name_fails():
     off = SDC_TEXT.replace(f"-clock {SPEC['sdc']['virtual_clock']} [all_outputs]",
                            "-clock other [all_outputs]")
@@ -86,18 +102,43 @@ def test_planted_sdc_wrong_clock_name_fails():
     assert any("clock other" in b for b in flow.sdc_mismatches(off, SPEC))
 
 
+CUT_INSTS = [i for i, _, _ in flow.loop_cut_arcs(SPEC)]
+
+
 def test_planted_sdc_loop_cut_missing_one_instance_fails():
-    cut = flow.loop_cut_instances(SPEC)
-    off = SDC_TEXT.replace("{" + " ".join(cut) + "}", "{" + " ".join(cut[1:]) + "}")
+    off = SDC_TEXT.replace("{" + " ".join(CUT_INSTS) + "}", "{" + " ".join(CUT_INSTS[1:]) + "}")
     assert off != SDC_TEXT
     assert any("set_disable_timing" in b for b in flow.sdc_mismatches(off, SPEC))
 
 
 def test_planted_sdc_extra_cut_instance_fails():
-    cut = flow.loop_cut_instances(SPEC)
-    last = flow.inv_instances(SPEC)[-1]
-    off = SDC_TEXT.replace("{" + " ".join(cut) + "}", "{" + " ".join(cut + [last]) + "}")
+    last = flow.c_instances(SPEC)[-1]
+    off = SDC_TEXT.replace("{" + " ".join(CUT_INSTS) + "}", "{" + " ".join(CUT_INSTS + [last]) + "}")
+    assert off != SDC_TEXT
     assert any("set_disable_timing" in b for b in flow.sdc_mismatches(off, SPEC))
+
+
+def test_planted_sdc_cut_on_other_pins_fails():
+    # Deliberate test damage: the cut moved to the C-elements' A->Y arcs.
+    frm, to = flow.LOOP_CUT_PINS
+    off = SDC_TEXT.replace(f"-from {frm} -to {to}", f"-from A -to {to}")
+    assert off != SDC_TEXT
+    bad = flow.sdc_mismatches(off, SPEC)
+    assert len(bad) == 1 and bad[0].startswith("set_disable_timing"), bad
+
+
+def test_sdc_disabled_arcs_reads_none_or_several_lines():
+    no_cut = "\n".join(ln for ln in SDC_TEXT.splitlines() if not ln.startswith("set_disable_timing"))
+    assert flow.sdc_disabled_arcs(no_cut) == set()
+    two = no_cut + "\nset_disable_timing -from A -to Y [get_cells {i_2}]\n" \
+        "set_disable_timing -from B -to Y [get_cells {c_1 c_2}]\n"
+    assert flow.sdc_disabled_arcs(two) == {("i_2", "A", "Y"), ("c_1", "B", "Y"), ("c_2", "B", "Y")}
+
+
+def test_sdc_disable_line_of_another_form_fails():
+    # Deliberate test damage: a whole-cell set_disable_timing (what it disables is not read).
+    with pytest.raises(ToolError, match="not understood"):
+        flow.sdc_disabled_arcs(SDC_TEXT + "set_disable_timing [get_cells {i_2}]\n")
 
 
 def test_sdc_missing_command_fails():
@@ -134,29 +175,33 @@ def test_loop_cut_breaks_every_loop_of_the_source():
     v = flow.verilog_path(SPEC).read_text()
     cycles = flow.find_cycles(flow.arc_graph(v, SPEC))
     assert len(cycles) == SPEC["block"]["stages"] - 1
-    assert flow.loop_cut_problems(v, flow.loop_cut_instances(SPEC), SPEC) == []
+    assert flow.loop_cut_problems(v, flow.loop_cut_arcs(SPEC), SPEC) == []
+    # each loop holds exactly one cut arc
+    cut = set(flow.loop_cut_arcs(SPEC))
+    assert all(len(set(c) & cut) == 1 for c in cycles)
 
 
-def test_loop_cut_missing_one_inverter_leaves_one_loop():
+def test_loop_cut_missing_one_arc_leaves_one_loop():
     v = flow.verilog_path(SPEC).read_text()
-    cut = flow.loop_cut_instances(SPEC)
+    cut = flow.loop_cut_arcs(SPEC)
     for drop in cut:
-        bad = flow.loop_cut_problems(v, [i for i in cut if i != drop], SPEC)
-        assert len(bad) == 1 and bad[0].startswith("loop not cut") and drop in bad[0]
+        bad = flow.loop_cut_problems(v, [a for a in cut if a != drop], SPEC)
+        assert len(bad) == 1 and bad[0].startswith("loop not cut"), bad
+        assert flow.arc_name(drop) in bad[0]
 
 
-def test_loop_cut_with_instance_on_no_loop_fails():
+def test_loop_cut_with_arc_on_no_loop_fails():
     v = flow.verilog_path(SPEC).read_text()
-    cut = flow.loop_cut_instances(SPEC) + [flow.inv_instances(SPEC)[-1]]
-    assert flow.loop_cut_problems(v, cut, SPEC) == [
-        f"cut instance {flow.inv_instances(SPEC)[-1]} is on no loop"]
+    last = (flow.c_instances(SPEC)[-1], *flow.LOOP_CUT_PINS)      # B->Y from the ack input
+    cut = flow.loop_cut_arcs(SPEC) + [last]
+    assert flow.loop_cut_problems(v, cut, SPEC) == [f"cut arc {flow.arc_name(last)} is on no loop"]
 
 
 def test_longer_pipeline_generates_matching_cut():
     spec = copy.deepcopy(SPEC)
     spec["block"]["stages"] = 5
     v = flow.verilog_text(spec)
-    assert flow.loop_cut_problems(v, flow.loop_cut_instances(spec), spec) == []
+    assert flow.loop_cut_problems(v, flow.loop_cut_arcs(spec), spec) == []
     assert flow.sdc_mismatches(flow.sdc_text(spec), spec) == []
     assert len(flow.find_cycles(flow.arc_graph(v, spec))) == 4
 

@@ -80,6 +80,35 @@ def test_antenna_count():
         flow.parse_antenna_log("[INFO DRT-0198] Complete detail routing.\n")
 
 
+# The flow's two judged values, each on unequal inputs in both orders.
+
+ROUTE_TWO = """\
+[INFO DRT-0195] Start 0th optimization iteration.
+[INFO DRT-0199]   Number of violations = 2.
+[INFO DRT-0198] Complete detail routing.
+[INFO ANT-0002] Found 0 net violations.
+"""
+
+
+def test_route_drc_count_is_the_greater_of_report_and_log_in_both_orders():
+    two = (CASES / "route_drc_two.rpt").read_text()
+    one = "\n".join(two.splitlines()[:3]) + "\n"          # the report's first violation only
+    assert flow.parse_route_drc_report(one) == 1
+    assert flow.parse_route_log(ROUTE_BAD) == 1 and flow.parse_route_log(ROUTE_TWO) == 2
+    assert flow.route_drc_count(two, ROUTE_BAD) == 2       # report 2, log 1
+    assert flow.route_drc_count(one, ROUTE_TWO) == 2       # report 1, log 2
+
+
+ANT_THEN = "[INFO DRT-0198] Complete detail routing.\n[INFO ANT-0002] Found {} net violations.\n" \
+           "[INFO ANT-0001] Found {} pin violations.\n"
+
+
+def test_antenna_count_is_the_last_check_in_both_orders():
+    # two checks in one log (as when the flow repairs antennas and checks again)
+    assert flow.parse_antenna_log(ANT_THEN.format(3, 3) + ANT_THEN.format(1, 1)) == 1
+    assert flow.parse_antenna_log(ANT_THEN.format(1, 1) + ANT_THEN.format(3, 3)) == 3
+
+
 def test_unrouted_count():
     assert flow.parse_unrouted(ROUTE_OK) == 0
     assert flow.parse_unrouted("[ERROR] Design has unrouted nets.\n") == 1
@@ -98,6 +127,33 @@ def test_route_count_missing_fails():
     counts = {k: 0 for k in flow.ROUTE_LIMITS}
     del counts["antenna_violations"]
     assert flow.judge_route(counts, SPEC) == ["antenna_violations: not counted"]
+
+
+def _stand_in_flow_home(tmp_path: Path, seconds: float) -> Path:
+    """A stand-in for $FLOW_HOME whose Makefile's `finish` only sleeps (written here, not
+    the flow): it times the flow call's time-out without running the flow."""
+    home = tmp_path / "stand_in_flow"
+    home.mkdir()
+    (home / "Makefile").write_text(f"finish:\n\tsleep {seconds}\n")
+    return home
+
+
+def test_flow_timeout_from_spec(tmp_path, monkeypatch):
+    spec = dict(SPEC, block=dict(LIM))
+    monkeypatch.setenv("FLOW_HOME", str(_stand_in_flow_home(tmp_path, 1)))
+    spec["block"]["flow_timeout_s"] = 0.3                     # shorter than the call: fails
+    with pytest.raises(ToolError, match="timed out after 0.3 s"):
+        flow.make_flow(1, tmp_path / "w1", spec)
+    spec["block"]["flow_timeout_s"] = 30                      # longer: the call returns
+    flow.make_flow(1, tmp_path / "w2", spec)
+
+
+def test_write_pg_verilog_timeout_from_spec(tmp_path):
+    spec = dict(SPEC, block=dict(LIM, openroad_timeout_s=0.05))   # OpenROAD takes longer to start
+    odb = tmp_path / "stand_in.odb"
+    odb.write_text("stand-in: the run is stopped by its time-out\n")
+    with pytest.raises(ToolError, match="timed out"):
+        bs.write_pg_verilog(odb, tmp_path, spec)
 
 
 def test_flow_outputs_missing_fail(tmp_path):
@@ -264,6 +320,10 @@ def test_signoff_passes(signed):
     assert set(s["spef"]) == set(SPEC["corners"])
     for c in SPEC["corners"]:
         assert s["corners"][c]["setup_slack_ns"] >= LIM["sta_setup_slack_min_ns"]
+        assert s["corners"][c]["hold_slack_ns"] >= LIM["sta_hold_slack_min_ns"]
+    # the arcs OpenSTA disables on the routed block are the SDC's cut, no more
+    assert {d[:3] for d in s["disabled"]} == set(flow.loop_cut_arcs(SPEC))
+    assert set(s["state_pins"]) == set(SPEC["corners"])
     assert signed["wall_s"] > 0
 
 

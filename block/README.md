@@ -18,21 +18,49 @@ The generated files are checked against the spec by tests/test_block_sdc.py and 
 
 ## Loops
 
-Each pair of neighbouring stages forms a loop `c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B`.
-The SDC cuts every such loop at the inner inverters (`i_2 .. i_n`) with `set_disable_timing`,
-so all arcs of every C-element stay in the timing graph. OpenSTA 3.1.0 still reports the loops
-(it finds them on the netlist's structure, whatever the SDC disables) and would disable an arc
-of its own choosing on each; dicelo.sta sets `sta_dynamic_loop_breaking` so that the SDC's cut
-is the only one, and checks that it lies on every loop OpenSTA lists.
+Each pair of neighbouring stages forms a loop
+`c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B -> c_k.Y` (k = 1 .. n-1).
+
+OpenSTA 3.1.0 levels its timing graph on the netlist's structure: its levelizer does not read
+`set_disable_timing`, so it finds these loops whatever the SDC disables and disables one arc
+on each (reason `loop` in `report_disabled_edges`). With an SDC that cut the loops at the inner
+inverters (`set_disable_timing [get_cells {i_2 i_3}]`) a session of dicelo.sta's script on
+this netlist (2026-12-17 15:12 UTC, commit 73c2a8d, committed Liberty files) reported
+`i_2 A Y constraint`, `i_3 A Y constraint` and also `c_1 B Y loop`, `c_2 B Y loop`: two cuts
+per loop, one of them named nowhere (its disabled-edge section is kept in
+tests/test_sta.py::test_cut_at_the_inverters_fails).
+
+The SDC therefore cuts each loop at the arc `B -> Y` of `c_k` (k = 1 .. n-1), where stage
+k+1's acknowledge enters stage k:
+`set_disable_timing -from B -to Y [get_cells {c_1 c_2}]`. On the source netlist
+(tests/test_sta.py::test_real_run_disables_exactly_the_sdc_cut) OpenSTA then reports exactly
+`c_1 B Y constraint, loop` and `c_2 B Y constraint, loop`: its own loop breaking lands on the
+arcs the SDC names. So it did on the routed block (dicelo.flow.run_block and
+dicelo.block_signoff.signoff_block into build/S_block, 2026-12-17 15:19 UTC, 2 cores). dicelo.sta fails the STA step unless the arcs OpenSTA reports as disabled,
+for any reason, are exactly the arcs the SDC names, each with reason `constraint`; an SDC
+without the cut fails it (OpenSTA's `loop` edges are then named by nothing).
+
+What stays timed: `A -> Y` of every stage, `B -> Y` of the last stage (from `ain` through
+`i_(n+1)`), and every inverter. A path through `i_2 .. i_n` ends at a cut arc, so no
+constrained path crosses those inverters; the STA step checks a timed path through every
+C-element arc that a constrained path crosses (`dicelo.sta.timed_arcs`).
+
+The same session lists our cell's pins from each corner's Liberty as OpenSTA read them; the
+internal pins it reports (the state pin of the Liberty's `statetable`) must be those the file
+declares, at every corner.
 
 ## Pins
 
 The flow writes top-level pin shapes on the pin datatype only (no drawn metal under them).
-In a trial run of this configuration with the flow's default pin placement (on a kit-cells-only
-variant of the netlist, in build/, made before our cell's views existed), a pin on a side edge
-was on met3 and the router's short drawn met3 stub there was below met3's minimum area: the kit's KLayout deck
-reported `m3.6` (Magic's full-style DRC reported no error on the same GDS). `io_pins.tcl` puts all
-signal pins on the top and bottom edges, on met2.
+`io_pins.tcl` puts all signal pins on the top and bottom edges, where the flow places them on
+met2: `rin` and `aout` at the bottom, `rout` and `ain` at the top.
+
+An earlier note here said that a met3 pin on a side edge failed the kit's KLayout deck (`m3.6`,
+met3 area); it named no run. A run of this configuration with the flow's default pin placement
+instead (`PRE_IO_PLACEMENT_TCL=` on make's command line; build/S_pins, 2026-12-17 15:20 UTC, commit
+1a1ea81 with this change's files uncommitted) put `rin` and `aout` on met3 at the left edge, and the kit's
+deck (feol, beol, offgrid: 236 rules, via dicelo.klayout_drc) reported no item on its GDS. The
+pin placement of `io_pins.tcl` is kept as the block's choice, not as a fix for a rule.
 
 ## Running
 
