@@ -19,8 +19,10 @@ Main bench (`characterise`): per corner three ngspice sessions, each in its own 
   power delivered by all of the instance's sources (supply and inputs).
 
 Independent bench (`independent_bench`, further down): written separately, with PULSE
-sources, its own event order and ngspice `meas` in the control block; used only to check
-the Liberty tables (`compare_independent`).
+sources, its own decks and sessions, and every figure measured by ngspice `meas` in the
+control block, at every point of the same axes (its input events in the main bench's order,
+see there); it checks every entry of the Liberty tables (`compare_independent`) and the
+report's figures (dicelo.compare_ref.compare_independent_figures).
 
 All figures are kept in SI units (s, F, W, J); dicelo.liberty converts to Liberty units.
 """
@@ -39,7 +41,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, paths
-from .liberty import units, within
+from .liberty import TABLES as TIME_TABLES, internal_energy, units, within
 from .ngspice import corner_header, simulate
 from .spec import Cell, load_cell, load_spec
 from .tools import ToolError, require_file
@@ -182,6 +184,7 @@ class Bench:
     t0: float                     # s, first event
     max_step: float               # s
     settle: float                 # fraction of vdd
+    hold: float                   # fraction of vdd a held output must not cross
     leak_options: str
 
     def ramp(self, slew: float) -> float:
@@ -206,7 +209,7 @@ def bench_settings(corner: str, spec: dict | None = None) -> Bench:
                  delay_th=lib["delay_threshold_pct"] / 100,
                  period=ch["event_period_ns"] * 1e-9, t0=ch["first_event_ns"] * 1e-9,
                  max_step=ch["tran_max_step_ns"] * 1e-9, settle=ch["settle_pct"] / 100,
-                 leak_options=ch["leakage_options"])
+                 hold=float(ch["hold_threshold_frac"]), leak_options=ch["leakage_options"])
 
 
 def time_unit_s(unit: str) -> float:
@@ -299,8 +302,10 @@ def _check_level(t, y, at: float, high: bool, b: Bench, what: str) -> None:
 
 
 def _check_hold(t, y, t_from: float, t_to: float, high: bool, b: Bench, what: str) -> None:
+    """A held output must stay on its side of [charlib] hold_threshold_frac x VDD."""
     sel = (t >= t_from) & (t <= t_to)
-    bad = (y[sel] < b.vdd / 2) if high else (y[sel] > b.vdd / 2)
+    level = b.hold * b.vdd
+    bad = (y[sel] < level) if high else (y[sel] > level)
     if bad.any():
         raise CharError(f"{what}: output left its held level between {t_from:g} and {t_to:g} s")
 
@@ -512,10 +517,22 @@ def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corn
 
 
 # --------------------------------------------------------------------------- independent bench
-# Written apart from the main bench above: one instance per arc, PULSE sources with the
-# events in another order for each instance, the middle slew and load only, and every figure
-# measured by ngspice `meas` in the control block (read from the log); leakage from the
-# current into each instance's own ground source, after a DC sweep of a dummy source.
+# Written apart from the main bench above: PULSE sources, its own decks and sessions, and
+# every figure measured by ngspice `meas` in the control block (read from the log);
+# leakage from the current into each instance's own ground source, after a DC sweep of a
+# dummy source.  Every (slew, load) point of the spec's [liberty] axes, both arcs: one
+# instance per arc and point with its own sources; one ngspice session per switching input
+# and one for leakage, each in its own run folder.  The input events come in the main bench's
+# order (the holding input rises, the switching one rises, the holding one falls, the
+# switching one falls), so both benches see the same history before each arc.  An order
+# that started from A = B = 1 put the kit maj3's B->X middle-entry delays up to 1.23 % away
+# from the main bench's (the charge left on its internal nodes differs), while every delay
+# and transition entry of our cell stayed within 0.003 % of the committed Liberty (runs of
+# 2026-12-17 on commit e1ffa54 plus this change).
+
+POWER_TABLES = {"rise_power": "energy_rise", "fall_power": "energy_fall"}   # Liberty -> bench
+BENCH_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
+                "energy_rise", "energy_fall")
 
 
 def _indep_line(dut: Dut, ports: list[str], inst: str, conn: dict[str, str]) -> str:
@@ -531,24 +548,47 @@ def _indep_line(dut: Dut, ports: list[str], inst: str, conn: dict[str, str]) -> 
 _MEAS = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def independent_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
-    """Deck and the names of its `meas` results."""
+def independent_points(b: Bench, which: str = "all") -> list[tuple[int, int]]:
+    """(slew index, load index) points the independent bench runs: every point of the
+    spec's axes ('all') or the middle one only ('middle', for the report's figures)."""
+    if which == "all":
+        return [(i, j) for i in range(len(b.slews)) for j in range(len(b.loads))]
+    if which == "middle":
+        return [b.mid]
+    raise CharError(f"independent bench points {which!r}: 'all' or 'middle'")
+
+
+def _itag(pin: str, i: int, j: int) -> str:
+    return f"{pin.lower()}{i}{j}"
+
+
+# measures of one instance (switching input, point); their names end in _<tag>
+ARC_MEASURES = ("y0", "y1", "y2", "y3", "y4", "hmax", "hmin", "d_rise", "d_fall", "t_rise",
+                "t_fall", "qs_r", "qs_f", "qh_r", "qh_f", "qd_r", "qd_f")
+
+
+def independent_deck(dut: Dut, b: Bench, sw: int,
+                     points: list[tuple[int, int]]) -> tuple[str, list[str]]:
+    """Deck for the arcs of input `sw` (0 or 1) at `points`, and the names of its `meas`
+    results.  Event order in each instance (T = [charlib] event_period_ns): both inputs at 0
+    from the start (output 0); the holding input rises at T (output holds 0), the switching
+    input rises at 2T (output rises), the holding input falls at 3T (output holds 1), the
+    switching input falls at 4T (output falls); stop at 5T."""
     ports = subckt_ports(dut.netlist, dut.subckt)
-    i, j = b.mid
-    slew, load, v = b.slews[i], b.loads[j], b.vdd
-    tr = slew / (b.upper - b.lower)          # PULSE rise/fall time for that 20-80 % slew
-    T = b.period
+    v, T = b.vdd, b.period
     stop = 5 * T
-    out = [f"* dicelo.charlib independent bench: {dut.subckt}, corner {b.corner}",
+    s_pin, h_pin = dut.inputs[sw], dut.inputs[1 - sw]
+    out = [f"* dicelo.charlib independent bench: {dut.subckt}, arcs {s_pin}->{dut.output}, "
+           f"corner {b.corner}",
            corner_header(b.corner).rstrip(),
            f".include {Path(dut.netlist).resolve()}"]
-    names = []
     ctl = [f"tran {_fmt(b.max_step)} {_fmt(stop)} 0 {_fmt(b.max_step)}"]
-    mid, lo, hi = b.delay_th * v, b.lower * v, b.upper * v
-    for sw, hold in ((1, 0), (0, 1)):                # switching input index, holding input index
-        s_pin, h_pin = dut.inputs[sw], dut.inputs[hold]
-        tag = s_pin.lower()
-        # the holding input rises at T and falls at 3T; the switching one at 2T and 4T
+    names: list[str] = []
+    mid, lo, hi, hold = b.delay_th * v, b.lower * v, b.upper * v, b.hold * v
+    for i, j in points:
+        tag = _itag(s_pin, i, j)
+        tr = b.ramp(b.slews[i])                  # PULSE edge time for that 20-80 % slew
+        # PULSE(V1 V2 TD TR TF PW PER) from 0: up at TD, back down 2T later
         pulse_h = f"PULSE(0 {_fmt(v)} {_fmt(T)} {_fmt(tr)} {_fmt(tr)} {_fmt(2 * T - tr)} {_fmt(10 * T)})"
         pulse_s = f"PULSE(0 {_fmt(v)} {_fmt(2 * T)} {_fmt(tr)} {_fmt(tr)} {_fmt(2 * T - tr)} {_fmt(10 * T)})"
         conn = {s_pin: f"s_{tag}", h_pin: f"h_{tag}", dut.output: f"o_{tag}",
@@ -559,28 +599,40 @@ def independent_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
                 f"VS_{tag} s_{tag} 0 {pulse_s}",
                 f"VH_{tag} h_{tag} 0 {pulse_h}",
                 _indep_line(dut, ports, f"i_{tag}", conn),
-                f"CL_{tag} o_{tag} 0 {_fmt(load)}"]
+                f"CL_{tag} o_{tag} 0 {_fmt(b.loads[j])}"]
+        o = f"v(o_{tag})"
         ctl += [
-            f"meas tran d_rise_{tag} trig v(s_{tag}) val={_fmt(mid)} rise=1 targ v(o_{tag}) val={_fmt(mid)} rise=1",
-            f"meas tran d_fall_{tag} trig v(s_{tag}) val={_fmt(mid)} fall=1 targ v(o_{tag}) val={_fmt(mid)} fall=1",
-            f"meas tran t_rise_{tag} trig v(o_{tag}) val={_fmt(lo)} rise=1 targ v(o_{tag}) val={_fmt(hi)} rise=1",
-            f"meas tran t_fall_{tag} trig v(o_{tag}) val={_fmt(hi)} fall=1 targ v(o_{tag}) val={_fmt(lo)} fall=1",
-            # output level after each event, to prove the sequence did what it should
-            f"meas tran y1_{tag} find v(o_{tag}) at={_fmt(2 * T - T / 20)}",
-            f"meas tran y2_{tag} find v(o_{tag}) at={_fmt(3 * T - T / 20)}",
-            f"meas tran y3_{tag} find v(o_{tag}) at={_fmt(4 * T - T / 20)}",
-            f"meas tran y4_{tag} find v(o_{tag}) at={_fmt(5 * T - T / 20)}",
+            # output level before the first event and at the end of each event window
+            *(f"meas tran y{k}_{tag} find {o} at={_fmt((k + 1) * T - T / 20)}" for k in range(5)),
+            # held levels: 0 from T to 2T, 1 from 3T to 4T
+            f"meas tran hmax_{tag} max {o} from={_fmt(T)} to={_fmt(2 * T)}",
+            f"meas tran hmin_{tag} min {o} from={_fmt(3 * T)} to={_fmt(4 * T)}",
+            f"meas tran d_rise_{tag} trig v(s_{tag}) val={_fmt(mid)} rise=1 targ {o} val={_fmt(mid)} rise=1",
+            f"meas tran d_fall_{tag} trig v(s_{tag}) val={_fmt(mid)} fall=1 targ {o} val={_fmt(mid)} fall=1",
+            f"meas tran t_rise_{tag} trig {o} val={_fmt(lo)} rise=1 targ {o} val={_fmt(hi)} rise=1",
+            f"meas tran t_fall_{tag} trig {o} val={_fmt(hi)} fall=1 targ {o} val={_fmt(lo)} fall=1",
             # charge into each input over each of its edges
             f"meas tran qs_r_{tag} integ i(vs_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
             f"meas tran qs_f_{tag} integ i(vs_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}",
             f"meas tran qh_r_{tag} integ i(vh_{tag}) from={_fmt(T)} to={_fmt(2 * T)}",
             f"meas tran qh_f_{tag} integ i(vh_{tag}) from={_fmt(3 * T)} to={_fmt(4 * T)}",
             # charge from the supply over the period after each switching edge (output rise
-            # at 2T, output fall at 4T): times the supply, the switching energy
+            # at 2T, output fall at 4T): times the supply, the energy of that transition
             f"meas tran qd_r_{tag} integ i(vdd_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
             f"meas tran qd_f_{tag} integ i(vdd_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}"]
-        names += [f"{k}_{tag}" for k in ("d_rise", "d_fall", "t_rise", "t_fall", "y1", "y2", "y3",
-                                          "y4", "qs_r", "qs_f", "qh_r", "qh_f", "qd_r", "qd_f")]
+        names += [f"{k}_{tag}" for k in ARC_MEASURES]
+    out += [".control"] + ctl + [".endc", ".end", ""]
+    return "\n".join(out), names
+
+
+def independent_leak_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
+    """Deck for the leakage of every stable state and the names of its `meas` results."""
+    ports = subckt_ports(dut.netlist, dut.subckt)
+    v = b.vdd
+    out = [f"* dicelo.charlib independent bench: {dut.subckt}, leakage, corner {b.corner}",
+           corner_header(b.corner).rstrip(),
+           f".include {Path(dut.netlist).resolve()}"]
+    names: list[str] = []
     for k, st in enumerate(stable_states()):
         conn = {dut.inputs[0]: f"la{k}", dut.inputs[1]: f"lb{k}", dut.output: f"lo{k}",
                 dut.supply: f"ld{k}", dut.nwell: f"ld{k}", dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
@@ -593,7 +645,7 @@ def independent_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
                 _indep_line(dut, ports, f"l{k}", conn),
                 f".nodeset v(lo{k})={_fmt(st[2] * v)}"]
     out += ["VDUM dum 0 DC 0", "RDUM dum 0 1k"]
-    ctl += [f"option {b.leak_options}", "dc VDUM 0 1 1"]
+    ctl = [f"option {b.leak_options}", "dc VDUM 0 1 1"]
     for k in range(len(stable_states())):
         ctl += [f"meas dc lk_{k} find i(vlg{k}) at=0", f"meas dc ly_{k} find v(lo{k}) at=0"]
         names += [f"lk_{k}", f"ly_{k}"]
@@ -601,139 +653,378 @@ def independent_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
     return "\n".join(out), names
 
 
-def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
-                      run_dir: Path | str, spec: dict | None = None) -> dict:
-    """Re-simulate both arcs at the middle slew and load, the input charges and the leakage
-    of every stable state with the independent bench.  Returns {"arcs": {pin: {cell_rise,
-    cell_fall, rise_transition, fall_transition}}, "pins": {pin: {rise_switching,
-    rise_holding, fall_switching, fall_holding}}, "energy": {pin: {rise, fall}} (J drawn from
-    the supply per output transition), "leakage": {when: W}} in SI units."""
-    spec = spec or load_spec()
-    dut = as_dut(cell, netlist)
-    b = bench_settings(corner, spec)
-    deck, names = independent_deck(dut, b)
-    log = _simulate(deck, run_dir, "indep")
+def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
+    """The named `meas` results from an ngspice log; a missing one is an error."""
     got = {m.group(1): float(m.group(2)) for m in _MEAS.finditer(log)}
     missing = [n for n in names if n not in got]
     if missing:
-        raise CharError(f"independent bench: no meas result for {missing} in {run_dir}")
+        raise CharError(f"independent bench: no meas result for {missing[:8]}"
+                        f"{' ...' if len(missing) > 8 else ''} ({len(missing)} missing) in {where}")
+    return {n: got[n] for n in names}
+
+
+def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
+                     points: list[tuple[int, int]]) -> dict:
+    """Tables (s, J; None where a point was not run), middle-entry figures and input
+    charges from the arc sessions' meas results, after checking every instance's output
+    levels and held levels."""
     v = b.vdd
-    res: dict = {"arcs": {}, "pins": {p: {} for p in dut.inputs}, "energy": {}, "leakage": {}}
-    for sw, hold in ((1, 0), (0, 1)):
-        s_pin, h_pin = dut.inputs[sw], dut.inputs[hold]
-        tag = s_pin.lower()
-        levels = [got[f"y{k}_{tag}"] for k in (1, 2, 3, 4)]
-        expect = [0.0, v, v, 0.0]           # after: hold rise, switch rise, hold fall, switch fall
-        if any(abs(a - e) > b.settle * v for a, e in zip(levels, expect)):
-            raise CharError(f"independent bench {s_pin}->{dut.output}: output levels {levels}, "
-                            f"expected {expect}")
-        res["arcs"][s_pin] = {"cell_rise": got[f"d_rise_{tag}"], "cell_fall": got[f"d_fall_{tag}"],
-                              "rise_transition": got[f"t_rise_{tag}"],
-                              "fall_transition": got[f"t_fall_{tag}"]}
-        res["energy"][s_pin] = {"rise": -got[f"qd_r_{tag}"] * v, "fall": -got[f"qd_f_{tag}"] * v}
+    n1, n2 = len(b.slews), len(b.loads)
+    i_m, j_m = b.mid
+    if (i_m, j_m) not in points:
+        raise CharError("the independent bench must run the middle point")
+    res: dict = {"tables": {}, "arcs": {}, "energy": {}, "pins": {p: {} for p in dut.inputs}}
+    for sw in (0, 1):
+        s_pin, h_pin = dut.inputs[sw], dut.inputs[1 - sw]
+        tab = {k: [[None] * n2 for _ in range(n1)] for k in BENCH_TABLES}
+        for i, j in points:
+            tag = _itag(s_pin, i, j)
+            what = f"independent bench {s_pin}->{dut.output} slew {b.slews[i]:g} s load {b.loads[j]:g} F"
+            levels = [got[f"y{k}_{tag}"] for k in range(5)]
+            expect = [0.0, 0.0, v, v, 0.0]   # start, hold rise, switch rise, hold fall, switch fall
+            if any(abs(a - e) > b.settle * v for a, e in zip(levels, expect)):
+                raise CharError(f"{what}: output levels {levels}, expected {expect} within "
+                                f"{b.settle * 100:g} %")
+            if got[f"hmin_{tag}"] < b.hold * v or got[f"hmax_{tag}"] > b.hold * v:
+                raise CharError(f"{what}: held output left its level (max {got[f'hmax_{tag}']:.4g} V "
+                                f"while held at 0, min {got[f'hmin_{tag}']:.4g} V while held at 1; "
+                                f"threshold {b.hold * v:.4g} V)")
+            for k, m in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"),
+                         ("rise_transition", "t_rise"), ("fall_transition", "t_fall")):
+                tab[k][i][j] = got[f"{m}_{tag}"]
+            for k, m in (("rise_transition", "t_rise"), ("fall_transition", "t_fall")):
+                if not tab[k][i][j] > 0:
+                    raise CharError(f"{what}: {k} {tab[k][i][j]:g} s")
+            tab["energy_rise"][i][j] = -got[f"qd_r_{tag}"] * v
+            tab["energy_fall"][i][j] = -got[f"qd_f_{tag}"] * v
+        res["tables"][s_pin] = tab
+        res["arcs"][s_pin] = {k: tab[k][i_m][j_m] for k in ("cell_rise", "cell_fall",
+                                                            "rise_transition", "fall_transition")}
+        res["energy"][s_pin] = {"rise": tab["energy_rise"][i_m][j_m],
+                                "fall": tab["energy_fall"][i_m][j_m]}
+        tag = _itag(s_pin, i_m, j_m)
         res["pins"][s_pin]["rise_switching"] = -got[f"qs_r_{tag}"] / v
         res["pins"][s_pin]["fall_switching"] = got[f"qs_f_{tag}"] / v
         res["pins"][h_pin]["rise_holding"] = -got[f"qh_r_{tag}"] / v
         res["pins"][h_pin]["fall_holding"] = got[f"qh_f_{tag}"] / v
+    return res
+
+
+def independent_leakage(got: dict[str, float], dut: Dut, b: Bench) -> dict[str, float]:
+    v, out = b.vdd, {}
     for k, st in enumerate(stable_states()):
         w = when_string(dut, st)
         if abs(got[f"ly_{k}"] - st[2] * v) > b.settle * v:
             raise CharError(f"independent leakage state {w}: output at {got[f'ly_{k}']:.4g} V")
         # current into the instance's ground source times the supply: equals the power
         # of the supply and inputs when the inputs draw no current
-        res["leakage"][w] = got[f"lk_{k}"] * v
+        out[w] = got[f"lk_{k}"] * v
+    return out
+
+
+def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
+                      run_dir: Path | str, spec: dict | None = None, points: str = "all",
+                      jobs: int = 2) -> dict:
+    """Re-simulate both arcs at every point of the spec's axes (`points='all'`) or at the
+    middle one (`'middle'`), the input charges at the middle point and the leakage of every
+    stable state with the independent bench: three ngspice sessions in run_dir/{arc_<in0>,
+    arc_<in1>, leak}, up to `jobs` at once.  Returns, in SI units:
+    {"cell", "corner", "vdd", "index_1_s", "index_2_f", "points",
+     "tables": {pin: {cell_rise, cell_fall, rise_transition, fall_transition, energy_rise,
+                      energy_fall: [slew][load] (None where not run)}},
+     "arcs": {pin: {cell_rise, ...}} and "energy": {pin: {rise, fall}} at the middle point
+     (energy = J drawn from the supply over the output transition's window),
+     "pins": {pin: {rise_switching, rise_holding, fall_switching, fall_holding}} (F),
+     "leakage": {when: W}, "wall_s"}.  It also writes run_dir/result.json with the
+    result and its key (see independent_cached)."""
+    spec = spec or load_spec()
+    dut = as_dut(cell, netlist)
+    require_file(dut.netlist, "netlist")
+    b = bench_settings(corner, spec)
+    pts = independent_points(b, points)
+    run_dir = Path(run_dir)
+    start = time.monotonic()
+
+    def arc_session(sw: int) -> dict[str, float]:
+        deck, names = independent_deck(dut, b, sw, pts)
+        d = run_dir / f"arc_{dut.inputs[sw]}"
+        return read_meas(_simulate(deck, d, "indep"), names, str(d))
+
+    def leak_session() -> dict[str, float]:
+        deck, names = independent_leak_deck(dut, b)
+        d = run_dir / "leak"
+        return read_meas(_simulate(deck, d, "indep"), names, str(d))
+
+    with ThreadPoolExecutor(max_workers=max(1, min(MAX_SESSIONS, jobs))) as ex:
+        futs = [ex.submit(arc_session, 0), ex.submit(arc_session, 1), ex.submit(leak_session)]
+        got_a, got_b, got_l = (f.result() for f in futs)
+    res = independent_arcs({**got_a, **got_b}, dut, b, pts)
+    res = {"cell": dut.subckt, "corner": corner, "vdd": b.vdd, "index_1_s": list(b.slews),
+           "index_2_f": list(b.loads), "points": [list(p) for p in pts], **res,
+           "leakage": independent_leakage(got_l, dut, b),
+           "wall_s": round(time.monotonic() - start, 2)}
+    (run_dir / "result.json").write_text(json.dumps(
+        {"key": _indep_key(dut, corner, spec, points), "result": res}))
     return res
 
 
+def _indep_key(dut: Dut, corner: str, spec: dict, points: str) -> str:
+    return hashlib.sha256(json.dumps([
+        "independent", sha256(dut.netlist), str(dut), corner, points, spec["corners"][corner],
+        spec["liberty"], spec["charlib"], sha256(Path(__file__)),
+        sha256(ROOT / "dicelo" / "ngspice.py")], sort_keys=True, default=str).encode()).hexdigest()
+
+
+def independent_cached(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
+                       cache_dir: Path | str, spec: dict | None = None, points: str = "all",
+                       jobs: int = 2, reuse: list[Path] | tuple = ()) -> dict:
+    """`independent_bench` behind a file lock in cache_dir, reusing a result.json (in
+    cache_dir, or in one of the `reuse` run folders, e.g. the build's) whose key (netlist,
+    spec, points, the code of this module and dicelo.ngspice) matches.  For tests."""
+    spec = spec or load_spec()
+    dut = as_dut(cell, netlist)
+    key = _indep_key(dut, corner, spec, points)
+    cache_dir = Path(cache_dir)
+    cache_dir.mkdir(parents=True, exist_ok=True)
+    with open(cache_dir / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        for d in [cache_dir / "run", *map(Path, reuse)]:
+            f = d / "result.json"
+            if f.is_file():
+                data = json.loads(f.read_text())
+                if data.get("key") == key:
+                    return data["result"]
+        return independent_bench(dut, None, corner, cache_dir / "run", spec, points, jobs)
+
+
+# --------------------------------------------------------------------------- the table check
+
+
+class Misses(list):
+    """The misses of a comparison (empty = pass), with `compared`: the number of Liberty
+    entries judged (table entries, capacitances, leakage values), `table_entries`: how many
+    of them were table entries, and `worst`: (|Liberty - bench| / limit, where) of the entry
+    nearest to or furthest past its limit (None when nothing was compared)."""
+    def __init__(self, *a):
+        super().__init__(*a)
+        self.compared = 0
+        self.table_entries = 0
+        self.worst: tuple[float, str] | None = None
+
+
+def greatest_labelled(entries: list[tuple[float, str]]) -> tuple[float, str]:
+    """The largest value and its label (the first one on a tie)."""
+    if not entries:
+        raise CharError("no values to take the greatest of")
+    v, where = entries[0]
+    for x, w in entries[1:]:
+        if x > v:
+            v, where = x, w
+    return v, where
+
+
+def energy_unit_j(spec: dict) -> float:
+    """SI value of the Liberty internal_power unit: capacitive load unit x voltage unit^2."""
+    m = re.fullmatch(r"\s*(\d+(?:\.\d*)?)\s*(V|mV)\s*", spec["charlib"]["voltage_unit"])
+    if not m:
+        raise CharError(f"unsupported voltage unit {spec['charlib']['voltage_unit']!r}")
+    volt = float(m.group(1)) * {"V": 1.0, "mV": 1e-3}[m.group(2)]
+    return units(spec)["cap"] * volt ** 2
+
+
 def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
-                        output: str = "Y") -> list[str]:
+                        output: str = "Y") -> Misses:
     """A Liberty cell (dicelo.liberty.parse_liberty, Liberty units) against the independent
-    bench (SI units): each timing table entry at the middle slew and load within
-    [tolerances] independent_rel or independent_abs_ns; rise_/fall_capacitance against the
-    larger of the switching and holding charges, capacitance against their mean, each
-    leakage state and cell_leakage_power (mean of the states) within the [charlib]
-    independent_* tolerances.  Returns the misses (empty = pass)."""
+    bench (independent_bench(), SI units), every entry:
+
+    * each timing table (cell_rise, cell_fall, rise_transition, fall_transition) of each
+      input's arc, every [slew][load] entry, within [tolerances] independent_rel or
+      independent_abs_ns, whichever is larger;
+    * each internal_power table (rise_power, fall_power) of each arc, every entry, against
+      dicelo.liberty.internal_energy of the bench's supply energy over that output
+      transition, within [charlib] independent_energy_rel or
+      independent_internal_energy_abs_fj;
+    * rise_/fall_capacitance against the larger of the switching and holding charges,
+      capacitance against their mean, each leakage state and cell_leakage_power (mean of
+      the states), within the [charlib] independent_* tolerances.
+
+    A table that is missing, not [len(index_1_slew_ns)][len(index_2_load_pf)], or whose
+    index_1 / index_2 are not the spec's axes (within [tolerances] independent_index_rel)
+    is a miss, and so is a bench result without an entry or with other axes.  Returns the
+    misses (a Misses list: empty = pass; .compared counts the entries judged)."""
     spec = spec or load_spec()
     u = units(spec)
     tol, ch = spec["tolerances"], spec["charlib"]
     t_tol = (tol["independent_rel"], tol["independent_abs_ns"] * 1e-9 / u["time"])
+    e_unit = energy_unit_j(spec)
+    e_tol = (ch["independent_energy_rel"],
+             ch["independent_internal_energy_abs_fj"] * 1e-15 / e_unit)
     c_tol = (ch["independent_cap_rel"], ch["independent_cap_abs_pf"] * 1e-12 / u["cap"])
     l_tol = (ch["independent_leakage_rel"], ch["independent_leakage_abs_nw"] * 1e-9 / u["power"])
+    idx_rel = tol["independent_index_rel"]
     b = bench_settings(next(iter(spec["corners"])), spec)
-    i, j = b.mid
-    miss: list[str] = []
+    slews = [s / u["time"] for s in b.slews]
+    loads = [c / u["cap"] for c in b.loads]
+    n1, n2 = len(slews), len(loads)
+    miss = Misses()
+    ratios: list[tuple[float, str]] = []
 
-    def cmp(where, got, ref, t):
+    def cmp(where, got, ref, t, table=False):
         if got is None:
             miss.append(f"{where}: not in the Liberty cell")
-        elif not within(got, ref, *t):
+            return
+        if ref is None:
+            miss.append(f"{where}: no entry in the independent bench's result")
+            return
+        miss.compared += 1
+        miss.table_entries += table
+        lim = max(t[0] * abs(ref), t[1])
+        ratios.append((abs(got - ref) / lim if lim > 0 else float("inf"), where))
+        if not within(got, ref, *t):
             miss.append(f"{where}: Liberty {got:.6g}, independent bench {ref:.6g}")
 
+    def same_axis(got, ref) -> bool:
+        return (isinstance(got, list) and len(got) == len(ref)
+                and all(within(g, r, idx_rel, 0) for g, r in zip(got, ref)))
+
+    def cmp_table(where, t, ref, t_tol_):
+        """One Liberty table against the bench's [slew][load] values (Liberty units)."""
+        if t is None:
+            miss.append(f"{where}: no table")
+            return
+        if not (same_axis(t.get("index_1"), slews) and same_axis(t.get("index_2"), loads)):
+            miss.append(f"{where}: axes {t.get('index_1')} x {t.get('index_2')} are not the "
+                        f"spec's {slews} x {loads}")
+            return
+        vals = t.get("values")
+        if (not isinstance(vals, list) or len(vals) != n1
+                or any(not isinstance(r, list) or len(r) != n2 for r in vals)):
+            miss.append(f"{where}: values are not {n1} x {n2}")
+            return
+        for i in range(n1):
+            for j in range(n2):
+                cmp(f"{where}[{i}][{j}]", vals[i][j], ref[i][j], t_tol_, table=True)
+
+    def bench_table(pin, key, conv):
+        """The bench's [slew][load] table `key` of `pin` converted by conv(value, j); None
+        when the bench has no such table; None entries stay None."""
+        tab = indep.get("tables", {}).get(pin, {}).get(key)
+        if (not isinstance(tab, list) or len(tab) != n1
+                or any(not isinstance(r, list) or len(r) != n2 for r in tab)):
+            miss.append(f"{pin}->{output} {key}: the independent bench's result has no "
+                        f"{n1} x {n2} table")
+            return None
+        return [[None if tab[i][j] is None else conv(tab[i][j], j) for j in range(n2)]
+                for i in range(n1)]
+
+    if not (same_axis([s / u["time"] for s in indep.get("index_1_s", [])], slews)
+            and same_axis([c / u["cap"] for c in indep.get("index_2_f", [])], loads)):
+        miss.append(f"the independent bench ran on axes {indep.get('index_1_s')} s x "
+                    f"{indep.get('index_2_f')} F, not the spec's")
+        return miss
     out_pin = lib_cell["pins"].get(output)
     if out_pin is None:
-        return [f"no output pin {output} in the Liberty cell"]
-    for pin, arcs in indep["arcs"].items():
+        miss.append(f"no output pin {output} in the Liberty cell")
+        return miss
+    vdd = indep.get("vdd")
+    # every input the bench or the Liberty output names: an arc on one side only is a miss
+    arcs = list(indep.get("tables", {}))
+    arcs += [p for p in list(indep.get("pins", {})) + list(out_pin["timing"]) if p not in arcs]
+    if not arcs:
+        miss.append("neither the independent bench's result nor the Liberty cell has an arc")
+    for pin in arcs:
+        if pin not in indep.get("tables", {}):
+            miss.append(f"{pin}->{output}: no tables in the independent bench's result")
+            continue
         tg = out_pin["timing"].get(pin)
         if tg is None:
             miss.append(f"no timing {pin}->{output} in the Liberty cell")
+        else:
+            for name in TIME_TABLES:
+                ref = bench_table(pin, name, lambda x, j: x / u["time"])
+                if ref is not None:
+                    cmp_table(f"{pin}->{output} {name}", tg["tables"].get(name), ref, t_tol)
+        ip = (out_pin.get("internal_power") or {}).get(pin)
+        if ip is None:
+            miss.append(f"{pin}->{output} internal_power: no table")
             continue
-        for name, val in arcs.items():
-            t = tg["tables"].get(name)
-            if t is None:
-                miss.append(f"{pin}->{output} {name}: no table")
-                continue
-            if not (within(t["index_1"][i], b.slews[i] / u["time"], 1e-6, 0)
-                    and within(t["index_2"][j], b.loads[j] / u["cap"], 1e-6, 0)):
-                miss.append(f"{pin}->{output} {name}: middle index ({t['index_1'][i]}, "
-                            f"{t['index_2'][j]}) is not the bench's point")
-                continue
-            cmp(f"{pin}->{output} {name}[{i}][{j}]", t["values"][i][j], val / u["time"], t_tol)
-    for pin, d in indep["pins"].items():
+        for name, key in POWER_TABLES.items():
+            ref = bench_table(pin, key, lambda x, j: internal_energy(x, b.loads[j], vdd) / e_unit)
+            if ref is not None:
+                cmp_table(f"{pin}->{output} {name}", ip.get(name), ref, e_tol)
+    if not indep.get("pins"):
+        miss.append("the independent bench's result has no input charges")
+    for pin, d in indep.get("pins", {}).items():
         lp = lib_cell["pins"].get(pin)
         if lp is None:
             miss.append(f"no pin {pin} in the Liberty cell")
+            continue
+        if not {"rise_switching", "rise_holding", "fall_switching", "fall_holding"} <= set(d):
+            miss.append(f"{pin}: the independent bench's result lacks an input charge: {sorted(d)}")
             continue
         rise = greatest([d["rise_switching"], d["rise_holding"]])
         fall = greatest([d["fall_switching"], d["fall_holding"]])
         cmp(f"{pin} rise_capacitance", lp["rise_capacitance"], rise / u["cap"], c_tol)
         cmp(f"{pin} fall_capacitance", lp["fall_capacitance"], fall / u["cap"], c_tol)
         cmp(f"{pin} capacitance", lp["capacitance"], (rise + fall) / 2 / u["cap"], c_tol)
-    for w, p in indep["leakage"].items():
+    leak = indep.get("leakage") or {}
+    for w, p in leak.items():
         cmp(f"leakage when {w}", lib_cell["leakage"].get(w), p / u["power"], l_tol)
-    extra = set(lib_cell["leakage"]) - set(indep["leakage"])
+    extra = set(lib_cell["leakage"]) - set(leak)
     if extra:
         miss.append(f"leakage states not re-simulated: {sorted(extra)}")
-    cmp("cell_leakage_power", lib_cell["cell_leakage_power"],
-        mean_leakage(indep["leakage"]) / u["power"], l_tol)
+    if leak:
+        cmp("cell_leakage_power", lib_cell["cell_leakage_power"],
+            mean_leakage(leak) / u["power"], l_tol)
+    else:
+        miss.append("the independent bench's result has no leakage states")
+    if ratios:
+        miss.worst = greatest_labelled(ratios)
     return miss
 
 
+def compare_liberty_file(lib_path: Path | str, cell_name: str, indep: dict,
+                         spec: dict | None = None, output: str = "Y") -> Misses:
+    """compare_independent on one cell of a Liberty file; a file that does not parse or
+    lacks the cell is a miss."""
+    from .liberty import parse_liberty
+    try:
+        lib = parse_liberty(lib_path)
+    except (ToolError, OSError) as e:
+        return Misses([f"{cell_name}: Liberty {lib_path} not read: {e}"])
+    if cell_name not in lib["cells"]:
+        return Misses([f"{cell_name} not in {lib_path}"])
+    return compare_independent(lib["cells"][cell_name], indep, spec, output)
+
+
 def independent_check(corner: str, netlist: str = "pex", spec: dict | None = None,
-                      run_dir: Path | None = None, keep: dict | None = None) -> list[str]:
-    """Every cell's committed Liberty entry at `corner` against the independent bench run on
-    `netlist` ('pex', 'schematic' or a path).  A run that cannot complete is a miss.  `keep`,
-    when given, receives each cell's independent_bench() result by cell name."""
-    from .liberty import netlist_for, parse_liberty
+                      run_dir: Path | None = None, keep: dict | None = None,
+                      lib_path: Path | str | None = None, jobs: int = 2) -> list[str]:
+    """Every cell's committed Liberty entry at `corner` (or `lib_path`) against the
+    independent bench run on `netlist` ('pex', 'schematic' or a path), every table entry.
+    A run that cannot complete is a miss.  `keep`, when given, receives each cell's
+    independent_bench() result by cell name, with "entries_compared" (Liberty entries
+    judged), "table_entries_compared" and "worst_entry" ([ratio to limit, where]) added."""
+    from .liberty import netlist_for
     from .spec import all_cells
     spec = spec or load_spec()
-    lib_path = paths.liberty_path(spec["corners"][corner]["liberty_name"], spec["library"]["name"])
+    lib_path = lib_path or paths.liberty_path(spec["corners"][corner]["liberty_name"],
+                                              spec["library"]["name"])
     miss = []
     for cell in all_cells(spec):
         try:
             nl = netlist_for(cell, netlist)
-            lib = parse_liberty(lib_path)
-            if cell.name not in lib["cells"]:
-                miss.append(f"{corner}: {cell.name} not in {lib_path}")
-                continue
             rd = Path(run_dir) / cell.name if run_dir else paths.step_dir(cell.name, f"indep_{corner}")
-            ind = independent_bench(cell, nl, corner, rd, spec)
+            ind = independent_bench(cell, nl, corner, rd, spec, "all", jobs)
         except (ToolError, OSError) as e:
             miss.append(f"{corner}: {cell.name}: independent bench not run: {e}")
             continue
+        m = compare_liberty_file(lib_path, cell.name, ind, spec, cell.outputs[0])
         if keep is not None:
-            keep[cell.name] = ind
-        miss += [f"{corner}: {cell.name}: {m}" for m in
-                 compare_independent(lib["cells"][cell.name], ind, spec, cell.outputs[0])]
+            keep[cell.name] = {**ind, "entries_compared": m.compared,
+                               "table_entries_compared": m.table_entries,
+                               "worst_entry": list(m.worst) if m.worst else None}
+        miss += [f"{corner}: {cell.name}: {x}" for x in m]
     return miss
 
 
@@ -743,14 +1034,23 @@ def main(argv: list[str] | None = None) -> int:
                                  description="independent bench against the committed Liberty")
     ap.add_argument("--corner", action="append", help="corner (default: every corner)")
     ap.add_argument("--netlist", default="pex", help="pex | schematic | path (default pex)")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice sessions at once (default 2)")
     a = ap.parse_args(argv)
     spec = load_spec()
     bad = 0
     for c in a.corner or list(spec["corners"]):
-        miss = independent_check(c, a.netlist, spec)
+        keep: dict = {}
+        t0 = time.monotonic()
+        miss = independent_check(c, a.netlist, spec, keep=keep, jobs=a.jobs)
         for m in miss:
             print(f"MISS {m}")
-        print(f"{c}: {'PASS' if not miss else f'FAIL ({len(miss)} misses)'}")
+        for name, k in keep.items():
+            w = k["worst_entry"]
+            print(f"{c}: {name}: {k['entries_compared']} Liberty entries compared "
+                  f"({k['table_entries_compared']} table entries), bench {k['wall_s']:.1f} s"
+                  + (f", nearest its limit: {w[1]} at {w[0]:.3f} of the limit" if w else ""))
+        print(f"{c}: {'PASS' if not miss else f'FAIL ({len(miss)} misses)'} "
+              f"in {time.monotonic() - t0:.1f} s")
         bad += bool(miss)
     return 1 if bad else 0
 

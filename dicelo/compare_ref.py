@@ -20,6 +20,7 @@ from pathlib import Path
 
 from . import magic, paths
 from .charlib import CharError, Dut, bench_settings, cell_by_name, characterise
+from .charlib import greatest_labelled as greatest   # the largest value and its label
 from .liberty import cell_area_um2, lef_size_nm, netlist_for
 from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file
@@ -73,17 +74,6 @@ def kit_area_um2(spec: dict) -> tuple[float, str]:
 
 
 # --------------------------------------------------------------------------- figures
-
-
-def greatest(entries: list[tuple[float, str]]) -> tuple[float, str]:
-    """The largest value and its label (the worst delay, energy or leakage)."""
-    if not entries:
-        raise CharError("no values to take the worst of")
-    v, where = entries[0]
-    for x, w in entries[1:]:
-        if x > v:
-            v, where = x, w
-    return v, where
 
 
 def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | None = None) -> dict:
@@ -208,11 +198,15 @@ def compare_independent_figures(figs: dict, indep: dict[str, dict], spec: dict |
     return miss
 
 
-def independent_figures(dut: Dut, corners: list[str], run_dir: Path, spec: dict | None = None) -> dict:
-    """dicelo.charlib.independent_bench at each corner (corner -> result)."""
+def independent_figures(dut: Dut, corners: list[str], run_dir: Path, spec: dict | None = None,
+                        jobs: int = 2) -> dict:
+    """dicelo.charlib.independent_bench at each corner (corner -> result), at the middle
+    point only: the report's figures are the middle entries (our cell's full tables are
+    checked by the independent step, dicelo.charlib.independent_check)."""
     from .charlib import independent_bench
     spec = spec or load_spec()
-    return {c: independent_bench(dut, None, c, Path(run_dir) / c, spec) for c in corners}
+    return {c: independent_bench(dut, None, c, Path(run_dir) / c, spec, "middle", jobs)
+            for c in corners}
 
 
 def ratios(ours: dict, ref: dict) -> dict:

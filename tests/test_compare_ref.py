@@ -300,3 +300,30 @@ def test_figures_step_fails_when_one_independent_figure_disagrees(corner):
     ref = compare_ref.summarise({c: _fake(c) for c in CORNERS}, (10.0, "test"), SPEC)
     with pytest.raises(GateFail, match=f"{corner} A->Y energy_fall_fj"):
         step_compare(cell, SPEC, 5520, ref, char, indep)
+
+
+def test_independent_figures_run_the_middle_point_only(monkeypatch, tmp_path):
+    """The kit cell's figures are middle entries: its bench runs that point alone."""
+    calls = []
+    monkeypatch.setattr(charlib, "independent_bench",
+                        lambda dut, nl, corner, run_dir, spec, points, jobs: calls.append(
+                            (corner, points)) or {"corner": corner})
+    out = compare_ref.independent_figures(charlib.as_dut(CELL, tmp_path / "x.spice"), CORNERS,
+                                          tmp_path, SPEC)
+    assert calls == [(c, "middle") for c in CORNERS] and set(out) == set(CORNERS)
+
+
+def test_our_figures_agree_with_the_full_independent_bench(ours):
+    """The report's figures against the middle entries of the all-points bench that the
+    independent step runs (the run shared with tests/test_charlib.py)."""
+    f, rec = ours
+    netlist = ROOT / rec["netlist"]
+    ind = {c: charlib.independent_cached(CELL, netlist, c,
+                                         paths.BUILD / "test_cache" / CELL / f"indep_{c}", SPEC,
+                                         reuse=[paths.BUILD / CELL / f"indep_{c}"])
+           for c in CORNERS}
+    assert compare_ref.compare_independent_figures(f, ind, SPEC) == []
+    # and a middle figure moved past its limit there is caught
+    ind["tt"]["arcs"]["A"]["cell_fall"] *= 1 + 2 * SPEC["tolerances"]["independent_rel"]
+    miss = compare_ref.compare_independent_figures(f, ind, SPEC)
+    assert len(miss) == 1 and "tt A->Y delay_fall_ns" in miss[0]
