@@ -10,8 +10,10 @@ set dicelo_invs [get_cells -filter "ref_name == sky130_fd_sc_hd__inv_1" i_*]
 if { [llength $dicelo_invs] == 0 } {
   error "pre_floorplan.tcl: no acknowledge inverter i_* in the netlist"
 }
-# Power pins first: global_connect leaves dont_touch instances alone (seen here: their
-# VPWR/VGND stayed open in write_verilog -include_pwr_gnd), so connect them before the mark.
+# Power pins first: global_connect skips dont_touch instances (OpenROAD prints "[WARNING
+# ODB-0383] c_1 is marked do not touch and will be skipped in global connections." for an
+# instance marked before it; run of 2026-12-17 on block/dicelo_muller3.v), so connect them
+# before the mark.
 # The same pin patterns as the platform's pdn.tcl.
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPB}

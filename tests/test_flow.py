@@ -1,6 +1,7 @@
 """The routed block: the flow's postconditions (dicelo.flow) and the block's sign-off
 (dicelo.block_signoff), first on hand-written inputs in tests/cases/block/, then on one real
-flow run and its sign-off (module fixture, about two minutes on 2 cores).
+flow run and its sign-off (module fixtures: 43 s and 8 s on 2 cores in a pytest run of
+2026-12-17 15:24 UTC, commit 654df34).
 
 Damaged inputs are copies made by the functions marked 'Deliberate test damage' below."""
 from pathlib import Path
@@ -149,7 +150,8 @@ def test_flow_timeout_from_spec(tmp_path, monkeypatch):
 
 
 def test_write_pg_verilog_timeout_from_spec(tmp_path):
-    spec = dict(SPEC, block=dict(LIM, openroad_timeout_s=0.05))   # OpenROAD takes longer to start
+    # `openroad -exit` on an empty script took 0.68 s (2026-12-17, this machine)
+    spec = dict(SPEC, block=dict(LIM, openroad_timeout_s=0.05))
     odb = tmp_path / "stand_in.odb"
     odb.write_text("stand-in: the run is stopped by its time-out\n")
     with pytest.raises(ToolError, match="timed out"):
@@ -284,8 +286,8 @@ def test_magic_drc_result_without_counts_fails():
 
 
 # --- one real flow run and its sign-off --------------------------------------------------------
-# The flow runs once per test session into build/block/pytest_flow (about two minutes on
-# FLOW_CORES cores); the sign-off into build/block/pytest_signoff.
+# The flow runs once per test session into build/block/pytest_flow (43 s on FLOW_CORES
+# cores in the run named above); the sign-off into build/block/pytest_signoff.
 
 FLOW_CORES = 2
 

@@ -36,7 +36,10 @@ k+1's acknowledge enters stage k:
 (tests/test_sta.py::test_real_run_disables_exactly_the_sdc_cut) OpenSTA then reports exactly
 `c_1 B Y constraint, loop` and `c_2 B Y constraint, loop`: its own loop breaking lands on the
 arcs the SDC names. So it did on the routed block (dicelo.flow.run_block and
-dicelo.block_signoff.signoff_block into build/S_block, 2026-12-17 15:19 UTC, 2 cores). dicelo.sta fails the STA step unless the arcs OpenSTA reports as disabled,
+dicelo.block_signoff.signoff_block into build/S_block, 2026-12-17 15:23 UTC, commit 654df34,
+2 cores: routed clean, Magic DRC and the kit's deck 0, LVS match, worst setup slack 8.024 ns
+at tt and 7.524 ns at ss, worst hold slack 1.246 ns and 1.365 ns, internal pin IQ at both
+corners). dicelo.sta fails the STA step unless the arcs OpenSTA reports as disabled,
 for any reason, are exactly the arcs the SDC names, each with reason `constraint`; an SDC
 without the cut fails it (OpenSTA's `loop` edges are then named by nothing).
 
