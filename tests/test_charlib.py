@@ -276,7 +276,7 @@ def expected_entries() -> int:
 
 def power_tables(indep_c: dict) -> dict:
     """internal_power tables (Liberty units) equal to the bench's: internal_energy of its
-    supply energy over each output transition."""
+    supply energy over each output transition (the references of the limit tests)."""
     e = charlib.energy_unit_j(SPEC)
     b = charlib.bench_settings(indep_c["corner"], SPEC)
     idx1 = [s / liberty.units(SPEC)["time"] for s in b.slews]
@@ -290,12 +290,11 @@ def power_tables(indep_c: dict) -> dict:
 
 
 def base_cell(corner: str, indep_c: dict) -> dict:
-    """The parsed committed Liberty cell; while the committed file has no internal_power
-    (dicelo.liberty writes it from the commit that adds it), the copy gets tables equal to
-    the bench's, so that the planted power tables below are judged on a passing base."""
+    """The parsed committed Liberty cell, the base of the planted copies (it must hold
+    internal_power tables for both arcs)."""
     cell = _cell(tl.committed(corner))
-    if not cell["pins"]["Y"].get("internal_power"):
-        cell["pins"]["Y"]["internal_power"] = power_tables(indep_c)
+    assert set(cell["pins"]["Y"].get("internal_power") or {}) == {"A", "B"}, \
+        f"the committed {corner} Liberty has no internal_power for both arcs"
     return cell
 
 
@@ -523,9 +522,9 @@ def _largest_entry(vals):
 
 
 def _set(cell, pin, table, i, j, value):
-    charlib_group = cell["pins"]["Y"]["internal_power"][pin] if table in POWER else \
+    group = cell["pins"]["Y"]["internal_power"][pin] if table in POWER else \
         cell["pins"]["Y"]["timing"][pin]["tables"]
-    charlib_group[table]["values"][i][j] = value
+    group[table]["values"][i][j] = value
 
 
 def _ref(indep_c, pin, table):
