@@ -1,7 +1,7 @@
 """The routed block: the flow's postconditions (dicelo.flow) and the block's sign-off
 (dicelo.block_signoff), first on hand-written inputs in tests/cases/block/, then on one real
 flow run and its sign-off (module fixtures: 43 s and 8 s on 2 cores in a pytest run of
-2026-12-17 15:24 UTC, commit 654df34).
+2026-12-17 15:24 UTC, the block's code and tests as of commit 654df34).
 
 Damaged inputs are copies made by the functions marked 'Deliberate test damage' below."""
 from pathlib import Path
