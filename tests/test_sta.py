@@ -129,7 +129,8 @@ def test_parse_disabled_garbled_fails():
 
 
 # The disabled-edge section as OpenSTA 3.1.0 printed it for the committed SDC on the source
-# netlist (a session of tests/test_sta.py::test_real_liberty_passes on this machine).
+# netlist (run_sta on block/dicelo_muller3.v, 2026-12-17, the SDC of commit 654df34);
+# test_real_run_disables_exactly_the_sdc_cut checks the same on every run.
 DISABLED_OK = "c_1 B Y constraint, loop\nc_2 B Y constraint, loop\n"
 SDC_CUT = {("c_1", "B", "Y"), ("c_2", "B", "Y")}
 
