@@ -288,6 +288,10 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
                       views=update)
         results["independent"] = steps.run("independent bench against Liberty", step_independent,
                                            spec, indep)
+        results["independent_entries"] = {
+            c: {n: {k: r.get(k) for k in ("entries_compared", "table_entries_compared",
+                                          "worst_entry", "wall_s")} for n, r in cells.items()}
+            for c, cells in indep.items()}
     except Exception:
         pass
     ref_name = spec["library"]["reference_cell"]

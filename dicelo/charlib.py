@@ -163,8 +163,9 @@ def session_slot(slots: int = MAX_SESSIONS, slot_dir: Path | None = None):
 
 
 def _simulate(deck: str, run_dir: Path, name: str, vectors: list[str] | None = None):
+    timeout = float(load_spec()["charlib"]["ngspice_timeout_s"])
     with session_slot():
-        return simulate(deck, Path(run_dir), name=name, vectors=vectors)
+        return simulate(deck, Path(run_dir), name=name, vectors=vectors, timeout=timeout)
 
 
 # --------------------------------------------------------------------------- settings

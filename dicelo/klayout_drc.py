@@ -36,24 +36,18 @@ _VALUE_KINDS = ("edge-pair:", "polygon:", "edge:", "box:", "path:")
 def cell_layer_counts(gds: Path, cell: str, spec: dict | None = None) -> dict[str, int]:
     """Shapes of `cell` (its subcells included) on each [layout_required] layer of `gds`,
     by kit layer name.  A GDS that cannot be read, or that has no cell `cell`, raises."""
-    import klayout.db as kdb
+    from .xor import layer_datatype, read_gds
     spec = spec or load_spec()
     req = spec["layout_required"]
     if not req:
         raise ToolError("spec [layout_required] names no layer")
-    gds = require_file(Path(gds), "GDS for the layer check")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise ToolError(f"cannot read GDS {gds}: {e}") from e
+    ly = read_gds(gds)
     c = ly.cell(cell)
     if c is None:
         raise ToolError(f"cell {cell!r} is not in {gds}")
     out = {}
     for name, v in req.items():
-        layer, datatype = (int(x) for x in v["gds"].split("/"))
-        idx = ly.find_layer(layer, datatype)
+        idx = ly.find_layer(*layer_datatype(v["gds"]))
         n = 0
         if idx is not None:
             it = c.begin_shapes_rec(idx)

@@ -59,7 +59,8 @@ def netgen_lvs(layout_spice: Path, layout_top: str, ref_spice: Path, ref_top: st
         out.unlink()
     setup = netgen_setup(run_dir, ignore_caps)
     log = run("netgen", ["netgen", "-batch", "lvs", f"{lay} {layout_top}", f"{ref} {ref_top}",
-                         str(setup), str(out), "-json"], run_dir, kind="netgen")
+                         str(setup), str(out), "-json"], run_dir, kind="netgen",
+              timeout=float(load_spec()["lvs"]["timeout_s"]))
     report = require_file(out, "netgen report").read_text()
     text = log + "\n" + report
     bad = [b for b in BAD if b in text]

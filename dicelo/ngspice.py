@@ -28,7 +28,7 @@ def corner_header(corner: str, spec: dict | None = None) -> str:
 
 
 def simulate(deck: str, run_dir: Path, name: str = "sim", vectors: list[str] | None = None,
-             timeout: float = 3600) -> dict[str, np.ndarray] | str:
+             *, timeout: float) -> dict[str, np.ndarray] | str:
     """Run one ngspice session on `deck` (a full netlist ending in .end).
 
     When `vectors` is given, the deck's control block must write them with

@@ -52,6 +52,7 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
             lines.append(f"| leakage, mean of states (nW) | {corner} | {_fmt(c['leakage_nw']['mean'], 4)} | "
                          f"{_fmt(r['leakage_nw']['mean'], 4)} |")
         lines.append("")
+    lines += independent_lines(name, results.get("independent_entries"))
     lines += ["## Sign-off", ""]
     for key, label in (("drc_magic", "Magic DRC, full style (between taps; abutment array)"),
                        ("drc_klayout", "kit KLayout deck (feol, beol, offgrid)"),
@@ -69,6 +70,26 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
         if not any(r["step"].startswith(f"{c}:") for c in others):
             lines.append(f"| {r['step']} | {step_result(r)} | {r['wall_s']} |")
     return "\n".join(lines) + "\n"
+
+
+def independent_lines(name: str, entries: dict | None) -> list[str]:
+    """How many Liberty entries the independent bench re-simulated and compared, per corner."""
+    lines = ["## Liberty against the independent bench", ""]
+    if not entries:
+        return lines + ["- not compared in this run", ""]
+    for corner, cells in entries.items():
+        e = cells.get(name)
+        if not e or e.get("entries_compared") is None:
+            lines.append(f"- {corner}: not compared in this run")
+            continue
+        worst = e.get("worst_entry")
+        lines.append(f"- {corner}: {e['entries_compared']} entries compared "
+                     f"({e['table_entries_compared']} table entries: delay, transition and "
+                     f"internal power of each arc at every slew and load; the rest capacitances "
+                     f"and leakage), every one within its limit; closest to its limit: "
+                     + (f"{worst[1]} at {worst[0]:.2f} of it" if worst else "-")
+                     + (f"; bench {e['wall_s']:.1f} s" if e.get("wall_s") is not None else ""))
+    return lines + [""]
 
 
 def step_result(row: dict) -> str:
@@ -90,7 +111,14 @@ def block_lines(block: dict | None) -> list[str]:
              f"- kit KLayout deck: {s['klayout_drc']['total']} items over {s['klayout_drc']['rules_run']} rules",
              f"- Magic extraction + netgen LVS against the routed netlist: "
              f"{'match' if s['lvs']['verdict']['match'] else 'no match'}"]
-    for c, v in s["sta"]["corners"].items():
+    sta = s["sta"]
+    if "disabled" in sta:
+        cut = ", ".join(" ".join(x for x in d[:3] if x) for d in sta["disabled"]) or "none"
+        lines.append(f"- OpenSTA: arcs disabled (every one named by the SDC): {cut}")
+    if "state_pins" in sta:
+        pins = "; ".join(f"{c} {', '.join(p) or 'none'}" for c, p in sta["state_pins"].items())
+        lines.append(f"- OpenSTA: internal state pins read from our Liberty: {pins}")
+    for c, v in sta["corners"].items():
         lines.append(f"- OpenSTA {c}: setup slack {v['setup_slack_ns']:.3f} ns, "
                      f"hold slack {v['hold_slack_ns']:.3f} ns")
     walls = ", ".join(f"{k} {v:.1f} s" for k, v in s.get("walls_s", {}).items())

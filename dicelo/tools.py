@@ -49,10 +49,11 @@ def single_thread_env(extra: dict | None = None) -> dict:
     return env
 
 
-def run(name: str, cmd: list[str], run_dir: Path, *, kind: str | None = None, timeout: float = 1800,
+def run(name: str, cmd: list[str], run_dir: Path, *, timeout: float, kind: str | None = None,
         stdin: str | None = None, env: dict | None = None, cwd: Path | None = None,
         fatal: list[str] | None = None, ok_codes: tuple[int, ...] = (0,), tail: int = 30) -> str:
     """Run `cmd` in `run_dir`; write `<name>.cmd` and `<name>.log`; return the log text.
+    `timeout` (s) has no default: every caller passes its limit from the specification.
 
     Raises ToolError when the tool is missing, times out, exits with a code not in ok_codes,
     or prints a fatal line for its kind."""

@@ -25,9 +25,23 @@ NOT_BUILT = [
     ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
-    ("note", "shared sign-off notes: the flow's GDS can fail the kit deck's m3.6 with a met3 "
-     "pin on a side edge (seen here; block/io_pins.tcl puts pins on met2, top and bottom)",
+    ("note", "shared sign-off notes: they say a met3 IO pin on a block's side edge made the "
+     "flow's GDS fail the kit deck's m3.6; a run of this block with the flow's default pin "
+     "placement (met3 pins on the left edge; 2026-12-17 15:20 UTC, commit 1a1ea81, block/README.md) "
+     "gave no item in the deck, so the note needs its conditions",
      "the notes file is read-only here: the finding waits for whoever keeps it"),
+    ("note", "shared sign-off notes: what Magic 8.3.629 prints for each garbled .mag "
+     "(tests/cases/damage/README.md); a `use` line without a folder for a cell already loaded "
+     "from another folder prints 'Duplicate cell'; Magic prints 'Copying output' for the kit's "
+     "cells too",
+     "the notes file is read-only here: the findings wait for whoever keeps it"),
+    ("liberty", "internal power of input events that leave the output unchanged (input-pin "
+     "internal_power)",
+     "not characterised: both benches measure supply energy over output transitions only"),
+    ("fault", "rise_transition alone swapped between A and B in a copy of the Liberty",
+     "not caught by the independent check: the A and B tables differ by at most 0.74 % or "
+     "0.51 ps, inside its 1 % / 0.5 ps limit (tests/test_charlib.py keeps the case as an "
+     "expected failure)"),
     ("layout", "pin access checked only through the routed block",
      "the cell's router keeps met1 off the tracks beside each pin's access mcon; no test of "
      "the cell alone judges pin access"),

@@ -33,12 +33,12 @@ def kit_gds_path(spec: dict | None = None) -> Path:
     return pdk_dir(spec) / spec["xor"]["kit_gds"]
 
 
-def _ld(text: str) -> tuple[int, int]:
+def layer_datatype(text: str) -> tuple[int, int]:
     a, b = text.split("/")
     return int(a), int(b)
 
 
-def _read(path: Path):
+def read_gds(path: Path):
     import klayout.db as kdb
     path = require_file(Path(path), "GDS")
     ly = kdb.Layout()
@@ -52,7 +52,7 @@ def _read(path: Path):
 def _abutment(ly, cell, layers: list[str]):
     """(layer name, box in dbu) of the cell's abutment box; raises when the cell has none."""
     for name in layers:
-        idx = ly.find_layer(*_ld(name))
+        idx = ly.find_layer(*layer_datatype(name))
         if idx is None:
             continue
         bb = cell.bbox_per_layer(idx)
@@ -83,7 +83,7 @@ def cell_layers(ly, cell, layers: list[str], abut_layers: list[str], orientation
     t = kdb.ICplxTrans(_orient(orientation, w, h)) * move
     out = {}
     for name in layers:
-        idx = ly.find_layer(*_ld(name))
+        idx = ly.find_layer(*layer_datatype(name))
         if idx is None:
             out[name] = kdb.Region()
             continue
@@ -119,7 +119,7 @@ def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
 
-    ours_ly = _read(gds)
+    ours_ly = read_gds(gds)
     ours = ours_ly.cell(top)
     if ours is None:
         raise ToolError(f"cell {top!r} not in {gds}")
@@ -132,7 +132,7 @@ def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None
     if all(r.is_empty() for r in ours_by_orient[orients[0]].values()):
         raise ToolError(f"cell {top!r} has no shapes on the compared layers {layers}")
 
-    kit_ly = _read(kit_gds)
+    kit_ly = read_gds(kit_gds)
     kit_cells = [c for c in kit_ly.each_cell()]
     compared = 0
     equal = []

@@ -176,3 +176,36 @@ def test_ci_without_a_readable_limit_fails(tmp_path):
     out = subprocess.run(["bash", "-c", "set -e; " + _ci_limit_line() + '; echo "got $limit_min"'],
                          cwd=tmp_path, capture_output=True, text=True)
     assert out.returncode != 0 and "got" not in out.stdout
+
+
+def test_report_gives_the_count_of_liberty_entries_compared_at_each_corner():
+    from dicelo.report import cell_report
+    res = _results(None)
+    res["independent_entries"] = {
+        "tt": {"lib__a_1": {"entries_compared": 121, "table_entries_compared": 108,
+                            "worst_entry": [0.46, "B->Y fall_power[0][2]"], "wall_s": 14.7}},
+        "ss": {"lib__b_1": {"entries_compared": 121, "table_entries_compared": 108,
+                            "worst_entry": None, "wall_s": 13.5}}}
+    text = cell_report("lib__a_1", {}, res, load_spec())
+    assert "- tt: 121 entries compared (108 table entries" in text
+    assert "B->Y fall_power[0][2] at 0.46 of it" in text
+    assert "- ss: not compared in this run" in text      # the other cell's count is not ours
+
+
+def test_report_without_the_independent_step_says_so():
+    from dicelo.report import cell_report
+    text = cell_report("lib__a_1", {}, _results(None), load_spec())
+    assert "## Liberty against the independent bench\n\n- not compared in this run" in text
+
+
+def test_report_gives_the_blocks_disabled_arcs_and_state_pins():
+    from dicelo.report import cell_report
+    block = {"flow": {"wall_s": 1.0, "route_drc": 0, "antenna_violations": 0},
+             "signoff": {"magic_drc": {"total": 0}, "klayout_drc": {"total": 0, "rules_run": 236},
+                         "lvs": {"verdict": {"match": True}}, "wall_s": 5.0,
+                         "sta": {"disabled": [["c_1", "B", "Y", "constraint, loop"]],
+                                 "state_pins": {"tt": ["IQ"], "ss": ["IQ"]},
+                                 "corners": {}}}}
+    text = cell_report("lib__a_1", {}, _results(block), load_spec())
+    assert "arcs disabled (every one named by the SDC): c_1 B Y" in text
+    assert "internal state pins read from our Liberty: tt IQ; ss IQ" in text

@@ -374,6 +374,31 @@ def test_plant_cell_rise_alone_swapped(indep, corner):
     assert any("A->Y" in m for m in miss) and any("B->Y" in m for m in miss), miss
 
 
+# Each other table alone exchanged between A and B. A swap the check does not catch stays
+# here as an expected failure (strict: catching it fails the test, so the row must go) and
+# is a row of the unmet list (dicelo.unmet).
+UNCAUGHT_ALONE_SWAPPED = {"rise_transition"}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("table", [
+    pytest.param(t, marks=pytest.mark.xfail(
+        strict=True, reason="listed miss on the unmet list: A and B differ by less than the limit"))
+    if t in UNCAUGHT_ALONE_SWAPPED else t
+    for t in ("cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")])
+def test_plant_one_table_alone_swapped(indep, corner, table):
+    base = base_cell(corner, indep[corner])
+    miss = new_misses(load_plant("cell_rise_swapped").apply(copy.deepcopy(base), table=table),
+                      base, indep[corner])
+    assert miss and all(f" {table}[" in m for m in miss), miss
+
+
+def test_each_uncaught_swap_is_on_the_unmet_list():
+    from dicelo.unmet import NOT_BUILT
+    for t in UNCAUGHT_ALONE_SWAPPED:
+        assert any(f"{t} alone swapped" in what for _, what, _ in NOT_BUILT)
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 @pytest.mark.parametrize("pin", ["A", "B"])
 @pytest.mark.parametrize("rise,fall", [("cell_rise", "cell_fall"),

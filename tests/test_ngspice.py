@@ -1,8 +1,16 @@
 """dicelo.ngspice.simulate: one session per call; an earlier run's output is never read back."""
 import pytest
 
-from dicelo.ngspice import read_wrdata, simulate
+from dicelo.ngspice import read_wrdata
+from dicelo.ngspice import simulate as _simulate
+from dicelo.spec import load_spec
 from dicelo.tools import ToolError
+
+LIMIT = float(load_spec()["charlib"]["ngspice_timeout_s"])
+
+
+def simulate(*a, **kw):
+    return _simulate(*a, timeout=LIMIT, **kw)
 
 DECK = """* a divider
 V1 a 0 DC 1
@@ -42,3 +50,8 @@ def test_garbled_wrdata_fails(tmp_path, text, why):
     f.write_text(text)
     with pytest.raises(ToolError, match=why):
         read_wrdata(f, ["v(b)"])
+
+
+def test_simulate_takes_its_time_limit_from_the_caller(tmp_path):
+    with pytest.raises(TypeError):
+        _simulate(DECK.format(write=""), tmp_path, "sim")

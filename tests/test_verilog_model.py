@@ -194,9 +194,10 @@ def test_initial_state_must_be_stable():
 
 def icarus(tmp_path: Path, model: Path, bench: str, defines: list[str] = ()) -> str:
     (tmp_path / "tb.v").write_text(bench)
+    limit = float(load_spec()["funcsim"]["timeout_s"])    # each iverilog and vvp run
     run("iverilog", ["iverilog", "-g2012", "-gspecify", *defines, "-o", "tb.vvp", "-s", "tb",
-                     str(model), "tb.v"], tmp_path, kind="iverilog")
-    return run("vvp", ["vvp", "-n", "tb.vvp"], tmp_path, kind="vvp")
+                     str(model), "tb.v"], tmp_path, kind="iverilog", timeout=limit)
+    return run("vvp", ["vvp", "-n", "tb.vvp"], tmp_path, kind="vvp", timeout=limit)
 
 
 @pytest.fixture

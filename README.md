@@ -19,7 +19,9 @@ make test      # set-up, the same build, then the tests; .ci/run calls this
 
 Both create a project-local Python environment in `.venv` from `requirements.txt` first.
 `make views` rewrites the committed LEF, Liberty and Verilog model from a fresh build (use it
-after a change to a cell, then commit what it wrote).
+after a change to a cell, then commit what it wrote). Such a run compares each rewritten view
+with itself: its report says it is a views run and those rows do not say "pass"; a plain
+`make build` judges them.
 
 CI (`.ci/run` on a clean clone with an empty HOME) took 751 s on 6 cores (commit a02e98d) and
 958 s on 2 cores (commit 68e55c3, whose code differs only in how the report counts cores),
@@ -38,10 +40,14 @@ For each cell (`cells/<function>/<function>.toml`, every drive inside):
    0.48 um, pins on li1 at li1 track crossings, nwell, `scnmos`/`scpmos` devices so that Magic
    writes areaid.standardc over the cell) and writes a Magic `.mag`. Every dimension comes from
    the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each).
-2. **GDS** from Magic (never committed).
+2. **GDS** from Magic (never committed). Every step that runs Magic on our cell (GDS, DRC,
+   extraction, LEF) first reads our `.mag` strictly and fails when Magic did not read it in
+   full: a line Magic stops at, a read warning about our cell, what Magic holds differing from
+   the file, a `GDS_FILE` property or Magic's "Copying output" for our cell.
 3. **Magic DRC, full style**, on the cell between two kit tap cells and on an abutment array
    (two rows, the upper flipped to share VPWR, the cell abutting itself and a kit cell on each
-   side, taps at both ends).
+   side, taps at both ends). Both DRC gates (this one and the next) fail a cell that has no
+   shapes on one of the layers in the specification's `[layout_required]`.
 4. **The kit's KLayout deck** (`sky130A_mr.drc`, feol, beol and offgrid on) on the same layouts;
    it also fails when fewer rules ran than the specification's minimum.
 5. **Magic extraction and netgen LVS** against the hand-written schematic in the cell's folder,
@@ -55,13 +61,23 @@ For each cell (`cells/<function>/<function>.toml`, every drive inside):
 9. **XOR** of diffusion, poly, li1 and met1 against every sky130_fd_sc_hd cell: none may equal ours.
 
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
-figures within 1 % or 0.5 ps of the regenerated ones), the **Verilog model** with delays from
-the Liberty, one arc re-simulated by an **independent bench**, the **figures beside maj3**
+figures within 1 % or 0.5 ps of the regenerated ones), with a `statetable` for each
+state-holding cell (from the definition's `next_state`; internal pin `IQ`, Y's `state_function`)
+and `internal_power` tables for each arc (pJ: energy drawn from the supply over the output
+transition minus 0.5 C VDD^2, the kit's convention; energy of input events that leave the output
+unchanged is not characterised and is on the unmet list); OpenSTA and Yosys read both files in
+the tests. The **Verilog model** takes its delays from the Liberty. An **independent bench**
+re-simulates every entry of every table (delay, transition and internal power of both arcs at
+every slew and load, both corners; capacitances and leakage) and each must agree within the
+specification's `[tolerances] independent_*` limits (1 % or 0.5 ps for times); the report gives
+how many entries were compared. The **figures beside maj3**
 (every delay, transition, switching energy and leakage figure of both cells re-simulated by
 the independent bench), and
 the **block**: a Muller pipeline in `block/` placed and routed by the flow in `$FLOW_HOME` on
 sky130hd with our LEF, Liberty and GDS, its merged GDS through Magic DRC, the kit's KLayout
-deck and Magic/netgen LVS, and OpenSTA on it with the state-holding loops cut in the SDC.
+deck and Magic/netgen LVS, and OpenSTA on it with the state-holding loops cut in the SDC at each C-element's B->Y arc
+but the last's: the STA step fails unless the arcs OpenSTA disables are exactly those the SDC
+names, and it checks that OpenSTA reads our statetable's internal pin at every corner.
 
 The build writes `reports/<cell>.md` (area, delay, energy and leakage at both corners beside
 maj3, the sign-off verdicts, each step's wall time, and the run that made it) and prints the
@@ -69,7 +85,8 @@ maj3, the sign-off verdicts, each step's wall time, and the run that made it) an
 
 ## Layout of the repository
 
-- `spec/dicelo.toml`: the specification; every limit a gate or test applies is read from it.
+- `spec/dicelo.toml`: the specification; every limit a gate or test applies is read from it,
+  tool time-outs included, and `.ci/run` stops a CI run past `[ci] time_limit_min`.
 - `rules/sky130A.toml`: the rule table.
 - `cells/<function>/`: the cell definition (ports, devices, W/L, nets), the hand-written LVS
   schematic, the generated LEF and Verilog model.

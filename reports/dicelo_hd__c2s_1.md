@@ -1,6 +1,6 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T14:02:43Z commit 7a12e64 on vm (8 cores usable).
+Made by the build run 2026-12-17T15:26:14Z commit 409c153 on vm (8 cores usable).
 
 Layout: 5.52 x 2.72 um (12 sites), 10 gate slots, in-cell routing 45 li1 and 24 met1 grid edges, 14 mcon; 6 placements tried.
 
@@ -22,6 +22,10 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 | energy, output fall (fJ), worst arc | ss | 23.1922 | 19.6693 |
 | leakage, mean of states (nW) | ss | 1.1719 | 0.0103 |
 
+## Liberty against the independent bench
+
+- not compared in this run
+
 ## Sign-off
 
 - Magic DRC, full style (between taps; abutment array): pass
@@ -33,30 +37,32 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 56.1 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 53.0 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
+- OpenSTA: arcs disabled (every one named by the SDC): c_1 B Y, c_2 B Y
+- OpenSTA: internal state pins read from our Liberty: tt IQ; ss IQ
 - OpenSTA tt: setup slack 8.024 ns, hold slack 1.246 ns
 - OpenSTA ss: setup slack 7.524 ns, hold slack 1.365 ns
-- sign-off wall: 10.6 s (magic_drc 1.6 s, klayout_drc 5.7 s, lvs 1.6 s, sta 1.8 s)
+- sign-off wall: 10.8 s (magic_drc 1.5 s, klayout_drc 5.9 s, lvs 1.3 s, sta 2.1 s)
 
 ## Steps and wall time
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 314.4 |
-| dicelo_hd__c2s_1: GDS | pass | 0.4 |
-| dicelo_hd__c2s_1: Magic DRC (full) | pass | 1.9 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 7.8 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 257.0 |
+| dicelo_hd__c2s_1: GDS | pass | 0.5 |
+| dicelo_hd__c2s_1: Magic DRC (full) | pass | 2.5 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 9.8 |
 | dicelo_hd__c2s_1: extraction and LVS | pass | 0.4 |
-| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.3 |
-| dicelo_hd__c2s_1: LEF | pass | 0.3 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 13.7 |
-| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
-| Liberty (tt, ss) from extraction | pass | 17.4 |
+| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.5 |
+| dicelo_hd__c2s_1: LEF | pass | 0.4 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 16.1 |
+| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.4 |
+| Liberty (tt, ss) from extraction | pass | 23.2 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 17.8 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 50.1 |
+| independent bench against Liberty | pass | 32.3 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 58.0 |
 | dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 |
-| block: place and route, sign-off, STA | pass | 66.7 |
+| block: place and route, sign-off, STA | pass | 63.9 |

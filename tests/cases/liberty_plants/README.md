@@ -13,7 +13,7 @@ copy must pass. No product module reads this folder and none has a switch for th
 | entry_doubled.py | parsed cell | one entry other than the middle doubled, each table kind and arc |
 | table_transposed.py | parsed cell | one table's values transposed |
 | arcs_swapped.py | parsed cell | the A and B arcs exchanged, every table |
-| cell_rise_swapped.py | parsed cell | cell_rise alone exchanged between A and B |
+| cell_rise_swapped.py | parsed cell | cell_rise (or one other named table) alone exchanged between A and B |
 | rise_as_fall.py | parsed cell | a rise table given as the fall table (cell_rise in cell_fall, ...) |
 | missing_row.py | parsed cell | a table with its last row dropped |
 | missing_row_text.py | Liberty text | a values group with its last row dropped (does not parse) |
