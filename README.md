@@ -23,9 +23,10 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 751 s on 6 cores (commit a02e98d) and
-958 s on 2 cores (commit 68e55c3, whose code differs only in how the report counts cores),
-both runs of 2026-12-17, 798 tests each; the layout step alone is 5 to 6 minutes of that.
+CI (`.ci/run` on a clean clone with an empty HOME) took 728 s on 8 cores (commit 87145f6, run
+of 2026-12-17 15:40 UTC: 1419 tests passed, 2 expected failures that are rows of the unmet
+list); the layout step alone was 366 s of that (reports/dicelo_hd__c2s_1.md is that run's
+report). `.ci/run` stops a run past the specification's `[ci] time_limit_min`.
 
 ## What a build does
 
