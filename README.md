@@ -24,9 +24,11 @@ with itself: its report says it is a views run and those rows do not say "pass";
 `make build` judges them.
 
 CI (`.ci/run` on a clean clone with an empty HOME) took 728 s on 8 cores (commit 87145f6, run
-of 2026-12-17 15:40 UTC: 1419 tests passed, 2 expected failures that are rows of the unmet
-list); the layout step alone was 366 s of that (reports/dicelo_hd__c2s_1.md is that run's
-report). `.ci/run` stops a run past the specification's `[ci] time_limit_min`.
+of 2026-12-17 15:40 UTC) and 849 s on 2 cores (commit 4df644e, whose code is that of 87145f6,
+run under `taskset -c 0,1` at 15:55 UTC; reports/dicelo_hd__c2s_1.md is its report): 1419
+tests passed in each, with 2 expected failures that are rows of the unmet list; the layout
+step alone was 366 s and 380 s of those. `.ci/run` stops a run past the specification's
+`[ci] time_limit_min`.
 
 ## What a build does
 

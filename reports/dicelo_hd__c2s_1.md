@@ -1,6 +1,6 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T15:40:40Z commit 87145f6 on vm (8 cores usable).
+Made by the build run 2026-12-17T15:55:38Z commit 4df644e on vm (2 cores usable).
 
 Layout: 5.52 x 2.72 um (12 sites), 10 gate slots, in-cell routing 45 li1 and 24 met1 grid edges, 14 mcon; 6 placements tried.
 
@@ -24,8 +24,8 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Liberty against the independent bench
 
-- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.46 of it; bench 20.4 s
-- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.35 of it; bench 21.5 s
+- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.46 of it; bench 15.8 s
+- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.35 of it; bench 18.6 s
 
 ## Sign-off
 
@@ -38,7 +38,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 58.0 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 48.0 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
@@ -46,24 +46,24 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 - OpenSTA: internal state pins read from our Liberty: tt IQ; ss IQ
 - OpenSTA tt: setup slack 8.024 ns, hold slack 1.246 ns
 - OpenSTA ss: setup slack 7.524 ns, hold slack 1.365 ns
-- sign-off wall: 11.3 s (magic_drc 1.6 s, klayout_drc 5.8 s, lvs 1.5 s, sta 2.4 s)
+- sign-off wall: 10.1 s (magic_drc 1.6 s, klayout_drc 5.7 s, lvs 1.3 s, sta 1.6 s)
 
 ## Steps and wall time
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 365.8 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 379.6 |
 | dicelo_hd__c2s_1: GDS | pass | 0.6 |
 | dicelo_hd__c2s_1: Magic DRC (full) | pass | 3.0 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 12.5 |
-| dicelo_hd__c2s_1: extraction and LVS | pass | 0.5 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 12.8 |
+| dicelo_hd__c2s_1: extraction and LVS | pass | 0.6 |
 | dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.5 |
-| dicelo_hd__c2s_1: LEF | pass | 0.6 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 20.4 |
-| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
-| Liberty (tt, ss) from extraction | pass | 29.3 |
+| dicelo_hd__c2s_1: LEF | pass | 0.5 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 17.4 |
+| dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.3 |
+| Liberty (tt, ss) from extraction | pass | 29.6 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 41.9 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 63.4 |
+| independent bench against Liberty | pass | 34.3 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 55.1 |
 | dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 |
-| block: place and route, sign-off, STA | pass | 69.3 |
+| block: place and route, sign-off, STA | pass | 58.2 |
