@@ -290,7 +290,7 @@ NO_LAYERS = (r"no shapes on the required layers \[" + ", ".join(f"'{k}'" for k i
              + r"\]")
 # garble -> (its transform, the transform's arguments, what the failure must name)
 GARBLES = {
-    "blank_line": ("mag_blank_line", (), r"unread line in << \w+ >>: ''"),
+    "blank_line": ("mag_foreign_line", ("",), r"unread line in << \w+ >>: ''"),
     "rect_3_numbers": ("mag_foreign_line", ("rect 1 2 3",), r"unread line in << \w+ >>: 'rect 1 2 3'"),
     "xyz_line": ("mag_foreign_line", ("xyz",), r"unread line in << \w+ >>: 'xyz'"),
     "no_shapes": ("mag_empty_cell", ("no_shapes",), NO_LAYERS),

@@ -279,7 +279,7 @@ def test_a_magic_run_past_its_time_out_fails(products, tmp_path):
 # ------------------------------------------------------------------ our cell read in full
 # garble -> (transform, its arguments, what Magic's full check names)
 READ_GARBLES = {
-    "blank_line": ("mag_blank_line", (), r'Expected "use" line but saw'),
+    "blank_line": ("mag_foreign_line", ("",), r'Expected "use" line but saw'),
     "xyz_line": ("mag_foreign_line", ("xyz",), r'Expected "use" line but saw: xyz'),
     "header_only": ("mag_empty_cell", ("header_only",), r"contained format error"),
     "end_only": ("mag_empty_cell", ("end_only",), r'First line in file must be \\"magic\\"|'
@@ -347,7 +347,7 @@ def test_magic_read_of_a_garbled_copy_fails_and_without_its_wording_too(products
 
 def test_blank_line_in_our_cell_inside_a_context_fails(products, tmp_path):
     """The case Magic goes on with what it read: our cell as a subcell of the taps context."""
-    mag = garbled_copy(products, tmp_path, "mag_blank_line")
+    mag = garbled_copy(products, tmp_path, "mag_foreign_line", "")
     ctx = ctx_mod.write_context("ctx_taps", [[SPEC["library"]["tap_cell"], CELL.name,
                                               SPEC["library"]["tap_cell"]]], mag, tmp_path / "ctx")
     log, cells = magic_read(ctx, tmp_path / "run", [mag.parent])

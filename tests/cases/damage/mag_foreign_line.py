@@ -1,8 +1,10 @@
 # DELIBERATE TEST BUG, applied by tests/test_damage.py and tests/test_magic_drc.py to a COPY of the
 # generated .mag, never to the cell or to the build's own layout.  It inserts one line of another
-# form (`rect 1 2 3`, `xyz`, as the test gives) between two rect lines in the middle of the file.
-"""Magic 8.3 stops reading at `xyz` (as at a blank line) and reads past `rect 1 2 3` without a
-word; either way the file holds a line Magic did not read, and every step must fail."""
+# form (a blank line, `rect 1 2 3`, `xyz`, as the test gives) between two rect lines in the middle
+# of the file.
+"""Magic 8.3 stops reading at a blank line or `xyz` (printing `Expected "use" line but saw:`) and
+reads past `rect 1 2 3` without a word; either way the file holds a line Magic did not read, and
+every step must fail."""
 from __future__ import annotations
 
 

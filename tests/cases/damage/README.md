@@ -19,8 +19,7 @@ and none has a switch for any of these damages. Each file's first lines say so.
 | drc_log_no_end.py, drc_log_unparsed_line.py | Magic DRC log copy | test_damage 7, test_magic_drc | DRC log parser |
 | lef_drop_pin.py, lef_size.py | LEF copy | test_damage 7, test_lef | LEF check |
 | poly_top_extend.py | .mag copy | test_damage 8 | Magic DRC in the abutment array only (poly.2) |
-| mag_blank_line.py | .mag copy | test_damage 9, test_magic_drc | every step that runs Magic (GDS, Magic DRC, KLayout DRC, extraction + LVS, LEF) |
-| mag_foreign_line.py (`rect 1 2 3`, `xyz`) | .mag copy | test_damage 9, test_magic_drc | every step that runs Magic |
+| mag_foreign_line.py (a blank line, `rect 1 2 3`, `xyz`) | .mag copy | test_damage 9, test_magic_drc | every step that runs Magic (GDS, Magic DRC, KLayout DRC, extraction + LVS, LEF) |
 | mag_empty_cell.py (no shapes; header + end; header only; end only) | .mag copy | test_damage 9, test_magic_drc | every step that runs Magic |
 | mag_no_magscale.py | .mag copy | test_damage 9, test_magic_drc | every step that runs Magic |
 | mag_bad_layer.py | .mag copy | test_magic_drc | Magic's read check |
