@@ -1,13 +1,14 @@
 # Dicelo: two commands do all set-up on a fresh machine.
 #   make build   the main job: every cell from source to sign-off, the routed block, the report
 #   make test    the build, then the tests (CI runs this through .ci/run)
+#   make bench   the layout benchmark: each cell placed, routed and drawn on one core (reports/bench.md)
 PYTHON ?= python3
 VENV   := .venv
 PY     := $(VENV)/bin/python
 CORES  ?= $(shell nproc)
 JOBS   ?= $(shell n=$$(nproc); [ $$n -gt 6 ] && echo 6 || echo $$n)
 
-.PHONY: setup build test views clean
+.PHONY: setup build test views bench clean
 
 setup: $(VENV)/.installed
 
@@ -22,6 +23,9 @@ build: setup
 # rewrite the committed LEF, Liberty and Verilog model from a fresh build
 views: setup
 	$(PY) -m dicelo.build --cores $(CORES) --update-views
+
+bench: setup
+	$(PY) -m dicelo.bench
 
 test: setup
 	$(PY) -m dicelo.build --cores $(CORES); b=$$?; \

@@ -26,12 +26,7 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
         lines += ["This is a views run (--update-views): it rewrote the committed LEF, Liberty and "
                   "Verilog model and then compared each with itself, so those rows are not a pass; "
                   "a build without --update-views judges them.", ""]
-    lay = res.get("layout")
-    if lay:
-        lines += [f"Layout: {lay['width_nm'] / 1000:.2f} x {lay['height_nm'] / 1000:.2f} um "
-                  f"({lay['width_nm'] // spec['template']['site_nm']} sites), {lay['gate_slots']} gate slots, "
-                  f"in-cell routing {lay['li1_edges']} li1 and {lay['met1_edges']} met1 grid edges, "
-                  f"{lay['mcon']} mcon; {lay['placements_tried']} placements tried.", ""]
+    lines += layout_lines(name, res.get("layout"), spec)
     cmp = res.get("compare")
     if cmp:
         ours, ref = cmp["ours"], cmp["reference"]
@@ -70,6 +65,38 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
         if not any(r["step"].startswith(f"{c}:") for c in others):
             lines.append(f"| {r['step']} | {step_result(r)} | {r['wall_s']} |")
     return "\n".join(lines) + "\n"
+
+
+def layout_lines(name: str, lay: dict | None, spec: dict) -> list[str]:
+    """The layout section: sites and width, the target ([layout] target_sites), the solver's
+    verdict at one site fewer, the counting lower bound, the solver's counts and the
+    benchmark figure ([bench] layout_s_max) with the run that made it."""
+    lines = ["## Layout", ""]
+    if not lay:
+        return lines + ["- no layout in this run", ""]
+    from .bench import SUMMARY_KEYS
+    missing = [k for k in SUMMARY_KEYS if k not in lay]
+    if missing:
+        return lines + [f"- the layout summary lacks {missing}", ""]
+    target = spec["layout"]["target_sites"].get(name)
+    sites = lay["sites"]
+    lines += [f"- width: {sites} sites, {lay['width_nm'] / 1000:.2f} x {lay['height_nm'] / 1000:.2f} um; "
+              f"target: " + (f"{target} sites ({'met' if sites <= target else 'not met'})"
+                             if target is not None else "none in [layout] target_sites"),
+              f"- at {sites - 1} sites (one fewer): " + (
+                  "unsat (proven minimal under the model's rules)" if lay["verdict_below"] == "unsat"
+                  else lay["verdict_below"]),
+              f"- lower bound: {lay['lower_bound']} sites (the model was not asked below it)",
+              "- solver counts: " + (", ".join(f"{k} {v}" for k, v in lay["stats"].items()) or "none")]
+    b = lay.get("bench")
+    if b:
+        from .bench import run_text
+        limit = spec["bench"]["layout_s_max"]
+        lines.append(f"- layout benchmark (place, route, draw on one core): {b['layout_s']:.2f} s, "
+                     f"limit {limit} s ({'met' if b['layout_s'] <= limit else 'not met'}); {run_text(b)}")
+    else:
+        lines.append("- layout benchmark: not run in this build")
+    return lines + [""]
 
 
 def independent_lines(name: str, entries: dict | None) -> list[str]:

@@ -45,10 +45,6 @@ NOT_BUILT = [
     ("layout", "pin access checked only through the routed block",
      "the cell's router keeps met1 off the tracks beside each pin's access mcon; no test of "
      "the cell alone judges pin access"),
-    ("layout", "placement reproducible only per process",
-     "z3 keeps terms across calls in one process: the build routes each candidate placement in "
-     "a fresh process and enumerates placements once per build; a second place() in one "
-     "process may give another cell"),
 ]
 
 
@@ -67,7 +63,17 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
         if not r["ok"]:
             rows.append(f"[gate] {r['step']}: missed ({(r['detail'] or '').splitlines()[0][:200] if r['detail'] else ''})")
     ref = spec["library"]["reference_cell"]
+    try:
+        from .spec import all_cells
+        names = [c.name for c in all_cells(spec)]
+    except Exception as e:       # the list cannot be shortened by a failure to read the cells
+        names = []
+        rows.append(f"[build] the library's cells could not be listed: {e}")
+    for name in names:
+        if name not in results.get("cells", {}):
+            rows.append(f"[layout] {name}: not in this run's results")
     for name, res in results.get("cells", {}).items():
+        rows += layout_rows(name, res.get("layout"), spec)
         cmp = res.get("compare")
         if not cmp:
             rows.append(f"[figure] {name}: no comparison with {ref} in this run")
@@ -85,6 +91,41 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
                 if o > w:
                     rows.append(f"[figure] {name}: {key} at {corner} is {o:.4g} against {ref}'s "
                                 f"{w:.4g} (not met: worse than the kit)")
+    return rows
+
+
+def layout_rows(name: str, lay: dict | None, spec: dict) -> list[str]:
+    """Layout rows of one cell: wider than its [layout] target_sites, a verdict at one site
+    fewer other than "unsat", a benchmark slower than [bench] layout_s_max; a summary, target,
+    verdict or figure that is missing or does not read is a row too."""
+    if not lay:
+        return [f"[layout] {name}: no layout summary in this run (width, verdict and benchmark unknown)"]
+    rows = []
+    sites, verdict = lay.get("sites"), lay.get("verdict_below")
+    target = spec["layout"]["target_sites"].get(name)
+    if not isinstance(sites, int) or isinstance(sites, bool):
+        rows.append(f"[layout] {name}: no width in sites in the layout summary ({sites!r})")
+    elif target is None:
+        rows.append(f"[layout] {name}: no target width in [layout] target_sites")
+    elif sites > target:
+        rows.append(f"[figure] {name}: {sites} sites, target {target}; at {sites - 1} the model says "
+                    f"{verdict}")
+    if verdict != "unsat":
+        if isinstance(verdict, str) and verdict.startswith("not proven"):
+            rows.append(f"[layout] {name}: width not proven minimal: {verdict}")
+        else:
+            rows.append(f"[layout] {name}: no verdict at one site fewer that reads ({verdict!r})")
+    b = lay.get("bench") or {}
+    t, limit = b.get("layout_s"), spec["bench"]["layout_s_max"]
+    if not isinstance(t, (int, float)) or isinstance(t, bool):
+        rows.append(f"[figure] {name}: no layout benchmark figure in this run ({t!r})")
+    elif t > limit:
+        from .bench import run_text
+        try:
+            run = run_text(b)
+        except (KeyError, TypeError):
+            run = "run not named"
+        rows.append(f"[figure] {name}: layout benchmark {t:.2f} s, limit {limit} s ({run})")
     return rows
 
 

@@ -209,3 +209,161 @@ def test_report_gives_the_blocks_disabled_arcs_and_state_pins():
     text = cell_report("lib__a_1", {}, _results(block), load_spec())
     assert "arcs disabled (every one named by the SDC): c_1 B Y" in text
     assert "internal state pins read from our Liberty: tt IQ; ss IQ" in text
+
+
+# ------------------------------------------------------------------------------ layout rows
+SPEC = load_spec()
+C2S = "dicelo_hd__c2s_1"
+TARGET = SPEC["layout"]["target_sites"][C2S]
+LIMIT = SPEC["bench"]["layout_s_max"]
+JUST_PAST = 0.1              # a figure this far past its limit (s) is over it
+
+
+def _bench(layout_s):
+    return {"layout_s": layout_s, "core": 0,
+            "run": {"commit": "0123456789abcdef0123456789abcdef01234567+dirty",
+                    "utc": "2026-12-17T18:00:00Z", "host": "hostA", "cpu": "CPU X"}}
+
+
+def _lay(sites=TARGET, verdict="unsat", layout_s=LIMIT, name=C2S, bench=True):
+    site = SPEC["template"]["site_nm"]
+    lay = {"cell": name, "width_nm": sites * site, "height_nm": SPEC["template"]["row_height_nm"],
+           "sites": sites, "verdict_below": verdict, "lower_bound": sites - 2,
+           "stats": {"conflicts": 1234, "branches": 5678, "solves": 3}}
+    if bench:
+        lay["bench"] = _bench(layout_s)
+    return lay
+
+
+def _layout_rows(lay, name=C2S):
+    from dicelo.unmet import layout_rows
+    return layout_rows(name, lay, SPEC)
+
+
+def test_the_reproducibility_row_is_gone_from_the_unmet_list():
+    assert not any("reproducible" in what for _, what, _ in NOT_BUILT)
+
+
+def test_a_cell_at_its_target_width_unsat_below_and_within_the_limit_gives_no_row():
+    assert _layout_rows(_lay()) == []
+
+
+@pytest.mark.parametrize("extra,listed", [(0, False), (1, True)])
+def test_a_cell_wider_than_its_target_is_listed_with_the_verdict(extra, listed):
+    rows = _layout_rows(_lay(sites=TARGET + extra))
+    want = f"{TARGET + extra} sites, target {TARGET}; at {TARGET + extra - 1} the model says unsat"
+    assert any(want in r for r in rows) == listed, rows
+
+
+def test_a_cell_narrower_than_its_target_is_not_listed():
+    assert _layout_rows(_lay(sites=TARGET - 1)) == []
+
+
+@pytest.mark.parametrize("over,listed", [(0.0, False), (JUST_PAST, True)])
+def test_a_benchmark_slower_than_the_limit_is_listed_with_its_run(over, listed):
+    rows = _layout_rows(_lay(layout_s=LIMIT + over))
+    hit = [r for r in rows if "layout benchmark" in r]
+    assert bool(hit) == listed, rows
+    if listed:
+        assert f"{LIMIT + over:.2f} s, limit {LIMIT} s" in hit[0]
+        assert "commit 0123456789ab+dirty" in hit[0] and "hostA" in hit[0]
+
+
+def test_a_verdict_not_proven_is_listed_even_at_the_target():
+    rows = _layout_rows(_lay(verdict="not proven: conflict budget spent"))
+    assert rows == [f"[layout] {C2S}: width not proven minimal: not proven: conflict budget spent"]
+
+
+def test_a_wider_cell_not_proven_gives_both_rows():
+    rows = _layout_rows(_lay(sites=TARGET + 1, verdict="not proven: conflict budget spent"))
+    assert any(f"at {TARGET} the model says not proven: conflict budget spent" in r for r in rows)
+    assert any("width not proven minimal" in r for r in rows)
+
+
+@pytest.mark.parametrize("verdict", [None, "", "sat", "maybe"])
+def test_a_verdict_that_does_not_read_is_listed(verdict):
+    rows = _layout_rows(_lay(verdict=verdict))
+    assert any("no verdict at one site fewer that reads" in r for r in rows), rows
+
+
+@pytest.mark.parametrize("lay", [None, {}])
+def test_a_missing_layout_summary_is_listed(lay):
+    rows = _layout_rows(lay)
+    assert rows and "no layout summary" in rows[0]
+
+
+def test_results_without_the_layout_summary_give_a_row():
+    rows = unmet({"steps": [], "cells": {C2S: {}}}, SPEC)
+    assert any(f"{C2S}: no layout summary" in r for r in rows)
+
+
+def test_results_without_the_cell_give_a_row():
+    rows = unmet({"steps": [], "cells": {}}, SPEC)
+    assert any(f"{C2S}: not in this run's results" in r for r in rows)
+
+
+@pytest.mark.parametrize("key", ["sites", "bench"])
+def test_a_layout_summary_lacking_a_key_is_listed(key):
+    lay = _lay()
+    del lay[key]
+    rows = _layout_rows(lay)
+    assert rows, f"a summary without {key} gave no row"
+
+
+@pytest.mark.parametrize("bad", [None, "fast", True])
+def test_a_benchmark_figure_that_does_not_read_is_listed(bad):
+    lay = _lay()
+    lay["bench"]["layout_s"] = bad
+    assert any("no layout benchmark figure" in r for r in _layout_rows(lay))
+
+
+def test_a_cell_without_a_target_is_listed():
+    rows = _layout_rows(_lay(name="lib__other_1"), name="lib__other_1")
+    assert rows == ["[layout] lib__other_1: no target width in [layout] target_sites"]
+
+
+# ------------------------------------------------------------------------------ layout section
+def _report(lay):
+    from dicelo.report import cell_report
+    return cell_report(C2S, {"layout": lay} if lay is not None else {}, _results(None) | {
+        "cells": {C2S: {}}}, SPEC)
+
+
+def test_report_gives_the_layout_section():
+    text = _report(_lay())
+    site_um = SPEC["template"]["site_nm"] / 1000
+    assert "## Layout" in text
+    assert (f"- width: {TARGET} sites, {TARGET * site_um:.2f} x "
+            f"{SPEC['template']['row_height_nm'] / 1000:.2f} um; target: {TARGET} sites (met)") in text
+    assert f"- at {TARGET - 1} sites (one fewer): unsat (proven minimal under the model's rules)" in text
+    assert f"- lower bound: {TARGET - 2} sites" in text
+    assert "- solver counts: conflicts 1234, branches 5678, solves 3" in text
+    assert (f"- layout benchmark (place, route, draw on one core): {LIMIT:.2f} s, limit {LIMIT} s (met); "
+            "run of 2026-12-17T18:00:00Z, commit 0123456789ab+dirty, host hostA, CPU X, core 0") in text
+    assert "gate slots" not in text
+
+
+@pytest.mark.parametrize("extra,word", [(0, "met"), (1, "not met")])
+def test_report_says_whether_the_target_width_is_met(extra, word):
+    assert f"target: {TARGET} sites ({word})" in _report(_lay(sites=TARGET + extra))
+
+
+@pytest.mark.parametrize("over,word", [(0.0, "met"), (JUST_PAST, "not met")])
+def test_report_says_whether_the_benchmark_limit_is_met(over, word):
+    assert f"limit {LIMIT} s ({word})" in _report(_lay(layout_s=LIMIT + over))
+
+
+def test_report_gives_a_verdict_not_proven_with_its_reason():
+    text = _report(_lay(verdict="not proven: conflict budget spent"))
+    assert f"- at {TARGET - 1} sites (one fewer): not proven: conflict budget spent" in text
+
+
+def test_report_without_a_layout_or_a_benchmark_says_so():
+    assert "## Layout\n\n- no layout in this run" in _report(None)
+    assert "- layout benchmark: not run in this build" in _report(_lay(bench=False))
+
+
+def test_report_of_a_layout_summary_lacking_a_key_says_so():
+    lay = _lay()
+    del lay["verdict_below"]
+    assert "- the layout summary lacks ['verdict_below']" in _report(lay)

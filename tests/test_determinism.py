@@ -1,0 +1,86 @@
+"""Determinism of the layout: the same cell source gives a byte-identical .mag in two separate
+processes (two runs of dicelo.bench.run_layout, each a fresh Python process), and the build's
+own .mag (made by the same function) is that file too.  The same two runs check what a real
+benchmark run leaves: layout.json after the .mag, with every key and the run that made it."""
+import json
+import os
+
+import pytest
+
+from dicelo import bench, paths
+from dicelo.spec import load_spec
+
+SPEC = load_spec()
+C2S = "dicelo_hd__c2s_1"
+
+
+# ------------------------------------------------------------------------------ the comparison
+MAG_A = "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< locali >>\nrect 0 0 34 34\n<< end >>\n"
+
+
+@pytest.mark.parametrize("other,where", [
+    (MAG_A.replace("rect 0 0 34 34", "rect 0 0 34 36"), "line 6: b'rect 0 0 34 34' against b'rect 0 0 34 36'"),
+    (MAG_A.replace("timestamp 0", "timestamp 1766000000"), "line 4"),
+    (MAG_A.replace("<< end >>\n", ""), "line 7"),
+    (MAG_A + "\n", "ends after"),
+    (MAG_A.replace("\n", "\r\n"), "line 1"),
+])
+def test_the_comparison_finds_a_difference_in_either_order(other, where):
+    a, b = MAG_A.encode(), other.encode()
+    assert where in bench.first_difference(a, b)
+    assert bench.first_difference(b, a) is not None
+
+
+def test_the_comparison_of_identical_files_finds_none():
+    assert bench.first_difference(MAG_A.encode(), MAG_A.encode()) is None
+
+
+# ------------------------------------------------------------------------------ two real runs
+@pytest.fixture(scope="module")
+def two_runs(tmp_path_factory):
+    runs = []
+    for k in ("a", "b"):
+        d = tmp_path_factory.mktemp(f"determinism_{k}")
+        runs.append({"dir": d, "summary": bench.run_layout(C2S, d, SPEC),
+                     "mag": d / f"{C2S}.mag"})
+    return runs
+
+
+def test_two_processes_give_a_byte_identical_mag(two_runs):
+    a, b = two_runs
+    diff = bench.first_difference(a["mag"].read_bytes(), b["mag"].read_bytes())
+    assert diff is None, f"the two runs' .mag differ at {diff}"
+
+
+def test_two_processes_give_the_same_summary_and_solver_counts(two_runs):
+    a, b = ({k: v for k, v in r["summary"].items() if k != "bench"} for r in two_runs)
+    assert a == b
+
+
+def test_the_builds_mag_is_the_same_file(two_runs):
+    """The build's layout step is this benchmark run; its .mag must be the same bytes.
+    Skipped only when the build has not made the layout from the present sources."""
+    from _layout_fixtures import stale      # the build's layout is current when it is not stale
+    build_mag = paths.mag_path(C2S)
+    if not build_mag.is_file():
+        pytest.skip(f"the build has not run: no {build_mag}")
+    if stale(build_mag):
+        pytest.skip(f"the build's {build_mag} is older than the layout code and data")
+    diff = bench.first_difference(build_mag.read_bytes(), two_runs[0]["mag"].read_bytes())
+    assert diff is None, f"the build's .mag differs from this run's at {diff}"
+
+
+def test_a_run_leaves_its_summary_after_its_mag_with_the_run_named(two_runs):
+    for r in two_runs:
+        d = r["dir"]
+        on_disk = json.loads((d / bench.SUMMARY_JSON).read_text())
+        assert on_disk == r["summary"]
+        assert (d / bench.SUMMARY_JSON).stat().st_mtime >= r["mag"].stat().st_mtime
+        for k in bench.SUMMARY_KEYS:
+            assert k in on_disk
+        b = on_disk["bench"]
+        assert b["core"] == min(os.sched_getaffinity(0))
+        assert b["layout_s"] > 0
+        assert set(b["run"]) == {"commit", "utc", "host", "cpu"}
+        assert "-m dicelo.bench --child" in (d / "cmd.txt").read_text()
+        assert (d / "layout.log").is_file()
