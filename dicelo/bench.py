@@ -35,7 +35,8 @@ SUMMARY_JSON = "layout.json"       # the layout summary with its "bench" entry
 # keys of the layout summary (the generator's contract, see dicelo.place.Placement)
 SUMMARY_KEYS = ("cell", "width_nm", "height_nm", "sites", "verdict_below", "lower_bound", "stats")
 CHILD_KEYS = ("summary", "layout_s", "core", "affinity")
-NOT_PROVEN = "not proven: "        # a verdict at one site fewer that is not "unsat" starts so
+UNSAT = "unsat"                    # the verdict at one site fewer: "unsat" (or "unsat: <why>")
+NOT_PROVEN = "not proven: "        # ... or "not proven: <reason>"
 # a line that means the child failed whatever its exit code
 CHILD_FATAL = [r"^Traceback \(most recent call last\)"]
 
@@ -121,6 +122,18 @@ def run_text(bench: dict) -> str:
             f", host {r['host']}, {r['cpu']}, core {bench['core']}")
 
 
+def verdict_kind(v) -> str | None:
+    """"unsat" for "unsat" or "unsat: <why>", "not proven" for "not proven: <reason>" (a
+    reason is required), None for anything else."""
+    if not isinstance(v, str):
+        return None
+    if v == UNSAT or (v.startswith(UNSAT + ": ") and v[len(UNSAT) + 2:].strip()):
+        return "unsat"
+    if v.startswith(NOT_PROVEN) and v[len(NOT_PROVEN):].strip():
+        return "not proven"
+    return None
+
+
 def check_summary(summary, cell_name: str, spec: dict) -> dict:
     """The layout summary's keys and their agreement; raises ToolError."""
     if not isinstance(summary, dict):
@@ -138,7 +151,7 @@ def check_summary(summary, cell_name: str, spec: dict) -> dict:
     if summary["height_nm"] != spec["template"]["row_height_nm"]:
         raise ToolError(f"{cell_name}: height {summary['height_nm']} nm is not the row's")
     v = summary["verdict_below"]
-    if not isinstance(v, str) or not (v == "unsat" or (v.startswith(NOT_PROVEN) and v[len(NOT_PROVEN):].strip())):
+    if verdict_kind(v) is None:
         raise ToolError(f"{cell_name}: verdict at one site fewer is neither 'unsat' nor "
                         f"'{NOT_PROVEN}<reason>': {v!r}")
     lb = summary["lower_bound"]

@@ -74,7 +74,7 @@ def layout_lines(name: str, lay: dict | None, spec: dict) -> list[str]:
     lines = ["## Layout", ""]
     if not lay:
         return lines + ["- no layout in this run", ""]
-    from .bench import SUMMARY_KEYS
+    from .bench import SUMMARY_KEYS, verdict_kind
     missing = [k for k in SUMMARY_KEYS if k not in lay]
     if missing:
         return lines + [f"- the layout summary lacks {missing}", ""]
@@ -83,11 +83,12 @@ def layout_lines(name: str, lay: dict | None, spec: dict) -> list[str]:
     lines += [f"- width: {sites} sites, {lay['width_nm'] / 1000:.2f} x {lay['height_nm'] / 1000:.2f} um; "
               f"target: " + (f"{target} sites ({'met' if sites <= target else 'not met'})"
                              if target is not None else "none in [layout] target_sites"),
-              f"- at {sites - 1} sites (one fewer): " + (
-                  "unsat (proven minimal under the model's rules)" if lay["verdict_below"] == "unsat"
-                  else lay["verdict_below"]),
+              f"- at {sites - 1} sites (one fewer): {lay['verdict_below']}" + (
+                  " (proven minimal under the model's rules)"
+                  if verdict_kind(lay["verdict_below"]) == "unsat" else ""),
               f"- lower bound: {lay['lower_bound']} sites (the model was not asked below it)",
-              "- solver counts: " + (", ".join(f"{k} {v}" for k, v in lay["stats"].items()) or "none")]
+              "- solver counts: " + (", ".join(f"{k} {_counts(v)}" for k, v in lay["stats"].items())
+                                     or "none")]
     b = lay.get("bench")
     if b:
         from .bench import run_text
@@ -97,6 +98,13 @@ def layout_lines(name: str, lay: dict | None, spec: dict) -> list[str]:
     else:
         lines.append("- layout benchmark: not run in this build")
     return lines + [""]
+
+
+def _counts(v) -> str:
+    """A solver count, or a mapping of them (e.g. the status at each width tried), as text."""
+    if isinstance(v, dict):
+        return "(" + ", ".join(f"{k}: {x}" for k, x in v.items()) + ")"
+    return str(v)
 
 
 def independent_lines(name: str, entries: dict | None) -> list[str]:

@@ -1,25 +1,49 @@
-"""The rule table (rules/sky130A.toml) tested against the kit's own rule checkers.
+"""The rule table (rules/sky130A.toml) and the generator's pitches tested against the kit's
+own rule checkers.
 
 For each tested entry a small pattern is drawn twice with klayout.db: once at the table's value
 ("inside": the kit's checker must not flag that rule) and once one grid step past it ("past":
 the checker must flag that rule). All inside patterns go into one GDS and all past patterns into
 another, each pattern in its own tile far from the others; errors are attributed to a pattern by
-location.
+location. Each checker runs once on each GDS.
 
-Two checkers of the kit are used:
+Three checkers of the kit are used, named in each Pattern (several may judge one pattern; then
+each must flag its rule past it):
   - "klayout": the kit's KLayout deck sky130A_mr.drc (via dicelo.klayout_drc), for entries whose
     table row names the deck's category in `klayout_category`;
   - "magic": the kit's Magic technology file, full DRC style, for entries that the KLayout deck
-    has no rule for (sky130A_mr.drc has no poly.4, poly.7, poly.8, 0.42 um gate width,
-    difftap.8, difftap.9, licon.5a, licon.5c, licon.8, licon.8a, licon.9, licon.11, licon.14:
-    the past patterns of those entries draw no KLayout item at all). Errors are read per tile
-    with `drc listall why` and the rule name is taken from the "(rule)" suffix of each message;
-    the table's `magic_rule` holds that name.
+    has no rule for (sky130A_mr.drc has no poly.4, poly.7, poly.8, 0.42 um or (under
+    areaid.standardc) 0.36 um gate width, difftap.8, difftap.9, licon.5a, licon.5c, licon.8,
+    licon.8a, licon.9, licon.11, licon.14: the past patterns of those entries draw no item of
+    that deck). Errors are read per tile with `drc listall why` and the rule name is taken from
+    the "(rule)" suffix of each message; the table's `magic_rule` holds that name;
+  - "lydrc": the kit's other KLayout deck, sky130A.lydrc, run from a copy of its script with its
+    FEOL group switched on (it is off in the kit's text and the deck takes no switch on the
+    command line; LYDRC_EDITS), for rule parts that neither of the others checks (the table's
+    `lydrc_category`): licon.1's maximum side (sky130A_mr.drc checks licon.1 only as "should be
+    rectangle" and the minimum side as licon.3; Magic checks only the minimum contact width and
+    reported no licon rule on the 0.17 x 0.175 um licon of the past layout) and difftap.2 under
+    areaid.standardc (judged with Magic).
+m1.6 (met1_area) is in both sky130A_mr.drc (m1.6) and Magic (met1.6): both judge it.
 
-Every table entry, or part of one, not tested this way is listed by `untested_rules()`.
+The generator's pitches (dicelo.layout.Template: pitch_uncontacted, pitch_contacted,
+pitch_step, end_ext, pitch_break, edge_gate, pad_to_line, pad_to_pad) are drawn as rows of real
+transistors at the Template's value, built by template_from_spec from the specification and the
+table, and one grid step tighter; each is judged by the checker holding the rule that bounds it,
+and its inside tile (like every Pattern with clean=True) must hold no error at all of any of
+the three checkers. Such patterns carry their row's well tap (Magic's latch-up and nwell-tap
+rules LU.2, LU.3 and nwell.4 fail a transistor without one) and lie under one areaid.standardc
+box (Magic takes areaid.sc as the cell's boundary: a GDS cell with two such boxes made Magic
+8.3.629 print "Cell ... boundary was redefined" while reading it, a fatal line here).
 
-    result = check_rules_against_kit(run_dir)     # about 30 s: 2 KLayout and 2 Magic runs
-    verdicts(result)                               # per key: inside_ok, past_ok
+Every table entry, or part of one, and every Template value not tested this way is listed by
+`untested_rules()`.
+
+    result = check_rules_against_kit(run_dir)     # two runs of each of the three checkers
+    verdicts(result)                               # per pattern: inside_ok, past_ok
+
+The whole check took 29 s on one core per tool (sky130A_mr.drc 4.8 + 5.8 s, sky130A.lydrc
+8.4 + 6.9 s, Magic 1.5 + 1.2 s) in a run of 2026-12-17 17:07 UTC on the working tree of d2cb864.
 """
 from __future__ import annotations
 
@@ -30,7 +54,7 @@ from pathlib import Path
 from typing import Callable
 
 from . import ROOT
-from .klayout_drc import klayout_drc
+from .klayout_drc import deck_path, klayout_drc, parse_lyrdb
 from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file, run
 
@@ -52,6 +76,7 @@ NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 AREAID_SC = (81, 4)
+TAP = (65, 44)
 
 Box = tuple[int, int, int, int]          # x0, y0, x1, y1 in nm
 Shapes = list[tuple[tuple[int, int], Box]]
@@ -100,12 +125,49 @@ def _area_length(area: int, width: int) -> int:
     return -(-length // GRID) * GRID
 
 
-def draw_area(layer, width_key):
-    return lambda v, t: _bar(layer, _val(t, width_key), _area_length(v, _val(t, width_key)))
+def _licon_in_ndiff(wx: int, wy: int, t) -> Shapes:
+    """One licon wx by wy in an N diffusion (licon.5a round it, licon.5c top and bottom) with
+    li1 over it (li.5 top and bottom): a diffusion contact as the generator draws one."""
+    side = _val(t, "diff_enclose_licon")
+    end = _val(t, "diff_enclose_licon_one_dir")
+    li_end = _val(t, "li_enclose_licon_one_dir")
+    return ([(LICON, (0, 0, wx, wy))] + _ndiff(-side, -end, wx + side, wy + end)
+            + [(LI, (0, -li_end, wx, wy + li_end))])
 
 
 def draw_licon_size(v, t):
-    return [(LICON, (0, 0, v, v))]
+    """A square licon of side `v` in an N diffusion contact."""
+    return _licon_in_ndiff(v, v, t)
+
+
+def draw_licon_longer(v, t):
+    """The licon `v` long in y and licon_size wide: the max-side case of licon.1."""
+    return _licon_in_ndiff(_val(t, "licon_size"), v, t)
+
+
+def draw_licon_spacing(v, t):
+    """Two square licons of licon_size (licon.1 fixes both sides), `v` apart."""
+    c = _val(t, "licon_size")
+    return [(LICON, (0, 0, c, c)), (LICON, (c + v, 0, 2 * c + v, c))]
+
+
+def _exact_area_width(area: int, width: int) -> int:
+    """The narrowest on-grid width, at least `width`, at which an on-grid length gives exactly
+    `area` (so that the drawn island is at the area, not above it); `width` when none up to
+    twice it does."""
+    for w in range(width, 2 * width + 1, GRID):
+        if w % GRID == 0 and area % w == 0 and (area // w) % GRID == 0:
+            return w
+    return width
+
+
+def draw_exact_area(layer, width_key, area_key):
+    """An island of `layer` at the area `v`, as narrow as the width rule and an exact on-grid
+    area allow (for the past value the width stays that of the table's area)."""
+    def draw(v, t):
+        w = _exact_area_width(_val(t, area_key), _val(t, width_key))
+        return _bar(layer, w, _area_length(v, w))
+    return draw
 
 
 def draw_mcon_size(v, t):
@@ -220,8 +282,9 @@ def draw_gate_width(v, t):
 
 
 def draw_licon_gate_spacing(v, t):
-    """A standard-cell N transistor (under areaid.sc) with a diffusion licon `v` left of the
-    gate, enclosed by diff_enclose_licon on its left and centred in the diffusion's height."""
+    """A standard-cell N transistor (its Pattern puts it under areaid.sc) with a diffusion licon
+    `v` left of the gate, enclosed by diff_enclose_licon on its left and centred in the
+    diffusion's height."""
     c = _val(t, "licon_size")
     w = _val(t, "gate_width_min")
     enc = _val(t, "diff_enclose_licon")
@@ -232,10 +295,7 @@ def draw_licon_gate_spacing(v, t):
     y -= y % GRID
     x = s - v - c
     shapes = _nfet(t, past_gate=s)
-    shapes += [(LICON, (x, y, x + c, y + c)), (LI, (x, y - li_end, x + c, y + c + li_end))]
-    bb = (min(b[0] for _, b in shapes), min(b[1] for _, b in shapes),
-          max(b[2] for _, b in shapes), max(b[3] for _, b in shapes))
-    return shapes + [(AREAID_SC, bb)]
+    return shapes + [(LICON, (x, y, x + c, y + c)), (LI, (x, y - li_end, x + c, y + c + li_end))]
 
 
 def _poly_contact_at_origin(t) -> Shapes:
@@ -270,23 +330,319 @@ def draw_ndiff_nwell_spacing(v, t):
     return _ndiff(0, 0, w, LONG) + _bar(NWELL, _val(t, "nwell_width"), LONG, x=w + v)
 
 
+# ---------------------------------------------------------------- the generator's pitches
+# Patterns of real transistors drawn at the values of dicelo.layout.Template (the horizontal
+# plan the generator places gates by) on the Template's vertical plan: N diffusion from n_base
+# up, P diffusion from p_top down (in nwell), diffusion contacts on the Template's N and P
+# contact tracks, poly pads on its gate tracks; nsdm / psdm round each row, a tap of the row's
+# well left of it (so that Magic's latch-up and nwell-tap rules, LU.2, LU.3 and nwell.4, hold),
+# and (through Pattern.sc) areaid.standardc over all of it, as over the generator's cells.
+
+TAP_ENC = 120        # tap diffusion round its licon in these patterns (the kit's licon.7: 0.12 um)
+TAP_GAP = 1000       # nm from a row's tap to its first diffusion (far beyond difftap.3 and the
+                     # implant spacings)
+NPC_ENC = 100        # npc round a poly licon, as Magic's NPC output draws it (grow 0.1 um)
+
+
+def template_of(table: dict):
+    """dicelo.layout.Template built by template_from_spec from the specification and this rule
+    table (the same values as dicelo.rules.load_rules() gives for rules/<pdk>.toml)."""
+    from .layout import template_from_spec
+    from .rules import Rule, Rules
+    rules = Rules({k: Rule(key=k, value=int(e["value"]), rule=e["rule"], kind=e["kind"],
+                           note=e.get("note", "")) for k, e in table.items()})
+    return template_from_spec(load_spec(), rules)
+
+
+def _row_y(tp, row: str, h: int) -> tuple[int, int]:
+    """Bottom and top of a diffusion `h` high in row 'n' (from n_base up) or 'p' (down from
+    p_top)."""
+    return (tp.n_base, tp.n_base + h) if row == "n" else (tp.p_top - h, tp.p_top)
+
+
+def _contact_y(tp, row: str) -> int:
+    return tp.track_y(tp.n_track if row == "n" else tp.p_track)
+
+
+def _cut(t, x: int, y: int) -> Shapes:
+    """A licon centred on (x, y) with li1 over it (li.5 top and bottom)."""
+    c = _val(t, "licon_size")
+    li_end = _val(t, "li_enclose_licon_one_dir")
+    x0, y0 = x - c // 2, y - c // 2
+    return [(LICON, (x0, y0, x0 + c, y0 + c)), (LI, (x0, y0 - li_end, x0 + c, y0 + c + li_end))]
+
+
+def _tap(t, tp, row: str, x_right: int) -> Shapes:
+    """The row's well tap (P tap for N rows, N tap for P rows) ending TAP_GAP left of x_right,
+    centred on the row's contact track, with its licon and li1."""
+    c = _val(t, "licon_size")
+    s = c + 2 * TAP_ENC
+    y = _contact_y(tp, row)
+    x1 = x_right - TAP_GAP
+    box = (x1 - s, y - s // 2, x1, y - s // 2 + s)
+    e = NSDM_ENC
+    imp = PSDM if row == "n" else NSDM
+    return ([(TAP, box), (imp, (box[0] - e, box[1] - e, box[2] + e, box[3] + e))]
+            + _cut(t, x1 - s // 2, y))
+
+
+def _fet_row(t, row: str, segs: list[tuple[int, int, int]], gates: list[int],
+             contacts: list[int], poly: bool = True) -> Shapes:
+    """One row of transistors: diffusion pieces (x0, x1, height), gate poly (Template.gate_l
+    long) centred on each x in `gates` and poly.8 past the diffusion piece it crosses (with
+    poly=False the caller draws the gate lines), a diffusion contact centred on each x in
+    `contacts`, the row's implant round its diffusion, nwell round a P row (nwell_enclose_pdiff)
+    and the row's tap."""
+    tp = template_of(t)
+    half = tp.gate_l // 2
+    endcap = _val(t, "poly_endcap")
+    shapes: Shapes = []
+    for x0, x1, h in segs:
+        y0, y1 = _row_y(tp, row, h)
+        shapes.append((DIFF, (x0, y0, x1, y1)))
+    if poly:
+        for g in gates:
+            under = [h for x0, x1, h in segs if x0 <= g - half and g + half <= x1]
+            if len(under) != 1:
+                raise ValueError(f"gate at {g} crosses {len(under)} diffusion pieces")
+            y0, y1 = _row_y(tp, row, under[0])
+            shapes.append((POLY, (g - half, y0 - endcap, g + half, y1 + endcap)))
+    cy = _contact_y(tp, row)
+    for x in contacts:
+        shapes += _cut(t, x, cy)
+    dx0 = min(s[0] for s in segs)
+    dx1 = max(s[1] for s in segs)
+    dy0 = min(_row_y(tp, row, s[2])[0] for s in segs)
+    dy1 = max(_row_y(tp, row, s[2])[1] for s in segs)
+    e = NSDM_ENC
+    shapes.append((NSDM if row == "n" else PSDM, (dx0 - e, dy0 - e, dx1 + e, dy1 + e)))
+    tap = _tap(t, tp, row, dx0)
+    shapes += tap
+    if row == "p":
+        n = _val(t, "nwell_enclose_pdiff")
+        tx0 = min(b[0] for ly, b in tap if ly == TAP)
+        ty0 = min(b[1] for ly, b in tap if ly == TAP)
+        ty1 = max(b[3] for ly, b in tap if ly == TAP)
+        shapes.append((NWELL, (tx0 - n, min(dy0, ty0) - n, dx1 + n, max(dy1, ty1) + n)))
+    return shapes
+
+
+def _runs(t, row: str, runs: list[list[int]], contacts: tuple[int, ...] = (),
+          h: int | None = None) -> Shapes:
+    """Diffusion runs (one list of gate x per run) in one row: each ends Template.end_ext past
+    its outer gates, with a contact Template.contact_off outside each outer gate; more contacts
+    at each x in `contacts`."""
+    tp = template_of(t)
+    h = _val(t, "gate_width_min") if h is None else h
+    segs, cuts, gates = [], list(contacts), []
+    for run in runs:
+        g0, g1 = min(run), max(run)
+        segs.append((g0 - tp.end_ext, g1 + tp.end_ext, h))
+        cuts += [g0 - tp.contact_off, g1 + tp.contact_off]
+        gates += run
+    return _fet_row(t, row, segs, gates, cuts)
+
+
+def draw_pitch_uncontacted(row: str):
+    """Two gates `v` apart on one diffusion, the node between them not contacted."""
+    return lambda v, t: _runs(t, row, [[0, v]])
+
+
+def draw_pitch_contacted(row: str):
+    """Two gates `v` apart with a contact between them, Template.contact_off from the left
+    gate (at `v` below pitch_contacted it is closer than licon.11a to the right gate)."""
+    return lambda v, t: _runs(t, row, [[0, v]], (template_of(t).contact_off,))
+
+
+def _widest(t, row: str) -> int:
+    """The widest device the Template's vertical plan allows in the row."""
+    tp = template_of(t)
+    return tp.n_top_max - tp.n_base if row == "n" else tp.p_top - tp.p_bottom_min
+
+
+def draw_pitch_step(row: str, keep: str = "poly.7"):
+    """A narrow gate (gate_width_min) at x = 0 and a wide gate (the row's widest device) `v`
+    right of it on one diffusion whose height steps between them. keep='poly.7': the wide
+    part starts diff_past_gate left of the wide gate (at `v` below pitch_step the narrow
+    gate's poly is then closer than poly.4 to it); keep='poly.4': the wide part starts
+    poly_diff_spacing right of the narrow gate's poly (below pitch_step it then reaches less
+    than poly.7 past the wide gate)."""
+    def draw(v, t):
+        tp = template_of(t)
+        half = tp.gate_l // 2
+        narrow, wide = _val(t, "gate_width_min"), _widest(t, row)
+        if keep == "poly.7":
+            step = v - half - _val(t, "diff_past_gate")
+        elif keep == "poly.4":
+            step = half + _val(t, "poly_diff_spacing")
+        else:
+            raise ValueError(keep)
+        segs = [(-tp.end_ext, step, narrow), (step, v + tp.end_ext, wide)]
+        return _fet_row(t, row, segs, [0, v], [-tp.contact_off, v + tp.contact_off])
+    return draw
+
+
+def draw_end_ext(row: str):
+    """One gate with a contact Template.contact_off each side; the diffusion ends
+    Template.end_ext left of the gate and `v` right of it."""
+    def draw(v, t):
+        tp = template_of(t)
+        segs = [(-tp.end_ext, v, _val(t, "gate_width_min"))]
+        return _fet_row(t, row, segs, [0], [-tp.contact_off, tp.contact_off])
+    return draw
+
+
+def draw_pitch_break(row: str):
+    """Two runs (one gate, a contact each side, Template.end_ext each end) with gates `v`
+    apart: a diffusion break between them."""
+    return lambda v, t: _runs(t, row, [[0], [v]])
+
+
+def draw_edge_gate(row: str):
+    """Two copies of a one-gate run (a contact each side, Template.end_ext each end), one each
+    side of a cell edge at x = `v`, each gate `v` from the edge: a cell abutting its mirror
+    image."""
+    return lambda v, t: _runs(t, row, [[0], [2 * v]])
+
+
+def _pad(t, x: int, track: int) -> Shapes:
+    """A poly contact pad (Template.poly_pad_w by poly_pad_h) centred on x and the gate track
+    `track` (0 the lower, 1 the upper), with its licon and li1."""
+    tp = template_of(t)
+    y = tp.track_y(tp.gate_tracks[track])
+    w, h = tp.poly_pad_w, tp.poly_pad_h
+    return [(POLY, (x - w // 2, y - h // 2, x - w // 2 + w, y - h // 2 + h))] + _cut(t, x, y)
+
+
+def _mini_cell(t, gates: list[int], pads: list[tuple[int, int]]) -> Shapes:
+    """An N row and a P row of gate_width_min transistors over `gates`, each run ended by
+    Template.end_ext with a contact Template.contact_off outside its outer gates, gate lines
+    from poly.8 below the N diffusion to poly.8 above the P diffusion, a poly pad at each
+    (x, track) in `pads`, and npc over the pads' licons (NPC_ENC round them, one box: Magic's
+    NPC output bridges pads closer than npc.2)."""
+    tp = template_of(t)
+    w = _val(t, "gate_width_min")
+    half = tp.gate_l // 2
+    endcap = _val(t, "poly_endcap")
+    g0, g1 = min(gates), max(gates)
+    shapes: Shapes = []
+    for row in ("n", "p"):
+        segs = [(g0 - tp.end_ext, g1 + tp.end_ext, w)]
+        shapes += _fet_row(t, row, segs, gates, [g0 - tp.contact_off, g1 + tp.contact_off],
+                           poly=False)
+    y0 = _row_y(tp, "n", w)[0] - endcap
+    y1 = _row_y(tp, "p", w)[1] + endcap
+    shapes += [(POLY, (g - half, y0, g + half, y1)) for g in gates]
+    pad_cuts: list[Box] = []
+    for x, track in pads:
+        pad = _pad(t, x, track)
+        shapes += pad
+        pad_cuts += [b for ly, b in pad if ly == LICON]
+    n = NPC_ENC
+    shapes.append((NPC, (min(b[0] for b in pad_cuts) - n, min(b[1] for b in pad_cuts) - n,
+                         max(b[2] for b in pad_cuts) + n, max(b[3] for b in pad_cuts) + n)))
+    return shapes
+
+
+def draw_pad_to_line(v, t):
+    """Gate lines at x = 0 and x = `v` (an N and a P transistor each, one shared uncontacted
+    node per row), the left one's pad centred on it on the lower gate track: the pad keeps
+    poly.2 to the right gate line at Template.pad_to_line."""
+    return _mini_cell(t, [0, v], [(0, 0)])
+
+
+def draw_pad_to_pad(tracks: tuple[int, int]):
+    """Gate lines at x = 0 and x = `v`, each with its pad centred on it, on the gate tracks
+    `tracks` (one each side: the pads overlap in y by less than poly.2, so it holds along x)."""
+    return lambda v, t: _mini_cell(t, [0, v], [(0, tracks[0]), (v, tracks[1])])
+
+
+# The checkers of the kit, and the rule table field that names an entry's rule in each.
+CHECKERS = ("klayout", "magic", "lydrc")
+FIELD = {"klayout": "klayout_category", "magic": "magic_rule", "lydrc": "lydrc_category"}
+# The checkers an inside tile of a Pattern with clean=True must pass with no error at all.
+CLEAN_CHECKERS = ("klayout", "magic", "lydrc")
+
+
+@dataclass
+class Past:
+    """A past variant: the value drawn (from the inside value and the table), the drawing (None:
+    the pattern's), the checkers that judge it and the table entries whose rule names must fire
+    (None: the pattern's)."""
+    value: Callable[[int, dict], int]
+    draw: Callable | None = None
+    checkers: tuple[str, ...] | None = None
+    limited_by: tuple[str, ...] | None = None
+
+
 @dataclass
 class Pattern:
-    key: str                                  # the rule table entry
-    checker: str                              # "klayout" or "magic"
+    key: str | None                           # the rule table entry drawn (None: a Template value)
+    checker: str | tuple[str, ...]            # the checkers that judge it
     draw: Callable[[int, dict], Shapes]
-    # past variants: label -> (drawn value from (table value, table), drawing or None for `draw`)
-    past: dict[str, tuple[Callable[[int, dict], int], Callable | None]] = field(default_factory=dict)
+    # past variants: label -> Past, or (value function, drawing or None)
+    past: dict[str, Past | tuple] = field(default_factory=dict)
+    template: str | None = None               # the dicelo.layout.Template value drawn
+    limited_by: tuple[str, ...] = ()          # table entries whose rules bound it (default: key)
+    name: str | None = None                   # its name in results (default: key or template)
+    sc: bool = False                          # drawn under areaid.standardc
+    clean: bool = False                       # inside: no error at all in CLEAN_CHECKERS
 
-    def expected(self, table: dict) -> list[str]:
-        """The checker's rule names for this entry, from the table's klayout_category or
-        magic_rule."""
-        e = table[self.key]
-        field_name = {"klayout": "klayout_category", "magic": "magic_rule"}[self.checker]
-        name = e.get(field_name)
-        if not name:
-            raise KeyError(f"rule table entry {self.key} has no {field_name}")
-        return [name] if isinstance(name, str) else list(name)
+    def __post_init__(self):
+        if isinstance(self.checker, str):
+            self.checker = (self.checker,)
+        self.past = {lab: (p if isinstance(p, Past) else Past(p[0], p[1]))
+                     for lab, p in self.past.items()}
+        if (self.key is None) == (self.template is None):
+            raise ValueError("a Pattern draws either a table entry or a Template value")
+        self.name = self.name or self.key or self.template
+        self.limited_by = tuple(self.limited_by) or (self.key,)
+        for c in self.checker:
+            if c not in CHECKERS:
+                raise ValueError(f"{self.name}: unknown checker {c!r}")
+
+    def value(self, table: dict) -> int:
+        """The value drawn inside: the table's, or the Template's built from this table."""
+        if self.template is None:
+            return _val(table, self.key)
+        return int(getattr(template_of(table), self.template))
+
+    def judges(self, variant: str = "inside") -> tuple[str, ...]:
+        """The checkers that judge a variant ('inside': those of the pattern and every past
+        variant)."""
+        if variant == "inside":
+            out = list(self.checker)
+            for p in self.past.values():
+                out += [c for c in (p.checkers or ()) if c not in out]
+            return tuple(out)
+        return self.past[variant].checkers or self.checker
+
+    def expected(self, table: dict, variant: str = "inside") -> dict[str, list[str]]:
+        """Per judging checker, the rule names (from the table's klayout_category, magic_rule or
+        lydrc_category of the entries bounding it) that must fire past it and must not fire
+        inside it. A judging checker with no name raises KeyError."""
+        if variant == "inside":
+            keys = list(self.limited_by)
+            for p in self.past.values():
+                keys += [k for k in (p.limited_by or ()) if k not in keys]
+            checks = self.judges("inside")
+        else:
+            keys = list(self.past[variant].limited_by or self.limited_by)
+            checks = self.judges(variant)
+        out: dict[str, list[str]] = {}
+        for c in checks:
+            names: list[str] = []
+            for k in keys:
+                n = table[k].get(FIELD[c])
+                if n:
+                    names += [n] if isinstance(n, str) else list(n)
+            if not names and variant != "inside":
+                raise KeyError(f"{self.name}: no {FIELD[c]} in the table entries {keys}")
+            if names:
+                out[c] = names
+        if not out:
+            raise KeyError(f"{self.name}: no rule name of its checkers {checks} in {keys}")
+        return out
 
 
 def _minus(v: int, t: dict) -> int:
@@ -298,13 +654,34 @@ def _plus(v: int, t: dict) -> int:
 
 
 def _area_minus(key: str, width_key: str):
+    """One grid step less in length at the width draw_exact_area draws the table's area at."""
     def f(v, t):
-        w = _val(t, width_key)
+        w = _exact_area_width(_val(t, key), _val(t, width_key))
         return (_area_length(v, w) - GRID) * w
     return f
 
 
 SMALLER = {"past": (_minus, None)}
+
+
+def _both_rows(template: str, draw, limited_by: tuple[str, ...], checker,
+               past: Callable[[str], dict] | None = None) -> list[Pattern]:
+    """The N-row and the P-row pattern of a Template value (names '<value>.n', '<value>.p');
+    `draw` and `past` take the row."""
+    return [Pattern(None, checker, draw(row), past(row) if past else SMALLER, template=template,
+                    limited_by=limited_by, name=f"{template}.{row}", sc=True, clean=True)
+            for row in ("n", "p")]
+
+
+def draw_gate_width_sc(row: str):
+    """A transistor `v` wide in row `row` of the Template's plan (diff_past_gate each side of
+    the gate, no contact), with the row's implant, well and tap; its Pattern puts it under
+    areaid.sc."""
+    def draw(v, t):
+        ext = template_of(t).gate_l // 2 + _val(t, "diff_past_gate")
+        return _fet_row(t, row, [(-ext, ext, v)], [0], [])
+    return draw
+
 
 PATTERNS: list[Pattern] = [
     # the kit's KLayout deck
@@ -313,12 +690,16 @@ PATTERNS: list[Pattern] = [
     Pattern("diff_width", "klayout", draw_width(DIFF), SMALLER),
     Pattern("diff_spacing", "klayout", draw_spacing(DIFF, "diff_width"), SMALLER),
     Pattern("nwell_width", "klayout", lambda v, t: _bar(NWELL, v, 3000), SMALLER),
-    Pattern("licon_size", "klayout", draw_licon_size, SMALLER),
-    Pattern("licon_spacing", "klayout", draw_spacing(LICON, "licon_size"), SMALLER),
+    # licon.1 fixes both sides at licon_size: a smaller square fires the deck's licon.3, a
+    # longer side fires licon.1 of the kit's other deck (sky130A.lydrc) only
+    Pattern("licon_size", "klayout", draw_licon_size,
+            {"past": (_minus, None),
+             "past_long": Past(_plus, draw_licon_longer, checkers=("lydrc",))}),
+    Pattern("licon_spacing", "klayout", draw_licon_spacing, SMALLER),
     Pattern("li_width", "klayout", draw_width(LI), SMALLER),
     Pattern("li_spacing", "klayout", draw_spacing(LI, "li_width"), SMALLER),
     Pattern("li_enclose_licon_one_dir", "klayout", draw_li_enclose_licon, SMALLER),
-    Pattern("li_area", "klayout", draw_area(LI, "li_width"),
+    Pattern("li_area", "klayout", draw_exact_area(LI, "li_width", "li_area"),
             {"past": (_area_minus("li_area", "li_width"), None)}),
     Pattern("mcon_size", "klayout", draw_mcon_size,
             {"past_small": (_minus, None), "past_large": (_plus, None)}),
@@ -326,6 +707,9 @@ PATTERNS: list[Pattern] = [
     Pattern("met1_spacing", "klayout", draw_spacing(MET1, "met1_width"), SMALLER),
     Pattern("met1_enclose_mcon", "klayout", draw_met1_enclose_mcon, SMALLER),
     Pattern("met1_enclose_mcon_one_dir", "klayout", draw_met1_enclose_mcon_one_dir, SMALLER),
+    # m1.6: both the deck (m1.6) and Magic (met1.6) have it; both judge
+    Pattern("met1_area", ("klayout", "magic"), draw_exact_area(MET1, "met1_width", "met1_area"),
+            {"past": (_area_minus("met1_area", "met1_width"), None)}, clean=True),
     # the kit's Magic technology file (rules that sky130A_mr.drc does not have)
     Pattern("poly_diff_spacing", "magic", draw_poly_diff_spacing, SMALLER),
     Pattern("poly_endcap", "magic", draw_poly_endcap, SMALLER),
@@ -337,28 +721,58 @@ PATTERNS: list[Pattern] = [
     Pattern("diff_enclose_licon_one_dir", "magic", draw_diff_enclose_licon_one_dir, SMALLER),
     Pattern("poly_enclose_licon", "magic", draw_poly_enclose_licon, SMALLER),
     Pattern("poly_enclose_licon_one_dir", "magic", draw_poly_enclose_licon_one_dir, SMALLER),
-    Pattern("licon_gate_spacing", "magic", draw_licon_gate_spacing, SMALLER),
     Pattern("poly_licon_diff_spacing", "magic", draw_poly_licon_diff_spacing, SMALLER),
     Pattern("poly_licon_pdiff_spacing", "magic", draw_poly_licon_pdiff_spacing, SMALLER),
+    # under areaid.standardc (one areaid.sc box over all these tiles)
+    Pattern("licon_gate_spacing", "magic", draw_licon_gate_spacing, SMALLER, sc=True),
+    # difftap.2 under areaid.sc: Magic's "Transistor in standard cell width" and sky130A.lydrc's
+    # "min. gate inside areaid.sc width" both judge (sky130A_mr.drc has no such rule)
+    *[Pattern("gate_width_min_sc", ("magic", "lydrc"), draw_gate_width_sc(row), SMALLER,
+              name=f"gate_width_min_sc.{row}", sc=True, clean=True) for row in ("n", "p")],
+    # the generator's pitches (dicelo.layout.Template), N and P rows
+    *_both_rows("pitch_uncontacted", draw_pitch_uncontacted, ("poly_spacing",), "klayout"),
+    *_both_rows("pitch_contacted", draw_pitch_contacted, ("licon_gate_spacing",), "magic"),
+    *_both_rows("pitch_step", lambda row: draw_pitch_step(row, "poly.7"), ("poly_diff_spacing",),
+                "magic",
+                lambda row: {"past": (_minus, None),
+                             "past_keep_poly4": Past(_minus, draw_pitch_step(row, "poly.4"),
+                                                     limited_by=("diff_past_gate",))}),
+    *_both_rows("end_ext", draw_end_ext, ("diff_enclose_licon", "diff_past_gate"), "magic"),
+    *_both_rows("pitch_break", draw_pitch_break, ("diff_spacing",), "klayout"),
+    *_both_rows("edge_gate", draw_edge_gate, ("diff_spacing",), "klayout"),
+    Pattern(None, "klayout", draw_pad_to_line, SMALLER, template="pad_to_line",
+            limited_by=("poly_spacing",), sc=True, clean=True),
+    Pattern(None, "klayout", draw_pad_to_pad((0, 1)), SMALLER, template="pad_to_pad",
+            limited_by=("poly_spacing",), sc=True, clean=True),
+    Pattern(None, "klayout", draw_pad_to_pad((0, 0)), SMALLER, template="pad_to_pad",
+            name="pad_to_pad.same_track", limited_by=("poly_spacing",), sc=True, clean=True),
 ]
 
-# Table entries tested only in part, and why.
-PARTIAL = {
-    "licon_size": "max side: sky130A_mr.drc checks licon width (licon.3) and shape (licon.1), "
-                  "not a maximum size",
-    "gate_width_min": "under areaid.sc: Magic allows 0.36 um there (the table keeps 0.42); the "
-                      "pattern has no areaid.sc",
+# The Template values the generator places by, each drawn by a pattern above or listed here
+# with the reason it is not.
+TEMPLATE_VALUES = ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext",
+                   "pitch_break", "edge_gate", "pad_to_line", "pad_to_pad", "pad_offset_max")
+TEMPLATE_UNTESTED = {
+    "pad_offset_max": "how far a pad may sit off its gate line and still cover it: past it the "
+                      "gate line juts out of the pad's side, which breaks no rule of the kit",
 }
+
+# Table entries tested only in part, and why ("part: reason").
+PARTIAL: dict[str, str] = {}
 
 
 def untested_rules(table: dict | None = None) -> list[str]:
     """Rule table entries not tested just inside and just past against the kit, as
-    'rule [key]', and entries tested in part as 'rule [key] <part not tested>'."""
+    'rule [key]', entries tested in part as 'rule [key] <part not tested>', and Template values
+    without a pattern as 'template <value>: <reason>'."""
     table = table or load_rules()
-    tested = {p.key for p in PATTERNS}
+    tested = {p.key for p in PATTERNS if p.key}
     out = [f"{e['rule']} [{k}]" for k, e in table.items() if k not in tested]
     out += [f"{table[k]['rule']} [{k}] {why.split(':')[0]}" for k, why in PARTIAL.items()
             if k in table]
+    drawn = {p.template for p in PATTERNS if p.template}
+    out += [f"template {v}: {TEMPLATE_UNTESTED.get(v, 'no pattern')}" for v in TEMPLATE_VALUES
+            if v not in drawn]
     return out
 
 
@@ -366,24 +780,27 @@ def untested_rules(table: dict | None = None) -> list[str]:
 
 @dataclass
 class Tile:
-    key: str
+    key: str              # the pattern's name
     variant: str          # "inside" or a past label
     value: int            # the value drawn
     origin: tuple[int, int]
     bbox: Box             # of the shapes, absolute, nm
+    sc: bool = False      # under the layout's areaid.standardc box
 
 
 def tiles_for(side: str, table: dict, patterns: list[Pattern] | None = None) -> list[tuple[Tile, Shapes]]:
-    """Tiles and their shapes for side 'inside' or 'past' (every past variant gets a tile)."""
+    """Tiles and their shapes for side 'inside' or 'past' (every past variant gets a tile);
+    the tiles of patterns drawn under areaid.standardc come last, next to each other."""
     patterns = PATTERNS if patterns is None else patterns
+    ordered = [p for p in patterns if not p.sc] + [p for p in patterns if p.sc]
     out = []
     i = 0
-    for p in patterns:
-        v = _val(table, p.key)
+    for p in ordered:
+        v = p.value(table)
         if side == "inside":
             variants = [("inside", v, p.draw)]
         elif side == "past":
-            variants = [(lab, fn(v, table), draw or p.draw) for lab, (fn, draw) in p.past.items()]
+            variants = [(lab, q.value(v, table), q.draw or p.draw) for lab, q in p.past.items()]
         else:
             raise ValueError(side)
         for lab, drawn, draw in variants:
@@ -391,12 +808,27 @@ def tiles_for(side: str, table: dict, patterns: list[Pattern] | None = None) -> 
             shapes = [(ly, (b[0] + ox, b[1] + oy, b[2] + ox, b[3] + oy)) for ly, b in draw(drawn, table)]
             for _, b in shapes:
                 if any(c % GRID for c in b):
-                    raise ValueError(f"{p.key}/{lab}: shape {b} off the {GRID} nm grid")
+                    raise ValueError(f"{p.name}/{lab}: shape {b} off the {GRID} nm grid")
             bbox = (min(b[0] for _, b in shapes), min(b[1] for _, b in shapes),
                     max(b[2] for _, b in shapes), max(b[3] for _, b in shapes))
-            out.append((Tile(p.key, lab, drawn, (ox, oy), bbox), shapes))
+            out.append((Tile(p.name, lab, drawn, (ox, oy), bbox, p.sc), shapes))
             i += 1
     return out
+
+
+def sc_box(tiles: list[Tile]) -> Box | None:
+    """One areaid.standardc box over the tiles drawn under it (Magic takes areaid.sc as a
+    cell's boundary: one box per cell), half a tile margin round their shapes; raises when
+    another tile lies between them."""
+    idx = [i for i, t in enumerate(tiles) if t.sc]
+    if not idx:
+        return None
+    if idx != list(range(idx[0], idx[-1] + 1)):
+        raise ValueError("tiles under areaid.sc are not next to each other")
+    m = TILE_MARGIN // 2
+    sel = [tiles[i].bbox for i in idx]
+    return (min(b[0] for b in sel) - m, min(b[1] for b in sel) - m,
+            max(b[2] for b in sel) + m, max(b[3] for b in sel) + m)
 
 
 def write_gds(tiles: list[tuple[Tile, Shapes]], top: str, path: Path) -> Path:
@@ -407,6 +839,9 @@ def write_gds(tiles: list[tuple[Tile, Shapes]], top: str, path: Path) -> Path:
     for _, shapes in tiles:
         for (lnum, dt), b in shapes:
             cell.shapes(ly.layer(lnum, dt)).insert(kdb.Box(*b))
+    sc = sc_box([t for t, _ in tiles])
+    if sc is not None:
+        cell.shapes(ly.layer(*AREAID_SC)).insert(kdb.Box(*sc))
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     ly.write(str(path))
@@ -542,12 +977,14 @@ def deck_value_nm(description: str) -> int | None:
     return round(float(m.group(1)) * scale)
 
 
-def table_vs_deck(table: dict, descriptions: dict[str, str]) -> list[str]:
-    """Contradictions between the table and the deck's category descriptions: a named
-    klayout_category that the deck lacks, or whose stated value differs from the table's."""
+def table_vs_deck(table: dict, descriptions: dict[str, str],
+                  field_name: str = "klayout_category") -> list[str]:
+    """Contradictions between the table and a deck's category descriptions: a category named in
+    `field_name` (klayout_category for sky130A_mr.drc, lydrc_category for sky130A.lydrc) that
+    the deck lacks, or whose stated value differs from the table's."""
     out = []
     for key, e in table.items():
-        cats = e.get("klayout_category")
+        cats = e.get(field_name)
         if not cats:
             continue
         for cat in [cats] if isinstance(cats, str) else cats:
@@ -562,27 +999,107 @@ def table_vs_deck(table: dict, descriptions: dict[str, str]) -> list[str]:
     return out
 
 
+# ---------------------------------------------------------------- the kit's other KLayout deck
+
+# sky130A.lydrc switches its rule groups in its own text (FEOL = false as shipped; no -rd
+# switch): the copy run here is the kit's text with these edits, each of which must match
+# exactly one line of it, and the thread count from the specification.
+LYDRC_EDITS = [("FEOL    = false", "FEOL    = true")]
+LYDRC_THREADS_LINE = "threads(4)"
+
+
+def lydrc_path(spec: dict | None = None) -> Path:
+    """The kit's sky130A.lydrc, beside the deck of [klayout_drc]."""
+    spec = spec or load_spec()
+    return deck_path(spec).with_name(f"{spec['library']['pdk']}.lydrc")
+
+
+def lydrc_text(spec: dict | None = None) -> str:
+    """The DRC script of the kit's .lydrc (its <text> element) with LYDRC_EDITS applied."""
+    import xml.etree.ElementTree as ET
+    spec = spec or load_spec()
+    path = require_file(lydrc_path(spec), "the kit's KLayout deck sky130A.lydrc")
+    try:
+        text = ET.parse(path).getroot().findtext("text")
+    except ET.ParseError as e:
+        raise ToolError(f"{path}: not readable XML: {e}") from e
+    if not text:
+        raise ToolError(f"{path}: no <text> element")
+    edits = LYDRC_EDITS + [(LYDRC_THREADS_LINE, f"threads({spec['klayout_drc']['threads']})")]
+    lines = text.splitlines()
+    for old, new in edits:
+        hits = [i for i, ln in enumerate(lines) if ln.strip().startswith(old)]
+        if len(hits) != 1:
+            raise ToolError(f"{path}: {len(hits)} lines start with {old!r} (expected one)")
+        lines[hits[0]] = lines[hits[0]].replace(old, new, 1)
+    return "\n".join(lines) + "\n"
+
+
+def lydrc_drc(gds: Path, top: str, run_dir: Path, table: dict, spec: dict | None = None) -> dict:
+    """Run the kit's sky130A.lydrc (FEOL on) on `gds`; the parsed report. Raises ToolError when
+    the run fails, its report is missing or garbled, its top cell is not `top`, or a category
+    that the table names in lydrc_category is not in the report (its rule group did not run)."""
+    spec = spec or load_spec()
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    gds = require_file(Path(gds).resolve(), "GDS for sky130A.lydrc")
+    deck = run_dir / "lydrc_feol.drc"
+    deck.write_text(lydrc_text(spec))
+    report = run_dir / "lydrc.lyrdb"
+    if report.exists():
+        report.unlink()
+    run("lydrc", ["klayout", "-b", "-r", str(deck), "-rd", f"input={gds}",
+                  "-rd", f"report={report}"], run_dir, kind="klayout",
+        timeout=spec["klayout_drc"]["timeout_s"])
+    res = parse_lyrdb(require_file(report, "sky130A.lydrc report (lyrdb)"))
+    if res["top_cell"] != top:
+        raise ToolError(f"sky130A.lydrc checked cell {res['top_cell']!r}, not {top!r}: {report}")
+    named = set()
+    for e in table.values():
+        n = e.get("lydrc_category")
+        if n:
+            named |= {n} if isinstance(n, str) else set(n)
+    missing = sorted(named - set(res["categories"]))
+    if missing:
+        raise ToolError(f"sky130A.lydrc report {report} lacks the categories {missing}: "
+                        f"their rule group did not run")
+    res["report"] = str(report)
+    return res
+
+
 # ---------------------------------------------------------------- the whole check
 
 def check_rules_against_kit(run_dir: Path, table: dict | None = None, spec: dict | None = None,
                             patterns: list[Pattern] | None = None) -> dict:
-    """Draw the inside and past layouts, run the KLayout deck on both (always) and Magic on both
-    (when a pattern uses it), and return
+    """Draw the inside and past layouts and run on each the kit's KLayout deck (always), Magic's
+    full DRC and sky130A.lydrc (each when a pattern is judged by it or must be clean); return
 
-      entries: per table key {rule, checker, expected (the checker's rule names), tiles: [
-               {variant, value, flagged (rules the pattern's checker reported in the tile),
-                klayout (categories the KLayout deck reported in the tile)}]}
-      deck:    {descriptions (category -> text), rules_run} from the inside run
-      runs:    per side, the GDS, the KLayout report and the Magic log."""
+      entries: per pattern name {key, template, rule, checkers, tiles: [
+               {variant, value, expected (checker -> rule names), flagged (checker -> the
+                expected names it reported in the tile), errors (checker -> every rule it
+                reported in the tile, for each checker run), klayout (the deck's categories in
+                the tile)}], clean (inside must hold no error of CLEAN_CHECKERS)}
+      deck:    {descriptions (category -> text), rules_run} of sky130A_mr.drc, inside run
+      lydrc:   {descriptions} of sky130A.lydrc, inside run (when it ran)
+      runs:    per side, the GDS, both KLayout reports and the Magic log."""
     table = table or load_rules()
     spec = spec or load_spec()
     patterns = PATTERNS if patterns is None else patterns
     run_dir = Path(run_dir).resolve()
-    entries: dict[str, dict] = {p.key: {"rule": table[p.key]["rule"], "checker": p.checker,
-                                        "expected": p.expected(table), "tiles": []}
-                                for p in patterns}
-    checker_of = {p.key: p.checker for p in patterns}
+    by_name = {p.name: p for p in patterns}
+    if len(by_name) != len(patterns):
+        raise ValueError("two patterns share a name")
+    entries: dict[str, dict] = {}
+    for p in patterns:
+        rule = (table[p.key]["rule"] if p.key
+                else " / ".join(table[k]["rule"] for k in p.limited_by))
+        p.expected(table)                       # raises when a judge has no rule name
+        entries[p.name] = {"key": p.key, "template": p.template, "rule": rule,
+                           "checkers": list(p.judges()), "clean": p.clean, "tiles": []}
+    need_magic = any("magic" in p.judges() or p.clean for p in patterns)
+    need_lydrc = any("lydrc" in p.judges() or p.clean for p in patterns)
     deck: dict = {}
+    lydrc: dict = {}
     runs: dict = {}
     for side in ("inside", "past"):
         top = f"dicelo_rules_{side}"
@@ -593,32 +1110,54 @@ def check_rules_against_kit(run_dir: Path, table: dict | None = None, spec: dict
         if kl["rules_run"] < spec["klayout_drc"]["min_rules_run"]:
             raise ToolError(f"KLayout deck ran {kl['rules_run']} rules on {gds} "
                             f"(minimum {spec['klayout_drc']['min_rules_run']})")
-        kl_per = attribute_klayout(kl, tiles, top)
-        runs[side] = {"gds": str(gds), "klayout_report": kl["report"], "magic_log": None}
+        per = {"klayout": attribute_klayout(kl, tiles, top)}
+        runs[side] = {"gds": str(gds), "klayout_report": kl["report"], "magic_log": None,
+                      "lydrc_report": None}
         if side == "inside":
             deck = {"descriptions": kl["descriptions"], "rules_run": kl["rules_run"]}
-        mg_per = None
-        if "magic" in checker_of.values():
+        if need_magic:
             mdir = run_dir / side / "magic"
-            mg_per = magic_tile_errors(gds, top, tiles, mdir, spec)
+            per["magic"] = magic_tile_errors(gds, top, tiles, mdir, spec)
             runs[side]["magic_log"] = str(mdir / "magic_drc.log")
+        if need_lydrc:
+            ly = lydrc_drc(gds, top, run_dir / side / "lydrc", table, spec)
+            per["lydrc"] = attribute_klayout(ly, tiles, top)
+            runs[side]["lydrc_report"] = ly["report"]
+            if side == "inside":
+                lydrc = {"descriptions": ly["descriptions"], "rules_run": ly["rules_run"]}
         for i, t in enumerate(tiles):
-            per = kl_per if checker_of[t.key] == "klayout" else mg_per
+            exp = by_name[t.key].expected(table, t.variant)
+            errors = {c: dict(per[c][i]) for c in per}
+            flagged = {c: sorted(set(names) & set(errors.get(c, {}))) for c, names in exp.items()}
+            for c in exp:
+                if c not in errors:
+                    raise ToolError(f"{t.key}/{t.variant}: checker {c} did not run")
             entries[t.key]["tiles"].append({"variant": t.variant, "value": t.value,
-                                            "flagged": dict(per[i]), "klayout": dict(kl_per[i])})
-    return {"entries": entries, "deck": deck, "runs": runs}
+                                            "expected": exp, "flagged": flagged,
+                                            "errors": errors, "klayout": errors["klayout"]})
+    return {"entries": entries, "deck": deck, "lydrc": lydrc, "runs": runs}
 
 
 def verdicts(result: dict) -> dict[str, dict]:
-    """Per key: inside_ok (no expected rule flagged at the table's value), past_ok (an expected
-    rule flagged in every past variant)."""
+    """Per pattern: inside_ok (no judging checker reports an expected rule at the inside value,
+    and for a clean pattern no checker of CLEAN_CHECKERS reports anything in the tile), past_ok
+    (in every past variant every judging checker reports one of its expected rules)."""
     v = {}
-    for key, r in result["entries"].items():
-        exp = set(r["expected"])
+    for name, r in result["entries"].items():
         ins = [t for t in r["tiles"] if t["variant"] == "inside"]
         past = [t for t in r["tiles"] if t["variant"] != "inside"]
         if not ins or not past:
-            raise ToolError(f"{key}: missing inside or past tiles")
-        v[key] = {"inside_ok": all(not (exp & set(t["flagged"])) for t in ins),
-                  "past_ok": all(bool(exp & set(t["flagged"])) for t in past)}
+            raise ToolError(f"{name}: missing inside or past tiles")
+        inside_ok = True
+        for t in ins:
+            if any(t["flagged"][c] for c in t["expected"]):
+                inside_ok = False
+            if r["clean"]:
+                for c in CLEAN_CHECKERS:
+                    if c not in t["errors"]:
+                        raise ToolError(f"{name}: checker {c} did not run on a clean pattern")
+                    if t["errors"][c]:
+                        inside_ok = False
+        past_ok = all(all(t["flagged"][c] for c in t["expected"]) for t in past)
+        v[name] = {"inside_ok": inside_ok, "past_ok": past_ok}
     return v

@@ -110,8 +110,10 @@ def layout_rows(name: str, lay: dict | None, spec: dict) -> list[str]:
     elif sites > target:
         rows.append(f"[figure] {name}: {sites} sites, target {target}; at {sites - 1} the model says "
                     f"{verdict}")
-    if verdict != "unsat":
-        if isinstance(verdict, str) and verdict.startswith("not proven"):
+    from .bench import verdict_kind
+    kind = verdict_kind(verdict)
+    if kind != "unsat":
+        if kind == "not proven":
             rows.append(f"[layout] {name}: width not proven minimal: {verdict}")
         else:
             rows.append(f"[layout] {name}: no verdict at one site fewer that reads ({verdict!r})")

@@ -58,6 +58,9 @@ def test_a_summary_lacking_a_key_fails(key):
     ({"sites": "8"}, "not a positive count"),
     ({"verdict_below": "sat"}, "neither 'unsat'"),
     ({"verdict_below": "not proven: "}, "neither 'unsat'"),
+    ({"verdict_below": "unsat: "}, "neither 'unsat'"),
+    ({"verdict_below": "unsatisfied"}, "neither 'unsat'"),
+    ({"verdict_below": "not proven"}, "neither 'unsat'"),
     ({"verdict_below": None}, "neither 'unsat'"),
     ({"lower_bound": TARGET + 1}, "lower bound"),
     ({"lower_bound": 0}, "lower bound"),
@@ -74,8 +77,12 @@ def test_a_lower_bound_up_to_the_width_passes(lb):
     bench.check_summary(_summary() | {"lower_bound": lb}, C2S, SPEC)
 
 
-def test_a_verdict_not_proven_with_its_reason_passes():
-    bench.check_summary(_summary() | {"verdict_below": "not proven: conflict budget spent"}, C2S, SPEC)
+@pytest.mark.parametrize("v,kind", [("unsat", "unsat"),
+                                    ("unsat: 7 sites are below the counting bound", "unsat"),
+                                    ("not proven: conflict budget spent", "not proven")])
+def test_a_verdict_unsat_or_not_proven_with_its_reason_passes(v, kind):
+    bench.check_summary(_summary() | {"verdict_below": v}, C2S, SPEC)
+    assert bench.verdict_kind(v) == kind
 
 
 # ------------------------------------------------------------------------------ the child's folder

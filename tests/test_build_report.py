@@ -367,3 +367,15 @@ def test_report_of_a_layout_summary_lacking_a_key_says_so():
     lay = _lay()
     del lay["verdict_below"]
     assert "- the layout summary lacks ['verdict_below']" in _report(lay)
+
+
+def test_an_unsat_verdict_with_its_reason_is_no_row_and_the_report_gives_the_reason():
+    v = f"unsat: {TARGET - 1} sites are below the counting bound"
+    assert _layout_rows(_lay(verdict=v)) == []
+    assert f"- at {TARGET - 1} sites (one fewer): {v} (proven minimal under the model's rules)" in _report(_lay(verdict=v))
+
+
+def test_report_gives_solver_counts_by_width():
+    lay = _lay()
+    lay["stats"]["widths"] = {"7": "INFEASIBLE", "8": "FEASIBLE"}
+    assert "solves 3, widths (7: INFEASIBLE, 8: FEASIBLE)" in _report(lay)

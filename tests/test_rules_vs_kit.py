@@ -1,38 +1,108 @@
-"""The rule table (rules/sky130A.toml) against the kit's rule checkers (dicelo/rulecheck.py).
+"""The rule table (rules/sky130A.toml) and the generator's pitches (dicelo.layout.Template)
+against the kit's rule checkers (dicelo/rulecheck.py).
 
-For every entry in dicelo.rulecheck.PATTERNS a pattern drawn at the table's value must not be
-flagged for that rule, and one grid step (5 nm) past it must be. Entries the kit's KLayout deck
-checks are judged by that deck; entries it has no rule for are judged by Magic's full DRC style.
-The whole check is one run (two KLayout and two Magic runs, about 30 s), shared by the tests
-that need it through a module fixture; keep those tests in one function where xdist would
-otherwise repeat the run."""
+For every pattern in dicelo.rulecheck.PATTERNS a drawing at the table's (or the Template's)
+value must not be flagged for its rule, and one grid step (5 nm) past it must be. Entries the
+kit's KLayout deck sky130A_mr.drc checks are judged by that deck; entries it has no rule for by
+Magic's full DRC style, and the parts neither checks (licon.1's maximum side, difftap.2 under
+areaid.sc with Magic) by the kit's sky130A.lydrc with its FEOL group on. The Template's pitches
+must be clean in all three at their value. The whole check is one run (two runs of each
+checker), shared by the tests that need it through a module fixture; keep those tests in one
+function where xdist would otherwise repeat the run."""
 from __future__ import annotations
 
 import copy
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from dicelo import rulecheck as rc
 from dicelo.klayout_drc import parse_lyrdb
+from dicelo.layout import template_from_spec
+from dicelo.rules import load_rules as load_rule_values
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
 
 TABLE = rc.load_rules()
 SPEC = load_spec()
+TEMPLATE = template_from_spec(SPEC, load_rule_values())
+BY_NAME = {p.name: p for p in rc.PATTERNS}
 
 
 # ------------------------------------------------------------------ static
 
 def test_every_table_entry_is_tested_or_listed_untested():
-    tested = {p.key for p in rc.PATTERNS}
+    tested = {p.key for p in rc.PATTERNS if p.key}
     untested = rc.untested_rules(TABLE)
-    listed = {u.split("[")[1].split("]")[0] for u in untested}
+    listed = {u.split("[")[1].split("]")[0] for u in untested if "[" in u}
     assert set(TABLE) <= tested | listed
     # entries tested in full are not listed; entries tested in part are listed with the part
     for u in untested:
+        if u.startswith("template "):
+            continue
         key = u.split("[")[1].split("]")[0]
         assert key not in tested or key in rc.PARTIAL, u
+
+
+def test_untested_list_holds_only_what_no_pattern_draws():
+    """Every table entry is tested in full (PARTIAL is empty); of the Template values only
+    those in TEMPLATE_UNTESTED (with their reason) are listed."""
+    assert rc.PARTIAL == {}
+    assert rc.untested_rules(TABLE) == [f"template {v}: {why}"
+                                         for v, why in rc.TEMPLATE_UNTESTED.items()]
+    for k in ("met1_area", "licon_size", "gate_width_min", "gate_width_min_sc"):
+        assert not any(f"[{k}]" in u for u in rc.untested_rules(TABLE)), k
+
+
+def test_untested_rules_lists_a_part_and_a_template_value():
+    """The PARTIAL mechanism still lists a part, and a Template value without a pattern is
+    listed (both on a copy of the module state, restored after)."""
+    saved_partial, saved_patterns = rc.PARTIAL, rc.PATTERNS
+    try:
+        rc.PARTIAL = {"licon_size": "max side: a reason"}
+        assert "licon.1 [licon_size] max side" in rc.untested_rules(TABLE)
+        rc.PARTIAL = saved_partial
+        rc.PATTERNS = [p for p in saved_patterns if p.template != "pitch_step"]
+        assert "template pitch_step: no pattern" in rc.untested_rules(TABLE)
+    finally:
+        rc.PARTIAL, rc.PATTERNS = saved_partial, saved_patterns
+    assert not any("pitch_step" in u for u in rc.untested_rules(TABLE))
+
+
+def test_template_values_are_the_generators():
+    """The patterns draw the Template that template_from_spec builds from the specification and
+    dicelo.rules.load_rules(): every Template value in TEMPLATE_VALUES, N and P rows of each
+    pitch."""
+    for v in rc.TEMPLATE_VALUES:
+        assert getattr(rc.template_of(TABLE), v) == getattr(TEMPLATE, v), v
+    for p in rc.PATTERNS:
+        if p.template:
+            assert p.value(TABLE) == getattr(TEMPLATE, p.template), p.name
+    drawn = {p.template for p in rc.PATTERNS if p.template}
+    assert drawn | set(rc.TEMPLATE_UNTESTED) == set(rc.TEMPLATE_VALUES)
+    for v in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext", "pitch_break",
+              "edge_gate"):
+        assert {f"{v}.n", f"{v}.p"} <= set(BY_NAME), v
+
+
+def test_template_follows_a_changed_table():
+    """A copy of the table with licon_gate_spacing one grid step less gives a Template whose
+    pitch_contacted is two grid steps less (licon.11a on both sides of the contact)."""
+    table = copy.deepcopy(TABLE)
+    table["licon_gate_spacing"]["value"] -= rc.GRID
+    assert (BY_NAME["pitch_contacted.n"].value(table)
+            == TEMPLATE.pitch_contacted - 2 * rc.GRID)
+
+
+def test_a_pattern_draws_a_table_entry_or_a_template_value():
+    with pytest.raises(ValueError):
+        rc.Pattern("poly_width", "klayout", rc.draw_width(rc.POLY), rc.SMALLER,
+                   template="pitch_step")
+    with pytest.raises(ValueError):
+        rc.Pattern(None, "klayout", rc.draw_width(rc.POLY), rc.SMALLER)
+    with pytest.raises(ValueError):
+        rc.Pattern("poly_width", "calibre", rc.draw_width(rc.POLY), rc.SMALLER)
 
 
 def test_the_briefs_rules_are_tested():
@@ -56,7 +126,25 @@ def test_untested_rules_lists_a_removed_pattern():
 
 def test_each_pattern_names_its_checkers_rule():
     for p in rc.PATTERNS:
-        assert p.expected(TABLE), p.key
+        for variant in ["inside", *p.past]:
+            exp = p.expected(TABLE, variant)
+            assert set(exp) == set(p.judges(variant)), (p.name, variant)
+            assert all(exp.values()), (p.name, variant)
+    # the three rows that were untested, and who judges them
+    assert BY_NAME["met1_area"].expected(TABLE, "past") == {"klayout": ["m1.6"],
+                                                             "magic": ["met1.6"]}
+    assert BY_NAME["licon_size"].expected(TABLE, "past_long") == {"lydrc": ["licon.1"]}
+    assert BY_NAME["gate_width_min_sc.n"].expected(TABLE, "past") == {
+        "magic": ["diff/tap.2"], "lydrc": ["difftap.2"]}
+    assert TABLE["gate_width_min_sc"]["value"] == 360
+    assert "areaid.standardc" in TABLE["gate_width_min_sc"]["note"]
+
+
+def test_a_judge_without_a_rule_name_raises():
+    table = copy.deepcopy(TABLE)
+    del table["met1_area"]["magic_rule"]             # planted: the table lost Magic's name
+    with pytest.raises(KeyError, match="magic_rule"):
+        BY_NAME["met1_area"].expected(table, "past")
 
 
 def test_patterns_are_on_grid_and_tiles_apart():
@@ -67,18 +155,89 @@ def test_patterns_are_on_grid_and_tiles_apart():
             assert boxes[i][2] < boxes[i + 1][0], (side, tl[i][0].key)
 
 
+def test_one_areaid_sc_box_over_the_sc_tiles_only():
+    for side in ("inside", "past"):
+        tiles = [t for t, _ in rc.tiles_for(side, TABLE)]
+        box = rc.sc_box(tiles)
+        sc = [t for t in tiles if t.sc]
+        assert {t.key for t in sc} == {p.name for p in rc.PATTERNS if p.sc}
+        for t in tiles:
+            g = rc._grow(t.bbox, rc.TILE_MARGIN)
+            if t.sc:
+                assert rc._inside(t.bbox, box), t.key
+            else:
+                assert g[2] < box[0] or g[0] > box[2], t.key
+    # a non-sc tile between sc tiles is refused
+    tiles = [t for t, _ in rc.tiles_for("inside", TABLE)]
+    mixed = [dataclasses.replace(t, sc=not t.sc) if i == len(tiles) - 2 else t
+             for i, t in enumerate(tiles)]
+    with pytest.raises(ValueError, match="next to each other"):
+        rc.sc_box(mixed)
+
+
 def test_past_values_are_one_grid_step_past():
     inside = {t.key: t.value for t, _ in rc.tiles_for("inside", TABLE)}
     for t, _ in rc.tiles_for("past", TABLE):
-        v = TABLE[t.key]["value"]
+        p = BY_NAME[t.key]
+        v = p.value(TABLE)
         assert inside[t.key] == v
-        if TABLE[t.key]["kind"] == "area":
-            w = TABLE["li_width"]["value"]
-            assert t.value == (rc._area_length(v, w) - rc.GRID) * w < v
-        elif t.variant == "past_large":
+        if p.key and TABLE[p.key]["kind"] == "area":
+            w = rc._exact_area_width(v, TABLE[{"li_area": "li_width",
+                                              "met1_area": "met1_width"}[p.key]]["value"])
+            assert t.value == (v // w - rc.GRID) * w < v, t.key
+        elif t.variant in ("past_large", "past_long"):
             assert t.value == v + rc.GRID
         else:
             assert t.value == v - rc.GRID
+
+
+def _areas(shapes, layer):
+    return [(b[2] - b[0]) * (b[3] - b[1]) for ly, b in shapes if ly == layer]
+
+
+def test_area_islands_are_at_the_area_and_one_step_less():
+    """met1_area and li_area draw one island exactly at the table's area inside, and one grid
+    step shorter past it."""
+    for key, layer in (("met1_area", rc.MET1), ("li_area", rc.LI)):
+        ins = {t.key: s for t, s in rc.tiles_for("inside", TABLE)}[key]
+        past = {t.key: s for t, s in rc.tiles_for("past", TABLE)}[key]
+        assert _areas(ins, layer) == [TABLE[key]["value"]], key
+        (a,) = _areas(past, layer)
+        assert a < TABLE[key]["value"], key
+
+
+def test_licon_past_long_is_one_side_longer():
+    past = {(t.key, t.variant): s for t, s in rc.tiles_for("past", TABLE)}
+    c = TABLE["licon_size"]["value"]
+    sizes = lambda s: [(b[2] - b[0], b[3] - b[1]) for ly, b in s if ly == rc.LICON]
+    assert sizes(past[("licon_size", "past_long")]) == [(c, c + rc.GRID)]
+    assert sizes(past[("licon_size", "past")]) == [(c - rc.GRID, c - rc.GRID)]
+
+
+def _gates(shapes):
+    """x centres of the gate poly lines of a pattern (poly shapes Template.gate_l wide)."""
+    return sorted((b[0] + b[2]) // 2 for ly, b in shapes if ly == rc.POLY
+                  and b[2] - b[0] == TEMPLATE.gate_l)
+
+
+def test_pitch_patterns_draw_the_templates_geometry():
+    """The inside tiles put gate lines the Template's pitch apart; the end_ext pattern ends
+    its diffusion end_ext right of the gate; pads sit Template.pad_to_line from the next gate."""
+    ins = {t.key: s for t, s in rc.tiles_for("inside", TABLE)}
+    for v in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "pitch_break"):
+        for row in "np":
+            g = _gates(ins[f"{v}.{row}"])
+            assert g[-1] - g[0] == getattr(TEMPLATE, v), (v, row, g)
+    for row in "np":
+        g = _gates(ins[f"edge_gate.{row}"])
+        assert g[-1] - g[0] == 2 * TEMPLATE.edge_gate
+        (g0,) = _gates(ins[f"end_ext.{row}"])
+        diff = [b for ly, b in ins[f"end_ext.{row}"] if ly == rc.DIFF]
+        assert max(b[2] for b in diff) - g0 == TEMPLATE.end_ext
+    pads = [b for ly, b in ins["pad_to_line"] if ly == rc.POLY
+            and b[2] - b[0] == TEMPLATE.poly_pad_w]
+    g = _gates(ins["pad_to_line"])
+    assert len(pads) == 1 and g[-1] - (pads[0][0] + pads[0][2]) // 2 == TEMPLATE.pad_to_line
 
 
 @pytest.mark.parametrize("desc, nm", [
@@ -141,18 +300,21 @@ def kit_result(tmp_path_factory):
 
 
 def test_table_against_the_kit(kit_result):
-    """Every tested entry: not flagged at the table's value, flagged one grid step past it.
-    The inside layout is clean for the whole KLayout deck. The table's values equal the values
-    stated by the deck for its categories. Entries judged by Magic are not flagged by the
-    KLayout deck in either layout (the deck has no rule for them)."""
+    """Every pattern: not flagged at the table's (or Template's) value, flagged one grid step
+    past it by each checker that judges it. The inside layout is clean for the whole KLayout
+    deck; the inside tile of each clean pattern (the Template's pitches, difftap.2 under
+    areaid.sc, met1 area) is clean for all three checkers. The table's values equal the values
+    stated by both KLayout decks for its categories. Entries judged by Magic alone are not
+    flagged by sky130A_mr.drc in either layout (the deck has no rule for them), and neither
+    sky130A_mr.drc nor Magic has the parts judged by sky130A.lydrc alone."""
     v = rc.verdicts(kit_result)
     bad = {k: x for k, x in v.items() if not (x["inside_ok"] and x["past_ok"])}
     detail = {k: kit_result["entries"][k]["tiles"] for k in bad}
     assert not bad, f"{bad}\n{detail}"
-    assert set(v) == {p.key for p in rc.PATTERNS}
+    assert set(v) == {p.name for p in rc.PATTERNS}
 
     # mcon size has a rule on each side: too small is ct.1_a, too large ct.1_b
-    mcon = {t["variant"]: t["flagged"] for t in kit_result["entries"]["mcon_size"]["tiles"]}
+    mcon = {t["variant"]: t["errors"]["klayout"] for t in kit_result["entries"]["mcon_size"]["tiles"]}
     assert "ct.1_a" in mcon["past_small"] and "ct.1_b" not in mcon["past_small"]
     assert "ct.1_b" in mcon["past_large"] and "ct.1_a" not in mcon["past_large"]
 
@@ -160,13 +322,31 @@ def test_table_against_the_kit(kit_result):
     assert inside_report["total"] == 0, inside_report["violations"]
 
     assert rc.table_vs_deck(TABLE, kit_result["deck"]["descriptions"]) == []
+    assert rc.table_vs_deck(TABLE, kit_result["lydrc"]["descriptions"], "lydrc_category") == []
 
-    magic_keys = [k for k, e in kit_result["entries"].items() if e["checker"] == "magic"]
-    assert magic_keys
-    for k in magic_keys:
+    clean = [p.name for p in rc.PATTERNS if p.clean]
+    assert {p.name for p in rc.PATTERNS if p.template} <= set(clean)
+    assert {"met1_area", "gate_width_min_sc.n", "gate_width_min_sc.p"} <= set(clean)
+    for name in clean:
+        (t,) = [t for t in kit_result["entries"][name]["tiles"] if t["variant"] == "inside"]
+        assert set(t["errors"]) == set(rc.CHECKERS), name
+        assert all(e == {} for e in t["errors"].values()), (name, t["errors"])
+
+    magic_only = [k for k, e in kit_result["entries"].items() if e["checkers"] == ["magic"]]
+    assert magic_only
+    for k in magic_only:
         for t in kit_result["entries"][k]["tiles"]:
             assert t["klayout"] == {}, (f"the KLayout deck now flags {k} ({t['variant']}): "
                                         f"{t['klayout']}; give the entry a klayout_category")
+    # licon.1's maximum side and difftap.2 under areaid.sc: no rule of sky130A_mr.drc fires on
+    # their past tiles, and Magic has no licon rule for the longer licon
+    tiles = {(k, t["variant"]): t for k, e in kit_result["entries"].items() for t in e["tiles"]}
+    assert tiles[("licon_size", "past_long")]["klayout"] == {}
+    assert not any(r.startswith("licon") for r in tiles[("licon_size", "past_long")]["errors"]["magic"])
+    for row in "np":
+        assert tiles[(f"gate_width_min_sc.{row}", "past")]["klayout"] == {}
+        # the same width outside areaid.sc is past the 0.42 um rule
+        assert TABLE["gate_width_min_sc"]["value"] < TABLE["gate_width_min"]["value"]
 
 
 # ------------------------------------------------------------------ planted cases
@@ -189,6 +369,115 @@ def test_planted_table_values_are_caught(tmp_path):
     assert v["poly_enclose_licon"] == {"inside_ok": False, "past_ok": True}
     for k in ("poly_width", "diff_enclose_licon"):
         assert v[k] == {"inside_ok": True, "past_ok": True}, k
+
+
+def test_planted_table_value_reaches_the_template(tmp_path):
+    """A COPY of the table with licon_gate_spacing 5 nm below the kit's licon.11a (a deliberate
+    test bug): the Template built from the copy puts pitch_contacted two grid steps under what
+    the kit allows, and its patterns, licon_gate_spacing's, and pitch_uncontacted's (whose
+    run-end contacts sit Template.contact_off from their gates: a clean pattern) must fail
+    inside; met1_area, untouched by the copy, passes in the same run."""
+    table = copy.deepcopy(TABLE)
+    table["licon_gate_spacing"]["value"] -= rc.GRID
+    names = ["licon_gate_spacing", "pitch_contacted.n", "pitch_contacted.p",
+             "pitch_uncontacted.n", "met1_area"]
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, table, SPEC,
+                                               [BY_NAME[n] for n in names]))
+    for n in names[:4]:
+        assert v[n]["inside_ok"] is False, n
+    assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
+
+
+def _at_inside(p: rc.Pattern) -> rc.Pattern:
+    """Deliberate test bug: a copy of `p` whose past variants are drawn at the inside value."""
+    past = {lab: dataclasses.replace(q, value=lambda v, t: v) for lab, q in p.past.items()}
+    return dataclasses.replace(p, past=past)
+
+
+def _inside_tighter(p: rc.Pattern) -> rc.Pattern:
+    """Deliberate test bug: a copy of `p` whose inside drawing is one grid step tighter."""
+    draw = p.draw
+    return dataclasses.replace(p, draw=lambda v, t: draw(v - rc.GRID, t))
+
+
+PLANTED_NEW = ["met1_area", "licon_size", "gate_width_min_sc.n", "gate_width_min_sc.p",
+               "pitch_uncontacted.n", "pitch_contacted.p", "pitch_step.n", "pitch_step.p",
+               "end_ext.n", "pitch_break.p", "edge_gate.n", "pad_to_line", "pad_to_pad",
+               "pad_to_pad.same_track"]
+
+
+def test_planted_past_at_the_inside_value_is_not_caught(tmp_path):
+    """Deliberate test bugs: copies of the new patterns whose past variants are drawn at the
+    inside value (each must be reported as not caught, past_ok False, its inside still
+    passing), and a copy of pitch_uncontacted.p drawn one grid step tight inside (its inside
+    must fail)."""
+    pats = [_at_inside(BY_NAME[n]) for n in PLANTED_NEW]
+    pats.append(_inside_tighter(BY_NAME["pitch_uncontacted.p"]))
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, TABLE, SPEC, pats))
+    for n in PLANTED_NEW:
+        assert v[n] == {"inside_ok": True, "past_ok": False}, (n, v[n])
+    assert v["pitch_uncontacted.p"] == {"inside_ok": False, "past_ok": True}
+
+
+def test_planted_foreign_error_fails_a_clean_pattern(tmp_path):
+    """Deliberate test bug: a copy of pitch_break.n whose inside drawing also holds a met1
+    island under the area rule, far from the transistors: the pattern's own rule (difftap.3)
+    does not fire, but a clean pattern's inside must hold no error at all, so it fails."""
+    p = BY_NAME["pitch_break.n"]
+    draw = p.draw
+    w = TABLE["met1_width"]["value"]
+    island = [(rc.MET1, (0, -1500, w, -1500 + w))]
+    planted = dataclasses.replace(p, draw=lambda v, t: draw(v, t) + island)
+    res = rc.check_rules_against_kit(tmp_path, TABLE, SPEC, [planted])
+    (t,) = [t for t in res["entries"]["pitch_break.n"]["tiles"] if t["variant"] == "inside"]
+    assert t["flagged"] == {"klayout": []}
+    assert t["errors"]["klayout"] and t["errors"]["magic"]
+    assert rc.verdicts(res)["pitch_break.n"] == {"inside_ok": False, "past_ok": True}
+
+
+def test_verdicts_refuse_a_clean_pattern_without_its_checkers():
+    res = {"entries": {"x": {"clean": True, "tiles": [
+        {"variant": "inside", "expected": {"klayout": ["poly.2"]}, "flagged": {"klayout": []},
+         "errors": {"klayout": {}}},
+        {"variant": "past", "expected": {"klayout": ["poly.2"]}, "flagged": {"klayout": ["poly.2"]},
+         "errors": {"klayout": {"poly.2": 1}}}]}}}
+    with pytest.raises(ToolError, match="did not run"):
+        rc.verdicts(res)
+
+
+def test_lydrc_as_shipped_fails_the_check(tmp_path, monkeypatch):
+    """The kit's sky130A.lydrc with its FEOL group off (no edit applied: a deliberate test bug
+    in a copy of the module state) reports none of the table's lydrc categories: the check
+    must fail, not pass."""
+    monkeypatch.setattr(rc, "LYDRC_EDITS", [])
+    pats = [BY_NAME["licon_size"]]
+    with pytest.raises(ToolError, match="lacks the categories"):
+        rc.check_rules_against_kit(tmp_path, TABLE, SPEC, pats)
+
+
+def test_lydrc_edit_that_matches_no_line_fails(monkeypatch):
+    monkeypatch.setattr(rc, "LYDRC_EDITS", [("FEOL = maybe", "FEOL = true")])
+    with pytest.raises(ToolError, match="0 lines"):
+        rc.lydrc_text(SPEC)
+
+
+def test_lydrc_copy_switches_feol_on_and_threads_from_the_spec():
+    text = rc.lydrc_text(SPEC)
+    assert "FEOL    = true" in text and "FEOL    = false" not in text
+    assert f"threads({SPEC['klayout_drc']['threads']})" in text
+    assert "licon.1" in text and "difftap.2" in text
+
+
+def test_missing_or_garbled_lydrc_fails(tmp_path, monkeypatch):
+    real = rc.lydrc_path(SPEC)
+    monkeypatch.setattr(rc, "lydrc_path", lambda spec=None: tmp_path / "none.lydrc")
+    with pytest.raises(ToolError, match="sky130A.lydrc"):
+        rc.lydrc_text(SPEC)
+    garbled = tmp_path / "garbled.lydrc"     # damaged copy: its first 2000 characters only
+    garbled.write_text(real.read_text()[:2000])
+    monkeypatch.setattr(rc, "lydrc_path", lambda spec=None: garbled)
+    with pytest.raises(ToolError, match="not readable XML"):
+        rc.lydrc_text(SPEC)
 
 
 def test_deck_that_runs_no_rule_fails_the_check(tmp_path):
