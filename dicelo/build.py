@@ -20,12 +20,8 @@ from pathlib import Path
 
 from . import ROOT, paths
 from .contexts import contexts
-from .layout import template_from_spec
 from .lvs import netgen_lvs
 from .magic import drc_full, extract, write_gds, write_lef
-from .magwrite import draw, write_mag
-from .place import place
-from .rules import load_rules
 from .spec import Cell, all_cells, load_spec
 from .tools import ToolError
 
@@ -73,18 +69,13 @@ class Steps:
 
 
 # --------------------------------------------------------------------------------- steps
-def step_layout(cell: Cell, spec: dict, workers: int = 1) -> dict:
-    tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
-    pl = place(cell, tp, workers=workers)
-    dr = draw(cell, tp, pl)
-    mag = write_mag(dr, paths.mag_path(cell.name))
-    summary = {"cell": cell.name, "width_nm": dr.width, "height_nm": dr.height,
-               "gate_slots": pl.slots, "placements_tried": pl.tried,
-               "slot": pl.slot, "flipped": pl.flipped,
-               "gate_track": {str(k): v for k, v in pl.routing.gate_track.items()},
-               "li1_edges": len(pl.routing.edges), "met1_edges": len(pl.routing.m1_edges),
-               "mcon": len(pl.routing.vias), "solve_s": round(pl.solve_s, 1)}
-    (mag.parent / "layout.json").write_text(json.dumps(summary, indent=1))
+def step_layout(cell: Cell, spec: dict) -> dict:
+    """The layout benchmark run is the build's layout: place, route and draw in a fresh process
+    on one core (dicelo.bench.run_layout), timed there."""
+    from .bench import run_layout
+    out = paths.mag_path(cell.name).parent
+    summary = run_layout(cell.name, out, spec)
+    mag = paths.mag_path(cell.name)
     return {"mag": mag, "summary": summary}
 
 
@@ -254,7 +245,7 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
         res: dict = {}
         results["cells"][cell.name] = res
         try:
-            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec, cores)
+            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec)
             res["layout"] = lay["summary"]
             mag = lay["mag"]
             steps.run(f"{cell.name}: GDS", write_gds, mag, cell.name, paths.gds_path(cell.name),

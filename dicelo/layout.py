@@ -1,8 +1,9 @@
-"""Row template, in-cell li1 router and the Magic .mag writer.
+"""The row template of the layout generator.
 
 Template (all values from spec/dicelo.toml [template] and rules/sky130A.toml):
-- contact columns c = 1..S+1 at x = site * c; gate slot g between columns g and g+1 at
-  x = site * g + site / 2, so gate poly pads and pins sit on the kit's li1 x tracks;
+- gate columns at x positions chosen by the placer (dicelo.place) at the pitches the rules give
+  for what lies between two gates (pitch_uncontacted, pitch_contacted, pitch_step,
+  pitch_break); the cell is a whole number of sites wide; pins sit on the kit's li1 x tracks;
 - li1 routing tracks at the kit's li1 y tracks; track k at y = y0 + pitch * k;
 - N diffusion contacts on the lowest track clear of the VGND rail, P contacts on the highest
   track clear of the VPWR rail, poly contacts on the tracks between that keep the poly-contact
@@ -12,10 +13,9 @@ Template (all values from spec/dicelo.toml [template] and rules/sky130A.toml):
 """
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from .rules import Rules
-from .spec import Cell, Device
 
 
 class LayoutError(RuntimeError):
@@ -103,54 +103,130 @@ class Template:
         r = self.rules
         return self.track_y(self.gate_tracks[1]) + r.licon_size // 2 + r.poly_licon_pdiff_spacing
 
-    # -- horizontal plan -----------------------------------------------------------------
-    def col_x(self, c: int) -> int:
-        return self.site * c
-
-    def gate_x(self, g: int) -> int:
-        return self.site * g + self.site // 2
+    # -- horizontal plan: gate columns at positions X_i (nm, on the 5 nm grid), at the pitch the
+    #    rules give for what lies between two neighbouring gates ------------------------------
+    @property
+    def grid(self) -> int:          # manufacturing grid of the drawing (Magic magscale 1 2)
+        return 5
 
     @property
-    def poly_pad_w(self) -> int:
+    def pitch_uncontacted(self) -> int:
+        """Gate to gate across a shared node without a contact: poly.2 between gate lines."""
+        return self.gate_l + self.rules.poly_spacing
+
+    @property
+    def contact_off(self) -> int:
+        """Gate centre to the centre of a diffusion contact beside it (licon.11a)."""
+        r = self.rules
+        return self.gate_l // 2 + r.licon_gate_spacing + r.licon_size // 2
+
+    @property
+    def pitch_contacted(self) -> int:
+        """Gate to gate across a contacted shared node: licon.11a on both sides of licon.1."""
+        return 2 * self.contact_off
+
+    @property
+    def pitch_step(self) -> int:
+        """Gate to gate across a shared node where the diffusion changes width: the narrow
+        gate's poly keeps poly.4 to the wider diffusion, which reaches poly.7 past the wide
+        gate."""
+        r = self.rules
+        return self.gate_l + r.poly_diff_spacing + r.diff_past_gate
+
+    @property
+    def end_ext(self) -> int:
+        """Gate centre to the end of a diffusion run that ends in a contact: licon.11a, the
+        contact, licon.5a past it (the contact's licon.5c enclosure is taken in y, see
+        contact_y), and at least poly.7 past the gate."""
+        r = self.rules
+        return max(self.contact_off + r.licon_size // 2 + r.diff_enclose_licon,
+                   self.gate_l // 2 + r.diff_past_gate)
+
+    @property
+    def pitch_break(self) -> int:
+        """Gate to gate across a diffusion break: two run ends and difftap.3 between them."""
+        return 2 * self.end_ext + self.rules.diff_spacing
+
+    @property
+    def edge_gate(self) -> int:
+        """Cell edge to the first (or last) gate centre: a run end and half of difftap.3, so
+        that abutting cells keep the diffusion spacing."""
+        return self.end_ext + -(-self.rules.diff_spacing // 2)
+
+    @property
+    def poly_pad_w(self) -> int:    # poly contact pad: licon.8 in x ...
         r = self.rules
         return r.licon_size + 2 * r.poly_enclose_licon
 
     @property
-    def poly_pad_h(self) -> int:
+    def poly_pad_h(self) -> int:    # ... and licon.8a in y
         r = self.rules
         return r.licon_size + 2 * r.poly_enclose_licon_one_dir
 
     @property
+    def pad_to_line(self) -> int:
+        """Poly pad centre to a neighbouring gate line's centre: poly.2 between them."""
+        return self.poly_pad_w // 2 + self.rules.poly_spacing + self.gate_l // 2
+
+    @property
+    def pad_to_pad(self) -> int:
+        """Poly pad centre to another pad's centre in x: poly.2 between them (pads on the two
+        gate tracks are closer than poly.2 in y, so the spacing holds along x)."""
+        return self.poly_pad_w + self.rules.poly_spacing
+
+    @property
+    def pad_edge_min(self) -> int:
+        """Cell edge to a poly contact's centre: the npc Magic grows round it (npc_past_licon)
+        keeps npc.2 to the npc a kit neighbour draws up to its boundary."""
+        r = self.rules
+        return r.licon_size // 2 + r.npc_past_licon + r.npc_spacing
+
+    @property
     def pad_offset_max(self) -> int:
-        """How far a poly pad may sit off its gate and keep poly.2 to the next gate line."""
-        r = self.rules
-        return self.site - self.gate_l // 2 - self.poly_pad_w // 2 - r.poly_spacing
+        """How far a pad may sit off its gate line and still cover it."""
+        return self.poly_pad_w // 2 - self.gate_l // 2
 
     @property
-    def pad_step(self) -> int:
-        """Offset step between the pads of neighbouring gates (their pads sit 10 nm apart in y,
-        so poly.2 applies along x)."""
+    def li_pitch(self) -> int:      # li1 wires of li.1 width at li.3 spacing
         r = self.rules
-        return max(0, self.poly_pad_w + r.poly_spacing - self.site)
+        return r.li_width + r.li_spacing
 
     @property
-    def max_contacted_run(self) -> int:
-        if self.pad_step == 0:
-            return 10 ** 6
-        return 2 * self.pad_offset_max // self.pad_step + 1
-
-    def diff_end_ext(self) -> int:
-        """Diffusion past an end contact's centre: half a contact plus licon.5c."""
+    def m1_via_pad(self) -> tuple[int, int]:
+        """Half sizes (x, y) of the met1 pad over an mcon: m1.5 along x, m1.4 along y."""
         r = self.rules
-        return r.licon_size // 2 + r.diff_enclose_licon_one_dir
+        return (r.mcon_size // 2 + r.met1_enclose_mcon_one_dir,
+                r.mcon_size // 2 + r.met1_enclose_mcon)
 
-    def width_for(self, slots: int) -> int:
-        """Cell width: the last contact column plus its diffusion end and half the diffusion
-        spacing to a neighbour, rounded up to whole sites."""
-        r = self.rules
-        need = self.col_x(slots + 1) + self.diff_end_ext() + (r.diff_spacing + 1) // 2
-        sites = -(-need // self.site)
-        return sites * self.site
+    @property
+    def m1_via_clear(self) -> int:
+        """Centre to centre along x of two mcon pads of different nets (m1.2 between them)."""
+        return 2 * self.m1_via_pad[0] + self.rules.met1_spacing
+
+    @property
+    def close_pair(self) -> int:
+        """Two li1 or met1 nodes closer than this along a track are one net and joined."""
+        return max(self.li_pitch, self.m1_via_clear)
+
+    def _clears_rails(self, half_h: int) -> list[int]:
+        lo = self.rail_w // 2 + self.rules.met1_spacing
+        return [k for k in self.tracks
+                if self.track_y(k) - half_h >= lo and self.track_y(k) + half_h <= self.height - lo]
+
+    @property
+    def m1_tracks(self) -> list[int]:
+        """li1 tracks that also carry met1: an mcon's met1 pad keeps m1.2 to the met1 rails."""
+        return self._clears_rails(self.m1_via_pad[1])
+
+    @property
+    def pin_tracks(self) -> list[int]:
+        """Tracks for a pin's access mcon: its met1 square (pin_access_pad) keeps m1.2 to the
+        rails."""
+        return self._clears_rails(self.pin_access_pad // 2)
+
+    def x_track(self, t: int) -> int:
+        """The kit's li1 x tracks (pins sit on their crossings with the y tracks)."""
+        return self.site // 2 + self.site * t
 
 
 def template_from_spec(spec: dict, rules: Rules) -> Template:
@@ -164,76 +240,3 @@ def template_from_spec(spec: dict, rules: Rules) -> Template:
                     pin_access_pad=t["pin_access_pad_nm"])
 
 
-# ----------------------------------------------------------------------------------------
-# terminals of the placed cell
-# ----------------------------------------------------------------------------------------
-@dataclass
-class Terminals:
-    ncols: int                                          # contact columns 1..ncols
-    contacts: dict[tuple[str, int], str] = field(default_factory=dict)   # (row, col) -> net
-    shared: dict[tuple[str, int], str] = field(default_factory=dict)     # uncontacted columns
-    gates: dict[int, str] = field(default_factory=dict)                  # slot -> gate net
-    col_w: dict[tuple[str, int], int] = field(default_factory=dict)      # diffusion height
-
-
-def terminals(cell: Cell, pl) -> Terminals:
-    t = Terminals(ncols=pl.slots + 1)
-    rows = {"n": [d for d in cell.devices if d.is_n], "p": [d for d in cell.devices if not d.is_n]}
-    col_net: dict[tuple[str, int], str] = {}
-    for row, devs in rows.items():
-        for d in devs:
-            g = pl.slot[d.name]
-            for c, net in ((g, pl.left_net(d)), (g + 1, pl.right_net(d))):
-                prev = col_net.get((row, c))
-                if prev is not None and prev != net:
-                    raise LayoutError(f"{cell.name}: column {c} of row {row} has nets {prev} and {net}")
-                col_net[(row, c)] = net
-                t.col_w[(row, c)] = max(t.col_w.get((row, c), 0), d.w)
-            if g in t.gates and t.gates[g] != d.g:
-                raise LayoutError(f"{cell.name}: slot {g} has gates {t.gates[g]} and {d.g}")
-            t.gates[g] = d.g
-    rails = (cell.supply, cell.ground)
-    gate_nets = set(t.gates.values())
-    for key, net in col_net.items():
-        uses = [k for k, n in col_net.items() if n == net]
-        if net not in rails and net not in gate_nets and len(uses) == 1:
-            t.shared[key] = net          # a series node inside one diffusion: no contact
-        else:
-            t.contacts[key] = net
-    return t
-
-
-# ----------------------------------------------------------------------------------------
-# router: a grid of columns x tracks on li1, with vertical met1 straps between the inner
-# tracks (mcon at both ends) where li1 cannot cross the band of poly pads; solved by z3
-# ----------------------------------------------------------------------------------------
-@dataclass
-class Routing:
-    gate_track: dict[int, int]                                  # slot -> track
-    own: dict[tuple[int, int], str]                             # li1 node (col, track) -> net
-    edges: dict[tuple[tuple[int, int], tuple[int, int]], str]   # li1 node pair -> net
-    m1_edges: dict[tuple[tuple[int, int], tuple[int, int]], str]  # met1 node pair -> net
-    vias: dict[tuple[int, int], str]                            # mcon at node -> net
-    length: int
-    pins: dict[str, tuple] = field(default_factory=dict)        # pin net -> li1 edge it sits on
-    pin_vias: dict[str, tuple] = field(default_factory=dict)    # pin net -> node of its access mcon
-
-
-def pad_offsets(tp: Template, slots: list[int]) -> dict[int, int]:
-    """Poly pad offset of each contacted gate slot: along a run of consecutive slots the pads
-    step by pad_step so that neighbouring pads keep poly.2."""
-    out: dict[int, int] = {}
-    run: list[int] = []
-    for g in sorted(slots) + [None]:
-        if run and (g is None or g != run[-1] + 1):
-            m = len(run)
-            if m > tp.max_contacted_run:
-                raise LayoutError(f"{m} consecutive contacted gates; the template allows "
-                                  f"{tp.max_contacted_run}")
-            for i, gg in enumerate(run):
-                off2 = tp.pad_step * (2 * i - (m - 1))        # twice the offset
-                out[gg] = off2 // 2
-            run = []
-        if g is not None:
-            run.append(g)
-    return out

@@ -7,7 +7,7 @@ import math
 from collections import defaultdict
 from pathlib import Path
 
-from .layout import LayoutError, Template, Terminals, pad_offsets, terminals
+from .layout import LayoutError, Template
 from .place import Placement
 from .spec import Cell
 
@@ -73,28 +73,30 @@ class Drawing:
 
 def contact_y(tp: Template) -> dict[str, int]:
     """Centre of the diffusion contacts: as close to the rail as li.3 to the li1 rail allows
-    with the contact's li1 pad enclosing it by li.5 above and below, and no closer to the
-    rail than diffusion enclosure (licon.5a) from the device edge."""
+    with the contact's li1 pad enclosing it by li.5 above and below, and at least licon.5c
+    inside the device edge (the generator's end_ext takes the contact's one-direction
+    enclosure in y)."""
     r = tp.rules
     half = r.licon_size // 2
     n = max(tp.li_rail_w // 2 + r.li_spacing + r.li_enclose_licon_one_dir + half,
-            tp.n_base + r.diff_enclose_licon + half)
+            tp.n_base + r.diff_enclose_licon_one_dir + half)
     p = min(tp.height - tp.li_rail_w // 2 - r.li_spacing - r.li_enclose_licon_one_dir - half,
-            tp.p_top - r.diff_enclose_licon - half)
+            tp.p_top - r.diff_enclose_licon_one_dir - half)
     return {"n": n, "p": p}
 
 
 def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     r = tp.rules
-    term = terminals(cell, pl)
-    rt = pl.routing
-    W = tp.width_for(pl.slots)
+    W = pl.width
     H = tp.height
     dr = Drawing(cell.name, W, H)
     half_l = tp.gate_l // 2
     lic = r.licon_size // 2
     li_w = r.li_width // 2
     cy = contact_y(tp)
+    X = pl.x
+    rows = {"n": [d for d in cell.devices if d.is_n], "p": [d for d in cell.devices if not d.is_n]}
+    at = {(("n" if d.is_n else "p"), pl.col[d.name]): d for d in cell.devices}
 
     # ---- wells
     dr.add("nwell", -tp.nwell_overhang, tp.nwell_bottom, W + tp.nwell_overhang, H + tp.nwell_overhang)
@@ -104,14 +106,22 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     dr.hints["PSDM"] = (0, tp.psdm_bottom, W, H + tp.implant_past_edge)
     dr.add("pwell", 0, -tp.li_rail_w // 2, W, tp.n_top_max)
 
+    def yspan(row, w):
+        return (tp.n_base, tp.n_base + w) if row == "n" else (tp.p_top - w, tp.p_top)
+
     # ---- devices: channel rectangles
     for d in cell.devices:
-        g = pl.slot[d.name]
-        gx = tp.gate_x(g)
-        if d.is_n:
+        row = "n" if d.is_n else "p"
+        gx = X[pl.col[d.name]]
+        y1, y2 = yspan(row, d.w)
+        if d.w < r.gate_width_min:
+            raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
+                              f"({r['gate_width_min'].rule})")
+        if d.l != tp.gate_l:
+            raise LayoutError(f"{cell.name}: {d.name} l={d.l} nm; the template draws {tp.gate_l} nm")
+        if row == "n":
             if d.type not in NMOS_LAYER:
                 raise LayoutError(f"{cell.name}: no layer for {d.type}")
-            y1, y2 = tp.n_base, tp.n_base + d.w
             if y2 > tp.n_top_max:
                 raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is wider than the N row allows "
                                   f"({tp.n_top_max - tp.n_base} nm)")
@@ -119,62 +129,69 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
         else:
             if d.type not in PMOS_LAYER:
                 raise LayoutError(f"{cell.name}: no layer for {d.type}")
-            y1, y2 = tp.p_top - d.w, tp.p_top
             if y1 < tp.p_bottom_min:
                 raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is wider than the P row allows "
                                   f"({tp.p_top - tp.p_bottom_min} nm)")
             dr.add(PMOS_LAYER[d.type], gx - half_l, y1, gx + half_l, y2)
-        if d.w < r.gate_width_min:
-            raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
-                              f"({r['gate_width_min'].rule})")
-        if d.l != tp.gate_l:
-            raise LayoutError(f"{cell.name}: {d.name} l={d.l} nm; the template draws {tp.gate_l} nm")
 
-    # ---- source/drain diffusion and contacts
-    occupied = {(("n" if d.is_n else "p"), pl.slot[d.name]) for d in cell.devices}
-    end = tp.diff_end_ext()
-    for (row, c), w in term.col_w.items():
-        cx = tp.col_x(c)
-        x1 = tp.gate_x(c - 1) + half_l if (row, c - 1) in occupied else cx - end
-        x2 = tp.gate_x(c) - half_l if (row, c) in occupied else cx + end
-        if row == "n":
-            dr.add("ndiff", x1, tp.n_base, x2, tp.n_base + w)
+    # ---- source/drain diffusion: shared between abutting devices (with a width step where
+    #      their widths differ: the wider part reaches poly.7 past the wider gate), or a run end
+    #      of end_ext past the gate
+    diff_layer = {"n": "ndiff", "p": "pdiff"}
+    for row, devs in rows.items():
+        for d in devs:
+            i = pl.col[d.name]
+            e = at.get((row, i + 1))
+            y1, y2 = yspan(row, d.w)
+            shared_r = e is not None and pl.right_net(d) == pl.left_net(e)
+            left = at.get((row, i - 1))
+            shared_l = left is not None and pl.right_net(left) == pl.left_net(d)
+            if not shared_l:
+                dr.add(diff_layer[row], X[i] - tp.end_ext, y1, X[i] - half_l, y2)
+            if not shared_r:
+                dr.add(diff_layer[row], X[i] + half_l, y1, X[i] + tp.end_ext, y2)
+                continue
+            x1, x2 = X[i] + half_l, X[i + 1] - half_l
+            ya1, ya2 = yspan(row, min(d.w, e.w))
+            dr.add(diff_layer[row], x1, ya1, x2, ya2)
+            if d.w != e.w:
+                wide = d if d.w > e.w else e
+                yw1, yw2 = yspan(row, wide.w)
+                if wide is d:
+                    dr.add(diff_layer[row], x1, yw1, x1 + r.diff_past_gate, yw2)
+                else:
+                    dr.add(diff_layer[row], x2 - r.diff_past_gate, yw1, x2, yw2)
+
+    # ---- diffusion contacts and their li1
+    for (row, k), net in sorted(pl.contacts.items()):
+        cx = pl.node_x[k]
+        y = cy[row]
+        dr.add("ndiffc" if row == "n" else "pdiffc", cx - lic, y - lic, cx + lic, y + lic)
+        pad = lic + r.li_enclose_licon_one_dir
+        dr.add("locali", cx - li_w, y - pad, cx + li_w, y + pad)
+        if net == cell.ground:
+            dr.add("locali", cx - li_w, 0, cx + li_w, y)
+        elif net == cell.supply:
+            dr.add("locali", cx - li_w, y, cx + li_w, H)
+        elif row == "n":      # join the pad to the contact track node
+            dr.add("locali", cx - li_w, y, cx + li_w, tp.track_y(tp.n_track) + li_w)
         else:
-            dr.add("pdiff", x1, tp.p_top - w, x2, tp.p_top)
-        if (row, c) in term.contacts:
-            y = cy[row]
-            dr.add("ndiffc" if row == "n" else "pdiffc", cx - lic, y - lic, cx + lic, y + lic)
-            pad = lic + r.li_enclose_licon_one_dir
-            dr.add("locali", cx - li_w, y - pad, cx + li_w, y + pad)
-            net = term.contacts[(row, c)]
-            if net == cell.ground:
-                dr.add("locali", cx - li_w, 0, cx + li_w, y)
-            elif net == cell.supply:
-                dr.add("locali", cx - li_w, y, cx + li_w, H)
-            elif row == "n":      # join the pad to the contact track node
-                dr.add("locali", cx - li_w, y, cx + li_w, tp.track_y(tp.n_track) + li_w)
-            else:
-                dr.add("locali", cx - li_w, tp.track_y(tp.p_track) - li_w, cx + li_w, y)
+            dr.add("locali", cx - li_w, tp.track_y(tp.p_track) - li_w, cx + li_w, y)
 
     # ---- poly gates and poly contact pads
-    offs = pad_offsets(tp, list(rt.gate_track))
-    slot_devs: dict[int, list] = defaultdict(list)
-    for d in cell.devices:
-        slot_devs[pl.slot[d.name]].append(d)
     pw, ph = tp.poly_pad_w // 2, tp.poly_pad_h // 2
-    for g, k in rt.gate_track.items():
-        gx, ty, s = tp.gate_x(g), tp.track_y(k), offs[g]
-        nd = [d for d in slot_devs[g] if d.is_n]
-        pd = [d for d in slot_devs[g] if not d.is_n]
+    for i, k in sorted(pl.gate_track.items()):
+        gx, ty, s = X[i], tp.track_y(k), pl.pad_dx[i]
+        nd, pd = at.get(("n", i)), at.get(("p", i))
         pad = (gx + s - pw, ty - ph, gx + s + pw, ty + ph)
         dr.add("poly", *pad)
         bottom = tp.n_base - r.poly_endcap if nd else pad[1]
         top = tp.p_top + r.poly_endcap if pd else pad[3]
         cuts = []
         if nd:
-            cuts.append((tp.n_base, tp.n_base + nd[0].w))
+            cuts.append(yspan("n", nd.w))
         if pd:
-            cuts.append((tp.p_top - pd[0].w, tp.p_top))
+            cuts.append(yspan("p", pd.w))
         y = bottom
         for (c1, c2) in sorted(cuts):
             if c1 > y:
@@ -187,40 +204,40 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
                gx + s + lic + r.li_enclose_licon_one_dir, ty + li_w)
 
     # ---- li1 routing: node squares and edges
-    contact_nodes = {(c, tp.n_track if row == "n" else tp.p_track) for (row, c) in term.contacts}
+    contact_nodes = {(k, tp.n_track if row == "n" else tp.p_track) for (row, k) in pl.contacts}
+
     def node_rect(u, hw, hh):
-        x, y = tp.col_x(u[0]), tp.track_y(u[1])
+        x, y = pl.node_x[u[0]], tp.track_y(u[1])
         return (x - hw, y - hh, x + hw, y + hh)
-    li_ends = {n for e in rt.edges for n in e}
+    li_ends = {n for e in pl.edges for n in e}
     li_area_half = -(-r.li_area // r.li_width) // 2           # li.6 with li1 of li.1 width
-    for u in rt.own:
-        if u in rt.vias and u not in li_ends and u not in contact_nodes:
-            # an access mcon's li1 alone: long enough in x for li.6 (no li1 of another net
-            # sits on the neighbouring columns' node within li.3 of it)
+    li_area_half = -(-li_area_half // tp.grid) * tp.grid
+    for u in sorted(pl.own):
+        if u in pl.vias and u not in li_ends and u not in contact_nodes:
+            # an access mcon's li1 alone: long enough in x for li.6
             dr.add("locali", *node_rect(u, max(li_w, li_area_half), li_w))
         else:
             dr.add("locali", *node_rect(u, li_w, li_w))
-    for (a, b) in rt.edges:
+    for (a, b) in sorted(pl.edges):
         ra, rb = node_rect(a, li_w, li_w), node_rect(b, li_w, li_w)
         dr.add("locali", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
 
     # ---- met1 and mcon
-    m1_hw = lic + r.met1_enclose_mcon_one_dir     # via pads wide in x, short in y: the next
-    m1_hh = lic + r.met1_enclose_mcon             # track's met1 stays m1.2 away
+    m1_hw, m1_hh = tp.m1_via_pad        # via pads wide in x, short in y
     m1_half = r.li_width // 2          # met1 wires as wide as li1 ones: the same track pitch holds
-    for (a, b) in rt.m1_edges:
+    for (a, b) in sorted(pl.m1_edges):
         ra, rb = node_rect(a, m1_half, m1_half), node_rect(b, m1_half, m1_half)
         dr.add("metal1", min(ra[0], rb[0]), min(ra[1], rb[1]), max(ra[2], rb[2]), max(ra[3], rb[3]))
-    m1_ends = {n for e in rt.m1_edges for n in e}
+    m1_ends = {n for e in pl.m1_edges for n in e}
     lone_half = -(-(math.isqrt(r.met1_area - 1) + 1) // 10) * 5         # a square pad of met1.6 area
-    access = set(rt.pin_vias.values())
-    for u in rt.vias:
+    access = set(pl.pin_vias.values())
+    for u in sorted(pl.vias):
         if u in access:             # a pin's access: room for the block router's via1 landing
             half = max(tp.pin_access_pad // 2, lone_half)
             dr.add("metal1", *node_rect(u, half, half))
         elif u in m1_ends:
             dr.add("metal1", *node_rect(u, m1_hw, m1_hh))
-        else:                       # a pin's access via alone on met1: met1.6 sets its size
+        else:                       # an mcon alone on met1: met1.6 sets its size
             dr.add("metal1", *node_rect(u, max(m1_hw, lone_half), max(m1_hh, lone_half)))
         dr.add("viali", *node_rect(u, lic, lic))
 
@@ -232,20 +249,19 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     dr.add("metal1", 0, -mr, W, mr)
     dr.add("metal1", 0, H - mr, W, H + mr)
     for k in range(W // tp.site):
-        x = tp.site * k + tp.site // 2
+        x = tp.x_track(k)
         dr.add("viali", x - lic, -lic, x + lic, lic)
         dr.add("viali", x - lic, H - lic, x + lic, H + lic)
 
-    # ---- pins: signal pins on a gate pad of their net, at the li1 track crossing
+    # ---- pins: signal pins on a poly pad of their net, at an li1 x track crossing
     port_no = {p: i + 1 for i, p in enumerate(cell.ports)}
     for p in cell.inputs + cell.outputs:
-        e = rt.pins.get(p)
-        if e is None:
-            raise LayoutError(f"{cell.name}: the router placed no pin {p}")
-        (c, k), _ = e
-        gx, ty = tp.gate_x(c), tp.track_y(k)      # the li1 x track between columns c and c+1
+        if p not in pl.pins:
+            raise LayoutError(f"{cell.name}: the generator placed no pin {p}")
+        i, t = pl.pins[p]
+        px, ty = tp.x_track(t), tp.track_y(pl.gate_track[i])
         cls = PORT_CLASS["input" if p in cell.inputs else "output"]
-        dr.label("locali", (gx - li_w, ty - li_w, gx + li_w, ty + li_w), p, port_no[p], cls)
+        dr.label("locali", (px - li_w, ty - li_w, px + li_w, ty + li_w), p, port_no[p], cls)
     x = tp.site // 2
     dr.label("metal1", (x - lic, H - lic, x + lic, H + lic), cell.supply, port_no[cell.supply],
              PORT_CLASS["power"])

@@ -1,27 +1,40 @@
-"""Placement of one cell by z3, checked by the in-cell router.
+"""The layout generator's one solver model: device order and orientation, gate columns and the
+in-cell li1 / met1 routing of one cell, in one CP-SAT model of OR-Tools.
 
-The placer chooses the order of devices in the N and P rows, their orientation (diffusion
-sharing) and the gate columns.  Placements are enumerated from the solver at the fewest gate
-slots first (each found placement is blocked and the solver asked again, a fixed number of
-times); each is handed to the router (dicelo.route), and the cheapest routed one wins.
+OR-Tools CP-SAT is used (rather than z3, which the first generator used) because its search
+with one worker is deterministic for a fixed seed and model, its limits are counts (conflicts),
+and it proves small layout models infeasible fast enough to give a verdict at one site fewer.
 
-Row template (dicelo.layout.Template): gate slots g = 1..S at x = 460 g + 230 nm, contact
-columns c = 1..S+1 at x = 460 c; a device in slot g has its left terminal on column g and its
-right terminal on column g + 1.  Solver variables are named after the devices: `x_MN3` is the
-slot of MN3, `f_MN3` is true when MN3 is flipped (drain on the left).
-"""
+Geometry (dicelo.layout.Template, every value from the rule table):
+- gate columns i = 1..M at x positions X_i (5 nm grid units in the model); the N and P device
+  in a column share the gate line; the pitch X_{i+1} - X_i is at least what lies between the
+  two gates asks for, in each row: pitch_uncontacted (a shared node without a contact),
+  pitch_contacted, pitch_step (a shared node where the diffusion height changes), pitch_break
+  (two run ends and the diffusion spacing);
+- diffusion contacts sit at contact_off from a gate centre: beside gate i, on its left at
+  R_{i-1} = X_i - contact_off and on its right at L_i = X_i + contact_off. These sub-columns,
+  in the order R_0, L_1, R_1, L_2, ..., L_M (index k = 0 .. 2M-1), are the x positions of the
+  routing grid; the y positions are the template's li1 tracks;
+- each gate column has one poly pad on the low or high gate track, offset by at most
+  pad_offset_max from its line, pad_to_line from the neighbouring lines and pad_to_pad from
+  the neighbouring pads; its li1 is the grid edge R_{i-1} - L_i on its track;
+- each pin sits on its net's poly pad where the pad's li1 crosses one of the kit's li1 x tracks.
+
+Solver variables are named after what they stand for: `a_MN3_4` (device MN3 in column 4),
+`f_MN3` (MN3 drawn drain on the left), `X_4` (column 4's gate centre), `own_li_5_2_Yb` (li1 node
+at sub-column 5, track 2, carries Yb).  Widths are tried from a counting lower bound upwards; at
+each width the model is solved with a conflict budget from the specification: `infeasible`
+means no layout under the model at that width, a spent budget is undecided (a miss at that
+width, never a pass)."""
 from __future__ import annotations
 
-import itertools
-import multiprocessing
-import time
-from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+import math
+from dataclasses import dataclass, field
 
-import z3
+from ortools.sat.python import cp_model
 
-from .layout import LayoutError, Routing, Template, terminals
-from .route import route_sat
+from .layout import LayoutError, Template
+from .route import Grid, route
 from .spec import Cell, Device
 
 
@@ -32,12 +45,66 @@ class PlacementError(RuntimeError):
 @dataclass
 class Placement:
     cell: str
-    slots: int                       # number of gate slots (the last occupied slot)
-    slot: dict[str, int]             # device name -> gate slot
-    flipped: dict[str, bool]         # device name -> drain on the left
-    routing: Routing | None
-    solve_s: float = 0.0
-    tried: int = 0
+    sites: int
+    width: int                              # nm
+    ncols: int                              # gate columns used
+    col: dict[str, int]                     # device -> gate column 1..ncols
+    flipped: dict[str, bool]                # device -> drain on the left
+    x: dict[int, int]                       # column -> gate centre x (nm)
+    pad_dx: dict[int, int]                  # column -> pad offset from the gate line (nm)
+    gate_track: dict[int, int]              # column -> li1 track of its pad
+    gate_net: dict[int, str]                # column -> gate net
+    contacts: dict[tuple[str, int], str]    # (row, sub-column k) -> net of the diffusion contact
+    node_x: dict[int, int]                  # sub-column k -> x (nm)
+    own: dict[tuple[int, int], str]         # li1 node (k, track) -> net
+    edges: dict[tuple[tuple[int, int], tuple[int, int]], str]     # li1 node pair -> net
+    m1_edges: dict[tuple[tuple[int, int], tuple[int, int]], str]  # met1 node pair -> net
+    vias: dict[tuple[int, int], str]        # mcon at node -> net
+    pins: dict[str, tuple[int, int]]        # pin -> (column, x track index) of its label
+    pin_vias: dict[str, tuple[int, int]]    # pin -> node of its access mcon
+    length: int                             # wire cost of the routing
+    verdict_below: str = ""                 # "unsat" or "not proven: <reason>" at sites - 1
+    lower_bound: int = 0                    # sites below which no model was solved
+    stats: dict = field(default_factory=dict)
+
+    def to_json(self) -> dict:
+        """The placement and routing as JSON (tuple keys written as lists)."""
+        def node(u):
+            return [int(u[0]), int(u[1])]
+        return {"cell": self.cell, "sites": self.sites, "width": self.width, "ncols": self.ncols,
+                "col": self.col, "flipped": self.flipped,
+                "x": {str(k): v for k, v in self.x.items()},
+                "pad_dx": {str(k): v for k, v in self.pad_dx.items()},
+                "gate_track": {str(k): v for k, v in self.gate_track.items()},
+                "gate_net": {str(k): v for k, v in self.gate_net.items()},
+                "contacts": [[r, k, n] for (r, k), n in sorted(self.contacts.items())],
+                "node_x": {str(k): v for k, v in self.node_x.items()},
+                "own": [[*node(u), n] for u, n in sorted(self.own.items())],
+                "edges": [[*node(a), *node(b), n] for (a, b), n in sorted(self.edges.items())],
+                "m1_edges": [[*node(a), *node(b), n] for (a, b), n in sorted(self.m1_edges.items())],
+                "vias": [[*node(u), n] for u, n in sorted(self.vias.items())],
+                "pins": {p: list(v) for p, v in self.pins.items()},
+                "pin_vias": {p: node(u) for p, u in self.pin_vias.items()},
+                "length": self.length, "verdict_below": self.verdict_below,
+                "lower_bound": self.lower_bound, "stats": self.stats}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "Placement":
+        def ik(m):
+            return {int(k): v for k, v in m.items()}
+        return cls(cell=d["cell"], sites=d["sites"], width=d["width"], ncols=d["ncols"],
+                   col=dict(d["col"]), flipped=dict(d["flipped"]), x=ik(d["x"]),
+                   pad_dx=ik(d["pad_dx"]), gate_track=ik(d["gate_track"]),
+                   gate_net=ik(d["gate_net"]),
+                   contacts={(r, k): n for r, k, n in d["contacts"]}, node_x=ik(d["node_x"]),
+                   own={(k, t): n for k, t, n in d["own"]},
+                   edges={((a, b), (c, e)): n for a, b, c, e, n in d["edges"]},
+                   m1_edges={((a, b), (c, e)): n for a, b, c, e, n in d["m1_edges"]},
+                   vias={(k, t): n for k, t, n in d["vias"]},
+                   pins={p: tuple(v) for p, v in d["pins"].items()},
+                   pin_vias={p: tuple(u) for p, u in d["pin_vias"].items()},
+                   length=d["length"], verdict_below=d["verdict_below"],
+                   lower_bound=d["lower_bound"], stats=d["stats"])
 
     def left_net(self, dev: Device) -> str:
         return dev.d if self.flipped[dev.name] else dev.s
@@ -46,174 +113,482 @@ class Placement:
         return dev.s if self.flipped[dev.name] else dev.d
 
 
+@dataclass
+class Limits:
+    seed: int
+    max_conflicts: int
+    improve_rounds: int
+    max_columns_extra: int
+    candidates_per_width: int
+    route_rlimit: int
+    max_extra_sites: int
+
+
+def limits_from_spec(spec: dict) -> Limits:
+    s = spec["layout"]
+    return Limits(seed=int(s["seed"]), max_conflicts=int(s["max_conflicts"]),
+                  improve_rounds=int(s["improve_rounds"]),
+                  max_columns_extra=int(s["max_columns_extra"]),
+                  candidates_per_width=int(s["candidates_per_width"]),
+                  route_rlimit=int(s["route_rlimit"]), max_extra_sites=int(s["max_extra_sites"]))
+
+
 def series_nets(cell: Cell) -> set[str]:
-    """Nets that join exactly two devices of one row by source/drain and nothing else: the
-    placer makes them shared diffusion, with no contact."""
+    """Nets that join exactly two devices of one row by source/drain and nothing else: shared
+    diffusion without a contact."""
     out = set()
     rails = {cell.supply, cell.ground}
     for n in cell.nets():
-        if n in rails:
+        if n in rails or n in cell.ports:
             continue
-        sd = [d for d in cell.devices if n in (d.s, d.d)]
+        sd = [(d, t) for d in cell.devices for t in (d.s, d.d) if t == n]
         gates = [d for d in cell.devices if d.g == n]
-        if len(sd) == 2 and not gates and sd[0].is_n == sd[1].is_n and n not in cell.ports:
+        if len(sd) == 2 and not gates and sd[0][0].is_n == sd[1][0].is_n and sd[0][0] is not sd[1][0]:
             out.add(n)
     return out
 
 
-def min_slots(row: list[Device], cell: Cell) -> int:
-    """Fewest gate slots for a row: each diffusion run is a trail in the graph whose edges are
-    the devices and whose vertices are the source/drain nets; a graph with 2k odd vertices
-    needs k trails (at least one), and every break between runs costs two empty slots."""
-    deg: dict[str, int] = {}
-    for d in row:
-        for n in (d.s, d.d):
-            deg[n] = deg.get(n, 0) + 1
-    odd = sum(1 for v in deg.values() if v % 2)
-    runs = max(1, odd // 2)
-    return len(row) + 2 * (runs - 1)
+def lower_bound_sites(cell: Cell, tp: Template) -> int:
+    """Counting bound: the longer row's devices at the smallest pitch between two run ends."""
+    m = max(sum(1 for d in cell.devices if d.is_n), sum(1 for d in cell.devices if not d.is_n))
+    need = 2 * tp.edge_gate + (m - 1) * tp.pitch_uncontacted
+    return max(1, -(-need // tp.site))
 
 
-def _route_one(args) -> Routing | None:
-    """Route one placement (run in a fresh process, so that each z3 solve starts clean)."""
-    cell, tp, pl, rails, improve_steps = args
+def _maxeq(m: cp_model.CpModel, v, lits) -> None:
+    """v is the OR of lits (false for none)."""
+    if lits:
+        m.AddMaxEquality(v, lits)
+    else:
+        m.Add(v == 0)
+
+
+def _u(tp: Template, nm: int) -> int:
+    """nm -> model units of the manufacturing grid."""
+    if nm % tp.grid:
+        raise LayoutError(f"{nm} nm is off the {tp.grid} nm grid")
+    return nm // tp.grid
+
+
+class Model:
+    """The CP-SAT model of one cell at a width of `sites` sites."""
+
+    def __init__(self, cell: Cell, tp: Template, sites: int, lim: Limits):
+        self.cell, self.tp, self.S, self.lim = cell, tp, sites, lim
+        m = self.m = cp_model.CpModel()
+        rails = (cell.supply, cell.ground)
+        self.rows = {"n": [d for d in cell.devices if d.is_n],
+                     "p": [d for d in cell.devices if not d.is_n]}
+        for r, devs in self.rows.items():
+            for d in devs:
+                if d.type not in ("nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"):
+                    raise LayoutError(f"{cell.name}: no drawing for device type {d.type}")
+        M = self.M = max(len(v) for v in self.rows.values()) + lim.max_columns_extra
+        cols = self.cols = list(range(1, M + 1))
+        self.series = sorted(series_nets(cell))
+        nets = [n for n in cell.nets() if n not in (cell.nwell, cell.pwell)]
+        self.sig = [n for n in nets if n not in rails and n not in self.series]
+        W = _u(tp, sites * tp.site)
+        U = lambda v: _u(tp, v)                      # noqa: E731
+        co = U(tp.contact_off)
+
+        # -- device d in column i: exactly one column per device, one device per column per row
+        a = self.a = {(d.name, i): m.NewBoolVar(f"a_{d.name}_{i}") for d in cell.devices for i in cols}
+        f = self.f = {d.name: m.NewBoolVar(f"f_{d.name}") for d in cell.devices}
+        for d in cell.devices:
+            m.AddExactlyOne(a[(d.name, i)] for i in cols)
+        occ = self.occ = {}
+        for r, devs in self.rows.items():
+            for i in cols:
+                m.AddAtMostOne(a[(d.name, i)] for d in devs)
+                occ[(r, i)] = m.NewBoolVar(f"occ_{r}_{i}")
+                m.Add(sum(a[(d.name, i)] for d in devs) == occ[(r, i)])
+        # -- used columns form a prefix 1..ncols; every used column holds a device
+        used = self.used = {i: m.NewBoolVar(f"used_{i}") for i in cols}
+        for i in cols:
+            m.AddBoolOr([occ[("n", i)], occ[("p", i)]]).OnlyEnforceIf(used[i])
+            m.AddImplication(occ[("n", i)], used[i])
+            m.AddImplication(occ[("p", i)], used[i])
+            if i > 1:
+                m.AddImplication(used[i], used[i - 1])
+        # -- an N and a P device in one column share the gate line: one gate net
+        for dn in self.rows["n"]:
+            for dp in self.rows["p"]:
+                if dn.g != dp.g:
+                    for i in cols:
+                        m.AddBoolOr([a[(dn.name, i)].Not(), a[(dp.name, i)].Not()])
+        gnet = self.gnet = {}
+        for n in sorted(set(d.g for d in cell.devices)):
+            for i in cols:
+                v = gnet[(i, n)] = m.NewBoolVar(f"gate_{i}_{n}")
+                lits = [a[(d.name, i)] for d in cell.devices if d.g == n]
+                _maxeq(m, v, lits)
+
+        # -- terminal nets beside each column: ln/rn (row, column, net) true when the device in
+        #    that column has that net on its left / right (drain on the left when flipped)
+        ln, rn = {}, {}
+        for r, devs in self.rows.items():
+            for i in cols:
+                for n in nets:
+                    ln[(r, i, n)] = m.NewBoolVar(f"ln_{r}_{i}_{n}")
+                    rn[(r, i, n)] = m.NewBoolVar(f"rn_{r}_{i}_{n}")
+                lcase: dict[str, list] = {n: [] for n in nets}
+                rcase: dict[str, list] = {n: [] for n in nets}
+                for d in devs:
+                    plain = m.NewBoolVar(f"plain_{d.name}_{i}")     # in column i, source left
+                    flip = m.NewBoolVar(f"flip_{d.name}_{i}")       # in column i, drain left
+                    m.AddBoolAnd([a[(d.name, i)], f[d.name].Not()]).OnlyEnforceIf(plain)
+                    m.AddBoolOr([a[(d.name, i)].Not(), f[d.name], plain])
+                    m.AddImplication(plain, a[(d.name, i)])
+                    m.AddImplication(plain, f[d.name].Not())
+                    m.AddBoolAnd([a[(d.name, i)], f[d.name]]).OnlyEnforceIf(flip)
+                    m.AddBoolOr([a[(d.name, i)].Not(), f[d.name].Not(), flip])
+                    lcase[d.s].append(plain)
+                    rcase[d.d].append(plain)
+                    lcase[d.d].append(flip)
+                    rcase[d.s].append(flip)
+                for n in nets:
+                    _maxeq(m, ln[(r, i, n)], lcase[n])
+                    _maxeq(m, rn[(r, i, n)], rcase[n])
+        self.ln, self.rn = ln, rn
+
+        # -- junction j between columns j and j+1 in each row: shared diffusion (the facing nets
+        #    agree), a break (both occupied, nets differ), a width step, which side is narrower
+        J = cols[:-1]
+        shared, brk, step, narrow_r = {}, {}, {}, {}
+        for r, devs in self.rows.items():
+            for j in J:
+                sh_n = []
+                for n in nets:
+                    v = m.NewBoolVar(f"shn_{r}_{j}_{n}")
+                    m.AddMultiplicationEquality(v, [rn[(r, j, n)], ln[(r, j + 1, n)]])
+                    sh_n.append(v)
+                s_ = shared[(r, j)] = m.NewBoolVar(f"shared_{r}_{j}")
+                _maxeq(m, s_, sh_n)
+                b_ = brk[(r, j)] = m.NewBoolVar(f"break_{r}_{j}")
+                m.AddBoolAnd([occ[(r, j)], occ[(r, j + 1)], s_.Not()]).OnlyEnforceIf(b_)
+                m.AddBoolOr([occ[(r, j)].Not(), occ[(r, j + 1)].Not(), s_, b_])
+                wider_l, wider_r = [], []
+                for d in devs:
+                    for e in devs:
+                        if d is e or d.w == e.w:
+                            continue
+                        pr = m.NewBoolVar(f"pair_{d.name}_{e.name}_{j}")
+                        m.AddMultiplicationEquality(pr, [a[(d.name, j)], a[(e.name, j + 1)]])
+                        (wider_l if d.w > e.w else wider_r).append(pr)
+                st = step[(r, j)] = m.NewBoolVar(f"step_{r}_{j}")
+                anyw = m.NewBoolVar(f"widths_differ_{r}_{j}")
+                _maxeq(m, anyw, wider_l + wider_r)
+                m.AddMultiplicationEquality(st, [anyw, s_])
+                nr = narrow_r[(r, j)] = m.NewBoolVar(f"narrow_right_{r}_{j}")
+                wl = m.NewBoolVar(f"left_wider_{r}_{j}")
+                _maxeq(m, wl, wider_l)
+                m.AddMultiplicationEquality(nr, [wl, s_])
+        self.shared, self.brk, self.step, self.narrow_r = shared, brk, step, narrow_r
+
+        # -- a series net's two devices face each other across a shared junction
+        for r in self.rows:
+            for n in self.series:
+                for i in cols:
+                    if i < M:
+                        m.AddImplication(rn[(r, i, n)], ln[(r, i + 1, n)])
+                    else:
+                        m.Add(rn[(r, i, n)] == 0)
+                    if i > 1:
+                        m.AddImplication(ln[(r, i, n)], rn[(r, i - 1, n)])
+                    else:
+                        m.Add(ln[(r, i, n)] == 0)
+
+        # -- diffusion contacts: sub-column k = 2i-1 (L_i, right of gate i) and k = 2i-2
+        #    (R_{i-1}, left of gate i). A net beside a gate is contacted unless it is a series
+        #    net; a shared node's one contact sits on the narrower device's side (L when equal)
+        K = self.K = list(range(0, 2 * M))
+        cont = self.cont = {}              # (row, k, net) -> contact of net at sub-column k
+        for r in self.rows:
+            for k in K:
+                for n in nets:
+                    cont[(r, k, n)] = m.NewBoolVar(f"contact_{r}_{k}_{n}")
+            for i in cols:
+                kl, kr = 2 * i - 2, 2 * i - 1
+                for n in nets:
+                    if n in self.series:
+                        m.Add(cont[(r, kr, n)] == 0)
+                        m.Add(cont[(r, kl, n)] == 0)
+                        continue
+                    # right of gate i: contact at L_i unless shared with the contact on R_i
+                    if i < M:
+                        put_r = m.NewBoolVar(f"put_L_{r}_{i}_{n}")   # rn and (not shared or not narrow_r)
+                        m.AddBoolOr([shared[(r, i)].Not(), narrow_r[(r, i)].Not()]).OnlyEnforceIf(put_r)
+                        m.AddImplication(put_r, rn[(r, i, n)])
+                        m.AddBoolOr([put_r, rn[(r, i, n)].Not(), shared[(r, i)]])
+                        m.AddBoolOr([put_r, rn[(r, i, n)].Not(), narrow_r[(r, i)]])
+                        m.Add(cont[(r, kr, n)] == put_r)
+                    else:
+                        m.Add(cont[(r, kr, n)] == rn[(r, i, n)])
+                    # left of gate i: contact at R_{i-1} unless shared with the contact on L_{i-1}
+                    if i > 1:
+                        put_l = m.NewBoolVar(f"put_R_{r}_{i}_{n}")   # ln and (not shared or narrow_r)
+                        m.AddBoolOr([shared[(r, i - 1)].Not(), narrow_r[(r, i - 1)]]).OnlyEnforceIf(put_l)
+                        m.AddImplication(put_l, ln[(r, i, n)])
+                        m.AddBoolOr([put_l, ln[(r, i, n)].Not(), shared[(r, i - 1)]])
+                        m.AddBoolOr([put_l, ln[(r, i, n)].Not(), narrow_r[(r, i - 1)].Not()])
+                        m.Add(cont[(r, kl, n)] == put_l)
+                    else:
+                        m.Add(cont[(r, kl, n)] == ln[(r, i, n)])
+        shared_ct = {}
+        for r in self.rows:
+            for j in J:
+                v = shared_ct[(r, j)] = m.NewBoolVar(f"shared_contacted_{r}_{j}")
+                lits = [cont[(r, k, n)] for k in (2 * j - 1, 2 * j) for n in nets]
+                anyc = m.NewBoolVar(f"any_contact_{r}_{j}")
+                _maxeq(m, anyc, lits)
+                m.AddMultiplicationEquality(v, [anyc, shared[(r, j)]])
+
+        # -- gate centres X_i (grid units) and pitches from the rules
+        X = self.X = {i: m.NewIntVar(0, W, f"X_{i}") for i in cols}
+        m.Add(X[1] >= U(tp.edge_gate))
+        for i in cols:
+            m.Add(X[i] + U(tp.edge_gate) <= W).OnlyEnforceIf(used[i])
+        for j in J:
+            nxt = used[j + 1]
+            m.Add(X[j + 1] == X[j]).OnlyEnforceIf(nxt.Not())          # unused columns collapse
+            m.Add(X[j + 1] - X[j] >= U(tp.pitch_uncontacted)).OnlyEnforceIf(nxt)
+            for r in self.rows:
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_contacted)).OnlyEnforceIf(shared_ct[(r, j)])
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_step)).OnlyEnforceIf(step[(r, j)])
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_break)).OnlyEnforceIf(brk[(r, j)])
+        # -- a row's runs on both sides of empty columns keep the break pitch
+        for r in self.rows:
+            for i in cols:
+                for k2 in cols:
+                    if k2 < i + 2:
+                        continue
+                    gap = m.NewBoolVar(f"gap_{r}_{i}_{k2}")
+                    m.AddBoolAnd([occ[(r, i)], occ[(r, k2)]] +
+                                 [occ[(r, q)].Not() for q in range(i + 1, k2)]).OnlyEnforceIf(gap)
+                    m.AddBoolOr([occ[(r, i)].Not(), occ[(r, k2)].Not(), gap] +
+                                [occ[(r, q)] for q in range(i + 1, k2)])
+                    m.Add(X[k2] - X[i] >= U(tp.pitch_break)).OnlyEnforceIf(gap)
+
+        # -- poly pads: offset within pad_offset_max of the line, clear of neighbouring lines
+        #    and pads
+        s_ = self.s = {i: m.NewIntVar(-U(tp.pad_offset_max), U(tp.pad_offset_max), f"pad_dx_{i}")
+                       for i in cols}
+        for j in J:
+            nxt = used[j + 1]
+            m.Add(X[j + 1] - (X[j] + s_[j]) >= U(tp.pad_to_line)).OnlyEnforceIf(nxt)
+            m.Add((X[j + 1] + s_[j + 1]) - X[j] >= U(tp.pad_to_line)).OnlyEnforceIf(nxt)
+            m.Add((X[j + 1] + s_[j + 1]) - (X[j] + s_[j]) >= U(tp.pad_to_pad)).OnlyEnforceIf(nxt)
+        # -- pads keep pad_edge_min from both cell edges (npc.2 to a neighbour's npc)
+        m.Add(X[1] + s_[1] >= U(tp.pad_edge_min))
+        for i in cols:
+            m.Add(X[i] + s_[i] + U(tp.pad_edge_min) <= W).OnlyEnforceIf(used[i])
+
+        # -- pins: each pin on a poly pad of its net, at a column whose pad's li1 (between the
+        #    column's two contact positions) crosses one of the kit's li1 x tracks
+        co = U(tp.contact_off)
+        self.pin_at, self.pin_t = {}, {}
+        for p in cell.inputs + cell.outputs:
+            if not any(d.g == p for d in cell.devices):
+                raise LayoutError(f"{cell.name}: pin {p} drives no gate; this generator puts pins "
+                                  f"on poly pads")
+            t_ = self.pin_t[p] = m.NewIntVar(0, sites - 1, f"pin_track_{p}")
+            pa = self.pin_at[p] = {i: m.NewBoolVar(f"pin_{p}_{i}") for i in cols}
+            m.AddExactlyOne(pa.values())
+            xt = U(tp.x_track(0)) + U(tp.site) * t_
+            for i in cols:
+                m.AddImplication(pa[i], gnet[(i, p)])
+                m.Add(xt >= X[i] - co).OnlyEnforceIf(pa[i])
+                m.Add(xt <= X[i] + co).OnlyEnforceIf(pa[i])
+
+        # -- objective: the sum over signal nets of the span of columns their devices occupy
+        #    (a wire-length estimate), then the cell's last gate centre (room for the router)
+        pos = {d.name: sum(i * a[(d.name, i)] for i in cols) for d in cell.devices}
+        spans = []
+        for n in self.sig:
+            ds = [d for d in cell.devices if n in (d.g, d.s, d.d)]
+            if len(ds) < 2:
+                continue
+            lo = m.NewIntVar(1, M, f"span_lo_{n}")
+            hi = m.NewIntVar(1, M, f"span_hi_{n}")
+            for d in ds:
+                m.Add(lo <= pos[d.name])
+                m.Add(hi >= pos[d.name])
+            spans.append(hi - lo)
+        self.span = sum(spans)
+        self.m.Minimize(self.span)
+
+    # ----------------------------------------------------------------------------- solve
+    def block(self, pl: "Placement") -> None:
+        """Exclude a found placement (device columns and orientations) and its mirror image."""
+        same = [self.a[(d, i)] for d, i in pl.col.items()] + \
+               [self.f[d] if v else self.f[d].Not() for d, v in pl.flipped.items()]
+        self.m.AddBoolOr([v.Not() for v in same])
+        n = pl.ncols
+        mirror = [self.a[(d, n + 1 - i)] for d, i in pl.col.items()] + \
+                 [self.f[d].Not() if v else self.f[d] for d, v in pl.flipped.items()]
+        self.m.AddBoolOr([v.Not() for v in mirror])
+
+    def solve(self) -> tuple[str, cp_model.CpSolver]:
+        s = cp_model.CpSolver()
+        p = s.parameters
+        p.num_workers = 1
+        p.random_seed = self.lim.seed
+        p.max_number_of_conflicts = self.lim.max_conflicts
+        st = s.Solve(self.m)
+        return s.StatusName(st), s
+
+    def extract(self, s: cp_model.CpSolver) -> "Placement":
+        tp, cell = self.tp, self.cell
+        val = s.Value
+        ncols = sum(1 for i in self.cols if val(self.used[i]))
+        col = {d.name: next(i for i in self.cols if val(self.a[(d.name, i)])) for d in cell.devices}
+        flipped = {d.name: bool(val(self.f[d.name])) for d in cell.devices}
+        x = {i: val(self.X[i]) * tp.grid for i in self.cols if i <= ncols}
+        pad_dx = {i: val(self.s[i]) * tp.grid for i in x}
+        gate_net = {}
+        for (i, n), v in self.gnet.items():
+            if i in x and val(v):
+                gate_net[i] = n
+        node_x = {k: (x[k // 2 + 1] - tp.contact_off if k % 2 == 0 else x[(k + 1) // 2] + tp.contact_off)
+                  for k in range(2 * ncols)}
+        contacts = {}
+        for (r, k, n), v in self.cont.items():
+            if val(v):
+                contacts[(r, k)] = n
+        pins = {}
+        for p, pa in self.pin_at.items():
+            i = next(i for i, v in pa.items() if val(v))
+            pins[p] = (i, val(self.pin_t[p]))
+        return Placement(cell=cell.name, sites=self.S, width=self.S * tp.site, ncols=ncols,
+                         col=col, flipped=flipped, x=x, pad_dx=pad_dx, gate_track={},
+                         gate_net=gate_net, contacts=contacts, node_x=node_x, own={},
+                         edges={}, m1_edges={}, vias={}, pins=pins, pin_vias={}, length=0)
+
+
+def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
+    """Keep, per net, a spanning tree of what the solver used and drop branches that lead to
+    no terminal (diffusion contacts, poly pads, the pin's access mcon)."""
+    r_edges, r_m1, r_via = {}, {}, {}
+    row_t = {"n": tp.n_track, "p": tp.p_track}
+    nets = sorted(set(pl.own.values()))
+    for n in nets:
+        li_e = [e for e, m_ in pl.edges.items() if m_ == n]
+        m1_e = [e for e, m_ in pl.m1_edges.items() if m_ == n]
+        vs = [u for u, m_ in pl.vias.items() if m_ == n]
+        pads = {((2 * i - 2, pl.gate_track[i]), (2 * i - 1, pl.gate_track[i]))
+                for i, g in pl.gate_net.items() if g == n}
+        term = {("li",) + u for e in pads for u in e}
+        term |= {("li", k, row_t[r]) for (r, k), m_ in pl.contacts.items() if m_ == n}
+        if n in pl.pin_vias:
+            u = pl.pin_vias[n]
+            term |= {("li",) + u, ("m1",) + u}
+        graph: dict = {}
+        links = [(("li",) + a, ("li",) + b, ("li", e)) for e in li_e for a, b in [e]]
+        links += [(("m1",) + a, ("m1",) + b, ("m1", e)) for e in m1_e for a, b in [e]]
+        links += [(("li",) + u, ("m1",) + u, ("via", u)) for u in vs]
+        for a, b, tag in links:
+            graph.setdefault(a, []).append((b, tag))
+            graph.setdefault(b, []).append((a, tag))
+        start = sorted(term)[0]
+        seen, tree, queue = {start}, [], [start]
+        for a in queue:
+            for b, tag in sorted(graph.get(a, [])):
+                if b not in seen:
+                    seen.add(b)
+                    tree.append((a, b, tag))
+                    queue.append(b)
+        missing = term - seen
+        if missing:
+            raise LayoutError(f"{cell.name}: net {n} leaves {sorted(missing)} unconnected")
+        keep = list(tree)
+        while True:
+            deg: dict = {}
+            for a, b, _ in keep:
+                deg[a] = deg.get(a, 0) + 1
+                deg[b] = deg.get(b, 0) + 1
+            drop = {u for u, d in deg.items() if d == 1 and u not in term}
+            if not drop:
+                break
+            keep = [t for t in keep if t[0] not in drop and t[1] not in drop]
+        for a, b, (kind, x) in keep:
+            {"li": r_edges, "m1": r_m1, "via": r_via}[kind][x] = n
+        for e in pads:
+            r_edges[e] = n
+    own = {}
+    for e, n in r_edges.items():
+        own[e[0]] = own[e[1]] = n
+    for u, n in r_via.items():
+        own[u] = n
+    for (r, k), n in pl.contacts.items():
+        if n in nets:
+            own[(k, row_t[r])] = n
+    pl.edges, pl.m1_edges, pl.vias, pl.own = r_edges, r_m1, r_via, own
+    pl.length = len(r_edges) + 3 * len(r_m1) + 2 * len(r_via)
+
+
+def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
+    g = Grid(ncols=pl.ncols, node_x=pl.node_x, contacts=pl.contacts, gate_net=pl.gate_net,
+             pin_cols={})
     try:
-        return route_sat(cell.name, tp, terminals(cell, pl), rails, improve_steps=improve_steps,
-                         pins=tuple(cell.inputs + cell.outputs))
+        rt = route(cell.name, tp, g, (cell.supply, cell.ground), tuple(cell.inputs + cell.outputs),
+                   rlimit=lim.route_rlimit, improve_rounds=lim.improve_rounds)
     except LayoutError:
-        return None
+        return False
+    pl.gate_track = rt["gate_track"]
+    pl.edges, pl.m1_edges, pl.vias, pl.pin_vias = rt["edges"], rt["m1_edges"], rt["vias"], rt["pin_vias"]
+    pl.own = {}
+    for e, n in pl.edges.items():
+        pl.own[e[0]] = pl.own[e[1]] = n
+    _prune(pl, cell, tp)
+    return True
 
 
-def place(cell: Cell, tp: Template, max_extra_slots: int = 6, per_width: int = 6,
-          improve_steps: int = 0, workers: int = 1) -> Placement:
-    """Fewest gate slots at which some placement routes.  At each width the first `per_width`
-    placements the solver gives are routed (each in its own process, `workers` at a time), and
-    the shortest routing wins (`improve_steps` rounds of met1 reduction each, none by
-    default)."""
-    ndev = [d for d in cell.devices if d.is_n]
-    pdev = [d for d in cell.devices if not d.is_n]
-    lb = max(min_slots(ndev, cell), min_slots(pdev, cell))
-    t0 = time.monotonic()
-    tried = 0
-    rails = (cell.supply, cell.ground)
-    ctx = multiprocessing.get_context("spawn")
-    for slots in range(lb, lb + max_extra_slots + 1):
-        cands = list(_enumerate(cell, tp, slots, per_width))
-        if not cands:
-            continue
-        tried += len(cands)
-        jobs = [(cell, tp, pl, rails, improve_steps) for pl in cands]
-        if workers > 1:
-            with ProcessPoolExecutor(max_workers=min(workers, len(cands)), mp_context=ctx) as ex:
-                routed = list(ex.map(_route_one, jobs))
-        else:
-            routed = [_route_one(j) for j in jobs]
-        best = None
-        for pl, r in zip(cands, routed):
-            if r is not None and (best is None or r.length < best.routing.length):
-                pl.routing = r
-                best = pl
-        if best is not None:
-            best.solve_s = time.monotonic() - t0
-            best.tried = tried
-            return best
-    raise PlacementError(f"{cell.name}: no placement that routes within {lb + max_extra_slots} "
-                         f"gate slots ({tried} placements tried)")
-
-
-def _enumerate(cell: Cell, tp: Template, S: int, limit: int):
-    ndev = [d for d in cell.devices if d.is_n]
-    pdev = [d for d in cell.devices if not d.is_n]
-    devs = ndev + pdev
-    rows = {"n": ndev, "p": pdev}
-    nets = [n for n in cell.nets()]
-    nid = {n: i for i, n in enumerate(nets)}
-    series = series_nets(cell)
-
-    opt = z3.Solver()
-    opt.set("random_seed", 1)
-    x = {d.name: z3.Int(f"x_{d.name}") for d in devs}
-    f = {d.name: z3.Bool(f"f_{d.name}") for d in devs}
-
-    def left(d):
-        return z3.If(f[d.name], nid[d.d], nid[d.s])
-
-    def right(d):
-        return z3.If(f[d.name], nid[d.s], nid[d.d])
-
-    # -- every device in a slot 1..S, and slot 1 used (no empty margin on the left)
-    for d in devs:
-        opt.add(x[d.name] >= 1, x[d.name] <= S)
-    opt.add(z3.Or([x[d.name] == 1 for d in devs]))
-    opt.add(z3.Or([x[d.name] == S for d in devs]))
-
-    for row in rows.values():
-        # -- one device per slot in a row
-        opt.add(z3.Distinct([x[d.name] for d in row]))
-        for i in row:
-            for j in row:
-                if i is j:
-                    continue
-                # -- abutting devices share a diffusion column: the facing nets must agree
-                opt.add(z3.Implies(x[j.name] == x[i.name] + 1, right(i) == left(j)))
-                # -- and their widths: a step in a shared column cannot keep both poly.4 to
-                #    the narrow gate and poly.7 past the wide one within one contacted pitch
-                if i.w != j.w:
-                    opt.add(x[j.name] != x[i.name] + 1)
-                # -- a diffusion break needs two empty slots (diffusion spacing between the
-                #    two end contacts): a device two slots on has a device between
-                others = [x[k.name] == x[i.name] + 1 for k in row if k is not i and k is not j]
-                opt.add(z3.Implies(x[j.name] == x[i.name] + 2,
-                                   z3.Or(others) if others else z3.BoolVal(False)))
-    # -- series nodes are shared diffusion: their two devices abut
-    for n in series:
-        a, b = [d for d in devs if n in (d.s, d.d)]
-        opt.add(z3.Or(z3.And(x[b.name] == x[a.name] + 1, right(a) == nid[n]),
-                      z3.And(x[a.name] == x[b.name] + 1, right(b) == nid[n])))
-    # -- an N and a P device in the same slot share one poly gate: same gate net
-    for n in ndev:
-        for p in pdev:
-            if n.g != p.g:
-                opt.add(x[n.name] != x[p.name])
-
-    # -- poly pads stagger along a run of occupied slots: at most max_contacted_run in a row
-    def occupied(s):
-        return z3.Or([x[d.name] == s for d in devs])
-    run = tp.max_contacted_run
-    for s0 in range(1, S - run + 1):
-        opt.add(z3.Not(z3.And([occupied(s0 + k) for k in range(run + 1)])))
-
-    # -- net on each diffusion column (NONE where there is no diffusion)
-    NONE = -1
-    cols = list(range(1, S + 2))
-    cn = {(r, c): z3.Int(f"cn_{r}{c}") for r in rows for c in cols}
-    for r, row in rows.items():
-        for c in cols:
-            for d in row:
-                opt.add(z3.Implies(x[d.name] == c, cn[(r, c)] == left(d)))
-                opt.add(z3.Implies(x[d.name] == c - 1, cn[(r, c)] == right(d)))
-            near = [x[d.name] == c for d in row] + [x[d.name] == c - 1 for d in row]
-            opt.add(z3.Implies(z3.Not(z3.Or(near)), cn[(r, c)] == NONE))
-    # -- routability: along a row the contacts of two signal nets do not interleave
-    #    (X .. Y .. X .. Y), since the row's own tracks are one li1 layer
-    rails = {cell.supply, cell.ground}
-    sig = [n for n in nets if n not in rails and n not in series
-           and n not in (cell.nwell, cell.pwell)]
-    for r in rows:
-        for a, b in itertools.permutations(sig, 2):
-            for q in itertools.combinations(cols, 4):
-                opt.add(z3.Not(z3.And(cn[(r, q[0])] == nid[a], cn[(r, q[1])] == nid[b],
-                                      cn[(r, q[2])] == nid[a], cn[(r, q[3])] == nid[b])))
-
-    # -- each placement once: block it (and its mirror image) after it is found
-    for _ in range(limit):
-        if opt.check() != z3.sat:
-            return
-        m = opt.model()
-        slot = {d.name: m.eval(x[d.name]).as_long() for d in devs}
-        flipped = {d.name: z3.is_true(m.eval(f[d.name])) for d in devs}
-        yield Placement(cell=cell.name, slots=S, slot=slot, flipped=flipped, routing=None)
-        same = z3.And([z3.And(x[k] == v, f[k] == z3.BoolVal(flipped[k])) for k, v in slot.items()])
-        mirror = z3.And([z3.And(x[k] == S + 1 - v, f[k] == z3.BoolVal(not flipped[k]))
-                         for k, v in slot.items()])
-        opt.add(z3.Not(same), z3.Not(mirror))
+def place(cell: Cell, tp: Template, spec: dict, max_sites: int | None = None) -> Placement:
+    """Fewest sites at which a placement routes.  At each width from the counting bound up,
+    the placement model gives its best placements (least net span first, each found one then
+    excluded with its mirror image), at most [layout].candidates_per_width of them, and each is
+    handed to the router; the first that routes is the cell.  The verdict at one site fewer:
+    `unsat` when the placement model has no placement there (no layout can exist under the
+    model's rules), otherwise `not proven` with the reason."""
+    lim = limits_from_spec(spec)
+    lb = lower_bound_sites(cell, tp)
+    hi = max_sites or lb + lim.max_extra_sites
+    stats = {"placement_solves": 0, "conflicts": 0, "branches": 0, "routed": 0, "widths": {}}
+    verdicts: dict[int, str] = {}
+    for S in range(lb, hi + 1):
+        mdl = Model(cell, tp, S, lim)
+        tried, why = 0, ""
+        while tried < lim.candidates_per_width:
+            status, s = mdl.solve()
+            stats["placement_solves"] += 1
+            stats["conflicts"] += s.NumConflicts()
+            stats["branches"] += s.NumBranches()
+            if status == "INFEASIBLE":
+                why = "INFEASIBLE" if tried == 0 else why
+                break
+            if status not in ("FEASIBLE", "OPTIMAL"):
+                why = f"placement solver {status} (conflict budget {lim.max_conflicts} spent)"
+                break
+            pl = mdl.extract(s)
+            tried += 1
+            stats["routed"] += 1
+            if _route(cell, tp, pl, lim):
+                stats["widths"][str(S)] = f"{tried} placement(s) tried, routed"
+                below = verdicts.get(S - 1)
+                if S - 1 < lb:
+                    pl.verdict_below = (f"unsat: {S - 1} sites are below the counting bound")
+                elif below == "INFEASIBLE":
+                    pl.verdict_below = "unsat"
+                else:
+                    pl.verdict_below = f"not proven: {below}"
+                pl.lower_bound = lb
+                pl.stats = stats
+                return pl
+            mdl.block(pl)
+            why = (f"placements exist under the placement model; none of the {tried} tried "
+                   f"routed (candidate limit {lim.candidates_per_width})")
+        verdicts[S] = why
+        stats["widths"][str(S)] = why
+    raise PlacementError(f"{cell.name}: no layout up to {hi} sites "
+                         f"({'; '.join(f'{k}: {v}' for k, v in stats['widths'].items())})")

@@ -1,110 +1,195 @@
-"""In-cell router: li1 on a grid of contact columns x li1 tracks, with met1 (mcon to li1)
-on the inner tracks where li1 cannot pass the band of poly pads.  Solved exactly by z3: a
-routing is found whenever one exists on the grid under the rules encoded here."""
+"""In-cell router: li1 and met1 on the grid of a placed cell, solved exactly by z3 (a fresh
+z3 context per call, so that a run repeats whatever ran before it in the process).
+
+The grid (dicelo.place): x positions are the placement's sub-columns k = 0 .. 2*ncols-1 (the
+diffusion contact positions beside each gate), y positions the template's li1 tracks; met1 on
+the tracks whose mcon pads clear the met1 rails.  With the placement fixed, every spacing of
+the drawing is a fixed relation between grid nodes, worked out here from the rule table:
+- li1: two nodes on one track closer than li.1 + li.3 are one wire (both free, or joined);
+- met1: an mcon pad (m1.4 / m1.5 round the mcon) keeps m1.2 to another pad, to a met1 wire
+  and, across tracks, to another pad; two met1 wires keep m1.2;
+- a rail's diffusion contact takes its node and the li1 nodes close to it;
+- each gate column's poly pad is the li1 edge between its two sub-columns on the low or the
+  high gate track (the router chooses);
+- each pin has an access mcon on a pin track whose met1 square (pin_access_pad) has no met1
+  of any net beside it or on the tracks above and below.
+Variables: own_<layer>_<k>_<t>_<net>, e_/m1e_ (edges), via_ (mcon), gt_col<i> (pad of column i
+on the high gate track), pinvia_<net>_<k>_<t>, lvl_ (levels of the connectivity proof)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 
 import z3
 
-from .layout import LayoutError, Routing, Template, Terminals
+from .layout import LayoutError, Template
+
 
 @dataclass
-class RouteCosts:
+class Costs:
     li: int = 1
     m1: int = 3
     via: int = 2
 
 
-def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, str],
-              costs: RouteCosts = RouteCosts(), improve_steps: int = 4,
-              improve_rlimit: int = 20_000_000, pins: tuple[str, ...] = ()) -> Routing:
-    """Route every net of a placed cell on the grid, the poly pad tracks included.
-    Variables: own_<layer>_<c>_<k>_<net> (node), e_/m1e_ (edges), via_ (mcon), gt_slot<g>
-    (pad of slot g on the high gate track), pinvia_<net>_<c>_<k> (a pin's access mcon)."""
+@dataclass
+class Grid:
+    """The fixed geometry of a placed cell that the router needs."""
+    ncols: int
+    node_x: dict[int, int]                   # sub-column -> x (nm)
+    contacts: dict[tuple[str, int], str]     # (row, sub-column) -> net
+    gate_net: dict[int, str]                 # column -> gate net
+    pin_cols: dict[str, list[int]]           # pin -> columns whose pad crosses an x track
 
-    cols = list(range(1, term.ncols + 1))
+
+def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
+          rlimit: int, improve_rounds: int, costs: Costs = Costs()) -> dict:
+    ctx = z3.Context()
+    B = lambda name: z3.Bool(name, ctx)          # noqa: E731
+    I = lambda name: z3.Int(name, ctx)           # noqa: E731
+    T, F = z3.BoolVal(True, ctx), z3.BoolVal(False, ctx)
+    K = list(range(2 * g.ncols))
     tracks = tp.tracks
-    m1_tracks = tracks[1:-1]
+    m1t = tp.m1_tracks
     lo_t, hi_t = tp.gate_tracks
-    ktrack = {"n": tp.n_track, "p": tp.p_track}
-    sig = sorted({n for n in (*term.contacts.values(), *term.gates.values()) if n not in rails})
-    li_nodes = [(c, k) for c in cols for k in tracks]
-    m1_nodes = [(c, k) for c in cols for k in m1_tracks]
-    li_edges = [((c, k), (c + 1, k)) for c in cols[:-1] for k in tracks] + \
-               [((c, k), (c, k + 1)) for c in cols for k in tracks[:-1]]
-    m1_edges = [((c, k), (c + 1, k)) for c in cols[:-1] for k in m1_tracks] + \
-               [((c, k), (c, k + 1)) for c in cols for k in m1_tracks[:-1]]
+    row_t = {"n": tp.n_track, "p": tp.p_track}
+    r = tp.rules
+    sig = sorted({n for n in (*g.contacts.values(), *g.gate_net.values()) if n not in rails})
+    li_nodes = [(k, t) for k in K for t in tracks]
+    m1_nodes = [(k, t) for k in K for t in m1t]
+    li_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in tracks] + \
+               [((k, t), (k, t + 1)) for k in K for t in tracks[:-1]]
+    m1_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in m1t] + \
+               [((k, t), (k, t + 1)) for k in K for t in m1t[:-1]]
 
     def vn(u):
         return f"{u[0]}_{u[1]}"
-    s = z3.Solver()
+    s = z3.Solver(ctx=ctx)
     s.set("random_seed", 1)
-    own = {(u, n): z3.Bool(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
-    m1own = {(u, n): z3.Bool(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    use = {(e, n): z3.Bool(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in li_edges for n in sig}
-    m1use = {(e, n): z3.Bool(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in m1_edges for n in sig}
-    via = {(u, n): z3.Bool(f"via_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    gt = {g: z3.Bool(f"gt_slot{g}") for g in term.gates}
-    blocked = {(c, ktrack[row]) for (row, c), net in term.contacts.items() if net in rails}
+    own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
+    m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
+    use = {(e, n): B(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in li_edges for n in sig}
+    m1use = {(e, n): B(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in m1_edges for n in sig}
+    via = {(u, n): B(f"via_{vn(u)}_{n}") for u in m1_nodes for n in sig}
+    gt = {i: B(f"gt_col{i}") for i in g.gate_net}
 
-    # -- a node carries at most one net on each layer; rail contact nodes carry none
+    def any_li(u):
+        return z3.Or([own[(u, n)] for n in sig]) if sig else F
+
+    def any_m1(u):
+        return z3.Or([m1own[(u, n)] for n in sig]) if sig else F
+
+    def any_via(u):
+        return z3.Or([via[(u, n)] for n in sig]) if sig else F
+
+    def any_edge(e, table):
+        return z3.Or([table[(e, n)] for n in sig]) if sig else F
+
+    def dist(k, k2):
+        return abs(g.node_x[k2] - g.node_x[k])
+
+    def joined(k, k2, t, table):
+        a, b = min(k, k2), max(k, k2)
+        return z3.And([any_edge(((q, t), (q + 1, t)), table) for q in range(a, b)])
+
+    # -- a node carries at most one net on each layer
+    rail_nodes = {(k, row_t[row]) for (row, k), n in g.contacts.items() if n in rails}
     for u in li_nodes:
-        if u in blocked:
+        if u in rail_nodes:
             s.add(*[z3.Not(own[(u, n)]) for n in sig])
         else:
             s.add(z3.AtMost(*[own[(u, n)] for n in sig], 1))
     for u in m1_nodes:
         s.add(z3.AtMost(*[m1own[(u, n)] for n in sig], 1))
-    # -- used edges and vias join nodes of their net
+    # -- used edges and mcon join nodes of their net
     for (e, n), v in use.items():
         s.add(z3.Implies(v, z3.And(own[(e[0], n)], own[(e[1], n)])))
     for (e, n), v in m1use.items():
         s.add(z3.Implies(v, z3.And(m1own[(e[0], n)], m1own[(e[1], n)])))
     for (u, n), v in via.items():
         s.add(z3.Implies(v, z3.And(own[(u, n)], m1own[(u, n)])))
-    # -- mcon.2: no vias on neighbouring tracks of a column (the via's met1 pad is wide in x
-    #    and short in y, so met1 of another net on the next track keeps m1.2)
-    for (c, k) in m1_nodes:
-        if (c, k + 1) in m1_nodes:
-            s.add(z3.Not(z3.And(z3.Or([via[((c, k), n)] for n in sig]),
-                                z3.Or([via[((c, k + 1), n)] for n in sig]))))
+    # -- li1 spacing (li.1 + li.3): close nodes on a track are free or one wire; a rail
+    #    contact's li1 keeps other li1 away
+    for k in K:
+        for k2 in K:
+            if k < k2 and dist(k, k2) < tp.li_pitch:
+                for t in tracks:
+                    if (k, t) in rail_nodes or (k2, t) in rail_nodes:
+                        other = (k2, t) if (k, t) in rail_nodes else (k, t)
+                        s.add(z3.Not(any_li(other)))
+                    else:
+                        s.add(z3.Implies(z3.And(any_li((k, t)), any_li((k2, t))),
+                                         joined(k, k2, t, use)))
+    # -- met1 spacing (m1.2) between mcon pads and wires; mcon pads never on neighbouring
+    #    tracks within the pad clearance
+    pad_x, _ = tp.m1_via_pad
+    half_w = r.li_width // 2                   # met1 wires are drawn as wide as li1 ones
+    vv = tp.m1_via_clear
+    vw = pad_x + half_w + r.met1_spacing
+    ww = 2 * half_w + r.met1_spacing
+    for k in K:
+        for k2 in K:
+            if k >= k2:
+                continue
+            d = dist(k, k2)
+            for t in m1t:
+                j = joined(k, k2, t, m1use)
+                if d < vv:
+                    s.add(z3.Implies(z3.And(any_via((k, t)), any_via((k2, t))), j))
+                    for dt in (-1, 1):
+                        if t + dt in m1t:
+                            s.add(z3.Not(z3.And(any_via((k, t)), any_via((k2, t + dt)))))
+                if d < vw:
+                    s.add(z3.Implies(z3.And(any_via((k, t)), any_m1((k2, t))), j))
+                    s.add(z3.Implies(z3.And(any_via((k2, t)), any_m1((k, t))), j))
+                if d < ww:
+                    s.add(z3.Implies(z3.And(any_m1((k, t)), any_m1((k2, t))), j))
+    for k in K:
+        for t in m1t:
+            if t + 1 in m1t:
+                s.add(z3.Not(z3.And(any_via((k, t)), any_via((k, t + 1)))))
     # -- diffusion contacts of signal nets own their node
-    for (row, c), net in term.contacts.items():
-        if net in sig:
-            s.add(own[((c, ktrack[row]), net)])
-    # -- poly pads: on the low or high gate track, the li1 edge between the gate's columns
-    for g, net in term.gates.items():
-        s.add(z3.Implies(z3.Not(gt[g]), use[(((g, lo_t), (g + 1, lo_t)), net)]))
-        s.add(z3.Implies(gt[g], use[(((g, hi_t), (g + 1, hi_t)), net)]))
-    # -- pin access from above: each pin net has an mcon whose met1 pad (a square that holds
-    #    the block router's via1 landing, met1 0.32 x 0.26 um) has no met1 at all on the tracks
-    #    above and below (another net's would break m1.2, its own would leave a notch)
+    for (row, k), n in g.contacts.items():
+        if n in sig:
+            s.add(own[((k, row_t[row]), n)])
+    # -- poly pads: the li1 edge between the column's sub-columns on the low or high track
+    for i, n in g.gate_net.items():
+        a, b = 2 * i - 2, 2 * i - 1
+        s.add(z3.If(gt[i], use[(((a, hi_t), (b, hi_t)), n)], use[(((a, lo_t), (b, lo_t)), n)]))
+    # -- pin access: an mcon on a pin track whose met1 square has no other met1 near it
     pin_via = {}
+    m1_set = set(m1_nodes)
+    half_pin = tp.pin_access_pad // 2
     for p in pins:
         if p not in sig:
             raise LayoutError(f"{cell_name}: pin {p} is not a routed net")
-        pin_via[p] = {u: z3.Bool(f"pinvia_{p}_{vn(u)}") for u in m1_nodes}
+        pin_via[p] = {u: B(f"pinvia_{p}_{vn(u)}") for u in m1_nodes if u[1] in tp.pin_tracks}
         s.add(z3.Or(list(pin_via[p].values())))
-        for (c, k), v in pin_via[p].items():
-            side = [(c, k + d) for d in (-1, 1) if (c, k + d) in m1_nodes]
-            s.add(z3.Implies(v, z3.And([via[((c, k), p)]] +
-                                       [z3.Not(m1own[(w, n)]) for w in side for n in sig])))
+        for (k, t), v in pin_via[p].items():
+            cond = [via[((k, t), p)]]
+            for dt in (-1, 1):
+                if (k, t + dt) in m1_set:
+                    cond.append(z3.Not(any_m1((k, t + dt))))
+            for k2 in K:
+                if k2 != k and dist(k, k2) < half_pin + half_w + r.met1_spacing:
+                    for dt in (-1, 0, 1):
+                        if (k2, t + dt) in m1_set:
+                            cond.append(z3.Not(any_m1((k2, t + dt))))
+            s.add(z3.Implies(v, z3.And(cond)))
     # -- connectivity: one root per net; every other owned node steps down in level
     big = 2 * (len(li_nodes) + len(m1_nodes))
     for n in sig:
-        cts = sorted((c, ktrack[row]) for (row, c), m in term.contacts.items() if m == n)
+        cts = sorted((k, row_t[row]) for (row, k), m_ in g.contacts.items() if m_ == n)
         if cts:
             def is_root(u, r0=cts[0]):
-                return z3.BoolVal(u == r0)
+                return T if u == r0 else F
         else:
-            g0 = min(g for g, m in term.gates.items() if m == n)
+            i0 = min(i for i, m_ in g.gate_net.items() if m_ == n)
 
-            def is_root(u, g0=g0):
-                return z3.Or(z3.And(z3.BoolVal(u == (g0, lo_t)), z3.Not(gt[g0])),
-                             z3.And(z3.BoolVal(u == (g0, hi_t)), gt[g0]))
-        lvl = {u: z3.Int(f"lvl_li_{vn(u)}_{n}") for u in li_nodes}
-        mlv = {u: z3.Int(f"lvl_m1_{vn(u)}_{n}") for u in m1_nodes}
+            def is_root(u, i0=i0):
+                return z3.Or(z3.And(z3.BoolVal(u == (2 * i0 - 2, lo_t), ctx), z3.Not(gt[i0])),
+                             z3.And(z3.BoolVal(u == (2 * i0 - 2, hi_t), ctx), gt[i0]))
+        lvl = {u: I(f"lvl_li_{vn(u)}_{n}") for u in li_nodes}
+        mlv = {u: I(f"lvl_m1_{vn(u)}_{n}") for u in m1_nodes}
         for u in li_nodes:
             s.add(lvl[u] >= 0, lvl[u] <= big)
             steps = [z3.And(use[(e, n)], lvl[e[1] if e[0] == u else e[0]] < lvl[u])
@@ -118,19 +203,17 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
                      for e in m1_edges if u in e]
             steps.append(z3.And(via[(u, n)], lvl[u] < mlv[u]))
             s.add(z3.Implies(m1own[(u, n)], z3.Or(steps)))
-    length = z3.Sum([z3.If(v, costs.li, 0) for v in use.values()]
-                    + [z3.If(v, costs.m1, 0) for v in m1use.values()]
-                    + [z3.If(v, costs.via, 0) for v in via.values()])
+    s.set("rlimit", rlimit)
     res = s.check()
     if res != z3.sat:
         raise LayoutError(f"in-cell routing of {cell_name}: solver says "
-                          f"{'no routing exists' if res == z3.unsat else 'undecided'}")
+                          f"{'no routing exists' if res == z3.unsat else 'undecided (rlimit spent)'}")
     m = s.model()
-    # -- less met1: tighten a bound on the met1 edges and mcon a fixed number of times, each
-    #    search bounded by z3's resource count (a count, not a clock); an undecided step ends it
-    m1_count = z3.Sum([z3.If(v, 1, 0) for v in m1use.values()] + [z3.If(v, 1, 0) for v in via.values()])
-    s.set("rlimit", improve_rlimit)
-    for _ in range(improve_steps):
+    one = z3.IntVal(1, ctx)
+    zero = z3.IntVal(0, ctx)
+    m1_count = z3.Sum([z3.If(v, one, zero) for v in m1use.values()] +
+                      [z3.If(v, one, zero) for v in via.values()])
+    for _ in range(improve_rounds):
         s.push()
         s.add(m1_count < m.eval(m1_count, model_completion=True).as_long())
         if s.check() != z3.sat:
@@ -142,70 +225,9 @@ def route_sat(cell_name: str, tp: Template, term: Terminals, rails: tuple[str, s
 
     def true(v):
         return z3.is_true(m.eval(v, model_completion=True))
-    gate_track = {g: (hi_t if true(gt[g]) else lo_t) for g in term.gates}
-    # -- keep, per net, a spanning tree of what the solver used, then drop branches that
-    #    lead to no terminal (the solver is not asked for the shortest routing)
-    r_edges, r_m1, r_via = {}, {}, {}
-    for n in sig:
-        li_e = [e for e in li_edges if true(use[(e, n)])]
-        m1_e = [e for e in m1_edges if true(m1use[(e, n)])]
-        vs = [u for u in m1_nodes if true(via[(u, n)])]
-        pads = {(((g, gate_track[g]), (g + 1, gate_track[g]))) for g, m_ in term.gates.items() if m_ == n}
-        terminals_ = {("li",) + u for e in pads for u in e}
-        terminals_ |= {("li", c, ktrack[row]) for (row, c), m_ in term.contacts.items() if m_ == n}
-        if n in pin_via:            # the pin's access via stays (its li1 and met1 ends)
-            u = min(u for u, v in pin_via[n].items() if true(v))
-            terminals_ |= {("li",) + u, ("m1",) + u}
-        graph: dict = {}
-        links = [(("li",) + a, ("li",) + b, ("li", e)) for e in li_e for a, b in [e]]
-        links += [(("m1",) + a, ("m1",) + b, ("m1", e)) for e in m1_e for a, b in [e]]
-        links += [(("li",) + u, ("m1",) + u, ("via", u)) for u in vs]
-        for a, b, tag in links:
-            graph.setdefault(a, []).append((b, tag))
-            graph.setdefault(b, []).append((a, tag))
-        start = sorted(terminals_)[0]
-        seen, tree = {start}, []
-        queue = [start]
-        for a in queue:                       # breadth-first spanning tree
-            for b, tag in sorted(graph.get(a, [])):
-                if b not in seen:
-                    seen.add(b)
-                    tree.append((a, b, tag))
-                    queue.append(b)
-        missing = terminals_ - seen
-        if missing:
-            raise LayoutError(f"in-cell routing of {cell_name}: net {n} leaves {sorted(missing)} "
-                              f"unconnected")
-        keep = list(tree)
-        while True:                           # drop leaves that are not terminals
-            deg: dict = {}
-            for a, b, _ in keep:
-                deg[a] = deg.get(a, 0) + 1
-                deg[b] = deg.get(b, 0) + 1
-            drop = {u for u, d in deg.items() if d == 1 and u not in terminals_}
-            if not drop:
-                break
-            keep = [t for t in keep if t[0] not in drop and t[1] not in drop]
-        for a, b, (kind, x) in keep:
-            {"li": r_edges, "m1": r_m1, "via": r_via}[kind][x] = n
-        for e in pads:
-            r_edges[e] = n
-    needed = {u for e in r_edges for u in e} | set(r_via)
-    r_own = {u: r_edges.get(next((e for e in r_edges if u in e), None)) for u in needed}
-    r_own.update({u: n for u, n in r_via.items()})
-    for (row, c), net in term.contacts.items():
-        r_own[(c, ktrack[row])] = net
-    total = (len(r_edges) * costs.li + len(r_m1) * costs.m1 + len(r_via) * costs.via)
-    # -- pin labels: each pin sits on its net's first poly pad (the pad's li1 crosses a li1 x
-    #    track at a li1 y track); its access via (constrained above) stays in the routing.
-    #    Whether the block's router reaches the pin is judged by the routed block.
-    pin_edge = {}
-    for p in pins:
-        pads = [((g, gate_track[g]), (g + 1, gate_track[g])) for g, m_ in sorted(term.gates.items())
-                if m_ == p]
-        if not pads:
-            raise LayoutError(f"in-cell routing of {cell_name}: pin {p} has no poly pad")
-        pin_edge[p] = pads[0]
-    access = {p: min(u for u, v in ch.items() if true(v)) for p, ch in pin_via.items()}
-    return Routing(gate_track=gate_track, own=r_own, edges=r_edges, m1_edges=r_m1, vias=r_via,
-                   length=total, pins=pin_edge, pin_vias=access)
+    gate_track = {i: (hi_t if true(gt[i]) else lo_t) for i in g.gate_net}
+    return {"gate_track": gate_track,
+            "edges": {e: n for (e, n), v in use.items() if true(v)},
+            "m1_edges": {e: n for (e, n), v in m1use.items() if true(v)},
+            "vias": {u: n for (u, n), v in via.items() if true(v)},
+            "pin_vias": {p: min(u for u, v in ch.items() if true(v)) for p, ch in pin_via.items()}}
