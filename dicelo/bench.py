@@ -55,7 +55,7 @@ def layout_summary(cell, pl, dr) -> dict:
     dicelo.magwrite.Drawing fields)."""
     return {"cell": cell.name, "width_nm": dr.width, "height_nm": dr.height, "sites": pl.sites,
             "verdict_below": pl.verdict_below, "lower_bound": pl.lower_bound,
-            "stats": dict(pl.stats)}
+            "stats": dict(pl.stats), "placement": pl.to_json()}
 
 
 def child_main(cell_name: str, out_dir: Path, core: int, spec_file: Path) -> None:
