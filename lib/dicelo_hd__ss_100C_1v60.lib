@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 c323b3f065cc2be1, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 f19a8f99fa24b75d, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -45,32 +45,32 @@ library ("dicelo_hd__ss_100C_1v60") {
         index_2 ("0.0005, 0.005, 0.02");
     }
     cell ("dicelo_hd__c2s_1") {
-        area : 15.0144;
+        area : 10.0096;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 1.171936;
+        cell_leakage_power : 1.169071;
         leakage_power () {
             when : "!A&!B&!Y";
-            value : 1.36926;
+            value : 1.366699;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 1.375264;
+            value : 1.37259;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 1.117426;
+            value : 1.11434;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 1.375472;
+            value : 1.372358;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 1.537443;
+            value : 1.534646;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.2567495;
+            value : 0.253791;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003680495;
-            rise_capacitance : 0.003708151;
-            fall_capacitance : 0.003652839;
+            capacitance : 0.003834637;
+            rise_capacitance : 0.003839204;
+            fall_capacitance : 0.00383007;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004617086;
-            rise_capacitance : 0.00464797;
-            fall_capacitance : 0.004586202;
+            capacitance : 0.003628954;
+            rise_capacitance : 0.003686764;
+            fall_capacitance : 0.003571144;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2209503, 0.2845191, 0.463647", \
-                    "0.2367551, 0.3003202, 0.4796868", \
-                    "0.2945697, 0.3576506, 0.5373751");
+                    values ("0.1883795, 0.2515456, 0.4296532", \
+                    "0.203974, 0.2671025, 0.4454778", \
+                    "0.2612039, 0.3237193, 0.5024692");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3306088, 0.3893971, 0.5210521", \
-                    "0.3416857, 0.4005283, 0.5322142", \
-                    "0.3883675, 0.4470242, 0.5788875");
+                    values ("0.2809297, 0.3395069, 0.4664052", \
+                    "0.2910402, 0.3495977, 0.4764741", \
+                    "0.337944, 0.3961983, 0.5232358");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09746511, 0.167073, 0.4114261", \
-                    "0.09735664, 0.1669139, 0.411228", \
-                    "0.09771204, 0.1671733, 0.4110667");
+                    values ("0.08322241, 0.1531516, 0.3995591", \
+                    "0.08310351, 0.153001, 0.3993953", \
+                    "0.08371336, 0.1533247, 0.3991825");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09543683, 0.1382871, 0.2555869", \
-                    "0.09536523, 0.1381596, 0.2554073", \
-                    "0.095457, 0.1383136, 0.255369");
+                    values ("0.08397321, 0.1259324, 0.2410262", \
+                    "0.08385998, 0.1257629, 0.240787", \
+                    "0.08397811, 0.1259927, 0.2407609");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01252313, 0.01851345, 0.03783977", \
-                    "0.0124719, 0.01847053, 0.0378423", \
-                    "0.01211652, 0.01805444, 0.03748487");
+                    values ("0.00939416, 0.01545589, 0.03482392", \
+                    "0.009330124, 0.01539736, 0.03481356", \
+                    "0.00890619, 0.01489318, 0.03437865");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02076104, 0.01518895, -0.003907475", \
-                    "0.02055265, 0.01499262, -0.004087767", \
-                    "0.02012313, 0.01454, -0.00450509");
+                    values ("0.01879504, 0.01328957, -0.005758266", \
+                    "0.01852466, 0.01302935, -0.006003707", \
+                    "0.0180823, 0.01254728, -0.006448502");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2296265, 0.2931848, 0.4718498", \
-                    "0.2446852, 0.3082201, 0.4871115", \
-                    "0.2934146, 0.3564833, 0.535946");
+                    values ("0.1855872, 0.2487272, 0.4275624", \
+                    "0.2009024, 0.263939, 0.4427026", \
+                    "0.250121, 0.3128535, 0.491814");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3512617, 0.4105436, 0.5421113", \
-                    "0.3634206, 0.4228652, 0.5545775", \
-                    "0.4037648, 0.4629811, 0.5949532");
+                    values ("0.2753522, 0.3327215, 0.4592733", \
+                    "0.2897034, 0.3471073, 0.4736651", \
+                    "0.3334343, 0.3906899, 0.5173492");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09742285, 0.1669973, 0.4113777", \
-                    "0.09729352, 0.1668048, 0.4110825", \
-                    "0.0978332, 0.1672222, 0.4110568");
+                    values ("0.08300205, 0.1529904, 0.3994224", \
+                    "0.08285375, 0.1527796, 0.3991282", \
+                    "0.0835464, 0.1531546, 0.3990909");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09666459, 0.1393784, 0.2562671", \
-                    "0.09664209, 0.139308, 0.2561568", \
-                    "0.0967308, 0.1395033, 0.2561502");
+                    values ("0.08168286, 0.1236762, 0.2395635", \
+                    "0.08165737, 0.1236234, 0.2394831", \
+                    "0.08173895, 0.1237877, 0.2395297");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01130731, 0.01730138, 0.03657747", \
-                    "0.01106894, 0.01706987, 0.03639654", \
-                    "0.01059706, 0.01653161, 0.03593099");
+                    values ("0.008807378, 0.01487642, 0.03434613", \
+                    "0.008614987, 0.01468437, 0.03417152", \
+                    "0.008314423, 0.01433186, 0.0338476");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02262436, 0.01704873, -0.002127735", \
-                    "0.0223531, 0.01679221, -0.002362032", \
-                    "0.0218644, 0.01627181, -0.002842878");
+                    values ("0.01815331, 0.01267524, -0.006250625", \
+                    "0.01800557, 0.01253204, -0.00638827", \
+                    "0.01773752, 0.01223897, -0.006668888");
                 }
             }
         }

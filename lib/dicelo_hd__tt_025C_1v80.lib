@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 c323b3f065cc2be1, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 5520 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 f19a8f99fa24b75d, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -45,32 +45,32 @@ library ("dicelo_hd__tt_025C_1v80") {
         index_2 ("0.0005, 0.005, 0.02");
     }
     cell ("dicelo_hd__c2s_1") {
-        area : 15.0144;
+        area : 10.0096;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 0.1481497;
+        cell_leakage_power : 0.1481482;
         leakage_power () {
             when : "!A&!B&!Y";
-            value : 0.1846508;
+            value : 0.1846491;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 0.1848174;
+            value : 0.1848161;
         }
         leakage_power () {
             when : "!A&B&Y";
-            value : 0.1172228;
+            value : 0.1172216;
         }
         leakage_power () {
             when : "A&!B&!Y";
-            value : 0.1847913;
+            value : 0.1847896;
         }
         leakage_power () {
             when : "A&!B&Y";
-            value : 0.2029963;
+            value : 0.202995;
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.01441955;
+            value : 0.01441801;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003758441;
-            rise_capacitance : 0.003788338;
-            fall_capacitance : 0.003728544;
+            capacitance : 0.003913232;
+            rise_capacitance : 0.003920071;
+            fall_capacitance : 0.003906393;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004692148;
-            rise_capacitance : 0.004729147;
-            fall_capacitance : 0.004655149;
+            capacitance : 0.003704625;
+            rise_capacitance : 0.003768829;
+            fall_capacitance : 0.003640422;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1410451, 0.1857248, 0.3170814", \
-                    "0.1552873, 0.1998565, 0.3314", \
-                    "0.2048555, 0.2492365, 0.3810034");
+                    values ("0.1209515, 0.1656179, 0.2967645", \
+                    "0.1350632, 0.1795339, 0.3108807", \
+                    "0.1819827, 0.2264664, 0.3580022");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2195639, 0.259328, 0.3481035", \
-                    "0.2283771, 0.2681449, 0.3569469", \
-                    "0.2763126, 0.3158971, 0.4048768");
+                    values ("0.1868705, 0.2266425, 0.3122542", \
+                    "0.1950577, 0.2347356, 0.3203087", \
+                    "0.2439032, 0.2833675, 0.3691556");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06642162, 0.1193395, 0.3057029", \
-                    "0.06634231, 0.1192404, 0.3055483", \
-                    "0.06869975, 0.1203009, 0.3056326");
+                    values ("0.05688389, 0.1100927, 0.2976126", \
+                    "0.05679718, 0.1099876, 0.297463", \
+                    "0.06032906, 0.1115219, 0.2975175");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06419013, 0.09345926, 0.1700714", \
-                    "0.06413734, 0.09337836, 0.1699374", \
-                    "0.06436811, 0.0936564, 0.1699934");
+                    values ("0.05633749, 0.08531852, 0.1601092", \
+                    "0.05624562, 0.0851962, 0.159924", \
+                    "0.05656776, 0.08560039, 0.1600217");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01544915, 0.02306066, 0.04758795", \
-                    "0.01529942, 0.02289948, 0.0474929", \
-                    "0.01468343, 0.02217204, 0.04681708");
+                    values ("0.011571, 0.01927821, 0.04386031", \
+                    "0.01139704, 0.01907768, 0.04373186", \
+                    "0.0107086, 0.01824737, 0.04295758");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0260985, 0.0190169, -0.005179312", \
-                    "0.02550629, 0.01843557, -0.005737714", \
-                    "0.02491053, 0.01778834, -0.006323833");
+                    values ("0.02369695, 0.01669998, -0.007432209", \
+                    "0.02303075, 0.01603525, -0.008077517", \
+                    "0.02248361, 0.01541918, -0.008621742");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.146308, 0.1909716, 0.3220018", \
-                    "0.1588798, 0.2034349, 0.3346666", \
-                    "0.1983836, 0.2429778, 0.3747103");
+                    values ("0.1194255, 0.1640594, 0.2956871", \
+                    "0.1321624, 0.1766493, 0.3082717", \
+                    "0.1707182, 0.2155554, 0.3472935");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2325725, 0.27275, 0.3615511", \
-                    "0.2418669, 0.2821519, 0.3711027", \
-                    "0.2821699, 0.3222166, 0.4114052");
+                    values ("0.182715, 0.2214659, 0.3066168", \
+                    "0.1946626, 0.2334192, 0.3185998", \
+                    "0.2374617, 0.2761264, 0.3614531");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06635959, 0.1192673, 0.3056416", \
-                    "0.06632266, 0.1192117, 0.3054941", \
-                    "0.06920551, 0.1204677, 0.3056584");
+                    values ("0.05677828, 0.1099845, 0.2975143", \
+                    "0.05673148, 0.1099037, 0.2973493", \
+                    "0.05985856, 0.1115034, 0.2975077");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06497769, 0.09435722, 0.1706841", \
-                    "0.06497809, 0.09434996, 0.1706403", \
-                    "0.06523631, 0.0946861, 0.1707056");
+                    values ("0.05490181, 0.0835029, 0.1588476", \
+                    "0.05489586, 0.08349493, 0.1588309", \
+                    "0.05518519, 0.08381293, 0.1589579");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0138407, 0.02145703, 0.04592663", \
-                    "0.01346231, 0.021062, 0.0455968", \
-                    "0.01268474, 0.02018927, 0.04481841");
+                    values ("0.01075451, 0.01846747, 0.04317009", \
+                    "0.01045478, 0.0181463, 0.04287543", \
+                    "0.01003479, 0.01761571, 0.04235731");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02826029, 0.02116869, -0.003137999", \
-                    "0.02766513, 0.02058645, -0.003690244", \
-                    "0.02694779, 0.01980365, -0.004397196");
+                    values ("0.02278418, 0.01582284, -0.00815462", \
+                    "0.02246382, 0.01550243, -0.008467445", \
+                    "0.02207618, 0.01506787, -0.008875465");
                 }
             }
         }

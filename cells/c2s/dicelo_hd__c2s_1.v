@@ -88,8 +88,8 @@ module dicelo_hd__c2s_1 (
     buf buf0 (Y, state_pg);
 
     specify
-        (A +=> Y) = (0.1999, 0.2681);  // rise, fall
-        (B +=> Y) = (0.2034, 0.2822);  // rise, fall
+        (A +=> Y) = (0.1795, 0.2347);  // rise, fall
+        (B +=> Y) = (0.1766, 0.2334);  // rise, fall
     endspecify
 endmodule
 `endcelldefine

@@ -34,15 +34,30 @@ step alone was 366 s and 380 s of those. `.ci/run` stops a run past the specific
 
 For each cell (`cells/<function>/<function>.toml`, every drive inside):
 
-1. **Layout.** `dicelo/place.py` places the devices with z3 (solver variables named after the
-   devices, `x_MN3`, `f_MN3`): order in the N and P rows, orientation for diffusion sharing,
-   gate columns, at the fewest gate slots for which a placement routes. `dicelo/route.py`
-   routes on a grid of li1 nodes on the kit's li1 y tracks; where li1 cannot pass the band of
-   poly pads it uses met1 with mcon (an exact z3 model; each constraint block is commented).
+1. **Layout.** `dicelo/place.py` places the devices with a CP-SAT model of OR-Tools (solver
+   variables named after the devices: `a_MN3_4` puts MN3 in gate column 4, `f_MN3` draws it
+   drain on the left, `X_4` is column 4's gate centre): order in the N and P rows, orientation
+   for diffusion sharing, gate columns and their x positions on the 5 nm grid. Two gates sit
+   as close as what lies between them allows in each row, from the rule table
+   (`dicelo/layout.py`, `Template`): 0.36 um across a shared node without a contact (poly.2),
+   0.42 um across a contacted one (licon.11a), 0.475 um where the diffusion changes width
+   (poly.4 and poly.7), 0.94 um across a break (difftap.3); poly pads keep poly.2 to the lines
+   and pads beside them and npc.2 to the cell edges. Widths are tried from a counting bound
+   upwards; at each width the model's best placements (least net span) go to the router, and the
+   first that routes is the cell. `dicelo/route.py` routes li1 and met1 (with mcon) on the grid
+   of contact positions and li1 y tracks, an exact z3 model with every spacing of the drawn
+   shapes as a fixed relation between grid nodes (each constraint block is commented).
    `dicelo/magwrite.py` draws the cell in the row template (2.72 um, 0.46 um sites, met1 rails
    0.48 um, pins on li1 at li1 track crossings, nwell, `scnmos`/`scpmos` devices so that Magic
    writes areaid.standardc over the cell) and writes a Magic `.mag`. Every dimension comes from
-   the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each).
+   the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each). The
+   layout step runs in a fresh process on one core (`dicelo/bench.py`) and is timed there: that
+   time is the layout benchmark in the report; `make bench` runs it alone for every cell.
+   The report gives the width reached and the verdict at one site fewer: `unsat` when the
+   placement model has no placement there (so no layout exists under the model's rules), or
+   `not proven` with the reason. Solver limits are counts from the specification's `[layout]`
+   (conflicts for CP-SAT, z3's resource count), with a fixed seed and one worker; the same
+   source gives a byte-identical `.mag` (tests/test_determinism.py builds twice).
 2. **GDS** from Magic (never committed). Every step that runs Magic on our cell (GDS, DRC,
    extraction, LEF) first reads our `.mag` strictly and fails when Magic did not read it in
    full: a line Magic stops at, a read warning about our cell, what Magic holds differing from
@@ -99,7 +114,13 @@ maj3, the sign-off verdicts, each step's wall time, and the run that made it) an
 
 ## Notes on the stack
 
-- z3-solver, numpy, scipy, pytest and the klayout module come from PyPI into `.venv`.
+- ortools (CP-SAT), z3-solver, numpy, scipy, pytest and the klayout module come from PyPI into
+  `.venv`. CP-SAT places: with one worker and a fixed seed its search repeats, its limit is a
+  count of conflicts, and it proves a width infeasible in well under a second for c2s_1. The
+  router stays a z3 model: the same routing written as one CP-SAT model with the placement
+  (flow and level connectivity, runs of 2026-12-17) did not decide c2s_1 within 100 000
+  conflicts, while z3 routes a fixed placement in seconds; placement and routing are therefore
+  two models, which is on the unmet list.
 - The flow's `make lvs` fails as installed; the block is signed off with Magic and netgen.
 - The in-cell routing uses met1 (with mcon) where li1 cannot cross the band of poly pads; that
   met1 is an obstruction in the LEF.
