@@ -4,10 +4,12 @@ own .mag (made by the same function) is that file too.  The same two runs check 
 benchmark run leaves: layout.json after the .mag, with every key and the run that made it."""
 import json
 import os
+import shutil
+from pathlib import Path
 
 import pytest
 
-from dicelo import bench, paths
+from dicelo import ROOT, bench, paths
 from dicelo.spec import load_spec
 
 SPEC = load_spec()
@@ -84,3 +86,42 @@ def test_a_run_leaves_its_summary_after_its_mag_with_the_run_named(two_runs):
         assert set(b["run"]) == {"commit", "utc", "host", "cpu"}
         assert "-m dicelo.bench --child" in (d / "cmd.txt").read_text()
         assert (d / "layout.log").is_file()
+
+
+# ------------------------------------------------------------------------------ the plant
+PLANTS = Path(__file__).resolve().parent / "cases" / "determinism"
+
+
+def _patched_copy(dest: Path, patch: Path) -> Path:
+    """A copy of the repository's dicelo/ with `patch` (a deliberate test bug) applied; the
+    cell, rule and specification folders are the repository's own (linked)."""
+    from _layout_fixtures import apply_patch
+    shutil.copytree(ROOT / "dicelo", dest / "dicelo", ignore=shutil.ignore_patterns("__pycache__"))
+    for d in ("cells", "rules", "spec"):
+        (dest / d).symlink_to(ROOT / d)
+    target = next(ln[len("+++ b/"):] for ln in patch.read_text().splitlines() if ln.startswith("+++ b/"))
+    f = dest / target
+    f.write_text(apply_patch(f.read_text(), patch))
+    return dest
+
+
+def test_a_solver_seeded_from_the_process_makes_the_comparison_fail(tmp_path, monkeypatch):
+    copy = _patched_copy(tmp_path / "repo", PLANTS / "seed_from_pid.patch")
+    monkeypatch.setattr(bench, "ROOT", copy)
+    # the copy is no git repository: its runs are named by this test
+    monkeypatch.setattr(bench, "run_info", lambda: {"commit": "plant", "utc": "-", "host": "-", "cpu": "-"})
+    mags = []
+    for k in ("a", "b"):
+        bench.run_layout(C2S, tmp_path / k, SPEC)
+        assert str(copy) in (tmp_path / k / "cmd.txt").read_text()
+        mags.append((tmp_path / k / f"{C2S}.mag").read_bytes())
+    assert bench.first_difference(*mags) is not None, \
+        "two processes seeded from their ids gave the same .mag: the plant is not caught"
+
+
+def test_the_plant_applies_to_the_generator_and_is_marked():
+    from _layout_fixtures import apply_patch
+    patch = PLANTS / "seed_from_pid.patch"
+    assert "DELIBERATE TEST BUG" in patch.read_text().splitlines()[0]
+    text = (ROOT / "dicelo" / "place.py").read_text()
+    assert apply_patch(text, patch) != text
