@@ -27,14 +27,36 @@ each must flag its rule past it):
 m1.6 (met1_area) is in both sky130A_mr.drc (m1.6) and Magic (met1.6): both judge it.
 
 The generator's pitches (dicelo.layout.Template: pitch_uncontacted, pitch_contacted,
-pitch_step, end_ext, pitch_break, edge_gate, pad_to_line, pad_to_pad) are drawn as rows of real
-transistors at the Template's value, built by template_from_spec from the specification and the
+pitch_step, end_ext, pitch_break, edge_gate, pad_to_line, pad_to_pad, pad_edge_min) are drawn as
+rows of real transistors at the Template's value, built by template_from_spec from the specification and the
 table, and one grid step tighter; each is judged by the checker holding the rule that bounds it,
 and its inside tile (like every Pattern with clean=True) must hold no error at all of any of
 the three checkers. Such patterns carry their row's well tap (Magic's latch-up and nwell-tap
 rules LU.2, LU.3 and nwell.4 fail a transistor without one) and lie under one areaid.standardc
 box (Magic takes areaid.sc as the cell's boundary: a GDS cell with two such boxes made Magic
 8.3.629 print "Cell ... boundary was redefined" while reading it, a fatal line here).
+
+npc (95/20) is not drawn in our cells: Magic generates it round each poly licon (sky130A.tech
+cifoutput `layer NPC pc`, grown 0.1 um, bridged at 0.27 um). So:
+  - npc_spacing (npc.2) is drawn as two poly contacts, each with npc drawn npc_past_licon round
+    its licon (the shape Magic generates for it), the npc shapes at the value (clean in all
+    three checkers) and 5 nm closer (the deck's npc.2 fires);
+  - npc_past_licon is not a checker's limit but what Magic generates; it is checked as such
+    (GENERATED, magic_npc_past_licon): Magic writes the GDS of a .mag holding one poly contact
+    and its npc must reach exactly npc_past_licon past the licon on each of the four sides;
+  - Template.pad_edge_min is drawn as a slice of the abutment array of dicelo.contexts: a cell
+    of ours (the generator's row frame: nwell, implants across the width, rails) with a poly
+    contact pad_edge_min from its edge, and there the array's kit neighbour (inv_1 on the left,
+    nand2_1 on the right, both drawing npc up to their boundary) copied from the kit's GDS, with
+    the kit's tap cell beyond it: clean in all three checkers at the value, npc.2 one grid step
+    closer.
+
+Template.pad_offset_max is not checked against the kit (TEMPLATE_NOT_KIT_LIMITS): it is a
+drawing choice of the Template (how far a pad may sit off its gate line and still cover it),
+not a limit of the kit. Past it the gate line juts out of the pad's side, and pad and line
+are still one poly shape that encloses the licon at least as much as the pad alone: no rule of
+sky130A_mr.drc, sky130A.lydrc or Magic's DRC bounds it (tests/test_rules_vs_kit.py draws a pad
+one grid step and half a gate length past it, both clean in all three checkers).
 
 Every table entry, or part of one, and every Template value not tested this way is listed by
 `untested_rules()`.
@@ -219,10 +241,10 @@ def draw_diff_enclose_licon_one_dir(v, t):
 
 def _poly_contact(side: int, end: int, t) -> Shapes:
     """Poly with one licon, enclosed by `side` left and right and `end` top and bottom, npc
-    round it and li1 over the licon."""
+    npc_past_licon round it (as Magic generates it) and li1 over the licon."""
     c = _val(t, "licon_size")
     li_end = _val(t, "li_enclose_licon_one_dir")
-    npc = 100
+    npc = _val(t, "npc_past_licon")
     return ([(LICON, (0, 0, c, c)), (POLY, (-side, -end, c + side, c + end)),
              (NPC, (-npc, -npc, c + npc, c + npc))] + _li_over(c, li_end))
 
@@ -341,7 +363,6 @@ def draw_ndiff_nwell_spacing(v, t):
 TAP_ENC = 120        # tap diffusion round its licon in these patterns (the kit's licon.7: 0.12 um)
 TAP_GAP = 1000       # nm from a row's tap to its first diffusion (far beyond difftap.3 and the
                      # implant spacings)
-NPC_ENC = 100        # npc round a poly licon, as Magic's NPC output draws it (grow 0.1 um)
 
 
 def template_of(table: dict):
@@ -518,8 +539,8 @@ def _mini_cell(t, gates: list[int], pads: list[tuple[int, int]]) -> Shapes:
     """An N row and a P row of gate_width_min transistors over `gates`, each run ended by
     Template.end_ext with a contact Template.contact_off outside its outer gates, gate lines
     from poly.8 below the N diffusion to poly.8 above the P diffusion, a poly pad at each
-    (x, track) in `pads`, and npc over the pads' licons (NPC_ENC round them, one box: Magic's
-    NPC output bridges pads closer than npc.2)."""
+    (x, track) in `pads`, and npc over the pads' licons (npc_past_licon round them, one box:
+    Magic's NPC output bridges pads closer than npc.2)."""
     tp = template_of(t)
     w = _val(t, "gate_width_min")
     half = tp.gate_l // 2
@@ -538,7 +559,7 @@ def _mini_cell(t, gates: list[int], pads: list[tuple[int, int]]) -> Shapes:
         pad = _pad(t, x, track)
         shapes += pad
         pad_cuts += [b for ly, b in pad if ly == LICON]
-    n = NPC_ENC
+    n = _val(t, "npc_past_licon")
     shapes.append((NPC, (min(b[0] for b in pad_cuts) - n, min(b[1] for b in pad_cuts) - n,
                          max(b[2] for b in pad_cuts) + n, max(b[3] for b in pad_cuts) + n)))
     return shapes
@@ -555,6 +576,159 @@ def draw_pad_to_pad(tracks: tuple[int, int]):
     """Gate lines at x = 0 and x = `v`, each with its pad centred on it, on the gate tracks
     `tracks` (one each side: the pads overlap in y by less than poly.2, so it holds along x)."""
     return lambda v, t: _mini_cell(t, [0, v], [(0, tracks[0]), (v, tracks[1])])
+
+
+# ---------------------------------------------------------------- npc (nitride poly cut)
+# npc is not drawn in our .mag: Magic generates it round each poly licon (sky130A.tech
+# cifoutput `layer NPC pc`: the licon squares grown by 0.1 um, bridged at 0.27 um).  The
+# patterns below draw it as Magic does, npc_past_licon round the licon; magic_npc_past_licon
+# checks that value against the GDS Magic itself writes.
+
+HVTP = (78, 44)
+# The drawing layers copied from a kit cell into a pattern; its areaid.sc (the pattern's one
+# areaid.sc box covers it), boundary, pin and label layers and its texts are not copied.
+KIT_COPY_LAYERS = (NWELL, DIFF, TAP, POLY, LICON, LI, MCON, MET1, NSDM, PSDM, NPC, HVTP)
+
+_kit_cache: dict[tuple[str, str], tuple[Shapes, Box]] = {}
+
+
+def kit_gds(spec: dict | None = None) -> Path:
+    """The kit's standard-cell GDS ([xor] kit_gds under the kit's folder)."""
+    from .xor import kit_gds_path
+    return require_file(kit_gds_path(spec or load_spec()), "the kit's standard-cell GDS")
+
+
+def kit_cell_shapes(name: str, spec: dict | None = None) -> tuple[Shapes, Box]:
+    """The shapes of kit cell `name` on KIT_COPY_LAYERS, read from the kit's GDS, flattened and
+    cut into boxes (nm, the cell's own origin), and its boundary (its areaid.sc box).  Raises
+    ToolError when the GDS lacks the cell, the cell has not exactly one areaid.sc box or a shape
+    does not cut into boxes."""
+    import klayout.db as kdb
+    gds = kit_gds(spec)
+    key = (str(gds), name)
+    if key in _kit_cache:
+        return _kit_cache[key]
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(name):
+        raise ToolError(f"{gds}: no cell {name!r}")
+    cell = ly.cell(name)
+    nm = lambda c: round(c * ly.dbu * 1000)
+
+    def region(layer) -> "kdb.Region":
+        li = ly.find_layer(*layer)
+        if li is None:
+            return kdb.Region()
+        return kdb.Region(cell.begin_shapes_rec(li)).merged()
+
+    sc = list(region(AREAID_SC).each())
+    if len(sc) != 1 or not sc[0].is_box():
+        raise ToolError(f"{gds}: cell {name} has {len(sc)} areaid.sc shapes, expected one box")
+    b = sc[0].bbox()
+    boundary = (nm(b.left), nm(b.bottom), nm(b.right), nm(b.top))
+    shapes: Shapes = []
+    for layer in KIT_COPY_LAYERS:
+        for poly in region(layer).decompose_trapezoids_to_region(kdb.Polygon.TD_htrapezoids).each():
+            if not poly.is_box():
+                raise ToolError(f"{gds}: {name} layer {layer} has a shape that is not a union "
+                                f"of boxes: {poly}")
+            pb = poly.bbox()
+            shapes.append((layer, (nm(pb.left), nm(pb.bottom), nm(pb.right), nm(pb.top))))
+    _kit_cache[key] = (shapes, boundary)
+    return shapes, boundary
+
+
+def _placed(shapes: Shapes, boundary: Box, x: int) -> Shapes:
+    """Kit shapes moved so that the cell's boundary starts at x (row at y = 0, unflipped)."""
+    dx = x - boundary[0]
+    return [(ly, (b[0] + dx, b[1], b[2] + dx, b[3])) for ly, b in shapes]
+
+
+def _npc_round(t, licon: Box) -> Shapes:
+    n = _val(t, "npc_past_licon")
+    return [(NPC, (licon[0] - n, licon[1] - n, licon[2] + n, licon[3] + n))]
+
+
+def _shift(shapes: Shapes, dx: int, dy: int = 0) -> Shapes:
+    return [(ly, (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)) for ly, b in shapes]
+
+
+def draw_npc_spacing(v, t):
+    """npc.2 with drawn npc: two poly contacts (pad, licon, li1) side by side, each with npc
+    drawn npc_past_licon round its licon (the shape Magic generates for it), the two npc
+    shapes `v` apart."""
+    one = _poly_contact_at_origin(t)
+    c, n = _val(t, "licon_size"), _val(t, "npc_past_licon")
+    return one + _shift(one, c + 2 * n + v)
+
+
+def _row_frame(t, x0: int, x1: int) -> Shapes:
+    """What the generator draws across a cell from x0 to x1 (dicelo.magwrite): nwell from
+    Template.nwell_bottom with nwell_overhang past both edges, nsdm and psdm across the width
+    (implant_past_edge past the rails' centre lines), the met1 and li1 rails."""
+    tp = template_of(t)
+    H, o, e = tp.height, tp.nwell_overhang, tp.implant_past_edge
+    r, lr = tp.rail_w // 2, tp.li_rail_w // 2
+    return [(NWELL, (x0 - o, tp.nwell_bottom, x1 + o, H + o)),
+            (NSDM, (x0, -e, x1, tp.nsdm_top)), (PSDM, (x0, tp.psdm_bottom, x1, H + e)),
+            (MET1, (x0, -r, x1, r)), (MET1, (x0, H - r, x1, H + r)),
+            (LI, (x0, -lr, x1, lr)), (LI, (x0, H - lr, x1, H + lr))]
+
+
+def draw_pad_edge(side: str, track: int):
+    """Template.pad_edge_min as drawn geometry, a slice of the abutment array of
+    dicelo.contexts: a cell of ours (the generator's row frame, an N and a P transistor of
+    gate_width_min on one gate line, contacts Template.contact_off each side) whose poly pad
+    (Template.poly_pad_w by poly_pad_h, on gate track `track`, npc drawn npc_past_licon round
+    its licon) is centred `v` from its `side` edge ('left' or 'right'), and there the kit
+    neighbour of that side in the array (contexts.KIT_NEIGHBOURS: sky130_fd_sc_hd__inv_1 left,
+    nand2_1 right, both drawing npc up to their boundary) copied from the kit's GDS, with the
+    kit's tap cell beyond it (as the array's row ends).  The gate line sits as near
+    Template.edge_gate from that edge as the pad's offset (at most Template.pad_offset_max)
+    allows; the cell is whole sites wide, at least edge_gate past the gate on its other
+    side."""
+    if side not in ("left", "right"):
+        raise ValueError(side)
+
+    def draw(v, t):
+        from .contexts import KIT_NEIGHBOURS
+        tp = template_of(t)
+        spec = load_spec()
+        off = tp.pad_offset_max
+        g = min(max(tp.edge_gate, v - off), v + off)
+        width = -(-(g + tp.edge_gate) // tp.site) * tp.site
+        if side == "left":
+            gx, px = g, v
+        else:
+            gx, px = width - g, width - v
+        w = _val(t, "gate_width_min")
+        half, endcap = tp.gate_l // 2, _val(t, "poly_endcap")
+        shapes = _row_frame(t, 0, width)
+        for row in ("n", "p"):
+            y0, y1 = _row_y(tp, row, w)
+            shapes.append((DIFF, (gx - tp.end_ext, y0, gx + tp.end_ext, y1)))
+            cy = _contact_y(tp, row)
+            shapes += _cut(t, gx - tp.contact_off, cy) + _cut(t, gx + tp.contact_off, cy)
+        shapes.append((POLY, (gx - half, _row_y(tp, "n", w)[0] - endcap,
+                              gx + half, _row_y(tp, "p", w)[1] + endcap)))
+        pad = _pad(t, px, track)
+        shapes += pad + _npc_round(t, next(b for ly, b in pad if ly == LICON))
+        kit, kb = kit_cell_shapes(KIT_NEIGHBOURS[0 if side == "left" else 1], spec)
+        tap, tb = kit_cell_shapes(spec["library"]["tap_cell"], spec)
+        kw, tw = kb[2] - kb[0], tb[2] - tb[0]
+        if side == "left":
+            shapes += _placed(kit, kb, -kw) + _placed(tap, tb, -kw - tw)
+        else:
+            shapes += _placed(kit, kb, width) + _placed(tap, tb, width + kw)
+        return shapes
+    return draw
+
+
+def draw_pad_offset(v, t):
+    """One gate line at x = 0 (an N and a P transistor) whose pad, on the lower gate track, is
+    centred at x = -v: `v` off the line (past Template.pad_offset_max the line juts out of the
+    pad's right side)."""
+    return _mini_cell(t, [0], [(-v, 0)])
 
 
 # The checkers of the kit, and the rule table field that names an entry's rule in each.
@@ -710,6 +884,8 @@ PATTERNS: list[Pattern] = [
     # m1.6: both the deck (m1.6) and Magic (met1.6) have it; both judge
     Pattern("met1_area", ("klayout", "magic"), draw_exact_area(MET1, "met1_width", "met1_area"),
             {"past": (_area_minus("met1_area", "met1_width"), None)}, clean=True),
+    # npc.2 between two drawn npc shapes, each the one Magic generates round a poly licon
+    Pattern("npc_spacing", "klayout", draw_npc_spacing, SMALLER, clean=True),
     # the kit's Magic technology file (rules that sky130A_mr.drc does not have)
     Pattern("poly_diff_spacing", "magic", draw_poly_diff_spacing, SMALLER),
     Pattern("poly_endcap", "magic", draw_poly_endcap, SMALLER),
@@ -746,16 +922,30 @@ PATTERNS: list[Pattern] = [
             limited_by=("poly_spacing",), sc=True, clean=True),
     Pattern(None, "klayout", draw_pad_to_pad((0, 0)), SMALLER, template="pad_to_pad",
             name="pad_to_pad.same_track", limited_by=("poly_spacing",), sc=True, clean=True),
+    # a poly contact of ours pad_edge_min from the cell edge, the array's kit neighbour there
+    # (npc up to its boundary): left edge with inv_1 (lower gate track: the npc shapes face
+    # each other along x), right edge with nand2_1 (upper gate track: they meet corner to
+    # corner)
+    Pattern(None, "klayout", draw_pad_edge("left", 0), SMALLER, template="pad_edge_min",
+            name="pad_edge_min.left", limited_by=("npc_spacing",), sc=True, clean=True),
+    Pattern(None, "klayout", draw_pad_edge("right", 1), SMALLER, template="pad_edge_min",
+            name="pad_edge_min.right", limited_by=("npc_spacing",), sc=True, clean=True),
 ]
 
 # The Template values the generator places by, each drawn by a pattern above or listed here
 # with the reason it is not.
 TEMPLATE_VALUES = ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext",
-                   "pitch_break", "edge_gate", "pad_to_line", "pad_to_pad", "pad_offset_max")
-TEMPLATE_UNTESTED = {
+                   "pitch_break", "edge_gate", "pad_to_line", "pad_to_pad", "pad_edge_min")
+TEMPLATE_UNTESTED: dict[str, str] = {}
+# Template values that are drawing choices of the Template, not limits of the kit: not checked
+# against the kit (why, in the module docstring).
+TEMPLATE_NOT_KIT_LIMITS = {
     "pad_offset_max": "how far a pad may sit off its gate line and still cover it: past it the "
                       "gate line juts out of the pad's side, which breaks no rule of the kit",
 }
+# Table entries that are not limits of a checker but what Magic generates, each checked
+# against Magic's own output by the function named.
+GENERATED = {"npc_past_licon": "magic_npc_past_licon"}
 
 # Table entries tested only in part, and why ("part: reason").
 PARTIAL: dict[str, str] = {}
@@ -766,7 +956,7 @@ def untested_rules(table: dict | None = None) -> list[str]:
     'rule [key]', entries tested in part as 'rule [key] <part not tested>', and Template values
     without a pattern as 'template <value>: <reason>'."""
     table = table or load_rules()
-    tested = {p.key for p in PATTERNS if p.key}
+    tested = {p.key for p in PATTERNS if p.key} | set(GENERATED)
     out = [f"{e['rule']} [{k}]" for k, e in table.items() if k not in tested]
     out += [f"{table[k]['rule']} [{k}] {why.split(':')[0]}" for k, why in PARTIAL.items()
             if k in table]
@@ -1065,6 +1255,109 @@ def lydrc_drc(gds: Path, top: str, run_dir: Path, table: dict, spec: dict | None
                         f"their rule group did not run")
     res["report"] = str(report)
     return res
+
+
+# ---------------------------------------------------------------- npc as Magic generates it
+
+POLY_CONTACT_CELL = "dicelo_npc_probe"
+MAG_UNIT = 5          # nm per unit of a .mag written with magscale 1 2 (dicelo.magic.MAGSCALE)
+NPC_SIDES = ("left", "bottom", "right", "top")
+
+
+def poly_contact_mag(table: dict, path: Path) -> Path:
+    """A .mag of one poly contact as the generator draws one: a licon_size square of Magic's
+    polycont, poly round it (poly_enclose_licon left and right, poly_enclose_licon_one_dir
+    above and below) and locali above and below it (li_enclose_licon_one_dir), no npc (Magic
+    generates it)."""
+    from .magic import MAGSCALE
+    u = MAG_UNIT
+    c, sx, sy = (_val(table, k) for k in ("licon_size", "poly_enclose_licon",
+                                           "poly_enclose_licon_one_dir"))
+    le = _val(table, "li_enclose_licon_one_dir")
+    for v in (c, sx, sy, le):
+        if v % u:
+            raise ValueError(f"{v} nm is not on the {u} nm grid of a .mag")
+    c, sx, sy, le = c // u, sx // u, sy // u, le // u
+    rect = lambda x0, y0, x1, y1: f"rect {x0} {y0} {x1} {y1}"
+    lines = ["magic", "tech sky130A", f"magscale {MAGSCALE}", "timestamp 0",
+             "<< poly >>", rect(-sx, -sy, c + sx, 0), rect(-sx, c, c + sx, c + sy),
+             rect(-sx, 0, 0, c), rect(c, 0, c + sx, c),
+             "<< polycont >>", rect(0, 0, c, c),
+             "<< locali >>", rect(0, -le, c, 0), rect(0, c, c, c + le),
+             "<< end >>"]
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def npc_past_licon_in_gds(gds: Path, top: str) -> dict[str, int]:
+    """How far the npc (95/20) of cell `top` in `gds` reaches past its one poly licon (66/44)
+    on each side (NPC_SIDES), in nm.  Raises ToolError unless the cell holds exactly one licon
+    and one npc shape, each a box, the npc over the licon."""
+    import klayout.db as kdb
+    gds = require_file(Path(gds), "GDS with a poly contact")
+    ly = kdb.Layout()
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        raise ToolError(f"{gds}: not readable GDS: {e}") from e
+    if not ly.has_cell(top):
+        raise ToolError(f"{gds}: no cell {top!r}")
+    cell = ly.cell(top)
+    nm = lambda c: round(c * ly.dbu * 1000)
+
+    def one_box(layer, what) -> Box:
+        li = ly.find_layer(*layer)
+        polys = [] if li is None else list(kdb.Region(cell.begin_shapes_rec(li)).merged().each())
+        if len(polys) != 1 or not polys[0].is_box():
+            raise ToolError(f"{gds}: cell {top} has {len(polys)} {what} shapes on "
+                            f"{layer[0]}/{layer[1]}, expected one box")
+        b = polys[0].bbox()
+        return nm(b.left), nm(b.bottom), nm(b.right), nm(b.top)
+
+    lic = one_box(LICON, "licon")
+    npc = one_box(NPC, "npc")
+    past = dict(zip(NPC_SIDES, (lic[0] - npc[0], lic[1] - npc[1], npc[2] - lic[2],
+                                npc[3] - lic[3])))
+    if any(v < 0 for v in past.values()):
+        raise ToolError(f"{gds}: the npc {npc} of {top} does not cover its licon {lic}")
+    return past
+
+
+def check_npc_past_licon(past: dict[str, int], table: dict) -> list[str]:
+    """The sides (of NPC_SIDES) on which Magic's npc does not reach exactly the table's
+    npc_past_licon past the licon; a side missing from `past` is a problem too."""
+    want = _val(table, "npc_past_licon")
+    out = []
+    for s in NPC_SIDES:
+        if s not in past:
+            out.append(f"{s}: not measured")
+        elif past[s] != want:
+            out.append(f"{s}: Magic's npc reaches {past[s]} nm past the licon, the table's "
+                       f"npc_past_licon is {want} nm")
+    return out
+
+
+def magic_npc_past_licon(run_dir: Path, table: dict | None = None,
+                         spec: dict | None = None) -> dict:
+    """Magic (the kit's tech, through dicelo.magic.write_gds: strict read of the .mag, no GDS
+    copy) writes the GDS of poly_contact_mag; returns {mag, gds, past (npc_past_licon_in_gds),
+    problems (check_npc_past_licon against `table`)}.  The probe holds poly and li1 only, so
+    its read is judged with those two layers of [layout_required] (the others are required of
+    our cells, not of this probe)."""
+    from .magic import write_gds as magic_write_gds
+    table = table or load_rules()
+    spec = spec or load_spec()
+    run_dir = Path(run_dir).resolve()
+    probe_spec = dict(spec)
+    probe_spec["layout_required"] = {k: spec["layout_required"][k] for k in ("poly", "li1")}
+    mag = poly_contact_mag(table, run_dir / f"{POLY_CONTACT_CELL}.mag")
+    gds = magic_write_gds(mag, POLY_CONTACT_CELL, run_dir / f"{POLY_CONTACT_CELL}.gds",
+                          run_dir / "magic_gds", spec=probe_spec)
+    past = npc_past_licon_in_gds(gds, POLY_CONTACT_CELL)
+    return {"mag": str(mag), "gds": str(gds), "past": past,
+            "problems": check_npc_past_licon(past, table)}
 
 
 # ---------------------------------------------------------------- the whole check

@@ -6,7 +6,12 @@ value must not be flagged for its rule, and one grid step (5 nm) past it must be
 kit's KLayout deck sky130A_mr.drc checks are judged by that deck; entries it has no rule for by
 Magic's full DRC style, and the parts neither checks (licon.1's maximum side, difftap.2 under
 areaid.sc with Magic) by the kit's sky130A.lydrc with its FEOL group on. The Template's pitches
-must be clean in all three at their value. The whole check is one run (two runs of each
+must be clean in all three at their value. npc_spacing (npc.2) is drawn as npc round two poly
+contacts, Template.pad_edge_min as a poly contact of ours beside the abutment array's kit
+neighbours (copied from the kit's GDS, npc up to their boundary), and npc_past_licon, which is
+what Magic generates rather than a checker's limit, is checked on the GDS Magic writes of one
+poly contact. pad_offset_max is a drawing choice of the Template, not a kit limit: a pad past
+it must be clean in all three checkers. The whole check is one run (two runs of each
 checker), shared by the tests that need it through a module fixture; keep those tests in one
 function where xdist would otherwise repeat the run."""
 from __future__ import annotations
@@ -33,7 +38,8 @@ BY_NAME = {p.name: p for p in rc.PATTERNS}
 # ------------------------------------------------------------------ static
 
 def test_every_table_entry_is_tested_or_listed_untested():
-    tested = {p.key for p in rc.PATTERNS if p.key}
+    """Tested: drawn by a pattern, or (GENERATED) checked against what Magic generates."""
+    tested = {p.key for p in rc.PATTERNS if p.key} | set(rc.GENERATED)
     untested = rc.untested_rules(TABLE)
     listed = {u.split("[")[1].split("]")[0] for u in untested if "[" in u}
     assert set(TABLE) <= tested | listed
@@ -46,13 +52,38 @@ def test_every_table_entry_is_tested_or_listed_untested():
 
 
 def test_untested_list_holds_only_what_no_pattern_draws():
-    """Every table entry is tested in full (PARTIAL is empty); of the Template values only
-    those in TEMPLATE_UNTESTED (with their reason) are listed."""
+    """Every table entry is tested in full (PARTIAL is empty), npc_past_licon as Magic's
+    output (GENERATED); every Template value checked against the kit has a pattern, and
+    pad_offset_max, a drawing choice of the Template, is not among them: the list is empty."""
     assert rc.PARTIAL == {}
-    assert rc.untested_rules(TABLE) == [f"template {v}: {why}"
-                                         for v, why in rc.TEMPLATE_UNTESTED.items()]
-    for k in ("met1_area", "licon_size", "gate_width_min", "gate_width_min_sc"):
+    assert rc.TEMPLATE_UNTESTED == {}
+    assert rc.untested_rules(TABLE) == []
+    for k in ("met1_area", "licon_size", "gate_width_min", "gate_width_min_sc", "npc_spacing",
+              "npc_past_licon"):
         assert not any(f"[{k}]" in u for u in rc.untested_rules(TABLE)), k
+    assert "pad_offset_max" in rc.TEMPLATE_NOT_KIT_LIMITS
+    assert "pad_offset_max" not in rc.TEMPLATE_VALUES
+    assert "pad_edge_min" in rc.TEMPLATE_VALUES
+    assert set(rc.GENERATED) == {"npc_past_licon"}
+    assert callable(getattr(rc, rc.GENERATED["npc_past_licon"]))
+
+
+def test_untested_rules_lists_npc_without_its_checks():
+    """Without the npc_spacing pattern npc.2 is listed; without the Magic check of
+    npc_past_licon (GENERATED emptied on a copy of the module state) that entry is listed;
+    without the pad_edge_min patterns the Template value is listed."""
+    saved_patterns, saved_generated = rc.PATTERNS, rc.GENERATED
+    try:
+        rc.PATTERNS = [p for p in saved_patterns if p.key != "npc_spacing"]
+        assert "npc.2 [npc_spacing]" in rc.untested_rules(TABLE)
+        rc.PATTERNS = [p for p in saved_patterns if p.template != "pad_edge_min"]
+        assert "template pad_edge_min: no pattern" in rc.untested_rules(TABLE)
+        rc.PATTERNS = saved_patterns
+        rc.GENERATED = {}
+        assert any(u.endswith("[npc_past_licon]") for u in rc.untested_rules(TABLE))
+    finally:
+        rc.PATTERNS, rc.GENERATED = saved_patterns, saved_generated
+    assert rc.untested_rules(TABLE) == []
 
 
 def test_untested_rules_lists_a_part_and_a_template_value():
@@ -84,6 +115,9 @@ def test_template_values_are_the_generators():
     for v in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext", "pitch_break",
               "edge_gate"):
         assert {f"{v}.n", f"{v}.p"} <= set(BY_NAME), v
+    assert {"pad_edge_min.left", "pad_edge_min.right"} <= set(BY_NAME)
+    r = {k: TABLE[k]["value"] for k in ("licon_size", "npc_past_licon", "npc_spacing")}
+    assert TEMPLATE.pad_edge_min == r["licon_size"] // 2 + r["npc_past_licon"] + r["npc_spacing"]
 
 
 def test_template_follows_a_changed_table():
@@ -138,6 +172,8 @@ def test_each_pattern_names_its_checkers_rule():
         "magic": ["diff/tap.2"], "lydrc": ["difftap.2"]}
     assert TABLE["gate_width_min_sc"]["value"] == 360
     assert "areaid.standardc" in TABLE["gate_width_min_sc"]["note"]
+    for name in ("npc_spacing", "pad_edge_min.left", "pad_edge_min.right"):
+        assert BY_NAME[name].expected(TABLE, "past") == {"klayout": ["npc.2"]}, name
 
 
 def test_a_judge_without_a_rule_name_raises():
@@ -238,6 +274,81 @@ def test_pitch_patterns_draw_the_templates_geometry():
             and b[2] - b[0] == TEMPLATE.poly_pad_w]
     g = _gates(ins["pad_to_line"])
     assert len(pads) == 1 and g[-1] - (pads[0][0] + pads[0][2]) // 2 == TEMPLATE.pad_to_line
+
+
+def _npc_gap(a, b) -> float:
+    """Euclidean distance between two boxes (0 when they touch or overlap)."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _npc_boxes(shapes):
+    return [b for ly, b in shapes if ly == rc.NPC]
+
+
+def test_npc_spacing_draws_two_npc_shapes_at_the_value():
+    """Inside: two npc boxes npc_spacing apart, each npc_past_licon round a licon of its own;
+    past: 5 nm closer."""
+    c, n = TABLE["licon_size"]["value"], TABLE["npc_past_licon"]["value"]
+    for side, want in (("inside", TABLE["npc_spacing"]["value"]),
+                       ("past", TABLE["npc_spacing"]["value"] - rc.GRID)):
+        (shapes,) = [s for t, s in rc.tiles_for(side, TABLE, [BY_NAME["npc_spacing"]])]
+        a, b = sorted(_npc_boxes(shapes))
+        assert _npc_gap(a, b) == want, side
+        licons = sorted(b for ly, b in shapes if ly == rc.LICON)
+        assert [(x[0] - n, x[1] - n, x[2] + n, x[3] + n) for x in licons] == [a, b]
+        assert all(x[2] - x[0] == c for x in licons)
+
+
+def test_kit_neighbours_draw_npc_up_to_their_boundary():
+    """The kit cells the abutment array puts beside ours (dicelo.contexts.KIT_NEIGHBOURS), read
+    from the kit's GDS: each has an npc box from one side of its boundary (areaid.sc) to the
+    other; the kit's tap cell has no npc."""
+    from dicelo.contexts import KIT_NEIGHBOURS
+    for name in KIT_NEIGHBOURS:
+        shapes, bound = rc.kit_cell_shapes(name, SPEC)
+        npc = _npc_boxes(shapes)
+        assert any(b[0] == bound[0] and b[2] == bound[2] for b in npc), (name, npc, bound)
+    shapes, _ = rc.kit_cell_shapes(SPEC["library"]["tap_cell"], SPEC)
+    assert _npc_boxes(shapes) == []
+
+
+def test_pad_edge_patterns_draw_the_templates_geometry():
+    """Inside, the pad's licon is centred Template.pad_edge_min from the kit neighbour's
+    boundary, its gate line within Template.pad_offset_max, the kit's npc reaches that
+    boundary and the npc of the pad keeps npc_spacing to it (5 nm less past it); on the left
+    edge the npc shapes face each other along x, on the right they meet corner to corner."""
+    from dicelo.contexts import KIT_NEIGHBOURS
+    s = TABLE["npc_spacing"]["value"]
+    n = TABLE["npc_past_licon"]["value"]
+    for name, kit in (("pad_edge_min.left", KIT_NEIGHBOURS[0]),
+                      ("pad_edge_min.right", KIT_NEIGHBOURS[1])):
+        for side, v in (("inside", TEMPLATE.pad_edge_min), ("past", TEMPLATE.pad_edge_min - rc.GRID)):
+            ((tile, shapes),) = rc.tiles_for(side, TABLE, [BY_NAME[name]])
+            pads = [b for ly, b in shapes if ly == rc.POLY and b[2] - b[0] == TEMPLATE.poly_pad_w
+                    and b[3] - b[1] == TEMPLATE.poly_pad_h]
+            assert len(pads) == 1, name
+            pad = pads[0]
+            (lic,) = [b for ly, b in shapes if ly == rc.LICON and rc._inside(b, pad)]
+            ours = (lic[0] - n, lic[1] - n, lic[2] + n, lic[3] + n)
+            assert ours in _npc_boxes(shapes)
+            kit_npc = [b for b in _npc_boxes(shapes) if b != ours]
+            assert len(kit_npc) == 1
+            k = kit_npc[0]
+            edge = k[2] if name.endswith("left") else k[0]
+            centre = (lic[0] + lic[2]) // 2
+            assert abs(centre - edge) == v, (name, side)
+            assert _npc_gap(ours, k) == v - TEMPLATE.pad_edge_min + s, (name, side)
+            ours_side = (lambda b: b[0] > edge) if name.endswith("left") else (lambda b: b[2] < edge)
+            gate = [b for ly, b in shapes if ly == rc.POLY and b[2] - b[0] == TEMPLATE.gate_l
+                    and ours_side(b)]
+            assert len(gate) == 1 and abs((gate[0][0] + gate[0][2]) // 2 - centre) \
+                <= TEMPLATE.pad_offset_max
+            if name.endswith("left"):
+                assert ours[1] < k[3] and k[1] < ours[3]          # overlap in y
+            else:
+                assert ours[1] == k[3]                            # corner to corner
 
 
 @pytest.mark.parametrize("desc, nm", [
@@ -349,6 +460,95 @@ def test_table_against_the_kit(kit_result):
         assert TABLE["gate_width_min_sc"]["value"] < TABLE["gate_width_min"]["value"]
 
 
+# ------------------------------------------------------------------ npc as Magic generates it
+
+@pytest.fixture(scope="module")
+def magic_npc(tmp_path_factory):
+    return rc.magic_npc_past_licon(tmp_path_factory.mktemp("npc_probe"), TABLE, SPEC)
+
+
+def test_npc_past_licon_is_what_magic_generates(magic_npc):
+    """Magic writes the GDS of one poly contact: its npc reaches exactly the table's
+    npc_past_licon past the licon on each side; a table copy with 95 nm (a deliberate test bug)
+    fails the check on all four sides."""
+    want = TABLE["npc_past_licon"]["value"]
+    assert magic_npc["past"] == {s: want for s in rc.NPC_SIDES}
+    assert magic_npc["problems"] == []
+    bad = copy.deepcopy(TABLE)
+    bad["npc_past_licon"]["value"] = 95
+    out = rc.check_npc_past_licon(magic_npc["past"], bad)
+    assert [o.split(":")[0] for o in out] == list(rc.NPC_SIDES)
+    # the probe is a poly contact as the generator draws one (the licon of licon_size)
+    mag = Path(magic_npc["mag"]).read_text()
+    c = TABLE["licon_size"]["value"] // rc.MAG_UNIT
+    assert f"<< polycont >>\nrect 0 0 {c} {c}\n" in mag and "npc" not in mag
+
+
+def test_check_npc_past_licon_names_each_side():
+    """One side off (each side in turn, one more and one less than the table's value) is
+    reported for that side alone; a side not measured is reported."""
+    want = TABLE["npc_past_licon"]["value"]
+    for s in rc.NPC_SIDES:
+        for d in (rc.GRID, -rc.GRID):
+            past = {x: want for x in rc.NPC_SIDES}
+            past[s] = want + d
+            out = rc.check_npc_past_licon(past, TABLE)
+            assert len(out) == 1 and out[0].startswith(f"{s}:"), (s, d, out)
+    past = {x: want for x in rc.NPC_SIDES if x != "top"}
+    assert rc.check_npc_past_licon(past, TABLE) == ["top: not measured"]
+
+
+def _gds_copy(src: Path, dst: Path, edit) -> Path:
+    """Damaged copy (deliberate test bug): the top cell of `src` with `edit(layout, cell)`
+    applied, written to `dst`."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(src))
+    edit(ly, ly.cell(rc.POLY_CONTACT_CELL))
+    ly.write(str(dst))
+    return dst
+
+
+def test_magic_npc_gds_damaged_copies_fail(magic_npc, tmp_path):
+    """Copies of Magic's GDS with the npc removed, a second npc shape, npc inside the licon,
+    cut short, and a missing file: each raises, none is measured."""
+    import klayout.db as kdb
+    gds = Path(magic_npc["gds"])
+    top = rc.POLY_CONTACT_CELL
+
+    def drop_npc(ly, cell):
+        cell.shapes(ly.layer(*rc.NPC)).clear()
+
+    def second_npc(ly, cell):
+        cell.shapes(ly.layer(*rc.NPC)).insert(kdb.Box(2000, 2000, 2400, 2400))
+
+    def small_npc(ly, cell):
+        cell.shapes(ly.layer(*rc.NPC)).clear()
+        cell.shapes(ly.layer(*rc.NPC)).insert(kdb.Box(10, 10, 160, 160))
+
+    for name, edit, match in (("no_npc", drop_npc, "0 npc shapes"),
+                              ("two_npc", second_npc, "2 npc shapes"),
+                              ("small_npc", small_npc, "does not cover")):
+        bad = _gds_copy(gds, tmp_path / f"{name}.gds", edit)
+        with pytest.raises(ToolError, match=match):
+            rc.npc_past_licon_in_gds(bad, top)
+    cut = tmp_path / "cut.gds"                       # damaged copy: its first 60 bytes only
+    cut.write_bytes(gds.read_bytes()[:60])
+    with pytest.raises(ToolError):
+        rc.npc_past_licon_in_gds(cut, top)
+    with pytest.raises(ToolError, match="no cell"):
+        rc.npc_past_licon_in_gds(gds, "NOT_THERE")
+    with pytest.raises(RuntimeError):
+        rc.npc_past_licon_in_gds(tmp_path / "none.gds", top)
+
+
+def test_magic_npc_probe_refuses_an_off_grid_table():
+    table = copy.deepcopy(TABLE)
+    table["licon_size"]["value"] += 2                # planted: off Magic's 5 nm grid
+    with pytest.raises(ValueError, match="grid"):
+        rc.poly_contact_mag(table, Path("/nonexistent/never_written.mag"))
+
+
 # ------------------------------------------------------------------ planted cases
 
 def test_planted_table_values_are_caught(tmp_path):
@@ -388,6 +588,76 @@ def test_planted_table_value_reaches_the_template(tmp_path):
     assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
 
 
+def test_planted_npc_spacing_reaches_the_patterns(tmp_path):
+    """A COPY of the table with npc_spacing 5 nm below the kit's npc.2 (a deliberate test bug):
+    the npc_spacing pattern and both pad_edge_min patterns (the Template's pad_edge_min follows
+    the copy) must fail inside; met1_area, untouched, passes in the same run."""
+    table = copy.deepcopy(TABLE)
+    table["npc_spacing"]["value"] -= rc.GRID
+    names = ["npc_spacing", "pad_edge_min.left", "pad_edge_min.right", "met1_area"]
+    assert BY_NAME["pad_edge_min.left"].value(table) == TEMPLATE.pad_edge_min - rc.GRID
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, table, SPEC,
+                                               [BY_NAME[n] for n in names]))
+    for n in names[:3]:
+        assert v[n]["inside_ok"] is False, n
+    assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
+
+
+def test_planted_kit_neighbour_without_npc_is_not_caught(tmp_path):
+    """Deliberate test bug: copies of the pad_edge_min patterns whose kit neighbour lost its
+    npc (only npc boxes as wide as the one round our pad's licon are kept): nothing faces the
+    pad's npc, so no npc.2 past the value (past_ok False)."""
+    ours_w = TABLE["licon_size"]["value"] + 2 * TABLE["npc_past_licon"]["value"]
+
+    def drop_kit_npc(p):
+        draw = p.draw
+
+        def d(v, t):
+            return [(ly, b) for ly, b in draw(v, t) if ly != rc.NPC or b[2] - b[0] == ours_w]
+        return dataclasses.replace(p, draw=d)
+    pats = [drop_kit_npc(BY_NAME[n]) for n in ("pad_edge_min.left", "pad_edge_min.right")]
+    for p in pats:
+        assert len(_npc_boxes(p.draw(p.value(TABLE), TABLE))) == 1
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, TABLE, SPEC, pats))
+    for n in ("pad_edge_min.left", "pad_edge_min.right"):
+        assert v[n] == {"inside_ok": True, "past_ok": False}, (n, v[n])
+
+
+def test_missing_kit_gds_fails(tmp_path, monkeypatch):
+    """Without the kit's GDS, or without the kit cell in it, the pad_edge_min patterns
+    cannot be drawn: the check fails."""
+    import dicelo.xor
+    with monkeypatch.context() as m:
+        m.setattr(dicelo.xor, "kit_gds_path", lambda spec=None: tmp_path / "none.gds")
+        with pytest.raises(RuntimeError, match="none.gds"):
+            rc.tiles_for("inside", TABLE, [BY_NAME["pad_edge_min.left"]])
+    with pytest.raises(ToolError, match="no cell"):
+        rc.kit_cell_shapes("sky130_fd_sc_hd__not_a_cell", SPEC)
+
+
+def test_pad_offset_max_bounds_no_kit_rule(tmp_path):
+    """pad_offset_max is a drawing choice of the Template, not a kit limit: a pad one grid step
+    and half a gate length past it (the gate line juts out of the pad's side) is clean in all
+    three checkers, as at its value."""
+    half = TEMPLATE.gate_l // 2
+    p = rc.Pattern(None, "klayout", rc.draw_pad_offset,
+                   {"past_grid": rc.Past(rc._plus),
+                    "past_half_gate": rc.Past(lambda v, t: v + half)},
+                   template="pad_offset_max", limited_by=("poly_spacing",), sc=True, clean=True)
+    # the drawing: the line's right edge is (offset - pad_offset_max) past the pad's
+    for side in ("inside", "past"):
+        for tile, shapes in rc.tiles_for(side, TABLE, [p]):
+            (pad,) = [b for ly, b in shapes if ly == rc.POLY and b[2] - b[0] == TEMPLATE.poly_pad_w]
+            (line,) = [b for ly, b in shapes if ly == rc.POLY and b[2] - b[0] == TEMPLATE.gate_l]
+            assert line[2] - pad[2] == tile.value - TEMPLATE.pad_offset_max
+    res = rc.check_rules_against_kit(tmp_path, TABLE, SPEC, [p])
+    tiles = res["entries"]["pad_offset_max"]["tiles"]
+    assert {t["variant"] for t in tiles} == {"inside", "past_grid", "past_half_gate"}
+    for t in tiles:
+        assert set(t["errors"]) == set(rc.CHECKERS), t["variant"]
+        assert all(e == {} for e in t["errors"].values()), (t["variant"], t["errors"])
+
+
 def _at_inside(p: rc.Pattern) -> rc.Pattern:
     """Deliberate test bug: a copy of `p` whose past variants are drawn at the inside value."""
     past = {lab: dataclasses.replace(q, value=lambda v, t: v) for lab, q in p.past.items()}
@@ -403,7 +673,7 @@ def _inside_tighter(p: rc.Pattern) -> rc.Pattern:
 PLANTED_NEW = ["met1_area", "licon_size", "gate_width_min_sc.n", "gate_width_min_sc.p",
                "pitch_uncontacted.n", "pitch_contacted.p", "pitch_step.n", "pitch_step.p",
                "end_ext.n", "pitch_break.p", "edge_gate.n", "pad_to_line", "pad_to_pad",
-               "pad_to_pad.same_track"]
+               "pad_to_pad.same_track", "npc_spacing", "pad_edge_min.left", "pad_edge_min.right"]
 
 
 def test_planted_past_at_the_inside_value_is_not_caught(tmp_path):
