@@ -64,8 +64,9 @@ Every table entry, or part of one, and every Template value not tested this way 
     result = check_rules_against_kit(run_dir)     # two runs of each of the three checkers
     verdicts(result)                               # per pattern: inside_ok, past_ok
 
-The whole check took 29 s on one core per tool (sky130A_mr.drc 4.8 + 5.8 s, sky130A.lydrc
-8.4 + 6.9 s, Magic 1.5 + 1.2 s) in a run of 2026-12-17 17:07 UTC on the working tree of d2cb864.
+The whole check took 19.8 s on one core per tool (sky130A_mr.drc 3.5 + 3.5 s, sky130A.lydrc
+5.2 + 5.3 s, Magic 0.9 + 1.0 s) in a run of 2026-12-17 18:00 UTC on commit f43ee22; Magic's
+GDS of the npc probe (magic_npc_past_licon) took 0.4 s in a run of 18:00 UTC on the same commit.
 """
 from __future__ import annotations
 
