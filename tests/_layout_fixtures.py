@@ -1,11 +1,13 @@
 """Shared helpers for the layout, DRC, LVS, LEF and damage tests (tests/test_layout.py,
 tests/test_magic_drc.py, tests/test_lvs.py, tests/test_lef.py, tests/test_damage.py).
 
-- `layout_products()`: the generated layout of dicelo_hd__c2s_1 and its placement.  The build's
-  products (build/<cell>/layout/<cell>.mag and layout.json) are copied into a session folder
-  when they exist; otherwise the cell is placed, routed and drawn once per test session (the
-  placer takes one to two minutes) and the result is shared between xdist workers through a
-  file lock.  Tests never write into the build's own product folders.
+- `layout_products()`: the generated layout of dicelo_hd__c2s_1 and its placement
+  (dicelo.place.Placement, from layout.json's "placement").  The build's products
+  (build/<cell>/layout/<cell>.mag and layout.json) are copied into a session folder when they
+  exist, carry the placement and are newer than the layout sources; otherwise the cell is
+  placed, routed and drawn once per test session in a fresh process on one core and the
+  result is shared between xdist workers through a file lock.  Tests never write into the
+  build's own product folders.
 - `MagDoc`: a .mag file as lines, with its rectangles by layer, so that a test can change one
   shape in a COPY and write it back.
 - plane connectivity of li1 / met1 shapes (`components`), by touching or overlapping rectangles,
@@ -30,7 +32,7 @@ from pathlib import Path
 import pytest
 
 from dicelo import ROOT, paths
-from dicelo.layout import Template, template_from_spec, terminals
+from dicelo.layout import Template, template_from_spec
 from dicelo.place import Placement
 from dicelo.rules import load_rules
 from dicelo.spec import load_cell, load_spec
@@ -176,21 +178,23 @@ def conductor_shapes(doc: MagDoc) -> list[Shape]:
 def net_terminal_shapes(doc: MagDoc, pl: Placement, net: str, cell=CELL, tp: Template = TP
                         ) -> list[Shape]:
     """The contact shapes that are terminals of `net` in the placed cell: the diffusion
-    contacts on the net's contact columns and the poly contacts of its gate slots."""
-    term = terminals(cell, pl)
+    contacts of the net's contacted sub-columns (ndiffc / pdiffc centred on pl.node_x[k]) and
+    the poly contact of each gate column of the net (polycont centred on its pad, at
+    pl.x[i] + pl.pad_dx[i] on the pad's track)."""
     out = []
-    for (row, c), n in sorted(term.contacts.items()):
+    for (row, k), n in sorted(pl.contacts.items()):
         if n != net:
             continue
         layer = "ndiffc" if row == "n" else "pdiffc"
-        hit = [s for s in doc.shapes(layer) if s.cx_nm == tp.col_x(c)]
-        assert len(hit) == 1, f"{layer} at column {c}: {hit}"
+        hit = [s for s in doc.shapes(layer) if s.cx_nm == pl.node_x[k]]
+        assert len(hit) == 1, f"{layer} at sub-column {k} (x {pl.node_x[k]} nm): {hit}"
         out += hit
-    for g, n in sorted(term.gates.items()):
+    for i, n in sorted(pl.gate_net.items()):
         if n != net:
             continue
-        hit = [s for s in doc.shapes("polycont") if abs(s.cx_nm - tp.gate_x(g)) < tp.site / 2]
-        assert len(hit) == 1, f"polycont of slot {g}: {hit}"
+        x, y = pl.x[i] + pl.pad_dx[i], tp.track_y(pl.gate_track[i])
+        hit = [s for s in doc.shapes("polycont") if s.cx_nm == x and s.cy_nm == y]
+        assert len(hit) == 1, f"polycont of gate column {i} at ({x}, {y}) nm: {hit}"
         out += hit
     return out
 
@@ -204,30 +208,30 @@ def net_joined(doc: MagDoc, pl: Placement, net: str) -> bool:
 
 # ------------------------------------------------------------------------------ products
 PLACE_SCRIPT = """
-import json, sys
+import json, os, sys
 from pathlib import Path
+from dicelo.bench import layout_summary
 from dicelo.layout import template_from_spec
 from dicelo.magwrite import draw, write_mag
 from dicelo.place import place
 from dicelo.rules import load_rules
 from dicelo.spec import load_cell, load_spec
-from dicelo.tools import run, single_thread_env
+os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})      # one core, as the build's run
 out = Path(sys.argv[1])
 spec = load_spec()
 cell = load_cell("c2s", 1, spec)
 tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
-pl = place(cell, tp)
+pl = place(cell, tp, spec)
 dr = draw(cell, tp, pl)
 write_mag(dr, out / f"{cell.name}.mag")
-(out / "layout.json").write_text(json.dumps({"cell": cell.name, "width_nm": dr.width,
-    "height_nm": dr.height, "gate_slots": pl.slots, "slot": pl.slot, "flipped": pl.flipped,
-    "gate_track": {str(k): v for k, v in pl.routing.gate_track.items()}}, indent=1))
+summary = layout_summary(cell, pl, dr)
+summary.setdefault("placement", pl.to_json())
+(out / "layout.json").write_text(json.dumps(summary, indent=1))
 """
 
 
 def _placement_from_summary(summary: dict) -> Placement:
-    return Placement(cell=summary["cell"], slots=summary["gate_slots"], slot=dict(summary["slot"]),
-                     flipped=dict(summary["flipped"]), routing=None)
+    return Placement.from_json(summary["placement"])
 
 
 def _shared_dir(tmp_path_factory) -> Path:
@@ -240,7 +244,8 @@ def _shared_dir(tmp_path_factory) -> Path:
 # the sources the generated layout depends on: build products older than any of them were
 # made by other code or data and are not used
 LAYOUT_SOURCES = ["dicelo/place.py", "dicelo/route.py", "dicelo/layout.py", "dicelo/magwrite.py",
-                  "dicelo/rules.py", "rules/sky130A.toml", "spec/dicelo.toml", "cells/c2s/c2s.toml"]
+                  "dicelo/bench.py", "dicelo/rules.py", "dicelo/spec.py", "rules/sky130A.toml",
+                  "spec/dicelo.toml", "cells/c2s/c2s.toml"]
 
 
 def stale(product: Path) -> bool:
@@ -269,17 +274,20 @@ def layout_products(tmp_path_factory) -> dict:
                 before = bjs.read_text()
                 shutil.copyfile(bmag, mag)
                 after = bjs.read_text()
+                # the build's summary must carry the placement (bench.layout_summary's
+                # "placement" key); without it the cell is placed here
                 if before == after and json.loads(before).get("cell") == CELL.name \
+                        and "placement" in json.loads(before) \
                         and bmag.stat().st_mtime <= bjs.stat().st_mtime:
                     js.write_text(after)
                     source = f"build products {bmag.parent}" + \
                         (" (older than the layout code; DICELO_LAYOUT_FROM_BUILD=1)"
                          if stale(bmag) else "")
             if source is None:
-                # placed in a fresh Python process, as the build does: the router's z3 result
-                # depends on what z3 was asked earlier in the same process
+                # placed in a fresh Python process on one core, as the build does (its
+                # layout step is dicelo.bench.run_layout), with the child time-out the build uses
                 run("place_and_draw", [sys.executable, "-c", PLACE_SCRIPT, str(shared)], shared,
-                    kind="python", timeout=1800, cwd=ROOT,
+                    kind="python", timeout=SPEC["bench"]["child_timeout_s"], cwd=ROOT,
                     env=single_thread_env({"PYTHONPATH": str(ROOT)}))
                 source = "placed and drawn in this test session (fresh process)"
             (shared / "source.txt").write_text(source)

@@ -24,12 +24,19 @@ writer.  The list:
  9. a .mag copy Magic would not read in full (a blank line mid-file, a line of another form,
     a cell cut short or empty, no magscale) -> each step that runs Magic on it (GDS, Magic DRC,
     KLayout DRC, extraction + LVS, LEF) fails with a ToolError naming the cause
+10. the generator with poly.4 taken out of its pitch across a width step (a patch applied to a
+    COPY of dicelo/layout.py), run on a made-up cell whose width hinges on that pitch
+                                                                  -> a narrower cell that fails
+    Magic DRC (full, in the build's contexts) naming poly.4 and nothing else; the unpatched
+    generator on the same cell keeps the pitch and passes
 """
 from __future__ import annotations
 
+import json
 import math
 import re
 import shutil
+import sys
 from fractions import Fraction
 from pathlib import Path
 
@@ -41,11 +48,12 @@ from _layout_fixtures import clean_drc, clean_extraction, clean_lvs, products, r
 from dicelo import lvs as lvs_mod
 from dicelo.build import GateFail
 from dicelo.magic import write_gds
-from dicelo.layout import terminals
 from dicelo.lefcheck import LefFail, check_lef
 from dicelo.lvs import BAD, MATCH, LvsFail, netgen_lvs
 from dicelo.magic import extract, parse_drc_log
-from dicelo.tools import ToolError
+from dicelo import ROOT
+from dicelo.spec import load_cell
+from dicelo.tools import ToolError, run, single_thread_env
 
 T = SPEC["template"]
 TOL = SPEC["tolerances"]["netgen_wl_rel"]
@@ -98,7 +106,7 @@ def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
 def test_2_removed_only_contact_of_a_diffusion_region_fails_lvs(products, tmp_path):
     """The inner node nb (N row) when the placement contacts it; else pb or Yb."""
     pl = products["placement"]
-    contacts = terminals(CELL, pl).contacts
+    contacts = pl.contacts
     net, row = next((n, r) for n, r in (("nb", "n"), ("pb", "p"), ("Yb", "n"))
                     if (r, n) in {(rr, nn) for (rr, _), nn in contacts.items()})
     mag, info, _ = damaged_mag(products, tmp_path, "remove_contact", pl, lf, net=net, row=row)
@@ -340,3 +348,123 @@ def test_9_mag_not_read_in_full_fails_each_step(products, tmp_path, monkeypatch,
         msg = "no FIXED_BBOX"         # the DRC contexts need the cell's box before Magic runs
     with pytest.raises(ToolError, match=msg):
         STEPS[step](mag, tmp_path, monkeypatch)
+
+
+# ------------------------------------------------------------------ 10. poly.4 out of the generator
+POLY4 = lf.TESTS / "cases" / "poly4"
+POLY4_PATCH = POLY4 / "remove_poly4.patch"
+P4_CELL = load_cell("p4step", 1, SPEC, POLY4)
+POLY4_RULE = RULES["poly_diff_spacing"].rule          # "poly.4", the name Magic's deck prints
+# place, route and draw a cell of a folder in a fresh process on one core; the dicelo package
+# is the one on PYTHONPATH (the repository's, or the patched copy)
+GEN_SCRIPT = """
+import json, os, sys
+from pathlib import Path
+import dicelo
+from dicelo.layout import template_from_spec
+from dicelo.magwrite import draw, write_mag
+from dicelo.place import place
+from dicelo.rules import load_rules
+from dicelo.spec import load_cell, load_spec
+os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})
+folder, function, out = Path(sys.argv[1]), sys.argv[2], Path(sys.argv[3])
+spec = load_spec()
+cell = load_cell(function, 1, spec, folder)
+tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
+pl = place(cell, tp, spec)
+write_mag(draw(cell, tp, pl), out / f"{cell.name}.mag")
+(out / "layout.json").write_text(json.dumps({"package": str(Path(dicelo.__file__).parent),
+    "pitch_step": tp.pitch_step, "placement": pl.to_json()}, indent=1))
+"""
+
+
+def poly4_patched_copy(dest: Path) -> Path:
+    """A copy of the repository's dicelo/ with remove_poly4.patch (a deliberate test bug)
+    applied to its layout.py; rules/, spec/ and cells/ are the repository's own (linked)."""
+    shutil.copytree(ROOT / "dicelo", dest / "dicelo", ignore=shutil.ignore_patterns("__pycache__"))
+    for d in ("cells", "rules", "spec"):
+        (dest / d).symlink_to(ROOT / d)
+    f = dest / "dicelo" / "layout.py"
+    f.write_text(lf.apply_patch(f.read_text(), POLY4_PATCH))
+    return dest
+
+
+def generate_p4(package_root: Path, out: Path) -> dict:
+    """The generator of `package_root` on the made-up cell (tests/cases/poly4), in a fresh
+    process on one core (a run took 1 to 3 s here); the .mag and its placement."""
+    out.mkdir(parents=True, exist_ok=True)
+    run("generate", [sys.executable, "-c", GEN_SCRIPT, str(POLY4), P4_CELL.function, str(out)], out,
+        kind="python", timeout=SPEC["bench"]["child_timeout_s"], cwd=out,
+        env=single_thread_env({"PYTHONPATH": str(package_root)}))
+    info = json.loads((out / "layout.json").read_text())
+    assert Path(info["package"]) == Path(package_root).resolve() / "dicelo", info["package"]
+    from dicelo.place import Placement
+    return {"mag": out / f"{P4_CELL.name}.mag", "placement": Placement.from_json(info["placement"]),
+            "pitch_step": info["pitch_step"]}
+
+
+def step_pitches(pl) -> list[int]:
+    """Pitches of the junctions where the N pair's widths step (MN1 | MN2 abut)."""
+    a, b = sorted((pl.col["MN1"], pl.col["MN2"]))
+    assert b == a + 1, pl.col
+    return [pl.x[b] - pl.x[a]]
+
+
+@pytest.fixture(scope="module")
+def poly4_runs(tmp_path_factory):
+    d = tmp_path_factory.mktemp("poly4")
+    return {"clean": generate_p4(ROOT, d / "clean"),
+            "patched": generate_p4(poly4_patched_copy(d / "copy"), d / "patched")}
+
+
+@pytest.mark.xdist_group("poly4")
+def test_10_the_poly4_patch_applies_to_the_generator_and_is_marked():
+    lines = POLY4_PATCH.read_text().splitlines()
+    assert "DELIBERATE TEST BUG" in lines[0]
+    text = (ROOT / "dicelo" / "layout.py").read_text()
+    patched = lf.apply_patch(text, POLY4_PATCH)          # fails when the patch no longer applies
+    assert patched != text
+    removed = [ln for ln in lines if ln.startswith("-") and not ln.startswith("---")]
+    assert removed and all("poly_diff_spacing" in ln for ln in removed)
+
+
+@pytest.mark.xdist_group("poly4")
+def test_10_the_unpatched_generator_keeps_poly4_and_passes_magic_drc(poly4_runs, tmp_path, monkeypatch):
+    from test_layout import placement_problems
+    c = poly4_runs["clean"]
+    assert c["pitch_step"] == lf.TP.pitch_step
+    assert placement_problems(c["placement"], P4_CELL) == []
+    assert min(step_pitches(c["placement"])) >= lf.TP.pitch_step
+    assert c["placement"].verdict_below == "unsat"          # one site fewer: no placement at all
+    lf.step_dirs_under(tmp_path, monkeypatch)
+    from dicelo import build
+    res = build.step_magic_drc(P4_CELL, c["mag"], SPEC)
+    assert set(res["results"]) == {"taps", "array"}
+    assert all(r["rules"] == {} and r["tiles"] == 0 for r in res["results"].values())
+    for ctx in ("taps", "array"):
+        log = (tmp_path / f"drc_magic_{ctx}" / "drc.log").read_text()
+        assert re.search(rf"^Cell {P4_CELL.name} read from path {re.escape(str(c['mag'].parent))}$", log, re.M)
+
+
+@pytest.mark.xdist_group("poly4")
+def test_10_the_patched_generator_makes_a_narrower_cell_that_fails_drc_on_poly4(poly4_runs, tmp_path,
+                                                                                monkeypatch):
+    """The patch takes poly.4 out of pitch_step; the patched generator places the cell one
+    site narrower with the step closer than pitch_step, and Magic's full DRC flags poly.4, and
+    only poly.4, in both of the build's contexts."""
+    from test_layout import placement_problems
+    c, b = poly4_runs["clean"], poly4_runs["patched"]
+    assert b["pitch_step"] == lf.TP.pitch_step - RULES.poly_diff_spacing
+    assert b["placement"].sites < c["placement"].sites
+    assert min(step_pitches(b["placement"])) < lf.TP.pitch_step
+    # judged by the placement check with the real Template, the only problem is that pitch
+    probs = placement_problems(b["placement"], P4_CELL)
+    assert probs and all(p.startswith("pitch step:") for p in probs), probs
+    lf.step_dirs_under(tmp_path, monkeypatch)
+    from dicelo import build
+    with pytest.raises(GateFail, match=rf"taps: \{{'{re.escape(POLY4_RULE)}': \d+"):
+        build.step_magic_drc(P4_CELL, b["mag"], SPEC)
+    for ctx in ("taps", "array"):
+        assert set(drc_rules(tmp_path, ctx)) == {POLY4_RULE}, ctx
+        log = (tmp_path / f"drc_magic_{ctx}" / "drc.log").read_text()
+        assert re.search(rf"^Cell {P4_CELL.name} read from path {re.escape(str(b['mag'].parent))}$", log, re.M)

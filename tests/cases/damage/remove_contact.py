@@ -1,8 +1,9 @@
 # DELIBERATE TEST BUG, applied by tests/test_damage.py to a COPY of the generated .mag, never
 # to the cell or to the build's own layout.  It deletes one diffusion contact (ndiffc or
 # pdiffc) of an inner node, by default of `nb` in the N row.
-"""The generator draws one contact per contacted diffusion column, so the deleted one was the
-only contact of that diffusion region: the region is then joined to the rest of the node by
+"""The generator draws one contact per contacted node of a diffusion run (a node shared by two
+devices has one), so the deleted one, the furthest right of the net's contacts in that row, was
+the only contact of that diffusion region: the region is then joined to the rest of the node by
 nothing (its li1 pad stays, over no contact), the device terminal there becomes a net of its own
 in the extraction, and LVS must fail."""
 from __future__ import annotations

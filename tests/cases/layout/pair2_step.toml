@@ -1,0 +1,22 @@
+# Made-up cell for tests/test_layout.py: pair2 with the N devices 0.55 / 0.42 um: the shared VGND node is contacted and a width step
+# A layout test case, not a library cell.
+
+[cell]
+function = "pair2_step"
+description = "test case: pair2 with the N devices 0.55 / 0.42 um: the shared VGND node is contacted and a width step"
+ports = ["A", "B", "VPWR", "VGND", "VPB", "VNB"]
+inputs = ["A", "B"]
+outputs = []
+supply = "VPWR"
+ground = "VGND"
+nwell = "VPB"
+pwell = "VNB"
+next_state = "!A"
+
+[drive.1]
+devices = [
+  { name = "MN1", type = "nfet_01v8", g = "A", d = "Y", s = "VGND", b = "VNB", w = 550, l = 150 },
+  { name = "MN2", type = "nfet_01v8", g = "B", d = "Z", s = "VGND", b = "VNB", w = 420, l = 150 },
+  { name = "MP1", type = "pfet_01v8", g = "A", d = "Y", s = "VPWR", b = "VPB", w = 420, l = 150 },
+  { name = "MP2", type = "pfet_01v8", g = "B", d = "Z", s = "VPWR", b = "VPB", w = 420, l = 150 },
+]
