@@ -121,6 +121,7 @@ class Limits:
     max_columns_extra: int
     candidates_per_width: int
     route_rlimit: int
+    improve_rlimit: int
     max_extra_sites: int
 
 
@@ -130,7 +131,8 @@ def limits_from_spec(spec: dict) -> Limits:
                   improve_rounds=int(s["improve_rounds"]),
                   max_columns_extra=int(s["max_columns_extra"]),
                   candidates_per_width=int(s["candidates_per_width"]),
-                  route_rlimit=int(s["route_rlimit"]), max_extra_sites=int(s["max_extra_sites"]))
+                  route_rlimit=int(s["route_rlimit"]), improve_rlimit=int(s["improve_rlimit"]),
+                  max_extra_sites=int(s["max_extra_sites"]))
 
 
 def series_nets(cell: Cell) -> set[str]:
@@ -532,7 +534,8 @@ def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
              pin_cols={})
     try:
         rt = route(cell.name, tp, g, (cell.supply, cell.ground), tuple(cell.inputs + cell.outputs),
-                   rlimit=lim.route_rlimit, improve_rounds=lim.improve_rounds)
+                   rlimit=lim.route_rlimit, improve_rounds=lim.improve_rounds,
+                   improve_rlimit=lim.improve_rlimit)
     except LayoutError:
         return False
     pl.gate_track = rt["gate_track"]

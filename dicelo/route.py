@@ -42,7 +42,7 @@ class Grid:
 
 
 def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
-          rlimit: int, improve_rounds: int, costs: Costs = Costs()) -> dict:
+          rlimit: int, improve_rounds: int, improve_rlimit: int, costs: Costs = Costs()) -> dict:
     ctx = z3.Context()
     B = lambda name: z3.Bool(name, ctx)          # noqa: E731
     I = lambda name: z3.Int(name, ctx)           # noqa: E731
@@ -63,7 +63,9 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
 
     def vn(u):
         return f"{u[0]}_{u[1]}"
-    s = z3.Solver(ctx=ctx)
+    # linear integer arithmetic only (the levels): z3's QF_LIA solver decides
+    # c2s_1's routing about five times faster than its default solver (runs of 2026-12-17)
+    s = z3.SolverFor("QF_LIA", ctx=ctx)
     s.set("random_seed", 1)
     own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
     m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
@@ -170,10 +172,15 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
                 if (k, t + dt) in m1_set:
                     cond.append(z3.Not(any_m1((k, t + dt))))
             for k2 in K:
-                if k2 != k and dist(k, k2) < half_pin + half_w + r.met1_spacing:
-                    for dt in (-1, 0, 1):
-                        if (k2, t + dt) in m1_set:
-                            cond.append(z3.Not(any_m1((k2, t + dt))))
+                if k2 == k:
+                    continue
+                for dt in (-1, 0, 1):
+                    if (k2, t + dt) not in m1_set:
+                        continue
+                    if dist(k, k2) < half_pin + half_w + r.met1_spacing:      # a met1 wire
+                        cond.append(z3.Not(any_m1((k2, t + dt))))
+                    elif dist(k, k2) < half_pin + pad_x + r.met1_spacing:     # an mcon pad
+                        cond.append(z3.Not(any_via((k2, t + dt))))
             s.add(z3.Implies(v, z3.And(cond)))
     # -- connectivity: one root per net; every other owned node steps down in level
     big = 2 * (len(li_nodes) + len(m1_nodes))
@@ -213,6 +220,10 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
     zero = z3.IntVal(0, ctx)
     m1_count = z3.Sum([z3.If(v, one, zero) for v in m1use.values()] +
                       [z3.If(v, one, zero) for v in via.values()])
+    # -- less met1: a fixed number of rounds, each asking for fewer met1 edges and mcon than the
+    #    last routing within z3's resource count improve_rlimit; an undecided round ends them
+    #    (the routing found so far stands)
+    s.set("rlimit", improve_rlimit)
     for _ in range(improve_rounds):
         s.push()
         s.add(m1_count < m.eval(m1_count, model_completion=True).as_long())
