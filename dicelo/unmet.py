@@ -19,9 +19,6 @@ NOT_BUILT = [
     ("block", "four-stage dual-rail pipeline block with its handshake simulation", "not built"),
     ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in c2s.toml"),
     ("loop", "Monte Carlo hold and overwrite yield", "not built"),
-    ("rules", "the rule table tested against the kit in full",
-     "partial: see dicelo.rulecheck.untested_rules() below"),
-    ("fault", "poly-to-diffusion patch (damaged copy caught by DRC)", "not built"),
     ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
@@ -35,6 +32,12 @@ NOT_BUILT = [
      "from another folder prints 'Duplicate cell'; Magic prints 'Copying output' for the kit's "
      "cells too",
      "the notes file is read-only here: the findings wait for whoever keeps it"),
+    ("note", "shared sign-off notes: the kit's sky130A.lydrc ships with its FEOL group off "
+     "(`FEOL = false` in its text, no command-line switch) and, with it on, is the kit deck that "
+     "checks licon.1's maximum side and difftap.2 at 0.36 um under areaid.sc (dicelo.rulecheck "
+     "runs a copy with that one line set); tap diffusion belongs on 65/44 (drawn on 65/20 the "
+     "deck flags n/psdm.8)",
+     "the notes file is read-only here: the findings wait for whoever keeps it"),
     ("liberty", "internal power of input events that leave the output unchanged (input-pin "
      "internal_power)",
      "not characterised: both benches measure supply energy over output transitions only"),
@@ -42,6 +45,11 @@ NOT_BUILT = [
      "not caught by the independent check: the A and B tables differ by at most 0.74 % or "
      "0.51 ps, inside its 1 % / 0.5 ps limit (tests/test_charlib.py keeps the case as an "
      "expected failure)"),
+    ("layout", "one solver model for placement and in-cell routing",
+     "not built: placement is a CP-SAT model and each placement is routed by a second model "
+     "(z3); the routing written into the CP-SAT placement model (flow and level connectivity, "
+     "runs of 2026-12-17) did not decide c2s_1 within 100 000 conflicts. The width verdict "
+     "comes from the placement model alone"),
     ("layout", "pin access checked only through the routed block",
      "the cell's router keeps met1 off the tracks beside each pin's access mcon; no test of "
      "the cell alone judges pin access"),

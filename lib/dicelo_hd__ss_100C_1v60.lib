@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 f19a8f99fa24b75d, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 7e3ad0450a59c951, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -70,7 +70,7 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.253791;
+            value : 0.2537911;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003834637;
-            rise_capacitance : 0.003839204;
-            fall_capacitance : 0.00383007;
+            capacitance : 0.004220971;
+            rise_capacitance : 0.004267436;
+            fall_capacitance : 0.004174505;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003628954;
-            rise_capacitance : 0.003686764;
-            fall_capacitance : 0.003571144;
+            capacitance : 0.003520329;
+            rise_capacitance : 0.003578539;
+            fall_capacitance : 0.003462118;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1883795, 0.2515456, 0.4296532", \
-                    "0.203974, 0.2671025, 0.4454778", \
-                    "0.2612039, 0.3237193, 0.5024692");
+                    values ("0.1912815, 0.2542219, 0.4314845", \
+                    "0.2064844, 0.2694097, 0.4470291", \
+                    "0.2633113, 0.3256742, 0.5038682");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2809297, 0.3395069, 0.4664052", \
-                    "0.2910402, 0.3495977, 0.4764741", \
-                    "0.337944, 0.3961983, 0.5232358");
+                    values ("0.284871, 0.3421738, 0.4679998", \
+                    "0.2941323, 0.3514132, 0.4772248", \
+                    "0.3402383, 0.3972172, 0.5232505");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08322241, 0.1531516, 0.3995591", \
-                    "0.08310351, 0.153001, 0.3993953", \
-                    "0.08371336, 0.1533247, 0.3991825");
+                    values ("0.0838228, 0.1534262, 0.3994559", \
+                    "0.08370643, 0.1532825, 0.3993042", \
+                    "0.08443095, 0.1536391, 0.3990716");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08397321, 0.1259324, 0.2410262", \
-                    "0.08385998, 0.1257629, 0.240787", \
-                    "0.08397811, 0.1259927, 0.2407609");
+                    values ("0.08221211, 0.1244128, 0.2404722", \
+                    "0.08207993, 0.1242343, 0.2402105", \
+                    "0.08224423, 0.1244732, 0.2401445");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.00939416, 0.01545589, 0.03482392", \
-                    "0.009330124, 0.01539736, 0.03481356", \
-                    "0.00890619, 0.01489318, 0.03437865");
+                    values ("0.009513689, 0.01551445, 0.03476323", \
+                    "0.009409826, 0.01541778, 0.0347243", \
+                    "0.00892901, 0.01486204, 0.03426309");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01879504, 0.01328957, -0.005758266", \
-                    "0.01852466, 0.01302935, -0.006003707", \
-                    "0.0180823, 0.01254728, -0.006448502");
+                    values ("0.01903045, 0.01347589, -0.005686026", \
+                    "0.01871082, 0.01316665, -0.005977976", \
+                    "0.0182089, 0.01262496, -0.006468374");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1855872, 0.2487272, 0.4275624", \
-                    "0.2009024, 0.263939, 0.4427026", \
-                    "0.250121, 0.3128535, 0.491814");
+                    values ("0.1832659, 0.2461612, 0.4245392", \
+                    "0.1986601, 0.261455, 0.4397644", \
+                    "0.2479887, 0.3105588, 0.4891158");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2753522, 0.3327215, 0.4592733", \
-                    "0.2897034, 0.3471073, 0.4736651", \
-                    "0.3334343, 0.3906899, 0.5173492");
+                    values ("0.2716367, 0.3287616, 0.4550819", \
+                    "0.286408, 0.3435716, 0.4698932", \
+                    "0.3306481, 0.3877021, 0.5141459");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08300205, 0.1529904, 0.3994224", \
-                    "0.08285375, 0.1527796, 0.3991282", \
-                    "0.0835464, 0.1531546, 0.3990909");
+                    values ("0.08334122, 0.1531398, 0.3992686", \
+                    "0.08319442, 0.1529288, 0.3989713", \
+                    "0.08395511, 0.1533205, 0.3989327");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08168286, 0.1236762, 0.2395635", \
-                    "0.08165737, 0.1236234, 0.2394831", \
-                    "0.08173895, 0.1237877, 0.2395297");
+                    values ("0.08169847, 0.1237777, 0.2396067", \
+                    "0.08166674, 0.1237191, 0.2395171", \
+                    "0.08177729, 0.1238673, 0.2395538");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.008807378, 0.01487642, 0.03434613", \
-                    "0.008614987, 0.01468437, 0.03417152", \
-                    "0.008314423, 0.01433186, 0.0338476");
+                    values ("0.008883834, 0.01489676, 0.03429778", \
+                    "0.00870215, 0.0147159, 0.03413516", \
+                    "0.008425775, 0.0143958, 0.03384936");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01815331, 0.01267524, -0.006250625", \
-                    "0.01800557, 0.01253204, -0.00638827", \
-                    "0.01773752, 0.01223897, -0.006668888");
+                    values ("0.01772228, 0.01219958, -0.006783572", \
+                    "0.017597, 0.01207991, -0.006897611", \
+                    "0.01736129, 0.01182406, -0.007136704");
                 }
             }
         }

@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 f19a8f99fa24b75d, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 7e3ad0450a59c951, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -47,7 +47,7 @@ library ("dicelo_hd__tt_025C_1v80") {
     cell ("dicelo_hd__c2s_1") {
         area : 10.0096;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 0.1481482;
+        cell_leakage_power : 0.1481483;
         leakage_power () {
             when : "!A&!B&!Y";
             value : 0.1846491;
@@ -70,7 +70,7 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.01441801;
+            value : 0.01441823;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003913232;
-            rise_capacitance : 0.003920071;
-            fall_capacitance : 0.003906393;
+            capacitance : 0.004300943;
+            rise_capacitance : 0.004350989;
+            fall_capacitance : 0.004250896;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003704625;
-            rise_capacitance : 0.003768829;
-            fall_capacitance : 0.003640422;
+            capacitance : 0.003595945;
+            rise_capacitance : 0.00366069;
+            fall_capacitance : 0.003531199;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1209515, 0.1656179, 0.2967645", \
-                    "0.1350632, 0.1795339, 0.3108807", \
-                    "0.1819827, 0.2264664, 0.3580022");
+                    values ("0.122668, 0.1670913, 0.2975735", \
+                    "0.1365453, 0.1807801, 0.3115495", \
+                    "0.1832892, 0.2276972, 0.3588642");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1868705, 0.2266425, 0.3122542", \
-                    "0.1950577, 0.2347356, 0.3203087", \
-                    "0.2439032, 0.2833675, 0.3691556");
+                    values ("0.189789, 0.2286348, 0.313427", \
+                    "0.1971622, 0.2359059, 0.3206611", \
+                    "0.2455027, 0.2840543, 0.3690838");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05688389, 0.1100927, 0.2976126", \
-                    "0.05679718, 0.1099876, 0.297463", \
-                    "0.06032906, 0.1115219, 0.2975175");
+                    values ("0.05711905, 0.1102321, 0.2976127", \
+                    "0.05703003, 0.1101192, 0.2974712", \
+                    "0.06082898, 0.1117408, 0.2975183");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05633749, 0.08531852, 0.1601092", \
-                    "0.05624562, 0.0851962, 0.159924", \
-                    "0.05656776, 0.08560039, 0.1600217");
+                    values ("0.05531777, 0.08412109, 0.159589", \
+                    "0.05520943, 0.08398005, 0.1593663", \
+                    "0.05559638, 0.08440389, 0.1594356");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.011571, 0.01927821, 0.04386031", \
-                    "0.01139704, 0.01907768, 0.04373186", \
-                    "0.0107086, 0.01824737, 0.04295758");
+                    values ("0.01171719, 0.01934659, 0.04378032", \
+                    "0.01149317, 0.01909805, 0.04362049", \
+                    "0.01069841, 0.01818423, 0.04280358");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02369695, 0.01669998, -0.007432209", \
-                    "0.02303075, 0.01603525, -0.008077517", \
-                    "0.02248361, 0.01541918, -0.008621742");
+                    values ("0.02396184, 0.01690412, -0.007371723", \
+                    "0.02320695, 0.01614982, -0.008102831", \
+                    "0.02258419, 0.01546295, -0.008691336");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1194255, 0.1640594, 0.2956871", \
-                    "0.1321624, 0.1766493, 0.3082717", \
-                    "0.1707182, 0.2155554, 0.3472935");
+                    values ("0.118059, 0.1624644, 0.2937044", \
+                    "0.1308447, 0.1751082, 0.3063517", \
+                    "0.1694014, 0.2141363, 0.3455749");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.182715, 0.2214659, 0.3066168", \
-                    "0.1946626, 0.2334192, 0.3185998", \
-                    "0.2374617, 0.2761264, 0.3614531");
+                    values ("0.18009, 0.2187346, 0.3037601", \
+                    "0.1924876, 0.2311532, 0.3162085", \
+                    "0.2355815, 0.2741922, 0.3594146");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05677828, 0.1099845, 0.2975143", \
-                    "0.05673148, 0.1099037, 0.2973493", \
-                    "0.05985856, 0.1115034, 0.2975077");
+                    values ("0.05693241, 0.1100839, 0.2974978", \
+                    "0.05688903, 0.1100021, 0.2973287", \
+                    "0.06001045, 0.1116193, 0.2974923");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05490181, 0.0835029, 0.1588476", \
-                    "0.05489586, 0.08349493, 0.1588309", \
-                    "0.05518519, 0.08381293, 0.1589579");
+                    values ("0.05494007, 0.08357788, 0.1588789", \
+                    "0.05493702, 0.08357024, 0.1588569", \
+                    "0.05526081, 0.08388775, 0.1589734");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01075451, 0.01846747, 0.04317009", \
-                    "0.01045478, 0.0181463, 0.04287543", \
-                    "0.01003479, 0.01761571, 0.04235731");
+                    values ("0.01085663, 0.01849796, 0.0431132", \
+                    "0.01057462, 0.01819648, 0.04284072", \
+                    "0.01018234, 0.01771184, 0.04238059");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02278418, 0.01582284, -0.00815462", \
-                    "0.02246382, 0.01550243, -0.008467445", \
-                    "0.02207618, 0.01506787, -0.008875465");
+                    values ("0.0222427, 0.01522708, -0.008820146", \
+                    "0.02196632, 0.01495358, -0.009085186", \
+                    "0.02161674, 0.01456625, -0.009439272");
                 }
             }
         }
