@@ -235,7 +235,7 @@ def test_each_junction_of_the_generated_placement_5nm_under_its_pitch_is_caught(
         assert any(p.startswith(f"pitch {kind}: columns {j}|{j + 1}") for p in under), (j, kind, under)
         at = placement_problems(_moved(pl, j, need - pitch))
         assert not [p for p in at if p.startswith("pitch")], (j, kind, at)
-    assert {"step", "break"} <= seen, seen            # the C-element has both kinds
+    assert seen - {"uncontacted"}, seen         # (every kind is planted in hand-made cells below)
 
 
 # hand-made two-column placements of the made-up cells: gate 1 at 480 nm (the x track at
@@ -781,17 +781,18 @@ def test_router_check_catches_a_cut_net(pl):
 
 
 def test_router_check_catches_li1_of_two_nets_too_close(pl):
-    """An li1 node of another net on a track beside a node closer than li.1 + li.3 (two
-    sub-columns across a junction are often that close)."""
-    li_nodes = {u for e in pl.edges for u in e}
-    pair = next(((k, k2, t) for k, k2 in itertools.combinations(sorted(pl.node_x), 2)
-                 for t in TP.tracks
+    """An li1 edge of another net from a free node closer than li.1 + li.3 to an owned li1 node
+    on its track (two sub-columns across a junction are often that close)."""
+    li_nodes = {u for e in pl.edges for u in e} | set(pl.vias)
+    li_nodes |= {(k, TP.n_track if r == "n" else TP.p_track) for (r, k) in pl.contacts}
+    pair = next(((k, k2, t, dt) for k, k2 in itertools.permutations(sorted(pl.node_x), 2)
+                 for t in TP.tracks for dt in (1, -1)
                  if _dist(pl, k, k2) < TP.li_pitch and (k, t) in li_nodes and (k2, t) not in li_nodes
-                 and (k2, t + 1) not in li_nodes and t + 1 in TP.tracks), None)
+                 and t + dt in TP.tracks), None)
     assert pair is not None
-    k, k2, t = pair
+    k, k2, t, dt = pair
     q = copy.deepcopy(pl)
-    q.edges[((k2, t), (k2, t + 1))] = "PLANTED"
+    q.edges[tuple(sorted([(k2, t), (k2, t + dt)]))] = "PLANTED"
     assert any(p.startswith("li1:") for p in routing_problems(q)), routing_problems(q)
 
 
