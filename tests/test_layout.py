@@ -36,7 +36,26 @@ from dicelo.spec import Cell, load_cell
 
 T = SPEC["template"]
 CASES = Path(__file__).resolve().parent / "cases" / "layout"
-GEN = pytest.mark.xdist_group("layout_generator")
+
+
+@pytest.fixture
+def one_core():
+    """The test process on one core while the generator runs in it (the core picked by the
+    xdist worker's number among the usable ones); the affinity is given back afterwards."""
+    import os
+    before = os.sched_getaffinity(0)
+    cores = sorted(before)
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "gw0")
+    core = cores[int(worker[2:] or 0) % len(cores)]
+    os.sched_setaffinity(0, {core})
+    yield core
+    os.sched_setaffinity(0, before)
+
+
+def GEN(f):
+    """A test that runs the generator in the test process: the xdist group
+    "layout_generator", on one core."""
+    return pytest.mark.xdist_group("layout_generator")(pytest.mark.usefixtures("one_core")(f))
 
 
 def case_cell(function: str) -> Cell:
