@@ -473,7 +473,7 @@ def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
     no terminal (diffusion contacts, poly pads, the pin's access mcon)."""
     r_edges, r_m1, r_via = {}, {}, {}
     row_t = {"n": tp.n_track, "p": tp.p_track}
-    nets = sorted(set(pl.own.values()))
+    nets = sorted(set(pl.own.values()) | set(pl.m1_edges.values()) | set(pl.vias.values()))
     for n in nets:
         li_e = [e for e, m_ in pl.edges.items() if m_ == n]
         m1_e = [e for e, m_ in pl.m1_edges.items() if m_ == n]

@@ -36,7 +36,10 @@ NOT_BUILT = [
      "(`FEOL = false` in its text, no command-line switch) and, with it on, is the kit deck that "
      "checks licon.1's maximum side and difftap.2 at 0.36 um under areaid.sc (dicelo.rulecheck "
      "runs a copy with that one line set); tap diffusion belongs on 65/44 (drawn on 65/20 the "
-     "deck flags n/psdm.8)",
+     "deck flags n/psdm.8); the kit's sky130A_mr.drc checks poly.4 as a separation with "
+     "projection, which does not report poly touching diffusion, so a width step drawn at "
+     "0.40 um gate pitch passes it and only Magic flags poly.4 (tests/test_damage.py, the "
+     "poly-to-diffusion patch)",
      "the notes file is read-only here: the findings wait for whoever keeps it"),
     ("liberty", "internal power of input events that leave the output unchanged (input-pin "
      "internal_power)",
