@@ -1,9 +1,13 @@
-"""The layout generator's one solver model: device order and orientation, gate columns and the
-in-cell li1 / met1 routing of one cell, in one CP-SAT model of OR-Tools.
+"""The layout generator's placement model: device order and orientation and the gate columns
+of one cell, in a CP-SAT model of OR-Tools; each placement it gives is routed by the in-cell
+router (dicelo.route, a z3 model) and the first that routes is the cell.
 
-OR-Tools CP-SAT is used (rather than z3, which the first generator used) because its search
-with one worker is deterministic for a fixed seed and model, its limits are counts (conflicts),
-and it proves small layout models infeasible fast enough to give a verdict at one site fewer.
+OR-Tools CP-SAT places (rather than z3, which the first generator used) because its search
+with one worker is deterministic for a fixed seed and model, its limit is a count (conflicts),
+and it proves small placement models infeasible fast enough to give a verdict at one site
+fewer.  Placement and routing are two models: the routing written into this model (flow and
+level connectivity) did not decide c2s_1 within 100 000 conflicts in runs of 2026-12-17; that
+is on the unmet list.
 
 Geometry (dicelo.layout.Template, every value from the rule table):
 - gate columns i = 1..M at x positions X_i (5 nm grid units in the model); the N and P device
@@ -14,21 +18,21 @@ Geometry (dicelo.layout.Template, every value from the rule table):
 - diffusion contacts sit at contact_off from a gate centre: beside gate i, on its left at
   R_{i-1} = X_i - contact_off and on its right at L_i = X_i + contact_off. These sub-columns,
   in the order R_0, L_1, R_1, L_2, ..., L_M (index k = 0 .. 2M-1), are the x positions of the
-  routing grid; the y positions are the template's li1 tracks;
-- each gate column has one poly pad on the low or high gate track, offset by at most
-  pad_offset_max from its line, pad_to_line from the neighbouring lines and pad_to_pad from
-  the neighbouring pads; its li1 is the grid edge R_{i-1} - L_i on its track;
-- each pin sits on its net's poly pad where the pad's li1 crosses one of the kit's li1 x tracks.
+  router's grid; its y positions are the template's li1 tracks;
+- each gate column has one poly pad, offset by at most pad_offset_max from its line, kept
+  pad_to_line from the neighbouring lines, pad_to_pad from the neighbouring pads and
+  pad_edge_min from the cell edges (the router puts it on the low or high gate track; its li1
+  is the grid edge R_{i-1} - L_i there);
+- each pin sits on a poly pad of its net whose li1 crosses one of the kit's li1 x tracks.
 
 Solver variables are named after what they stand for: `a_MN3_4` (device MN3 in column 4),
-`f_MN3` (MN3 drawn drain on the left), `X_4` (column 4's gate centre), `own_li_5_2_Yb` (li1 node
-at sub-column 5, track 2, carries Yb).  Widths are tried from a counting lower bound upwards; at
-each width the model is solved with a conflict budget from the specification: `infeasible`
-means no layout under the model at that width, a spent budget is undecided (a miss at that
-width, never a pass)."""
+`f_MN3` (MN3 drawn drain on the left), `X_4` (column 4's gate centre), `pad_dx_4` (its pad's
+offset), `contact_n_5_Yb` (a contact of Yb at sub-column 5 of the N row).  Widths are tried from
+a counting lower bound upwards; at each width the model is solved with a conflict budget from
+the specification: `INFEASIBLE` means no placement, so no layout, under the model at that width;
+a spent budget is undecided (a miss at that width, never a pass)."""
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass, field
 
 from ortools.sat.python import cp_model
@@ -530,8 +534,7 @@ def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
 
 
 def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
-    g = Grid(ncols=pl.ncols, node_x=pl.node_x, contacts=pl.contacts, gate_net=pl.gate_net,
-             pin_cols={})
+    g = Grid(ncols=pl.ncols, node_x=pl.node_x, contacts=pl.contacts, gate_net=pl.gate_net)
     try:
         rt = route(cell.name, tp, g, (cell.supply, cell.ground), tuple(cell.inputs + cell.outputs),
                    rlimit=lim.route_rlimit, improve_rounds=lim.improve_rounds,

@@ -38,7 +38,6 @@ class Grid:
     node_x: dict[int, int]                   # sub-column -> x (nm)
     contacts: dict[tuple[str, int], str]     # (row, sub-column) -> net
     gate_net: dict[int, str]                 # column -> gate net
-    pin_cols: dict[str, list[int]]           # pin -> columns whose pad crosses an x track
 
 
 def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
@@ -63,9 +62,12 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
 
     def vn(u):
         return f"{u[0]}_{u[1]}"
-    # linear integer arithmetic only (the levels): z3's QF_LIA solver decides
-    # c2s_1's routing about five times faster than its default solver (runs of 2026-12-17)
-    s = z3.SolverFor("QF_LIA", ctx=ctx)
+    # simplify, solve-eqs, then z3's SMT core: about four times faster on c2s_1 than z3's
+    # default solver, and free of clocks: z3's QF_LIA solver, faster still, runs sub-tactics
+    # under time limits (try_for), so that its routing changed with the machine's load (runs of
+    # 2026-12-17; tests/test_determinism.py compares the build's .mag with two more runs)
+    s = z3.Then(z3.Tactic("simplify", ctx=ctx), z3.Tactic("solve-eqs", ctx=ctx),
+                z3.Tactic("smt", ctx=ctx)).solver()
     s.set("random_seed", 1)
     own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
     m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}

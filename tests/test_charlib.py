@@ -377,15 +377,18 @@ def test_plant_cell_rise_alone_swapped(indep, corner):
 # Each other table alone exchanged between A and B. A swap the check does not catch stays
 # here as an expected failure (strict: catching it fails the test, so the row must go) and
 # is a row of the unmet list (dicelo.unmet).
-UNCAUGHT_ALONE_SWAPPED = {"rise_transition"}
+# (table, corner) pairs, from the committed Liberty of the 8-site cell (views run of
+# 2026-12-17 18:22 UTC): A's and B's tables differ by less than the limit there.
+UNCAUGHT_ALONE_SWAPPED = {("rise_transition", "ss"), ("fall_transition", "tt"),
+                          ("fall_transition", "ss")}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("table", [
-    pytest.param(t, marks=pytest.mark.xfail(
+@pytest.mark.parametrize("table,corner", [
+    pytest.param(t, c, marks=pytest.mark.xfail(
         strict=True, reason="listed miss on the unmet list: A and B differ by less than the limit"))
-    if t in UNCAUGHT_ALONE_SWAPPED else t
-    for t in ("cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")])
+    if (t, c) in UNCAUGHT_ALONE_SWAPPED else (t, c)
+    for t in ("cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
+    for c in CORNERS])
 def test_plant_one_table_alone_swapped(indep, corner, table):
     base = base_cell(corner, indep[corner])
     miss = new_misses(load_plant("cell_rise_swapped").apply(copy.deepcopy(base), table=table),
@@ -395,8 +398,9 @@ def test_plant_one_table_alone_swapped(indep, corner, table):
 
 def test_each_uncaught_swap_is_on_the_unmet_list():
     from dicelo.unmet import NOT_BUILT
-    for t in UNCAUGHT_ALONE_SWAPPED:
-        assert any(f"{t} alone swapped" in what for _, what, _ in NOT_BUILT)
+    for t, c in UNCAUGHT_ALONE_SWAPPED:
+        rows = [what for _, what, _ in NOT_BUILT if what.startswith(f"{t} alone swapped (")]
+        assert any(c in row.split("(")[1].split(")")[0].split(", ") for row in rows), (t, c)
 
 
 @pytest.mark.parametrize("corner", CORNERS)

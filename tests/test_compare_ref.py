@@ -289,7 +289,11 @@ def test_figures_step_takes_the_liberty_steps_characterisation_and_the_independe
     ref = compare_ref.summarise({c: _fake(c) for c in CORNERS}, (10.0, "test"), SPEC)
     out = step_compare(cell, SPEC, 5520, ref, char, indep)
     assert out["ours"]["corners"]["ss"]["delay_rise_ns"]["B->Y"] == pytest.approx(0.4)
-    assert out["ratios"]["area"] == pytest.approx(5.52 * 2.72 / 10.0)
+    # the area comes from the committed LEF (its SIZE line), not from the width argument
+    lef = (ROOT / "cells" / cell.function / f"{CELL}.lef").read_text()
+    w, h = map(float, re.search(r"SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", lef).groups())
+    assert out["ratios"]["area"] == pytest.approx(w * h / 10.0)
+    assert round(w * 1000) != 5520          # so that the LEF's width and the argument differ
 
 
 @pytest.mark.parametrize("corner", CORNERS)
