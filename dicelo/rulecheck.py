@@ -1297,12 +1297,10 @@ def npc_past_licon_in_gds(gds: Path, top: str) -> dict[str, int]:
     on each side (NPC_SIDES), in nm.  Raises ToolError unless the cell holds exactly one licon
     and one npc shape, each a box, the npc over the licon."""
     import klayout.db as kdb
-    gds = require_file(Path(gds), "GDS with a poly contact")
-    ly = kdb.Layout()
-    try:
-        ly.read(str(gds))
-    except RuntimeError as e:
-        raise ToolError(f"{gds}: not readable GDS: {e}") from e
+
+    from .xor import read_gds
+    gds = Path(gds)
+    ly = read_gds(gds)
     if not ly.has_cell(top):
         raise ToolError(f"{gds}: no cell {top!r}")
     cell = ly.cell(top)
