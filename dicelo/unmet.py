@@ -44,15 +44,11 @@ NOT_BUILT = [
     ("liberty", "internal power of input events that leave the output unchanged (input-pin "
      "internal_power)",
      "not characterised: both benches measure supply energy over output transitions only"),
-    ("fault", "rise_transition alone swapped (ss) between A and B in a copy of the Liberty",
+    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the Liberty",
      "not caught by the independent check: A's and B's rise_transition tables differ by at most "
-     "0.61 % or 0.51 ps at ss, inside its 1 % / 0.5 ps limit (committed Liberty of the views "
-     "run of 2026-12-17 18:22 UTC; tests/test_charlib.py keeps the case as an expected "
-     "failure)"),
-    ("fault", "fall_transition alone swapped (tt, ss) between A and B in a copy of the Liberty",
-     "not caught by the independent check: A's and B's fall_transition tables differ by at most "
-     "0.68 % at tt and 0.62 % at ss, inside its 1 % limit (same Liberty; tests/test_charlib.py "
-     "keeps both cases as expected failures)"),
+     "0.83 % or 0.49 ps at tt and 0.18 % or 0.27 ps at ss, inside its 1 % / 0.5 ps limit "
+     "(committed Liberty of the views run of 2026-12-17 18:43 UTC; tests/test_charlib.py keeps "
+     "both cases as expected failures)"),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "
      "(z3); the routing written into the CP-SAT placement model (flow and level connectivity, "

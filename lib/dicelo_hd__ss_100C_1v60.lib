@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 7e3ad0450a59c951, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 1cb830bd169ec558, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -70,7 +70,7 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.2537911;
+            value : 0.253791;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004220971;
-            rise_capacitance : 0.004267436;
-            fall_capacitance : 0.004174505;
+            capacitance : 0.003896004;
+            rise_capacitance : 0.003894129;
+            fall_capacitance : 0.003897879;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003520329;
-            rise_capacitance : 0.003578539;
-            fall_capacitance : 0.003462118;
+            capacitance : 0.00357704;
+            rise_capacitance : 0.003628788;
+            fall_capacitance : 0.003525292;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1912815, 0.2542219, 0.4314845", \
-                    "0.2064844, 0.2694097, 0.4470291", \
-                    "0.2633113, 0.3256742, 0.5038682");
+                    values ("0.1843795, 0.2476385, 0.4254573", \
+                    "0.1999411, 0.2631645, 0.441261", \
+                    "0.2570991, 0.3197547, 0.4982887");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.284871, 0.3421738, 0.4679998", \
-                    "0.2941323, 0.3514132, 0.4772248", \
-                    "0.3402383, 0.3972172, 0.5232505");
+                    values ("0.2755478, 0.3340497, 0.460511", \
+                    "0.285606, 0.3440899, 0.4705271", \
+                    "0.332612, 0.3908066, 0.5174372");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0838228, 0.1534262, 0.3994559", \
-                    "0.08370643, 0.1532825, 0.3993042", \
-                    "0.08443095, 0.1536391, 0.3990716");
+                    values ("0.08140322, 0.1512951, 0.3975231", \
+                    "0.08128663, 0.1511386, 0.3973596", \
+                    "0.08197474, 0.1514861, 0.3971425");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08221211, 0.1244128, 0.2404722", \
-                    "0.08207993, 0.1242343, 0.2402105", \
-                    "0.08224423, 0.1244732, 0.2401445");
+                    values ("0.08132497, 0.1235788, 0.2387931", \
+                    "0.08121588, 0.1234098, 0.2385519", \
+                    "0.08134976, 0.1236425, 0.2385164");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.009513689, 0.01551445, 0.03476323", \
-                    "0.009409826, 0.01541778, 0.0347243", \
-                    "0.00892901, 0.01486204, 0.03426309");
+                    values ("0.009579976, 0.01561699, 0.03494416", \
+                    "0.00951155, 0.01555446, 0.03493127", \
+                    "0.009083943, 0.01505031, 0.03450346");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01903045, 0.01347589, -0.005686026", \
-                    "0.01871082, 0.01316665, -0.005977976", \
-                    "0.0182089, 0.01262496, -0.006468374");
+                    values ("0.0179866, 0.01245699, -0.006634477", \
+                    "0.01771203, 0.01219294, -0.006883452", \
+                    "0.01727311, 0.0117158, -0.007318033");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1832659, 0.2461612, 0.4245392", \
-                    "0.1986601, 0.261455, 0.4397644", \
-                    "0.2479887, 0.3105588, 0.4891158");
+                    values ("0.1817732, 0.2450567, 0.4237182", \
+                    "0.1970904, 0.260265, 0.4388502", \
+                    "0.2462687, 0.3091764, 0.4879715");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2716367, 0.3287616, 0.4550819", \
-                    "0.286408, 0.3435716, 0.4698932", \
-                    "0.3306481, 0.3877021, 0.5141459");
+                    values ("0.2700943, 0.327598, 0.453894", \
+                    "0.2844714, 0.342008, 0.4683071", \
+                    "0.3282967, 0.3856956, 0.5121036");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08334122, 0.1531398, 0.3992686", \
-                    "0.08319442, 0.1529288, 0.3989713", \
-                    "0.08395511, 0.1533205, 0.3989327");
+                    values ("0.08128914, 0.1511638, 0.3973839", \
+                    "0.08113966, 0.1509518, 0.3970873", \
+                    "0.0818859, 0.1513492, 0.39705");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08169847, 0.1237777, 0.2396067", \
-                    "0.08166674, 0.1237191, 0.2395171", \
-                    "0.08177729, 0.1238673, 0.2395538");
+                    values ("0.07941149, 0.1216284, 0.2374383", \
+                    "0.07938385, 0.1215735, 0.2373544", \
+                    "0.07947049, 0.1217381, 0.2373967");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.008883834, 0.01489676, 0.03429778", \
-                    "0.00870215, 0.0147159, 0.03413516", \
-                    "0.008425775, 0.0143958, 0.03384936");
+                    values ("0.009133425, 0.01518131, 0.03462408", \
+                    "0.008942007, 0.01499013, 0.03445019", \
+                    "0.00864463, 0.01464328, 0.03413278");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01772228, 0.01219958, -0.006783572", \
-                    "0.017597, 0.01207991, -0.006897611", \
-                    "0.01736129, 0.01182406, -0.007136704");
+                    values ("0.01715138, 0.01165435, -0.007298506", \
+                    "0.01700363, 0.01151127, -0.007436078", \
+                    "0.0167413, 0.01122502, -0.007708475");
                 }
             }
         }

@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.liberty from ngspice runs of dicelo.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 7e3ad0450a59c951, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 1cb830bd169ec558, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -47,14 +47,14 @@ library ("dicelo_hd__tt_025C_1v80") {
     cell ("dicelo_hd__c2s_1") {
         area : 10.0096;
         cell_footprint : "dicelo_c2s";
-        cell_leakage_power : 0.1481483;
+        cell_leakage_power : 0.1481482;
         leakage_power () {
             when : "!A&!B&!Y";
             value : 0.1846491;
         }
         leakage_power () {
             when : "!A&B&!Y";
-            value : 0.1848161;
+            value : 0.1848159;
         }
         leakage_power () {
             when : "!A&B&Y";
@@ -70,7 +70,7 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         leakage_power () {
             when : "A&B&Y";
-            value : 0.01441823;
+            value : 0.0144182;
         }
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -94,17 +94,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004300943;
-            rise_capacitance : 0.004350989;
-            fall_capacitance : 0.004250896;
+            capacitance : 0.003973572;
+            rise_capacitance : 0.003973341;
+            fall_capacitance : 0.003973803;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003595945;
-            rise_capacitance : 0.00366069;
-            fall_capacitance : 0.003531199;
+            capacitance : 0.003652146;
+            rise_capacitance : 0.00370999;
+            fall_capacitance : 0.003594302;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -122,30 +122,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.122668, 0.1670913, 0.2975735", \
-                    "0.1365453, 0.1807801, 0.3115495", \
-                    "0.1832892, 0.2276972, 0.3588642");
+                    values ("0.1183866, 0.1630583, 0.2939504", \
+                    "0.1324805, 0.1769529, 0.3080634", \
+                    "0.179083, 0.2237305, 0.3551099");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.189789, 0.2286348, 0.313427", \
-                    "0.1971622, 0.2359059, 0.3206611", \
-                    "0.2455027, 0.2840543, 0.3690838");
+                    values ("0.1832389, 0.2229201, 0.3082036", \
+                    "0.1914641, 0.2310537, 0.3162997", \
+                    "0.2404124, 0.2798147, 0.3653074");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05711905, 0.1102321, 0.2976127", \
-                    "0.05703003, 0.1101192, 0.2974712", \
-                    "0.06082898, 0.1117408, 0.2975183");
+                    values ("0.05559009, 0.1087279, 0.2961564", \
+                    "0.05548831, 0.1086222, 0.2960064", \
+                    "0.05916761, 0.1102644, 0.2960675");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05531777, 0.08412109, 0.159589", \
-                    "0.05520943, 0.08398005, 0.1593663", \
-                    "0.05559638, 0.08440389, 0.1594356");
+                    values ("0.05450819, 0.08364485, 0.1585442", \
+                    "0.05441147, 0.08352653, 0.1583478", \
+                    "0.05476542, 0.08394029, 0.1584374");
                 }
             }
             internal_power () {
@@ -153,16 +153,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01171719, 0.01934659, 0.04378032", \
-                    "0.01149317, 0.01909805, 0.04362049", \
-                    "0.01069841, 0.01818423, 0.04280358");
+                    values ("0.0118115, 0.01948708, 0.04401573", \
+                    "0.01163183, 0.01928111, 0.0438853", \
+                    "0.01093889, 0.01845561, 0.04312736");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02396184, 0.01690412, -0.007371723", \
-                    "0.02320695, 0.01614982, -0.008102831", \
-                    "0.02258419, 0.01546295, -0.008691336");
+                    values ("0.02266136, 0.01563451, -0.008551691", \
+                    "0.02199627, 0.01497189, -0.009193842", \
+                    "0.02145696, 0.01436787, -0.009716756");
                 }
             }
             timing () {
@@ -172,30 +172,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.118059, 0.1624644, 0.2937044", \
-                    "0.1308447, 0.1751082, 0.3063517", \
-                    "0.1694014, 0.2141363, 0.3455749");
+                    values ("0.1169991, 0.1616579, 0.2931117", \
+                    "0.1297363, 0.1742466, 0.3056921", \
+                    "0.1680842, 0.213085, 0.3446836");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.18009, 0.2187346, 0.3037601", \
-                    "0.1924876, 0.2311532, 0.3162085", \
-                    "0.2355815, 0.2741922, 0.3594146");
+                    values ("0.1791509, 0.2179856, 0.3029538", \
+                    "0.1911626, 0.2300049, 0.3150033", \
+                    "0.2340188, 0.2727817, 0.3579391");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05693241, 0.1100839, 0.2974978", \
-                    "0.05688903, 0.1100021, 0.2973287", \
-                    "0.06001045, 0.1116193, 0.2974923");
+                    values ("0.05550928, 0.1086314, 0.2960588", \
+                    "0.05546162, 0.1085492, 0.2958894", \
+                    "0.05867478, 0.110215, 0.296056");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05494007, 0.08357788, 0.1588789", \
-                    "0.05493702, 0.08357024, 0.1588569", \
-                    "0.05526081, 0.08388775, 0.1589734");
+                    values ("0.05329913, 0.08207342, 0.157384", \
+                    "0.05329326, 0.08207198, 0.1573671", \
+                    "0.05360126, 0.08239972, 0.1574947");
                 }
             }
             internal_power () {
@@ -203,16 +203,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01085663, 0.01849796, 0.0431132", \
-                    "0.01057462, 0.01819648, 0.04284072", \
-                    "0.01018234, 0.01771184, 0.04238059");
+                    values ("0.01117495, 0.01886028, 0.04352646", \
+                    "0.01087598, 0.01854012, 0.04323295", \
+                    "0.01046229, 0.01802158, 0.04272967");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0222427, 0.01522708, -0.008820146", \
-                    "0.02196632, 0.01495358, -0.009085186", \
-                    "0.02161674, 0.01456625, -0.009439272");
+                    values ("0.021509, 0.01452496, -0.009485122", \
+                    "0.02119354, 0.01420982, -0.009792584", \
+                    "0.02081596, 0.01378739, -0.01018651");
                 }
             }
         }

@@ -378,9 +378,8 @@ def test_plant_cell_rise_alone_swapped(indep, corner):
 # here as an expected failure (strict: catching it fails the test, so the row must go) and
 # is a row of the unmet list (dicelo.unmet).
 # (table, corner) pairs, from the committed Liberty of the 8-site cell (views run of
-# 2026-12-17 18:22 UTC): A's and B's tables differ by less than the limit there.
-UNCAUGHT_ALONE_SWAPPED = {("rise_transition", "ss"), ("fall_transition", "tt"),
-                          ("fall_transition", "ss")}
+# 2026-12-17 18:43 UTC): A's and B's tables differ by less than the limit there.
+UNCAUGHT_ALONE_SWAPPED = {("rise_transition", "tt"), ("rise_transition", "ss")}
 
 
 @pytest.mark.parametrize("table,corner", [

@@ -88,8 +88,8 @@ module dicelo_hd__c2s_1 (
     buf buf0 (Y, state_pg);
 
     specify
-        (A +=> Y) = (0.1808, 0.2359);  // rise, fall
-        (B +=> Y) = (0.1751, 0.2312);  // rise, fall
+        (A +=> Y) = (0.1770, 0.2311);  // rise, fall
+        (B +=> Y) = (0.1742, 0.2300);  // rise, fall
     endspecify
 endmodule
 `endcelldefine
