@@ -23,12 +23,12 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 728 s on 8 cores (commit 87145f6, run
-of 2026-12-17 15:40 UTC) and 849 s on 2 cores (commit 4df644e, whose code is that of 87145f6,
-run under `taskset -c 0,1` at 15:55 UTC; reports/dicelo_hd__c2s_1.md is its report): 1419
-tests passed in each, with 2 expected failures that are rows of the unmet list; the layout
-step alone was 366 s and 380 s of those. `.ci/run` stops a run past the specification's
-`[ci] time_limit_min`.
+CI (`.ci/run` on a clean clone with an empty HOME): see the end of this section for the run
+of the present code. `.ci/run` stops a run past the specification's `[ci] time_limit_min`.
+
+Layout figures of dicelo_hd__c2s_1 (`make bench` at commit 0f02824, 2026-12-17 18:55 UTC, one
+core; `reports/bench.md`): 8 sites (3.68 x 2.72 um, the width of sky130_fd_sc_hd__maj3_1),
+`unsat` at 7 sites under the placement model, place + route + draw in 14.0 s (limit 30 s).
 
 ## What a build does
 
