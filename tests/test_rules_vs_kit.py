@@ -571,36 +571,39 @@ def test_planted_table_values_are_caught(tmp_path):
         assert v[k] == {"inside_ok": True, "past_ok": True}, k
 
 
+def _table_copy_one_step_under(tmp_path, key: str, must_fail: list[str]) -> dict:
+    """Run the patterns `must_fail` and met1_area on a COPY of the table with `key` one grid
+    step under its value: each of `must_fail` must fail inside, met1_area (untouched) must
+    pass in the same run.  Returns the copy."""
+    table = copy.deepcopy(TABLE)
+    table[key]["value"] -= rc.GRID
+    names = must_fail + ["met1_area"]
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, table, SPEC,
+                                               [BY_NAME[n] for n in names]))
+    for n in must_fail:
+        assert v[n]["inside_ok"] is False, n
+    assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
+    return table
+
+
 def test_planted_table_value_reaches_the_template(tmp_path):
     """A COPY of the table with licon_gate_spacing 5 nm below the kit's licon.11a (a deliberate
     test bug): the Template built from the copy puts pitch_contacted two grid steps under what
     the kit allows, and its patterns, licon_gate_spacing's, and pitch_uncontacted's (whose
     run-end contacts sit Template.contact_off from their gates: a clean pattern) must fail
     inside; met1_area, untouched by the copy, passes in the same run."""
-    table = copy.deepcopy(TABLE)
-    table["licon_gate_spacing"]["value"] -= rc.GRID
-    names = ["licon_gate_spacing", "pitch_contacted.n", "pitch_contacted.p",
-             "pitch_uncontacted.n", "met1_area"]
-    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, table, SPEC,
-                                               [BY_NAME[n] for n in names]))
-    for n in names[:4]:
-        assert v[n]["inside_ok"] is False, n
-    assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
+    _table_copy_one_step_under(tmp_path, "licon_gate_spacing",
+                               ["licon_gate_spacing", "pitch_contacted.n", "pitch_contacted.p",
+                                "pitch_uncontacted.n"])
 
 
 def test_planted_npc_spacing_reaches_the_patterns(tmp_path):
     """A COPY of the table with npc_spacing 5 nm below the kit's npc.2 (a deliberate test bug):
     the npc_spacing pattern and both pad_edge_min patterns (the Template's pad_edge_min follows
     the copy) must fail inside; met1_area, untouched, passes in the same run."""
-    table = copy.deepcopy(TABLE)
-    table["npc_spacing"]["value"] -= rc.GRID
-    names = ["npc_spacing", "pad_edge_min.left", "pad_edge_min.right", "met1_area"]
+    table = _table_copy_one_step_under(tmp_path, "npc_spacing",
+                                       ["npc_spacing", "pad_edge_min.left", "pad_edge_min.right"])
     assert BY_NAME["pad_edge_min.left"].value(table) == TEMPLATE.pad_edge_min - rc.GRID
-    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, table, SPEC,
-                                               [BY_NAME[n] for n in names]))
-    for n in names[:3]:
-        assert v[n]["inside_ok"] is False, n
-    assert v["met1_area"] == {"inside_ok": True, "past_ok": True}
 
 
 def test_planted_kit_neighbour_without_npc_is_not_caught(tmp_path):
