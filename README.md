@@ -120,7 +120,9 @@ maj3, the sign-off verdicts, each step's wall time, and the run that made it) an
   router stays a z3 model: the same routing written as one CP-SAT model with the placement
   (flow and level connectivity, runs of 2026-12-17) did not decide c2s_1 within 100 000
   conflicts, while z3 routes a fixed placement in seconds; placement and routing are therefore
-  two models, which is on the unmet list.
+  two models, which is on the unmet list. The router runs z3's simplify, solve-eqs and SMT core
+  as one tactic: z3's QF_LIA solver is faster but runs sub-tactics under time limits, and its
+  routing of c2s_1 changed with the machine's load (runs of 2026-12-17).
 - The flow's `make lvs` fails as installed; the block is signed off with Magic and netgen.
 - The in-cell routing uses met1 (with mcon) where li1 cannot cross the band of poly pads; that
   met1 is an obstruction in the LEF.
