@@ -198,8 +198,11 @@ def run_layout(cell_name: str, out_dir: Path, spec: dict, core: int | None = Non
     timeout = spec["bench"]["child_timeout_s"]
     for f in (f"{cell_name}.mag", SUMMARY_JSON, CHILD_JSON):      # nothing from an earlier run
         (out_dir / f).unlink(missing_ok=True)
+    allowed = sorted(os.sched_getaffinity(0))
     if core is None:
-        core = min(os.sched_getaffinity(0))
+        core = allowed[0]
+    if core not in allowed:     # the child could widen its own affinity past a `taskset`
+        raise ToolError(f"core {core} is not among the cores this process may use {allowed}")
     spec_file = out_dir / "spec.json"
     spec_file.write_text(json.dumps(spec, indent=1))
     cmd = child_command(cell_name, out_dir, core, spec_file)

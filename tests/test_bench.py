@@ -171,11 +171,15 @@ def test_without_a_time_out_in_the_spec_the_bench_fails(tmp_path):
         bench.run_layout(C2S, tmp_path, spec)
 
 
-def test_a_core_outside_the_affinity_set_fails(tmp_path):
+@pytest.mark.parametrize("where", ["next", "beyond the machine"])
+def test_a_core_outside_the_affinity_set_fails(tmp_path, where):
+    """Under `taskset` the next core exists but is not this process's; neither may host the
+    benchmark."""
     import os
-    core = max(os.sched_getaffinity(0)) + 1
-    with pytest.raises(ToolError, match="exit code"):
+    core = max(os.sched_getaffinity(0)) + (1 if where == "next" else 4096)
+    with pytest.raises(ToolError, match="not among the cores"):
         bench.run_layout(C2S, tmp_path, SPEC, core=core)
+    assert not (tmp_path / f"{C2S}.mag").exists()
 
 
 # ------------------------------------------------------------------------------ the run
