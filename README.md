@@ -23,8 +23,11 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME): see the end of this section for the run
-of the present code. `.ci/run` stops a run past the specification's `[ci] time_limit_min`.
+CI (`.ci/run` on a clean clone with an empty HOME) took 744 s on 2 cores (commit 32530c8, run
+of 2026-12-17 19:18 UTC under `taskset -c 0,1`; reports/dicelo_hd__c2s_1.md is its report):
+1600 tests passed, with 2 expected failures that are rows of the unmet list; its layout step
+took 24.2 s. The 8-core clean-clone run of 1de6b1f took 404 s (layout step 13.7 s).
+`.ci/run` stops a run past the specification's `[ci] time_limit_min`.
 
 Layout figures of dicelo_hd__c2s_1 (`make bench` at commit 0f02824, 2026-12-17 18:55 UTC, one
 core; `reports/bench.md`): 8 sites (3.68 x 2.72 um, the width of sky130_fd_sc_hd__maj3_1),
