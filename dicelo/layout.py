@@ -203,11 +203,6 @@ class Template:
         """Centre to centre along x of two mcon pads of different nets (m1.2 between them)."""
         return 2 * self.m1_via_pad[0] + self.rules.met1_spacing
 
-    @property
-    def close_pair(self) -> int:
-        """Two li1 or met1 nodes closer than this along a track are one net and joined."""
-        return max(self.li_pitch, self.m1_via_clear)
-
     def _clears_rails(self, half_h: int) -> list[int]:
         lo = self.rail_w // 2 + self.rules.met1_spacing
         return [k for k in self.tracks

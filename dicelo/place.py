@@ -38,7 +38,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .layout import LayoutError, Template
-from .route import Grid, route
+from .route import Costs, Grid, route
 from .spec import Cell, Device
 
 
@@ -408,7 +408,7 @@ class Model:
                 m.Add(xt <= X[i] + co).OnlyEnforceIf(pa[i])
 
         # -- objective: the sum over signal nets of the span of columns their devices occupy
-        #    (a wire-length estimate), then the cell's last gate centre (room for the router)
+        #    (a wire-length estimate)
         pos = {d.name: sum(i * a[(d.name, i)] for i in cols) for d in cell.devices}
         spans = []
         for n in self.sig:
@@ -477,7 +477,7 @@ def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
     no terminal (diffusion contacts, poly pads, the pin's access mcon)."""
     r_edges, r_m1, r_via = {}, {}, {}
     row_t = {"n": tp.n_track, "p": tp.p_track}
-    nets = sorted(set(pl.own.values()) | set(pl.m1_edges.values()) | set(pl.vias.values()))
+    nets = sorted(set(pl.edges.values()) | set(pl.m1_edges.values()) | set(pl.vias.values()))
     for n in nets:
         li_e = [e for e, m_ in pl.edges.items() if m_ == n]
         m1_e = [e for e, m_ in pl.m1_edges.items() if m_ == n]
@@ -530,7 +530,8 @@ def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
         if n in nets:
             own[(k, row_t[r])] = n
     pl.edges, pl.m1_edges, pl.vias, pl.own = r_edges, r_m1, r_via, own
-    pl.length = len(r_edges) + 3 * len(r_m1) + 2 * len(r_via)
+    c = Costs()
+    pl.length = len(r_edges) * c.li + len(r_m1) * c.m1 + len(r_via) * c.via
 
 
 def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
@@ -543,9 +544,6 @@ def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
         return False
     pl.gate_track = rt["gate_track"]
     pl.edges, pl.m1_edges, pl.vias, pl.pin_vias = rt["edges"], rt["m1_edges"], rt["vias"], rt["pin_vias"]
-    pl.own = {}
-    for e, n in pl.edges.items():
-        pl.own[e[0]] = pl.own[e[1]] = n
     _prune(pl, cell, tp)
     return True
 

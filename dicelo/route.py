@@ -26,6 +26,7 @@ from .layout import LayoutError, Template
 
 @dataclass
 class Costs:
+    """Weights of the wire cost a routing is reported with (dicelo.place._prune)."""
     li: int = 1
     m1: int = 3
     via: int = 2
@@ -41,7 +42,7 @@ class Grid:
 
 
 def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
-          rlimit: int, improve_rounds: int, improve_rlimit: int, costs: Costs = Costs()) -> dict:
+          rlimit: int, improve_rounds: int, improve_rlimit: int) -> dict:
     ctx = z3.Context()
     B = lambda name: z3.Bool(name, ctx)          # noqa: E731
     I = lambda name: z3.Int(name, ctx)           # noqa: E731

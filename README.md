@@ -119,7 +119,8 @@ maj3, the sign-off verdicts, each step's wall time, and the run that made it) an
 
 - ortools (CP-SAT), z3-solver, numpy, scipy, pytest and the klayout module come from PyPI into
   `.venv`. CP-SAT places: with one worker and a fixed seed its search repeats, its limit is a
-  count of conflicts, and it proves a width infeasible in well under a second for c2s_1. The
+  count of conflicts, and it proves c2s_1 infeasible at 6 and 7 sites within 1810 conflicts
+  in all (report of the 2-core CI run of 32530c8). The
   router stays a z3 model: the same routing written as one CP-SAT model with the placement
   (flow and level connectivity, runs of 2026-12-17) did not decide c2s_1 within 100 000
   conflicts, while z3 routes a fixed placement in seconds; placement and routing are therefore
