@@ -161,6 +161,65 @@ def block_lines(block: dict | None) -> list[str]:
     return lines
 
 
+EDGE_KEYS = {"delay": ("delay_rise_ns", "delay_fall_ns"), "energy": ("energy_rise_fj", "energy_fall_fj")}
+
+
+def _worst_edge(c: dict, kind: str) -> float | None:
+    """The worst edge of one corner's figures: the greatest of the rise and fall worst arcs
+    (`kind` "delay" or "energy"); None when the corner has neither."""
+    vals = [worst_arc(c[k])[0] for k in EDGE_KEYS[kind] if c.get(k)]
+    if not vals:
+        return None
+    from .compare_ref import greatest
+    return greatest([(v, "") for v in vals])[0]
+
+
+def library_report(results: dict, spec: dict) -> str:
+    """One table of every cell of the run beside the kit's reference cell: area, worst-edge
+    delay and switching energy (the worse of the rise and fall worst arcs) and mean leakage at
+    each corner.  A cell without a comparison in this run has a row that says so."""
+    ref_name = spec["library"]["reference_cell"]
+    corners = list(spec["corners"])
+    head = (["cell", "sites", "area (um2)"] + [f"worst delay {c} (ns)" for c in corners]
+            + [f"worst energy {c} (fJ)" for c in corners]
+            + [f"leakage {c} (nW, mean)" for c in corners])
+    lines = ["# dicelo_hd beside " + ref_name, "", f"Made by the build run {results['run']}.", "",
+             f"Each cell and {ref_name} (output X fed back to input C) on the same benches: input "
+             "slew and load at the middle of the Liberty axes, from Magic extractions with "
+             "parasitic C. Worst edge: the greater of the worst rise and worst fall over the "
+             "cell's arcs that exist. Per-cell reports: reports/<cell>.md.", "",
+             "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+
+    def row(name: str, sites, f: dict) -> str:
+        cells = [name, str(sites) if sites is not None else "-", _fmt(f.get("area_um2"), 3)]
+        for kind in ("delay", "energy"):
+            for c in corners:
+                cc = f.get("corners", {}).get(c)
+                cells.append(_fmt(_worst_edge(cc, kind) if cc else None, 4))
+        for c in corners:
+            cc = f.get("corners", {}).get(c)
+            cells.append(_fmt(cc["leakage_nw"]["mean"] if cc else None, 4))
+        return "| " + " | ".join(cells) + " |"
+
+    ref = None
+    for name, res in results["cells"].items():
+        cmp = res.get("compare")
+        sites = (res.get("layout") or {}).get("sites")
+        if not cmp:
+            lines.append(f"| {name} | {sites if sites is not None else '-'} | no comparison in this "
+                         "run |" + " |" * (len(head) - 3))
+            continue
+        ref = cmp["reference"]
+        lines.append(row(name, sites, cmp["ours"]))
+    if ref is not None:
+        t = spec["template"]
+        site_area = t["row_height_nm"] * t["site_nm"] / 1e6          # um2 of one site
+        lines.append(row(ref_name, round(ref["area_um2"] / site_area), ref))
+    else:
+        lines.append(f"| {ref_name} | - | no figures in this run |" + " |" * (len(head) - 3))
+    return "\n".join(lines) + "\n"
+
+
 def write_reports(results: dict, spec: dict) -> None:
     paths.BUILD.mkdir(exist_ok=True)
     (paths.BUILD / "report.json").write_text(json.dumps(results, indent=1, default=str))
@@ -171,3 +230,7 @@ def write_reports(results: dict, spec: dict) -> None:
         (paths.BUILD / f"report_{name}.md").write_text(text)
         (out / f"{name}.md").write_text(text)
         print(text)
+    text = library_report(results, spec)
+    (paths.BUILD / "report_library.md").write_text(text)
+    (out / "library.md").write_text(text)
+    print(text)

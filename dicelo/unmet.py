@@ -2,14 +2,20 @@
 mission not built yet.  CI prints it; it is empty only when all are built and pass."""
 from __future__ import annotations
 
+# The mission's cells that the library defines: each is a row until the cell is under cells/ and
+# every step of the build for it passed, its comparison with the kit's cell included.
+MISSION_CELLS = [
+    ("dicelo_hd__c2s_1", "C2, Sutherland form (ratioless, feedback devices N3 to N5)"),
+    ("dicelo_hd__c2w_1", "C2, Martin form (weak-feedback keeper)"),
+    ("dicelo_hd__c2v_1", "C2, Van Berkel form (symmetric three-transistor feedback stacks)"),
+    ("dicelo_hd__c2bp_1", "asymmetric C2, plus-input sense (B acts on the rising edge only)"),
+    ("dicelo_hd__c2r_1", "C2 with active-low reset"),
+]
+
 # Mission items not built yet, each with why it is on the list.  An item leaves this list
 # only with the code, the gate and the tests that build and check it.
 NOT_BUILT = [
-    ("cell", "C2, Martin form (weak-feedback keeper)", "not built"),
-    ("cell", "C2, Van Berkel form (symmetric three-transistor feedback stacks)", "not built"),
-    ("cell", "asymmetric C2, plus-input sense", "not built"),
     ("cell", "asymmetric C2, minus-input sense", "not built"),
-    ("cell", "C2 with active-low reset", "not built"),
     ("cell", "C3", "not built"),
     ("drive", "x2 drives of every cell", "not built"),
     ("drive", "x4 drives of every cell", "not built"),
@@ -17,7 +23,7 @@ NOT_BUILT = [
     ("cell", "dual-rail weak-conditioned half-buffer (WCHB) of two C-elements", "not built"),
     ("cell", "OR2-based completion detector", "not built"),
     ("block", "four-stage dual-rail pipeline block with its handshake simulation", "not built"),
-    ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in c2s.toml"),
+    ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in each cell's definition (cells/<function>/<function>.toml)"),
     ("loop", "Monte Carlo hold and overwrite yield", "not built"),
     ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
@@ -60,6 +66,26 @@ NOT_BUILT = [
 ]
 
 
+def cell_rows(results: dict | None, names: list[str]) -> list[str]:
+    """A row for each of MISSION_CELLS not in the library (`names`) or without a pass of every
+    step of its own in `results`, its comparison with the kit's cell included."""
+    rows = []
+    for name, what in MISSION_CELLS:
+        if name not in names:
+            rows.append(f"[cell] {what}: not built ({name} is not under cells/)")
+            continue
+        res = (results or {}).get("cells", {}).get(name)
+        steps = [r for r in (results or {}).get("steps", []) if r["step"].startswith(f"{name}:")]
+        missed = [r["step"][len(name) + 2:] for r in steps if not r["ok"]]
+        if res is None or not steps:
+            rows.append(f"[cell] {what}: {name} is not in this run's results")
+        elif missed or not res.get("compare"):
+            rows.append(f"[cell] {what}: {name} does not pass every gate in this run"
+                        + (f" (missed: {', '.join(missed)})" if missed else
+                           " (no comparison with the kit's cell)"))
+    return rows
+
+
 def unmet(results: dict | None, spec: dict) -> list[str]:
     from .report import worst_arc
     rows = [f"[{kind}] {what}: {why}" for kind, what, why in NOT_BUILT]
@@ -68,6 +94,13 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
         rows += [f"[rules] not tested against the kit: {r}" for r in untested_rules()]
     except Exception as e:       # the list cannot be shortened by a failure to read it
         rows.append(f"[rules] untested rules could not be listed: {e}")
+    try:
+        from .spec import all_cells
+        names = [c.name for c in all_cells(spec)]
+    except Exception as e:       # the list cannot be shortened by a failure to read the cells
+        names = []
+        rows.append(f"[build] the library's cells could not be listed: {e}")
+    rows += cell_rows(results, names)
     if results is None:
         rows.append("[build] no build results: every gate is unmet")
         return rows
@@ -75,12 +108,6 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
         if not r["ok"]:
             rows.append(f"[gate] {r['step']}: missed ({(r['detail'] or '').splitlines()[0][:200] if r['detail'] else ''})")
     ref = spec["library"]["reference_cell"]
-    try:
-        from .spec import all_cells
-        names = [c.name for c in all_cells(spec)]
-    except Exception as e:       # the list cannot be shortened by a failure to read the cells
-        names = []
-        rows.append(f"[build] the library's cells could not be listed: {e}")
     for name in names:
         if name not in results.get("cells", {}):
             rows.append(f"[layout] {name}: not in this run's results")

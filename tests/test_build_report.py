@@ -379,3 +379,81 @@ def test_report_gives_solver_counts_by_width():
     lay = _lay()
     lay["stats"]["widths"] = {"7": "INFEASIBLE", "8": "FEASIBLE"}
     assert "solves 3, widths (7: INFEASIBLE, 8: FEASIBLE)" in _report(lay)
+
+
+# ------------------------------------------------------------------ the library's table
+def _corner(rise, fall, e_rise=1.0, e_fall=1.0, leak=0.1):
+    return {"delay_rise_ns": {"A->Y": rise}, "delay_fall_ns": {"A->Y": fall},
+            "energy_rise_fj": {"A->Y": e_rise}, "energy_fall_fj": {"A->Y": e_fall},
+            "leakage_nw": {"mean": leak}}
+
+
+@pytest.mark.parametrize("rise,fall", [(0.10, 0.30), (0.30, 0.10)])
+def test_library_table_gives_the_worse_edge_in_either_order(rise, fall):
+    from dicelo.report import _worst_edge
+    assert _worst_edge(_corner(rise, fall), "delay") == 0.30
+
+
+@pytest.mark.parametrize("e_rise,e_fall", [(5.0, 7.0), (7.0, 5.0)])
+def test_library_table_gives_the_worse_energy_edge_in_either_order(e_rise, e_fall):
+    from dicelo.report import _worst_edge
+    assert _worst_edge(_corner(0.1, 0.1, e_rise, e_fall), "energy") == 7.0
+
+
+def test_library_table_has_a_fall_only_cell_and_every_cell_of_the_run():
+    """A cell with one edge only (no fall arc at all) still gets its worst edge; a cell
+    without a comparison in the run has a row that says so; the kit's cell closes the table."""
+    from dicelo.report import library_report
+    spec = load_spec()
+    corners = list(spec["corners"])
+    one_edge = {c: {**_corner(0.2, 0.0), "delay_fall_ns": {}, "energy_fall_fj": {}} for c in corners}
+    ref = {"area_um2": 10.01, "corners": {c: _corner(0.38, 0.2) for c in corners}}
+    res = {"run": "planted run", "steps": [], "cells": {
+        "x_1": {"layout": {"sites": 7}, "compare": {"ours": {"area_um2": 8.7, "corners": one_edge},
+                                                     "reference": ref}},
+        "y_1": {}}}
+    text = library_report(res, spec)
+    assert "planted run" in text
+    row = next(ln for ln in text.splitlines() if ln.startswith("| x_1 "))
+    assert row.split(" | ")[3] == "0.2000"
+    assert any(ln.startswith("| y_1 ") and "no comparison" in ln for ln in text.splitlines())
+    last = text.strip().splitlines()[-1]
+    assert last.startswith(f"| {spec['library']['reference_cell']} | 8 | 10.010 | 0.3800")
+
+
+# ------------------------------------------------------------------ the mission's cells
+def _cell_results(name, ok=True, compare=True):
+    return {"steps": [{"step": f"{name}: layout (place, route, draw)", "ok": True},
+                      {"step": f"{name}: extraction and LVS", "ok": ok},
+                      {"step": "Liberty (tt, ss) from extraction", "ok": True}],
+            "cells": {name: {"compare": {"ratios": {}}} if compare else {}}}
+
+
+def test_a_mission_cell_that_passes_every_gate_gives_no_cell_row():
+    from dicelo.unmet import MISSION_CELLS, cell_rows
+    name, what = MISSION_CELLS[1]
+    assert not [r for r in cell_rows(_cell_results(name), [name]) if what in r]
+
+
+@pytest.mark.parametrize("ok,compare,word", [(False, True, "missed: extraction and LVS"),
+                                             (True, False, "no comparison")])
+def test_a_mission_cell_missing_one_gate_or_its_comparison_stays_listed(ok, compare, word):
+    from dicelo.unmet import MISSION_CELLS, cell_rows
+    name, what = MISSION_CELLS[1]
+    rows = [r for r in cell_rows(_cell_results(name, ok, compare), [name]) if what in r]
+    assert len(rows) == 1 and word in rows[0]
+
+
+def test_a_mission_cell_not_defined_or_not_in_the_run_stays_listed():
+    from dicelo.unmet import MISSION_CELLS, cell_rows
+    name, what = MISSION_CELLS[1]
+    assert any(what in r and "not built" in r for r in cell_rows(_cell_results(name), []))
+    assert any(what in r and "not in this run" in r for r in cell_rows({"steps": [], "cells": {}}, [name]))
+    assert any(what in r for r in cell_rows(None, [name]))
+
+
+def test_every_cell_of_the_library_is_a_mission_cell():
+    """A cell under cells/ that the unmet list does not know would never be listed as unbuilt."""
+    from dicelo.spec import all_cells
+    from dicelo.unmet import MISSION_CELLS
+    assert {c.name for c in all_cells(load_spec())} <= {n for n, _ in MISSION_CELLS}
