@@ -105,9 +105,50 @@ class Template:
 
     # -- horizontal plan: gate columns at positions X_i (nm, on the 5 nm grid), at the pitch the
     #    rules give for what lies between two neighbouring gates ------------------------------
+    #    The pitches below are those of gate_l gates.  A column whose longest device is longer
+    #    (column_l) moves everything beside its gate line out by half the excess, on each side
+    #    (half_excess): each pitch between two columns grows by the half excess of both, the
+    #    contact offset, run end and edge distance of a column by its own, the distance of a
+    #    neighbour's pad to its line by its own.
     @property
     def grid(self) -> int:          # manufacturing grid of the drawing (Magic magscale 1 2)
         return 5
+
+    def half_excess(self, l: int) -> int:
+        """Half of how much a gate of length `l` (nm) is longer than gate_l: how far each edge
+        of its line lies beyond a gate_l line's.  A gate shorter than gate_l, or one whose
+        edges would fall off the grid about its centre, is refused."""
+        ex = l - self.gate_l
+        if ex < 0:
+            raise LayoutError(f"gate length {l} nm is below the template's {self.gate_l} nm")
+        if ex % (2 * self.grid):
+            raise LayoutError(f"gate length {l} nm: its edges fall off the {self.grid} nm grid "
+                              f"about a gate centre on it (l - {self.gate_l} is no multiple of "
+                              f"{2 * self.grid} nm)")
+        return ex // 2
+
+    def contact_off_at(self, l: int) -> int:
+        """contact_off beside a column whose longest gate is `l` long."""
+        return self.contact_off + self.half_excess(l)
+
+    def end_ext_at(self, l: int) -> int:
+        """end_ext of a column whose longest gate is `l` long."""
+        return self.end_ext + self.half_excess(l)
+
+    def edge_gate_at(self, l: int) -> int:
+        """edge_gate of a column whose longest gate is `l` long."""
+        return self.edge_gate + self.half_excess(l)
+
+    def pitch_at(self, kind: str, la: int, lb: int) -> int:
+        """The pitch `kind` (pitch_uncontacted, pitch_contacted, pitch_step, pitch_break)
+        between two columns whose longest gates are `la` and `lb` long."""
+        if kind not in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "pitch_break"):
+            raise LayoutError(f"no pitch {kind!r}")
+        return getattr(self, kind) + self.half_excess(la) + self.half_excess(lb)
+
+    def pad_to_line_at(self, l: int) -> int:
+        """pad_to_line to the line of a column whose longest gate is `l` long."""
+        return self.pad_to_line + self.half_excess(l)
 
     @property
     def pitch_uncontacted(self) -> int:

@@ -8,7 +8,7 @@ from collections import defaultdict
 from pathlib import Path
 
 from .layout import LayoutError, Template
-from .place import Placement
+from .place import Placement, column_l
 from .spec import Cell
 
 Rect = tuple[int, int, int, int]        # x1, y1, x2, y2 in nm
@@ -90,13 +90,14 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
     W = pl.width
     H = tp.height
     dr = Drawing(cell.name, W, H)
-    half_l = tp.gate_l // 2
     lic = r.licon_size // 2
     li_w = r.li_width // 2
     cy = contact_y(tp)
     X = pl.x
     rows = {"n": [d for d in cell.devices if d.is_n], "p": [d for d in cell.devices if not d.is_n]}
     at = {(("n" if d.is_n else "p"), pl.col[d.name]): d for d in cell.devices}
+    col_l = column_l(cell, pl.col, tp)      # each column's longest gate (refuses a length the
+                                            # template cannot draw)
 
     # ---- wells
     dr.add("nwell", -tp.nwell_overhang, tp.nwell_bottom, W + tp.nwell_overhang, H + tp.nwell_overhang)
@@ -117,8 +118,7 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
         if d.w < r.gate_width_min:
             raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
                               f"({r['gate_width_min'].rule})")
-        if d.l != tp.gate_l:
-            raise LayoutError(f"{cell.name}: {d.name} l={d.l} nm; the template draws {tp.gate_l} nm")
+        half_l = d.l // 2                   # each gate at its own length
         if row == "n":
             if d.type not in NMOS_LAYER:
                 raise LayoutError(f"{cell.name}: no layer for {d.type}")
@@ -136,22 +136,23 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
 
     # ---- source/drain diffusion: shared between abutting devices (with a width step where
     #      their widths differ: the wider part reaches poly.7 past the wider gate), or a run end
-    #      of end_ext past the gate
+    #      of end_ext past the gate (end_ext of the column's longest gate)
     diff_layer = {"n": "ndiff", "p": "pdiff"}
     for row, devs in rows.items():
         for d in devs:
             i = pl.col[d.name]
+            half_l = d.l // 2
             e = at.get((row, i + 1))
             y1, y2 = yspan(row, d.w)
             shared_r = e is not None and pl.right_net(d) == pl.left_net(e)
             left = at.get((row, i - 1))
             shared_l = left is not None and pl.right_net(left) == pl.left_net(d)
             if not shared_l:
-                dr.add(diff_layer[row], X[i] - tp.end_ext, y1, X[i] - half_l, y2)
+                dr.add(diff_layer[row], X[i] - tp.end_ext_at(col_l[i]), y1, X[i] - half_l, y2)
             if not shared_r:
-                dr.add(diff_layer[row], X[i] + half_l, y1, X[i] + tp.end_ext, y2)
+                dr.add(diff_layer[row], X[i] + half_l, y1, X[i] + tp.end_ext_at(col_l[i]), y2)
                 continue
-            x1, x2 = X[i] + half_l, X[i + 1] - half_l
+            x1, x2 = X[i] + half_l, X[i + 1] - e.l // 2
             ya1, ya2 = yspan(row, min(d.w, e.w))
             dr.add(diff_layer[row], x1, ya1, x2, ya2)
             if d.w != e.w:
@@ -178,27 +179,47 @@ def draw(cell: Cell, tp: Template, pl: Placement) -> Drawing:
         else:
             dr.add("locali", cx - li_w, tp.track_y(tp.p_track) - li_w, cx + li_w, y)
 
-    # ---- poly gates and poly contact pads
+    # ---- poly gates and poly contact pads.  A column's line: each device's gate with poly.8
+    #      of poly at its own length below and above it, joined (and led to the pad) by poly
+    #      as long as the column's shortest gate; runs of equal width are one rectangle
     pw, ph = tp.poly_pad_w // 2, tp.poly_pad_h // 2
     for i, k in sorted(pl.gate_track.items()):
         gx, ty, s = X[i], tp.track_y(k), pl.pad_dx[i]
         nd, pd = at.get(("n", i)), at.get(("p", i))
         pad = (gx + s - pw, ty - ph, gx + s + pw, ty + ph)
         dr.add("poly", *pad)
+        here = [d for d in (nd, pd) if d]
+        join_l = min(d.l for d in here)
         bottom = tp.n_base - r.poly_endcap if nd else pad[1]
         top = tp.p_top + r.poly_endcap if pd else pad[3]
-        cuts = []
-        if nd:
-            cuts.append(yspan("n", nd.w))
-        if pd:
-            cuts.append(yspan("p", pd.w))
+        cuts, caps = [], []
+        for d, row in ((nd, "n"), (pd, "p")):
+            if d:
+                c1, c2 = yspan(row, d.w)
+                cuts.append((c1, c2))
+                caps += [(c1 - r.poly_endcap, c1, d.l), (c2, c2 + r.poly_endcap, d.l)]
+        pieces = []                         # (y1, y2, length) from bottom to top, gates left out
         y = bottom
         for (c1, c2) in sorted(cuts):
             if c1 > y:
-                dr.add("poly", gx - half_l, y, gx + half_l, c1)
+                pieces.append((y, c1))
             y = c2
         if top > y:
-            dr.add("poly", gx - half_l, y, gx + half_l, top)
+            pieces.append((y, top))
+        segs = []
+        for (y1, y2) in pieces:
+            cuts_y = sorted({y1, y2} | {v for c in caps for v in c[:2] if y1 < v < y2})
+            for a, b in zip(cuts_y, cuts_y[1:]):
+                ls = [c[2] for c in caps if c[0] <= a and b <= c[1]]
+                segs.append([a, b, max(ls) if ls else join_l])
+        merged: list[list[int]] = []
+        for seg in segs:
+            if merged and merged[-1][1] == seg[0] and merged[-1][2] == seg[2]:
+                merged[-1][1] = seg[1]
+            else:
+                merged.append(list(seg))
+        for (y1, y2, ln) in merged:
+            dr.add("poly", gx - ln // 2, y1, gx + ln // 2, y2)
         dr.add("polycont", gx + s - lic, ty - lic, gx + s + lic, ty + lic)
         dr.add("locali", gx + s - lic - r.li_enclose_licon_one_dir, ty - li_w,
                gx + s + lic + r.li_enclose_licon_one_dir, ty + li_w)

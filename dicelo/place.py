@@ -14,7 +14,12 @@ Geometry (dicelo.layout.Template, every value from the rule table):
   in a column share the gate line; the pitch X_{i+1} - X_i is at least what lies between the
   two gates asks for, in each row: pitch_uncontacted (a shared node without a contact),
   pitch_contacted, pitch_step (a shared node where the diffusion height changes), pitch_break
-  (two run ends and the diffusion spacing);
+  (two run ends and the diffusion spacing); each of these, the contact offsets, the edge
+  distance and a neighbour's pad-to-line distance grow by half of how much a column's longest
+  gate is longer than the template's gate_l (Template.half_excess; `half_excess_<i>`), so that
+  devices of mixed gate lengths place; an N and a P device of unequal lengths may share a
+  column (dicelo.magwrite draws each gate at its own length, joined by poly as long as the
+  shorter);
 - diffusion contacts sit at contact_off from a gate centre: beside gate i, on its left at
   R_{i-1} = X_i - contact_off and on its right at L_i = X_i + contact_off. These sub-columns,
   in the order R_0, L_1, R_1, L_2, ..., L_M (index k = 0 .. 2M-1), are the x positions of the
@@ -155,10 +160,41 @@ def series_nets(cell: Cell) -> set[str]:
 
 
 def lower_bound_sites(cell: Cell, tp: Template) -> int:
-    """Counting bound: the longer row's devices at the smallest pitch between two run ends."""
-    m = max(sum(1 for d in cell.devices if d.is_n), sum(1 for d in cell.devices if not d.is_n))
-    need = 2 * tp.edge_gate + (m - 1) * tp.pitch_uncontacted
+    """Counting bound: the longer row's devices at the smallest pitch between two run ends,
+    each device's column at least as long as its gate (both sides of a longer gate's line
+    move out by its half excess)."""
+    need = 0
+    hx = half_excesses(cell, tp)
+    for is_n in (True, False):
+        row = [d for d in cell.devices if d.is_n == is_n]
+        if row:
+            need = max(need, 2 * tp.edge_gate + (len(row) - 1) * tp.pitch_uncontacted
+                       + 2 * sum(hx[d.name] for d in row))
     return max(1, -(-need // tp.site))
+
+
+def half_excesses(cell: Cell, tp: Template) -> dict[str, int]:
+    """Device -> Template.half_excess of its gate length (nm); a length the template cannot
+    draw raises LayoutError naming the cell and the device."""
+    out = {}
+    for d in cell.devices:
+        try:
+            out[d.name] = tp.half_excess(d.l)
+        except LayoutError as e:
+            raise LayoutError(f"{cell.name}: {d.name} l={d.l} nm: {e}") from None
+    return out
+
+
+def column_l(cell: Cell, col: dict[str, int], tp: Template) -> dict[int, int]:
+    """Column -> the length of its longest gate (the template's gate_l for a column of
+    gate_l devices); every pitch, contact offset and edge distance of the column follows it
+    (Template.half_excess)."""
+    half_excesses(cell, tp)
+    out: dict[int, int] = {}
+    for d in cell.devices:
+        if d.name in col:
+            out[col[d.name]] = max(out.get(col[d.name], tp.gate_l), d.l)
+    return out
 
 
 def _maxeq(m: cp_model.CpModel, v, lits) -> None:
@@ -350,19 +386,35 @@ class Model:
                 _maxeq(m, anyc, lits)
                 m.AddMultiplicationEquality(v, [anyc, shared[(r, j)]])
 
+        # -- mixed gate lengths: h_i, half of how much column i's longest gate is longer than
+        #    the template's gate_l (grid units; Template.half_excess), widens every pitch beside
+        #    column i, its contact offsets, edge distance and its neighbours' pad-to-line
+        #    distance.  An N and a P device of unequal lengths may share a column: magwrite
+        #    draws each gate at its own length, joined by poly as wide as the shorter one.  With
+        #    every gate gate_l long, h_i is the constant 0 and the model is the one of a single
+        #    gate length.
+        hx = {n: U(v) for n, v in half_excesses(cell, tp).items()}
+        if any(hx.values()):
+            h = self.h = {i: m.NewIntVar(0, max(hx.values()), f"half_excess_{i}") for i in cols}
+            for i in cols:
+                m.AddMaxEquality(h[i], [hx[d.name] * a[(d.name, i)] for d in cell.devices])
+        else:
+            h = self.h = {i: 0 for i in cols}
+
         # -- gate centres X_i (grid units) and pitches from the rules
         X = self.X = {i: m.NewIntVar(0, W, f"X_{i}") for i in cols}
-        m.Add(X[1] >= U(tp.edge_gate))
+        m.Add(X[1] >= U(tp.edge_gate) + h[1])
         for i in cols:
-            m.Add(X[i] + U(tp.edge_gate) <= W).OnlyEnforceIf(used[i])
+            m.Add(X[i] + U(tp.edge_gate) + h[i] <= W).OnlyEnforceIf(used[i])
         for j in J:
             nxt = used[j + 1]
+            hh = h[j] + h[j + 1]
             m.Add(X[j + 1] == X[j]).OnlyEnforceIf(nxt.Not())          # unused columns collapse
-            m.Add(X[j + 1] - X[j] >= U(tp.pitch_uncontacted)).OnlyEnforceIf(nxt)
+            m.Add(X[j + 1] - X[j] >= U(tp.pitch_uncontacted) + hh).OnlyEnforceIf(nxt)
             for r in self.rows:
-                m.Add(X[j + 1] - X[j] >= U(tp.pitch_contacted)).OnlyEnforceIf(shared_ct[(r, j)])
-                m.Add(X[j + 1] - X[j] >= U(tp.pitch_step)).OnlyEnforceIf(step[(r, j)])
-                m.Add(X[j + 1] - X[j] >= U(tp.pitch_break)).OnlyEnforceIf(brk[(r, j)])
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_contacted) + hh).OnlyEnforceIf(shared_ct[(r, j)])
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_step) + hh).OnlyEnforceIf(step[(r, j)])
+                m.Add(X[j + 1] - X[j] >= U(tp.pitch_break) + hh).OnlyEnforceIf(brk[(r, j)])
         # -- a row's runs on both sides of empty columns keep the break pitch
         for r in self.rows:
             for i in cols:
@@ -374,7 +426,7 @@ class Model:
                                  [occ[(r, q)].Not() for q in range(i + 1, k2)]).OnlyEnforceIf(gap)
                     m.AddBoolOr([occ[(r, i)].Not(), occ[(r, k2)].Not(), gap] +
                                 [occ[(r, q)] for q in range(i + 1, k2)])
-                    m.Add(X[k2] - X[i] >= U(tp.pitch_break)).OnlyEnforceIf(gap)
+                    m.Add(X[k2] - X[i] >= U(tp.pitch_break) + h[i] + h[k2]).OnlyEnforceIf(gap)
 
         # -- poly pads: offset within pad_offset_max of the line, clear of neighbouring lines
         #    and pads
@@ -382,8 +434,8 @@ class Model:
                        for i in cols}
         for j in J:
             nxt = used[j + 1]
-            m.Add(X[j + 1] - (X[j] + s_[j]) >= U(tp.pad_to_line)).OnlyEnforceIf(nxt)
-            m.Add((X[j + 1] + s_[j + 1]) - X[j] >= U(tp.pad_to_line)).OnlyEnforceIf(nxt)
+            m.Add(X[j + 1] - (X[j] + s_[j]) >= U(tp.pad_to_line) + h[j + 1]).OnlyEnforceIf(nxt)
+            m.Add((X[j + 1] + s_[j + 1]) - X[j] >= U(tp.pad_to_line) + h[j]).OnlyEnforceIf(nxt)
             m.Add((X[j + 1] + s_[j + 1]) - (X[j] + s_[j]) >= U(tp.pad_to_pad)).OnlyEnforceIf(nxt)
         # -- pads keep pad_edge_min from both cell edges (npc.2 to a neighbour's npc)
         m.Add(X[1] + s_[1] >= U(tp.pad_edge_min))
@@ -404,8 +456,8 @@ class Model:
             xt = U(tp.x_track(0)) + U(tp.site) * t_
             for i in cols:
                 m.AddImplication(pa[i], gnet[(i, p)])
-                m.Add(xt >= X[i] - co).OnlyEnforceIf(pa[i])
-                m.Add(xt <= X[i] + co).OnlyEnforceIf(pa[i])
+                m.Add(xt >= X[i] - co - h[i]).OnlyEnforceIf(pa[i])
+                m.Add(xt <= X[i] + co + h[i]).OnlyEnforceIf(pa[i])
 
         # -- objective: the sum over signal nets of the span of columns their devices occupy
         #    (a wire-length estimate)
@@ -456,7 +508,9 @@ class Model:
         for (i, n), v in self.gnet.items():
             if i in x and val(v):
                 gate_net[i] = n
-        node_x = {k: (x[k // 2 + 1] - tp.contact_off if k % 2 == 0 else x[(k + 1) // 2] + tp.contact_off)
+        cl = column_l(cell, col, tp)
+        node_x = {k: (x[k // 2 + 1] - tp.contact_off_at(cl[k // 2 + 1]) if k % 2 == 0
+                      else x[(k + 1) // 2] + tp.contact_off_at(cl[(k + 1) // 2]))
                   for k in range(2 * ncols)}
         contacts = {}
         for (r, k, n), v in self.cont.items():
