@@ -5,13 +5,20 @@ From the start state (every input 0, Y = [funcsim] initial_y) every state reacha
 flipping one input at a time is found, and a walk of input vectors is built that takes every
 such single-input transition (edge) from every reachable state at least once. For the
 C-element that is the six states 000, 010, 100, 111, 011, 101 (A B Y) and their twelve edges,
-which include both hold states (A != B with Y = 0 and with Y = 1).
+which include both hold states (A != B with Y = 0 and with Y = 1). walk_problems replays the
+walk's vectors through next_state and lists any transition, state or hold state it misses;
+build_stimulus refuses a walk with any. Walks of the library's cells (build_stimulus on the
+committed definitions): dicelo_hd__c2s_1, c2w_1 and c2v_1 6 states, 12 edges, 19 steps,
+4 hold instances; c2bp_1 (A & (B | Y)) 5 states, 10 edges, 15 steps, 2 hold instances
+(A = 1, B = 0); c2r_1 (three inputs) 10 states, 30 edges, 44 steps, 4 hold instances: RESET_B
+falls in each of the six states with RESET_B = 1 and rises in each of the four with
+RESET_B = 0, so reset is asserted and released in every input state of A and B.
 
 ngspice (one session per corner, one thread, dicelo.ngspice.simulate): instance X1 gets the
 walk, one vector per [funcsim] step_period_ns, inputs ramped with the spec's slew, Y loaded
 with [funcsim] load_pf. In the same deck, one more instance per hold state (inputs tied to
-the rails, output started at the held value with .nodeset) must keep its output through the
-DC operating point that starts the transient and to the end. Every input, Y and hold output
+the rails, output forced to the held value by .ic while the operating point that starts the
+transient is computed, then released) must keep its output to the end. Every input, Y and hold output
 is sampled sample_before_end_ns before each step ends: above high_frac * VDD is 1, below
 low_frac * VDD is 0, anything between is an error.
 
@@ -19,8 +26,10 @@ The hold instances are there because a walk of 2 ns steps need not see a state t
 only by charge: a floating inner node can keep its charge for a whole step. At DC such a node
 is set by leakage. tests/test_funcsim.py applies tests/cases/funcsim/no_mn5.patch (the feedback
 device MN5 removed) to a copy of the schematic and the gate must fail it through its hold
-instances. No test here removes MP5 (the mirror damage); whether the gate would catch it is
-not known. Missing devices are LVS's to find.
+instances; so it must on copies of c2w without its keeper's pull-down MN4 and of c2bp without
+MN3, and on a copy of c2r without its reset pull-up MP7 through the walk's samples. No test
+here removes c2s's MP5 (the mirror damage); whether the gate would catch it is not known.
+Missing devices are LVS's to find.
 
 Icarus (iverilog -g2012 -gspecify, vvp): the model gets the same vectors, sampled at the
 same times, once without and once with `USE_POWER_PINS`; each must equal next_state at every
@@ -216,18 +225,23 @@ class Machine:
             y = y2
 
 
-def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
-    """A walk that takes every single-input transition from every reachable state."""
-    spec = spec or load_spec()
-    m = Machine(cell)
-    n = len(m.inputs)
-    start_in = (0,) * n
+def start_state(m: Machine, spec: dict) -> tuple:
+    """(0, ..., 0, initial_y): every input 0 and Y = [funcsim] initial_y, which must be stable."""
+    start_in = (0,) * len(m.inputs)
     y0 = int(spec["funcsim"]["initial_y"])
     if y0 not in (0, 1):
         raise ExprError(f"[funcsim] initial_y must be 0 or 1, got {y0}")
     if m.settle(start_in, y0) != y0:
         raise ExprError(f"start state inputs {start_in} Y={y0} is not stable under next_state")
-    start = start_in + (y0,)
+    return start_in + (y0,)
+
+
+def reachable(m: Machine, start: tuple) -> tuple[list[tuple], list[tuple], dict, list[tuple]]:
+    """Breadth first from `start` over single-input flips (Y settled by next_state after each):
+    (states, edges, graph, holds). states: every reachable stable state (inputs..., y) in a
+    fixed order; edges: every (state, input name); graph: edge -> the state it leads to;
+    holds: the reachable states whose input vector also keeps the other Y (next_state holds)."""
+    n = len(m.inputs)
 
     def succ(state, k):
         ins = list(state[:n])
@@ -235,7 +249,6 @@ def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
         ins = tuple(ins)
         return ins + (m.settle(ins, state[n]),)
 
-    # reachable states, breadth first, in a fixed order
     states, edges, graph = [start], [], {}
     q = deque([start])
     while q:
@@ -248,9 +261,22 @@ def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
                 states.append(t)
                 q.append(t)
     holds = [s for s in states if m.f(s[:n], 1 - s[n]) == 1 - s[n]]
+    return states, edges, graph, holds
+
+
+def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
+    """A walk that takes every single-input transition from every reachable state (for a
+    cell with a reset input that includes the reset asserted and released in every input
+    state), and the hold states for the bench's hold instances. The walk is checked by
+    walk_problems before it is returned."""
+    spec = spec or load_spec()
+    m = Machine(cell)
+    n = len(m.inputs)
+    start = start_state(m, spec)
+    states, edges, graph, holds = reachable(m, start)
 
     # greedy walk: take an uncovered edge from here, else the shortest path to one
-    steps = [Step(start_in, y0, None)]
+    steps = [Step(start[:n], start[n], None)]
     todo = set(edges)
     cur = start
     while todo:
@@ -262,10 +288,47 @@ def build_stimulus(cell: Cell, spec: dict | None = None) -> Stimulus:
             todo.discard(edge)
             steps.append(Step(cur[:n], cur[n], edge))
     stim = Stimulus(m.inputs, m.output, steps, states, edges, holds)
-    missing = set(edges) - stim.covered()
-    if missing:
-        raise ExprError(f"stimulus misses transitions {sorted(missing)}")
+    bad = walk_problems(stim, cell, spec)
+    if bad:
+        raise ExprError("stimulus: " + "; ".join(bad))
     return stim
+
+
+def walk_problems(stim: Stimulus, cell: Cell, spec: dict | None = None) -> list[str]:
+    """What the walk misses, found by replaying its input vectors through next_state from the
+    start state (the steps' own `edge` and `expected` labels are not trusted): a first step
+    off the start state, a step that flips other than exactly one input, an expected Y that is
+    not next_state's, a single-input transition of a reachable state that no step takes, and
+    hold instances other than the reachable hold states (each once). Empty when the walk is
+    complete."""
+    spec = spec or load_spec()
+    m = Machine(cell)
+    n = len(m.inputs)
+    if list(stim.inputs) != m.inputs or stim.output != m.output:
+        return [f"walk over {stim.inputs} -> {stim.output}, cell has {m.inputs} -> {m.output}"]
+    start = start_state(m, spec)
+    _, edges, _, holds = reachable(m, start)
+    out = []
+    if not stim.steps or tuple(stim.steps[0].inputs) + (stim.steps[0].expected,) != start:
+        return [f"the walk does not start at {state_name(stim, start)}"]
+    cur, taken = start, set()
+    for j, step in enumerate(stim.steps[1:], 1):
+        ins = tuple(step.inputs)
+        flips = [k for k in range(n) if ins[k] != cur[k]]
+        if len(flips) != 1:
+            out.append(f"step {j} flips {[m.inputs[k] for k in flips]} (one input per step)")
+        y = m.settle(ins, cur[n])
+        if step.expected != y:
+            out.append(f"step {j}: expected {m.output}={step.expected}, next_state gives {y}")
+        if len(flips) == 1:
+            taken.add((cur, m.inputs[flips[0]]))
+        cur = ins + (y,)
+    missing = [e for e in edges if e not in taken]
+    out += [f"no step takes {e[1]} from {state_name(stim, e[0])}" for e in missing]
+    if sorted(stim.holds) != sorted(holds) or len(set(stim.holds)) != len(stim.holds):
+        out.append(f"hold instances {[state_name(stim, h) for h in stim.holds]}, "
+                   f"hold states {[state_name(stim, h) for h in holds]}")
+    return out
 
 
 def _path_to_uncovered(cur, inputs, graph, todo):
@@ -354,10 +417,11 @@ def spice_deck(netlist: Path, cell: Cell, stim: Stimulus, corner: str, spec: dic
 
     * X1: the walk. One PWL source per input, the load on Y.
     * XH<k>: one instance per hold state (an input vector under which both Y values are
-      stable), inputs tied to the rails, its output HY<k> started at the held value by
-      .nodeset and loaded like Y. Its output must stay at the held value through the DC
-      operating point that starts the transient and to the end: a state kept only by charge
-      on an inner node is then decided by leakage.
+      stable), inputs tied to the rails, its output HY<k> forced to the held value by .ic
+      while the operating point that starts the transient is computed (the cell's inner
+      nodes settle to what the cell makes of that output) and released when the transient
+      starts, loaded like Y. Its output must stay at the held value to the end: a state kept
+      only by charge on an inner node is decided by leakage in that operating point.
     The control block writes the inputs, Y and every HY<k> with wrdata to <name>.data."""
     fs = spec["funcsim"]
     vdd = float(spec["corners"][corner]["vdd"])
@@ -384,7 +448,7 @@ def spice_deck(netlist: Path, cell: Cell, stim: Stimulus, corner: str, spec: dic
     conn = [tie.get(p.upper(), p.upper()) for p in ports]
     lines += [f"X1 {' '.join(conn)} {cell.name}",
               f"CLOAD {stim.output.upper()} 0 {fs['load_pf']}p"]
-    nodeset = []
+    held = []
     for k, st in enumerate(stim.holds):
         level = {nm.upper(): ("VPWR_T" if v else "0") for nm, v in zip(stim.inputs, st)}
         level[stim.output.upper()] = hold_node(k)
@@ -392,9 +456,14 @@ def spice_deck(netlist: Path, cell: Cell, stim: Stimulus, corner: str, spec: dic
         lines += [f"* hold state {state_name(stim, st)}",
                   f"XH{k} {' '.join(hconn)} {cell.name}",
                   f"CH{k} {hold_node(k)} 0 {fs['load_pf']}p"]
-        nodeset.append(f"v({hold_node(k)})={st[-1] * vdd:.6g}")
-    if nodeset:
-        lines.append(".nodeset " + " ".join(nodeset))
+        held.append(f"v({hold_node(k)})={st[-1] * vdd:.6g}")
+    if held:
+        # .ic without `uic` on the tran line: ngspice forces these nodes to the given values
+        # while it computes the operating point that starts the transient, and releases them
+        # when the transient starts. (.nodeset, a first guess only, did not start a cell whose
+        # state is kept by a weak keeper in its state: the operating point of the Martin form
+        # dicelo_hd__c2w_1 went to Y = 1 from HY = 0 at tt, schematic run of 2026-12-17.)
+        lines.append(".ic " + " ".join(held))
     lines += [".control",
               f"tran {fs['max_step_ps']}p {n * T:.6g}n 0 {fs['max_step_ps']}p",
               f"wrdata {name}.data " + " ".join(spice_vectors(stim)),

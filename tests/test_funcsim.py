@@ -1,14 +1,18 @@
 """Functional simulation gate (dicelo/funcsim.py).
 
-Most tests run the real gate (real Icarus runs of a model generated from
-tests/cases/funcsim/arcs_tt.lib) with dicelo.ngspice.simulate replaced by a stand-in that
-writes an ideal wrdata file, optionally with planted values, and reads it with the real
-dicelo.ngspice.read_wrdata. The tests named test_ngspice_* run ngspice on the hand-written
-schematic and on damaged copies of it (tests/cases/funcsim/*.patch)."""
+Most tests run the real gate (real Icarus runs of a model) with dicelo.ngspice.simulate
+replaced by a stand-in that writes an ideal wrdata file, optionally with planted values, and
+reads it with the real dicelo.ngspice.read_wrdata. The model is, for dicelo_hd__c2s_1, the
+product's writer on the hand-written Liberty fragment tests/cases/funcsim/arcs_tt.lib, and for
+every cell of the library (dicelo.spec.all_cells) a behavioural test model written here from
+the test's own evaluation of next_state (`reference_model`). The tests named test_ngspice_*
+run ngspice on each cell's hand-written schematic with its committed model, and on damaged
+copies of schematics (tests/cases/funcsim/*.patch)."""
 from __future__ import annotations
 
 import copy
 import dataclasses
+import itertools
 import json
 import os
 import re
@@ -19,7 +23,7 @@ import numpy as np
 import pytest
 
 from dicelo import ROOT, funcsim, ngspice
-from dicelo.spec import load_cell, load_spec
+from dicelo.spec import all_cells, load_cell, load_spec
 from dicelo.tools import ToolError
 from dicelo.verilog_model import write_model
 
@@ -28,6 +32,8 @@ from _layout_fixtures import apply_patch
 CASES = ROOT / "tests" / "cases" / "funcsim"
 SPEC = load_spec()
 CELL = load_cell("c2s", 1, SPEC)
+CELLS = all_cells(SPEC)
+CELL_IDS = [c.name for c in CELLS]
 CORNERS = ["tt", "ss"]
 
 
@@ -37,6 +43,92 @@ def model(tmp_path_factory) -> Path:
     model is checked in tests/test_verilog_model.py)."""
     d = tmp_path_factory.mktemp("model")
     return write_model(CELL, SPEC, CASES / "arcs_tt.lib", d / f"{CELL.name}.v")
+
+
+# --------------------------------------------------------------------------------------------
+# The test's own next_state and a behavioural model from it (independent of dicelo.funcsim's
+# parser and of dicelo.verilog_model)
+
+class Bit(int):
+    """0 or 1 under Verilog's ~ & ^ | (Python gives these operators Verilog's precedence)."""
+
+    def __invert__(self):
+        return Bit(1 - self)
+
+    def __and__(self, o):
+        return Bit(int(self) & int(o))
+
+    def __or__(self, o):
+        return Bit(int(self) | int(o))
+
+    def __xor__(self, o):
+        return Bit(int(self) ^ int(o))
+
+
+def next_y(cell, ins: tuple, y: int) -> int:
+    expr = cell.next_state.replace("&&", "&").replace("||", "|").replace("!", "~")
+    env = {n: Bit(v) for n, v in zip(cell.inputs + cell.outputs, tuple(ins) + (y,))}
+    return int(eval(expr, {"__builtins__": {}}, env))
+
+
+def settle(cell, ins: tuple, y: int) -> int:
+    for _ in range(4):
+        y2 = next_y(cell, ins, y)
+        if y2 == y:
+            return y
+        y = y2
+    raise AssertionError(f"{cell.name}: no stable Y at {ins}")
+
+
+def reference_graph(cell):
+    """Reachable stable states from every input 0, Y = initial_y, and their single-input
+    edges, by the test's own evaluation."""
+    n = len(cell.inputs)
+    start = (0,) * n + (SPEC["funcsim"]["initial_y"],)
+    states, edges, todo = {start}, set(), [start]
+    while todo:
+        s = todo.pop()
+        for k in range(n):
+            ins = tuple(v ^ (i == k) for i, v in enumerate(s[:n]))
+            t = ins + (settle(cell, ins, s[n]),)
+            edges.add((s, cell.inputs[k]))
+            if t not in states:
+                states.add(t)
+                todo.append(t)
+    return start, states, edges
+
+
+def reference_model(cell, out: Path, flip: tuple | None = None) -> Path:
+    """A behavioural model of `cell` for the tests: Y takes next_state's value (the test's
+    evaluation) whenever an input changes; ports and USE_POWER_PINS as the cell's views.
+    With `flip` = (inputs, y) the row of that input vector and held Y gives the other value:
+    a deliberate test bug, said so in the file's first line."""
+    ins, y = cell.inputs, cell.outputs[0]
+    power = [cell.supply, cell.ground, cell.nwell, cell.pwell]
+    lines = ["// DELIBERATE TEST BUG: one row of next_state flipped (tests/test_funcsim.py)"
+             if flip else "// Test model written by tests/test_funcsim.py from the cell's next_state",
+             "`timescale 1ns / 1ps",
+             f"module {cell.name} ({', '.join(p for p in cell.ports if p not in power)}",
+             "`ifdef USE_POWER_PINS", "    , " + ", ".join(power), "`endif", ");",
+             f"    input {', '.join(ins)};", f"    output {y};", f"    reg {y};",
+             "`ifdef USE_POWER_PINS", f"    input {', '.join(power)};", "`endif",
+             f"    initial {y} = 1'b{SPEC['funcsim']['initial_y']};",
+             f"    always @({' or '.join(ins)})",
+             f"        case ({{{', '.join(ins + [y])}}})"]
+    for vals in itertools.product((0, 1), repeat=len(ins) + 1):
+        nxt = next_y(cell, vals[:-1], vals[-1])
+        if flip is not None and vals == tuple(flip[0]) + (flip[1],):
+            nxt = 1 - nxt
+        lines.append(f"            {len(vals)}'b{''.join(map(str, vals))}: {y} = 1'b{nxt};")
+    lines += [f"            default: {y} = 1'bx;", "        endcase", "endmodule", ""]
+    out.write_text("\n".join(lines))
+    return out
+
+
+@pytest.fixture(scope="module")
+def test_models(tmp_path_factory) -> dict[str, Path]:
+    d = tmp_path_factory.mktemp("test_models")
+    return {c.name: reference_model(c, d / f"{c.name}.v") for c in CELLS}
 
 
 # --------------------------------------------------------------------------------------------
@@ -77,6 +169,62 @@ def test_stimulus_follows_next_state_expression():
     assert set(stim.states) == {(0, 0, 0), (1, 0, 0), (0, 1, 0), (1, 1, 1)}
     assert stim.holds == []
     assert all(s.expected == (s.inputs[0] & s.inputs[1]) for s in stim.steps)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
+def test_walk_takes_every_edge_of_every_cell(cell):
+    """Every single-input transition from every reachable stable state (for the reset cell:
+    RESET_B asserted and released in every input state), both Y of every hold input vector,
+    replayed with the test's own next_state."""
+    stim = funcsim.build_stimulus(cell, SPEC)
+    start, states, edges = reference_graph(cell)
+    n = len(cell.inputs)
+    assert set(stim.states) == states
+    cur, taken = start, set()
+    assert stim.steps[0].inputs + (stim.steps[0].expected,) == start
+    for step in stim.steps[1:]:
+        flips = [k for k in range(n) if step.inputs[k] != cur[k]]
+        assert len(flips) == 1
+        y = settle(cell, step.inputs, cur[n])
+        assert step.expected == y
+        taken.add((cur, cell.inputs[flips[0]]))
+        cur = step.inputs + (y,)
+    assert taken == edges and len(edges) == n * len(states)
+    holds = {s for s in states if next_y(cell, s[:n], 1 - s[n]) == 1 - s[n]}
+    assert set(stim.holds) == holds and holds
+    assert {h[:n] for h in holds} == {h[:n] for h in holds if h[:n] + (1 - h[n],) in holds}
+    assert funcsim.walk_problems(stim, cell, SPEC) == []
+    if "RESET_B" in cell.inputs:
+        r = cell.inputs.index("RESET_B")
+        asserted = {s[:n] for s, pin in taken if pin == "RESET_B" and s[r] == 1}
+        released = {s[:n] for s, pin in taken if pin == "RESET_B" and s[r] == 0}
+        others = set(itertools.product((0, 1), repeat=n - 1))
+        assert {a[:r] + a[r + 1:] for a in asserted} == others
+        assert {a[:r] + a[r + 1:] for a in released} == others
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
+def test_walk_with_one_transition_removed_fails(cell):
+    """Deliberate test damage: a copy of the walk with one step removed, for every step in
+    turn; a copy with one hold instance removed."""
+    stim = funcsim.build_stimulus(cell, SPEC)
+    for j in range(1, len(stim.steps)):
+        cut = dataclasses.replace(stim, steps=stim.steps[:j] + stim.steps[j + 1:])
+        assert funcsim.walk_problems(cut, cell, SPEC), f"step {j} removed and not missed"
+    last = stim.steps[-1].edge
+    bad = funcsim.walk_problems(dataclasses.replace(stim, steps=stim.steps[:-1]), cell, SPEC)
+    assert bad == [f"no step takes {last[1]} from {funcsim.state_name(stim, last[0])}"]
+    one_less = dataclasses.replace(stim, holds=stim.holds[1:])
+    assert any(b.startswith("hold instances") for b in funcsim.walk_problems(one_less, cell, SPEC))
+
+
+def test_walk_labels_are_not_trusted():
+    """Deliberate test damage: one step's expected Y flipped (its edge label kept)."""
+    stim = funcsim.build_stimulus(CELL, SPEC)
+    steps = list(stim.steps)
+    steps[3] = dataclasses.replace(steps[3], expected=1 - steps[3].expected)
+    bad = funcsim.walk_problems(dataclasses.replace(stim, steps=steps), CELL, SPEC)
+    assert bad == [f"step 3: expected Y={steps[3].expected}, next_state gives {1 - steps[3].expected}"]
 
 
 @pytest.mark.parametrize("expr", ["A & Q", "A & & B", "", "(A | B", "~Y"])
@@ -134,7 +282,7 @@ def ideal_columns(stim, vdd: float, spec: dict) -> dict[str, list[tuple[float, f
     return cols
 
 
-def fake_simulate(plant: dict | None = None, text: str | None = None):
+def fake_simulate(plant: dict | None = None, text: str | None = None, cell=CELL):
     """A stand-in for dicelo.ngspice.simulate. `plant` maps (corner, vector, step) to the
     volts both points of that step get; `text` replaces the whole data file."""
     plant = plant or {}
@@ -144,7 +292,7 @@ def fake_simulate(plant: dict | None = None, text: str | None = None):
         run_dir.mkdir(parents=True, exist_ok=True)
         (run_dir / f"{name}.cir").write_text(deck)
         corner = name.removeprefix("funcsim_")
-        stim = funcsim.build_stimulus(CELL, SPEC)
+        stim = funcsim.build_stimulus(cell, SPEC)
         cols = ideal_columns(stim, SPEC["corners"][corner]["vdd"], SPEC)
         for (c, vec, j), volts in plant.items():
             if c == corner:
@@ -162,10 +310,55 @@ def fake_simulate(plant: dict | None = None, text: str | None = None):
     return simulate
 
 
-def gate(tmp_path, model, monkeypatch, corners=CORNERS, **kw):
-    monkeypatch.setattr(funcsim.ngspice, "simulate", fake_simulate(**kw))
-    return funcsim.check_function(CELL.schematic, CELL, corners, tmp_path / "run", model=model,
+def gate(tmp_path, model, monkeypatch, corners=CORNERS, cell=CELL, **kw):
+    monkeypatch.setattr(funcsim.ngspice, "simulate", fake_simulate(cell=cell, **kw))
+    return funcsim.check_function(cell.schematic, cell, corners, tmp_path / "run", model=model,
                                   spec=SPEC)
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
+def test_every_cell_ideal_data_passes_and_one_step_off_fails(tmp_path, test_models, monkeypatch,
+                                                            cell):
+    """Per cell: ideal samples pass; Y wrong at the last step of the walk at ss only fails,
+    naming ss; one hold instance losing its state at tt only fails, naming tt."""
+    model = test_models[cell.name]
+    stim = funcsim.build_stimulus(cell, SPEC)
+    out = gate(tmp_path / "ok", model, monkeypatch, cell=cell)
+    assert out["verdict"] == "PASS" and out["stimulus"]["steps"] == len(stim.steps)
+    assert all(len(out["corners"][c]["holds"]) == len(stim.holds) for c in CORNERS)
+    j = len(stim.steps) - 1
+    wrong = (1 - stim.steps[j].expected) * SPEC["corners"]["ss"]["vdd"]
+    with pytest.raises(funcsim.GateFail) as ei:
+        gate(tmp_path / "y", model, monkeypatch, cell=cell, plant={("ss", "v(Y)", j): wrong})
+    assert "failed at corner(s) ss\n" in str(ei.value)
+    assert [m["step"] for m in ei.value.results["corners"]["ss"]["mismatches"]] == [j]
+    assert ei.value.results["corners"]["tt"]["mismatches"] == []
+    k = len(stim.holds) - 1
+    lost = (1 - stim.holds[k][-1]) * SPEC["corners"]["tt"]["vdd"]
+    with pytest.raises(funcsim.GateFail) as ei:
+        gate(tmp_path / "h", model, monkeypatch, cell=cell, plant={("tt", f"v(HY{k})", 2): lost})
+    assert "failed at corner(s) tt\n" in str(ei.value)
+    assert [h["held"] for h in ei.value.results["corners"]["tt"]["holds"]] == \
+        [i != k for i in range(len(stim.holds))]
+
+
+@pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
+def test_every_cell_model_off_next_state_fails_before_ngspice(tmp_path, monkeypatch, cell):
+    """Deliberate test bug, per cell: a test model with the row of the walk's last transition
+    of the cell's last input (RESET_B for the reset cell, B for the others) flipped."""
+    stim = funcsim.build_stimulus(cell, SPEC)
+    pin = cell.inputs[-1]
+    j = max(i for i, st in enumerate(stim.steps) if st.edge and st.edge[1] == pin)
+    held = stim.steps[j - 1].expected
+    bad = reference_model(cell, tmp_path / f"{cell.name}.v", flip=(stim.steps[j].inputs, held))
+
+    def no_ngspice(*a, **k):
+        raise AssertionError("ngspice must not run")
+    monkeypatch.setattr(funcsim.ngspice, "simulate", no_ngspice)
+    with pytest.raises(funcsim.GateFail, match="differs from next_state at steps") as ei:
+        funcsim.check_function(cell.schematic, cell, ["tt"], tmp_path / "run", model=bad)
+    steps = json.loads(re.search(r"at steps (\[[\d, ]*\])", str(ei.value)).group(1))
+    assert j in steps
 
 
 def test_ideal_data_passes_and_reports(tmp_path, model, monkeypatch):
@@ -360,7 +553,7 @@ def test_deck_holds_every_hold_state():
     stim = funcsim.build_stimulus(CELL, SPEC)
     deck = funcsim.spice_deck(CELL.schematic, CELL, stim, "ss", SPEC)
     assert deck.count(f" {CELL.name}\n") == 1 + len(stim.holds)
-    assert re.search(r"^\.nodeset v\(HY0\)=0 v\(HY1\)=0 v\(HY2\)=1\.6 v\(HY3\)=1\.6$", deck, re.M)
+    assert re.search(r"^\.ic v\(HY0\)=0 v\(HY1\)=0 v\(HY2\)=1\.6 v\(HY3\)=1\.6$", deck, re.M)
     assert ".temp 100" in deck and " ss\n" in deck
     assert "XH2 0 VPWR_T HY2 VPWR_T 0 VPWR_T 0" in deck       # A=0 B=1 Y=1
 
@@ -370,25 +563,37 @@ def test_deck_holds_every_hold_state():
 
 
 
-def test_ngspice_real_cell_passes_tt_and_ss(tmp_path):
+@pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
+def test_ngspice_real_cell_passes_tt_and_ss(tmp_path, cell):
     """The gate as sign-off runs it, with the committed model, on the hand-written schematic
     (the extraction with parasitic C is under build/ and not in a fresh clone)."""
-    out = funcsim.check_function(CELL.schematic, CELL, CORNERS, tmp_path / "run")
-    assert out["model"] == str(CELL.folder / f"{CELL.name}.v")
+    out = funcsim.check_function(cell.schematic, cell, CORNERS, tmp_path / "run")
+    assert out["model"] == str(cell.folder / f"{cell.name}.v")
     assert out["verdict"] == "PASS"
+    stim = funcsim.build_stimulus(cell, SPEC)
     for c in CORNERS:
         r = out["corners"][c]
-        assert r["steps"] == 19 and r["mismatches"] == [] and r["errors"] == []
-        assert all(h["held"] for h in r["holds"]) and len(r["holds"]) == 4
+        assert r["steps"] == len(stim.steps) and r["mismatches"] == [] and r["errors"] == []
+        assert all(h["held"] for h in r["holds"]) and len(r["holds"]) == len(stim.holds)
         assert 0 < r["wall_s"] < SPEC["funcsim"]["timeout_s"]
         assert (tmp_path / "run" / c / ".spiceinit").read_text().count("num_threads=1") == 1
 
 
-@pytest.mark.parametrize("patch, what", [("no_mn5.patch", "hold_failures"),
-                                         ("no_mn2.patch", "mismatches")])
-def test_ngspice_damaged_schematic_fails(tmp_path, model, patch, what):
-    damaged = tmp_path / f"{CELL.name}.spice"
-    damaged.write_text(apply_patch(CELL.schematic.read_text(), CASES / patch))
+DAMAGED = [("c2s", "no_mn5.patch", "hold_failures"), ("c2s", "no_mn2.patch", "mismatches"),
+           ("c2w", "c2w_no_mn4.patch", "hold_failures"),
+           ("c2bp", "c2bp_no_mn3.patch", "hold_failures"),
+           ("c2r", "c2r_no_mp7.patch", "mismatches")]
+
+
+@pytest.mark.parametrize("function, patch, what", DAMAGED, ids=[d[1] for d in DAMAGED])
+def test_ngspice_damaged_schematic_fails(tmp_path, test_models, function, patch, what):
+    """Damaged copies of the schematics of one cell per kind: a feedback or keeper device
+    removed (the hold instances lose a state), a series or reset device removed (the walk's
+    Y differs); at tt only."""
+    cell = load_cell(function, 1, SPEC)
+    damaged = tmp_path / f"{cell.name}.spice"
+    damaged.write_text(apply_patch(cell.schematic.read_text(), CASES / patch))
     with pytest.raises(funcsim.GateFail, match="failed at corner\\(s\\) tt") as ei:
-        funcsim.check_function(damaged, CELL, ["tt"], tmp_path / "run", model=model)
+        funcsim.check_function(damaged, cell, ["tt"], tmp_path / "run",
+                               model=test_models[cell.name])
     assert ei.value.results["corners"]["tt"][what]
