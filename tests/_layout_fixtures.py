@@ -1,20 +1,33 @@
-"""Shared helpers for the layout, DRC, LVS, LEF and damage tests (tests/test_layout.py,
-tests/test_magic_drc.py, tests/test_lvs.py, tests/test_lef.py, tests/test_damage.py).
+"""Shared helpers for the layout, DRC, LVS, LEF, XOR and damage tests (tests/test_layout.py,
+tests/test_magic_drc.py, tests/test_klayout_drc.py, tests/test_lvs.py, tests/test_lef.py,
+tests/test_xor.py, tests/test_damage.py).
 
-- `layout_products()`: the generated layout of dicelo_hd__c2s_1 and its placement
-  (dicelo.place.Placement, from layout.json's "placement").  The build's products
-  (build/<cell>/layout/<cell>.mag and layout.json) are copied into a session folder when they
-  exist, carry the placement and are newer than the layout sources; otherwise the cell is
-  placed, routed and drawn once per test session in a fresh process on one core and the
-  result is shared between xdist workers through a file lock.  Tests never write into the
-  build's own product folders.
+- `CELLS`: every cell of the library (dicelo.spec.all_cells()); the session fixture `cell` is
+  a parameter over them (ids by cell name), and the per-cell fixtures below (`cell_products`,
+  `cell_gds`, `clean_extraction`, `clean_lvs`, `regenerated_lef`, `clean_drc`) follow it, so
+  that one parametrised test runs a gate's cases on every cell.  `CELL` (dicelo_hd__c2s_1)
+  and the fixture `products` stay for tests/test_layout.py, which judges that cell alone.
+- `layout_products(tmp_path_factory, cell)`: the generated layout of a cell and its placement
+  (dicelo.place.Placement, from layout.json's "placement"), copied into a session folder of
+  its own.  Taken from, in this order:
+  1. `DICELO_LAYOUT_DIR=<folder>` (development only: a folder with one <cell>/ subfolder per
+     cell holding <cell>.mag and layout.json, e.g. layouts handed over before the build has
+     them), when that cell's subfolder is there, whatever its age;
+  2. the build's products (build/<cell>/layout/<cell>.mag and layout.json) when both exist,
+     carry the placement and are newer than the layout sources (LAYOUT_SOURCES and the cell's
+     definition), or whatever their age when DICELO_LAYOUT_FROM_BUILD=1;
+  3. otherwise the cell is placed, routed and drawn once per test session in a fresh process
+     on one core, and the result is shared between xdist workers through a file lock.
+  A cell the generator cannot lay out fails every test that needs its layout (never a skip).
+  Tests never write into the build's own product folders.
 - `MagDoc`: a .mag file as lines, with its rectangles by layer, so that a test can change one
   shape in a COPY and write it back.
 - plane connectivity of li1 / met1 shapes (`components`), by touching or overlapping rectangles,
   used to find the shapes of one net and to check that a net's terminals are joined.
 - `load_damage(name)`: a deliberate test-bug transform from tests/cases/damage/.
-- `run_step_magic_drc`, `run_step_klayout_drc`, `run_step_lvs`, `run_step_lef`: the build's steps with every
-  step folder under a test's own folder (`step_dirs_under`).
+- `run_step_magic_drc`, `run_step_klayout_drc`, `run_step_lvs`, `run_step_lef`: the build's
+  steps on one cell (the cell named by the .mag's file name unless given) with every step
+  folder under a test's own folder (`step_dirs_under`).
 - `apply_patch(text, patch)`: a unified diff applied by content.
 """
 from __future__ import annotations
@@ -35,14 +48,17 @@ from dicelo import ROOT, paths
 from dicelo.layout import Template, template_from_spec
 from dicelo.place import Placement
 from dicelo.rules import load_rules
-from dicelo.spec import load_cell, load_spec
+from dicelo.spec import Cell, all_cells, load_cell, load_spec
 from dicelo.tools import run, single_thread_env
 
 TESTS = Path(__file__).resolve().parent
 DAMAGE = TESTS / "cases" / "damage"
 SPEC = load_spec()
 RULES = load_rules(SPEC["library"]["pdk"])
-CELL = load_cell("c2s", 1, SPEC)
+CELL = load_cell("c2s", 1, SPEC)       # tests/test_layout.py's cell
+CELLS: list[Cell] = all_cells(SPEC)     # every cell of the library, the gate tests' parameter
+CELL_IDS = [c.name for c in CELLS]
+LAYOUT_DIR_ENV = "DICELO_LAYOUT_DIR"    # development: layouts from <folder>/<cell>/
 TP: Template = template_from_spec(SPEC, RULES)
 UNIT = 5                      # nm per Magic internal unit (magscale 1 2)
 
@@ -217,9 +233,9 @@ from dicelo.place import place
 from dicelo.rules import load_rules
 from dicelo.spec import load_cell, load_spec
 os.sched_setaffinity(0, {min(os.sched_getaffinity(0))})      # one core, as the build's run
-out = Path(sys.argv[1])
+out, function, drive = Path(sys.argv[1]), sys.argv[2], int(sys.argv[3])
 spec = load_spec()
-cell = load_cell("c2s", 1, spec)
+cell = load_cell(function, drive, spec)
 tp = template_from_spec(spec, load_rules(spec["library"]["pdk"]))
 pl = place(cell, tp, spec)
 dr = draw(cell, tp, pl)
@@ -241,52 +257,77 @@ def _shared_dir(tmp_path_factory) -> Path:
     return base.parent if os.environ.get("PYTEST_XDIST_WORKER") else base
 
 
-# the sources the generated layout depends on: build products older than any of them were
-# made by other code or data and are not used
+# the sources the generated layout depends on (with the cell's own definition, layout_sources):
+# build products older than any of them were made by other code or data and are not used
 LAYOUT_SOURCES = ["dicelo/place.py", "dicelo/route.py", "dicelo/layout.py", "dicelo/magwrite.py",
                   "dicelo/bench.py", "dicelo/rules.py", "dicelo/spec.py", "rules/sky130A.toml",
-                  "spec/dicelo.toml", "cells/c2s/c2s.toml"]
+                  "spec/dicelo.toml"]
 
 
-def stale(product: Path) -> bool:
+def layout_sources(cell: Cell = CELL) -> list[Path]:
+    return [ROOT / f for f in LAYOUT_SOURCES] + [cell.folder / f"{cell.function}.toml"]
+
+
+def stale(product: Path, cell: Cell = CELL) -> bool:
     t = Path(product).stat().st_mtime
-    return any((ROOT / f).stat().st_mtime > t for f in LAYOUT_SOURCES)
+    return any(f.stat().st_mtime > t for f in layout_sources(cell))
 
 
-def layout_products(tmp_path_factory) -> dict:
-    """{'mag': Path, 'summary': dict, 'placement': Placement, 'source': str} for the cell,
-    in a folder of this session.  From the build's products when both files are there, agree
-    on the cell and are newer than the layout code and data (LAYOUT_SOURCES), or whatever
-    their age when DICELO_LAYOUT_FROM_BUILD=1; otherwise placed, routed and drawn once here."""
-    shared = _shared_dir(tmp_path_factory) / "dicelo_layout"
+def cell_by_name(name: str) -> Cell:
+    hit = [c for c in CELLS if c.name == name]
+    if not hit:
+        raise LookupError(f"no cell {name} in the library ({CELL_IDS})")
+    return hit[0]
+
+
+def _take_pair(mag_src: Path, js_src: Path, cell: Cell, mag: Path, js: Path) -> bool:
+    """Copy a .mag and its layout.json when both are there, the summary names the cell and
+    carries the placement, and the pair was not rewritten meanwhile (a build may run)."""
+    if not (mag_src.is_file() and js_src.is_file()):
+        return False
+    before = js_src.read_text()
+    shutil.copyfile(mag_src, mag)
+    after = js_src.read_text()
+    # the summary must carry the placement (bench.layout_summary's "placement" key)
+    if before == after and json.loads(before).get("cell") == cell.name \
+            and "placement" in json.loads(before) \
+            and mag_src.stat().st_mtime <= js_src.stat().st_mtime:
+        js.write_text(after)
+        return True
+    mag.unlink()
+    return False
+
+
+def layout_products(tmp_path_factory, cell: Cell = CELL) -> dict:
+    """{'mag': Path, 'summary': dict, 'placement': Placement, 'source': str, 'cell': Cell}
+    for `cell`, in a folder of this session (see the module docstring for where it is taken
+    from)."""
+    shared = _shared_dir(tmp_path_factory) / "dicelo_layout" / cell.name
     shared.mkdir(parents=True, exist_ok=True)
-    mag = shared / f"{CELL.name}.mag"
+    mag = shared / f"{cell.name}.mag"
     js = shared / "layout.json"
     with open(shared / ".lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not (mag.is_file() and js.is_file()):
-            bmag = paths.mag_path(CELL.name)
-            bjs = bmag.parent / "layout.json"
             source = None
+            dev = os.environ.get(LAYOUT_DIR_ENV)
+            if dev:
+                d = Path(dev) / cell.name
+                if _take_pair(d / f"{cell.name}.mag", d / "layout.json", cell, mag, js):
+                    source = f"{LAYOUT_DIR_ENV} {d} (development)"
+            bmag = paths.mag_path(cell.name)
+            bjs = bmag.parent / "layout.json"
             take_old = os.environ.get("DICELO_LAYOUT_FROM_BUILD") == "1"
-            if bmag.is_file() and bjs.is_file() and (take_old or not stale(bmag)):
-                # copy the pair and check it was not rewritten meanwhile (a build may run)
-                before = bjs.read_text()
-                shutil.copyfile(bmag, mag)
-                after = bjs.read_text()
-                # the build's summary must carry the placement (bench.layout_summary's
-                # "placement" key); without it the cell is placed here
-                if before == after and json.loads(before).get("cell") == CELL.name \
-                        and "placement" in json.loads(before) \
-                        and bmag.stat().st_mtime <= bjs.stat().st_mtime:
-                    js.write_text(after)
-                    source = f"build products {bmag.parent}" + \
-                        (" (older than the layout code; DICELO_LAYOUT_FROM_BUILD=1)"
-                         if stale(bmag) else "")
+            if source is None and bmag.is_file() and (take_old or not stale(bmag, cell)) \
+                    and _take_pair(bmag, bjs, cell, mag, js):
+                source = f"build products {bmag.parent}" + \
+                    (" (older than the layout code; DICELO_LAYOUT_FROM_BUILD=1)"
+                     if stale(bmag, cell) else "")
             if source is None:
                 # placed in a fresh Python process on one core, as the build does (its
                 # layout step is dicelo.bench.run_layout), with the child time-out the build uses
-                run("place_and_draw", [sys.executable, "-c", PLACE_SCRIPT, str(shared)], shared,
+                run("place_and_draw", [sys.executable, "-c", PLACE_SCRIPT, str(shared),
+                                       cell.function, str(cell.drive)], shared,
                     kind="python", timeout=SPEC["bench"]["child_timeout_s"], cwd=ROOT,
                     env=single_thread_env({"PYTHONPATH": str(ROOT)}))
                 source = "placed and drawn in this test session (fresh process)"
@@ -294,15 +335,15 @@ def layout_products(tmp_path_factory) -> dict:
         fcntl.flock(lock, fcntl.LOCK_UN)
     summary = json.loads(js.read_text())
     return {"mag": mag, "summary": summary, "placement": _placement_from_summary(summary),
-            "source": (shared / "source.txt").read_text()}
+            "source": (shared / "source.txt").read_text(), "cell": cell}
 
 
 def copy_mag(src: Path, folder: Path, doc: MagDoc | None = None) -> Path:
-    """A copy of the cell's .mag (or of `doc`) in `folder`, under the cell's own name so
-    that contexts referring to the cell by name find this copy first."""
+    """A copy of a cell's .mag (or of `doc`) in `folder`, under the source's file name (the
+    cell's own name), so that contexts referring to the cell by name find this copy first."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    out = folder / f"{CELL.name}.mag"
+    out = folder / Path(src).name
     if doc is None:
         shutil.copyfile(src, out)
     else:
@@ -356,91 +397,132 @@ def step_dirs_under(folder: Path, monkeypatch) -> None:
     monkeypatch.setattr(paths, "step_dir", step_dir)
 
 
-def run_step_magic_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC) -> dict:
+def _cell_of(mag: Path, cell: Cell | None) -> Cell:
+    """The cell given, else the library cell the .mag is named after."""
+    return cell if cell is not None else cell_by_name(Path(mag).stem)
+
+
+def run_step_magic_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC,
+                       cell: Cell | None = None) -> dict:
     """dicelo.build.step_magic_drc on `mag`, with every step folder under `folder` (the
     build's own folders are never written)."""
     from dicelo import build
     step_dirs_under(folder, monkeypatch)
-    return build.step_magic_drc(CELL, Path(mag), spec)
+    return build.step_magic_drc(_cell_of(mag, cell), Path(mag), spec)
 
 
-def run_step_klayout_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC) -> dict:
+def run_step_klayout_drc(mag: Path, folder: Path, monkeypatch, spec: dict = SPEC,
+                         cell: Cell | None = None) -> dict:
     """dicelo.build.step_klayout_drc on `mag` (contexts, their GDS from Magic, the layer check
     and the kit's deck), every step folder under `folder`."""
     from dicelo import build
     step_dirs_under(folder, monkeypatch)
-    return build.step_klayout_drc(CELL, Path(mag), spec)
+    return build.step_klayout_drc(_cell_of(mag, cell), Path(mag), spec)
 
 
-def run_step_lvs(mag: Path, folder: Path, monkeypatch) -> dict:
+def run_step_lvs(mag: Path, folder: Path, monkeypatch, cell: Cell | None = None) -> dict:
     """dicelo.build.step_lvs on `mag` (Magic extraction, netgen), every step folder under
     `folder`."""
     from dicelo import build
     step_dirs_under(folder, monkeypatch)
-    return build.step_lvs(CELL, Path(mag))
+    return build.step_lvs(_cell_of(mag, cell), Path(mag))
 
 
-def run_step_lef(mag: Path, folder: Path, monkeypatch) -> dict:
+def run_step_lef(mag: Path, folder: Path, monkeypatch, cell: Cell | None = None) -> dict:
     """dicelo.build.step_lef on `mag` without rewriting the committed LEF (update=False), every
     step folder under `folder`."""
     from dicelo import build
     step_dirs_under(folder, monkeypatch)
-    return build.step_lef(CELL, Path(mag), False)
+    return build.step_lef(_cell_of(mag, cell), Path(mag), False)
 
 
-def cell_read_from(log_text: str) -> str | None:
-    """The folder Magic read our cell from, as its log says."""
+def cell_read_from(log_text: str, name: str = CELL.name) -> str | None:
+    """The folder Magic read cell `name` from, as its log says."""
     import re
-    m = re.search(rf"^Cell {re.escape(CELL.name)} read from path (\S+)", log_text, re.M)
+    m = re.search(rf"^Cell {re.escape(name)} read from path (\S+)", log_text, re.M)
     return m.group(1) if m else None
+
+
+# ------------------------------------------------------------------------------ fixtures
+def cell_params(items_of, cells: list[Cell] = CELLS) -> list:
+    """pytest.param(cell, item) for every cell and every item `items_of(cell)` gives, ids
+    '<cell>-<item>': for a test parametrised over (cell, item) with indirect=["cell"]."""
+    def tag(it):
+        return "-".join(str(v) for v in it) if isinstance(it, tuple) else str(it)
+    return [pytest.param(c, it, id=f"{c.name}-{tag(it)}") for c in cells for it in items_of(c)]
+
+
+@pytest.fixture(scope="session", params=CELLS, ids=CELL_IDS)
+def cell(request) -> Cell:
+    """Each cell of the library in turn."""
+    return request.param
+
+
+@pytest.fixture(scope="session")
+def cell_products(cell, tmp_path_factory) -> dict:
+    return layout_products(tmp_path_factory, cell)
 
 
 @pytest.fixture(scope="session")
 def products(tmp_path_factory):
-    return layout_products(tmp_path_factory)
+    """dicelo_hd__c2s_1's products (tests/test_layout.py)."""
+    return layout_products(tmp_path_factory, CELL)
 
 
 @pytest.fixture(scope="session")
-def clean_extraction(products, tmp_path_factory) -> Path:
+def cell_gds(cell, cell_products, tmp_path_factory) -> dict:
+    """The cell's GDS written by Magic from a copy of its generated .mag, and the taps
+    context's GDS."""
+    from dicelo import contexts, magic
+    d = tmp_path_factory.mktemp(f"gds_{cell.name}")
+    mag = copy_mag(cell_products["mag"], d / "cell")
+    gds = magic.write_gds(mag, cell.name, d / f"{cell.name}.gds", d / "run")
+    ctx = contexts.contexts(cell.name, mag, d / "ctx", SPEC)["taps"]
+    taps = magic.write_gds(ctx, ctx.stem, d / "taps.gds", d / "run_taps", search=[mag.parent])
+    return {"cell": gds, "taps": taps, "mag": mag}
+
+
+@pytest.fixture(scope="session")
+def clean_extraction(cell, cell_products, tmp_path_factory) -> Path:
     """Magic extraction (devices only) of an unchanged copy of the generated cell."""
     from dicelo.magic import extract
-    d = tmp_path_factory.mktemp("clean_extract")
-    mag = copy_mag(products["mag"], d / "cell")
-    return extract(mag, CELL.name, d / "extract", parasitics=False)
+    d = tmp_path_factory.mktemp(f"clean_extract_{cell.name}")
+    mag = copy_mag(cell_products["mag"], d / "cell")
+    return extract(mag, cell.name, d / "extract", parasitics=False)
 
 
 @pytest.fixture(scope="session")
-def clean_lvs(clean_extraction, tmp_path_factory) -> dict:
+def clean_lvs(cell, clean_extraction, tmp_path_factory) -> dict:
     """netgen_lvs of the clean extraction against the committed schematic; the run folder is
     kept for tests that need a real netgen log and report."""
     from dicelo.lvs import netgen_lvs
-    d = tmp_path_factory.mktemp("clean_lvs")
-    v = netgen_lvs(clean_extraction, CELL.name, CELL.schematic, CELL.name, d, ports=CELL.ports)
+    d = tmp_path_factory.mktemp(f"clean_lvs_{cell.name}")
+    v = netgen_lvs(clean_extraction, cell.name, cell.schematic, cell.name, d, ports=cell.ports)
     return {"verdict": v, "dir": d, "log": (d / "netgen.log").read_text(),
             "report": (d / "lvs.out").read_text()}
 
 
 @pytest.fixture(scope="session")
-def regenerated_lef(products, tmp_path_factory) -> Path:
+def regenerated_lef(cell, cell_products, tmp_path_factory) -> Path:
     """The LEF Magic writes from the generated cell, in a session folder."""
     from dicelo.magic import write_lef
-    d = tmp_path_factory.mktemp("lef")
-    mag = copy_mag(products["mag"], d / "cell")
-    return write_lef(mag, CELL.name, d / f"{CELL.name}.lef", d / "run")
+    d = tmp_path_factory.mktemp(f"lef_{cell.name}")
+    mag = copy_mag(cell_products["mag"], d / "cell")
+    return write_lef(mag, cell.name, d / f"{cell.name}.lef", d / "run")
 
 
 @pytest.fixture(scope="session")
-def clean_drc(products, tmp_path_factory) -> dict:
+def clean_drc(cell, cell_products, tmp_path_factory) -> dict:
     """step_magic_drc on an unchanged copy: the results (None when the step failed, with the
     failure in 'error'), the run folder and the copy.  Tests that need real Magic logs use
     the folder whatever the verdict; the test of the verdict asserts it."""
     from dicelo.build import GateFail
     mp = pytest.MonkeyPatch()
-    d = tmp_path_factory.mktemp("clean_drc")
-    mag = copy_mag(products["mag"], d / "cell")
+    d = tmp_path_factory.mktemp(f"clean_drc_{cell.name}")
+    mag = copy_mag(cell_products["mag"], d / "cell")
     res, err = None, None
     try:
-        res = run_step_magic_drc(mag, d, mp)
+        res = run_step_magic_drc(mag, d, mp, cell=cell)
     except GateFail as e:
         err = str(e)
     finally:

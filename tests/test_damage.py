@@ -1,20 +1,25 @@
-"""Damaged copies that sign-off must catch.
+"""Damaged copies that sign-off must catch, on every cell of the library.
 
 Each damage is a deliberate test bug in tests/cases/damage/ (a transform or a patch), applied
-here to a COPY of the generated .mag, of the schematic or of the LEF in a tmp folder; the
-product code has no switch for any of them.  The real tools run on the copies: Magic (full
-DRC in the two placement contexts, extraction), netgen with the kit's setup, Magic's LEF
-writer.  The list:
+here to a COPY of a generated .mag, of a schematic or of a LEF in a tmp folder; the product
+code has no switch for any of them.  The real tools run on the copies: Magic (full DRC in the
+two placement contexts, extraction), netgen with the kit's setup, Magic's LEF writer.  Items 1
+to 9 and 11 are one parametrised test each over the library's cells (the fixture `cell` of
+tests/_layout_fixtures.py, ids by cell name); where a damage needs a net, a device or a pin,
+the case file's `choose` picks it from the cell's definition (and its placement).  The list:
 
  1. li1 spacing 5 nm under li.3            -> Magic DRC (full) fails naming li.3;
     the same edge moved to exactly li.3    -> passes
- 2. the only contact of a diffusion region of node nb deleted  -> LVS fails
- 3. the met1/li1 shape joining the parts of Yb deleted          -> LVS fails
- 4. one device's W or L just past netgen's tolerance (both sides) -> LVS fails;
+ 2. the only contact of a diffusion region of an inner node deleted (remove_contact.choose:
+    an inner net whose terminals lie in two places)              -> LVS fails
+ 3. the met1/li1 shape joining the parts of an inner node deleted (cut_inner_node.choose:
+    the first inner net one shape splits)                        -> LVS fails
+ 4. one device's W or L just past netgen's tolerance (both sides; device_prop.choose: the
+    narrowest NMOS's W, the widest PMOS's W, the longest device's L) -> LVS fails;
     just inside                                                   -> passes
- 5. ports A and B swapped in the schematic's subcircuit line     -> LVS fails (netgen
-    itself matches: it pairs pins by name)
- 6. LEF pin A's shapes shifted                                    -> LEF check fails;
+ 5. two ports (the first two inputs) swapped in the schematic's subcircuit line -> LVS fails
+    (netgen itself matches: it pairs pins by name)
+ 6. a LEF pin's shapes shifted (the first input)                  -> LEF check fails;
     the unchanged copy                                            -> passes
  7. garbled or removed inputs: empty / missing extracted netlist, netgen report without the
     match line, Magic DRC log without its end marker or with an unparsed line, LEF without a
@@ -29,9 +34,14 @@ writer.  The list:
                                                                   -> a narrower cell that fails
     Magic DRC (full, in the build's contexts) naming poly.4 and nothing else; the unpatched
     generator on the same cell keeps the pitch and passes
+11. the two inputs of an asymmetric cell (one whose next state changes when its first two
+    inputs trade places: dicelo_hd__c2bp_1) swapped in a copy of its layout (the pin labels
+    trade places)                                                 -> LVS fails; the unchanged
+    copy passes
 """
 from __future__ import annotations
 
+import itertools
 import json
 import math
 import re
@@ -43,8 +53,9 @@ from pathlib import Path
 import pytest
 
 import _layout_fixtures as lf
-from _layout_fixtures import CELL, RULES, SPEC, UNIT, MagDoc
-from _layout_fixtures import clean_drc, clean_extraction, clean_lvs, products, regenerated_lef  # noqa: F401
+from _layout_fixtures import CELLS, RULES, SPEC, UNIT, MagDoc
+from _layout_fixtures import (cell, cell_products, clean_drc, clean_extraction,  # noqa: F401
+                              clean_lvs, regenerated_lef)
 from dicelo import lvs as lvs_mod
 from dicelo.build import GateFail
 from dicelo.magic import write_gds
@@ -52,12 +63,11 @@ from dicelo.lefcheck import LefFail, check_lef
 from dicelo.lvs import BAD, MATCH, LvsFail, netgen_lvs
 from dicelo.magic import extract, parse_drc_log
 from dicelo import ROOT
-from dicelo.spec import load_cell
+from dicelo.spec import Cell, load_cell
 from dicelo.tools import ToolError, run, single_thread_env
 
 T = SPEC["template"]
 TOL = SPEC["tolerances"]["netgen_wl_rel"]
-COMMITTED_LEF = CELL.folder / f"{CELL.name}.lef"
 
 
 def damaged_mag(products, folder: Path, name: str, *args, **kw):
@@ -72,30 +82,32 @@ def drc_rules(folder: Path, ctx: str) -> dict:
 
 def assert_read_our_copy(folder: Path, ctx: str, mag: Path):
     log = (folder / f"drc_magic_{ctx}" / "drc.log").read_text()
-    assert lf.cell_read_from(log) == str(mag.parent.resolve()), "Magic read another copy of the cell"
+    assert lf.cell_read_from(log, mag.stem) == str(mag.parent.resolve()), \
+        "Magic read another copy of the cell"
 
 
-def extract_and_lvs(mag: Path, folder: Path, schematic: Path = CELL.schematic) -> dict:
-    sp = extract(mag, CELL.name, folder / "extract", parasitics=False)
-    return netgen_lvs(sp, CELL.name, schematic, CELL.name, folder / "lvs", ports=CELL.ports)
+def extract_and_lvs(cell: Cell, mag: Path, folder: Path, schematic: Path | None = None) -> dict:
+    sp = extract(mag, cell.name, folder / "extract", parasitics=False)
+    return netgen_lvs(sp, cell.name, schematic or cell.schematic, cell.name, folder / "lvs",
+                      ports=cell.ports)
 
 
 # ------------------------------------------------------------------ 1. spacing under its rule
 @pytest.mark.parametrize("under_nm, fails", [(UNIT, True), (0, False)])
 def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
-        products, tmp_path, monkeypatch, under_nm, fails):
+        cell, cell_products, tmp_path, monkeypatch, under_nm, fails):
     rule = RULES["li_spacing"]
-    mag, info, doc = damaged_mag(products, tmp_path, "li_spacing_cut", rule.value - under_nm,
+    mag, info, doc = damaged_mag(cell_products, tmp_path, "li_spacing_cut", rule.value - under_nm,
                                  rule.value, lf)
     a, b = info["new_rect"], info["partner"].rect
     assert lf.distance(a, b) * UNIT == rule.value - under_nm       # the copy has that gap
     assert info["gap_nm"] > rule.value                               # it was wider before
     if fails:
         with pytest.raises(GateFail, match=rf"taps: \{{'{re.escape(rule.rule)}': \d+"):
-            lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+            lf.run_step_magic_drc(mag, tmp_path, monkeypatch, cell=cell)
         assert set(drc_rules(tmp_path, "taps")) == {rule.rule}
     else:
-        res = lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+        res = lf.run_step_magic_drc(mag, tmp_path, monkeypatch, cell=cell)
         assert all(r["rules"] == {} and r["tiles"] == 0 for r in res["results"].values())
         assert set(res["results"]) == {"taps", "array"}
         assert_read_our_copy(tmp_path, "array", mag)
@@ -103,26 +115,27 @@ def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
 
 
 # ------------------------------------------------------------------ 2. a node's contact removed
-def test_2_removed_only_contact_of_a_diffusion_region_fails_lvs(products, tmp_path):
-    """The inner node nb (N row) when the placement contacts it; else pb or Yb."""
-    pl = products["placement"]
-    contacts = pl.contacts
-    net, row = next((n, r) for n, r in (("nb", "n"), ("pb", "p"), ("Yb", "n"))
-                    if (r, n) in {(rr, nn) for (rr, _), nn in contacts.items()})
-    mag, info, _ = damaged_mag(products, tmp_path, "remove_contact", pl, lf, net=net, row=row)
+def test_2_removed_only_contact_of_a_diffusion_region_fails_lvs(cell, cell_products, tmp_path):
+    pl = cell_products["placement"]
+    dmg = lf.load_damage("remove_contact")
+    net, row = dmg.choose(cell, pl)
+    assert net not in cell.ports
+    mag, info, _ = damaged_mag(cell_products, tmp_path, "remove_contact", pl, lf, net=net, row=row)
     assert info["shape"].layer == ("ndiffc" if row == "n" else "pdiffc")
     with pytest.raises(LvsFail, match="do not match"):
-        extract_and_lvs(mag, tmp_path)
+        extract_and_lvs(cell, mag, tmp_path)
 
 
 # ------------------------------------------------------------------ 3. inner node cut
-def test_3_cut_inner_node_yb_fails_lvs(products, tmp_path):
-    pl = products["placement"]
-    assert lf.net_joined(MagDoc.read(products["mag"]), pl, "Yb")
-    mag, info, doc = damaged_mag(products, tmp_path, "cut_inner_node", pl, lf, net="Yb")
-    assert not lf.net_joined(doc, pl, "Yb")
+def test_3_cut_inner_node_fails_lvs(cell, cell_products, tmp_path):
+    pl = cell_products["placement"]
+    clean = MagDoc.read(cell_products["mag"])
+    net = lf.load_damage("cut_inner_node").choose(clean, pl, cell, lf)
+    assert net not in cell.ports and lf.net_joined(clean, pl, net)
+    mag, info, doc = damaged_mag(cell_products, tmp_path, "cut_inner_node", pl, lf, net=net)
+    assert not lf.net_joined(doc, pl, net)
     with pytest.raises(LvsFail, match="do not match"):
-        extract_and_lvs(mag, tmp_path)
+        extract_and_lvs(cell, mag, tmp_path)
 
 
 # ------------------------------------------------------------------ 4. W or L at the tolerance
@@ -152,25 +165,40 @@ def test_tolerance_values_are_just_inside_and_past():
     assert tolerance_values(150, 0.01, "up") == ("0.1515", "0.1516")
 
 
-def _device(name):
-    return next(d for d in CELL.devices if d.name == name)
+def test_4_the_device_choice_covers_both_types_and_the_longest_device():
+    """device_prop.choose on each cell: an NMOS W, a PMOS W and the L of a device of the
+    cell's greatest L (dicelo_hd__c2w_1: its 1.5 um keeper)."""
+    choose = lf.load_damage("device_prop").choose
+    for c in CELLS:
+        (n, pw), (p, ppw), (lg, pl_) = choose(c)
+        dev = {d.name: d for d in c.devices}
+        assert (pw, ppw, pl_) == ("w", "w", "l")
+        assert dev[n].is_n and not dev[p].is_n
+        assert dev[lg].l == max(d.l for d in c.devices)
+        assert dev[n].w == min(d.w for d in c.devices if d.is_n)
+        assert dev[p].w == max(d.w for d in c.devices if not d.is_n)
 
 
-@pytest.mark.parametrize("device, prop", [("MN3", "w"), ("MP1", "w"), ("MN1", "l")])
+def _device_cases(c: Cell) -> list:
+    return lf.load_damage("device_prop").choose(c)
+
+
+@pytest.mark.parametrize("cell, case", lf.cell_params(_device_cases), indirect=["cell"])
 @pytest.mark.parametrize("side", ["up", "down"])
 @pytest.mark.parametrize("past", [False, True])
-def test_4_device_w_or_l_at_netgens_tolerance(clean_extraction, tmp_path, device, prop, side, past):
-    d = _device(device)
+def test_4_device_w_or_l_at_netgens_tolerance(cell, clean_extraction, tmp_path, case, side, past):
+    name, prop = case
+    d = next(d for d in cell.devices if d.name == name)
     inside, beyond = tolerance_values(getattr(d, prop), TOL, side)
     value = beyond if past else inside
-    sch = tmp_path / f"{CELL.name}.spice"
-    sch.write_text(lf.load_damage("device_prop").apply(CELL.schematic.read_text(), d.name, prop, value))
-    assert sch.read_text() != CELL.schematic.read_text()
+    sch = tmp_path / f"{cell.name}.spice"
+    sch.write_text(lf.load_damage("device_prop").apply(cell.schematic.read_text(), d.name, prop, value))
+    assert sch.read_text() != cell.schematic.read_text()
     if past:
         with pytest.raises(LvsFail, match="Property errors were found"):
-            netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+            netgen_lvs(clean_extraction, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)
     else:
-        v = netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+        v = netgen_lvs(clean_extraction, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)
         assert v["match"] and v["problems"] == []
 
 
@@ -190,11 +218,19 @@ def test_4_the_kits_netgen_tolerance_is_the_specs():
 
 
 # ------------------------------------------------------------------ 5. ports swapped
-def test_5_swapped_ports_in_the_subckt_line_fail_our_lvs_not_netgens(clean_extraction, tmp_path):
-    sch = tmp_path / f"{CELL.name}.spice"
-    sch.write_text(lf.apply_patch(CELL.schematic.read_text(), lf.DAMAGE / "swap_ports_ab.patch"))
+def swapped_schematic(cell: Cell, folder: Path) -> Path:
+    dmg = lf.load_damage("swap_ports")
+    a, b = dmg.choose(cell)
+    sch = folder / f"{cell.name}.spice"
+    sch.write_text(dmg.apply(cell.schematic.read_text(), cell.name, a, b))
+    assert sch.read_text() != cell.schematic.read_text()
+    return sch
+
+
+def test_5_swapped_ports_in_the_subckt_line_fail_our_lvs_not_netgens(cell, clean_extraction, tmp_path):
+    sch = swapped_schematic(cell, tmp_path)
     with pytest.raises(LvsFail) as e:
-        netgen_lvs(clean_extraction, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+        netgen_lvs(clean_extraction, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)
     msg = str(e.value)
     assert "port order differs" in msg
     # netgen on its own matched: the report has the match line and none of the failure lines
@@ -204,48 +240,58 @@ def test_5_swapped_ports_in_the_subckt_line_fail_our_lvs_not_netgens(clean_extra
     assert not [b for b in BAD if b in problems] and "no match line" not in problems
 
 
-def test_5_swapped_ports_on_both_sides_fail_against_the_cell_definition(tmp_path):
+def test_5_swapped_ports_on_both_sides_fail_against_the_cell_definition(cell, tmp_path):
     """The same swapped header on both netlists: netgen matches and the two headers agree;
-    the cell definition's port order (c2s.toml) still fails it."""
-    sch = tmp_path / f"{CELL.name}.spice"
-    sch.write_text(lf.apply_patch(CELL.schematic.read_text(), lf.DAMAGE / "swap_ports_ab.patch"))
-    lay = tmp_path / "layout" / f"{CELL.name}.spice"       # netgen refuses one file twice
+    the cell definition's port order still fails it."""
+    sch = swapped_schematic(cell, tmp_path)
+    lay = tmp_path / "layout" / f"{cell.name}.spice"       # netgen refuses one file twice
     lay.parent.mkdir()
     shutil.copyfile(sch, lay)
     with pytest.raises(LvsFail, match="is not the cell definition's") as e:
-        netgen_lvs(lay, CELL.name, sch, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+        netgen_lvs(lay, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)
     assert "port order differs" not in str(e.value)
     # without the cell definition's order the same pair passes: the check is that argument
-    v = netgen_lvs(lay, CELL.name, sch, CELL.name, tmp_path / "lvs2")
+    v = netgen_lvs(lay, cell.name, sch, cell.name, tmp_path / "lvs2")
     assert v["match"]
 
 
+def test_5_the_swap_transform_swaps_two_ports_and_nothing_else():
+    dmg = lf.load_damage("swap_ports")
+    text = ".subckt top A B Y VPWR\nX1 A B Y VPWR n\n.ends\n"
+    assert dmg.apply(text, "top", "A", "B") == ".subckt top B A Y VPWR\nX1 A B Y VPWR n\n.ends\n"
+    assert dmg.apply(text, "top", "B", "A") == dmg.apply(text, "top", "A", "B")
+
+
 # ------------------------------------------------------------------ 6. LEF pin moved
-def test_6_lef_pin_moved_off_its_shape_fails_and_the_unchanged_copy_passes(regenerated_lef, tmp_path):
-    assert COMMITTED_LEF.is_file(), f"no committed LEF {COMMITTED_LEF}"
+def test_6_lef_pin_moved_off_its_shape_fails_and_the_unchanged_copy_passes(cell, regenerated_lef,
+                                                                           tmp_path):
+    """On a copy of the regenerated LEF standing in for the committed one (the committed LEF
+    itself is compared in tests/test_lef.py)."""
     same = tmp_path / "same.lef"
-    shutil.copyfile(COMMITTED_LEF, same)
-    check_lef(same, regenerated_lef, CELL)
+    shutil.copyfile(regenerated_lef, same)
+    check_lef(same, regenerated_lef, cell)
+    pin = cell.inputs[0]
     moved = tmp_path / "moved.lef"
-    moved.write_text(lf.load_damage("lef_pin_shift").apply(COMMITTED_LEF.read_text(), 0,
-                                                           T["li1_track_y_pitch_nm"] // 2, "A"))
+    moved.write_text(lf.load_damage("lef_pin_shift").apply(regenerated_lef.read_text(), 0,
+                                                           T["li1_track_y_pitch_nm"] // 2, pin))
     with pytest.raises(LefFail, match="differs from the regenerated one"):
-        check_lef(moved, regenerated_lef, CELL)
+        check_lef(moved, regenerated_lef, cell)
     # (whether the shifted shapes still cover a track crossing depends on the pin's shapes;
     # tests/test_lef.py shifts each pin to just on and just off a crossing)
 
 
 # ------------------------------------------------------------------ 7. garbled or removed inputs
 @pytest.mark.parametrize("damage", ["netlist_empty", "netlist_removed"])
-def test_7_empty_or_missing_extracted_netlist_fails(clean_extraction, tmp_path, damage):
+def test_7_empty_or_missing_extracted_netlist_fails(cell, clean_extraction, tmp_path, damage):
     sp = tmp_path / clean_extraction.name
     shutil.copyfile(clean_extraction, sp)
     lf.load_damage(damage).apply(sp)
     with pytest.raises(ToolError, match="missing or empty layout netlist"):
-        netgen_lvs(sp, CELL.name, CELL.schematic, CELL.name, tmp_path / "lvs", ports=CELL.ports)
+        netgen_lvs(sp, cell.name, cell.schematic, cell.name, tmp_path / "lvs", ports=cell.ports)
 
 
-def test_7_netgen_report_without_the_match_line_fails(clean_extraction, clean_lvs, tmp_path, monkeypatch):
+def test_7_netgen_report_without_the_match_line_fails(cell, clean_extraction, clean_lvs, tmp_path,
+                                                      monkeypatch):
     """netgen is replaced by a stand-in that writes copies of a real run's log and report
     with the match line removed."""
     g = lf.load_damage("netgen_no_match_line")
@@ -255,38 +301,38 @@ def test_7_netgen_report_without_the_match_line_fails(clean_extraction, clean_lv
         return g.apply(clean_lvs["log"])
     monkeypatch.setattr(lvs_mod, "run", fake_run)
     with pytest.raises(LvsFail, match="no match line"):
-        netgen_lvs(clean_extraction, CELL.name, CELL.schematic, CELL.name, tmp_path, ports=CELL.ports)
+        netgen_lvs(clean_extraction, cell.name, cell.schematic, cell.name, tmp_path, ports=cell.ports)
 
 
 @pytest.mark.parametrize("damage, msg", [("drc_log_no_end", "missing its begin or end marker"),
                                          ("drc_log_unparsed_line", "unparsed line")])
-def test_7_garbled_magic_drc_log_fails(clean_drc, damage, msg):
+def test_7_garbled_magic_drc_log_fails(cell, clean_drc, damage, msg):
     log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
     parse_drc_log(log)                                             # the real log parses
     with pytest.raises(ToolError, match=msg):
         parse_drc_log(lf.load_damage(damage).apply(log))
 
 
-def test_7_lef_without_a_pin_or_off_the_row_height_fails(regenerated_lef, tmp_path):
+def test_7_lef_without_a_pin_or_off_the_row_height_fails(cell, regenerated_lef, tmp_path):
     text = regenerated_lef.read_text()
     lef = tmp_path / "nopin.lef"
-    lef.write_text(lf.load_damage("lef_drop_pin").apply(text, "VPB"))
-    with pytest.raises(LefFail, match=r"no PIN VPB"):
-        check_lef(lef, lef, CELL)
+    lef.write_text(lf.load_damage("lef_drop_pin").apply(text, cell.nwell))
+    with pytest.raises(LefFail, match=rf"no PIN {cell.nwell}"):
+        check_lef(lef, lef, cell)
     w = round(float(re.search(r"SIZE ([\d.]+) BY", text).group(1)) * 1000)
     lef = tmp_path / "height.lef"
     lef.write_text(lf.load_damage("lef_size").apply(text, w, T["row_height_nm"] + UNIT))
     with pytest.raises(LefFail, match="is not the row height"):
-        check_lef(lef, lef, CELL)
+        check_lef(lef, lef, cell)
 
 
 # ------------------------------------------------------------------ 8. one context fails
-def test_8_array_only_failure_fails_the_drc_step(products, tmp_path, monkeypatch):
-    mag, info, _ = damaged_mag(products, tmp_path, "poly_top_extend", T["row_height_nm"],
+def test_8_array_only_failure_fails_the_drc_step(cell, cell_products, tmp_path, monkeypatch):
+    mag, info, _ = damaged_mag(cell_products, tmp_path, "poly_top_extend", T["row_height_nm"],
                                RULES.poly_spacing, lf)
     rule = RULES["poly_spacing"].rule
     with pytest.raises(GateFail, match=rf"array: \{{'{re.escape(rule)}': \d+"):
-        lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
+        lf.run_step_magic_drc(mag, tmp_path, monkeypatch, cell=cell)
     assert drc_rules(tmp_path, "taps") == {}                    # the other context passed
     assert set(drc_rules(tmp_path, "array")) == {rule}
     for ctx in ("taps", "array"):
@@ -309,18 +355,18 @@ GARBLES = {
 }
 
 
-def garbled_mag(products, folder: Path, garble: str) -> Path:
+def garbled_mag(cell: Cell, products, folder: Path, garble: str) -> Path:
     name, args, _ = GARBLES[garble]
     text = lf.load_damage(name).apply(products["mag"].read_text(), *args)
     assert text != products["mag"].read_text()
-    out = folder / "cell" / f"{CELL.name}.mag"
+    out = folder / "cell" / f"{cell.name}.mag"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
 
 
 def _gds(mag, folder, monkeypatch):
-    return write_gds(mag, CELL.name, folder / "gds" / f"{CELL.name}.gds", folder / "gds_run")
+    return write_gds(mag, mag.stem, folder / "gds" / f"{mag.stem}.gds", folder / "gds_run")
 
 
 STEPS = {
@@ -333,16 +379,18 @@ STEPS = {
 
 
 @pytest.mark.parametrize("step", sorted(STEPS))
-def test_9_clean_copy_passes_each_step(products, tmp_path, monkeypatch, step):
-    """The control: the unchanged copy passes every step the garbled copies must fail."""
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+def test_9_clean_copy_passes_each_step(cell, cell_products, tmp_path, monkeypatch, step):
+    """The control: the unchanged copy passes every step the garbled copies must fail (the LEF
+    step compares with the committed LEF: it fails for a cell whose LEF is not committed)."""
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
     STEPS[step](mag, tmp_path, monkeypatch)
 
 
 @pytest.mark.parametrize("step", sorted(STEPS))
 @pytest.mark.parametrize("garble", sorted(GARBLES))
-def test_9_mag_not_read_in_full_fails_each_step(products, tmp_path, monkeypatch, garble, step):
-    mag = garbled_mag(products, tmp_path, garble)
+def test_9_mag_not_read_in_full_fails_each_step(cell, cell_products, tmp_path, monkeypatch, garble,
+                                                step):
+    mag = garbled_mag(cell, cell_products, tmp_path, garble)
     msg = GARBLES[garble][2]
     if garble == "header_end" and step in ("magic_drc", "klayout_drc"):
         msg = "no FIXED_BBOX"         # the DRC contexts need the cell's box before Magic runs
@@ -468,3 +516,58 @@ def test_10_the_patched_generator_makes_a_narrower_cell_that_fails_drc_on_poly4(
         assert set(drc_rules(tmp_path, ctx)) == {POLY4_RULE}, ctx
         log = (tmp_path / f"drc_magic_{ctx}" / "drc.log").read_text()
         assert re.search(rf"^Cell {P4_CELL.name} read from path {re.escape(str(b['mag'].parent))}$", log, re.M)
+
+
+# ------------------------------------------------------------------ 11. asymmetric inputs swapped
+def next_state_of(cell: Cell, values: dict) -> int:
+    """The definition's next_state (Verilog-style &, |, parentheses) on 0/1 values."""
+    expr = cell.next_state
+    assert re.fullmatch(r"[\w\s&|()]+", expr), f"{cell.name}: next_state {expr!r} has another operator"
+    return int(eval(expr, {"__builtins__": {}}, dict(values)))
+
+
+def asymmetric(cell: Cell) -> bool:
+    """The next state changes, for some input and output values, when the first two inputs
+    trade their values."""
+    a, b = cell.inputs[:2]
+    names = list(cell.inputs) + list(cell.outputs)
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        v = dict(zip(names, bits))
+        w = dict(v, **{a: v[b], b: v[a]})
+        if next_state_of(cell, v) != next_state_of(cell, w):
+            return True
+    return False
+
+
+ASYMMETRIC = [c for c in CELLS if len(c.inputs) >= 2 and asymmetric(c)]
+
+
+def test_11_the_asymmetric_cells_are_found_from_their_next_state():
+    """dicelo_hd__c2bp_1 (A & (B | Y)) and no other cell of the library; a made-up definition
+    of each kind in both orders of its inputs."""
+    assert [c.name for c in ASYMMETRIC] == ["dicelo_hd__c2bp_1"]
+    c = next(c for c in CELLS if c.name == "dicelo_hd__c2bp_1")
+    for expr, asym in [("A & (B | Y)", True), ("B & (A | Y)", True),
+                       ("(A & B) | ((A | B) & Y)", False), ("(B & A) | ((B | A) & Y)", False)]:
+        assert asymmetric(Cell(**{**c.__dict__, "next_state": expr})) is asym, expr
+
+
+@pytest.mark.parametrize("cell", ASYMMETRIC, indirect=True, ids=[c.name for c in ASYMMETRIC])
+def test_11_asymmetric_cell_with_its_two_inputs_swapped_in_the_layout_fails_lvs(
+        cell, cell_products, clean_lvs, tmp_path):
+    assert clean_lvs["verdict"]["match"]                 # the unchanged copy passes
+    a, b = cell.inputs[:2]
+    text = cell_products["mag"].read_text()
+    swapped = lf.load_damage("swap_pin_labels").apply(text, a, b)
+    labels = {lab["text"]: lab for lab in MagDoc(swapped).labels()}
+    clean = {lab["text"]: lab for lab in MagDoc(text).labels()}
+    assert labels[a]["rect"] == clean[b]["rect"] and labels[b]["rect"] == clean[a]["rect"]
+    assert (labels[a]["port"], labels[b]["port"]) == (clean[a]["port"], clean[b]["port"])
+    mag = tmp_path / "cell" / f"{cell.name}.mag"
+    mag.parent.mkdir()
+    mag.write_text(swapped)
+    with pytest.raises(LvsFail) as e:
+        extract_and_lvs(cell, mag, tmp_path)
+    # the extraction kept the definition's port order: the failure is netgen's, not the order's
+    assert lvs_mod.subckt_ports(tmp_path / "extract" / f"{cell.name}.spice", cell.name) == cell.ports
+    assert [p for p in BAD if p in str(e.value)], str(e.value)

@@ -6,7 +6,9 @@ Parser and gate tests use hand-written reports in tests/cases/rules/; the deck i
 The deck passes a layout with no shapes, so the gate also checks that our cell has shapes on
 every layer of [layout_required] (check_cell_layers): on layouts drawn here, on copies of our
 cell's GDS with one layer deleted (tests/cases/damage/gds_drop_layer.py), and in the build's
-step on a context whose GDS lost a layer."""
+step on a context whose GDS lost a layer.  The tests on our cells' GDS run on each cell of the
+library (the fixture `cell` of tests/_layout_fixtures.py; the GDS Magic writes from a copy of
+the generated cell, `cell_gds`)."""
 from __future__ import annotations
 
 import copy
@@ -15,8 +17,7 @@ from pathlib import Path
 import pytest
 
 import _layout_fixtures as lf
-from _layout_fixtures import CELL
-from _layout_fixtures import products  # noqa: F401  (session fixture)
+from _layout_fixtures import cell, cell_gds, cell_products  # noqa: F401  (session fixtures)
 from dicelo import klayout_drc as kd
 from dicelo.klayout_drc import DrcError, check_klayout_drc, klayout_drc, parse_lyrdb
 from dicelo.rulecheck import load_rules
@@ -293,16 +294,12 @@ def test_deck_time_out_fails(clean_gds, tmp_path):
         klayout_drc(clean_gds, "CLEAN", tmp_path, spec)
 
 
-def test_deck_on_our_cell():
-    """The gate on our cell's GDS (built by the layout step). Fails when that GDS has
-    not been built in this tree: a check that cannot run is never a pass or a skip."""
-    from dicelo.paths import gds_path
-    gds = gds_path("dicelo_hd__c2s_1")
-    if not gds.is_file():
-        pytest.fail(f"our cell's GDS is not built here (make test builds it first): {gds}")
-    from dicelo.paths import step_dir
-    r = klayout_drc(gds, "dicelo_hd__c2s_1", step_dir("dicelo_hd__c2s_1", "klayout_drc_test"))
+def test_deck_on_our_cell(cell, cell_gds, tmp_path):
+    """The gate on the cell's GDS, written by Magic from its generated layout (a cell without
+    a layout fails here: a check that cannot run is never a pass or a skip)."""
+    r = klayout_drc(cell_gds["cell"], cell.name, tmp_path)
     check_klayout_drc(r, SPEC)
+    assert r["rules_run"] >= MIN_RULES and r["total"] == 0
 
 
 # ------------------------------------------------------------------ layers a cell must have
@@ -374,38 +371,26 @@ def test_layer_check_needs_a_layer_list(tmp_path):
         kd.check_cell_layers(gds, "ALL", spec)
 
 
-@pytest.fixture(scope="module")
-def our_gds(products, tmp_path_factory):
-    """Our cell's GDS written by Magic from a copy of the generated cell, and the taps
-    context's GDS."""
-    from dicelo import contexts, magic
-    d = tmp_path_factory.mktemp("our_gds")
-    mag = lf.copy_mag(products["mag"], d / "cell")
-    cell = magic.write_gds(mag, CELL.name, d / "cell.gds", d / "run")
-    ctx = contexts.contexts(CELL.name, mag, d / "ctx", SPEC)["taps"]
-    taps = magic.write_gds(ctx, ctx.stem, d / "taps.gds", d / "run_taps", search=[mag.parent])
-    return {"cell": cell, "taps": taps}
-
-
 @pytest.mark.parametrize("layer", sorted(REQUIRED))
-def test_our_cell_missing_one_required_layer_fails(our_gds, tmp_path, layer):
-    counts = kd.check_cell_layers(our_gds["cell"], CELL.name, SPEC)
+def test_our_cell_missing_one_required_layer_fails(cell, cell_gds, tmp_path, layer):
+    counts = kd.check_cell_layers(cell_gds["cell"], cell.name, SPEC)
     assert all(n > 0 for n in counts.values())
-    bad = lf.load_damage("gds_drop_layer").apply(our_gds["cell"], tmp_path / "drop.gds", CELL.name,
+    bad = lf.load_damage("gds_drop_layer").apply(cell_gds["cell"], tmp_path / "drop.gds", cell.name,
                                                   [REQUIRED[layer]["gds"]])
     with pytest.raises(DrcError, match=rf"no shapes on the required layers \['{layer}'\]"):
-        kd.check_cell_layers(bad, CELL.name, SPEC)
+        kd.check_cell_layers(bad, cell.name, SPEC)
 
 
-def test_step_fails_when_our_cell_in_a_context_lost_a_layer(products, our_gds, tmp_path, monkeypatch):
+def test_step_fails_when_our_cell_in_a_context_lost_a_layer(cell, cell_products, cell_gds, tmp_path,
+                                                            monkeypatch):
     """The build's KLayout step with Magic's GDS writer replaced by a stand-in that returns a
     copy of the real taps context GDS whose cell lost its met1: the step fails on the layer
     check, naming met1 (the kit's tap cells beside it still have met1)."""
     from dicelo import build
     layer = "met1"
-    bad = lf.load_damage("gds_drop_layer").apply(our_gds["taps"], tmp_path / "taps_drop.gds",
-                                                  CELL.name, [REQUIRED[layer]["gds"]])
+    bad = lf.load_damage("gds_drop_layer").apply(cell_gds["taps"], tmp_path / "taps_drop.gds",
+                                                  cell.name, [REQUIRED[layer]["gds"]])
     monkeypatch.setattr(build, "write_gds", lambda *a, **kw: bad)
-    with pytest.raises(DrcError, match=rf"{CELL.name} in taps_drop.gds has no shapes on the "
+    with pytest.raises(DrcError, match=rf"{cell.name} in taps_drop.gds has no shapes on the "
                                        rf"required layers \['{layer}'\]"):
-        lf.run_step_klayout_drc(products["mag"], tmp_path, monkeypatch)
+        lf.run_step_klayout_drc(cell_products["mag"], tmp_path, monkeypatch, cell=cell)

@@ -2,7 +2,10 @@
 the generated layout, has every port as a PIN, the row height, a whole number of sites, and
 each signal pin on li1 over a li1 track crossing.
 
-The regenerated LEF is written once per session from a copy of the generated cell.  Damaged
+Every test that reads a LEF runs on each cell of the library (the fixture `cell` of
+tests/_layout_fixtures.py).  The regenerated LEF is written once per session and cell from a
+copy of the generated cell.  A cell whose LEF is not committed (cells/<function>/<cell>.lef)
+fails the comparison with the committed LEF.  Damaged
 copies (tests/cases/damage/lef_*.py) are checked against themselves where a test is about one
 structural check alone (then the text comparison has nothing to report), and against the
 regenerated LEF where it is about the comparison.
@@ -14,13 +17,18 @@ import shutil
 import pytest
 
 import _layout_fixtures as lf
-from _layout_fixtures import CELL, SPEC, UNIT
-from _layout_fixtures import products, regenerated_lef  # noqa: F401  (session fixtures)
+from _layout_fixtures import SPEC, UNIT
+from _layout_fixtures import cell, cell_products, regenerated_lef  # noqa: F401  (session fixtures)
 from dicelo.lefcheck import LefFail, check_lef, parse_lef
 from dicelo.tools import ToolError
 
 T = SPEC["template"]
-COMMITTED = CELL.folder / f"{CELL.name}.lef"
+
+
+def committed(cell):
+    return cell.folder / f"{cell.name}.lef"
+
+
 shift = lf.load_damage("lef_pin_shift").apply
 size = lf.load_damage("lef_size").apply
 drop = lf.load_damage("lef_drop_pin").apply
@@ -32,10 +40,10 @@ def write(tmp_path, name, text):
     return p
 
 
-def alone(tmp_path, text, name="copy.lef"):
+def alone(tmp_path, cell, text, name="copy.lef"):
     """Check a LEF text against itself: only the structural checks can fail."""
     p = write(tmp_path, name, text)
-    return check_lef(p, p, CELL)
+    return check_lef(p, p, cell)
 
 
 def on_crossing(rects, dx: int = 0, dy: int = 0, width: int | None = None) -> bool:
@@ -55,80 +63,80 @@ def on_crossing(rects, dx: int = 0, dy: int = 0, width: int | None = None) -> bo
 
 
 # ------------------------------------------------------------------ the committed LEF
-def test_committed_lef_equals_the_regenerated_one(regenerated_lef):
-    assert COMMITTED.is_file(), f"no committed LEF {COMMITTED}"
-    lef = check_lef(COMMITTED, regenerated_lef, CELL)
+def test_committed_lef_equals_the_regenerated_one(cell, regenerated_lef):
+    assert committed(cell).is_file(), f"no committed LEF {committed(cell)}"
+    lef = check_lef(committed(cell), regenerated_lef, cell)
     assert lef["height_nm"] == T["row_height_nm"]
     assert lef["width_nm"] % T["site_nm"] == 0
-    assert set(lef["pins"]) == set(CELL.ports)
+    assert set(lef["pins"]) == set(cell.ports)
     assert SPEC["tolerances"]["lef_coord_nm"] == 0      # the text comparison is exact
 
 
-def test_regenerated_lef_matches_the_layout(regenerated_lef, products):
-    lef = parse_lef(regenerated_lef.read_text(), CELL.name)
-    assert lef["width_nm"] == products["summary"]["width_nm"]
-    for p in CELL.inputs + CELL.outputs:
+def test_regenerated_lef_matches_the_layout(cell, regenerated_lef, cell_products):
+    lef = parse_lef(regenerated_lef.read_text(), cell.name)
+    assert lef["width_nm"] == cell_products["summary"]["width_nm"]
+    for p in cell.inputs + cell.outputs:
         assert on_crossing(lef["pins"][p]["li1"], width=lef["width_nm"]), p
-    assert "met1" in lef["pins"][CELL.supply] and "met1" in lef["pins"][CELL.ground]
+    assert "met1" in lef["pins"][cell.supply] and "met1" in lef["pins"][cell.ground]
 
 
 @pytest.mark.parametrize("dnm", [UNIT, -UNIT])
-def test_one_coordinate_one_grid_step_off_fails_the_comparison(regenerated_lef, tmp_path, dnm):
+def test_one_coordinate_one_grid_step_off_fails_the_comparison(cell, regenerated_lef, tmp_path, dnm):
     text = regenerated_lef.read_text()
-    bad = write(tmp_path, "committed.lef", shift(text, dnm, 0, "B"))
+    bad = write(tmp_path, "committed.lef", shift(text, dnm, 0, cell.inputs[-1]))
     with pytest.raises(LefFail, match="differs from the regenerated one"):
-        check_lef(bad, regenerated_lef, CELL)
+        check_lef(bad, regenerated_lef, cell)
 
 
-def test_missing_or_empty_files_fail(regenerated_lef, tmp_path):
+def test_missing_or_empty_files_fail(cell, regenerated_lef, tmp_path):
     with pytest.raises(ToolError, match="committed LEF"):
-        check_lef(tmp_path / "none.lef", regenerated_lef, CELL)
+        check_lef(tmp_path / "none.lef", regenerated_lef, cell)
     empty = write(tmp_path, "empty.lef", "")
     with pytest.raises(ToolError, match="regenerated LEF"):
-        check_lef(regenerated_lef, empty, CELL)
+        check_lef(regenerated_lef, empty, cell)
 
 
-def test_lef_without_the_macro_or_its_size_fails(regenerated_lef, tmp_path):
+def test_lef_without_the_macro_or_its_size_fails(cell, regenerated_lef, tmp_path):
     text = regenerated_lef.read_text()
-    with pytest.raises(LefFail, match=f"no MACRO {CELL.name}"):
-        alone(tmp_path, text.replace(CELL.name, "other_cell"))
+    with pytest.raises(LefFail, match=f"no MACRO {cell.name}"):
+        alone(tmp_path, cell, text.replace(cell.name, "other_cell"))
     with pytest.raises(LefFail, match="has no SIZE"):
-        alone(tmp_path, "\n".join(ln for ln in text.splitlines() if "SIZE" not in ln))
+        alone(tmp_path, cell, "\n".join(ln for ln in text.splitlines() if "SIZE" not in ln))
 
 
 # ------------------------------------------------------------------ size: each limit, each side
 @pytest.mark.parametrize("dh, ok", [(0, True), (UNIT, False), (-UNIT, False)])
-def test_height_is_the_row_height(regenerated_lef, tmp_path, dh, ok):
+def test_height_is_the_row_height(cell, regenerated_lef, tmp_path, dh, ok):
     text = regenerated_lef.read_text()
-    w = parse_lef(text, CELL.name)["width_nm"]
+    w = parse_lef(text, cell.name)["width_nm"]
     damaged = size(text, w, T["row_height_nm"] + dh)
     if ok:
-        alone(tmp_path, damaged)
+        alone(tmp_path, cell, damaged)
     else:
         with pytest.raises(LefFail, match="is not the row height"):
-            alone(tmp_path, damaged)
+            alone(tmp_path, cell, damaged)
 
 
 @pytest.mark.parametrize("dw, ok", [(0, True), (T["site_nm"], True), (UNIT, False), (-UNIT, False)])
-def test_width_is_whole_sites(regenerated_lef, tmp_path, dw, ok):
+def test_width_is_whole_sites(cell, regenerated_lef, tmp_path, dw, ok):
     text = regenerated_lef.read_text()
-    w = parse_lef(text, CELL.name)["width_nm"]
+    w = parse_lef(text, cell.name)["width_nm"]
     damaged = size(text, w + dw, T["row_height_nm"])
     if ok:
-        alone(tmp_path, damaged)
+        alone(tmp_path, cell, damaged)
     else:
         with pytest.raises(LefFail, match="whole number of"):
-            alone(tmp_path, damaged)
+            alone(tmp_path, cell, damaged)
 
 
 # ------------------------------------------------------------------ pins
-@pytest.mark.parametrize("pin", CELL.ports)
-def test_one_missing_pin_is_named_and_the_others_are_not(regenerated_lef, tmp_path, pin):
+@pytest.mark.parametrize("cell, pin", lf.cell_params(lambda c: c.ports), indirect=["cell"])
+def test_one_missing_pin_is_named_and_the_others_are_not(cell, regenerated_lef, tmp_path, pin):
     with pytest.raises(LefFail) as e:
-        alone(tmp_path, drop(regenerated_lef.read_text(), pin))
+        alone(tmp_path, cell, drop(regenerated_lef.read_text(), pin))
     msg = str(e.value)
     assert f"no PIN {pin}" in msg
-    assert [p for p in CELL.ports if p != pin and f"no PIN {p}'" in msg] == []
+    assert [p for p in cell.ports if p != pin and f"no PIN {p}'" in msg] == []
 
 
 def _off_track_step(rects, width, sign: int) -> int:
@@ -141,33 +149,35 @@ def _off_track_step(rects, width, sign: int) -> int:
     return d
 
 
-@pytest.mark.parametrize("pin", ["A", "B", "Y"])
+@pytest.mark.parametrize("cell, pin", lf.cell_params(lambda c: c.inputs + c.outputs), indirect=["cell"])
 @pytest.mark.parametrize("sign", [1, -1])
-def test_signal_pin_just_on_and_just_off_a_track_crossing(regenerated_lef, tmp_path, pin, sign):
+def test_signal_pin_just_on_and_just_off_a_track_crossing(cell, regenerated_lef, tmp_path, pin, sign):
     """Pin `pin` shifted in y to the last position where one of its li1 shapes still covers
     a track crossing passes; one grid step further fails, naming that pin alone."""
     text = regenerated_lef.read_text()
-    lef = parse_lef(text, CELL.name)
+    lef = parse_lef(text, cell.name)
     past = _off_track_step(lef["pins"][pin]["li1"], lef["width_nm"], sign)
     inside = past - sign * UNIT
-    alone(tmp_path, shift(text, 0, inside, pin), "inside.lef")
+    alone(tmp_path, cell, shift(text, 0, inside, pin), "inside.lef")
     with pytest.raises(LefFail) as e:
-        alone(tmp_path, shift(text, 0, past, pin), "past.lef")
+        alone(tmp_path, cell, shift(text, 0, past, pin), "past.lef")
     msg = str(e.value)
     assert f"PIN {pin} has no li1 shape" in msg
-    assert [p for p in ("A", "B", "Y") if p != pin and f"PIN {p} has no li1" in msg] == []
+    assert [p for p in cell.inputs + cell.outputs
+            if p != pin and f"PIN {p} has no li1" in msg] == []
 
 
-def test_pin_moved_off_its_shape_fails_against_the_regenerated_lef(regenerated_lef, tmp_path):
-    """Moved by a whole track pitch, pin A is still on a crossing (the structural check alone
-    cannot tell), and the comparison with the regenerated LEF fails it."""
-    assert COMMITTED.is_file(), f"no committed LEF {COMMITTED}"
-    text = COMMITTED.read_text()
-    moved = shift(text, 0, T["li1_track_y_pitch_nm"], "A")
-    alone(tmp_path, moved)                                     # structurally fine
+def test_pin_moved_off_its_shape_fails_against_the_regenerated_lef(cell, regenerated_lef, tmp_path):
+    """Moved by a whole track pitch, the first input's pin is still on a crossing (the
+    structural check alone cannot tell), and the comparison with the regenerated LEF fails it
+    (on a copy of the regenerated LEF standing in for the committed one, which
+    test_committed_lef_equals_the_regenerated_one compares)."""
+    text = regenerated_lef.read_text()
+    moved = shift(text, 0, T["li1_track_y_pitch_nm"], cell.inputs[0])
+    alone(tmp_path, cell, moved)                               # structurally fine
     bad = write(tmp_path, "committed.lef", moved)
     with pytest.raises(LefFail, match="differs from the regenerated one"):
-        check_lef(bad, regenerated_lef, CELL)
+        check_lef(bad, regenerated_lef, cell)
     same = tmp_path / "same.lef"
-    shutil.copyfile(COMMITTED, same)
-    check_lef(same, regenerated_lef, CELL)                     # the unchanged copy passes
+    shutil.copyfile(regenerated_lef, same)
+    check_lef(same, regenerated_lef, cell)                     # the unchanged copy passes

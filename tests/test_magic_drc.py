@@ -2,8 +2,10 @@
 two placement contexts (dicelo.build.step_magic_drc, dicelo.contexts).
 
 The parser is fed logs written here and garbled copies of a real log; the step is run for real
-on an unchanged copy of the generated cell (both contexts must be clean) and with a stand-in
-for drc_full that plants a failure in one context.  Damaged layouts are in tests/test_damage.py.
+on an unchanged copy of each generated cell of the library (both contexts must be clean) and
+with a stand-in for drc_full that plants a failure in one context.  Every test that reads a
+cell's layout or a real log runs on each cell (the fixture `cell` of tests/_layout_fixtures.py).
+Damaged layouts are in tests/test_damage.py.
 The step's limit is [magic_drc] max_errors, applied to the errors listed and to the error tiles
 Magic counts; the box margin and Magic's time-out are [magic_drc] box_margin_um and timeout_s.
 
@@ -22,8 +24,8 @@ import re
 import pytest
 
 import _layout_fixtures as lf
-from _layout_fixtures import CELL, SPEC
-from _layout_fixtures import clean_drc, products  # noqa: F401  (session fixtures)
+from _layout_fixtures import SPEC
+from _layout_fixtures import cell, cell_products, clean_drc  # noqa: F401  (session fixtures)
 from dicelo import build, contexts as ctx_mod, magic
 from dicelo.build import GateFail
 from dicelo.magic import drc_full, parse_drc_log
@@ -80,7 +82,7 @@ def test_parse_rejects_a_record_with_a_bad_count(line):
 
 @pytest.mark.parametrize("damage, msg", [("drc_log_no_end", "begin or end marker"),
                                          ("drc_log_unparsed_line", "unparsed line")])
-def test_garbled_copy_of_a_real_log_fails(clean_drc, damage, msg):
+def test_garbled_copy_of_a_real_log_fails(cell, clean_drc, damage, msg):
     log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
     parse_drc_log(log)
     with pytest.raises(ToolError, match=msg):
@@ -88,43 +90,43 @@ def test_garbled_copy_of_a_real_log_fails(clean_drc, damage, msg):
 
 
 # ------------------------------------------------------------------ the step, real runs
-def test_clean_copy_passes_both_contexts_reading_our_copy(clean_drc):
+def test_clean_copy_passes_both_contexts_reading_our_copy(cell, clean_drc):
     assert clean_drc["error"] is None, clean_drc["error"]
     res = clean_drc["result"]
     assert set(res["results"]) == {"taps", "array"}
     for k, r in res["results"].items():
         assert r["rules"] == {} and r["tiles"] == 0, k
         log = (clean_drc["dir"] / f"drc_magic_{k}" / "drc.log").read_text()
-        assert lf.cell_read_from(log) == str(clean_drc["mag"].parent.resolve())
+        assert lf.cell_read_from(log, cell.name) == str(clean_drc["mag"].parent.resolve())
         assert 'DRC style is now "drc(full)"' in log
     # the contexts place the cell and the kit's tap cell
     taps = Path(res["contexts"]["taps"]).read_text()
     assert taps.count(f"use {SPEC['library']['tap_cell']} ") == 2
-    assert taps.count(f"use {CELL.name} ") == 1
+    assert taps.count(f"use {cell.name} ") == 1
     arr = Path(res["contexts"]["array"]).read_text()
-    assert arr.count(f"use {CELL.name} ") == 4
+    assert arr.count(f"use {cell.name} ") == 4
     assert arr.count("transform 1 0 ") == arr.count("use ") and "0 -1 " in arr   # a flipped row
 
 
-def test_the_lone_cell_fails_the_tap_rules_so_the_style_is_full(products, tmp_path):
+def test_the_lone_cell_fails_the_tap_rules_so_the_style_is_full(cell, cell_products, tmp_path):
     """Without taps the cell fails the latch-up rules, which only the full style has: the run
     is the full style, and a lone cell is not a context the step may use."""
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
-    r = drc_full(mag, CELL.name, tmp_path / "drc")
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
+    r = drc_full(mag, cell.name, tmp_path / "drc")
     assert {"LU.2", "LU.3"} <= set(r["rules"])
     assert r["tiles"] > 0
 
 
-def test_missing_magic_fails(products, tmp_path, monkeypatch):
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+def test_missing_magic_fails(cell, cell_products, tmp_path, monkeypatch):
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
     monkeypatch.setenv("PATH", str(tmp_path / "empty"))
     with pytest.raises(ToolError, match="tool 'magic' not found"):
-        drc_full(mag, CELL.name, tmp_path / "drc")
+        drc_full(mag, cell.name, tmp_path / "drc")
 
 
-def test_missing_layout_fails(tmp_path):
+def test_missing_layout_fails(cell, tmp_path):
     with pytest.raises(ToolError):
-        drc_full(tmp_path / f"{CELL.name}.mag", CELL.name, tmp_path / "drc")
+        drc_full(tmp_path / f"{cell.name}.mag", cell.name, tmp_path / "drc")
 
 
 # ------------------------------------------------------------------ the step, planted results
@@ -151,25 +153,25 @@ def _plant(monkeypatch, tmp_path, results: dict):
 
 
 @pytest.mark.parametrize("bad", ["taps", "array"])
-def test_step_fails_when_one_context_fails_and_the_other_passes(products, tmp_path, monkeypatch, bad):
+def test_step_fails_when_one_context_fails_and_the_other_passes(cell, cell_products, tmp_path, monkeypatch, bad):
     results = {"taps": _clean(), "array": _clean()}
     results[bad] = _fail()
     ran = _plant(monkeypatch, tmp_path, results)
     with pytest.raises(GateFail, match=rf"{bad}: \{{'li\.3': 2\}}"):
-        lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
+        lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch)
     assert bad in ran
 
 
-def test_step_limit_zero_tiles_passes_and_one_tile_fails(products, tmp_path, monkeypatch):
+def test_step_limit_zero_tiles_passes_and_one_tile_fails(cell, cell_products, tmp_path, monkeypatch):
     limit = SPEC["magic_drc"]["max_errors"]
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": _clean()})
-    res = lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
+    res = lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch)
     assert set(res["results"]) == {"taps", "array"}
     one = _clean()
     one["tiles"] = limit + 1      # a tile counted with no rule listed still fails the step
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": one})
     with pytest.raises(GateFail, match="array: "):
-        lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
+        lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch)
 
 
 def _counted(total: int, tiles: int) -> dict:
@@ -180,7 +182,7 @@ def _counted(total: int, tiles: int) -> dict:
 
 @pytest.mark.parametrize("extra", [0, 2])
 def test_step_judges_errors_and_tiles_against_the_limit_whatever_its_value(
-        products, tmp_path, monkeypatch, extra):
+        cell, cell_products, tmp_path, monkeypatch, extra):
     """The spec's limit (extra = 0) and a spec copy with a limit 2 higher: errors and tiles at
     the limit pass; one error or one tile past it fails, whichever of the two counts is past
     (also with the other count under the limit, where the limit leaves room for it)."""
@@ -195,23 +197,23 @@ def test_step_judges_errors_and_tiles_against_the_limit_whatever_its_value(
         _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": _counted(total, tiles)})
         if fails:
             with pytest.raises(GateFail, match=rf"limit {limit} errors: array: "):
-                lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch, spec)
+                lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch, spec)
         else:
-            res = lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch, spec)
+            res = lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch, spec)
             assert res["results"]["array"]["tiles"] == tiles, (total, tiles)
 
 
-def test_step_fails_when_a_context_cannot_run(products, tmp_path, monkeypatch):
+def test_step_fails_when_a_context_cannot_run(cell, cell_products, tmp_path, monkeypatch):
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": ToolError("magic: timed out")})
     with pytest.raises(ToolError, match="timed out"):
-        lf.run_step_magic_drc(products["mag"], tmp_path, monkeypatch)
+        lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch)
 
 
-def test_contexts_refuse_a_cell_without_fixed_bbox(tmp_path):
-    mag = tmp_path / f"{CELL.name}.mag"
+def test_contexts_refuse_a_cell_without_fixed_bbox(cell, tmp_path):
+    mag = tmp_path / f"{cell.name}.mag"
     mag.write_text("magic\ntech sky130A\nmagscale 1 2\n<< end >>\n")
     with pytest.raises(ToolError, match="no FIXED_BBOX"):
-        ctx_mod.contexts(CELL.name, mag, tmp_path / "ctx", SPEC)
+        ctx_mod.contexts(cell.name, mag, tmp_path / "ctx", SPEC)
 
 
 def test_fatal_magic_line_fails_the_run(tmp_path):
@@ -232,33 +234,33 @@ def _stop_at_magic(monkeypatch, seen: dict):
 
 
 @pytest.mark.parametrize("margin_um", [None, 3.5])
-def test_drc_box_margin_is_the_specs(products, tmp_path, monkeypatch, margin_um):
+def test_drc_box_margin_is_the_specs(cell, cell_products, tmp_path, monkeypatch, margin_um):
     """drc_full grows the box by [magic_drc] box_margin_um (a spec copy with another value is
     followed); a caller's own margin (the block's) wins over it."""
     spec = copy.deepcopy(SPEC)
     if margin_um is not None:
         spec["magic_drc"]["box_margin_um"] = margin_um
     want = spec["magic_drc"]["box_margin_um"]
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
     seen = {}
     _stop_at_magic(monkeypatch, seen)
     with pytest.raises(ToolError, match="stand-in"):
-        drc_full(mag, CELL.name, tmp_path / "drc", spec=spec)
+        drc_full(mag, cell.name, tmp_path / "drc", spec=spec)
     units_per_um = 1000 // lf.UNIT
     assert re.search(rf"^set m {round(want * units_per_um)}$", seen["script"], re.M)
     with pytest.raises(ToolError, match="stand-in"):
-        drc_full(mag, CELL.name, tmp_path / "drc", want + 1, spec=spec)
+        drc_full(mag, cell.name, tmp_path / "drc", want + 1, spec=spec)
     assert re.search(rf"^set m {round((want + 1) * units_per_um)}$", seen["script"], re.M)
 
 
-def test_magic_time_out_is_the_specs(products, tmp_path, monkeypatch):
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+def test_magic_time_out_is_the_specs(cell, cell_products, tmp_path, monkeypatch):
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
     seen = {}
     _stop_at_magic(monkeypatch, seen)
-    for fn in (lambda s: drc_full(mag, CELL.name, tmp_path / "drc", spec=s),
-               lambda s: magic.write_gds(mag, CELL.name, tmp_path / "g.gds", tmp_path / "g", spec=s),
-               lambda s: magic.extract(mag, CELL.name, tmp_path / "x", False, spec=s),
-               lambda s: magic.write_lef(mag, CELL.name, tmp_path / "l.lef", tmp_path / "l", spec=s)):
+    for fn in (lambda s: drc_full(mag, cell.name, tmp_path / "drc", spec=s),
+               lambda s: magic.write_gds(mag, cell.name, tmp_path / "g.gds", tmp_path / "g", spec=s),
+               lambda s: magic.extract(mag, cell.name, tmp_path / "x", False, spec=s),
+               lambda s: magic.write_lef(mag, cell.name, tmp_path / "l.lef", tmp_path / "l", spec=s)):
         spec = copy.deepcopy(SPEC)
         for t in (spec["magic_drc"]["timeout_s"], spec["magic_drc"]["timeout_s"] + 1):
             spec["magic_drc"]["timeout_s"] = t
@@ -267,13 +269,13 @@ def test_magic_time_out_is_the_specs(products, tmp_path, monkeypatch):
             assert seen["timeout"] == t
 
 
-def test_a_magic_run_past_its_time_out_fails(products, tmp_path):
+def test_a_magic_run_past_its_time_out_fails(cell, cell_products, tmp_path):
     """A spec copy whose Magic time-out is shorter than Magic's start-up: the run fails."""
     spec = copy.deepcopy(SPEC)
     spec["magic_drc"]["timeout_s"] = 0.01
-    mag = lf.copy_mag(products["mag"], tmp_path / "cell")
+    mag = lf.copy_mag(cell_products["mag"], tmp_path / "cell")
     with pytest.raises(ToolError, match="timed out"):
-        drc_full(mag, CELL.name, tmp_path / "drc", spec=spec)
+        drc_full(mag, cell.name, tmp_path / "drc", spec=spec)
 
 
 # ------------------------------------------------------------------ our cell read in full
@@ -284,15 +286,15 @@ READ_GARBLES = {
     "header_only": ("mag_empty_cell", ("header_only",), r"contained format error"),
     "end_only": ("mag_empty_cell", ("end_only",), r'First line in file must be \\"magic\\"|'
                                                   r'First line in file must be "magic"'),
-    "no_magscale": ("mag_no_magscale", (), r"Scaled magic input cell dicelo_hd__c2s_1"),
+    "no_magscale": ("mag_no_magscale", (), r"Scaled magic input cell {cell}"),
     "bad_layer": ("mag_bad_layer", (), r'Unrecognized layer \(type\) name "foolayer"'),
     "no_shapes": ("mag_empty_cell", ("no_shapes",), r"no shapes on the required layers"),
 }
 
 
-def garbled_copy(products, folder: Path, name: str, *args) -> Path:
-    text = lf.load_damage(name).apply(products["mag"].read_text(), *args)
-    out = folder / "cell" / f"{CELL.name}.mag"
+def garbled_copy(cell, cell_products, folder: Path, name: str, *args) -> Path:
+    text = lf.load_damage(name).apply(cell_products["mag"].read_text(), *args)
+    out = folder / "cell" / f"{cell.name}.mag"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
     return out
@@ -317,24 +319,25 @@ def without_wording(log: str) -> str:
 
 
 @pytest.fixture(scope="module")
-def clean_read(products, tmp_path_factory):
+def clean_read(cell, cell_products, tmp_path_factory):
     d = tmp_path_factory.mktemp("clean_read")
-    mag = lf.copy_mag(products["mag"], d / "cell")
+    mag = lf.copy_mag(cell_products["mag"], d / "cell")
     log, cells = magic_read(mag, d / "run")
     return {"log": log, "cells": cells, "mag": mag}
 
 
-def test_clean_copy_is_read_in_full(clean_read):
+def test_clean_copy_is_read_in_full(cell, clean_read):
     found = magic.check_read(clean_read["log"], clean_read["cells"])
-    assert set(found[CELL.name]) == set(SPEC["layout_required"])
-    assert all(found[CELL.name].values())
+    assert set(found[cell.name]) == set(SPEC["layout_required"])
+    assert all(found[cell.name].values())
     magic.check_mag_files(clean_read["cells"])
 
 
 @pytest.mark.parametrize("garble", sorted(READ_GARBLES))
-def test_magic_read_of_a_garbled_copy_fails_and_without_its_wording_too(products, tmp_path, garble):
+def test_magic_read_of_a_garbled_copy_fails_and_without_its_wording_too(cell, cell_products, tmp_path, garble):
     name, args, msg = READ_GARBLES[garble]
-    mag = garbled_copy(products, tmp_path, name, *args)
+    msg = msg.replace("{cell}", cell.name)
+    mag = garbled_copy(cell, cell_products, tmp_path, name, *args)
     log, cells = magic_read(mag, tmp_path / "run")
     with pytest.raises(ToolError, match=msg):
         magic.check_read(log, cells)
@@ -345,24 +348,24 @@ def test_magic_read_of_a_garbled_copy_fails_and_without_its_wording_too(products
         magic.check_read(bare, cells)
 
 
-def test_blank_line_in_our_cell_inside_a_context_fails(products, tmp_path):
+def test_blank_line_in_our_cell_inside_a_context_fails(cell, cell_products, tmp_path):
     """The case Magic goes on with what it read: our cell as a subcell of the taps context."""
-    mag = garbled_copy(products, tmp_path, "mag_foreign_line", "")
-    ctx = ctx_mod.write_context("ctx_taps", [[SPEC["library"]["tap_cell"], CELL.name,
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_foreign_line", "")
+    ctx = ctx_mod.write_context("ctx_taps", [[SPEC["library"]["tap_cell"], cell.name,
                                               SPEC["library"]["tap_cell"]]], mag, tmp_path / "ctx")
     log, cells = magic_read(ctx, tmp_path / "run", [mag.parent])
-    assert [c.name for c in cells] == [CELL.name, "ctx_taps"]
-    with pytest.raises(ToolError, match=r'dicelo_hd__c2s_1: Magic printed while reading it: '
+    assert [c.name for c in cells] == [cell.name, "ctx_taps"]
+    with pytest.raises(ToolError, match=rf'{cell.name}: Magic printed while reading it: '
                                         r'Expected "use" line'):
         magic.check_read(log, cells)
-    with pytest.raises(ToolError, match=r"dicelo_hd__c2s_1: \w+ spans nothing in Magic"):
+    with pytest.raises(ToolError, match=rf"{cell.name}: \w+ spans nothing in Magic"):
         magic.check_read(without_wording(log), cells)
 
 
-def test_a_line_magic_reads_past_silently_is_refused_by_the_file_check(products, tmp_path):
+def test_a_line_magic_reads_past_silently_is_refused_by_the_file_check(cell, cell_products, tmp_path):
     """`rect 1 2 3`: Magic 8.3 prints nothing and holds what the file's other lines hold; only
     dicelo's own reading of the file refuses it."""
-    mag = garbled_copy(products, tmp_path, "mag_foreign_line", "rect 1 2 3")
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_foreign_line", "rect 1 2 3")
     log, cells = magic_read(mag, tmp_path / "run")
     magic.check_read(log, cells)
     with pytest.raises(ToolError, match=r"unread line in << \w+ >>: 'rect 1 2 3'"):
@@ -370,17 +373,18 @@ def test_a_line_magic_reads_past_silently_is_refused_by_the_file_check(products,
 
 
 @pytest.mark.parametrize("line, where, anchor, fails", [
-    ("File dicelo_hd__c2s_1 contained format error", "stdout", "Cell dicelo_hd__c2s_1 read", True),
+    ("File {cell} contained format error", "stdout", "Cell {cell} read", True),
     ("File sky130_fd_sc_hd__tapvpwrvgnd_1 contained format error", "stdout",
-     "Cell dicelo_hd__c2s_1 read", False),
-    ('Expected "use" line but saw: x', "stdout", "Cell dicelo_hd__c2s_1 read", True),
-    ("any line at all", "stderr", "DICELO-READ-END dicelo_hd__c2s_1", True),
+     "Cell {cell} read", False),
+    ('Expected "use" line but saw: x', "stdout", "Cell {cell} read", True),
+    ("any line at all", "stderr", "DICELO-READ-END {cell}", True),
     ("any line at all", "stderr", "DICELO-KIT-END", False),
 ])
-def test_read_messages_fail_when_about_our_cell(clean_drc, line, where, anchor, fails):
+def test_read_messages_fail_when_about_our_cell(cell, clean_drc, line, where, anchor, fails):
     """A real context log with one planted line: a read warning naming our cell fails, one
     naming a kit cell does not, one naming no cell fails; any line on stderr while our cell is
     read fails, a line while a kit cell is read is not judged by that rule."""
+    line, anchor = line.replace("{cell}", cell.name), anchor.replace("{cell}", cell.name)
     log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
     ctx = Path(clean_drc["result"]["contexts"]["taps"])
     cells = magic.our_cells(ctx, [clean_drc["mag"].parent])
@@ -394,7 +398,7 @@ def test_read_messages_fail_when_about_our_cell(clean_drc, line, where, anchor, 
         magic.check_read(planted, cells)
 
 
-def test_the_kits_read_note_is_outside_our_cells_markers(clean_drc):
+def test_the_kits_read_note_is_outside_our_cells_markers(cell, clean_drc):
     """The kit's tap cell prints a mask-hint note when read; it is read before our cells, between
     its own markers."""
     log = (clean_drc["dir"] / "drc_magic_taps" / "drc.log").read_text()
@@ -404,10 +408,10 @@ def test_the_kits_read_note_is_outside_our_cells_markers(clean_drc):
     assert "Mask-hint" in kit
 
 
-def test_our_cells_are_the_layout_and_what_it_uses_from_our_folders(clean_drc, tmp_path):
+def test_our_cells_are_the_layout_and_what_it_uses_from_our_folders(cell, clean_drc, tmp_path):
     ctx = Path(clean_drc["result"]["contexts"]["array"])
     cells = magic.our_cells(ctx, [clean_drc["mag"].parent])
-    assert [c.name for c in cells] == [CELL.name, ctx.stem]
+    assert [c.name for c in cells] == [cell.name, ctx.stem]
     assert cells[0].path == clean_drc["mag"].resolve()
     # a kit cell is not ours
     kit = magic.kit_mag_dir() / f"{SPEC['library']['tap_cell']}.mag"
@@ -419,7 +423,7 @@ def test_our_cells_are_the_layout_and_what_it_uses_from_our_folders(clean_drc, t
     with pytest.raises(ToolError, match="does not exist"):
         magic.our_cells(bad)
     nowhere = tmp_path / "ctx_nowhere.mag"
-    nowhere.write_text(re.sub(rf"^use {CELL.name}  (\S+) \S+$", r"use no_such_cell  \1", text,
+    nowhere.write_text(re.sub(rf"^use {cell.name}  (\S+) \S+$", r"use no_such_cell  \1", text,
                               flags=re.M))
     with pytest.raises(ToolError, match="uses no_such_cell, which is in none of"):
         magic.our_cells(nowhere)
@@ -427,67 +431,67 @@ def test_our_cells_are_the_layout_and_what_it_uses_from_our_folders(clean_drc, t
 
 # ------------------------------------------------------------------ layers a cell must have
 @pytest.mark.parametrize("layer", sorted(SPEC["layout_required"]))
-def test_cell_missing_one_required_layer_fails_the_drc_step(products, tmp_path, monkeypatch, layer):
+def test_cell_missing_one_required_layer_fails_the_drc_step(cell, cell_products, tmp_path, monkeypatch, layer):
     """Every other required layer is there: the step names this one alone."""
-    mag = garbled_copy(products, tmp_path, "mag_drop_layer", layer)
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_drop_layer", layer)
     with pytest.raises(ToolError, match=rf"no shapes on the required layers \['{layer}'\]"):
         lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
 
 
-def test_cell_without_shapes_fails_the_drc_step_naming_every_layer(products, tmp_path, monkeypatch):
-    mag = garbled_copy(products, tmp_path, "mag_empty_cell", "no_shapes")
+def test_cell_without_shapes_fails_the_drc_step_naming_every_layer(cell, cell_products, tmp_path, monkeypatch):
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_empty_cell", "no_shapes")
     names = ", ".join(f"'{k}'" for k in SPEC["layout_required"])
     with pytest.raises(ToolError, match=rf"no shapes on the required layers \[{names}\]"):
         lf.run_step_magic_drc(mag, tmp_path, monkeypatch)
 
 
-def test_clean_drc_reports_every_required_layer_of_our_cell(clean_drc):
+def test_clean_drc_reports_every_required_layer_of_our_cell(cell, clean_drc):
     for k, r in clean_drc["result"]["results"].items():
-        assert set(r["required"]) == {CELL.name}, k
-        assert set(r["required"][CELL.name]) == set(SPEC["layout_required"])
-        assert all(r["required"][CELL.name].values()), k
+        assert set(r["required"]) == {cell.name}, k
+        assert set(r["required"][cell.name]) == set(SPEC["layout_required"])
+        assert all(r["required"][cell.name].values()), k
 
 
 # ------------------------------------------------------------------ GDS copied, not written
 @pytest.fixture(scope="module")
-def clean_gds_run(products, tmp_path_factory):
+def clean_gds_run(cell, cell_products, tmp_path_factory):
     d = tmp_path_factory.mktemp("gds_run")
-    mag = lf.copy_mag(products["mag"], d / "cell")
-    gds = magic.write_gds(mag, CELL.name, d / "out" / f"{CELL.name}.gds", d / "run")
+    mag = lf.copy_mag(cell_products["mag"], d / "cell")
+    gds = magic.write_gds(mag, cell.name, d / "out" / f"{cell.name}.gds", d / "run")
     return {"mag": mag, "gds": gds, "log": (d / "run" / "gds.log").read_text()}
 
 
-def test_gds_copy_properties_are_refused_before_magic_runs(products, clean_gds_run, tmp_path):
+def test_gds_copy_properties_are_refused_before_magic_runs(cell, cell_products, clean_gds_run, tmp_path):
     g = clean_gds_run["gds"]
-    mag = garbled_copy(products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
     with pytest.raises(ToolError, match="property GDS_FILE"):
-        magic.write_gds(mag, CELL.name, tmp_path / "out.gds", tmp_path / "run")
+        magic.write_gds(mag, cell.name, tmp_path / "out.gds", tmp_path / "run")
     assert not (tmp_path / "run" / "gds.log").exists()
 
 
-def test_magic_copies_bytes_for_a_cell_with_gds_copy_properties(products, clean_gds_run, tmp_path):
+def test_magic_copies_bytes_for_a_cell_with_gds_copy_properties(cell, cell_products, clean_gds_run, tmp_path):
     """Past the file check (run here by hand), Magic prints its copy line for our cell, and
     gds_copy_lines finds it."""
     g = clean_gds_run["gds"]
-    mag = garbled_copy(products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
+    mag = garbled_copy(cell, cell_products, tmp_path, "mag_gds_copy_props", str(g), 0, g.stat().st_size)
     cells = magic.our_cells(mag)
     script = (magic._search_path([mag.parent]) + "\n" + magic.read_check_tcl(cells)
-              + magic._load(mag, CELL.name) + f"gds write {tmp_path / 'out.gds'}\n")
+              + magic._load(mag, cell.name) + f"gds write {tmp_path / 'out.gds'}\n")
     log = magic.run_magic("gds", script, tmp_path / "run")
-    assert [ln for ln in magic.gds_copy_lines(log, cells) if CELL.name in ln]
+    assert [ln for ln in magic.gds_copy_lines(log, cells) if cell.name in ln]
 
 
-def test_a_planted_copying_output_line_fails_write_gds(clean_gds_run, tmp_path, monkeypatch):
+def test_a_planted_copying_output_line_fails_write_gds(cell, clean_gds_run, tmp_path, monkeypatch):
     assert not magic.gds_copy_lines(clean_gds_run["log"], magic.our_cells(clean_gds_run["mag"]))
     planted = lf.load_damage("magic_log_line").apply(
-        clean_gds_run["log"], f"   Copying output for cell {CELL.name} from /elsewhere.gds",
-        "stdout", f"Cell {CELL.name} read")
+        clean_gds_run["log"], f"   Copying output for cell {cell.name} from /elsewhere.gds",
+        "stdout", f"Cell {cell.name} read")
     monkeypatch.setattr(magic, "run_magic", lambda *a, **kw: planted)
     with pytest.raises(ToolError, match="copied bytes from another GDS"):
-        magic.write_gds(clean_gds_run["mag"], CELL.name, tmp_path / "out.gds", tmp_path / "run")
+        magic.write_gds(clean_gds_run["mag"], cell.name, tmp_path / "out.gds", tmp_path / "run")
 
 
-def test_the_kits_cells_are_copied_from_the_kits_gds_and_pass(clean_drc, tmp_path):
+def test_the_kits_cells_are_copied_from_the_kits_gds_and_pass(cell, clean_drc, tmp_path):
     """The taps context's GDS: Magic copies the kit's tap cell from the kit's GDS; that line
     names a kit cell and the write passes."""
     ctx = Path(clean_drc["result"]["contexts"]["taps"])

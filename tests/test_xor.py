@@ -1,7 +1,9 @@
 """XOR of our cell against every cell of the kit's GDS (dicelo/xor.py).
 
 Planted cases copy a kit cell into a temporary GDS under build/tests/ (gitignored), never into
-the repository; the copies are renamed so that only the XOR, not the name, can find them."""
+the repository; the copies are renamed so that only the XOR, not the name, can find them.  The
+gate on our cells runs on each cell of the library (the fixture `cell` of
+tests/_layout_fixtures.py, on the GDS Magic writes from a copy of the generated cell)."""
 from __future__ import annotations
 
 import copy
@@ -10,6 +12,7 @@ from pathlib import Path
 
 import pytest
 
+from _layout_fixtures import cell, cell_gds, cell_products  # noqa: F401  (session fixtures)
 from dicelo.paths import BUILD
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
@@ -249,12 +252,9 @@ def test_gate_incomplete_result_fails():
         check_xor(r, SPEC)
 
 
-def test_our_cell_against_the_kit():
-    """The gate on our cell's GDS (built by the layout step). Fails when that GDS has
-    not been built in this tree: a check that cannot run is never a pass or a skip."""
-    from dicelo.paths import gds_path, step_dir
-    gds = gds_path("dicelo_hd__c2s_1")
-    if not gds.is_file():
-        pytest.fail(f"our cell's GDS is not built here (make test builds it first): {gds}")
-    r = xor_against_kit(gds, "dicelo_hd__c2s_1", step_dir("dicelo_hd__c2s_1", "xor_test"))
+def test_our_cell_against_the_kit(cell, cell_gds, work):
+    """The gate on the cell's GDS, written by Magic from its generated layout (a cell without
+    a layout fails here: a check that cannot run is never a pass or a skip)."""
+    r = xor_against_kit(cell_gds["cell"], cell.name, work)
     check_xor(r, SPEC)
+    assert r["equal"] == [] and r["compared"] == r["kit_cells_total"]

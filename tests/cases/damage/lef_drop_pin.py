@@ -1,5 +1,5 @@
 # DELIBERATE TEST BUG, applied by tests/test_lef.py to a COPY of the LEF, never to
-# cells/c2s/dicelo_hd__c2s_1.lef itself.  It deletes one PIN ... END block (default VPB).
+# a committed LEF itself.  It deletes one PIN ... END block (default VPB).
 from __future__ import annotations
 
 import re

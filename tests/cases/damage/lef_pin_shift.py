@@ -1,5 +1,5 @@
 # DELIBERATE TEST BUG, applied by tests/test_lef.py and tests/test_damage.py to a COPY of the
-# LEF, never to cells/c2s/dicelo_hd__c2s_1.lef itself.  It shifts every RECT of one PIN (by
+# LEF, never to a committed LEF itself.  It shifts every RECT of one PIN (by
 # default A) by dx, dy nm, so the pin no longer lies on its shape in the layout.
 from __future__ import annotations
 

@@ -1,5 +1,5 @@
 # DELIBERATE TEST BUG, applied by tests/test_lef.py to a COPY of the LEF, never to
-# cells/c2s/dicelo_hd__c2s_1.lef itself.  It rewrites the macro's SIZE line to the width and
+# a committed LEF itself.  It rewrites the macro's SIZE line to the width and
 # height (nm) the test gives: just off the row height, or just off a whole number of sites.
 from __future__ import annotations
 

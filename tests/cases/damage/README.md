@@ -6,13 +6,19 @@ Every file here is a deliberate test bug: a transform (`*.py`, loaded by
 schematic, the LEF, a tool's log or report) in tmp folders; no product module reads this folder
 and none has a switch for any of these damages. Each file's first lines say so.
 
+The tests apply them to every cell of the library (one parametrised test per case). Where a
+damage needs a net, a device or a pin of the cell, the transform's `choose` picks it from the
+cell's definition (and its placement): remove_contact.py, cut_inner_node.py, device_prop.py,
+swap_ports.py say how in their docstrings.
+
 | file | applied to | used by | must make fail |
 |---|---|---|---|
 | li_spacing_cut.py | .mag copy | test_damage 1 | Magic DRC (li.3); at exactly li.3 it passes |
-| remove_contact.py | .mag copy | test_damage 2 | LVS |
-| cut_inner_node.py | .mag copy | test_damage 3 | LVS |
-| device_prop.py | schematic copy | test_damage 4 | LVS just past netgen's W/L tolerance; just inside passes |
-| swap_ports_ab.patch | schematic copy | test_damage 5 | our LVS (netgen alone matches) |
+| remove_contact.py | .mag copy | test_damage 2 | LVS (an inner net whose terminals lie in two places) |
+| cut_inner_node.py | .mag copy | test_damage 3 | LVS (the first inner net one met1/li1 shape splits) |
+| device_prop.py | schematic copy | test_damage 4 | LVS just past netgen's W/L tolerance; just inside passes (narrowest NMOS W, widest PMOS W, longest L) |
+| swap_ports.py | schematic copy | test_damage 5 | our LVS (netgen alone matches; the first two inputs) |
+| swap_pin_labels.py | .mag copy | test_damage 11 | LVS of an asymmetric cell (its first two inputs' pin labels trade places) |
 | lef_pin_shift.py | LEF copy | test_damage 6, test_lef | LEF check |
 | netlist_empty.py, netlist_removed.py | extracted netlist copy | test_damage 7 | LVS |
 | netgen_no_match_line.py | netgen log and report copies | test_damage 7, test_lvs | LVS verdict |
