@@ -179,6 +179,21 @@ def test_4_the_device_choice_covers_both_types_and_the_longest_device():
         assert dev[p].w == max(d.w for d in c.devices if not d.is_n)
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_4_the_device_choice_on_unequal_devices_in_both_orders(reverse):
+    """A made-up device list (two NMOS of unequal W and L, two PMOS of unequal W), in the
+    definition's order and reversed: the narrowest NMOS, the widest PMOS and the longest
+    device are named whatever the order (min and max trading places would fail)."""
+    from dicelo.spec import Device
+    devs = [Device("N1", "nfet_01v8", "A", "Yb", "VGND", "VNB", 550, 150),
+            Device("N2", "nfet_01v8", "Y", "Yb", "VGND", "VNB", 420, 1500),
+            Device("P1", "pfet_01v8", "A", "Yb", "VPWR", "VPB", 630, 150),
+            Device("P2", "pfet_01v8", "Y", "Yb", "VPWR", "VPB", 420, 500)]
+    c = CELLS[0]
+    made_up = Cell(**{**c.__dict__, "devices": devs[::-1] if reverse else devs})
+    assert lf.load_damage("device_prop").choose(made_up) == [("N2", "w"), ("P1", "w"), ("N2", "l")]
+
+
 def _device_cases(c: Cell) -> list:
     return lf.load_damage("device_prop").choose(c)
 
