@@ -8,6 +8,9 @@ to 9 and 11 are one parametrised test each over the library's cells (the fixture
 tests/_layout_fixtures.py, ids by cell name); where a damage needs a net, a device or a pin,
 the case file's `choose` picks it from the cell's definition (and its placement).  The list:
 
+ 0. the layout the tests take: DICELO_LAYOUT_DIR's pair for the cell is taken; a pair whose
+    summary names another cell or lacks the placement is not (the cell is then placed, and
+    its tests fail when that fails)
  1. li1 spacing 5 nm under li.3            -> Magic DRC (full) fails naming li.3;
     the same edge moved to exactly li.3    -> passes
  2. the only contact of a diffusion region of an inner node deleted (remove_contact.choose:
@@ -90,6 +93,57 @@ def extract_and_lvs(cell: Cell, mag: Path, folder: Path, schematic: Path | None 
     sp = extract(mag, cell.name, folder / "extract", parasitics=False)
     return netgen_lvs(sp, cell.name, schematic or cell.schematic, cell.name, folder / "lvs",
                       ports=cell.ports)
+
+
+# ------------------------------------------------------------------ 0. the layouts the tests use
+class _Factory:
+    """Stands in for pytest's tmp_path_factory: a session folder of the test's own."""
+
+    def __init__(self, base: Path):
+        self.base = base
+
+    def getbasetemp(self) -> Path:
+        return self.base
+
+
+def _pair(folder: Path, cell: Cell, products, change: dict | None = None) -> Path:
+    """A copy of a cell's .mag and layout.json in folder/<cell>/, the summary changed (a key
+    changed to None is removed)."""
+    d = folder / cell.name
+    d.mkdir(parents=True)
+    shutil.copyfile(products["mag"], d / f"{cell.name}.mag")
+    s = dict(products["summary"], **(change or {}))
+    s = {k: v for k, v in s.items() if v is not None}
+    (d / "layout.json").write_text(json.dumps(s))
+    return d
+
+
+def test_0_a_layout_is_taken_from_dicelo_layout_dir_and_refused_for_another_cell(
+        cell, cell_products, tmp_path, monkeypatch):
+    """DICELO_LAYOUT_DIR's <cell>/ pair is taken; a pair whose summary names another cell or
+    lacks the placement is not (the fixture then goes on to the build's products, here made
+    absent, and to placing the cell, here a stand-in that fails: the cell's tests fail)."""
+    monkeypatch.setattr(lf.paths, "mag_path", lambda name: tmp_path / "no_build" / f"{name}.mag")
+    dev = tmp_path / "dev"
+    _pair(dev, cell, cell_products)
+    monkeypatch.setenv(lf.LAYOUT_DIR_ENV, str(dev))
+    got = lf.layout_products(_Factory(tmp_path / "s1" / "base"), cell)
+    assert got["source"].startswith(lf.LAYOUT_DIR_ENV)
+    assert got["mag"].read_text() == cell_products["mag"].read_text()
+    assert got["placement"].to_json() == cell_products["placement"].to_json()
+
+    def no_placing(name, cmd, run_dir, **kw):
+        raise ToolError("stand-in: the generator is not run here")
+    monkeypatch.setattr(lf, "run", no_placing)
+    for i, change in enumerate([{"cell": "dicelo_hd__other_1"}, {"placement": None}]):
+        bad = tmp_path / f"bad{i}"
+        _pair(bad, cell, cell_products, change)
+        monkeypatch.setenv(lf.LAYOUT_DIR_ENV, str(bad))
+        factory = _Factory(tmp_path / f"s{i + 2}" / "base")
+        with pytest.raises(ToolError, match="stand-in"):
+            lf.layout_products(factory, cell)
+        shared = lf._shared_dir(factory) / "dicelo_layout" / cell.name
+        assert shared.is_dir() and not (shared / f"{cell.name}.mag").exists()
 
 
 # ------------------------------------------------------------------ 1. spacing under its rule
