@@ -2,9 +2,16 @@
 # (PRE_FLOORPLAN_TCL in config.mk). Marks the block's own instances dont_touch so that the
 # flow's repair steps neither swap the C-elements for another master nor resize or remove
 # the acknowledge inverters. The mark is stored in the database and holds for later steps.
-set dicelo_cells [get_cells -filter "ref_name == dicelo_hd__c2s_1" *]
+# The C-elements are the stages c_1 .. c_n of the source (dicelo.flow), each one of our cells.
+set dicelo_cells [get_cells c_*]
 if { [llength $dicelo_cells] == 0 } {
-  error "pre_floorplan.tcl: no dicelo_hd__c2s_1 instance in the netlist"
+  error "pre_floorplan.tcl: no C-element c_* in the netlist"
+}
+foreach c $dicelo_cells {
+  set m [get_property $c ref_name]
+  if { ![string match "dicelo_hd__*" $m] } {
+    error "pre_floorplan.tcl: [get_name $c] is a $m, not one of our cells"
+  }
 }
 set dicelo_invs [get_cells -filter "ref_name == sky130_fd_sc_hd__inv_1" i_*]
 if { [llength $dicelo_invs] == 0 } {
@@ -12,7 +19,7 @@ if { [llength $dicelo_invs] == 0 } {
 }
 # Power pins first: global_connect skips dont_touch instances (OpenROAD prints "[WARNING
 # ODB-0383] c_1 is marked do not touch and will be skipped in global connections." for an
-# instance marked before it; run of 2026-12-17 on block/dicelo_muller3.v), so connect them
+# instance marked before it; run of 2026-12-17 on the 3-stage block dicelo_muller3), so connect them
 # before the mark.
 # The same pin patterns as the platform's pdn.tcl.
 add_global_connection -net {VDD} -inst_pattern {.*} -pin_pattern {VPWR} -power

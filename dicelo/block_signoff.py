@@ -1,12 +1,14 @@
 """Sign-off of the routed block (sign-off step 6) and the interface of steps 6 and 7.
 
-On the merged GDS that the flow wrote (our cell's layout, the kit's cells, the routing):
+On the merged GDS that the flow wrote (our cells' layouts, the kit's cells, the routing):
+- every block cell in it, equal to the cell's own GDS (build/<name>/gds, the one the flow was
+  given): same bounding box and the same shapes per layer (merged_gds_problems);
 - Magic DRC, full style (dicelo.magic.drc_full), limit [block] magic_drc_max;
 - the kit's KLayout deck (dicelo.klayout_drc), limits from [klayout_drc];
 - Magic extraction (dicelo.magic.extract) and netgen LVS (dicelo.lvs.netgen_lvs) against the
   routed netlist: write_verilog -include_pwr_gnd from the final database (OpenROAD), turned
-  into SPICE here, with the cells' SPICE (our schematic, and the kit's cells' SPICE read where
-  it lies in $PDK_ROOT) included by absolute path.
+  into SPICE here, with the cells' SPICE (the schematic of every block cell, and the kit's
+  cells' SPICE read where it lies in $PDK_ROOT) included by absolute path.
 Then OpenSTA (dicelo.sta.run_sta) on the routed netlist with per-corner parasitics.
 
     result = dicelo.flow.run_block(num_cores, run_dir)       # raises on a miss
@@ -19,7 +21,7 @@ import time
 from pathlib import Path
 
 from . import flow, sta
-from .spec import load_cell, load_spec, pdk_dir
+from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file, run
 
 
@@ -154,13 +156,15 @@ def verilog_to_spice(netlist: dict, cell_ports: dict[str, list[str]], includes: 
 
 def reference_spice(pg_verilog: Path, run_dir: Path, spec: dict | None = None,
                     port_order: list[str] | None = None) -> Path:
-    """The routed netlist as SPICE, including our cell's schematic and the kit's SPICE.
-    With port_order (the same set of names as the netlist's ports) the top .subckt lists its
-    ports in that order."""
+    """The routed netlist as SPICE, including the schematic of every block cell and the
+    kit's SPICE. With port_order (the same set of names as the netlist's ports) the top
+    .subckt lists its ports in that order."""
     spec = spec or load_spec()
-    ours = load_cell(*flow.CELL, spec).schematic
+    lib = flow.library_cells(spec)
     kit = kit_spice(spec)
-    includes = [require_file(kit, "kit SPICE"), require_file(ours, "our cell's schematic")]
+    includes = [require_file(kit, "kit SPICE")]
+    includes += [require_file(lib[n].schematic, f"schematic of {n}")
+                 for n in flow.block_cell_names(spec)]
     ports: dict[str, list[str]] = {}
     for p in includes:
         ports.update(subckt_ports(p.read_text(errors="replace")))
@@ -173,6 +177,67 @@ def reference_spice(pg_verilog: Path, run_dir: Path, spec: dict | None = None,
     out = Path(run_dir) / "block_ref.spice"
     out.write_text(verilog_to_spice(nl, ports, includes))
     return out
+
+
+# ---------------------------------------------------------------------------------------------
+# The block cells in the merged GDS
+# ---------------------------------------------------------------------------------------------
+
+def gds_cell_summary(gds: Path, names: list[str]) -> dict[str, dict | None]:
+    """name -> {'bbox': (l, b, r, t) in dbu, 'shapes': {(layer, datatype): count}} of each
+    named cell of a GDS (its own shapes and those of its children), None for a name the GDS
+    lacks."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(require_file(gds, "GDS")))
+    out: dict[str, dict | None] = {}
+    for n in names:
+        c = ly.cell(n)
+        if c is None:
+            out[n] = None
+            continue
+        shapes = {}
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            k = sum(1 for _ in c.begin_shapes_rec(li).each())
+            if k:
+                shapes[(info.layer, info.datatype)] = k
+        bb = c.bbox()
+        out[n] = {"bbox": (bb.left, bb.bottom, bb.right, bb.top), "shapes": shapes,
+                  "dbu": ly.dbu}
+    return out
+
+
+def merged_gds_problems(merged: Path, own: dict[str, Path]) -> list[str]:
+    """Every cell of `own` (name -> its own GDS, the file the flow was given) in the merged
+    GDS and equal to it: present, with shapes, the same bounding box and the same number of
+    shapes on every layer."""
+    got = gds_cell_summary(merged, list(own))
+    bad = []
+    for n, own_gds in own.items():
+        mine = gds_cell_summary(own_gds, [n])[n]
+        if mine is None:
+            bad.append(f"{own_gds} has no cell {n}")
+        elif got[n] is None:
+            bad.append(f"merged GDS has no cell {n}")
+        elif not got[n]["shapes"]:
+            bad.append(f"merged GDS cell {n} has no shapes")
+        else:
+            scale = mine["dbu"] / got[n]["dbu"]
+            obb = tuple(round(v * scale) for v in mine["bbox"])
+            if obb != got[n]["bbox"] or mine["shapes"] != got[n]["shapes"]:
+                bad.append(f"merged GDS cell {n} differs from {own_gds}: bbox {got[n]['bbox']} "
+                           f"vs {obb}, shapes {got[n]['shapes']} vs {mine['shapes']}")
+    return bad
+
+
+def cells_gate(gds: Path, spec: dict | None = None) -> dict:
+    """Every block cell in the merged GDS, equal to its own GDS (merged_gds_problems)."""
+    spec = spec or load_spec()
+    bad = merged_gds_problems(gds, dict(zip(flow.block_cell_names(spec), flow.cell_gdss(spec))))
+    if bad:
+        raise SignoffError("block cells in the merged GDS: " + "; ".join(bad))
+    return {"cells": flow.block_cell_names(spec)}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -253,7 +318,8 @@ def signoff_block(result: dict, run_dir: Path, spec: dict | None = None) -> dict
     gds = require_file(result["gds"], "routed GDS")
     top = result["design"]
     out: dict = {"walls_s": {}}
-    for key, gate, args in (("magic_drc", magic_drc_gate, (gds, top, run_dir / "magic_drc", spec)),
+    for key, gate, args in (("cells", cells_gate, (gds, spec)),
+                            ("magic_drc", magic_drc_gate, (gds, top, run_dir / "magic_drc", spec)),
                             ("klayout_drc", klayout_gate, (gds, top, run_dir / "klayout_drc", spec)),
                             ("lvs", lvs_gate, (result, run_dir / "lvs", spec)),
                             ("sta", sta_gate, (result, run_dir / "sta", spec))):

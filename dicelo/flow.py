@@ -1,9 +1,17 @@
-"""The routed block: a Muller pipeline control built from our C-element and the kit's
-inverters, taken from Verilog to a routed GDS by OpenROAD-flow-scripts (sky130hd).
+"""The routed block: a Muller pipeline control whose stages are the library's C-elements,
+with the kit's inverters on the acknowledge inputs, taken from Verilog to a routed GDS by
+OpenROAD-flow-scripts (sky130hd).
+
+Stage k (k = 1 .. n) is c_k = C(c_(k-1), ~c_(k+1)) built from the cell [block] cells[k-1]
+(c_0 = rin, c_(n+1) = ain); every cell of the library (dicelo.spec.all_cells) is a stage at
+least once, and a cell input named [block] reset_pin is driven by the top-level input
+[block] reset_port.
 
 Sources (committed, in block/): the Verilog and the SDC are generated from the
 specification's [block] and [sdc] sections by `verilog_text` and `sdc_text`
 (`write_block_sources` rewrites them); config.mk and pre_floorplan.tcl are written by hand.
+The flow is given every block cell's LEF (committed, cells/<f>/<name>.lef), the library's
+Liberty (lib/, all cells) and every block cell's GDS (build/<name>/gds, from the build).
 
 `run_block(num_cores, run_dir)` runs the flow once (one `make` call through dicelo.tools.run)
 with WORK_HOME in run_dir, checks its postconditions and returns the paths of its products."""
@@ -15,7 +23,7 @@ import time
 from pathlib import Path
 
 from . import ROOT, paths
-from .spec import load_cell, load_spec
+from .spec import Cell, all_cells, load_spec
 from .tools import ToolError, require, require_file, run
 
 BLOCK_DIR = ROOT / "block"
@@ -24,32 +32,88 @@ SDC_FILE = BLOCK_DIR / "constraint.sdc"
 PRE_FLOORPLAN_TCL = BLOCK_DIR / "pre_floorplan.tcl"
 IO_PINS_TCL = BLOCK_DIR / "io_pins.tcl"
 PLATFORM = "sky130hd"
-CELL = ("c2s", 1)                     # the C-element the block is built from
+STAGE_PINS = ("A", "B")                # request input, acknowledge input of every stage
+OUT_PIN = "Y"
 
 
 # ---------------------------------------------------------------------------------------------
 # Sources
 # ---------------------------------------------------------------------------------------------
 
+def library_cells(spec: dict | None = None) -> dict[str, Cell]:
+    """name -> Cell for every cell and drive defined under cells/."""
+    return {c.name: c for c in all_cells(spec or load_spec())}
+
+
+def missing_library_cells(names: list[str], spec: dict | None = None) -> list[str]:
+    """Cells of the library that `names` (a block's stage masters) leaves out."""
+    return [n for n in library_cells(spec) if n not in names]
+
+
 def block_cfg(spec: dict | None = None) -> dict:
+    """[block], checked: at least two stages, every stage a cell of the library with inputs
+    A and B (and possibly reset_pin) and output Y, every cell of the library used."""
     spec = spec or load_spec()
     b = spec["block"]
-    if int(b["stages"]) < 2:
-        raise ValueError(f"[block] stages = {b['stages']}: a pipeline needs at least 2")
+    names = list(b["cells"])
+    if len(names) < 2:
+        raise ValueError(f"[block] cells = {names}: a pipeline needs at least 2 stages")
+    lib = library_cells(spec)
+    unknown = [n for n in names if n not in lib]
+    if unknown:
+        raise ValueError(f"[block] cells: {unknown} are not cells of the library ({sorted(lib)})")
+    missing = missing_library_cells(names, spec)
+    if missing:
+        raise ValueError(f"[block] cells: the block does not use the library's {missing}")
+    for n in names:
+        c = lib[n]
+        extra = [p for p in c.inputs if p not in STAGE_PINS and p != b["reset_pin"]]
+        if not set(STAGE_PINS) <= set(c.inputs) or extra or c.outputs != [OUT_PIN]:
+            raise ValueError(f"{n}: inputs {c.inputs}, outputs {c.outputs}; a stage needs inputs "
+                             f"{list(STAGE_PINS)} (and {b['reset_pin']}) and output {OUT_PIN}")
     return b
+
+
+def stages(spec: dict | None = None) -> int:
+    return len(block_cfg(spec)["cells"])
 
 
 def verilog_path(spec: dict | None = None) -> Path:
     return BLOCK_DIR / f"{block_cfg(spec)['design']}.v"
 
 
-def cell_name(spec: dict | None = None) -> str:
-    return load_cell(*CELL, spec or load_spec()).name
+def c_instances(spec: dict | None = None) -> list[str]:
+    """C-element instance names, stage 1 (next to rin) first."""
+    return [f"c_{k}" for k in range(1, stages(spec) + 1)]
 
 
-def cell_lef(spec: dict | None = None) -> Path:
-    cell = load_cell(*CELL, spec or load_spec())
-    return cell.folder / f"{cell.name}.lef"
+def stage_cells(spec: dict | None = None) -> dict[str, Cell]:
+    """C-element instance -> its cell, in stage order."""
+    spec = spec or load_spec()
+    lib = library_cells(spec)
+    return dict(zip(c_instances(spec), (lib[n] for n in block_cfg(spec)["cells"])))
+
+
+def instance_masters(spec: dict | None = None) -> dict[str, str]:
+    """Every instance of the source netlist -> its master (C-elements, then inverters)."""
+    spec = spec or load_spec()
+    out = {i: c.name for i, c in stage_cells(spec).items()}
+    out.update({i: block_cfg(spec)["inverter"] for i in inv_instances(spec)})
+    return out
+
+
+def block_cell_names(spec: dict | None = None) -> list[str]:
+    """The library cells the block instantiates, each once, in stage order."""
+    return list(dict.fromkeys(block_cfg(spec)["cells"]))
+
+
+def cell_lefs(spec: dict | None = None) -> list[Path]:
+    lib = library_cells(spec)
+    return [lib[n].folder / f"{n}.lef" for n in block_cell_names(spec)]
+
+
+def cell_gdss(spec: dict | None = None) -> list[Path]:
+    return [paths.gds_path(n) for n in block_cell_names(spec)]
 
 
 def cell_liberty(corner: str = "tt", spec: dict | None = None) -> Path:
@@ -57,18 +121,16 @@ def cell_liberty(corner: str = "tt", spec: dict | None = None) -> Path:
     return paths.liberty_path(spec["corners"][corner]["liberty_name"], spec["library"]["name"])
 
 
-def cell_gds(spec: dict | None = None) -> Path:
-    return paths.gds_path(cell_name(spec))
-
-
-def c_instances(spec: dict | None = None) -> list[str]:
-    """C-element instance names, stage 1 (next to rin) first."""
-    return [f"c_{k}" for k in range(1, int(block_cfg(spec)["stages"]) + 1)]
+def reset_instances(spec: dict | None = None) -> list[str]:
+    """C-element instances whose cell has the reset pin."""
+    spec = spec or load_spec()
+    pin = block_cfg(spec)["reset_pin"]
+    return [i for i, c in stage_cells(spec).items() if pin in c.inputs]
 
 
 def inv_instances(spec: dict | None = None) -> list[str]:
     """Inverter i_k inverts stage k's output (i_{n+1}: the ack input) onto stage k-1's B."""
-    n = int(block_cfg(spec)["stages"])
+    n = stages(spec)
     return [f"i_{k}" for k in range(2, n + 2)]
 
 
@@ -80,12 +142,14 @@ def loop_cut_arcs(spec: dict | None = None) -> list[tuple[str, str, str]]:
 
     Every state-holding loop c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B -> c_k.Y
     (k = 1 .. n-1) holds exactly one of them: the arc by which stage k+1's acknowledge
-    enters stage k. OpenSTA 3.1.0 breaks each loop on the netlist's structure whatever the SDC
-    says (its levelizer does not read set_disable_timing); on this netlist, source and
-    routed, it broke each at that same arc (block/README.md), so the arcs OpenSTA disables and
-    the arcs the SDC names are one set (dicelo.sta.check_cut fails the STA step otherwise).
-    The last stage's B->Y (from the ack input through i_(n+1)) is on no loop and stays timed,
-    as do every A->Y and every inverter."""
+    enters stage k (for a cell whose B acts on the rising edge only, B->Y is a rise arc and
+    the cut names it the same way). OpenSTA 3.1.0 breaks each loop on the netlist's structure
+    whatever the SDC says (its levelizer does not read set_disable_timing); on the 3-stage
+    block of dicelo_hd__c2s_1, source and routed, it broke each at that same arc
+    (block/README.md), so the arcs OpenSTA disables and the arcs the SDC names are one set
+    (dicelo.sta.check_cut fails the STA step otherwise). The last stage's B->Y (from the ack
+    input through i_(n+1)) is on no loop and stays timed, as do every A->Y, every reset arc
+    (its input is a top-level port) and every inverter."""
     frm, to = LOOP_CUT_PINS
     return [(c, frm, to) for c in c_instances(spec)[:-1]]
 
@@ -95,29 +159,39 @@ def arc_name(arc: tuple[str, str, str]) -> str:
     return f"{inst} {frm}->{to}" if inst else f"wire {frm}->{to}"
 
 
+def top_ports(spec: dict | None = None) -> list[tuple[str, str]]:
+    """(direction, name) of the block's ports; the reset port only when a stage has the pin."""
+    spec = spec or load_spec()
+    out = [("input", "rin"), ("output", "aout"), ("output", "rout"), ("input", "ain")]
+    if reset_instances(spec):
+        out.append(("input", block_cfg(spec)["reset_port"]))
+    return out
+
+
 def verilog_text(spec: dict | None = None) -> str:
     spec = spec or load_spec()
     b = block_cfg(spec)
-    n = int(b["stages"])
-    cell = cell_name(spec)
+    n = stages(spec)
     inv = b["inverter"]
+    cells = stage_cells(spec)
+    ports = top_ports(spec)
     lines = [
         f"// Generated by dicelo.flow.write_block_sources from spec/dicelo.toml [block].",
         f"// {n}-stage Muller pipeline control: stage k is c_k = C(c_(k-1), ~c_(k+1)),",
         "// with c_0 = rin (request in) and c_(n+1) = ain (acknowledge in);",
         "// aout = c_1 (acknowledge to the left), rout = c_n (request to the right).",
-        f"// Cells are instantiated by name ({cell}, {inv}); synthesis has nothing to map.",
-        f"module {b['design']} (rin, aout, rout, ain);",
-        "  input rin;",
-        "  output aout;",
-        "  output rout;",
-        "  input ain;",
-        "  wire " + ", ".join([f"c{k}" for k in range(1, n + 1)]
-                             + [f"n{k}" for k in range(2, n + 2)]) + ";",
+        f"// Stage k's C-element is [block] cells[k-1]; {b['reset_pin']} of a stage is driven by "
+        f"{b['reset_port']}.",
+        f"// Cells are instantiated by name; synthesis has nothing to map.",
+        f"module {b['design']} ({', '.join(p for _, p in ports)});",
     ]
-    for k in range(1, n + 1):
-        a = "rin" if k == 1 else f"c{k - 1}"
-        lines.append(f"  {cell} c_{k} (.A({a}), .B(n{k + 1}), .Y(c{k}));")
+    lines += [f"  {d} {p};" for d, p in ports]
+    lines.append("  wire " + ", ".join([f"c{k}" for k in range(1, n + 1)]
+                                      + [f"n{k}" for k in range(2, n + 2)]) + ";")
+    for k, (inst, cell) in enumerate(cells.items(), 1):
+        net = {"A": "rin" if k == 1 else f"c{k - 1}", "B": f"n{k + 1}", b["reset_pin"]: b["reset_port"]}
+        conns = [f".{p}({net[p]})" for p in cell.inputs] + [f".{OUT_PIN}(c{k})"]
+        lines.append(f"  {cell.name} {inst} ({', '.join(conns)});")
     for k in range(2, n + 2):
         src = "ain" if k == n + 1 else f"c{k}"
         lines.append(f"  {inv} i_{k} (.A({src}), .Y(n{k}));")
@@ -133,12 +207,8 @@ def sdc_text(spec: dict | None = None) -> str:
     spec = spec or load_spec()
     s = spec["sdc"]
     b = block_cfg(spec)
-    cut = loop_cut_arcs(spec)
-    pins = {(f, tt) for _, f, tt in cut}
-    if len(pins) != 1:
-        raise ValueError(f"loop cut arcs {cut}: one set_disable_timing line needs one from/to pair")
-    (frm, to), insts = pins.pop(), [i for i, _, _ in cut]
-    return "\n".join([
+    cells = stage_cells(spec)
+    out = [
         "# Generated by dicelo.flow.write_block_sources from spec/dicelo.toml [sdc] and [block].",
         "# Units: ns, pF (the Liberty files' units).",
         f"current_design {b['design']}",
@@ -154,14 +224,17 @@ def sdc_text(spec: dict | None = None) -> str:
         f"set_max_capacitance {_num(s['max_capacitance_pf'])} [current_design]",
         f"set_max_fanout {_num(s['max_fanout'])} [current_design]",
         "# State-holding loops c_k.Y -> c_(k+1).A -> c_(k+1).Y -> i_(k+1) -> c_k.B -> c_k.Y",
-        "# (k = 1 .. n-1) are cut at the arc B->Y of c_k, where stage k+1's acknowledge enters",
-        "# stage k. OpenSTA 3.1.0 breaks every loop on the netlist's structure whatever this",
-        "# file says (block/README.md); on this netlist it breaks each at that same arc.",
-        "# dicelo.sta fails unless the arcs OpenSTA reports as disabled are exactly these.",
-        "# A->Y of every stage, B->Y of the last stage and every inverter stay timed.",
-        f"set_disable_timing -from {frm} -to {to} [get_cells {{" + " ".join(insts) + "}]",
-        "",
-    ])
+        "# (k = 1 .. n-1), one cut per loop at the arc B->Y of c_k, where stage k+1's",
+        "# acknowledge enters stage k. OpenSTA 3.1.0 breaks every loop on the netlist's",
+        "# structure whatever this file says (block/README.md); dicelo.sta fails unless the",
+        "# arcs OpenSTA reports as disabled are exactly these.",
+        "# Every A->Y, B->Y of the last stage, every reset arc and every inverter stay timed.",
+    ]
+    for inst, frm, to in loop_cut_arcs(spec):
+        k = int(inst.split("_")[1])
+        out += [f"# stage {k}, {cells[inst].name}: loop through c_{k + 1} and i_{k + 1}",
+                f"set_disable_timing -from {frm} -to {to} [get_cells {{{inst}}}]"]
+    return "\n".join(out + [""])
 
 
 def write_block_sources(spec: dict | None = None) -> list[Path]:
@@ -191,12 +264,14 @@ SDC_PATTERNS = {
     "set_disable_timing":
         r"^set_disable_timing\s+-from\s+(\S+)\s+-to\s+(\S+)\s+\[get_cells\s+\{([^}]*)\}\]$",
 }
+REPEATED = ("set_disable_timing",)     # one line per cut stage; every other command once
 
 
 def parse_sdc(text: str) -> dict[str, tuple]:
-    """The block's SDC, one command per line; each command of SDC_PATTERNS exactly once.
-    A line that matches none (other than comments and blank lines) raises."""
-    found: dict[str, tuple] = {}
+    """The block's SDC, one command per line; each command of SDC_PATTERNS exactly once,
+    set_disable_timing at least once (its value: the list of every line's groups). A line
+    that matches none (other than comments and blank lines) raises."""
+    found: dict = {}
     for ln in text.splitlines():
         s = ln.strip()
         if not s or s.startswith("#"):
@@ -205,6 +280,9 @@ def parse_sdc(text: str) -> dict[str, tuple]:
         if len(hits) != 1:
             raise ToolError(f"SDC: unparsed line {ln!r}")
         k, m = hits[0]
+        if k in REPEATED:
+            found.setdefault(k, []).append(m.groups())
+            continue
         if k in found:
             raise ToolError(f"SDC: {k} given twice")
         found[k] = m.groups()
@@ -243,8 +321,7 @@ def sdc_mismatches(text: str, spec: dict | None = None) -> list[str]:
                      ("max_capacitance_pf", "set_max_capacitance"),
                      ("max_fanout", "set_max_fanout")):
         num(key, f[cmd][0], s[key])
-    frm, to, cells = f["set_disable_timing"]
-    cut = sorted((i, frm, to) for i in cells.split())
+    cut = sorted((i, frm, to) for frm, to, cells in f["set_disable_timing"] for i in cells.split())
     want = sorted(loop_cut_arcs(spec))
     if cut != want:
         bad.append(f"set_disable_timing arcs {[arc_name(a) for a in cut]}, "
@@ -288,10 +365,11 @@ _SRC_ASSIGN = re.compile(r"^\s*assign\s+(\w+)\s*=\s*(\w+)\s*$")
 
 def arc_graph(verilog: str, spec: dict | None = None) -> list[tuple[str, str, tuple]]:
     """Timing arcs of the source netlist as (from net, to net, arc), arc = (instance, input,
-    'Y'): A->Y and B->Y of each C-element, A->Y of each inverter; an assign is a wire
-    (arc ('', from net, to net))."""
+    'Y'): every input to Y of each C-element (the inputs of its cell definition), A->Y of each
+    inverter; an assign is a wire (arc ('', from net, to net))."""
     spec = spec or load_spec()
-    arcs_of = {cell_name(spec): ("A", "B"), block_cfg(spec)["inverter"]: ("A",)}
+    arcs_of = {n: tuple(c.inputs) for n, c in library_cells(spec).items()}
+    arcs_of[block_cfg(spec)["inverter"]] = ("A",)
     body = re.sub(r"//[^\n]*", "", verilog)
     edges = []
     for stmt in body.split(";"):
@@ -366,12 +444,14 @@ def flow_dirs(work_home: Path, spec: dict | None = None) -> dict[str, Path]:
 
 def make_vars(num_cores: int, work_home: Path, spec: dict | None = None) -> list[str]:
     """Variables given on make's command line: they override config.mk's values, so the
-    cell's views come from dicelo.paths wherever config.mk's defaults point."""
+    cells' views come from dicelo.paths wherever config.mk's defaults point. Every block
+    cell's LEF and GDS, space-separated in one variable each."""
     spec = spec or load_spec()
     return [f"DESIGN_CONFIG={CONFIG_MK}", f"WORK_HOME={Path(work_home).resolve()}",
             f"NUM_CORES={int(num_cores)}",
-            f"ADDITIONAL_LEFS={cell_lef(spec)}", f"ADDITIONAL_LIBS={cell_liberty('tt', spec)}",
-            f"ADDITIONAL_GDS={cell_gds(spec)}"]
+            "ADDITIONAL_LEFS=" + " ".join(str(p) for p in cell_lefs(spec)),
+            f"ADDITIONAL_LIBS={cell_liberty('tt', spec)}",
+            "ADDITIONAL_GDS=" + " ".join(str(p) for p in cell_gdss(spec))]
 
 
 def make_flow(num_cores: int, work_home: Path, spec: dict | None = None) -> str:
@@ -390,28 +470,75 @@ def make_flow(num_cores: int, work_home: Path, spec: dict | None = None) -> str:
                timeout=float(block_cfg(spec)["flow_timeout_s"]))
 
 
+def source_problems(verilog: str, spec: dict | None = None) -> list[str]:
+    """A source netlist's instances against the stages of [block] (each C-element and inverter
+    under its own name and master, no other C-element) and every library cell used."""
+    spec = spec or load_spec()
+    inst = netlist_instances(verilog)
+    bad = kept_problems(inst, spec)
+    missing = missing_library_cells(list(inst.values()), spec)
+    if missing:
+        bad.append(f"the block does not use the library's {missing}")
+    return bad
+
+
 def check_sources(spec: dict | None = None) -> None:
-    """The committed Verilog and SDC are what the specification generates, the SDC's values
-    are the specification's, and its cut breaks every loop of the netlist."""
+    """The committed Verilog and SDC are what the specification generates, the Verilog uses
+    every cell of the library, the SDC's values are the specification's, and its cut breaks
+    every loop of the netlist."""
     spec = spec or load_spec()
     v = require_file(verilog_path(spec), "block Verilog").read_text()
     if v != verilog_text(spec):
         raise ToolError(f"{verilog_path(spec)} differs from dicelo.flow.verilog_text(spec): "
                         "rerun dicelo.flow.write_block_sources")
+    bad = source_problems(v, spec)
+    if bad:
+        raise ToolError(f"{verilog_path(spec)}: " + "; ".join(bad))
     check_sdc(SDC_FILE, spec)
     bad = loop_cut_problems(v, loop_cut_arcs(spec), spec)
     if bad:
         raise ToolError("block loop cut: " + "; ".join(bad))
 
 
-def check_inputs(spec: dict | None = None) -> dict[str, Path]:
+def liberty_cells(text: str) -> set[str]:
+    """Names of the cell groups of a Liberty text."""
+    return set(re.findall(r'\bcell\s*\(\s*"?([\w$]+)"?\s*\)\s*\{', text))
+
+
+def input_problems(spec: dict | None = None) -> list[str]:
+    """Every input the flow needs, each named in the message when missing: every block cell's
+    LEF and GDS, the Liberty (which must define every block cell), the sources."""
     spec = spec or load_spec()
-    need = {"lef": cell_lef(spec), "liberty": cell_liberty("tt", spec), "gds": cell_gds(spec),
-            "verilog": verilog_path(spec), "sdc": SDC_FILE, "config": CONFIG_MK,
+    bad = []
+    need = {"verilog": verilog_path(spec), "sdc": SDC_FILE, "config": CONFIG_MK,
             "pre_floorplan": PRE_FLOORPLAN_TCL, "io_pins": IO_PINS_TCL}
     for what, p in need.items():
-        require_file(p, f"block input ({what})")
-    return need
+        if not Path(p).is_file() or Path(p).stat().st_size == 0:
+            bad.append(f"block {what} {p}")
+    for n, lef, gds in zip(block_cell_names(spec), cell_lefs(spec), cell_gdss(spec)):
+        for what, p in (("LEF", lef), ("GDS (from the build)", gds)):
+            if not p.is_file() or p.stat().st_size == 0:
+                bad.append(f"{what} of {n}: {p}")
+    lib = cell_liberty("tt", spec)
+    if not lib.is_file() or lib.stat().st_size == 0:
+        bad.append(f"Liberty {lib}")
+    else:
+        absent = [n for n in block_cell_names(spec)
+                  if n not in liberty_cells(lib.read_text(errors="replace"))]
+        if absent:
+            bad.append(f"Liberty {lib} defines no cell {absent}")
+    return bad
+
+
+def check_inputs(spec: dict | None = None) -> dict:
+    """Raise naming every missing input at once; return the inputs."""
+    spec = spec or load_spec()
+    bad = input_problems(spec)
+    if bad:
+        raise ToolError("the block's flow lacks " + "; ".join(bad))
+    return {"lefs": cell_lefs(spec), "liberty": cell_liberty("tt", spec), "gds": cell_gdss(spec),
+            "verilog": verilog_path(spec), "sdc": SDC_FILE, "config": CONFIG_MK,
+            "pre_floorplan": PRE_FLOORPLAN_TCL, "io_pins": IO_PINS_TCL}
 
 
 # --- postconditions ------------------------------------------------------------------------
@@ -478,19 +605,30 @@ def netlist_instances(verilog: str) -> dict[str, str]:
     return out
 
 
-def check_kept(instances: dict[str, str], spec: dict | None = None) -> None:
-    """Every C-element and inverter of the source is in the netlist under its own name
-    and master (no swap, no rename, no resize)."""
+def kept_problems(instances: dict[str, str], spec: dict | None = None) -> list[str]:
+    """Every C-element and inverter of the source under its own name and master (no swap, no
+    rename, no resize), and no C-element of the library the source does not have."""
     spec = spec or load_spec()
-    want = {i: cell_name(spec) for i in c_instances(spec)}
-    want.update({i: block_cfg(spec)["inverter"] for i in inv_instances(spec)})
+    want = instance_masters(spec)
     bad = [f"{i}: want {m}, found {instances.get(i)}" for i, m in want.items()
            if instances.get(i) != m]
+    lib = library_cells(spec)
+    extra = [i for i, m in instances.items() if m in lib and i not in want]
+    if extra:
+        bad.append(f"C-elements the source does not have: {extra}")
+    return bad
+
+
+def check_kept(instances: dict[str, str], spec: dict | None = None) -> None:
+    """The routed netlist keeps the source's cells (kept_problems) and uses every cell of
+    the library."""
+    spec = spec or load_spec()
+    bad = kept_problems(instances, spec)
+    missing = missing_library_cells(list(instances.values()), spec)
+    if missing:
+        bad.append(f"the block does not use the library's {missing}")
     if bad:
         raise ToolError("routed netlist lost the source's cells: " + "; ".join(bad))
-    extra = [i for i, m in instances.items() if m == cell_name(spec) and i not in want]
-    if extra:
-        raise ToolError(f"routed netlist has C-elements the source does not: {extra}")
 
 
 ROUTE_LIMITS = {"route_drc": "route_drc_max", "antenna_violations": "antenna_violations_max",

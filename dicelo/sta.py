@@ -5,8 +5,19 @@ for that corner, the block's netlist, the block's SDC (loops cut with set_disabl
 and, when given, that corner's SPEF (extracted with the RC rule set paired with the corner
 in [sdc.corner_rc]). It reports in marked sections: the combinational loops OpenSTA finds,
 the disabled edges, worst setup and hold paths (JSON), limit violators, and for every
-C-element instance the delay calculation of its A->Y and B->Y arcs and a timed path through
-each arc that a constrained path crosses.
+C-element instance and every input pin with an arc to Y in our Liberty the delay calculation
+of its arcs, and a timed path through each arc and output edge that a constrained path
+crosses.
+
+The arcs come from our Liberty (`liberty_arcs`: each timing group of the output pin Y,
+with its related pin, timing_type, timing_sense and the output edges it has tables for,
+e.g. the asymmetric cell's B with a rise arc only, the reset cell's RESET_B with a clear arc
+(Y falls) and a combinational_rise arc). They must be the same at every corner and cover
+every input of the cell. report_dcalc must show exactly those arcs (edge, sense, type) at
+the corner's voltage and temperature. OpenSTA disables preset/clear arcs unless
+`sta_preset_clear_arcs_enabled` is set (report_disabled_edges reason
+timing_enable_preset_clear_arcs, seen on the block with c2r's RESET_B clear arc,
+2026-12-17); the session sets it, so the clear arc is timed like any other.
 
 OpenSTA 3.1.0 finds loops on the netlist's structure whatever the SDC disables (its
 levelizer does not look at set_disable_timing) and disables one arc of its own choosing on
@@ -38,7 +49,13 @@ MARK = "DICELO-SECTION"
 STA_FATAL = [r"^Error", r"^\[ERROR", r"Creating black box", r"^Warning.* not found",
              r"^Warning: .*line \d+, .*(syntax|unknown|not supported|undefined)",
              r"^Warning \d+: .* line \d+,"]
-ARCS = ("A", "B")                          # C-element inputs, each with an arc to Y
+EDGES = ("rise", "fall")                   # output edges; tables cell_rise / cell_fall
+# Liberty timing_type of an arc of ours -> the "Arc type" report_dcalc prints for it
+# (OpenSTA 3.1.0 on the block's netlist, 2026-12-17: combinational_rise as "combinational",
+# clear as "Reg Set/Clr").
+ARC_TYPES = {"combinational": "combinational", "combinational_rise": "combinational",
+             "combinational_fall": "combinational", "clear": "Reg Set/Clr",
+             "preset": "Reg Set/Clr"}
 
 
 # ---------------------------------------------------------------------------------------------
@@ -105,31 +122,118 @@ def extract_spef(odb: Path, corner: str, run_dir: Path, spec: dict | None = None
 # The STA session
 # ---------------------------------------------------------------------------------------------
 
-def timed_arcs(spec: dict | None = None) -> list[tuple[str, str]]:
-    """(instance, input) of the C-element arcs that a constrained path crosses once the SDC's
-    cut is applied: A->Y of every stage; B->Y of a stage whose B->Y the SDC leaves timed
-    (only the last stage, fed from the ack input)."""
+def _groups(text: str, keyword: str):
+    """(args, body) of every `keyword (args) { ... }` group of `text`, braces matched."""
+    for m in re.finditer(rf"\b{keyword}\s*\(([^)]*)\)\s*\{{", text):
+        depth, i = 1, m.end()
+        while depth:
+            if i >= len(text):
+                raise ToolError(f"Liberty: {keyword} group not closed")
+            depth += text[i] == "{"
+            depth -= text[i] == "}"
+            i += 1
+        yield m.group(1).strip().strip('"'), text[m.start():i]
+
+
+def _attr(body: str, name: str) -> str | None:
+    m = re.search(rf'\b{name}\s*:\s*"?([\w ]+?)"?\s*;', body)
+    return m.group(1) if m else None
+
+
+def liberty_arcs(text: str, cell: str, out_pin: str = "Y") -> list[dict] | None:
+    """The timing arcs to `out_pin` of `cell` in a Liberty text, one per timing group:
+    {'pin', 'type' (timing_type, default combinational), 'sense', 'edges' (the output edges
+    with a cell_rise / cell_fall table)}. None when the file does not define the cell. A
+    timing group without related_pin or without a delay table, or of a timing_type this
+    gate does not know, raises."""
+    body = _group(text, "cell", cell)
+    if body is None:
+        return None
+    pin = _group(body, "pin", out_pin)
+    if pin is None:
+        raise ToolError(f"Liberty: {cell} has no pin {out_pin}")
+    out = []
+    for _, g in _groups(pin, "timing"):
+        rel = _attr(g, "related_pin")
+        typ = _attr(g, "timing_type") or "combinational"
+        edges = tuple(e for e in EDGES if re.search(rf"\bcell_{e}\s*\(", g))
+        if not rel or not edges:
+            raise ToolError(f"Liberty: {cell} {out_pin}: a timing group without related_pin "
+                            f"or delay table ({g[:120]!r})")
+        if typ not in ARC_TYPES:
+            raise ToolError(f"Liberty: {cell} {rel}->{out_pin}: timing_type {typ} not known here")
+        out.append({"pin": rel, "type": typ, "sense": _attr(g, "timing_sense"), "edges": edges})
+    return out
+
+
+def block_arcs(corners: dict, spec: dict | None = None) -> dict[str, dict[str, list[dict]]]:
+    """master -> {input pin: [arcs]} for every C-element cell of the block, from our Liberty
+    at every corner: the same arcs at every corner, at least one arc from every input of the
+    cell's definition, none from another pin. Raises otherwise."""
+    spec = spec or load_spec()
+    out: dict[str, dict[str, list[dict]]] = {}
+    for name, cell in {c.name: c for c in flow.stage_cells(spec).values()}.items():
+        seen = {}
+        for c, ci in corners.items():
+            arcs = None
+            for lib in ci["liberty"]:
+                a = liberty_arcs(Path(lib).read_text(errors="replace"), name, flow.OUT_PIN)
+                if a is not None:
+                    if arcs is not None:
+                        raise ToolError(f"{c}: two Liberty files define {name}")
+                    arcs = a
+            if arcs is None:
+                raise ToolError(f"{c}: no Liberty file of the corner defines {name}")
+            seen[c] = sorted((a["pin"], a["type"], a["sense"] or "", a["edges"]) for a in arcs)
+            by_pin: dict[str, list[dict]] = {}
+            for a in arcs:
+                by_pin.setdefault(a["pin"], []).append(a)
+            missing = [p for p in cell.inputs if p not in by_pin]
+            other = [p for p in by_pin if p not in cell.inputs]
+            if missing or other:
+                raise ToolError(f"{c}: Liberty arcs of {name} to {flow.OUT_PIN}: none from "
+                                f"{missing}, from pins that are not inputs {other}")
+            out[name] = {p: by_pin[p] for p in cell.inputs}
+        first = next(iter(seen.values()))
+        bad = [c for c, v in seen.items() if v != first]
+        if bad:
+            raise ToolError(f"Liberty arcs of {name} differ between corners: "
+                            + "; ".join(f"{c} {v}" for c, v in seen.items()))
+    return out
+
+
+def timed_arcs(arcs: dict[str, dict[str, list[dict]]], spec: dict | None = None
+               ) -> list[tuple[str, str, str]]:
+    """(instance, input, output edge) of every C-element arc that a constrained path crosses
+    once the SDC's cut is applied: every arc of every input of every stage except the cut
+    arcs (B->Y of stages 1 .. n-1)."""
     spec = spec or load_spec()
     cut = {(i, f) for i, f, _ in flow.loop_cut_arcs(spec)}
     out = []
-    for inst in flow.c_instances(spec):
-        out.append((inst, "A"))
-        if (inst, "B") not in cut:
-            out.append((inst, "B"))
+    for inst, cell in flow.stage_cells(spec).items():
+        for pin, pin_arcs in arcs[cell.name].items():
+            if (inst, pin) in cut:
+                continue
+            for e in EDGES:
+                if any(e in a["edges"] for a in pin_arcs):
+                    out.append((inst, pin, e))
     return out
 
 
 def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None,
-               spec: dict | None = None) -> str:
+               spec: dict | None = None, arcs: dict | None = None) -> str:
     spec = spec or load_spec()
     design = flow.block_cfg(spec)["design"]
+    arcs = arcs if arcs is not None else block_arcs(corners, spec)
     lines = ["define_corners " + " ".join(corners)]
     for c, ci in corners.items():
         for lib in ci["liberty"]:
             lines.append(f"read_liberty -corner {c} {Path(lib).resolve()}")
     lines += [f"read_verilog {Path(netlist).resolve()}",
               f"link_design -no_black_boxes {design}",
-              f"read_sdc {Path(sdc).resolve()}"]
+              f"read_sdc {Path(sdc).resolve()}",
+              "# clear (and preset) arcs are timed: OpenSTA disables them by default",
+              "set sta_preset_clear_arcs_enabled 1"]
     for c, p in (spef or {}).items():
         lines.append(f"read_spef -corner {c} {Path(p).resolve()}")
 
@@ -138,15 +242,17 @@ def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None
         lines.extend(cmds)
         lines.append(f'puts "{MARK} END {name}"')
 
-    cell = flow.cell_name(spec)
+    names = " ".join(flow.block_cell_names(spec))
     section("lib_pins",
             "foreach lib [get_libs *] {",
-            f"  foreach p [get_lib_pins -quiet [get_name $lib]/{cell}/*] {{",
-            '    puts "[get_property $lib filename] [get_name $p] [get_property $p direction]"',
-            "  }", "}")
+            f"  foreach cell {{{names}}} {{",
+            "    foreach p [get_lib_pins -quiet [get_name $lib]/$cell/*] {",
+            '      puts "[get_property $lib filename] $cell [get_name $p] [get_property $p direction]"',
+            "    }", "  }", "}")
     section("loops", "check_setup -verbose -loops")
     section("disabled", "report_disabled_edges")
-    timed = timed_arcs(spec)
+    timed = timed_arcs(arcs, spec)
+    cells = flow.stage_cells(spec)
     for c in corners:
         section(f"setup {c}", f"report_checks -scenes {c} -path_delay max -format json "
                               "-group_path_count 1000 -endpoint_path_count 10")
@@ -154,14 +260,14 @@ def sta_script(netlist: Path, sdc: Path, corners: dict, spef: dict | None = None
                              "-group_path_count 1000 -endpoint_path_count 10")
         section(f"check_types {c}", f"report_check_types -scenes {c} -max_slew "
                                     "-max_capacitance -max_fanout -violators")
-        for inst in flow.c_instances(spec):
-            for a in ARCS:
+        for inst, cell in cells.items():
+            for a in arcs[cell.name]:
                 section(f"dcalc {c} {inst} {a}",
-                        f"report_dcalc -from {inst}/{a} -to {inst}/Y -scene {c} -digits 4")
-        for inst, a in timed:
-            section(f"through {c} {inst} {a}",
-                    f"report_checks -scenes {c} -through {inst}/{a} -through {inst}/Y "
-                    "-format json")
+                        f"report_dcalc -from {inst}/{a} -to {inst}/{flow.OUT_PIN} -scene {c} -digits 4")
+        for inst, a, e in timed:
+            section(f"through {c} {inst} {a} {e}",
+                    f"report_checks -scenes {c} -through {inst}/{a} -{e}_through "
+                    f"{inst}/{flow.OUT_PIN} -format json")
     lines.append(f'puts "{MARK} DONE"')
     return "\n".join(lines) + "\n"
 
@@ -303,16 +409,16 @@ def check_loops_cut(loops: list[list[str]], cut: list[tuple[str, str, str]]) -> 
         raise ToolError("loops not cut by the SDC's set_disable_timing: " + "; ".join(bad))
 
 
-def parse_lib_pins(text: str) -> dict[str, dict[str, str]]:
-    """The lib_pins section: Liberty file -> {pin: direction} of our cell as OpenSTA read it."""
-    out: dict[str, dict[str, str]] = {}
+def parse_lib_pins(text: str) -> dict[str, dict[str, dict[str, str]]]:
+    """The lib_pins section: Liberty file -> cell -> {pin: direction} as OpenSTA read it."""
+    out: dict[str, dict[str, dict[str, str]]] = {}
     for ln in text.splitlines():
         if not ln.strip():
             continue
         parts = ln.split()
-        if len(parts) != 3:
+        if len(parts) != 4:
             raise ToolError(f"lib_pins section: unparsed line {ln!r}")
-        out.setdefault(str(Path(parts[0]).resolve()), {})[parts[1]] = parts[2]
+        out.setdefault(str(Path(parts[0]).resolve()), {}).setdefault(parts[1], {})[parts[2]] = parts[3]
     return out
 
 
@@ -353,30 +459,34 @@ def liberty_state_nodes(text: str, cell: str) -> list[str]:
     return sorted(m.group(2).split()) if m else []
 
 
-def state_pins(lib_pins: dict[str, dict[str, str]], corners: dict, cell: str) -> dict[str, list[str]]:
-    """Per corner, the internal pins OpenSTA reports for our cell in the corner's Liberty
-    files that define it; each must equal the pins the file declares internal. A corner whose
-    files define the cell nowhere, or a file OpenSTA shows without the cell, raises."""
-    out: dict[str, list[str]] = {}
+def state_pins(lib_pins: dict[str, dict[str, dict[str, str]]], corners: dict,
+               cells: list[str]) -> dict[str, dict[str, list[str]]]:
+    """Per corner and cell, the internal pins OpenSTA reports for the cell in the corner's
+    Liberty files that define it; each must equal the pins the file declares internal. A
+    corner whose files define a cell nowhere, or a file OpenSTA shows without the cell,
+    raises."""
+    out: dict[str, dict[str, list[str]]] = {}
     for c, ci in corners.items():
-        got: list[str] = []
-        found = False
-        for lib in ci["liberty"]:
-            want = liberty_internal_pins(Path(lib).read_text(errors="replace"), cell)
-            if want is None:
-                continue
-            found = True
-            pins = lib_pins.get(str(Path(lib).resolve()))
-            if not pins:
-                raise ToolError(f"{c}: OpenSTA shows no pin of {cell} from {lib}")
-            seen = sorted(p for p, d in pins.items() if d == "internal")
-            if seen != want:
-                raise ToolError(f"{c}: {lib} declares internal pins {want} of {cell}, "
-                                f"OpenSTA reports {seen}")
-            got += seen
-        if not found:
-            raise ToolError(f"{c}: no Liberty file of the corner defines {cell}")
-        out[c] = sorted(got)
+        out[c] = {}
+        for cell in cells:
+            got: list[str] = []
+            found = False
+            for lib in ci["liberty"]:
+                want = liberty_internal_pins(Path(lib).read_text(errors="replace"), cell)
+                if want is None:
+                    continue
+                found = True
+                pins = lib_pins.get(str(Path(lib).resolve()), {}).get(cell)
+                if not pins:
+                    raise ToolError(f"{c}: OpenSTA shows no pin of {cell} from {lib}")
+                seen = sorted(p for p, d in pins.items() if d == "internal")
+                if seen != want:
+                    raise ToolError(f"{c}: {lib} declares internal pins {want} of {cell}, "
+                                    f"OpenSTA reports {seen}")
+                got += seen
+            if not found:
+                raise ToolError(f"{c}: no Liberty file of the corner defines {cell}")
+            out[c][cell] = sorted(got)
     return out
 
 
@@ -437,40 +547,81 @@ _PVT = re.compile(r"^P = ([\d.]+) V = ([\d.]+) T = (-?[\d.]+)$")
 _DELAY = re.compile(r"^Delay = (-?[\d.]+)$")
 
 
-def parse_dcalc(text: str, frm: str, to: str = "Y") -> dict:
-    """report_dcalc of one arc: {'rise': ns, 'fall': ns (output edge), 'vdd', 'temp', 'sense'}.
-    Needs both output edges, each with its PVT line and a delay."""
-    res: dict = {}
-    cur = None
-    sense = re.search(r"^Arc sense: (\S+)", text, re.M)
-    if not sense:
-        raise ToolError(f"dcalc {frm}->{to}: no arc (no 'Arc sense' line)")
-    res["sense"] = sense.group(1)
-    pvt = set()
+def parse_dcalc(text: str, frm: str, to: str = "Y") -> list[dict]:
+    """report_dcalc of the arcs from one pin to another: one entry per arc set OpenSTA prints
+    (it starts with a 'Library:' line): {'sense', 'type', 'edges': {output edge: delay ns},
+    'vdd', 'temp'}. Every arc set needs its sense and type lines, and each edge its PVT line
+    and one delay; all arc sets one PVT."""
+    blocks: list[list[str]] = []
     for ln in text.splitlines():
-        s = ln.strip()
-        m = _ARC.match(s)
-        if m:
-            if (m.group(1), m.group(3)) != (frm, to):
-                raise ToolError(f"dcalc {frm}->{to}: reports arc {s!r}")
-            cur = "rise" if m.group(4) == "^" else "fall"
-            continue
-        m = _PVT.match(s)
-        if m and cur:
-            pvt.add((float(m.group(2)), float(m.group(3))))
-            continue
-        m = _DELAY.match(s)
-        if m and cur:
-            if cur in res:
-                raise ToolError(f"dcalc {frm}->{to}: two delays for output {cur}")
-            res[cur] = float(m.group(1))
-    missing = [e for e in ("rise", "fall") if e not in res]
-    if missing:
-        raise ToolError(f"dcalc {frm}->{to}: no delay for output {missing}")
+        if ln.startswith("Library:"):
+            blocks.append([])
+        if blocks:
+            blocks[-1].append(ln)
+    if not blocks:
+        raise ToolError(f"dcalc {frm}->{to}: no arc (no 'Library:' line)")
+    out = []
+    pvt = set()
+    for b in blocks:
+        t = "\n".join(b)
+        sense = re.search(r"^Arc sense: (\S+)", t, re.M)
+        typ = re.search(r"^Arc type: (.+?)\s*$", t, re.M)
+        if not sense or not typ:
+            raise ToolError(f"dcalc {frm}->{to}: an arc without its sense or type line")
+        res: dict = {"sense": sense.group(1), "type": typ.group(1), "edges": {}}
+        cur = None
+        for ln in b:
+            s = ln.strip()
+            m = _ARC.match(s)
+            if m:
+                if (m.group(1), m.group(3)) != (frm, to):
+                    raise ToolError(f"dcalc {frm}->{to}: reports arc {s!r}")
+                cur = "rise" if m.group(4) == "^" else "fall"
+                if cur in res["edges"]:
+                    raise ToolError(f"dcalc {frm}->{to}: two delays for output {cur} in one arc")
+                continue
+            m = _PVT.match(s)
+            if m and cur:
+                pvt.add((float(m.group(2)), float(m.group(3))))
+                continue
+            m = _DELAY.match(s)
+            if m and cur:
+                if cur in res["edges"]:
+                    raise ToolError(f"dcalc {frm}->{to}: two delays for output {cur}")
+                res["edges"][cur] = float(m.group(1))
+        if not res["edges"]:
+            raise ToolError(f"dcalc {frm}->{to}: an arc ({res['type']}) with no delay")
+        out.append(res)
     if len(pvt) != 1:
         raise ToolError(f"dcalc {frm}->{to}: PVT lines {sorted(pvt)}")
-    res["vdd"], res["temp"] = pvt.pop()
-    return res
+    vdd, temp = pvt.pop()
+    for r in out:
+        r["vdd"], r["temp"] = vdd, temp
+    return out
+
+
+def dcalc_problems(dcalc: list[dict], lib_arcs: list[dict], what: str) -> list[str]:
+    """The arcs report_dcalc shows for one input against our Liberty's arcs of that input:
+    the same (output edge, sense, OpenSTA arc type) triples, each once, every sense
+    positive_unate."""
+    got = sorted((e, d["sense"], d["type"]) for d in dcalc for e in d["edges"])
+    want = sorted((e, a["sense"], ARC_TYPES[a["type"]]) for a in lib_arcs for e in a["edges"])
+    out = []
+    if got != want:
+        out.append(f"{what}: OpenSTA's arcs (edge, sense, type) {got}, the Liberty's {want}")
+    # A C-element's next state is monotone in every input: each arc is positive unate.
+    off = sorted({s for _, s, _ in got + want if s != "positive_unate"})
+    if off:
+        out.append(f"{what}: arc sense {off}, a C-element's arcs are positive_unate")
+    return out
+
+
+def dcalc_delays(dcalc: list[dict]) -> dict:
+    """{'rise'|'fall': delay ns (the output edges the arcs have), 'vdd', 'temp', 'arcs'}."""
+    out: dict = {e: d for a in dcalc for e, d in a["edges"].items()}
+    out.update({"vdd": dcalc[0]["vdd"], "temp": dcalc[0]["temp"],
+                "arcs": [(a["type"], a["sense"], sorted(a["edges"])) for a in dcalc]})
+    return out
 
 
 def pvt_mismatch(dcalc: dict, corner: dict, spec: dict | None = None) -> str | None:
@@ -490,7 +641,7 @@ def check_through(checks: list[dict], inst: str, pin: str, cell: str, what: str)
     for c in checks:
         pins = [(p.get("pin"), p.get("cell")) for p in c.get("source_path", [])]
         names = [p for p, _ in pins]
-        a, y = f"{inst}/{pin}", f"{inst}/Y"
+        a, y = f"{inst}/{pin}", f"{inst}/{flow.OUT_PIN}"
         if a in names and y in names and names.index(y) == names.index(a) + 1 \
                 and dict(pins)[a] == cell:
             return float(c["slack"]) * 1e9
@@ -533,11 +684,14 @@ def check_cut(sections: dict[str, str], sdc_text: str) -> dict:
             "sta_loop_edges": [d for d in disabled if "loop" in disable_reasons(d)]}
 
 
-def evaluate(log: str, corners: dict, sdc_text: str, spec: dict | None = None) -> dict:
-    """Apply the gate to one session's log, `sdc_text` being the SDC that session read.
-    Raises on any miss; returns the figures."""
+def evaluate(log: str, corners: dict, sdc_text: str, spec: dict | None = None,
+             arcs: dict | None = None) -> dict:
+    """Apply the gate to one session's log, `sdc_text` being the SDC that session read and
+    `arcs` the Liberty arcs its script was written for (block_arcs). Raises on any miss;
+    returns the figures."""
     spec = spec or load_spec()
-    cell = flow.cell_name(spec)
+    arcs = arcs if arcs is not None else block_arcs(corners, spec)
+    cells = flow.stage_cells(spec)
     sec = split_sections(log)
 
     def get(name: str) -> str:
@@ -546,31 +700,34 @@ def evaluate(log: str, corners: dict, sdc_text: str, spec: dict | None = None) -
         return sec[name]
 
     res: dict = check_cut(sec, sdc_text)
-    res.update({"state_pins": state_pins(parse_lib_pins(get("lib_pins")), corners, cell),
-                "corners": {}})
+    res.update({"state_pins": state_pins(parse_lib_pins(get("lib_pins")), corners,
+                                         flow.block_cell_names(spec)),
+                "liberty_arcs": arcs, "corners": {}})
     fails = []
     for c in corners:
         corner = spec["corners"][c]
         setup = worst_slack_ns(parse_checks_json(get(f"setup {c}"), f"setup {c}"), f"setup {c}")
         hold = worst_slack_ns(parse_checks_json(get(f"hold {c}"), f"hold {c}"), f"hold {c}")
         viol = parse_check_types(get(f"check_types {c}"))
-        arcs = {}
-        for inst in flow.c_instances(spec):
-            for a in ARCS:
-                d = parse_dcalc(get(f"dcalc {c} {inst} {a}"), a)
-                if d["sense"] != "positive_unate":
-                    fails.append(f"{c} {inst} {a}->Y: arc sense {d['sense']}")
+        found = {}
+        for inst, cell in cells.items():
+            for a, lib_arcs in arcs[cell.name].items():
+                what = f"{c} {inst} {a}->{flow.OUT_PIN}"
+                dc = parse_dcalc(get(f"dcalc {c} {inst} {a}"), a, flow.OUT_PIN)
+                fails += dcalc_problems(dc, lib_arcs, what)
+                d = dcalc_delays(dc)
                 bad_pvt = pvt_mismatch(d, corner, spec)
                 if bad_pvt:
-                    fails.append(f"{c} {inst} {a}->Y: {bad_pvt}")
-                arcs[f"{inst} {a}->Y"] = d
+                    fails.append(f"{what}: {bad_pvt}")
+                found[f"{inst} {a}->{flow.OUT_PIN}"] = d
         through = {}
-        for inst, a in timed_arcs(spec):
-            checks = parse_checks_json(get(f"through {c} {inst} {a}"), f"through {c} {inst}/{a}")
-            through[f"{inst} {a}->Y"] = check_through(checks, inst, a, cell,
-                                                      f"through {c} {inst}/{a}")
+        for inst, a, e in timed_arcs(arcs, spec):
+            name = f"through {c} {inst} {a} {e}"
+            checks = parse_checks_json(get(name), name)
+            through[f"{inst} {a}->{flow.OUT_PIN} {e}"] = check_through(
+                checks, inst, a, cells[inst].name, name)
         res["corners"][c] = {"setup_slack_ns": setup, "hold_slack_ns": hold,
-                             "check_type_violators": viol, "arcs": arcs,
+                             "check_type_violators": viol, "arcs": found,
                              "through_slack_ns": through}
     fails += judge_corners(res["corners"], spec)
     if fails:
@@ -600,8 +757,9 @@ def run_sta(netlist: Path, run_dir: Path, sdc: Path | None = None, odb: Path | N
     for c, ci in corners.items():
         for lib in ci["liberty"]:
             require_file(lib, f"Liberty of corner {c}")
+    arcs = block_arcs(corners, spec)
     spef = {c: extract_spef(odb, c, run_dir, spec) for c in corners} if odb else None
-    log = sta_run(sta_script(netlist, sdc, corners, spef, spec), run_dir, spec=spec)
-    res = evaluate(log, corners, sdc.read_text(), spec)
+    log = sta_run(sta_script(netlist, sdc, corners, spef, spec, arcs), run_dir, spec=spec)
+    res = evaluate(log, corners, sdc.read_text(), spec, arcs)
     res.update({"spef": spef, "log": run_dir / "sta.log", "wall_s": time.monotonic() - t0})
     return res

@@ -1,7 +1,8 @@
 """The routed block: the flow's postconditions (dicelo.flow) and the block's sign-off
-(dicelo.block_signoff), first on hand-written inputs in tests/cases/block/, then on one real
-flow run and its sign-off (module fixtures: 43 s and 8 s on 2 cores in a pytest run of
-2026-12-17 15:24 UTC, the block's code and tests as of commit 654df34).
+(dicelo.block_signoff), first on hand-written inputs in tests/cases/block/ and GDS files
+written here, then on one real flow run and its sign-off (module fixtures; for the 3-stage
+block of dicelo_hd__c2s_1 they took 43 s and 8 s on 2 cores in a pytest run of 2026-12-17
+15:24 UTC, commit 654df34; the 5-stage block of every cell has not been timed here).
 
 Damaged inputs are copies made by the functions marked 'Deliberate test damage' below."""
 from pathlib import Path
@@ -19,7 +20,8 @@ pytestmark = pytest.mark.xdist_group("block_flow")
 
 SPEC = load_spec()
 CASES = Path(__file__).parent / "cases" / "block"
-CELL = flow.cell_name(SPEC)
+C2S = "dicelo_hd__c2s_1"                 # the C-element of the hand-written pg_netlist.v
+MASTERS = flow.instance_masters(SPEC)    # instance -> master of the source netlist
 LIM = SPEC["block"]
 
 
@@ -172,7 +174,8 @@ def _source_instances() -> dict:
 def test_source_netlist_keeps_its_cells():
     inst = _source_instances()
     flow.check_kept(inst, SPEC)
-    assert sum(1 for m in inst.values() if m == CELL) == LIM["stages"]
+    assert inst == MASTERS
+    assert [inst[i] for i in flow.c_instances(SPEC)] == LIM["cells"]
 
 
 def test_swapped_c_element_fails():
@@ -180,6 +183,25 @@ def test_swapped_c_element_fails():
     inst["c_2"] = "sky130_fd_sc_hd__maj3_1"      # as if the flow had swapped one instance
     with pytest.raises(ToolError, match="c_2"):
         flow.check_kept(inst, SPEC)
+
+
+@pytest.mark.parametrize("inst", flow.c_instances(SPEC))
+def test_c_element_swapped_for_another_of_ours_fails(inst):
+    # as if the flow had swapped one stage for another cell of the library
+    got = _source_instances()
+    other = next(m for m in LIM["cells"] if m != got[inst])
+    got[inst] = other
+    with pytest.raises(ToolError, match=f"{inst}: want {MASTERS[inst]}, found {other}"):
+        flow.check_kept(got, SPEC)
+
+
+def test_routed_netlist_without_one_library_cell_fails():
+    # the stage of the asymmetric cell given the symmetric one: that cell is in no stage
+    got = _source_instances()
+    inst = next(i for i, m in got.items() if m == "dicelo_hd__c2bp_1")
+    got[inst] = "dicelo_hd__c2v_1"
+    with pytest.raises(ToolError, match=r"does not use the library's \['dicelo_hd__c2bp_1'\]"):
+        flow.check_kept(got, SPEC)
 
 
 def test_resized_inverter_or_lost_instance_fails():
@@ -195,7 +217,7 @@ def test_resized_inverter_or_lost_instance_fails():
 
 def test_extra_c_element_fails():
     inst = _source_instances()
-    inst["c_9"] = CELL
+    inst["c_9"] = LIM["cells"][-1]
     with pytest.raises(ToolError, match="c_9"):
         flow.check_kept(inst, SPEC)
 
@@ -203,7 +225,7 @@ def test_extra_c_element_fails():
 # --- the reference netlist for LVS -------------------------------------------------------------
 
 PORTS = {
-    CELL: ["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"],
+    C2S: ["A", "B", "Y", "VPWR", "VGND", "VPB", "VNB"],
     "sky130_fd_sc_hd__inv_1": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
     "sky130_fd_sc_hd__tapvpwrvgnd_1": ["VGND", "VPWR"],
     "sky130_fd_sc_hd__conb_1": ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"],
@@ -223,7 +245,7 @@ def test_structural_verilog_to_spice():
     sp = bs.verilog_to_spice(nl, PORTS, [])
     lines = sp.splitlines()
     assert ".subckt dicelo_muller3 ain aout rin rout VSS VDD" in lines
-    assert f"Xc_1 rin n[2] aout VDD VSS VDD VSS {CELL}" in lines
+    assert f"Xc_1 rin n[2] aout VDD VSS VDD VSS {C2S}" in lines
     assert "Xi_2 c2 VSS VSS VDD VDD n[2] sky130_fd_sc_hd__inv_1" in lines
     assert "XTAP_0 VSS VDD sky130_fd_sc_hd__tapvpwrvgnd_1" in lines
     # an open pin gets a net of its own
@@ -232,14 +254,14 @@ def test_structural_verilog_to_spice():
 
 def test_reference_with_unknown_cell_fails():
     nl = bs.parse_structural_verilog((CASES / "pg_netlist.v").read_text())
-    ports = {k: v for k, v in PORTS.items() if k != CELL}
+    ports = {k: v for k, v in PORTS.items() if k != C2S}
     with pytest.raises(ToolError, match="no .subckt"):
         bs.verilog_to_spice(nl, ports, [])
 
 
 def test_reference_with_pin_the_subckt_lacks_fails():
     nl = bs.parse_structural_verilog((CASES / "pg_netlist.v").read_text())
-    ports = dict(PORTS, **{CELL: ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]})
+    ports = dict(PORTS, **{C2S: ["A", "Y", "VPWR", "VGND", "VPB", "VNB"]})
     with pytest.raises(ToolError, match="lacks"):
         bs.verilog_to_spice(nl, ports, [])
 
@@ -256,10 +278,20 @@ def test_garbled_netlist_fails():
 
 def test_real_schematic_and_kit_spice_have_the_block_cells():
     ports = bs.subckt_ports(bs.kit_spice(SPEC).read_text(errors="replace"))
-    ports.update(bs.subckt_ports(flow.load_cell(*flow.CELL, SPEC).schematic.read_text()))
-    assert ports[CELL] == SPEC["template"]["pins"]
+    lib = flow.library_cells(SPEC)
+    for n in flow.block_cell_names(SPEC):
+        ports.update(bs.subckt_ports(lib[n].schematic.read_text()))
+        assert ports[n] == lib[n].ports
     for c in (LIM["inverter"], SPEC["library"]["tap_cell"]):
         assert c in ports
+
+
+def test_reference_includes_every_block_cell(tmp_path):
+    ref = bs.reference_spice(CASES / "pg_netlist.v", tmp_path, SPEC)
+    inc = [ln.split(None, 1)[1] for ln in ref.read_text().splitlines() if ln.startswith(".include")]
+    lib = flow.library_cells(SPEC)
+    assert inc == [str(bs.kit_spice(SPEC).resolve())] + \
+        [str(lib[n].schematic.resolve()) for n in flow.block_cell_names(SPEC)]
 
 
 def test_reference_takes_the_layout_port_order(tmp_path):
@@ -269,6 +301,57 @@ def test_reference_takes_the_layout_port_order(tmp_path):
     assert f".subckt dicelo_muller3 {' '.join(order)}" in ref.read_text().splitlines()
     with pytest.raises(ToolError, match="ports differ"):
         bs.reference_spice(nl_path, tmp_path, SPEC, port_order=order[:-1] + ["other"])
+
+
+# --- the block cells in the merged GDS ---------------------------------------------------------
+
+def _write_gds(path: Path, cells: dict[str, list[tuple[int, int, tuple]]], top: str | None = None):
+    """A GDS written here (not tool output): each cell with boxes (layer, datatype,
+    (l, b, r, t) in nm); with `top`, a top cell holding one instance of each."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.dbu = 0.001
+    made = {}
+    for name, boxes in cells.items():
+        c = ly.create_cell(name)
+        for layer, dt, box in boxes:
+            c.shapes(ly.layer(layer, dt)).insert(kdb.Box(*box))
+        made[name] = c
+    if top:
+        t = ly.create_cell(top)
+        for k, c in enumerate(made.values()):
+            t.insert(kdb.CellInstArray(c.cell_index(), kdb.Trans(10000 * k, 0)))
+    ly.write(str(path))
+    return path
+
+
+CELL_A = [(68, 20, (0, 0, 1000, 500)), (67, 20, (0, 0, 300, 300)), (67, 20, (500, 0, 800, 300))]
+CELL_B = [(68, 20, (0, 0, 700, 500)), (66, 20, (100, 100, 200, 200))]
+
+
+def test_merged_gds_with_every_cell_passes_and_one_cell_off_fails(tmp_path):
+    own = {"cell_a": _write_gds(tmp_path / "a.gds", {"cell_a": CELL_A}),
+           "cell_b": _write_gds(tmp_path / "b.gds", {"cell_b": CELL_B})}
+    good = _write_gds(tmp_path / "merged.gds", {"cell_a": CELL_A, "cell_b": CELL_B}, top="blk")
+    assert bs.merged_gds_problems(good, own) == []
+    # Deliberate test damage: cell_b in the merged GDS lacks one shape (cell_a whole)
+    short = _write_gds(tmp_path / "short.gds", {"cell_a": CELL_A, "cell_b": CELL_B[:1]}, top="blk")
+    bad = bs.merged_gds_problems(short, own)
+    assert len(bad) == 1 and bad[0].startswith("merged GDS cell cell_b differs"), bad
+    # ... cell_a missing from the merged GDS (cell_b whole)
+    gone = _write_gds(tmp_path / "gone.gds", {"cell_b": CELL_B}, top="blk")
+    assert bs.merged_gds_problems(gone, own) == ["merged GDS has no cell cell_a"]
+    # ... cell_a in the merged GDS as an empty abstract
+    empty = _write_gds(tmp_path / "empty.gds", {"cell_a": [], "cell_b": CELL_B}, top="blk")
+    assert bs.merged_gds_problems(empty, own) == ["merged GDS cell cell_a has no shapes"]
+
+
+def test_merged_gds_check_on_a_missing_file_fails(tmp_path):
+    own = {"cell_a": _write_gds(tmp_path / "a.gds", {"cell_a": CELL_A})}
+    with pytest.raises(ToolError, match="missing or empty GDS"):
+        bs.merged_gds_problems(tmp_path / "absent.gds", own)
+    with pytest.raises(ToolError, match="missing or empty GDS"):
+        bs.merged_gds_problems(own["cell_a"], {"cell_a": tmp_path / "absent.gds"})
 
 
 # --- Magic DRC limit ------------------------------------------------------------------------------
@@ -314,6 +397,7 @@ def test_flow_routes_the_block_clean(routed):
 
 
 def test_signoff_passes(signed):
+    assert signed["cells"]["cells"] == flow.block_cell_names(SPEC)
     assert signed["magic_drc"]["total"] == 0 and signed["magic_drc"]["tiles"] == 0
     assert signed["klayout_drc"]["total"] == 0
     assert signed["klayout_drc"]["rules_run"] >= SPEC["klayout_drc"]["min_rules_run"]
@@ -326,6 +410,7 @@ def test_signoff_passes(signed):
     # the arcs OpenSTA disables on the routed block are the SDC's cut, no more
     assert {d[:3] for d in s["disabled"]} == set(flow.loop_cut_arcs(SPEC))
     assert set(s["state_pins"]) == set(SPEC["corners"])
+    assert all(set(p) == set(flow.block_cell_names(SPEC)) for p in s["state_pins"].values())
     assert signed["wall_s"] > 0
 
 
@@ -333,7 +418,8 @@ def test_routed_netlist_has_tap_cells_for_lvs(signed):
     pg = bs.parse_structural_verilog(Path(signed["lvs"]["pg_verilog"]).read_text())
     masters = [m for m, _, _ in pg["instances"]]
     assert masters.count(SPEC["library"]["tap_cell"]) > 0
-    assert masters.count(CELL) == LIM["stages"]
+    for n in set(LIM["cells"]):
+        assert masters.count(n) == LIM["cells"].count(n), n
 
 
 def _copy_gds(routed, tmp_path, name, edit):
@@ -369,6 +455,27 @@ def test_block_without_taps_fails_magic_tap_rules(routed, tmp_path):
     assert "LU." in str(e.value)
 
 
+def _drop_one_shape_of(name):
+    def edit(ly, top):
+        """Deliberate test damage: one shape removed from one block cell of the merged GDS."""
+        c = ly.cell(name)
+        for li in ly.layer_indexes():
+            for sh in c.shapes(li).each():
+                c.shapes(li).erase(sh)
+                return
+        raise AssertionError(f"{name} has no shape")
+    return edit
+
+
+def test_merged_gds_with_one_cell_damaged_fails(routed, tmp_path):
+    name = flow.block_cell_names(SPEC)[-1]
+    gds = _copy_gds(routed, tmp_path, "one_cell_off", _drop_one_shape_of(name))
+    with pytest.raises(bs.SignoffError) as e:
+        bs.cells_gate(gds, SPEC)
+    assert f"merged GDS cell {name} differs" in str(e.value)
+    assert all(n not in str(e.value) for n in flow.block_cell_names(SPEC) if n != name)
+
+
 def test_one_met1_speck_fails_magic_and_klayout(routed, tmp_path):
     gds = _copy_gds(routed, tmp_path, "speck", _met1_speck)
     with pytest.raises(bs.SignoffError, match="met1"):
@@ -383,7 +490,7 @@ def _swap_ab(text: str, inst: str) -> str:
     lines = text.splitlines()
     for k, ln in enumerate(lines):
         t = ln.split()
-        if t and t[0] == f"X{inst}" and t[-1] == CELL:
+        if t and t[0] == f"X{inst}" and t[-1] == MASTERS[inst]:
             t[1], t[2] = t[2], t[1]
             lines[k] = " ".join(t)
             return "\n".join(lines) + "\n"

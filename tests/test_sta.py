@@ -17,32 +17,61 @@ from dicelo.spec import load_spec
 from dicelo.tools import ToolError
 
 SPEC = load_spec()
-CELL = flow.cell_name(SPEC)
+CELLS = flow.stage_cells(SPEC)                       # instance -> cell, in stage order
+C2S = "dicelo_hd__c2s_1"
+RESET_INST = flow.reset_instances(SPEC)[0]
+RESET_PIN = SPEC["block"]["reset_pin"]
+FRAGMENT = Path(__file__).parent / "cases" / "block" / "arcs_fragment.lib"
+
+
+def fragment_corners(path: Path = FRAGMENT) -> dict:
+    return {c: {"liberty": [path]} for c in SPEC["corners"]}
+
+
+FRAG_ARCS = sta.block_arcs(fragment_corners(), SPEC)
 
 
 # --- hand-written report text -----------------------------------------------------------------
 
 def _dcalc(frm: str, v: float, t: float, rise: float | None = 0.1, fall: float | None = 0.12,
-           sense: str = "positive_unate") -> str:
-    out = [f"Library: x", f"Cell: {CELL}", f"Arc sense: {sense}", "Arc type: combinational"]
+           sense: str = "positive_unate", arc_type: str = "combinational",
+           cell: str = C2S) -> str:
+    """One arc set of report_dcalc, in the form OpenSTA 3.1.0 prints it."""
+    out = ["Library: x", f"Cell: {cell}", f"Arc sense: {sense}", f"Arc type: {arc_type}"]
     for edge, d in (("^", rise), ("v", fall)):
         if d is None:
             continue
         out += [f"{frm} {edge} -> Y {edge}", f"P = 1.0000 V = {v:.4f} T = {t:.4f}",
                 "Table value = 0.1", "PVT scale factor = 1.0000", f"Delay = {d:.4f}", "",
                 "Slew = 0.05", "", "............................................."]
-    return "\n".join(out)
+    return "\n".join(out) + "\n"
 
 
 def test_parse_dcalc_reads_both_edges_and_pvt():
-    d = sta.parse_dcalc(_dcalc("A", 1.8, 25, 0.1, 0.12), "A")
-    assert (d["rise"], d["fall"], d["vdd"], d["temp"], d["sense"]) == \
-        (0.1, 0.12, 1.8, 25.0, "positive_unate")
+    [d] = sta.parse_dcalc(_dcalc("A", 1.8, 25, 0.1, 0.12), "A")
+    assert (d["edges"], d["vdd"], d["temp"], d["sense"], d["type"]) == \
+        ({"rise": 0.1, "fall": 0.12}, 1.8, 25.0, "positive_unate", "combinational")
+    assert sta.dcalc_delays([d])["rise"] == 0.1 and sta.dcalc_delays([d])["fall"] == 0.12
 
 
-def test_parse_dcalc_missing_edge_fails():
-    with pytest.raises(ToolError, match="no delay for output"):
-        sta.parse_dcalc(_dcalc("A", 1.8, 25, fall=None), "A")
+def test_parse_dcalc_reads_two_arc_sets_of_one_pin():
+    # the reset pin: a combinational_rise arc and a clear arc (OpenSTA: "Reg Set/Clr")
+    text = _dcalc("RESET_B", 1.8, 25, rise=0.2, fall=None) + \
+        _dcalc("RESET_B", 1.8, 25, rise=None, fall=0.25, arc_type="Reg Set/Clr")
+    dc = sta.parse_dcalc(text, "RESET_B")
+    assert [(d["type"], d["edges"]) for d in dc] == [("combinational", {"rise": 0.2}),
+                                                      ("Reg Set/Clr", {"fall": 0.25})]
+    assert sta.dcalc_problems(dc, FRAG_ARCS["dicelo_hd__c2r_1"]["RESET_B"], "x") == []
+    d = sta.dcalc_delays(dc)
+    assert (d["rise"], d["fall"]) == (0.2, 0.25)
+
+
+def test_parse_dcalc_edge_without_delay_fails():
+    text = _dcalc("A", 1.8, 25).replace("Delay = 0.1200", "")
+    dc = sta.parse_dcalc(text, "A")
+    assert sta.dcalc_problems(dc, FRAG_ARCS[C2S]["A"], "x")      # the fall arc is not seen
+    with pytest.raises(ToolError, match="no delay"):
+        sta.parse_dcalc(_dcalc("A", 1.8, 25).replace("Delay = ", "Delay: "), "A")
 
 
 def test_parse_dcalc_no_arc_fails():
@@ -53,6 +82,139 @@ def test_parse_dcalc_no_arc_fails():
 def test_parse_dcalc_other_arc_fails():
     with pytest.raises(ToolError, match="reports arc"):
         sta.parse_dcalc(_dcalc("B", 1.8, 25), "A")
+
+
+def test_parse_dcalc_two_pvts_fail():
+    with pytest.raises(ToolError, match="PVT"):
+        sta.parse_dcalc(_dcalc("A", 1.8, 25) + _dcalc("A", 1.6, 100), "A")
+
+
+def _dcalc_of(pin: str, arcs: list[dict], drop: tuple | None = None) -> str:
+    """report_dcalc text with the arcs of `arcs` (each arc set as OpenSTA prints it); `drop`
+    = (arc index, edge) leaves that edge out."""
+    out = []
+    for k, a in enumerate(arcs):
+        edges = [e for e in a["edges"] if drop != (k, e)]
+        if edges:
+            out.append(_dcalc(pin, 1.8, 25, rise=0.1 if "rise" in edges else None,
+                              fall=0.1 if "fall" in edges else None,
+                              arc_type=sta.ARC_TYPES[a["type"]]))
+    return "".join(out)
+
+
+@pytest.mark.parametrize("inst", list(CELLS))
+def test_dcalc_against_the_liberty_arcs_per_stage(inst):
+    """Per stage and input: the arcs as the fragment has them pass; one edge missing, one
+    arc too many, the type or the sense changed, each fails."""
+    cell = CELLS[inst].name
+    for pin, arcs in FRAG_ARCS[cell].items():
+        text = _dcalc_of(pin, arcs)
+        assert sta.dcalc_problems(sta.parse_dcalc(text, pin), arcs, "x") == [], (inst, pin)
+        for k, a in enumerate(arcs):
+            for e in a["edges"]:
+                fewer = _dcalc_of(pin, arcs, drop=(k, e))
+                if not fewer:
+                    continue
+                assert sta.dcalc_problems(sta.parse_dcalc(fewer, pin), arcs, "x"), (inst, pin, k, e)
+        more = text + _dcalc(pin, 1.8, 25, arc_type="combinational")
+        assert sta.dcalc_problems(sta.parse_dcalc(more, pin), arcs, "x"), (inst, pin, "more")
+        if "Reg Set/Clr" in text:
+            typed = text.replace("Reg Set/Clr", "combinational")
+        else:
+            typed = text.replace("Arc type: combinational", "Arc type: Reg Set/Clr", 1)
+        assert sta.dcalc_problems(sta.parse_dcalc(typed, pin), arcs, "x"), (inst, pin, "type")
+        neg = text.replace("positive_unate", "negative_unate", 1)
+        assert sta.dcalc_problems(sta.parse_dcalc(neg, pin), arcs, "x"), (inst, pin, "sense")
+
+
+# --- the Liberty's arcs -------------------------------------------------------------------------
+
+def test_liberty_arcs_by_pin_type_and_edge():
+    c2r, c2bp = FRAG_ARCS["dicelo_hd__c2r_1"], FRAG_ARCS["dicelo_hd__c2bp_1"]
+    assert [(a["type"], a["edges"]) for a in c2r[RESET_PIN]] == [("clear", ("fall",)),
+                                                                ("combinational_rise", ("rise",))]
+    assert [(a["type"], a["edges"]) for a in c2bp["B"]] == [("combinational_rise", ("rise",))]
+    assert all(a["edges"] == ("rise", "fall") for c in FRAG_ARCS.values()
+               for p, arcs in c.items() if p == "A" for a in arcs)
+    assert set(FRAG_ARCS) == set(flow.block_cell_names(SPEC))
+
+
+def _fragment_copy(tmp_path: Path, transform, name: str = "damaged.lib") -> Path:
+    out = tmp_path / name
+    out.write_text(transform(FRAGMENT.read_text()))
+    return out
+
+
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    return next((s, e) for s, e in _groups(text, "cell") if f'"{cell}"' in text[s:s + 80])
+
+
+def deliberately_drop_pin_arcs(text: str, cell: str, pin: str) -> str:
+    """Deliberate test damage: every timing group of `cell` related to `pin` removed."""
+    cs, ce = _cell_span(text, cell)
+    body = text[cs:ce]
+    spans = [(s, e) for s, e in _groups(body, "timing")
+             if re.search(rf'related_pin\s*:\s*"?{pin}"?\s*;', body[s:e])]
+    assert spans
+    for s, e in reversed(spans):
+        body = body[:s] + body[e:]
+    return text[:cs] + body + text[ce:]
+
+
+def deliberately_flip_clear_sense(text: str) -> str:
+    """Deliberate test damage: the reset cell's clear arc given the sense negative_unate."""
+    cs, ce = _cell_span(text, CELLS[RESET_INST].name)
+    body = text[cs:ce]
+    s, e = next((s, e) for s, e in _groups(body, "timing") if '"clear"' in body[s:e])
+    g = body[s:e].replace('"positive_unate"', '"negative_unate"')
+    assert g != body[s:e]
+    return text[:cs] + body[:s] + g + body[e:] + text[ce:]
+
+
+@pytest.mark.parametrize("cell", sorted(FRAG_ARCS))
+def test_missing_input_arc_of_one_cell_fails(tmp_path, cell):
+    bad = _fragment_copy(tmp_path, lambda t: deliberately_drop_pin_arcs(t, cell, "B"))
+    with pytest.raises(ToolError, match=cell):              # at one corner
+        sta.block_arcs({"tt": {"liberty": [FRAGMENT]}, "ss": {"liberty": [bad]}}, SPEC)
+    with pytest.raises(ToolError, match=r"none from \['B'\]"):   # at every corner
+        sta.block_arcs(fragment_corners(bad), SPEC)
+
+
+def test_reset_arc_missing_fails(tmp_path):
+    cell = CELLS[RESET_INST].name
+    bad = _fragment_copy(tmp_path, lambda t: deliberately_drop_pin_arcs(t, cell, RESET_PIN))
+    with pytest.raises(ToolError, match=rf"none from \['{RESET_PIN}'\]"):
+        sta.block_arcs(fragment_corners(bad), SPEC)
+
+
+def test_clear_sense_flipped_fails(tmp_path):
+    bad = _fragment_copy(tmp_path, deliberately_flip_clear_sense)
+    arcs = sta.block_arcs(fragment_corners(bad), SPEC)
+    cell = CELLS[RESET_INST].name
+    text = _dcalc(RESET_PIN, 1.8, 25, rise=0.2, fall=None) + \
+        _dcalc(RESET_PIN, 1.8, 25, rise=None, fall=0.25, arc_type="Reg Set/Clr",
+               sense="negative_unate")
+    rows = sta.dcalc_problems(sta.parse_dcalc(text, RESET_PIN), arcs[cell][RESET_PIN], "x")
+    assert rows == ["x: arc sense ['negative_unate'], a C-element's arcs are positive_unate"]
+    with pytest.raises(ToolError, match="differ between corners"):
+        sta.block_arcs({"tt": {"liberty": [FRAGMENT]}, "ss": {"liberty": [bad]}}, SPEC)
+
+
+def test_unknown_timing_type_or_group_without_table_fails(tmp_path):
+    bad = _fragment_copy(tmp_path, lambda t: t.replace('"clear"', '"three_state_enable"', 1))
+    with pytest.raises(ToolError, match="three_state_enable"):
+        sta.block_arcs(fragment_corners(bad), SPEC)
+    bad = _fragment_copy(tmp_path, lambda t: t.replace("cell_rise (scalar)", "no_table (scalar)")
+                         .replace("cell_fall (scalar)", "no_table (scalar)"), "no_tables.lib")
+    with pytest.raises(ToolError, match="delay table"):
+        sta.block_arcs(fragment_corners(bad), SPEC)
+
+
+def test_cell_missing_from_the_liberty_fails(tmp_path):
+    bad = _fragment_copy(tmp_path, lambda t: t.replace('cell ("dicelo_hd__c2w_1")',
+                                                       'cell ("dicelo_hd__other_1")'))
+    with pytest.raises(ToolError, match="defines dicelo_hd__c2w_1"):
+        sta.block_arcs(fragment_corners(bad), SPEC)
 
 
 LOOPS_TEXT = """Warning: There are 2 combinational loops in the design.
@@ -128,11 +290,16 @@ def test_parse_disabled_garbled_fails():
         sta.parse_disabled("x c_1 B Y loop\n")                # head of four names
 
 
-# The disabled-edge section as OpenSTA 3.1.0 printed it for the committed SDC on the source
-# netlist (run_sta on block/dicelo_muller3.v, 2026-12-17, the SDC of commit 654df34);
+# The disabled-edge section as OpenSTA 3.1.0 printed it for the SDC of the 5-stage block on
+# its source netlist (dicelo.sta's script on block/dicelo_c2_pipeline.v with a structural
+# trial Liberty of the five cells made from dicelo_hd__c2s_1's entries, 2026-12-17);
 # test_real_run_disables_exactly_the_sdc_cut checks the same on every run.
-DISABLED_OK = "c_1 B Y constraint, loop\nc_2 B Y constraint, loop\n"
-SDC_CUT = {("c_1", "B", "Y"), ("c_2", "B", "Y")}
+DISABLED_OK = ("c_1 B Y constraint, loop\nc_2 B Y constraint, loop\n"
+               "c_3 B Y constraint, loop\nc_4 B Y constraint, loop\n")
+SDC_CUT = {("c_1", "B", "Y"), ("c_2", "B", "Y"), ("c_3", "B", "Y"), ("c_4", "B", "Y")}
+# ... and what the same session printed before it set sta_preset_clear_arcs_enabled: the
+# reset cell's clear arc disabled as well.
+CLEAR_DISABLED = "c_1 RESET_B Y timing_enable_preset_clear_arcs\n"
 
 
 def test_disabled_edges_equal_to_the_sdc_cut_pass():
@@ -140,9 +307,25 @@ def test_disabled_edges_equal_to_the_sdc_cut_pass():
     assert SDC_CUT == set(flow.loop_cut_arcs(SPEC))
 
 
+def test_clear_arc_disabled_by_default_fails():
+    text = DISABLED_OK.replace("c_2 B Y", CLEAR_DISABLED + "c_2 B Y")
+    bad = sta.disabled_vs_sdc(sta.parse_disabled(text), SDC_CUT)
+    assert bad == [f"{RESET_INST} {RESET_PIN}->Y disabled by OpenSTA "
+                   "(timing_enable_preset_clear_arcs) but not named by the SDC"]
+
+
+def test_script_enables_clear_arcs():
+    text = sta.sta_script(Path("/x/n.v"), flow.SDC_FILE, fragment_corners(), None, SPEC, FRAG_ARCS)
+    lines = text.splitlines()
+    assert lines.index("set sta_preset_clear_arcs_enabled 1") > \
+        next(i for i, ln in enumerate(lines) if ln.startswith("read_sdc"))
+    assert lines.index("set sta_preset_clear_arcs_enabled 1") < \
+        next(i for i, ln in enumerate(lines) if sta.MARK in ln)
+
+
 def test_extra_loop_edge_fails():
-    bad = sta.disabled_vs_sdc(sta.parse_disabled(DISABLED_OK + "c_3 B Y loop\n"), SDC_CUT)
-    assert len(bad) == 1 and bad[0].startswith("c_3 B->Y") and "not named by the SDC" in bad[0]
+    bad = sta.disabled_vs_sdc(sta.parse_disabled(DISABLED_OK + "c_5 B Y loop\n"), SDC_CUT)
+    assert len(bad) == 1 and bad[0].startswith("c_5 B->Y") and "not named by the SDC" in bad[0]
 
 
 def test_extra_edge_of_any_reason_fails():
@@ -177,13 +360,25 @@ def _sections(disabled: str, loops: str = LOOPS_TEXT) -> dict:
     return {"disabled": disabled, "loops": loops}
 
 
+# The loops section OpenSTA 3.1.0 printed for the 5-stage block's source netlist (the session
+# named at DISABLED_OK).
+LOOPS_5 = "Warning: There are 4 combinational loops in the design.\n" + "".join(
+    f"  c_{k}/Y\n  c_{k + 1}/A\n  c_{k + 1}/Y\n  i_{k + 1}/A\n  i_{k + 1}/Y\n  c_{k}/B\n"
+    f"  | loop cut point\n  c_{k}/Y\n  --------------------------------\n" for k in (4, 3, 2, 1))
+
+
 def test_check_cut_on_sections():
-    res = sta.check_cut(_sections(DISABLED_OK), flow.SDC_FILE.read_text())
-    assert res["loops"] == 2 and len(res["sta_loop_edges"]) == 2
-    with pytest.raises(ToolError, match="c_3 B->Y"):
-        sta.check_cut(_sections(DISABLED_OK + "c_3 B Y loop\n"), flow.SDC_FILE.read_text())
+    res = sta.check_cut(_sections(DISABLED_OK, LOOPS_5), flow.SDC_FILE.read_text())
+    assert res["loops"] == 4 and len(res["sta_loop_edges"]) == 4
+    with pytest.raises(ToolError, match="c_5 B->Y"):
+        sta.check_cut(_sections(DISABLED_OK + "c_5 B Y loop\n", LOOPS_5), flow.SDC_FILE.read_text())
     with pytest.raises(ToolError, match="missing section 'disabled'"):
-        sta.check_cut({"loops": LOOPS_TEXT}, flow.SDC_FILE.read_text())
+        sta.check_cut({"loops": LOOPS_5}, flow.SDC_FILE.read_text())
+    # one stage's cut missing from the SDC: its loop edge is named by nothing
+    sdc = flow.SDC_FILE.read_text().replace("set_disable_timing -from B -to Y [get_cells {c_3}]\n", "")
+    with pytest.raises(ToolError, match="c_3 B->Y disabled by OpenSTA"):
+        sta.check_cut(_sections(DISABLED_OK.replace("c_3 B Y constraint, loop", "c_3 B Y loop"),
+                                LOOPS_5), sdc)
 
 
 CT_TEXT = """max slew
@@ -237,7 +432,7 @@ def test_parse_checks_json_garbled_or_empty_fails():
         sta.parse_checks_json('{"paths": []}', "x")
 
 
-def _path(inst: str, pin: str, cell: str = CELL, slack: float = 1e-9) -> dict:
+def _path(inst: str, pin: str, cell: str = C2S, slack: float = 1e-9) -> dict:
     return {"slack": slack, "source_path": [
         {"pin": "rin", "cell": "top"}, {"pin": f"{inst}/{pin}", "cell": cell},
         {"pin": f"{inst}/Y", "cell": cell}, {"pin": "rout", "cell": "top"}]}
@@ -256,11 +451,11 @@ def test_arc_pvt_tolerance_inside_and_past_each_side(field, key):
 
 
 def test_check_through_finds_the_arc_and_rejects_others():
-    assert sta.check_through([_path("c_2", "A")], "c_2", "A", CELL, "x") == pytest.approx(1.0)
+    assert sta.check_through([_path("c_2", "A")], "c_2", "A", C2S, "x") == pytest.approx(1.0)
     with pytest.raises(ToolError, match="no reported path"):
-        sta.check_through([_path("c_2", "A")], "c_2", "B", CELL, "x")
+        sta.check_through([_path("c_2", "A")], "c_2", "B", C2S, "x")
     with pytest.raises(ToolError, match="no reported path"):
-        sta.check_through([_path("c_2", "A", cell="other")], "c_2", "A", CELL, "x")
+        sta.check_through([_path("c_2", "A", cell="other")], "c_2", "A", C2S, "x")
 
 
 def test_split_sections_needs_closed_sections_and_the_end_mark():
@@ -273,11 +468,28 @@ def test_split_sections_needs_closed_sections_and_the_end_mark():
         sta.split_sections(f"{m} BEGIN a\nx\n{m} DONE\n")
 
 
-def test_timed_arcs_follow_the_cut():
-    arcs = sta.timed_arcs(SPEC)
-    n = SPEC["block"]["stages"]
-    assert [a for a in arcs if a[1] == "A"] == [(f"c_{k}", "A") for k in range(1, n + 1)]
-    assert [a for a in arcs if a[1] == "B"] == [(f"c_{n}", "B")]
+def test_timed_arcs_follow_the_cut_and_the_edges():
+    arcs = sta.timed_arcs(FRAG_ARCS, SPEC)
+    insts = flow.c_instances(SPEC)
+    n = len(insts)
+    assert [a for a in arcs if a[1] == "A"] == [(i, "A", e) for i in insts for e in sta.EDGES]
+    last = CELLS[insts[-1]].name
+    assert [a for a in arcs if a[1] == "B"] == [(insts[-1], "B", e) for e in sta.EDGES
+                                                if any(e in x["edges"] for x in FRAG_ARCS[last]["B"])]
+    assert [a for a in arcs if a[1] == RESET_PIN] == [(RESET_INST, RESET_PIN, "rise"),
+                                                       (RESET_INST, RESET_PIN, "fall")]
+    assert not any((i, p) in {(c, f) for c, f, _ in flow.loop_cut_arcs(SPEC)} for i, p, _ in arcs)
+    assert n == len(SPEC["block"]["cells"])
+
+
+def test_timed_arcs_of_a_rise_only_last_stage():
+    # a spec copy whose last stage is the cell whose B acts on the rising edge only
+    spec = copy.deepcopy(SPEC)
+    cells = [c for c in SPEC["block"]["cells"] if c != "dicelo_hd__c2bp_1"] + ["dicelo_hd__c2bp_1"]
+    spec["block"]["cells"] = cells
+    arcs = sta.timed_arcs(FRAG_ARCS, spec)
+    last = f"c_{len(cells)}"
+    assert [a for a in arcs if a[1] == "B"] == [(last, "B", "rise")]
 
 
 # --- limits: just inside and just past, per corner ---------------------------------------------
@@ -331,9 +543,9 @@ def deliberately_truncate(text: str) -> str:
 
 
 def deliberately_rename_cell(text: str) -> str:
-    """Deliberate test damage: our cell renamed in the Liberty, so the netlist's cell is
-    defined by no Liberty file."""
-    out, n = re.subn(rf'cell\s*\(\s*"?{CELL}"?\s*\)', 'cell ("dicelo_hd__renamed_1")', text)
+    """Deliberate test damage: dicelo_hd__c2w_1 renamed in the Liberty, so the netlist's
+    stage of that cell is defined by no Liberty file."""
+    out, n = re.subn(r'cell\s*\(\s*"?dicelo_hd__c2w_1"?\s*\)', 'cell ("dicelo_hd__renamed_1")', text)
     assert n == 1
     return out
 
@@ -351,16 +563,9 @@ def _groups(text: str, keyword: str):
 
 
 def deliberately_drop_b_arcs(text: str) -> str:
-    """Deliberate test damage: every timing group of our cell related to pin B removed, so
-    the Liberty has no B->Y arc."""
-    cell_span = next((s, e) for s, e in _groups(text, "cell") if CELL in text[s:s + 80])
-    body = text[cell_span[0]:cell_span[1]]
-    spans = [(s, e) for s, e in _groups(body, "timing")
-             if re.search(r'related_pin\s*:\s*"?B"?\s*;', body[s:e])]
-    assert spans
-    for s, e in reversed(spans):
-        body = body[:s] + body[e:]
-    return text[:cell_span[0]] + body + text[cell_span[1]:]
+    """Deliberate test damage: every timing group of dicelo_hd__c2s_1 related to pin B
+    removed, so the Liberty has no B->Y arc of that cell."""
+    return deliberately_drop_pin_arcs(text, C2S, "B")
 
 
 def _override(tmp_path: Path, corner: str, transform) -> dict:
@@ -374,17 +579,21 @@ def _override(tmp_path: Path, corner: str, transform) -> dict:
 def test_real_liberty_passes(tmp_path):
     res = sta.run_sta(NETLIST, tmp_path, spec=SPEC)
     assert set(res["corners"]) == set(SPEC["corners"])
+    arcs = res["liberty_arcs"]
+    assert set(arcs) == set(flow.block_cell_names(SPEC))
     for c, f in res["corners"].items():
-        for inst in flow.c_instances(SPEC):
-            for a in sta.ARCS:
+        for inst, cell in CELLS.items():
+            for a in cell.inputs:
                 arc = f["arcs"][f"{inst} {a}->Y"]
-                assert arc["rise"] > 0 and arc["fall"] > 0
+                for e in {e for x in arcs[cell.name][a] for e in x["edges"]}:
+                    assert arc[e] > 0, (c, inst, a, e)
                 assert arc["vdd"] == pytest.approx(SPEC["corners"][c]["vdd"])
-        assert set(f["through_slack_ns"]) == {f"{i} {a}->Y" for i, a in sta.timed_arcs(SPEC)}
+        assert set(f["through_slack_ns"]) == {f"{i} {a}->Y {e}" for i, a, e in
+                                              sta.timed_arcs(arcs, SPEC)}
     # the slow corner's arcs are slower than the typical one's
     tt, ss = res["corners"]["tt"]["arcs"], res["corners"]["ss"]["arcs"]
-    assert all(ss[k]["rise"] > tt[k]["rise"] and ss[k]["fall"] > tt[k]["fall"] for k in tt)
-    assert res["loops"] == SPEC["block"]["stages"] - 1
+    assert all(ss[k][e] > tt[k][e] for k in tt for e in sta.EDGES if e in tt[k])
+    assert res["loops"] == flow.stages(SPEC) - 1
 
 
 def test_missing_liberty_fails(tmp_path):
@@ -417,19 +626,19 @@ def test_liberty_without_the_cell_fails(tmp_path):
 
 def test_liberty_without_b_arc_at_one_corner_fails(tmp_path):
     # ss damaged, tt whole: the gate must still fail
-    with pytest.raises(ToolError, match="B"):
+    with pytest.raises(ToolError, match=f"{C2S}"):
         sta.run_sta(NETLIST, tmp_path, spec=SPEC,
                     liberty_override=_override(tmp_path, "ss", deliberately_drop_b_arcs))
 
 
 def planted_sdc_without_cut(tmp_path: Path) -> Path:
     """Deliberate test damage: a copy of the committed SDC without its set_disable_timing
-    line, its first line saying so."""
+    lines, its first line saying so."""
     sdc = tmp_path / "no_cut.sdc"
     lines = [ln for ln in flow.SDC_FILE.read_text().splitlines()
              if not ln.startswith("set_disable_timing")]
-    assert len(lines) == len(flow.SDC_FILE.read_text().splitlines()) - 1
-    sdc.write_text("# DELIBERATE TEST BUG (tests/test_sta.py): the loop cut line is removed.\n"
+    assert len(lines) == len(flow.SDC_FILE.read_text().splitlines()) - (flow.stages(SPEC) - 1)
+    sdc.write_text("# DELIBERATE TEST BUG (tests/test_sta.py): the loop cut lines are removed.\n"
                    + "\n".join(lines) + "\n")
     return sdc
 
@@ -475,9 +684,10 @@ def _our_liberty_text(corner: str) -> str:
 def test_opensta_reports_the_statetable_state_pin_at_every_corner(tmp_path):
     res = sta.run_sta(NETLIST, tmp_path, spec=SPEC)
     for c in SPEC["corners"]:
-        nodes = sta.liberty_state_nodes(_our_liberty_text(c), CELL)
-        assert nodes, f"{c}: our Liberty has no statetable for {CELL}"
-        assert res["state_pins"][c] == nodes, c
+        for cell in flow.block_cell_names(SPEC):
+            nodes = sta.liberty_state_nodes(_our_liberty_text(c), cell)
+            assert nodes, f"{c}: our Liberty has no statetable for {cell}"
+            assert res["state_pins"][c][cell] == nodes, (c, cell)
 
 
 def deliberately_garble_statetable(text: str) -> str:
@@ -489,8 +699,9 @@ def deliberately_garble_statetable(text: str) -> str:
 
 
 def deliberately_drop_statetable(text: str) -> str:
-    """Deliberate test damage: our cell's statetable and its internal pins removed."""
-    cell_span = next((s, e) for s, e in _groups(text, "cell") if CELL in text[s:s + 80])
+    """Deliberate test damage: the reset cell's statetable and its internal pins removed
+    (the other cells keep theirs)."""
+    cell_span = _cell_span(text, CELLS[RESET_INST].name)
     body = text[cell_span[0]:cell_span[1]]
     spans = [(s, e) for s, e in _groups(body, "statetable")]
     spans += [(s, e) for s, e in _groups(body, "pin")
@@ -513,15 +724,34 @@ def test_statetable_missing_at_one_corner_fails(tmp_path):
                     liberty_override=_override(tmp_path, "tt", deliberately_drop_statetable))
 
 
-def test_state_pins_against_the_file():
-    lib = "/x/ours.lib"
-    corners = {"tt": {"liberty": [Path(lib)]}}
-    text = ('library (l) { cell ("%s") { pin ("IQ") { direction : "internal"; } '
-            'statetable ("A B", "IQ") { table : "L L : - : L"; } pin ("Y") { direction : output; } } }'
-            % CELL)
-    assert sta.liberty_internal_pins(text, CELL) == ["IQ"]
-    assert sta.liberty_state_nodes(text, CELL) == ["IQ"]
+def test_state_pins_against_the_file(tmp_path):
+    lib = tmp_path / "ours.lib"
+    text = "library (l) {\n" + "".join(
+        'cell ("%s") { pin ("IQ") { direction : "internal"; } statetable ("A B", "IQ") '
+        '{ table : "L L : - : L"; } pin ("Y") { direction : output; } }\n' % n
+        for n in ("dicelo_hd__c2s_1", "dicelo_hd__c2r_1")) + "}\n"
+    lib.write_text(text)
+    assert sta.liberty_internal_pins(text, C2S) == ["IQ"]
+    assert sta.liberty_state_nodes(text, C2S) == ["IQ"]
     assert sta.liberty_internal_pins(text, "other") is None
+    corners = {"tt": {"liberty": [lib]}}
+    cells = ["dicelo_hd__c2s_1", "dicelo_hd__c2r_1"]
+    seen = {str(lib.resolve()): {n: {"A": "input", "IQ": "internal", "Y": "output"} for n in cells}}
+    assert sta.state_pins(seen, corners, cells) == {"tt": {n: ["IQ"] for n in cells}}
+    # one cell of two without its internal pin in OpenSTA's report
+    one = {str(lib.resolve()): dict(seen[str(lib.resolve())],
+                                    **{"dicelo_hd__c2r_1": {"A": "input", "Y": "output"}})}
+    with pytest.raises(ToolError, match="internal pins \\['IQ'\\] of dicelo_hd__c2r_1"):
+        sta.state_pins(one, corners, cells)
+    with pytest.raises(ToolError, match="defines dicelo_hd__c2w_1"):
+        sta.state_pins(seen, corners, cells + ["dicelo_hd__c2w_1"])
+
+
+def test_parse_lib_pins_needs_four_fields():
+    assert sta.parse_lib_pins("/x/a.lib c A input\n/x/a.lib c IQ internal\n") == \
+        {"/x/a.lib": {"c": {"A": "input", "IQ": "internal"}}}
+    with pytest.raises(ToolError, match="unparsed"):
+        sta.parse_lib_pins("/x/a.lib A input\n")
 
 
 # --- the routed netlist of the build ---------------------------------------------------------
@@ -547,6 +777,34 @@ def test_routed_netlist_with_planted_sdc_fails(tmp_path):
                     sdc=planted_sdc_without_cut(tmp_path), spec=SPEC)
 
 
+def planted_sdc_without_one_stage_cut(tmp_path: Path, inst: str) -> Path:
+    """Deliberate test damage: a copy of the committed SDC without the cut line of one stage,
+    its first line saying so."""
+    sdc = tmp_path / f"no_cut_{inst}.sdc"
+    lines = flow.SDC_FILE.read_text().splitlines()
+    kept = [ln for ln in lines if ln != f"set_disable_timing -from B -to Y [get_cells {{{inst}}}]"]
+    assert len(kept) == len(lines) - 1
+    sdc.write_text(f"# DELIBERATE TEST BUG (tests/test_sta.py): the cut of {inst} is removed.\n"
+                   + "\n".join(kept) + "\n")
+    return sdc
+
+
+def test_sdc_without_the_cut_of_the_rise_only_stage_fails(tmp_path):
+    # the stage whose B acts on the rising edge only: OpenSTA's own loop edge there is named
+    # by nothing
+    inst = next(i for i, c in CELLS.items() if c.name == "dicelo_hd__c2bp_1")
+    with pytest.raises(ToolError, match=f"{inst} B->Y disabled by OpenSTA \\(loop\\) but not named"):
+        sta.run_sta(NETLIST, tmp_path, sdc=planted_sdc_without_one_stage_cut(tmp_path, inst),
+                    spec=SPEC)
+
+
+def test_liberty_with_clear_sense_flipped_fails(tmp_path):
+    over = _override(tmp_path, "tt", deliberately_flip_clear_sense)
+    over.update(_override(tmp_path, "ss", deliberately_flip_clear_sense))
+    with pytest.raises(ToolError, match="positive_unate"):
+        sta.run_sta(NETLIST, tmp_path, spec=SPEC, liberty_override=over)
+
+
 # --- the build's own STA log -----------------------------------------------------------------
 
 def _build_sta_sections() -> dict:
@@ -558,7 +816,7 @@ def _build_sta_sections() -> dict:
 
 def test_build_sta_log_cut_passes():
     res = sta.check_cut(_build_sta_sections(), flow.SDC_FILE.read_text())
-    assert res["loops"] == SPEC["block"]["stages"] - 1
+    assert res["loops"] == flow.stages(SPEC) - 1
 
 
 def test_build_sta_log_with_extra_loop_edge_fails():
@@ -586,8 +844,8 @@ def test_unknown_instance_in_sdc_fails(tmp_path):
     # Deliberate test damage: the loop cut names an instance the netlist lacks.
     first = flow.loop_cut_arcs(SPEC)[0][0]
     text = flow.SDC_FILE.read_text()
-    assert "{" + first + " " in text
-    sdc.write_text(text.replace("{" + first + " ", "{c_99 "))
+    assert "{" + first + "}" in text
+    sdc.write_text(text.replace("{" + first + "}", "{c_99}"))
     with pytest.raises(ToolError, match="not found"):
         sta.run_sta(NETLIST, tmp_path, sdc=sdc, spec=SPEC)
 
