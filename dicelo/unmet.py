@@ -25,7 +25,6 @@ NOT_BUILT = [
     ("block", "four-stage dual-rail pipeline block with its handshake simulation", "not built"),
     ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in each cell's definition (cells/<function>/<function>.toml)"),
     ("loop", "Monte Carlo hold and overwrite yield", "not built"),
-    ("fault", "two inputs of an asymmetric cell swapped", "needs an asymmetric cell"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
     ("note", "shared sign-off notes: they say a met3 IO pin on a block's side edge made the "
