@@ -409,14 +409,14 @@ def _tap(t, tp, row: str, x_right: int) -> Shapes:
 
 
 def _fet_row(t, row: str, segs: list[tuple[int, int, int]], gates: list[int],
-             contacts: list[int], poly: bool = True) -> Shapes:
+             contacts: list[int], poly: bool = True, lengths: dict[int, int] | None = None) -> Shapes:
     """One row of transistors: diffusion pieces (x0, x1, height), gate poly (Template.gate_l
-    long) centred on each x in `gates` and poly.8 past the diffusion piece it crosses (with
-    poly=False the caller draws the gate lines), a diffusion contact centred on each x in
-    `contacts`, the row's implant round its diffusion, nwell round a P row (nwell_enclose_pdiff)
-    and the row's tap."""
+    long, or lengths[x] for a gate at x) centred on each x in `gates` and poly.8 past the
+    diffusion piece it crosses (with poly=False the caller draws the gate lines), a diffusion
+    contact centred on each x in `contacts`, the row's implant round its diffusion, nwell
+    round a P row (nwell_enclose_pdiff) and the row's tap."""
     tp = template_of(t)
-    half = tp.gate_l // 2
+    lengths = lengths or {}
     endcap = _val(t, "poly_endcap")
     shapes: Shapes = []
     for x0, x1, h in segs:
@@ -424,6 +424,7 @@ def _fet_row(t, row: str, segs: list[tuple[int, int, int]], gates: list[int],
         shapes.append((DIFF, (x0, y0, x1, y1)))
     if poly:
         for g in gates:
+            half = lengths.get(g, tp.gate_l) // 2
             under = [h for x0, x1, h in segs if x0 <= g - half and g + half <= x1]
             if len(under) != 1:
                 raise ValueError(f"gate at {g} crosses {len(under)} diffusion pieces")
@@ -450,19 +451,22 @@ def _fet_row(t, row: str, segs: list[tuple[int, int, int]], gates: list[int],
 
 
 def _runs(t, row: str, runs: list[list[int]], contacts: tuple[int, ...] = (),
-          h: int | None = None) -> Shapes:
+          h: int | None = None, lengths: dict[int, int] | None = None) -> Shapes:
     """Diffusion runs (one list of gate x per run) in one row: each ends Template.end_ext past
     its outer gates, with a contact Template.contact_off outside each outer gate; more contacts
-    at each x in `contacts`."""
+    at each x in `contacts`.  A gate at x is lengths[x] long (default Template.gate_l); the
+    run end and contact beside it are then end_ext_at and contact_off_at that length."""
     tp = template_of(t)
+    lengths = lengths or {}
     h = _val(t, "gate_width_min") if h is None else h
     segs, cuts, gates = [], list(contacts), []
     for run in runs:
         g0, g1 = min(run), max(run)
-        segs.append((g0 - tp.end_ext, g1 + tp.end_ext, h))
-        cuts += [g0 - tp.contact_off, g1 + tp.contact_off]
+        l0, l1 = lengths.get(g0, tp.gate_l), lengths.get(g1, tp.gate_l)
+        segs.append((g0 - tp.end_ext_at(l0), g1 + tp.end_ext_at(l1), h))
+        cuts += [g0 - tp.contact_off_at(l0), g1 + tp.contact_off_at(l1)]
         gates += run
-    return _fet_row(t, row, segs, gates, cuts)
+    return _fet_row(t, row, segs, gates, cuts, lengths=lengths)
 
 
 def draw_pitch_uncontacted(row: str):
@@ -577,6 +581,121 @@ def draw_pad_to_pad(tracks: tuple[int, int]):
     """Gate lines at x = 0 and x = `v`, each with its pad centred on it, on the gate tracks
     `tracks` (one each side: the pads overlap in y by less than poly.2, so it holds along x)."""
     return lambda v, t: _mini_cell(t, [0, v], [(0, tracks[0]), (v, tracks[1])])
+
+
+# ---------------------------------------------------------------- mixed gate lengths
+# A column whose longest gate is longer than Template.gate_l moves what lies beside its line out
+# by half the excess (Template.half_excess and the *_at values).  These patterns draw the
+# Template's values at two lengths of the library's Martin cell (dicelo_hd__c2w_1's keeper,
+# LONG_L and MID_L): lengths drawn, not limits; the *_at values are linear in the length.
+LONG_L = 1500
+MID_L = 500
+# the pair of lengths each mixed-length pattern draws: the left gate LONG_L, the right MID_L
+MIXED = (LONG_L, MID_L)
+
+
+def draw_pitch_uncontacted_mixed(row: str):
+    """Two gates (LONG_L at x = 0, MID_L at `v`) on one diffusion, the node between them not
+    contacted."""
+    return lambda v, t: _runs(t, row, [[0, v]], lengths={0: LONG_L, v: MID_L})
+
+
+def draw_pitch_contacted_mixed(row: str):
+    """Two gates (LONG_L at x = 0, MID_L at `v`) with a contact between them,
+    Template.contact_off_at(LONG_L) from the left gate (at `v` below the pitch it is closer
+    than licon.11a to the right gate)."""
+    def draw(v, t):
+        tp = template_of(t)
+        return _runs(t, row, [[0, v]], (tp.contact_off_at(LONG_L),), lengths={0: LONG_L, v: MID_L})
+    return draw
+
+
+def draw_pitch_step_mixed(row: str, keep: str = "poly.7"):
+    """draw_pitch_step with the narrow gate LONG_L long at x = 0 and the wide gate MID_L long
+    at `v`: keep='poly.7' starts the wide part diff_past_gate left of the wide gate, keep='poly.4'
+    poly_diff_spacing right of the narrow gate's poly."""
+    def draw(v, t):
+        tp = template_of(t)
+        narrow, wide = _val(t, "gate_width_min"), _widest(t, row)
+        if keep == "poly.7":
+            step = v - MID_L // 2 - _val(t, "diff_past_gate")
+        elif keep == "poly.4":
+            step = LONG_L // 2 + _val(t, "poly_diff_spacing")
+        else:
+            raise ValueError(keep)
+        segs = [(-tp.end_ext_at(LONG_L), step, narrow), (step, v + tp.end_ext_at(MID_L), wide)]
+        return _fet_row(t, row, segs, [0, v], [-tp.contact_off_at(LONG_L), v + tp.contact_off_at(MID_L)],
+                        lengths={0: LONG_L, v: MID_L})
+    return draw
+
+
+def draw_end_ext_mixed(row: str):
+    """One LONG_L gate with a contact Template.contact_off_at(LONG_L) each side; the diffusion
+    ends end_ext_at(LONG_L) left of the gate and `v` right of it."""
+    def draw(v, t):
+        tp = template_of(t)
+        segs = [(-tp.end_ext_at(LONG_L), v, _val(t, "gate_width_min"))]
+        off = tp.contact_off_at(LONG_L)
+        return _fet_row(t, row, segs, [0], [-off, off], lengths={0: LONG_L})
+    return draw
+
+
+def draw_pitch_break_mixed(row: str):
+    """Two runs of one gate each (LONG_L at x = 0, MID_L at `v`): a diffusion break between."""
+    return lambda v, t: _runs(t, row, [[0], [v]], lengths={0: LONG_L, v: MID_L})
+
+
+def draw_edge_gate_mixed(row: str):
+    """draw_edge_gate with LONG_L gates: a one-gate run each side of a cell edge at `v`."""
+    return lambda v, t: _runs(t, row, [[0], [2 * v]], lengths={0: LONG_L, 2 * v: LONG_L})
+
+
+def draw_pad_to_line_mixed(v, t):
+    """draw_pad_to_line with the right gate line LONG_L long (its N and P transistors too):
+    the pad, centred on the gate_l line at x = 0, keeps poly.2 to it at pad_to_line_at(LONG_L)."""
+    tp = template_of(t)
+    w = _val(t, "gate_width_min")
+    endcap = _val(t, "poly_endcap")
+    lengths = {v: LONG_L}
+    shapes: Shapes = []
+    for row in ("n", "p"):
+        segs = [(-tp.end_ext, v + tp.end_ext_at(LONG_L), w)]
+        shapes += _fet_row(t, row, segs, [0, v], [-tp.contact_off, v + tp.contact_off_at(LONG_L)],
+                           poly=False)
+    y0 = _row_y(tp, "n", w)[0] - endcap
+    y1 = _row_y(tp, "p", w)[1] + endcap
+    for g in (0, v):
+        half = lengths.get(g, tp.gate_l) // 2
+        shapes.append((POLY, (g - half, y0, g + half, y1)))
+    pad = _pad(t, 0, 0)
+    shapes += pad + _npc_round(t, next(b for ly, b in pad if ly == LICON))
+    return shapes
+
+
+def draw_joined_column(v, t):
+    """A column as dicelo.magwrite draws one of unequal gate lengths: an N transistor LONG_L
+    long and a P transistor MID_L long (gate_width_min wide) on one gate centre, each with `v`
+    of poly at its own length below and above its channel, joined by poly MID_L long (the
+    shorter), a contact Template.contact_off_at(LONG_L) each side in both rows, the pad centred
+    on the lower gate track.  Below poly_endcap the long gate's endcaps and the short one's
+    upper endcap are short of poly.8."""
+    tp = template_of(t)
+    w = _val(t, "gate_width_min")
+    off = tp.contact_off_at(LONG_L)
+    shapes: Shapes = []
+    for row in ("n", "p"):
+        segs = [(-tp.end_ext_at(LONG_L), tp.end_ext_at(LONG_L), w)]
+        shapes += _fet_row(t, row, segs, [0], [-off, off], poly=False)
+    ny0, ny1 = _row_y(tp, "n", w)
+    py0, py1 = _row_y(tp, "p", w)
+    hl, hm = LONG_L // 2, MID_L // 2
+    shapes += [(POLY, (-hl, ny0 - v, hl, ny0)), (POLY, (-hl, ny0, hl, ny1)),     # N: endcap, gate
+               (POLY, (-hl, ny1, hl, ny1 + v)),                                   # N: endcap
+               (POLY, (-hm, ny1 + v, hm, py0)),                                   # join (+ P endcap)
+               (POLY, (-hm, py0, hm, py1)), (POLY, (-hm, py1, hm, py1 + v))]      # P: gate, endcap
+    pad = _pad(t, 0, 0)
+    shapes += pad + _npc_round(t, next(b for ly, b in pad if ly == LICON))
+    return shapes
 
 
 # ---------------------------------------------------------------- npc (nitride poly cut)
@@ -762,6 +881,7 @@ class Pattern:
     name: str | None = None                   # its name in results (default: key or template)
     sc: bool = False                          # drawn under areaid.standardc
     clean: bool = False                       # inside: no error at all in CLEAN_CHECKERS
+    lengths: tuple[int, ...] = ()             # gate lengths of a mixed-length Template value
 
     def __post_init__(self):
         if isinstance(self.checker, str):
@@ -780,7 +900,10 @@ class Pattern:
         """The value drawn inside: the table's, or the Template's built from this table."""
         if self.template is None:
             return _val(table, self.key)
-        return int(getattr(template_of(table), self.template))
+        tp = template_of(table)
+        if self.lengths:
+            return int(template_value_at(tp, self.template, self.lengths))
+        return int(getattr(tp, self.template))
 
     def judges(self, variant: str = "inside") -> tuple[str, ...]:
         """The checkers that judge a variant ('inside': those of the pattern and every past
@@ -820,6 +943,15 @@ class Pattern:
         return out
 
 
+def template_value_at(tp, name: str, lengths: tuple[int, ...]) -> int:
+    """A Template value at gate lengths: a pitch between columns of lengths (la, lb)
+    (Template.pitch_at), or contact_off / end_ext / edge_gate / pad_to_line of a column of
+    length (l,) (Template.<name>_at)."""
+    if name.startswith("pitch_"):
+        return tp.pitch_at(name, *lengths)
+    return getattr(tp, f"{name}_at")(*lengths)
+
+
 def _minus(v: int, t: dict) -> int:
     return v - GRID
 
@@ -840,11 +972,14 @@ SMALLER = {"past": (_minus, None)}
 
 
 def _both_rows(template: str, draw, limited_by: tuple[str, ...], checker,
-               past: Callable[[str], dict] | None = None) -> list[Pattern]:
-    """The N-row and the P-row pattern of a Template value (names '<value>.n', '<value>.p');
-    `draw` and `past` take the row."""
+               past: Callable[[str], dict] | None = None,
+               lengths: tuple[int, ...] = ()) -> list[Pattern]:
+    """The N-row and the P-row pattern of a Template value (names '<value>.n', '<value>.p';
+    at gate lengths, '<value>.<row>.mixed'); `draw` and `past` take the row."""
+    tag = ".mixed" if lengths else ""
     return [Pattern(None, checker, draw(row), past(row) if past else SMALLER, template=template,
-                    limited_by=limited_by, name=f"{template}.{row}", sc=True, clean=True)
+                    limited_by=limited_by, name=f"{template}.{row}{tag}", sc=True, clean=True,
+                    lengths=lengths)
             for row in ("n", "p")]
 
 
@@ -931,6 +1066,30 @@ PATTERNS: list[Pattern] = [
             name="pad_edge_min.left", limited_by=("npc_spacing",), sc=True, clean=True),
     Pattern(None, "klayout", draw_pad_edge("right", 1), SMALLER, template="pad_edge_min",
             name="pad_edge_min.right", limited_by=("npc_spacing",), sc=True, clean=True),
+    # the same Template values between (or of) columns of mixed gate lengths, LONG_L and MID_L
+    *_both_rows("pitch_uncontacted", draw_pitch_uncontacted_mixed, ("poly_spacing",), "klayout",
+                lengths=MIXED),
+    *_both_rows("pitch_contacted", draw_pitch_contacted_mixed, ("licon_gate_spacing",), "magic",
+                lengths=MIXED),
+    *_both_rows("pitch_step", lambda row: draw_pitch_step_mixed(row, "poly.7"),
+                ("poly_diff_spacing",), "magic",
+                lambda row: {"past": (_minus, None),
+                             "past_keep_poly4": Past(_minus, draw_pitch_step_mixed(row, "poly.4"),
+                                                     limited_by=("diff_past_gate",))},
+                lengths=MIXED),
+    *_both_rows("end_ext", draw_end_ext_mixed, ("diff_enclose_licon", "diff_past_gate"), "magic",
+                lengths=(LONG_L,)),
+    *_both_rows("pitch_break", draw_pitch_break_mixed, ("diff_spacing",), "klayout",
+                lengths=MIXED),
+    *_both_rows("edge_gate", draw_edge_gate_mixed, ("diff_spacing",), "klayout",
+                lengths=(LONG_L,)),
+    Pattern(None, "klayout", draw_pad_to_line_mixed, SMALLER, template="pad_to_line",
+            name="pad_to_line.mixed", limited_by=("poly_spacing",), sc=True, clean=True,
+            lengths=(LONG_L,)),
+    # a column of unequal gate lengths as the generator draws it: clean, and poly.8 past its
+    # endcaps one grid step short
+    Pattern("poly_endcap", "magic", draw_joined_column, SMALLER, name="poly_endcap.joined",
+            sc=True, clean=True),
 ]
 
 # The Template values the generator places by, each drawn by a pattern above or listed here
@@ -938,6 +1097,10 @@ PATTERNS: list[Pattern] = [
 TEMPLATE_VALUES = ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext",
                    "pitch_break", "edge_gate", "pad_to_line", "pad_to_pad", "pad_edge_min")
 TEMPLATE_UNTESTED: dict[str, str] = {}
+# ... and those it places columns of mixed gate lengths by (at Template.half_excess), each
+# drawn at gate lengths by a pattern with `lengths`, or listed by untested_rules()
+TEMPLATE_MIXED_VALUES = ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext",
+                         "pitch_break", "edge_gate", "pad_to_line")
 # Template values that are drawing choices of the Template, not limits of the kit: not checked
 # against the kit (why, in the module docstring).
 TEMPLATE_NOT_KIT_LIMITS = {
@@ -961,9 +1124,14 @@ def untested_rules(table: dict | None = None) -> list[str]:
     out = [f"{e['rule']} [{k}]" for k, e in table.items() if k not in tested]
     out += [f"{table[k]['rule']} [{k}] {why.split(':')[0]}" for k, why in PARTIAL.items()
             if k in table]
-    drawn = {p.template for p in PATTERNS if p.template}
+    drawn = {p.template for p in PATTERNS if p.template and not p.lengths}
     out += [f"template {v}: {TEMPLATE_UNTESTED.get(v, 'no pattern')}" for v in TEMPLATE_VALUES
             if v not in drawn]
+    mixed = {p.template for p in PATTERNS if p.template and p.lengths}
+    out += [f"template {v} at mixed gate lengths: no pattern" for v in TEMPLATE_MIXED_VALUES
+            if v not in mixed]
+    if not any(p.name == "poly_endcap.joined" for p in PATTERNS):
+        out.append("drawing of a column of unequal gate lengths: no pattern")
     return out
 
 

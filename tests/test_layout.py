@@ -82,24 +82,41 @@ def devices_by_row(cell: Cell = CELL) -> dict[str, list]:
 
 
 # ------------------------------------------------------------------------ placement check
+def lengths_of(pl: Placement, cell: Cell, tp: Template = TP) -> dict[int, int]:
+    """Column -> the length of its longest gate (the Template's gate_l when it holds none
+    longer): the length every pitch, contact offset and edge distance of the column is judged
+    at (the Template's *_at values)."""
+    out = {i: tp.gate_l for i in pl.x}
+    for d in cell.devices:
+        i = pl.col.get(d.name)
+        if i in out:
+            out[i] = max(out[i], d.l)
+    return out
+
+
 def junction_need(pl: Placement, cell: Cell, j: int, tp: Template = TP) -> list[tuple[int, str, str]]:
     """What lies between gate columns j and j+1, in each row: [(pitch, kind, row)], kind one
-    of uncontacted / contacted / step / break (a row with an empty column here adds nothing;
-    runs on both sides of empty columns are judged by `placement_problems`)."""
+    of uncontacted / contacted / step / break, each at the two columns' lengths (a row with an
+    empty column here adds nothing; runs on both sides of empty columns are judged by
+    `placement_problems`)."""
     at = {(row_of(d), pl.col[d.name]): d for d in cell.devices if d.name in pl.col}
-    out = [(tp.pitch_uncontacted, "uncontacted", "poly")]        # two gate lines: poly.2
+    ls = lengths_of(pl, cell, tp)
+
+    def need(kind):
+        return tp.pitch_at(f"pitch_{kind}", ls.get(j, tp.gate_l), ls.get(j + 1, tp.gate_l))
+    out = [(need("uncontacted"), "uncontacted", "poly")]        # two gate lines: poly.2
     for r in ("n", "p"):
         a, b = at.get((r, j)), at.get((r, j + 1))
         if a is None or b is None:
             continue
         if pl.right_net(a) != pl.left_net(b):
-            out.append((tp.pitch_break, "break", r))
+            out.append((need("break"), "break", r))
             continue
-        out.append((tp.pitch_uncontacted, "uncontacted", r))
+        out.append((need("uncontacted"), "uncontacted", r))
         if (r, 2 * j - 1) in pl.contacts or (r, 2 * j) in pl.contacts:
-            out.append((tp.pitch_contacted, "contacted", r))
+            out.append((need("contacted"), "contacted", r))
         if a.w != b.w:
-            out.append((tp.pitch_step, "step", r))
+            out.append((need("step"), "step", r))
     return out
 
 
@@ -159,9 +176,12 @@ def placement_problems(pl: Placement, cell: Cell = CELL, tp: Template = TP) -> l
                 continue
             if pl.contacts.get((r, own)) != net and pl.contacts.get((r, other)) != net:
                 out.append(f"contact: {d.name}'s {side} terminal {net} has no contact")
-    # node x positions: contact_off either side of each gate
+    # node x positions: contact_off (at the column's length) either side of each gate
+    ls = lengths_of(pl, cell, tp)
     for k, xk in sorted(pl.node_x.items()):
-        want = pl.x[k // 2 + 1] - tp.contact_off if k % 2 == 0 else pl.x[(k + 1) // 2] + tp.contact_off
+        i = k // 2 + 1 if k % 2 == 0 else (k + 1) // 2
+        off = tp.contact_off_at(ls.get(i, tp.gate_l))
+        want = pl.x[i] - off if k % 2 == 0 else pl.x[i] + off
         if xk != want:
             out.append(f"column: sub-column {k} at x {xk} nm, not {want} nm")
     # pitches
@@ -175,14 +195,16 @@ def placement_problems(pl: Placement, cell: Cell = CELL, tp: Template = TP) -> l
     for r in ("n", "p"):
         occ = [i for i in cols if (r, i) in at]
         for i, k in zip(occ, occ[1:]):
-            if k > i + 1 and pl.x[k] - pl.x[i] < tp.pitch_break:
+            need = tp.pitch_at("pitch_break", ls[i], ls[k])
+            if k > i + 1 and pl.x[k] - pl.x[i] < need:
                 out.append(f"pitch break: row {r} runs at columns {i} and {k} (empty between) "
-                           f"{pl.x[k] - pl.x[i]} nm apart, need {tp.pitch_break} nm")
+                           f"{pl.x[k] - pl.x[i]} nm apart, need {need} nm")
     # edges and width
-    if pl.x[1] < tp.edge_gate:
-        out.append(f"edge: first gate at {pl.x[1]} nm, need {tp.edge_gate} nm from the edge")
-    if pl.width - pl.x[pl.ncols] < tp.edge_gate:
-        out.append(f"edge: last gate {pl.width - pl.x[pl.ncols]} nm from the edge, need {tp.edge_gate} nm")
+    first, last = tp.edge_gate_at(ls[1]), tp.edge_gate_at(ls[pl.ncols])
+    if pl.x[1] < first:
+        out.append(f"edge: first gate at {pl.x[1]} nm, need {first} nm from the edge")
+    if pl.width - pl.x[pl.ncols] < last:
+        out.append(f"edge: last gate {pl.width - pl.x[pl.ncols]} nm from the edge, need {last} nm")
     if pl.width != pl.sites * tp.site:
         out.append(f"width: {pl.width} nm is not {pl.sites} sites of {tp.site} nm")
     # poly pads
@@ -198,10 +220,11 @@ def placement_problems(pl: Placement, cell: Cell = CELL, tp: Template = TP) -> l
             out.append(f"pad track: column {i} pad on track {pl.gate_track[i]}, not {tp.gate_tracks}")
     for j in cols[:-1]:
         pj, pk = pl.x[j] + pl.pad_dx.get(j, 0), pl.x[j + 1] + pl.pad_dx.get(j + 1, 0)
-        for what, dist in ((f"column {j}'s pad to gate line {j + 1}", pl.x[j + 1] - pj),
-                           (f"column {j + 1}'s pad to gate line {j}", pk - pl.x[j])):
-            if dist < tp.pad_to_line:
-                out.append(f"pad to line: {what} {dist} nm, need {tp.pad_to_line} nm")
+        for what, dist, line in ((f"column {j}'s pad to gate line {j + 1}", pl.x[j + 1] - pj, j + 1),
+                                 (f"column {j + 1}'s pad to gate line {j}", pk - pl.x[j], j)):
+            need = tp.pad_to_line_at(ls[line])
+            if dist < need:
+                out.append(f"pad to line: {what} {dist} nm, need {need} nm")
         if pk - pj < tp.pad_to_pad:
             out.append(f"pad to pad: columns {j}|{j + 1} pads {pk - pj} nm apart, need {tp.pad_to_pad} nm")
     # pins: on a pad of their net, at an x track crossing within the pad's li1
@@ -258,15 +281,17 @@ def test_each_junction_of_the_generated_placement_5nm_under_its_pitch_is_caught(
 
 
 # hand-made two-column placements of the made-up cells: gate 1 at 480 nm (the x track at
-# 690 nm within its pad's li1, and gate 2's pad li1 on an x track at every pitch the tests use),
-# pad 1 as far left as pad_edge_min allows, pad 2 at +pad_offset_max, the width the least whole
-# sites that hold gate 2's edge_gate and pad 2's pad_edge_min
+# 690 nm within its pad's li1, and gate 2's pad li1 on an x track at every pitch the tests use)
+# plus the half excess of column 1's longest gate, pad 1 as far left as pad_edge_min allows,
+# pad 2 at +pad_offset_max, the width the least whole sites that hold gate 2's edge_gate (at
+# its column's length) and pad 2's pad_edge_min
 X1 = 480
 
 
 def hand_placement(cell: Cell, col: dict, flipped: dict, pitch: int, tp: Template = TP) -> Placement:
-    x = {1: X1, 2: X1 + pitch}
     at = {(row_of(d), col[d.name]): d for d in cell.devices}
+    x1 = X1 + tp.half_excess(max(d.l for (r, c), d in at.items() if c == 1))
+    x = {1: x1, 2: x1 + pitch}
     left = lambda d: d.d if flipped[d.name] else d.s           # noqa: E731
     right = lambda d: d.s if flipped[d.name] else d.d          # noqa: E731
     series = series_nets(cell)
@@ -281,14 +306,15 @@ def hand_placement(cell: Cell, col: dict, flipped: dict, pitch: int, tp: Templat
         if left(d) not in series and (f is None or right(f) != left(d)):
             contacts[(r, 2 * i - 2)] = left(d)
     gate_net = {i: at.get(("n", i), at.get(("p", i))).g for i in x}
-    node_x = {k: (x[k // 2 + 1] - tp.contact_off if k % 2 == 0 else x[(k + 1) // 2] + tp.contact_off)
-              for k in range(4)}
+    ls = {i: max(d.l for (r, c), d in at.items() if c == i) for i in x}
+    node_x = {k: (x[k // 2 + 1] - tp.contact_off_at(ls[k // 2 + 1]) if k % 2 == 0
+                  else x[(k + 1) // 2] + tp.contact_off_at(ls[(k + 1) // 2])) for k in range(4)}
     pins = {}
     for p in cell.inputs + cell.outputs:
         i = min(c for c, n in gate_net.items() if n == p)
         pins[p] = (i, next(t for t in range(20) if node_x[2 * i - 2] <= tp.x_track(t) <= node_x[2 * i - 1]))
     pad_dx = {1: max(-tp.pad_offset_max, tp.pad_edge_min - x[1]), 2: tp.pad_offset_max}
-    sites = -(-max(x[2] + tp.edge_gate, x[2] + pad_dx[2] + tp.pad_edge_min) // tp.site)
+    sites = -(-max(x[2] + tp.edge_gate_at(ls[2]), x[2] + pad_dx[2] + tp.pad_edge_min) // tp.site)
     return Placement(cell=cell.name, sites=sites, width=sites * tp.site, ncols=2, col=dict(col),
                      flipped=dict(flipped), x=x, pad_dx=pad_dx,
                      gate_track={1: tp.gate_tracks[0], 2: tp.gate_tracks[1]}, gate_net=gate_net,
@@ -345,6 +371,124 @@ def test_the_pitch_is_the_larger_of_the_two_rows_in_either_order(function):
     row = "n" if function == "series2_nstep" else "p"
     assert any(p.startswith("pitch step:") and f"row {row} needs {TP.pitch_step}" in p for p in probs), probs
     assert placement_problems(hand_placement(cell, SERIES_COLS, SERIES_FLIP, TP.pitch_step), cell) == []
+
+
+# the same junctions between columns of mixed gate lengths: column 1 holds MN1 (1.5 um) over
+# MP1 (0.5 um), column 2 MN2 (0.15 um) under MP2 (0.5 um); each pitch is the Template's at the
+# two columns' longest gates (Template.pitch_at: half of each column's excess over gate_l)
+JUNCTIONS_LONG = {kind: (f"{function}_long", flips, attr)
+                  for kind, (function, flips, attr) in JUNCTIONS.items()}
+
+
+def long_need(cell: Cell, attr: str) -> int:
+    ls = {i: max(d.l for d in cell.devices if SERIES_COLS[d.name] == i) for i in (1, 2)}
+    return TP.pitch_at(attr, ls[1], ls[2])
+
+
+@pytest.mark.parametrize("kind", sorted(JUNCTIONS_LONG))
+def test_a_mixed_length_pitch_5nm_under_each_junction_kind_is_a_problem_and_at_it_none(kind):
+    """Between columns of mixed gate lengths the need is the Template's pitch grown by half of
+    each column's excess length: at it no pitch problem, 5 nm under it one of that kind.  The
+    need exceeds what either row's own two gates, or one column's excess alone, would give,
+    so a check taking either passes the copy 5 nm under."""
+    function, flips, attr = JUNCTIONS_LONG[kind]
+    cell = case_cell(function)
+    need = long_need(cell, attr)
+    base = getattr(TP, attr)
+    for r in ("n", "p"):
+        a, b = (next(d for d in cell.devices if row_of(d) == r and SERIES_COLS[d.name] == i)
+                for i in (1, 2))
+        assert TP.pitch_at(attr, a.l, b.l) < need, (r, a.l, b.l)
+    assert need - UNIT >= base + TP.half_excess(1500) and need - UNIT >= base + 2 * TP.half_excess(500)
+    at = placement_problems(hand_placement(cell, SERIES_COLS, flips, need), cell)
+    assert [p for p in at if p.startswith("pitch")] == [], at
+    if kind != "uncontacted":
+        assert at == []
+    under = placement_problems(hand_placement(cell, SERIES_COLS, flips, need - UNIT), cell)
+    assert any(p.startswith(f"pitch {kind.split()[-1]}: columns 1|2 at {need - UNIT} nm")
+               for p in under), under
+
+
+@pytest.mark.parametrize("past", [False, True])
+def test_a_long_column_5nm_past_its_edge_contact_and_pad_limits_is_a_problem(past):
+    """pair2_long at its contacted pitch: the long column 1's gate at edge_gate_at its
+    length from the left edge, a sub-column of it at contact_off_at its length, column 2's pad
+    at pad_to_line_at column 1's length from line 1 pass; each 5 nm closer is a problem."""
+    cell = case_cell("pair2_long")
+    q = hand_placement(cell, SERIES_COLS, SHARED_FLIP, long_need(cell, "pitch_contacted"))
+    assert placement_problems(q, cell) == []
+    d = UNIT if past else 0
+    edge = _moved(q, 0, TP.edge_gate_at(1500) - q.x[1] - d)
+    probs = placement_problems(edge, cell)
+    assert any(p.startswith("edge: first gate") for p in probs) == past, probs
+    sub = copy.deepcopy(q)
+    sub.node_x[1] = q.x[1] + TP.contact_off_at(1500) - d
+    probs = placement_problems(sub, cell)
+    assert any(p.startswith("column: sub-column 1 at") for p in probs) == past, probs
+    pad = copy.deepcopy(q)
+    pad.pad_dx[2] = q.x[1] + TP.pad_to_line_at(1500) - d - q.x[2]
+    # (the pad then sits further off its own line than pad_offset_max, and near pad 1: those
+    # relations are judged apart from this one)
+    probs = [p for p in placement_problems(pad, cell) if not p.startswith(("pad to pad", "pad offset"))]
+    assert any(p.startswith("pad to line: column 2's pad to gate line 1") for p in probs) == past, probs
+    if not past:
+        assert probs == []
+
+
+def test_the_template_grows_each_pitch_by_half_of_each_neighbours_excess():
+    """pitch_at(kind, la, lb) = the gate_l pitch + (la - gate_l) / 2 + (lb - gate_l) / 2, in
+    either order; contact_off, end_ext, edge_gate and pad_to_line grow by their column's half
+    excess; gate_l columns give the gate_l values."""
+    gl = TP.gate_l
+    for kind in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "pitch_break"):
+        assert TP.pitch_at(kind, gl, gl) == getattr(TP, kind)
+        assert TP.pitch_at(kind, 1500, 500) == TP.pitch_at(kind, 500, 1500) \
+            == getattr(TP, kind) + (1500 - gl) // 2 + (500 - gl) // 2
+    for attr in ("contact_off", "end_ext", "edge_gate", "pad_to_line"):
+        assert getattr(TP, f"{attr}_at")(gl) == getattr(TP, attr)
+        assert getattr(TP, f"{attr}_at")(1500) == getattr(TP, attr) + (1500 - gl) // 2
+    with pytest.raises(LayoutError):
+        TP.pitch_at("pitch_sideways", gl, gl)
+
+
+@pytest.mark.parametrize("l, ok", [(150, True), (145, False), (160, True), (155, False)])
+def test_a_gate_length_the_template_cannot_draw_is_refused_naming_the_cell(l, ok):
+    """A gate at gate_l, or a multiple of 10 nm longer (its edges on the 5 nm grid about its
+    centre), places and draws; 5 nm shorter than gate_l, or 5 nm off such a length, is refused
+    by the placer and the drawing with LayoutError naming the cell and the device."""
+    assert TP.gate_l == 150
+    base = case_cell("chain")
+    devs = [dataclasses.replace(d, l=l) if d.name == "MN2" else d for d in base.devices]
+    cell = dataclasses.replace(base, devices=devs)
+    # placed as the chain with MN2 at the next length the template draws (a placement of its
+    # own: the placer refuses the cell itself)
+    fit = -(-max(l, TP.gate_l) // 10) * 10
+    ref = dataclasses.replace(base, devices=[dataclasses.replace(d, l=fit) if d.name == "MN2"
+                                             else d for d in base.devices])
+    q = hand_placement(ref, {"MN1": 1, "MP1": 1, "MN2": 2, "MP2": 2},
+                       {"MN1": False, "MP1": False, "MN2": False, "MP2": False},
+                       TP.pitch_at("pitch_break", TP.gate_l, fit))
+    q.gate_track = {1: TP.gate_tracks[0], 2: TP.gate_tracks[1]}
+    if ok:
+        lower_bound_sites(cell, TP)
+        draw(cell, TP, q)
+        return
+    with pytest.raises(LayoutError, match=rf"^{cell.name}: MN2 l={l} nm"):
+        lower_bound_sites(cell, TP)
+    with pytest.raises(LayoutError, match=rf"^{cell.name}: MN2 l={l} nm"):
+        draw(cell, TP, q)
+
+
+def test_the_counting_bound_takes_each_devices_length():
+    """series2_long's N row: two edge distances, one uncontacted pitch and twice the half
+    excess of each of its gates; its P row (two 0.5 um gates) gives the same here plus less:
+    the bound is the larger row's, in whole sites."""
+    cell = case_cell("series2_long")
+    need_n = 2 * TP.edge_gate + TP.pitch_uncontacted + 2 * (TP.half_excess(1500) + TP.half_excess(150))
+    need_p = 2 * TP.edge_gate + TP.pitch_uncontacted + 2 * 2 * TP.half_excess(500)
+    assert need_n != need_p
+    assert lower_bound_sites(cell, TP) == -(-max(need_n, need_p) // TP.site)
+    assert lower_bound_sites(case_cell("series2"), TP) < lower_bound_sites(cell, TP)
 
 
 @GEN
@@ -511,13 +655,98 @@ def test_a_device_wider_than_the_row_is_refused_naming_the_cell():
 
 @GEN
 @pytest.mark.parametrize("function", ["series2", "series2_nstep", "series2_pstep", "pair2",
-                                      "pair2_step", "chain"])
+                                      "pair2_step", "chain", "series2_long", "pair2_long",
+                                      "series2_nstep_long", "pair2_step_long", "chain_long"])
 def test_made_up_cells_place_and_route_within_the_rules(function):
     cell = case_cell(function)
     q = place(cell, TP, SPEC)
     assert placement_problems(q, cell) == []
     assert routing_problems(q, cell) == []
     assert q.sites >= lower_bound_sites(cell, TP)
+
+
+def _covered(rects, box) -> bool:
+    """Whether the union of rects covers box (all on the 5 nm grid): every grid cell of the
+    box lies in some rect."""
+    x1, y1, x2, y2 = box
+    xs = sorted({x1, x2} | {v for r in rects for v in (r[0], r[2]) if x1 < v < x2})
+    ys = sorted({y1, y2} | {v for r in rects for v in (r[1], r[3]) if y1 < v < y2})
+    return all(any(r[0] <= a and b <= r[2] and r[1] <= c and e <= r[3] for r in rects)
+               for a, b in zip(xs, xs[1:]) for c, e in zip(ys, ys[1:]))
+
+
+def gate_poly_problems(dr, cell: Cell, pl: Placement, tp: Template = TP) -> list[str]:
+    """Each device's channel is its own length wide at its column's centre, with poly of that
+    length poly.8 (poly_endcap) below and above it; each column's poly between its gates is
+    at least as long as the column's shortest gate and no poly of the column reaches past its
+    longest gate's edges."""
+    out = []
+    r = tp.rules
+    poly = dr.rects["poly"]
+    ls = lengths_of(pl, cell, tp)
+    for d in cell.devices:
+        layer = "scnmos" if d.is_n else "scpmos"
+        gx = pl.x[pl.col[d.name]]
+        y1, y2 = (tp.n_base, tp.n_base + d.w) if d.is_n else (tp.p_top - d.w, tp.p_top)
+        if (gx - d.l // 2, y1, gx + d.l // 2, y2) not in dr.rects[layer]:
+            out.append(f"channel: {d.name} is not {d.l} nm long at x {gx}")
+        for cap in ((gx - d.l // 2, y1 - r.poly_endcap, gx + d.l // 2, y1),
+                    (gx - d.l // 2, y2, gx + d.l // 2, y2 + r.poly_endcap)):
+            if not _covered(poly, cap):
+                out.append(f"endcap: {d.name}'s poly.8 endcap {cap} is not all poly")
+    for i in pl.x:
+        devs = [d for d in cell.devices if pl.col[d.name] == i]
+        gx = pl.x[i]
+        if len(devs) == 2:
+            dn, dp = sorted(devs, key=lambda d: not d.is_n)
+            jl = min(dn.l, dp.l)
+            join = (gx - jl // 2, tp.n_base + dn.w, gx + jl // 2, tp.p_top - dp.w)
+            if not _covered(poly, join):
+                out.append(f"join: column {i}'s poly between its gates is not {jl} nm long")
+        half = ls[i] // 2
+        s = pl.pad_dx[i]
+        for b in poly:
+            cx = (b[0] + b[2]) // 2
+            if abs(cx - gx) <= abs(s) and (b[0] < gx - max(half, tp.poly_pad_w // 2 + abs(s))
+                                           or b[2] > gx + max(half, tp.poly_pad_w // 2 + abs(s))):
+                out.append(f"line: column {i} has poly {b} past its longest gate's edges")
+    return out
+
+
+@GEN
+def test_a_column_of_unequal_gate_lengths_is_drawn_each_gate_at_its_own():
+    """chain_long: MN2 (1.5 um) and MP2 (0.5 um) share a column; each channel is drawn at its
+    own length with poly.8 of poly at that length, joined by poly of the shorter length.  A
+    planted copy whose long gate's upper endcap is drawn only as long as the join (a
+    deliberate test bug) is caught, and so is one with the join cut to poly.1a less 5 nm."""
+    cell = case_cell("chain_long")
+    q = place(cell, TP, SPEC)
+    assert q.col["MN2"] == q.col["MP2"], q.col          # the placer put them in one column
+    dr = draw(cell, TP, q)
+    assert gate_poly_problems(dr, cell, q) == []
+    widths = {(b[2] - b[0]) for b in dr.rects["poly"]}
+    assert {1500, 500} <= widths
+    gx, r = q.x[q.col["MN2"]], TP.rules
+    top = TP.n_base + 420
+    # deliberate test bug: MN2's upper endcap narrowed to the join's 0.5 um
+    bad = copy.deepcopy(dr)
+    bad.rects["poly"] = [(gx - 250, b[1], gx + 250, b[3]) if b == (gx - 750, top, gx + 750, top + r.poly_endcap)
+                         else b for b in dr.rects["poly"]]
+    assert bad.rects["poly"] != dr.rects["poly"]
+    assert any(p.startswith("endcap: MN2") for p in gate_poly_problems(bad, cell, q))
+    # deliberate test bug: the join between the two gates 5 nm shorter than poly.1a
+    bad = copy.deepcopy(dr)
+    narrow = (r.poly_width - UNIT) // 2
+    bad.rects["poly"] = [(gx - narrow, b[1], gx + narrow + UNIT, b[3]) if b[0] == gx - 250 and b[1] == top + r.poly_endcap
+                         else b for b in dr.rects["poly"]]
+    assert bad.rects["poly"] != dr.rects["poly"]
+    assert any(p.startswith("join: column") for p in gate_poly_problems(bad, cell, q))
+    # deliberate test bug: MN2's lower endcap 5 nm wider on the right than its gate
+    bad = copy.deepcopy(dr)
+    low = (gx - 750, TP.n_base - r.poly_endcap, gx + 750, TP.n_base)
+    assert low in dr.rects["poly"]
+    bad.rects["poly"] = [(b[0], b[1], b[2] + UNIT, b[3]) if b == low else b for b in dr.rects["poly"]]
+    assert any(p.startswith(f"line: column {q.col['MN2']}") for p in gate_poly_problems(bad, cell, q))
 
 
 # ------------------------------------------------------------------------ template

@@ -108,9 +108,11 @@ def test_template_values_are_the_generators():
     for v in rc.TEMPLATE_VALUES:
         assert getattr(rc.template_of(TABLE), v) == getattr(TEMPLATE, v), v
     for p in rc.PATTERNS:
-        if p.template:
+        if p.template and p.lengths:
+            assert p.value(TABLE) == rc.template_value_at(TEMPLATE, p.template, p.lengths), p.name
+        elif p.template:
             assert p.value(TABLE) == getattr(TEMPLATE, p.template), p.name
-    drawn = {p.template for p in rc.PATTERNS if p.template}
+    drawn = {p.template for p in rc.PATTERNS if p.template and not p.lengths}
     assert drawn | set(rc.TEMPLATE_UNTESTED) == set(rc.TEMPLATE_VALUES)
     for v in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "end_ext", "pitch_break",
               "edge_gate"):
@@ -118,6 +120,58 @@ def test_template_values_are_the_generators():
     assert {"pad_edge_min.left", "pad_edge_min.right"} <= set(BY_NAME)
     r = {k: TABLE[k]["value"] for k in ("licon_size", "npc_past_licon", "npc_spacing")}
     assert TEMPLATE.pad_edge_min == r["licon_size"] // 2 + r["npc_past_licon"] + r["npc_spacing"]
+
+
+def test_mixed_length_patterns_draw_the_templates_values_at_their_lengths():
+    """Every Template value the generator places columns of mixed gate lengths by has an N and
+    a P pattern (pad_to_line one) at LONG_L / MID_L, each drawing the Template's *_at value, which
+    exceeds the gate_l value by the half excess of each column it concerns; the joined column
+    is drawn as the generator draws it."""
+    mixed = {p.template: p for p in rc.PATTERNS if p.lengths}
+    assert set(mixed) == set(rc.TEMPLATE_MIXED_VALUES)
+    he = TEMPLATE.half_excess
+    for v in rc.TEMPLATE_MIXED_VALUES:
+        names = [f"{v}.mixed"] if v == "pad_to_line" else [f"{v}.n.mixed", f"{v}.p.mixed"]
+        for n in names:
+            p = BY_NAME[n]
+            grow = sum(he(l) for l in p.lengths)
+            assert p.value(TABLE) == getattr(TEMPLATE, v) + grow, n
+            assert grow > 0
+    assert BY_NAME["pitch_break.n.mixed"].lengths == (rc.LONG_L, rc.MID_L)
+    assert rc.LONG_L > rc.MID_L > TEMPLATE.gate_l
+    assert BY_NAME["poly_endcap.joined"].key == "poly_endcap" and BY_NAME["poly_endcap.joined"].clean
+
+
+def _lines(shapes, length):
+    """x centres of the poly lines `length` wide that cross a diffusion."""
+    diff = [b for ly, b in shapes if ly == rc.DIFF]
+    return sorted((b[0] + b[2]) // 2 for ly, b in shapes if ly == rc.POLY and b[2] - b[0] == length
+                  and any(d[0] <= b[0] and b[2] <= d[2] and b[1] < d[1] and d[3] < b[3] for d in diff))
+
+
+def test_mixed_pitch_patterns_put_their_lines_the_pitch_apart():
+    """Inside: the LONG_L line and the MID_L line pitch_at apart; past: one grid step closer;
+    the joined column: both channels' endcaps poly_endcap (past: one step less) at their own
+    lengths, joined by poly MID_L long."""
+    for v in ("pitch_uncontacted", "pitch_contacted", "pitch_step", "pitch_break"):
+        for row in "np":
+            name = f"{v}.{row}.mixed"
+            for side in ("inside", "past"):
+                for tile, shapes in rc.tiles_for(side, TABLE, [BY_NAME[name]]):
+                    (a,) = _lines(shapes, rc.LONG_L)
+                    (b,) = _lines(shapes, rc.MID_L)
+                    assert b - a == tile.value, (name, side)
+                    want = TEMPLATE.pitch_at(v, rc.LONG_L, rc.MID_L) - (0 if side == "inside" else rc.GRID)
+                    assert tile.value == want, (name, side)
+    r = {k: TABLE[k]["value"] for k in ("poly_endcap", "gate_width_min")}
+    for side, cap in (("inside", r["poly_endcap"]), ("past", r["poly_endcap"] - rc.GRID)):
+        ((tile, shapes),) = rc.tiles_for(side, TABLE, [BY_NAME["poly_endcap.joined"]])
+        poly = [b for ly, b in shapes if ly == rc.POLY]
+        hl, hm = rc.LONG_L // 2, rc.MID_L // 2
+        ny0, ny1 = TEMPLATE.n_base, TEMPLATE.n_base + r["gate_width_min"]
+        py0, py1 = TEMPLATE.p_top - r["gate_width_min"], TEMPLATE.p_top
+        assert (-hl, ny0 - cap, hl, ny0) in poly and (-hl, ny1, hl, ny1 + cap) in poly, side
+        assert (-hm, py1, hm, py1 + cap) in poly and (-hm, ny1 + cap, hm, py0) in poly, side
 
 
 def test_template_follows_a_changed_table():
@@ -594,7 +648,7 @@ def test_planted_table_value_reaches_the_template(tmp_path):
     inside; met1_area, untouched by the copy, passes in the same run."""
     _table_copy_one_step_under(tmp_path, "licon_gate_spacing",
                                ["licon_gate_spacing", "pitch_contacted.n", "pitch_contacted.p",
-                                "pitch_uncontacted.n"])
+                                "pitch_uncontacted.n", "pitch_contacted.p.mixed"])
 
 
 def test_planted_npc_spacing_reaches_the_patterns(tmp_path):
@@ -676,7 +730,10 @@ def _inside_tighter(p: rc.Pattern) -> rc.Pattern:
 PLANTED_NEW = ["met1_area", "licon_size", "gate_width_min_sc.n", "gate_width_min_sc.p",
                "pitch_uncontacted.n", "pitch_contacted.p", "pitch_step.n", "pitch_step.p",
                "end_ext.n", "pitch_break.p", "edge_gate.n", "pad_to_line", "pad_to_pad",
-               "pad_to_pad.same_track", "npc_spacing", "pad_edge_min.left", "pad_edge_min.right"]
+               "pad_to_pad.same_track", "npc_spacing", "pad_edge_min.left", "pad_edge_min.right",
+               "pitch_uncontacted.n.mixed", "pitch_contacted.p.mixed", "pitch_step.n.mixed",
+               "pitch_step.p.mixed", "end_ext.p.mixed", "pitch_break.n.mixed",
+               "edge_gate.p.mixed", "pad_to_line.mixed", "poly_endcap.joined"]
 
 
 def test_planted_past_at_the_inside_value_is_not_caught(tmp_path):
@@ -690,6 +747,37 @@ def test_planted_past_at_the_inside_value_is_not_caught(tmp_path):
     for n in PLANTED_NEW:
         assert v[n] == {"inside_ok": True, "past_ok": False}, (n, v[n])
     assert v["pitch_uncontacted.p"] == {"inside_ok": False, "past_ok": True}
+
+
+def test_a_template_taking_one_neighbours_excess_only_fails_the_kit(tmp_path, monkeypatch):
+    """Deliberate test bug: Template.pitch_at patched (in this test only) to grow a pitch by
+    the half excess of the left column alone.  Drawn at that pitch, the mixed-length patterns
+    of the uncontacted, contacted and break pitches must fail inside (poly.2, licon.11a,
+    difftap.3), and the unchanged gate_l pattern in the same run still passes."""
+    from dicelo.layout import Template
+    monkeypatch.setattr(Template, "pitch_at",
+                        lambda self, kind, la, lb: getattr(self, kind) + self.half_excess(la))
+    names = ["pitch_uncontacted.p.mixed", "pitch_contacted.n.mixed", "pitch_break.p.mixed",
+             "pitch_break.n"]
+    v = rc.verdicts(rc.check_rules_against_kit(tmp_path, TABLE, SPEC, [BY_NAME[n] for n in names]))
+    for n in names[:-1]:
+        assert v[n]["inside_ok"] is False, (n, v[n])
+    assert v["pitch_break.n"] == {"inside_ok": True, "past_ok": True}
+
+
+def test_untested_rules_lists_a_missing_mixed_length_pattern():
+    """Without the mixed-length pitch_step patterns, or without the joined column, the list
+    names what is no longer drawn (on a copy of the module state, restored after)."""
+    saved = rc.PATTERNS
+    try:
+        rc.PATTERNS = [p for p in saved if not (p.template == "pitch_step" and p.lengths)]
+        assert "template pitch_step at mixed gate lengths: no pattern" in rc.untested_rules(TABLE)
+        assert "template pitch_step: no pattern" not in rc.untested_rules(TABLE)
+        rc.PATTERNS = [p for p in saved if p.name != "poly_endcap.joined"]
+        assert "drawing of a column of unequal gate lengths: no pattern" in rc.untested_rules(TABLE)
+    finally:
+        rc.PATTERNS = saved
+    assert rc.untested_rules(TABLE) == []
 
 
 def test_planted_foreign_error_fails_a_clean_pattern(tmp_path):
