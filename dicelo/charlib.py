@@ -1,28 +1,38 @@
-"""Characterisation of a two-input, state-holding cell (a C-element) with ngspice.
+"""Characterisation of a state-holding cell (a C-element and its kin) with ngspice.
 
-Main bench (`characterise`): per corner three ngspice sessions, each in its own run folder:
+Arcs.  Every arc the cell has, by edge, comes from its next_state (dicelo.liberty.arcs_from):
+an edge of input X that alone flips the output in one direction from some stable state.  A
+walk (`walk`) reaches each arc's sensitising state from the all-zero start by a path of input
+events through stable states (breadth-first over single-input events in input order, so the
+path is the shortest and the first found in that order), then fires the arc's event; after
+the last arc of X the walk returns to the all-zero start by the same search.  Every event of
+the walk is one event window of `[charlib] event_period_ns`.  For dicelo_hd__c2s_1 the walk of
+X is the four events of the former bench: the other input rises (Y holds 0), X rises (Y
+rises), the other falls (Y holds 1), X falls (Y falls).
 
-* ``tran_<X>`` for each input X: one instance per (input slew, load) point of the spec's
-  [liberty] axes, each with its own supply and input sources.  Every instance sees four input
-  events, `[charlib] event_period_ns` apart, starting from A = B = 0, Y = 0:
+Main bench (`characterise`): per corner one ngspice session per input pin plus one for
+leakage, each in its own run folder:
 
-      other input rises (Y holds 0)  ->  X rises (Y rises)  ->
-      other input falls (Y holds 1)  ->  X falls (Y falls)
-
-  so the arc X->Y is positive unate: rise with the other input at 1 and Y = 0, fall with the
-  other input at 0 and Y = 1.  The input waveforms are linear ramps whose 20-80 % time equals
-  the Liberty slew (the full ramp is slew / 0.6).  The waveforms are written with `wrdata`
-  and measured here with numpy: 50 % delay, 20-80 % output transition, energy drawn from
-  the instance's supply over the event window, and the charge drawn from each input source.
-* ``leak``: one instance per stable input state (A, B, Y), Y chosen with `.nodeset`, one DC
-  operating point with the options of `[charlib] leakage_options`; leakage power is the
-  power delivered by all of the instance's sources (supply and inputs).
+* ``tran_<X>``: one instance per (input slew, load) point of the spec's [liberty] axes, each
+  with its own supply and input sources, driven by the walk of X's arcs.  The input waveforms
+  are linear ramps whose 20-80 % time equals the Liberty slew (the full ramp is slew / 0.6).
+  The waveforms are written with `wrdata` and measured here with numpy: at every event the
+  output must end at the level next_state gives (within `settle_pct`) and, where next_state
+  holds it, stay on its side of `hold_threshold_frac` x VDD; at each arc's event the 50 %
+  delay, the 20-80 % output transition and the energy drawn from the instance's supply over
+  the window; at the middle point the charge drawn from the moving input's source at every
+  event (the pin capacitances).
+* ``leak``: one instance per stable state (inputs, Y) of next_state, Y chosen with
+  `.nodeset` and held through ngspice's gmin stepping by `[charlib] leakage_hold_ohm` to the
+  rail of the state (the instance's own supply or ground node), one DC operating point with
+  the options of `[charlib] leakage_options`; leakage power is the power delivered by all of
+  the instance's sources (supply and inputs).
 
 Independent bench (`independent_bench`, further down): written separately, with PULSE
-sources, its own decks and sessions, and every figure measured by ngspice `meas` in the
-control block, at every point of the same axes (its input events in the main bench's order,
-see there); it checks every entry of the Liberty tables (`compare_independent`) and the
-report's figures (dicelo.compare_ref.compare_independent_figures).
+sources, its own arc derivation and walk, its own decks and sessions, and every figure
+measured by ngspice `meas` in the control block, at every point of the same axes; it checks
+the Liberty's arc set and every entry of its tables (`compare_independent`) and the report's
+figures (dicelo.compare_ref.compare_independent_figures).
 
 All figures are kept in SI units (s, F, W, J); dicelo.liberty converts to Liberty units.
 """
@@ -30,9 +40,11 @@ from __future__ import annotations
 
 import fcntl
 import hashlib
+import itertools
 import json
 import re
 import time
+from collections import deque
 from concurrent.futures import ThreadPoolExecutor
 from contextlib import contextmanager
 from dataclasses import dataclass
@@ -41,7 +53,7 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, paths
-from .liberty import TABLES as TIME_TABLES, internal_energy, units, within
+from .liberty import EDGES, TABLES as TIME_TABLES, Arc, arcs_from, internal_energy, units, within
 from .ngspice import corner_header, simulate
 from .spec import Cell, load_cell, load_spec
 from .tools import ToolError, require_file
@@ -56,13 +68,13 @@ class CharError(ToolError):
 
 @dataclass(frozen=True)
 class Dut:
-    """A two-input cell as the benches see it.
-
-    `feedback` lists input ports tied to the output node (the kit's maj3 with X fed back to
-    C). Every port of the subcircuit must be one of the named ones."""
+    """A one-output state-holding cell as the benches see it: its inputs, its output and its
+    next_state (a Verilog-style expression in the inputs and the output, as in a cell
+    definition).  `feedback` lists input ports tied to the output node (the kit's maj3 with X
+    fed back to C). Every port of the subcircuit must be one of the named ones."""
     subckt: str
     netlist: Path
-    inputs: tuple[str, str] = ("A", "B")
+    inputs: tuple[str, ...] = ("A", "B")
     output: str = "Y"
     supply: str = "VPWR"
     ground: str = "VGND"
@@ -70,6 +82,7 @@ class Dut:
     pwell: str = "VNB"
     feedback: tuple[str, ...] = ()
     substrate: tuple[str, ...] = ("VSUBS",)   # Magic's substrate node, when it is a port
+    next_state: str = ""
 
 
 def as_dut(cell: Cell | Dut | str, netlist: Path | str | None = None) -> Dut:
@@ -79,11 +92,12 @@ def as_dut(cell: Cell | Dut | str, netlist: Path | str | None = None) -> Dut:
         return cell if netlist is None else Dut(**{**cell.__dict__, "netlist": Path(netlist)})
     if isinstance(cell, str):
         cell = cell_by_name(cell)
-    if len(cell.inputs) != 2 or len(cell.outputs) != 1:
-        raise CharError(f"{cell.name}: the benches handle two inputs and one output")
+    if len(cell.outputs) != 1 or not cell.inputs:
+        raise CharError(f"{cell.name}: the benches handle one output and at least one input")
     return Dut(subckt=cell.name, netlist=Path(netlist) if netlist else cell.schematic,
-               inputs=(cell.inputs[0], cell.inputs[1]), output=cell.outputs[0],
-               supply=cell.supply, ground=cell.ground, nwell=cell.nwell, pwell=cell.pwell)
+               inputs=tuple(cell.inputs), output=cell.outputs[0],
+               supply=cell.supply, ground=cell.ground, nwell=cell.nwell, pwell=cell.pwell,
+               next_state=cell.next_state)
 
 
 def cell_by_name(name: str, spec: dict | None = None) -> Cell:
@@ -113,11 +127,14 @@ def subckt_ports(netlist: Path, subckt: str) -> list[str]:
     raise CharError(f"no .subckt {subckt} in {netlist}")
 
 
-def instance(dut: Dut, ports: list[str], name: str, a: str, b: str, y: str, vdd: str,
-             gnd: str = "0") -> str:
-    """One instance line, ports in the netlist's order."""
-    role = {dut.inputs[0]: a, dut.inputs[1]: b, dut.output: y, dut.supply: vdd, dut.nwell: vdd,
-            dut.ground: gnd, dut.pwell: gnd}
+def instance(dut: Dut, ports: list[str], name: str, ins: list[str] | tuple[str, ...], y: str,
+             vdd: str, gnd: str = "0") -> str:
+    """One instance line, ports in the netlist's order; `ins` the nodes of dut.inputs."""
+    if len(ins) != len(dut.inputs):
+        raise CharError(f"{dut.subckt}: {len(ins)} input nodes for inputs {dut.inputs}")
+    role = dict(zip(dut.inputs, ins))
+    role.update({dut.output: y, dut.supply: vdd, dut.nwell: vdd, dut.ground: gnd,
+                 dut.pwell: gnd})
     for f in dut.feedback:
         role[f] = y
     upper = {k.upper(): v for k, v in role.items()}
@@ -132,6 +149,128 @@ def instance(dut: Dut, ports: list[str], name: str, a: str, b: str, y: str, vdd:
     if missing:
         raise CharError(f"{dut.subckt}: ports {sorted(missing)} missing from {dut.netlist}")
     return f"X{name} {' '.join(nodes)} {dut.subckt}"
+
+
+# --------------------------------------------------------------------------- arcs and walks
+
+
+def next_state_of(dut: Dut):
+    """f(inputs, y) -> next output (0/1) from dut.next_state; x anywhere is an error."""
+    from .funcsim import eval3, parse_expr
+    if not dut.next_state:
+        raise CharError(f"{dut.subckt}: no next_state for the benches' arcs")
+    tree = parse_expr(dut.next_state, list(dut.inputs) + [dut.output])
+
+    def f(ins: tuple[int, ...], y: int) -> int:
+        v = eval3(tree, {**dict(zip(dut.inputs, ins)), dut.output: y})
+        if v not in (0, 1):
+            raise CharError(f"{dut.subckt}: next_state is not 0/1 at {ins}, {dut.output}={y}")
+        return v
+    return f
+
+
+def dut_arcs(dut: Dut, spec: dict | None = None) -> list[Arc]:
+    """The arcs of the device by edge (dicelo.liberty.arcs_from), with the spec's [liberty]
+    clear_pins and preset_pins among its inputs."""
+    spec = spec or load_spec()
+    lib = spec["liberty"]
+    return arcs_from(list(dut.inputs), next_state_of(dut), dut.subckt,
+                     tuple(p for p in lib.get("clear_pins", []) if p in dut.inputs),
+                     tuple(p for p in lib.get("preset_pins", []) if p in dut.inputs))
+
+
+@dataclass(frozen=True)
+class Event:
+    """One input event of a walk: input dut.inputs[pin] makes edge `edge`; the output goes
+    from y_before to y_after (next_state settled); `arc` is the arc it fires (measured), None
+    for an event of a path."""
+    pin: int
+    edge: str
+    y_before: int
+    y_after: int
+    arc: Arc | None = None
+
+
+def _settle(f, ins, y):
+    from .liberty import settle_fn
+    return settle_fn(f, ins, y)
+
+
+def start_state(dut: Dut) -> tuple[tuple[int, ...], int]:
+    """The all-zero start: every input 0 and the output next_state fixes there (both held
+    values must settle to it, else the start is not defined by the inputs)."""
+    f = next_state_of(dut)
+    zero = (0,) * len(dut.inputs)
+    y = {_settle(f, zero, 0), _settle(f, zero, 1)}
+    if len(y) != 1:
+        raise CharError(f"{dut.subckt}: every input 0 does not fix {dut.output}")
+    return zero, y.pop()
+
+
+def _step(f, state, k):
+    ins, y = state
+    ins2 = ins[:k] + (1 - ins[k],) + ins[k + 1:]
+    return ins2, _settle(f, ins2, y)
+
+
+def _path(f, n: int, start, goal) -> list[tuple]:
+    """Shortest list of states after `start` up to a state for which goal(state) holds,
+    breadth first over single-input events in input order."""
+    if goal(start):
+        return []
+    prev = {start: None}
+    q = deque([start])
+    while q:
+        s = q.popleft()
+        for k in range(n):
+            s2 = _step(f, s, k)
+            if s2 in prev:
+                continue
+            prev[s2] = s
+            if goal(s2):
+                out = [s2]
+                while prev[out[-1]] != start:
+                    out.append(prev[out[-1]])
+                return out[::-1]
+            q.append(s2)
+    raise CharError("no path of input events reaches the state sought")
+
+
+def walk(dut: Dut, pin: int, spec: dict | None = None) -> list[Event]:
+    """The events of the main bench's session for input dut.inputs[pin]: from the all-zero
+    start, for each arc of that pin in arc order (output rise, then fall) the shortest path to
+    a state in which the arc's edge flips the output that way, then that edge; last, the
+    shortest path back to the start."""
+    f = next_state_of(dut)
+    n = len(dut.inputs)
+    arcs = [a for a in dut_arcs(dut, spec) if a.pin == dut.inputs[pin]]
+    if not arcs:
+        raise CharError(f"{dut.subckt}: input {dut.inputs[pin]} has no arc")
+    start = start_state(dut)
+    cur, events = start, []
+
+    def add(s_from, s_to, arc=None):
+        k = next(i for i in range(n) if s_from[0][i] != s_to[0][i])
+        events.append(Event(k, "rise" if s_to[0][k] else "fall", s_from[1], s_to[1], arc))
+
+    for a in arcs:
+        pre = 0 if a.in_edge == "rise" else 1
+
+        def fires(s, a=a, pre=pre):
+            if s[0][pin] != pre:
+                return False
+            y2 = _step(f, s, pin)[1]
+            return y2 != s[1] and (y2 == 1) == (a.out_edge == "rise")
+        for s in _path(f, n, cur, fires):
+            add(cur, s)
+            cur = s
+        nxt = _step(f, cur, pin)
+        add(cur, nxt, a)
+        cur = nxt
+    for s in _path(f, n, cur, lambda s: s == start):
+        add(cur, s)
+        cur = s
+    return events
 
 
 # --------------------------------------------------------------------------- sessions
@@ -187,6 +326,7 @@ class Bench:
     settle: float                 # fraction of vdd
     hold: float                   # fraction of vdd a held output must not cross
     leak_options: str
+    hold_ohm: float = 1e4         # leakage benches: Y to the rail of its state ([charlib])
 
     def ramp(self, slew: float) -> float:
         """Full 0-100 % duration of a linear ramp whose lower-upper time is `slew`."""
@@ -210,7 +350,8 @@ def bench_settings(corner: str, spec: dict | None = None) -> Bench:
                  delay_th=lib["delay_threshold_pct"] / 100,
                  period=ch["event_period_ns"] * 1e-9, t0=ch["first_event_ns"] * 1e-9,
                  max_step=ch["tran_max_step_ns"] * 1e-9, settle=ch["settle_pct"] / 100,
-                 hold=float(ch["hold_threshold_frac"]), leak_options=ch["leakage_options"])
+                 hold=float(ch["hold_threshold_frac"]), leak_options=ch["leakage_options"],
+                 hold_ohm=float(ch["leakage_hold_ohm"]))
 
 
 def time_unit_s(unit: str) -> float:
@@ -231,35 +372,45 @@ def _pwl(points: list[tuple[float, float]]) -> str:
     return "PWL(" + " ".join(f"{_fmt(t)} {_fmt(v)}" for t, v in points) + ")"
 
 
-def _edges(b: Bench, ramp: float, up_at: float, down_at: float, stop: float) -> str:
-    v = b.vdd
-    return _pwl([(0, 0), (up_at, 0), (up_at + ramp, v), (down_at, v), (down_at + ramp, 0),
-                 (stop, 0)])
+def _input_pwl(b: Bench, ramp: float, events: list[Event], k: int, stop: float) -> str:
+    """PWL of input k: 0 from the start, a ramp of `ramp` at each of its events."""
+    v, lvl, pts = b.vdd, 0.0, [(0.0, 0.0)]
+    for m, e in enumerate(events):
+        if e.pin != k:
+            continue
+        t = b.t0 + m * b.period
+        new = v if e.edge == "rise" else 0.0
+        pts += [(t, lvl), (t + ramp, new)]
+        lvl = new
+    return _pwl(pts + [(stop, lvl)])
 
 
-def tran_deck(dut: Dut, b: Bench, rel: int) -> tuple[str, list[str]]:
-    """Deck and wrdata vector list for the arc family of input `rel` (0 or 1)."""
+def _node(k: int, tag: str) -> str:
+    return f"i{k}_{tag}"
+
+
+def tran_deck(dut: Dut, b: Bench, events: list[Event], title: str = "") -> tuple[str, list[str]]:
+    """Deck and wrdata vector list of one session: every (slew, load) point driven by
+    `events` (walk())."""
     ports = subckt_ports(dut.netlist, dut.subckt)
-    t = [b.t0 + k * b.period for k in range(4)]
-    stop = b.t0 + 4 * b.period
-    lines = [f"* dicelo.charlib main bench: {dut.subckt} arc {dut.inputs[rel]}->{dut.output}, "
-             f"corner {b.corner}",
+    stop = b.t0 + len(events) * b.period
+    lines = [f"* dicelo.charlib main bench: {dut.subckt} {title}, corner {b.corner}",
              corner_header(b.corner).rstrip(),
              f".include {Path(dut.netlist).resolve()}"]
     vectors = []
+    n = len(dut.inputs)
     for i, slew in enumerate(b.slews):
         for j, load in enumerate(b.loads):
-            k = f"{i}{j}"
+            tag = f"{i}{j}"
             r = b.ramp(slew)
-            rel_src = _edges(b, r, t[1], t[3], stop)
-            oth_src = _edges(b, r, t[0], t[2], stop)
-            a_src, b_src = (rel_src, oth_src) if rel == 0 else (oth_src, rel_src)
-            lines += [f"Vp{k} p{k} 0 {_fmt(b.vdd)}",
-                      f"Va{k} a{k} 0 {a_src}",
-                      f"Vb{k} b{k} 0 {b_src}",
-                      instance(dut, ports, k, f"a{k}", f"b{k}", f"y{k}", f"p{k}"),
-                      f"Cl{k} y{k} 0 {_fmt(load)}"]
-            vectors += [f"v(a{k})", f"v(b{k})", f"v(y{k})", f"i(vp{k})", f"i(va{k})", f"i(vb{k})"]
+            lines.append(f"Vp{tag} p{tag} 0 {_fmt(b.vdd)}")
+            for k in range(n):
+                lines.append(f"V{_node(k, tag)} {_node(k, tag)} 0 {_input_pwl(b, r, events, k, stop)}")
+            lines += [instance(dut, ports, tag, [_node(k, tag) for k in range(n)], f"y{tag}",
+                               f"p{tag}"),
+                      f"Cl{tag} y{tag} 0 {_fmt(load)}"]
+            vectors += ([f"v({_node(k, tag)})" for k in range(n)] + [f"v(y{tag})", f"i(vp{tag})"]
+                        + [f"i(v{_node(k, tag)})" for k in range(n)])
     lines += [".control",
               f"tran {_fmt(b.max_step)} {_fmt(stop)} 0 {_fmt(b.max_step)}",
               "wrdata tran.data " + " ".join(vectors),
@@ -311,75 +462,91 @@ def _check_hold(t, y, t_from: float, t_to: float, high: bool, b: Bench, what: st
         raise CharError(f"{what}: output left its held level between {t_from:g} and {t_to:g} s")
 
 
-def measure_family(w: dict[str, np.ndarray], b: Bench, rel: int) -> dict:
-    """Tables for one arc family from the waveforms of `tran_deck`."""
+def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_inputs: int,
+                    pins: tuple[str, ...] | None = None) -> dict:
+    """Tables of the arcs `events` fire and the input charges at the middle point, from the
+    waveforms of tran_deck.  Returns {"tables": {pin: {table: [slew][load]}}, "charges":
+    [{"pin", "edge", "switching", "q"}, one per event at the middle point]}."""
+    pins = pins or tuple(f"in{k}" for k in range(n_inputs))
     t = w["x"]
-    ev = [b.t0 + k * b.period for k in range(4)]
-    end = b.t0 + 4 * b.period
-    win = [(ev[k], ev[k + 1] if k < 3 else end) for k in range(4)]
+    ev = [b.t0 + m * b.period for m in range(len(events))]
+    end = b.t0 + len(events) * b.period
+    win = [(ev[m], ev[m + 1] if m + 1 < len(ev) else end) for m in range(len(ev))]
     n1, n2 = len(b.slews), len(b.loads)
-    tab = {k: np.zeros((n1, n2)) for k in ("cell_rise", "cell_fall", "rise_transition",
-                                           "fall_transition", "energy_rise", "energy_fall")}
-    caps: dict[str, np.ndarray] = {k: np.zeros((n1, n2)) for k in
-                                   ("rel_rise", "rel_fall", "oth_rise", "oth_fall")}
+    tab: dict[str, dict[str, np.ndarray]] = {}
+    for e in events:
+        if e.arc is not None:
+            d = tab.setdefault(e.arc.pin, {})
+            oe = e.arc.out_edge
+            for name in (f"cell_{oe}", f"{oe}_transition", f"energy_{oe}"):
+                if name in d:
+                    raise CharError(f"the walk fires {e.arc.pin} {oe} twice")
+                d[name] = np.zeros((n1, n2))
     lo, hi, mid = b.lower * b.vdd, b.upper * b.vdd, b.delay_th * b.vdd
+    charges = []
     for i in range(n1):
         for j in range(n2):
             k = f"{i}{j}"
-            x = w[f"v(a{k})"] if rel == 0 else w[f"v(b{k})"]
             y = w[f"v(y{k})"]
-            what = f"instance {k} (slew {b.slews[i]:g} s, load {b.loads[j]:g} F)"
-            _check_level(t, y, ev[0], False, b, what)
-            _check_hold(t, y, *win[0], False, b, what + " other input rising")
-            _check_level(t, y, win[1][1], True, b, what + " after rise")
-            _check_hold(t, y, *win[2], True, b, what + " other input falling")
-            _check_level(t, y, end, False, b, what + " after fall")
-            # rise
-            t_in = crossing(t, x, mid, True, *win[1])
-            tab["cell_rise"][i, j] = crossing(t, y, mid, True, *win[1]) - t_in
-            tab["rise_transition"][i, j] = (crossing(t, y, hi, True, *win[1])
-                                            - crossing(t, y, lo, True, *win[1]))
-            # fall
-            t_in = crossing(t, x, mid, False, *win[3])
-            tab["cell_fall"][i, j] = crossing(t, y, mid, False, *win[3]) - t_in
-            tab["fall_transition"][i, j] = (crossing(t, y, lo, False, *win[3])
-                                            - crossing(t, y, hi, False, *win[3]))
             p = -b.vdd * w[f"i(vp{k})"]
-            tab["energy_rise"][i, j] = integrate(t, p, *win[1])
-            tab["energy_fall"][i, j] = integrate(t, p, *win[3])
-            i_rel = w[f"i(va{k})"] if rel == 0 else w[f"i(vb{k})"]
-            i_oth = w[f"i(vb{k})"] if rel == 0 else w[f"i(va{k})"]
-            caps["rel_rise"][i, j] = -integrate(t, i_rel, *win[1]) / b.vdd
-            caps["rel_fall"][i, j] = integrate(t, i_rel, *win[3]) / b.vdd
-            caps["oth_rise"][i, j] = -integrate(t, i_oth, *win[0]) / b.vdd
-            caps["oth_fall"][i, j] = integrate(t, i_oth, *win[2]) / b.vdd
-    for name in ("rise_transition", "fall_transition"):
-        if (tab[name] <= 0).any():
-            raise CharError(f"non-positive {name} in {tab[name]}")
-    for name, c in caps.items():
-        if (c <= 0).any():
-            raise CharError(f"non-positive input charge ({name}): {c}")
-    return {"tables": {k: v.tolist() for k, v in tab.items()},
-            "caps": {k: v.tolist() for k, v in caps.items()}}
+            what = f"instance {k} (slew {b.slews[i]:g} s, load {b.loads[j]:g} F)"
+            if events:
+                _check_level(t, y, ev[0], events[0].y_before == 1, b, what + " at the start")
+            for m, e in enumerate(events):
+                wm = f"{what} event {m + 1} ({pins[e.pin]} {e.edge})"
+                if e.y_before == e.y_after:
+                    _check_hold(t, y, *win[m], e.y_before == 1, b, wm)
+                _check_level(t, y, win[m][1], e.y_after == 1, b, wm)
+                if e.arc is not None:
+                    x = w[f"v({_node(e.pin, k)})"]
+                    oe, rising = e.arc.out_edge, e.arc.out_edge == "rise"
+                    d = tab[e.arc.pin]
+                    t_in = crossing(t, x, mid, e.edge == "rise", *win[m])
+                    d[f"cell_{oe}"][i, j] = crossing(t, y, mid, rising, *win[m]) - t_in
+                    if rising:
+                        d["rise_transition"][i, j] = (crossing(t, y, hi, True, *win[m])
+                                                      - crossing(t, y, lo, True, *win[m]))
+                    else:
+                        d["fall_transition"][i, j] = (crossing(t, y, lo, False, *win[m])
+                                                      - crossing(t, y, hi, False, *win[m]))
+                    d[f"energy_{oe}"][i, j] = integrate(t, p, *win[m])
+                if (i, j) == b.mid:
+                    q = integrate(t, w[f"i(v{_node(e.pin, k)})"], *win[m]) / b.vdd
+                    charges.append({"pin": pins[e.pin], "edge": e.edge,
+                                    "switching": e.y_before != e.y_after,
+                                    "q": -q if e.edge == "rise" else q})
+    for pin, d in tab.items():
+        for name in ("rise_transition", "fall_transition"):
+            if name in d and (d[name] <= 0).any():
+                raise CharError(f"{pin}: non-positive {name} in {d[name]}")
+    for c in charges:
+        if not c["q"] > 0:
+            raise CharError(f"non-positive input charge of {c['pin']} {c['edge']}: {c['q']:g} C")
+    return {"tables": {p: {k: v.tolist() for k, v in d.items()} for p, d in tab.items()},
+            "charges": charges}
 
 
-def run_family(dut: Dut, b: Bench, rel: int, run_dir: Path) -> dict:
-    deck, vectors = tran_deck(dut, b, rel)
+def run_session(dut: Dut, b: Bench, pin: int, run_dir: Path, spec: dict | None = None) -> dict:
+    events = walk(dut, pin, spec)
+    deck, vectors = tran_deck(dut, b, events, f"arcs of {dut.inputs[pin]}")
     w = _simulate(deck, run_dir, "tran", vectors)
-    return measure_family(w, b, rel)
+    return measure_session(w, b, events, len(dut.inputs), dut.inputs)
 
 
 # --------------------------------------------------------------------------- leakage
 
 
-def stable_states() -> list[tuple[int, int, int]]:
-    """(in0, in1, out) states a C-element holds: inputs equal fix the output, unequal hold
-    either value."""
-    return [(0, 0, 0), (0, 1, 0), (0, 1, 1), (1, 0, 0), (1, 0, 1), (1, 1, 1)]
+def stable_states(dut: Dut) -> list[tuple[int, ...]]:
+    """(input values..., output) states next_state keeps (the statetable's rows with both
+    held values), inputs in binary order."""
+    from .liberty import stable_states_fn
+    return [ins + (y,) for ins, y in stable_states_fn(len(dut.inputs), next_state_of(dut))]
 
 
-def when_string(dut: Dut, state: tuple[int, int, int]) -> str:
-    names = (dut.inputs[0], dut.inputs[1], dut.output)
+def when_string(dut: Dut, state: tuple[int, ...]) -> str:
+    names = tuple(dut.inputs) + (dut.output,)
+    if len(state) != len(names):
+        raise CharError(f"state {state} for {names}")
     return "&".join(n if s else f"!{n}" for n, s in zip(names, state))
 
 
@@ -390,28 +557,31 @@ def leak_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
              f".include {Path(dut.netlist).resolve()}",
              f".option {b.leak_options}"]
     vectors = []
-    for k, (a, bb, y) in enumerate(stable_states()):
-        lines += [f"Vp{k} p{k} 0 {_fmt(b.vdd)}",
-                  f"Va{k} a{k} 0 {_fmt(a * b.vdd)}",
-                  f"Vb{k} b{k} 0 {_fmt(bb * b.vdd)}",
-                  instance(dut, ports, str(k), f"a{k}", f"b{k}", f"y{k}", f"p{k}"),
-                  f".nodeset v(y{k})={_fmt(y * b.vdd)}"]
-        vectors += [f"v(y{k})", f"i(vp{k})", f"i(va{k})", f"i(vb{k})"]
+    n = len(dut.inputs)
+    for k, st in enumerate(stable_states(dut)):
+        tag = str(k)
+        lines.append(f"Vp{k} p{k} 0 {_fmt(b.vdd)}")
+        for m in range(n):
+            lines.append(f"V{_node(m, tag)} {_node(m, tag)} 0 {_fmt(st[m] * b.vdd)}")
+        lines += [instance(dut, ports, tag, [_node(m, tag) for m in range(n)], f"y{k}", f"p{k}"),
+                  f".nodeset v(y{k})={_fmt(st[-1] * b.vdd)}",
+                  f"Rh{k} y{k} {f'p{k}' if st[-1] else '0'} {_fmt(b.hold_ohm)}"]
+        vectors += [f"v(y{k})", f"i(vp{k})"] + [f"i(v{_node(m, tag)})" for m in range(n)]
     lines += [".control", "op", "wrdata leak.data " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
 
 def measure_leakage(w: dict[str, np.ndarray], dut: Dut, b: Bench) -> dict:
     states = {}
-    for k, (a, bb, y) in enumerate(stable_states()):
+    for k, st in enumerate(stable_states(dut)):
         vy = float(w[f"v(y{k})"][0])
-        if abs(vy - y * b.vdd) > b.settle * b.vdd:
-            raise CharError(f"leakage state {when_string(dut, (a, bb, y))}: output at {vy:.4g} V")
-        p = -(b.vdd * w[f"i(vp{k})"][0] + a * b.vdd * w[f"i(va{k})"][0]
-              + bb * b.vdd * w[f"i(vb{k})"][0])
+        if abs(vy - st[-1] * b.vdd) > b.settle * b.vdd:
+            raise CharError(f"leakage state {when_string(dut, st)}: output at {vy:.4g} V")
+        p = -(b.vdd * w[f"i(vp{k})"][0]
+              + sum(st[m] * b.vdd * w[f"i(v{_node(m, str(k))})"][0] for m in range(len(dut.inputs))))
         if not p > 0:
-            raise CharError(f"leakage state {when_string(dut, (a, bb, y))}: power {p:g} W")
-        states[when_string(dut, (a, bb, y))] = float(p)
+            raise CharError(f"leakage state {when_string(dut, st)}: power {p:g} W")
+        states[when_string(dut, st)] = float(p)
     return {"states": states, "cell": mean_leakage(states)}
 
 
@@ -432,22 +602,30 @@ def run_leakage(dut: Dut, b: Bench, run_dir: Path) -> dict:
 # --------------------------------------------------------------------------- results
 
 
-def pin_caps(fams: dict[int, dict], b: Bench) -> dict[int, dict]:
+def pin_caps(charges: list[dict], inputs: tuple[str, ...] | list[str]) -> dict[str, dict]:
     """Input capacitance per pin at the middle slew and load: the charge drawn from the
-    pin's source over an event window divided by the swing, for each edge with the output
-    switching (the pin's own arc family) and holding (the other family).  rise_ and
-    fall_capacitance are the larger of the two cases (the heavier load on the driver);
-    capacitance is the mean of rise and fall, as the kit's Liberty has it."""
-    i, j = b.mid
+    pin's source over an event window divided by the swing, over every event of that pin in
+    every session, the events where the output switches ("switching") and those where it holds
+    ("holding") kept apart.  rise_ and fall_capacitance are the greatest of them (the heavier
+    load on the driver); capacitance is the mean of rise and fall, as the kit's Liberty has
+    it.  A pin without a rise or a fall event is an error."""
     out = {}
-    for pin in (0, 1):
-        own, oth = fams[pin]["caps"], fams[1 - pin]["caps"]
-        d = {"rise_switching": own["rel_rise"][i][j], "rise_holding": oth["oth_rise"][i][j],
-             "fall_switching": own["rel_fall"][i][j], "fall_holding": oth["oth_fall"][i][j]}
-        rise = greatest([d["rise_switching"], d["rise_holding"]])
-        fall = greatest([d["fall_switching"], d["fall_holding"]])
-        out[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
-                    "capacitance": (rise + fall) / 2, "detail": d}
+    for pin in inputs:
+        d = {}
+        for e in EDGES:
+            for kind, sw in (("switching", True), ("holding", False)):
+                qs = [c["q"] for c in charges if c["pin"] == pin and c["edge"] == e
+                      and c["switching"] == sw]
+                if qs:
+                    d[f"{e}_{kind}"] = greatest(qs)
+        edge_caps = {}
+        for e in EDGES:
+            qs = [v for k, v in d.items() if k.startswith(f"{e}_")]
+            if not qs:
+                raise CharError(f"{pin}: no {e} event in the walks")
+            edge_caps[e] = greatest(qs)
+        out[pin] = {"rise_capacitance": edge_caps["rise"], "fall_capacitance": edge_caps["fall"],
+                    "capacitance": (edge_caps["rise"] + edge_caps["fall"]) / 2, "detail": d}
     return out
 
 
@@ -457,83 +635,247 @@ def greatest(xs: list[float]) -> float:
     return float(max(xs))
 
 
+def arc_record(a: Arc) -> list[str]:
+    return [a.pin, a.in_edge, a.out_edge, a.timing_type, a.timing_sense]
+
+
 def characterise(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
                  run_dir: Path | str, spec: dict | None = None, jobs: int = 1) -> dict:
-    """Characterise `cell` from `netlist` at `corner`; three ngspice sessions in
-    run_dir/{tran_<in0>, tran_<in1>, leak}, up to `jobs` (at most 3) at once.
+    """Characterise `cell` from `netlist` at `corner`; one ngspice session per input in
+    run_dir/tran_<input> and one in run_dir/leak, up to `jobs` (at most 3) at once.
 
-    Returns {"cell", "corner", "netlist", "vdd", "temp_c", "index_1_s", "index_2_f",
-    "arcs": {pin: {cell_rise, cell_fall, rise_transition, fall_transition, energy_rise,
-    energy_fall}}, "pins": {pin: {capacitance, rise_capacitance, fall_capacitance, detail}},
+    Writes run_dir/result.json with the result and its key (see characterise_cached).
+    Returns {"cell", "corner", "netlist", "vdd", "temp_c", "output", "index_1_s", "index_2_f",
+    "arc_list": [[pin, input edge, output edge, timing_type, timing_sense], ...],
+    "arcs": {pin: {the tables of its arcs' output edges: cell_rise, rise_transition and
+    energy_rise for an output rise, cell_fall, fall_transition and energy_fall for a fall}},
+    "pins": {pin: {capacitance, rise_capacitance, fall_capacitance, detail}},
     "leakage": {"states": {when: W}, "cell": W}}; tables are [slew][load] lists in s / J."""
     spec = spec or load_spec()
     dut = as_dut(cell, netlist)
     require_file(dut.netlist, "netlist")
     b = bench_settings(corner, spec)
+    arcs = dut_arcs(dut, spec)
     run_dir = Path(run_dir)
     jobs = max(1, min(3, jobs))
-    tasks = {0: lambda: run_family(dut, b, 0, run_dir / f"tran_{dut.inputs[0]}"),
-             1: lambda: run_family(dut, b, 1, run_dir / f"tran_{dut.inputs[1]}"),
-             "leak": lambda: run_leakage(dut, b, run_dir / "leak")}
+    tasks = {k: (lambda k=k: run_session(dut, b, k, run_dir / f"tran_{dut.inputs[k]}", spec))
+             for k in range(len(dut.inputs))}
+    tasks["leak"] = lambda: run_leakage(dut, b, run_dir / "leak")
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         fut = {k: ex.submit(f) for k, f in tasks.items()}
         res = {k: f.result() for k, f in fut.items()}
-    caps = pin_caps(res, b)
-    return {"cell": dut.subckt, "corner": corner, "netlist": str(dut.netlist),
+    tables: dict[str, dict] = {}
+    charges: list[dict] = []
+    for k in range(len(dut.inputs)):
+        charges += res[k]["charges"]
+        for pin, d in res[k]["tables"].items():
+            tables.setdefault(pin, {}).update(d)
+    want = {(a.pin, a.out_edge) for a in arcs}
+    got = {(p, n.split("_")[1]) for p, d in tables.items() for n in d if n.startswith("cell_")}
+    if got != want:
+        raise CharError(f"{dut.subckt}: the sessions measured arcs {sorted(got)}, the cell has "
+                        f"{sorted(want)}")
+    out = {"cell": dut.subckt, "corner": corner, "netlist": str(dut.netlist),
             "netlist_sha256": sha256(dut.netlist),
             "vdd": b.vdd, "temp_c": b.temp_c, "output": dut.output,
             "index_1_s": list(b.slews), "index_2_f": list(b.loads),
-            "arcs": {dut.inputs[r]: res[r]["tables"] for r in (0, 1)},
-            "pins": {dut.inputs[r]: caps[r] for r in (0, 1)},
+            "arc_list": [arc_record(a) for a in arcs],
+            "arcs": {p: tables[p] for p in dut.inputs if p in tables},
+            "pins": pin_caps(charges, dut.inputs),
             "leakage": res["leak"]}
+    # for characterise_cached: a test may reuse this run when its key matches
+    (run_dir / "result.json").write_text(json.dumps({"key": _char_key(dut, corner, spec),
+                                                     "result": out}))
+    return out
 
 
 def sha256(path: Path) -> str:
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
-def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
-                        cache_dir: Path | str, spec: dict | None = None, jobs: int = 1) -> dict:
-    """`characterise` behind a file lock, reusing a result whose key (netlist, spec, the
-    code of this module and dicelo.ngspice) matches.  For tests that share one run; the
-    Liberty gate calls `characterise` itself."""
-    spec = spec or load_spec()
-    dut = as_dut(cell, netlist)
-    key = hashlib.sha256(json.dumps([
+def _char_key(dut: Dut, corner: str, spec: dict) -> str:
+    return hashlib.sha256(json.dumps([
         sha256(dut.netlist), str(dut), corner, spec["corners"][corner], spec["liberty"],
         spec["charlib"], sha256(Path(__file__)), sha256(ROOT / "dicelo" / "ngspice.py"),
+        sha256(ROOT / "dicelo" / "liberty.py"),
     ], sort_keys=True, default=str).encode()).hexdigest()
+
+
+def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
+                        cache_dir: Path | str, spec: dict | None = None, jobs: int = 1,
+                        reuse: list[Path] | tuple = ()) -> dict:
+    """`characterise` behind a file lock, reusing a result.json (in cache_dir, or in one of
+    the `reuse` run folders, e.g. the build's Liberty step's) whose key (netlist, spec, the
+    code of this module, dicelo.liberty and dicelo.ngspice) matches.  For tests that share
+    one run; the Liberty gate calls `characterise` itself."""
+    spec = spec or load_spec()
+    dut = as_dut(cell, netlist)
+    key = _char_key(dut, corner, spec)
     cache_dir = Path(cache_dir)
     cache_dir.mkdir(parents=True, exist_ok=True)
     with open(cache_dir / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
-        f = cache_dir / "result.json"
-        if f.is_file():
-            data = json.loads(f.read_text())
-            if data.get("key") == key:
-                return data["result"]
+        for f in [cache_dir / "result.json", *(Path(d) / "result.json" for d in reuse)]:
+            if f.is_file():
+                data = json.loads(f.read_text())
+                if data.get("key") == key:
+                    return data["result"]
         r = characterise(dut, None, corner, cache_dir / "run", spec, jobs)
-        f.write_text(json.dumps({"key": key, "result": r}))
+        (cache_dir / "result.json").write_text(json.dumps({"key": key, "result": r}))
         return r
 
 
 # --------------------------------------------------------------------------- independent bench
-# Written apart from the main bench above: PULSE sources, its own decks and sessions, and
-# every figure measured by ngspice `meas` in the control block (read from the log);
-# leakage from the current into each instance's own ground source, after a DC sweep of a
-# dummy source.  Every (slew, load) point of the spec's [liberty] axes, both arcs: one
-# instance per arc and point with its own sources; one ngspice session per switching input
-# and one for leakage, each in its own run folder.  The input events come in the main bench's
-# order (the holding input rises, the switching one rises, the holding one falls, the
-# switching one falls), so both benches see the same history before each arc.  An order
-# that started from A = B = 1 put the kit maj3's B->X middle-entry delays up to 1.23 % away
-# from the main bench's (the charge left on its internal nodes differs), while every delay
-# and transition entry of our cell stayed within 0.003 % of the committed Liberty (runs of
-# 2026-12-17 on commit e1ffa54 plus this change).
+# Written apart from the main bench above: its own arc derivation and walk from next_state
+# (frontier by frontier, where the main bench keeps a queue; tests/test_charlib.py checks that
+# both give the same events for every cell), PULSE sources (one per rise and fall of an input,
+# in series when an input pulses more than once), its own decks and sessions, and every figure
+# measured by ngspice `meas` in the control block (read from the log); leakage from the
+# current into each instance's own ground source, after a DC sweep of a dummy source.  Every
+# (slew, load) point of the spec's [liberty] axes, every arc: one instance per switching
+# input and point with its own sources; one ngspice session per input and one for leakage,
+# each in its own run folder.  The events come in the main bench's order, so both benches see
+# the same history before each arc: an order that started from A = B = 1 put the kit maj3's
+# B->X middle-entry delays up to 1.23 % away from the main bench's (the charge left on its
+# internal nodes differs), while every delay and transition entry of our cell stayed within
+# 0.003 % of the committed Liberty (runs of 2026-12-17 on commit e1ffa54).
 
 POWER_TABLES = {"rise_power": "energy_rise", "fall_power": "energy_fall"}   # Liberty -> bench
 BENCH_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                 "energy_rise", "energy_fall")
+EDGE_BENCH_TABLES = {"rise": ("cell_rise", "rise_transition", "energy_rise"),
+                     "fall": ("cell_fall", "fall_transition", "energy_fall")}
+
+
+def _next_table(dut: Dut) -> dict[tuple[int, ...], int]:
+    """next_state over every (inputs..., y) row, evaluated once."""
+    from .funcsim import eval3, parse_expr
+    if not dut.next_state:
+        raise CharError(f"{dut.subckt}: no next_state for the independent bench")
+    names = list(dut.inputs) + [dut.output]
+    tree = parse_expr(dut.next_state, names)
+    out = {}
+    for row in itertools.product((0, 1), repeat=len(names)):
+        v = eval3(tree, dict(zip(names, row)))
+        if v not in (0, 1):
+            raise CharError(f"{dut.subckt}: next_state is not 0/1 at {row}")
+        out[row] = v
+    return out
+
+
+def _indep_settle(nt: dict, ins: tuple[int, ...], y: int) -> int:
+    for _ in range(3):
+        if nt[ins + (y,)] == y:
+            return y
+        y = nt[ins + (y,)]
+    raise CharError(f"next_state does not settle at inputs {ins}")
+
+
+def independent_arc_set(dut: Dut, spec: dict | None = None) -> set[tuple[str, str, str, str]]:
+    """(pin, output edge, timing_type, timing_sense) of every arc, derived here from the
+    next-state table: for each stable row and each input, the input flipped and the output
+    settled; an output change is an arc of that pin and output edge, positive_unate when
+    the input moved the same way.  A [liberty] clear_pins (preset_pins) pin whose arc goes
+    into the output value its forcing value gives is `clear` (`preset`); a pin with arcs to
+    both output edges of one sense and no reset role is `combinational`; any other arc is
+    combinational_<output edge>."""
+    spec = spec or load_spec()
+    nt = _next_table(dut)
+    n = len(dut.inputs)
+    found: dict[tuple[str, str], set[str]] = {}
+    for row, nxt in nt.items():
+        if nxt != row[-1]:
+            continue
+        for k in range(n):
+            ins = list(row[:-1])
+            ins[k] = 1 - ins[k]
+            y2 = _indep_settle(nt, tuple(ins), row[-1])
+            if y2 != row[-1]:
+                sense = "positive_unate" if y2 == ins[k] else "negative_unate"
+                found.setdefault((dut.inputs[k], "rise" if y2 else "fall"), set()).add(sense)
+    roles = {p: 0 for p in spec["liberty"].get("clear_pins", [])}
+    roles.update({p: 1 for p in spec["liberty"].get("preset_pins", [])})
+    sense = {}
+    for (pin, oe), senses in found.items():
+        if len(senses) != 1:
+            raise CharError(f"{dut.subckt}: {pin} -> {oe} is not unate")
+        sense[(pin, oe)] = next(iter(senses))
+    out = set()
+    for (pin, oe), s in sense.items():
+        k = dut.inputs.index(pin)
+        role = roles.get(pin)
+        if role is not None:
+            if not any({nt[r] for r in nt if r[k] == v} == {role} for v in (0, 1)):
+                raise CharError(f"{dut.subckt}: {pin} is a reset pin that forces no output")
+            ttype = ("preset" if role else "clear") if oe == ("rise" if role else "fall") \
+                else f"combinational_{oe}"
+        elif {sense.get((pin, "rise")), sense.get((pin, "fall"))} == {s}:
+            ttype = "combinational"
+        else:
+            ttype = f"combinational_{oe}"
+        out.add((pin, oe, ttype, s))
+    return out
+
+
+def independent_walk(dut: Dut, sw: int, spec: dict | None = None) -> list[tuple]:
+    """The events of the independent session of input `sw`: (input index, edge, output before,
+    output after, output edge of the arc fired or None).  From the all-zero start, for each of
+    the input's output edges (rise, then fall) the nearest state from which the input's edge
+    flips the output that way (frontier by frontier, inputs in order), that edge, and last the
+    way back to the start."""
+    nt = _next_table(dut)
+    n = len(dut.inputs)
+    zero = (0,) * n
+    y0 = {_indep_settle(nt, zero, 0), _indep_settle(nt, zero, 1)}
+    if len(y0) != 1:
+        raise CharError(f"{dut.subckt}: the all-zero start does not fix the output")
+    start = zero + (y0.pop(),)
+
+    def flip(s, k):
+        ins = s[:k] + (1 - s[k],) + s[k + 1:n]
+        return ins + (_indep_settle(nt, ins, s[n]),)
+
+    def route(s, goal):
+        if goal(s):
+            return []
+        seen, frontier = {s: None}, [s]
+        while frontier:
+            nxt = []
+            for u in frontier:
+                for k in range(n):
+                    v = flip(u, k)
+                    if v in seen:
+                        continue
+                    seen[v] = u
+                    if goal(v):
+                        path = [v]
+                        while seen[path[0]] != s:
+                            path.insert(0, seen[path[0]])
+                        return path
+                    nxt.append(v)
+            frontier = nxt
+        raise CharError(f"{dut.subckt}: no way to the state sought")
+
+    arcs = sorted({(p, oe) for p, oe, _, _ in independent_arc_set(dut, spec)
+                   if p == dut.inputs[sw]}, key=lambda a: a[1] != "rise")
+    if not arcs:
+        raise CharError(f"{dut.subckt}: input {dut.inputs[sw]} has no arc")
+    out, cur = [], start
+
+    def go(v, fired=None):
+        nonlocal cur
+        k = next(i for i in range(n) if v[i] != cur[i])
+        out.append((k, "rise" if v[k] else "fall", cur[n], v[n], fired))
+        cur = v
+
+    for _, oe in arcs:
+        want = 1 if oe == "rise" else 0
+        for v in route(cur, lambda s: s[n] != want and flip(s, sw)[n] == want):
+            go(v)
+        go(flip(cur, sw), oe)
+    for v in route(cur, lambda s: s == start):
+        go(v)
+    return out
 
 
 def _indep_line(dut: Dut, ports: list[str], inst: str, conn: dict[str, str]) -> str:
@@ -563,70 +905,95 @@ def _itag(pin: str, i: int, j: int) -> str:
     return f"{pin.lower()}{i}{j}"
 
 
-# measures of one instance (switching input, point); their names end in _<tag>
-ARC_MEASURES = ("y0", "y1", "y2", "y3", "y4", "hmax", "hmin", "d_rise", "d_fall", "t_rise",
-                "t_fall", "qs_r", "qs_f", "qh_r", "qh_f", "qd_r", "qd_f")
+def _pulses(events: list[tuple], k: int, T: float) -> list[tuple[float, float]]:
+    """(rise time, fall time) of each pulse of input k in a walk (event m at (m+1) T)."""
+    out, up = [], None
+    for m, e in enumerate(events):
+        if e[0] != k:
+            continue
+        t = (m + 1) * T
+        if e[1] == "rise":
+            up = t
+        else:
+            out.append((up, t))
+            up = None
+    if up is not None:
+        raise CharError("an input of the independent walk ends high")
+    return out
 
 
-def independent_deck(dut: Dut, b: Bench, sw: int,
-                     points: list[tuple[int, int]]) -> tuple[str, list[str]]:
-    """Deck for the arcs of input `sw` (0 or 1) at `points`, and the names of its `meas`
-    results.  Event order in each instance (T = [charlib] event_period_ns): both inputs at 0
-    from the start (output 0); the holding input rises at T (output holds 0), the switching
-    input rises at 2T (output rises), the holding input falls at 3T (output holds 1), the
-    switching input falls at 4T (output falls); stop at 5T."""
+def independent_deck(dut: Dut, b: Bench, sw: int, points: list[tuple[int, int]],
+                     spec: dict | None = None) -> tuple[str, list[str]]:
+    """Deck for the arcs of input `sw` at `points`, and the names of its `meas` results.
+    Event m of independent_walk at (m + 1) T (T = [charlib] event_period_ns), stop one T after
+    the last.  Per instance and event m: y<m> the output T/20 before the event (y<E> at the
+    end), h<m> its extreme over a window where it holds (max when held at 0, min at 1); at each
+    arc's event d<m> (50 % delay), t<m> (20-80 % transition) and e<m> (charge from the supply
+    over the window); at the middle point q<m>, the charge into the moving input."""
+    events = independent_walk(dut, sw, spec)
     ports = subckt_ports(dut.netlist, dut.subckt)
     v, T = b.vdd, b.period
-    stop = 5 * T
-    s_pin, h_pin = dut.inputs[sw], dut.inputs[1 - sw]
-    out = [f"* dicelo.charlib independent bench: {dut.subckt}, arcs {s_pin}->{dut.output}, "
-           f"corner {b.corner}",
+    n, E = len(dut.inputs), len(events)
+    stop = (E + 1) * T
+    s_pin = dut.inputs[sw]
+    out = [f"* dicelo.charlib independent bench: {dut.subckt}, arcs of {s_pin}, corner {b.corner}",
            corner_header(b.corner).rstrip(),
            f".include {Path(dut.netlist).resolve()}"]
     ctl = [f"tran {_fmt(b.max_step)} {_fmt(stop)} 0 {_fmt(b.max_step)}"]
     names: list[str] = []
-    mid, lo, hi, hold = b.delay_th * v, b.lower * v, b.upper * v, b.hold * v
+    mid, lo, hi = b.delay_th * v, b.lower * v, b.upper * v
     for i, j in points:
         tag = _itag(s_pin, i, j)
         tr = b.ramp(b.slews[i])                  # PULSE edge time for that 20-80 % slew
-        # PULSE(V1 V2 TD TR TF PW PER) from 0: up at TD, back down 2T later
-        pulse_h = f"PULSE(0 {_fmt(v)} {_fmt(T)} {_fmt(tr)} {_fmt(tr)} {_fmt(2 * T - tr)} {_fmt(10 * T)})"
-        pulse_s = f"PULSE(0 {_fmt(v)} {_fmt(2 * T)} {_fmt(tr)} {_fmt(tr)} {_fmt(2 * T - tr)} {_fmt(10 * T)})"
-        conn = {s_pin: f"s_{tag}", h_pin: f"h_{tag}", dut.output: f"o_{tag}",
-                dut.supply: f"vd_{tag}", dut.nwell: f"vd_{tag}", dut.ground: "0", dut.pwell: "0"}
+        conn = {dut.output: f"o_{tag}", dut.supply: f"vd_{tag}", dut.nwell: f"vd_{tag}",
+                dut.ground: "0", dut.pwell: "0"}
+        first_src = {}
+        for k, pin in enumerate(dut.inputs):
+            node = f"n{k}_{tag}"
+            conn[pin] = node
+            pulses = _pulses(events, k, T)
+            if not pulses:
+                out.append(f"VI{k}_{tag}_0 {node} 0 DC 0")
+            for m, (t_up, t_dn) in enumerate(pulses):
+                lower = "0" if m == len(pulses) - 1 else f"{node}_{m + 1}"
+                upper = node if m == 0 else f"{node}_{m}"
+                out.append(f"VI{k}_{tag}_{m} {upper} {lower} PULSE(0 {_fmt(v)} {_fmt(t_up)} "
+                           f"{_fmt(tr)} {_fmt(tr)} {_fmt(t_dn - t_up - tr)} {_fmt(10 * stop)})")
+            first_src[k] = f"vi{k}_{tag}_0"
         for f in dut.feedback:
             conn[f] = f"o_{tag}"
         out += [f"VDD_{tag} vd_{tag} 0 DC {_fmt(v)}",
-                f"VS_{tag} s_{tag} 0 {pulse_s}",
-                f"VH_{tag} h_{tag} 0 {pulse_h}",
                 _indep_line(dut, ports, f"i_{tag}", conn),
                 f"CL_{tag} o_{tag} 0 {_fmt(b.loads[j])}"]
         o = f"v(o_{tag})"
-        ctl += [
-            # output level before the first event and at the end of each event window
-            *(f"meas tran y{k}_{tag} find {o} at={_fmt((k + 1) * T - T / 20)}" for k in range(5)),
-            # held levels: 0 from T to 2T, 1 from 3T to 4T
-            f"meas tran hmax_{tag} max {o} from={_fmt(T)} to={_fmt(2 * T)}",
-            f"meas tran hmin_{tag} min {o} from={_fmt(3 * T)} to={_fmt(4 * T)}",
-            f"meas tran d_rise_{tag} trig v(s_{tag}) val={_fmt(mid)} rise=1 targ {o} val={_fmt(mid)} rise=1",
-            f"meas tran d_fall_{tag} trig v(s_{tag}) val={_fmt(mid)} fall=1 targ {o} val={_fmt(mid)} fall=1",
-            f"meas tran t_rise_{tag} trig {o} val={_fmt(lo)} rise=1 targ {o} val={_fmt(hi)} rise=1",
-            f"meas tran t_fall_{tag} trig {o} val={_fmt(hi)} fall=1 targ {o} val={_fmt(lo)} fall=1",
-            # charge into each input over each of its edges
-            f"meas tran qs_r_{tag} integ i(vs_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
-            f"meas tran qs_f_{tag} integ i(vs_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}",
-            f"meas tran qh_r_{tag} integ i(vh_{tag}) from={_fmt(T)} to={_fmt(2 * T)}",
-            f"meas tran qh_f_{tag} integ i(vh_{tag}) from={_fmt(3 * T)} to={_fmt(4 * T)}",
-            # charge from the supply over the period after each switching edge (output rise
-            # at 2T, output fall at 4T): times the supply, the energy of that transition
-            f"meas tran qd_r_{tag} integ i(vdd_{tag}) from={_fmt(2 * T)} to={_fmt(3 * T)}",
-            f"meas tran qd_f_{tag} integ i(vdd_{tag}) from={_fmt(4 * T)} to={_fmt(5 * T)}"]
-        names += [f"{k}_{tag}" for k in ARC_MEASURES]
+        for m in range(E + 1):
+            ctl.append(f"meas tran y{m}_{tag} find {o} at={_fmt((m + 1) * T - T / 20)}")
+            names.append(f"y{m}_{tag}")
+        for m, (k, edge, yb, ya, fired) in enumerate(events):
+            t_a, t_b = (m + 1) * T, (m + 2) * T
+            if yb == ya:
+                ctl.append(f"meas tran h{m}_{tag} {'min' if yb else 'max'} {o} "
+                           f"from={_fmt(t_a)} to={_fmt(t_b)}")
+                names.append(f"h{m}_{tag}")
+            if fired is not None:
+                dirn = "rise" if fired == "rise" else "fall"
+                x = f"v(n{k}_{tag})"
+                a, z = (lo, hi) if fired == "rise" else (hi, lo)
+                ctl += [f"meas tran d{m}_{tag} trig {x} val={_fmt(mid)} td={_fmt(t_a)} {edge}=1 "
+                        f"targ {o} val={_fmt(mid)} td={_fmt(t_a)} {dirn}=1",
+                        f"meas tran t{m}_{tag} trig {o} val={_fmt(a)} td={_fmt(t_a)} {dirn}=1 "
+                        f"targ {o} val={_fmt(z)} td={_fmt(t_a)} {dirn}=1",
+                        f"meas tran e{m}_{tag} integ i(vdd_{tag}) from={_fmt(t_a)} to={_fmt(t_b)}"]
+                names += [f"d{m}_{tag}", f"t{m}_{tag}", f"e{m}_{tag}"]
+            if (i, j) == b.mid:
+                ctl.append(f"meas tran q{m}_{tag} integ i({first_src[k]}) from={_fmt(t_a)} "
+                           f"to={_fmt(t_b)}")
+                names.append(f"q{m}_{tag}")
     out += [".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(out), names
 
 
-def independent_leak_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
+def independent_leak_deck(dut: Dut, b: Bench, spec: dict | None = None) -> tuple[str, list[str]]:
     """Deck for the leakage of every stable state and the names of its `meas` results."""
     ports = subckt_ports(dut.netlist, dut.subckt)
     v = b.vdd
@@ -634,24 +1001,35 @@ def independent_leak_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
            corner_header(b.corner).rstrip(),
            f".include {Path(dut.netlist).resolve()}"]
     names: list[str] = []
-    for k, st in enumerate(stable_states()):
-        conn = {dut.inputs[0]: f"la{k}", dut.inputs[1]: f"lb{k}", dut.output: f"lo{k}",
-                dut.supply: f"ld{k}", dut.nwell: f"ld{k}", dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
+    states = independent_states(dut)
+    hold_r = float((spec or load_spec())["charlib"]["leakage_hold_ohm"])
+    for k, st in enumerate(states):
+        conn = {dut.output: f"lo{k}", dut.supply: f"ld{k}", dut.nwell: f"ld{k}",
+                dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
+        for m, pin in enumerate(dut.inputs):
+            conn[pin] = f"li{m}_{k}"
+            out.append(f"VLI{m}_{k} li{m}_{k} 0 DC {_fmt(st[m] * v)}")
         for f in dut.feedback:
             conn[f] = f"lo{k}"
         out += [f"VLD{k} ld{k} 0 DC {_fmt(v)}",
-                f"VLA{k} la{k} 0 DC {_fmt(st[0] * v)}",
-                f"VLB{k} lb{k} 0 DC {_fmt(st[1] * v)}",
                 f"VLG{k} lg{k} 0 DC 0",
                 _indep_line(dut, ports, f"l{k}", conn),
-                f".nodeset v(lo{k})={_fmt(st[2] * v)}"]
+                f".nodeset v(lo{k})={_fmt(st[-1] * v)}",
+                # holds the state through gmin stepping ([charlib] leakage_hold_ohm), to the
+                # instance's own rail so that its sources deliver the current
+                f"RLH{k} lo{k} {f'ld{k}' if st[-1] else f'lg{k}'} {_fmt(hold_r)}"]
     out += ["VDUM dum 0 DC 0", "RDUM dum 0 1k"]
     ctl = [f"option {b.leak_options}", "dc VDUM 0 1 1"]
-    for k in range(len(stable_states())):
+    for k in range(len(states)):
         ctl += [f"meas dc lk_{k} find i(vlg{k}) at=0", f"meas dc ly_{k} find v(lo{k}) at=0"]
         names += [f"lk_{k}", f"ly_{k}"]
     out += [".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(out), names
+
+
+def independent_states(dut: Dut) -> list[tuple[int, ...]]:
+    """Rows (inputs..., y) of the next-state table that keep y."""
+    return [row for row, nxt in _next_table(dut).items() if nxt == row[-1]]
 
 
 def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
@@ -665,57 +1043,65 @@ def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
 
 
 def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
-                     points: list[tuple[int, int]]) -> dict:
-    """Tables (s, J; None where a point was not run), middle-entry figures and input
-    charges from the arc sessions' meas results, after checking every instance's output
-    levels and held levels."""
+                     points: list[tuple[int, int]], spec: dict | None = None) -> dict:
+    """Tables (s, J; None where a point was not run), middle-entry figures, input charges
+    and the arc set from the arc sessions' meas results, after checking every instance's
+    output levels and held levels."""
     v = b.vdd
     n1, n2 = len(b.slews), len(b.loads)
     i_m, j_m = b.mid
     if (i_m, j_m) not in points:
         raise CharError("the independent bench must run the middle point")
-    res: dict = {"tables": {}, "arcs": {}, "energy": {}, "pins": {p: {} for p in dut.inputs}}
-    for sw in (0, 1):
-        s_pin, h_pin = dut.inputs[sw], dut.inputs[1 - sw]
-        tab = {k: [[None] * n2 for _ in range(n1)] for k in BENCH_TABLES}
+    res: dict = {"tables": {}, "arcs": {}, "energy": {}, "pins": {p: {} for p in dut.inputs},
+                 "arc_set": sorted(list(a) for a in independent_arc_set(dut, spec))}
+    charges: dict[str, dict[str, list[float]]] = {p: {} for p in dut.inputs}
+    for sw, s_pin in enumerate(dut.inputs):
+        events = independent_walk(dut, sw, spec)
+        for _, _, _, _, fired in events:
+            if fired is not None:
+                for k in EDGE_BENCH_TABLES[fired]:
+                    res["tables"].setdefault(s_pin, {})[k] = [[None] * n2 for _ in range(n1)]
+        tab = res["tables"].get(s_pin, {})
         for i, j in points:
             tag = _itag(s_pin, i, j)
-            what = f"independent bench {s_pin}->{dut.output} slew {b.slews[i]:g} s load {b.loads[j]:g} F"
-            levels = [got[f"y{k}_{tag}"] for k in range(5)]
-            expect = [0.0, 0.0, v, v, 0.0]   # start, hold rise, switch rise, hold fall, switch fall
+            what = f"independent bench, walk of {s_pin}, slew {b.slews[i]:g} s load {b.loads[j]:g} F"
+            levels = [got[f"y{m}_{tag}"] for m in range(len(events) + 1)]
+            expect = [events[0][2] * v] + [e[3] * v for e in events]
             if any(abs(a - e) > b.settle * v for a, e in zip(levels, expect)):
                 raise CharError(f"{what}: output levels {levels}, expected {expect} within "
                                 f"{b.settle * 100:g} %")
-            if got[f"hmin_{tag}"] < b.hold * v or got[f"hmax_{tag}"] > b.hold * v:
-                raise CharError(f"{what}: held output left its level (max {got[f'hmax_{tag}']:.4g} V "
-                                f"while held at 0, min {got[f'hmin_{tag}']:.4g} V while held at 1; "
-                                f"threshold {b.hold * v:.4g} V)")
-            for k, m in (("cell_rise", "d_rise"), ("cell_fall", "d_fall"),
-                         ("rise_transition", "t_rise"), ("fall_transition", "t_fall")):
-                tab[k][i][j] = got[f"{m}_{tag}"]
-            for k, m in (("rise_transition", "t_rise"), ("fall_transition", "t_fall")):
-                if not tab[k][i][j] > 0:
-                    raise CharError(f"{what}: {k} {tab[k][i][j]:g} s")
-            tab["energy_rise"][i][j] = -got[f"qd_r_{tag}"] * v
-            tab["energy_fall"][i][j] = -got[f"qd_f_{tag}"] * v
-        res["tables"][s_pin] = tab
-        res["arcs"][s_pin] = {k: tab[k][i_m][j_m] for k in ("cell_rise", "cell_fall",
-                                                            "rise_transition", "fall_transition")}
-        res["energy"][s_pin] = {"rise": tab["energy_rise"][i_m][j_m],
-                                "fall": tab["energy_fall"][i_m][j_m]}
-        tag = _itag(s_pin, i_m, j_m)
-        res["pins"][s_pin]["rise_switching"] = -got[f"qs_r_{tag}"] / v
-        res["pins"][s_pin]["fall_switching"] = got[f"qs_f_{tag}"] / v
-        res["pins"][h_pin]["rise_holding"] = -got[f"qh_r_{tag}"] / v
-        res["pins"][h_pin]["fall_holding"] = got[f"qh_f_{tag}"] / v
+            for m, (k, edge, yb, ya, fired) in enumerate(events):
+                if yb == ya:
+                    h = got[f"h{m}_{tag}"]
+                    if (h < b.hold * v) if yb else (h > b.hold * v):
+                        raise CharError(f"{what}: held output left its level at event {m + 1} "
+                                        f"({dut.inputs[k]} {edge}): {h:.4g} V against the "
+                                        f"threshold {b.hold * v:.4g} V")
+                if fired is not None:
+                    for name, key in ((f"cell_{fired}", "d"), (f"{fired}_transition", "t")):
+                        tab[name][i][j] = got[f"{key}{m}_{tag}"]
+                    if not tab[f"{fired}_transition"][i][j] > 0:
+                        raise CharError(f"{what}: {fired}_transition {tab[f'{fired}_transition'][i][j]:g} s")
+                    tab[f"energy_{fired}"][i][j] = -got[f"e{m}_{tag}"] * v
+                if (i, j) == (i_m, j_m):
+                    q = got[f"q{m}_{tag}"] / v
+                    kind = "switching" if yb != ya else "holding"
+                    charges[dut.inputs[k]].setdefault(f"{edge}_{kind}", []).append(
+                        -q if edge == "rise" else q)
+        if tab:
+            res["arcs"][s_pin] = {k: tab[k][i_m][j_m] for k in TIME_TABLES if k in tab}
+            res["energy"][s_pin] = {e: tab[f"energy_{e}"][i_m][j_m] for e in EDGES
+                                    if f"energy_{e}" in tab}
+    for pin, d in charges.items():
+        res["pins"][pin] = {k: max(qs) for k, qs in d.items()}
     return res
 
 
 def independent_leakage(got: dict[str, float], dut: Dut, b: Bench) -> dict[str, float]:
     v, out = b.vdd, {}
-    for k, st in enumerate(stable_states()):
+    for k, st in enumerate(independent_states(dut)):
         w = when_string(dut, st)
-        if abs(got[f"ly_{k}"] - st[2] * v) > b.settle * v:
+        if abs(got[f"ly_{k}"] - st[-1] * v) > b.settle * v:
             raise CharError(f"independent leakage state {w}: output at {got[f'ly_{k}']:.4g} V")
         # current into the instance's ground source times the supply: equals the power
         # of the supply and inputs when the inputs draw no current
@@ -726,16 +1112,19 @@ def independent_leakage(got: dict[str, float], dut: Dut, b: Bench) -> dict[str, 
 def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
                       run_dir: Path | str, spec: dict | None = None, points: str = "all",
                       jobs: int = 2) -> dict:
-    """Re-simulate both arcs at every point of the spec's axes (`points='all'`) or at the
+    """Re-simulate every arc at every point of the spec's axes (`points='all'`) or at the
     middle one (`'middle'`), the input charges at the middle point and the leakage of every
-    stable state with the independent bench: three ngspice sessions in run_dir/{arc_<in0>,
-    arc_<in1>, leak}, up to `jobs` at once.  Returns, in SI units:
+    stable state with the independent bench: one ngspice session per input in
+    run_dir/arc_<input> and one in run_dir/leak, up to `jobs` at once.  Returns, in SI units:
     {"cell", "corner", "vdd", "index_1_s", "index_2_f", "points",
-     "tables": {pin: {cell_rise, cell_fall, rise_transition, fall_transition, energy_rise,
-                      energy_fall: [slew][load] (None where not run)}},
-     "arcs": {pin: {cell_rise, ...}} and "energy": {pin: {rise, fall}} at the middle point
-     (energy = J drawn from the supply over the output transition's window),
-     "pins": {pin: {rise_switching, rise_holding, fall_switching, fall_holding}} (F),
+     "arc_set": [[pin, output edge, timing_type, timing_sense], ...] (its own derivation),
+     "tables": {pin: {the tables of its arcs' output edges (cell_rise, rise_transition,
+                      energy_rise; cell_fall, fall_transition, energy_fall): [slew][load]
+                      (None where not run)}},
+     "arcs": {pin: {cell_rise, ...}} and "energy": {pin: {rise, fall}} at the middle point,
+     for the edges that exist (energy = J drawn from the supply over the output transition's
+     window), "pins": {pin: {rise_switching, rise_holding, fall_switching, fall_holding: the
+     greatest charge / VDD of each kind of event the walks hold}} (F),
      "leakage": {when: W}, "wall_s"}.  It also writes run_dir/result.json with the
     result and its key (see independent_cached)."""
     spec = spec or load_spec()
@@ -747,19 +1136,23 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
     start = time.monotonic()
 
     def arc_session(sw: int) -> dict[str, float]:
-        deck, names = independent_deck(dut, b, sw, pts)
+        deck, names = independent_deck(dut, b, sw, pts, spec)
         d = run_dir / f"arc_{dut.inputs[sw]}"
         return read_meas(_simulate(deck, d, "indep"), names, str(d))
 
     def leak_session() -> dict[str, float]:
-        deck, names = independent_leak_deck(dut, b)
+        deck, names = independent_leak_deck(dut, b, spec)
         d = run_dir / "leak"
         return read_meas(_simulate(deck, d, "indep"), names, str(d))
 
     with ThreadPoolExecutor(max_workers=max(1, min(MAX_SESSIONS, jobs))) as ex:
-        futs = [ex.submit(arc_session, 0), ex.submit(arc_session, 1), ex.submit(leak_session)]
-        got_a, got_b, got_l = (f.result() for f in futs)
-    res = independent_arcs({**got_a, **got_b}, dut, b, pts)
+        futs = [ex.submit(arc_session, k) for k in range(len(dut.inputs))]
+        lfut = ex.submit(leak_session)
+        got: dict[str, float] = {}
+        for f in futs:
+            got.update(f.result())
+        got_l = lfut.result()
+    res = independent_arcs(got, dut, b, pts, spec)
     res = {"cell": dut.subckt, "corner": corner, "vdd": b.vdd, "index_1_s": list(b.slews),
            "index_2_f": list(b.loads), "points": [list(p) for p in pts], **res,
            "leakage": independent_leakage(got_l, dut, b),
@@ -838,21 +1231,27 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
     """A Liberty cell (dicelo.liberty.parse_liberty, Liberty units) against the independent
     bench (independent_bench(), SI units), every entry:
 
+    * the arc set: (related pin, output edge, timing_type, timing_sense) of each timing group
+      of the output (an output edge for each of its delay or transition tables,
+      dicelo.liberty.liberty_arcs) against the bench's own derivation (its "arc_set"): an arc
+      missing or extra, a flipped sense or a wrong timing type is a miss;
     * each timing table (cell_rise, cell_fall, rise_transition, fall_transition) of each
-      input's arc, every [slew][load] entry, within [tolerances] independent_rel or
-      independent_abs_ns, whichever is larger;
-    * each internal_power table (rise_power, fall_power) of each arc, every entry, against
+      input's arcs, every [slew][load] entry, within [tolerances] independent_rel or
+      independent_abs_ns, whichever is larger; a table on one side only is a miss;
+    * each internal_power table (rise_power, fall_power) of each input, every entry, against
       dicelo.liberty.internal_energy of the bench's supply energy over that output
       transition, within [charlib] independent_energy_rel or
       independent_internal_energy_abs_fj;
-    * rise_/fall_capacitance against the larger of the switching and holding charges,
-      capacitance against their mean, each leakage state and cell_leakage_power (mean of
-      the states), within the [charlib] independent_* tolerances.
+    * rise_/fall_capacitance against the greatest of the switching and holding charges the
+      bench holds for that edge, capacitance against the mean of rise and fall, each leakage
+      state and cell_leakage_power (mean of the states), within the [charlib] independent_*
+      tolerances.
 
-    A table that is missing, not [len(index_1_slew_ns)][len(index_2_load_pf)], or whose
-    index_1 / index_2 are not the spec's axes (within [tolerances] independent_index_rel)
-    is a miss, and so is a bench result without an entry or with other axes.  Returns the
-    misses (a Misses list: empty = pass; .compared counts the entries judged)."""
+    A table that is not [len(index_1_slew_ns)][len(index_2_load_pf)], or whose index_1 /
+    index_2 are not the spec's axes (within [tolerances] independent_index_rel) is a miss,
+    and so is a bench result without an entry or with other axes.  Returns the misses (a
+    Misses list: empty = pass; .compared counts the entries judged)."""
+    from .liberty import liberty_arcs
     spec = spec or load_spec()
     u = units(spec)
     tol, ch = spec["tolerances"], spec["charlib"]
@@ -928,28 +1327,68 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
         miss.append(f"no output pin {output} in the Liberty cell")
         return miss
     vdd = indep.get("vdd")
-    # every input the bench or the Liberty output names: an arc on one side only is a miss
-    arcs = list(indep.get("tables", {}))
-    arcs += [p for p in list(indep.get("pins", {})) + list(out_pin["timing"]) if p not in arcs]
-    if not arcs:
+    # the arc set
+    lib_set = liberty_arcs(lib_cell, output)
+    bench_set = {tuple(a) for a in indep.get("arc_set") or []}
+    if not bench_set:
+        miss.append("the independent bench's result has no arc set")
+    for a in sorted(lib_set - bench_set):
+        miss.append(f"{a[0]}->{output} {a[1]} arc ({a[2]}, {a[3]}) in the Liberty is not an arc "
+                    f"of the independent bench's derivation")
+    for a in sorted(bench_set - lib_set):
+        miss.append(f"{a[0]}->{output} {a[1]} arc ({a[2]}, {a[3]}) of the independent bench's "
+                    f"derivation is not in the Liberty")
+    # the Liberty's timing tables by related pin (groups without `when`; one pin may have a
+    # group per timing type, each table name at most once per pin)
+    lib_tabs: dict[str, dict] = {}
+    for key, tg in out_pin["timing"].items():
+        if " when " in key:
+            continue
+        pin = tg.get("related_pin") or key.split(":")[0]
+        for name, t in tg["tables"].items():
+            if name not in TIME_TABLES:
+                continue
+            if name in lib_tabs.setdefault(pin, {}):
+                miss.append(f"{pin}->{output} {name}: in two timing groups of the Liberty")
+            lib_tabs[pin][name] = t
+    bench_tabs = indep.get("tables", {})
+    pins = list(bench_tabs) + [p for p in list(indep.get("pins", {})) + list(lib_tabs)
+                               + list(out_pin.get("internal_power") or {}) if p not in bench_tabs]
+    pins = list(dict.fromkeys(pins))
+    if not pins:
         miss.append("neither the independent bench's result nor the Liberty cell has an arc")
-    for pin in arcs:
-        if pin not in indep.get("tables", {}):
+    for pin in pins:
+        if pin not in bench_tabs and (lib_tabs.get(pin) or (out_pin.get("internal_power") or {}).get(pin)):
             miss.append(f"{pin}->{output}: no tables in the independent bench's result")
             continue
-        tg = out_pin["timing"].get(pin)
-        if tg is None:
+        if pin not in bench_tabs:
+            continue
+        bt = bench_tabs[pin]
+        lt = lib_tabs.get(pin)
+        if lt is None:
             miss.append(f"no timing {pin}->{output} in the Liberty cell")
         else:
             for name in TIME_TABLES:
+                if name not in bt and name not in lt:
+                    continue              # an edge this pin has no arc for, on both sides
+                if name not in bt:
+                    miss.append(f"{pin}->{output} {name}: a table in the Liberty for an edge "
+                                f"the independent bench has no arc for")
+                    continue
                 ref = bench_table(pin, name, lambda x, j: x / u["time"])
                 if ref is not None:
-                    cmp_table(f"{pin}->{output} {name}", tg["tables"].get(name), ref, t_tol)
+                    cmp_table(f"{pin}->{output} {name}", lt.get(name), ref, t_tol)
         ip = (out_pin.get("internal_power") or {}).get(pin)
         if ip is None:
             miss.append(f"{pin}->{output} internal_power: no table")
             continue
         for name, key in POWER_TABLES.items():
+            if key not in bt and name not in ip:
+                continue
+            if key not in bt:
+                miss.append(f"{pin}->{output} {name}: a table in the Liberty for an edge the "
+                            f"independent bench has no arc for")
+                continue
             ref = bench_table(pin, key, lambda x, j: internal_energy(x, b.loads[j], vdd) / e_unit)
             if ref is not None:
                 cmp_table(f"{pin}->{output} {name}", ip.get(name), ref, e_tol)
@@ -960,14 +1399,20 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
         if lp is None:
             miss.append(f"no pin {pin} in the Liberty cell")
             continue
-        if not {"rise_switching", "rise_holding", "fall_switching", "fall_holding"} <= set(d):
-            miss.append(f"{pin}: the independent bench's result lacks an input charge: {sorted(d)}")
+        edge = {}
+        for e in EDGES:
+            qs = [d[k] for k in (f"{e}_switching", f"{e}_holding") if k in d]
+            if not qs:
+                miss.append(f"{pin}: the independent bench's result lacks the {e} input charges: "
+                            f"{sorted(d)}")
+                break
+            edge[e] = greatest(qs)
+        if len(edge) != 2:
             continue
-        rise = greatest([d["rise_switching"], d["rise_holding"]])
-        fall = greatest([d["fall_switching"], d["fall_holding"]])
-        cmp(f"{pin} rise_capacitance", lp["rise_capacitance"], rise / u["cap"], c_tol)
-        cmp(f"{pin} fall_capacitance", lp["fall_capacitance"], fall / u["cap"], c_tol)
-        cmp(f"{pin} capacitance", lp["capacitance"], (rise + fall) / 2 / u["cap"], c_tol)
+        cmp(f"{pin} rise_capacitance", lp["rise_capacitance"], edge["rise"] / u["cap"], c_tol)
+        cmp(f"{pin} fall_capacitance", lp["fall_capacitance"], edge["fall"] / u["cap"], c_tol)
+        cmp(f"{pin} capacitance", lp["capacitance"], (edge["rise"] + edge["fall"]) / 2 / u["cap"],
+            c_tol)
     leak = indep.get("leakage") or {}
     for w, p in leak.items():
         cmp(f"leakage when {w}", lib_cell["leakage"].get(w), p / u["power"], l_tol)

@@ -4,9 +4,12 @@ kit's own layout (read where it lies under $PDK_ROOT), then run through the same
 our cell (dicelo.charlib: same input slew, same load, same corners).
 
 Figures for the report, per corner, at the middle point of the spec's [liberty] axes:
-50 % delay of each arc, rise and fall; 20-80 % output transition; energy drawn from the
-supply per output transition; leakage (mean over the six stable states, and each state);
-area (our cell from its LEF or a given width, the kit cell from the kit's LEF).
+50 % delay of each arc that exists, by output edge (dicelo.charlib: from the cell's
+next_state; the asymmetric cell's B has a rise arc only, the reset cell's RESET_B a rise and a
+clear arc); 20-80 % output transition; energy drawn from the supply per output transition;
+leakage (mean over the stable states, and each state); area (our cell from its LEF or a given
+width, the kit cell from the kit's LEF).  The worst of each is the greatest over the arcs and
+edges that exist.
 
 The extraction is dicelo.magic.extract (devices and parasitic C, coupling included).
 """
@@ -64,7 +67,12 @@ def reference_dut(netlist: Path, spec: dict | None = None) -> Dut:
     """maj3 as a C-element: A and B the inputs, X the output, C tied to X."""
     spec = spec or load_spec()
     return Dut(subckt=spec["library"]["reference_cell"], netlist=Path(netlist),
-               inputs=("A", "B"), output="X", feedback=("C",))
+               inputs=("A", "B"), output="X", feedback=("C",),
+               next_state=MAJ3_FED_BACK)
+
+
+# maj3's function X = A&B | A&C | B&C with C tied to X: the benches' arcs and walks come from it
+MAJ3_FED_BACK = "(A & B) | (A & X) | (B & X)"
 
 
 def kit_area_um2(spec: dict) -> tuple[float, str]:
@@ -77,7 +85,12 @@ def kit_area_um2(spec: dict) -> tuple[float, str]:
 
 
 def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | None = None) -> dict:
-    """Report figures from characterise() results by corner (SI in, ns / fJ / nW out)."""
+    """Report figures from characterise() results by corner (SI in, ns / fJ / nW out): per
+    corner each arc's delay, transition and switching energy at the middle point for each
+    output edge the arc has (the asymmetric cell's B has a rise only), each leakage state,
+    their mean and greatest, and the input capacitances; "worst" holds the greatest delay,
+    transition and energy over every arc, edge and corner, and the greatest mean leakage over
+    the corners, each with where it is."""
     spec = spec or load_spec()
     if not results:
         raise CharError("no corners")
@@ -93,14 +106,16 @@ def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | No
              "transition_fall_ns": {}, "energy_rise_fj": {}, "energy_fall_fj": {}}
         for pin, a in r["arcs"].items():
             arc = f"{pin}->{r['output']}"
-            for key, tab, scale in (("delay_rise_ns", "cell_rise", 1e9),
-                                    ("delay_fall_ns", "cell_fall", 1e9),
-                                    ("transition_rise_ns", "rise_transition", 1e9),
-                                    ("transition_fall_ns", "fall_transition", 1e9),
-                                    ("energy_rise_fj", "energy_rise", 1e15),
-                                    ("energy_fall_fj", "energy_fall", 1e15)):
-                c[key][arc] = a[tab][i][j] * scale
-            for e in ("rise", "fall"):
+            edges = [e for e in ("rise", "fall") if f"cell_{e}" in a]
+            if not edges:
+                raise CharError(f"{corner} {arc}: no delay table")
+            for e in edges:          # the output edges this pin has an arc for
+                for key, tab, scale in ((f"delay_{e}_ns", f"cell_{e}", 1e9),
+                                        (f"transition_{e}_ns", f"{e}_transition", 1e9),
+                                        (f"energy_{e}_fj", f"energy_{e}", 1e15)):
+                    if tab not in a:
+                        raise CharError(f"{corner} {arc}: {tab} missing beside cell_{e}")
+                    c[key][arc] = a[tab][i][j] * scale
                 delays.append((c[f"delay_{e}_ns"][arc], f"{corner} {arc} {e}"))
                 trans.append((c[f"transition_{e}_ns"][arc], f"{corner} {arc} {e}"))
                 energies.append((c[f"energy_{e}_fj"][arc], f"{corner} {arc} {e}"))
@@ -178,6 +193,10 @@ def compare_independent_figures(figs: dict, indep: dict[str, dict], spec: dict |
                 ("transition_fall_ns", "arcs", "fall_transition", 1e9, t_tol),
                 ("energy_rise_fj", "energy", "rise", 1e15, e_tol),
                 ("energy_fall_fj", "energy", "fall", 1e15, e_tol)):
+            bench_pins = {p for p, d in ind.get(src, {}).items() if name in d}
+            for pin in sorted(bench_pins - {arc.split("->")[0] for arc in c[key]}):
+                miss.append(f"{corner} {pin} {key}: an arc of the independent bench, not in "
+                            "the report")
             for arc, v in c[key].items():
                 pin = arc.split("->")[0]
                 ref = ind.get(src, {}).get(pin, {}).get(name)

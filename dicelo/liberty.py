@@ -12,9 +12,21 @@ tools as the kit's state-holding cells give it (sky130_fd_sc_hd__dlclkp_1 in the
 Liberty was read as an example): a `statetable ("A B", "IQ")` whose table is derived from
 the cell definition's next_state (evaluated over every input row and both held values;
 statetable_rows), an internal pin IQ (`direction : internal`, `internal_node : "IQ"`), and
-`state_function : "IQ"` on Y.  The timing stays as before: one timing group per input,
-`timing_sense : positive_unate`, `timing_type : combinational` (every change of Y follows a
-same-direction change of A or B), which is what static timing needs.
+`state_function : "IQ"` on Y.
+
+Arcs by edge (cell_arcs, from next_state): an arc (X, output edge) exists when an edge of X
+alone flips Y that way from some stable state; its sense is positive_unate when the edges are
+alike.  Each pin gets one timing group per (timing_type, timing_sense) holding the delay and
+transition tables of its arcs' output edges only (timing_groups): `combinational` for a pin
+with both edges of one sense (A and B of the C2 forms), `combinational_rise` /
+`combinational_fall` for a pin with one edge (the asymmetric cell's B: rise only), and for a
+reset pin named in [liberty] clear_pins its forcing edge as `timing_type : clear`,
+positive_unate, cell_fall and fall_transition (as the kit writes RESET_B of
+sky130_fd_sc_hd__dfrtp_1), its other arc (RESET_B rising with A = B = 1) as its own
+combinational_rise group.  A table for an edge without an arc is a miss of the check
+(required_missing), and so is a missing one.  OpenSTA 3.1.0 lists a combinational_rise group
+as one `combinational ^ -> ^` arc and the clear group as `Reg Set/Clr v -> v`; Yosys 0.69
+imports every cell (tests/test_liberty.py, runs of 2026-12-17).
 What the tools were seen to do with this (runs of 2026-12-17 on this machine, OpenSTA 3.1.0,
 Yosys 0.69):
 OpenSTA's `report_lib_cell` lists "IQ internal" beside A, B (input) and Y (output) and the
@@ -28,7 +40,8 @@ function on output Y" (so does the file without the statetable), and the flow's
 `read_liberty -ignore_miss_func` imports 0 cells from this file, as before.
 
 Energy.  For each input P the output's group has `internal_power ()` with `related_pin : P`,
-`rise_power` (output rising) and `fall_power` (output falling) over the delay tables' axes
+`rise_power` (output rising) for an output-rise arc of P and `fall_power` (output falling) for
+an output-fall arc of P (power_tables), over the delay tables' axes
 (template dicelo_power_template), each entry internal_energy() of the characterisation's
 supply energy over the event window at that point: supply energy - 0.5 C_load VDD^2, the
 kit's convention.  The energy unit of these tables is capacitive_load_unit x voltage_unit^2
@@ -53,6 +66,7 @@ import itertools
 import math
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from . import ROOT, paths
@@ -238,6 +252,161 @@ def statetable_misses(lib_cell: dict, cell: Cell) -> list[str]:
     return miss
 
 
+# --------------------------------------------------------------------------- arcs by edge
+
+EDGES = ("rise", "fall")
+EDGE_TABLES = {"rise": ("cell_rise", "rise_transition"), "fall": ("cell_fall", "fall_transition")}
+EDGE_POWER = {"rise": "rise_power", "fall": "fall_power"}
+EDGE_ENERGY = {"rise": "energy_rise", "fall": "energy_fall"}   # the benches' supply energy
+POWER_ENERGY = {"rise_power": "energy_rise", "fall_power": "energy_fall"}
+
+
+@dataclass(frozen=True)
+class Arc:
+    """One timing arc by edge: an edge of input `pin` that alone flips the output in the
+    direction `out_edge` from some stable state."""
+    pin: str
+    in_edge: str          # "rise" | "fall"
+    out_edge: str         # "rise" | "fall"
+    timing_type: str      # combinational, combinational_rise, combinational_fall, clear, preset
+    timing_sense: str     # positive_unate (edges alike) | negative_unate
+
+
+def settle_fn(f, ins: tuple[int, ...], y: int, what: str = "next_state") -> int:
+    """Iterate f(ins, y) until the output is stable; a cycle raises LibertyError."""
+    seen = [y]
+    while True:
+        y2 = f(ins, y)
+        if y2 == y:
+            return y
+        if y2 in seen:
+            raise LibertyError(f"{what}: no stable output for inputs {ins} (oscillates)")
+        seen.append(y2)
+        y = y2
+
+
+def stable_states_fn(n: int, f) -> list[tuple[tuple[int, ...], int]]:
+    """(inputs, output) pairs that next_state keeps, inputs in binary order, output 0 then 1."""
+    return [(ins, y) for ins in itertools.product((0, 1), repeat=n) for y in (0, 1)
+            if f(ins, y) == y]
+
+
+def arcs_from(inputs: list[str], f, what: str = "cell", clear: tuple[str, ...] = (),
+              preset: tuple[str, ...] = ()) -> list[Arc]:
+    """The arcs of a one-output cell with next-state function f(inputs, y), in input order,
+    output rise before fall.  An arc (X, out edge) exists when some stable state exists in
+    which one edge of X alone flips the output in that direction (the output settling under
+    f); its sense is positive_unate when the input and output edges are alike.  Timing type:
+    a pin named in `clear` (`preset`) must have a value that forces the output to 0 (1)
+    whatever the other inputs and the held value (else LibertyError), and its arc into that
+    value is of type clear (preset).  Whether a pin is a reset is an intent, not a function:
+    the asymmetric cell's A forces Y low too (A & (B | Y)) and is a data input, hence the
+    names ([liberty] clear_pins, preset_pins).  Every other arc is `combinational` when its
+    pin (not a clear or preset pin) has both output edges of one sense, else
+    combinational_rise / combinational_fall.  An output edge that both edges of one input
+    cause (non-unate) raises LibertyError."""
+    n = len(inputs)
+    states = stable_states_fn(n, f)
+    arcs: list[Arc] = []
+    for k, pin in enumerate(inputs):
+        cause: dict[str, set[str]] = {"rise": set(), "fall": set()}
+        for ins, y in states:
+            ins2 = ins[:k] + (1 - ins[k],) + ins[k + 1:]
+            y2 = settle_fn(f, ins2, y, what)
+            if y2 != y:
+                cause["rise" if y2 else "fall"].add("rise" if ins2[k] else "fall")
+        for e in EDGES:
+            if len(cause[e]) > 1:
+                raise LibertyError(f"{what}: output {e} follows both edges of {pin} (non-unate)")
+        forcing = None            # (pin value, forced output) of a clear or preset pin
+        for forced, names in ((0, clear), (1, preset)):
+            if pin not in names:
+                continue
+            for v in (0, 1):
+                outs = {f(ins, y) for ins in itertools.product((0, 1), repeat=n) if ins[k] == v
+                        for y in (0, 1)}
+                if outs == {forced}:
+                    forcing = (v, forced)
+            if forcing is None:
+                raise LibertyError(f"{what}: {pin} is named a {'preset' if forced else 'clear'} "
+                                   f"pin but no value of it forces the output to {forced}")
+        pin_arcs = [(cause[e].pop(), e) for e in EDGES if cause[e]]
+        senses = {ie == oe for ie, oe in pin_arcs}
+        for ie, oe in pin_arcs:
+            sense = "positive_unate" if ie == oe else "negative_unate"
+            if forcing and ie == ("rise" if forcing[0] else "fall") and oe == ("rise" if forcing[1] else "fall"):
+                ttype = "preset" if forcing[1] else "clear"
+            elif len(pin_arcs) == 2 and len(senses) == 1 and not forcing:
+                ttype = "combinational"
+            else:
+                ttype = f"combinational_{oe}"
+            arcs.append(Arc(pin, ie, oe, ttype, sense))
+    return arcs
+
+
+def cell_arcs(cell: Cell, spec: dict | None = None) -> list[Arc]:
+    """The arcs of `cell` by edge, from its definition's next_state (arcs_from), with the
+    spec's [liberty] clear_pins and preset_pins that are inputs of the cell."""
+    spec = spec or load_spec()
+    lib = spec["liberty"]
+    return arcs_from(list(cell.inputs), next_state_fn(cell), cell.name,
+                     tuple(p for p in lib.get("clear_pins", []) if p in cell.inputs),
+                     tuple(p for p in lib.get("preset_pins", []) if p in cell.inputs))
+
+
+def timing_groups(arcs: list[Arc]) -> list[dict]:
+    """The Liberty timing groups of these arcs: one per (pin, timing_type, timing_sense), in
+    arc order, each {"pin", "timing_type", "timing_sense", "edges": [out edges],
+    "tables": [its delay and transition tables in TABLES order], "key": the parse_liberty
+    key of the group}."""
+    out: dict[tuple, dict] = {}
+    for a in arcs:
+        g = out.setdefault((a.pin, a.timing_type, a.timing_sense), {
+            "pin": a.pin, "timing_type": a.timing_type, "timing_sense": a.timing_sense,
+            "edges": [], "key": timing_key(a.pin, a.timing_type)})
+        g["edges"].append(a.out_edge)
+    for g in out.values():
+        g["tables"] = [t for t in TABLES if any(t in EDGE_TABLES[e] for e in g["edges"])]
+    keys = [g["key"] for g in out.values()]
+    if len(set(keys)) != len(keys):
+        raise LibertyError(f"two timing groups of one pin and type: {keys}")
+    return list(out.values())
+
+
+def timing_key(pin: str, timing_type: str | None) -> str:
+    """parse_liberty's key of a timing group without `when`: the related pin, with
+    ':<timing_type>' unless the type is combinational (or absent)."""
+    return pin if timing_type in (None, "combinational") else f"{pin}:{timing_type}"
+
+
+def power_tables(arcs: list[Arc]) -> dict[str, list[str]]:
+    """pin -> its internal_power tables (rise_power for an output-rise arc, fall_power for an
+    output-fall arc), in POWER_TABLES order."""
+    out: dict[str, list[str]] = {}
+    for a in arcs:
+        out.setdefault(a.pin, [])
+    for pin in out:
+        edges = {a.out_edge for a in arcs if a.pin == pin}
+        out[pin] = [EDGE_POWER[e] for e in EDGES if e in edges]
+    return out
+
+
+def liberty_arcs(lib_cell: dict, out: str = "Y") -> set[tuple[str, str, str, str]]:
+    """The arc set of a parsed Liberty cell (parse_liberty): (related pin, output edge,
+    timing_type, timing_sense) for each timing group of `out` without `when`, an output edge
+    for each of its delay or transition tables (cell_rise / rise_transition: rise)."""
+    res = set()
+    pin = lib_cell["pins"].get(out) or {}
+    for key, tg in pin.get("timing", {}).items():
+        if " when " in key:
+            continue
+        for e in EDGES:
+            if any(t in tg["tables"] for t in EDGE_TABLES[e]):
+                res.add((tg.get("related_pin") or key.split(":")[0], e,
+                         tg["timing_type"] or "combinational", tg["timing_sense"]))
+    return res
+
+
 # --------------------------------------------------------------------------- area
 
 
@@ -380,7 +549,7 @@ def liberty_text(results_by_cell: dict[str, dict], corner: str, spec: dict | Non
     for name in sorted(results_by_cell):
         if name not in cells:
             raise LibertyError(f"{name}: no cell definition (cells/) for its statetable")
-        L += _cell_text(results_by_cell[name], u, idx1, idx2, cells[name], vdd)
+        L += _cell_text(results_by_cell[name], u, idx1, idx2, cells[name], vdd, spec)
     L += ["}", ""]
     return "\n".join(L)
 
@@ -395,7 +564,7 @@ def _table_text(t: str, template: str, vals, idx1, idx2) -> list[str]:
 
 
 def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float], cell: Cell,
-               vdd: float) -> list[str]:
+               vdd: float, spec: dict) -> list[str]:
     name, out = r["cell"], r["output"]
     if cell.name != name or list(cell.outputs) != [out] or list(cell.inputs) != list(r["pins"]):
         raise LibertyError(f"{name}: result pins {list(r['pins'])} -> {out} differ from the cell "
@@ -440,26 +609,42 @@ def _cell_text(r: dict, u: dict, idx1: list[float], idx2: list[float], cell: Cel
           f'            state_function : "{STATE_NODE}";',
           '            related_power_pin : "VPWR";',
           '            related_ground_pin : "VGND";']
+    arcs = [Arc(*a) for a in r.get("arc_list") or []]
+    want = cell_arcs(cell, spec)
+    if arcs != want:
+        raise LibertyError(f"{name}: the characterisation's arcs {[tuple(a.__dict__.values()) for a in arcs]} "
+                           f"are not the cell definition's {[tuple(a.__dict__.values()) for a in want]}")
     for pin in ins:
-        arcs = r["arcs"][pin]
-        L += ["            timing () {",
-              f'                related_pin : "{pin}";',
-              '                timing_sense : "positive_unate";',
-              '                timing_type : "combinational";']
-        for t in TABLES + ("energy_rise", "energy_fall"):
-            vals = arcs[t]
+        have = set(r["arcs"].get(pin, {}))
+        need = {t for a in arcs if a.pin == pin
+                for t in EDGE_TABLES[a.out_edge] + (EDGE_ENERGY[a.out_edge],)}
+        if have != need:
+            raise LibertyError(f"{name} {pin}->{out}: tables {sorted(have)}, its arcs need {sorted(need)}")
+        for t in need:
+            vals = r["arcs"][pin][t]
             if len(vals) != len(idx1) or any(len(v) != len(idx2) for v in vals):
                 raise LibertyError(f"{name} {pin}->{out} {t}: table shape differs from the axes")
-        for t in TABLES:
-            L += _table_text(t, TEMPLATE, [[x / u["time"] for x in v] for v in arcs[t]], idx1, idx2)
-        L += ["            }",
-              "            internal_power () {",
-              f'                related_pin : "{pin}";']
-        for t, e in (("rise_power", "energy_rise"), ("fall_power", "energy_fall")):
-            vals = [[internal_energy(x, load, vdd) / u["energy"]
-                     for x, load in zip(v, r["index_2_f"])] for v in arcs[e]]
-            L += _table_text(t, POWER_TEMPLATE, vals, idx1, idx2)
-        L += ["            }"]
+    groups = timing_groups(arcs)
+    ptabs = power_tables(arcs)
+    for pin in ins:
+        for g in (g for g in groups if g["pin"] == pin):
+            L += ["            timing () {",
+                  f'                related_pin : "{pin}";',
+                  f'                timing_sense : "{g["timing_sense"]}";',
+                  f'                timing_type : "{g["timing_type"]}";']
+            for t in g["tables"]:
+                L += _table_text(t, TEMPLATE, [[x / u["time"] for x in v] for v in r["arcs"][pin][t]],
+                                 idx1, idx2)
+            L += ["            }"]
+        if ptabs.get(pin):
+            L += ["            internal_power () {",
+                  f'                related_pin : "{pin}";']
+            for t in ptabs[pin]:
+                e = POWER_ENERGY[t]
+                vals = [[internal_energy(x, load, vdd) / u["energy"]
+                         for x, load in zip(v, r["index_2_f"])] for v in r["arcs"][pin][e]]
+                L += _table_text(t, POWER_TEMPLATE, vals, idx1, idx2)
+            L += ["            }"]
     L += ["        }",
           f'        pin ("{STATE_NODE}") {{',
           '            direction : "internal";',
@@ -488,7 +673,7 @@ def write_liberty(results_by_cell: dict[str, dict], corner: str, path: Path | st
     for name in results_by_cell:
         if name not in parsed["cells"]:
             raise LibertyError(f"{path}: cell {name} not read back")
-    bad = required_missing(parsed, str(path), cells)
+    bad = required_missing(parsed, str(path), cells, spec)
     for name in results_by_cell:
         bad += statetable_misses(parsed["cells"][name], cells[name])
     if bad:
@@ -738,7 +923,8 @@ def parse_liberty(path: Path | str) -> dict:
                     if t["kind"] in tables:
                         raise LibertyError(f"{path}: {what} twice")
                     tables[t["kind"]] = _table(t, templates, what)
-                pin["timing"][key] = {"timing_sense": tg["attrs"].get("timing_sense"),
+                pin["timing"][key] = {"related_pin": rel,
+                                      "timing_sense": tg["attrs"].get("timing_sense"),
                                       "timing_type": tg["attrs"].get("timing_type"),
                                       "tables": tables}
             pin["internal_power"] = {}
@@ -788,15 +974,20 @@ def within(got: float, ref: float, rel: float, abs_: float) -> bool:
     return abs(got - ref) <= max(rel * abs(ref), abs_) * (1 + _ROUNDING_REL)
 
 
-def required_missing(lib: dict, what: str, cells: dict[str, Cell] | None = None) -> list[str]:
+def required_missing(lib: dict, what: str, cells: dict[str, Cell] | None = None,
+                     spec: dict | None = None) -> list[str]:
     """Structure every dicelo cell must have: area, footprint, leakage, input pins with
-    capacitance, an output with the four delay tables and internal_power rise_power and
-    fall_power from every input, and a statetable for a cell whose next_state holds state
-    (`cells`: name -> Cell, default every cell under cells/) or whose output has no
-    function."""
+    capacitance, and a statetable for a cell whose next_state holds state (`cells`: name ->
+    Cell, default every cell under cells/) or whose output has no function.  For a defined
+    cell the output's timing groups are exactly those of its arcs by edge (cell_arcs,
+    timing_groups): each with its timing_type, timing_sense and the delay and transition
+    tables of its output edges, a missing group or table a miss and so is a group or a table
+    for an edge that has no arc; its internal_power groups hold rise_power for each pin with
+    an output-rise arc and fall_power for each with an output-fall arc, no other.  A cell
+    without a definition needs the four tables and both power tables from every input."""
     miss = []
     if cells is None:
-        cells = {c.name: c for c in all_cells()}
+        cells = {c.name: c for c in all_cells(spec)}
     for name, c in lib["cells"].items():
         cdef = cells.get(name)
         stateful = holds_state(cdef) if cdef else any(
@@ -816,6 +1007,44 @@ def required_missing(lib: dict, what: str, cells: dict[str, Cell] | None = None)
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if c["pins"][p][k] is None:
                     miss.append(f"{what}: {name}/{p} has no {k}")
+        if cdef is not None:
+            if ins != list(cdef.inputs):
+                miss.append(f"{what}: {name} has inputs {ins}, the cell definition {list(cdef.inputs)}")
+            arcs = cell_arcs(cdef, spec)
+            for o in outs:
+                timing = c["pins"][o]["timing"]
+                groups = {g["key"]: g for g in timing_groups(arcs)}
+                for key in sorted(set(timing) - set(groups)):
+                    miss.append(f"{what}: {name}/{o} has a timing group {key} for no arc of the cell")
+                for key, g in groups.items():
+                    tg = timing.get(key)
+                    where = f"{what}: {name}/{o} from {g['pin']} ({g['timing_type']})"
+                    if tg is None:
+                        miss.append(f"{where}: no timing group")
+                        continue
+                    if tg["timing_sense"] != g["timing_sense"]:
+                        miss.append(f"{where}: timing_sense {tg['timing_sense']}, its arcs are "
+                                    f"{g['timing_sense']}")
+                    for t in g["tables"]:
+                        if t not in tg["tables"]:
+                            miss.append(f"{where} has no {t}")
+                    for t in sorted(set(tg["tables"]) - set(g["tables"])):
+                        miss.append(f"{where} has {t}, a table for an edge with no arc")
+                ip = c["pins"][o].get("internal_power", {})
+                ptabs = power_tables(arcs)
+                for p in sorted(set(ip) - set(ptabs)):
+                    miss.append(f"{what}: {name}/{o} has internal_power from {p!r}, no arc's pin")
+                for p, want in ptabs.items():
+                    if p not in ip:
+                        miss.append(f"{what}: {name}/{o} has no internal_power from {p}")
+                        continue
+                    for t in want:
+                        if t not in ip[p]:
+                            miss.append(f"{what}: {name}/{o} internal_power from {p} has no {t}")
+                    for t in sorted(set(ip[p]) - set(want)):
+                        miss.append(f"{what}: {name}/{o} internal_power from {p} has {t}, a "
+                                    "table for an edge with no arc")
+            continue
         for o in outs:
             for p in ins:
                 arc = c["pins"][o]["timing"].get(p)
@@ -882,7 +1111,8 @@ def check_liberty(committed: Path | str | dict, regenerated: Path | str | dict,
     if miss:
         return miss
     got, ref = libs["committed"], libs["regenerated"]
-    miss += required_missing(got, "committed", cells) + required_missing(ref, "regenerated", cells)
+    miss += (required_missing(got, "committed", cells, spec)
+             + required_missing(ref, "regenerated", cells, spec))
     for what, lib in (("committed", got), ("regenerated", ref)):
         for name, c in lib["cells"].items():
             if name not in cells:

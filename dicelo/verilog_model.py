@@ -14,11 +14,18 @@ Power: with USE_POWER_PINS the module has the ports VPWR VGND VPB VNB after A B 
 Y to x unless VPWR is 1 and VGND is 0 (VPB and VNB are ports only); without it they are
 supply1/supply0 nets inside the module, as in the kit's models.
 
-Timing: a specify block with one positive-unate path per input, (IN +=> Y) = (rise, fall):
-the Liberty cell_rise and cell_fall entries of the timing arc related_pin IN -> Y at the
-spec's [funcsim] nominal_slew_ns and nominal_load_pf, which must be index points of the
-tables (no interpolation; matched within [liberty] index_match_rel), read from the model
-corner's Liberty file
+Timing: a specify block with one path per input, (IN +=> Y) = (rise, fall) for a positive
+unate input (-=> for a negative one): the Liberty cell_rise and cell_fall entries of the arcs
+related_pin IN -> Y (every timing group of IN: combinational, combinational_rise /
+_fall, clear) at the spec's [funcsim] nominal_slew_ns and nominal_load_pf, which must be
+index points of the tables (no interpolation; matched within [liberty] index_match_rel). The
+arcs are the cell's by edge (dicelo.liberty.cell_arcs), and the Liberty must hold a table for
+each and none for an edge without one.  An input with one output edge only (the asymmetric
+cell's B: rise) gets that edge's delay for both values of its path, not an edge-sensitive
+path: such an input never makes Y take the other edge alone, so the second value is reached
+only when Y falls at the instant another input (A) changes too, where a simulator may take
+either path; writing the one figure the Liberty gives keeps the model free of a figure the
+characterisation did not make.  Tables are read from the model corner's Liberty file
 (lib/<library>__<liberty_name>.lib, [funcsim] model_corner). The file is read with
 dicelo.liberty.parse_liberty; every lu_table_template must have input_net_transition as
 variable_1 and total_output_net_capacitance as variable_2 (transposed tables are refused).
@@ -83,15 +90,22 @@ def read_delay_tables(path: Path, cell_name: str, out_pin: str) -> dict:
     if pin is None:
         raise LibertyError(f"{path}: cell {cell_name} has no pin {out_pin}")
     out: dict = {}
-    for rel, tg in pin["timing"].items():
+    for key, tg in pin["timing"].items():
+        if " when " in key:
+            raise LibertyError(f"{path}: {cell_name}/{out_pin} timing group {key!r} has a `when`; "
+                               "this reader takes unconditional arcs")
+        rel = tg.get("related_pin") or key.split(":")[0]
         for kind in ("cell_rise", "cell_fall"):
             t = tg["tables"].get(kind)
             if t is None:
                 continue
+            if kind in out.get(rel, {}):
+                raise LibertyError(f"{path}: {kind} of arc {rel} -> {out_pin} in two timing groups")
             out.setdefault(rel, {})[kind] = {
                 "slew_ns": [v * t_scale for v in t["index_1"]],
                 "load_pf": [v * c_scale for v in t["index_2"]],
-                "values_ns": [[v * t_scale for v in row] for row in t["values"]]}
+                "values_ns": [[v * t_scale for v in row] for row in t["values"]],
+                "timing_sense": tg["timing_sense"], "timing_type": tg["timing_type"]}
     return out
 
 
@@ -104,20 +118,38 @@ def _index(points: list[float], want: float, what: str, rel: float) -> int:
     raise LibertyError(f"nominal {what} {want} is not an index point of the table {points}")
 
 
-def arc_delays(lib_path: Path, cell: Cell, spec: dict) -> dict[str, tuple[float, float]]:
-    """{input: (rise_ns, fall_ns)}: cell_rise / cell_fall of the arc input -> output at the
-    nominal slew and load."""
+def arc_delays(lib_path: Path, cell: Cell, spec: dict) -> dict[str, tuple[float | None, float | None]]:
+    """{input: (rise_ns, fall_ns)}: cell_rise / cell_fall of the arcs input -> output at the
+    nominal slew and load, None for an output edge the input has no arc for
+    (dicelo.liberty.cell_arcs).  A table missing for an arc, a table for an edge with no arc,
+    a timing group of another sense than the arc's, or an input whose arcs differ in sense is
+    an error."""
     fs = spec["funcsim"]
     out_pin = cell.outputs[0]
     tables = read_delay_tables(lib_path, cell.name, out_pin)
+    arcs = libmod.cell_arcs(cell, spec)
+    for rel in sorted(set(tables) - set(cell.inputs)):
+        raise LibertyError(f"{lib_path}: arc {rel} -> {out_pin} is not from an input of {cell.name}")
     res = {}
     for pin in cell.inputs:
         arc = tables.get(pin, {})
+        mine = {a.out_edge: a for a in arcs if a.pin == pin}
+        if not mine:
+            raise LibertyError(f"{cell.name}: input {pin} has no arc")
         vals = []
-        for kind in ("cell_rise", "cell_fall"):
+        for edge, kind in (("rise", "cell_rise"), ("fall", "cell_fall")):
+            if edge not in mine:
+                if kind in arc:
+                    raise LibertyError(f"{lib_path}: a {kind} table for arc {pin} -> {out_pin}, "
+                                       f"which has no output {edge}")
+                vals.append(None)
+                continue
             if kind not in arc:
                 raise LibertyError(f"{lib_path}: no {kind} table for arc {pin} -> {out_pin}")
             t = arc[kind]
+            if t["timing_sense"] != mine[edge].timing_sense:
+                raise LibertyError(f"{lib_path}: {kind} of {pin} -> {out_pin} is "
+                                   f"{t['timing_sense']}, the arc is {mine[edge].timing_sense}")
             rel = float(spec["liberty"]["index_match_rel"])
             i = _index(t["slew_ns"], fs["nominal_slew_ns"], "slew (ns)", rel)
             j = _index(t["load_pf"], fs["nominal_load_pf"], "load (pF)", rel)
@@ -127,6 +159,18 @@ def arc_delays(lib_path: Path, cell: Cell, spec: dict) -> dict[str, tuple[float,
             vals.append(v)
         res[pin] = (vals[0], vals[1])
     return res
+
+
+def path_polarity(cell: Cell, spec: dict) -> dict[str, str]:
+    """input -> '+' (positive unate) or '-' (negative) for its specify path; an input whose
+    arcs differ in sense is an error (no such cell in the library)."""
+    out = {}
+    for pin in cell.inputs:
+        senses = {a.timing_sense for a in libmod.cell_arcs(cell, spec) if a.pin == pin}
+        if len(senses) != 1:
+            raise ToolError(f"{cell.name}: arcs from {pin} have senses {sorted(senses)}")
+        out[pin] = "+" if senses.pop() == "positive_unate" else "-"
+    return out
 
 
 # --------------------------------------------------------------------------------------------
@@ -213,9 +257,20 @@ def render(cell: Cell, delays: dict[str, tuple[float, float]], spec: dict, lib_n
           f"    buf buf0 ({out}, state_pg);",
           "",
           "    specify"]
+    pol = path_polarity(cell, spec)
     for p in ins:
         r, f = delays[p]
-        L.append(f"        ({p} +=> {out}) = ({r:.4f}, {f:.4f});  // rise, fall")
+        if r is None and f is None:
+            raise ToolError(f"{cell.name}: no delay for {p} -> {out}")
+        if r is not None and f is not None:
+            note = "rise, fall"
+        elif r is not None:
+            note = f"rise; no fall arc from {p}: its rise delay stands for both"
+        else:
+            note = f"fall; no rise arc from {p}: its fall delay stands for both"
+        r = r if r is not None else f
+        f = f if f is not None else r
+        L.append(f"        ({p} {pol[p]}=> {out}) = ({r:.4f}, {f:.4f});  // {note}")
     L += ["    endspecify",
           "endmodule",
           "`endcelldefine",

@@ -1,5 +1,6 @@
-"""Characterisation benches (dicelo.charlib): measurement on synthetic waveforms, the
-postconditions, damaged netlists, and the independent bench against the committed Liberty."""
+"""Characterisation benches (dicelo.charlib): the arcs and walks from next_state, measurement
+on synthetic waveforms, the postconditions, damaged netlists, and the independent bench
+against the committed Liberty, over every cell of the library (dicelo.spec.all_cells)."""
 from __future__ import annotations
 
 import copy
@@ -12,6 +13,7 @@ import pytest
 
 from dicelo import ROOT, charlib, liberty, paths
 from dicelo.spec import load_spec
+from dicelo.tools import ToolError
 
 import test_liberty as tl
 
@@ -21,6 +23,8 @@ pytestmark = pytest.mark.xdist_group("charlib")
 
 SPEC = load_spec()
 CELL = "dicelo_hd__c2s_1"
+CELLS = tl.CELLS
+CELL_DEFS = tl.CELL_DEFS
 CORNERS = list(SPEC["corners"])
 SCHEMATIC = ROOT / "cells" / "c2s" / f"{CELL}.spice"
 
@@ -33,8 +37,85 @@ def small_spec(slew_ns=0.05, load_pf=0.005) -> dict:
     return s
 
 
-def recorded_netlist(corner: str = "tt"):
-    return ROOT / liberty.recorded_inputs(tl.committed(corner))[CELL]["netlist"]
+def recorded_netlist(cell: str = CELL, corner: str = "tt"):
+    return ROOT / liberty.recorded_inputs(tl.committed(corner))[cell]["netlist"]
+
+
+def dut(cell: str = CELL, netlist=None) -> charlib.Dut:
+    return charlib.as_dut(CELL_DEFS[cell], netlist)
+
+
+# --------------------------------------------------------------------------- arcs and walks
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_walks_agree_and_fire_every_arc_once(cell):
+    """The main bench's walk and the independent bench's (written apart) give the same events
+    for each input; together they fire every arc of the cell exactly once, each from the
+    state next_state says; every walk returns to the all-zero start and moves every input up
+    and down; the independent derivation of the arc set equals dicelo.liberty's."""
+    d = dut(cell)
+    f = charlib.next_state_of(d)
+    fired = []
+    n = len(d.inputs)
+    for k in range(n):
+        w = charlib.walk(d, k)
+        iw = charlib.independent_walk(d, k)
+        assert [(e.pin, e.edge, e.y_before, e.y_after, e.arc.out_edge if e.arc else None)
+                for e in w] == iw
+        ins, y = charlib.start_state(d)
+        for e in w:
+            assert ins[e.pin] == (0 if e.edge == "rise" else 1) and y == e.y_before
+            ins = ins[:e.pin] + (1 - ins[e.pin],) + ins[e.pin + 1:]
+            y = liberty.settle_fn(f, ins, y)
+            assert y == e.y_after
+            if e.arc is not None:
+                assert e.arc.pin == d.inputs[e.pin] and e.arc.in_edge == e.edge
+                assert ("rise" if y else "fall") == e.arc.out_edge and e.y_before != e.y_after
+                fired.append(e.arc)
+        assert (ins, y) == charlib.start_state(d)
+        for p in range(n):
+            assert {e.edge for e in w if e.pin == p} <= {"rise", "fall"}
+        assert {(e.pin, e.edge) for e in w if e.pin == k} == {(k, "rise"), (k, "fall")}
+    assert fired == liberty.cell_arcs(CELL_DEFS[cell], SPEC)
+    assert charlib.independent_arc_set(d, SPEC) == {
+        (a.pin, a.out_edge, a.timing_type, a.timing_sense) for a in fired}
+    assert charlib.stable_states(d) == charlib.independent_states(d)
+
+
+def test_walk_of_the_c_element_is_the_former_bench():
+    """For dicelo_hd__c2s_1 the walk of A is the former bench's four events: B rises (Y holds
+    0), A rises (Y rises), B falls (Y holds 1), A falls (Y falls); B's mirrors it."""
+    d = dut(CELL)
+    for k in (0, 1):
+        o = 1 - k
+        w = charlib.walk(d, k)
+        assert [(e.pin, e.edge, e.y_before, e.y_after, e.arc is not None) for e in w] == [
+            (o, "rise", 0, 0, False), (k, "rise", 0, 1, True), (o, "fall", 1, 1, False),
+            (k, "fall", 1, 0, True)]
+
+
+def test_walk_of_the_reset_cell_releases_reset_first():
+    """c2r: from all-zero (reset asserted) the walk of RESET_B raises A and B (Y holds 0 under
+    reset), releases reset (Y rises: the combinational_rise arc), asserts it (Y falls: the
+    clear arc) and lowers A and B."""
+    d = dut("dicelo_hd__c2r_1")
+    w = charlib.walk(d, 2)
+    assert [(d.inputs[e.pin], e.edge, e.y_after, e.arc.timing_type if e.arc else None)
+            for e in w] == [("A", "rise", 0, None), ("B", "rise", 0, None),
+                            ("RESET_B", "rise", 1, "combinational_rise"),
+                            ("RESET_B", "fall", 0, "clear"), ("A", "fall", 0, None),
+                            ("B", "fall", 0, None)]
+
+
+def test_a_start_that_inputs_do_not_fix_is_refused():
+    d = charlib.Dut(subckt="x", netlist=SCHEMATIC, next_state="Y | A")
+    with pytest.raises(charlib.CharError, match="does not fix"):
+        charlib.start_state(d)
+    with pytest.raises(charlib.CharError, match="does not fix"):
+        charlib.independent_walk(d, 0)
+    with pytest.raises(charlib.CharError, match="no next_state"):
+        charlib.next_state_of(charlib.Dut(subckt="x", netlist=SCHEMATIC))
 
 
 # --------------------------------------------------------------------------- measurement
@@ -60,8 +141,10 @@ def _ramp(t, start, dur, v0, v1):
 
 def synthetic(b: charlib.Bench, rel: int, *, d_rise=80e-12, d_fall=120e-12, tr_rise=60e-12,
               tr_fall=40e-12, e_rise=20e-15, e_fall=10e-15, q_rel=(3e-15, 2.5e-15),
-              q_oth=(1.5e-15, 1.2e-15), y_fall=True, glitch=0.0, dip=0.0) -> dict:
-    """Waveforms of one bench instance (k = '00') with known figures."""
+              q_oth=(1.5e-15, 1.2e-15), y_fall=True, glitch=0.0, dip=0.0):
+    """Waveforms of one bench instance (k = '00') of the C-element's walk of input `rel`
+    (other rises, rel rises, other falls, rel falls) with known figures; and the walk."""
+    events = charlib.walk(dut(CELL), rel)
     v = b.vdd
     ev = [b.t0 + k * b.period for k in range(4)]
     end = b.t0 + 4 * b.period
@@ -76,39 +159,47 @@ def synthetic(b: charlib.Bench, rel: int, *, d_rise=80e-12, d_fall=120e-12, tr_r
         y = y - _ramp(t, t50f - full_f / 2, full_f, 0, v)
     y = y + glitch * v * ((t > ev[0] + 0.1e-9) & (t < ev[0] + 0.2e-9))
     y = y - dip * v * ((t > ev[2] + 0.1e-9) & (t < ev[2] + 0.2e-9))
+
     def pulse(at, q, width=100e-12):
         return q / width * ((t >= at) & (t < at + width))
     ip = -(pulse(ev[1], e_rise / v) + pulse(ev[3], e_fall / v))
     i_rel = -pulse(ev[1], q_rel[0] * v) + pulse(ev[3], q_rel[1] * v)
     i_oth = -pulse(ev[0], q_oth[0] * v) + pulse(ev[2], q_oth[1] * v)
     a, bb, ia, ib = (x, o, i_rel, i_oth) if rel == 0 else (o, x, i_oth, i_rel)
-    return {"x": t, "v(a00)": a, "v(b00)": bb, "v(y00)": y, "i(vp00)": ip, "i(va00)": ia,
-            "i(vb00)": ib}
+    return {"x": t, "v(i0_00)": a, "v(i1_00)": bb, "v(y00)": y, "i(vp00)": ip,
+            "i(vi0_00)": ia, "i(vi1_00)": ib}, events
 
 
 @pytest.mark.parametrize("rel", [0, 1])
-def test_measure_family_on_known_waveforms(rel):
+def test_measure_session_on_known_waveforms(rel):
     b = charlib.bench_settings("tt", small_spec())
-    m = charlib.measure_family(synthetic(b, rel), b, rel)
-    tab, caps = m["tables"], m["caps"]
+    w, events = synthetic(b, rel)
+    m = charlib.measure_session(w, b, events, 2, ("A", "B"))
+    pin, oth = "AB"[rel], "AB"[1 - rel]
+    assert list(m["tables"]) == [pin]
+    tab = m["tables"][pin]
     assert tab["cell_rise"][0][0] == pytest.approx(80e-12, abs=0.05e-12)
     assert tab["cell_fall"][0][0] == pytest.approx(120e-12, abs=0.05e-12)
     assert tab["rise_transition"][0][0] == pytest.approx(60e-12, abs=0.05e-12)
     assert tab["fall_transition"][0][0] == pytest.approx(40e-12, abs=0.05e-12)
     assert tab["energy_rise"][0][0] == pytest.approx(20e-15, rel=1e-3)
     assert tab["energy_fall"][0][0] == pytest.approx(10e-15, rel=1e-3)
-    assert caps["rel_rise"][0][0] == pytest.approx(3e-15, rel=1e-3)
-    assert caps["rel_fall"][0][0] == pytest.approx(2.5e-15, rel=1e-3)
-    assert caps["oth_rise"][0][0] == pytest.approx(1.5e-15, rel=1e-3)
-    assert caps["oth_fall"][0][0] == pytest.approx(1.2e-15, rel=1e-3)
+    q = {(c["pin"], c["edge"], c["switching"]): c["q"] for c in m["charges"]}
+    assert len(q) == len(m["charges"]) == 4
+    assert q[(pin, "rise", True)] == pytest.approx(3e-15, rel=1e-3)
+    assert q[(pin, "fall", True)] == pytest.approx(2.5e-15, rel=1e-3)
+    assert q[(oth, "rise", False)] == pytest.approx(1.5e-15, rel=1e-3)
+    assert q[(oth, "fall", False)] == pytest.approx(1.2e-15, rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", [{"y_fall": False}, {"glitch": 0.6}])
-def test_measure_family_postconditions(damage):
-    """An output that does not fall, or that leaves its held level, is an error."""
+def test_measure_session_postconditions(damage):
+    """An output that does not fall at a claimed fall arc (a claimed arc that does not
+    switch), or that leaves its held level, is an error."""
     b = charlib.bench_settings("tt", small_spec())
+    w, events = synthetic(b, 0, **damage)
     with pytest.raises(charlib.CharError):
-        charlib.measure_family(synthetic(b, 0, **damage), b, 0)
+        charlib.measure_session(w, b, events, 2, ("A", "B"))
 
 
 HOLD = SPEC["charlib"]["hold_threshold_frac"]
@@ -122,28 +213,38 @@ def test_hold_threshold_just_inside_or_past(held, frac, ok):
     other input falls)."""
     b = charlib.bench_settings("tt", small_spec())
     if held == "low":
-        w = synthetic(b, 0, glitch=HOLD * frac)
+        w, events = synthetic(b, 0, glitch=HOLD * frac)
     else:
-        w = synthetic(b, 0, dip=(1 - HOLD) * frac)
+        w, events = synthetic(b, 0, dip=(1 - HOLD) * frac)
     if ok:
-        charlib.measure_family(w, b, 0)
+        charlib.measure_session(w, b, events, 2, ("A", "B"))
     else:
         with pytest.raises(charlib.CharError, match="held level"):
-            charlib.measure_family(w, b, 0)
+            charlib.measure_session(w, b, events, 2, ("A", "B"))
 
 
 def test_greatest_and_pin_caps_in_both_orders():
     assert charlib.greatest([1.0, 2.0]) == 2.0 and charlib.greatest([2.0, 1.0]) == 2.0
-    b = charlib.bench_settings("tt", small_spec())
     for sw, hold in ((3e-15, 2e-15), (2e-15, 3e-15)):
-        fams = {0: {"caps": {"rel_rise": [[sw]], "rel_fall": [[sw / 2]],
-                             "oth_rise": [[5e-15]], "oth_fall": [[5e-15]]}},
-                1: {"caps": {"rel_rise": [[5e-15]], "rel_fall": [[5e-15]],
-                             "oth_rise": [[hold]], "oth_fall": [[hold / 2]]}}}
-        c = charlib.pin_caps(fams, b)[0]
-        assert c["rise_capacitance"] == 3e-15
-        assert c["fall_capacitance"] == 1.5e-15
-        assert c["capacitance"] == pytest.approx(2.25e-15)
+        for order in (1, -1):
+            charges = [{"pin": "A", "edge": "rise", "switching": True, "q": sw},
+                       {"pin": "A", "edge": "rise", "switching": False, "q": hold},
+                       {"pin": "A", "edge": "fall", "switching": True, "q": sw / 2},
+                       {"pin": "A", "edge": "fall", "switching": False, "q": hold / 2},
+                       {"pin": "A", "edge": "rise", "switching": False, "q": 1e-16}][::order]
+            c = charlib.pin_caps(charges, ["A"])["A"]
+            assert c["rise_capacitance"] == 3e-15
+            assert c["fall_capacitance"] == 1.5e-15
+            assert c["capacitance"] == pytest.approx(2.25e-15)
+            assert c["detail"]["rise_holding"] == hold        # the greater of the two holds
+    # a pin with one kind of event on an edge (c2bp's B falls only while Y holds) ...
+    c = charlib.pin_caps([{"pin": "B", "edge": "rise", "switching": True, "q": 2e-15},
+                          {"pin": "B", "edge": "fall", "switching": False, "q": 1e-15}], ["B"])
+    assert c["B"]["fall_capacitance"] == 1e-15 and set(c["B"]["detail"]) == {
+        "rise_switching", "fall_holding"}
+    # ... but a pin without a fall event is an error
+    with pytest.raises(charlib.CharError, match="no fall event"):
+        charlib.pin_caps([{"pin": "B", "edge": "rise", "switching": True, "q": 2e-15}], ["B"])
 
 
 def test_mean_leakage():
@@ -154,50 +255,89 @@ def test_mean_leakage():
         charlib.mean_leakage({})
 
 
+@pytest.mark.parametrize("cell", CELLS)
+def test_leakage_states_are_the_stable_states_with_every_input(cell):
+    d = dut(cell)
+    f = charlib.next_state_of(d)
+    states = charlib.stable_states(d)
+    assert states == [s for s in states if f(s[:-1], s[-1]) == s[-1]]
+    assert len(states) == sum(f(ins, y) == y for ins in
+                              __import__("itertools").product((0, 1), repeat=len(d.inputs))
+                              for y in (0, 1))
+    w = charlib.when_string(d, states[0])
+    assert w.count("&") == len(d.inputs) and all(p in w for p in d.inputs)
+
+
 # --------------------------------------------------------------------------- netlists
 
 
 def test_ports_and_instances(tmp_path):
-    dut = charlib.as_dut(CELL, SCHEMATIC)
+    d = dut(CELL, SCHEMATIC)
     ports = charlib.subckt_ports(SCHEMATIC, CELL)
     assert ports == SPEC["template"]["pins"]
-    assert charlib.instance(dut, ports, "1", "a", "b", "y", "p") == \
-        f"X1 a b y p 0 p 0 {CELL}"
+    assert charlib.instance(d, ports, "1", ["a", "b"], "y", "p") == f"X1 a b y p 0 p 0 {CELL}"
     # a netlist in another port order, with a continuation line
     nl = tmp_path / "x.spice"
     nl.write_text(f".subckt {CELL} VGND VNB A\n+ B VPB VPWR Y\n.ends\n")
-    assert charlib.instance(dut, charlib.subckt_ports(nl, CELL), "2", "a", "b", "y", "p") == \
+    assert charlib.instance(d, charlib.subckt_ports(nl, CELL), "2", ["a", "b"], "y", "p") == \
         f"X2 0 0 a b p p y {CELL}"
     # the kit's maj3 as a C-element: C on the output node
     ref = charlib.Dut(subckt="m", netlist=nl, output="X", feedback=("C",))
     assert charlib.instance(ref, ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "X"], "3",
-                            "a", "b", "y", "p") == "X3 a b y 0 0 p p y m"
+                            ["a", "b"], "y", "p") == "X3 a b y 0 0 p p y m"
     with pytest.raises(charlib.CharError):          # a port the bench cannot connect
-        charlib.instance(dut, ports + ["EXTRA"], "4", "a", "b", "y", "p")
+        charlib.instance(d, ports + ["EXTRA"], "4", ["a", "b"], "y", "p")
     with pytest.raises(charlib.CharError):          # a port missing from the netlist
-        charlib.instance(dut, ports[:-1], "5", "a", "b", "y", "p")
+        charlib.instance(d, ports[:-1], "5", ["a", "b"], "y", "p")
+    with pytest.raises(charlib.CharError):          # an input without a node
+        charlib.instance(d, ports, "5", ["a"], "y", "p")
     with pytest.raises(charlib.CharError):
         charlib.subckt_ports(nl, "nocell")
     # Magic's substrate node as a port goes to the bench ground
-    assert charlib.instance(dut, ports + ["VSUBS"], "6", "a", "b", "y", "p", gnd="g") == \
+    assert charlib.instance(d, ports + ["VSUBS"], "6", ["a", "b"], "y", "p", gnd="g") == \
         f"X6 a b y p g p g g {CELL}"
+    # three inputs (the reset cell), in its port order
+    r = dut("dicelo_hd__c2r_1")
+    rp = charlib.subckt_ports(r.netlist, r.subckt)
+    assert charlib.instance(r, rp, "7", ["a", "b", "r"], "y", "p") == \
+        "X7 a b r y p 0 p 0 dicelo_hd__c2r_1"
 
 
-def _damaged_netlist(tmp_path, drop: str):
-    text = SCHEMATIC.read_text()
-    lines = [ln for ln in text.splitlines() if not ln.startswith(drop + " ")]
+def output_pullup(cell: str) -> str:
+    """The PMOS whose drain is the output, from the cell definition (every cell has one)."""
+    devs = [d.name for d in CELL_DEFS[cell].devices if not d.is_n and "Y" in (d.d, d.s)]
+    assert len(devs) == 1, devs
+    return devs[0]
+
+
+def _damaged_netlist(tmp_path, cell: str, drop: str):
+    text = CELL_DEFS[cell].schematic.read_text()
+    lines = [ln for ln in text.splitlines() if not ln.startswith(f"X{drop} ")]
     assert len(lines) == len(text.splitlines()) - 1
     p = tmp_path / "damaged.spice"
-    p.write_text(f"* deliberate test bug: {drop} removed from a copy of the schematic\n"
+    p.write_text(f"* deliberate test bug: X{drop} removed from a copy of the schematic\n"
                  + "\n".join(lines) + "\n")
     return p
 
 
-def test_damaged_netlist_fails(tmp_path):
+@pytest.mark.parametrize("cell", CELLS)
+def test_damaged_netlist_fails(tmp_path, cell):
     """Without the output pull-up Y never rises: the bench must stop with an error."""
-    nl = _damaged_netlist(tmp_path, "XMP6")
+    nl = _damaged_netlist(tmp_path, cell, output_pullup(cell))
     with pytest.raises(charlib.CharError):
-        charlib.characterise(CELL, nl, "tt", tmp_path / "run", small_spec(), jobs=3)
+        charlib.characterise(cell, nl, "tt", tmp_path / "run", small_spec(), jobs=2)
+
+
+def test_a_claimed_arc_that_does_not_switch_is_a_miss(tmp_path):
+    """The asymmetric cell's netlist under the C-element's next_state (which claims a B fall
+    arc, and Y held at 1 while A falls with B high): both benches stop with an error."""
+    wrong = dut("dicelo_hd__c2bp_1")
+    wrong = charlib.Dut(**{**wrong.__dict__, "next_state": CELL_DEFS[CELL].next_state})
+    with pytest.raises(charlib.CharError):
+        charlib.characterise(wrong, None, "tt", tmp_path / "main", small_spec(), jobs=2)
+    # (ngspice's meas finds no output crossing at the claimed arc: the run fails)
+    with pytest.raises(ToolError, match="out of interval|output levels|held output"):
+        charlib.independent_bench(wrong, None, "tt", tmp_path / "indep", small_spec(), "all", 2)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -210,31 +350,39 @@ def test_missing_netlist_fails(tmp_path):
 # --------------------------------------------------------------------------- the cell
 
 
-@pytest.fixture(scope="module")
-def tt_result():
-    return charlib.characterise_cached(CELL, recorded_netlist("tt"), "tt",
-                                       paths.BUILD / "test_cache" / CELL / "tt", jobs=3)
+def cached_result(cell: str, corner: str) -> dict:
+    """The main bench on the committed Liberty's recorded netlist: the build's Liberty-step run
+    when its key matches, else one run here (shared with tests/test_compare_ref.py and
+    tests/test_liberty.py)."""
+    return charlib.characterise_cached(
+        cell, recorded_netlist(cell, corner), corner, paths.BUILD / "test_cache" / cell / corner,
+        SPEC, jobs=2, reuse=[paths.BUILD / "liberty" / corner / "runs" / cell / corner])
 
 
-def test_characterise_trends(tt_result):
-    r = tt_result
-    assert set(r["arcs"]) == {"A", "B"} and r["output"] == "Y"
+@pytest.mark.parametrize("cell", CELLS)
+def test_characterise_trends(cell):
+    r = cached_result(cell, "tt")
+    d = dut(cell)
+    assert r["output"] == "Y" and r["arc_list"] == [charlib.arc_record(a)
+                                                    for a in liberty.cell_arcs(CELL_DEFS[cell])]
+    assert set(r["arcs"]) == set(d.inputs)
     for pin, a in r["arcs"].items():
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                     "energy_rise"):
+        for name in a:
             t = np.array(a[name])
             assert (t > 0).all(), (pin, name)
-            assert (np.diff(t, axis=1) > 0).all(), f"{pin} {name} must grow with the load"
-    assert len(r["leakage"]["states"]) == 6
+            if name != "energy_fall":
+                assert (np.diff(t, axis=1) > 0).all(), f"{pin} {name} must grow with the load"
+    assert len(r["leakage"]["states"]) == len(charlib.stable_states(d))
     assert all(p > 0 for p in r["leakage"]["states"].values())
     for p in r["pins"].values():
-        assert p["rise_capacitance"] >= p["detail"]["rise_holding"]
-        assert p["rise_capacitance"] >= p["detail"]["rise_switching"]
+        for e in ("rise", "fall"):
+            assert p[f"{e}_capacitance"] == max(v for k, v in p["detail"].items()
+                                                if k.startswith(e))
 
 
 # --------------------------------------------------------------------------- independent bench
-# The bench runs once per corner per test session into build/test_cache (or the build's own
-# run is read when its key matches): charlib.independent_cached.
+# The bench runs once per cell and corner per test session into build/test_cache (or the
+# build's own run is read when its key matches): charlib.independent_cached.
 
 N1, N2 = len(SPEC["liberty"]["index_1_slew_ns"]), len(SPEC["liberty"]["index_2_load_pf"])
 MID = (N1 // 2, N2 // 2)
@@ -243,6 +391,8 @@ OFF_MID = [p for p in POINTS if p != MID]
 POWER = tuple(charlib.POWER_TABLES)                       # rise_power, fall_power
 KINDS = liberty.TABLES + POWER
 PLANTS = ROOT / "tests" / "cases" / "liberty_plants"
+_INDEP: dict = {}
+_PARSED: dict = {}
 
 
 def load_plant(name: str):
@@ -257,21 +407,34 @@ def load_plant(name: str):
     return mod
 
 
-@pytest.fixture(scope="module")
-def indep():
-    return {c: charlib.independent_cached(
-        CELL, recorded_netlist(c), c, paths.BUILD / "test_cache" / CELL / f"indep_{c}", SPEC,
-        reuse=[paths.BUILD / CELL / f"indep_{c}"]) for c in CORNERS}
+def indep(cell: str, corner: str) -> dict:
+    """The independent bench's result for `cell` at `corner` (shared; copy before changing)."""
+    if (cell, corner) not in _INDEP:
+        _INDEP[(cell, corner)] = charlib.independent_cached(
+            cell, recorded_netlist(cell, corner), corner,
+            paths.BUILD / "test_cache" / cell / f"indep_{corner}", SPEC,
+            reuse=[paths.BUILD / cell / f"indep_{corner}"])
+    return _INDEP[(cell, corner)]
 
 
-def _cell(path):
-    return liberty.parse_liberty(path)["cells"][CELL]
+def _cell(path, cell=CELL):
+    return liberty.parse_liberty(path)["cells"][cell]
 
 
-def expected_entries() -> int:
-    """Liberty entries one cell's check judges: every entry of the six tables of each of the
-    two arcs, three capacitances per input, each leakage state and cell_leakage_power."""
-    return 2 * len(KINDS) * N1 * N2 + 3 * 2 + len(charlib.stable_states()) + 1
+def arc_tables(cell: str) -> list[tuple[str, str]]:
+    """(pin, table) of every table the cell's arcs have: delay, transition and internal
+    power of each output edge of each pin."""
+    out = []
+    for a in liberty.cell_arcs(CELL_DEFS[cell], SPEC):
+        out += [(a.pin, t) for t in liberty.EDGE_TABLES[a.out_edge] + (liberty.EDGE_POWER[a.out_edge],)]
+    return sorted(out, key=lambda x: (CELL_DEFS[cell].inputs.index(x[0]), KINDS.index(x[1])))
+
+
+def expected_entries(cell: str) -> int:
+    """Liberty entries one cell's check judges: every entry of every table of its arcs,
+    three capacitances per input, each leakage state and cell_leakage_power."""
+    d = dut(cell)
+    return len(arc_tables(cell)) * N1 * N2 + 3 * len(d.inputs) + len(charlib.stable_states(d)) + 1
 
 
 def power_tables(indep_c: dict) -> dict:
@@ -285,151 +448,267 @@ def power_tables(indep_c: dict) -> dict:
     for pin, tabs in indep_c["tables"].items():
         out[pin] = {name: {"index_1": idx1, "index_2": idx2, "index_3": None, "values": [
             [liberty.internal_energy(tabs[key][i][j], b.loads[j], b.vdd) / e for j in range(N2)]
-            for i in range(N1)]} for name, key in charlib.POWER_TABLES.items()}
+            for i in range(N1)]} for name, key in charlib.POWER_TABLES.items() if key in tabs}
     return out
 
 
-def base_cell(corner: str, indep_c: dict) -> dict:
-    """The parsed committed Liberty cell, the base of the planted copies (it must hold
-    internal_power tables for both arcs)."""
-    cell = _cell(tl.committed(corner))
-    assert set(cell["pins"]["Y"].get("internal_power") or {}) == {"A", "B"}, \
-        f"the committed {corner} Liberty has no internal_power for both arcs"
-    return cell
+def base_cell(cell: str, corner: str) -> dict:
+    """A copy of the parsed committed Liberty cell, the base of the planted copies (it must
+    hold internal_power tables for every input)."""
+    if corner not in _PARSED:
+        _PARSED[corner] = liberty.parse_liberty(tl.committed(corner))
+    c = copy.deepcopy(_PARSED[corner]["cells"][cell])
+    assert set(c["pins"]["Y"].get("internal_power") or {}) == set(CELL_DEFS[cell].inputs), \
+        f"the committed {corner} Liberty has no internal_power from every input of {cell}"
+    return c
 
 
-def new_misses(cell: dict, base: dict, indep_c: dict) -> list[str]:
-    """Misses of `cell` that the unplanted `base` does not have."""
+def new_misses(cell_lib: dict, base: dict, indep_c: dict) -> list[str]:
+    """Misses of `cell_lib` that the unplanted `base` does not have."""
     before = set(charlib.compare_independent(base, indep_c, SPEC))
-    return [m for m in charlib.compare_independent(cell, indep_c, SPEC) if m not in before]
+    return [m for m in charlib.compare_independent(cell_lib, indep_c, SPEC) if m not in before]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_independent_bench_agrees_with_committed(indep, corner):
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_bench_agrees_with_committed(corner, cell):
     """The build's check: the committed Liberty, every entry, against the bench."""
-    m = charlib.compare_liberty_file(tl.committed(corner), CELL, indep[corner], SPEC)
+    m = charlib.compare_liberty_file(tl.committed(corner), cell, indep(cell, corner), SPEC)
     assert list(m) == []
-    assert m.compared == expected_entries()
-    assert m.table_entries == 2 * len(KINDS) * N1 * N2
+    assert m.compared == expected_entries(cell)
+    assert m.table_entries == len(arc_tables(cell)) * N1 * N2
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_base_copy_passes_with_every_entry_compared(indep, corner):
+@pytest.mark.parametrize("cell", CELLS)
+def test_base_copy_passes_with_every_entry_compared(corner, cell):
     """The base of the plants below passes, and every entry of it was judged."""
-    m = charlib.compare_independent(base_cell(corner, indep[corner]), indep[corner], SPEC)
-    assert list(m) == [] and m.compared == expected_entries()
+    m = charlib.compare_independent(base_cell(cell, corner), indep(cell, corner), SPEC)
+    assert list(m) == [] and m.compared == expected_entries(cell)
 
 
-def test_independent_bench_runs_every_point(indep):
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_bench_runs_every_point(cell):
     for c in CORNERS:
-        r = indep[c]
+        r = indep(cell, c)
         assert sorted(map(tuple, r["points"])) == POINTS
-        for pin in "AB":
-            for k in charlib.BENCH_TABLES:
-                assert all(r["tables"][pin][k][i][j] is not None for i, j in POINTS), (c, pin, k)
+        have = {(p, k) for p, d in r["tables"].items() for k in d}
+        want = {(p, k) for p, t in arc_tables(cell) for k in
+                [charlib.POWER_TABLES.get(t, t)]}
+        assert have == want
+        for pin, d in r["tables"].items():
+            for k, tab in d.items():
+                assert all(tab[i][j] is not None for i, j in POINTS), (c, pin, k)
             # the middle-entry figures (the report's) are the tables' middle entries
             for k, v in r["arcs"][pin].items():
-                assert v == r["tables"][pin][k][MID[0]][MID[1]]
-            assert r["energy"][pin]["rise"] == r["tables"][pin]["energy_rise"][MID[0]][MID[1]]
+                assert v == d[k][MID[0]][MID[1]]
+            for e, v in r["energy"][pin].items():
+                assert v == d[f"energy_{e}"][MID[0]][MID[1]]
+
+
+# --------------------------------------------------------------------------- issue 7's plants
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_plant_rising_only_arc_given_to_the_other_input(tmp_path, corner):
+    """c2bp: the rising-only arc given to A and both edges to B in a copy of the committed
+    Liberty fails the independent check on the arc set; the unchanged copy passes."""
+    cell = "dicelo_hd__c2bp_1"
+    ind = indep(cell, corner)
+    text = tl.committed(corner).read_text()
+    same = tmp_path / "same.lib"
+    same.write_text(text)
+    assert list(charlib.compare_liberty_file(same, cell, ind, SPEC)) == []
+    p = tmp_path / "moved.lib"
+    p.write_text("/* deliberate test bug: c2bp's rising-only arc given to A "
+                 "(tests/cases/liberty_plants/rising_only_arc_moved.py) */\n"
+                 + load_plant("rising_only_arc_moved").apply(text, cell))
+    m = charlib.compare_liberty_file(p, cell, ind, SPEC)
+    arcs = [x for x in m if " arc (" in x]
+    assert any(x.startswith("A->Y fall arc (combinational") and "not in the Liberty" in x
+               for x in arcs), list(m)
+    assert any(x.startswith("B->Y fall arc (combinational") and "in the Liberty is not" in x
+               for x in arcs), list(m)
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+def test_plant_clear_arc_sense_flipped(tmp_path, corner):
+    """c2r: the clear arc's sense flipped in a copy of the committed Liberty fails the
+    independent check (the arc (RESET_B, fall, clear, positive_unate) is missing, a negative
+    one is extra) while every table still agrees; the unchanged copy passes."""
+    cell = "dicelo_hd__c2r_1"
+    ind = indep(cell, corner)
+    text = tl.committed(corner).read_text()
+    same = tmp_path / "same.lib"
+    same.write_text(text)
+    assert list(charlib.compare_liberty_file(same, cell, ind, SPEC)) == []
+    p = tmp_path / "flipped.lib"
+    p.write_text("/* deliberate test bug: c2r's clear arc made negative_unate "
+                 "(tests/cases/liberty_plants/clear_sense_flipped.py) */\n"
+                 + load_plant("clear_sense_flipped").apply(text, cell))
+    m = charlib.compare_liberty_file(p, cell, ind, SPEC)
+    assert sorted(m) == sorted([
+        "RESET_B->Y fall arc (clear, negative_unate) in the Liberty is not an arc of the "
+        "independent bench's derivation",
+        "RESET_B->Y fall arc (clear, positive_unate) of the independent bench's derivation is "
+        "not in the Liberty"])
+
+
+@pytest.mark.parametrize("cell", CELLS)
+@pytest.mark.parametrize("how", ["sense", "type", "extra", "missing"])
+def test_arc_set_against_the_bench_derivation(cell, how):
+    """On a parsed copy: one group's sense flipped, its type changed, a group for an arc that
+    does not exist added, or a group removed: each is a miss of the arc set."""
+    c = base_cell(cell, "tt")
+    y = c["pins"]["Y"]["timing"]
+    key = next(iter(y))
+    if how == "sense":
+        y[key]["timing_sense"] = "negative_unate"
+    elif how == "type":
+        y[key]["timing_type"] = "combinational_fall"
+    elif how == "extra":
+        y["A:preset"] = {**copy.deepcopy(y[key]), "timing_type": "preset", "related_pin": "A"}
+    else:
+        del y[key]
+    miss = charlib.compare_independent(c, indep(cell, "tt"), SPEC)
+    assert any(" arc (" in m for m in miss), list(miss)
 
 
 # --------------------------------------------------------------------------- planted copies
 
 
+def _entry_cases():
+    return [(c, p, t, ij) for c in CELLS for p, t in arc_tables(c) for ij in OFF_MID]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("pin", ["A", "B"])
-@pytest.mark.parametrize("table", KINDS)
-@pytest.mark.parametrize("ij", OFF_MID, ids=[f"{i}{j}" for i, j in OFF_MID])
-def test_plant_entry_doubled(indep, corner, pin, table, ij):
-    base = base_cell(corner, indep[corner])
+@pytest.mark.parametrize("cell,pin,table,ij", _entry_cases(),
+                         ids=[f"{c[11:]}-{p}-{t}-{ij[0]}{ij[1]}" for c, p, t, ij in _entry_cases()])
+def test_plant_entry_doubled(corner, cell, pin, table, ij):
+    base = base_cell(cell, corner)
     bad = load_plant("entry_doubled").apply(copy.deepcopy(base), pin, table, *ij)
-    miss = new_misses(bad, base, indep[corner])
+    miss = new_misses(bad, base, indep(cell, corner))
     assert miss and all(f"{pin}->Y {table}[{ij[0]}][{ij[1]}]" in m for m in miss), miss
 
 
+def _table_cases():
+    return [(c, p, t) for c in CELLS for p, t in arc_tables(c)]
+
+
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("pin", ["A", "B"])
-@pytest.mark.parametrize("table", KINDS)
-def test_plant_table_transposed(indep, corner, pin, table):
-    base = base_cell(corner, indep[corner])
+@pytest.mark.parametrize("cell,pin,table", _table_cases())
+def test_plant_table_transposed(corner, cell, pin, table):
+    base = base_cell(cell, corner)
     bad = load_plant("table_transposed").apply(copy.deepcopy(base), pin, table)
-    miss = new_misses(bad, base, indep[corner])
+    miss = new_misses(bad, base, indep(cell, corner))
     assert miss and all(f"{pin}->Y {table}[" in m for m in miss), miss
     assert not any(f"[{MID[0]}][{MID[1]}]" in m for m in miss)       # the middle did not move
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_plant_arcs_swapped(indep, corner):
-    base = base_cell(corner, indep[corner])
-    miss = new_misses(load_plant("arcs_swapped").apply(copy.deepcopy(base)), base, indep[corner])
-    assert any("A->Y" in m for m in miss) and any("B->Y" in m for m in miss), miss
+# A and B exchanged in a copy of the committed Liberty: every table of the arcs ("every
+# table", the arcs_swapped plant) or one table alone (cell_rise_swapped with that table).  A
+# swap the check does not catch stays here as an expected failure (strict: catching it fails
+# the test, so the entry must go) and is a row of the unmet list (dicelo.unmet), per cell:
+# (cell, table or "every table", corner) where A's and B's tables differ by less than the
+# limit.  dicelo_hd__c2s_1: from its committed Liberty of the views run of 2026-12-17 18:43
+# UTC.  The other cells: none listed yet; their committed Liberty comes from the next views
+# run, after which uncaught_alone_swapped() below gives the set to list here.
+UNCAUGHT_ALONE_SWAPPED = {(CELL, "rise_transition", "tt"), (CELL, "rise_transition", "ss")}
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-def test_plant_cell_rise_alone_swapped(indep, corner):
-    base = base_cell(corner, indep[corner])
-    miss = new_misses(load_plant("cell_rise_swapped").apply(copy.deepcopy(base)), base,
-                      indep[corner])
-    assert miss and all(" cell_rise[" in m for m in miss), miss
-    assert any("A->Y" in m for m in miss) and any("B->Y" in m for m in miss), miss
+def _swap_plant(cell: str, table: str, corner: str) -> list[str]:
+    base = base_cell(cell, corner)
+    if table == "every table":
+        bad = load_plant("arcs_swapped").apply(copy.deepcopy(base))
+    else:
+        bad = load_plant("cell_rise_swapped").apply(copy.deepcopy(base), table=table)
+    return new_misses(bad, base, indep(cell, corner))
 
 
-# Each other table alone exchanged between A and B. A swap the check does not catch stays
-# here as an expected failure (strict: catching it fails the test, so the row must go) and
-# is a row of the unmet list (dicelo.unmet).
-# (table, corner) pairs, from the committed Liberty of the 8-site cell (views run of
-# 2026-12-17 18:43 UTC): A's and B's tables differ by less than the limit there.
-UNCAUGHT_ALONE_SWAPPED = {("rise_transition", "tt"), ("rise_transition", "ss")}
+def uncaught_alone_swapped() -> set[tuple[str, str, str]]:
+    """The (cell, table, corner) swaps the independent check does not catch on the committed
+    Liberty (the set UNCAUGHT_ALONE_SWAPPED must equal; runs the benches or reads them)."""
+    return {(cell, t, c) for cell in CELLS for t in ["every table"] + _shared(cell)
+            for c in CORNERS if not _swap_plant(cell, t, c)}
 
 
-@pytest.mark.parametrize("table,corner", [
-    pytest.param(t, c, marks=pytest.mark.xfail(
-        strict=True, reason="listed miss on the unmet list: A and B differ by less than the limit"))
-    if (t, c) in UNCAUGHT_ALONE_SWAPPED else (t, c)
-    for t in ("cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
-    for c in CORNERS])
-def test_plant_one_table_alone_swapped(indep, corner, table):
-    base = base_cell(corner, indep[corner])
-    miss = new_misses(load_plant("cell_rise_swapped").apply(copy.deepcopy(base), table=table),
-                      base, indep[corner])
-    assert miss and all(f" {table}[" in m for m in miss), miss
+def _swap_cases():
+    out = []
+    for cell in CELLS:
+        for t in ["every table"] + _shared(cell):
+            for c in CORNERS:
+                if (cell, t, c) in UNCAUGHT_ALONE_SWAPPED:
+                    out.append(pytest.param(cell, t, c, marks=pytest.mark.xfail(
+                        strict=True, reason="listed miss on the unmet list: A and B differ by "
+                                            "less than the limit")))
+                else:
+                    out.append((cell, t, c))
+    return out
+
+
+def _shared(cell: str) -> list[str]:
+    """Tables both A and B of the cell have."""
+    t = arc_tables(cell)
+    return [k for k in KINDS if ("A", k) in t and ("B", k) in t]
+
+
+@pytest.mark.parametrize("cell,table,corner", _swap_cases())
+def test_plant_arcs_or_one_table_swapped(cell, corner, table):
+    miss = _swap_plant(cell, table, corner)
+    if table == "every table":
+        assert any("A->Y" in m for m in miss) and any("B->Y" in m for m in miss), miss
+    else:
+        assert miss and all(f" {table}[" in m for m in miss), miss
 
 
 def test_each_uncaught_swap_is_on_the_unmet_list():
+    """Each (cell, table, corner) of UNCAUGHT_ALONE_SWAPPED is named by a row of the unmet
+    list: '<table> alone swapped (<corners>) between A and B ... <cell> ...' ('every table
+    swapped (...' for the arcs exchanged whole)."""
     from dicelo.unmet import NOT_BUILT
-    for t, c in UNCAUGHT_ALONE_SWAPPED:
-        rows = [what for _, what, _ in NOT_BUILT if what.startswith(f"{t} alone swapped (")]
-        assert any(c in row.split("(")[1].split(")")[0].split(", ") for row in rows), (t, c)
+    for cell, t, c in UNCAUGHT_ALONE_SWAPPED:
+        head = "every table swapped (" if t == "every table" else f"{t} alone swapped ("
+        rows = [what for _, what, _ in NOT_BUILT if what.startswith(head) and cell in what]
+        assert any(c in row.split("(")[1].split(")")[0].split(", ") for row in rows), (cell, t, c)
+
+
+def _rise_fall_cases():
+    return [(c, p, r, f) for c in CELLS for r, f in (("cell_rise", "cell_fall"),
+                                                     ("rise_transition", "fall_transition"),
+                                                     ("rise_power", "fall_power"))
+            for p in CELL_DEFS[c].inputs if (p, r) in arc_tables(c) and (p, f) in arc_tables(c)]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("pin", ["A", "B"])
-@pytest.mark.parametrize("rise,fall", [("cell_rise", "cell_fall"),
-                                       ("rise_transition", "fall_transition"),
-                                       ("rise_power", "fall_power")])
-def test_plant_rise_table_given_as_fall(indep, corner, pin, rise, fall):
-    base = base_cell(corner, indep[corner])
+@pytest.mark.parametrize("cell,pin,rise,fall", _rise_fall_cases())
+def test_plant_rise_table_given_as_fall(corner, cell, pin, rise, fall):
+    base = base_cell(cell, corner)
     bad = load_plant("rise_as_fall").apply(copy.deepcopy(base), pin, rise, fall)
-    miss = new_misses(bad, base, indep[corner])
+    miss = new_misses(bad, base, indep(cell, corner))
     assert miss and all(f"{pin}->Y {fall}[" in m for m in miss), miss
 
 
-# the text-edited copies of the committed file (tests/test_liberty.py's helpers), middle entry
+# the text-edited copies of the committed file (tests/test_liberty.py's helpers), middle entry,
+# each inside the cell's own group
 
 
-def _edits(indep_c):
-    """(what, edit) pairs that each plant one wrong figure in a copy of the Liberty file."""
+def _edits(cell: str, indep_c: dict | None):
+    """(what, edit) pairs that each plant one wrong figure in a copy of the Liberty file
+    (indep_c None: names only)."""
     out = []
-    for rel in ("A", "B"):
-        for t in liberty.TABLES:
+    d = dut(cell)
+    for rel, t in arc_tables(cell):
+        if t in liberty.TABLES:
             for f in (2.0, 0.5):
                 out.append((f"{rel}->Y {t} middle x {f}",
                             lambda x, rel=rel, t=t, f=f: tl.set_entry(x, rel, t, *MID, lambda v: v * f)))
+    for rel in d.inputs:
         for a in ("capacitance", "rise_capacitance", "fall_capacitance"):
             for f in (2.0, 0.5):
                 out.append((f"{rel} {a} x {f}",
                             lambda x, rel=rel, a=a, f=f: tl.set_pin_attr(x, rel, a, lambda v: v * f)))
-    for w in indep_c["leakage"]:
+    for st in charlib.stable_states(d):
+        w = charlib.when_string(d, st)
         for f in (2.0, 0.5):
             out.append((f"leakage {w} x {f}", lambda x, w=w, f=f: tl.set_leakage(x, w, lambda v: v * f)))
     for f in (2.0, 0.5):
@@ -442,103 +721,121 @@ def _edits(indep_c):
             ("rise and fall capacitance swapped",
              lambda x: tl.swap_names(x, "rise_capacitance", "fall_capacitance"))]
     # min for max (and for the mean)
-    leaks = list(indep_c["leakage"].values())
-    for name, val in (("greatest", max(leaks)), ("least", min(leaks))):
-        out.append((f"cell_leakage_power set to the {name} state",
-                    lambda x, val=val: tl.set_cell_attr(x, "cell_leakage_power", lambda v: val * 1e9)))
-    for pin, d in indep_c["pins"].items():
+    for name in ("greatest", "least"):
+        def edit(x, name=name):
+            leaks = list(indep_c["leakage"].values())
+            val = max(leaks) if name == "greatest" else min(leaks)
+            return tl.set_cell_attr(x, "cell_leakage_power", lambda v: val * 1e9)
+        out.append((f"cell_leakage_power set to the {name} state", edit))
+    for pin in d.inputs:
         for e in ("rise", "fall"):
-            least = min(d[f"{e}_switching"], d[f"{e}_holding"]) * 1e12
-            out.append((f"{pin} {e}_capacitance set to the smaller of switching and holding",
-                        lambda x, pin=pin, e=e, least=least:
-                        tl.set_pin_attr(x, pin, f"{e}_capacitance", lambda v: least)))
+            def edit(x, pin=pin, e=e):
+                dd = indep_c["pins"][pin]
+                least = min(v for k, v in dd.items() if k.startswith(e)) * 1e12
+                return tl.set_pin_attr(x, pin, f"{e}_capacitance", lambda v: least)
+            out.append((f"{pin} {e}_capacitance set to the least of its charges", edit))
     return out
 
 
-def _edit_names():
-    fake = {"leakage": {w: 1.0 for w in ("!A&!B&!Y", "!A&B&!Y", "!A&B&Y", "A&!B&!Y", "A&!B&Y",
-                                         "A&B&Y")},
-            "pins": {p: {"rise_switching": 1, "rise_holding": 1, "fall_switching": 1,
-                         "fall_holding": 1} for p in "AB"}}
-    return [w for w, _ in _edits(fake)]
+def _edit_cases():
+    return [(c, w) for c in CELLS for w, _ in _edits(c, None)]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("what", _edit_names())
-def test_independent_bench_catches_planted_errors(tmp_path, indep, corner, what):
-    edit = dict(_edits(indep[corner]))[what]
-    bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", what, edit)
-    base = _cell(tl.committed(corner))
-    assert new_misses(_cell(bad), base, indep[corner]) != []
+@pytest.mark.parametrize("cell,what", _edit_cases())
+def test_independent_bench_catches_planted_errors(tmp_path, corner, cell, what):
+    ind = indep(cell, corner)
+    edit = dict(_edits(cell, ind))[what]
+    if what.endswith("set to the least of its charges"):
+        dd = ind["pins"][what.split()[0]]
+        e = what.split()[1].split("_")[0]
+        qs = [v for k, v in dd.items() if k.startswith(e)]
+        ch = SPEC["charlib"]
+        if len(qs) < 2 or max(qs) - min(qs) <= max(ch["independent_cap_rel"] * max(qs),
+                                                   ch["independent_cap_abs_pf"] * 1e-12):
+            pytest.skip(f"{what}: the least and the greatest charge of that edge are within "
+                        "the limit of each other (test_greatest_and_pin_caps_in_both_orders "
+                        "covers the choice on unequal values)")
+    bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", what, edit, cell=cell)
+    base = _cell(tl.committed(corner), cell)
+    assert new_misses(_cell(bad, cell), base, ind) != []
 
 
 # garbled inputs
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_plant_liberty_without_the_cell(tmp_path, indep, corner):
-    text = load_plant("no_cell").apply(tl.committed(corner).read_text(), CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_plant_liberty_without_the_cell(tmp_path, corner, cell):
+    text = load_plant("no_cell").apply(tl.committed(corner).read_text(), cell)
     p = tmp_path / "no_cell.lib"
     p.write_text("/* deliberate test bug: the cell renamed (tests/cases/liberty_plants/no_cell.py) */\n"
                  + text)
-    m = charlib.compare_liberty_file(p, CELL, indep[corner], SPEC)
+    m = charlib.compare_liberty_file(p, cell, indep(cell, corner), SPEC)
     assert len(m) == 1 and "not in" in m[0] and m.compared == 0
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_plant_liberty_text_with_a_missing_row(tmp_path, indep, corner):
+def test_plant_liberty_text_with_a_missing_row(tmp_path, corner):
     text = load_plant("missing_row_text").apply(tl.committed(corner).read_text())
     p = tmp_path / "missing_row.lib"
     p.write_text("/* deliberate test bug: a values row removed "
                  "(tests/cases/liberty_plants/missing_row_text.py) */\n" + text)
-    m = charlib.compare_liberty_file(p, CELL, indep[corner], SPEC)
-    assert len(m) == 1 and "not read" in m[0]
+    for cell in CELLS:
+        m = charlib.compare_liberty_file(p, cell, indep(cell, corner), SPEC)
+        assert len(m) == 1 and "not read" in m[0]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("table", KINDS)
+@pytest.mark.parametrize("cell,pin,table", _table_cases())
 @pytest.mark.parametrize("plant", ["missing_row", "table_removed"])
-def test_plant_table_of_the_wrong_shape_or_missing(indep, corner, table, plant):
-    base = base_cell(corner, indep[corner])
-    bad = load_plant(plant).apply(copy.deepcopy(base), "B", table)
-    miss = new_misses(bad, base, indep[corner])
-    assert len(miss) == 1 and f"B->Y {table}" in miss[0], miss
+def test_plant_table_of_the_wrong_shape_or_missing(corner, cell, pin, table, plant):
+    base = base_cell(cell, corner)
+    bad = load_plant(plant).apply(copy.deepcopy(base), pin, table)
+    miss = new_misses(bad, base, indep(cell, corner))
+    assert len(miss) == 1 and f"{pin}->Y {table}" in miss[0], miss
 
 
 IDX_REL = SPEC["tolerances"]["independent_index_rel"]
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("index,k", [("index_1", 0), ("index_2", N2 - 1)])
 @pytest.mark.parametrize("factor,ok", [(1 + 0.5 * IDX_REL, True), (1 - 0.5 * IDX_REL, True),
                                        (1 + 2 * IDX_REL, False), (1 - 2 * IDX_REL, False)])
-def test_plant_table_axis_just_inside_or_past_the_index_limit(indep, index, k, factor, ok):
-    base = base_cell("tt", indep["tt"])
+def test_plant_table_axis_just_inside_or_past_the_index_limit(cell, index, k, factor, ok):
+    base = base_cell(cell, "tt")
     bad = load_plant("axis_changed").apply(copy.deepcopy(base), "A", "cell_fall", index, k, factor)
-    miss = new_misses(bad, base, indep["tt"])
+    miss = new_misses(bad, base, indep(cell, "tt"))
     assert (miss == []) if ok else (len(miss) == 1 and "axes" in miss[0]), miss
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("how", ["del", "none"])
 @pytest.mark.parametrize("key", ["cell_rise", "fall_transition", "energy_rise"])
-def test_plant_bench_result_with_a_missing_entry(indep, how, key):
-    base = base_cell("tt", indep["tt"])
-    ind = load_plant("bench_entry_missing").apply(copy.deepcopy(indep["tt"]), "A", key, 0, 2, how)
+def test_plant_bench_result_with_a_missing_entry(cell, how, key):
+    base = base_cell(cell, "tt")
+    ind = load_plant("bench_entry_missing").apply(copy.deepcopy(indep(cell, "tt")), "A", key, 0, 2, how)
     m = charlib.compare_independent(base, ind, SPEC)
     assert m and all("A->Y" in x for x in m), list(m)
-    assert m.compared < expected_entries()
+    assert m.compared < expected_entries(cell)
 
 
-def test_bench_result_with_other_axes_or_no_arc_fails(indep):
-    base = base_cell("tt", indep["tt"])
-    ind = copy.deepcopy(indep["tt"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_bench_result_with_other_axes_or_no_arc_fails(cell):
+    base = base_cell(cell, "tt")
+    ind = copy.deepcopy(indep(cell, "tt"))
     ind["index_2_f"] = ind["index_2_f"][:-1]
     assert charlib.compare_independent(base, ind, SPEC)
-    ind = copy.deepcopy(indep["tt"])
+    ind = copy.deepcopy(indep(cell, "tt"))
     del ind["tables"]["B"]
     m = charlib.compare_independent(base, ind, SPEC)
     assert any("B->Y: no tables" in x for x in m)
     del ind["tables"]["A"]
     assert charlib.compare_independent(base, ind, SPEC)
+    ind = copy.deepcopy(indep(cell, "tt"))
+    ind["arc_set"] = []
+    assert any("no arc set" in x for x in charlib.compare_independent(base, ind, SPEC))
 
 
 # --------------------------------------------------------------------------- limits
@@ -549,10 +846,10 @@ def _largest_entry(vals):
     return max(POINTS, key=lambda p: abs(vals[p[0]][p[1]]))
 
 
-def _set(cell, pin, table, i, j, value):
-    group = cell["pins"]["Y"]["internal_power"][pin] if table in POWER else \
-        cell["pins"]["Y"]["timing"][pin]["tables"]
-    group[table]["values"][i][j] = value
+def _set(cell_lib, pin, table, i, j, value):
+    load_plant("entry_doubled")                   # puts the plants' folder on sys.path
+    from _tables import group
+    group(cell_lib, pin, table)[table]["values"][i][j] = value
 
 
 def _ref(indep_c, pin, table):
@@ -567,90 +864,99 @@ def _ref(indep_c, pin, table):
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("pin", ["A", "B"])
-@pytest.mark.parametrize("table", KINDS)
+@pytest.mark.parametrize("cell,pin,table", _table_cases())
 @pytest.mark.parametrize("side", [+1, -1])
 @pytest.mark.parametrize("past", [False, True])
-def test_table_entry_just_inside_or_past_the_relative_limit(indep, corner, pin, table, side, past):
+def test_table_entry_just_inside_or_past_the_relative_limit(corner, cell, pin, table, side, past):
     """The entry of largest magnitude (not the middle one), moved to just inside or just past
     the relative limit on each side; every other entry left equal to the bench."""
-    ref, (rel, abs_) = _ref(indep[corner], pin, table)
+    ind = indep(cell, corner)
+    ref, (rel, abs_) = _ref(ind, pin, table)
     i, j = _largest_entry(ref)
     assert (i, j) != MID and rel * abs(ref[i][j]) > abs_
-    cell = base_cell(corner, indep[corner])
-    _set(cell, pin, table, i, j, ref[i][j] + side * rel * abs(ref[i][j]) * (1.001 if past else 0.999))
-    miss = new_misses(cell, base_cell(corner, indep[corner]), indep[corner])
+    c = base_cell(cell, corner)
+    _set(c, pin, table, i, j, ref[i][j] + side * rel * abs(ref[i][j]) * (1.001 if past else 0.999))
+    miss = new_misses(c, base_cell(cell, corner), ind)
     assert (len(miss) == 1 and f"{pin}->Y {table}[{i}][{j}]" in miss[0]) if past else miss == []
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("table", ["cell_fall", "fall_power"])
 @pytest.mark.parametrize("frac,ok", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
-def test_table_entry_absolute_limit(indep, table, frac, ok):
+def test_table_entry_absolute_limit(cell, table, frac, ok):
     """The absolute limit at a corner entry, on copies of the bench's result and of the cell
     whose entry is small enough that the relative limit is below the absolute one."""
-    ind = copy.deepcopy(indep["tt"])
-    cell = base_cell("tt", ind)
+    ind = copy.deepcopy(indep(cell, "tt"))
+    c = base_cell(cell, "tt")
+    pin = tl.pin_with(cell, table, last=True)
     i, j = 0, N2 - 1
-    ref, (rel, abs_) = _ref(ind, "B", table)
+    ref, (rel, abs_) = _ref(ind, pin, table)
     if table in POWER:
         # bench supply energy such that the internal energy is a tenth of the absolute limit
         b = charlib.bench_settings("tt", SPEC)
         small = abs_ / 10
-        ind["tables"]["B"]["energy_fall"][i][j] = (small * charlib.energy_unit_j(SPEC)
+        ind["tables"][pin]["energy_fall"][i][j] = (small * charlib.energy_unit_j(SPEC)
                                                    + 0.5 * b.loads[j] * b.vdd ** 2)
     else:
         small = abs_ / 10
-        ind["tables"]["B"][table][i][j] = small * liberty.units(SPEC)["time"]
+        ind["tables"][pin][table][i][j] = small * liberty.units(SPEC)["time"]
     assert rel * small < abs_
-    _set(cell, "B", table, i, j, small + frac * abs_)
-    miss = charlib.compare_independent(cell, ind, SPEC)
-    assert (list(miss) == []) if ok else (len(miss) == 1 and f"B->Y {table}[{i}][{j}]" in miss[0])
+    _set(c, pin, table, i, j, small + frac * abs_)
+    miss = charlib.compare_independent(c, ind, SPEC)
+    assert (list(miss) == []) if ok else (len(miss) == 1 and f"{pin}->Y {table}[{i}][{j}]" in miss[0])
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("factor,ok", [(0.9999, True), (1.0001, False)])
-def test_independent_cap_and_leakage_relative_limits(tmp_path, indep, corner, factor, ok):
+def test_independent_cap_and_leakage_relative_limits(tmp_path, corner, cell, factor, ok):
     """Just inside and just past the capacitance and leakage limits, on each side."""
     ch = SPEC["charlib"]
+    ind = indep(cell, corner)
+    pin = CELL_DEFS[cell].inputs[-1]
+    d = dut(cell)
+    w = charlib.when_string(d, charlib.stable_states(d)[-2])
     for side in (+1, -1):
-        d = indep[corner]["pins"]["B"]
-        rise_pf = max(d["rise_switching"], d["rise_holding"]) * 1e12
+        dd = ind["pins"][pin]
+        rise_pf = max(v for k, v in dd.items() if k.startswith("rise")) * 1e12
         f = 1 + side * ch["independent_cap_rel"] * factor
-        bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", "B rise_capacitance set",
-                         lambda x: tl.set_pin_attr(x, "B", "rise_capacitance", lambda v: rise_pf * f))
-        miss = new_misses(_cell(bad), _cell(tl.committed(corner)), indep[corner])
+        bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", f"{pin} rise_capacitance set",
+                         lambda x: tl.set_pin_attr(x, pin, "rise_capacitance", lambda v: rise_pf * f),
+                         cell=cell)
+        miss = new_misses(_cell(bad, cell), _cell(tl.committed(corner), cell), ind)
         assert (miss == []) if ok else (len(miss) == 1 and "rise_capacitance" in miss[0])
-        w = "A&!B&Y"
-        nw = indep[corner]["leakage"][w] * 1e9
+        nw = ind["leakage"][w] * 1e9
         f = 1 + side * ch["independent_leakage_rel"] * factor
         bad = tl.damaged(tl.committed(corner), tmp_path / "bad2.lib", f"leakage {w} set",
-                         lambda x: tl.set_leakage(x, w, lambda v: nw * f))
-        miss = new_misses(_cell(bad), _cell(tl.committed(corner)), indep[corner])
+                         lambda x: tl.set_leakage(x, w, lambda v: nw * f), cell=cell)
+        miss = new_misses(_cell(bad, cell), _cell(tl.committed(corner), cell), ind)
         assert (miss == []) if ok else (len(miss) == 1 and w in miss[0])
 
 
+@pytest.mark.parametrize("cell", CELLS)
 @pytest.mark.parametrize("kind", ["cap", "leakage"])
 @pytest.mark.parametrize("frac,ok", [(0.99, True), (-0.99, True), (1.01, False), (-1.01, False)])
-def test_independent_absolute_limits(indep, kind, frac, ok):
+def test_independent_absolute_limits(cell, kind, frac, ok):
     """The capacitance and leakage absolute limits, on a copy of the independent result with
     a small value set so that the relative limit is below the absolute one."""
-    ind = copy.deepcopy(indep["tt"])
-    cell = base_cell("tt", ind)
+    ind = copy.deepcopy(indep(cell, "tt"))
+    c = base_cell(cell, "tt")
     ch = SPEC["charlib"]
     if kind == "cap":
-        for e in ("rise_switching", "rise_holding"):
+        for e in [k for k in ind["pins"]["A"] if k.startswith("rise")]:
             ind["pins"]["A"][e] = 0.0005e-12
         lim = ch["independent_cap_abs_pf"]
-        cell["pins"]["A"]["rise_capacitance"] = 0.0005 + frac * lim
+        c["pins"]["A"]["rise_capacitance"] = 0.0005 + frac * lim
         # keep the mean consistent so that only rise_capacitance is judged
-        fall = max(ind["pins"]["A"]["fall_switching"], ind["pins"]["A"]["fall_holding"]) * 1e12
-        cell["pins"]["A"]["capacitance"] = (0.0005 + fall) / 2
+        fall = max(v for k, v in ind["pins"]["A"].items() if k.startswith("fall")) * 1e12
+        c["pins"]["A"]["capacitance"] = (0.0005 + fall) / 2
     else:
-        ind["leakage"]["A&B&Y"] = 1e-5 * 1e-9
+        w = next(iter(ind["leakage"]))
+        ind["leakage"][w] = 1e-5 * 1e-9
         lim = ch["independent_leakage_abs_nw"]
-        cell["leakage"]["A&B&Y"] = 1e-5 + frac * lim
-        cell["cell_leakage_power"] = charlib.mean_leakage(ind["leakage"]) * 1e9
-    miss = charlib.compare_independent(cell, ind, SPEC)
+        c["leakage"][w] = 1e-5 + frac * lim
+        c["cell_leakage_power"] = charlib.mean_leakage(ind["leakage"]) * 1e9
+    miss = charlib.compare_independent(c, ind, SPEC)
     assert (list(miss) == []) if ok else len(miss) == 1
 
 
@@ -662,18 +968,20 @@ def test_greatest_labelled_in_both_orders():
         charlib.greatest_labelled([])
 
 
-@pytest.mark.parametrize("near", ["A", "B"])
-def test_worst_entry_is_the_nearest_its_limit(indep, near):
-    """Two entries moved, one to 0.3 and one to 0.9 of its limit, on either arc: the worst
+@pytest.mark.parametrize("cell,near,far", [(CELL, "A", "B"), (CELL, "B", "A"),
+                                           ("dicelo_hd__c2r_1", "RESET_B", "A"),
+                                           ("dicelo_hd__c2r_1", "A", "RESET_B")])
+def test_worst_entry_is_the_nearest_its_limit(cell, near, far):
+    """Two entries moved, one to 0.3 and one to 0.9 of its limit, on two arcs: the worst
     entry reported is the 0.9 one whichever arc is judged first."""
-    ind = indep["tt"]
-    cell = base_cell("tt", ind)
+    ind = indep(cell, "tt")
+    c = base_cell(cell, "tt")
     for pin, frac, table, (i, j) in ((near, 0.9, "cell_rise", (0, 0)),
-                                     ("B" if near == "A" else "A", 0.3, "cell_fall", (2, 2))):
+                                     (far, 0.3, "cell_fall", (2, 2))):
         ref, (rel, abs_) = _ref(ind, pin, table)
         lim = max(rel * abs(ref[i][j]), abs_)
-        _set(cell, pin, table, i, j, ref[i][j] + frac * lim)
-    m = charlib.compare_independent(cell, ind, SPEC)
+        _set(c, pin, table, i, j, ref[i][j] + frac * lim)
+    m = charlib.compare_independent(c, ind, SPEC)
     assert list(m) == []
     assert m.worst[1] == f"{near}->Y cell_rise[0][0]" and m.worst[0] == pytest.approx(0.9, rel=1e-3)
 
@@ -683,107 +991,120 @@ def test_worst_entry_is_the_nearest_its_limit(indep, near):
 
 def test_independent_check_that_cannot_run_is_a_miss(tmp_path):
     miss = charlib.independent_check("tt", str(tmp_path / "none.spice"), SPEC, tmp_path)
-    assert len(miss) == 1 and "not run" in miss[0]
+    assert len(miss) == len(CELLS) and all("not run" in m for m in miss)
 
 
-def test_independent_check_keeps_the_count_of_entries(monkeypatch, tmp_path, indep):
+def test_independent_check_keeps_the_count_of_entries(monkeypatch, tmp_path):
     """build.py reads keep[cell]["entries_compared"]: the count of the file's comparison.
-    The bench is the cached run here."""
-    monkeypatch.setattr(charlib, "independent_bench", lambda *a, **k: copy.deepcopy(indep["tt"]))
+    The bench is each cell's cached run here."""
+    monkeypatch.setattr(charlib, "independent_bench",
+                        lambda cell, *a, **k: copy.deepcopy(indep(cell.name, "tt")))
     keep: dict = {}
-    miss = charlib.independent_check("tt", str(recorded_netlist("tt")), SPEC, tmp_path, keep)
-    m = charlib.compare_liberty_file(tl.committed("tt"), CELL, indep["tt"], SPEC)
-    assert miss == [f"tt: {CELL}: {x}" for x in m]
-    k = keep[CELL]
-    assert k["entries_compared"] == m.compared > 2 * len(liberty.TABLES) * N1 * N2
-    assert k["table_entries_compared"] == m.table_entries
-    assert k["arcs"] == indep["tt"]["arcs"] and k["energy"] == indep["tt"]["energy"]
+    miss = charlib.independent_check("tt", str(tmp_path), SPEC, tmp_path, keep,
+                                     lib_path=tl.committed("tt"))
+    assert miss == []
+    for cell in CELLS:
+        m = charlib.compare_liberty_file(tl.committed("tt"), cell, indep(cell, "tt"), SPEC)
+        k = keep[cell]
+        assert k["entries_compared"] == m.compared == expected_entries(cell)
+        assert k["table_entries_compared"] == m.table_entries
+        assert k["arcs"] == indep(cell, "tt")["arcs"] and k["energy"] == indep(cell, "tt")["energy"]
 
 
-def _fake_meas(dut, b, pts, **over) -> dict:
+def _fake_meas(d: charlib.Dut, b, pts, **over) -> dict:
     """meas results of the arc sessions for a cell that behaves: distinct known figures per
-    arc, point and edge (k = 1 + slew index + 10 load index + 100 for B)."""
+    walk, event and point (k = 1 + slew index + 10 load index + 100 session + 1000 event)."""
     v = b.vdd
     got = {}
-    for sw, pin in enumerate(dut.inputs):
+    for sw, pin in enumerate(d.inputs):
+        events = charlib.independent_walk(d, sw)
         for i, j in pts:
             tag = charlib._itag(pin, i, j)
-            k = 1 + i + 10 * j + 100 * sw
-            got.update({f"y0_{tag}": 0.0, f"y1_{tag}": 0.0, f"y2_{tag}": v, f"y3_{tag}": v,
-                        f"y4_{tag}": 0.0, f"hmin_{tag}": v, f"hmax_{tag}": 0.0,
-                        f"d_rise_{tag}": k * 1e-12, f"d_fall_{tag}": k * 2e-12,
-                        f"t_rise_{tag}": k * 3e-12, f"t_fall_{tag}": k * 4e-12,
-                        f"qd_r_{tag}": -k * 5e-15 / v, f"qd_f_{tag}": -k * 6e-15 / v,
-                        f"qs_r_{tag}": -k * 1e-15 * v, f"qs_f_{tag}": k * 2e-15 * v,
-                        f"qh_r_{tag}": -k * 3e-15 * v, f"qh_f_{tag}": k * 4e-15 * v})
+            got[f"y0_{tag}"] = events[0][2] * v
+            for m, (k_, edge, yb, ya, fired) in enumerate(events):
+                k = 1 + i + 10 * j + 100 * sw + 1000 * m
+                got[f"y{m + 1}_{tag}"] = ya * v
+                if yb == ya:
+                    got[f"h{m}_{tag}"] = yb * v
+                if fired:
+                    got.update({f"d{m}_{tag}": k * 1e-12, f"t{m}_{tag}": k * 3e-12,
+                                f"e{m}_{tag}": -k * 5e-15 / v})
+                if (i, j) == b.mid:
+                    got[f"q{m}_{tag}"] = (-1 if edge == "rise" else 1) * k * 1e-15 * v
     got.update(over)
     return got
 
 
-def test_independent_arcs_assembles_every_entry_in_place():
-    """Each meas result lands in its own arc, edge and [slew][load] entry (catches a swap of
-    the arcs, of rise and fall, or of the axes in the assembly)."""
-    dut = charlib.as_dut(CELL, SCHEMATIC)
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_arcs_assembles_every_entry_in_place(cell):
+    """Each meas result lands in its own arc, edge and [slew][load] entry, and each charge in
+    its pin, edge and kind (catches a swap of the arcs, of rise and fall, or of the axes in
+    the assembly)."""
+    d = dut(cell, CELL_DEFS[cell].schematic)
     b = charlib.bench_settings("tt", SPEC)
-    r = charlib.independent_arcs(_fake_meas(dut, b, POINTS), dut, b, POINTS)
-    for sw, pin in enumerate("AB"):
-        for i, j in POINTS:
-            k = 1 + i + 10 * j + 100 * sw
-            t = r["tables"][pin]
-            assert [t[n][i][j] for n in charlib.BENCH_TABLES] == pytest.approx(
-                [k * 1e-12, k * 2e-12, k * 3e-12, k * 4e-12, k * 5e-15, k * 6e-15])
-    km = [1 + MID[0] + 10 * MID[1] + 100 * sw for sw in (0, 1)]
-    assert r["pins"]["A"]["rise_switching"] == pytest.approx(km[0] * 1e-15)
-    assert r["pins"]["A"]["fall_switching"] == pytest.approx(km[0] * 2e-15)
-    assert r["pins"]["A"]["rise_holding"] == pytest.approx(km[1] * 3e-15)   # while B switches
-    assert r["pins"]["B"]["fall_holding"] == pytest.approx(km[0] * 4e-15)
+    r = charlib.independent_arcs(_fake_meas(d, b, POINTS), d, b, POINTS)
+    want_q: dict = {}
+    for sw, pin in enumerate(d.inputs):
+        for m, (k_, edge, yb, ya, fired) in enumerate(charlib.independent_walk(d, sw)):
+            for i, j in POINTS:
+                k = 1 + i + 10 * j + 100 * sw + 1000 * m
+                if fired:
+                    t = r["tables"][pin]
+                    assert [t[f"cell_{fired}"][i][j], t[f"{fired}_transition"][i][j],
+                            t[f"energy_{fired}"][i][j]] == pytest.approx(
+                        [k * 1e-12, k * 3e-12, k * 5e-15])
+                if (i, j) == MID:
+                    key = (d.inputs[k_], f"{edge}_{'switching' if yb != ya else 'holding'}")
+                    want_q[key] = max(want_q.get(key, 0), k * 1e-15)
+    got_q = {(p, kk): v for p, dd in r["pins"].items() for kk, v in dd.items()}
+    assert got_q == pytest.approx(want_q)
+    assert {tuple(a) for a in r["arc_set"]} == charlib.independent_arc_set(d, SPEC)
 
 
 @pytest.mark.parametrize("held", ["high", "low"])
 @pytest.mark.parametrize("frac,ok", [(0.999, True), (1.001, False)])
 def test_independent_hold_threshold(held, frac, ok):
-    """A held output just inside or just past [charlib] hold_threshold_frac x VDD."""
-    dut = charlib.as_dut(CELL, SCHEMATIC)
+    """A held output just inside or just past [charlib] hold_threshold_frac x VDD: in the walk
+    of B, A falls with Y held high (event 2), A rises with Y held low (event 0)."""
+    d = dut(CELL, SCHEMATIC)
     b = charlib.bench_settings("tt", SPEC)
     level = b.hold * b.vdd
     tag = charlib._itag("B", 2, 0)
-    over = ({f"hmin_{tag}": level * (2 - frac)} if held == "high"
-            else {f"hmax_{tag}": level * frac})
-    got = _fake_meas(dut, b, POINTS, **over)
+    over = ({f"h2_{tag}": level * (2 - frac)} if held == "high" else {f"h0_{tag}": level * frac})
+    got = _fake_meas(d, b, POINTS, **over)
     if ok:
-        charlib.independent_arcs(got, dut, b, POINTS)
+        charlib.independent_arcs(got, d, b, POINTS)
     else:
         with pytest.raises(charlib.CharError, match="held output"):
-            charlib.independent_arcs(got, dut, b, POINTS)
+            charlib.independent_arcs(got, d, b, POINTS)
 
 
 @pytest.mark.parametrize("which", [0, 1, 2, 3, 4])
 def test_independent_wrong_output_level_fails(which):
-    dut = charlib.as_dut(CELL, SCHEMATIC)
+    d = dut(CELL, SCHEMATIC)
     b = charlib.bench_settings("tt", SPEC)
     tag = charlib._itag("A", 0, 1)
     expect = [0.0, 0.0, b.vdd, b.vdd, 0.0][which]
-    got = _fake_meas(dut, b, POINTS, **{f"y{which}_{tag}": abs(b.vdd - expect)})
+    got = _fake_meas(d, b, POINTS, **{f"y{which}_{tag}": abs(b.vdd - expect)})
     with pytest.raises(charlib.CharError, match="output levels"):
-        charlib.independent_arcs(got, dut, b, POINTS)
+        charlib.independent_arcs(got, d, b, POINTS)
 
 
 def test_independent_bench_without_an_energy_meas_fails(monkeypatch, tmp_path):
     """A log that lacks one of the supply-charge meas results is a failed run, not a zero."""
-    dut = charlib.as_dut(CELL, recorded_netlist("tt"))
+    d = dut(CELL, SCHEMATIC)
     b = charlib.bench_settings("tt", SPEC)
-    _, names_a = charlib.independent_deck(dut, b, 0, POINTS)
-    _, names_b = charlib.independent_deck(dut, b, 1, POINTS)
-    _, names_l = charlib.independent_leak_deck(dut, b)
-    assert {"qd_r_a11", "qd_f_a02", "qd_r_b20", "qd_f_b11"} <= set(names_a + names_b)
-    assert len(names_a) == len(names_b) == N1 * N2 * len(charlib.ARC_MEASURES)
+    _, names_a = charlib.independent_deck(d, b, 0, POINTS)
+    _, names_b = charlib.independent_deck(d, b, 1, POINTS)
+    _, names_l = charlib.independent_leak_deck(d, b)
+    assert {"e1_a11", "e3_a02", "e1_b20", "e3_b11"} <= set(names_a + names_b)
     logs = {"A": "\n".join(f"{n} = 1.0e-3" for n in names_a),
-            "B": "\n".join(f"{n} = 1.0e-3" for n in names_b if n != "qd_f_b02"),
+            "B": "\n".join(f"{n} = 1.0e-3" for n in names_b if n != "e3_b02"),
             "leak": "\n".join(f"{n} = 1.0e-3" for n in names_l)}
     monkeypatch.setattr(charlib, "_simulate",
                         lambda deck, run_dir, name, vectors=None: logs[Path(run_dir).name.split("_")[-1]])
-    with pytest.raises(charlib.CharError, match="qd_f_b02"):
-        charlib.independent_bench(dut, None, "tt", tmp_path, SPEC)
+    with pytest.raises(charlib.CharError, match="e3_b02"):
+        charlib.independent_bench(d, None, "tt", tmp_path, SPEC)
 
 
 def test_independent_points():
@@ -795,23 +1116,27 @@ def test_independent_points():
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_independent_energy_of_an_output_rise_holds_at_least_the_loads_cv2(indep, corner):
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_energy_of_an_output_rise_holds_at_least_the_loads_cv2(corner, cell):
     """Charging the load draws C V^2 from the supply (half of it stored); the output fall
     draws a positive amount too.  At every point.  Catches a sign or a halving."""
     b = charlib.bench_settings(corner, SPEC)
-    for pin, t in indep[corner]["tables"].items():
+    for pin, t in indep(cell, corner)["tables"].items():
         for i, j in POINTS:
-            assert t["energy_rise"][i][j] >= b.loads[j] * b.vdd ** 2, (pin, i, j)
-            assert t["energy_fall"][i][j] > 0, (pin, i, j)
+            if "energy_rise" in t:
+                assert t["energy_rise"][i][j] >= b.loads[j] * b.vdd ** 2, (pin, i, j)
+            if "energy_fall" in t:
+                assert t["energy_fall"][i][j] > 0, (pin, i, j)
 
 
 @pytest.mark.parametrize("drop", ["leakage", "pins", "one charge"])
-def test_bench_result_without_leakage_or_charges_is_a_miss(indep, drop):
-    base = base_cell("tt", indep["tt"])
-    ind = copy.deepcopy(indep["tt"])
+def test_bench_result_without_leakage_or_charges_is_a_miss(drop):
+    base = base_cell(CELL, "tt")
+    ind = copy.deepcopy(indep(CELL, "tt"))
     if drop == "one charge":
         del ind["pins"]["B"]["fall_holding"]
+        del ind["pins"]["B"]["fall_switching"]
     else:
         ind[drop] = {}
     m = charlib.compare_independent(base, ind, SPEC)
-    assert m and m.compared < expected_entries(), list(m)
+    assert m and m.compared < expected_entries(CELL), list(m)

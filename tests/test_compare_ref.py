@@ -67,6 +67,66 @@ def test_worst_values_in_both_orders(order):
     assert s["corners"]["tt"]["delay_fall_ns"]["A->Y"] == pytest.approx(0.15)
 
 
+def _fake_arcs(edges: dict[str, tuple[str, ...]], delay: dict[tuple[str, str], float]) -> dict:
+    """characterise()-shaped arcs with the tables of the given output edges per pin; the
+    middle delay of (pin, edge) from `delay` (s), others 100 ps; energies 10 fJ."""
+    def tab(v):
+        return [[0.0] * 3, [0.0, v, 0.0], [0.0] * 3]
+    out = {}
+    for p, es in edges.items():
+        out[p] = {}
+        for e in es:
+            out[p].update({f"cell_{e}": tab(delay.get((p, e), 100e-12)),
+                           f"{e}_transition": tab(50e-12), f"energy_{e}": tab(10e-15)})
+    return out
+
+
+# (cell kind, output edges per pin, the arc given the greatest delay)
+ONE_EDGE_CASES = [
+    ("asymmetric: B rises only", {"A": ("rise", "fall"), "B": ("rise",)}, ("B", "rise")),
+    ("asymmetric: A's fall", {"A": ("rise", "fall"), "B": ("rise",)}, ("A", "fall")),
+    ("three pins: RESET_B's clear", {"A": ("rise", "fall"), "B": ("rise", "fall"),
+                                     "RESET_B": ("rise", "fall")}, ("RESET_B", "fall")),
+    ("three pins: B's rise", {"A": ("rise", "fall"), "B": ("rise", "fall"),
+                              "RESET_B": ("rise", "fall")}, ("B", "rise")),
+]
+
+
+@pytest.mark.parametrize("kind,edges,worst", ONE_EDGE_CASES, ids=[c[0] for c in ONE_EDGE_CASES])
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_over_the_arcs_that_exist_in_both_orders(kind, edges, worst, order):
+    """The worst delay is the greatest over the arcs that exist (no figure for c2bp's B fall),
+    with unequal delays, the pins listed in both orders; a smaller delay elsewhere never wins."""
+    delay = {worst: 700e-12}
+    for p, es in edges.items():
+        for e in es:
+            delay.setdefault((p, e), 100e-12 + 10e-12 * len(delay))
+    pins = list(edges)[::order]
+    r = _fake("tt")
+    r["arcs"] = _fake_arcs({p: edges[p] for p in pins}, delay)
+    r["pins"] = {p: {"capacitance": 2e-15} for p in pins}
+    s = compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+    assert s["worst"]["delay_ns"] == {"value": pytest.approx(0.7),
+                                      "where": f"tt {worst[0]}->Y {worst[1]}"}
+    c = s["corners"]["tt"]
+    for p, es in edges.items():
+        for e in ("rise", "fall"):
+            assert (f"{p}->Y" in c[f"delay_{e}_ns"]) == (e in es)
+    # and the least is not taken: the greatest stays when the worst arc's value drops below
+    # every other
+    delay[worst] = 1e-12
+    r["arcs"] = _fake_arcs({p: edges[p] for p in pins}, delay)
+    s = compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+    assert s["worst"]["delay_ns"]["value"] == pytest.approx(max(delay.values()) * 1e9)
+
+
+def test_an_arc_of_the_independent_bench_missing_from_the_report_fails():
+    figs, ind = _pair()
+    del figs["corners"]["tt"]["delay_fall_ns"]["B->Y"]
+    miss = compare_ref.compare_independent_figures(figs, ind, SPEC)
+    assert any("tt B delay_fall_ns" in m for m in miss), miss
+
+
 @pytest.mark.parametrize("first", ["A", "B"])
 def test_worst_delay_across_arcs(first):
     """Within one corner the worst delay is the largest over arcs and edges, whichever
@@ -95,7 +155,7 @@ def test_extract_kit_cell(tmp_path):
     assert len(re.findall(r"^C\S+ \S+ \S+ [0-9.]+f", text, flags=re.M)) > 10   # parasitic C
     # the bench instance ties C to the output node
     dut = compare_ref.reference_dut(nl, SPEC)
-    line = charlib.instance(dut, charlib.subckt_ports(nl, ref), "1", "a", "b", "y", "p")
+    line = charlib.instance(dut, charlib.subckt_ports(nl, ref), "1", ["a", "b"], "y", "p")
     ports = charlib.subckt_ports(nl, ref)
     nodes = dict(zip(ports, line.split()[1:-1]))
     assert nodes["C"] == nodes["X"] == "y" and nodes["A"] == "a" and nodes["B"] == "b"
@@ -124,18 +184,26 @@ def reference():
                                          SPEC, jobs=3)
 
 
-@pytest.fixture(scope="module")
-def ours():
-    rec = liberty.recorded_inputs(tl.committed("tt"))[CELL]
-    netlist = ROOT / rec["netlist"]
-    res = {c: charlib.characterise_cached(CELL, netlist, c, paths.BUILD / "test_cache" / CELL / c,
-                                          SPEC, jobs=3) for c in CORNERS}
-    width = rec["width_nm"] if rec["area_from"] == "width_nm argument" else None
-    return compare_ref.figures(CELL, netlist, CORNERS, paths.BUILD / "test_cache" / "ours", SPEC,
-                               width_nm=width, results=res), rec
+CELLS = tl.CELLS
+_OURS: dict = {}
 
 
-def _check_figures(f):
+def ours(cell: str):
+    """Figures of `cell` from the committed Liberty's recorded netlist, from the shared cached
+    characterisation (the build's Liberty-step run when its key matches)."""
+    if cell not in _OURS:
+        rec = liberty.recorded_inputs(tl.committed("tt"))[cell]
+        netlist = ROOT / rec["netlist"]
+        res = {c: charlib.characterise_cached(
+            cell, netlist, c, paths.BUILD / "test_cache" / cell / c, SPEC, jobs=2,
+            reuse=[paths.BUILD / "liberty" / c / "runs" / cell / c]) for c in CORNERS}
+        width = rec["width_nm"] if rec["area_from"] == "width_nm argument" else None
+        _OURS[cell] = (compare_ref.figures(cell, netlist, CORNERS, paths.BUILD / "test_cache" / "ours",
+                                           SPEC, width_nm=width, results=res), rec)
+    return _OURS[cell]
+
+
+def _check_figures(f, n_states=6):
     assert set(f["corners"]) == set(CORNERS)
     assert f["slew_ns"] == pytest.approx(SPEC["liberty"]["index_1_slew_ns"][1])
     assert f["load_pf"] == pytest.approx(SPEC["liberty"]["index_2_load_pf"][1])
@@ -144,8 +212,8 @@ def _check_figures(f):
     assert f["worst"]["delay_ns"]["value"] == max(v for v, _ in delays)
     for c, d in f["corners"].items():
         states = d["leakage_nw"]["states"]
-        assert len(states) == 6
-        assert d["leakage_nw"]["mean"] == pytest.approx(sum(states.values()) / 6)
+        assert len(states) == n_states
+        assert d["leakage_nw"]["mean"] == pytest.approx(sum(states.values()) / n_states)
         assert all(v > 0 for e in ("rise", "fall") for v in d[f"energy_{e}_fj"].values())
     # ss is the slow corner for both cells
     assert all(f["corners"]["ss"]["delay_rise_ns"][a] > f["corners"]["tt"]["delay_rise_ns"][a]
@@ -159,9 +227,16 @@ def test_reference_figures(reference):
     assert reference["feedback"] == "X fed back to C"
 
 
-def test_our_figures_and_ratios(ours, reference):
-    f, rec = ours
-    _check_figures(f)
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_figures_and_ratios(cell, reference):
+    f, rec = ours(cell)
+    d = charlib.as_dut(charlib.cell_by_name(cell, SPEC))
+    _check_figures(f, len(charlib.stable_states(d)))
+    # the figures are those of the arcs that exist, by output edge
+    arcs = liberty.cell_arcs(charlib.cell_by_name(cell, SPEC), SPEC)
+    for e in ("rise", "fall"):
+        assert set(f["corners"]["tt"][f"delay_{e}_ns"]) == {f"{a.pin}->Y" for a in arcs
+                                                            if a.out_edge == e}
     assert f["area_um2"] == pytest.approx(rec["width_nm"] * SPEC["template"]["row_height_nm"] / 1e6)
     r = compare_ref.ratios(f, reference)
     assert r["area"] == pytest.approx(f["area_um2"] / 10.0096)
@@ -317,15 +392,15 @@ def test_independent_figures_run_the_middle_point_only(monkeypatch, tmp_path):
     assert calls == [(c, "middle") for c in CORNERS] and set(out) == set(CORNERS)
 
 
-def test_our_figures_agree_with_the_full_independent_bench(ours):
+@pytest.mark.parametrize("cell", CELLS)
+def test_our_figures_agree_with_the_full_independent_bench(cell):
     """The report's figures against the middle entries of the all-points bench that the
     independent step runs (the run shared with tests/test_charlib.py)."""
-    f, rec = ours
+    f, rec = ours(cell)
     netlist = ROOT / rec["netlist"]
-    ind = {c: charlib.independent_cached(CELL, netlist, c,
-                                         paths.BUILD / "test_cache" / CELL / f"indep_{c}", SPEC,
-                                         reuse=[paths.BUILD / CELL / f"indep_{c}"])
-           for c in CORNERS}
+    ind = {c: copy.deepcopy(charlib.independent_cached(
+        cell, netlist, c, paths.BUILD / "test_cache" / cell / f"indep_{c}", SPEC,
+        reuse=[paths.BUILD / cell / f"indep_{c}"])) for c in CORNERS}
     assert compare_ref.compare_independent_figures(f, ind, SPEC) == []
     # and a middle figure moved past its limit there is caught
     ind["tt"]["arcs"]["A"]["cell_fall"] *= 1 + 2 * SPEC["tolerances"]["independent_rel"]

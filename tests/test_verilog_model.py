@@ -14,7 +14,7 @@ import pytest
 
 from dicelo import ROOT, funcsim
 from dicelo import verilog_model as vm
-from dicelo.spec import load_cell, load_spec
+from dicelo.spec import all_cells, load_cell, load_spec
 from dicelo.tools import ToolError, run
 
 CASES = ROOT / "tests" / "cases" / "funcsim"
@@ -31,14 +31,20 @@ def c_element(a: int, b: int, y: int) -> int:
 # --------------------------------------------------------------------------------------------
 # The committed model
 
-def test_committed_model_matches_regenerated():
-    vm.check_model(CELL, SPEC)
+CELLS = {c.name: c for c in all_cells(SPEC)}
 
 
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_committed_model_matches_regenerated(cell):
+    vm.check_model(CELLS[cell], SPEC)
+
+
+@pytest.mark.parametrize("cell", list(CELLS))
 @pytest.mark.parametrize("power_pins", [False, True])
-def test_committed_model_follows_next_state_in_icarus(tmp_path, power_pins):
-    stim = funcsim.build_stimulus(CELL, SPEC)
-    got = funcsim.run_verilog(vm.model_path(CELL), CELL, stim, tmp_path, SPEC, power_pins)
+def test_committed_model_follows_next_state_in_icarus(tmp_path, cell, power_pins):
+    c = CELLS[cell]
+    stim = funcsim.build_stimulus(c, SPEC)
+    got = funcsim.run_verilog(vm.model_path(c), c, stim, tmp_path, SPEC, power_pins)
     assert got["y"] == [s.expected for s in stim.steps]
 
 
@@ -292,3 +298,148 @@ endmodule
 """
     with pytest.raises(ToolError):
         icarus(tmp_path, arcs_model, bench)
+
+
+# --------------------------------------------------------------------------------------------
+# Every cell: arcs by edge from a Liberty the writer makes (tests/test_liberty.py's result_for:
+# cell_rise of input k at the nominal point = 0.12 (k + 1) ns, cell_fall = 0.24 (k + 1) ns)
+
+def _written_lib(tmp_path: Path, edit=None) -> Path:
+    import test_liberty as tl
+    from dicelo import liberty
+    p = liberty.write_liberty({c: tl.result_for(c) for c in CELLS}, "tt",
+                              tmp_path / "dicelo_hd__tt_025C_1v80.lib", SPEC)
+    if edit is not None:
+        p = tl.damaged(p, tmp_path / "bad.lib", edit[0], edit[1], cell=edit[2])
+    return p
+
+
+def _nominal(k: int, edge: str) -> float:
+    return (0.12 if edge == "rise" else 0.24) * (k + 1)
+
+
+# (rise, fall) delays each path must carry: None where the input has no arc of that edge
+PATHS = {
+    "dicelo_hd__c2s_1": {"A": ("rise", "fall"), "B": ("rise", "fall")},
+    "dicelo_hd__c2w_1": {"A": ("rise", "fall"), "B": ("rise", "fall")},
+    "dicelo_hd__c2v_1": {"A": ("rise", "fall"), "B": ("rise", "fall")},
+    "dicelo_hd__c2bp_1": {"A": ("rise", "fall"), "B": ("rise",)},
+    "dicelo_hd__c2r_1": {"A": ("rise", "fall"), "B": ("rise", "fall"),
+                         "RESET_B": ("rise", "fall")},
+}
+
+
+@pytest.mark.parametrize("cell", list(CELLS))
+def test_specify_paths_of_every_cell(tmp_path, cell):
+    """One positive path per input with the Liberty's cell_rise / cell_fall of its arcs at the
+    nominal point; an input with a rise arc only gets its rise delay for both values, RESET_B
+    its combinational_rise group's rise and its clear group's fall."""
+    c = CELLS[cell]
+    lib = _written_lib(tmp_path)
+    got = vm.arc_delays(lib, c, SPEC)
+    text = vm.generate(c, SPEC, lib)
+    for k, pin in enumerate(c.inputs):
+        edges = PATHS[cell][pin]
+        want = tuple(_nominal(k, e) if e in edges else None for e in ("rise", "fall"))
+        assert got[pin] == pytest.approx(want) if None not in want else got[pin] == (
+            pytest.approx(want[0]) if want[0] else None, pytest.approx(want[1]) if want[1] else None)
+        r = want[0] if want[0] is not None else want[1]
+        f = want[1] if want[1] is not None else want[0]
+        assert re.search(rf"^\s*\({pin} \+=> Y\) = \({r:.4f}, {f:.4f}\);", text, re.M), pin
+    assert len(re.findall(r"=> Y\) =", text)) == len(c.inputs)
+
+
+@pytest.mark.parametrize("what,edit,match", [
+    ("c2bp: a cell_fall table in B's rise-only group",
+     lambda t: t.replace('timing_type : "combinational_rise";',
+                         'timing_type : "combinational_rise";\n                cell_fall ("dicelo_delay_template") {'
+                         ' index_1 ("0.01, 0.05, 0.2"); index_2 ("0.0005, 0.005, 0.02");'
+                         ' values ("1, 1, 1", "1, 1, 1", "1, 1, 1"); }', 1),
+     "which has no output fall"),
+    ("c2bp: B's group removed",
+     lambda t: re.sub(r'timing \(\) \{\s*related_pin : "B";.*?\n            \}\n', "", t,
+                      count=1, flags=re.S),
+     "no cell_rise table for arc B"),
+])
+def test_model_of_the_asymmetric_cell_against_its_arcs(tmp_path, what, edit, match):
+    lib = _written_lib(tmp_path, (what, edit, "dicelo_hd__c2bp_1"))
+    with pytest.raises(ToolError, match=match):
+        vm.arc_delays(lib, CELLS["dicelo_hd__c2bp_1"], SPEC)
+
+
+@pytest.mark.parametrize("what,edit,match", [
+    ("c2r: the clear group's sense flipped",
+     lambda t: re.sub(r'(related_pin : "RESET_B";\s*timing_sense : )"positive_unate"(;\s*timing_type : "clear")',
+                      r'\1"negative_unate"\2', t), "the arc is positive_unate"),
+    ("c2r: the clear group removed",
+     lambda t: re.sub(r'timing \(\) \{\s*related_pin : "RESET_B";\s*timing_sense : "positive_unate";'
+                      r'\s*timing_type : "clear";.*?\n            \}\n', "", t, count=1, flags=re.S),
+     "no cell_fall table for arc RESET_B"),
+])
+def test_model_of_the_reset_cell_against_its_arcs(tmp_path, what, edit, match):
+    lib = _written_lib(tmp_path, (what, edit, "dicelo_hd__c2r_1"))
+    with pytest.raises(ToolError, match=match):
+        vm.arc_delays(lib, CELLS["dicelo_hd__c2r_1"], SPEC)
+
+
+def test_reset_cell_model_in_icarus(tmp_path):
+    """c2r's model: Y = 0 at time 0 with every input 0 ([funcsim] initial_y), reset released
+    with A = B = 1 raises Y after RESET_B's rise delay, reset asserted clears it after the
+    clear arc's fall delay whatever A and B are, and with reset high it is a C-element."""
+    c = CELLS["dicelo_hd__c2r_1"]
+    model = vm.write_model(c, SPEC, _written_lib(tmp_path), tmp_path / "c2r.v")
+    bench = """`timescale 1ns / 1ps
+module tb;
+    reg A, B, R;
+    wire Y;
+    dicelo_hd__c2r_1 dut (.A(A), .B(B), .RESET_B(R), .Y(Y));
+    always @(Y) if ($realtime > 1) $display("EDGE %.4f %b", $realtime, Y);
+    initial begin
+        A = 0; B = 0; R = 0;
+        #1 $display("Y0 %b", Y);
+        #9 A = 1;  #10 B = 1;     // t = 20: reset held, Y stays 0
+        #10 R = 1;                // t = 30: released with A = B = 1, Y rises (RESET_B rise)
+        #10 R = 0;                // t = 40: cleared (RESET_B fall, the clear arc)
+        #10 R = 1;                // t = 50: Y rises again
+        #10 A = 0;                // t = 60: holds 1
+        #10 B = 0;                // t = 70: Y falls through B
+        #10 $finish;
+    end
+endmodule
+"""
+    log = icarus(tmp_path, model, bench)
+    assert re.findall(r"^Y0 (\S)$", log, re.M) == [str(SPEC["funcsim"]["initial_y"])] == ["0"]
+    edges = [(float(t), int(v)) for t, v in re.findall(r"^EDGE (\S+) ([01])$", log, re.M)]
+    want = [(30 + _nominal(2, "rise"), 1), (40 + _nominal(2, "fall"), 0),
+            (50 + _nominal(2, "rise"), 1), (70 + _nominal(1, "fall"), 0)]
+    assert [v for _, v in edges] == [v for _, v in want]
+    for (t_, _), (w, _) in zip(edges, want):
+        assert abs(t_ - w) < 0.0005
+
+
+def test_asymmetric_cell_model_in_icarus(tmp_path):
+    """c2bp's model: B's rise-only path delays Y's rise by B's rise delay; A's fall clears Y
+    with B high; B's fall leaves Y high."""
+    c = CELLS["dicelo_hd__c2bp_1"]
+    model = vm.write_model(c, SPEC, _written_lib(tmp_path), tmp_path / "c2bp.v")
+    bench = """`timescale 1ns / 1ps
+module tb;
+    reg A, B;
+    wire Y;
+    dicelo_hd__c2bp_1 dut (.A(A), .B(B), .Y(Y));
+    always @(Y) if ($realtime > 1) $display("EDGE %.4f %b", $realtime, Y);
+    initial begin
+        A = 0; B = 0;
+        #10 A = 1;  #10 B = 1;    // t = 20: Y rises through B
+        #10 B = 0;                // t = 30: Y holds 1
+        #10 A = 0;                // t = 40: Y falls through A
+        #10 $finish;
+    end
+endmodule
+"""
+    log = icarus(tmp_path, model, bench)
+    edges = [(float(t), int(v)) for t, v in re.findall(r"^EDGE (\S+) ([01])$", log, re.M)]
+    want = [(20 + _nominal(1, "rise"), 1), (40 + _nominal(0, "fall"), 0)]
+    assert [v for _, v in edges] == [v for _, v in want]
+    for (t_, _), (w, _) in zip(edges, want):
+        assert abs(t_ - w) < 0.0005

@@ -7,11 +7,20 @@ from __future__ import annotations
 POWER = ("rise_power", "fall_power")
 
 
+def _timing_tables(p: dict, pin: str, table: str) -> dict:
+    """The tables dict of the timing group of `pin` that holds `table`."""
+    for key, tg in p["timing"].items():
+        if (tg.get("related_pin") or key.split(":")[0]) == pin and table in tg["tables"]:
+            return tg["tables"]
+    raise KeyError(f"no {table} from {pin}")
+
+
 def apply(cell: dict, a: str = "A", b: str = "B", out: str = "Y", table: str = "cell_rise") -> dict:
+    p = cell["pins"][out]
     if table in POWER:
-        t = cell["pins"][out]["internal_power"]
+        t = p["internal_power"]
         t[a][table], t[b][table] = t[b][table], t[a][table]
     else:
-        t = cell["pins"][out]["timing"]
-        t[a]["tables"][table], t[b]["tables"][table] = t[b]["tables"][table], t[a]["tables"][table]
+        ta, tb = _timing_tables(p, a, table), _timing_tables(p, b, table)
+        ta[table], tb[table] = tb[table], ta[table]
     return cell

@@ -12,7 +12,7 @@ copy must pass. No product module reads this folder and none has a switch for th
 |---|---|---|
 | entry_doubled.py | parsed cell | one entry other than the middle doubled, each table kind and arc |
 | table_transposed.py | parsed cell | one table's values transposed |
-| arcs_swapped.py | parsed cell | the A and B arcs exchanged, every table |
+| arcs_swapped.py | parsed cell | the A and B arcs exchanged, every group and table |
 | cell_rise_swapped.py | parsed cell | cell_rise (or one other named table) alone exchanged between A and B |
 | rise_as_fall.py | parsed cell | a rise table given as the fall table (cell_rise in cell_fall, ...) |
 | missing_row.py | parsed cell | a table with its last row dropped |
@@ -21,3 +21,5 @@ copy must pass. No product module reads this folder and none has a switch for th
 | table_removed.py | parsed cell | a table removed |
 | no_cell.py | Liberty text | the cell renamed: the library lacks it |
 | bench_entry_missing.py | independent result | one bench table entry removed or None |
+| rising_only_arc_moved.py | Liberty text | issue 7's plant 1: c2bp's rising-only arc given to A, both edges to B |
+| clear_sense_flipped.py | Liberty text | issue 7's plant 2: c2r's clear arc (RESET_B) made negative_unate |
