@@ -10,11 +10,15 @@ the walk is one event window of `[charlib] event_period_ns`.  For dicelo_hd__c2s
 X is the four events of the former bench: the other input rises (Y holds 0), X rises (Y
 rises), the other falls (Y holds 1), X falls (Y falls).
 
-Main bench (`characterise`): per corner one ngspice session per input pin plus one for
-leakage, each in its own run folder:
+Main bench (`characterise_many`; `characterise` for one cell): per corner one ngspice session
+per input position (the first input of every cell, the second, the third: the reset cell's
+RESET_B) plus one for leakage, each in its own run folder, every cell of the library in the
+same sessions (the kit's models take about 4.7 s to load in each session, about half of a
+session's wall time; runs of 2026-12-17):
 
-* ``tran_<X>``: one instance per (input slew, load) point of the spec's [liberty] axes, each
-  with its own supply and input sources, driven by the walk of X's arcs.  The input waveforms
+* ``tran_<k>``: for each cell, one instance per (input slew, load) point of the spec's
+  [liberty] axes, each with its own supply and input sources, driven by the walk of the
+  cell's input k.  The input waveforms
   are linear ramps whose 20-80 % time equals the Liberty slew (the full ramp is slew / 0.6).
   The waveforms are written with `wrdata` and measured here with numpy: at every event the
   output must end at the level next_state gives (within `settle_pct`) and, where next_state
@@ -53,7 +57,8 @@ from pathlib import Path
 import numpy as np
 
 from . import ROOT, paths
-from .liberty import EDGES, TABLES as TIME_TABLES, Arc, arcs_from, internal_energy, units, within
+from .liberty import (EDGES, TABLES as TIME_TABLES, Arc, arcs_from, internal_energy, settle_fn,
+                      units, within)
 from .ngspice import corner_header, simulate
 from .spec import Cell, load_cell, load_spec
 from .tools import ToolError, require_file
@@ -192,7 +197,6 @@ class Event:
 
 
 def _settle(f, ins, y):
-    from .liberty import settle_fn
     return settle_fn(f, ins, y)
 
 
@@ -389,28 +393,42 @@ def _node(k: int, tag: str) -> str:
     return f"i{k}_{tag}"
 
 
-def tran_deck(dut: Dut, b: Bench, events: list[Event], title: str = "") -> tuple[str, list[str]]:
-    """Deck and wrdata vector list of one session: every (slew, load) point driven by
-    `events` (walk())."""
-    ports = subckt_ports(dut.netlist, dut.subckt)
-    stop = b.t0 + len(events) * b.period
-    lines = [f"* dicelo.charlib main bench: {dut.subckt} {title}, corner {b.corner}",
-             corner_header(b.corner).rstrip(),
-             f".include {Path(dut.netlist).resolve()}"]
+def tran_deck(dut: Dut, b: Bench, events: list[Event], title: str = "",
+              prefix: str = "") -> tuple[str, list[str]]:
+    """Deck and wrdata vector list of one session of one device: every (slew, load) point
+    driven by `events` (walk())."""
+    return tran_deck_many([(prefix, dut, events)], b, title)
+
+
+def tran_deck_many(members: list[tuple[str, Dut, list[Event]]], b: Bench,
+                   title: str = "") -> tuple[str, list[str]]:
+    """Deck and wrdata vector list of one session holding, for each (prefix, device, events),
+    an instance per (slew, load) point driven by the events; instance tags are
+    <prefix><slew index><load index>.  The transient runs to the end of the longest walk."""
+    stop = b.t0 + max(len(ev) for _, _, ev in members) * b.period
+    names = " ".join(d.subckt for _, d, _ in members)
+    lines = [f"* dicelo.charlib main bench: {names} {title}, corner {b.corner}",
+             corner_header(b.corner).rstrip()]
+    for nl in dict.fromkeys(str(Path(d.netlist).resolve()) for _, d, _ in members):
+        lines.append(f".include {nl}")
     vectors = []
-    n = len(dut.inputs)
-    for i, slew in enumerate(b.slews):
-        for j, load in enumerate(b.loads):
-            tag = f"{i}{j}"
-            r = b.ramp(slew)
-            lines.append(f"Vp{tag} p{tag} 0 {_fmt(b.vdd)}")
-            for k in range(n):
-                lines.append(f"V{_node(k, tag)} {_node(k, tag)} 0 {_input_pwl(b, r, events, k, stop)}")
-            lines += [instance(dut, ports, tag, [_node(k, tag) for k in range(n)], f"y{tag}",
-                               f"p{tag}"),
-                      f"Cl{tag} y{tag} 0 {_fmt(load)}"]
-            vectors += ([f"v({_node(k, tag)})" for k in range(n)] + [f"v(y{tag})", f"i(vp{tag})"]
-                        + [f"i(v{_node(k, tag)})" for k in range(n)])
+    for prefix, dut, events in members:
+        ports = subckt_ports(dut.netlist, dut.subckt)
+        n = len(dut.inputs)
+        for i, slew in enumerate(b.slews):
+            for j, load in enumerate(b.loads):
+                tag = f"{prefix}{i}{j}"
+                r = b.ramp(slew)
+                lines.append(f"Vp{tag} p{tag} 0 {_fmt(b.vdd)}")
+                for k in range(n):
+                    lines.append(f"V{_node(k, tag)} {_node(k, tag)} 0 "
+                                 f"{_input_pwl(b, r, events, k, stop)}")
+                lines += [instance(dut, ports, tag, [_node(k, tag) for k in range(n)], f"y{tag}",
+                                   f"p{tag}"),
+                          f"Cl{tag} y{tag} 0 {_fmt(load)}"]
+                vectors += ([f"v({_node(k, tag)})" for k in range(n)]
+                            + [f"v(y{tag})", f"i(vp{tag})"]
+                            + [f"i(v{_node(k, tag)})" for k in range(n)])
     lines += [".control",
               f"tran {_fmt(b.max_step)} {_fmt(stop)} 0 {_fmt(b.max_step)}",
               "wrdata tran.data " + " ".join(vectors),
@@ -463,7 +481,7 @@ def _check_hold(t, y, t_from: float, t_to: float, high: bool, b: Bench, what: st
 
 
 def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_inputs: int,
-                    pins: tuple[str, ...] | None = None) -> dict:
+                    pins: tuple[str, ...] | None = None, prefix: str = "") -> dict:
     """Tables of the arcs `events` fire and the input charges at the middle point, from the
     waveforms of tran_deck.  Returns {"tables": {pin: {table: [slew][load]}}, "charges":
     [{"pin", "edge", "switching", "q"}, one per event at the middle point]}."""
@@ -486,7 +504,7 @@ def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_i
     charges = []
     for i in range(n1):
         for j in range(n2):
-            k = f"{i}{j}"
+            k = f"{prefix}{i}{j}"
             y = w[f"v(y{k})"]
             p = -b.vdd * w[f"i(vp{k})"]
             what = f"instance {k} (slew {b.slews[i]:g} s, load {b.loads[j]:g} F)"
@@ -526,11 +544,15 @@ def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_i
             "charges": charges}
 
 
-def run_session(dut: Dut, b: Bench, pin: int, run_dir: Path, spec: dict | None = None) -> dict:
-    events = walk(dut, pin, spec)
-    deck, vectors = tran_deck(dut, b, events, f"arcs of {dut.inputs[pin]}")
+def run_session(duts: list[Dut], b: Bench, k: int, run_dir: Path,
+                spec: dict | None = None) -> dict[int, dict]:
+    """Session k: the walk of input k of every device that has one (device index -> its
+    measure_session result); instance prefix c<device index>_."""
+    members = [(f"c{ci}_", d, walk(d, k, spec)) for ci, d in enumerate(duts) if k < len(d.inputs)]
+    deck, vectors = tran_deck_many(members, b, f"walks of input {k + 1}")
     w = _simulate(deck, run_dir, "tran", vectors)
-    return measure_session(w, b, events, len(dut.inputs), dut.inputs)
+    return {int(pre[1:-1]): measure_session(w, b, ev, len(d.inputs), d.inputs, pre)
+            for pre, d, ev in members}
 
 
 # --------------------------------------------------------------------------- leakage
@@ -550,37 +572,43 @@ def when_string(dut: Dut, state: tuple[int, ...]) -> str:
     return "&".join(n if s else f"!{n}" for n, s in zip(names, state))
 
 
-def leak_deck(dut: Dut, b: Bench) -> tuple[str, list[str]]:
-    ports = subckt_ports(dut.netlist, dut.subckt)
-    lines = [f"* dicelo.charlib leakage bench: {dut.subckt}, corner {b.corner}",
-             corner_header(b.corner).rstrip(),
-             f".include {Path(dut.netlist).resolve()}",
-             f".option {b.leak_options}"]
+def leak_deck(duts: list[Dut] | Dut, b: Bench) -> tuple[str, list[str]]:
+    """Deck and wrdata vectors of the leakage session: an instance per stable state of each
+    device (tag c<device index>_<state index>)."""
+    duts = [duts] if isinstance(duts, Dut) else duts
+    lines = [f"* dicelo.charlib leakage bench: {' '.join(d.subckt for d in duts)}, corner {b.corner}",
+             corner_header(b.corner).rstrip()]
+    for nl in dict.fromkeys(str(Path(d.netlist).resolve()) for d in duts):
+        lines.append(f".include {nl}")
+    lines.append(f".option {b.leak_options}")
     vectors = []
-    n = len(dut.inputs)
-    for k, st in enumerate(stable_states(dut)):
-        tag = str(k)
-        lines.append(f"Vp{k} p{k} 0 {_fmt(b.vdd)}")
-        for m in range(n):
-            lines.append(f"V{_node(m, tag)} {_node(m, tag)} 0 {_fmt(st[m] * b.vdd)}")
-        lines += [instance(dut, ports, tag, [_node(m, tag) for m in range(n)], f"y{k}", f"p{k}"),
-                  f".nodeset v(y{k})={_fmt(st[-1] * b.vdd)}",
-                  f"Rh{k} y{k} {f'p{k}' if st[-1] else '0'} {_fmt(b.hold_ohm)}"]
-        vectors += [f"v(y{k})", f"i(vp{k})"] + [f"i(v{_node(m, tag)})" for m in range(n)]
+    for ci, dut in enumerate(duts):
+        ports = subckt_ports(dut.netlist, dut.subckt)
+        n = len(dut.inputs)
+        for s, st in enumerate(stable_states(dut)):
+            k = f"c{ci}_{s}"
+            lines.append(f"Vp{k} p{k} 0 {_fmt(b.vdd)}")
+            for m in range(n):
+                lines.append(f"V{_node(m, k)} {_node(m, k)} 0 {_fmt(st[m] * b.vdd)}")
+            lines += [instance(dut, ports, k, [_node(m, k) for m in range(n)], f"y{k}", f"p{k}"),
+                      f".nodeset v(y{k})={_fmt(st[-1] * b.vdd)}",
+                      f"Rh{k} y{k} {f'p{k}' if st[-1] else '0'} {_fmt(b.hold_ohm)}"]
+            vectors += [f"v(y{k})", f"i(vp{k})"] + [f"i(v{_node(m, k)})" for m in range(n)]
     lines += [".control", "op", "wrdata leak.data " + " ".join(vectors), ".endc", ".end", ""]
     return "\n".join(lines), vectors
 
 
-def measure_leakage(w: dict[str, np.ndarray], dut: Dut, b: Bench) -> dict:
+def measure_leakage(w: dict[str, np.ndarray], dut: Dut, b: Bench, ci: int = 0) -> dict:
     states = {}
-    for k, st in enumerate(stable_states(dut)):
+    for s, st in enumerate(stable_states(dut)):
+        k = f"c{ci}_{s}"
         vy = float(w[f"v(y{k})"][0])
         if abs(vy - st[-1] * b.vdd) > b.settle * b.vdd:
-            raise CharError(f"leakage state {when_string(dut, st)}: output at {vy:.4g} V")
+            raise CharError(f"{dut.subckt} leakage state {when_string(dut, st)}: output at {vy:.4g} V")
         p = -(b.vdd * w[f"i(vp{k})"][0]
-              + sum(st[m] * b.vdd * w[f"i(v{_node(m, str(k))})"][0] for m in range(len(dut.inputs))))
+              + sum(st[m] * b.vdd * w[f"i(v{_node(m, k)})"][0] for m in range(len(dut.inputs))))
         if not p > 0:
-            raise CharError(f"leakage state {when_string(dut, st)}: power {p:g} W")
+            raise CharError(f"{dut.subckt} leakage state {when_string(dut, st)}: power {p:g} W")
         states[when_string(dut, st)] = float(p)
     return {"states": states, "cell": mean_leakage(states)}
 
@@ -593,10 +621,11 @@ def mean_leakage(states: dict[str, float]) -> float:
     return float(sum(states.values()) / len(states))
 
 
-def run_leakage(dut: Dut, b: Bench, run_dir: Path) -> dict:
-    deck, vectors = leak_deck(dut, b)
+def run_leakage(duts: list[Dut] | Dut, b: Bench, run_dir: Path) -> list[dict]:
+    duts = [duts] if isinstance(duts, Dut) else duts
+    deck, vectors = leak_deck(duts, b)
     w = _simulate(deck, run_dir, "leak", vectors)
-    return measure_leakage(w, dut, b)
+    return [measure_leakage(w, d, b, ci) for ci, d in enumerate(duts)]
 
 
 # --------------------------------------------------------------------------- results
@@ -641,51 +670,74 @@ def arc_record(a: Arc) -> list[str]:
 
 def characterise(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
                  run_dir: Path | str, spec: dict | None = None, jobs: int = 1) -> dict:
-    """Characterise `cell` from `netlist` at `corner`; one ngspice session per input in
-    run_dir/tran_<input> and one in run_dir/leak, up to `jobs` (at most 3) at once.
+    """Characterise one cell from `netlist` at `corner` (characterise_many of that cell alone,
+    its sessions in run_dir); writes run_dir/result.json with the result and its key (see
+    characterise_cached)."""
+    return characterise_many([as_dut(cell, netlist)], corner, run_dir, spec, jobs,
+                             [Path(run_dir)])[0]
 
-    Writes run_dir/result.json with the result and its key (see characterise_cached).
-    Returns {"cell", "corner", "netlist", "vdd", "temp_c", "output", "index_1_s", "index_2_f",
-    "arc_list": [[pin, input edge, output edge, timing_type, timing_sense], ...],
-    "arcs": {pin: {the tables of its arcs' output edges: cell_rise, rise_transition and
-    energy_rise for an output rise, cell_fall, fall_transition and energy_fall for a fall}},
-    "pins": {pin: {capacitance, rise_capacitance, fall_capacitance, detail}},
-    "leakage": {"states": {when: W}, "cell": W}}; tables are [slew][load] lists in s / J."""
+
+def characterise_many(duts: list[Dut], corner: str, run_dir: Path | str,
+                      spec: dict | None = None, jobs: int = 1,
+                      result_dirs: list[Path] | None = None) -> list[dict]:
+    """Characterise every device of `duts` at `corner` in shared sessions: run_dir/tran_<k>
+    holds the walks of input k of every device that has one (one ngspice session per input
+    position, whatever the number of cells: the kit's models load once per session), and
+    run_dir/leak the stable states of all; up to `jobs` (at most 3) sessions at once.
+    result_dirs[i], when given, receives result.json of device i (its result and key, see
+    characterise_cached).
+
+    Returns, per device, {"cell", "corner", "netlist", "vdd", "temp_c", "output",
+    "index_1_s", "index_2_f", "arc_list": [[pin, input edge, output edge, timing_type,
+    timing_sense], ...], "arcs": {pin: {the tables of its arcs' output edges: cell_rise,
+    rise_transition and energy_rise for an output rise, cell_fall, fall_transition and
+    energy_fall for a fall}}, "pins": {pin: {capacitance, rise_capacitance,
+    fall_capacitance, detail}}, "leakage": {"states": {when: W}, "cell": W}}; tables are
+    [slew][load] lists in s / J."""
     spec = spec or load_spec()
-    dut = as_dut(cell, netlist)
-    require_file(dut.netlist, "netlist")
+    if not duts or len({d.subckt for d in duts}) != len(duts):
+        raise CharError(f"devices {[d.subckt for d in duts]}: none, or one twice")
+    for d in duts:
+        require_file(d.netlist, "netlist")
     b = bench_settings(corner, spec)
-    arcs = dut_arcs(dut, spec)
+    arcs = [dut_arcs(d, spec) for d in duts]
     run_dir = Path(run_dir)
     jobs = max(1, min(3, jobs))
-    tasks = {k: (lambda k=k: run_session(dut, b, k, run_dir / f"tran_{dut.inputs[k]}", spec))
-             for k in range(len(dut.inputs))}
-    tasks["leak"] = lambda: run_leakage(dut, b, run_dir / "leak")
+    n_max = max(len(d.inputs) for d in duts)
+    tasks = {k: (lambda k=k: run_session(duts, b, k, run_dir / f"tran_{k}", spec))
+             for k in range(n_max)}
+    tasks["leak"] = lambda: run_leakage(duts, b, run_dir / "leak")
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         fut = {k: ex.submit(f) for k, f in tasks.items()}
         res = {k: f.result() for k, f in fut.items()}
-    tables: dict[str, dict] = {}
-    charges: list[dict] = []
-    for k in range(len(dut.inputs)):
-        charges += res[k]["charges"]
-        for pin, d in res[k]["tables"].items():
-            tables.setdefault(pin, {}).update(d)
-    want = {(a.pin, a.out_edge) for a in arcs}
-    got = {(p, n.split("_")[1]) for p, d in tables.items() for n in d if n.startswith("cell_")}
-    if got != want:
-        raise CharError(f"{dut.subckt}: the sessions measured arcs {sorted(got)}, the cell has "
-                        f"{sorted(want)}")
-    out = {"cell": dut.subckt, "corner": corner, "netlist": str(dut.netlist),
-            "netlist_sha256": sha256(dut.netlist),
-            "vdd": b.vdd, "temp_c": b.temp_c, "output": dut.output,
-            "index_1_s": list(b.slews), "index_2_f": list(b.loads),
-            "arc_list": [arc_record(a) for a in arcs],
-            "arcs": {p: tables[p] for p in dut.inputs if p in tables},
-            "pins": pin_caps(charges, dut.inputs),
-            "leakage": res["leak"]}
-    # for characterise_cached: a test may reuse this run when its key matches
-    (run_dir / "result.json").write_text(json.dumps({"key": _char_key(dut, corner, spec),
-                                                     "result": out}))
+    out = []
+    for ci, dut in enumerate(duts):
+        tables: dict[str, dict] = {}
+        charges: list[dict] = []
+        for k in range(len(dut.inputs)):
+            charges += res[k][ci]["charges"]
+            for pin, d in res[k][ci]["tables"].items():
+                tables.setdefault(pin, {}).update(d)
+        want = {(a.pin, a.out_edge) for a in arcs[ci]}
+        got = {(p, n.split("_")[1]) for p, d in tables.items() for n in d if n.startswith("cell_")}
+        if got != want:
+            raise CharError(f"{dut.subckt}: the sessions measured arcs {sorted(got)}, the cell "
+                            f"has {sorted(want)}")
+        r = {"cell": dut.subckt, "corner": corner, "netlist": str(dut.netlist),
+             "netlist_sha256": sha256(dut.netlist),
+             "vdd": b.vdd, "temp_c": b.temp_c, "output": dut.output,
+             "index_1_s": list(b.slews), "index_2_f": list(b.loads),
+             "arc_list": [arc_record(a) for a in arcs[ci]],
+             "arcs": {p: tables[p] for p in dut.inputs if p in tables},
+             "pins": pin_caps(charges, dut.inputs),
+             "leakage": res["leak"][ci]}
+        if result_dirs:
+            # for characterise_cached: a test may reuse this run when its key matches
+            rd = Path(result_dirs[ci])
+            rd.mkdir(parents=True, exist_ok=True)
+            (rd / "result.json").write_text(json.dumps({"key": _char_key(dut, corner, spec),
+                                                        "result": r}))
+        out.append(r)
     return out
 
 
@@ -732,9 +784,9 @@ def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corn
 # in series when an input pulses more than once), its own decks and sessions, and every figure
 # measured by ngspice `meas` in the control block (read from the log); leakage from the
 # current into each instance's own ground source, after a DC sweep of a dummy source.  Every
-# (slew, load) point of the spec's [liberty] axes, every arc: one instance per switching
-# input and point with its own sources; one ngspice session per input and one for leakage,
-# each in its own run folder.  The events come in the main bench's order, so both benches see
+# (slew, load) point of the spec's [liberty] axes, every arc: one instance per cell, walk and
+# point with its own sources; one ngspice session per input position and one for leakage,
+# each in its own run folder, every cell in the same sessions (independent_many).  The events come in the main bench's order, so both benches see
 # the same history before each arc: an order that started from A = B = 1 put the kit maj3's
 # B->X middle-entry delays up to 1.23 % away from the main bench's (the charge left on its
 # internal nodes differs), while every delay and transition entry of our cell stayed within
@@ -924,26 +976,51 @@ def _pulses(events: list[tuple], k: int, T: float) -> list[tuple[float, float]]:
 
 def independent_deck(dut: Dut, b: Bench, sw: int, points: list[tuple[int, int]],
                      spec: dict | None = None) -> tuple[str, list[str]]:
+    """independent_deck_many of one device (no tag prefix)."""
+    return independent_deck_many([("", dut)], b, sw, points, spec)
+
+
+def independent_deck_many(members: list[tuple[str, Dut]], b: Bench, sw: int,
+                          points: list[tuple[int, int]],
+                          spec: dict | None = None) -> tuple[str, list[str]]:
     """Deck for the arcs of input `sw` at `points`, and the names of its `meas` results.
     Event m of independent_walk at (m + 1) T (T = [charlib] event_period_ns), stop one T after
     the last.  Per instance and event m: y<m> the output T/20 before the event (y<E> at the
     end), h<m> its extreme over a window where it holds (max when held at 0, min at 1); at each
     arc's event d<m> (50 % delay), t<m> (20-80 % transition) and e<m> (charge from the supply
-    over the window); at the middle point q<m>, the charge into the moving input."""
-    events = independent_walk(dut, sw, spec)
-    ports = subckt_ports(dut.netlist, dut.subckt)
+    over the window); at the middle point q<m>, the charge into the moving input.  Each
+    (prefix, device) of `members` that has an input `sw` gets its instances, their tags
+    <prefix><input><slew index><load index>; the transient runs to the end of the longest
+    walk."""
+    members = [(pre, d) for pre, d in members if sw < len(d.inputs)]
+    walks = {pre: independent_walk(d, sw, spec) for pre, d in members}
     v, T = b.vdd, b.period
-    n, E = len(dut.inputs), len(events)
-    stop = (E + 1) * T
-    s_pin = dut.inputs[sw]
-    out = [f"* dicelo.charlib independent bench: {dut.subckt}, arcs of {s_pin}, corner {b.corner}",
-           corner_header(b.corner).rstrip(),
-           f".include {Path(dut.netlist).resolve()}"]
+    stop = (max(len(w) for w in walks.values()) + 1) * T
+    out = [f"* dicelo.charlib independent bench: {' '.join(d.subckt for _, d in members)}, "
+           f"walks of input {sw + 1}, corner {b.corner}",
+           corner_header(b.corner).rstrip()]
+    for nl in dict.fromkeys(str(Path(d.netlist).resolve()) for _, d in members):
+        out.append(f".include {nl}")
     ctl = [f"tran {_fmt(b.max_step)} {_fmt(stop)} 0 {_fmt(b.max_step)}"]
     names: list[str] = []
     mid, lo, hi = b.delay_th * v, b.lower * v, b.upper * v
+    for pre, dut in members:
+        _independent_instances(dut, b, sw, points, walks[pre], pre, stop, out, ctl, names,
+                               (mid, lo, hi))
+    out += [".control"] + ctl + [".endc", ".end", ""]
+    return "\n".join(out), names
+
+
+def _independent_instances(dut: Dut, b: Bench, sw: int, points, events, pre: str, stop: float,
+                           out: list[str], ctl: list[str], names: list[str], levels) -> None:
+    """The sources, instance, load and meas lines of one device's walk at each point."""
+    ports = subckt_ports(dut.netlist, dut.subckt)
+    v, T = b.vdd, b.period
+    E = len(events)
+    s_pin = dut.inputs[sw]
+    mid, lo, hi = levels
     for i, j in points:
-        tag = _itag(s_pin, i, j)
+        tag = pre + _itag(s_pin, i, j)
         tr = b.ramp(b.slews[i])                  # PULSE edge time for that 20-80 % slew
         conn = {dut.output: f"o_{tag}", dut.supply: f"vd_{tag}", dut.nwell: f"vd_{tag}",
                 dut.ground: "0", dut.pwell: "0"}
@@ -989,40 +1066,44 @@ def independent_deck(dut: Dut, b: Bench, sw: int, points: list[tuple[int, int]],
                 ctl.append(f"meas tran q{m}_{tag} integ i({first_src[k]}) from={_fmt(t_a)} "
                            f"to={_fmt(t_b)}")
                 names.append(f"q{m}_{tag}")
-    out += [".control"] + ctl + [".endc", ".end", ""]
-    return "\n".join(out), names
 
 
-def independent_leak_deck(dut: Dut, b: Bench, spec: dict | None = None) -> tuple[str, list[str]]:
-    """Deck for the leakage of every stable state and the names of its `meas` results."""
-    ports = subckt_ports(dut.netlist, dut.subckt)
+def independent_leak_deck(duts: list[Dut] | Dut, b: Bench,
+                          spec: dict | None = None) -> tuple[str, list[str]]:
+    """Deck for the leakage of every stable state of each device and the names of its `meas`
+    results (device i's names carry the prefix c<i> unless it is the only one)."""
+    duts = [duts] if isinstance(duts, Dut) else duts
     v = b.vdd
-    out = [f"* dicelo.charlib independent bench: {dut.subckt}, leakage, corner {b.corner}",
-           corner_header(b.corner).rstrip(),
-           f".include {Path(dut.netlist).resolve()}"]
+    out = [f"* dicelo.charlib independent bench: {' '.join(d.subckt for d in duts)}, leakage, "
+           f"corner {b.corner}",
+           corner_header(b.corner).rstrip()]
+    for nl in dict.fromkeys(str(Path(d.netlist).resolve()) for d in duts):
+        out.append(f".include {nl}")
     names: list[str] = []
-    states = independent_states(dut)
     hold_r = float((spec or load_spec())["charlib"]["leakage_hold_ohm"])
-    for k, st in enumerate(states):
-        conn = {dut.output: f"lo{k}", dut.supply: f"ld{k}", dut.nwell: f"ld{k}",
-                dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
-        for m, pin in enumerate(dut.inputs):
-            conn[pin] = f"li{m}_{k}"
-            out.append(f"VLI{m}_{k} li{m}_{k} 0 DC {_fmt(st[m] * v)}")
-        for f in dut.feedback:
-            conn[f] = f"lo{k}"
-        out += [f"VLD{k} ld{k} 0 DC {_fmt(v)}",
-                f"VLG{k} lg{k} 0 DC 0",
-                _indep_line(dut, ports, f"l{k}", conn),
-                f".nodeset v(lo{k})={_fmt(st[-1] * v)}",
-                # holds the state through gmin stepping ([charlib] leakage_hold_ohm), to the
-                # instance's own rail so that its sources deliver the current
-                f"RLH{k} lo{k} {f'ld{k}' if st[-1] else f'lg{k}'} {_fmt(hold_r)}"]
-    out += ["VDUM dum 0 DC 0", "RDUM dum 0 1k"]
     ctl = [f"option {b.leak_options}", "dc VDUM 0 1 1"]
-    for k in range(len(states)):
-        ctl += [f"meas dc lk_{k} find i(vlg{k}) at=0", f"meas dc ly_{k} find v(lo{k}) at=0"]
-        names += [f"lk_{k}", f"ly_{k}"]
+    for ci, dut in enumerate(duts):
+        ports = subckt_ports(dut.netlist, dut.subckt)
+        pre = f"c{ci}" if len(duts) > 1 else ""
+        for s, st in enumerate(independent_states(dut)):
+            k = f"{pre}{s}" if not pre else f"{pre}x{s}"
+            conn = {dut.output: f"lo{k}", dut.supply: f"ld{k}", dut.nwell: f"ld{k}",
+                    dut.ground: f"lg{k}", dut.pwell: f"lg{k}"}
+            for m, pin in enumerate(dut.inputs):
+                conn[pin] = f"li{m}_{k}"
+                out.append(f"VLI{m}_{k} li{m}_{k} 0 DC {_fmt(st[m] * v)}")
+            for f in dut.feedback:
+                conn[f] = f"lo{k}"
+            out += [f"VLD{k} ld{k} 0 DC {_fmt(v)}",
+                    f"VLG{k} lg{k} 0 DC 0",
+                    _indep_line(dut, ports, f"l{k}", conn),
+                    f".nodeset v(lo{k})={_fmt(st[-1] * v)}",
+                    # holds the state through gmin stepping ([charlib] leakage_hold_ohm), to the
+                    # instance's own rail so that its sources deliver the current
+                    f"RLH{k} lo{k} {f'ld{k}' if st[-1] else f'lg{k}'} {_fmt(hold_r)}"]
+            ctl += [f"meas dc lk_{k} find i(vlg{k}) at=0", f"meas dc ly_{k} find v(lo{k}) at=0"]
+            names += [f"lk_{k}", f"ly_{k}"]
+    out += ["VDUM dum 0 DC 0", "RDUM dum 0 1k"]
     out += [".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(out), names
 
@@ -1043,7 +1124,8 @@ def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
 
 
 def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
-                     points: list[tuple[int, int]], spec: dict | None = None) -> dict:
+                     points: list[tuple[int, int]], spec: dict | None = None,
+                     prefix: str = "") -> dict:
     """Tables (s, J; None where a point was not run), middle-entry figures, input charges
     and the arc set from the arc sessions' meas results, after checking every instance's
     output levels and held levels."""
@@ -1063,8 +1145,8 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
                     res["tables"].setdefault(s_pin, {})[k] = [[None] * n2 for _ in range(n1)]
         tab = res["tables"].get(s_pin, {})
         for i, j in points:
-            tag = _itag(s_pin, i, j)
-            what = f"independent bench, walk of {s_pin}, slew {b.slews[i]:g} s load {b.loads[j]:g} F"
+            tag = prefix + _itag(s_pin, i, j)
+            what = f"independent bench, {dut.subckt}, walk of {s_pin}, slew {b.slews[i]:g} s load {b.loads[j]:g} F"
             levels = [got[f"y{m}_{tag}"] for m in range(len(events) + 1)]
             expect = [events[0][2] * v] + [e[3] * v for e in events]
             if any(abs(a - e) > b.settle * v for a, e in zip(levels, expect)):
@@ -1097,9 +1179,11 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
     return res
 
 
-def independent_leakage(got: dict[str, float], dut: Dut, b: Bench) -> dict[str, float]:
+def independent_leakage(got: dict[str, float], dut: Dut, b: Bench,
+                        prefix: str = "") -> dict[str, float]:
     v, out = b.vdd, {}
-    for k, st in enumerate(independent_states(dut)):
+    for s, st in enumerate(independent_states(dut)):
+        k = f"{prefix}x{s}" if prefix else f"{s}"
         w = when_string(dut, st)
         if abs(got[f"ly_{k}"] - st[-1] * v) > b.settle * v:
             raise CharError(f"independent leakage state {w}: output at {got[f'ly_{k}']:.4g} V")
@@ -1114,8 +1198,8 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
                       jobs: int = 2) -> dict:
     """Re-simulate every arc at every point of the spec's axes (`points='all'`) or at the
     middle one (`'middle'`), the input charges at the middle point and the leakage of every
-    stable state with the independent bench: one ngspice session per input in
-    run_dir/arc_<input> and one in run_dir/leak, up to `jobs` at once.  Returns, in SI units:
+    stable state with the independent bench, for one cell (independent_many of that cell alone,
+    its sessions in run_dir).  Returns, in SI units:
     {"cell", "corner", "vdd", "index_1_s", "index_2_f", "points",
      "arc_set": [[pin, output edge, timing_type, timing_sense], ...] (its own derivation),
      "tables": {pin: {the tables of its arcs' output edges (cell_rise, rise_transition,
@@ -1127,39 +1211,61 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
      greatest charge / VDD of each kind of event the walks hold}} (F),
      "leakage": {when: W}, "wall_s"}.  It also writes run_dir/result.json with the
     result and its key (see independent_cached)."""
+    return independent_many([as_dut(cell, netlist)], corner, run_dir, spec, points, jobs,
+                            [Path(run_dir)])[0]
+
+
+def independent_many(duts: list[Dut], corner: str, run_dir: Path | str,
+                     spec: dict | None = None, points: str = "all", jobs: int = 2,
+                     result_dirs: list[Path] | None = None) -> list[dict]:
+    """independent_bench of every device of `duts` in shared sessions: run_dir/arc_<k> holds
+    the walks of input k of every device that has one, run_dir/leak the stable states of
+    all; up to `jobs` sessions at once.  result_dirs[i], when given, receives result.json of
+    device i (its result and key, see independent_cached).  Returns the results in order."""
     spec = spec or load_spec()
-    dut = as_dut(cell, netlist)
-    require_file(dut.netlist, "netlist")
+    if not duts or len({d.subckt for d in duts}) != len(duts):
+        raise CharError(f"devices {[d.subckt for d in duts]}: none, or one twice")
+    for d in duts:
+        require_file(d.netlist, "netlist")
     b = bench_settings(corner, spec)
     pts = independent_points(b, points)
     run_dir = Path(run_dir)
     start = time.monotonic()
+    pre = {ci: (f"c{ci}" if len(duts) > 1 else "") for ci in range(len(duts))}
 
-    def arc_session(sw: int) -> dict[str, float]:
-        deck, names = independent_deck(dut, b, sw, pts, spec)
-        d = run_dir / f"arc_{dut.inputs[sw]}"
+    def arc_session(k: int) -> dict[str, float]:
+        deck, names = independent_deck_many([(pre[ci], d) for ci, d in enumerate(duts)], b, k,
+                                            pts, spec)
+        d = run_dir / f"arc_{k}"
         return read_meas(_simulate(deck, d, "indep"), names, str(d))
 
     def leak_session() -> dict[str, float]:
-        deck, names = independent_leak_deck(dut, b, spec)
+        deck, names = independent_leak_deck(duts, b, spec)
         d = run_dir / "leak"
         return read_meas(_simulate(deck, d, "indep"), names, str(d))
 
     with ThreadPoolExecutor(max_workers=max(1, min(MAX_SESSIONS, jobs))) as ex:
-        futs = [ex.submit(arc_session, k) for k in range(len(dut.inputs))]
+        futs = [ex.submit(arc_session, k) for k in range(max(len(d.inputs) for d in duts))]
         lfut = ex.submit(leak_session)
         got: dict[str, float] = {}
         for f in futs:
             got.update(f.result())
         got_l = lfut.result()
-    res = independent_arcs(got, dut, b, pts, spec)
-    res = {"cell": dut.subckt, "corner": corner, "vdd": b.vdd, "index_1_s": list(b.slews),
-           "index_2_f": list(b.loads), "points": [list(p) for p in pts], **res,
-           "leakage": independent_leakage(got_l, dut, b),
-           "wall_s": round(time.monotonic() - start, 2)}
-    (run_dir / "result.json").write_text(json.dumps(
-        {"key": _indep_key(dut, corner, spec, points), "result": res}))
-    return res
+    wall = round(time.monotonic() - start, 2)
+    out = []
+    for ci, dut in enumerate(duts):
+        res = independent_arcs(got, dut, b, pts, spec, pre[ci])
+        res = {"cell": dut.subckt, "corner": corner, "vdd": b.vdd, "index_1_s": list(b.slews),
+               "index_2_f": list(b.loads), "points": [list(p) for p in pts], **res,
+               "leakage": independent_leakage(got_l, dut, b, pre[ci]),
+               "wall_s": wall}
+        if result_dirs:
+            rd = Path(result_dirs[ci])
+            rd.mkdir(parents=True, exist_ok=True)
+            (rd / "result.json").write_text(json.dumps(
+                {"key": _indep_key(dut, corner, spec, points), "result": res}))
+        out.append(res)
+    return out
 
 
 def _indep_key(dut: Dut, corner: str, spec: dict, points: str) -> str:
@@ -1448,7 +1554,10 @@ def independent_check(corner: str, netlist: str = "pex", spec: dict | None = Non
                       lib_path: Path | str | None = None, jobs: int = 2) -> list[str]:
     """Every cell's committed Liberty entry at `corner` (or `lib_path`) against the
     independent bench run on `netlist` ('pex', 'schematic' or a path), every table entry.
-    A run that cannot complete is a miss.  `keep`, when given, receives each cell's
+    Every cell in the same sessions (independent_many; run_dir/sessions or
+    build/independent/<corner>), each cell's result.json in run_dir/<cell> or its build step
+    folder indep_<corner>.  A run that cannot complete is a miss of every cell in it, a
+    missing netlist of its cell.  `keep`, when given, receives each cell's
     independent_bench() result by cell name, with "entries_compared" (Liberty entries
     judged), "table_entries_compared" and "worst_entry" ([ratio to limit, where]) added."""
     from .liberty import netlist_for
@@ -1457,14 +1566,24 @@ def independent_check(corner: str, netlist: str = "pex", spec: dict | None = Non
     lib_path = lib_path or paths.liberty_path(spec["corners"][corner]["liberty_name"],
                                               spec["library"]["name"])
     miss = []
+    cells, duts, rdirs = [], [], []
     for cell in all_cells(spec):
         try:
-            nl = netlist_for(cell, netlist)
-            rd = Path(run_dir) / cell.name if run_dir else paths.step_dir(cell.name, f"indep_{corner}")
-            ind = independent_bench(cell, nl, corner, rd, spec, "all", jobs)
+            nl = require_file(netlist_for(cell, netlist), "netlist")
         except (ToolError, OSError) as e:
             miss.append(f"{corner}: {cell.name}: independent bench not run: {e}")
             continue
+        cells.append(cell)
+        duts.append(as_dut(cell, nl))
+        rdirs.append(Path(run_dir) / cell.name if run_dir else paths.step_dir(cell.name, f"indep_{corner}"))
+    if not duts:
+        return miss
+    sessions = Path(run_dir) / "sessions" if run_dir else paths.BUILD / "independent" / corner
+    try:
+        inds = independent_many(duts, corner, sessions, spec, "all", jobs, rdirs)
+    except (ToolError, OSError) as e:
+        return miss + [f"{corner}: {c.name}: independent bench not run: {e}" for c in cells]
+    for cell, ind in zip(cells, inds):
         m = compare_liberty_file(lib_path, cell.name, ind, spec, cell.outputs[0])
         if keep is not None:
             keep[cell.name] = {**ind, "entries_compared": m.compared,

@@ -1223,21 +1223,27 @@ def netlist_for(cell: Cell, which: str) -> Path:
 def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = "pex",
                run_root: Path | None = None, width_nm: dict[str, int] | None = None,
                jobs: int = 1, cells: list[Cell] | None = None, keep: dict | None = None) -> Path:
-    """Characterise every cell at `corner` and write the library to `out`.  `keep`, when
-    given, receives each cell's characterise() result by cell name (for the figures step)."""
-    from .charlib import characterise
+    """Characterise every cell at `corner` and write the library to `out`: one run of
+    dicelo.charlib.characterise_many, every cell in the same sessions (run_root/sessions, or
+    build/liberty/<corner>/sessions), each cell's result.json in run_root/<cell>/<corner> (or
+    its build step folder charlib_<corner>).  `keep`, when given, receives each cell's result
+    by cell name (for the figures step)."""
+    from .charlib import as_dut, characterise_many
     spec = spec or load_spec()
-    results = {}
     cells = cells or all_cells(spec)
+    duts, areas, rdirs = [], {}, []
     for cell in cells:
         nl = netlist_for(cell, netlist)
         if not nl.is_file():
             raise LibertyError(f"{cell.name}: netlist {nl} ({netlist}) does not exist")
-        area = cell_area_um2(cell, spec, None, (width_nm or {}).get(cell.name))
-        rd = Path(run_root) / cell.name / corner if run_root else \
-            paths.step_dir(cell.name, f"charlib_{corner}")
-        r = characterise(cell, nl, corner, rd, spec, jobs=jobs)
-        r["area_um2"], r["area_source"] = area
+        areas[cell.name] = cell_area_um2(cell, spec, None, (width_nm or {}).get(cell.name))
+        duts.append(as_dut(cell, nl))
+        rdirs.append(Path(run_root) / cell.name / corner if run_root else
+                     paths.step_dir(cell.name, f"charlib_{corner}"))
+    sessions = Path(run_root) / "sessions" if run_root else paths.BUILD / "liberty" / corner / "sessions"
+    results = {}
+    for cell, r in zip(cells, characterise_many(duts, corner, sessions, spec, jobs, rdirs)):
+        r["area_um2"], r["area_source"] = areas[cell.name]
         results[cell.name] = r
     if keep is not None:
         keep.update(results)

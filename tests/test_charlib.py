@@ -340,6 +340,53 @@ def test_a_claimed_arc_that_does_not_switch_is_a_miss(tmp_path):
         charlib.independent_bench(wrong, None, "tt", tmp_path / "indep", small_spec(), "all", 2)
 
 
+def test_cells_share_the_sessions_of_a_corner(tmp_path, monkeypatch):
+    """characterise_many and independent_many run one session per input position and one
+    for leakage, whatever the number of cells (the decks hold every cell's instances)."""
+    decks = []
+    monkeypatch.setattr(charlib, "_simulate", lambda deck, run_dir, name, vectors=None:
+                        decks.append((Path(run_dir).name, deck)) or (_ for _ in ()).throw(
+                            charlib.CharError("stop here")))
+    duts = [dut(c) for c in CELLS]
+    with pytest.raises(charlib.CharError, match="stop here"):
+        charlib.characterise_many(duts, "tt", tmp_path, small_spec(), jobs=1)
+    with pytest.raises(charlib.CharError, match="stop here"):
+        charlib.independent_many(duts, "tt", tmp_path, small_spec(), "all", 1)
+    names = [n for n, _ in decks]
+    n_max = max(len(d.inputs) for d in duts)
+    assert sorted(names) == sorted([f"tran_{k}" for k in range(n_max)] + ["leak"]
+                                   + [f"arc_{k}" for k in range(n_max)] + ["leak"])
+    for name, deck in decks:
+        subckts = {ln.split()[-1] for ln in deck.splitlines() if ln.upper().startswith("X")}
+        with_input = {d.subckt for d in duts if name == "leak" or int(name[-1]) < len(d.inputs)}
+        assert subckts == with_input, name
+
+
+def _cannot_hold_netlist(tmp_path) -> Path:
+    """A copy of c2s's schematic whose MN5 (pull-down feedback, gate Y) has its gate on VPWR:
+    with A = 0, B = 1 and Y = 0 the pull-down MN4-MN5 overpowers the feedback pull-up MP3-MP5
+    of the inner node, and the cell cannot hold Y = 0."""
+    text = SCHEMATIC.read_text()
+    assert "XMN5 nb Y VGND VNB" in text
+    p = tmp_path / "cannot_hold.spice"
+    p.write_text("* deliberate test bug: MN5's gate tied to VPWR in a copy of the c2s schematic\n"
+                 + text.replace("XMN5 nb Y VGND VNB", "XMN5 nb VPWR VGND VNB"))
+    return p
+
+
+def test_leakage_hold_does_not_mask_a_cell_that_cannot_hold(tmp_path):
+    """[charlib] leakage_hold_ohm holds a state through gmin stepping, but a cell that cannot
+    hold !A&B&!Y drives Y off its rail against it: both leakage benches fail that state."""
+    d = dut(CELL, _cannot_hold_netlist(tmp_path))
+    b = charlib.bench_settings("tt", SPEC)
+    with pytest.raises(charlib.CharError, match="leakage state !A&B&!Y: output"):
+        charlib.run_leakage([d], b, tmp_path / "main")
+    deck, names = charlib.independent_leak_deck(d, b, SPEC)
+    got = charlib.read_meas(charlib._simulate(deck, tmp_path / "indep", "indep"), names, "indep")
+    with pytest.raises(charlib.CharError, match="leakage state !A&B&!Y: output"):
+        charlib.independent_leakage(got, d, b)
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(Exception):
         charlib.characterise(CELL, tmp_path / "none.spice", "tt", tmp_path / "run", small_spec())
@@ -997,10 +1044,10 @@ def test_independent_check_that_cannot_run_is_a_miss(tmp_path):
 def test_independent_check_keeps_the_count_of_entries(monkeypatch, tmp_path):
     """build.py reads keep[cell]["entries_compared"]: the count of the file's comparison.
     The bench is each cell's cached run here."""
-    monkeypatch.setattr(charlib, "independent_bench",
-                        lambda cell, *a, **k: copy.deepcopy(indep(cell.name, "tt")))
+    monkeypatch.setattr(charlib, "independent_many",
+                        lambda duts, *a, **k: [copy.deepcopy(indep(d.subckt, "tt")) for d in duts])
     keep: dict = {}
-    miss = charlib.independent_check("tt", str(tmp_path), SPEC, tmp_path, keep,
+    miss = charlib.independent_check("tt", "schematic", SPEC, tmp_path, keep,
                                      lib_path=tl.committed("tt"))
     assert miss == []
     for cell in CELLS:
@@ -1098,8 +1145,8 @@ def test_independent_bench_without_an_energy_meas_fails(monkeypatch, tmp_path):
     _, names_b = charlib.independent_deck(d, b, 1, POINTS)
     _, names_l = charlib.independent_leak_deck(d, b)
     assert {"e1_a11", "e3_a02", "e1_b20", "e3_b11"} <= set(names_a + names_b)
-    logs = {"A": "\n".join(f"{n} = 1.0e-3" for n in names_a),
-            "B": "\n".join(f"{n} = 1.0e-3" for n in names_b if n != "e3_b02"),
+    logs = {"0": "\n".join(f"{n} = 1.0e-3" for n in names_a),
+            "1": "\n".join(f"{n} = 1.0e-3" for n in names_b if n != "e3_b02"),
             "leak": "\n".join(f"{n} = 1.0e-3" for n in names_l)}
     monkeypatch.setattr(charlib, "_simulate",
                         lambda deck, run_dir, name, vectors=None: logs[Path(run_dir).name.split("_")[-1]])
