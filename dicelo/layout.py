@@ -9,7 +9,11 @@ Template (all values from spec/dicelo.toml [template] and rules/sky130A.toml):
   track clear of the VPWR rail, poly contacts on the tracks between that keep the poly-contact
   to diffusion spacings (licon.14, licon.9);
 - N diffusion starts, and P diffusion ends, half a poly spacing plus a poly end cap from the
-  row edge, so that rows flipped about a rail keep poly.2.
+  row edge, so that rows flipped about a rail keep poly.2;
+- mixed gate lengths: the pitches above are those of gate_l (0.15 um) gates; a column whose
+  longest gate is longer widens every pitch beside it, its contact offsets, run ends and edge
+  distance, and its neighbours' pad-to-line distance, by half of the excess (half_excess and
+  the *_at values; dicelo.rulecheck draws them at 1.5 and 0.5 um against the kit's checkers).
 """
 from __future__ import annotations
 

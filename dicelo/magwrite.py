@@ -1,6 +1,11 @@
 """Draw a placed and routed cell and write it as a Magic .mag (magscale 1 2: 5 nm units).
 
-Every dimension comes from the template (dicelo.layout.Template) and the rule table."""
+Every dimension comes from the template (dicelo.layout.Template) and the rule table.  Each
+gate is drawn at its device's own length; the run ends and contact offsets of a column follow
+its longest gate (Template.end_ext_at, contact_off_at); an N and a P gate of unequal lengths in
+one column each get poly.8 of poly at their own length and are joined by poly as long as the
+shorter (runs of poly of equal length are one rectangle, so that a column of equal lengths is
+drawn as before)."""
 from __future__ import annotations
 
 import math

@@ -1,6 +1,7 @@
 """The layout generator's placement model: device order and orientation and the gate columns
 of one cell, in a CP-SAT model of OR-Tools; each placement it gives is routed by the in-cell
-router (dicelo.route, a z3 model) and the first that routes is the cell.
+router (dicelo.route: a z3 model within a resource count, then, when z3 gives no routing, the
+same model with flow connectivity in CP-SAT) and the first that routes is the cell.
 
 OR-Tools CP-SAT places (rather than z3, which the first generator used) because its search
 with one worker is deterministic for a fixed seed and model, its limit is a count (conflicts),
@@ -43,7 +44,7 @@ from dataclasses import dataclass, field
 from ortools.sat.python import cp_model
 
 from .layout import LayoutError, Template
-from .route import Costs, Grid, route
+from .route import Costs, Grid, route, route_flow
 from .spec import Cell, Device
 
 
@@ -132,6 +133,9 @@ class Limits:
     route_rlimit: int
     improve_rlimit: int
     max_extra_sites: int
+    flow_conflicts: int
+    flow_dtime: float
+    flow_improve_dtime: float
 
 
 def limits_from_spec(spec: dict) -> Limits:
@@ -141,7 +145,10 @@ def limits_from_spec(spec: dict) -> Limits:
                   max_columns_extra=int(s["max_columns_extra"]),
                   candidates_per_width=int(s["candidates_per_width"]),
                   route_rlimit=int(s["route_rlimit"]), improve_rlimit=int(s["improve_rlimit"]),
-                  max_extra_sites=int(s["max_extra_sites"]))
+                  max_extra_sites=int(s["max_extra_sites"]),
+                  flow_conflicts=int(s["route_flow_conflicts"]),
+                  flow_dtime=float(s["route_flow_dtime"]),
+                  flow_improve_dtime=float(s["route_flow_improve_dtime"]))
 
 
 def series_nets(cell: Cell) -> set[str]:
@@ -589,13 +596,25 @@ def _prune(pl: Placement, cell: Cell, tp: Template) -> None:
 
 
 def _route(cell: Cell, tp: Template, pl: Placement, lim: Limits) -> bool:
+    """Route a placement: the z3 router within its resource count, and when it gives no
+    routing, the CP-SAT router (dicelo.route.route_flow) within its budgets; the routing's
+    router is kept in the placement's stats ("router")."""
     g = Grid(ncols=pl.ncols, node_x=pl.node_x, contacts=pl.contacts, gate_net=pl.gate_net)
+    pins = tuple(cell.inputs + cell.outputs)
     try:
-        rt = route(cell.name, tp, g, (cell.supply, cell.ground), tuple(cell.inputs + cell.outputs),
+        rt = route(cell.name, tp, g, (cell.supply, cell.ground), pins,
                    rlimit=lim.route_rlimit, improve_rounds=lim.improve_rounds,
                    improve_rlimit=lim.improve_rlimit)
+        router = "z3"
     except LayoutError:
-        return False
+        try:
+            rt = route_flow(cell.name, tp, g, (cell.supply, cell.ground), pins, seed=lim.seed,
+                            max_conflicts=lim.flow_conflicts, dtime=lim.flow_dtime,
+                            improve_dtime=lim.flow_improve_dtime)
+            router = "cp-sat"
+        except LayoutError:
+            return False
+    pl.stats = dict(pl.stats, router=router)
     pl.gate_track = rt["gate_track"]
     pl.edges, pl.m1_edges, pl.vias, pl.pin_vias = rt["edges"], rt["m1_edges"], rt["vias"], rt["pin_vias"]
     _prune(pl, cell, tp)
@@ -641,6 +660,7 @@ def place(cell: Cell, tp: Template, spec: dict, max_sites: int | None = None) ->
                 else:
                     pl.verdict_below = f"not proven: {below}"
                 pl.lower_bound = lb
+                stats["router"] = pl.stats.get("router")
                 pl.stats = stats
                 return pl
             mdl.block(pl)

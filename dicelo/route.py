@@ -14,7 +14,11 @@ the drawing is a fixed relation between grid nodes, worked out here from the rul
 - each pin has an access mcon on a pin track whose met1 square (pin_access_pad) has no met1
   of any net beside it or on the tracks above and below.
 Variables: own_<layer>_<k>_<t>_<net>, e_/m1e_ (edges), via_ (mcon), gt_col<i> (pad of column i
-on the high gate track), pinvia_<net>_<k>_<t>, lvl_ (levels of the connectivity proof)."""
+on the high gate track), pinvia_<net>_<k>_<t>, lvl_ (levels of the connectivity proof).
+
+`route_flow` is the same model for OR-Tools CP-SAT with connectivity written as flow (f_ per
+net and directed edge); dicelo.place uses it for a placement z3 does not route within its
+resource count."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -245,3 +249,244 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
             "m1_edges": {e: n for (e, n), v in m1use.items() if true(v)},
             "vias": {u: n for (u, n), v in via.items() if true(v)},
             "pin_vias": {p: min(u for u, v in ch.items() if true(v)) for p, ch in pin_via.items()}}
+
+
+def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
+               seed: int, max_conflicts: int, dtime: float, improve_dtime: float) -> dict:
+    """The routing model of `route` (every relation of its constraint blocks, in the same
+    order) for OR-Tools CP-SAT, with connectivity written as flow: the root of each net (its
+    first diffusion contact, or its first pad) sends one unit to each of its other terminals
+    (diffusion contacts, the pads' left li1 nodes, the pin's access mcon) over the edges and
+    mcon the net uses.  One worker, a fixed seed and budgets that are counts (conflicts and
+    CP-SAT's deterministic time, a count of work done), so that a run repeats.  First a
+    routing (`dtime`), then, from it as a hint, fewer met1 edges and mcon (`improve_dtime`;
+    undecided: the first routing stands).  dicelo.place calls it for a placement the z3 router
+    did not route within its resource count: z3 spent 200 000 000 resources without a routing
+    of placements of dicelo_hd__c2v_1 (eight signal nets) that this model routes (runs of
+    2026-12-17).  No routing within the budget, or a proof that none exists, raises
+    LayoutError."""
+    from ortools.sat.python import cp_model
+    m = cp_model.CpModel()
+    K = list(range(2 * g.ncols))
+    tracks = tp.tracks
+    m1t = tp.m1_tracks
+    lo_t, hi_t = tp.gate_tracks
+    row_t = {"n": tp.n_track, "p": tp.p_track}
+    r = tp.rules
+    sig = sorted({n for n in (*g.contacts.values(), *g.gate_net.values()) if n not in rails})
+    li_nodes = [(k, t) for k in K for t in tracks]
+    m1_nodes = [(k, t) for k in K for t in m1t]
+    li_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in tracks] + \
+               [((k, t), (k, t + 1)) for k in K for t in tracks[:-1]]
+    m1_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in m1t] + \
+               [((k, t), (k, t + 1)) for k in K for t in m1t[:-1]]
+
+    def vn(u):
+        return f"{u[0]}_{u[1]}"
+    B = m.NewBoolVar
+    own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
+    m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
+    use = {(e, n): B(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in li_edges for n in sig}
+    m1use = {(e, n): B(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in m1_edges for n in sig}
+    via = {(u, n): B(f"via_{vn(u)}_{n}") for u in m1_nodes for n in sig}
+    gt = {i: B(f"gt_col{i}") for i in g.gate_net}
+
+    def anyvar(table, key, name):
+        v = B(name)
+        m.Add(sum(table[(key, n)] for n in sig) == v)
+        return v
+    any_li = {u: anyvar(own, u, f"any_li_{vn(u)}") for u in li_nodes}
+    any_m1 = {u: anyvar(m1own, u, f"any_m1_{vn(u)}") for u in m1_nodes}
+    any_via = {u: anyvar(via, u, f"any_via_{vn(u)}") for u in m1_nodes}
+    any_use = {e: anyvar(use, e, f"any_e_{vn(e[0])}_{vn(e[1])}") for e in li_edges}
+    any_m1use = {e: anyvar(m1use, e, f"any_m1e_{vn(e[0])}_{vn(e[1])}") for e in m1_edges}
+
+    def dist(k, k2):
+        return abs(g.node_x[k2] - g.node_x[k])
+
+    def along(k, k2, t, table):
+        a, b = min(k, k2), max(k, k2)
+        return [table[((q, t), (q + 1, t))] for q in range(a, b)]
+
+    def implies_all(cond, then):
+        for v in then:
+            m.AddBoolOr([c.Not() for c in cond] + [v])
+
+    rail_nodes = {(k, row_t[row]) for (row, k), n in g.contacts.items() if n in rails}
+    for u in rail_nodes:
+        m.Add(any_li[u] == 0)
+    for (e, n), v in use.items():
+        m.AddImplication(v, own[(e[0], n)])
+        m.AddImplication(v, own[(e[1], n)])
+    for (e, n), v in m1use.items():
+        m.AddImplication(v, m1own[(e[0], n)])
+        m.AddImplication(v, m1own[(e[1], n)])
+    for (u, n), v in via.items():
+        m.AddImplication(v, own[(u, n)])
+        m.AddImplication(v, m1own[(u, n)])
+    for k in K:
+        for k2 in K:
+            if k < k2 and dist(k, k2) < tp.li_pitch:
+                for t in tracks:
+                    if (k, t) in rail_nodes or (k2, t) in rail_nodes:
+                        other = (k2, t) if (k, t) in rail_nodes else (k, t)
+                        m.Add(any_li[other] == 0)
+                    else:
+                        implies_all([any_li[(k, t)], any_li[(k2, t)]], along(k, k2, t, any_use))
+    pad_x, _ = tp.m1_via_pad
+    half_w = r.li_width // 2
+    vv = tp.m1_via_clear
+    vw = pad_x + half_w + r.met1_spacing
+    ww = 2 * half_w + r.met1_spacing
+    for k in K:
+        for k2 in K:
+            if k >= k2:
+                continue
+            d = dist(k, k2)
+            for t in m1t:
+                j = along(k, k2, t, any_m1use)
+                if d < vv:
+                    implies_all([any_via[(k, t)], any_via[(k2, t)]], j)
+                    for dt in (-1, 1):
+                        if t + dt in m1t:
+                            m.AddBoolOr([any_via[(k, t)].Not(), any_via[(k2, t + dt)].Not()])
+                if d < vw:
+                    implies_all([any_via[(k, t)], any_m1[(k2, t)]], j)
+                    implies_all([any_via[(k2, t)], any_m1[(k, t)]], j)
+                if d < ww:
+                    implies_all([any_m1[(k, t)], any_m1[(k2, t)]], j)
+    for k in K:
+        for t in m1t:
+            if t + 1 in m1t:
+                m.AddBoolOr([any_via[(k, t)].Not(), any_via[(k, t + 1)].Not()])
+    for (row, k), n in g.contacts.items():
+        if n in sig:
+            m.Add(own[((k, row_t[row]), n)] == 1)
+    for i, n in g.gate_net.items():
+        a, b = 2 * i - 2, 2 * i - 1
+        m.AddImplication(gt[i], use[(((a, hi_t), (b, hi_t)), n)])
+        m.AddImplication(gt[i].Not(), use[(((a, lo_t), (b, lo_t)), n)])
+    pin_via = {}
+    m1_set = set(m1_nodes)
+    half_pin = tp.pin_access_pad // 2
+    for p in pins:
+        if p not in sig:
+            raise LayoutError(f"{cell_name}: pin {p} is not a routed net")
+        pin_via[p] = {u: B(f"pinvia_{p}_{vn(u)}") for u in m1_nodes if u[1] in tp.pin_tracks}
+        m.AddExactlyOne(list(pin_via[p].values()))
+        for (k, t), v in pin_via[p].items():
+            m.AddImplication(v, via[((k, t), p)])
+            for dt in (-1, 1):
+                if (k, t + dt) in m1_set:
+                    m.AddImplication(v, any_m1[(k, t + dt)].Not())
+            for k2 in K:
+                if k2 == k:
+                    continue
+                for dt in (-1, 0, 1):
+                    if (k2, t + dt) not in m1_set:
+                        continue
+                    if dist(k, k2) < half_pin + half_w + r.met1_spacing:
+                        m.AddImplication(v, any_m1[(k2, t + dt)].Not())
+                    elif dist(k, k2) < half_pin + pad_x + r.met1_spacing:
+                        m.AddImplication(v, any_via[(k2, t + dt)].Not())
+    # -- connectivity as flow: the root of each net sends one unit to every other terminal
+    #    (diffusion contacts, the pads' left nodes, the pin's access mcon)
+    for n in sig:
+        cts = sorted(("li", k, row_t[row]) for (row, k), m_ in g.contacts.items() if m_ == n)
+        dem = {}           # node -> list of (coefficient literal or 1)
+        def add(node, lit):
+            dem.setdefault(node, []).append(lit)
+        for c in cts:
+            add(c, 1)
+        pad_cols = sorted(i for i, m_ in g.gate_net.items() if m_ == n)
+        for i in pad_cols:
+            add(("li", 2 * i - 2, lo_t), gt[i].Not())
+            add(("li", 2 * i - 2, hi_t), gt[i])
+        if n in pin_via:
+            for u, v in pin_via[n].items():
+                add(("m1",) + u, v)
+        # root
+        if cts:
+            root_terms = {cts[0]: 1}
+        else:
+            i0 = pad_cols[0]
+            root_terms = {("li", 2 * i0 - 2, lo_t): gt[i0].Not(), ("li", 2 * i0 - 2, hi_t): gt[i0]}
+        # demand expressions (root's own demand removed)
+        def lin(lits):
+            return sum(lits)
+        D = len(cts) + len(pad_cols) + (1 if n in pin_via else 0)
+        arcs = []   # (a, b, capacity literal)
+        for e in li_edges:
+            a, b = ("li",) + e[0], ("li",) + e[1]
+            arcs += [(a, b, use[(e, n)]), (b, a, use[(e, n)])]
+        for e in m1_edges:
+            a, b = ("m1",) + e[0], ("m1",) + e[1]
+            arcs += [(a, b, m1use[(e, n)]), (b, a, m1use[(e, n)])]
+        for u in m1_nodes:
+            arcs += [(("li",) + u, ("m1",) + u, via[(u, n)]), (("m1",) + u, ("li",) + u, via[(u, n)])]
+        f = {}
+        for a, b, cap in arcs:
+            v = m.NewIntVar(0, D, f"f_{n}_{a}_{b}")
+            m.Add(v <= D * cap)
+            f[(a, b)] = v
+        nodes = [("li",) + u for u in li_nodes] + [("m1",) + u for u in m1_nodes]
+        inflow = {x: [] for x in nodes}
+        outflow = {x: [] for x in nodes}
+        for (a, b), v in f.items():
+            outflow[a].append(v)
+            inflow[b].append(v)
+        total = lin([l for ls in dem.values() for l in ls])
+        for x in nodes:
+            d = lin(dem.get(x, []))
+            if x in root_terms:
+                rt = root_terms[x]
+                # root (when rt is true) supplies total - 1 (its own demand is met)
+                if isinstance(rt, int):
+                    m.Add(sum(outflow[x]) - sum(inflow[x]) == total - d)
+                else:
+                    m.Add(sum(outflow[x]) - sum(inflow[x]) == total - d).OnlyEnforceIf(rt)
+                    m.Add(sum(inflow[x]) - sum(outflow[x]) == d).OnlyEnforceIf(rt.Not())
+            else:
+                m.Add(sum(inflow[x]) - sum(outflow[x]) == d)
+    def solver(budget: float) -> "cp_model.CpSolver":
+        s = cp_model.CpSolver()
+        p = s.parameters
+        p.num_workers = 1
+        p.random_seed = seed
+        p.max_number_of_conflicts = max_conflicts
+        p.max_deterministic_time = budget
+        return s
+    s = solver(dtime)
+    st = s.Solve(m)
+    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        raise LayoutError(f"in-cell routing of {cell_name} (CP-SAT): "
+                          f"{'no routing exists' if st == cp_model.INFEASIBLE else 'undecided (budget spent)'}")
+    found = {v: s.Value(v) for v in [*own.values(), *m1own.values(), *use.values(),
+                                     *m1use.values(), *via.values(), *gt.values(),
+                                     *(v for ch in pin_via.values() for v in ch.values())]}
+    stats = {"conflicts": s.NumConflicts(), "improved": False}
+    # -- fewer met1 edges and mcon, from the routing found as a hint
+    met1 = sum(m1use.values()) + sum(via.values())
+    m.Add(met1 < sum(found[v] for v in [*m1use.values(), *via.values()]))
+    m.Minimize(met1)
+    for v, x in found.items():
+        m.AddHint(v, x)
+    s2 = solver(improve_dtime)
+    st2 = s2.Solve(m)
+    if st2 in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        s, stats["improved"] = s2, True
+        stats["conflicts"] += s2.NumConflicts()
+
+        def true(v):
+            return bool(s2.Value(v))
+    else:
+        stats["conflicts"] += s2.NumConflicts()
+
+        def true(v):
+            return bool(found[v])
+    return {"gate_track": {i: (hi_t if true(gt[i]) else lo_t) for i in g.gate_net},
+            "edges": {e: n for (e, n), v in use.items() if true(v)},
+            "m1_edges": {e: n for (e, n), v in m1use.items() if true(v)},
+            "vias": {u: n for (u, n), v in via.items() if true(v)},
+            "pin_vias": {p: min(u for u, v in ch.items() if true(v)) for p, ch in pin_via.items()},
+            "stats": stats}

@@ -51,6 +51,17 @@ cifoutput `layer NPC pc`, grown 0.1 um, bridged at 0.27 um). So:
     the kit's tap cell beyond it: clean in all three checkers at the value, npc.2 one grid step
     closer.
 
+The same Template values at mixed gate lengths (Template.pitch_at, contact_off_at, end_ext_at,
+edge_gate_at, pad_to_line_at: a column's longest gate moves what lies beside its line out by
+half its excess over gate_l) are drawn with a LONG_L (1.5 um) and a MID_L (0.5 um) gate, the
+lengths of dicelo_hd__c2w_1's keeper (patterns '<value>.<row>.mixed', 'pad_to_line.mixed'),
+clean in all three checkers at the value and flagged one grid step tighter; and a column of
+unequal gate lengths as dicelo.magwrite draws it (an N gate LONG_L long and a P gate MID_L long
+on one centre, each with poly.8 of poly at its own length, joined by MID_L poly) is the pattern
+'poly_endcap.joined': clean, and Magic's poly.8 one grid step shorter.  No rule table entry was
+added for long gates: every value the generator needs for them follows from the entries above
+(poly.1a, poly.2, poly.4, poly.7, poly.8, licon.5a, licon.11a, difftap.3).
+
 Template.pad_offset_max is not checked against the kit (TEMPLATE_NOT_KIT_LIMITS): it is a
 drawing choice of the Template (how far a pad may sit off its gate line and still cover it),
 not a limit of the kit. Past it the gate line juts out of the pad's side, and pad and line

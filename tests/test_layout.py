@@ -28,6 +28,7 @@ import pytest
 import _layout_fixtures as lf
 from _layout_fixtures import CELL, RULES, SPEC, TP, UNIT, MagDoc
 from _layout_fixtures import products  # noqa: F401  (session fixture)
+from _layout_fixtures import cell, cell_products  # noqa: F401  (session fixtures, every cell)
 from dicelo.layout import LayoutError, Template, template_from_spec
 from dicelo.magwrite import contact_y, draw
 from dicelo.place import Placement, PlacementError, lower_bound_sites, place, series_nets
@@ -251,6 +252,23 @@ def test_generated_placement_keeps_every_rule(pl, products):
     assert placement_problems(pl) == [], products["source"]
     assert lower_bound_sites(CELL, TP) <= pl.lower_bound <= pl.sites
     assert pl.width == products["summary"]["width_nm"] == pl.sites * T["site_nm"]
+
+
+def test_every_cell_of_the_library_keeps_every_placement_and_routing_rule(cell, cell_products):
+    """The generated layout of each cell of the library (the build's, or placed once in this
+    session: tests/_layout_fixtures.py): its placement keeps every placement rule at its
+    columns' gate lengths, its routing every relation, its width is whole sites within the
+    counting bound and the summary's, and each of its signal pins (RESET_B of the reset cell
+    among them) sits on a poly pad of its net at an li1 x track."""
+    pl = cell_products["placement"]
+    assert pl.cell == cell.name
+    assert placement_problems(pl, cell) == [], cell_products["source"]
+    assert routing_problems(pl, cell) == [], cell_products["source"]
+    assert lower_bound_sites(cell, TP) <= pl.lower_bound <= pl.sites
+    assert pl.width == cell_products["summary"]["width_nm"] == pl.sites * T["site_nm"]
+    assert set(pl.pins) == set(cell.inputs + cell.outputs)
+    for p, (i, t) in pl.pins.items():
+        assert pl.gate_net[i] == p and 0 <= t < pl.sites, p
 
 
 def _moved(pl: Placement, j: int, delta: int) -> Placement:
@@ -747,6 +765,41 @@ def test_a_column_of_unequal_gate_lengths_is_drawn_each_gate_at_its_own():
     assert low in dr.rects["poly"]
     bad.rects["poly"] = [(b[0], b[1], b[2] + UNIT, b[3]) if b == low else b for b in dr.rects["poly"]]
     assert any(p.startswith(f"line: column {q.col['MN2']}") for p in gate_poly_problems(bad, cell, q))
+
+
+@GEN
+@pytest.mark.parametrize("function", ["pair2", "chain_long"])
+def test_a_placement_z3_does_not_route_in_its_count_is_routed_by_cp_sat_within_the_rules(function):
+    """With the z3 router's resource count cut to 1 (a copy of the specification), every
+    placement goes to the CP-SAT router (dicelo.route.route_flow): the cell places, its
+    stats name that router, and the result keeps every placement and routing rule."""
+    cell = case_cell(function)
+    spec = copy.deepcopy(SPEC)
+    spec["layout"]["route_rlimit"] = 1
+    q = place(cell, TP, spec)
+    assert q.stats["router"] == "cp-sat"
+    assert placement_problems(q, cell) == [] and routing_problems(q, cell) == []
+    assert place(cell, TP, SPEC).stats["router"] == "z3"          # the control
+
+
+@GEN
+def test_the_cp_sat_router_refuses_a_pin_that_is_no_routed_net_and_a_spent_budget():
+    """route_flow raises LayoutError naming the cell for a pin of no routed net, and says
+    'undecided' when its deterministic-time budget is nil."""
+    from dicelo.route import Grid, route_flow
+    cell = case_cell("chain")
+    q = place(cell, TP, SPEC)
+    g = Grid(ncols=q.ncols, node_x=q.node_x, contacts=q.contacts, gate_net=q.gate_net)
+    rails = (cell.supply, cell.ground)
+    lim = SPEC["layout"]
+    with pytest.raises(LayoutError, match=rf"^{cell.name}: pin NOPE is not a routed net"):
+        route_flow(cell.name, TP, g, rails, ("NOPE",), 1, lim["route_flow_conflicts"],
+                   lim["route_flow_dtime"], lim["route_flow_improve_dtime"])
+    with pytest.raises(LayoutError, match="undecided"):
+        route_flow(cell.name, TP, g, rails, tuple(cell.inputs + cell.outputs), 1, 0, 0.0, 0.0)
+    rt = route_flow(cell.name, TP, g, rails, tuple(cell.inputs + cell.outputs), 1,
+                    lim["route_flow_conflicts"], lim["route_flow_dtime"], lim["route_flow_improve_dtime"])
+    assert set(rt["pin_vias"]) == set(cell.inputs + cell.outputs)
 
 
 # ------------------------------------------------------------------------ template
