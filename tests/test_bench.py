@@ -1,6 +1,9 @@
 """The layout benchmark (dicelo.bench): what the child process must leave, the run a figure
 names, the failures of the child (unknown cell, time-out), reports/bench.md and the exit code
-of `python -m dicelo.bench`.  A real run of the generator is in tests/test_determinism.py."""
+of `python -m dicelo.bench`.  The checks of a summary and of a child's folder run over every
+cell of the library (hand-made summaries at each cell's [layout] target_sites); the real child
+runs here are of dicelo_hd__c2s_1 (they judge the mechanism, not a cell).  A real run of the
+generator is in tests/test_determinism.py."""
 import copy
 import json
 import math
@@ -9,45 +12,65 @@ import subprocess
 import pytest
 
 from dicelo import bench
-from dicelo.spec import load_spec
+from dicelo.spec import all_cells, load_spec
 from dicelo.tools import ToolError
 
 SPEC = load_spec()
 C2S = "dicelo_hd__c2s_1"
+CELLS = [c.name for c in all_cells(SPEC)]
 SITE = SPEC["template"]["site_nm"]
 HEIGHT = SPEC["template"]["row_height_nm"]
-TARGET = SPEC["layout"]["target_sites"][C2S]
+TARGETS = SPEC["layout"]["target_sites"]
+TARGET = TARGETS[C2S]
 LIMIT = SPEC["bench"]["layout_s_max"]
 MAG = "magic\ntech sky130A\nmagscale 1 2\ntimestamp 0\n<< end >>\n"   # a hand-made .mag
 
+by_cell = pytest.mark.parametrize("cell", CELLS)
 
-def _summary(sites=TARGET):
-    return {"cell": C2S, "width_nm": sites * SITE, "height_nm": HEIGHT, "sites": sites,
+
+def _summary(sites=None, cell=C2S):
+    sites = TARGETS[cell] if sites is None else sites
+    return {"cell": cell, "width_nm": sites * SITE, "height_nm": HEIGHT, "sites": sites,
             "verdict_below": "unsat", "lower_bound": sites - 1,
             "stats": {"conflicts": 10, "branches": 20, "solves": 2}}
 
 
-def _child_dir(tmp_path, child=None, mag=MAG):
+def _child_dir(tmp_path, child=None, mag=MAG, cell=C2S):
     """A folder as a child process leaves it: the .mag and child.json (hand-made)."""
     if mag is not None:
-        (tmp_path / f"{C2S}.mag").write_text(mag)
+        (tmp_path / f"{cell}.mag").write_text(mag)
     if child is None:
-        child = {"summary": _summary(), "layout_s": 1.5, "core": 0, "affinity": [0]}
+        child = {"summary": _summary(cell=cell), "layout_s": 1.5, "core": 0, "affinity": [0]}
     (tmp_path / bench.CHILD_JSON).write_text(child if isinstance(child, str) else json.dumps(child))
     return tmp_path
 
 
+def test_every_cell_of_the_library_has_a_target_width_and_no_other_cell_has_one():
+    assert CELLS and set(TARGETS) == set(CELLS)
+    for c in CELLS:
+        assert isinstance(TARGETS[c], int) and not isinstance(TARGETS[c], bool) and TARGETS[c] > 0, c
+
+
 # ------------------------------------------------------------------------------ the summary
-def test_a_whole_summary_passes():
-    assert bench.check_summary(_summary(), C2S, SPEC)["sites"] == TARGET
+@by_cell
+def test_a_whole_summary_passes(cell):
+    assert bench.check_summary(_summary(cell=cell), cell, SPEC)["sites"] == TARGETS[cell]
 
 
+@by_cell
 @pytest.mark.parametrize("key", bench.SUMMARY_KEYS)
-def test_a_summary_lacking_a_key_fails(key):
-    s = _summary()
+def test_a_summary_lacking_a_key_fails(key, cell):
+    s = _summary(cell=cell)
     del s[key]
     with pytest.raises(ToolError, match="lacks"):
-        bench.check_summary(s, C2S, SPEC)
+        bench.check_summary(s, cell, SPEC)
+
+
+@by_cell
+def test_a_summary_of_another_cell_fails(cell):
+    other = next(c for c in CELLS if c != cell)
+    with pytest.raises(ToolError, match=f"is of '{other}', not '{cell}'"):
+        bench.check_summary(_summary(cell=other), cell, SPEC)
 
 
 @pytest.mark.parametrize("change,match", [
@@ -72,9 +95,13 @@ def test_a_garbled_summary_fails(change, match):
         bench.check_summary(s, C2S, SPEC)
 
 
-@pytest.mark.parametrize("lb", [TARGET, TARGET - 1])
-def test_a_lower_bound_up_to_the_width_passes(lb):
-    bench.check_summary(_summary() | {"lower_bound": lb}, C2S, SPEC)
+@by_cell
+@pytest.mark.parametrize("delta", [0, -1])
+def test_a_lower_bound_up_to_the_width_passes_and_one_past_it_fails(delta, cell):
+    t = TARGETS[cell]
+    bench.check_summary(_summary(cell=cell) | {"lower_bound": t + delta}, cell, SPEC)
+    with pytest.raises(ToolError, match="lower bound"):
+        bench.check_summary(_summary(cell=cell) | {"lower_bound": t + 1}, cell, SPEC)
 
 
 @pytest.mark.parametrize("v,kind", [("unsat", "unsat"),
@@ -86,8 +113,19 @@ def test_a_verdict_unsat_or_not_proven_with_its_reason_passes(v, kind):
 
 
 # ------------------------------------------------------------------------------ the child's folder
-def test_a_whole_child_folder_passes(tmp_path):
-    assert bench.check_child(_child_dir(tmp_path), C2S, 0, SPEC)["layout_s"] == 1.5
+@by_cell
+def test_a_whole_child_folder_passes(tmp_path, cell):
+    assert bench.check_child(_child_dir(tmp_path, cell=cell), cell, 0, SPEC)["layout_s"] == 1.5
+
+
+@by_cell
+def test_a_child_folder_without_its_cells_mag_fails(tmp_path, cell):
+    """The .mag of another cell of the library does not stand for this cell's."""
+    other = next(c for c in CELLS if c != cell)
+    d = _child_dir(tmp_path, cell=cell)
+    (d / f"{cell}.mag").rename(d / f"{other}.mag")
+    with pytest.raises(ToolError, match="missing or empty"):
+        bench.check_child(d, cell, 0, SPEC)
 
 
 @pytest.mark.parametrize("mag,match", [(None, "missing or empty"), ("", "missing or empty"),
@@ -215,8 +253,8 @@ def test_run_text():
 
 
 # ------------------------------------------------------------------------------ make bench
-def _bench_summary(layout_s):
-    s = _summary()
+def _bench_summary(layout_s, cell=C2S):
+    s = _summary(cell=cell)
     s["bench"] = {"layout_s": layout_s, "core": 0,
                   "run": {"commit": "f" * 40, "utc": "2026-12-17T18:00:00Z", "host": "h", "cpu": "c"}}
     return s
@@ -231,15 +269,28 @@ def _main(tmp_path, monkeypatch, fake):
 
 @pytest.mark.parametrize("over", [0.0, 0.1])
 def test_make_bench_reports_the_figure_and_a_slow_one_is_not_a_failed_run(tmp_path, monkeypatch, over):
-    rc, text = _main(tmp_path, monkeypatch, lambda name, out, spec, core=None: _bench_summary(LIMIT + over))
+    """One row per cell of the library, each with its own target."""
+    rc, text = _main(tmp_path, monkeypatch,
+                     lambda name, out, spec, core=None: _bench_summary(LIMIT + over, name))
     assert rc == 0
-    assert (f"| {C2S} | {TARGET} | {TARGET} | unsat | {TARGET - 1} | {LIMIT + over:.2f} | {LIMIT} | "
-            f"run of 2026-12-17T18:00:00Z, commit ffffffffffff, host h, c, core 0 |") in text
+    for c in CELLS:
+        t = TARGETS[c]
+        assert (f"| {c} | {t} | {t} | unsat | {t - 1} | {LIMIT + over:.2f} | {LIMIT} | "
+                f"run of 2026-12-17T18:00:00Z, commit ffffffffffff, host h, c, core 0 |") in text, c
 
 
-def test_make_bench_with_a_failed_run_exits_1_and_says_so(tmp_path, monkeypatch):
+@by_cell
+def test_make_bench_with_one_failed_run_exits_1_and_says_so(tmp_path, monkeypatch, cell):
+    """One cell's run fails, the others pass: the exit code is 1, that cell's row says why and
+    every other cell has its figure."""
     def fake(name, out, spec, core=None):
-        raise ToolError("layout: python failed (exit code 1)")
+        if name == cell:
+            raise ToolError("layout: python failed (exit code 1)")
+        return _bench_summary(1.0, name)
     rc, text = _main(tmp_path, monkeypatch, fake)
     assert rc == 1
-    assert f"| {C2S} | - | {TARGET} | - | - | run failed: ToolError: layout: python failed (exit code 1) |" in text
+    assert (f"| {cell} | - | {TARGETS[cell]} | - | - | run failed: ToolError: layout: python "
+            f"failed (exit code 1) |") in text
+    for c in CELLS:
+        if c != cell:
+            assert f"| {c} | {TARGETS[c]} | {TARGETS[c]} | unsat | {TARGETS[c] - 1} | 1.00 |" in text, c

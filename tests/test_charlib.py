@@ -274,7 +274,7 @@ def test_leakage_states_are_the_stable_states_with_every_input(cell):
 def test_ports_and_instances(tmp_path):
     d = dut(CELL, SCHEMATIC)
     ports = charlib.subckt_ports(SCHEMATIC, CELL)
-    assert ports == SPEC["template"]["pins"]
+    assert ports == CELL_DEFS[CELL].ports
     assert charlib.instance(d, ports, "1", ["a", "b"], "y", "p") == f"X1 a b y p 0 p 0 {CELL}"
     # a netlist in another port order, with a continuation line
     nl = tmp_path / "x.spice"

@@ -1,7 +1,14 @@
 """Determinism of the layout: the same cell source gives a byte-identical .mag in two separate
 processes (two runs of dicelo.bench.run_layout, each a fresh Python process), and the build's
 own .mag (made by the same function) is that file too.  The same two runs check what a real
-benchmark run leaves: layout.json after the .mag, with every key and the run that made it."""
+benchmark run leaves: layout.json after the .mag, with every key and the run that made it.
+
+The cells run twice here (DETERMINISM_CELLS) are dicelo_hd__c2s_1 and dicelo_hd__c2w_1, the
+Martin cell, whose keeper has mixed gate lengths (the only cell with them): not every cell of
+the library, because a layout of dicelo_hd__c2v_1 or dicelo_hd__c2r_1 takes minutes on one
+core (runs of 2026-12-17) where c2s_1 takes about 14 s and c2w_1 about 4 s, and two more
+runs of each cell would cost CI more than the other gates of the cell.  The plant runs on
+c2s_1."""
 import json
 import os
 import shutil
@@ -14,6 +21,7 @@ from dicelo.spec import load_spec
 
 SPEC = load_spec()
 C2S = "dicelo_hd__c2s_1"
+DETERMINISM_CELLS = [C2S, "dicelo_hd__c2w_1"]
 
 
 # ------------------------------------------------------------------------------ the comparison
@@ -38,13 +46,21 @@ def test_the_comparison_of_identical_files_finds_none():
 
 
 # ------------------------------------------------------------------------------ two real runs
-@pytest.fixture(scope="module")
-def two_runs(tmp_path_factory):
+def test_the_determinism_cells_are_of_the_library_and_one_has_mixed_gate_lengths():
+    from dicelo.spec import all_cells
+    cells = {c.name: c for c in all_cells(SPEC)}
+    assert set(DETERMINISM_CELLS) <= set(cells)
+    assert any(len({d.l for d in cells[c].devices}) > 1 for c in DETERMINISM_CELLS)
+
+
+@pytest.fixture(scope="module", params=DETERMINISM_CELLS)
+def two_runs(request, tmp_path_factory):
+    cell = request.param
     runs = []
     for k in ("a", "b"):
-        d = tmp_path_factory.mktemp(f"determinism_{k}")
-        runs.append({"dir": d, "summary": bench.run_layout(C2S, d, SPEC),
-                     "mag": d / f"{C2S}.mag"})
+        d = tmp_path_factory.mktemp(f"determinism_{cell}_{k}")
+        runs.append({"dir": d, "summary": bench.run_layout(cell, d, SPEC),
+                     "mag": d / f"{cell}.mag", "cell": cell})
     return runs
 
 
@@ -62,11 +78,12 @@ def test_two_processes_give_the_same_summary_and_solver_counts(two_runs):
 def test_the_builds_mag_is_the_same_file(two_runs):
     """The build's layout step is this benchmark run; its .mag must be the same bytes.
     Skipped only when the build has not made the layout from the present sources."""
-    from _layout_fixtures import stale      # the build's layout is current when it is not stale
-    build_mag = paths.mag_path(C2S)
+    from _layout_fixtures import cell_by_name, stale   # the build's layout is current when not stale
+    cell = two_runs[0]["cell"]
+    build_mag = paths.mag_path(cell)
     if not build_mag.is_file():
         pytest.skip(f"the build has not run: no {build_mag}")
-    if stale(build_mag):
+    if stale(build_mag, cell_by_name(cell)):
         pytest.skip(f"the build's {build_mag} is older than the layout code and data")
     diff = bench.first_difference(build_mag.read_bytes(), two_runs[0]["mag"].read_bytes())
     assert diff is None, f"the build's .mag differs from this run's at {diff}"
