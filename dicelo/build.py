@@ -12,10 +12,12 @@ import argparse
 import json
 import os
 import platform
+import queue
 import subprocess
 import sys
 import time
 import traceback
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT, paths
@@ -69,12 +71,12 @@ class Steps:
 
 
 # --------------------------------------------------------------------------------- steps
-def step_layout(cell: Cell, spec: dict) -> dict:
+def step_layout(cell: Cell, spec: dict, core: int | None = None) -> dict:
     """The layout benchmark run is the build's layout: place, route and draw in a fresh process
-    on one core (dicelo.bench.run_layout), timed there."""
+    on one core (dicelo.bench.run_layout, on `core`), timed there."""
     from .bench import run_layout
     out = paths.mag_path(cell.name).parent
-    summary = run_layout(cell.name, out, spec)
+    summary = run_layout(cell.name, out, spec, core)
     mag = paths.mag_path(cell.name)
     return {"mag": mag, "summary": summary}
 
@@ -235,40 +237,62 @@ def run_name() -> str:
     return f"{stamp} commit {rev}{'+changes' if dirty else ''} on {platform.node()} ({usable_cores()} cores usable)"
 
 
+def cell_chain(cell: Cell, spec: dict, update: bool, core: int, steps: Steps, res: dict) -> None:
+    """One cell from its source through every sign-off step that needs its layout alone: the
+    layout on `core`, its GDS, then each gate (a gate that misses does not stop the others;
+    function after extraction needs the extraction with parasitic C)."""
+    try:
+        lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec, core)
+        res["layout"] = lay["summary"]
+        mag = lay["mag"]
+        steps.run(f"{cell.name}: GDS", write_gds, mag, cell.name, paths.gds_path(cell.name),
+                  paths.step_dir(cell.name, "gds_run"))
+    except Exception:
+        return
+    for key, label, fn, args in (
+            ("drc_magic", "Magic DRC (full)", step_magic_drc, (cell, mag, spec)),
+            ("drc_klayout", "KLayout DRC (kit deck)", step_klayout_drc, (cell, mag, spec)),
+            ("lvs", "extraction and LVS", step_lvs, (cell, mag)),
+            ("pex", "extraction with parasitic C", extract,
+             (mag, cell.name, paths.pex_spice(cell.name).parent, True)),
+            ("lef", "LEF", step_lef, (cell, mag, update)),
+            ("funcsim", "function after extraction (tt, ss)", step_funcsim, (cell, spec)),
+            ("xor", "XOR against the kit's cells", step_xor, (cell, spec))):
+        if key == "funcsim" and ("pex" not in res or update):
+            continue        # a views run checks function after it has rewritten the model
+        try:
+            res[key] = steps.run(f"{cell.name}: {label}", fn, *args, views=update and key == "lef")
+        except Exception:
+            pass
+
+
 def build(update: bool = False, cores: int | None = None, block: bool = True) -> int:
     spec = load_spec()
     cores = cores or usable_cores()
     jobs = min(3, cores)
     steps = Steps()
     results: dict = {"run": run_name(), "views_run": update, "cells": {}, "steps": steps.rows}
-    for cell in all_cells(spec):
-        res: dict = {}
-        results["cells"][cell.name] = res
+    cells = all_cells(spec)
+    for cell in cells:
+        results["cells"][cell.name] = {}
+    # each cell's chain (layout on a core of its own, then its sign-off steps) runs beside the
+    # other cells' chains, one chain per usable core; the rows keep the cells' order
+    free = queue.SimpleQueue()
+    for c in sorted(os.sched_getaffinity(0))[:cores]:
+        free.put(c)
+    cell_steps = {cell.name: Steps() for cell in cells}
+
+    def chain(cell: Cell) -> None:
+        core = free.get()
         try:
-            lay = steps.run(f"{cell.name}: layout (place, route, draw)", step_layout, cell, spec)
-            res["layout"] = lay["summary"]
-            mag = lay["mag"]
-            steps.run(f"{cell.name}: GDS", write_gds, mag, cell.name, paths.gds_path(cell.name),
-                      paths.step_dir(cell.name, "gds_run"))
-        except Exception:
-            continue
-        # the sign-off steps below depend on the layout only (function on the extraction)
-        for key, label, fn, args in (
-                ("drc_magic", "Magic DRC (full)", step_magic_drc, (cell, mag, spec)),
-                ("drc_klayout", "KLayout DRC (kit deck)", step_klayout_drc, (cell, mag, spec)),
-                ("lvs", "extraction and LVS", step_lvs, (cell, mag)),
-                ("pex", "extraction with parasitic C", extract,
-                 (mag, cell.name, paths.pex_spice(cell.name).parent, True)),
-                ("lef", "LEF", step_lef, (cell, mag, update)),
-                ("funcsim", "function after extraction (tt, ss)", step_funcsim, (cell, spec)),
-                ("xor", "XOR against the kit's cells", step_xor, (cell, spec))):
-            if key == "funcsim" and "pex" not in res:
-                continue
-            try:
-                res[key] = steps.run(f"{cell.name}: {label}", fn, *args,
-                                     views=update and key == "lef")
-            except Exception:
-                pass
+            cell_chain(cell, spec, update, core, cell_steps[cell.name], results["cells"][cell.name])
+        finally:
+            free.put(core)
+    with ThreadPoolExecutor(max_workers=max(1, min(cores, len(cells)))) as pool:
+        for f in [pool.submit(chain, cell) for cell in cells]:
+            f.result()
+    for cell in cells:
+        steps.rows.extend(cell_steps[cell.name].rows)
     char: dict = {}         # corner -> cell -> characterisation (Liberty step)
     indep: dict = {}        # corner -> cell -> independent bench (independent step)
     try:
@@ -285,6 +309,15 @@ def build(update: bool = False, cores: int | None = None, block: bool = True) ->
             for c, cells in indep.items()}
     except Exception:
         pass
+    if update:      # function after extraction against the model this views run wrote
+        for cell in cells:
+            res = results["cells"][cell.name]
+            if "pex" in res and (cell.folder / f"{cell.name}.v").is_file():
+                try:
+                    res["funcsim"] = steps.run(f"{cell.name}: function after extraction (tt, ss)",
+                                               step_funcsim, cell, spec)
+                except Exception:
+                    pass
     ref_name = spec["library"]["reference_cell"]
     try:
         ref = steps.run(f"{ref_name}: figures on our benches", step_reference, spec, jobs)
