@@ -12,6 +12,10 @@ MISSION_CELLS = [
     ("dicelo_hd__c2r_1", "C2 with active-low reset"),
 ]
 
+_SWAP_RUN = (" (committed Liberty of the views run of 2026-12-17 21:19 UTC on the layout "
+             "sources of commit 23dbde7; tests/test_charlib.py keeps each case as an expected "
+             "failure)")
+
 # Mission items not built yet, each with why it is on the list.  An item leaves this list
 # only with the code, the gate and the tests that build and check it.
 NOT_BUILT = [
@@ -49,14 +53,56 @@ NOT_BUILT = [
     ("liberty", "internal power of input events that leave the output unchanged (input-pin "
      "internal_power)",
      "not characterised: both benches measure supply energy over output transitions only"),
-    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the Liberty",
+    # Swaps of one table between A and B that the independent check cannot see: the two
+    # inputs' tables differ by less than its limit (dicelo_hd__c2v_1 is symmetric in A and B
+    # by design).  tests/test_charlib.py's UNCAUGHT_ALONE_SWAPPED lists the same cases.
+    ("fault", "rise_transition alone swapped (ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2bp_1",
      "not caught by the independent check: A's and B's rise_transition tables differ by at most "
-     "0.83 % or 0.49 ps at tt and 0.18 % or 0.27 ps at ss, inside its 1 % / 0.5 ps limit "
-     "(committed Liberty of the views run of 2026-12-17 18:43 UTC; tests/test_charlib.py keeps "
-     "both cases as expected failures)"),
+     "0.30 % or 0.24 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "fall_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2r_1",
+     "not caught by the independent check: A's and B's fall_transition tables differ by at most "
+     "0.22 % or 0.32 ps at tt and 0.17 % or 0.35 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2r_1",
+     "not caught by the independent check: A's and B's rise_transition tables differ by at most "
+     "0.36 % or 0.24 ps at tt and 0.09 % or 0.32 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2s_1",
+     "not caught by the independent check: A's and B's rise_transition tables differ by at most "
+     "0.83 % or 0.49 ps at tt and 0.18 % or 0.27 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "cell_rise alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2v_1",
+     "not caught by the independent check: A's and B's cell_rise tables differ by at most "
+     "0.79 % or 1.50 ps at tt and 0.84 % or 2.19 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "fall_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2v_1",
+     "not caught by the independent check: A's and B's fall_transition tables differ by at most "
+     "0.27 % or 0.10 ps at tt and 0.13 % or 0.07 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2v_1",
+     "not caught by the independent check: A's and B's rise_transition tables differ by at most "
+     "0.33 % or 0.22 ps at tt and 0.04 % or 0.17 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "fall_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2w_1",
+     "not caught by the independent check: A's and B's fall_transition tables differ by at most "
+     "0.08 % or 0.11 ps at tt and 0.07 % or 0.14 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "rise_transition alone swapped (tt, ss) between A and B in a copy of the "
+     "Liberty of dicelo_hd__c2w_1",
+     "not caught by the independent check: A's and B's rise_transition tables differ by at most "
+     "0.05 % or 0.06 ps at tt and 0.04 % or 0.14 ps at ss, inside its limit (1 % or 0.5 ps)" + _SWAP_RUN),
+    ("fault", "rise and fall capacitance swapped (tt, ss) in a copy of the Liberty of "
+     "dicelo_hd__c2bp_1",
+     "caught by neither the Liberty gate nor the independent check: A's rise and fall "
+     "capacitance differ by 0.002 % at tt and 0.003 % at ss, B's by 0.47 % and 0.58 %, inside "
+     "their limit (1 %)" + _SWAP_RUN.replace("tests/test_charlib.py keeps each case",
+                                             "tests/test_liberty.py and tests/test_charlib.py "
+                                             "keep each case")),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "
-     "(z3); the routing written into the CP-SAT placement model (flow and level connectivity, "
+     "(z3, then the same routing in CP-SAT with flow connectivity when z3 gives none within its "
+     "count); the routing written into the CP-SAT placement model (flow and level connectivity, "
      "runs of 2026-12-17) did not decide c2s_1 within 100 000 conflicts. The width verdict "
      "comes from the placement model alone"),
     ("layout", "pin access checked only through the routed block",

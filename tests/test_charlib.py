@@ -657,10 +657,27 @@ def test_plant_table_transposed(corner, cell, pin, table):
 # swap the check does not catch stays here as an expected failure (strict: catching it fails
 # the test, so the entry must go) and is a row of the unmet list (dicelo.unmet), per cell:
 # (cell, table or "every table", corner) where A's and B's tables differ by less than the
-# limit.  dicelo_hd__c2s_1: from its committed Liberty of the views run of 2026-12-17 18:43
-# UTC.  The other cells: none listed yet; their committed Liberty comes from the next views
-# run, after which uncaught_alone_swapped() below gives the set to list here.
-UNCAUGHT_ALONE_SWAPPED = {(CELL, "rise_transition", "tt"), (CELL, "rise_transition", "ss")}
+# limit: the set uncaught_alone_swapped() below gave on the committed Liberty of the views
+# run of 2026-12-17 21:19 UTC (every cell of the library).
+UNCAUGHT_ALONE_SWAPPED = {
+    ('dicelo_hd__c2bp_1', 'rise_transition', 'ss'),
+    ('dicelo_hd__c2r_1', 'fall_transition', 'ss'),
+    ('dicelo_hd__c2r_1', 'fall_transition', 'tt'),
+    ('dicelo_hd__c2r_1', 'rise_transition', 'ss'),
+    ('dicelo_hd__c2r_1', 'rise_transition', 'tt'),
+    ('dicelo_hd__c2s_1', 'rise_transition', 'ss'),
+    ('dicelo_hd__c2s_1', 'rise_transition', 'tt'),
+    ('dicelo_hd__c2v_1', 'cell_rise', 'ss'),
+    ('dicelo_hd__c2v_1', 'cell_rise', 'tt'),
+    ('dicelo_hd__c2v_1', 'fall_transition', 'ss'),
+    ('dicelo_hd__c2v_1', 'fall_transition', 'tt'),
+    ('dicelo_hd__c2v_1', 'rise_transition', 'ss'),
+    ('dicelo_hd__c2v_1', 'rise_transition', 'tt'),
+    ('dicelo_hd__c2w_1', 'fall_transition', 'ss'),
+    ('dicelo_hd__c2w_1', 'fall_transition', 'tt'),
+    ('dicelo_hd__c2w_1', 'rise_transition', 'ss'),
+    ('dicelo_hd__c2w_1', 'rise_transition', 'tt'),
+}
 
 
 def _swap_plant(cell: str, table: str, corner: str) -> list[str]:
@@ -788,8 +805,8 @@ def _edit_cases():
     return [(c, w) for c in CELLS for w, _ in _edits(c, None)]
 
 
-@pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("cell,what", _edit_cases())
+@pytest.mark.parametrize("cell,what,corner", [tl.edge_swap_param(c, w, k) for c, w in _edit_cases()
+                                               for k in CORNERS])
 def test_independent_bench_catches_planted_errors(tmp_path, corner, cell, what):
     ind = indep(cell, corner)
     edit = dict(_edits(cell, ind))[what]
