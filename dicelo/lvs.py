@@ -2,8 +2,11 @@
 
 netgen's exit code is not a verdict.  A pass needs:
 - netgen's final match line ("Circuits match uniquely.") for the top cell,
-- none of "Property errors were found", "do not match", "failed pin matching",
-  "Netlists do not match" in its output,
+- none of "Property errors were found", "with property errors", "had property errors",
+  "do not match", "failed pin matching", "Netlists do not match" in its output (a cell
+  symmetric in two inputs, as dicelo_hd__c2v_1 in A and B, can leave a property error only
+  in the lines "Netlists match uniquely with property errors." and "The following cells had
+  property errors", netgen having resolved the symmetry by property value),
 - the same port order in the .subckt line of both netlists and of the cell definition
   (netgen matches pins by name, so a swap of two ports in the subcircuit line passes netgen).
 """
@@ -15,7 +18,8 @@ from pathlib import Path
 from .spec import load_spec, pdk_dir
 from .tools import ToolError, require_file, run
 
-BAD = ["Property errors were found", "do not match", "failed pin matching",
+BAD = ["Property errors were found", "with property errors", "had property errors",
+       "do not match", "failed pin matching",
        "Netlists do not match", "Cells have no pins in common", "has no elements"]
 MATCH = "Circuits match uniquely."
 

@@ -264,7 +264,7 @@ def test_4_device_w_or_l_at_netgens_tolerance(cell, clean_extraction, tmp_path, 
     sch.write_text(lf.load_damage("device_prop").apply(cell.schematic.read_text(), d.name, prop, value))
     assert sch.read_text() != cell.schematic.read_text()
     if past:
-        with pytest.raises(LvsFail, match="Property errors were found"):
+        with pytest.raises(LvsFail, match="(Property errors were found|with property errors)"):
             netgen_lvs(clean_extraction, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)
     else:
         v = netgen_lvs(clean_extraction, cell.name, sch, cell.name, tmp_path / "lvs", ports=cell.ports)

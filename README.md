@@ -7,6 +7,19 @@ characterised from the extraction, and the cell placed and routed in a real bloc
 OpenROAD flow. Each cell stands beside the kit's `sky130_fd_sc_hd__maj3_1` with its output fed
 back, measured on the same benches.
 
+The library `dicelo_hd` holds five C2 cells at x1 drive, each with its folder under `cells/`:
+
+| cell | form | next state |
+|---|---|---|
+| `dicelo_hd__c2s_1` | Sutherland's ratioless C2 (feedback devices N3 to N5) | `(A & B) \| ((A \| B) & Y)` |
+| `dicelo_hd__c2w_1` | Martin's C2 with a weak-feedback keeper (long keeper devices) | `(A & B) \| ((A \| B) & Y)` |
+| `dicelo_hd__c2v_1` | Van Berkel's symmetric C2 (three-transistor feedback stacks) | `(A & B) \| ((A \| B) & Y)` |
+| `dicelo_hd__c2bp_1` | asymmetric C2, B acts on the rising edge only | `A & (B \| Y)` |
+| `dicelo_hd__c2r_1` | C2 with active-low reset `RESET_B` | `RESET_B & ((A & B) \| ((A \| B) & Y))` |
+
+`reports/library.md` gives each beside maj3_1 fed back; the rest of the mission (other
+cells, drives, the sizing loop, Monte Carlo, ...) is on the unmet list that CI prints.
+
 ## The two commands
 
 On a fresh machine of this project's kind (the EDA tools, `$PDK_ROOT` and `$FLOW_HOME` as the
@@ -35,7 +48,8 @@ core; `reports/bench.md`): 8 sites (3.68 x 2.72 um, the width of sky130_fd_sc_hd
 
 ## What a build does
 
-For each cell (`cells/<function>/<function>.toml`, every drive inside):
+For each cell (`cells/<function>/<function>.toml`, every drive inside), each cell's chain of
+steps 1 to 9 beside the other cells', one chain per usable core:
 
 1. **Layout.** `dicelo/place.py` places the devices with a CP-SAT model of OR-Tools (solver
    variables named after the devices: `a_MN3_4` puts MN3 in gate column 4, `f_MN3` draws it
@@ -49,7 +63,9 @@ For each cell (`cells/<function>/<function>.toml`, every drive inside):
    upwards; at each width the model's best placements (least net span) go to the router, and the
    first that routes is the cell. `dicelo/route.py` routes li1 and met1 (with mcon) on the grid
    of contact positions and li1 y tracks, an exact z3 model with every spacing of the drawn
-   shapes as a fixed relation between grid nodes (each constraint block is commented).
+   shapes as a fixed relation between grid nodes (each constraint block is commented); a
+   placement that z3 does not route within its resource count goes to the same model in
+   CP-SAT with flow connectivity (`route_flow`), which routes c2v_1 and c2r_1.
    `dicelo/magwrite.py` draws the cell in the row template (2.72 um, 0.46 um sites, met1 rails
    0.48 um, pins on li1 at li1 track crossings, nwell, `scnmos`/`scpmos` devices so that Magic
    writes areaid.standardc over the cell) and writes a Magic `.mag`. Every dimension comes from
@@ -94,13 +110,16 @@ specification's `[tolerances] independent_*` limits (1 % or 0.5 ps for times); t
 how many entries were compared. The **figures beside maj3**
 (every delay, transition, switching energy and leakage figure of both cells re-simulated by
 the independent bench), and
-the **block**: a Muller pipeline in `block/` placed and routed by the flow in `$FLOW_HOME` on
-sky130hd with our LEF, Liberty and GDS, its merged GDS through Magic DRC, the kit's KLayout
-deck and Magic/netgen LVS, and OpenSTA on it with the state-holding loops cut in the SDC at each C-element's B->Y arc
-but the last's: the STA step fails unless the arcs OpenSTA disables are exactly those the SDC
-names, and it checks that OpenSTA reads our statetable's internal pin at every corner.
+the **block**: a Muller pipeline control in `block/` whose five stages are the library's five
+cells (the reset cell first, its `RESET_B` from the input `reset_b`; kit inverters on the
+acknowledges), placed and routed by the flow in `$FLOW_HOME` on sky130hd with our LEF, Liberty
+and GDS, its merged GDS through Magic DRC, the kit's KLayout deck and Magic/netgen LVS, and
+OpenSTA on it with the state-holding loops cut in the SDC at each stage's B->Y arc but the
+last's: the STA step fails unless the arcs OpenSTA disables are exactly those the SDC names,
+times every other arc by its Liberty timing type and edge (rise-only, clear), and checks that
+OpenSTA reads our statetable's internal pin at every corner.
 
-The build writes `reports/<cell>.md` (area, delay, energy and leakage at both corners beside
+The build writes `reports/library.md` (every cell beside maj3), `reports/<cell>.md` (area, delay, energy and leakage at both corners beside
 maj3, the sign-off verdicts, each step's wall time, and the run that made it) and prints the
 **unmet list**: every figure not met and every cell, row and fault of the mission not built yet.
 
@@ -121,10 +140,12 @@ maj3, the sign-off verdicts, each step's wall time, and the run that made it) an
   `.venv`. CP-SAT places: with one worker and a fixed seed its search repeats, its limit is a
   count of conflicts, and it proves c2s_1 infeasible at 6 and 7 sites within 1810 conflicts
   in all (report of the 2-core CI run of 32530c8). The
-  router stays a z3 model: the same routing written as one CP-SAT model with the placement
+  router is a z3 model first: the same routing written as one CP-SAT model with the placement
   (flow and level connectivity, runs of 2026-12-17) did not decide c2s_1 within 100 000
-  conflicts, while z3 routes a fixed placement in seconds; placement and routing are therefore
-  two models, which is on the unmet list. The router runs z3's simplify, solve-eqs and SMT core
+  conflicts, while z3 routes a fixed placement of c2s_1, c2w_1 or c2bp_1 in seconds; placement
+  and routing are therefore two models, which is on the unmet list. z3 spent 200 000 000
+  resources without routing placements of c2v_1 (eight signal nets) that the routing model
+  alone in CP-SAT routes, so a placement z3 does not route within its count goes there. The router runs z3's simplify, solve-eqs and SMT core
   as one tactic: z3's QF_LIA solver is faster but runs sub-tactics under time limits, and its
   routing of c2s_1 changed with the machine's load (runs of 2026-12-17).
 - The flow's `make lvs` fails as installed; the block is signed off with Magic and netgen.
