@@ -18,7 +18,9 @@ on the high gate track), pinvia_<net>_<k>_<t>, lvl_ (levels of the connectivity 
 
 `route_flow` is the same model for OR-Tools CP-SAT with connectivity written as flow (f_ per
 net and directed edge); dicelo.place uses it for a placement z3 does not route within its
-resource count."""
+resource count.  Both models take the grid (`frame`), their variables (`variables`), the
+spacing relations (`spacing_relations`) and each pin's clearances (`pin_clearances`) from the
+functions below, in the same order."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -45,28 +47,147 @@ class Grid:
     gate_net: dict[int, str]                 # column -> gate net
 
 
+def vn(u: tuple[int, int]) -> str:
+    """A grid node in a solver variable's name."""
+    return f"{u[0]}_{u[1]}"
+
+
+@dataclass
+class Frame:
+    """The routing grid of one placed cell, shared by both routing models: sub-columns K,
+    li1 and met1 tracks, nodes and edges of each layer, the signal nets and the rail nodes."""
+    tp: Template
+    g: Grid
+    K: list[int]
+    tracks: list[int]
+    m1t: list[int]
+    lo_t: int
+    hi_t: int
+    row_t: dict[str, int]
+    sig: list[str]
+    li_nodes: list[tuple[int, int]]
+    m1_nodes: list[tuple[int, int]]
+    li_edges: list
+    m1_edges: list
+    rail_nodes: set
+
+    def dist(self, k: int, k2: int) -> int:
+        return abs(self.g.node_x[k2] - self.g.node_x[k])
+
+    @staticmethod
+    def along(k: int, k2: int, t: int) -> list:
+        """The edges of track t between sub-columns k and k2."""
+        a, b = min(k, k2), max(k, k2)
+        return [((q, t), (q + 1, t)) for q in range(a, b)]
+
+
+def frame(tp: Template, g: Grid, rails: tuple[str, str]) -> Frame:
+    K = list(range(2 * g.ncols))
+    tracks, m1t = list(tp.tracks), list(tp.m1_tracks)
+    row_t = {"n": tp.n_track, "p": tp.p_track}
+    return Frame(
+        tp=tp, g=g, K=K, tracks=tracks, m1t=m1t, lo_t=tp.gate_tracks[0], hi_t=tp.gate_tracks[1],
+        row_t=row_t,
+        sig=sorted({n for n in (*g.contacts.values(), *g.gate_net.values()) if n not in rails}),
+        li_nodes=[(k, t) for k in K for t in tracks],
+        m1_nodes=[(k, t) for k in K for t in m1t],
+        li_edges=[((k, t), (k + 1, t)) for k in K[:-1] for t in tracks] +
+                 [((k, t), (k, t + 1)) for k in K for t in tracks[:-1]],
+        m1_edges=[((k, t), (k + 1, t)) for k in K[:-1] for t in m1t] +
+                 [((k, t), (k, t + 1)) for k in K for t in m1t[:-1]],
+        rail_nodes={(k, row_t[row]) for (row, k), n in g.contacts.items() if n in rails})
+
+
+def variables(fr: Frame, B) -> tuple[dict, dict, dict, dict, dict, dict]:
+    """Both models' Boolean variables, made by B(name): own_ (a node's net on li1, met1), e_ and
+    m1e_ (a net's edges), via_ (a net's mcon), gt_col<i> (column i's pad on the high track)."""
+    own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in fr.li_nodes for n in fr.sig}
+    m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in fr.m1_nodes for n in fr.sig}
+    use = {(e, n): B(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in fr.li_edges for n in fr.sig}
+    m1use = {(e, n): B(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in fr.m1_edges for n in fr.sig}
+    via = {(u, n): B(f"via_{vn(u)}_{n}") for u in fr.m1_nodes for n in fr.sig}
+    gt = {i: B(f"gt_col{i}") for i in fr.g.gate_net}
+    return own, m1own, use, m1use, via, gt
+
+
+def spacing_relations(fr: Frame):
+    """The spacing relations between grid nodes, in the order both models add them.  Each is
+    ("free", layer, u): no net on u; ("excl", (layer, u), (layer, v)): not both taken; or
+    ("join", (layer, u), (layer, v), wire_layer, edges): both taken only as one wire along
+    `edges`.  Layers: "li", "m1" (a node's wire), "via" (an mcon pad on the node)."""
+    tp, r = fr.tp, fr.tp.rules
+    # -- li1 spacing (li.1 + li.3): close nodes on a track are free or one wire; a rail
+    #    contact's li1 keeps other li1 away
+    for k in fr.K:
+        for k2 in fr.K:
+            if k < k2 and fr.dist(k, k2) < tp.li_pitch:
+                for t in fr.tracks:
+                    if (k, t) in fr.rail_nodes or (k2, t) in fr.rail_nodes:
+                        yield ("free", "li", (k2, t) if (k, t) in fr.rail_nodes else (k, t))
+                    else:
+                        yield ("join", ("li", (k, t)), ("li", (k2, t)), "li", fr.along(k, k2, t))
+    # -- met1 spacing (m1.2) between mcon pads and wires; mcon pads never on neighbouring
+    #    tracks within the pad clearance
+    pad_x, _ = tp.m1_via_pad
+    half_w = r.li_width // 2                   # met1 wires are drawn as wide as li1 ones
+    vv = tp.m1_via_clear
+    vw = pad_x + half_w + r.met1_spacing
+    ww = 2 * half_w + r.met1_spacing
+    for k in fr.K:
+        for k2 in fr.K:
+            if k >= k2:
+                continue
+            d = fr.dist(k, k2)
+            for t in fr.m1t:
+                j = fr.along(k, k2, t)
+                if d < vv:
+                    yield ("join", ("via", (k, t)), ("via", (k2, t)), "m1", j)
+                    for dt in (-1, 1):
+                        if t + dt in fr.m1t:
+                            yield ("excl", ("via", (k, t)), ("via", (k2, t + dt)))
+                if d < vw:
+                    yield ("join", ("via", (k, t)), ("m1", (k2, t)), "m1", j)
+                    yield ("join", ("via", (k2, t)), ("m1", (k, t)), "m1", j)
+                if d < ww:
+                    yield ("join", ("m1", (k, t)), ("m1", (k2, t)), "m1", j)
+    for k in fr.K:
+        for t in fr.m1t:
+            if t + 1 in fr.m1t:
+                yield ("excl", ("via", (k, t)), ("via", (k, t + 1)))
+
+
+def pin_clearances(fr: Frame, k: int, t: int):
+    """What must be free of met1 round a pin's access mcon at (k, t): (layer, node) pairs, a
+    met1 wire ("m1") or an mcon pad ("via"), in the order both models add them."""
+    tp, r = fr.tp, fr.tp.rules
+    pad_x, _ = tp.m1_via_pad
+    half_w = r.li_width // 2
+    half_pin = tp.pin_access_pad // 2
+    m1_set = set(fr.m1_nodes)
+    for dt in (-1, 1):
+        if (k, t + dt) in m1_set:
+            yield ("m1", (k, t + dt))
+    for k2 in fr.K:
+        if k2 == k:
+            continue
+        for dt in (-1, 0, 1):
+            if (k2, t + dt) not in m1_set:
+                continue
+            if fr.dist(k, k2) < half_pin + half_w + r.met1_spacing:      # a met1 wire
+                yield ("m1", (k2, t + dt))
+            elif fr.dist(k, k2) < half_pin + pad_x + r.met1_spacing:     # an mcon pad
+                yield ("via", (k2, t + dt))
+
+
 def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: tuple[str, ...],
           rlimit: int, improve_rounds: int, improve_rlimit: int) -> dict:
     ctx = z3.Context()
     B = lambda name: z3.Bool(name, ctx)          # noqa: E731
     I = lambda name: z3.Int(name, ctx)           # noqa: E731
     T, F = z3.BoolVal(True, ctx), z3.BoolVal(False, ctx)
-    K = list(range(2 * g.ncols))
-    tracks = tp.tracks
-    m1t = tp.m1_tracks
-    lo_t, hi_t = tp.gate_tracks
-    row_t = {"n": tp.n_track, "p": tp.p_track}
-    r = tp.rules
-    sig = sorted({n for n in (*g.contacts.values(), *g.gate_net.values()) if n not in rails})
-    li_nodes = [(k, t) for k in K for t in tracks]
-    m1_nodes = [(k, t) for k in K for t in m1t]
-    li_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in tracks] + \
-               [((k, t), (k, t + 1)) for k in K for t in tracks[:-1]]
-    m1_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in m1t] + \
-               [((k, t), (k, t + 1)) for k in K for t in m1t[:-1]]
-
-    def vn(u):
-        return f"{u[0]}_{u[1]}"
+    fr = frame(tp, g, rails)
+    lo_t, hi_t, row_t, sig = fr.lo_t, fr.hi_t, fr.row_t, fr.sig
+    li_nodes, m1_nodes, li_edges, m1_edges = fr.li_nodes, fr.m1_nodes, fr.li_edges, fr.m1_edges
     # simplify, solve-eqs, then z3's SMT core: about four times faster on c2s_1 than z3's
     # default solver, and free of clocks: z3's QF_LIA solver, faster still, runs sub-tactics
     # under time limits (try_for), so that its routing changed with the machine's load (runs of
@@ -74,12 +195,7 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
     s = z3.Then(z3.Tactic("simplify", ctx=ctx), z3.Tactic("solve-eqs", ctx=ctx),
                 z3.Tactic("smt", ctx=ctx)).solver()
     s.set("random_seed", 1)
-    own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
-    m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    use = {(e, n): B(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in li_edges for n in sig}
-    m1use = {(e, n): B(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in m1_edges for n in sig}
-    via = {(u, n): B(f"via_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    gt = {i: B(f"gt_col{i}") for i in g.gate_net}
+    own, m1own, use, m1use, via, gt = variables(fr, B)
 
     def any_li(u):
         return z3.Or([own[(u, n)] for n in sig]) if sig else F
@@ -92,18 +208,12 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
 
     def any_edge(e, table):
         return z3.Or([table[(e, n)] for n in sig]) if sig else F
-
-    def dist(k, k2):
-        return abs(g.node_x[k2] - g.node_x[k])
-
-    def joined(k, k2, t, table):
-        a, b = min(k, k2), max(k, k2)
-        return z3.And([any_edge(((q, t), (q + 1, t)), table) for q in range(a, b)])
+    taken = {"li": any_li, "m1": any_m1, "via": any_via}
+    wires = {"li": use, "m1": m1use}
 
     # -- a node carries at most one net on each layer
-    rail_nodes = {(k, row_t[row]) for (row, k), n in g.contacts.items() if n in rails}
     for u in li_nodes:
-        if u in rail_nodes:
+        if u in fr.rail_nodes:
             s.add(*[z3.Not(own[(u, n)]) for n in sig])
         else:
             s.add(z3.AtMost(*[own[(u, n)] for n in sig], 1))
@@ -116,46 +226,15 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
         s.add(z3.Implies(v, z3.And(m1own[(e[0], n)], m1own[(e[1], n)])))
     for (u, n), v in via.items():
         s.add(z3.Implies(v, z3.And(own[(u, n)], m1own[(u, n)])))
-    # -- li1 spacing (li.1 + li.3): close nodes on a track are free or one wire; a rail
-    #    contact's li1 keeps other li1 away
-    for k in K:
-        for k2 in K:
-            if k < k2 and dist(k, k2) < tp.li_pitch:
-                for t in tracks:
-                    if (k, t) in rail_nodes or (k2, t) in rail_nodes:
-                        other = (k2, t) if (k, t) in rail_nodes else (k, t)
-                        s.add(z3.Not(any_li(other)))
-                    else:
-                        s.add(z3.Implies(z3.And(any_li((k, t)), any_li((k2, t))),
-                                         joined(k, k2, t, use)))
-    # -- met1 spacing (m1.2) between mcon pads and wires; mcon pads never on neighbouring
-    #    tracks within the pad clearance
-    pad_x, _ = tp.m1_via_pad
-    half_w = r.li_width // 2                   # met1 wires are drawn as wide as li1 ones
-    vv = tp.m1_via_clear
-    vw = pad_x + half_w + r.met1_spacing
-    ww = 2 * half_w + r.met1_spacing
-    for k in K:
-        for k2 in K:
-            if k >= k2:
-                continue
-            d = dist(k, k2)
-            for t in m1t:
-                j = joined(k, k2, t, m1use)
-                if d < vv:
-                    s.add(z3.Implies(z3.And(any_via((k, t)), any_via((k2, t))), j))
-                    for dt in (-1, 1):
-                        if t + dt in m1t:
-                            s.add(z3.Not(z3.And(any_via((k, t)), any_via((k2, t + dt)))))
-                if d < vw:
-                    s.add(z3.Implies(z3.And(any_via((k, t)), any_m1((k2, t))), j))
-                    s.add(z3.Implies(z3.And(any_via((k2, t)), any_m1((k, t))), j))
-                if d < ww:
-                    s.add(z3.Implies(z3.And(any_m1((k, t)), any_m1((k2, t))), j))
-    for k in K:
-        for t in m1t:
-            if t + 1 in m1t:
-                s.add(z3.Not(z3.And(any_via((k, t)), any_via((k, t + 1)))))
+    # -- li1 and met1 spacing (spacing_relations)
+    for rel in spacing_relations(fr):
+        if rel[0] == "free":
+            s.add(z3.Not(taken[rel[1]](rel[2])))
+        elif rel[0] == "excl":
+            s.add(z3.Not(z3.And(taken[rel[1][0]](rel[1][1]), taken[rel[2][0]](rel[2][1]))))
+        else:
+            s.add(z3.Implies(z3.And(taken[rel[1][0]](rel[1][1]), taken[rel[2][0]](rel[2][1])),
+                             z3.And([any_edge(e, wires[rel[3]]) for e in rel[4]])))
     # -- diffusion contacts of signal nets own their node
     for (row, k), n in g.contacts.items():
         if n in sig:
@@ -166,28 +245,13 @@ def route(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pins: t
         s.add(z3.If(gt[i], use[(((a, hi_t), (b, hi_t)), n)], use[(((a, lo_t), (b, lo_t)), n)]))
     # -- pin access: an mcon on a pin track whose met1 square has no other met1 near it
     pin_via = {}
-    m1_set = set(m1_nodes)
-    half_pin = tp.pin_access_pad // 2
     for p in pins:
         if p not in sig:
             raise LayoutError(f"{cell_name}: pin {p} is not a routed net")
         pin_via[p] = {u: B(f"pinvia_{p}_{vn(u)}") for u in m1_nodes if u[1] in tp.pin_tracks}
         s.add(z3.Or(list(pin_via[p].values())))
         for (k, t), v in pin_via[p].items():
-            cond = [via[((k, t), p)]]
-            for dt in (-1, 1):
-                if (k, t + dt) in m1_set:
-                    cond.append(z3.Not(any_m1((k, t + dt))))
-            for k2 in K:
-                if k2 == k:
-                    continue
-                for dt in (-1, 0, 1):
-                    if (k2, t + dt) not in m1_set:
-                        continue
-                    if dist(k, k2) < half_pin + half_w + r.met1_spacing:      # a met1 wire
-                        cond.append(z3.Not(any_m1((k2, t + dt))))
-                    elif dist(k, k2) < half_pin + pad_x + r.met1_spacing:     # an mcon pad
-                        cond.append(z3.Not(any_via((k2, t + dt))))
+            cond = [via[((k, t), p)]] + [z3.Not(taken[lay](u)) for lay, u in pin_clearances(fr, k, t)]
             s.add(z3.Implies(v, z3.And(cond)))
     # -- connectivity: one root per net; every other owned node steps down in level
     big = 2 * (len(li_nodes) + len(m1_nodes))
@@ -267,29 +331,11 @@ def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pi
     LayoutError."""
     from ortools.sat.python import cp_model
     m = cp_model.CpModel()
-    K = list(range(2 * g.ncols))
-    tracks = tp.tracks
-    m1t = tp.m1_tracks
-    lo_t, hi_t = tp.gate_tracks
-    row_t = {"n": tp.n_track, "p": tp.p_track}
-    r = tp.rules
-    sig = sorted({n for n in (*g.contacts.values(), *g.gate_net.values()) if n not in rails})
-    li_nodes = [(k, t) for k in K for t in tracks]
-    m1_nodes = [(k, t) for k in K for t in m1t]
-    li_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in tracks] + \
-               [((k, t), (k, t + 1)) for k in K for t in tracks[:-1]]
-    m1_edges = [((k, t), (k + 1, t)) for k in K[:-1] for t in m1t] + \
-               [((k, t), (k, t + 1)) for k in K for t in m1t[:-1]]
-
-    def vn(u):
-        return f"{u[0]}_{u[1]}"
+    fr = frame(tp, g, rails)
+    lo_t, hi_t, row_t, sig = fr.lo_t, fr.hi_t, fr.row_t, fr.sig
+    li_nodes, m1_nodes, li_edges, m1_edges = fr.li_nodes, fr.m1_nodes, fr.li_edges, fr.m1_edges
     B = m.NewBoolVar
-    own = {(u, n): B(f"own_li_{vn(u)}_{n}") for u in li_nodes for n in sig}
-    m1own = {(u, n): B(f"own_m1_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    use = {(e, n): B(f"e_{vn(e[0])}_{vn(e[1])}_{n}") for e in li_edges for n in sig}
-    m1use = {(e, n): B(f"m1e_{vn(e[0])}_{vn(e[1])}_{n}") for e in m1_edges for n in sig}
-    via = {(u, n): B(f"via_{vn(u)}_{n}") for u in m1_nodes for n in sig}
-    gt = {i: B(f"gt_col{i}") for i in g.gate_net}
+    own, m1own, use, m1use, via, gt = variables(fr, B)
 
     def anyvar(table, key, name):
         v = B(name)
@@ -301,19 +347,13 @@ def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pi
     any_use = {e: anyvar(use, e, f"any_e_{vn(e[0])}_{vn(e[1])}") for e in li_edges}
     any_m1use = {e: anyvar(m1use, e, f"any_m1e_{vn(e[0])}_{vn(e[1])}") for e in m1_edges}
 
-    def dist(k, k2):
-        return abs(g.node_x[k2] - g.node_x[k])
-
-    def along(k, k2, t, table):
-        a, b = min(k, k2), max(k, k2)
-        return [table[((q, t), (q + 1, t))] for q in range(a, b)]
-
     def implies_all(cond, then):
         for v in then:
             m.AddBoolOr([c.Not() for c in cond] + [v])
+    taken = {"li": any_li, "m1": any_m1, "via": any_via}
+    wires = {"li": any_use, "m1": any_m1use}
 
-    rail_nodes = {(k, row_t[row]) for (row, k), n in g.contacts.items() if n in rails}
-    for u in rail_nodes:
+    for u in fr.rail_nodes:
         m.Add(any_li[u] == 0)
     for (e, n), v in use.items():
         m.AddImplication(v, own[(e[0], n)])
@@ -324,41 +364,14 @@ def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pi
     for (u, n), v in via.items():
         m.AddImplication(v, own[(u, n)])
         m.AddImplication(v, m1own[(u, n)])
-    for k in K:
-        for k2 in K:
-            if k < k2 and dist(k, k2) < tp.li_pitch:
-                for t in tracks:
-                    if (k, t) in rail_nodes or (k2, t) in rail_nodes:
-                        other = (k2, t) if (k, t) in rail_nodes else (k, t)
-                        m.Add(any_li[other] == 0)
-                    else:
-                        implies_all([any_li[(k, t)], any_li[(k2, t)]], along(k, k2, t, any_use))
-    pad_x, _ = tp.m1_via_pad
-    half_w = r.li_width // 2
-    vv = tp.m1_via_clear
-    vw = pad_x + half_w + r.met1_spacing
-    ww = 2 * half_w + r.met1_spacing
-    for k in K:
-        for k2 in K:
-            if k >= k2:
-                continue
-            d = dist(k, k2)
-            for t in m1t:
-                j = along(k, k2, t, any_m1use)
-                if d < vv:
-                    implies_all([any_via[(k, t)], any_via[(k2, t)]], j)
-                    for dt in (-1, 1):
-                        if t + dt in m1t:
-                            m.AddBoolOr([any_via[(k, t)].Not(), any_via[(k2, t + dt)].Not()])
-                if d < vw:
-                    implies_all([any_via[(k, t)], any_m1[(k2, t)]], j)
-                    implies_all([any_via[(k2, t)], any_m1[(k, t)]], j)
-                if d < ww:
-                    implies_all([any_m1[(k, t)], any_m1[(k2, t)]], j)
-    for k in K:
-        for t in m1t:
-            if t + 1 in m1t:
-                m.AddBoolOr([any_via[(k, t)].Not(), any_via[(k, t + 1)].Not()])
+    for rel in spacing_relations(fr):
+        if rel[0] == "free":
+            m.Add(taken[rel[1]][rel[2]] == 0)
+        elif rel[0] == "excl":
+            m.AddBoolOr([taken[rel[1][0]][rel[1][1]].Not(), taken[rel[2][0]][rel[2][1]].Not()])
+        else:
+            implies_all([taken[rel[1][0]][rel[1][1]], taken[rel[2][0]][rel[2][1]]],
+                        [wires[rel[3]][e] for e in rel[4]])
     for (row, k), n in g.contacts.items():
         if n in sig:
             m.Add(own[((k, row_t[row]), n)] == 1)
@@ -367,8 +380,6 @@ def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pi
         m.AddImplication(gt[i], use[(((a, hi_t), (b, hi_t)), n)])
         m.AddImplication(gt[i].Not(), use[(((a, lo_t), (b, lo_t)), n)])
     pin_via = {}
-    m1_set = set(m1_nodes)
-    half_pin = tp.pin_access_pad // 2
     for p in pins:
         if p not in sig:
             raise LayoutError(f"{cell_name}: pin {p} is not a routed net")
@@ -376,19 +387,8 @@ def route_flow(cell_name: str, tp: Template, g: Grid, rails: tuple[str, str], pi
         m.AddExactlyOne(list(pin_via[p].values()))
         for (k, t), v in pin_via[p].items():
             m.AddImplication(v, via[((k, t), p)])
-            for dt in (-1, 1):
-                if (k, t + dt) in m1_set:
-                    m.AddImplication(v, any_m1[(k, t + dt)].Not())
-            for k2 in K:
-                if k2 == k:
-                    continue
-                for dt in (-1, 0, 1):
-                    if (k2, t + dt) not in m1_set:
-                        continue
-                    if dist(k, k2) < half_pin + half_w + r.met1_spacing:
-                        m.AddImplication(v, any_m1[(k2, t + dt)].Not())
-                    elif dist(k, k2) < half_pin + pad_x + r.met1_spacing:
-                        m.AddImplication(v, any_via[(k2, t + dt)].Not())
+            for lay, u in pin_clearances(fr, k, t):
+                m.AddImplication(v, taken[lay][u].Not())
     # -- connectivity as flow: the root of each net sends one unit to every other terminal
     #    (diffusion contacts, the pads' left nodes, the pin's access mcon)
     for n in sig:
