@@ -424,17 +424,7 @@ def parse_lib_pins(text: str) -> dict[str, dict[str, dict[str, str]]]:
 
 def _group(text: str, keyword: str, name: str) -> str | None:
     """The text of the first `keyword ("name") { ... }` group (braces matched), or None."""
-    m = re.search(rf'\b{keyword}\s*\(\s*"?{re.escape(name)}"?\s*\)\s*\{{', text)
-    if not m:
-        return None
-    depth, i = 1, m.end()
-    while depth:
-        if i >= len(text):
-            raise ToolError(f"Liberty: {keyword} {name} group not closed")
-        depth += text[i] == "{"
-        depth -= text[i] == "}"
-        i += 1
-    return text[m.start():i]
+    return next((body for args, body in _groups(text, keyword) if args == name), None)
 
 
 def liberty_internal_pins(text: str, cell: str) -> list[str] | None:
