@@ -96,9 +96,13 @@ NOT_BUILT = [
      "dicelo_hd__c2bp_1",
      "caught by neither the Liberty gate nor the independent check: A's rise and fall "
      "capacitance differ by 0.002 % at tt and 0.003 % at ss, B's by 0.47 % and 0.58 %, inside "
-     "their limit (1 %)" + _SWAP_RUN.replace("tests/test_charlib.py keeps each case",
+     "their limit (1 %)" + _SWAP_RUN.replace("tests/test_charlib.py keeps",
                                              "tests/test_liberty.py and tests/test_charlib.py "
-                                             "keep each case")),
+                                             "keep")),
+    ("fault", "B fall_capacitance set to the least of its charges (tt, ss) in a copy of the "
+     "Liberty of dicelo_hd__c2w_1",
+     "not caught by the independent check: B's two charges on its falling edge differ by "
+     "0.51 % at tt and 0.43 % at ss, inside its limit (1 %)" + _SWAP_RUN),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "
      "(z3, then the same routing in CP-SAT with flow connectivity when z3 gives none within its "

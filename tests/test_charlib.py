@@ -805,7 +805,7 @@ def _edit_cases():
     return [(c, w) for c in CELLS for w, _ in _edits(c, None)]
 
 
-@pytest.mark.parametrize("cell,what,corner", [tl.edge_swap_param(c, w, k) for c, w in _edit_cases()
+@pytest.mark.parametrize("cell,what,corner", [tl.uncaught_param(c, w, k) for c, w in _edit_cases()
                                                for k in CORNERS])
 def test_independent_bench_catches_planted_errors(tmp_path, corner, cell, what):
     ind = indep(cell, corner)
@@ -814,12 +814,15 @@ def test_independent_bench_catches_planted_errors(tmp_path, corner, cell, what):
         dd = ind["pins"][what.split()[0]]
         e = what.split()[1].split("_")[0]
         qs = [v for k, v in dd.items() if k.startswith(e)]
-        ch = SPEC["charlib"]
-        if len(qs) < 2 or max(qs) - min(qs) <= max(ch["independent_cap_rel"] * max(qs),
-                                                   ch["independent_cap_abs_pf"] * 1e-12):
-            pytest.skip(f"{what}: the least and the greatest charge of that edge are within "
-                        "the limit of each other (test_greatest_and_pin_caps_in_both_orders "
-                        "covers the choice on unequal values)")
+        if len(qs) == 1:
+            # one charge on that edge: the least is the greatest, so the plant writes the value
+            # the check already compares with and there is no fault to catch; the check must
+            # still pass the copy (test_greatest_and_pin_caps_in_both_orders judges the choice
+            # between unequal charges)
+            bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", what, edit, cell=cell)
+            base = _cell(tl.committed(corner), cell)
+            assert new_misses(_cell(bad, cell), base, ind) == []
+            return
     bad = tl.damaged(tl.committed(corner), tmp_path / "bad.lib", what, edit, cell=cell)
     base = _cell(tl.committed(corner), cell)
     assert new_misses(_cell(bad, cell), base, ind) != []

@@ -892,39 +892,42 @@ DAMAGE = [
 ]
 
 
-# (cell, damage, corner) that no check can catch on the committed Liberty: the two values
-# exchanged differ by less than the limits (dicelo_hd__c2bp_1's A has rise and fall
-# capacitance within 0.003 % of each other and its B within 0.6 %, against 1 %; committed
-# Liberty of the views run of 2026-12-17 21:19 UTC).  Each stays as an expected failure
-# (strict: catching it fails the test, so the entry must go) in this test and in
-# tests/test_charlib.py's test of the independent check, and is a row of the unmet list.
-UNCAUGHT_EDGE_SWAPPED = {
+# (cell, damage, corner) that no check can catch on the committed Liberty: the value planted
+# differs from the true one by less than the limits (committed Liberty of the views run of
+# 2026-12-17 21:19 UTC): dicelo_hd__c2bp_1's A has rise and fall capacitance within 0.003 %
+# of each other and its B within 0.6 %, against 1 %; dicelo_hd__c2w_1's B draws two charges on
+# its falling edge within 0.52 % of each other (tests/test_charlib.py's plant of the least).
+# Each stays as an expected failure (strict: catching it fails the test, so the entry must
+# go) in the tests that plant it, and is a row of the unmet list.
+UNCAUGHT_PLANTS = {
     ("dicelo_hd__c2bp_1", "rise and fall capacitance swapped", "tt"),
     ("dicelo_hd__c2bp_1", "rise and fall capacitance swapped", "ss"),
+    ("dicelo_hd__c2w_1", "B fall_capacitance set to the least of its charges", "tt"),
+    ("dicelo_hd__c2w_1", "B fall_capacitance set to the least of its charges", "ss"),
 }
 
 
-def edge_swap_param(cell: str, what: str, corner: str, *rest):
+def uncaught_param(cell: str, what: str, corner: str, *rest):
     """The test parameters, marked as an expected failure when listed above."""
-    if (cell, what, corner) in UNCAUGHT_EDGE_SWAPPED:
+    if (cell, what, corner) in UNCAUGHT_PLANTS:
         return pytest.param(cell, what, corner, *rest, marks=pytest.mark.xfail(
-            strict=True, reason="listed miss on the unmet list: the exchanged values differ by "
-                                "less than the limit"))
+            strict=True, reason="listed miss on the unmet list: the planted value differs from "
+                                "the true one by less than the limit"))
     return pytest.param(cell, what, corner, *rest)
 
 
 @pytest.mark.parametrize("cell,what,corner,edit,scoped",
-                         [edge_swap_param(c, w, k, e, s) for w, e, s in DAMAGE for c in CELLS
+                         [uncaught_param(c, w, k, e, s) for w, e, s in DAMAGE for c in CELLS
                           for k in CORNERS])
 def test_damaged_copy_fails(tmp_path, corner, cell, what, edit, scoped):
     assert _miss(tmp_path, corner, what, edit, cell if scoped else None) != []
 
 
-def test_each_uncaught_edge_swap_is_on_the_unmet_list():
-    """Each (cell, damage, corner) of UNCAUGHT_EDGE_SWAPPED is named by a row of the unmet
-    list: '<damage> (<corners>) in a copy of the Liberty of <cell>'."""
+def test_each_uncaught_plant_is_on_the_unmet_list():
+    """Each (cell, damage, corner) of UNCAUGHT_PLANTS is named by a row of the unmet list:
+    '<damage> (<corners>) in a copy of the Liberty of <cell>'."""
     from dicelo.unmet import NOT_BUILT
-    for cell, what, corner in UNCAUGHT_EDGE_SWAPPED:
+    for cell, what, corner in UNCAUGHT_PLANTS:
         rows = [w for _, w, _ in NOT_BUILT if w.startswith(f"{what} (") and w.endswith(cell)]
         assert any(corner in r.split("(")[1].split(")")[0].split(", ") for r in rows), (cell, what)
 

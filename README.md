@@ -36,15 +36,30 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME) took 744 s on 2 cores (commit 32530c8, run
-of 2026-12-17 19:18 UTC under `taskset -c 0,1`; reports/dicelo_hd__c2s_1.md is its report):
-1600 tests passed, with 2 expected failures that are rows of the unmet list; its layout step
-took 24.2 s. The 8-core clean-clone run of 1de6b1f took 404 s (layout step 13.7 s).
-`.ci/run` stops a run past the specification's `[ci] time_limit_min`.
+CI (`.ci/run` on a clean clone with an empty HOME) took 2283 s on 2 cores (commit c7771ed,
+run of 2026-12-17 22:18 UTC under `taskset -c 0,1`; reports/library.md and reports/<cell>.md
+are its reports): every step of the build passed for the five cells and the block, 5618 tests
+passed with 21 expected failures that are rows of the unmet list and 6 skips (the planted
+"least of its charges" cases where a pin's least and greatest charge lie within the limit of
+each other; the commits after c7771ed no longer skip them: with one charge the copy must
+pass, with two charges within the limit the case is an expected failure and a row of the
+unmet list). Its build took about 19 minutes (Liberty 284 s, independent bench 303 s, block
+116 s) and the tests 1131 s. `.ci/run` stops a run past the specification's
+`[ci] time_limit_min` (60).
 
-Layout figures of dicelo_hd__c2s_1 (`make bench` at commit 0f02824, 2026-12-17 18:55 UTC, one
-core; `reports/bench.md`): 8 sites (3.68 x 2.72 um, the width of sky130_fd_sc_hd__maj3_1),
-`unsat` at 7 sites under the placement model, place + route + draw in 14.0 s (limit 30 s).
+Layout figures (`make bench` at commit 8beb712, 2026-12-17 22:30 to 22:36 UTC, one core each,
+the only uncommitted files being reports; `reports/bench.md`):
+
+| cell | sites | at one site fewer | place + route + draw (s) |
+|---|---|---|---|
+| dicelo_hd__c2s_1 | 8 | unsat | 26.1 |
+| dicelo_hd__c2w_1 | 8 | unsat (7 sites are below the counting bound) | 4.6 |
+| dicelo_hd__c2v_1 | 8 | unsat | 95.8 |
+| dicelo_hd__c2bp_1 | 7 | unsat | 6.6 |
+| dicelo_hd__c2r_1 | 10 | unsat | 159.5 |
+
+The limit is 30 s ([bench] layout_s_max) and the target width maj3_1's 8 sites: c2v_1's and
+c2r_1's times (routed by the CP-SAT router) and c2r_1's width are on the unmet list.
 
 ## What a build does
 

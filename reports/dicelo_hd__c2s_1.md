@@ -1,14 +1,14 @@
 # dicelo_hd__c2s_1
 
-Made by the build run 2026-12-17T19:18:29Z commit 32530c8 on vm (2 cores usable).
+Made by the build run 2026-12-17T22:18:56Z commit c7771ed on vm (2 cores usable).
 
 ## Layout
 
 - width: 8 sites, 3.68 x 2.72 um; target: 8 sites (met)
 - at 7 sites (one fewer): unsat (proven minimal under the model's rules)
 - lower bound: 6 sites (the model was not asked below it)
-- solver counts: placement_solves 3, conflicts 1810, branches 29836, routed 1, widths (6: INFEASIBLE, 7: INFEASIBLE, 8: 1 placement(s) tried, routed)
-- layout benchmark (place, route, draw on one core): 23.30 s, limit 30.0 s (met); run of 2026-12-17T19:18:54Z, commit 32530c8607b0, host vm, AMD EPYC, core 0
+- solver counts: placement_solves 3, conflicts 1810, branches 29836, routed 1, widths (6: INFEASIBLE, 7: INFEASIBLE, 8: 1 placement(s) tried, routed), router z3
+- layout benchmark (place, route, draw on one core): 27.70 s, limit 30.0 s (met); run of 2026-12-17T22:20:25Z, commit c7771edb609f, host vm, Intel(R) Xeon(R) Processor @ 2.00GHz, core 0
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -30,8 +30,8 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Liberty against the independent bench
 
-- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[0][2] at 0.42 of it; bench 16.9 s
-- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[0][2] at 0.31 of it; bench 17.5 s
+- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[0][2] at 0.42 of it; bench 159.4 s
+- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[0][2] at 0.31 of it; bench 143.4 s
 
 ## Sign-off
 
@@ -44,32 +44,32 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 49.9 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 93.5 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
-- OpenSTA: arcs disabled (every one named by the SDC): c_1 B Y, c_2 B Y
-- OpenSTA: internal state pins read from our Liberty: tt IQ; ss IQ
-- OpenSTA tt: setup slack 8.153 ns, hold slack 1.221 ns
-- OpenSTA ss: setup slack 7.723 ns, hold slack 1.324 ns
-- sign-off wall: 11.4 s (magic_drc 1.6 s, klayout_drc 6.3 s, lvs 1.4 s, sta 2.0 s)
+- OpenSTA: arcs disabled (every one named by the SDC): c_1 B Y, c_2 B Y, c_3 B Y, c_4 B Y
+- OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
+- OpenSTA tt: setup slack 7.531 ns, hold slack 1.198 ns
+- OpenSTA ss: setup slack 6.944 ns, hold slack 1.305 ns
+- sign-off wall: 22.4 s (cells 0.1 s, magic_drc 2.2 s, klayout_drc 8.0 s, lvs 2.2 s, sta 9.9 s)
 
 ## Steps and wall time
 
 | step | result | wall (s) |
 |---|---|---|
-| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 24.2 |
-| dicelo_hd__c2s_1: GDS | pass | 0.6 |
-| dicelo_hd__c2s_1: Magic DRC (full) | pass | 3.2 |
-| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 13.6 |
-| dicelo_hd__c2s_1: extraction and LVS | pass | 0.7 |
-| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.6 |
-| dicelo_hd__c2s_1: LEF | pass | 0.5 |
-| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 24.4 |
+| dicelo_hd__c2s_1: layout (place, route, draw) | pass | 28.9 |
+| dicelo_hd__c2s_1: GDS | pass | 0.8 |
+| dicelo_hd__c2s_1: Magic DRC (full) | pass | 4.1 |
+| dicelo_hd__c2s_1: KLayout DRC (kit deck) | pass | 18.4 |
+| dicelo_hd__c2s_1: extraction and LVS | pass | 0.8 |
+| dicelo_hd__c2s_1: extraction with parasitic C | pass | 0.8 |
+| dicelo_hd__c2s_1: LEF | pass | 0.8 |
+| dicelo_hd__c2s_1: function after extraction (tt, ss) | pass | 28.4 |
 | dicelo_hd__c2s_1: XOR against the kit's cells | pass | 0.5 |
-| Liberty (tt, ss) from extraction | pass | 37.8 |
+| Liberty (tt, ss) from extraction | pass | 283.7 |
 | dicelo_hd__c2s_1: Verilog model from Liberty | pass | 0.0 |
-| independent bench against Liberty | pass | 34.3 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 57.6 |
+| independent bench against Liberty | pass | 303.0 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 88.9 |
 | dicelo_hd__c2s_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 |
-| block: place and route, sign-off, STA | pass | 61.3 |
+| block: place and route, sign-off, STA | pass | 116.0 |
