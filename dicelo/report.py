@@ -234,3 +234,47 @@ def write_reports(results: dict, spec: dict) -> None:
     (paths.BUILD / "report_library.md").write_text(text)
     (out / "library.md").write_text(text)
     print(text)
+    text = mc_report(results, spec)
+    (out / "mc.md").write_text(text)
+    print(text)
+
+
+def mc_report(results: dict, spec: dict) -> str:
+    """reports/mc.md: per cell and mismatch corner, the samples, the failures of each check,
+    the worst hold margin, the slowest overwrite and the session's wall time."""
+    mc = spec["mc"]
+    from .mc import CHECKS, sample_count
+    n = sample_count(mc["yield_target"], mc["confidence"])
+    lines = ["# Monte Carlo hold and overwrite", "",
+             f"Made by the build run {results['run']}.", "",
+             f"The kit's mismatch sections (`*_mm`), {n} samples per corner (zero failures in "
+             f"{n} show a yield of {mc['yield_target'] * 100:g} % at {mc['confidence'] * 100:g} % "
+             f"confidence; spec [mc]), seed {mc['seed']}, each sample a copy of the cell's "
+             "extraction with parasitic C with its own sources, one ngspice session per corner. "
+             f"Hold: Y within {mc['hold_swing_frac'] * 100:g} % of VDD of its rail over each "
+             f"{mc['phase_ns']:g} ns hold phase (margin: how far inside). Overwrite: from the "
+             "input edge's midpoint to Y inside the new rail's swing, against the corner's "
+             "overwrite_ns_max.", "",
+             "| cell | corner | samples | " + " | ".join(f"fail {c}" for c in CHECKS) +
+             " | worst hold margin (V) | slowest overwrite (ns) | limit (ns) | yield | wall (s) |",
+             "|---|---|---|" + "---|" * len(CHECKS) + "---|---|---|---|---|"]
+    for name, res in results["cells"].items():
+        m = res.get("mc")
+        if not m:
+            lines.append(f"| {name} | - | not run in this build | " + " | " * (len(CHECKS) + 5))
+            continue
+        for corner, r in m.items():
+            slow = r["slowest_overwrite_ns"]
+            lines.append(
+                f"| {name} | {corner} ({r['lib_section']}) | {r['samples']} | " +
+                " | ".join(str(r["failures"][c]) for c in CHECKS) +
+                f" | {r['worst_hold_margin_v']:.3f} | "
+                f"{'not reached' if slow is None else f'{slow:.3f}'} | "
+                f"{mc['corners'][corner]['overwrite_ns_max']:g} | {r['yield'] * 100:.2f} % | "
+                f"{r['wall_s']} |")
+    failing = [(name, c, s) for name, res in results["cells"].items()
+               for c, r in (res.get("mc") or {}).items() for s in r["failing"]]
+    lines += ["", f"Failing samples ({len(failing)}):", ""]
+    lines += [f"- {name} at {c}: sample {s['index']}: {', '.join(s['checks'])}"
+              for name, c, s in failing] or ["- none"]
+    return "\n".join(lines) + "\n"

@@ -28,7 +28,6 @@ NOT_BUILT = [
     ("cell", "OR2-based completion detector", "not built"),
     ("block", "four-stage dual-rail pipeline block with its handshake simulation", "not built"),
     ("loop", "sizing loop with worst-corner cost", "not built: sizes are the hand-picked ones in each cell's definition (cells/<function>/<function>.toml)"),
-    ("loop", "Monte Carlo hold and overwrite yield", "not built"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
     ("note", "shared sign-off notes: they say a met3 IO pin on a block's side edge made the "
@@ -162,6 +161,7 @@ def unmet(results: dict | None, spec: dict) -> list[str]:
             rows.append(f"[layout] {name}: not in this run's results")
     for name, res in results.get("cells", {}).items():
         rows += layout_rows(name, res.get("layout"), spec)
+        rows += mc_rows(name, res.get("mc"), spec)
         cmp = res.get("compare")
         if not cmp:
             rows.append(f"[figure] {name}: no comparison with {ref} in this run")
@@ -246,3 +246,14 @@ def main() -> int:
 
 if __name__ == "__main__":
     raise SystemExit(main())
+
+
+def mc_rows(name: str, mc: dict | None, spec: dict) -> list[str]:
+    """Monte Carlo rows of one cell: no results at a corner of [mc.corners] for it, or a
+    corner with failing samples (measured yield and failing count)."""
+    from .mc import below_target, corners_for
+    if not mc:
+        return [f"[loop] Monte Carlo hold and overwrite yield: {name} has no results in this run"]
+    rows = [f"[loop] Monte Carlo hold and overwrite yield: {name} has no results at {c.name}"
+            for c in corners_for(name, spec) if c.name not in mc]
+    return rows + [f"[figure] {r}" for r in below_target(mc, spec)]

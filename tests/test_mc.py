@@ -1,0 +1,293 @@
+"""Monte Carlo hold and overwrite (dicelo.mc): the sample count from the specification's
+target and confidence, the stimulus of every cell from its next_state, the judging of each
+check on made-up waveforms just inside and just past each limit, the worst and slowest values
+in both orders, the failures of a run that cannot be judged, and real ngspice runs on the
+hand-written schematics (repeatability of the seed; the planted weak design of
+tests/cases/mc/, which must fail at one mismatch corner alone)."""
+import copy
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from dicelo import mc
+from dicelo.ngspice import read_wrdata
+from dicelo.spec import all_cells, load_spec
+from dicelo.tools import ToolError
+
+SPEC = load_spec()
+CELLS = {c.name: c for c in all_cells(SPEC)}
+C2S, C2W = "dicelo_hd__c2s_1", "dicelo_hd__c2w_1"
+CASES = Path(__file__).parent / "cases" / "mc"
+WEAK = CASES / "dicelo_hd__c2w_1_strong_keeper.spice"
+MC = SPEC["mc"]
+
+
+# ------------------------------------------------------------------------------ specification
+def test_the_sample_count_shows_the_target_at_the_confidence_and_one_fewer_does_not():
+    y, c = MC["yield_target"], MC["confidence"]
+    n = mc.sample_count(y, c)
+    assert 1 - y ** n >= c > 1 - y ** (n - 1)
+    assert mc.sample_count(0.99, 0.90) == 230 and mc.sample_count(0.999, 0.90) == 2302
+
+
+@pytest.mark.parametrize("y,c", [(0, 0.9), (1, 0.9), (0.99, 0), (0.99, 1), (1.2, 0.9), (0.99, -0.1)])
+def test_a_target_or_confidence_outside_0_1_is_refused(y, c):
+    with pytest.raises(mc.McError):
+        mc.sample_count(y, c)
+
+
+def test_the_mismatch_corners_are_the_specifications():
+    """tt_mm and ss_mm at the [corners] temperatures and supplies for every cell; sf_mm and
+    fs_mm for the Martin cell alone; each overwrite limit as the specification states."""
+    for name in CELLS:
+        cs = {c.name: c for c in mc.corners_for(name, SPEC)}
+        want = {"tt", "ss"} | ({"sf", "fs"} if name == C2W else set())
+        assert set(cs) == want, name
+        for k in ("tt", "ss"):
+            assert cs[k].temp_c == SPEC["corners"][k]["temp_c"]
+            assert cs[k].vdd == SPEC["corners"][k]["vdd"]
+        for k, c in cs.items():
+            assert c.lib_section == f"{k}_mm"
+            assert c.overwrite_ns_max == MC["corners"][k]["overwrite_ns_max"]
+
+
+def test_a_cell_without_a_corner_is_refused():
+    spec = copy.deepcopy(SPEC)
+    spec["mc"]["corners"] = {"sf": dict(MC["corners"]["sf"])}
+    with pytest.raises(mc.McError, match=f"{C2S}: no mismatch corner"):
+        mc.corners_for(C2S, spec)
+
+
+# ------------------------------------------------------------------------------ stimulus
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_the_phases_of_every_cell_hold_and_overwrite_by_its_next_state(name):
+    cell = CELLS[name]
+    f = mc._f(cell)
+    ph = mc.phases(cell)
+    assert [p[0] for p in ph] == ["start", *mc.CHECKS]
+    start, h0, up, h1, down = (p[1] for p in ph)
+    assert start == (0,) * len(cell.inputs) and f(start, 0) == 0
+    assert h0 == h1 and f(h0, 0) == 0 and f(h0, 1) == 1            # holds either value
+    assert f(up, 0) == 1 and f(up, 1) == 1                          # sets Y
+    assert f(down, 1) == 0 and f(down, 0) == 0                      # clears Y
+    if "RESET_B" in cell.inputs:
+        assert h0[cell.inputs.index("RESET_B")] == 1
+
+
+def test_a_cell_that_holds_nothing_is_refused():
+    c = CELLS[C2S]
+    comb = copy.copy(c)
+    comb.next_state = "A & B"
+    with pytest.raises(mc.McError, match="holds both values"):
+        mc.phases(comb)
+
+
+# ------------------------------------------------------------------------------ judging
+CORNER = mc.corners_for(C2S, SPEC)[0]          # tt
+P = MC["phase_ns"] * 1e-9
+RAMP = MC["input_ramp_ns"] * 1e-9
+V = CORNER.vdd
+SWING = MC["hold_swing_frac"] * V
+LIMIT = CORNER.overwrite_ns_max * 1e-9
+T = np.linspace(0, 5 * P, 5001)
+
+
+def wave(hold0=0.0, hold1=V, rise_ns=0.3, fall_ns=0.3):
+    """A made-up output: 0 in the start, at `hold0` in hold 0, reaching V - SWING exactly
+    `rise_ns` after the overwrite edge's midpoint (linear from that midpoint), at `hold1` in
+    hold 1, reaching SWING `fall_ns` after its edge."""
+    y = np.zeros_like(T)
+    e1, e2 = 2 * P + RAMP / 2, 4 * P + RAMP / 2
+    for i, t in enumerate(T):
+        if t < P:
+            y[i] = 0.0
+        elif t < 2 * P or t < e1:
+            y[i] = hold0
+        elif t < 3 * P:
+            y[i] = min(V, (V - SWING) * (t - e1) / (rise_ns * 1e-9)) if rise_ns else V
+        elif t < 4 * P or t < e2:
+            y[i] = hold1
+        else:
+            y[i] = max(0.0, V - (V - SWING) * (t - e2) / (fall_ns * 1e-9)) if fall_ns else 0.0
+    return y
+
+
+def judged(*ys):
+    return mc.judge(T, list(ys), CELLS[C2S], CORNER, SPEC)
+
+
+def test_a_good_sample_passes_every_check():
+    r = judged(wave())
+    assert r["failing"] == [] and r["yield"] == 1 and r["samples"] == 1
+    assert r["slowest_overwrite_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+@pytest.mark.parametrize("check,inside,past", [
+    ("hold 0", {"hold0": SWING * 0.99}, {"hold0": SWING * 1.01}),
+    ("hold 1", {"hold1": V - SWING * 0.99}, {"hold1": V - SWING * 1.01}),
+    ("overwrite to 1", {"rise_ns": CORNER.overwrite_ns_max * 0.98},
+     {"rise_ns": CORNER.overwrite_ns_max * 1.02}),
+    ("overwrite to 0", {"fall_ns": CORNER.overwrite_ns_max * 0.98},
+     {"fall_ns": CORNER.overwrite_ns_max * 1.02}),
+])
+def test_each_check_passes_just_inside_its_limit_and_fails_just_past_it(check, inside, past):
+    assert judged(wave(**inside))["failing"] == []
+    r = judged(wave(**past))
+    assert r["failing"] == [{"index": 0, "corner": CORNER.name, "checks": [check]}]
+    assert r["failures"] == {c: int(c == check) for c in mc.CHECKS}
+
+
+@pytest.mark.parametrize("which", ["overwrite to 1", "overwrite to 0"])
+def test_an_output_that_never_reaches_the_new_rail_fails(which):
+    y = wave()
+    sel = (T >= (2 if which == "overwrite to 1" else 4) * P) & (T < (3 if which == "overwrite to 1" else 5) * P)
+    y[sel] = V / 2
+    r = judged(y)
+    assert which in r["failing"][0]["checks"] and r["slowest_overwrite_ns"] is None
+
+
+def test_an_output_that_reaches_the_rail_and_leaves_it_fails():
+    y = wave()
+    y[(T > 2.9 * P) & (T < 3 * P)] = V / 2
+    assert "overwrite to 1" in judged(y)["failing"][0]["checks"]
+
+
+def test_one_sample_failing_among_passing_ones_is_the_only_one_named():
+    r = judged(wave(), wave(hold0=SWING * 1.01), wave())
+    assert [s["index"] for s in r["failing"]] == [1] and r["yield"] == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_margin_and_slowest_overwrite_in_both_orders(order):
+    """Unequal samples in both orders: the worst hold margin is the least, the slowest
+    overwrite the greatest (min and max trading places fails)."""
+    ys = [wave(hold0=0.05, rise_ns=0.2), wave(hold1=V - 0.1, fall_ns=0.6)][::order]
+    r = judged(*ys)
+    assert r["worst_hold_margin_v"] == pytest.approx(SWING - 0.1, abs=1e-6)
+    assert r["slowest_overwrite_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_a_run_that_stopped_early_is_refused():
+    cut = T < 4.5 * P
+    with pytest.raises(mc.McError, match="stopped"):
+        mc.judge(T[cut], [wave()[cut]], CELLS[C2S], CORNER, SPEC)
+
+
+@pytest.mark.parametrize("bad", ["missing", "short", "nan"])
+def test_a_sample_without_a_whole_waveform_is_refused(bad):
+    y = {"missing": None, "short": wave()[:-10], "nan": np.where(T > P, np.nan, 0.0)}[bad]
+    with pytest.raises(mc.McError, match="sample 1 has no whole waveform"):
+        judged(wave(), y)
+
+
+def test_a_wrdata_file_lacking_a_samples_column_is_refused(tmp_path):
+    f = tmp_path / "mc.data"
+    f.write_text("0 0 0 0\n1e-9 0 1e-9 0\n")        # two vectors written, three asked for
+    with pytest.raises(ToolError, match="columns"):
+        read_wrdata(f, ["v(y_0)", "v(y_1)", "v(y_2)"])
+
+
+def test_below_target_names_each_failing_corner_with_its_yield():
+    good = {"cell": C2W, "lib_section": "tt_mm", "samples": 10, "failing": [],
+            "failures": {c: 0 for c in mc.CHECKS}, "yield": 1.0}
+    bad = dict(good, lib_section="sf_mm", failing=[{"index": 3, "corner": "sf",
+                                                   "checks": ["overwrite to 0"]}],
+               failures={c: int(c == "overwrite to 0") for c in mc.CHECKS})
+    bad["yield"] = 0.9
+    rows = mc.below_target({"tt": good, "sf": bad}, SPEC)
+    assert len(rows) == 1 and "at sf (sf_mm): 1 of 10 samples fail (overwrite to 0 1)" in rows[0]
+    assert "yield 90.00 %" in rows[0]
+
+
+# ------------------------------------------------------------------------------ real runs
+def _spec_with(corners: list[str]) -> dict:
+    spec = copy.deepcopy(SPEC)
+    spec["mc"]["corners"] = {k: dict(MC["corners"][k], cells=list(CELLS)) for k in corners}
+    return spec
+
+
+def test_the_same_seed_gives_the_same_figures_and_another_seed_others(tmp_path):
+    cell, spec = CELLS[C2S], _spec_with(["tt"])
+    runs = [mc.check_cell(cell, spec, tmp_path / f"r{k}", netlist=cell.schematic, n=4, seed=s)["tt"]
+            for k, s in enumerate((5, 5, 6))]
+    for r in runs:
+        assert r["samples"] == 4 and r["failing"] == [] and len(r["per_sample"]) == 4
+        assert all(len(s) == 5 for s in r["per_sample"])        # index and four figures
+    assert runs[0]["per_sample"] == runs[1]["per_sample"]
+    assert runs[0]["per_sample"] != runs[2]["per_sample"]
+    # the samples of one run differ from each other: each copy drew its own devices
+    times = [s["overwrite to 0 ns"] for s in runs[0]["per_sample"]]
+    assert len(set(times)) == len(times)
+
+
+def test_the_planted_weak_design_fails_its_one_corner_alone_and_prints_its_samples(tmp_path, capsys):
+    """DELIBERATE TEST BUG (tests/cases/mc): the Martin cell with a stronger keeper; at sf_mm
+    some samples cannot be overwritten, at tt_mm, ss_mm and fs_mm none fail."""
+    assert WEAK.read_text().startswith("* DELIBERATE TEST BUG")
+    cell = CELLS[C2W]
+    res = mc.check_cell(cell, SPEC, tmp_path, netlist=WEAK, n=20)
+    assert set(res) == {"tt", "ss", "sf", "fs"}
+    assert res["sf"]["failing"] and all(s["checks"] == ["overwrite to 0"] for s in res["sf"]["failing"])
+    assert all(res[k]["failing"] == [] for k in ("tt", "ss", "fs"))
+    out = capsys.readouterr().out
+    for s in res["sf"]["failing"]:
+        assert f"sample {s['index']} at sf (sf_mm) failed overwrite to 0" in out
+    rows = mc.below_target(res, SPEC)
+    assert len(rows) == 1 and "at sf (sf_mm)" in rows[0]
+
+
+def test_the_product_cell_is_not_the_weak_design():
+    assert "l=1.2" not in CELLS[C2W].schematic.read_text()
+    assert "XMN4 Yb Y VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=1.5" in CELLS[C2W].schematic.read_text()
+
+
+def test_a_missing_mismatch_section_fails(tmp_path):
+    spec = _spec_with(["tt"])
+    spec["mc"]["corners"]["tt"]["lib_section"] = "nokit_mm"
+    cell = CELLS[C2S]
+    with pytest.raises(mc.McError):
+        mc.check_cell(cell, spec, tmp_path, netlist=cell.schematic, n=2)
+
+
+def test_a_missing_netlist_fails(tmp_path):
+    cell = CELLS[C2S]
+    with pytest.raises(ToolError, match="missing or empty"):
+        mc.check_cell(cell, _spec_with(["tt"]), tmp_path, netlist=tmp_path / "none.spice", n=2)
+
+
+# ------------------------------------------------------------------------------ report and list
+def _result(name, corner, failing=()):
+    r = judged(wave(), wave())
+    r.update(cell=name, corner=corner, lib_section=f"{corner}_mm", wall_s=1.0)
+    if failing:
+        r["failing"] = [{"index": 1, "corner": corner, "checks": ["hold 0"]}]
+        r["failures"] = {c: int(c == "hold 0") for c in mc.CHECKS}
+        r["yield"] = 0.5
+    return r
+
+
+def test_the_unmet_list_holds_a_cell_without_results_a_missing_corner_and_a_failing_one():
+    from dicelo.unmet import mc_rows
+    assert mc_rows(C2S, None, SPEC) == [f"[loop] Monte Carlo hold and overwrite yield: {C2S} has "
+                                        "no results in this run"]
+    assert mc_rows(C2S, {"tt": _result(C2S, "tt")}, SPEC) == [
+        f"[loop] Monte Carlo hold and overwrite yield: {C2S} has no results at ss"]
+    full = {k: _result(C2W, k, failing=(k == "fs")) for k in ("tt", "ss", "sf", "fs")}
+    rows = mc_rows(C2W, full, SPEC)
+    assert len(rows) == 1 and rows[0].startswith(f"[figure] {C2W}: Monte Carlo at fs (fs_mm)")
+    assert mc_rows(C2W, {k: _result(C2W, k) for k in ("tt", "ss", "sf", "fs")}, SPEC) == []
+
+
+def test_the_report_gives_every_cell_and_corner_and_the_failing_samples():
+    from dicelo.report import mc_report
+    results = {"run": "run X", "cells": {C2S: {"mc": {k: _result(C2S, k) for k in ("tt", "ss")}},
+                                         C2W: {"mc": {"sf": _result(C2W, "sf", failing=True)}},
+                                         "dicelo_hd__c2v_1": {}}}
+    text = mc_report(results, SPEC)
+    assert "run X" in text
+    assert f"| {C2S} | tt (tt_mm) | 2 | 0 | 0 | 0 | 0 |" in text
+    assert f"| {C2W} | sf (sf_mm) | 2 | 1 | 0 | 0 | 0 |" in text
+    assert "| dicelo_hd__c2v_1 | - | not run in this build |" in text
+    assert f"- {C2W} at sf: sample 1: hold 0" in text

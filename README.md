@@ -64,7 +64,7 @@ c2r_1's times (routed by the CP-SAT router) and c2r_1's width are on the unmet l
 ## What a build does
 
 For each cell (`cells/<function>/<function>.toml`, every drive inside), each cell's chain of
-steps 1 to 9 beside the other cells', one chain per usable core:
+steps 1 to 10 beside the other cells', one chain per usable core:
 
 1. **Layout.** `dicelo/place.py` places the devices with a CP-SAT model of OR-Tools (solver
    variables named after the devices: `a_MN3_4` puts MN3 in gate column 4, `f_MN3` draws it
@@ -111,6 +111,15 @@ steps 1 to 9 beside the other cells', one chain per usable core:
    session per corner, walks every input transition and both hold states; the sampled output
    must equal what the cell's Verilog model gives under Icarus Verilog.
 9. **XOR** of diffusion, poly, li1 and met1 against every sky130_fd_sc_hd cell: none may equal ours.
+10. **Monte Carlo hold and overwrite** (`dicelo/mc.py`, `python -m dicelo.mc <cell>`): the kit's
+   mismatch sections (tt_mm and ss_mm for every cell, sf_mm and fs_mm too for the ratioed
+   Martin cell), N copies of the extraction with parasitic C in one ngspice session per corner,
+   each copy with its own sources, `setseed` before the deck is read. N follows from the
+   specification's yield target and confidence (`[mc]`: 99 % at 90 %, 230 samples). Each
+   sample must keep Y within 10 % of VDD of its rail over both hold phases and reach the new
+   rail within the corner's `overwrite_ns_max`; every failing sample is printed, and a corner
+   with one is on the unmet list with its yield. `reports/mc.md` gives, per cell and corner,
+   the failures of each check, the worst hold margin, the slowest overwrite and the wall time.
 
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
 figures within 1 % or 0.5 ps of the regenerated ones), with a `statetable` for each
