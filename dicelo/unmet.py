@@ -102,6 +102,10 @@ NOT_BUILT = [
      "Liberty of dicelo_hd__c2w_1",
      "not caught by the independent check: B's two charges on its falling edge differ by "
      "0.51 % at tt and 0.43 % at ss, inside its limit (1 %)" + _SWAP_RUN),
+    ("check", "Monte Carlo figures (worst hold margin, slowest overwrite) against an "
+     "independent simulation",
+     "not built: the figures of reports/mc.md come from dicelo.mc's one bench; no second bench "
+     "re-simulates a sample to catch a factor of 2 or a swapped edge in them"),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "
      "(z3, then the same routing in CP-SAT with flow connectivity when z3 gives none within its "
