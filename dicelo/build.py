@@ -171,14 +171,6 @@ def step_funcsim(cell: Cell, spec: dict) -> dict:
                           paths.step_dir(cell.name, "funcsim"))
 
 
-def step_mc(cell: Cell, spec: dict) -> dict:
-    """Monte Carlo hold and overwrite at every mismatch corner of the cell (dicelo.mc): the
-    step misses only when a corner cannot be run or judged; samples that fail are figures,
-    on the unmet list through the report."""
-    from .mc import check_cell
-    return check_cell(cell, spec)
-
-
 def step_xor(cell: Cell, spec: dict) -> dict:
     from .xor import check_xor, xor_against_kit
     x = xor_against_kit(paths.gds_path(cell.name), cell.name, paths.step_dir(cell.name, "xor"))
@@ -265,12 +257,9 @@ def cell_chain(cell: Cell, spec: dict, update: bool, core: int, steps: Steps, re
              (mag, cell.name, paths.pex_spice(cell.name).parent, True)),
             ("lef", "LEF", step_lef, (cell, mag, update)),
             ("funcsim", "function after extraction (tt, ss)", step_funcsim, (cell, spec)),
-            ("xor", "XOR against the kit's cells", step_xor, (cell, spec)),
-            ("mc", "Monte Carlo hold and overwrite", step_mc, (cell, spec))):
+            ("xor", "XOR against the kit's cells", step_xor, (cell, spec))):
         if key == "funcsim" and ("pex" not in res or update):
             continue        # a views run checks function after it has rewritten the model
-        if key == "mc" and "pex" not in res:
-            continue
         try:
             res[key] = steps.run(f"{cell.name}: {label}", fn, *args, views=update and key == "lef")
         except Exception:

@@ -136,7 +136,7 @@ def deck(netlist: Path, cell: Cell, corner: McCorner, n: int, spec: dict) -> tup
             lines.append(f"V{pin}_{s} {pin.lower()}_{s} 0 {_pwl(pts)}")
         conn = {p: f"{p.lower()}_{s}" for p in cell.inputs}
         conn.update({cell.outputs[0]: f"y_{s}", cell.supply: "vpwr", cell.ground: "vgnd",
-                     "VPB": "vpwr", "VNB": "vgnd"})
+                     cell.nwell: "vpwr", cell.pwell: "vgnd"})
         lines.append(f"X{s} " + " ".join(conn[p] for p in cell.ports) + f" {cell.name}")
         lines.append(f"CL{s} y_{s} 0 {mc['load_pf']}p")
         lines.append(f".ic v(y_{s})=0")      # the start state, also for a cell whose keeper

@@ -234,9 +234,12 @@ def write_reports(results: dict, spec: dict) -> None:
     (paths.BUILD / "report_library.md").write_text(text)
     (out / "library.md").write_text(text)
     print(text)
-    text = mc_report(results, spec)
-    (out / "mc.md").write_text(text)
-    print(text)
+    if any(res.get("mc") for res in results["cells"].values()):
+        # the Monte Carlo runs are not a step of the build yet (dicelo.unmet); reports/mc.md
+        # stays as the run that made it wrote it
+        text = mc_report(results, spec)
+        (out / "mc.md").write_text(text)
+        print(text)
 
 
 def mc_report(results: dict, spec: dict) -> str:

@@ -102,6 +102,16 @@ NOT_BUILT = [
      "Liberty of dicelo_hd__c2w_1",
      "not caught by the independent check: B's two charges on its falling edge differ by "
      "0.51 % at tt and 0.43 % at ss, inside its limit (1 %)" + _SWAP_RUN),
+    ("loop", "Monte Carlo hold and overwrite as a step of the build",
+     "not built: dicelo.mc (python -m dicelo.mc <cell>) is built and tested (tests/test_mc.py), "
+     "but its 230-sample runs of the five cells (12 corner sessions, 1384 s of session wall "
+     "time, two at a time) took the 2-core clean-clone CI of commit 3fac807, where they were a "
+     "step, past its 60-minute limit (run of 2026-12-17 23:57 UTC, stopped at 3600 s with 97 % "
+     "of the tests passed); reports/mc.md is that run's"),
+    ("figure", "dicelo_hd__c2w_1: Monte Carlo at sf (sf_mm): 4 of 230 samples overwrite Y "
+     "to 0 later than the 1.0 ns limit (slowest 1.074 ns): yield 98.26 % against the target "
+     "99 % at 90 % confidence",
+     "not met (build of commit 3fac807, 2026-12-17 23:57 UTC, reports/mc.md)"),
     ("check", "Monte Carlo figures (worst hold margin, slowest overwrite) against an "
      "independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.mc's one bench; no second bench "

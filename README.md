@@ -64,7 +64,7 @@ c2r_1's times (routed by the CP-SAT router) and c2r_1's width are on the unmet l
 ## What a build does
 
 For each cell (`cells/<function>/<function>.toml`, every drive inside), each cell's chain of
-steps 1 to 10 beside the other cells', one chain per usable core:
+steps 1 to 9 beside the other cells', one chain per usable core:
 
 1. **Layout.** `dicelo/place.py` places the devices with a CP-SAT model of OR-Tools (solver
    variables named after the devices: `a_MN3_4` puts MN3 in gate column 4, `f_MN3` draws it
@@ -111,16 +111,6 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    session per corner, walks every input transition and both hold states; the sampled output
    must equal what the cell's Verilog model gives under Icarus Verilog.
 9. **XOR** of diffusion, poly, li1 and met1 against every sky130_fd_sc_hd cell: none may equal ours.
-10. **Monte Carlo hold and overwrite** (`dicelo/mc.py`, `python -m dicelo.mc <cell>`): the kit's
-   mismatch sections (tt_mm and ss_mm for every cell, sf_mm and fs_mm too for the ratioed
-   Martin cell), N copies of the extraction with parasitic C in one ngspice session per corner,
-   each copy with its own sources, `setseed` before the deck is read. N follows from the
-   specification's yield target and confidence (`[mc]`: 99 % at 90 %, 230 samples). Each
-   sample must keep Y within 10 % of VDD of its rail over both hold phases and reach the new
-   rail within the corner's `overwrite_ns_max`; every failing sample is printed, and a corner
-   with one is on the unmet list with its yield. `reports/mc.md` gives, per cell and corner,
-   the failures of each check, the worst hold margin, the slowest overwrite and the wall time.
-
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
 figures within 1 % or 0.5 ps of the regenerated ones), with a `statetable` for each
 state-holding cell (from the definition's `next_state`; internal pin `IQ`, Y's `state_function`)
@@ -146,6 +136,19 @@ OpenSTA reads our statetable's internal pin at every corner.
 The build writes `reports/library.md` (every cell beside maj3), `reports/<cell>.md` (area, delay, energy and leakage at both corners beside
 maj3, the sign-off verdicts, each step's wall time, and the run that made it) and prints the
 **unmet list**: every figure not met and every cell, row and fault of the mission not built yet.
+
+**Monte Carlo hold and overwrite** (`dicelo/mc.py`, `python -m dicelo.mc <cell>`; not yet a
+step of the build, see the unmet list): the kit's mismatch sections (tt_mm and ss_mm for every
+cell, sf_mm and fs_mm too for the ratioed Martin cell), N copies of the cell's extraction with
+parasitic C in one ngspice session per corner, each copy with its own sources, `setseed`
+before the deck is read. N follows from the specification's yield target and confidence
+(`[mc]`: 99 % at 90 %, 230 samples). Each sample must keep Y within 10 % of VDD of its rail
+over both hold phases and reach the new rail within the corner's `overwrite_ns_max`; every
+failing sample is printed. `reports/mc.md` is the report of the build of commit 3fac807
+(2026-12-17 23:57 UTC, 2 cores), when the runs were a step of the build: every cell holds
+and overwrites in all 230 samples at every corner but dicelo_hd__c2w_1 at sf_mm (fast N,
+slow P), where 4 samples overwrite Y to 0 later than the 1.0 ns limit (slowest 1.074 ns):
+98.26 %, below the target and on the unmet list.
 
 ## Layout of the repository
 
