@@ -258,10 +258,6 @@ def main() -> int:
     return 0
 
 
-if __name__ == "__main__":
-    raise SystemExit(main())
-
-
 def mc_rows(name: str, mc: dict | None, spec: dict) -> list[str]:
     """Monte Carlo rows of one cell: no results at a corner of [mc.corners] for it, or a
     corner with failing samples (measured yield and failing count)."""
@@ -271,3 +267,7 @@ def mc_rows(name: str, mc: dict | None, spec: dict) -> list[str]:
     rows = [f"[loop] Monte Carlo hold and overwrite yield: {name} has no results at {c.name}"
             for c in corners_for(name, spec) if c.name not in mc]
     return rows + [f"[figure] {r}" for r in below_target(mc, spec)]
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
