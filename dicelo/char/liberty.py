@@ -1087,7 +1087,7 @@ def _sources(lib: dict) -> dict[str, str]:
 
 def netlist_for(cell: Cell, which: str) -> Path:
     """'pex' (Magic extraction with parasitic C, the sign-off input), 'schematic' (the
-    hand-written LVS schematic) or a path."""
+    the LVS schematic written for the cell) or a path."""
     if which == "pex":
         return paths.pex_spice(cell.name)
     if which == "schematic":

@@ -1,4 +1,4 @@
-"""LVS: netgen with the kit's setup, on a Magic extraction against the hand-written schematic.
+"""LVS: netgen with the kit's setup, on a Magic extraction against the cell's LVS schematic.
 
 netgen's exit code is not a verdict.  A pass needs:
 - netgen's final match line ("Circuits match uniquely.") for the top cell,

@@ -1,5 +1,5 @@
 """The routed block: the flow's postconditions (dicelo.block.flow) and the block's sign-off
-(dicelo.block.block_signoff), first on hand-written inputs in tests/cases/block/ and GDS files
+(dicelo.block.block_signoff), first on made-up inputs in tests/cases/block/ and GDS files
 written here, then on the build's flow run and sign-off (build/block/flow and
 build/block/signoff, the build's block step on the same inputs): the module fixtures load
 them with dicelo.block.flow.load_block and dicelo.block.block_signoff.load_signoff, which fail (never
@@ -22,7 +22,7 @@ from dicelo.tools import ToolError
 
 SPEC = load_spec()
 CASES = Path(__file__).resolve().parents[1] / "cases" / "block"
-C2S = "dicelo_hd__c2s_1"                 # the C-element of the hand-written pg_netlist.v
+C2S = "dicelo_hd__c2s_1"                 # the C-element of the made-up pg_netlist.v
 MASTERS = flow.instance_masters(SPEC)    # instance -> master of the source netlist
 LIM = SPEC["block"]
 

@@ -1,4 +1,4 @@
-"""OpenSTA gate (dicelo.block.sta): parsers and limits on hand-written report text, then real `sta`
+"""OpenSTA gate (dicelo.block.sta): parsers and limits on made-up report text, then real `sta`
 sessions on the block's source netlist (no parasitics) and on a copy of the routed netlist of
 the build (build/block/flow) with the committed Liberty files: the real ones pass; a missing,
 garbled or cell-less Liberty fails; a Liberty without the B->Y arc fails; a Liberty whose
@@ -36,7 +36,7 @@ def fragment_corners(path: Path = FRAGMENT) -> dict:
 FRAG_ARCS = sta.block_arcs(fragment_corners(), SPEC)
 
 
-# --- hand-written report text -----------------------------------------------------------------
+# --- made-up report text ---------------------------------------------------------------------
 
 def _dcalc(frm: str, v: float, t: float, rise: float | None = 0.1, fall: float | None = 0.12,
            sense: str = "positive_unate", arc_type: str = "combinational",

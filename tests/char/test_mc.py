@@ -2,7 +2,7 @@
 target and confidence, the stimulus of every cell from its next_state, the judging of each
 check on made-up waveforms just inside and just past each limit, the worst and slowest values
 in both orders, the failures of a run that cannot be judged, and real ngspice runs on the
-hand-written schematics (repeatability of the seed; the planted weak design of
+LVS schematics (repeatability of the seed; the planted weak design of
 tests/cases/mc/, which must fail at one mismatch corner alone); the chunks of a corner (count,
 seeds, indices) and the subset of the kit's library section against the whole section."""
 import copy

@@ -1,6 +1,6 @@
 """The cell's Verilog model (dicelo/char/verilog_model.py, cells/c2s/dicelo_hd__c2s_1.v).
 
-Delay tests use tests/cases/funcsim/arcs_tt.lib, a hand-written Liberty fragment whose entry
+Delay tests use tests/cases/funcsim/arcs_tt.lib, a made-up Liberty fragment whose entry
 at the nominal slew and load is 0.1ab ns (a = 1 for A, 2 for B; b = 1 rise, 2 fall); damaged
 copies of it are made by transforms in this file."""
 from __future__ import annotations

@@ -3,10 +3,10 @@
 Most tests run the real gate (real Icarus runs of a model) with dicelo.ngspice.simulate
 replaced by a stand-in that writes an ideal wrdata file, optionally with planted values, and
 reads it with the real dicelo.ngspice.read_wrdata. The model is, for dicelo_hd__c2s_1, the
-product's writer on the hand-written Liberty fragment tests/cases/funcsim/arcs_tt.lib, and for
+product's writer on the made-up Liberty fragment tests/cases/funcsim/arcs_tt.lib, and for
 every cell of the library (dicelo.spec.all_cells) a behavioural test model written here from
 the test's own evaluation of next_state (`reference_model`). The tests named test_ngspice_*
-run ngspice on each cell's hand-written schematic with its committed model, and on damaged
+run ngspice on each cell's LVS schematic with its committed model, and on damaged
 copies of schematics (tests/cases/funcsim/*.patch), all of them in one ngspice session per
 corner (dicelo.signoff.funcsim.check_functions), each netlist with its own verdict."""
 from __future__ import annotations
@@ -41,7 +41,7 @@ CORNERS = ["tt", "ss"]
 
 @pytest.fixture(scope="module")
 def model(tmp_path_factory) -> Path:
-    """The cell's model with the delays of the hand-written Liberty fragment (the committed
+    """The cell's model with the delays of the made-up Liberty fragment (the committed
     model is checked in tests/char/test_verilog_model.py)."""
     d = tmp_path_factory.mktemp("model")
     return write_model(CELL, SPEC, CASES / "arcs_tt.lib", d / f"{CELL.name}.v")
@@ -579,7 +579,7 @@ NGSPICE_GROUP = pytest.mark.xdist_group("funcsim_ngspice_batch")
 
 @pytest.fixture(scope="module")
 def ngspice_batch(tmp_path_factory, test_models):
-    """The gate on every cell's hand-written schematic with its committed model at tt and ss,
+    """The gate on every cell's LVS schematic with its committed model at tt and ss,
     and on each damaged copy of a schematic (tests/cases/funcsim/*.patch, with the test's own
     model) at tt, all in one ngspice session per corner (dicelo.signoff.funcsim.check_functions: each
     netlist keeps its own verdict, samples and report)."""
@@ -603,7 +603,7 @@ def ngspice_batch(tmp_path_factory, test_models):
 @NGSPICE_GROUP
 @pytest.mark.parametrize("cell", CELLS, ids=CELL_IDS)
 def test_ngspice_real_cell_passes_tt_and_ss(ngspice_batch, cell):
-    """The gate as sign-off runs it, with the committed model, on the hand-written schematic
+    """The gate as sign-off runs it, with the committed model, on the LVS schematic
     (the extraction with parasitic C is under build/ and not in a fresh clone); in the batch's
     session, beside the other cells and the damaged copies."""
     out = ngspice_batch["results"][("schematic", cell.name)]

@@ -1,6 +1,6 @@
 """The kit's KLayout deck as a gate (dicelo/signoff/klayout_drc.py).
 
-Parser and gate tests use hand-written reports in tests/cases/rules/; the deck itself is run
+Parser and gate tests use made-up reports in tests/cases/rules/; the deck itself is run
 (klayout -b, one thread) on small layouts drawn here with klayout.db, into tmp_path.
 
 The deck passes a layout with no shapes, so the gate also checks that our cell has shapes on
@@ -77,7 +77,7 @@ def clean_tiles(n: int, x0: int = 0) -> list:
     return out
 
 
-# ------------------------------------------------------------------ parser (hand-written reports)
+# ---------------------------------------------------------------------- parser (made-up reports)
 
 def test_parse_sums_multiplicity_per_rule():
     r = parse_lyrdb(CASES / "two_rules.lyrdb")

@@ -1,4 +1,4 @@
-"""LVS (dicelo.signoff.lvs): Magic extraction of the generated cell against the hand-written schematic
+"""LVS (dicelo.signoff.lvs): Magic extraction of the generated cell against its LVS schematic
 with netgen and the kit's setup, and the verdict netgen_lvs draws from netgen's output.
 
 The real extraction and LVS of each generated cell of the library are the build's own (the

@@ -1,4 +1,4 @@
-/* Hand-written Liberty fragment for tests/block/test_sta.py and tests/block/test_block_sdc.py: NOT
+/* Made-up Liberty fragment for tests/block/test_sta.py and tests/block/test_block_sdc.py: NOT
    characterised data, and not a file OpenSTA is given. It carries the timing groups of the
    output Y of the five cells by related pin, timing_type, timing_sense and the delay tables
    present (cell_rise for a rise arc, cell_fall for a fall arc), in the forms the brief of

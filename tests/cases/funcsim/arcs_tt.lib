@@ -1,4 +1,4 @@
-/* Hand-written Liberty fragment for tests/char/test_verilog_model.py: NOT characterised data.
+/* Made-up Liberty fragment for tests/char/test_verilog_model.py: NOT characterised data.
    Every entry of the cell_rise / cell_fall tables is different, so that a reader that takes
    the wrong row, column, arc or edge gives a different number. The entry at slew 0.05 ns and
    load 0.005 pF (second row, second column) encodes its table: 0.1ab where a = 1 for A, 2 for B,

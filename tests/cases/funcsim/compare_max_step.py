@@ -4,7 +4,7 @@ hand, not by pytest.
     PYTHONPATH=. .venv/bin/python tests/cases/funcsim/compare_max_step.py OLD NEW OUT_DIR
 
 Netlists: every cell's extraction with parasitic C (the build's, build/<cell>/pex, copied to
-OUT_DIR) and hand-written schematic at tt and ss with the committed model, and every plant of
+OUT_DIR) and LVS schematic at tt and ss with the committed model, and every plant of
 tests/signoff/test_funcsim.py DAMAGED (a damaged copy of a schematic, the test's own model) at tt.
 Runs: OLD one session per netlist and corner ("ref_single"), NEW the same ("new_single"), and
 NEW with every netlist in one session per corner ("new_batch", dicelo.signoff.funcsim.check_functions).

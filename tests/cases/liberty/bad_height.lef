@@ -1,4 +1,4 @@
-# Hand-written test input: a macro whose height is not the row height.
+# Made-up test input: a macro whose height is not the row height.
 VERSION 5.7 ;
 MACRO dicelo_hd__c2s_1
   CLASS CORE ;

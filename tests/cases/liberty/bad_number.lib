@@ -1,4 +1,4 @@
-/* Hand-written test input: a table value that is not a number. */
+/* Made-up test input: a table value that is not a number. */
 library ("bad_number") {
     cell ("toy_1") {
         pin ("Y") {

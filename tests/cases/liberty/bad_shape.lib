@@ -1,4 +1,4 @@
-/* Hand-written test input: three values in a row of a 2 x 2 table. */
+/* Made-up test input: three values in a row of a 2 x 2 table. */
 library ("bad_shape") {
     cell ("toy_1") {
         pin ("Y") {

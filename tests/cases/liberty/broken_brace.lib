@@ -1,4 +1,4 @@
-/* Hand-written test input: the cell group is never closed. */
+/* Made-up test input: the cell group is never closed. */
 library ("broken") {
     time_unit : "1ns";
     cell ("toy_1") {

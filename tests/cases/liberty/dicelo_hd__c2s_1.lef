@@ -1,4 +1,4 @@
-# Hand-written test input for dicelo.char.liberty.cell_area_um2: a LEF macro with a SIZE.
+# Made-up test input for dicelo.char.liberty.cell_area_um2: a LEF macro with a SIZE.
 VERSION 5.7 ;
 MACRO dicelo_hd__c2s_1
   CLASS CORE ;

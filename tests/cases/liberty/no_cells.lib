@@ -1,4 +1,4 @@
-/* Hand-written test input: a library group without cells. */
+/* Made-up test input: a library group without cells. */
 library ("no_cells") {
     time_unit : "1ns";
 }

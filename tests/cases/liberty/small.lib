@@ -1,4 +1,4 @@
-/* Hand-written test input for dicelo.char.liberty.parse_liberty: one cell, 2 x 2 tables,
+/* Made-up test input for dicelo.char.liberty.parse_liberty: one cell, 2 x 2 tables,
    a table taking its indices from the template, a comment, continuation lines,
    internal_power tables (one taking its indices from a power template), an internal
    pin and a statetable written over continuation lines. */
