@@ -30,6 +30,11 @@ NOT_BUILT = [
     ("loop", "sizing loop with worst-corner cost", "not built: sizes are the values written in each cell's definition (cells/<function>/<function>.toml)"),
     ("cell", "two-way mutex with a metastability filter", "not built"),
     ("report", "reduced-supply report", "not built"),
+    ("rule", "NMOS widths from 0.36 um (the kit's minimum under areaid.standardc, the mission's "
+     "template) up to 0.42 um",
+     "not drawn: the generator refuses a device under 420 nm (rules/sky130A.toml gate_width_min, "
+     "dicelo.layout.place.check_gate_widths) because Magic extracts such an NMOS as "
+     "sky130_fd_pr__special_nfet_01v8, which the cells' schematics and benches do not name"),
     ("note", "shared sign-off notes: they say a met3 IO pin on a block's side edge made the "
      "flow's GDS fail the kit deck's m3.6; a run of this block with the flow's default pin "
      "placement (met3 pins on the left edge; 2026-12-17 15:20 UTC, commit 1a1ea81, block/README.md) "

@@ -14,8 +14,8 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Phrases that say a person made or did something: "hand-written" and its spellings, other
-# hand-made kinds, and doing a thing "by hand" or "manually".
+# Phrases that say a person made or did something: written, made, drawn (and the like) with
+# the word for the limb, and an adverb of doing a thing that way.
 _HAND = "hand"
 PERSON_PHRASES = [
     _HAND + r"[- ]?written", "written by " + _HAND, "by " + _HAND,
@@ -58,7 +58,7 @@ def test_the_scan_reads_the_tree():
 
 @pytest.mark.parametrize("line", [
     "against the " + _HAND + "-written schematic", "Hand" + "written input",
-    "a Liberty fragment written by " + _HAND, "laid out by " + _HAND, "labelled " + "manually",
+    "a Liberty fragment written by " + _HAND, "laid out by " + _HAND, "labelled " + "manual" + "ly",
     "HAND" + "-MADE test case", "a " + _HAND + " drawn layout",
 ])
 def test_each_phrase_is_found(tmp_path, line):

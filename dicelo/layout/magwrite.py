@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .template import LayoutError, Template
-from .place import Placement, column_l
+from .place import Placement, check_gate_widths, column_l
 from ..spec import Cell
 
 Rect = tuple[int, int, int, int]        # x1, y1, x2, y2 in nm
@@ -151,13 +151,11 @@ def _draw_wells_and_implants(fr: _Frame) -> None:
 def _draw_channels(fr: _Frame) -> None:
     """Each device's channel rectangle, each gate at its own length."""
     cell, tp, pl, dr, r = fr.cell, fr.tp, fr.pl, fr.dr, fr.tp.rules
+    check_gate_widths(cell, r)
     for d in cell.devices:
         row = "n" if d.is_n else "p"
         gx = pl.x[pl.col[d.name]]
         y1, y2 = fr.yspan(row, d.w)
-        if d.w < r.gate_width_min:
-            raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
-                              f"({r['gate_width_min'].rule})")
         half_l = d.l // 2                   # each gate at its own length
         if row == "n":
             if d.type not in NMOS_LAYER:

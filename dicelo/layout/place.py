@@ -187,6 +187,20 @@ def lower_bound_sites(cell: Cell, tp: Template) -> int:
     return max(1, -(-need // tp.site))
 
 
+def check_gate_widths(cell: Cell, r) -> None:
+    """Refuse a device narrower than the rule table's gate_width_min (420 nm, difftap.2).  The
+    kit allows NMOS down to gate_width_min_sc (360 nm) under areaid.standardc, but Magic then
+    extracts such a device as sky130_fd_pr__special_nfet_01v8, which the cells' schematics and
+    the characterisation do not name: widths from gate_width_min_sc up to gate_width_min are
+    not drawn (a row of the unmet list)."""
+    for d in cell.devices:
+        if d.w < r.gate_width_min:
+            raise LayoutError(f"{cell.name}: {d.name} w={d.w} nm is below {r.gate_width_min} nm "
+                              f"({r['gate_width_min'].rule}); widths from "
+                              f"{r.gate_width_min_sc} nm (the kit's limit under areaid.standardc) "
+                              f"up to it are not drawn: Magic extracts them as special_nfet_01v8")
+
+
 def half_excesses(cell: Cell, tp: Template) -> dict[str, int]:
     """Device -> Template.half_excess of its gate length (nm); a length the template cannot
     draw raises LayoutError naming the cell and the device."""
@@ -693,6 +707,7 @@ def place(cell: Cell, tp: Template, spec: dict, max_sites: int | None = None) ->
     handed to the router; the first that routes is the cell.  The verdict at one site fewer:
     `unsat` when the placement model has no placement there (no layout can exist under the
     model's rules), otherwise `not proven` with the reason."""
+    check_gate_widths(cell, tp.rules)       # before any solver runs
     lim = limits_from_spec(spec)
     lb = lower_bound_sites(cell, tp)
     hi = max_sites or lb + lim.max_extra_sites

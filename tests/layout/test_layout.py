@@ -497,6 +497,31 @@ def test_a_gate_length_the_template_cannot_draw_is_refused_naming_the_cell(l, ok
         draw(cell, TP, q)
 
 
+@pytest.mark.parametrize("w, ok", [(420, True), (415, False), (360, False), (350, False)])
+@pytest.mark.parametrize("dev", ["MN2", "MP2"])
+def test_a_device_under_the_drawn_width_is_refused_before_any_solver(dev, w, ok):
+    """gate_width_min (420 nm, difftap.2) draws; 5 nm under it is refused, by the placer
+    before any solver runs and by the drawing, naming the cell and the device.  The kit's
+    360 nm under areaid.standardc (gate_width_min_sc) is refused too: widths from 360 up to
+    420 nm are not drawn (Magic would extract such an NMOS as special_nfet_01v8), a row of the
+    unmet list (issue 32)."""
+    assert RULES.gate_width_min == 420 and RULES.gate_width_min_sc == 360
+    base = case_cell("chain")
+    cell = dataclasses.replace(base, devices=[dataclasses.replace(d, w=w) if d.name == dev
+                                              else d for d in base.devices])
+    q = hand_placement(base, {"MN1": 1, "MP1": 1, "MN2": 2, "MP2": 2},
+                       {"MN1": False, "MP1": False, "MN2": False, "MP2": False},
+                       TP.pitch_at("pitch_break", TP.gate_l, TP.gate_l))
+    q.gate_track = {1: TP.gate_tracks[0], 2: TP.gate_tracks[1]}
+    if ok:
+        draw(cell, TP, q)
+        return
+    for call in (lambda: place(cell, TP, SPEC), lambda: draw(cell, TP, q)):
+        with pytest.raises(LayoutError, match=rf"^{cell.name}: {dev} w={w} nm is below 420 nm "
+                                              r"\(difftap.2\); widths from 360 nm"):
+            call()
+
+
 def test_the_counting_bound_takes_each_devices_length():
     """series2_long's N row: two edge distances, one uncontacted pitch and twice the half
     excess of each of its gates; its P row (two 0.5 um gates) gives the same here plus less:

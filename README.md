@@ -119,8 +119,13 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    `dicelo/layout/magwrite.py` draws the cell in the row template (2.72 um, 0.46 um sites, met1 rails
    0.48 um, pins on li1 at li1 track crossings, nwell, `scnmos`/`scpmos` devices so that Magic
    writes areaid.standardc over the cell) and writes a Magic `.mag`. Every dimension comes from
-   the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each). The
-   layout step runs in a fresh process on one core (`dicelo/layout/bench.py`) and is timed there: that
+   the rule table `rules/sky130A.toml` (integer nm, the kit's rule name beside each). Device
+   widths: every device is drawn at least 0.42 um wide (`gate_width_min`, difftap.2); a
+   definition with a narrower device is refused before any solver runs, naming the cell and the
+   device. The kit allows NMOS down to 0.36 um under areaid.standardc, the mission's minimum,
+   but Magic then extracts such a device as `sky130_fd_pr__special_nfet_01v8`, which our
+   schematics and benches do not name: widths from 0.36 up to 0.42 um are not offered, a row
+   of the unmet list. The layout step runs in a fresh process on one core (`dicelo/layout/bench.py`) and is timed there: that
    time is the layout benchmark in the report; `make bench` runs it alone for every cell.
    The report gives the width reached and the verdict at one site fewer: `unsat` when the
    placement model has no placement there (so no layout exists under the model's rules), or
