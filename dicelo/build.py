@@ -191,12 +191,16 @@ def step_model(cell: Cell, spec: dict, update: bool) -> None:
 
 def step_independent(spec: dict, keep: dict) -> dict:
     """`keep[corner][cell]` receives the independent bench's results, for the figures step.
-    Both corners run at once."""
+    Both corners run at once.  At each corner the bench judges the committed Liberty and the
+    one this build's Liberty step characterised (dicelo.char.liberty_step.regenerated_path;
+    a missing one is a miss), so that a wrong characterisation fails here whether the
+    committed views are the former ones or were rewritten by it (a views run)."""
     from .char.charlib import independent_check
+    from .char.liberty_step import regenerated_path
     for corner in spec["corners"]:
         keep.setdefault(corner, {})
-    out = _each_corner(spec, lambda corner: independent_check(corner, "pex", spec,
-                                                              keep=keep[corner]))
+    out = _each_corner(spec, lambda corner: independent_check(
+        corner, "pex", spec, keep=keep[corner], also=[regenerated_path(corner, spec)]))
     for corner, miss in out.items():
         if miss:
             raise GateFail(f"independent bench at {corner}: {miss[:5]}")

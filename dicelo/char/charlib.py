@@ -40,9 +40,14 @@ session):
 
 Independent bench (`independent_bench`, further down): written separately, with PULSE
 sources, its own arc derivation and walk, its own decks and sessions, and every figure
-measured by ngspice `meas` in the control block, at every point of the same axes; it checks
-the Liberty's arc set and every entry of its tables (`compare_independent`) and the report's
-figures (dicelo.char.compare_ref.compare_independent_figures).
+measured by ngspice `meas` in the control block; its stimulus and measurement (supply, input
+ramps, delay and slew thresholds, slew derate, units, the axes' points) come from the header
+and axes of the Liberty file it judges (dicelo.char.libframe), never from Bench or the main
+bench's measurement, so that a wrong ramp, threshold or measurement in the main bench shows
+as disagreement.  It checks the Liberty's arc set and every entry of its tables
+(`compare_independent`, `independent_check`: the committed Liberty and, in the build, the one
+the build characterised) and the report's figures
+(dicelo.char.compare_ref.compare_independent_figures).
 
 All figures are kept in SI units (s, F, W, J); dicelo.char.liberty converts to Liberty units.
 """
@@ -63,6 +68,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ROOT, paths
+from .libframe import Frame, FrameError, read_frame
 from .liberty import TABLES as TIME_TABLES, internal_energy, units, within
 from ..logic import EDGES, Arc, next_state_from, settle, spec_arcs
 from ..logic import stable_states as logic_stable_states
@@ -884,10 +890,12 @@ def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corn
 # in series when an input pulses more than once), its own decks and sessions, and every figure
 # measured by ngspice `meas` in the control block (read from the log); leakage from the
 # current into each instance's own ground source, after a DC sweep of a dummy source.  Every
-# (slew, load) point of the spec's [liberty] axes, every arc: one instance per cell, walk and
+# (slew, load) point of the judged Liberty's axes, every arc: one instance per cell, walk and
 # point with its own sources; per cell one ngspice session per input position and point and
-# one for leakage, each in its own run folder (independent_many), with the main bench's
-# transient settings ([charlib] tran_*).  The events come in the main bench's order, so both benches see
+# one for leakage, each in its own run folder (independent_many), with the same transient
+# settings ([charlib] tran_*, read by independent_settings).  Its input ramps, delay and slew
+# thresholds, slew derate, supply and units are those the Liberty's header states
+# (dicelo.char.libframe.Frame, IndepBench.frame), read from the file judged.  The events come in the main bench's order, so both benches see
 # the same history before each arc: an order that started from A = B = 1 put the kit maj3's
 # B->X middle-entry delays up to 1.23 % away from the main bench's (the charge left on its
 # internal nodes differs), while every delay and transition entry of our cell stayed within
@@ -898,6 +906,73 @@ BENCH_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
                 "energy_rise", "energy_fall")
 EDGE_BENCH_TABLES = {"rise": ("cell_rise", "rise_transition", "energy_rise"),
                      "fall": ("cell_fall", "fall_transition", "energy_fall")}
+
+
+@dataclass(frozen=True)
+class IndepBench:
+    """The independent bench's settings: the stimulus and measurement of the Liberty file it
+    judges (`frame`, dicelo.char.libframe: supply, slew and delay thresholds, slew derate,
+    units, axes), and the simulation settings of the spec's [charlib] (event period,
+    transient accuracy, settling and hold levels, the leakage DC options) read here, apart
+    from the main bench's Bench."""
+    corner: str
+    frame: Frame
+    period: float                 # s between input events ([charlib] event_period_ns)
+    max_step: float
+    reltol: float
+    chgtol: float
+    trtol: float
+    settle: float                 # fraction of vdd
+    hold: float                   # fraction of vdd a held output must not cross
+    leak_options: str
+    hold_ohm: float
+
+    @property
+    def vdd(self) -> float:
+        return self.frame.vdd
+
+    @property
+    def slews(self) -> tuple[float, ...]:
+        """s: the Liberty's index_1 values (transition values, before the derate)."""
+        return self.frame.slews_s
+
+    @property
+    def loads(self) -> tuple[float, ...]:
+        return self.frame.loads_f
+
+    @property
+    def mid(self) -> tuple[int, int]:
+        return len(self.slews) // 2, len(self.loads) // 2
+
+    def tran_lines(self, stop: float) -> tuple[str, str]:
+        return (f".option reltol={_fmt(self.reltol)} chgtol={_fmt(self.chgtol)} "
+                f"trtol={_fmt(self.trtol)}",
+                f"tran {_fmt(self.max_step)} {_fmt(stop)} 0 {_fmt(self.max_step)}")
+
+
+def committed_frame(corner: str, spec: dict | None = None) -> Frame:
+    """The Frame of the committed Liberty of `corner` (the independent bench's default)."""
+    spec = spec or load_spec()
+    if corner not in spec["corners"]:
+        raise CharError(f"corner {corner!r} is not in spec [corners]")
+    return read_frame(paths.liberty_path(spec["corners"][corner]["liberty_name"],
+                                         spec["library"]["name"]),
+                      float(spec["liberty"]["index_match_rel"]))
+
+
+def independent_settings(corner: str, spec: dict | None = None,
+                         frame: Frame | None = None) -> IndepBench:
+    """IndepBench of `corner` with `frame` (default: the committed Liberty's, committed_frame)."""
+    spec = spec or load_spec()
+    if corner not in spec["corners"]:
+        raise CharError(f"corner {corner!r} is not in spec [corners]")
+    frame = frame or committed_frame(corner, spec)
+    ch = spec["charlib"]
+    return IndepBench(corner=corner, frame=frame, period=ch["event_period_ns"] * 1e-9,
+                      max_step=ch["tran_max_step_ns"] * 1e-9, reltol=float(ch["tran_reltol"]),
+                      chgtol=float(ch["tran_chgtol_c"]), trtol=float(ch["tran_trtol"]),
+                      settle=ch["settle_pct"] / 100, hold=float(ch["hold_threshold_frac"]),
+                      leak_options=ch["leakage_options"], hold_ohm=float(ch["leakage_hold_ohm"]))
 
 
 def _next_table(dut: Dut) -> dict[tuple[int, ...], int]:
@@ -1044,7 +1119,7 @@ def _indep_line(dut: Dut, ports: list[str], inst: str, conn: dict[str, str]) -> 
 _MEAS = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def independent_points(b: Bench, which: str = "all") -> list[tuple[int, int]]:
+def independent_points(b: IndepBench, which: str = "all") -> list[tuple[int, int]]:
     """(slew index, load index) points the independent bench runs: every point of the
     spec's axes ('all') or the middle one only ('middle', for the report's figures)."""
     if which == "all":
@@ -1075,21 +1150,24 @@ def _pulses(events: list[tuple], k: int, T: float) -> list[tuple[float, float]]:
     return out
 
 
-def independent_deck(dut: Dut, b: Bench, sw: int, points: list[tuple[int, int]],
+def independent_deck(dut: Dut, b: IndepBench, sw: int, points: list[tuple[int, int]],
                      spec: dict | None = None) -> tuple[str, list[str]]:
     """independent_deck_many of one device (no tag prefix)."""
     return independent_deck_many([("", dut)], b, sw, points, spec)
 
 
-def independent_deck_many(members: list[tuple[str, Dut]], b: Bench, sw: int,
+def independent_deck_many(members: list[tuple[str, Dut]], b: IndepBench, sw: int,
                           points: list[tuple[int, int]],
                           spec: dict | None = None) -> tuple[str, list[str]]:
     """Deck for the arcs of input `sw` at `points`, and the names of its `meas` results.
     Event m of independent_walk at (m + 1) T (T = [charlib] event_period_ns), stop one T after
     the last.  Per instance and event m: y<m> the output T/20 before the event (y<E> at the
     end), h<m> its extreme over a window where it holds (max when held at 0, min at 1); at each
-    arc's event d<m> (50 % delay), t<m> (20-80 % transition) and e<m> (charge from the supply
-    over the window); at the middle point q<m>, the charge into the moving input.  Each
+    arc's event d<m> (delay from the input's input_threshold_pct to the output's
+    output_threshold_pct of their edges), t<m> (the output's time between the slew thresholds
+    of its edge, not yet divided by the derate) and e<m> (charge from the supply over the
+    window); at the middle point q<m>, the charge into the moving input.  Every level, ramp and
+    load is the Liberty header's and axes' (b.frame, dicelo.char.libframe).  Each
     (prefix, device) of `members` that has an input `sw` gets its instances, their tags
     <prefix><input><slew index><load index>; the transient runs to the end of the longest
     walk."""
@@ -1105,25 +1183,27 @@ def independent_deck_many(members: list[tuple[str, Dut]], b: Bench, sw: int,
     out += [f".include {nl}" for nl in nls] + [opt]
     ctl = [tran]
     names: list[str] = []
-    mid, lo, hi = b.delay_th * v, b.lower * v, b.upper * v
     for pre, dut in members:
-        _independent_instances(dut, b, sw, points, walks[pre], pre, stop, out, ctl, names,
-                               (mid, lo, hi))
+        _independent_instances(dut, b, sw, points, walks[pre], pre, stop, out, ctl, names)
     out += [".control"] + ctl + [".endc", ".end", ""]
     return "\n".join(out), names
 
 
-def _independent_instances(dut: Dut, b: Bench, sw: int, points, events, pre: str, stop: float,
-                           out: list[str], ctl: list[str], names: list[str], levels) -> None:
-    """The sources, instance, load and meas lines of one device's walk at each point."""
+def _independent_instances(dut: Dut, b: IndepBench, sw: int, points, events, pre: str, stop: float,
+                           out: list[str], ctl: list[str], names: list[str]) -> None:
+    """The sources, instance, load and meas lines of one device's walk at each point: each
+    input edge a linear PULSE edge whose time between the Liberty's slew thresholds of that
+    edge is the index_1 value times the slew derate (Frame.ramp_s), the delay timed at the
+    header's input and output thresholds, the transition between the slew thresholds of the
+    output's edge."""
     ports = subckt_ports(dut.netlist, dut.subckt)
+    fr = b.frame
     v, T = b.vdd, b.period
     E = len(events)
     s_pin = dut.inputs[sw]
-    mid, lo, hi = levels
     for i, j in points:
         tag = pre + _itag(s_pin, i, j)
-        tr = b.ramp(b.slews[i])                  # PULSE edge time for that 20-80 % slew
+        tr, tf = fr.ramp_s(i, "rise"), fr.ramp_s(i, "fall")     # PULSE edge times, 0-100 %
         conn = {dut.output: f"o_{tag}", dut.supply: f"vd_{tag}", dut.nwell: f"vd_{tag}",
                 dut.ground: "0", dut.pwell: "0"}
         first_src = {}
@@ -1137,7 +1217,7 @@ def _independent_instances(dut: Dut, b: Bench, sw: int, points, events, pre: str
                 lower = "0" if m == len(pulses) - 1 else f"{node}_{m + 1}"
                 upper = node if m == 0 else f"{node}_{m}"
                 out.append(f"VI{k}_{tag}_{m} {upper} {lower} PULSE(0 {_fmt(v)} {_fmt(t_up)} "
-                           f"{_fmt(tr)} {_fmt(tr)} {_fmt(t_dn - t_up - tr)} {_fmt(10 * stop)})")
+                           f"{_fmt(tr)} {_fmt(tf)} {_fmt(t_dn - t_up - tr)} {_fmt(10 * stop)})")
             first_src[k] = f"vi{k}_{tag}_0"
         for f in dut.feedback:
             conn[f] = f"o_{tag}"
@@ -1157,9 +1237,10 @@ def _independent_instances(dut: Dut, b: Bench, sw: int, points, events, pre: str
             if fired is not None:
                 dirn = "rise" if fired == "rise" else "fall"
                 x = f"v(n{k}_{tag})"
-                a, z = (lo, hi) if fired == "rise" else (hi, lo)
-                ctl += [f"meas tran d{m}_{tag} trig {x} val={_fmt(mid)} td={_fmt(t_a)} {edge}=1 "
-                        f"targ {o} val={_fmt(mid)} td={_fmt(t_a)} {dirn}=1",
+                a, z = (f * v for f in fr.slew_levels(fired))
+                v_in, v_out = fr.input_level(edge) * v, fr.output_level(fired) * v
+                ctl += [f"meas tran d{m}_{tag} trig {x} val={_fmt(v_in)} td={_fmt(t_a)} {edge}=1 "
+                        f"targ {o} val={_fmt(v_out)} td={_fmt(t_a)} {dirn}=1",
                         f"meas tran t{m}_{tag} trig {o} val={_fmt(a)} td={_fmt(t_a)} {dirn}=1 "
                         f"targ {o} val={_fmt(z)} td={_fmt(t_a)} {dirn}=1",
                         f"meas tran e{m}_{tag} integ i(vdd_{tag}) from={_fmt(t_a)} to={_fmt(t_b)}"]
@@ -1170,7 +1251,7 @@ def _independent_instances(dut: Dut, b: Bench, sw: int, points, events, pre: str
                 names.append(f"q{m}_{tag}")
 
 
-def independent_leak_deck(duts: list[Dut] | Dut, b: Bench,
+def independent_leak_deck(duts: list[Dut] | Dut, b: IndepBench,
                           spec: dict | None = None) -> tuple[str, list[str]]:
     """Deck for the leakage of every stable state of each device and the names of its `meas`
     results (device i's names carry the prefix c<i> unless it is the only one)."""
@@ -1225,12 +1306,13 @@ def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
     return {n: got[n] for n in names}
 
 
-def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
+def independent_arcs(got: dict[str, float], dut: Dut, b: IndepBench,
                      points: list[tuple[int, int]], spec: dict | None = None,
                      prefix: str = "") -> dict:
     """Tables (s, J; None where a point was not run), middle-entry figures, input charges
     and the arc set from the arc sessions' meas results, after checking every instance's
-    output levels and held levels."""
+    output levels and held levels.  A transition entry is the measured time between the
+    slew thresholds divided by the Liberty's slew derate (b.frame)."""
     v = b.vdd
     n1, n2 = len(b.slews), len(b.loads)
     i_m, j_m = b.mid
@@ -1262,8 +1344,9 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
                                         f"({dut.inputs[k]} {edge}): {h:.4g} V against the "
                                         f"threshold {b.hold * v:.4g} V")
                 if fired is not None:
-                    for name, key in ((f"cell_{fired}", "d"), (f"{fired}_transition", "t")):
-                        tab[name][i][j] = got[f"{key}{m}_{tag}"]
+                    tab[f"cell_{fired}"][i][j] = got[f"d{m}_{tag}"]
+                    tab[f"{fired}_transition"][i][j] = b.frame.transition_from_measured(
+                        got[f"t{m}_{tag}"])
                     if not tab[f"{fired}_transition"][i][j] > 0:
                         raise CharError(f"{what}: {fired}_transition {tab[f'{fired}_transition'][i][j]:g} s")
                     tab[f"energy_{fired}"][i][j] = -got[f"e{m}_{tag}"] * v
@@ -1281,7 +1364,7 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
     return res
 
 
-def independent_leakage(got: dict[str, float], dut: Dut, b: Bench,
+def independent_leakage(got: dict[str, float], dut: Dut, b: IndepBench,
                         prefix: str = "") -> dict[str, float]:
     v, out = b.vdd, {}
     for s, st in enumerate(independent_states(dut)):
@@ -1297,12 +1380,14 @@ def independent_leakage(got: dict[str, float], dut: Dut, b: Bench,
 
 def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
                       run_dir: Path | str, spec: dict | None = None, points: str = "all",
-                      jobs: int | None = None) -> dict:
-    """Re-simulate every arc at every point of the spec's axes (`points='all'`) or at the
+                      jobs: int | None = None, frame: Frame | None = None) -> dict:
+    """Re-simulate every arc at every point of the Liberty's axes (`points='all'`) or at the
     middle one (`'middle'`), the input charges at the middle point and the leakage of every
     stable state with the independent bench, for one cell (independent_many of that cell alone,
-    its sessions in run_dir).  Returns, in SI units:
-    {"cell", "corner", "vdd", "index_1_s", "index_2_f", "points",
+    its sessions in run_dir), with the stimulus and measurement of `frame` (the header of the
+    Liberty judged, dicelo.char.libframe; default the committed Liberty's of the corner).
+    Returns, in SI units:
+    {"cell", "corner", "vdd", "index_1_s", "index_2_f", "points", "frame" (Frame.as_dict),
      "arc_set": [[pin, output edge, timing_type, timing_sense], ...] (its own derivation),
      "tables": {pin: {the tables of its arcs' output edges (cell_rise, rise_transition,
                       energy_rise; cell_fall, fall_transition, energy_fall): [slew][load]
@@ -1314,25 +1399,28 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
      "leakage": {when: W}, "wall_s"}.  It also writes run_dir/result.json with the
     result and its key (see independent_cached)."""
     return independent_many([as_dut(cell, netlist)], corner, run_dir, spec, points, jobs,
-                            [Path(run_dir)])[0]
+                            [Path(run_dir)], frame)[0]
 
 
 def independent_many(duts: list[Dut], corner: str, run_dir: Path | str,
                      spec: dict | None = None, points: str = "all", jobs: int | None = None,
-                     result_dirs: list[Path] | None = None) -> list[dict]:
+                     result_dirs: list[Path] | None = None,
+                     frame: Frame | None = None) -> list[dict]:
     """independent_bench of every device of `duts`, each device in sessions of its own:
     run_dir/<device>/arc_<k>_<i><j> holds the instance of the walk of its input k at slew i
     and load j (each point of `points`),
     run_dir/<device>/leak its stable states; on up to `jobs` threads (default: the usable
     cores; the session slots bound the sessions at once, as for characterise_many).
     result_dirs[i], when given, receives result.json of device i (its result and key, see
-    independent_cached).  Returns the results in order."""
+    independent_cached).  `frame`: the Liberty header and axes the bench takes its stimulus and
+    measurement from (default: the committed Liberty's, committed_frame).  Returns the results
+    in order."""
     spec = spec or load_spec()
     if not duts or len({d.subckt for d in duts}) != len(duts):
         raise CharError(f"devices {[d.subckt for d in duts]}: none, or one twice")
     for d in duts:
         require_file(d.netlist, "netlist")
-    b = bench_settings(corner, spec)
+    b = independent_settings(corner, spec, frame)
     pts = independent_points(b, points)
     run_dir = Path(run_dir)
     start = time.monotonic()
@@ -1364,36 +1452,41 @@ def independent_many(duts: list[Dut], corner: str, run_dir: Path | str,
     for ci, dut in enumerate(duts):
         res = independent_arcs(got, dut, b, pts, spec, pre[ci])
         res = {"cell": dut.subckt, "corner": corner, "vdd": b.vdd, "index_1_s": list(b.slews),
-               "index_2_f": list(b.loads), "points": [list(p) for p in pts], **res,
+               "index_2_f": list(b.loads), "points": [list(p) for p in pts],
+               "frame": b.frame.as_dict(), **res,
                "leakage": independent_leakage(done[(ci, "leak")], dut, b),
                "wall_s": wall}
         if result_dirs:
             rd = Path(result_dirs[ci])
             rd.mkdir(parents=True, exist_ok=True)
             (rd / "result.json").write_text(json.dumps(
-                {"key": _indep_key(dut, corner, spec, points), "result": res}))
+                {"key": _indep_key(dut, corner, spec, points, b.frame), "result": res}))
         out.append(res)
     return out
 
 
-def _indep_key(dut: Dut, corner: str, spec: dict, points: str) -> str:
+def _indep_key(dut: Dut, corner: str, spec: dict, points: str, frame: Frame) -> str:
     return hashlib.sha256(json.dumps([
         "independent", sha256(dut.netlist), str(dut), corner, points, spec["corners"][corner],
-        spec["liberty"], spec["charlib"], sha256(Path(__file__)),
+        spec["liberty"], spec["charlib"], frame.as_dict(), sha256(Path(__file__)),
+        sha256(Path(__file__).with_name("libframe.py")),
         sha256(ROOT / "dicelo" / "ngspice.py"), sha256(ROOT / "dicelo" / "logic.py")],
         sort_keys=True, default=str).encode()).hexdigest()
 
 
 def independent_cached(cell: Cell | Dut | str, netlist: Path | str | None, corner: str,
                        cache_dir: Path | str, spec: dict | None = None, points: str = "all",
-                       jobs: int | None = None, reuse: list[Path] | tuple = ()) -> dict:
+                       jobs: int | None = None, reuse: list[Path] | tuple = (),
+                       frame: Frame | None = None) -> dict:
     """`independent_bench` behind a file lock in cache_dir, reusing a result.json (in
     cache_dir, or in one of the `reuse` run folders, e.g. the build's) whose key (netlist,
-    spec, points, the code of this module, dicelo.ngspice and dicelo.logic, whose parser it
-    reads) matches.  For tests."""
+    spec, points, the Liberty frame (default the committed Liberty's), the code of this
+    module, dicelo.char.libframe, dicelo.ngspice and dicelo.logic, whose parser it reads)
+    matches.  For tests."""
     spec = spec or load_spec()
     dut = as_dut(cell, netlist)
-    key = _indep_key(dut, corner, spec, points)
+    frame = frame or committed_frame(corner, spec)
+    key = _indep_key(dut, corner, spec, points, frame)
     cache_dir = Path(cache_dir)
     cache_dir.mkdir(parents=True, exist_ok=True)
     with open(cache_dir / "lock", "w") as lock:
@@ -1404,7 +1497,7 @@ def independent_cached(cell: Cell | Dut | str, netlist: Path | str | None, corne
                 data = json.loads(f.read_text())
                 if data.get("key") == key:
                     return data["result"]
-        return independent_bench(dut, None, corner, cache_dir / "run", spec, points, jobs)
+        return independent_bench(dut, None, corner, cache_dir / "run", spec, points, jobs, frame)
 
 
 # --------------------------------------------------------------------------- the table check
@@ -1463,12 +1556,21 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
       state and cell_leakage_power (mean of the states), within the [charlib] independent_*
       tolerances.
 
-    A table that is not [len(index_1_slew_ns)][len(index_2_load_pf)], or whose index_1 /
-    index_2 are not the spec's axes (within [tolerances] independent_index_rel) is a miss,
-    and so is a bench result without an entry or with other axes.  Returns the misses (a
-    Misses list: empty = pass; .compared counts the entries judged)."""
+    The Liberty's numbers are read in the units of the frame the bench ran with
+    (indep["frame"], the judged file's header: compare_liberty_file checks that they are the
+    same); a result without a frame is a miss.  A table that is not
+    [len(index_1_slew_ns)][len(index_2_load_pf)], or whose index_1 / index_2 are not the
+    spec's axes (within [tolerances] independent_index_rel) is a miss, and so is a bench
+    result without an entry or with other axes.  Returns the misses (a Misses list: empty =
+    pass; .compared counts the entries judged)."""
     spec = spec or load_spec()
-    j = _IndependentJudge(spec, indep, output)
+    try:
+        frame = Frame.from_dict(indep["frame"])
+    except (KeyError, TypeError, FrameError) as e:
+        m = Misses()
+        m.append(f"the independent bench's result has no Liberty frame ({e})")
+        return m
+    j = _IndependentJudge(spec, indep, output, frame)
     if not _bench_ran_on_the_specs_axes(j):
         return j.miss
     out_pin = lib_cell["pins"].get(output)
@@ -1486,23 +1588,26 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
 
 
 class _IndependentJudge:
-    """What compare_independent's steps share: tolerances, the spec's axes, misses, ratios."""
+    """What compare_independent's steps share: tolerances, the spec's axes, misses, ratios.
+    Liberty numbers are in the units of `frame` (the judged file's header)."""
 
-    def __init__(self, spec: dict, indep: dict, output: str):
-        self.indep, self.output = indep, output
-        u = self.u = units(spec)
+    def __init__(self, spec: dict, indep: dict, output: str, frame: Frame):
+        self.indep, self.output, self.frame = indep, output, frame
+        u = self.u = {"time": frame.time_s, "cap": frame.cap_f, "power": frame.power_w}
         tol, ch = spec["tolerances"], spec["charlib"]
         self.t_tol = (tol["independent_rel"], tol["independent_abs_ns"] * 1e-9 / u["time"])
-        self.e_unit = energy_unit_j(spec)
+        self.e_unit = frame.energy_j
         self.e_tol = (ch["independent_energy_rel"],
                       ch["independent_internal_energy_abs_fj"] * 1e-15 / self.e_unit)
         self.c_tol = (ch["independent_cap_rel"], ch["independent_cap_abs_pf"] * 1e-12 / u["cap"])
         self.l_tol = (ch["independent_leakage_rel"],
                       ch["independent_leakage_abs_nw"] * 1e-9 / u["power"])
         self.idx_rel = tol["independent_index_rel"]
-        self.b = bench_settings(next(iter(spec["corners"])), spec)
-        self.slews = [s / u["time"] for s in self.b.slews]
-        self.loads = [c / u["cap"] for c in self.b.loads]
+        lib = spec["liberty"]
+        # the spec's axes (the main bench's units: [liberty] time_unit and pF) in the frame's
+        self.slews = [float(x) * time_unit_s(lib["time_unit"]) / u["time"]
+                      for x in lib["index_1_slew_ns"]]
+        self.loads = [float(x) * 1e-12 / u["cap"] for x in lib["index_2_load_pf"]]
         self.n1, self.n2 = len(self.slews), len(self.loads)
         self.miss = Misses()
         self.ratios: list[tuple[float, str]] = []
@@ -1647,7 +1752,8 @@ def _compare_timing_tables(j: _IndependentJudge, pin: str, bt: dict, lt: dict | 
 
 def _compare_internal_power(j: _IndependentJudge, pin: str, bt: dict, ip: dict | None) -> None:
     """One input's rise_/fall_power tables against internal_energy of the bench's energy."""
-    output, miss, b, vdd = j.output, j.miss, j.b, j.indep.get("vdd")
+    output, miss, vdd = j.output, j.miss, j.indep.get("vdd")
+    loads = j.indep.get("index_2_f") or []
     if ip is None:
         miss.append(f"{pin}->{output} internal_power: no table")
         return
@@ -1658,7 +1764,7 @@ def _compare_internal_power(j: _IndependentJudge, pin: str, bt: dict, ip: dict |
             miss.append(f"{pin}->{output} {name}: a table in the Liberty for an edge the "
                         f"independent bench has no arc for")
             continue
-        ref = j.bench_table(pin, key, lambda x, k: internal_energy(x, b.loads[k], vdd) / j.e_unit)
+        ref = j.bench_table(pin, key, lambda x, k: internal_energy(x, loads[k], vdd) / j.e_unit)
         if ref is not None:
             j.cmp_table(f"{pin}->{output} {name}", ip.get(name), ref, j.e_tol)
 
@@ -1707,59 +1813,113 @@ def _compare_leakage(j: _IndependentJudge, lib_cell: dict) -> None:
 
 def compare_liberty_file(lib_path: Path | str, cell_name: str, indep: dict,
                          spec: dict | None = None, output: str = "Y") -> Misses:
-    """compare_independent on one cell of a Liberty file; a file that does not parse or
-    lacks the cell is a miss."""
+    """compare_independent on one cell of a Liberty file.  A file that does not parse, lacks
+    the cell, or whose header and axes (dicelo.char.libframe) cannot be read or are not those
+    the bench ran with (indep["frame"]) is a miss."""
     from .liberty import parse_liberty
+    spec = spec or load_spec()
     try:
         lib = parse_liberty(lib_path)
     except (ToolError, OSError) as e:
         return Misses([f"{cell_name}: Liberty {lib_path} not read: {e}"])
     if cell_name not in lib["cells"]:
         return Misses([f"{cell_name} not in {lib_path}"])
+    from .libframe import frame_of
+    try:
+        fr = frame_of(lib, str(lib_path), float(spec["liberty"]["index_match_rel"]))
+    except FrameError as e:
+        return Misses([f"{cell_name}: header of {lib_path} not read for the independent bench: {e}"])
+    try:
+        ran = Frame.from_dict(indep["frame"])
+    except (KeyError, TypeError, FrameError):
+        ran = None
+    if ran is not None and ran != fr:
+        return Misses([f"{cell_name}: the independent bench ran with another header's stimulus "
+                       f"and measurement than {lib_path}'s (differing: "
+                       f"{', '.join(fr.differences(ran))})"])
     return compare_independent(lib["cells"][cell_name], indep, spec, output)
+
+
+def _rel(p: Path) -> str:
+    try:
+        return Path(p).resolve().relative_to(ROOT).as_posix()
+    except ValueError:
+        return str(p)
 
 
 def independent_check(corner: str, netlist: str = "pex", spec: dict | None = None,
                       run_dir: Path | None = None, keep: dict | None = None,
-                      lib_path: Path | str | None = None, jobs: int | None = None) -> list[str]:
-    """Every cell's committed Liberty entry at `corner` (or `lib_path`) against the
+                      lib_path: Path | str | None = None, jobs: int | None = None,
+                      also: list[Path | str] | tuple = (),
+                      cells: list[str] | None = None) -> list[str]:
+    """Every cell's entry of the committed Liberty at `corner` (or `lib_path`) and of each
+    Liberty of `also` (the build passes the one its Liberty step characterised) against the
     independent bench run on `netlist` ('pex', 'schematic' or a path), every table entry.
-    Every cell in the same sessions (independent_many; run_dir/sessions or
-    build/independent/<corner>), each cell's result.json in run_dir/<cell> or its build step
-    folder indep_<corner>.  A run that cannot complete is a miss of every cell in it, a
-    missing netlist of its cell.  `keep`, when given, receives each cell's
-    independent_bench() result by cell name, with "entries_compared" (Liberty entries
-    judged), "table_entries_compared" and "worst_entry" ([ratio to limit, where]) added."""
+    The bench's stimulus and measurement come from the judged file's header and axes
+    (dicelo.char.libframe.read_frame): one run for the files whose frames are equal (the
+    usual case), one more for each other frame.  A file whose header cannot be read, or that
+    is missing, is a miss of every cell.  Every cell (or those named in `cells`) in the same
+    sessions (independent_many; run_dir/sessions or build/independent/<corner>), each cell's
+    result.json in run_dir/<cell> or its build step folder indep_<corner>.  A run that cannot
+    complete is a miss of every cell in it, a missing netlist of its cell.  `keep`, when
+    given, receives each cell's independent_bench() result by cell name for the first file
+    (lib_path), with "entries_compared" (Liberty entries judged), "table_entries_compared"
+    and "worst_entry" ([ratio to limit, where]) added.  Misses of a file of `also` carry its
+    path."""
     from .liberty import netlist_for
     from ..spec import all_cells
     spec = spec or load_spec()
-    lib_path = lib_path or paths.liberty_path(spec["corners"][corner]["liberty_name"],
-                                              spec["library"]["name"])
+    lib_path = Path(lib_path or paths.liberty_path(spec["corners"][corner]["liberty_name"],
+                                                   spec["library"]["name"]))
+    libs = [lib_path] + [Path(p) for p in also]
     miss = []
-    cells, duts, rdirs = [], [], []
-    for cell in all_cells(spec):
+    cells_ = [c for c in all_cells(spec) if cells is None or c.name in cells]
+    if cells is not None and {c.name for c in cells_} != set(cells):
+        return [f"{corner}: cells {sorted(set(cells) - {c.name for c in cells_})} are not defined"]
+    frames: list[Frame | None] = []
+    for p in libs:
+        try:
+            frames.append(read_frame(p, float(spec["liberty"]["index_match_rel"])))
+        except FrameError as e:
+            frames.append(None)
+            miss += [f"{corner}: {c.name}: {_rel(p)}: independent bench not run, its header "
+                     f"not read: {e}" for c in cells_]
+    runs: list[Frame] = list(dict.fromkeys(f for f in frames if f is not None))
+    if not runs:
+        return miss
+    use, duts, rdirs = [], [], []
+    for cell in cells_:
         try:
             nl = require_file(netlist_for(cell, netlist), "netlist")
         except (ToolError, OSError) as e:
             miss.append(f"{corner}: {cell.name}: independent bench not run: {e}")
             continue
-        cells.append(cell)
+        use.append(cell)
         duts.append(as_dut(cell, nl))
         rdirs.append(Path(run_dir) / cell.name if run_dir else paths.step_dir(cell.name, f"indep_{corner}"))
     if not duts:
         return miss
     sessions = Path(run_dir) / "sessions" if run_dir else paths.BUILD / "independent" / corner
-    try:
-        inds = independent_many(duts, corner, sessions, spec, "all", jobs, rdirs)
-    except (ToolError, OSError) as e:
-        return miss + [f"{corner}: {c.name}: independent bench not run: {e}" for c in cells]
-    for cell, ind in zip(cells, inds):
-        m = compare_liberty_file(lib_path, cell.name, ind, spec, cell.outputs[0])
-        if keep is not None:
-            keep[cell.name] = {**ind, "entries_compared": m.compared,
-                               "table_entries_compared": m.table_entries,
-                               "worst_entry": list(m.worst) if m.worst else None}
-        miss += [f"{corner}: {cell.name}: {x}" for x in m]
+    results: dict[Frame, list[dict]] = {}
+    for n, fr in enumerate(runs):
+        suffix = "" if n == 0 else f"_frame{n}"
+        try:
+            results[fr] = independent_many(
+                duts, corner, sessions.with_name(sessions.name + suffix), spec, "all", jobs,
+                [d.with_name(d.name + suffix) for d in rdirs], fr)
+        except (ToolError, OSError) as e:
+            miss += [f"{corner}: {c.name}: independent bench not run: {e}" for c in use]
+    for k, (p, fr) in enumerate(zip(libs, frames)):
+        if fr is None or fr not in results:
+            continue
+        label = "" if k == 0 else f"{_rel(p)}: "
+        for cell, ind in zip(use, results[fr]):
+            m = compare_liberty_file(p, cell.name, ind, spec, cell.outputs[0])
+            if keep is not None and k == 0:
+                keep[cell.name] = {**ind, "entries_compared": m.compared,
+                                   "table_entries_compared": m.table_entries,
+                                   "worst_entry": list(m.worst) if m.worst else None}
+            miss += [f"{corner}: {cell.name}: {label}{x}" for x in m]
     return miss
 
 
@@ -1770,13 +1930,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--corner", action="append", help="corner (default: every corner)")
     ap.add_argument("--netlist", default="pex", help="pex | schematic | path (default pex)")
     ap.add_argument("--jobs", type=int, help="ngspice sessions at once (default: usable cores)")
+    ap.add_argument("--also", action="append", default=[],
+                    help="a further Liberty file judged against the same run (e.g. the build's "
+                         "build/liberty/<corner>/<file>); with one --corner")
     a = ap.parse_args(argv)
     spec = load_spec()
+    corners = a.corner or list(spec["corners"])
+    if a.also and len(corners) != 1:
+        ap.error("--also needs exactly one --corner")
     bad = 0
-    for c in a.corner or list(spec["corners"]):
+    for c in corners:
         keep: dict = {}
         t0 = time.monotonic()
-        miss = independent_check(c, a.netlist, spec, keep=keep, jobs=a.jobs)
+        miss = independent_check(c, a.netlist, spec, keep=keep, jobs=a.jobs, also=a.also)
         for m in miss:
             print(f"MISS {m}")
         for name, k in keep.items():

@@ -49,6 +49,15 @@ def regenerate(corner: str, out: Path, spec: dict | None = None, netlist: str = 
     return write_liberty(results, corner, out, spec, {c.name: c for c in cells})
 
 
+def regenerated_path(corner: str, spec: dict | None = None) -> Path:
+    """Where gate() writes the Liberty it characterises at `corner` (its default run_root):
+    build/liberty/<corner>/<the committed file's name>.  The build's independent step judges
+    it beside the committed one."""
+    spec = spec or load_spec()
+    committed = paths.liberty_path(spec["corners"][corner]["liberty_name"], spec["library"]["name"])
+    return paths.BUILD / "liberty" / corner / committed.name
+
+
 def gate(corner: str, spec: dict | None = None, netlist: str = "pex", jobs: int | None = None,
          width_nm: dict[str, int] | None = None, committed: Path | None = None,
          run_root: Path | None = None, keep: dict | None = None) -> list[str]:
@@ -62,6 +71,7 @@ def gate(corner: str, spec: dict | None = None, netlist: str = "pex", jobs: int 
     committed = Path(committed) if committed else paths.liberty_path(name, spec["library"]["name"])
     root = Path(run_root) if run_root else paths.BUILD / "liberty" / corner
     out = root / committed.name
+    out.unlink(missing_ok=True)       # a file left by an earlier run is never judged as this one's
     try:
         regenerate(corner, out, spec, netlist, root / "runs", width_nm, jobs, keep=keep)
     except (ToolError, OSError, KeyError) as e:

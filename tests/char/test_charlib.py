@@ -39,6 +39,15 @@ def small_spec(slew_ns=0.05, load_pf=0.005) -> dict:
     return s
 
 
+def small_frame(spec: dict, corner: str = "tt"):
+    """The committed Liberty's frame (dicelo.char.libframe) with `spec`'s [liberty] axes, for the
+    independent bench on the short axes of small_spec."""
+    import dataclasses
+    return dataclasses.replace(charlib.committed_frame(corner, SPEC),
+                               index_1=tuple(spec["liberty"]["index_1_slew_ns"]),
+                               index_2=tuple(spec["liberty"]["index_2_load_pf"]))
+
+
 def recorded_netlist(cell: str = CELL, corner: str = "tt"):
     return ROOT / liberty.recorded_inputs(tl.committed(corner))[cell]["netlist"]
 
@@ -389,7 +398,8 @@ def test_a_claimed_arc_that_does_not_switch_is_a_miss(tmp_path):
         charlib.characterise(wrong, None, "tt", tmp_path / "main", small_spec(), jobs=2)
     # (ngspice's meas finds no output crossing at the claimed arc: the run fails)
     with pytest.raises(ToolError, match="out of interval|output levels|held output"):
-        charlib.independent_bench(wrong, None, "tt", tmp_path / "indep", small_spec(), "all", 2)
+        charlib.independent_bench(wrong, None, "tt", tmp_path / "indep", small_spec(), "all", 2,
+                                  small_frame(small_spec()))
 
 
 def test_each_cell_has_sessions_of_its_own(tmp_path, monkeypatch):
@@ -412,7 +422,8 @@ def test_each_cell_has_sessions_of_its_own(tmp_path, monkeypatch):
     with pytest.raises(charlib.CharError, match="stop here"):
         charlib.characterise_many(duts, "tt", tmp_path / "main", spec, jobs=1)
     with pytest.raises(charlib.CharError, match="stop here"):
-        charlib.independent_many(duts, "tt", tmp_path / "indep", spec, "all", 1)
+        charlib.independent_many(duts, "tt", tmp_path / "indep", spec, "all", 1,
+                                 frame=small_frame(spec))
     names = sorted(n for n, _ in decks)
     want = sorted([f"main/{d.subckt}/tran_{k}_{p}" for d in duts for k in range(len(d.inputs))
                    for p in pts]
@@ -468,7 +479,7 @@ def test_leakage_hold_does_not_mask_a_cell_that_cannot_hold(tmp_path):
     """[charlib] leakage_hold_ohm holds a state through gmin stepping, but a cell that cannot
     hold !A&B&!Y drives Y off its rail against it: both leakage benches fail that state."""
     d = dut(CELL, _cannot_hold_netlist(tmp_path))
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     with pytest.raises(charlib.CharError, match="leakage state !A&B&!Y: output"):
         charlib.run_leakage([d], b, tmp_path / "main")
     deck, names = charlib.independent_leak_deck(d, b, SPEC)
@@ -1199,7 +1210,7 @@ def test_independent_arcs_assembles_every_entry_in_place(cell):
     its pin, edge and kind (catches a swap of the arcs, of rise and fall, or of the axes in
     the assembly)."""
     d = dut(cell, CELL_DEFS[cell].schematic)
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     r = charlib.independent_arcs(_fake_meas(d, b, POINTS), d, b, POINTS)
     want_q: dict = {}
     for sw, pin in enumerate(d.inputs):
@@ -1225,7 +1236,7 @@ def test_independent_hold_threshold(held, frac, ok):
     """A held output just inside or just past [charlib] hold_threshold_frac x VDD: in the walk
     of B, A falls with Y held high (event 2), A rises with Y held low (event 0)."""
     d = dut(CELL, SCHEMATIC)
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     level = b.hold * b.vdd
     tag = charlib._itag("B", 2, 0)
     over = ({f"h2_{tag}": level * (2 - frac)} if held == "high" else {f"h0_{tag}": level * frac})
@@ -1240,7 +1251,7 @@ def test_independent_hold_threshold(held, frac, ok):
 @pytest.mark.parametrize("which", [0, 1, 2, 3, 4])
 def test_independent_wrong_output_level_fails(which):
     d = dut(CELL, SCHEMATIC)
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     tag = charlib._itag("A", 0, 1)
     expect = [0.0, 0.0, b.vdd, b.vdd, 0.0][which]
     got = _fake_meas(d, b, POINTS, **{f"y{which}_{tag}": abs(b.vdd - expect)})
@@ -1251,7 +1262,7 @@ def test_independent_wrong_output_level_fails(which):
 def test_independent_bench_without_an_energy_meas_fails(monkeypatch, tmp_path):
     """A log that lacks one of the supply-charge meas results is a failed run, not a zero."""
     d = dut(CELL, SCHEMATIC)
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     _, names_a = charlib.independent_deck(d, b, 0, POINTS)
     _, names_b = charlib.independent_deck(d, b, 1, POINTS)
     _, names_l = charlib.independent_leak_deck(d, b)
@@ -1268,7 +1279,7 @@ def test_independent_bench_without_an_energy_meas_fails(monkeypatch, tmp_path):
 
 
 def test_independent_points():
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     assert charlib.independent_points(b) == POINTS
     assert charlib.independent_points(b, "middle") == [MID]
     with pytest.raises(charlib.CharError):
@@ -1280,7 +1291,7 @@ def test_independent_points():
 def test_independent_energy_of_an_output_rise_holds_at_least_the_loads_cv2(corner, cell):
     """Charging the load draws C V^2 from the supply (half of it stored); the output fall
     draws a positive amount too.  At every point.  Catches a sign or a halving."""
-    b = charlib.bench_settings(corner, SPEC)
+    b = charlib.independent_settings(corner, SPEC)
     for pin, t in indep(cell, corner)["tables"].items():
         for i, j in POINTS:
             if "energy_rise" in t:
