@@ -960,6 +960,18 @@ def committed_frame(corner: str, spec: dict | None = None) -> Frame:
                       float(spec["liberty"]["index_match_rel"]))
 
 
+def _indep_header(b: IndepBench, netlists: list[Path]) -> str:
+    """The kit's model section for the corner (dicelo.ngspice.corner_header_for), whose one
+    `.temp` must be the Liberty's nom_temperature: the bench simulates at the temperature the
+    judged file states, or not at all."""
+    text = corner_header_for(b.corner, netlists).rstrip()
+    temps = re.findall(r"^\.temp\s+(\S+)\s*$", text, flags=re.M | re.I)
+    if len(temps) != 1 or not within(float(temps[0]), b.frame.temp_c, 0.0, 0.0):
+        raise CharError(f"independent bench at {b.corner}: the model header sets .temp {temps}, "
+                        f"the Liberty's nom_temperature is {b.frame.temp_c:g}")
+    return text
+
+
 def independent_settings(corner: str, spec: dict | None = None,
                          frame: Frame | None = None) -> IndepBench:
     """IndepBench of `corner` with `frame` (default: the committed Liberty's, committed_frame)."""
@@ -1179,7 +1191,7 @@ def independent_deck_many(members: list[tuple[str, Dut]], b: IndepBench, sw: int
     opt, tran = b.tran_lines(stop)
     out = [f"* dicelo.char.charlib independent bench: {' '.join(d.subckt for _, d in members)}, "
            f"walks of input {sw + 1}, corner {b.corner}",
-           corner_header_for(b.corner, [Path(n) for n in nls]).rstrip()]
+           _indep_header(b, [Path(n) for n in nls])]
     out += [f".include {nl}" for nl in nls] + [opt]
     ctl = [tran]
     names: list[str] = []
@@ -1260,7 +1272,7 @@ def independent_leak_deck(duts: list[Dut] | Dut, b: IndepBench,
     nls = list(dict.fromkeys(str(Path(d.netlist).resolve()) for d in duts))
     out = [f"* dicelo.char.charlib independent bench: {' '.join(d.subckt for d in duts)}, leakage, "
            f"corner {b.corner}",
-           corner_header_for(b.corner, [Path(n) for n in nls]).rstrip()]
+           _indep_header(b, [Path(n) for n in nls])]
     out += [f".include {nl}" for nl in nls]
     names: list[str] = []
     hold_r = float((spec or load_spec())["charlib"]["leakage_hold_ohm"])

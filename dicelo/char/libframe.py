@@ -7,7 +7,8 @@ transition and a load of its own axes.  The header defines them:
 
 * the units: `time_unit`, `voltage_unit`, `leakage_power_unit` and `capacitive_load_unit`;
   internal_power entries are in capacitive_load_unit x voltage_unit^2 (pF x V^2 = pJ);
-* `nom_voltage` (in voltage_unit): the supply the library is characterised at;
+* `nom_voltage` (in voltage_unit) and `nom_temperature` (C): the supply and temperature the
+  library is characterised at;
 * `slew_lower_threshold_pct_rise/_fall` and `slew_upper_threshold_pct_rise/_fall`: the
   points of the swing between which a rising (falling) transition is measured;
 * `slew_derate_from_library`: a transition value of the library (an index_1 value, a
@@ -41,7 +42,7 @@ EDGES = ("rise", "fall")
 SLEW_KEYS = tuple(f"slew_{w}_threshold_pct_{e}" for w in ("lower", "upper") for e in EDGES)
 DELAY_KEYS = tuple(f"{io}_threshold_pct_{e}" for io in ("input", "output") for e in EDGES)
 HEADER_KEYS = ("time_unit", "voltage_unit", "leakage_power_unit", "nom_voltage",
-               "slew_derate_from_library") + SLEW_KEYS + DELAY_KEYS
+               "nom_temperature", "slew_derate_from_library") + SLEW_KEYS + DELAY_KEYS
 
 _TIME = {"ps": 1e-12, "ns": 1e-9, "us": 1e-6}
 _VOLT = {"mV": 1e-3, "V": 1.0}
@@ -63,6 +64,7 @@ class Frame:
     volt_v: float                     # one voltage_unit in V
     power_w: float                    # one leakage_power_unit in W
     vdd: float                        # V: nom_voltage
+    temp_c: float                     # C: nom_temperature
     derate: float                     # slew_derate_from_library
     slew_lower: tuple[float, float]   # (rise, fall)
     slew_upper: tuple[float, float]
@@ -216,7 +218,7 @@ def frame_of(lib: dict, where: str = "liberty", match_rel: float = 0.0) -> Frame
     return Frame(time_s=_unit(a.get("time_unit"), _TIME, "time_unit", where),
                  cap_f=cap_n * _CAP[cap[1].lower()], volt_v=volt,
                  power_w=_unit(a.get("leakage_power_unit"), _POWER, "leakage_power_unit", where),
-                 vdd=vdd, derate=derate,
+                 vdd=vdd, temp_c=_number(a, "nom_temperature", where), derate=derate,
                  slew_lower=tuple(pct[f"slew_lower_threshold_pct_{e}"] for e in EDGES),
                  slew_upper=tuple(pct[f"slew_upper_threshold_pct_{e}"] for e in EDGES),
                  input_th=tuple(pct[f"input_threshold_pct_{e}"] for e in EDGES),

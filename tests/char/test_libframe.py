@@ -47,7 +47,7 @@ def no_bench(*a, **k):
 def test_frame_of_the_committed_liberty_is_the_specs(corner):
     fr = libframe.read_frame(tl.committed(corner), MATCH)
     lib, c = SPEC["liberty"], SPEC["corners"][corner]
-    assert fr.vdd == pytest.approx(c["vdd"]) and fr.derate == 1.0
+    assert fr.vdd == pytest.approx(c["vdd"]) and fr.temp_c == c["temp_c"] and fr.derate == 1.0
     assert fr.slew_lower == (lib["slew_lower_pct"] / 100,) * 2
     assert fr.slew_upper == (lib["slew_upper_pct"] / 100,) * 2
     assert fr.input_th == fr.output_th == (lib["delay_threshold_pct"] / 100,) * 2
@@ -339,3 +339,21 @@ def test_build_step_fails_when_the_regenerated_liberty_disagrees(monkeypatch):
                                                  if k.get("also") else []))
     with pytest.raises(build.GateFail, match="cell_rise"):
         build.step_independent(SPEC, {})
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("shift,ok", [(0.0, True), (1.0, False), (-1.0, False)])
+def test_decks_run_at_the_liberty_s_temperature_or_not_at_all(corner, shift, ok):
+    """The model header's .temp must equal the Liberty's nom_temperature: a frame one degree
+    above or below the corner's fails both decks."""
+    fr = charlib.committed_frame(corner, SPEC)
+    b = charlib.independent_settings(corner, SPEC, dataclasses.replace(fr, temp_c=fr.temp_c + shift))
+    d = tc.dut(CELL, tc.SCHEMATIC)
+    if ok:
+        charlib.independent_deck(d, b, 0, [b.mid])
+        charlib.independent_leak_deck(d, b, SPEC)
+        return
+    with pytest.raises(charlib.CharError, match="nom_temperature"):
+        charlib.independent_deck(d, b, 0, [b.mid])
+    with pytest.raises(charlib.CharError, match="nom_temperature"):
+        charlib.independent_leak_deck(d, b, SPEC)
