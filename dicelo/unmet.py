@@ -116,6 +116,14 @@ NOT_BUILT = [
      "independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.char.mc's one bench; no second bench "
      "re-simulates a sample to catch a factor of 2 or a swapped edge in them"),
+    ("check", "independent bench apart from the main bench in the kit model section it reads "
+     "and in how it runs ngspice",
+     "not built: its stimulus and measurement come from the judged Liberty's header (issue 29), "
+     "but both benches take the kit's model section and .temp from "
+     "dicelo.ngspice.corner_header_for (the independent decks only check that its .temp is the "
+     "Liberty's nom_temperature; a Liberty names no model section), read the cell's ports with "
+     "charlib.subckt_ports and run ngspice through dicelo.ngspice.simulate: a wrong section or "
+     "runner there moves both benches alike"),
     ("block", "dense stress block (issue 16) signed off: its merged GDS fails the kit's KLayout "
      "deck",
      "hvtp.1 and hvtp.2, 2 items each, at (7.82, 10.88) um: the corner where two kit fill cells "
