@@ -1,6 +1,6 @@
 # dicelo_hd beside sky130_fd_sc_hd__maj3_1
 
-Made by the build run 2026-12-18T07:40:06Z commit a1d5a4d on vm (2 cores usable).
+Made by the build run 2026-12-18T10:36:26Z commit 0350116 on vm (8 cores usable).
 
 Each cell and sky130_fd_sc_hd__maj3_1 (output X fed back to input C) on the same benches: input slew and load at the middle of the Liberty axes, from Magic extractions with parasitic C. Worst edge: the greater of the worst rise and worst fall over the cell's arcs that exist. Per-cell reports: reports/<cell>.md.
 
