@@ -62,7 +62,7 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
                        ("drc_klayout", "kit KLayout deck (feol, beol, offgrid)"),
                        ("lvs", "Magic extraction + netgen LVS, port order held"),
                        ("funcsim", "ngspice on the extraction against the Verilog model"),
-                       ("xor", "XOR of diff, poly, li1, met1 against every kit cell")):
+                       ("xor", "XOR of diff, poly and first metal (li1 or met1) against every kit cell")):
         lines.append(f"- {label}: {'pass' if key in res else 'not passed in this run'}")
     pa = res.get("pin_access")
     lines.append("- OpenROAD pin access beside itself and kit cells (dicelo.block.pin_access): "
