@@ -2,11 +2,15 @@
 
 Planted cases copy a kit cell into a temporary GDS under build/tests/ (gitignored), never into
 the repository; the copies are renamed so that only the XOR, not the name, can find them.  The
-gate on our cells runs on each cell of the library (the fixture `cell` of
-tests/_layout_fixtures.py, on the build's GDS of the generated cell, `cell_gds`)."""
+kit's GDS is read once per session for them (the fixture `kit_src`).  Issue 28's case
+(tests/fixtures/c-xor-kit-copy/README.md, a copy of the shared case) is built from its recipe,
+read from that file, in each orientation of [xor] orientations.  The gate on our cells runs on
+each cell of the library (the fixture `cell` of tests/_layout_fixtures.py, on the build's GDS
+of the generated cell, `cell_gds`)."""
 from __future__ import annotations
 
 import copy
+import re
 import shutil
 from pathlib import Path
 
@@ -17,11 +21,25 @@ from _layout_fixtures import cell, cell_gds, cell_products  # noqa: F401  (sessi
 from dicelo.paths import BUILD
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
-from dicelo.signoff.xor import XorError, check_xor, kit_gds_path, xor_against_kit
+from dicelo.signoff.xor import (XorError, check_xor, compared_layers, equal_sets, kit_gds_path,
+                                xor_against_kit)
 
 SPEC = load_spec()
 KIT_CELL = "sky130_fd_sc_hd__maj3_1"
-LAYERS = SPEC["xor"]["layers"]
+SETS = equal_sets(SPEC)
+LAYERS = compared_layers(SETS)
+ORIENTATIONS = SPEC["xor"]["orientations"]
+DIFF, POLY, LI1, MET1 = "65/20", "66/20", "67/20", "68/20"
+CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-xor-kit-copy" / "README.md"
+
+
+@pytest.fixture(scope="session")
+def kit_src():
+    """The kit's standard-cell GDS, read once per session (the planted copies are made from it)."""
+    import klayout.db as kdb
+    src = kdb.Layout()
+    src.read(str(kit_gds_path(SPEC)))
+    return src
 
 
 @pytest.fixture
@@ -38,12 +56,11 @@ def _ld(s):
     return int(a), int(b)
 
 
-def kit_copy(path: Path, name: str = "planted_copy", kit_cell: str = KIT_CELL, transform=None) -> Path:
-    """A flattened copy of a kit cell under a new name, written to `path` (under build/).
-    `transform(layout, cell)` may damage or move the copy."""
+def kit_copy(src, path: Path, name: str = "planted_copy", kit_cell: str = KIT_CELL,
+             transform=None) -> Path:
+    """A flattened copy of a kit cell of `src` (the kit's layout) under a new name, written to
+    `path` (under build/).  `transform(layout, cell)` may damage or move the copy."""
     import klayout.db as kdb
-    src = kdb.Layout()
-    src.read(str(kit_gds_path(SPEC)))
     ly = kdb.Layout()
     ly.dbu = src.dbu
     c = ly.create_cell(name)
@@ -71,60 +88,263 @@ def own_cell(path: Path, name: str = "own_cell", layers=LAYERS, abut=True) -> Pa
 
 
 def fake(compared: int, total: int | None = None, equal: list[str] | None = None) -> dict:
-    eq = [{"cell": c, "orientation": "R0"} for c in (equal or [])]
+    eq = [{"cell": c, "orientation": "R0", "equal_layers": SETS[0], "equal_sets": SETS[:1]}
+          for c in (equal or [])]
     return {"compared": compared, "kit_cells_total": compared if total is None else total,
-            "equal": eq, "equal_cells": sorted({e["cell"] for e in eq}), "layers": LAYERS}
+            "equal": eq, "equal_cells": sorted({e["cell"] for e in eq}), "layers": LAYERS,
+            "equal_sets": SETS}
+
+
+def move_one_polygon(layer: str, step: int = 1):
+    """A transform for kit_copy: one polygon of the copy's merged `layer` (its lowest-left one)
+    moved right by `step` database units (1 nm: the least change the XOR sees); the layer's
+    shapes are rewritten as its merged polygons."""
+    import klayout.db as kdb
+
+    def t(ly, c):
+        idx = ly.layer(*_ld(layer))
+        before = kdb.Region(c.begin_shapes_rec(idx)).merged()
+        polys = sorted(before.each(), key=lambda p: (p.bbox().left, p.bbox().bottom))
+        assert polys, f"the copy has no shape on {layer}"
+        c.shapes(idx).clear()
+        for p in polys[1:]:
+            c.shapes(idx).insert(p)
+        c.shapes(idx).insert(polys[0].moved(step, 0))
+        after = kdb.Region(c.begin_shapes_rec(idx)).merged()
+        assert not (after ^ before).is_empty(), f"moving one {layer} polygon changed nothing"
+    return t
+
+
+def orient_trans(orientation: str, box):
+    """The copy turned into `orientation` within its abutment box `box` (a Box, in dbu), the
+    box put back at the origin."""
+    import klayout.db as kdb
+    w, h = box.width(), box.height()
+    table = {"R0": kdb.Trans(kdb.Trans.R0, 0, 0), "MX": kdb.Trans(kdb.Trans.M0, 0, h),
+             "MY": kdb.Trans(kdb.Trans.M90, w, 0), "R180": kdb.Trans(kdb.Trans.R180, w, h)}
+    return table[orientation] * kdb.Trans(-box.left, -box.bottom)
+
+
+def case_recipe() -> dict:
+    """Issue 28's case read from tests/fixtures/c-xor-kit-copy/README.md: the kit cell, the
+    copy's name and the two added boxes {layer name: (layer, datatype, x0, y0, x1, y1 um)}."""
+    text = CASE.read_text()
+    m = re.search(r"copy the cell `([^`]+)`.*?as a cell named `([^`]+)`", text, re.S)
+    assert m, f"{CASE}: the kit cell and the copy's name are not found"
+    boxes = {b[0]: (int(b[1]), int(b[2])) + tuple(float(x) for x in b[3:])
+             for b in re.findall(r"add one (\w+) \((\d+)/(\d+)\) box \(([-\d.]+), ([-\d.]+)\) - "
+                                 r"\(([-\d.]+), ([-\d.]+)\) um", text, re.I)}
+    assert set(boxes) == {"li1", "met1"}, f"{CASE}: the li1 box and the met1 variant's box: {boxes}"
+    return {"kit_cell": m.group(1), "copy": m.group(2), "boxes": boxes}
+
+
+def case_copy(src, path: Path, variant: str, orientation: str = "R0") -> tuple[Path, str]:
+    """Issue 28's copy: the recipe's kit cell copied whole (its tree) under the recipe's name,
+    with the recipe's box of `variant` (li1, or the met1 variant) added; then, for another
+    orientation than R0, flattened and turned within its abutment box.  Returns (GDS, name)."""
+    import klayout.db as kdb
+    r = case_recipe()
+    ly = kdb.Layout()
+    ly.dbu = src.dbu
+    c = ly.create_cell(r["copy"])
+    c.copy_tree(src.cell(r["kit_cell"]))
+    layer, datatype, x0, y0, x1, y1 = r["boxes"][variant]
+    c.shapes(ly.layer(layer, datatype)).insert(kdb.DBox(x0, y0, x1, y1))
+    if orientation != "R0":
+        c.flatten(True)
+        c.transform(orient_trans(orientation, c.bbox_per_layer(ly.layer(81, 4))))
+    ly.write(str(path))
+    return path, r["copy"]
+
+
+# ------------------------------------------------------------------ the verdict's sets
+
+def test_spec_sets_are_the_missions_two_readings():
+    """[xor] equal_sets: diffusion, poly and first metal, first metal read as li1 and as met1
+    (the mission's sentence); neither set may hold both metals or lack diffusion or poly."""
+    assert sorted(map(sorted, SETS)) == [sorted([DIFF, POLY, LI1]), sorted([DIFF, POLY, MET1])]
+    assert LAYERS == [DIFF, POLY, LI1, MET1]
+
+
+@pytest.mark.parametrize("sets", [[], [[]], [["65-20"]], None],
+                         ids=["no_sets", "empty_set", "garbled_layer", "missing_key"])
+def test_unreadable_sets_fail(work, sets):
+    gds = own_cell(work / "own.gds")
+    spec = copy.deepcopy(SPEC)
+    if sets is None:
+        del spec["xor"]["equal_sets"]
+    else:
+        spec["xor"]["equal_sets"] = sets
+    with pytest.raises(ToolError, match="equal_sets"):
+        xor_against_kit(gds, "own_cell", work, spec)
+    with pytest.raises(ToolError, match="equal_sets"):
+        check_xor(fake(446), spec)
+
+
+# ------------------------------------------------------------------ issue 28's case
+
+def test_case_recipe_is_read():
+    r = case_recipe()
+    assert r["kit_cell"] == KIT_CELL and r["copy"] == "dicelo_hd__copy_1"
+    assert r["boxes"]["li1"][:2] == (67, 20) and r["boxes"]["met1"][:2] == (68, 20)
+
+
+@pytest.mark.parametrize("orientation", ORIENTATIONS)
+@pytest.mark.parametrize("variant", ["li1", "met1"])
+def test_case_copy_edited_on_one_metal_fails(kit_src, work, variant, orientation):
+    """Issue 28: the kit's maj3_1 copied whole with one li1 box added (or, the variant, one met1
+    box) is equal to maj3_1 on diffusion, poly and the other metal: the gate fails naming it,
+    the orientation and those layers, in each orientation of the copy."""
+    edited, other = (LI1, MET1) if variant == "li1" else (MET1, LI1)
+    gds, name = case_copy(kit_src, work / f"copy_{variant}_{orientation}.gds", variant, orientation)
+    r = xor_against_kit(gds, name, work)
+    assert r["orientations"] == ORIENTATIONS and r["compared"] == r["kit_cells_total"] > 400
+    hits = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == orientation]
+    assert len(hits) == 1, r["equal"]
+    assert hits[0]["equal_layers"] == [x for x in LAYERS if x != edited]   # the edit is seen
+    assert hits[0]["equal_sets"] == [s for s in SETS if other in s]
+    with pytest.raises(XorError) as e:
+        check_xor(r, SPEC)
+    msg = str(e.value)
+    assert f"{KIT_CELL} in {orientation}, equal on diff {DIFF}, poly {POLY}" in msg
+    assert f"{'met1' if other == MET1 else 'li1'} {other}" in msg
+
+
+@pytest.mark.parametrize("variant", ["li1", "met1"])
+def test_case_copy_fails_with_the_sets_in_either_order(kit_src, work, variant):
+    """The verdict is any one of the sets: listing them in the other order changes nothing."""
+    spec = copy.deepcopy(SPEC)
+    spec["xor"]["equal_sets"] = list(reversed(SETS))
+    gds, name = case_copy(kit_src, work / f"copy_{variant}.gds", variant)
+    r = xor_against_kit(gds, name, work, spec)
+    assert KIT_CELL in r["equal_cells"]
+    with pytest.raises(XorError, match=KIT_CELL):
+        check_xor(r, spec)
+
+
+def test_case_passes_the_four_layer_verdict_of_the_issue(kit_src, work):
+    """The case reproduces issue 28: under the verdict of ad14a2e (tests/cases/xor/
+    four_layer_verdict.patch, a deliberate test bug applied to a copy of xor.py) the li1 copy
+    equals no kit cell and its gate passes; the product's gate fails it."""
+    import importlib.util
+    patch = Path(__file__).resolve().parents[1] / "cases" / "xor" / "four_layer_verdict.patch"
+    src = Path(lf.ROOT) / "dicelo" / "signoff" / "xor.py"
+    planted = work / "xor_four_layer_verdict.py"
+    planted.write_text(lf.apply_patch(src.read_text(), patch))
+    spec = importlib.util.spec_from_file_location("dicelo.signoff.xor_four_layer_verdict", planted)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    gds, name = case_copy(kit_src, work / "copy_li1.gds", "li1")
+    old = mod.xor_against_kit(gds, name, work / "planted")
+    assert old["equal"] == [] and old["equal_layers_max"]["n"] == 3
+    mod.check_xor(old, SPEC)
+    with pytest.raises(XorError, match=KIT_CELL):
+        check_xor(xor_against_kit(gds, name, work / "product"), SPEC)
+
+
+def test_case_copy_garbled_or_missing_fails(kit_src, work):
+    gds, name = case_copy(kit_src, work / "copy_li1.gds", "li1")
+    bad = work / "garbled_copy.gds"                  # damaged: the copy's GDS cut in half
+    data = gds.read_bytes()
+    bad.write_bytes(data[:len(data) // 2])
+    with pytest.raises(ToolError, match="cannot read"):
+        xor_against_kit(bad, name, work)
+    with pytest.raises(ToolError):
+        xor_against_kit(work / "absent_copy.gds", name, work)
 
 
 # ------------------------------------------------------------------ planted kit copies
 
-def test_kit_cell_copy_is_found_equal(work):
-    gds = kit_copy(work / "copy.gds")
+def test_kit_cell_copy_is_found_equal(kit_src, work):
+    gds = kit_copy(kit_src, work / "copy.gds")
     r = xor_against_kit(gds, "planted_copy", work)
     assert r["equal_cells"] == [KIT_CELL]
-    assert {"cell": KIT_CELL, "orientation": "R0"} in r["equal"]
+    assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": LAYERS, "equal_sets": SETS} in r["equal"]
     assert r["compared"] == r["kit_cells_total"] > 400
     assert (work / "xor_report.json").is_file()
     with pytest.raises(XorError, match=KIT_CELL):
         check_xor(r, SPEC)
 
 
-def test_mirrored_kit_cell_copy_is_found_equal(work):
+def test_mirrored_kit_cell_copy_is_found_equal(kit_src, work):
     import klayout.db as kdb
 
     def mirror(ly, c):
         w = c.bbox_per_layer(ly.layer(81, 4)).width()
         c.transform(kdb.Trans(kdb.Trans.M90, w, 0))
-    gds = kit_copy(work / "copy_my.gds", transform=mirror)
+    gds = kit_copy(kit_src, work / "copy_my.gds", transform=mirror)
     r = xor_against_kit(gds, "planted_copy", work)
-    assert {"cell": KIT_CELL, "orientation": "MY"} in r["equal"]
+    assert any(e["cell"] == KIT_CELL and e["orientation"] == "MY" for e in r["equal"])
     with pytest.raises(XorError):
         check_xor(r, SPEC)
 
 
-def test_kit_cell_copy_moved_off_origin_is_found_equal(work):
+def test_kit_cell_copy_moved_off_origin_is_found_equal(kit_src, work):
     """Origins are aligned on the abutment box, not on the cell's (0, 0)."""
     import klayout.db as kdb
-    gds = kit_copy(work / "copy_moved.gds", transform=lambda ly, c: c.transform(kdb.Trans(7000, -3000)))
+    gds = kit_copy(kit_src, work / "copy_moved.gds", transform=lambda ly, c: c.transform(kdb.Trans(7000, -3000)))
     r = xor_against_kit(gds, "planted_copy", work)
     assert KIT_CELL in r["equal_cells"]
 
 
-@pytest.mark.parametrize("layer", LAYERS)
-def test_copy_differing_on_one_layer_is_not_equal(work, layer):
-    """Deliberate test bug: the copy's shapes on one layer are moved by one grid step (5 nm);
-    the three other layers still equal the kit cell's. The verdict needs all four."""
-    import klayout.db as kdb
-
-    def shift_one_layer(ly, c):
-        c.shapes(ly.layer(*_ld(layer))).transform(kdb.Trans(5, 0))
-    gds = kit_copy(work / "copy_3of4.gds", transform=shift_one_layer)
+@pytest.mark.parametrize("layer", [DIFF, POLY])
+def test_copy_with_one_diff_or_poly_polygon_moved_passes(kit_src, work, layer):
+    """A copy with one polygon of diffusion (or of poly) moved by one database unit, just past
+    equality: that layer is in every set, so no set is equal and the gate passes; the most
+    layers equal (3, maj3_1 in R0) say what is left."""
+    gds = kit_copy(kit_src, work / "copy_moved_one.gds", transform=move_one_polygon(layer))
     r = xor_against_kit(gds, "planted_copy", work)
     assert r["equal"] == []
     assert r["equal_layers_max"]["n"] == len(LAYERS) - 1
     best = [b for b in r["equal_layers_max"]["cells"] if b["cell"] == KIT_CELL]
-    assert best and layer not in best[0]["equal_layers"]
+    assert best and best[0]["orientation"] == "R0" and layer not in best[0]["equal_layers"]
     check_xor(r, SPEC)
+
+
+@pytest.mark.parametrize("layer", [LI1, MET1])
+def test_copy_with_one_metal_polygon_moved_fails(kit_src, work, layer):
+    """The same one-unit move on li1 (or on met1) leaves the set of the other metal equal: the
+    copy is still found."""
+    gds = kit_copy(kit_src, work / "copy_moved_one.gds", transform=move_one_polygon(layer))
+    r = xor_against_kit(gds, "planted_copy", work)
+    hit = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == "R0"]
+    assert hit and hit[0]["equal_layers"] == [x for x in LAYERS if x != layer]
+    with pytest.raises(XorError, match=f"{KIT_CELL} in R0"):
+        check_xor(r, SPEC)
+
+
+def test_copy_with_both_metals_changed_passes(kit_src, work):
+    """A copy with one polygon moved on li1 AND one on met1 matches on no whole set (diff and
+    poly alone are not the mission's test: the same devices wired differently are not a copy
+    of the kit cell), so the gate passes; its result still names maj3_1 as the nearest (diff
+    and poly equal)."""
+    def both(ly, c):
+        move_one_polygon(LI1)(ly, c)
+        move_one_polygon(MET1)(ly, c)
+    gds = kit_copy(kit_src, work / "copy_both_metals.gds", transform=both)
+    r = xor_against_kit(gds, "planted_copy", work)
+    assert r["equal"] == []
+    assert r["equal_layers_max"]["n"] == 2
+    assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": [DIFF, POLY]} in r["equal_layers_max"]["cells"]
+    check_xor(r, SPEC)
+
+
+def test_set_counts_only_where_our_cell_draws(work):
+    """A cell drawn on met1 alone against a stand-in kit whose one cell has another met1 shape
+    and nothing on diff, poly or li1: {diff, poly, li1} is empty against empty, which is no
+    copy; the same met1 shape is a copy ({diff, poly, met1} equal, ours drawn on met1)."""
+    import klayout.db as kdb
+    ours = own_cell(work / "ours.gds", name="ours", layers=[MET1])
+    for label, dx, expect in (("other", 5, []), ("same", 0, ["kit_met1"])):
+        ly = kdb.Layout()
+        ly.read(str(ours))
+        c = ly.cell("ours")
+        c.name = "kit_met1"
+        c.shapes(ly.layer(*_ld(MET1))).transform(kdb.Trans(dx, 0))
+        kit = work / f"kit_{label}.gds"
+        ly.write(str(kit))
+        r = xor_against_kit(ours, "ours", work / label, kit_gds=kit)
+        assert r["equal_cells"] == expect
 
 
 # ------------------------------------------------------------------ our own shapes
@@ -137,11 +357,11 @@ def test_own_cell_equals_no_kit_cell(work):
     check_xor(r, SPEC)
 
 
-def test_greatest_layer_match_is_reported_in_both_orders(work):
+def test_greatest_layer_match_is_reported_in_both_orders(kit_src, work):
     """A small stand-in kit: a copy matching ours on 3 layers and one matching on 2, written in
     both orders; the most layers matched must be 3, naming the right copy."""
     import klayout.db as kdb
-    ours = kit_copy(work / "ours.gds", name="ours")
+    ours = kit_copy(kit_src, work / "ours.gds", name="ours")
     src = kdb.Layout()
     src.read(str(ours))
     for order in (("three", "two"), ("two", "three")):
@@ -246,10 +466,27 @@ def test_gate_equal_just_past_fails_naming_the_one_cell():
         check_xor(fake(446, equal=names), SPEC)
 
 
-def test_gate_incomplete_result_fails():
+@pytest.mark.parametrize("key", ["equal", "equal_cells", "equal_sets", "compared"])
+def test_gate_incomplete_result_fails(key):
     r = fake(446)
-    del r["equal"]
+    del r[key]
     with pytest.raises(XorError, match="lacks"):
+        check_xor(r, SPEC)
+
+
+def test_gate_result_of_other_sets_fails():
+    """A result made with the four-layer verdict (all of diff, poly, li1 and met1) is not judged
+    by the spec's sets: it fails."""
+    r = fake(446)
+    r["equal_sets"] = [LAYERS]
+    with pytest.raises(XorError, match="equal_sets"):
+        check_xor(r, SPEC)
+
+
+def test_gate_garbled_equal_cells_fails():
+    r = fake(446, equal=["kit_0"])
+    r["equal_cells"] = []
+    with pytest.raises(XorError, match="garbled"):
         check_xor(r, SPEC)
 
 
@@ -263,5 +500,6 @@ def test_our_cell_against_the_kit(cell, cell_products, cell_gds):
     r = json.loads(lf.build_file(step, "xor/xor_report.json", "XOR report").read_text())
     assert Path(r["gds"]) == cell_gds["cell"].resolve() and r["top"] == cell.name
     check_xor(r, SPEC)
+    assert r["equal_sets"] == SETS and r["layers"] == LAYERS and r["orientations"] == ORIENTATIONS
     assert r["equal"] == [] and r["compared"] == r["kit_cells_total"]
     assert step["ok"], step["detail"]

@@ -1,0 +1,6 @@
+# XOR gate test inputs (tests/signoff/test_xor.py)
+
+- `four_layer_verdict.patch`: a deliberate test bug, applied by the test to a COPY of
+  dicelo/signoff/xor.py: the verdict before issue 28 (equal only when diff, poly, li1 and met1
+  all match). Under it, issue 28's case (tests/fixtures/c-xor-kit-copy/) passes the gate; the test
+  shows that, so the case's tests are known to fail on that verdict.
