@@ -10,6 +10,7 @@ of the generated cell, `cell_gds`)."""
 from __future__ import annotations
 
 import copy
+import os
 import re
 import shutil
 from pathlib import Path
@@ -21,16 +22,25 @@ from _layout_fixtures import cell, cell_gds, cell_products  # noqa: F401  (sessi
 from dicelo.paths import BUILD
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
-from dicelo.signoff.xor import (XorError, check_xor, compared_layers, equal_sets, kit_gds_path,
-                                xor_against_kit)
+from dicelo.signoff.xor import (ALIGNMENTS, XorError, anchor_layers, check_xor, compared_layers,
+                                equal_sets, kit_gds_path, xor_against_kit)
 
 SPEC = load_spec()
 KIT_CELL = "sky130_fd_sc_hd__maj3_1"
 SETS = equal_sets(SPEC)
 LAYERS = compared_layers(SETS)
+ANCHOR = anchor_layers(SETS)
 ORIENTATIONS = SPEC["xor"]["orientations"]
 DIFF, POLY, LI1, MET1 = "65/20", "66/20", "67/20", "68/20"
 CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-xor-kit-copy" / "README.md"
+CASES = Path(__file__).resolve().parents[1] / "cases" / "xor"
+ABUT = list(SPEC["xor"]["abutment_layers"])
+# the case's copy with its abutment box changed or its shapes moved against the box: the box
+# enlarged 0.46 um to the left, removed, replaced by a prBoundary box of its size moved 0.46 um
+# to the right, or every other shape moved by (1.0, 0.5) um (test inputs, not limits)
+BOX_DAMAGE = ["enlarged", "removed", "replaced", "moved"]
+ENLARGE_UM = 0.46
+MOVE_UM = (1.0, 0.5)
 
 
 @pytest.fixture(scope="session")
@@ -88,11 +98,12 @@ def own_cell(path: Path, name: str = "own_cell", layers=LAYERS, abut=True) -> Pa
 
 
 def fake(compared: int, total: int | None = None, equal: list[str] | None = None) -> dict:
-    eq = [{"cell": c, "orientation": "R0", "equal_layers": SETS[0], "equal_sets": SETS[:1]}
-          for c in (equal or [])]
+    eq = [{"cell": c, "orientation": "R0", "equal_layers": SETS[0], "equal_sets": SETS[:1],
+           "found_by": ["shapes"]} for c in (equal or [])]
     return {"compared": compared, "kit_cells_total": compared if total is None else total,
             "equal": eq, "equal_cells": sorted({e["cell"] for e in eq}), "layers": LAYERS,
-            "equal_sets": SETS}
+            "equal_sets": SETS, "alignments": list(ALIGNMENTS),
+            "shape_anchor": {"layers": ANCHOR, "box_um": [0.1, 0.1, 1.0, 2.0]}}
 
 
 def move_one_polygon(layer: str, step: int = 1):
@@ -138,10 +149,39 @@ def case_recipe() -> dict:
     return {"kit_cell": m.group(1), "copy": m.group(2), "boxes": boxes}
 
 
-def case_copy(src, path: Path, variant: str, orientation: str = "R0") -> tuple[Path, str]:
+def box_damage(ly, c, damage: str) -> None:
+    """The copy's abutment box changed, or its shapes moved against the box (BOX_DAMAGE)."""
+    import klayout.db as kdb
+    sc = ly.layer(*_ld(ABUT[0]))                       # areaid.sc, the box the kit cells have
+    box = c.bbox_per_layer(sc)
+    assert not box.empty(), "the copy has no areaid.sc box"
+    if damage == "enlarged":
+        c.shapes(sc).clear()
+        c.shapes(sc).insert(kdb.Box(box.left - round(ENLARGE_UM / ly.dbu), box.bottom,
+                                    box.right, box.top))
+    elif damage == "removed":
+        for a in ABUT:
+            c.shapes(ly.layer(*_ld(a))).clear()
+    elif damage == "replaced":
+        c.shapes(sc).clear()
+        c.shapes(ly.layer(*_ld(ABUT[1]))).insert(box.moved(round(ENLARGE_UM / ly.dbu), 0))
+    elif damage == "moved":
+        step = kdb.Trans(round(MOVE_UM[0] / ly.dbu), round(MOVE_UM[1] / ly.dbu))
+        keep = {_ld(a) for a in ABUT}
+        for i in ly.layer_indexes():
+            if (ly.get_info(i).layer, ly.get_info(i).datatype) not in keep:
+                c.shapes(i).transform(step)
+    else:
+        raise ValueError(damage)
+
+
+def case_copy(src, path: Path, variant: str, orientation: str = "R0",
+              damage: str | None = None) -> tuple[Path, str]:
     """Issue 28's copy: the recipe's kit cell copied whole (its tree) under the recipe's name,
-    with the recipe's box of `variant` (li1, or the met1 variant) added; then, for another
-    orientation than R0, flattened and turned within its abutment box.  Returns (GDS, name)."""
+    with the recipe's box of `variant` (li1, or the met1 variant) added; with `damage` (one of
+    BOX_DAMAGE), flattened and its abutment box changed or its shapes moved against the box;
+    then, for another orientation than R0, flattened and turned within its abutment box (or,
+    the box removed, within its bounding box).  Returns (GDS, name)."""
     import klayout.db as kdb
     r = case_recipe()
     ly = kdb.Layout()
@@ -150,9 +190,15 @@ def case_copy(src, path: Path, variant: str, orientation: str = "R0") -> tuple[P
     c.copy_tree(src.cell(r["kit_cell"]))
     layer, datatype, x0, y0, x1, y1 = r["boxes"][variant]
     c.shapes(ly.layer(layer, datatype)).insert(kdb.DBox(x0, y0, x1, y1))
+    if damage:
+        c.flatten(True)
+        box_damage(ly, c, damage)
     if orientation != "R0":
         c.flatten(True)
-        c.transform(orient_trans(orientation, c.bbox_per_layer(ly.layer(81, 4))))
+        box = kdb.Box()
+        for a in ABUT:
+            box += c.bbox_per_layer(ly.layer(*_ld(a)))
+        c.transform(orient_trans(orientation, c.bbox() if box.empty() else box))
     ly.write(str(path))
     return path, r["copy"]
 
@@ -203,6 +249,7 @@ def test_case_copy_edited_on_one_metal_fails(kit_src, work, variant, orientation
     assert len(hits) == 1, r["equal"]
     assert hits[0]["equal_layers"] == [x for x in LAYERS if x != edited]   # the edit is seen
     assert hits[0]["equal_sets"] == [s for s in SETS if other in s]
+    assert hits[0]["found_by"] == list(ALIGNMENTS)     # box and shapes both in place
     with pytest.raises(XorError) as e:
         check_xor(r, SPEC)
     msg = str(e.value)
@@ -253,13 +300,97 @@ def test_case_copy_garbled_or_missing_fails(kit_src, work):
         xor_against_kit(work / "absent_copy.gds", name, work)
 
 
+# ------------------------------------------------------------------ the abutment box changed
+
+@pytest.fixture(scope="session")
+def one_alignment():
+    """dicelo/signoff/xor.py with tests/cases/xor/one_alignment.patch applied to a copy (a
+    deliberate test bug: the shape alignment dropped), loaded once per session."""
+    import importlib.util
+    d = BUILD / "tests" / "xor_planted"
+    d.mkdir(parents=True, exist_ok=True)
+    planted = d / f"xor_one_alignment_{os.getpid()}.py"
+    src = Path(lf.ROOT) / "dicelo" / "signoff" / "xor.py"
+    planted.write_text(lf.apply_patch(src.read_text(), CASES / "one_alignment.patch"))
+    spec = importlib.util.spec_from_file_location("dicelo.signoff.xor_one_alignment", planted)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+@pytest.mark.parametrize("orientation", ORIENTATIONS)
+@pytest.mark.parametrize("damage", BOX_DAMAGE)
+def test_case_copy_with_its_box_changed_fails(kit_src, work, damage, orientation):
+    """The li1 copy of issue 28 with its areaid.sc box enlarged 0.46 um to the left, removed,
+    or replaced by a prBoundary box moved 0.46 um, or with every other shape moved by (1.0,
+    0.5) um against the box: aligned on the abutment box it matches nothing, aligned on its
+    diff and poly shapes it is maj3_1, in each orientation; the gate fails naming maj3_1 and
+    the alignment that found it."""
+    gds, name = case_copy(kit_src, work / f"copy_{damage}_{orientation}.gds", "li1",
+                          orientation, damage)
+    r = xor_against_kit(gds, name, work)
+    assert r["alignments"] == list(ALIGNMENTS) and r["compared"] == r["kit_cells_total"] > 400
+    assert r["shape_anchor"]["layers"] == ANCHOR == [DIFF, POLY]
+    if damage == "removed":
+        assert r["abutment"] is None                   # only the shape alignment could run
+    else:
+        assert r["abutment"][0] == (ABUT[1] if damage == "replaced" else ABUT[0])
+        x0, y0, x1, y1 = r["abutment"][1]
+        kit_w = kit_src.cell(KIT_CELL).bbox_per_layer(kit_src.layer(*_ld(ABUT[0]))).width() * kit_src.dbu
+        assert x1 - x0 == pytest.approx(kit_w + (ENLARGE_UM if damage == "enlarged" else 0))
+    hits = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == orientation]
+    assert len(hits) == 1, r["equal"]
+    assert hits[0]["found_by"] == ["shapes"]
+    assert hits[0]["equal_layers"] == [DIFF, POLY, MET1]
+    with pytest.raises(XorError) as e:
+        check_xor(r, SPEC)
+    assert (f"{KIT_CELL} in {orientation}, equal on diff {DIFF}, poly {POLY}, met1 {MET1} "
+            f"(found aligned on the shapes)") in str(e.value)
+
+
+@pytest.mark.parametrize("orientation", ORIENTATIONS)
+@pytest.mark.parametrize("damage", BOX_DAMAGE)
+def test_case_copy_with_its_box_changed_passes_the_box_alignment_alone(
+        kit_src, work, one_alignment, damage, orientation):
+    """The same copies under the alignment on the abutment box alone (tests/cases/xor/
+    one_alignment.patch, a deliberate test bug applied to a copy of xor.py) equal no kit cell
+    and pass the gate: the tests above fail without the shape alignment."""
+    gds, name = case_copy(kit_src, work / f"copy_{damage}_{orientation}.gds", "li1",
+                          orientation, damage)
+    old = one_alignment.xor_against_kit(gds, name, work / "planted")
+    assert old["equal"] == [] and old["compared"] == old["kit_cells_total"]
+    one_alignment.check_xor(old, SPEC)
+
+
+def test_copy_whole_moved_with_its_box_is_found_by_both(kit_src, work):
+    """The copy moved by (1.0, 0.5) um together with its box: both alignments find it."""
+    import klayout.db as kdb
+    step = kdb.Trans(round(MOVE_UM[0] * 1000), round(MOVE_UM[1] * 1000))
+    gds = kit_copy(kit_src, work / "copy_moved.gds", transform=lambda ly, c: c.transform(step))
+    r = xor_against_kit(gds, "planted_copy", work)
+    hit = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == "R0"]
+    assert hit and hit[0]["found_by"] == list(ALIGNMENTS)
+
+
+def test_sets_without_a_common_layer_fail(work):
+    """The shape alignment needs a layer that every set holds."""
+    gds = own_cell(work / "own.gds")
+    spec = copy.deepcopy(SPEC)
+    spec["xor"]["equal_sets"] = [[DIFF, LI1], [POLY, MET1]]
+    with pytest.raises(ToolError, match="share no layer"):
+        xor_against_kit(gds, "own_cell", work, spec)
+    with pytest.raises(ToolError, match="share no layer"):
+        check_xor(fake(446), spec)
+
+
 # ------------------------------------------------------------------ planted kit copies
 
 def test_kit_cell_copy_is_found_equal(kit_src, work):
     gds = kit_copy(kit_src, work / "copy.gds")
     r = xor_against_kit(gds, "planted_copy", work)
     assert r["equal_cells"] == [KIT_CELL]
-    assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": LAYERS, "equal_sets": SETS} in r["equal"]
+    assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": LAYERS, "equal_sets": SETS,
+            "found_by": list(ALIGNMENTS)} in r["equal"]
     assert r["compared"] == r["kit_cells_total"] > 400
     assert (work / "xor_report.json").is_file()
     with pytest.raises(XorError, match=KIT_CELL):
@@ -329,22 +460,12 @@ def test_copy_with_both_metals_changed_passes(kit_src, work):
     check_xor(r, SPEC)
 
 
-def test_set_counts_only_where_our_cell_draws(work):
-    """A cell drawn on met1 alone against a stand-in kit whose one cell has another met1 shape
-    and nothing on diff, poly or li1: {diff, poly, li1} is empty against empty, which is no
-    copy; the same met1 shape is a copy ({diff, poly, met1} equal, ours drawn on met1)."""
-    import klayout.db as kdb
-    ours = own_cell(work / "ours.gds", name="ours", layers=[MET1])
-    for label, dx, expect in (("other", 5, []), ("same", 0, ["kit_met1"])):
-        ly = kdb.Layout()
-        ly.read(str(ours))
-        c = ly.cell("ours")
-        c.name = "kit_met1"
-        c.shapes(ly.layer(*_ld(MET1))).transform(kdb.Trans(dx, 0))
-        kit = work / f"kit_{label}.gds"
-        ly.write(str(kit))
-        r = xor_against_kit(ours, "ours", work / label, kit_gds=kit)
-        assert r["equal_cells"] == expect
+def test_cell_without_diff_or_poly_fails(work):
+    """A cell drawn on li1 and met1 alone (with its abutment box): the shape alignment has no
+    diff or poly to align on and cannot run, so the comparison fails."""
+    gds = own_cell(work / "own.gds", layers=[LI1, MET1])
+    with pytest.raises(ToolError, match="shape alignment cannot run"):
+        xor_against_kit(gds, "own_cell", work)
 
 
 # ------------------------------------------------------------------ our own shapes
@@ -421,10 +542,16 @@ def test_absent_top_cell_fails(work):
         xor_against_kit(gds, "not_there", work)
 
 
-def test_cell_without_abutment_box_fails(work):
+def test_cell_without_abutment_box_is_judged_on_its_shapes(work):
+    """Our cell without an abutment box: the shape alignment still runs on its diff and poly,
+    the result says the box is absent, and the gate passes (it equals no kit cell)."""
     gds = own_cell(work / "own.gds", abut=False)
-    with pytest.raises(ToolError, match="abutment"):
-        xor_against_kit(gds, "own_cell", work)
+    r = xor_against_kit(gds, "own_cell", work)
+    assert r["abutment"] is None and r["equal"] == []
+    assert r["shape_anchor"]["layers"] == ANCHOR
+    assert r["shape_anchor"]["box_um"] == pytest.approx([0.2, 0.3, 0.6, 1.1])   # diff and poly
+    assert r["compared"] == r["kit_cells_total"] > 400
+    check_xor(r, SPEC)
 
 
 def test_cell_without_compared_layers_fails(work):
@@ -466,7 +593,8 @@ def test_gate_equal_just_past_fails_naming_the_one_cell():
         check_xor(fake(446, equal=names), SPEC)
 
 
-@pytest.mark.parametrize("key", ["equal", "equal_cells", "equal_sets", "compared"])
+@pytest.mark.parametrize("key", ["equal", "equal_cells", "equal_sets", "compared", "alignments",
+                                 "shape_anchor"])
 def test_gate_incomplete_result_fails(key):
     r = fake(446)
     del r[key]
@@ -480,6 +608,25 @@ def test_gate_result_of_other_sets_fails():
     r = fake(446)
     r["equal_sets"] = [LAYERS]
     with pytest.raises(XorError, match="equal_sets"):
+        check_xor(r, SPEC)
+
+
+@pytest.mark.parametrize("alignments", [["abutment"], ["shapes"], ["shapes", "abutment"]])
+def test_gate_result_of_other_alignments_fails(alignments):
+    """A result made with one alignment (or in another order) is not judged by this gate."""
+    r = fake(446)
+    r["alignments"] = alignments
+    with pytest.raises(XorError, match="aligned by"):
+        check_xor(r, SPEC)
+
+
+@pytest.mark.parametrize("anchor", [{"layers": ANCHOR, "box_um": None},
+                                    {"layers": [DIFF], "box_um": [0.1, 0.1, 1.0, 2.0]}, None],
+                         ids=["no_box", "other_layers", "none"])
+def test_gate_shape_alignment_not_run_fails(anchor):
+    r = fake(446)
+    r["shape_anchor"] = anchor
+    with pytest.raises(XorError, match="shape alignment"):
         check_xor(r, SPEC)
 
 
