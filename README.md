@@ -151,7 +151,18 @@ steps 1 to 10 beside the other cells', one chain per usable core:
 8. **Function after extraction**: ngspice at tt (25 C, 1.80 V) and ss (100 C, 1.60 V), one
    session per corner, walks every input transition and both hold states; the sampled output
    must equal what the cell's Verilog model gives under Icarus Verilog.
-9. **XOR** of diffusion, poly, li1 and met1 against every sky130_fd_sc_hd cell: none may equal ours.
+9. **XOR** of diffusion, poly and first metal against every sky130_fd_sc_hd cell
+   (`dicelo/signoff/xor.py`, KLayout's Python module): both cells are flattened, and ours is
+   taken in R0, MX, MY and R180. The cells are put on one another twice: by the lower-left
+   corner of the abutment box (areaid.sc 81/4, else prBoundary 235/4), and by the lower-left
+   corner of the bounding box of their diff and poly shapes. "First metal" is read both as li1
+   and as met1: a kit cell equal on diff, poly and li1, or on diff, poly and met1 (`[xor]
+   equal_sets`), under either alignment is a copy, and none may equal ours; the gate names the
+   kit cell, the orientation, the equal layers and the alignment that found it. A copy edited
+   on li1 alone or on met1 alone is found (issue 28's case, `tests/fixtures/c-xor-kit-copy`),
+   and so is one whose abutment box was enlarged, removed or replaced. A cell equal to a kit
+   cell on diff and poly alone, both metals differing, passes: the same devices wired another
+   way are another circuit; the result names that kit cell as the nearest.
 10. **Monte Carlo hold and overwrite** (`dicelo/char/mc.py`, below) on the extraction with
    parasitic C, at every mismatch corner of `[mc]` for the cell; a views run runs it too.
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
@@ -164,7 +175,23 @@ the tests. The **Verilog model** takes its delays from the Liberty. An **indepen
 re-simulates every entry of every table (delay, transition and internal power of both arcs at
 every slew and load, both corners; capacitances and leakage) and each must agree within the
 specification's `[tolerances] independent_*` limits (1 % or 0.5 ps for times); the report gives
-how many entries were compared. Both benches run one instance per ngspice session (per cell,
+how many entries were compared. The independent bench takes its stimulus and measurement from
+the Liberty file it judges, by code of its own (`dicelo/char/libframe.py`), never from the main
+bench's settings or measurement: the file's units, `nom_voltage`, `nom_temperature`, slew
+thresholds by edge, `slew_derate_from_library`, input and output delay thresholds by edge and
+its tables' `index_1`/`index_2` set the bench's supply, input ramps and measurement levels (a
+ramp at index value s runs 0-100 % in s x derate / (upper - lower); a measured transition is
+filed as measured / derate); the kit model header's `.temp` must equal `nom_temperature`; a
+header missing one of these keys, or with one unreadable, fails the check. In a build the step
+judges both the committed Liberty and the one the build's Liberty step just characterised
+(`build/liberty/<corner>/`), so a wrong ramp, threshold or transition measurement in the
+characterisation fails it whether or not a views run rewrote the committed files.
+`tests/char/test_indep_case.py` runs issue 29's case (`tests/fixtures/c-indep-ramp`) and two
+plants of its kind (`tests/cases/indep_plants`: delays timed at 40 %, 10-90 % transitions filed
+as 20-80 %), each applied to a copy of the tracked files that characterises `dicelo_hd__c2s_1`
+at tt: each must fail naming entries, the copy without a patch must pass. Both benches still
+read the same kit model section and run ngspice the same way (only `.temp` is checked against
+the Liberty): a row of the unmet list. Both benches run one instance per ngspice session (per cell,
 corner, input and table point), as many sessions at once as usable cores, each reading only the
 kit's FET models it uses; the time step follows ngspice's error control (`[charlib] tran_*`).
 `python -m dicelo.char.simacc` compares every Liberty entry of two such settings within a quarter of
