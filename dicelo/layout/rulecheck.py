@@ -1016,6 +1016,22 @@ def draw_gate_width_sc(row: str):
     return draw
 
 
+def draw_hvtp_pfet_gate_spacing(v: int, t: dict) -> Shapes:
+    """A pfet gate (poly_width long, gate_width_min wide, in psdm and nwell) and a bar of hvtp
+    hvtp_width high whose lower edge lies `v` above the gate's upper edge, across the whole
+    diffusion (hvtp.4: the spacing of hvtp to a pfet gate outside it)."""
+    pw, gw = _val(t, "poly_width"), _val(t, "gate_width_min")
+    dx = 3 * pw                                 # diffusion each side of the gate
+    w = 2 * dx + pw
+    cap = _val(t, "poly_endcap")
+    hv = _val(t, "hvtp_width")
+    return [(NWELL, (-1000, -1000, w + 1000, gw + v + hv + 1000)),
+            (PSDM, (-200, -200, w + 200, gw + 200)),
+            (DIFF, (0, 0, w, gw)),
+            (POLY, (dx, -cap, dx + pw, gw + cap)),
+            (HVTP, (0, gw + v, w, gw + v + hv))]
+
+
 PATTERNS: list[Pattern] = [
     # the kit's KLayout deck
     Pattern("poly_width", "klayout", draw_width(POLY), SMALLER),
@@ -1045,6 +1061,11 @@ PATTERNS: list[Pattern] = [
             {"past": (_area_minus("met1_area", "met1_width"), None)}, clean=True),
     # npc.2 between two drawn npc shapes, each the one Magic generates round a poly licon
     Pattern("npc_spacing", "klayout", draw_npc_spacing, SMALLER, clean=True),
+    # hvtp (78/44): the kit's cells draw it across their width; issue 27 (dicelo/unmet.py)
+    Pattern("hvtp_width", "klayout", draw_width(HVTP), SMALLER),
+    Pattern("hvtp_spacing", "klayout", draw_spacing(HVTP, "hvtp_width"), SMALLER),
+    # hvtp.4 of the kit's other deck (sky130A.lydrc, FEOL group on): hvtp above a pfet gate
+    Pattern("hvtp_pfet_gate_spacing", "lydrc", draw_hvtp_pfet_gate_spacing, SMALLER),
     # the kit's Magic technology file (rules that sky130A_mr.drc does not have)
     Pattern("poly_diff_spacing", "magic", draw_poly_diff_spacing, SMALLER),
     Pattern("poly_endcap", "magic", draw_poly_endcap, SMALLER),
