@@ -104,13 +104,23 @@ def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
     return {"contexts": {k: str(v) for k, v in ctx.items()}, "results": out}
 
 
-def step_klayout_drc(cell: Cell, mag: Path, spec: dict) -> dict:
-    """Both contexts' GDS in one run of the kit's deck (klayout_drc_batch: each context's
-    items from its own cells and region), each judged on its own."""
+# The contexts the kit's deck judges in the build.  The diagonal contexts (issue 27) are not
+# among them: every cell of the library fails them (hvtp.1 and hvtp.2 where the kit cells of
+# two rows meet corner to corner beside ours) and no layout within the row template mends it
+# (dicelo/unmet.py); tests/signoff/test_hvtp_diagonal.py runs this step on them for every cell
+# as a strict expected failure, so that a cell passing them fails the tests until they are
+# added here.  The Magic DRC gate runs every context of dicelo.signoff.contexts.
+KLAYOUT_CONTEXTS = ("taps", "array")
+
+
+def step_klayout_drc(cell: Cell, mag: Path, spec: dict,
+                     keys: tuple[str, ...] = KLAYOUT_CONTEXTS) -> dict:
+    """The contexts' GDS (`keys`) in one run of the kit's deck (klayout_drc_batch: each
+    context's items from its own cells and region), each judged on its own."""
     from .signoff.klayout_drc import check_cell_layers, check_klayout_drc, klayout_drc_batch
     ctx = contexts(cell.name, mag, paths.step_dir(cell.name, "contexts"), spec)
     out, jobs = {}, []
-    for k in ("taps", "array"):
+    for k in keys:
         gds = write_gds(ctx[k], ctx[k].stem,
                         paths.step_dir(cell.name, "contexts_gds") / f"{ctx[k].stem}.gds",
                         paths.step_dir(cell.name, f"gds_{k}"), search=[mag.parent], spec=spec)
@@ -118,7 +128,7 @@ def step_klayout_drc(cell: Cell, mag: Path, spec: dict) -> dict:
         out[k] = {"shapes": check_cell_layers(gds, cell.name, spec)}
         jobs.append((gds, ctx[k].stem))
     res = klayout_drc_batch(jobs, paths.step_dir(cell.name, "drc_klayout"), spec)
-    for k, r in zip(("taps", "array"), res):
+    for k, r in zip(keys, res):
         if isinstance(r, Exception):
             raise r
         check_klayout_drc(r, spec)

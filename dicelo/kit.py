@@ -12,6 +12,8 @@ from .tools import ToolError, require_file
 
 # kit cells placed beside ours in the abutment array (dicelo.signoff.contexts)
 KIT_NEIGHBOURS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1")
+# the kit's one-site fill cell: the diagonal contexts (issue 27) fill the rows with it
+KIT_FILL = "sky130_fd_sc_hd__fill_1"
 
 # The internal grid our files are written in: sky130A's tech has 2 internal units per lambda,
 # so the coordinates of a file with `magscale 1 2` are Magic's own (5 nm).

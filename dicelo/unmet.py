@@ -116,13 +116,32 @@ NOT_BUILT = [
      "independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.char.mc's one bench; no second bench "
      "re-simulates a sample to catch a factor of 2 or a swapped edge in them"),
-    ("block", "dense stress block (issue 16) signed off: its merged GDS fails the kit's KLayout "
-     "deck",
-     "hvtp.1 and hvtp.2, 2 items each, at (7.82, 10.88) um: the corner where two kit fill cells "
-     "that the flow placed (fill_4 at (7.82, 8.16) N, fill_1 at (7.36, 10.88) FS) touch "
-     "diagonally, their hvtp shapes meeting corner to corner; it routes with 0 violations and "
+    ("layout", "every cell in 2.72 um rows abutting sky130_fd_sc_hd: the kit's deck on two rows "
+     "sharing VPWR where our cell and kit cells trade places (issue 27, "
+     "tests/fixtures/c-hvtp-diagonal, the diagonal contexts of dicelo.signoff.contexts)",
+     "not met for any cell: hvtp.1 and hvtp.2 (2 items each) at each corner where the kit cells "
+     "of the two rows meet beside ours. Cause: every kit cell draws hvtp (78/44) over its whole "
+     "width from 1.25 um to its top edge, ours draw none, so the kit cells' hvtp of two rows "
+     "touch corner to corner across the shared VPWR (the kit's maj3_1 in our cell's place gives "
+     "0 items; Magic drc(full) gives 0). No drawing within the row template mends it: hvtp "
+     "drawn on part of our top edge (in the top corners) fails wherever two of our cells sit in "
+     "the two rows with their edges 1 or 2 sites apart (the site, 0.46 um, is less than twice "
+     "hvtp.1 = hvtp.2 = 0.38 um, so some offset puts two such hvtp edges within 0.38 um of each "
+     "other); hvtp over the whole top edge must be 0.38 um high (hvtp.1: the cell alone "
+     "between taps has no row above to widen it) and keep 0.18 um from "
+     "our pfet_01v8 gates (hvtp.4 of sky130A.lydrc), so the P gates would have to end 2.16 um "
+     "up, where the template's P gates reach 2.485 um and leave 0.31 um of P row under "
+     "2.16 um (the P row starts at 1.85 um, licon.9 above the upper poly-contact track), below "
+     "the 0.42 um gate width minimum and the cells' 0.63 um pull-ups. A mend needs a new "
+     "vertical plan (one poly-contact track at 1.19 um, P row 1.51 to 2.16 um, hvtp band "
+     "2.34 to 2.72 um drawn as a Magic MASKHINTS_HVTP), not built; the pull-ups stay "
+     "pfet_01v8. Magic's gate holds the diagonal contexts; the kit deck's is "
+     "tests/signoff/test_hvtp_diagonal.py's strict expected failure. The same cause makes the "
+     "dense stress block (issue 16) fail the deck: hvtp.1 and hvtp.2, 2 items each, at "
+     "(7.82, 10.88) um, where c2r_1 below and c2s_1, fill_1 and c2w_1 above leave two kit fill "
+     "cells (fill_4 N, fill_1 FS) meeting corner to corner; it routes with 0 violations and "
      "passes Magic DRC and LVS, and its maj3_1 twin passes the deck (reports/stress.md, run of "
-     "2026-12-18 06:57 UTC, branch access16; tests/block/test_stress.py keeps it as a strict "
+     "2026-12-18 10:31 UTC, branch fix27; tests/block/test_stress.py keeps it as a strict "
      "expected failure)"),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "

@@ -25,10 +25,11 @@ CASES = Path(__file__).resolve().parents[1] / "cases" / "block"
 
 # Sign-off gates the stress block misses today (unmet list, same wording).
 KNOWN_SIGNOFF_MISSES = {
-    "klayout_drc": "listed miss on the unmet list: kit deck hvtp.1 and hvtp.2 (2 items each) "
-                   "at (7.82, 10.88) um, the corner where two kit fill cells the flow placed "
-                   "(fill_4 and fill_1) touch diagonally, their hvtp shapes meeting corner to "
-                   "corner (runs of 2026-12-18 06:53 and 06:57 UTC, branch access16)",
+    "klayout_drc": "listed miss on the unmet list (issue 27): kit deck hvtp.1 and hvtp.2 (2 items "
+                   "each) at (7.82, 10.88) um, where our cells in the two rows sharing VPWR (c2r_1 "
+                   "below, c2s_1 and c2w_1 above) leave two kit fill cells' hvtp meeting corner to "
+                   "corner: ours draw no hvtp, every kit cell draws it across its width (run of "
+                   "2026-12-18 10:31 UTC, branch fix27)",
 }
 
 

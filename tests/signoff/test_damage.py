@@ -67,6 +67,7 @@ from dicelo import build
 from dicelo.signoff import lvs as lvs_mod
 from dicelo.build import GateFail
 from dicelo.signoff.magic import write_gds
+from dicelo.signoff.contexts import CONTEXT_KEYS
 from dicelo.signoff.lefcheck import LefFail, check_lef
 from dicelo.signoff.lvs import BAD, MATCH, LvsFail, netgen_lvs
 from dicelo.signoff.magic import extract, parse_drc_log
@@ -266,7 +267,7 @@ def test_1_li1_spacing_just_under_the_rule_fails_and_at_the_rule_passes(
     else:
         res = lf.outcome(run["result"])
         assert all(r["rules"] == {} and r["tiles"] == 0 for r in res["results"].values())
-        assert set(res["results"]) == {"taps", "array"}
+        assert set(res["results"]) == set(CONTEXT_KEYS)
         assert_read_our_copy(folder, "array", mag)
     assert_read_our_copy(folder, "taps", mag)
 
@@ -670,7 +671,7 @@ def test_10_the_unpatched_generator_keeps_poly4_and_passes_magic_drc(poly4_runs,
     lf.step_dirs_under(tmp_path, monkeypatch)
     from dicelo import build
     res = build.step_magic_drc(P4_CELL, c["mag"], SPEC)
-    assert set(res["results"]) == {"taps", "array"}
+    assert set(res["results"]) == set(CONTEXT_KEYS)
     assert all(r["rules"] == {} and r["tiles"] == 0 for r in res["results"].values())
     for ctx in ("taps", "array"):
         log = (tmp_path / f"drc_magic_{ctx}" / "drc.log").read_text()

@@ -31,6 +31,7 @@ from _layout_fixtures import cell, cell_products, clean_drc, products  # noqa: F
 from dicelo import build
 from dicelo.signoff import contexts as ctx_mod, magic
 from dicelo.build import GateFail
+from dicelo.kit import KIT_NEIGHBOURS
 from dicelo.signoff.magic import drc_full, parse_drc_log
 from dicelo.signoff.magic_session import MagicJob, run_jobs
 from dicelo.tools import ToolError
@@ -170,11 +171,12 @@ def _case(magic_runs, request, cell, *params) -> dict:
 
 # ------------------------------------------------------------------ the step, real runs
 def test_clean_copy_passes_both_contexts_reading_our_copy(cell, clean_drc):
-    """The build's step on the generated cell (the layout the tests take): both contexts
-    clean, Magic read the cell from the build's layout folder, full style."""
+    """The build's step on the generated cell (the layout the tests take): every context
+    clean (the diagonal ones of issue 27 too), Magic read the cell from the build's layout
+    folder, full style."""
     assert clean_drc["error"] is None, clean_drc["error"]
     res = clean_drc["result"]
-    assert set(res["results"]) == {"taps", "array"}
+    assert set(res["results"]) == set(ctx_mod.CONTEXT_KEYS)
     for k, r in res["results"].items():
         assert r["rules"] == {} and r["tiles"] == 0, k
         log = (clean_drc["dir"] / f"drc_magic_{k}" / "drc.log").read_text()
@@ -187,6 +189,13 @@ def test_clean_copy_passes_both_contexts_reading_our_copy(cell, clean_drc):
     arr = Path(res["contexts"]["array"]).read_text()
     assert arr.count(f"use {cell.name} ") == 4
     assert arr.count("transform 1 0 ") == arr.count("use ") and "0 -1 " in arr   # a flipped row
+    # the diagonal contexts: our cell twice in each of two rows sharing VPWR, kit cells between
+    for k in ("diagonal", "diagonal_kit"):
+        diag = Path(res["contexts"][k]).read_text()
+        assert diag.count(f"use {cell.name} ") == 4 and "0 -1 " in diag, k
+    assert "use sky130_fd_sc_hd__fill_1 " in Path(res["contexts"]["diagonal"]).read_text()
+    kit = Path(res["contexts"]["diagonal_kit"]).read_text()
+    assert all(f"use {c} " in kit for c in KIT_NEIGHBOURS)
 
 
 @MAGIC_RUNS
@@ -224,9 +233,9 @@ def _plant(monkeypatch, tmp_path, results: dict):
     ran = []
 
     def fake_drc(layout, top, run_dir, **kw):
-        k = "taps" if "ctx_taps" in top else "array"
+        (k,) = [k for k in ctx_mod.CONTEXT_KEYS if top.startswith(ctx_mod.context_name(k, ""))]
         ran.append(k)
-        r = results[k]
+        r = results.get(k, _clean())
         if isinstance(r, Exception):
             raise r
         return r
@@ -234,9 +243,10 @@ def _plant(monkeypatch, tmp_path, results: dict):
     return ran
 
 
-@pytest.mark.parametrize("bad", ["taps", "array"])
+@pytest.mark.parametrize("bad", ctx_mod.CONTEXT_KEYS)
 def test_step_fails_when_one_context_fails_and_the_other_passes(cell, cell_products, tmp_path, monkeypatch, bad):
-    results = {"taps": _clean(), "array": _clean()}
+    """One context failing (the diagonal ones of issue 27 included) fails the step."""
+    results = {k: _clean() for k in ctx_mod.CONTEXT_KEYS}
     results[bad] = _fail()
     ran = _plant(monkeypatch, tmp_path, results)
     with pytest.raises(GateFail, match=rf"{bad}: \{{'li\.3': 2\}}"):
@@ -248,7 +258,7 @@ def test_step_limit_zero_tiles_passes_and_one_tile_fails(cell, cell_products, tm
     limit = SPEC["magic_drc"]["max_errors"]
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": _clean()})
     res = lf.run_step_magic_drc(cell_products["mag"], tmp_path, monkeypatch)
-    assert set(res["results"]) == {"taps", "array"}
+    assert set(res["results"]) == set(ctx_mod.CONTEXT_KEYS)
     one = _clean()
     one["tiles"] = limit + 1      # a tile counted with no rule listed still fails the step
     _plant(monkeypatch, tmp_path, {"taps": _clean(), "array": one})

@@ -1,6 +1,6 @@
 # Stress block
 
-Made by `python -m dicelo.block.stress` (2026-12-18T06:57:07Z commit cd32efa+changes on vm (2 cores usable)). 30 stages: [block] cells repeated 6 times, kit sky130_fd_sc_hd__inv_1 on each acknowledge, block/stress/config.mk (CORE_UTILIZATION from the file, the platform's defaults otherwise); the twin has each C-element replaced by sky130_fd_sc_hd__maj3_1 with X fed back to C (block/stress/config_maj3.mk).
+Made by `python -m dicelo.block.stress` (2026-12-18T10:31:11Z commit ad14a2e+changes (8 cores usable)). 30 stages: [block] cells repeated 6 times, kit sky130_fd_sc_hd__inv_1 on each acknowledge, block/stress/config.mk (CORE_UTILIZATION from the file, the platform's defaults otherwise); the twin has each C-element replaced by sky130_fd_sc_hd__maj3_1 with X fed back to C (block/stress/config_maj3.mk).
 
 | figure | dicelo_stress | dicelo_stress_maj3 |
 |---|---|---|
@@ -8,9 +8,9 @@ Made by `python -m dicelo.block.stress` (2026-12-18T06:57:07Z commit cd32efa+cha
 | routed wirelength (um) | 394 | 368 |
 | route violations | 0 | 0 |
 | antenna violations | 0 | 0 |
-| detailed route, wall (s) | 7.3 | 2.0 |
-| detailed route, CPU (s) | 8.6 | 2.5 |
-| whole flow, wall (s) | 45.9 | 40.8 |
+| detailed route, wall (s) | 8.5 | 2.8 |
+| detailed route, CPU (s) | 13.0 | 3.5 |
+| whole flow, wall (s) | 59.9 | 58.9 |
 
 ## Sign-off of the stress block (DRC and LVS as the block's)
 
@@ -23,4 +23,4 @@ Made by `python -m dicelo.block.stress` (2026-12-18T06:57:07Z commit cd32efa+cha
 
 - sign-off klayout_drc: KLayout DRC of dicelo_stress: KLayout DRC: 4 violations (limit 0): hvtp.1: 2, hvtp.2: 2
 
-Cost of this run (both flows and the sign-off): 94 s wall, 101 s CPU (the process tree's user + system).
+Cost of this run (both flows and the sign-off): 131 s wall, 142 s CPU (the process tree's user + system).
