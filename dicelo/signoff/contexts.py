@@ -1,9 +1,9 @@
 """Placement contexts for sign-off: the cell between two kit tap cells, an abutment array
 (two rows, the upper one flipped to share VPWR, the cell abutting itself, a kit cell on each
 side, and taps at both row ends), and the diagonal arrangements of issue 27 (diagonal_rows:
-two rows sharing VPWR where our cell and kit cells trade places, so that the kit cells of the
-two rows meet corner to corner at both ends of our cell, in both mirror images).  Written as Magic .mag cells that `use` the others, each use
-naming the folder its cell is read from (our cell's folder, the kit's mag folder): Magic then
+two rows sharing VPWR where our cell and kit cells trade places, so that kit cells of the two
+rows meet corner to corner beside ours, in both mirror images).  Written as Magic .mag cells
+that `use` the others, each use naming the folder its cell is read from (our cell's folder, the kit's mag folder): Magic then
 reads each cell from that folder and, when dicelo.signoff.magic has loaded it before the context, does
 not report a second path for it."""
 from __future__ import annotations
