@@ -58,8 +58,11 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
         lines.append("")
     lines += independent_lines(name, results.get("independent_entries"))
     lines += ["## Sign-off", ""]
-    for key, label in (("drc_magic", "Magic DRC, full style (between taps; abutment array)"),
-                       ("drc_klayout", "kit KLayout deck (feol, beol, offgrid)"),
+    for key, label in (("drc_magic", "Magic DRC, full style (between taps; abutment array; "
+                                      "the diagonal contexts of issue 27)"),
+                       ("drc_klayout", "kit KLayout deck (feol, beol, offgrid; between taps; "
+                                       "abutment array; the diagonal contexts fail it: unmet "
+                                       "list)"),
                        ("lvs", "Magic extraction + netgen LVS, port order held"),
                        ("funcsim", "ngspice on the extraction against the Verilog model"),
                        ("xor", "XOR of diff, poly, li1, met1 against every kit cell")):
