@@ -4,7 +4,8 @@ Dicelo generates Muller C-element standard cells for the sky130A process kit
 (`$PDK_ROOT/sky130A`) and signs them off as a library designer would: Magic and the kit's
 KLayout deck for DRC, Magic extraction and netgen for LVS, ngspice on the extraction, a Liberty
 characterised from the extraction, and the cell placed and routed in a real block by the
-OpenROAD flow. Each cell stands beside the kit's `sky130_fd_sc_hd__maj3_1` with its output fed
+OpenROAD flow. One arrangement of rows is not clean: where our cells and kit cells trade places
+across a shared VPWR, the kit's deck flags hvtp.1 and hvtp.2 (issue 27, below, on the unmet list). Each cell stands beside the kit's `sky130_fd_sc_hd__maj3_1` with its output fed
 back, measured on the same benches.
 
 The library `dicelo_hd` holds five C2 cells at x1 drive, each with its folder under `cells/`:
@@ -137,12 +138,18 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    extraction, LEF) first reads our `.mag` strictly and fails when Magic did not read it in
    full: a line Magic stops at, a read warning about our cell, what Magic holds differing from
    the file, a `GDS_FILE` property or Magic's "Copying output" for our cell.
-3. **Magic DRC, full style**, on the cell between two kit tap cells and on an abutment array
+3. **Magic DRC, full style**, on the cell between two kit tap cells, on an abutment array
    (two rows, the upper flipped to share VPWR, the cell abutting itself and a kit cell on each
-   side, taps at both ends). Both DRC gates (this one and the next) fail a cell that has no
-   shapes on one of the layers in the specification's `[layout_required]`.
-4. **The kit's KLayout deck** (`sky130A_mr.drc`, feol, beol and offgrid on) on the same layouts;
-   it also fails when fewer rules ran than the specification's minimum.
+   side, taps at both ends) and on two diagonal contexts (issue 27: two rows sharing VPWR
+   where our cell and kit cells trade places, the case and its mirror image side by side, with
+   fill_1, and with inv_1 and nand2_1 meeting at the corner). Both DRC gates (this one and the
+   next) fail a cell that has no shapes on one of the layers in the specification's
+   `[layout_required]`.
+4. **The kit's KLayout deck** (`sky130A_mr.drc`, feol, beol and offgrid on) on the tap and
+   array contexts; it also fails when fewer rules ran than the specification's minimum. The
+   diagonal contexts fail it for every cell (hvtp.1 and hvtp.2, below: not mended, on the
+   unmet list), so the deck's gate does not judge them; tests/signoff/test_hvtp_diagonal.py
+   holds them as strict expected failures.
 5. **Magic extraction and netgen LVS** against the schematic written for the cell in its folder,
    with the kit's netgen setup. A pass needs netgen's match line, no property or pin errors,
    and the same port order in both subcircuit lines and the cell definition.
@@ -236,6 +243,27 @@ for c2bp_1's two corners to 59.6 s for c2r_1's). `reports/mc.md` is that run's r
 overwrites in all 230 samples at every corner but dicelo_hd__c2w_1 at sf_mm (fast N, slow P),
 where 4 samples overwrite Y to 0 later than the 1.0 ns limit (slowest 1.183 ns; 98.26 %),
 below the target and on the unmet list.
+
+**Rows beside the kit's (issue 27): not mended.** Every sky130_fd_sc_hd cell draws hvtp
+(78/44) across its whole width from 1.25 um to its top edge (its pull-ups are
+pfet_01v8_hvt); our cells (pfet_01v8 pull-ups) draw none. Where our cell and kit cells trade
+places in two rows sharing VPWR (`tests/fixtures/c-hvtp-diagonal`), the kit cells of the two
+rows meet corner to corner beside ours, and the kit's deck flags hvtp.1 and hvtp.2 (2 items
+each per corner) for every cell of the library; Magic drc(full) passes, and the kit's maj3_1
+in our cell's place passes the deck. So a block that places our cells among kit cells can
+fail the kit's deck: the dense stress block does (reports/stress.md). No drawing within the
+row template mends it: hvtp in our top corners fails at some offset of two of our cells in
+the two rows, because a site (0.46 um) is less than twice hvtp.1 = hvtp.2 = 0.38 um; hvtp
+across the whole top edge, 0.38 um high, must keep hvtp.4's 0.18 um (sky130A.lydrc) from our
+pfet_01v8 gates, which would then have to end by 2.16 um, where the template's P row (1.85 to
+2.485 um) leaves 0.31 um below that, under the 0.42 um minimum gate width. A mend needs a new
+vertical plan (one poly-contact track, a lower P row, an hvtp band along the top edge) with
+a placer and router for it, or hvt pull-ups inside the kit's hvtp (the standby-variant row,
+not built). The Magic gate runs the diagonal contexts and passes them;
+tests/signoff/test_hvtp_diagonal.py holds them on the kit's deck for every cell as strict
+expected failures, with maj3_1 as the control and a copy of maj3_1 without hvtp that must
+fail. The rule table holds hvtp.1, hvtp.2 and hvtp.4, each tested against the kit's
+checkers. The unmet list carries the row (stress block run of 2026-12-18 10:31 UTC).
 
 ## Layout of the repository
 
