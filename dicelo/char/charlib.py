@@ -2,10 +2,14 @@
 
 Arcs.  Every arc the cell has, by edge, comes from its next_state (dicelo.logic.arcs_from):
 an edge of input X that alone flips the output in one direction from some stable state.  A
-walk (`walk`) reaches each arc's sensitising state from the all-zero start by a path of input
-events through stable states (breadth-first over single-input events in input order, so the
-path is the shortest and the first found in that order), then fires the arc's event; after
-the last arc of X the walk returns to the all-zero start by the same search.  Every event of
+walk (`walk`) reaches each of an arc's firing states (every stable state from which the edge
+flips the output that way; c2bp_1's A fall fires from Y=1 with B=1 and with B=0) from the
+all-zero start by a path of input events through stable states (breadth-first over
+single-input events in input order, so the path is the shortest and the first found in that
+order), nearest first, firing the arc's event from each; after the last arc of X the walk
+returns to the all-zero start by the same search.  Each table entry is the greatest over the
+arc's firing states (greatest_over_states), an arc written without a `when` bounding every
+state it fires from.  Every event of
 the walk is one event window of `[charlib] event_period_ns`.  For dicelo_hd__c2s_1 the walk of
 X is the four events of the former bench: the other input rises (Y holds 0), X rises (Y
 rises), the other falls (Y holds 1), X falls (Y falls).
@@ -184,12 +188,22 @@ def dut_arcs(dut: Dut, spec: dict | None = None) -> list[Arc]:
 class Event:
     """One input event of a walk: input dut.inputs[pin] makes edge `edge`; the output goes
     from y_before to y_after (next_state settled); `arc` is the arc it fires (measured), None
-    for an event of a path."""
+    for an event of a path; `state` the firing state of an arc's event (the inputs and the
+    output before it, state_label), "" for an event of a path."""
     pin: int
     edge: str
     y_before: int
     y_after: int
     arc: Arc | None = None
+    state: str = ""
+
+
+def state_label(names: tuple[str, ...] | list[str], state: tuple[int, ...]) -> str:
+    """A stable state (input values..., output) as a Liberty `when`-style string over the
+    inputs and the output, e.g. 'A&!B&Y' (the label of a firing state in the results)."""
+    if len(state) != len(names):
+        raise CharError(f"state {state} for {tuple(names)}")
+    return "&".join(n if s else f"!{n}" for n, s in zip(names, state))
 
 
 def start_state(dut: Dut) -> tuple[tuple[int, ...], int]:
@@ -234,11 +248,16 @@ def _path(f, n: int, start, goal) -> list[tuple]:
 
 def walk(dut: Dut, pin: int, spec: dict | None = None) -> list[Event]:
     """The events of the main bench's session for input dut.inputs[pin]: from the all-zero
-    start, for each arc of that pin in arc order (output rise, then fall) the shortest path to
-    a state in which the arc's edge flips the output that way, then that edge; last, the
-    shortest path back to the start."""
+    start, for each arc of that pin in arc order (output rise, then fall), every firing state
+    of the arc (each stable state from which the arc's edge flips the output that way): the
+    shortest path to the nearest firing state not yet fired from (breadth first, inputs in
+    order), then the arc's edge, until none is left; last, the shortest path back to the
+    start.  An arc without a `when` must bound every state it fires from (c2bp_1's A fall
+    fires from Y=1 with B=1 and with B=0), so each is measured and the tables take the
+    greatest (greatest_over_states)."""
     f = next_state_of(dut)
     n = len(dut.inputs)
+    names = tuple(dut.inputs) + (dut.output,)
     arcs = [a for a in dut_arcs(dut, spec) if a.pin == dut.inputs[pin]]
     if not arcs:
         raise CharError(f"{dut.subckt}: input {dut.inputs[pin]} has no arc")
@@ -247,7 +266,8 @@ def walk(dut: Dut, pin: int, spec: dict | None = None) -> list[Event]:
 
     def add(s_from, s_to, arc=None):
         k = next(i for i in range(n) if s_from[0][i] != s_to[0][i])
-        events.append(Event(k, "rise" if s_to[0][k] else "fall", s_from[1], s_to[1], arc))
+        events.append(Event(k, "rise" if s_to[0][k] else "fall", s_from[1], s_to[1], arc,
+                            state_label(names, s_from[0] + (s_from[1],)) if arc else ""))
 
     for a in arcs:
         pre = 0 if a.in_edge == "rise" else 1
@@ -257,12 +277,18 @@ def walk(dut: Dut, pin: int, spec: dict | None = None) -> list[Event]:
                 return False
             y2 = _step(f, s, pin)[1]
             return y2 != s[1] and (y2 == 1) == (a.out_edge == "rise")
-        for s in _path(f, n, cur, fires):
-            add(cur, s)
-            cur = s
-        nxt = _step(f, cur, pin)
-        add(cur, nxt, a)
-        cur = nxt
+        firing = [s for s in ((ins, y) for ins, y in logic_stable_states(n, f)) if fires(s)]
+        if not firing:
+            raise CharError(f"{dut.subckt}: no state fires {a.pin} {a.in_edge}")
+        done: set = set()
+        while len(done) < len(firing):
+            for s in _path(f, n, cur, lambda s, done=done: fires(s) and s not in done):
+                add(cur, s)
+                cur = s
+            done.add(cur)
+            nxt = _step(f, cur, pin)
+            add(cur, nxt, a)
+            cur = nxt
     for s in _path(f, n, cur, lambda s: s == start):
         add(cur, s)
         cur = s
@@ -544,11 +570,12 @@ def _check_hold(t, y, t_from: float, t_to: float, high: bool, b: Bench, what: st
 def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_inputs: int,
                     pins: tuple[str, ...] | None = None, prefix: str = "",
                     points: list[tuple[int, int]] | None = None) -> dict:
-    """Tables of the arcs `events` fire and the input charges at the middle point, from the
-    waveforms of tran_deck_many at `points` (default: every point of the axes).  Returns
-    {"tables": {pin: {table: [slew][load], None at a point not in `points`}}, "charges":
-    [{"pin", "edge", "switching", "q"}, one per event at the middle point, when it is one of
-    `points`]}."""
+    """Tables of the arcs `events` fire, each firing state apart, and the input charges at
+    the middle point, from the waveforms of tran_deck_many at `points` (default: every point
+    of the axes).  Returns {"states": {pin: {table: {firing state: [slew][load], None at a
+    point not in `points`}}}, "tables": {pin: {table: the greatest over the firing states,
+    entry by entry (greatest_over_states)}}, "charges": [{"pin", "edge", "switching", "q"},
+    one per event at the middle point, when it is one of `points`]}."""
     points = all_points(b) if points is None else points
     pins = pins or tuple(f"in{k}" for k in range(n_inputs))
     t = w["x"]
@@ -556,15 +583,15 @@ def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_i
     end = b.t0 + len(events) * b.period
     win = [(ev[m], ev[m + 1] if m + 1 < len(ev) else end) for m in range(len(ev))]
     n1, n2 = len(b.slews), len(b.loads)
-    tab: dict[str, dict[str, np.ndarray]] = {}
+    tab: dict[str, dict[str, dict[str, np.ndarray]]] = {}
     for e in events:
         if e.arc is not None:
             d = tab.setdefault(e.arc.pin, {})
             oe = e.arc.out_edge
             for name in (f"cell_{oe}", f"{oe}_transition", f"energy_{oe}"):
-                if name in d:
-                    raise CharError(f"the walk fires {e.arc.pin} {oe} twice")
-                d[name] = np.full((n1, n2), np.nan)
+                if e.state in d.setdefault(name, {}):
+                    raise CharError(f"the walk fires {e.arc.pin} {oe} twice from {e.state!r}")
+                d[name][e.state] = np.full((n1, n2), np.nan)
     lo, hi, mid = b.lower * b.vdd, b.upper * b.vdd, b.delay_th * b.vdd
     charges = []
     for i, j in points:
@@ -582,7 +609,8 @@ def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_i
             if e.arc is not None:
                 x = w[f"v({_node(e.pin, k)})"]
                 oe, rising = e.arc.out_edge, e.arc.out_edge == "rise"
-                d = tab[e.arc.pin]
+                d = {name: tab[e.arc.pin][name][e.state]
+                     for name in (f"cell_{oe}", f"{oe}_transition", f"energy_{oe}")}
                 t_in = crossing(t, x, mid, e.edge == "rise", *win[m])
                 d[f"cell_{oe}"][i, j] = crossing(t, y, mid, rising, *win[m]) - t_in
                 if rising:
@@ -599,14 +627,36 @@ def measure_session(w: dict[str, np.ndarray], b: Bench, events: list[Event], n_i
                                 "q": -q if e.edge == "rise" else q})
     for pin, d in tab.items():
         for name in ("rise_transition", "fall_transition"):
-            if name in d and (d[name] <= 0).any():
-                raise CharError(f"{pin}: non-positive {name} in {d[name]}")
+            for st, v in d.get(name, {}).items():
+                if (v <= 0).any():
+                    raise CharError(f"{pin}: non-positive {name} from {st} in {v}")
     for c in charges:
         if not c["q"] > 0:
             raise CharError(f"non-positive input charge of {c['pin']} {c['edge']}: {c['q']:g} C")
-    return {"tables": {p: {k: [[None if np.isnan(x) else float(x) for x in row] for row in v]
-                           for k, v in d.items()} for p, d in tab.items()},
-            "charges": charges}
+    states = {p: {k: {st: [[None if np.isnan(x) else float(x) for x in row] for row in v]
+                      for st, v in by_state.items()} for k, by_state in d.items()}
+              for p, d in tab.items()}
+    return {"states": states, "tables": tables_from_states(states), "charges": charges}
+
+
+def greatest_over_states(by_state: dict[str, list[list]]) -> list[list]:
+    """One [slew][load] table from the tables of an arc's firing states: each entry the
+    greatest over the states (greatest), so that an arc written without a `when` bounds every
+    state it fires from; an entry that one state lacks (None) is None."""
+    if not by_state:
+        raise CharError("no firing state to take the greatest over")
+    tabs = list(by_state.values())
+    shape = [len(r) for r in tabs[0]]
+    if any([len(r) for r in t] != shape for t in tabs):
+        raise CharError(f"the firing states' tables differ in shape: {sorted(by_state)}")
+    return [[None if any(t[i][j] is None for t in tabs) else greatest([t[i][j] for t in tabs])
+             for j in range(n)] for i, n in enumerate(shape)]
+
+
+def tables_from_states(states: dict[str, dict[str, dict[str, list[list]]]]) -> dict:
+    """{pin: {table: greatest_over_states of its firing states' tables}}."""
+    return {p: {k: greatest_over_states(by_state) for k, by_state in d.items()}
+            for p, d in states.items()}
 
 
 def run_session(duts: list[Dut], b: Bench, k: int, run_dir: Path,
@@ -623,29 +673,33 @@ def run_session(duts: list[Dut], b: Bench, k: int, run_dir: Path,
 
 
 def merge_points(parts: list[dict], b: Bench, what: str) -> dict:
-    """One measure_session-shaped result from sessions of single points: each table entry
-    from the one session that measured it, the charges of all; an entry measured twice or
-    by none is an error."""
-    tables: dict[str, dict[str, list]] = {}
+    """One measure_session-shaped result from sessions of single points: each table entry of
+    each firing state from the one session that measured it, the tables the greatest over
+    the states (tables_from_states), the charges of all; an entry measured twice or by none
+    is an error."""
+    states: dict[str, dict[str, dict[str, list]]] = {}
     charges: list[dict] = []
     for part in parts:
         charges += part["charges"]
-        for pin, d in part["tables"].items():
-            for name, t in d.items():
-                dst = tables.setdefault(pin, {}).setdefault(
-                    name, [[None] * len(b.loads) for _ in b.slews])
-                for i, row in enumerate(t):
-                    for j, x in enumerate(row):
-                        if x is None:
-                            continue
-                        if dst[i][j] is not None:
-                            raise CharError(f"{what}: {pin} {name}[{i}][{j}] measured twice")
-                        dst[i][j] = x
-    for pin, d in tables.items():
-        for name, t in d.items():
-            if any(x is None for row in t for x in row):
-                raise CharError(f"{what}: {pin} {name} lacks entries: {t}")
-    return {"tables": tables, "charges": charges}
+        for pin, d in part["states"].items():
+            for name, by_state in d.items():
+                for st, t in by_state.items():
+                    dst = states.setdefault(pin, {}).setdefault(name, {}).setdefault(
+                        st, [[None] * len(b.loads) for _ in b.slews])
+                    for i, row in enumerate(t):
+                        for j, x in enumerate(row):
+                            if x is None:
+                                continue
+                            if dst[i][j] is not None:
+                                raise CharError(f"{what}: {pin} {name}[{i}][{j}] from {st} "
+                                                "measured twice")
+                            dst[i][j] = x
+    for pin, d in states.items():
+        for name, by_state in d.items():
+            for st, t in by_state.items():
+                if any(x is None for row in t for x in row):
+                    raise CharError(f"{what}: {pin} {name} from {st} lacks entries: {t}")
+    return {"states": states, "tables": tables_from_states(states), "charges": charges}
 
 
 # --------------------------------------------------------------------------- leakage
@@ -658,10 +712,7 @@ def stable_states(dut: Dut) -> list[tuple[int, ...]]:
 
 
 def when_string(dut: Dut, state: tuple[int, ...]) -> str:
-    names = tuple(dut.inputs) + (dut.output,)
-    if len(state) != len(names):
-        raise CharError(f"state {state} for {names}")
-    return "&".join(n if s else f"!{n}" for n, s in zip(names, state))
+    return state_label(tuple(dut.inputs) + (dut.output,), state)
 
 
 def leak_deck(duts: list[Dut] | Dut, b: Bench) -> tuple[str, list[str]]:
@@ -786,7 +837,9 @@ def characterise_many(duts: list[Dut], corner: str, run_dir: Path | str,
     "index_1_s", "index_2_f", "arc_list": [[pin, input edge, output edge, timing_type,
     timing_sense], ...], "arcs": {pin: {the tables of its arcs' output edges: cell_rise,
     rise_transition and energy_rise for an output rise, cell_fall, fall_transition and
-    energy_fall for a fall}}, "pins": {pin: {capacitance, rise_capacitance,
+    energy_fall for a fall; each entry the greatest over the arc's firing states}},
+    "arc_states": {pin: {table: {firing state (state_label): its table}}}, "pins": {pin:
+    {capacitance, rise_capacitance,
     fall_capacitance, detail}}, "leakage": {"states": {when: W}, "cell": W}}; tables are
     [slew][load] lists in s / J."""
     spec = spec or load_spec()
@@ -813,11 +866,14 @@ def characterise_many(duts: list[Dut], corner: str, run_dir: Path | str,
     out = []
     for ci, dut in enumerate(duts):
         tables: dict[str, dict] = {}
+        states: dict[str, dict] = {}
         charges: list[dict] = []
         for k in range(len(dut.inputs)):
             charges += res[k][ci]["charges"]
             for pin, d in res[k][ci]["tables"].items():
                 tables.setdefault(pin, {}).update(d)
+            for pin, d in res[k][ci]["states"].items():
+                states.setdefault(pin, {}).update(d)
         want = {(a.pin, a.out_edge) for a in arcs[ci]}
         got = {(p, n.split("_")[1]) for p, d in tables.items() for n in d if n.startswith("cell_")}
         if got != want:
@@ -829,6 +885,7 @@ def characterise_many(duts: list[Dut], corner: str, run_dir: Path | str,
              "index_1_s": list(b.slews), "index_2_f": list(b.loads),
              "arc_list": [arc_record(a) for a in arcs[ci]],
              "arcs": {p: tables[p] for p in dut.inputs if p in tables},
+             "arc_states": {p: states[p] for p in dut.inputs if p in states},
              "pins": pin_caps(charges, dut.inputs),
              "leakage": res["leak"][ci]}
         if result_dirs:
@@ -973,9 +1030,11 @@ def independent_arc_set(dut: Dut, spec: dict | None = None) -> set[tuple[str, st
 def independent_walk(dut: Dut, sw: int, spec: dict | None = None) -> list[tuple]:
     """The events of the independent session of input `sw`: (input index, edge, output before,
     output after, output edge of the arc fired or None).  From the all-zero start, for each of
-    the input's output edges (rise, then fall) the nearest state from which the input's edge
-    flips the output that way (frontier by frontier, inputs in order), that edge, and last the
-    way back to the start."""
+    the input's output edges (rise, then fall), until the input's edge has flipped the output
+    that way from every stable row of the next-state table from which it does: the nearest
+    such row not yet fired from (frontier by frontier, inputs in order), that edge; last the
+    way back to the start.  independent_fired_states gives the row each arc event fires
+    from."""
     nt = _next_table(dut)
     n = len(dut.inputs)
     zero = (0,) * n
@@ -1023,11 +1082,36 @@ def independent_walk(dut: Dut, sw: int, spec: dict | None = None) -> list[tuple]
 
     for _, oe in arcs:
         want = 1 if oe == "rise" else 0
-        for v in route(cur, lambda s: s[n] != want and flip(s, sw)[n] == want):
-            go(v)
-        go(flip(cur, sw), oe)
+        rows = {r for r, nx in nt.items() if nx == r[n] and r[n] != want and flip(r, sw)[n] == want}
+        fired: set = set()
+        while rows - fired:
+            for v in route(cur, lambda s: s in rows and s not in fired):
+                go(v)
+            fired.add(cur)
+            go(flip(cur, sw), oe)
     for v in route(cur, lambda s: s == start):
         go(v)
+    return out
+
+
+def independent_fired_states(dut: Dut, events: list[tuple]) -> list[str]:
+    """For each event of independent_walk, the row it fires its arc from as 'A&!B&Y' (the
+    inputs and the output before it; "" for an event that fires no arc), by replaying the
+    walk from the all-zero start on the next-state table."""
+    nt = _next_table(dut)
+    n = len(dut.inputs)
+    names = list(dut.inputs) + [dut.output]
+    ins = [0] * n
+    y = events[0][2] if events else 0
+    out = []
+    for k, edge, yb, ya, fired in events:
+        if y != yb:
+            raise CharError(f"{dut.subckt}: the independent walk's output before an event is not "
+                            f"the replay's")
+        out.append("&".join(p if v else f"!{p}" for p, v in zip(names, ins + [y]))
+                   if fired else "")
+        ins[k] = 1 if edge == "rise" else 0
+        y = _indep_settle(nt, tuple(ins), y)
     return out
 
 
@@ -1228,24 +1312,28 @@ def read_meas(log: str, names: list[str], where: str) -> dict[str, float]:
 def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
                      points: list[tuple[int, int]], spec: dict | None = None,
                      prefix: str = "") -> dict:
-    """Tables (s, J; None where a point was not run), middle-entry figures, input charges
-    and the arc set from the arc sessions' meas results, after checking every instance's
-    output levels and held levels."""
+    """Tables (s, J; None where a point was not run; each entry the greatest over the rows
+    the arc fires from), each firing row's tables ("states": {pin: {table: {row: table}}}),
+    middle-entry figures, input charges and the arc set from the arc sessions' meas results,
+    after checking every instance's output levels and held levels."""
     v = b.vdd
     n1, n2 = len(b.slews), len(b.loads)
     i_m, j_m = b.mid
     if (i_m, j_m) not in points:
         raise CharError("the independent bench must run the middle point")
-    res: dict = {"tables": {}, "arcs": {}, "energy": {}, "pins": {p: {} for p in dut.inputs},
+    res: dict = {"tables": {}, "states": {}, "arcs": {}, "energy": {},
+                 "pins": {p: {} for p in dut.inputs},
                  "arc_set": sorted(list(a) for a in independent_arc_set(dut, spec))}
     charges: dict[str, dict[str, list[float]]] = {p: {} for p in dut.inputs}
     for sw, s_pin in enumerate(dut.inputs):
         events = independent_walk(dut, sw, spec)
-        for _, _, _, _, fired in events:
+        rows = independent_fired_states(dut, events)
+        for (_, _, _, _, fired), row in zip(events, rows):
             if fired is not None:
                 for k in EDGE_BENCH_TABLES[fired]:
-                    res["tables"].setdefault(s_pin, {})[k] = [[None] * n2 for _ in range(n1)]
-        tab = res["tables"].get(s_pin, {})
+                    res["states"].setdefault(s_pin, {}).setdefault(k, {})[row] = \
+                        [[None] * n2 for _ in range(n1)]
+        st_tab = res["states"].get(s_pin, {})
         for i, j in points:
             tag = prefix + _itag(s_pin, i, j)
             what = f"independent bench, {dut.subckt}, walk of {s_pin}, slew {b.slews[i]:g} s load {b.loads[j]:g} F"
@@ -1262,6 +1350,7 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
                                         f"({dut.inputs[k]} {edge}): {h:.4g} V against the "
                                         f"threshold {b.hold * v:.4g} V")
                 if fired is not None:
+                    tab = {name: st_tab[name][rows[m]] for name in EDGE_BENCH_TABLES[fired]}
                     for name, key in ((f"cell_{fired}", "d"), (f"{fired}_transition", "t")):
                         tab[name][i][j] = got[f"{key}{m}_{tag}"]
                     if not tab[f"{fired}_transition"][i][j] > 0:
@@ -1272,7 +1361,13 @@ def independent_arcs(got: dict[str, float], dut: Dut, b: Bench,
                     kind = "switching" if yb != ya else "holding"
                     charges[dut.inputs[k]].setdefault(f"{edge}_{kind}", []).append(
                         -q if edge == "rise" else q)
+        # each entry the greatest over the rows the arc fires from: the Liberty's arcs carry
+        # no `when`, so each must bound every one of them
+        tab = {name: [[None if any(t[i][j] is None for t in by_row.values())
+                       else max(t[i][j] for t in by_row.values()) for j in range(n2)]
+                      for i in range(n1)] for name, by_row in st_tab.items()}
         if tab:
+            res["tables"][s_pin] = tab
             res["arcs"][s_pin] = {k: tab[k][i_m][j_m] for k in TIME_TABLES if k in tab}
             res["energy"][s_pin] = {e: tab[f"energy_{e}"][i_m][j_m] for e in EDGES
                                     if f"energy_{e}" in tab}
@@ -1306,7 +1401,9 @@ def independent_bench(cell: Cell | Dut | str, netlist: Path | str | None, corner
      "arc_set": [[pin, output edge, timing_type, timing_sense], ...] (its own derivation),
      "tables": {pin: {the tables of its arcs' output edges (cell_rise, rise_transition,
                       energy_rise; cell_fall, fall_transition, energy_fall): [slew][load]
-                      (None where not run)}},
+                      (None where not run), each entry the greatest over the rows the arc
+                      fires from}},
+     "states": {pin: {table: {row fired from ('A&!B&Y'): [slew][load]}}},
      "arcs": {pin: {cell_rise, ...}} and "energy": {pin: {rise, fall}} at the middle point,
      for the edges that exist (energy = J drawn from the supply over the output transition's
      window), "pins": {pin: {rise_switching, rise_holding, fall_switching, fall_holding: the

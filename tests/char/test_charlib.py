@@ -51,38 +51,78 @@ def dut(cell: str = CELL, netlist=None) -> charlib.Dut:
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_walks_agree_and_fire_every_arc_once(cell):
+def firing_states(cell: str) -> dict:
+    """{arc: set of state labels}: every stable state from which the arc's input edge flips
+    the output in the arc's direction, from dicelo.logic (the walks' expectation)."""
+    d = dut(cell)
+    f = charlib.next_state_of(d)
+    names = tuple(d.inputs) + (d.output,)
+    out = {}
+    for a in logic.cell_arcs(CELL_DEFS[cell], SPEC):
+        k = d.inputs.index(a.pin)
+        out[a] = set()
+        for ins, y in logic.stable_states(len(d.inputs), f):
+            ins2 = ins[:k] + (1 - ins[k],) + ins[k + 1:]
+            y2 = logic.settle(f, ins2, y)
+            if (ins[k] == (0 if a.in_edge == "rise" else 1) and y2 != y
+                    and ("rise" if y2 else "fall") == a.out_edge):
+                out[a].add(charlib.state_label(names, ins + (y,)))
+    return out
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_walks_agree_and_fire_every_arc_from_every_firing_state(cell):
     """The main bench's walk and the independent bench's (written apart) give the same events
-    for each input; together they fire every arc of the cell exactly once, each from the
-    state next_state says; every walk returns to the all-zero start and moves every input up
-    and down; the independent derivation of the arc set equals dicelo.logic's."""
+    for each input, and the same firing state at each arc's event; together they fire every
+    arc of the cell from each of its firing states exactly once (c2bp_1's A fall from B=1
+    and B=0, c2r_1's RESET_B fall from three states), each event from the state next_state
+    says; every walk returns to the all-zero start and moves every input up and down; the
+    independent derivation of the arc set equals dicelo.logic's."""
     d = dut(cell)
     f = charlib.next_state_of(d)
     fired = []
     n = len(d.inputs)
+    names = tuple(d.inputs) + (d.output,)
     for k in range(n):
         w = charlib.walk(d, k)
         iw = charlib.independent_walk(d, k)
         assert [(e.pin, e.edge, e.y_before, e.y_after, e.arc.out_edge if e.arc else None)
                 for e in w] == iw
+        assert charlib.independent_fired_states(d, iw) == [e.state for e in w]
         ins, y = charlib.start_state(d)
         for e in w:
             assert ins[e.pin] == (0 if e.edge == "rise" else 1) and y == e.y_before
+            assert e.state == (charlib.state_label(names, ins + (y,)) if e.arc else "")
             ins = ins[:e.pin] + (1 - ins[e.pin],) + ins[e.pin + 1:]
             y = logic.settle(f, ins, y)
             assert y == e.y_after
             if e.arc is not None:
                 assert e.arc.pin == d.inputs[e.pin] and e.arc.in_edge == e.edge
                 assert ("rise" if y else "fall") == e.arc.out_edge and e.y_before != e.y_after
-                fired.append(e.arc)
+                fired.append((e.arc, e.state))
         assert (ins, y) == charlib.start_state(d)
         for p in range(n):
             assert {e.edge for e in w if e.pin == p} <= {"rise", "fall"}
         assert {(e.pin, e.edge) for e in w if e.pin == k} == {(k, "rise"), (k, "fall")}
-    assert fired == logic.cell_arcs(CELL_DEFS[cell], SPEC)
+    assert list(dict.fromkeys(a for a, _ in fired)) == logic.cell_arcs(CELL_DEFS[cell], SPEC)
+    assert len(fired) == len(set(fired))
+    want = firing_states(cell)
+    assert {a: {s for b, s in fired if b == a} for a in want} == want
     assert charlib.independent_arc_set(d, SPEC) == {
-        (a.pin, a.out_edge, a.timing_type, a.timing_sense) for a in fired}
+        (a.pin, a.out_edge, a.timing_type, a.timing_sense) for a, _ in fired}
     assert charlib.stable_states(d) == charlib.independent_states(d)
+
+
+def test_arcs_that_fire_from_several_states():
+    """The two arcs of the library that fire from more than one state (issue 26): c2bp_1's A
+    fall (Y=1 with B=1 and with B=0) and c2r_1's RESET_B fall (Y=1 with (A, B) = (1, 1),
+    (1, 0), (0, 1)); every other arc fires from one state."""
+    several = {(cell, a.pin, a.out_edge): s for cell in CELLS
+               for a, s in firing_states(cell).items() if len(s) > 1}
+    assert several == {
+        ("dicelo_hd__c2bp_1", "A", "fall"): {"A&B&Y", "A&!B&Y"},
+        ("dicelo_hd__c2r_1", "RESET_B", "fall"): {"A&B&RESET_B&Y", "A&!B&RESET_B&Y",
+                                                  "!A&B&RESET_B&Y"}}
 
 
 def test_walk_of_the_c_element_is_the_former_bench():
@@ -100,14 +140,22 @@ def test_walk_of_the_c_element_is_the_former_bench():
 def test_walk_of_the_reset_cell_releases_reset_first():
     """c2r: from all-zero (reset asserted) the walk of RESET_B raises A and B (Y holds 0 under
     reset), releases reset (Y rises: the combinational_rise arc), asserts it (Y falls: the
-    clear arc) and lowers A and B."""
+    clear arc from A = B = 1); then the clear arc from its other firing states, nearest
+    first: reset released and A lowered (Y holds 1), reset asserted (from A=0 B=1); A raised,
+    reset released, B lowered, reset asserted (from A=1 B=0); last A lowered."""
     d = dut("dicelo_hd__c2r_1")
     w = charlib.walk(d, 2)
     assert [(d.inputs[e.pin], e.edge, e.y_after, e.arc.timing_type if e.arc else None)
             for e in w] == [("A", "rise", 0, None), ("B", "rise", 0, None),
                             ("RESET_B", "rise", 1, "combinational_rise"),
-                            ("RESET_B", "fall", 0, "clear"), ("A", "fall", 0, None),
-                            ("B", "fall", 0, None)]
+                            ("RESET_B", "fall", 0, "clear"),
+                            ("RESET_B", "rise", 1, None), ("A", "fall", 1, None),
+                            ("RESET_B", "fall", 0, "clear"),
+                            ("A", "rise", 0, None), ("RESET_B", "rise", 1, None),
+                            ("B", "fall", 1, None), ("RESET_B", "fall", 0, "clear"),
+                            ("A", "fall", 0, None)]
+    assert [e.state for e in w if e.arc and e.arc.timing_type == "clear"] == [
+        "A&B&RESET_B&Y", "!A&B&RESET_B&Y", "A&!B&RESET_B&Y"]
 
 
 def test_a_start_that_inputs_do_not_fix_is_refused():
@@ -440,11 +488,12 @@ def test_sessions_of_single_points_merge_into_whole_tables():
     for i, j in charlib.all_points(b):
         t = [[None] * n2 for _ in range(n1)]
         t[i][j] = float(10 * i + j)
-        parts.append({"tables": {"A": {"cell_rise": t}},
+        parts.append({"states": {"A": {"cell_rise": {"!A&B&!Y": t}}},
                       "charges": [{"q": 1.0}] if (i, j) == b.mid else []})
     m = charlib.merge_points(parts, b, "test")
     assert m["tables"]["A"]["cell_rise"] == [[float(10 * i + j) for j in range(n2)]
                                             for i in range(n1)]
+    assert m["states"]["A"]["cell_rise"]["!A&B&!Y"] == m["tables"]["A"]["cell_rise"]
     assert m["charges"] == [{"q": 1.0}]
     with pytest.raises(charlib.CharError, match="lacks entries"):
         charlib.merge_points(parts[:-1], b, "test")
@@ -1203,20 +1252,56 @@ def test_independent_arcs_assembles_every_entry_in_place(cell):
     r = charlib.independent_arcs(_fake_meas(d, b, POINTS), d, b, POINTS)
     want_q: dict = {}
     for sw, pin in enumerate(d.inputs):
-        for m, (k_, edge, yb, ya, fired) in enumerate(charlib.independent_walk(d, sw)):
+        walk = charlib.independent_walk(d, sw)
+        rows = charlib.independent_fired_states(d, walk)
+        for m, (k_, edge, yb, ya, fired) in enumerate(walk):
             for i, j in POINTS:
                 k = 1 + i + 10 * j + 100 * sw + 1000 * m
                 if fired:
-                    t = r["tables"][pin]
-                    assert [t[f"cell_{fired}"][i][j], t[f"{fired}_transition"][i][j],
-                            t[f"energy_{fired}"][i][j]] == pytest.approx(
+                    t = r["states"][pin]
+                    assert [t[f"cell_{fired}"][rows[m]][i][j],
+                            t[f"{fired}_transition"][rows[m]][i][j],
+                            t[f"energy_{fired}"][rows[m]][i][j]] == pytest.approx(
                         [k * 1e-12, k * 3e-12, k * 5e-15])
+                    # the table: the greatest over the rows the arc fires from
+                    for name in charlib.EDGE_BENCH_TABLES[fired]:
+                        assert r["tables"][pin][name][i][j] == max(
+                            tab[i][j] for tab in t[name].values())
                 if (i, j) == MID:
                     key = (d.inputs[k_], f"{edge}_{'switching' if yb != ya else 'holding'}")
                     want_q[key] = max(want_q.get(key, 0), k * 1e-15)
     got_q = {(p, kk): v for p, dd in r["pins"].items() for kk, v in dd.items()}
     assert got_q == pytest.approx(want_q)
     assert {tuple(a) for a in r["arc_set"]} == charlib.independent_arc_set(d, SPEC)
+
+
+@pytest.mark.parametrize("order", ["B=1 greater", "B=0 greater"])
+def test_independent_tables_take_the_greatest_firing_state_in_either_order(order):
+    """c2bp_1's A fall fires from B=1 and from B=0: each entry of the independent bench's
+    cell_fall, fall_transition and energy_fall is the greater of the two, whichever of the
+    two states gives it (fails when the least is taken)."""
+    cell = "dicelo_hd__c2bp_1"
+    d = dut(cell, CELL_DEFS[cell].schematic)
+    b = charlib.bench_settings("tt", SPEC)
+    walk = charlib.independent_walk(d, 0)
+    rows = charlib.independent_fired_states(d, walk)
+    ms = [m for m, e in enumerate(walk) if e[4] == "fall"]
+    assert [rows[m] for m in ms] == ["A&B&Y", "A&!B&Y"]
+    big, small = (ms[0], ms[1]) if order == "B=1 greater" else (ms[1], ms[0])
+    over = {}
+    for i, j in POINTS:
+        tag = charlib._itag("A", i, j)
+        over.update({f"d{big}_{tag}": 150e-12 + i * 1e-12, f"d{small}_{tag}": 140e-12 + j * 1e-12,
+                     f"t{big}_{tag}": 60e-12, f"t{small}_{tag}": 55e-12,
+                     f"e{big}_{tag}": -30e-15 / b.vdd, f"e{small}_{tag}": -20e-15 / b.vdd})
+    r = charlib.independent_arcs(_fake_meas(d, b, POINTS, **over), d, b, POINTS)
+    t = r["tables"]["A"]
+    for i, j in POINTS:
+        assert t["cell_fall"][i][j] == pytest.approx(150e-12 + i * 1e-12)
+        assert t["fall_transition"][i][j] == pytest.approx(60e-12)
+        assert t["energy_fall"][i][j] == pytest.approx(30e-15)
+    assert r["arcs"]["A"]["cell_fall"] == pytest.approx(150e-12 + MID[0] * 1e-12)
+    assert r["energy"]["A"]["fall"] == pytest.approx(30e-15)
 
 
 @pytest.mark.parametrize("held", ["high", "low"])
