@@ -936,8 +936,9 @@ def characterise_cached(cell: Cell | Dut | str, netlist: Path | str | None, corn
 
 # --------------------------------------------------------------------------- independent bench
 # Written apart from the main bench above: its own arc derivation and walk from next_state
-# (frontier by frontier, where the main bench keeps a queue; tests/char/test_charlib.py checks that
-# both give the same events for every cell), PULSE sources (one per rise and fall of an input,
+# (frontier by frontier, where the main bench keeps a queue; every row an arc fires from, each
+# table entry the greatest over them; tests/char/test_charlib.py checks that both give the same
+# events and firing states for every cell), PULSE sources (one per rise and fall of an input,
 # in series when an input pulses more than once), its own decks and sessions, and every figure
 # measured by ngspice `meas` in the control block (read from the log); leakage from the
 # current into each instance's own ground source, after a DC sweep of a dummy source.  Every
@@ -1550,7 +1551,10 @@ def compare_independent(lib_cell: dict, indep: dict, spec: dict | None = None,
       missing or extra, a flipped sense or a wrong timing type is a miss;
     * each timing table (cell_rise, cell_fall, rise_transition, fall_transition) of each
       input's arcs, every [slew][load] entry, within [tolerances] independent_rel or
-      independent_abs_ns, whichever is larger; a table on one side only is a miss;
+      independent_abs_ns, whichever is larger, of the bench's entry: the greatest over every
+      row the arc fires from (so a table that holds a lesser firing state's figures, as the
+      Liberty of commit ad14a2e did for c2bp_1's A fall, is a miss); a table on one side only
+      is a miss;
     * each internal_power table (rise_power, fall_power) of each input, every entry, against
       dicelo.char.liberty.internal_energy of the bench's supply energy over that output
       transition, within [charlib] independent_energy_rel or

@@ -90,8 +90,10 @@ def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | No
     corner each arc's delay, transition and switching energy at the middle point for each
     output edge the arc has (the asymmetric cell's B has a rise only), each leakage state,
     their mean and greatest, and the input capacitances; "worst" holds the greatest delay,
-    transition and energy over every arc, edge and corner, and the greatest mean leakage over
-    the corners, each with where it is."""
+    transition and energy over every arc, edge, firing state and corner (each arc's tables
+    hold the greatest over the states it fires from, dicelo.char.charlib.greatest_over_states;
+    the label names the state where an arc fires from several), and the greatest mean
+    leakage over the corners, each with where it is."""
     spec = spec or load_spec()
     if not results:
         raise CharError("no corners")
@@ -111,15 +113,18 @@ def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | No
             if not edges:
                 raise CharError(f"{corner} {arc}: no delay table")
             for e in edges:          # the output edges this pin has an arc for
+                where = {}
                 for key, tab, scale in ((f"delay_{e}_ns", f"cell_{e}", 1e9),
                                         (f"transition_{e}_ns", f"{e}_transition", 1e9),
                                         (f"energy_{e}_fj", f"energy_{e}", 1e15)):
                     if tab not in a:
                         raise CharError(f"{corner} {arc}: {tab} missing beside cell_{e}")
                     c[key][arc] = a[tab][i][j] * scale
-                delays.append((c[f"delay_{e}_ns"][arc], f"{corner} {arc} {e}"))
-                trans.append((c[f"transition_{e}_ns"][arc], f"{corner} {arc} {e}"))
-                energies.append((c[f"energy_{e}_fj"][arc], f"{corner} {arc} {e}"))
+                    where[key] = _worst_state(r, pin, tab, (i, j), f"{corner} {arc}")
+                delays.append((c[f"delay_{e}_ns"][arc], f"{corner} {arc} {e}{where[f'delay_{e}_ns']}"))
+                trans.append((c[f"transition_{e}_ns"][arc],
+                              f"{corner} {arc} {e}{where[f'transition_{e}_ns']}"))
+                energies.append((c[f"energy_{e}_fj"][arc], f"{corner} {arc} {e}{where[f'energy_{e}_fj']}"))
         states = {w: p * 1e9 for w, p in r["leakage"]["states"].items()}
         c["leakage_nw"] = {"mean": r["leakage"]["cell"] * 1e9, "states": states,
                            "greatest": greatest([(p, w) for w, p in states.items()])[0]}
@@ -130,6 +135,26 @@ def summarise(results: dict[str, dict], area: tuple[float, str], spec: dict | No
                     (("delay_ns", delays), ("transition_ns", trans), ("energy_fj", energies),
                      ("leakage_mean_nw", leaks))}
     return out
+
+
+def _worst_state(r: dict, pin: str, tab: str, mid: tuple[int, int], what: str) -> str:
+    """' (from <state>)' naming the firing state whose middle entry is the arc's figure when
+    the characterisation holds its arc's tables state by state ("arc_states") and the arc
+    fires from more than one state, '' otherwise.  The figure must be the greatest over the
+    states (the main bench writes each entry so); else CharError.  `mid`: the (slew, load)
+    index of the report's figures."""
+    by_state = (r.get("arc_states") or {}).get(pin, {}).get(tab)
+    if by_state is None:
+        if r.get("arc_states") is not None:
+            raise CharError(f"{what} {tab}: no firing states in the characterisation")
+        return ""
+    i, j = mid
+    value = r["arcs"][pin][tab][i][j]
+    g, st = greatest([(t[i][j], s) for s, t in by_state.items()])
+    if g != value:
+        raise CharError(f"{what} {tab}: middle entry {value:g} is not the greatest over the "
+                        f"firing states ({g:g} from {st})")
+    return f" (from {st})" if len(by_state) > 1 else ""
 
 
 def figures(cell_name: str, netlist: Path | str, corners: list[str], run_dir: Path | None = None,

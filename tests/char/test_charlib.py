@@ -323,6 +323,39 @@ def test_hold_threshold_just_inside_or_past(held, frac, ok):
             charlib.measure_session(w, b, events, 2, ("A", "B"))
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_greatest_over_states_in_both_orders(order):
+    """Each table entry of an arc is the greatest over its firing states, entry by entry,
+    whichever state comes first and whichever state holds the greater entry (fails when the
+    least is taken); merge_points does the same on sessions of single points."""
+    hi = [[3.0, 1.0], [5.0, 8.0]]
+    lo = [[2.0, 4.0], [5.0, 7.0]]
+    want = [[3.0, 4.0], [5.0, 8.0]]
+    states = [("A&B&Y", hi), ("A&!B&Y", lo)][::1 if order == 0 else -1]
+    assert charlib.greatest_over_states(dict(states)) == want
+    t = charlib.tables_from_states({"A": {"cell_fall": dict(states)}})
+    assert t == {"A": {"cell_fall": want}}
+    assert charlib.greatest_over_states({"A&B&Y": [[1.0, None]], "A&!B&Y": [[0.5, 2.0]]}) \
+        == [[1.0, None]]
+    with pytest.raises(charlib.CharError):
+        charlib.greatest_over_states({})
+    with pytest.raises(charlib.CharError, match="shape"):
+        charlib.greatest_over_states({"A&B&Y": [[1.0, 2.0]], "A&!B&Y": [[1.0]]})
+    b = charlib.bench_settings("tt", SPEC)
+    n1, n2 = len(b.slews), len(b.loads)
+    parts = []
+    for i, j in charlib.all_points(b):
+        by_state = {}
+        for st, base in states:
+            t = [[None] * n2 for _ in range(n1)]
+            t[i][j] = base[0][0] if st == "A&B&Y" else base[0][1]
+            by_state[st] = t
+        parts.append({"states": {"A": {"cell_fall": by_state}}, "charges": []})
+    m = charlib.merge_points(parts[::1 if order == 0 else -1], b, "test")
+    assert m["tables"]["A"]["cell_fall"] == [[max(hi[0][0], lo[0][1])] * n2] * n1
+    assert m["states"]["A"]["cell_fall"]["A&!B&Y"] == [[lo[0][1]] * n2] * n1
+
+
 def test_greatest_and_pin_caps_in_both_orders():
     assert charlib.greatest([1.0, 2.0]) == 2.0 and charlib.greatest([2.0, 1.0]) == 2.0
     for sw, hold in ((3e-15, 2e-15), (2e-15, 3e-15)):
@@ -789,6 +822,84 @@ def test_plant_table_transposed(corner, cell, pin, table):
     miss = new_misses(bad, base, indep(cell, corner))
     assert miss and all(f"{pin}->Y {table}[" in m for m in miss), miss
     assert not any(f"[{MID[0]}][{MID[1]}]" in m for m in miss)       # the middle did not move
+
+
+# --------------------------------------------------------------------------- issue 26's plants
+# An arc without a `when` written with the least of its firing states (as the Liberty of
+# commit ad14a2e held c2bp_1's A fall at B=1 and c2r_1's RESET_B fall at A=B=1) must fail the
+# independent check, which simulates every firing state and compares each entry with the
+# greatest over them.
+
+def _several_state_arcs() -> list[tuple[str, str, str]]:
+    return sorted((cell, a.pin, a.out_edge) for cell in CELLS
+                  for a, st in firing_states(cell).items() if len(st) > 1)
+
+
+def _least_state_tables(indep_c: dict, pin: str, out_edge: str, least=min) -> dict:
+    """The arc's Liberty tables (units of the Liberty) with each entry the least (`least`)
+    over the independent bench's firing states."""
+    u = liberty.units(SPEC)
+    e = charlib.energy_unit_j(SPEC)
+    b = charlib.bench_settings(indep_c["corner"], SPEC)
+    st = indep_c["states"][pin]
+    out = {}
+    for name in liberty.EDGE_TABLES[out_edge] + (liberty.EDGE_POWER[out_edge],):
+        key = charlib.POWER_TABLES.get(name, name)
+        assert len(st[key]) > 1, (pin, key, sorted(st[key]))
+        vals = [[least(t[i][j] for t in st[key].values()) for j in range(N2)] for i in range(N1)]
+        if name in charlib.POWER_TABLES:
+            out[name] = [[liberty.internal_energy(vals[i][j], b.loads[j], b.vdd) / e
+                          for j in range(N2)] for i in range(N1)]
+        else:
+            out[name] = [[x / u["time"] for x in row] for row in vals]
+    return out
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell,pin,out_edge", _several_state_arcs())
+def test_plant_least_firing_state_fails_the_independent_check(corner, cell, pin, out_edge):
+    """The arc's tables set to the least over its firing states, entry by entry (a copy of
+    the committed Liberty): the check misses on that arc's delay or transition tables and on
+    nothing else; the same tables set to the greatest (what the committed Liberty must hold)
+    give no new miss."""
+    ind = indep(cell, corner)
+    base = base_cell(cell, corner)
+    plant = load_plant("least_firing_state")
+    bad = plant.apply(copy.deepcopy(base), pin, _least_state_tables(ind, pin, out_edge))
+    miss = new_misses(bad, base, ind)
+    assert miss and all(m.startswith(f"{pin}->Y ") for m in miss), miss
+    assert any(f" cell_{out_edge}[" in m or f" {out_edge}_transition[" in m for m in miss), miss
+    good = plant.apply(copy.deepcopy(base), pin, _least_state_tables(ind, pin, out_edge, max))
+    assert new_misses(good, base, ind) == []
+    assert list(charlib.compare_independent(good, ind, SPEC)) == []
+
+
+CASE = ROOT / "tests" / "fixtures" / "c-lib-states"
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("cell", ["dicelo_hd__c2bp_1", "dicelo_hd__c2r_1"])
+def test_plant_committed_entries_of_commit_ad14a2e_fail_the_independent_check(corner, cell):
+    """The case's committed_* columns (c-lib-states/states.csv: the Liberty entries of commit
+    ad14a2e, one firing state's figures) written into a copy of the committed Liberty at their
+    points: the independent check misses on them, on that arc's tables only."""
+    import csv
+    rows = [r for r in csv.DictReader(open(CASE / "states.csv"))
+            if r["cell"] == cell and r["corner"] == corner]
+    assert rows
+    base = base_cell(cell, corner)
+    bad = copy.deepcopy(base)
+    slews = SPEC["liberty"]["index_1_slew_ns"]
+    loads = SPEC["liberty"]["index_2_load_pf"]
+    pins = set()
+    for r in rows:
+        i, j = slews.index(float(r["slew_ns"])), loads.index(float(r["load_pf"]))
+        pins.add(r["related_pin"])
+        for table, col in (("cell_fall", "committed_cell_fall_ns"),
+                           ("fall_transition", "committed_fall_transition_ns")):
+            _set(bad, r["related_pin"], table, i, j, float(r[col]))
+    miss = new_misses(bad, base, indep(cell, corner))
+    assert miss and all(any(m.startswith(f"{p}->Y ") for p in pins) for m in miss), miss
 
 
 # A and B exchanged in a copy of the committed Liberty: every table of the arcs ("every

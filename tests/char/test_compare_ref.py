@@ -49,6 +49,58 @@ def _fake(corner, cell="x", scale=1.0, fall_a=None, leak=1e-10):
             "pins": {p: {"capacitance": 2e-15} for p in "AB"}}
 
 
+def _fake_states(order: int) -> dict:
+    """_fake's result with A's fall arc firing from two states (as c2bp_1's A fall): B=1
+    with a middle delay of 0.15 ns and B=0 with 0.17 ns (the worst of the cell), in the
+    given order; the tables written as the main bench writes them."""
+    r = _fake("tt")
+
+    def tab(v):
+        return [[0.0] * 3, [0.0, v, 0.0], [0.0] * 3]
+    two = [("A&B&Y", {"cell_fall": 150e-12, "fall_transition": 40e-12, "energy_fall": 5e-15}),
+           ("A&!B&Y", {"cell_fall": 170e-12, "fall_transition": 45e-12, "energy_fall": 6e-15})]
+    two = two[::1 if order == 0 else -1]
+    states = {p: {k: {"!A&B&!Y" if p == "A" else "A&!B&!Y": t} for k, t in a.items()}
+              for p, a in r["arcs"].items()}
+    for k in ("cell_fall", "fall_transition", "energy_fall"):
+        states["A"][k] = {st: tab(v[k]) for st, v in two}
+        states["B"][k] = {"!A&B&Y": r["arcs"]["B"][k]}
+    r["arc_states"] = states
+    r["arcs"] = charlib.tables_from_states(states)
+    return r
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_worst_edge_over_every_firing_state_in_both_orders(order):
+    """An arc that fires from two states: the report's figure of the arc, its worst delay and
+    the library table's worst edge are the greater state's, in either order of the states,
+    and the label names that state; a result whose table holds less than its greatest state
+    fails."""
+    from dicelo.report import _worst_edge
+    r = _fake_states(order)
+    s = compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+    c = s["corners"]["tt"]
+    assert c["delay_fall_ns"]["A->Y"] == pytest.approx(0.17)
+    assert c["transition_fall_ns"]["A->Y"] == pytest.approx(0.045)
+    assert c["energy_fall_fj"]["A->Y"] == pytest.approx(6.0)
+    assert s["worst"]["delay_ns"] == {"value": pytest.approx(0.2), "where": "tt B->Y rise"}
+    assert _worst_edge(c, "delay") == pytest.approx(0.2)
+    # B's rise below A's fall: A's fall from B=0 is the worst edge
+    for st in r["arc_states"]["B"]["cell_rise"].values():
+        st[1][1] = 100e-12
+    r["arcs"] = charlib.tables_from_states(r["arc_states"])
+    s = compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+    assert s["worst"]["delay_ns"] == {"value": pytest.approx(0.17),
+                                      "where": "tt A->Y fall (from A&!B&Y)"}
+    assert _worst_edge(s["corners"]["tt"], "delay") == pytest.approx(0.17)
+    r["arcs"]["A"]["cell_fall"][1][1] = 150e-12          # the least state's figure
+    with pytest.raises(charlib.CharError, match="not the greatest"):
+        compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+    del r["arc_states"]["A"]["cell_fall"]
+    with pytest.raises(charlib.CharError, match="no firing states"):
+        compare_ref.summarise({"tt": r}, (10.0, "test"), SPEC)
+
+
 @pytest.mark.parametrize("order", [("tt", "ss"), ("ss", "tt")])
 def test_worst_values_in_both_orders(order):
     """Unequal corners, in both orders: the worst is the largest, with its label."""
