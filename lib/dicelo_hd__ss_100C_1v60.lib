@@ -1,6 +1,6 @@
 /* dicelo_hd__ss_100C_1v60: written by dicelo.char.liberty from ngspice runs of dicelo.char.charlib. */
 library ("dicelo_hd__ss_100C_1v60") {
-    comment : "characterised from dicelo_hd__c2bp_1: build/dicelo_hd__c2bp_1/pex/dicelo_hd__c2bp_1.spice sha256 f189d42d82e6495a, area from LEF cells/c2bp/dicelo_hd__c2bp_1.lef: 3220 nm x 2720 nm; dicelo_hd__c2r_1: build/dicelo_hd__c2r_1/pex/dicelo_hd__c2r_1.spice sha256 be876430ffc9fbf0, area from LEF cells/c2r/dicelo_hd__c2r_1.lef: 4600 nm x 2720 nm; dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 bf4dd43d206f55b4, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2v_1: build/dicelo_hd__c2v_1/pex/dicelo_hd__c2v_1.spice sha256 aa0c07bbd4112e4a, area from LEF cells/c2v/dicelo_hd__c2v_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2w_1: build/dicelo_hd__c2w_1/pex/dicelo_hd__c2w_1.spice sha256 316fb08bee1f38ca, area from LEF cells/c2w/dicelo_hd__c2w_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2bp_1: build/dicelo_hd__c2bp_1/pex/dicelo_hd__c2bp_1.spice sha256 073987fc145696b4, area from LEF cells/c2bp/dicelo_hd__c2bp_1.lef: 3220 nm x 2720 nm; dicelo_hd__c2r_1: build/dicelo_hd__c2r_1/pex/dicelo_hd__c2r_1.spice sha256 ab8052ce3d2848e3, area from LEF cells/c2r/dicelo_hd__c2r_1.lef: 4600 nm x 2720 nm; dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 68f1051f2996f053, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2v_1: build/dicelo_hd__c2v_1/pex/dicelo_hd__c2v_1.spice sha256 b4c1c3e68a8fcd28, area from LEF cells/c2v/dicelo_hd__c2v_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2w_1: build/dicelo_hd__c2w_1/pex/dicelo_hd__c2w_1.spice sha256 a84ab6ca7a4aabe8, area from LEF cells/c2w/dicelo_hd__c2w_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -90,15 +90,15 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001888604;
-            rise_capacitance : 0.001888596;
-            fall_capacitance : 0.001888611;
+            capacitance : 0.001888608;
+            rise_capacitance : 0.001888606;
+            fall_capacitance : 0.001888609;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002103038;
+            capacitance : 0.002103039;
             rise_capacitance : 0.002193491;
             fall_capacitance : 0.002012586;
             related_power_pin : "VPWR";
@@ -118,30 +118,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1384068, 0.1951238, 0.3697223", \
-                    "0.1530609, 0.2097355, 0.3844637", \
+                    values ("0.1384067, 0.1951235, 0.3697223", \
+                    "0.153061, 0.2097355, 0.3844637", \
                     "0.2078876, 0.2643713, 0.4395481");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.159748, 0.1979381, 0.2969192", \
-                    "0.1743811, 0.2126065, 0.311627", \
-                    "0.238398, 0.2766206, 0.375896");
+                    values ("0.1726204, 0.2170093, 0.3237324", \
+                    "0.1878203, 0.2322714, 0.3390368", \
+                    "0.2512204, 0.2956939, 0.4027753");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07097717, 0.144044, 0.3961135", \
-                    "0.07100427, 0.1440573, 0.3961123", \
-                    "0.0722353, 0.1444953, 0.3961365");
+                    values ("0.07097715, 0.1440441, 0.3961135", \
+                    "0.07100421, 0.1440573, 0.3961123", \
+                    "0.07223529, 0.1444953, 0.3961365");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0501699, 0.08566489, 0.2009212", \
-                    "0.05018581, 0.08566715, 0.2009198", \
-                    "0.05053223, 0.08590607, 0.2009667");
+                    values ("0.05971672, 0.09671478, 0.2105128", \
+                    "0.05973371, 0.09670863, 0.2105017", \
+                    "0.06017537, 0.09705447, 0.2105779");
                 }
             }
             internal_power () {
@@ -156,9 +156,9 @@ library ("dicelo_hd__ss_100C_1v60") {
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01160992, 0.006097195, -0.01294204", \
-                    "0.01134759, 0.005839752, -0.01319337", \
-                    "0.01104831, 0.005523749, -0.01346037");
+                    values ("0.0127228, 0.007204183, -0.01184453", \
+                    "0.01250723, 0.006997049, -0.01204492", \
+                    "0.0121697, 0.006639435, -0.01235122");
                 }
             }
             timing () {
@@ -168,16 +168,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.15281, 0.2100024, 0.3850774", \
-                    "0.1685974, 0.2258174, 0.4011563", \
-                    "0.2170727, 0.2739537, 0.4496775");
+                    values ("0.15281, 0.2100023, 0.3850779", \
+                    "0.1685975, 0.225818, 0.4011565", \
+                    "0.2170727, 0.2739539, 0.4496773");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07094563, 0.1439819, 0.3961067", \
-                    "0.07095378, 0.1439835, 0.3961046", \
-                    "0.07165535, 0.1442572, 0.396118");
+                    values ("0.07094569, 0.1439819, 0.3961049", \
+                    "0.07095348, 0.1439834, 0.3961043", \
+                    "0.07165558, 0.1442572, 0.3961183");
                 }
             }
             internal_power () {
@@ -185,9 +185,9 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.00885441, 0.01486658, 0.03424437", \
-                    "0.008736356, 0.01475213, 0.03416324", \
-                    "0.008351482, 0.01431434, 0.033777");
+                    values ("0.008854396, 0.01486658, 0.03424438", \
+                    "0.008736368, 0.0147521, 0.03416324", \
+                    "0.008351493, 0.01431435, 0.033777");
                 }
             }
         }
@@ -267,25 +267,25 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003794734;
+            capacitance : 0.003794737;
             rise_capacitance : 0.00384346;
-            fall_capacitance : 0.003746008;
+            fall_capacitance : 0.003746013;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004034172;
-            rise_capacitance : 0.004090506;
-            fall_capacitance : 0.003977838;
+            capacitance : 0.004034176;
+            rise_capacitance : 0.004090508;
+            fall_capacitance : 0.003977844;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.001998921;
-            rise_capacitance : 0.0019991;
-            fall_capacitance : 0.001998742;
+            capacitance : 0.001998993;
+            rise_capacitance : 0.001999242;
+            fall_capacitance : 0.001998745;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -303,30 +303,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2442498, 0.3154192, 0.5015407", \
-                    "0.2588251, 0.3299005, 0.5159962", \
-                    "0.3136472, 0.3843584, 0.5702242");
+                    values ("0.2442499, 0.3154192, 0.5015407", \
+                    "0.258825, 0.3299005, 0.515996", \
+                    "0.3136472, 0.3843583, 0.570224");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3027765, 0.3630896, 0.4947901", \
-                    "0.31452, 0.3748167, 0.5064713", \
-                    "0.361779, 0.4219044, 0.5536103");
+                    values ("0.3027765, 0.3630899, 0.4947902", \
+                    "0.3145203, 0.374817, 0.5064712", \
+                    "0.3617789, 0.4219044, 0.5536108");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09873377, 0.1686252, 0.4080308", \
-                    "0.09858206, 0.1684497, 0.4078108", \
-                    "0.09855546, 0.1684637, 0.4075772");
+                    values ("0.09873333, 0.1686273, 0.4080307", \
+                    "0.09858215, 0.1684484, 0.4078107", \
+                    "0.09855517, 0.1684622, 0.4075771");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08323804, 0.1268422, 0.2435043", \
-                    "0.083171, 0.1267365, 0.2433413", \
-                    "0.0831845, 0.1268352, 0.2433391");
+                    values ("0.08323805, 0.1268421, 0.2435046", \
+                    "0.08317074, 0.1267368, 0.2433413", \
+                    "0.0831845, 0.1268351, 0.2433385");
                 }
             }
             internal_power () {
@@ -334,16 +334,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01058439, 0.01652742, 0.0359513", \
-                    "0.01053446, 0.01647809, 0.03591696", \
-                    "0.01022545, 0.01613571, 0.03556611");
+                    values ("0.01058436, 0.01652741, 0.0359513", \
+                    "0.01053446, 0.0164781, 0.03591696", \
+                    "0.01022542, 0.01613571, 0.0355661");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01871446, 0.01315009, -0.005841345", \
-                    "0.01854761, 0.01298795, -0.005996184", \
-                    "0.01815552, 0.01257408, -0.006401466");
+                    values ("0.01871443, 0.01315009, -0.005841289", \
+                    "0.01854757, 0.01298795, -0.005996177", \
+                    "0.01815551, 0.01257408, -0.006401463");
                 }
             }
             timing () {
@@ -353,30 +353,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.250494, 0.32149, 0.507057", \
-                    "0.2648081, 0.3356793, 0.5211466", \
-                    "0.3136972, 0.384211, 0.5696839");
+                    values ("0.250494, 0.3214903, 0.5070568", \
+                    "0.2648083, 0.3356792, 0.5211467", \
+                    "0.313697, 0.3842106, 0.5696819");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3095978, 0.3699134, 0.5012467", \
-                    "0.324698, 0.3850928, 0.5164482", \
-                    "0.367028, 0.4272701, 0.5588009");
+                    values ("0.3095978, 0.3699133, 0.5012468", \
+                    "0.3246976, 0.3850927, 0.5164483", \
+                    "0.3670289, 0.4272696, 0.5588012");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09828579, 0.1683859, 0.4079664", \
-                    "0.09810071, 0.1681381, 0.407589", \
-                    "0.09823699, 0.1683461, 0.4075339");
+                    values ("0.09828604, 0.1683875, 0.4079662", \
+                    "0.09810083, 0.1681387, 0.4075898", \
+                    "0.09823713, 0.1683476, 0.4075345");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08360969, 0.1273115, 0.2439522", \
-                    "0.08355496, 0.1272067, 0.2437873", \
-                    "0.08360145, 0.1273375, 0.2437849");
+                    values ("0.08360961, 0.1273116, 0.2439517", \
+                    "0.08355507, 0.1272069, 0.2437871", \
+                    "0.08360141, 0.1273377, 0.2437863");
                 }
             }
             internal_power () {
@@ -384,16 +384,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.009624432, 0.01556353, 0.03493044", \
-                    "0.009425639, 0.01536561, 0.03475029", \
-                    "0.009109702, 0.01500844, 0.03439686");
+                    values ("0.009624402, 0.01556351, 0.03493044", \
+                    "0.009425608, 0.01536559, 0.03475028", \
+                    "0.00910972, 0.01500842, 0.03439684");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01964026, 0.01405015, -0.00504055", \
-                    "0.01951381, 0.01393497, -0.005141206", \
-                    "0.019154, 0.01355313, -0.005499036");
+                    values ("0.01964025, 0.01405016, -0.005040517", \
+                    "0.01951379, 0.01393496, -0.005141196", \
+                    "0.019154, 0.01355314, -0.005499035");
                 }
             }
             timing () {
@@ -403,16 +403,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2481203, 0.3189632, 0.504877", \
-                    "0.2641766, 0.335022, 0.5210493", \
-                    "0.3089198, 0.3795626, 0.5655923");
+                    values ("0.2481203, 0.3189626, 0.5048762", \
+                    "0.264176, 0.3350219, 0.5210491", \
+                    "0.3089199, 0.3795624, 0.5655923");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0978582, 0.1679747, 0.4073934", \
-                    "0.097849, 0.1679593, 0.4073549", \
-                    "0.09795168, 0.1681069, 0.4073693");
+                    values ("0.09785819, 0.1679756, 0.4073941", \
+                    "0.09784885, 0.1679611, 0.4073539", \
+                    "0.09795156, 0.16811, 0.4073695");
                 }
             }
             timing () {
@@ -422,16 +422,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3153125, 0.3634593, 0.4754641", \
-                    "0.3305774, 0.3787836, 0.4908565", \
-                    "0.3941045, 0.4422052, 0.5543477");
+                    values ("0.3153117, 0.3634605, 0.4834083", \
+                    "0.3305773, 0.378784, 0.498556", \
+                    "0.3941044, 0.4422032, 0.5618678");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06306643, 0.1006404, 0.2149118", \
-                    "0.06306683, 0.1006283, 0.2148971", \
-                    "0.06308472, 0.1006764, 0.2149003");
+                    values ("0.07591825, 0.1182663, 0.2339079", \
+                    "0.07590888, 0.1182306, 0.2338727", \
+                    "0.07589897, 0.1182747, 0.2338318");
                 }
             }
             internal_power () {
@@ -439,16 +439,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01147759, 0.01742293, 0.03687362", \
-                    "0.01139148, 0.01733795, 0.0368041", \
-                    "0.01120016, 0.01712151, 0.03658567");
+                    values ("0.01147757, 0.01742291, 0.03687365", \
+                    "0.0113915, 0.01733795, 0.03680409", \
+                    "0.01120016, 0.01712153, 0.03658567");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02349746, 0.0180428, -0.0008274903", \
-                    "0.0232913, 0.01784372, -0.001016065", \
-                    "0.0229967, 0.01753202, -0.00131502");
+                    values ("0.02349739, 0.01804277, -0.0008274909", \
+                    "0.02329131, 0.0178437, -0.001016071", \
+                    "0.02299668, 0.01753202, -0.00131502");
                 }
             }
         }
@@ -512,17 +512,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003933488;
+            capacitance : 0.003933489;
             rise_capacitance : 0.003958602;
-            fall_capacitance : 0.003908374;
+            fall_capacitance : 0.003908376;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003724684;
+            capacitance : 0.003724685;
             rise_capacitance : 0.003759601;
-            fall_capacitance : 0.003689767;
+            fall_capacitance : 0.003689768;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -540,30 +540,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1827578, 0.245984, 0.4239294", \
-                    "0.1980557, 0.2612317, 0.4393973", \
-                    "0.255195, 0.3178255, 0.4962995");
+                    values ("0.1827579, 0.2459842, 0.4239293", \
+                    "0.1980557, 0.2612316, 0.4393973", \
+                    "0.2551948, 0.3178255, 0.4962995");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2728875, 0.330541, 0.4564147", \
-                    "0.2826387, 0.3402488, 0.4660693", \
-                    "0.3294136, 0.3867442, 0.5127141");
+                    values ("0.2728875, 0.330541, 0.4564145", \
+                    "0.2826389, 0.340249, 0.4660691", \
+                    "0.3294143, 0.3867449, 0.5127131");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08060143, 0.1504527, 0.3966626", \
-                    "0.0804904, 0.1503113, 0.3965101", \
-                    "0.08113001, 0.1506301, 0.3962892");
+                    values ("0.08060154, 0.1504532, 0.3966616", \
+                    "0.08049003, 0.1503113, 0.3965108", \
+                    "0.0811301, 0.1506293, 0.3962892");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07863589, 0.1210117, 0.2367602", \
-                    "0.07852229, 0.1208448, 0.2365152", \
-                    "0.07863967, 0.1210599, 0.2364891");
+                    values ("0.07863589, 0.1210119, 0.2367618", \
+                    "0.07852211, 0.1208449, 0.2365159", \
+                    "0.07863979, 0.1210598, 0.2364909");
                 }
             }
             internal_power () {
@@ -571,16 +571,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.009324669, 0.01535765, 0.03471103", \
-                    "0.009231952, 0.01526833, 0.03466351", \
-                    "0.008800455, 0.01476374, 0.03421906");
+                    values ("0.009324668, 0.01535765, 0.03471104", \
+                    "0.009231963, 0.01526833, 0.03466351", \
+                    "0.008800454, 0.01476372, 0.03421906");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01782294, 0.01230077, -0.006754769", \
-                    "0.01752896, 0.01201419, -0.007029094", \
-                    "0.0170724, 0.01151963, -0.007490494");
+                    values ("0.01782283, 0.01230072, -0.006754756", \
+                    "0.01752896, 0.0120142, -0.007029098", \
+                    "0.01707242, 0.01151964, -0.007490509");
                 }
             }
             timing () {
@@ -590,30 +590,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1793419, 0.2425638, 0.4210227", \
-                    "0.1946833, 0.257792, 0.4361774", \
-                    "0.2437748, 0.3066286, 0.485228");
+                    values ("0.1793419, 0.2425642, 0.4210223", \
+                    "0.1946834, 0.2577917, 0.4361771", \
+                    "0.2437756, 0.3066287, 0.4852281");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.268123, 0.3262284, 0.4526291", \
-                    "0.2824925, 0.3406308, 0.467035", \
-                    "0.3262591, 0.3842505, 0.5107666");
+                    values ("0.268123, 0.3262282, 0.4526294", \
+                    "0.2824924, 0.3406305, 0.4670352", \
+                    "0.3262569, 0.3842511, 0.5107719");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.08056354, 0.1503726, 0.3965567", \
-                    "0.08041679, 0.1501617, 0.3962592", \
-                    "0.08120925, 0.1505747, 0.3962211");
+                    values ("0.08056354, 0.1503724, 0.396556", \
+                    "0.08041668, 0.1501617, 0.3962587", \
+                    "0.08120906, 0.1505742, 0.3962223");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07941942, 0.1216316, 0.2367003", \
-                    "0.07938855, 0.1215768, 0.2366205", \
-                    "0.0794734, 0.1217318, 0.236655");
+                    values ("0.07941995, 0.1216316, 0.2366997", \
+                    "0.07938855, 0.1215766, 0.2366181", \
+                    "0.07947327, 0.1217314, 0.2366576");
                 }
             }
             internal_power () {
@@ -621,16 +621,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.00816843, 0.01420586, 0.03363205", \
-                    "0.007985505, 0.01402272, 0.03346661", \
-                    "0.007683382, 0.01367107, 0.03314469");
+                    values ("0.008168428, 0.01420586, 0.03363206", \
+                    "0.007985495, 0.01402271, 0.03346662", \
+                    "0.007683396, 0.01367108, 0.0331447");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01772073, 0.01221091, -0.006758087", \
-                    "0.01757573, 0.01207062, -0.006892766", \
-                    "0.01730872, 0.01178037, -0.007168328");
+                    values ("0.01772079, 0.01221091, -0.006758115", \
+                    "0.0175757, 0.0120706, -0.006892757", \
+                    "0.01730871, 0.01178037, -0.007168307");
                 }
             }
         }
@@ -694,17 +694,17 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004051194;
-            rise_capacitance : 0.004109216;
-            fall_capacitance : 0.003993173;
+            capacitance : 0.004051193;
+            rise_capacitance : 0.004109215;
+            fall_capacitance : 0.003993171;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003880054;
+            capacitance : 0.003880043;
             rise_capacitance : 0.003897491;
-            fall_capacitance : 0.003862618;
+            fall_capacitance : 0.003862595;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -722,30 +722,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1227982, 0.1770898, 0.3491277", \
-                    "0.1387768, 0.1934693, 0.366141", \
-                    "0.1868949, 0.2420538, 0.4165357");
+                    values ("0.1227982, 0.1770898, 0.3491278", \
+                    "0.138777, 0.1934695, 0.3661412", \
+                    "0.1868951, 0.2420539, 0.4165359");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1544118, 0.191345, 0.2895021", \
-                    "0.1688931, 0.2060953, 0.304355", \
-                    "0.2188205, 0.2565489, 0.355594");
+                    values ("0.1544117, 0.1913445, 0.2895023", \
+                    "0.1688932, 0.2060955, 0.3043549", \
+                    "0.2188204, 0.2565491, 0.3555937");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07136304, 0.14628, 0.4001653", \
-                    "0.07126856, 0.1461296, 0.3999597", \
-                    "0.07285138, 0.1464434, 0.3996696");
+                    values ("0.07136305, 0.14628, 0.4001654", \
+                    "0.0712686, 0.1461294, 0.3999598", \
+                    "0.07285133, 0.1464433, 0.3996695");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05070677, 0.08726219, 0.2035205", \
-                    "0.05062697, 0.0871093, 0.2034165", \
-                    "0.05147102, 0.08748959, 0.2034049");
+                    values ("0.05070615, 0.08726121, 0.2035189", \
+                    "0.05062747, 0.08710902, 0.2034163", \
+                    "0.05147103, 0.08749092, 0.2034049");
                 }
             }
             internal_power () {
@@ -754,15 +754,15 @@ library ("dicelo_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.009728184, 0.01563767, 0.03472467", \
-                    "0.009482955, 0.01544718, 0.03461854", \
-                    "0.008781575, 0.01477592, 0.03418367");
+                    "0.009482976, 0.01544719, 0.03461855", \
+                    "0.008781585, 0.01477592, 0.03418367");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01812473, 0.01244329, -0.006866979", \
-                    "0.0178057, 0.01217837, -0.007104338", \
-                    "0.0171607, 0.01159493, -0.007532814");
+                    values ("0.01812472, 0.01244321, -0.006867015", \
+                    "0.01780571, 0.01217837, -0.007104353", \
+                    "0.01716069, 0.0115949, -0.007532817");
                 }
             }
             timing () {
@@ -773,29 +773,29 @@ library ("dicelo_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.1213616, 0.1756514, 0.3477321", \
-                    "0.1375086, 0.1923008, 0.3650446", \
-                    "0.1852183, 0.2404789, 0.4151248");
+                    "0.1375087, 0.1923009, 0.3650448", \
+                    "0.1852183, 0.240479, 0.4151249");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1545236, 0.1912978, 0.2893181", \
-                    "0.1691964, 0.2062417, 0.3043571", \
-                    "0.2199076, 0.2575254, 0.3564167");
+                    values ("0.1545237, 0.1912984, 0.2893183", \
+                    "0.1691967, 0.2062413, 0.3043574", \
+                    "0.2199081, 0.257526, 0.3564165");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.07144302, 0.146388, 0.400344", \
-                    "0.07132545, 0.1461984, 0.4000622", \
-                    "0.07278517, 0.1464999, 0.3997389");
+                    values ("0.07144298, 0.146388, 0.400344", \
+                    "0.07132544, 0.1461984, 0.4000648", \
+                    "0.07278513, 0.1465005, 0.3997388");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0507593, 0.08737111, 0.2035711", \
-                    "0.05067546, 0.08721128, 0.2034682", \
-                    "0.05155532, 0.08759273, 0.2034541");
+                    values ("0.05075863, 0.08737148, 0.2035693", \
+                    "0.05067553, 0.08721236, 0.2034677", \
+                    "0.05155571, 0.08759576, 0.2034588");
                 }
             }
             internal_power () {
@@ -804,15 +804,15 @@ library ("dicelo_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.009493715, 0.01540253, 0.03449123", \
-                    "0.009236324, 0.01521237, 0.03438982", \
-                    "0.008527429, 0.01453222, 0.03395644");
+                    "0.009236324, 0.01521237, 0.03438983", \
+                    "0.008527434, 0.01453221, 0.03395644");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01830463, 0.01258319, -0.00676597", \
-                    "0.01803852, 0.0123719, -0.006950859", \
-                    "0.01746671, 0.01187382, -0.007293595");
+                    values ("0.0183046, 0.01258317, -0.006765952", \
+                    "0.01803851, 0.01237188, -0.006950849", \
+                    "0.01746673, 0.01187382, -0.007293609");
                 }
             }
         }
@@ -876,7 +876,7 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002138365;
+            capacitance : 0.002138366;
             rise_capacitance : 0.002146663;
             fall_capacitance : 0.002130068;
             related_power_pin : "VPWR";
@@ -884,9 +884,9 @@ library ("dicelo_hd__ss_100C_1v60") {
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001955312;
+            capacitance : 0.001955305;
             rise_capacitance : 0.001986342;
-            fall_capacitance : 0.001924283;
+            fall_capacitance : 0.001924268;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -904,30 +904,30 @@ library ("dicelo_hd__ss_100C_1v60") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2239765, 0.2849398, 0.4728853", \
+                    values ("0.2239765, 0.2849403, 0.4728852", \
                     "0.2394241, 0.3004679, 0.4885303", \
-                    "0.3007816, 0.3612822, 0.5500899");
+                    "0.3007816, 0.3612822, 0.55009");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.4814509, 0.533605, 0.6744543", \
-                    "0.4951363, 0.5472993, 0.6878717", \
-                    "0.5504364, 0.6029507, 0.7445085");
+                    values ("0.4814481, 0.5336066, 0.6744528", \
+                    "0.4951318, 0.5473032, 0.6878775", \
+                    "0.5504374, 0.6029486, 0.7445108");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1652825, 0.2414687, 0.4975141", \
-                    "0.1650699, 0.2412348, 0.4972902", \
+                    values ("0.1652825, 0.2414702, 0.497514", \
+                    "0.1650679, 0.2412348, 0.4972902", \
                     "0.1651409, 0.2411549, 0.4970292");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1505502, 0.1906292, 0.3193668", \
-                    "0.1504052, 0.1904625, 0.319137", \
-                    "0.1503878, 0.1904523, 0.3190987");
+                    values ("0.150549, 0.1906302, 0.3193649", \
+                    "0.1504041, 0.1904636, 0.3191446", \
+                    "0.1503872, 0.1904521, 0.3191044");
                 }
             }
             internal_power () {
@@ -935,16 +935,16 @@ library ("dicelo_hd__ss_100C_1v60") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02317933, 0.02982262, 0.05093986", \
+                    values ("0.02317933, 0.02982267, 0.05093986", \
                     "0.02307389, 0.02973905, 0.05088973", \
                     "0.02307615, 0.02968067, 0.05096226");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02714205, 0.02270739, 0.006434298", \
-                    "0.02708927, 0.02266716, 0.006396131", \
-                    "0.02713684, 0.02271045, 0.006501679");
+                    values ("0.02714189, 0.02270747, 0.006434237", \
+                    "0.02708906, 0.02266739, 0.006396209", \
+                    "0.02713688, 0.02271039, 0.006501721");
                 }
             }
             timing () {
@@ -955,29 +955,29 @@ library ("dicelo_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.2215506, 0.2823978, 0.4705705", \
-                    "0.2368612, 0.2976067, 0.4856119", \
+                    "0.2368611, 0.2976066, 0.4856119", \
                     "0.2897431, 0.3502932, 0.5387583");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.4771801, 0.5293888, 0.670586", \
-                    "0.4932394, 0.5454437, 0.6865688", \
-                    "0.5444441, 0.5968605, 0.7386428");
+                    values ("0.4771801, 0.529396, 0.6705874", \
+                    "0.4932436, 0.5454418, 0.6865607", \
+                    "0.5444429, 0.5968615, 0.7386419");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1652363, 0.2414222, 0.4974689", \
-                    "0.1649904, 0.2411325, 0.4971455", \
-                    "0.1651315, 0.2411392, 0.4970178");
+                    values ("0.1652377, 0.2414224, 0.497469", \
+                    "0.164988, 0.2411308, 0.4971455", \
+                    "0.1651316, 0.2411392, 0.4970127");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1504392, 0.1905162, 0.3192158", \
-                    "0.1503786, 0.190441, 0.3191037", \
-                    "0.1503875, 0.1904569, 0.3191037");
+                    values ("0.1504381, 0.1905161, 0.3192184", \
+                    "0.1503782, 0.1904384, 0.3190953", \
+                    "0.1503852, 0.1904555, 0.3191092");
                 }
             }
             internal_power () {
@@ -986,15 +986,15 @@ library ("dicelo_hd__ss_100C_1v60") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.02215037, 0.02878037, 0.04993283", \
-                    "0.02197685, 0.02860556, 0.04976088", \
+                    "0.02197685, 0.02860555, 0.04976088", \
                     "0.02207891, 0.02868883, 0.04992233");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02725114, 0.02281825, 0.006580141", \
-                    "0.02720533, 0.02277357, 0.006534671", \
-                    "0.02735029, 0.0229104, 0.006701327");
+                    values ("0.02725111, 0.02281857, 0.006580095", \
+                    "0.02720547, 0.02277345, 0.006534541", \
+                    "0.02735028, 0.02291031, 0.006701261");
                 }
             }
         }

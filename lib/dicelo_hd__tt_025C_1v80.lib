@@ -1,6 +1,6 @@
 /* dicelo_hd__tt_025C_1v80: written by dicelo.char.liberty from ngspice runs of dicelo.char.charlib. */
 library ("dicelo_hd__tt_025C_1v80") {
-    comment : "characterised from dicelo_hd__c2bp_1: build/dicelo_hd__c2bp_1/pex/dicelo_hd__c2bp_1.spice sha256 f189d42d82e6495a, area from LEF cells/c2bp/dicelo_hd__c2bp_1.lef: 3220 nm x 2720 nm; dicelo_hd__c2r_1: build/dicelo_hd__c2r_1/pex/dicelo_hd__c2r_1.spice sha256 be876430ffc9fbf0, area from LEF cells/c2r/dicelo_hd__c2r_1.lef: 4600 nm x 2720 nm; dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 bf4dd43d206f55b4, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2v_1: build/dicelo_hd__c2v_1/pex/dicelo_hd__c2v_1.spice sha256 aa0c07bbd4112e4a, area from LEF cells/c2v/dicelo_hd__c2v_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2w_1: build/dicelo_hd__c2w_1/pex/dicelo_hd__c2w_1.spice sha256 316fb08bee1f38ca, area from LEF cells/c2w/dicelo_hd__c2w_1.lef: 3680 nm x 2720 nm";
+    comment : "characterised from dicelo_hd__c2bp_1: build/dicelo_hd__c2bp_1/pex/dicelo_hd__c2bp_1.spice sha256 073987fc145696b4, area from LEF cells/c2bp/dicelo_hd__c2bp_1.lef: 3220 nm x 2720 nm; dicelo_hd__c2r_1: build/dicelo_hd__c2r_1/pex/dicelo_hd__c2r_1.spice sha256 ab8052ce3d2848e3, area from LEF cells/c2r/dicelo_hd__c2r_1.lef: 4600 nm x 2720 nm; dicelo_hd__c2s_1: build/dicelo_hd__c2s_1/pex/dicelo_hd__c2s_1.spice sha256 68f1051f2996f053, area from LEF cells/c2s/dicelo_hd__c2s_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2v_1: build/dicelo_hd__c2v_1/pex/dicelo_hd__c2v_1.spice sha256 b4c1c3e68a8fcd28, area from LEF cells/c2v/dicelo_hd__c2v_1.lef: 3680 nm x 2720 nm; dicelo_hd__c2w_1: build/dicelo_hd__c2w_1/pex/dicelo_hd__c2w_1.spice sha256 a84ab6ca7a4aabe8, area from LEF cells/c2w/dicelo_hd__c2w_1.lef: 3680 nm x 2720 nm";
     delay_model : "table_lookup";
     technology (cmos);
     time_unit : "1ns";
@@ -90,17 +90,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.001930495;
+            capacitance : 0.001930496;
             rise_capacitance : 0.001930493;
-            fall_capacitance : 0.001930497;
+            fall_capacitance : 0.0019305;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.002138732;
-            rise_capacitance : 0.002232537;
-            fall_capacitance : 0.002044927;
+            capacitance : 0.002138729;
+            rise_capacitance : 0.002232538;
+            fall_capacitance : 0.00204492;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -118,30 +118,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.090158, 0.1315925, 0.2612173", \
+                    values ("0.0901581, 0.1315925, 0.2612173", \
                     "0.1035722, 0.1448482, 0.2746599", \
-                    "0.1428314, 0.1845115, 0.3145287");
+                    "0.1428314, 0.1845115, 0.3145289");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1063913, 0.1320596, 0.1974447", \
-                    "0.1206266, 0.1462861, 0.211703", \
-                    "0.1823808, 0.2083308, 0.2741111");
+                    values ("0.1131821, 0.142922, 0.2136808", \
+                    "0.1275087, 0.1572682, 0.2280725", \
+                    "0.1888271, 0.2188815, 0.2901325");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05043844, 0.1059061, 0.2962867", \
+                    values ("0.05043824, 0.1059059, 0.2962867", \
                     "0.05049553, 0.1059327, 0.2962873", \
-                    "0.05306366, 0.1073719, 0.2963881");
+                    "0.05306366, 0.107372, 0.2963872");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03366668, 0.0566064, 0.1300464", \
-                    "0.03370366, 0.05662825, 0.130049", \
-                    "0.03539849, 0.05756618, 0.1303257");
+                    values ("0.03953957, 0.06407477, 0.1370003", \
+                    "0.03958028, 0.06409778, 0.1370006", \
+                    "0.04122301, 0.06510079, 0.1373466");
                 }
             }
             internal_power () {
@@ -149,16 +149,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01136712, 0.01893541, 0.04343942", \
-                    "0.0111294, 0.0186655, 0.04321543", \
+                    values ("0.01136712, 0.0189354, 0.04343943", \
+                    "0.0111294, 0.0186655, 0.04321542", \
                     "0.01075931, 0.01821887, 0.0428245");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01457004, 0.007577985, -0.01653102", \
-                    "0.0141252, 0.007131647, -0.01696354", \
-                    "0.0138635, 0.006846723, -0.01716931");
+                    values ("0.01600626, 0.009003814, -0.01512093", \
+                    "0.01557932, 0.008580652, -0.01552858", \
+                    "0.01524511, 0.008215136, -0.01581251");
                 }
             }
             timing () {
@@ -168,16 +168,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.09909075, 0.1409007, 0.270969", \
-                    "0.1120753, 0.1537629, 0.2840678", \
-                    "0.1485372, 0.1902991, 0.3207158");
+                    values ("0.09909077, 0.1409008, 0.270969", \
+                    "0.1120753, 0.153763, 0.2840675", \
+                    "0.1485372, 0.1902989, 0.3207164");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05042128, 0.1058768, 0.2962847", \
-                    "0.0504388, 0.1058901, 0.2962846", \
-                    "0.0523923, 0.1068258, 0.2963342");
+                    values ("0.05042117, 0.1058767, 0.2962844", \
+                    "0.05043919, 0.1058901, 0.2962848", \
+                    "0.05239229, 0.1068258, 0.2963345");
                 }
             }
             internal_power () {
@@ -185,9 +185,9 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01092271, 0.01857547, 0.04317175", \
-                    "0.01070021, 0.01832544, 0.04297422", \
-                    "0.01019655, 0.0177149, 0.04240217");
+                    values ("0.01092271, 0.01857545, 0.04317173", \
+                    "0.0107002, 0.01832542, 0.04297421", \
+                    "0.01019655, 0.01771494, 0.04240218");
                 }
             }
         }
@@ -267,25 +267,25 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.003873743;
+            capacitance : 0.003873756;
             rise_capacitance : 0.00392554;
-            fall_capacitance : 0.003821946;
+            fall_capacitance : 0.003821972;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.004109595;
-            rise_capacitance : 0.004171585;
-            fall_capacitance : 0.004047604;
+            capacitance : 0.004109583;
+            rise_capacitance : 0.004171586;
+            fall_capacitance : 0.004047581;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("RESET_B") {
             direction : "input";
-            capacitance : 0.002050508;
-            rise_capacitance : 0.002050566;
-            fall_capacitance : 0.00205045;
+            capacitance : 0.002050533;
+            rise_capacitance : 0.002050629;
+            fall_capacitance : 0.002050436;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -303,30 +303,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1527667, 0.2013492, 0.3358833", \
-                    "0.1661497, 0.2146186, 0.349078", \
-                    "0.2150831, 0.2634246, 0.3977359");
+                    values ("0.1527665, 0.2013494, 0.335883", \
+                    "0.1661498, 0.2146189, 0.3490782", \
+                    "0.2150832, 0.2634246, 0.3977359");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2023835, 0.2430807, 0.3319196", \
-                    "0.2119215, 0.2525949, 0.3413981", \
-                    "0.2599317, 0.3004352, 0.389316");
+                    values ("0.2023834, 0.2430807, 0.3319194", \
+                    "0.2119216, 0.2525949, 0.3413981", \
+                    "0.2599317, 0.3004342, 0.3893164");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.065357, 0.1180992, 0.3013118", \
-                    "0.06524386, 0.1179553, 0.3011113", \
-                    "0.06674233, 0.1187313, 0.3011774");
+                    values ("0.06535703, 0.1180991, 0.301313", \
+                    "0.065244, 0.1179552, 0.3011094", \
+                    "0.06674227, 0.1187314, 0.3011791");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05576106, 0.08567072, 0.1619935", \
-                    "0.05570328, 0.08558781, 0.1618627", \
-                    "0.05580874, 0.08578236, 0.161937");
+                    values ("0.05576109, 0.08567071, 0.1619935", \
+                    "0.05570323, 0.08558767, 0.1618616", \
+                    "0.05580882, 0.08578238, 0.1619373");
                 }
             }
             internal_power () {
@@ -334,16 +334,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01305063, 0.02058422, 0.04520638", \
-                    "0.01290537, 0.020433, 0.04507155", \
-                    "0.01242322, 0.0198645, 0.04446236");
+                    values ("0.01305059, 0.02058426, 0.0452064", \
+                    "0.01290538, 0.02043301, 0.04507154", \
+                    "0.01242315, 0.01986449, 0.04446241");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02366616, 0.01659818, -0.007458577", \
-                    "0.02315697, 0.01609402, -0.007952221", \
-                    "0.02259238, 0.01547949, -0.008553472");
+                    values ("0.02366617, 0.01659825, -0.007458628", \
+                    "0.02315698, 0.01609405, -0.007952188", \
+                    "0.02259243, 0.01547947, -0.008553518");
                 }
             }
             timing () {
@@ -353,30 +353,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1561243, 0.2046238, 0.3387591", \
-                    "0.1685928, 0.2169928, 0.3510706", \
-                    "0.2099293, 0.2583795, 0.3925861");
+                    values ("0.1561244, 0.2046237, 0.3387591", \
+                    "0.1685929, 0.2169931, 0.3510708", \
+                    "0.2099294, 0.2583797, 0.3925864");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2063803, 0.2470799, 0.3356836", \
-                    "0.2184253, 0.2592019, 0.3478706", \
-                    "0.2593388, 0.2999618, 0.3888004");
+                    values ("0.2063805, 0.24708, 0.335684", \
+                    "0.2184252, 0.259202, 0.3478708", \
+                    "0.2593394, 0.2999632, 0.3888031");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06520056, 0.1179831, 0.3012404", \
-                    "0.06512756, 0.1178762, 0.301025", \
-                    "0.06714714, 0.1188877, 0.3012188");
+                    values ("0.0652009, 0.1179827, 0.3012421", \
+                    "0.06512756, 0.117877, 0.3010262", \
+                    "0.06714701, 0.1188872, 0.3012185");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0559658, 0.0860164, 0.1623224", \
-                    "0.05594484, 0.08597247, 0.1622459", \
-                    "0.05611416, 0.08620477, 0.1623011");
+                    values ("0.05596558, 0.08601645, 0.162322", \
+                    "0.05594493, 0.08597242, 0.162246", \
+                    "0.05611415, 0.08620487, 0.1623005");
                 }
             }
             internal_power () {
@@ -384,16 +384,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0117706, 0.01929988, 0.04385197", \
-                    "0.0114598, 0.01898173, 0.04355259", \
-                    "0.01096938, 0.01841197, 0.04297965");
+                    values ("0.01177057, 0.01929984, 0.04385197", \
+                    "0.0114598, 0.01898175, 0.04355256", \
+                    "0.01096943, 0.01841195, 0.04297959");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02472473, 0.01762018, -0.006565776", \
-                    "0.02436821, 0.01727737, -0.006887163", \
-                    "0.02376186, 0.01662349, -0.007498299");
+                    values ("0.02472465, 0.01762013, -0.006565648", \
+                    "0.02436823, 0.01727733, -0.006887172", \
+                    "0.02376185, 0.01662352, -0.007498289");
                 }
             }
             timing () {
@@ -404,15 +404,15 @@ library ("dicelo_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.155494, 0.2039635, 0.3384862", \
-                    "0.1685852, 0.2170294, 0.3516067", \
-                    "0.1999706, 0.2484516, 0.3830516");
+                    "0.1685854, 0.2170291, 0.3516066", \
+                    "0.1999707, 0.2484516, 0.3830513");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.06509342, 0.1178385, 0.3009878", \
-                    "0.0650904, 0.1178378, 0.3009639", \
-                    "0.06620126, 0.1183962, 0.3010752");
+                    values ("0.06509367, 0.1178389, 0.3009897", \
+                    "0.06509016, 0.1178379, 0.3009621", \
+                    "0.06620145, 0.1183953, 0.3010733");
                 }
             }
             timing () {
@@ -422,16 +422,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.2157421, 0.2484489, 0.3230165", \
-                    "0.2303948, 0.2631287, 0.3377507", \
-                    "0.2926652, 0.3252542, 0.3999077");
+                    values ("0.215742, 0.2484485, 0.3239129", \
+                    "0.2303949, 0.2631284, 0.3384825", \
+                    "0.292665, 0.3252538, 0.4004177");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.04361395, 0.06776574, 0.1403733", \
-                    "0.04361578, 0.06775969, 0.1403631", \
-                    "0.04366444, 0.0678564, 0.1403921");
+                    values ("0.05013018, 0.0785645, 0.1534457", \
+                    "0.05012835, 0.07854795, 0.1534237", \
+                    "0.05015744, 0.07866115, 0.1534325");
                 }
             }
             internal_power () {
@@ -439,16 +439,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01418791, 0.02172494, 0.04639243", \
-                    "0.01402967, 0.02156242, 0.04624369", \
-                    "0.01371913, 0.0212083, 0.04587607");
+                    values ("0.01418801, 0.02172492, 0.04639243", \
+                    "0.01402969, 0.02156239, 0.0462437", \
+                    "0.01371912, 0.02120828, 0.04587603");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02974846, 0.02283575, -0.001041751", \
-                    "0.02938946, 0.02248329, -0.001378743", \
-                    "0.02903771, 0.02208264, -0.001766821");
+                    values ("0.02974838, 0.02283574, -0.001041662", \
+                    "0.02938947, 0.02248329, -0.001378701", \
+                    "0.02903776, 0.02208265, -0.001766836");
                 }
             }
         }
@@ -512,17 +512,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00401206;
+            capacitance : 0.004012066;
             rise_capacitance : 0.004039447;
-            fall_capacitance : 0.003984673;
+            fall_capacitance : 0.003984684;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003800262;
+            capacitance : 0.003800261;
             rise_capacitance : 0.003841453;
-            fall_capacitance : 0.003759071;
+            fall_capacitance : 0.003759069;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -540,30 +540,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.117375, 0.161998, 0.2929758", \
-                    "0.1313297, 0.1757575, 0.3068961", \
-                    "0.1778686, 0.2225274, 0.3538471");
+                    values ("0.1173751, 0.161998, 0.2929757", \
+                    "0.1313298, 0.1757574, 0.3068962", \
+                    "0.1778687, 0.2225276, 0.353847");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.18183, 0.2208213, 0.3055841", \
-                    "0.1897815, 0.228667, 0.3133659", \
-                    "0.2386466, 0.2773501, 0.3622606");
+                    values ("0.1818298, 0.2208215, 0.3055841", \
+                    "0.1897815, 0.2286669, 0.3133662", \
+                    "0.2386469, 0.2773498, 0.3622603");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05503991, 0.1081642, 0.295598", \
-                    "0.05495015, 0.108057, 0.2954501", \
-                    "0.05868036, 0.1097265, 0.2955151");
+                    values ("0.05503996, 0.1081643, 0.2955988", \
+                    "0.05495005, 0.1080574, 0.2954513", \
+                    "0.05868033, 0.1097263, 0.2955149");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05272275, 0.08169506, 0.1569955", \
-                    "0.05262215, 0.08156572, 0.1567934", \
-                    "0.05294856, 0.08194805, 0.1568936");
+                    values ("0.0527228, 0.08169534, 0.1569952", \
+                    "0.0526222, 0.08156597, 0.1567935", \
+                    "0.05294864, 0.08194775, 0.1568907");
                 }
             }
             internal_power () {
@@ -572,15 +572,15 @@ library ("dicelo_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.01148934, 0.01915677, 0.04371429", \
-                    "0.0112829, 0.01892457, 0.04354469", \
+                    "0.01128295, 0.01892456, 0.04354466", \
                     "0.01060776, 0.01812063, 0.04278663");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02244688, 0.01543333, -0.00870457", \
-                    "0.02175066, 0.01473598, -0.009385756", \
-                    "0.0212026, 0.01412285, -0.009934275");
+                    values ("0.02244693, 0.01543322, -0.008704575", \
+                    "0.02175065, 0.01473604, -0.009385793", \
+                    "0.02120261, 0.0141228, -0.009934289");
                 }
             }
             timing () {
@@ -590,30 +590,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1155917, 0.1601851, 0.2914888", \
-                    "0.1283232, 0.1727606, 0.3040563", \
-                    "0.1663992, 0.2114371, 0.3429113");
+                    values ("0.1155916, 0.160185, 0.2914888", \
+                    "0.1283232, 0.1727607, 0.3040563", \
+                    "0.1663991, 0.211437, 0.3429115");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1777848, 0.2171041, 0.3022414", \
-                    "0.1897503, 0.2290786, 0.3142453", \
-                    "0.2325444, 0.2718023, 0.357135");
+                    values ("0.1777848, 0.217104, 0.3022414", \
+                    "0.1897502, 0.2290786, 0.3142455", \
+                    "0.2325451, 0.2718036, 0.3571338");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05497409, 0.1080773, 0.2955116", \
-                    "0.05492531, 0.1079959, 0.2953397", \
-                    "0.05825888, 0.1097422, 0.2955147");
+                    values ("0.05497413, 0.1080778, 0.2955114", \
+                    "0.05492526, 0.1079959, 0.2953398", \
+                    "0.05825889, 0.1097426, 0.2955142");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0531587, 0.08217296, 0.1569839", \
-                    "0.05315595, 0.0821666, 0.1569638", \
-                    "0.05347318, 0.08250102, 0.1570922");
+                    values ("0.05315878, 0.08217273, 0.1569859", \
+                    "0.05315613, 0.08216672, 0.1569638", \
+                    "0.05347317, 0.082501, 0.1570934");
                 }
             }
             internal_power () {
@@ -621,16 +621,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.009969857, 0.01764154, 0.04228452", \
-                    "0.009678825, 0.01732823, 0.04199824", \
-                    "0.009256843, 0.01680081, 0.0414879");
+                    values ("0.009969858, 0.01764154, 0.04228452", \
+                    "0.009678851, 0.01732823, 0.04199824", \
+                    "0.009256846, 0.01680081, 0.0414879");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02223868, 0.01523954, -0.008788653", \
-                    "0.02192076, 0.01492247, -0.009097854", \
-                    "0.02153871, 0.01449687, -0.009493912");
+                    values ("0.02223872, 0.01523964, -0.0087886", \
+                    "0.02192075, 0.01492249, -0.009097865", \
+                    "0.02153867, 0.01449687, -0.009493934");
                 }
             }
         }
@@ -694,17 +694,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.004123712;
+            capacitance : 0.004123701;
             rise_capacitance : 0.004185;
-            fall_capacitance : 0.004062424;
+            fall_capacitance : 0.004062402;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.003950245;
+            capacitance : 0.003950254;
             rise_capacitance : 0.003970216;
-            fall_capacitance : 0.003930274;
+            fall_capacitance : 0.003930292;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -722,30 +722,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.0820725, 0.122403, 0.2503562", \
-                    "0.09541966, 0.1359397, 0.264821", \
-                    "0.1263288, 0.1670439, 0.2973272");
+                    values ("0.08207244, 0.122403, 0.2503562", \
+                    "0.09541965, 0.1359397, 0.264821", \
+                    "0.1263289, 0.1670436, 0.2973274");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1048029, 0.1296958, 0.1947556", \
-                    "0.1182937, 0.1434021, 0.2085978", \
-                    "0.1628286, 0.1893358, 0.2556768");
+                    values ("0.1048029, 0.1296955, 0.1947554", \
+                    "0.1182937, 0.143402, 0.2085978", \
+                    "0.1628284, 0.1893359, 0.2556769");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.05196901, 0.1086674, 0.2998653", \
-                    "0.05193503, 0.1085562, 0.2997138", \
-                    "0.05312783, 0.1092035, 0.2996541");
+                    values ("0.0519691, 0.1086673, 0.2998653", \
+                    "0.05193502, 0.1085563, 0.2997138", \
+                    "0.053128, 0.1092035, 0.2996523");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03374061, 0.05757703, 0.1319202", \
-                    "0.03372112, 0.0574853, 0.1318424", \
-                    "0.03648448, 0.0596221, 0.1325277");
+                    values ("0.03374059, 0.05757686, 0.1319224", \
+                    "0.03372109, 0.05748523, 0.1318432", \
+                    "0.03648448, 0.05962208, 0.132527");
                 }
             }
             internal_power () {
@@ -753,16 +753,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.01201083, 0.01956275, 0.04377099", \
-                    "0.01147368, 0.0190753, 0.04349305", \
-                    "0.01054806, 0.01813826, 0.04281316");
+                    values ("0.0120108, 0.01956275, 0.04377099", \
+                    "0.01147368, 0.0190753, 0.04349303", \
+                    "0.01054807, 0.01813825, 0.04281317");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02316115, 0.01596191, -0.008480167", \
-                    "0.02239558, 0.01526783, -0.009116763", \
-                    "0.02139919, 0.01435418, -0.009800405");
+                    values ("0.02316116, 0.01596194, -0.00848027", \
+                    "0.02239556, 0.01526781, -0.009116742", \
+                    "0.02139919, 0.01435418, -0.009800413");
                 }
             }
             timing () {
@@ -773,29 +773,29 @@ library ("dicelo_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.08126174, 0.1216186, 0.2496026", \
-                    "0.09460939, 0.1352156, 0.2641906", \
-                    "0.1252347, 0.165819, 0.2961983");
+                    "0.09460941, 0.1352156, 0.2641906", \
+                    "0.1252347, 0.165819, 0.2961984");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1049385, 0.1297324, 0.1947099", \
-                    "0.1186901, 0.1436986, 0.2088021", \
-                    "0.1640312, 0.1904689, 0.2567024");
+                    values ("0.1049384, 0.1297325, 0.1947099", \
+                    "0.1186898, 0.1436987, 0.2088022", \
+                    "0.1640309, 0.1904688, 0.2567029");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.05202048, 0.1087321, 0.2999633", \
-                    "0.05197998, 0.108604, 0.2997701", \
-                    "0.05293736, 0.1090427, 0.2997108");
+                    "0.05197997, 0.108604, 0.2997704", \
+                    "0.05293741, 0.1090427, 0.2997091");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.033784, 0.05765958, 0.1319644", \
-                    "0.03376611, 0.05756529, 0.1318948", \
-                    "0.03649092, 0.05964812, 0.1325524");
+                    values ("0.03378408, 0.05765933, 0.1319645", \
+                    "0.03376589, 0.05756579, 0.1318933", \
+                    "0.03649091, 0.05964808, 0.1325531");
                 }
             }
             internal_power () {
@@ -804,15 +804,15 @@ library ("dicelo_hd__tt_025C_1v80") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
                     values ("0.011742, 0.01929943, 0.04351179", \
-                    "0.01116618, 0.01878549, 0.04321954", \
-                    "0.01022493, 0.0178231, 0.04251729");
+                    "0.01116616, 0.0187855, 0.04321954", \
+                    "0.01022493, 0.0178231, 0.0425173");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02335619, 0.01610781, -0.008382749", \
-                    "0.02268642, 0.01551144, -0.008924105", \
-                    "0.02179662, 0.01472456, -0.00947565");
+                    values ("0.02335607, 0.01610768, -0.00838271", \
+                    "0.02268649, 0.01551148, -0.008924084", \
+                    "0.02179659, 0.01472455, -0.009475648");
                 }
             }
         }
@@ -876,17 +876,17 @@ library ("dicelo_hd__tt_025C_1v80") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.002175334;
+            capacitance : 0.002175331;
             rise_capacitance : 0.002181976;
-            fall_capacitance : 0.002168691;
+            fall_capacitance : 0.002168685;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.001989382;
+            capacitance : 0.001989385;
             rise_capacitance : 0.002022596;
-            fall_capacitance : 0.001956168;
+            fall_capacitance : 0.001956174;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
@@ -904,30 +904,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1452837, 0.189456, 0.3269019", \
-                    "0.1595386, 0.2036073, 0.3412761", \
-                    "0.2119723, 0.2553321, 0.3932028");
+                    values ("0.1452837, 0.1894561, 0.3269017", \
+                    "0.1595384, 0.2036073, 0.3412761", \
+                    "0.2119723, 0.2553321, 0.3932023");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.397956, 0.4390462, 0.546009", \
-                    "0.4108414, 0.4520149, 0.5588022", \
-                    "0.4693088, 0.510893, 0.6196861");
+                    values ("0.3979609, 0.4390424, 0.5460088", \
+                    "0.4108389, 0.452008, 0.5588078", \
+                    "0.4693035, 0.510898, 0.6196894");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1196005, 0.1768709, 0.3692276", \
-                    "0.1194473, 0.1766888, 0.3690316", \
-                    "0.1204912, 0.1769693, 0.3689537");
+                    values ("0.1196005, 0.1768706, 0.3692293", \
+                    "0.1194469, 0.1766888, 0.3690315", \
+                    "0.1204911, 0.1769693, 0.3689509");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1119189, 0.138837, 0.2238051", \
-                    "0.1118071, 0.1387211, 0.223666", \
-                    "0.1118041, 0.138724, 0.2236654");
+                    values ("0.1119198, 0.1388376, 0.2238068", \
+                    "0.1118068, 0.1387209, 0.2236662", \
+                    "0.1118037, 0.1387229, 0.2236683");
                 }
             }
             internal_power () {
@@ -935,16 +935,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02870687, 0.03715452, 0.06394544", \
-                    "0.02852593, 0.03696833, 0.06384725", \
-                    "0.02902128, 0.03734707, 0.06436095");
+                    values ("0.02870687, 0.03715449, 0.06394541", \
+                    "0.02852584, 0.03696833, 0.06384725", \
+                    "0.02902128, 0.03734707, 0.06436087");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03993081, 0.03481141, 0.01553912", \
-                    "0.03977488, 0.03467654, 0.01541266", \
-                    "0.04024066, 0.03512182, 0.01600926");
+                    values ("0.03993111, 0.03481111, 0.01553876", \
+                    "0.03977452, 0.03467586, 0.01541328", \
+                    "0.04024003, 0.03512237, 0.01600979");
                 }
             }
             timing () {
@@ -954,30 +954,30 @@ library ("dicelo_hd__tt_025C_1v80") {
                 cell_rise ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1439521, 0.1879985, 0.3255549", \
+                    values ("0.143952, 0.1879985, 0.3255549", \
                     "0.1568679, 0.2007966, 0.3383379", \
-                    "0.2003084, 0.2438317, 0.3816402");
+                    "0.2003084, 0.2438318, 0.3816399");
                 }
                 cell_fall ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.3935139, 0.4347007, 0.5421647", \
-                    "0.4084838, 0.4496947, 0.557167", \
-                    "0.4611849, 0.502704, 0.6114679");
+                    values ("0.3935227, 0.4347074, 0.5421671", \
+                    "0.4084785, 0.449696, 0.5571594", \
+                    "0.461185, 0.5027089, 0.6114656");
                 }
                 rise_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1195456, 0.1768147, 0.3691821", \
-                    "0.1194279, 0.1766564, 0.3689767", \
-                    "0.1203745, 0.1769854, 0.368956");
+                    values ("0.1195456, 0.1768146, 0.3691821", \
+                    "0.1194279, 0.1766564, 0.3689775", \
+                    "0.1203744, 0.1769859, 0.3689561");
                 }
                 fall_transition ("dicelo_delay_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.1118158, 0.138733, 0.2236845", \
-                    "0.1118017, 0.1387156, 0.2236615", \
-                    "0.1118041, 0.1387237, 0.2236666");
+                    values ("0.1118157, 0.1387349, 0.2236872", \
+                    "0.1118013, 0.1387159, 0.2236578", \
+                    "0.1118038, 0.138724, 0.2236666");
                 }
             }
             internal_power () {
@@ -985,16 +985,16 @@ library ("dicelo_hd__tt_025C_1v80") {
                 rise_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.02733864, 0.03576113, 0.0625894", \
-                    "0.02712243, 0.0355311, 0.0623876", \
-                    "0.02762379, 0.03597139, 0.06294871");
+                    values ("0.0273386, 0.03576113, 0.0625894", \
+                    "0.02712243, 0.0355311, 0.06238759", \
+                    "0.02762379, 0.03597141, 0.06294871");
                 }
                 fall_power ("dicelo_power_template") {
                     index_1 ("0.01, 0.05, 0.2");
                     index_2 ("0.0005, 0.005, 0.02");
-                    values ("0.03992062, 0.0348082, 0.01559741", \
-                    "0.0399015, 0.03479108, 0.01558229", \
-                    "0.04045942, 0.03533357, 0.01621233");
+                    values ("0.03992113, 0.03480917, 0.01559805", \
+                    "0.03990104, 0.03479127, 0.01558154", \
+                    "0.04045923, 0.0353341, 0.01621158");
                 }
             }
         }

@@ -88,7 +88,7 @@ module dicelo_hd__c2bp_1 (
     buf buf0 (Y, state_pg);
 
     specify
-        (A +=> Y) = (0.1448, 0.1463);  // rise, fall
+        (A +=> Y) = (0.1448, 0.1573);  // rise, fall
         (B +=> Y) = (0.1538, 0.1538);  // rise; no fall arc from B: its rise delay stands for both
     endspecify
 endmodule

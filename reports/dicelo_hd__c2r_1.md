@@ -1,6 +1,8 @@
 # dicelo_hd__c2r_1
 
-Made by the build run 2026-12-18T07:40:06Z commit a1d5a4d on vm (2 cores usable).
+Made by the build run 2026-12-18T10:39:10Z commit fd5c199 on vm (2 cores usable).
+
+This is a views run (--update-views): it rewrote the committed LEF, Liberty and Verilog model and then compared each with itself, so those rows are not a pass; a build without --update-views judges them.
 
 ## Layout
 
@@ -13,7 +15,7 @@ Made by the build run 2026-12-18T07:40:06Z commit a1d5a4d on vm (2 cores usable)
 - pin B: met1 0.1024 um2, 1 li1 access point(s): (1.61, 1.53)
 - pin RESET_B: met1 0.1024 um2, 0 li1 access point(s)
 - pin Y: met1 0.4249 um2, 1 li1 access point(s): (3.91, 0.85)
-- layout benchmark (place, route, draw on one core): 12.08 s, limit 30.0 s (met); run of 2026-12-18T07:40:19Z, commit a1d5a4d02224, host vm, AMD EPYC, core 1
+- layout benchmark (place, route, draw on one core): 13.09 s, limit 30.0 s (met); run of 2026-12-18T10:39:24Z, commit fd5c1991adb9+dirty, host vm, AMD EPYC, core 7
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -35,8 +37,8 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Liberty against the independent bench
 
-- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: RESET_B->Y fall_power[0][2] at 0.10 of it; bench 20.1 s
-- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[2][1] at 0.09 of it; bench 20.4 s
+- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.05 of it; bench 21.8 s
+- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.11 of it; bench 23.4 s
 
 ## Sign-off
 
@@ -50,15 +52,15 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 42.5 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 44.0 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
 - OpenSTA: arcs disabled (every one named by the SDC): c_1 B Y, c_2 B Y, c_3 B Y, c_4 B Y
 - OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
-- OpenSTA tt: setup slack 7.565 ns, hold slack 1.192 ns
-- OpenSTA ss: setup slack 6.984 ns, hold slack 1.295 ns
-- sign-off wall: 7.2 s (cells 0.0 s, magic_drc 1.1 s, klayout_drc 3.9 s, lvs 1.2 s, sta 0.9 s)
+- OpenSTA tt: setup slack 7.550 ns, hold slack 1.192 ns
+- OpenSTA ss: setup slack 6.959 ns, hold slack 1.295 ns
+- sign-off wall: 8.0 s (cells 0.0 s, magic_drc 1.0 s, klayout_drc 4.6 s, lvs 1.3 s, sta 0.9 s)
 
 ## Steps, wall time and CPU time
 
@@ -66,22 +68,22 @@ CPU: user + system seconds of the step's tool runs and Python threads (dicelo.to
 
 | step | result | wall (s) | CPU (s) |
 |---|---|---|---|
-| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 12.9 | 12.9 |
-| dicelo_hd__c2r_1: GDS | pass | 0.5 | 0.5 |
-| dicelo_hd__c2r_1: Magic DRC (full) | pass | 2.1 | 2.1 |
-| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 5.5 | 5.3 |
-| dicelo_hd__c2r_1: extraction and LVS | pass | 0.5 | 0.5 |
-| dicelo_hd__c2r_1: extraction with parasitic C | pass | 0.4 | 0.3 |
-| dicelo_hd__c2r_1: LEF | pass | 0.4 | 0.4 |
-| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 11.1 | 11.1 |
-| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 1.5 | 1.5 |
+| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 14.0 | 11.8 |
+| dicelo_hd__c2r_1: GDS | pass | 0.4 | 0.4 |
+| dicelo_hd__c2r_1: Magic DRC (full) | pass | 1.7 | 1.7 |
+| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 4.8 | 4.7 |
+| dicelo_hd__c2r_1: extraction and LVS | pass | 0.6 | 0.5 |
+| dicelo_hd__c2r_1: extraction with parasitic C | pass | 0.4 | 0.4 |
+| dicelo_hd__c2r_1: LEF | rewritten by this views run, compared with itself: not a pass | 0.3 | 0.3 |
+| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 9.2 | 9.2 |
 | dicelo_hd__c2r_1: XOR against the kit's cells | pass | 0.2 | 0.2 |
-| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 59.7 | 59.6 |
-| Liberty (tt, ss) from extraction | pass | 19.9 | 39.3 |
-| dicelo_hd__c2r_1: Verilog model from Liberty | pass | 0.0 | 0.0 |
-| independent bench against Liberty | pass | 20.4 | 40.3 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.2 | 9.8 |
+| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 72.0 | 68.7 |
+| Liberty (tt, ss) from extraction | rewritten by this views run, compared with itself: not a pass | 55.1 | 103.7 |
+| dicelo_hd__c2r_1: Verilog model from Liberty | rewritten by this views run, compared with itself: not a pass | 0.0 | 0.0 |
+| independent bench against Liberty | pass | 23.5 | 46.2 |
+| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 2.6 | 2.6 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 7.3 | 13.3 |
 | dicelo_hd__c2r_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 | 0.0 |
-| block: place and route, sign-off, STA | pass | 49.7 | 52.9 |
+| block: place and route, sign-off, STA | pass | 52.1 | 55.1 |
 
-The build's whole process tree: 472.0 s CPU.
+The build's whole process tree: 611.1 s CPU.

@@ -23,3 +23,4 @@ copy must pass. No product module reads this folder and none has a switch for th
 | bench_entry_missing.py | independent result | one bench table entry removed or None |
 | rising_only_arc_moved.py | Liberty text | issue 7's plant 1: c2bp's rising-only arc given to A, both edges to B |
 | clear_sense_flipped.py | Liberty text | issue 7's plant 2: c2r's clear arc (RESET_B) made negative_unate |
+| least_firing_state.py | parsed cell | issue 26: an arc that fires from several states given the least over them, entry by entry, in its delay, transition and internal_power tables |
