@@ -12,9 +12,11 @@ MISSION_CELLS = [
     ("dicelo_hd__c2r_1", "C2 with active-low reset"),
 ]
 
-_SWAP_RUN = (" (committed Liberty of the views run of 2026-12-18 05:14 UTC on commit 7f2adbb, "
-             "the layouts of the CP-SAT-first router and the simulation setting of [charlib]; "
-             "tests/char/test_charlib.py keeps each case as an expected failure)")
+_SWAP_RUN = (" (committed Liberty of the views run of 2026-12-18 10:39 UTC on commit fd5c199, "
+             "the layouts of the CP-SAT-first router, the simulation setting of [charlib] and "
+             "every firing state of each arc (issue 26); the same figures as the views run of "
+             "05:14 UTC on commit 7f2adbb; tests/char/test_charlib.py keeps each case as an "
+             "expected failure)")
 
 # Mission items not built yet, each with why it is on the list.  An item leaves this list
 # only with the code, the gate and the tests that build and check it.

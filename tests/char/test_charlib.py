@@ -908,7 +908,9 @@ def test_plant_committed_entries_of_commit_ad14a2e_fail_the_independent_check(co
 # the test, so the entry must go) and is a row of the unmet list (dicelo.unmet), per cell:
 # (cell, table or "every table", corner) where A's and B's tables differ by less than the
 # limit: the set uncaught_alone_swapped() below gave on the committed Liberty of the views
-# run of 2026-12-18 05:14 UTC on commit 7f2adbb (every cell of the library).
+# run of 2026-12-18 05:14 UTC on commit 7f2adbb and again on that of the views run of
+# 2026-12-18 10:39 UTC on commit fd5c199 (every firing state of each arc, issue 26; every
+# cell of the library).
 UNCAUGHT_ALONE_SWAPPED = {
     ('dicelo_hd__c2bp_1', 'rise_transition', 'ss'),
     ('dicelo_hd__c2r_1', 'fall_transition', 'ss'),
