@@ -1,8 +1,6 @@
 # dicelo_hd__c2r_1
 
-Made by the build run 2026-12-18T10:39:10Z commit fd5c199 on vm (2 cores usable).
-
-This is a views run (--update-views): it rewrote the committed LEF, Liberty and Verilog model and then compared each with itself, so those rows are not a pass; a build without --update-views judges them.
+Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable).
 
 ## Layout
 
@@ -15,7 +13,7 @@ This is a views run (--update-views): it rewrote the committed LEF, Liberty and 
 - pin B: met1 0.1024 um2, 1 li1 access point(s): (1.61, 1.53)
 - pin RESET_B: met1 0.1024 um2, 0 li1 access point(s)
 - pin Y: met1 0.4249 um2, 1 li1 access point(s): (3.91, 0.85)
-- layout benchmark (place, route, draw on one core): 13.09 s, limit 30.0 s (met); run of 2026-12-18T10:39:24Z, commit fd5c1991adb9+dirty, host vm, AMD EPYC, core 7
+- layout benchmark (place, route, draw on one core): 12.32 s, limit 30.0 s (met); run of 2026-12-18T11:09:35Z, commit 83ae727d3252, host vm, AMD EPYC, core 7
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -27,7 +25,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 | rise delay (ns), worst arc | tt | 0.2170 | 0.1982 |
 | fall delay (ns), worst arc | tt | 0.2631 | 0.3809 |
 | energy, output rise (fJ), worst arc | tt | 29.6624 | 31.9442 |
-| energy, output fall (fJ), worst arc | tt | 30.5833 | 25.0219 |
+| energy, output fall (fJ), worst arc | tt | 30.5833 | 25.0218 |
 | leakage, mean of states (nW) | tt | 0.1696 | 0.0063 |
 | rise delay (ns), worst arc | ss | 0.3357 | 0.3186 |
 | fall delay (ns), worst arc | ss | 0.3851 | 0.6475 |
@@ -37,8 +35,8 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Liberty against the independent bench
 
-- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.05 of it; bench 21.8 s
-- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_power[0][2] at 0.11 of it; bench 23.4 s
+- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[1][2] at 0.09 of it; bench 27.5 s
+- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[1][1] at 0.11 of it; bench 29.4 s
 
 ## Sign-off
 
@@ -52,7 +50,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 44.0 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 53.8 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
@@ -60,7 +58,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 - OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
 - OpenSTA tt: setup slack 7.550 ns, hold slack 1.192 ns
 - OpenSTA ss: setup slack 6.959 ns, hold slack 1.295 ns
-- sign-off wall: 8.0 s (cells 0.0 s, magic_drc 1.0 s, klayout_drc 4.6 s, lvs 1.3 s, sta 0.9 s)
+- sign-off wall: 10.5 s (cells 0.1 s, magic_drc 1.7 s, klayout_drc 5.4 s, lvs 1.8 s, sta 1.3 s)
 
 ## Steps, wall time and CPU time
 
@@ -68,22 +66,22 @@ CPU: user + system seconds of the step's tool runs and Python threads (dicelo.to
 
 | step | result | wall (s) | CPU (s) |
 |---|---|---|---|
-| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 14.0 | 11.8 |
-| dicelo_hd__c2r_1: GDS | pass | 0.4 | 0.4 |
-| dicelo_hd__c2r_1: Magic DRC (full) | pass | 1.7 | 1.7 |
-| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 4.8 | 4.7 |
-| dicelo_hd__c2r_1: extraction and LVS | pass | 0.6 | 0.5 |
-| dicelo_hd__c2r_1: extraction with parasitic C | pass | 0.4 | 0.4 |
-| dicelo_hd__c2r_1: LEF | rewritten by this views run, compared with itself: not a pass | 0.3 | 0.3 |
-| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 9.2 | 9.2 |
+| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 13.3 | 13.1 |
+| dicelo_hd__c2r_1: GDS | pass | 0.3 | 0.3 |
+| dicelo_hd__c2r_1: Magic DRC (full) | pass | 2.2 | 2.2 |
+| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 6.3 | 6.0 |
+| dicelo_hd__c2r_1: extraction and LVS | pass | 0.7 | 0.5 |
+| dicelo_hd__c2r_1: extraction with parasitic C | pass | 0.5 | 0.5 |
+| dicelo_hd__c2r_1: LEF | pass | 0.3 | 0.3 |
+| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 8.8 | 8.8 |
+| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 1.5 | 1.5 |
 | dicelo_hd__c2r_1: XOR against the kit's cells | pass | 0.2 | 0.2 |
-| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 72.0 | 68.7 |
-| Liberty (tt, ss) from extraction | rewritten by this views run, compared with itself: not a pass | 55.1 | 103.7 |
-| dicelo_hd__c2r_1: Verilog model from Liberty | rewritten by this views run, compared with itself: not a pass | 0.0 | 0.0 |
-| independent bench against Liberty | pass | 23.5 | 46.2 |
-| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 2.6 | 2.6 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 7.3 | 13.3 |
+| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 73.3 | 73.3 |
+| Liberty (tt, ss) from extraction | pass | 31.8 | 62.5 |
+| dicelo_hd__c2r_1: Verilog model from Liberty | pass | 0.0 | 0.0 |
+| independent bench against Liberty | pass | 29.4 | 57.9 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.6 | 10.3 |
 | dicelo_hd__c2r_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 | 0.0 |
-| block: place and route, sign-off, STA | pass | 52.1 | 55.1 |
+| block: place and route, sign-off, STA | pass | 64.2 | 68.0 |
 
-The build's whole process tree: 611.1 s CPU.
+The build's whole process tree: 580.2 s CPU.

@@ -1,8 +1,6 @@
 # dicelo_hd__c2w_1
 
-Made by the build run 2026-12-18T10:39:10Z commit fd5c199 on vm (2 cores usable).
-
-This is a views run (--update-views): it rewrote the committed LEF, Liberty and Verilog model and then compared each with itself, so those rows are not a pass; a build without --update-views judges them.
+Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable).
 
 ## Layout
 
@@ -14,7 +12,7 @@ This is a views run (--update-views): it rewrote the committed LEF, Liberty and 
 - pin A: met1 0.1024 um2, 1 li1 access point(s): (2.99, 1.19)
 - pin B: met1 0.1024 um2, 1 li1 access point(s): (2.99, 1.53)
 - pin Y: met1 0.3701 um2, 4 li1 access point(s): (0.69, 1.53) (1.15, 1.53) (1.61, 1.53) (2.07, 1.53)
-- layout benchmark (place, route, draw on one core): 2.15 s, limit 30.0 s (met); run of 2026-12-18T10:41:25Z, commit fd5c1991adb9+dirty, host vm, AMD EPYC, core 6
+- layout benchmark (place, route, draw on one core): 1.97 s, limit 30.0 s (met); run of 2026-12-18T11:11:24Z, commit 83ae727d3252, host vm, AMD EPYC, core 6
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -26,18 +24,18 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 | rise delay (ns), worst arc | tt | 0.2036 | 0.1982 |
 | fall delay (ns), worst arc | tt | 0.4520 | 0.3809 |
 | energy, output rise (fJ), worst arc | tt | 45.0683 | 31.9442 |
-| energy, output fall (fJ), worst arc | tt | 42.8913 | 25.0219 |
+| energy, output fall (fJ), worst arc | tt | 42.8899 | 25.0218 |
 | leakage, mean of states (nW) | tt | 0.1413 | 0.0063 |
 | rise delay (ns), worst arc | ss | 0.3005 | 0.3186 |
 | fall delay (ns), worst arc | ss | 0.5473 | 0.6475 |
 | energy, output rise (fJ), worst arc | ss | 36.1390 | 25.3876 |
-| energy, output fall (fJ), worst arc | ss | 29.1735 | 19.6696 |
+| energy, output fall (fJ), worst arc | ss | 29.1734 | 19.6696 |
 | leakage, mean of states (nW) | ss | 1.1040 | 0.0103 |
 
 ## Liberty against the independent bench
 
-- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_transition[0][1] at 0.10 of it; bench 21.8 s
-- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y rise_transition[2][2] at 0.09 of it; bench 23.4 s
+- tt: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y fall_transition[0][2] at 0.09 of it; bench 27.5 s
+- ss: 121 entries compared (108 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y rise_transition[2][2] at 0.09 of it; bench 29.4 s
 
 ## Sign-off
 
@@ -51,7 +49,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 44.0 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 53.8 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
@@ -59,7 +57,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 - OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
 - OpenSTA tt: setup slack 7.550 ns, hold slack 1.192 ns
 - OpenSTA ss: setup slack 6.959 ns, hold slack 1.295 ns
-- sign-off wall: 8.0 s (cells 0.0 s, magic_drc 1.0 s, klayout_drc 4.6 s, lvs 1.3 s, sta 0.9 s)
+- sign-off wall: 10.5 s (cells 0.1 s, magic_drc 1.7 s, klayout_drc 5.4 s, lvs 1.8 s, sta 1.3 s)
 
 ## Steps, wall time and CPU time
 
@@ -67,22 +65,22 @@ CPU: user + system seconds of the step's tool runs and Python threads (dicelo.to
 
 | step | result | wall (s) | CPU (s) |
 |---|---|---|---|
-| dicelo_hd__c2w_1: layout (place, route, draw) | pass | 2.8 | 2.8 |
+| dicelo_hd__c2w_1: layout (place, route, draw) | pass | 2.7 | 2.6 |
 | dicelo_hd__c2w_1: GDS | pass | 0.4 | 0.4 |
-| dicelo_hd__c2w_1: Magic DRC (full) | pass | 1.8 | 1.8 |
-| dicelo_hd__c2w_1: KLayout DRC (kit deck) | pass | 4.7 | 4.6 |
-| dicelo_hd__c2w_1: extraction and LVS | pass | 0.4 | 0.4 |
-| dicelo_hd__c2w_1: extraction with parasitic C | pass | 0.4 | 0.4 |
-| dicelo_hd__c2w_1: LEF | rewritten by this views run, compared with itself: not a pass | 0.4 | 0.4 |
-| dicelo_hd__c2w_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 4.7 | 4.7 |
+| dicelo_hd__c2w_1: Magic DRC (full) | pass | 1.7 | 1.7 |
+| dicelo_hd__c2w_1: KLayout DRC (kit deck) | pass | 5.4 | 5.2 |
+| dicelo_hd__c2w_1: extraction and LVS | pass | 0.5 | 0.5 |
+| dicelo_hd__c2w_1: extraction with parasitic C | pass | 0.3 | 0.3 |
+| dicelo_hd__c2w_1: LEF | pass | 0.3 | 0.3 |
+| dicelo_hd__c2w_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 4.1 | 4.1 |
+| dicelo_hd__c2w_1: function after extraction (tt, ss) | pass | 0.5 | 0.5 |
 | dicelo_hd__c2w_1: XOR against the kit's cells | pass | 0.2 | 0.2 |
-| dicelo_hd__c2w_1: Monte Carlo hold and overwrite | pass | 68.1 | 67.1 |
-| Liberty (tt, ss) from extraction | rewritten by this views run, compared with itself: not a pass | 55.1 | 103.7 |
-| dicelo_hd__c2w_1: Verilog model from Liberty | rewritten by this views run, compared with itself: not a pass | 0.0 | 0.0 |
-| independent bench against Liberty | pass | 23.5 | 46.2 |
-| dicelo_hd__c2w_1: function after extraction (tt, ss) | pass | 0.8 | 0.8 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 7.3 | 13.3 |
+| dicelo_hd__c2w_1: Monte Carlo hold and overwrite | pass | 59.7 | 59.7 |
+| Liberty (tt, ss) from extraction | pass | 31.8 | 62.5 |
+| dicelo_hd__c2w_1: Verilog model from Liberty | pass | 0.0 | 0.0 |
+| independent bench against Liberty | pass | 29.4 | 57.9 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.6 | 10.3 |
 | dicelo_hd__c2w_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 | 0.0 |
-| block: place and route, sign-off, STA | pass | 52.1 | 55.1 |
+| block: place and route, sign-off, STA | pass | 64.2 | 68.0 |
 
-The build's whole process tree: 611.1 s CPU.
+The build's whole process tree: 580.2 s CPU.

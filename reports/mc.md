@@ -1,23 +1,23 @@
 # Monte Carlo hold and overwrite
 
-Made by the build run 2026-12-18T10:39:10Z commit fd5c199 on vm (2 cores usable).
+Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable).
 
 The kit's mismatch sections (`*_mm`), 230 samples per corner (zero failures in 230 show a yield of 99 % at 90 % confidence; spec [mc]), each sample a copy of the cell's extraction with parasitic C with its own sources; a corner's samples in sessions of at most 115 (one ngspice session, one thread, each), session k with setseed 1 * 1000 + k, sample indices over the whole corner; solver klu, maximum time step 20 ps. Hold: Y within 10 % of VDD of its rail over each 1.25 ns hold phase (margin: how far inside). Overwrite: from the input edge's midpoint to Y inside the new rail's swing, against the corner's overwrite_ns_max.
 
 | cell | corner | samples | fail hold 0 | fail overwrite to 1 | fail hold 1 | fail overwrite to 0 | worst hold margin (V) | slowest overwrite (ns) | limit (ns) | yield | sessions | wall, sum of sessions (s) | longest session (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| dicelo_hd__c2bp_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.162 | 0.264 | 1 | 100.00 % | 2 | 14.3 | 7.3 |
-| dicelo_hd__c2bp_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.141 | 0.379 | 1.2 | 100.00 % | 2 | 17.1 | 9.5 |
-| dicelo_hd__c2r_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.155 | 0.350 | 1 | 100.00 % | 2 | 30.4 | 16.9 |
-| dicelo_hd__c2r_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.127 | 0.534 | 1.2 | 100.00 % | 2 | 41.2 | 21.3 |
-| dicelo_hd__c2s_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.157 | 0.303 | 1 | 100.00 % | 2 | 27.3 | 14.0 |
-| dicelo_hd__c2s_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.135 | 0.460 | 1.2 | 100.00 % | 2 | 28.1 | 14.6 |
-| dicelo_hd__c2v_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.146 | 0.244 | 1 | 100.00 % | 2 | 26.0 | 13.8 |
-| dicelo_hd__c2v_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.122 | 0.340 | 1.2 | 100.00 % | 2 | 28.6 | 15.1 |
-| dicelo_hd__c2w_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.161 | 0.669 | 1 | 100.00 % | 2 | 18.3 | 9.8 |
-| dicelo_hd__c2w_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.139 | 0.824 | 1.2 | 100.00 % | 2 | 18.6 | 9.9 |
-| dicelo_hd__c2w_1 | sf (sf_mm) | 230 | 0 | 0 | 0 | 4 | 0.161 | 1.183 | 1 | 98.26 % | 2 | 15.5 | 8.7 |
-| dicelo_hd__c2w_1 | fs (fs_mm) | 230 | 0 | 0 | 0 | 0 | 0.161 | 0.563 | 1 | 100.00 % | 2 | 14.4 | 7.6 |
+| dicelo_hd__c2bp_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.162 | 0.264 | 1 | 100.00 % | 2 | 11.0 | 5.7 |
+| dicelo_hd__c2bp_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.141 | 0.379 | 1.2 | 100.00 % | 2 | 12.0 | 6.6 |
+| dicelo_hd__c2r_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.155 | 0.350 | 1 | 100.00 % | 2 | 33.3 | 18.3 |
+| dicelo_hd__c2r_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.127 | 0.534 | 1.2 | 100.00 % | 2 | 39.7 | 20.0 |
+| dicelo_hd__c2s_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.157 | 0.303 | 1 | 100.00 % | 2 | 26.3 | 14.2 |
+| dicelo_hd__c2s_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.135 | 0.460 | 1.2 | 100.00 % | 2 | 26.1 | 13.1 |
+| dicelo_hd__c2v_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.146 | 0.244 | 1 | 100.00 % | 2 | 24.2 | 13.2 |
+| dicelo_hd__c2v_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.122 | 0.340 | 1.2 | 100.00 % | 2 | 30.6 | 16.0 |
+| dicelo_hd__c2w_1 | tt (tt_mm) | 230 | 0 | 0 | 0 | 0 | 0.161 | 0.669 | 1 | 100.00 % | 2 | 14.8 | 8.0 |
+| dicelo_hd__c2w_1 | ss (ss_mm) | 230 | 0 | 0 | 0 | 0 | 0.139 | 0.824 | 1.2 | 100.00 % | 2 | 13.3 | 6.7 |
+| dicelo_hd__c2w_1 | sf (sf_mm) | 230 | 0 | 0 | 0 | 4 | 0.161 | 1.183 | 1 | 98.26 % | 2 | 15.2 | 8.9 |
+| dicelo_hd__c2w_1 | fs (fs_mm) | 230 | 0 | 0 | 0 | 0 | 0.161 | 0.563 | 1 | 100.00 % | 2 | 15.6 | 7.9 |
 
 Failing samples (4):
 
@@ -30,4 +30,4 @@ Below target (1):
 
 - dicelo_hd__c2w_1: Monte Carlo at sf (sf_mm): 4 of 230 samples fail (overwrite to 0 4); yield 98.26 % against the target 99 % at 90 % confidence
 
-Sessions: 24, wall 279.8 s summed over them (longest 21.3 s); each session is one thread.
+Sessions: 24, wall 262.1 s summed over them (longest 20.0 s); each session is one thread.
