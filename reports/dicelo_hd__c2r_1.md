@@ -1,6 +1,6 @@
 # dicelo_hd__c2r_1
 
-Made by the build run 2026-12-18T10:36:26Z commit 0350116 on vm (8 cores usable).
+Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable).
 
 ## Layout
 
@@ -13,7 +13,7 @@ Made by the build run 2026-12-18T10:36:26Z commit 0350116 on vm (8 cores usable)
 - pin B: met1 0.1024 um2, 1 li1 access point(s): (1.61, 1.53)
 - pin RESET_B: met1 0.1024 um2, 0 li1 access point(s)
 - pin Y: met1 0.4249 um2, 1 li1 access point(s): (3.91, 0.85)
-- layout benchmark (place, route, draw on one core): 13.67 s, limit 30.0 s (met); run of 2026-12-18T10:36:41Z, commit 0350116b2e72, host vm, AMD EPYC, core 1
+- layout benchmark (place, route, draw on one core): 12.32 s, limit 30.0 s (met); run of 2026-12-18T11:09:35Z, commit 83ae727d3252, host vm, AMD EPYC, core 7
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -35,8 +35,8 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Liberty against the independent bench
 
-- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: RESET_B->Y fall_power[0][2] at 0.09 of it; bench 15.1 s
-- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: RESET_B->Y fall_power[0][2] at 0.08 of it; bench 14.0 s
+- tt: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[1][2] at 0.09 of it; bench 27.5 s
+- ss: 182 entries compared (162 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_power[1][1] at 0.11 of it; bench 29.4 s
 
 ## Sign-off
 
@@ -50,15 +50,15 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 60.8 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 53.8 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
 - OpenSTA: arcs disabled (every one named by the SDC): c_1 B Y, c_2 B Y, c_3 B Y, c_4 B Y
 - OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
-- OpenSTA tt: setup slack 7.565 ns, hold slack 1.192 ns
-- OpenSTA ss: setup slack 6.984 ns, hold slack 1.295 ns
-- sign-off wall: 8.7 s (cells 0.1 s, magic_drc 1.2 s, klayout_drc 4.6 s, lvs 1.5 s, sta 1.2 s)
+- OpenSTA tt: setup slack 7.550 ns, hold slack 1.192 ns
+- OpenSTA ss: setup slack 6.959 ns, hold slack 1.295 ns
+- sign-off wall: 10.5 s (cells 0.1 s, magic_drc 1.7 s, klayout_drc 5.4 s, lvs 1.8 s, sta 1.3 s)
 
 ## Steps, wall time and CPU time
 
@@ -66,22 +66,22 @@ CPU: user + system seconds of the step's tool runs and Python threads (dicelo.to
 
 | step | result | wall (s) | CPU (s) |
 |---|---|---|---|
-| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 14.6 | 14.5 |
-| dicelo_hd__c2r_1: GDS | pass | 0.5 | 0.5 |
-| dicelo_hd__c2r_1: Magic DRC (full) | pass | 1.9 | 1.9 |
-| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 4.1 | 4.2 |
-| dicelo_hd__c2r_1: extraction and LVS | pass | 0.4 | 0.4 |
+| dicelo_hd__c2r_1: layout (place, route, draw) | pass | 13.3 | 13.1 |
+| dicelo_hd__c2r_1: GDS | pass | 0.3 | 0.3 |
+| dicelo_hd__c2r_1: Magic DRC (full) | pass | 2.2 | 2.2 |
+| dicelo_hd__c2r_1: KLayout DRC (kit deck) | pass | 6.3 | 6.0 |
+| dicelo_hd__c2r_1: extraction and LVS | pass | 0.7 | 0.5 |
 | dicelo_hd__c2r_1: extraction with parasitic C | pass | 0.5 | 0.5 |
-| dicelo_hd__c2r_1: LEF | pass | 0.4 | 0.4 |
-| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 12.0 | 12.0 |
-| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 2.5 | 2.4 |
-| dicelo_hd__c2r_1: XOR against the kit's cells | pass | 0.4 | 0.4 |
-| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 68.2 | 68.1 |
-| Liberty (tt, ss) from extraction | pass | 18.5 | 53.7 |
+| dicelo_hd__c2r_1: LEF | pass | 0.3 | 0.3 |
+| dicelo_hd__c2r_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 8.8 | 8.8 |
+| dicelo_hd__c2r_1: function after extraction (tt, ss) | pass | 1.5 | 1.5 |
+| dicelo_hd__c2r_1: XOR against the kit's cells | pass | 0.2 | 0.2 |
+| dicelo_hd__c2r_1: Monte Carlo hold and overwrite | pass | 73.3 | 73.3 |
+| Liberty (tt, ss) from extraction | pass | 31.8 | 62.5 |
 | dicelo_hd__c2r_1: Verilog model from Liberty | pass | 0.0 | 0.0 |
-| independent bench against Liberty | pass | 15.2 | 54.2 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.0 | 14.2 |
+| independent bench against Liberty | pass | 29.4 | 57.9 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.6 | 10.3 |
 | dicelo_hd__c2r_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 | 0.0 |
-| block: place and route, sign-off, STA | pass | 69.5 | 72.9 |
+| block: place and route, sign-off, STA | pass | 64.2 | 68.0 |
 
-The build's whole process tree: 573.6 s CPU.
+The build's whole process tree: 580.2 s CPU.
