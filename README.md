@@ -88,9 +88,11 @@ host and core (2026-12-18 04:10 to 04:13 UTC):
 
 The limit is 30 s ([bench] layout_s_max) and the target width maj3_1's 8 sites: every cell is
 within the limit there; c2r_1's width is on the unmet list.  Every cell's `.mag` differs from
-7ae667f's (the router changed); the committed LEF, Liberty and Verilog models are those of the
-views run of 2026-12-18 05:14 UTC on commit 7f2adbb (the new layouts and the present
-simulation setting), and every gate of the CI run named above passed on them. In that CI run
+7ae667f's (the router changed). The committed LEF, Liberty and Verilog models are those of the
+views run of 2026-12-18 10:39 UTC on commit fd5c199 (`make views CORES=2`: every arc from each
+of its firing states, issue 26; layouts as at 7f2adbb); the CI run named above passed on the
+views of 2026-12-18 05:14 UTC on commit 7f2adbb, which differ in c2bp_1's A fall and c2r_1's
+RESET_B fall tables only. In that CI run
 (two cores, beside the other cells' chains) the layout steps took 2.4 s (c2w_1) to 12.9 s
 (c2r_1).
 
@@ -178,7 +180,17 @@ state-holding cell (from the definition's `next_state`; internal pin `IQ`, Y's `
 and `internal_power` tables for each arc (pJ: energy drawn from the supply over the output
 transition minus 0.5 C VDD^2, the kit's convention; energy of input events that leave the output
 unchanged is not characterised and is on the unmet list); OpenSTA and Yosys read both files in
-the tests. The **Verilog model** takes its delays from the Liberty. An **independent bench**
+the tests. An arc written without a `when` bounds every state it fires from: both benches'
+walks fire each arc from every stable state from which its edge flips the output (from the
+cell's `next_state`: c2bp_1's A fall from Y=1 with B=1 and with B=0, c2r_1's RESET_B fall from
+Y=1 with (A, B) = (1, 1), (1, 0), (0, 1)), nearest state first, and each table entry (delay,
+transition, internal power) is the greatest over those states; the independent bench does the
+same by its own code and judges every entry against that greatest. The report's figures are
+the greatest over every state, and a worst figure names its state where the arc fires from
+several. Issue 26's case (`tests/fixtures/c-lib-states`) is run by
+`tests/char/test_case_lib_states.py`: the main bench simulates each row's state again, both
+benches must agree with the case's figures, and the committed Liberty must bound the greatest
+state within the independent limit; the Liberty entries of commit ad14a2e fail it. The **Verilog model** takes its delays from the Liberty. An **independent bench**
 re-simulates every entry of every table (delay, transition and internal power of both arcs at
 every slew and load, both corners; capacitances and leakage) and each must agree within the
 specification's `[tolerances] independent_*` limits (1 % or 0.5 ps for times); the report gives
