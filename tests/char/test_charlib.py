@@ -1406,7 +1406,7 @@ def test_independent_tables_take_the_greatest_firing_state_in_either_order(order
     two states gives it (fails when the least is taken)."""
     cell = "dicelo_hd__c2bp_1"
     d = dut(cell, CELL_DEFS[cell].schematic)
-    b = charlib.bench_settings("tt", SPEC)
+    b = charlib.independent_settings("tt", SPEC)
     walk = charlib.independent_walk(d, 0)
     rows = charlib.independent_fired_states(d, walk)
     ms = [m for m, e in enumerate(walk) if e[4] == "fall"]
