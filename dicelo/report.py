@@ -282,8 +282,9 @@ def write_reports(results: dict, spec: dict) -> None:
 
 
 def mc_report(results: dict, spec: dict) -> str:
-    """reports/mc.md: per cell and mismatch corner, the samples, the failures of each check,
-    the worst hold margin, the slowest overwrite, the sessions and their wall time."""
+    """reports/mc.md: per cell and mismatch corner, the samples, the failures of each check
+    (the static hold as the samples failing it at any state), the worst hold margin, the worst
+    static margin, the slowest overwrite, the sessions and their wall time."""
     mc = spec["mc"]
     from .char.mc import CHECKS, sample_count
     n = sample_count(mc["yield_target"], mc["confidence"])
@@ -299,22 +300,28 @@ def mc_report(results: dict, spec: dict) -> str:
              f"Hold: Y within {mc['hold_swing_frac'] * 100:g} % of VDD of its rail over each "
              f"{mc['phase_ns']:g} ns hold phase (margin: how far inside). Overwrite: from the "
              "input edge's midpoint to Y inside the new rail's swing, against the corner's "
-             "overwrite_ns_max.", "",
+             "overwrite_ns_max. Static hold: at every state in which next_state holds Y "
+             "whichever its value, Y = 0 and Y = 1, a DC operating point of each sample in the "
+             "same session (Y started at the state's rail by .nodeset, then released) must end "
+             f"with Y within {mc['hold_swing_frac'] * 100:g} % of VDD of that rail (margin: how "
+             "far inside; the failing samples name the state).", "",
              "| cell | corner | samples | " + " | ".join(f"fail {c}" for c in CHECKS) +
-             " | worst hold margin (V) | slowest overwrite (ns) | limit (ns) | yield | sessions | "
+             " | fail static hold | worst hold margin (V) | worst static margin (V) | "
+             "slowest overwrite (ns) | limit (ns) | yield | sessions | "
              "wall, sum of sessions (s) | longest session (s) |",
-             "|---|---|---|" + "---|" * len(CHECKS) + "---|---|---|---|---|---|---|"]
+             "|---|---|---|" + "---|" * len(CHECKS) + "---|---|---|---|---|---|---|---|---|"]
     for name, res in results["cells"].items():
         m = res.get("mc")
         if not m:
-            lines.append(f"| {name} | - | not run in this build | " + " | " * (len(CHECKS) + 7))
+            lines.append(f"| {name} | - | not run in this build | " + " | " * (len(CHECKS) + 9))
             continue
         for corner, r in m.items():
             slow = r["slowest_overwrite_ns"]
             lines.append(
                 f"| {name} | {corner} ({r['lib_section']}) | {r['samples']} | " +
                 " | ".join(str(r["failures"][c]) for c in CHECKS) +
-                f" | {r['worst_hold_margin_v']:.3f} | "
+                f" | {r['static_failing_samples']} | {r['worst_hold_margin_v']:.3f} | "
+                f"{r['worst_static_margin_v']:.3f} | "
                 f"{'not reached' if slow is None else f'{slow:.3f}'} | "
                 f"{mc['corners'][corner]['overwrite_ns_max']:g} | {r['yield'] * 100:.2f} % | "
                 f"{len(r.get('sessions') or []) or '-'} | {r['wall_s']} | "

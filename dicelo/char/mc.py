@@ -28,6 +28,29 @@ its rail over both hold phases (hold), and reach the new rail (within the same s
 than the corner's overwrite_ns_max after the input edge's midpoint (overwrite).  A run that
 cannot be judged (ngspice error, a run that stops early, a missing waveform) raises McError:
 it is never a pass.
+
+Static hold.  A hold phase of the transient is [mc] phase_ns long: a cell that keeps a state
+only on the charge of a node no device holds passes it (issue 30: the Martin cell with its
+keeper on a node of its own lost Y = 1 at DC and held it over every window).  So each sample is
+also judged on every state in which next_state holds Y with either value (hold_states: the
+input vectors v with f(v, 0) = 0 and f(v, 1) = 1, each with Y = 0 and Y = 1; dicelo.logic): one
+DC operating point per state in the same session, after the transient, on the same copies (the
+same draw), each sample's inputs at the state (ngspice `alter` of the sources' DC values).  Y is
+started at the state by `.nodeset v(y_<s>)` = VDD: ngspice solves first with the node held at
+that value (every inner node then takes the value this Y and the inputs imply, for a cell
+whose feedback loops all pass through Y: inner_loops), then releases it and iterates to the
+cell's own DC solution, so a state that no device keeps moves off its rail there.  One
+nodeset value serves both states: for Y = 0 every source is raised by VDD (VGND at VDD, VPWR at
+2 VDD, each input VDD above its level), so that the node set at VDD starts at the ground rail;
+a DC point is unchanged by one constant added to every source (each device sees differences of
+its terminal voltages; at DC nothing else ties a node to ngspice's ground).  The `.ic` of the
+transient holds Y at 0 in the transient's own operating point and overrides the nodeset there;
+the transient's figures are those of a deck without the nodesets (tests/char/test_mc.py).
+Each sample must end within [mc] hold_swing_frac * VDD of the state's rail (measured from the
+rails the point itself reports).  Each point writes its rails and every sample's inputs beside
+Y; a point whose rails or inputs are not those of its state (within [mc] static_source_tol_v),
+a missing point, a point with other than one row, or a sample without a finite value raises
+McError.
 """
 from __future__ import annotations
 
@@ -45,12 +68,14 @@ import numpy as np
 
 from .. import paths
 from .charlib import crossing
-from ..logic import next_state_fn
-from ..ngspice import model_lib, simulate
+from ..logic import input_rows, next_state_fn
+from ..ngspice import model_lib, read_wrdata, simulate
 from ..spec import Cell, all_cells, load_spec
 from ..tools import ToolError, require_file
 
 CHECKS = ("hold 0", "overwrite to 1", "hold 1", "overwrite to 0")
+STATIC = "static hold"          # the check of each held state at DC, named with its state
+STATIC_DATA = "mc_static{k}.data"   # the DC point of hold state k of a session
 
 
 class McError(ToolError):
@@ -202,6 +227,73 @@ def model_subset(netlist: Path, section: str, spec: dict, out_dir: Path) -> Path
     return out
 
 
+# ------------------------------------------------------------------------------ hold states
+def hold_states(cell: Cell) -> list[tuple[tuple[int, ...], int]]:
+    """(input vector, Y) for every state in which the cell's next_state holds Y whichever its
+    value: the vectors v with f(v, 0) = 0 and f(v, 1) = 1 in binary order, each with Y = 0 then
+    Y = 1.  Raises McError for a cell that holds no state."""
+    f = next_state_fn(cell)
+    out = [(v, y) for v in input_rows(len(cell.inputs)) if f(v, 0) == 0 and f(v, 1) == 1
+           for y in (0, 1)]
+    if not out:
+        raise McError(f"{cell.name}: next_state holds Y at no input vector")
+    return out
+
+
+def state_name(cell: Cell, vec: tuple[int, ...], y: int) -> str:
+    """The static check of one hold state, e.g. 'static hold A=0 B=1 Y=1'."""
+    return (f"{STATIC} " + " ".join(f"{p}={b}" for p, b in zip(cell.inputs, vec))
+            + f" {cell.outputs[0]}={y}")
+
+
+def checks(cell: Cell) -> tuple[str, ...]:
+    """Every check a sample of the cell is judged on: the transient's four, then the static
+    check of each hold state."""
+    return CHECKS + tuple(state_name(cell, v, y) for v, y in hold_states(cell))
+
+
+def inner_loops(cell: Cell) -> list[list[str]]:
+    """Feedback loops of the cell's definition that do not pass through its output: with the
+    rails, the inputs and Y fixed, the nets joined through device channels form groups; a group
+    depends on the group of each device gate in it; each cycle of these dependencies
+    (a group that gates itself included) is given as its nets.  The static check sets Y alone
+    at the start of its DC point, so it cannot start a cell with such a loop in its state."""
+    fixed = {cell.supply, cell.ground, cell.nwell, cell.pwell, *cell.inputs, *cell.outputs}
+    parent: dict[str, str] = {}
+
+    def find(n: str) -> str:
+        while parent[n] != n:
+            n = parent[n]
+        return n
+    for d in cell.devices:
+        free = [n for n in (d.d, d.s) if n not in fixed]
+        for n in free:
+            parent.setdefault(n, n)
+        if len(free) == 2:
+            parent[find(free[0])] = find(free[1])
+    deps: dict[str, set[str]] = {find(n): set() for n in parent}
+    for d in cell.devices:
+        if d.g in fixed or d.g not in parent:
+            continue
+        for n in (d.d, d.s):
+            if n not in fixed:
+                deps[find(n)].add(find(d.g))
+    loops, done = [], set()
+    for start in sorted(deps):                  # a cycle through `start` by depth-first search
+        stack = [(start, [start])]
+        while stack:
+            node, path = stack.pop()
+            for nxt in sorted(deps[node]):
+                if nxt == start:
+                    key = frozenset(path)
+                    if key not in done:
+                        done.add(key)
+                        loops.append(sorted(n for n in parent if find(n) in key))
+                elif nxt not in path and nxt > start:
+                    stack.append((nxt, path + [nxt]))
+    return loops
+
+
 # ------------------------------------------------------------------------------ stimulus
 def phases(cell: Cell) -> list[tuple[str, tuple[int, ...], int]]:
     """(phase, input vector, Y expected at its end) for the five phases: start, hold 0,
@@ -264,24 +356,109 @@ def deck(netlist: Path, cell: Cell, corner: McCorner, n: int, spec: dict,
         lines.append(f"CL{s} y_{s} 0 {mc['load_pf']}p")
         lines.append(f".ic v(y_{s})=0")      # the start state, also for a cell whose keeper
                                                # wins against its inputs at the operating point
+        # the static check's start (module docstring); the .ic above overrides it in the
+        # transient's operating point
+        lines.append(f".nodeset v(y_{s})={v}")
         vectors.append(f"v(y_{s})")
     lines += [f".option {mc['solver']}", ".control", f"tran {mc['max_step_ps']}p {stop:.6g}",
-              "wrdata mc.data " + " ".join(vectors), "quit", ".endc", ".end"]
+              "wrdata mc.data " + " ".join(vectors)]
+    for k, (vec, y) in enumerate(hold_states(cell)):
+        off = 0.0 if y else v               # Y = 0: every source VDD up, the nodeset at ground
+        lines += [f"echo dicelo.char.mc {state_name(cell, vec, y)}",
+                  f"alter VPWR dc = {off + v:.6g}", f"alter VGND dc = {off:.6g}"]
+        lines += [f"alter V{pin}_{s} dc = {off + v * vec[i]:.6g}"
+                  for s in range(n) for i, pin in enumerate(cell.inputs)]
+        lines += ["op", f"wrdata {STATIC_DATA.format(k=k)} " + " ".join(static_vectors(cell, n))]
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
 
 
+def static_vectors(cell: Cell, n: int) -> list[str]:
+    """What each static point writes: the rails, every sample's Y, every sample's inputs."""
+    return (["v(vgnd)", "v(vpwr)"] + [f"v(y_{s})" for s in range(n)]
+            + [f"v({pin.lower()}_{s})" for s in range(n) for pin in cell.inputs])
+
+
+def read_static(run_dir: Path, cell: Cell, n: int) -> list[dict]:
+    """The static points of one session, one per hold state (hold_states order): the state,
+    the rails, each sample's Y and inputs.  A missing or unreadable point, or one with other
+    than one row, raises (McError, or ToolError from the reader)."""
+    out = []
+    names = static_vectors(cell, n)
+    for k, (vec, y) in enumerate(hold_states(cell)):
+        f = require_file(Path(run_dir) / STATIC_DATA.format(k=k), f"static point {state_name(cell, vec, y)}")
+        w = read_wrdata(f, names)
+        if len(w["x"]) != 1:
+            raise McError(f"{cell.name}: static point {state_name(cell, vec, y)} has {len(w['x'])} "
+                          "rows, not one (not an operating point)")
+        out.append({"state": (tuple(vec), y), "vgnd": float(w["v(vgnd)"][0]),
+                    "vpwr": float(w["v(vpwr)"][0]),
+                    "y": np.array([w[f"v(y_{s})"][0] for s in range(n)]),
+                    "inputs": np.array([[w[f"v({p.lower()}_{s})"][0] for p in cell.inputs]
+                                        for s in range(n)])})
+    return out
+
+
 # ------------------------------------------------------------------------------ judging
-def judge(t: np.ndarray, ys: list[np.ndarray], cell: Cell, corner: McCorner, spec: dict) -> dict:
+def judge(t: np.ndarray, ys: list[np.ndarray], cell: Cell, corner: McCorner, spec: dict, *,
+          static: list[dict]) -> dict:
     """Per-sample figures and failures, summarised (judge_samples, summarise)."""
-    return summarise(judge_samples(t, ys, cell, corner, spec), cell, corner)
+    return summarise(judge_samples(t, ys, cell, corner, spec, static=static), cell, corner)
+
+
+def judge_static(static: list[dict], n: int, cell: Cell, corner: McCorner, spec: dict,
+                 first: int = 0) -> list[dict]:
+    """Each sample's static figures: for every hold state, its margin (V: how far inside the
+    state's swing Y ended at the DC point, from the rails the point reports; negative:
+    outside) and the states it lost.  `static` as read_static gives it, n samples, the first
+    sample `first` of the corner.  Raises McError for points of other states or in another
+    order, rails or inputs not those of the state, a sample count other than n, a value that
+    is not finite."""
+    mc = spec["mc"]
+    v, tol = corner.vdd, float(mc["static_source_tol_v"])
+    want = hold_states(cell)
+    got = [tuple(p.get("state", ())) for p in static]
+    if got != want:
+        raise McError(f"{cell.name} at {corner.name}: static points for states {got}, "
+                      f"not {want}")
+    out = [{"margins": {}, "failed": []} for _ in range(n)]
+    for p, (vec, y) in zip(static, want):
+        name = state_name(cell, vec, y)
+        off = 0.0 if y else v
+        ys, ins = np.asarray(p["y"], dtype=float), np.asarray(p["inputs"], dtype=float)
+        if ys.shape != (n,) or ins.shape != (n, len(cell.inputs)):
+            raise McError(f"{cell.name} at {corner.name}: {name}: {ys.shape[0] if ys.ndim else 0} "
+                          f"values of Y for {n} samples, or inputs of shape {ins.shape}")
+        vals = np.concatenate([ys, ins.ravel(), [p["vgnd"], p["vpwr"]]])
+        if not np.all(np.isfinite(vals)):
+            raise McError(f"{cell.name} at {corner.name}: {name}: a value that is not finite")
+        rails = (p["vgnd"] - off, p["vpwr"] - off - v)
+        if max(abs(r) for r in rails) > tol:
+            raise McError(f"{cell.name} at {corner.name}: {name}: rails at {p['vgnd']:.6g} and "
+                          f"{p['vpwr']:.6g} V, not {off:.6g} and {off + v:.6g} V")
+        set_to = off + v * np.array(vec, dtype=float)
+        bad = np.nonzero(np.any(np.abs(ins - set_to) > tol, axis=1))[0]
+        if len(bad):
+            raise McError(f"{cell.name} at {corner.name}: {name}: sample {first + int(bad[0])}'s "
+                          f"inputs at {ins[bad[0]].tolist()} V, not {set_to.tolist()} V")
+        span = p["vpwr"] - p["vgnd"]
+        swing = mc["hold_swing_frac"] * span
+        rel = ys - p["vgnd"]
+        margins = (rel - (span - swing)) if y else (swing - rel)
+        for i, m in enumerate(margins):
+            out[i]["margins"][f"{name} margin_v"] = float(m)
+            if m < 0:
+                out[i]["failed"].append(name)
+    return out
 
 
 def judge_samples(t: np.ndarray, ys: list[np.ndarray], cell: Cell, corner: McCorner, spec: dict,
-                  first: int = 0) -> list[dict]:
+                  first: int = 0, *, static: list[dict]) -> list[dict]:
     """Per-sample figures and failures.  `t` the time axis (s), `ys` one waveform per sample,
-    the first of them sample `first` of the corner.  Hold margin: how far (V) the output
-    stayed inside its swing over a hold phase (negative: outside); overwrite time: input edge
-    midpoint to the output inside the new rail's swing."""
+    the first of them sample `first` of the corner; `static` the session's static points
+    (read_static; judge_static).  Hold margin: how far (V) the output stayed inside its swing
+    over a hold phase (negative: outside); overwrite time: input edge midpoint to the output
+    inside the new rail's swing; static margins: judge_static."""
     mc = spec["mc"]
     P = mc["phase_ns"] * 1e-9
     ramp = mc["input_ramp_ns"] * 1e-9
@@ -323,42 +500,55 @@ def judge_samples(t: np.ndarray, ys: list[np.ndarray], cell: Cell, corner: McCor
                 if not ok or tc - edge > limit:
                     rec["failed"].append(name)
         samples.append(rec)
+    for rec, st in zip(samples, judge_static(static, len(ys), cell, corner, spec, first)):
+        rec.update(st["margins"])
+        rec["failed"] += st["failed"]
     return samples
 
 
 def summarise(samples: list[dict], cell: Cell, corner: McCorner) -> dict:
-    """Counts of each check's failures, the failing samples, the worst hold margin and the
-    slowest overwrite over every sample."""
+    """Counts of each check's failures (the static checks by state, and the samples that
+    fail any of them), the failing samples, the worst hold margin of the transient, the worst
+    static margin and the slowest overwrite over every sample."""
     margins = [s[k] for s in samples for k in ("hold 0 margin_v", "hold 1 margin_v")]
+    static_keys = [f"{state_name(cell, v, y)} margin_v" for v, y in hold_states(cell)]
+    static = [s[k] for s in samples for k in static_keys]
     times = [s[k] for s in samples for k in ("overwrite to 1 ns", "overwrite to 0 ns")]
     failing = [{"index": s["index"], "corner": corner.name, "checks": s["failed"]}
                for s in samples if s["failed"]]
     return {"cell": cell.name, "corner": corner.name, "lib_section": corner.lib_section,
             "samples": len(samples),
-            "failures": {c: sum(c in s["failed"] for s in samples) for c in CHECKS},
+            "failures": {c: sum(c in s["failed"] for s in samples) for c in checks(cell)},
+            "static_failing_samples": sum(any(c.startswith(STATIC) for c in s["failed"])
+                                          for s in samples),
             "failing": failing,
             "per_sample": [{k: v for k, v in s.items() if k != "failed"} for s in samples],
             "worst_hold_margin_v": min(margins),
+            "worst_static_margin_v": min(static),
             "slowest_overwrite_ns": (None if any(x is None for x in times) else max(times)),
             "yield": 1 - len(failing) / len(samples)}
 
 
 def run_session(netlist: Path, lib: Path, cell: Cell, corner: McCorner, n: int, seed: int,
-                run_dir: Path, spec: dict) -> tuple[np.ndarray, list[np.ndarray], float]:
+                run_dir: Path, spec: dict) -> tuple[np.ndarray, list[np.ndarray], list[dict], float]:
     """One ngspice session (one thread): n samples, `setseed seed` before the deck is read.
-    Returns the time axis, one waveform per sample and the session's wall time (s)."""
+    Returns the time axis, one waveform per sample, the static points (read_static) and the
+    session's wall time (s)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     text, vectors = deck(netlist, cell, corner, n, spec, lib=lib)
     (run_dir / "deck.cir").write_text(text)
+    for k in range(len(hold_states(cell))):      # no point of an earlier run is read back
+        (run_dir / STATIC_DATA.format(k=k)).unlink(missing_ok=True)
     runner = f"* dicelo.char.mc runner\n.control\nsetseed {seed}\nsource deck.cir\n.endc\n.end\n"
     t0 = time.monotonic()
     try:
         w = simulate(runner, run_dir, name="mc", vectors=vectors,
                      timeout=float(spec["mc"]["timeout_s"]))
+        static = read_static(run_dir, cell, n)
     except ToolError as e:
         raise McError(f"{cell.name} at {corner.name}: {e}") from e
-    return w["x"], [w[v] for v in vectors], time.monotonic() - t0
+    return w["x"], [w[v] for v in vectors], static, time.monotonic() - t0
 
 
 def run_corner(netlist: Path, cell: Cell, corner: McCorner, n: int, seed: int, run_dir: Path,
@@ -368,15 +558,20 @@ def run_corner(netlist: Path, cell: Cell, corner: McCorner, n: int, seed: int, r
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     netlist = require_file(netlist, "extraction with parasitic C")
+    loops = inner_loops(cell)
+    if loops:
+        raise McError(f"{cell.name}: feedback loops that do not pass through "
+                      f"{cell.outputs[0]} ({loops}): the static hold check sets "
+                      f"{cell.outputs[0]} alone and cannot start such a cell in its state")
     lib = model_subset(netlist, corner.lib_section, spec, run_dir)
     samples, sessions = [], []
     for ch in chunks(n, seed, spec):
-        t, ys, wall = run_session(netlist, lib, cell, corner, ch["count"], ch["seed"],
-                                  run_dir / f"chunk{ch['chunk']}", spec)
+        t, ys, static, wall = run_session(netlist, lib, cell, corner, ch["count"], ch["seed"],
+                                          run_dir / f"chunk{ch['chunk']}", spec)
         if len(ys) != ch["count"]:
             raise McError(f"{cell.name} at {corner.name}: chunk {ch['chunk']} gave {len(ys)} "
                           f"waveforms for {ch['count']} samples")
-        samples += judge_samples(t, ys, cell, corner, spec, first=ch["first"])
+        samples += judge_samples(t, ys, cell, corner, spec, first=ch["first"], static=static)
         sessions.append(dict(ch, wall_s=round(wall, 1)))
     if [s["index"] for s in samples] != list(range(n)):
         raise McError(f"{cell.name} at {corner.name}: the chunks gave samples "
@@ -450,7 +645,8 @@ def main(argv: list[str] | None = None) -> int:
     res = check_cell(cells[a.cell], spec, n=a.samples, seed=a.seed)
     for c, r in res.items():
         print(f"{a.cell} {c}: {r['samples']} samples, failures {r['failures']}, worst hold margin "
-              f"{r['worst_hold_margin_v']:.3f} V, slowest overwrite {r['slowest_overwrite_ns']} ns, "
+              f"{r['worst_hold_margin_v']:.3f} V, worst static margin "
+              f"{r['worst_static_margin_v']:.3f} V, slowest overwrite {r['slowest_overwrite_ns']} ns, "
               f"{len(r['sessions'])} sessions, {r['wall_s']} s, longest {r['longest_session_s']} s")
     rows = verdict_rows(res, spec)
     for r in rows:
