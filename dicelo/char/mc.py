@@ -44,8 +44,9 @@ nodeset value serves both states: for Y = 0 every source is raised by VDD (VGND 
 2 VDD, each input VDD above its level), so that the node set at VDD starts at the ground rail;
 a DC point is unchanged by one constant added to every source (each device sees differences of
 its terminal voltages; at DC nothing else ties a node to ngspice's ground).  The `.ic` of the
-transient holds Y at 0 in the transient's own operating point and overrides the nodeset there;
-the transient's figures are those of a deck without the nodesets (tests/char/test_mc.py).
+transient holds Y at 0 in the transient's own operating point and overrides the nodeset there:
+the transient's waveforms are those of a deck without the nodesets to rounding (1e-11 V at
+most in the runs of tests/char/test_mc.py).
 Each sample must end within [mc] hold_swing_frac * VDD of the state's rail (measured from the
 rails the point itself reports).  Each point writes its rails and every sample's inputs beside
 Y; a point whose rails or inputs are not those of its state (within [mc] static_source_tol_v),

@@ -2,9 +2,19 @@
 target and confidence, the stimulus of every cell from its next_state, the judging of each
 check on made-up waveforms just inside and just past each limit, the worst and slowest values
 in both orders, the failures of a run that cannot be judged, and real ngspice runs on the
-hand-written schematics (repeatability of the seed; the planted weak design of
+schematics written for the cells (repeatability of the seed; the planted weak design of
 tests/cases/mc/, which must fail at one mismatch corner alone); the chunks of a corner (count,
-seeds, indices) and the subset of the kit's library section against the whole section."""
+seeds, indices) and the subset of the kit's library section against the whole section.
+
+Static hold (issue 30): the hold states of every cell from its next_state, the static check on
+made-up DC points just inside and just past its limit, one failing sample and one failing
+state among passing ones, the worst static margin in both orders, every way a DC result can be
+missing or garbled (each fails), the inner-loop guard, real ngspice runs on a made-up netlist
+in which nothing holds Y (the nodeset does not hold a state), the transient unchanged by the
+nodesets, and the issue's case (tests/fixtures/c-mc-static-hold/): a copy of the project with
+the planted Martin cell, laid out and extracted with parasitic C by the project's own steps,
+which must fail the static hold at ss with the specification's sample count, naming the state,
+and at every other corner of the cell."""
 import copy
 import math
 from pathlib import Path
@@ -15,7 +25,7 @@ import pytest
 from dicelo.char import mc
 from dicelo.logic import next_state_fn
 from dicelo.ngspice import read_wrdata
-from dicelo.spec import all_cells, load_spec
+from dicelo.spec import Device, all_cells, load_spec
 from dicelo.tools import ToolError
 
 SPEC = load_spec()
@@ -116,8 +126,23 @@ def wave(hold0=0.0, hold1=V, rise_ns=0.3, fall_ns=0.3):
     return y
 
 
-def judged(*ys):
-    return mc.judge(T, list(ys), CELLS[C2S], CORNER, SPEC)
+def static_points(cell=None, corner=None, n=1, rel=None):
+    """Made-up static points (read_static's form) of n samples of `cell` at `corner`, one per
+    hold state, each with the rails and inputs the state sets; Y of each sample at its
+    state's rail, or at rel[(state index, sample)] volts above the point's ground rail."""
+    cell, corner = cell or CELLS[C2S], corner or CORNER
+    v, out = corner.vdd, []
+    for k, (vec, y) in enumerate(mc.hold_states(cell)):
+        off = 0.0 if y else v
+        ys = np.array([off + (rel or {}).get((k, i), v * y) for i in range(n)])
+        out.append({"state": (vec, y), "vgnd": off, "vpwr": off + v, "y": ys,
+                    "inputs": np.array([[off + v * b for b in vec]] * n)})
+    return out
+
+
+def judged(*ys, static=None):
+    return mc.judge(T, list(ys), CELLS[C2S], CORNER, SPEC,
+                    static=static if static is not None else static_points(n=len(ys)))
 
 
 def test_a_good_sample_passes_every_check():
@@ -138,7 +163,7 @@ def test_each_check_passes_just_inside_its_limit_and_fails_just_past_it(check, i
     assert judged(wave(**inside))["failing"] == []
     r = judged(wave(**past))
     assert r["failing"] == [{"index": 0, "corner": CORNER.name, "checks": [check]}]
-    assert r["failures"] == {c: int(c == check) for c in mc.CHECKS}
+    assert r["failures"] == {c: int(c == check) for c in mc.checks(CELLS[C2S])}
 
 
 @pytest.mark.parametrize("which", ["overwrite to 1", "overwrite to 0"])
@@ -174,7 +199,7 @@ def test_worst_margin_and_slowest_overwrite_in_both_orders(order):
 def test_a_run_that_stopped_early_is_refused():
     cut = T < 4.5 * P
     with pytest.raises(mc.McError, match="stopped"):
-        mc.judge(T[cut], [wave()[cut]], CELLS[C2S], CORNER, SPEC)
+        mc.judge(T[cut], [wave()[cut]], CELLS[C2S], CORNER, SPEC, static=static_points())
 
 
 @pytest.mark.parametrize("bad", ["missing", "short", "nan"])
@@ -216,7 +241,9 @@ def test_the_same_seed_gives_the_same_figures_and_another_seed_others(tmp_path):
             for k, s in enumerate((5, 5, 6))]
     for r in runs:
         assert r["samples"] == 4 and r["failing"] == [] and len(r["per_sample"]) == 4
-        assert all(len(s) == 5 for s in r["per_sample"])        # index and four figures
+        # index, four figures of the transient and the static margin of each hold state
+        assert all(len(s) == 5 + len(mc.hold_states(cell)) for s in r["per_sample"])
+        assert r["static_failing_samples"] == 0 and r["worst_static_margin_v"] > 0
     assert runs[0]["per_sample"] == runs[1]["per_sample"]
     assert runs[0]["per_sample"] != runs[2]["per_sample"]
     # the samples of one run differ from each other: each copy drew its own devices
@@ -358,7 +385,7 @@ def test_a_failing_sample_in_the_last_chunk_is_reported_with_its_index_over_the_
     def fake(netlist, lib, cell, corner, n, seed, run_dir, spec_):
         seen.append((n, seed))
         bad = wave(hold0=SWING * 1.01)
-        return T, [bad if n == 1 else wave() for _ in range(n)], 0.1
+        return T, [bad if n == 1 else wave() for _ in range(n)], static_points(cell, corner, n), 0.1
     monkeypatch.setattr(mc, "run_session", fake)
     cell = CELLS[C2S]
     res = mc.check_cell(cell, spec, tmp_path, netlist=cell.schematic, n=5)["tt"]
@@ -373,7 +400,8 @@ def test_a_chunk_that_returns_too_few_waveforms_is_refused(tmp_path, monkeypatch
     spec = _spec_with(["tt"])
     spec["mc"]["chunk_samples"] = 2
     monkeypatch.setattr(mc, "run_session",
-                        lambda netlist, lib, cell, corner, n, seed, run_dir, spec_: (T, [wave()], 0.1))
+                        lambda netlist, lib, cell, corner, n, seed, run_dir, spec_:
+                        (T, [wave()], static_points(cell, corner, 1), 0.1))
     cell = CELLS[C2S]
     with pytest.raises(mc.McError, match="chunk 0 gave 1 waveforms for 2 samples"):
         mc.check_cell(cell, spec, tmp_path, netlist=cell.schematic, n=3)
@@ -393,9 +421,9 @@ def test_chunks_draw_their_own_samples_and_a_chunk_alone_repeats_its_figures(tmp
     corner = mc.corners_for(C2S, spec)[0]
     ch = mc.chunks(5, MC["seed"], spec)[1]
     lib = mc.model_subset(cell.schematic, corner.lib_section, spec, tmp_path)
-    t, ys, _ = mc.run_session(cell.schematic, lib, cell, corner, ch["count"], ch["seed"],
-                              tmp_path / "alone", spec)
-    alone = mc.judge_samples(t, ys, cell, corner, spec, first=ch["first"])
+    t, ys, static, _ = mc.run_session(cell.schematic, lib, cell, corner, ch["count"], ch["seed"],
+                                      tmp_path / "alone", spec)
+    alone = mc.judge_samples(t, ys, cell, corner, spec, first=ch["first"], static=static)
     assert [{k: v for k, v in s.items() if k != "failed"} for s in alone] == runs[0]["per_sample"][2:4]
     times = [s["overwrite to 0 ns"] for s in runs[0]["per_sample"]]
     assert len(set(times)) == len(times)
@@ -414,8 +442,9 @@ def test_the_subset_of_the_kit_section_gives_the_figures_of_the_whole_section(tm
     assert ".subckt  sky130_fd_pr__nfet_01v8_lvt " not in text   # a device the cell does not use
     figs = []
     for k, lib in enumerate((model_lib(SPEC), sub)):
-        t, ys, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 7, tmp_path / f"s{k}", SPEC)
-        figs.append(mc.judge_samples(t, ys, cell, corner, SPEC))
+        t, ys, static, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 7, tmp_path / f"s{k}",
+                                          SPEC)
+        figs.append(mc.judge_samples(t, ys, cell, corner, SPEC, static=static))
     assert figs[0] == figs[1]
 
 
@@ -480,3 +509,369 @@ def test_the_build_step_runs_check_cell_on_the_cells_extraction(monkeypatch):
     monkeypatch.setattr(mc, "check_cell", lambda cell, spec, *a, **k: seen.update(cell=cell.name, a=a, k=k) or {})
     assert build.step_mc(CELLS[C2W], SPEC) == {}
     assert seen == {"cell": C2W, "a": (), "k": {}}       # every corner, N samples, the pex netlist
+
+
+# ------------------------------------------------------------------------------ static hold
+# The inputs of each cell's hold states, written here from each definition's next_state: the
+# symmetric C2s hold with A and B apart; c2bp_1 (A & (B | Y)) with A = 1, B = 0 alone; c2r_1
+# with A and B apart and RESET_B = 1.
+HOLD_INPUTS = {"dicelo_hd__c2s_1": [(0, 1), (1, 0)], "dicelo_hd__c2w_1": [(0, 1), (1, 0)],
+               "dicelo_hd__c2v_1": [(0, 1), (1, 0)], "dicelo_hd__c2bp_1": [(1, 0)],
+               "dicelo_hd__c2r_1": [(0, 1, 1), (1, 0, 1)]}
+NO_HOLD = CASES / "dicelo_hd__c2s_1_no_hold.spice"
+STATES = mc.hold_states(CELLS[C2S])
+TOL = MC["static_source_tol_v"]
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_the_hold_states_of_every_cell_come_from_its_next_state(name):
+    cell = CELLS[name]
+    f = next_state_fn(cell)
+    got = mc.hold_states(cell)
+    assert set(HOLD_INPUTS) == set(CELLS)
+    assert got == [(v, y) for v in HOLD_INPUTS[name] for y in (0, 1)]
+    assert all(f(v, 0) == 0 and f(v, 1) == 1 for v, _ in got)
+    names = [mc.state_name(cell, v, y) for v, y in got]
+    assert mc.checks(cell) == mc.CHECKS + tuple(names) and len(set(names)) == len(names)
+    assert mc.inner_loops(cell) == []          # every loop of the definition passes through Y
+
+
+def test_the_state_names_give_every_input_and_y():
+    assert mc.state_name(CELLS["dicelo_hd__c2r_1"], (0, 1, 1), 1) == "static hold A=0 B=1 RESET_B=1 Y=1"
+    assert [mc.state_name(CELLS[C2S], v, y) for v, y in STATES] == [
+        "static hold A=0 B=1 Y=0", "static hold A=0 B=1 Y=1",
+        "static hold A=1 B=0 Y=0", "static hold A=1 B=0 Y=1"]
+
+
+def test_a_cell_that_holds_no_state_is_refused_by_the_static_check():
+    comb = copy.copy(CELLS[C2S])
+    comb.next_state = "A & B"
+    with pytest.raises(mc.McError, match="holds Y at no input vector"):
+        mc.hold_states(comb)
+
+
+@pytest.mark.parametrize("k", range(len(STATES)))
+def test_the_static_check_passes_just_inside_its_limit_and_fails_just_past_it(k):
+    """Y of the DC point 0.99 and 1.01 swings away from the state's rail, for each state."""
+    vec, y = STATES[k]
+    name = mc.state_name(CELLS[C2S], vec, y)
+    at = (lambda frac: V - SWING * frac) if y else (lambda frac: SWING * frac)
+    r = judged(wave(), static=static_points(n=1, rel={(k, 0): at(0.99)}))
+    assert r["failing"] == [] and r["static_failing_samples"] == 0
+    assert r["worst_static_margin_v"] == pytest.approx(SWING * 0.01, abs=1e-9)
+    r = judged(wave(), static=static_points(n=1, rel={(k, 0): at(1.01)}))
+    assert r["failing"] == [{"index": 0, "corner": CORNER.name, "checks": [name]}]
+    assert r["failures"] == {c: int(c == name) for c in mc.checks(CELLS[C2S])}
+    assert r["static_failing_samples"] == 1
+    assert r["worst_static_margin_v"] == pytest.approx(-SWING * 0.01, abs=1e-9)
+
+
+def test_one_sample_that_loses_a_state_among_holding_ones_is_the_only_one_counted():
+    """Sample 1 of three ends A=0 B=1 Y=1's point at mid-rail (its keeper lost the state)."""
+    r = judged(wave(), wave(), wave(), static=static_points(n=3, rel={(1, 1): V / 2}))
+    assert r["failing"] == [{"index": 1, "corner": CORNER.name, "checks": ["static hold A=0 B=1 Y=1"]}]
+    assert r["static_failing_samples"] == 1 and r["yield"] == pytest.approx(2 / 3)
+    rows = mc.below_target({"tt": dict(r, lib_section="tt_mm")}, SPEC)
+    assert len(rows) == 1 and "1 of 3 samples fail (static hold A=0 B=1 Y=1 1)" in rows[0]
+
+
+def test_one_state_lost_among_holding_ones_is_the_only_one_failed():
+    """Both samples lose A=1 B=0 Y=1 (Y at 0 V) and hold the three other states."""
+    r = judged(wave(), wave(), static=static_points(n=2, rel={(3, 0): 0.0, (3, 1): 0.0}))
+    lost = "static hold A=1 B=0 Y=1"
+    assert r["failures"] == {c: 2 * (c == lost) for c in mc.checks(CELLS[C2S])}
+    assert all(s["checks"] == [lost] for s in r["failing"]) and len(r["failing"]) == 2
+    assert r["worst_static_margin_v"] == pytest.approx(-(V - SWING), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_worst_static_margin_is_the_least_in_both_orders(order):
+    """Sample a: A=0 B=1 Y=0 at 0.05 V; sample b: A=1 B=0 Y=1 0.1 V under VDD."""
+    rel = [{0: 0.05}, {3: V - 0.1}][::order]
+    pts = static_points(n=2, rel={(k, i): x for i, d in enumerate(rel) for k, x in d.items()})
+    r = judged(wave(), wave(), static=pts)
+    assert r["worst_static_margin_v"] == pytest.approx(SWING - 0.1, abs=1e-9)
+    assert r["failing"] == []
+
+
+def _garble(kind: str) -> list[dict]:
+    pts = static_points(n=2)
+    if kind == "no points":
+        return []
+    if kind == "a state missing":
+        del pts[1]
+    elif kind == "states swapped":
+        pts[0], pts[1] = pts[1], pts[0]
+    elif kind == "ground past tolerance":
+        pts[2]["vgnd"] += TOL * 1.01
+    elif kind == "supply past tolerance":
+        pts[1]["vpwr"] -= TOL * 1.01
+    elif kind == "an input past tolerance":
+        pts[3]["inputs"][1][0] += TOL * 1.01
+    elif kind == "a Y = 0 point not raised":          # rails and inputs of a Y = 1 point
+        pts[0].update(vgnd=0.0, vpwr=V, inputs=pts[0]["inputs"] - V, y=pts[0]["y"] - V)
+    elif kind == "a sample missing":
+        pts[1]["y"] = pts[1]["y"][:1]
+    elif kind == "inputs of one sample":
+        pts[2]["inputs"] = pts[2]["inputs"][:1]
+    elif kind == "not finite":
+        pts[1]["y"][0] = np.nan
+    elif kind == "input not finite":
+        pts[0]["inputs"][0][1] = np.inf
+    return pts
+
+
+@pytest.mark.parametrize("kind", ["no points", "a state missing", "states swapped",
+                                  "ground past tolerance", "supply past tolerance",
+                                  "an input past tolerance", "a Y = 0 point not raised",
+                                  "a sample missing", "inputs of one sample", "not finite",
+                                  "input not finite"])
+def test_a_missing_or_garbled_static_point_fails(kind):
+    with pytest.raises(mc.McError):
+        judged(wave(), wave(), static=_garble(kind))
+
+
+def test_rails_and_inputs_just_inside_the_source_tolerance_pass():
+    pts = static_points(n=2)
+    pts[2]["vgnd"] += TOL * 0.99
+    pts[1]["vpwr"] -= TOL * 0.99
+    pts[3]["inputs"][1][0] += TOL * 0.99
+    assert judged(wave(), wave(), static=pts)["failing"] == []
+
+
+def _write_point(path: Path, values: list[float], rows: int = 1):
+    path.write_text("".join(" ".join(f"0 {float(x)!r}" for x in values) + "\n" for _ in range(rows)))
+
+
+def _points_on_disk(d: Path, n: int = 2) -> list[dict]:
+    cell = CELLS[C2S]
+    pts = static_points(n=n)
+    for k, p in enumerate(pts):
+        vals = [p["vgnd"], p["vpwr"], *p["y"], *p["inputs"].ravel()]
+        assert len(vals) == len(mc.static_vectors(cell, n))
+        _write_point(d / mc.STATIC_DATA.format(k=k), vals)
+    return pts
+
+
+def test_the_static_points_are_read_back_as_written(tmp_path):
+    pts = _points_on_disk(tmp_path)
+    got = mc.read_static(tmp_path, CELLS[C2S], 2)
+    assert [g["state"] for g in got] == STATES
+    for g, p in zip(got, pts):
+        assert (g["vgnd"], g["vpwr"]) == (p["vgnd"], p["vpwr"])
+        assert np.array_equal(g["y"], p["y"]) and np.array_equal(g["inputs"], p["inputs"])
+    assert judged(wave(), wave(), static=got)["failing"] == []
+
+
+@pytest.mark.parametrize("kind", ["missing", "empty", "two rows", "a column short", "text"])
+def test_a_static_point_file_missing_or_garbled_fails(tmp_path, kind):
+    _points_on_disk(tmp_path)
+    f = tmp_path / mc.STATIC_DATA.format(k=2)
+    vals = [float(x) for x in f.read_text().split()[1::2]]
+    if kind == "missing":
+        f.unlink()
+    elif kind == "empty":
+        f.write_text("")
+    elif kind == "two rows":
+        _write_point(f, vals, rows=2)
+    elif kind == "a column short":
+        _write_point(f, vals[:-1])
+    elif kind == "text":
+        f.write_text(f.read_text().replace("0 ", "x ", 1))
+    with pytest.raises(ToolError):                 # McError is a ToolError
+        mc.read_static(tmp_path, CELLS[C2S], 2)
+
+
+def test_a_session_that_writes_no_static_point_fails_though_an_earlier_run_left_some(
+        tmp_path, monkeypatch):
+    """Points of an earlier run in the session's folder are deleted before it runs: a stand-in
+    for ngspice that writes the transient alone makes run_session fail."""
+    cell, corner = CELLS[C2S], CORNER
+    _points_on_disk(tmp_path, n=2)
+    monkeypatch.setattr(mc, "simulate", lambda deck, run_dir, name, vectors, timeout:
+                        {"x": T, **{v: wave() for v in vectors}})
+    with pytest.raises(mc.McError, match="static point"):
+        mc.run_session(cell.schematic, Path("unused.lib"), cell, corner, 2, 1, tmp_path, SPEC)
+    assert not list(tmp_path.glob("mc_static*.data"))
+
+
+def _with_devices(cell, extra, drop=()):
+    c = copy.deepcopy(cell)
+    c.devices = [d for d in c.devices if d.name not in drop] + [Device(*x) for x in extra]
+    return c
+
+
+def test_a_definition_with_a_loop_that_does_not_pass_through_y_is_refused(tmp_path):
+    """Made-up definitions: the Martin cell with a latch of two inverters (p, q) beside it, and
+    the Martin cell whose keeper takes its gate from an inverter of Yb (z) instead of Y; each
+    has a loop that Y does not cut, and the Monte Carlo refuses it before any run."""
+    w = CELLS[C2W]
+    latch = _with_devices(w, [("MN8", "nfet_01v8", "p", "q", "VGND", "VNB", 420, 150),
+                              ("MP8", "pfet_01v8", "p", "q", "VPWR", "VPB", 420, 150),
+                              ("MN9", "nfet_01v8", "q", "p", "VGND", "VNB", 420, 150),
+                              ("MP9", "pfet_01v8", "q", "p", "VPWR", "VPB", 420, 150)])
+    assert mc.inner_loops(latch) == [["p", "q"]]
+    inner = _with_devices(w, [("MN4", "nfet_01v8", "z", "Yb", "VGND", "VNB", 420, 1500),
+                              ("MP4", "pfet_01v8", "z", "Yb", "VPWR", "VPB", 420, 500),
+                              ("MN8", "nfet_01v8", "Yb", "z", "VGND", "VNB", 420, 150),
+                              ("MP8", "pfet_01v8", "Yb", "z", "VPWR", "VPB", 420, 150)],
+                          drop=("MN4", "MP4"))
+    assert mc.inner_loops(inner) == [["Yb", "na", "pa", "z"]]
+    for c in (latch, inner):
+        with pytest.raises(mc.McError, match="feedback loops that do not pass through Y"):
+            mc.check_cell(c, _spec_with(["tt"]), tmp_path, netlist=w.schematic, n=2)
+    assert not list(tmp_path.rglob("mc.log"))        # refused before ngspice ran
+
+
+def test_the_nodeset_does_not_hold_a_state_that_no_device_keeps(tmp_path):
+    """Real ngspice at tt_mm on the made-up netlist in which Y follows B and nothing holds it:
+    both samples fail exactly A=0 B=1 Y=0 and A=1 B=0 Y=1 (Y ends at B's rail although the
+    nodeset started it at the state's) and hold the two others.  Y = 0 points run with every
+    source raised by VDD: since no device holds Y, the Y = 0 and Y = 1 points of one input
+    vector are one DC solution, and Y above the ground rail is the same in both: the raise
+    does not move a DC point beyond ngspice's convergence tolerance (0.12 mV apart in a run of
+    2026-12-18 10:55 UTC; 1 mV allowed here, against the check's swing of 180 mV)."""
+    assert NO_HOLD.read_text().startswith("* DELIBERATE TEST BUG")
+    cell = CELLS[C2S]
+    r = mc.check_cell(cell, _spec_with(["tt"]), tmp_path, netlist=NO_HOLD, n=2)["tt"]
+    lost = {"static hold A=0 B=1 Y=0", "static hold A=1 B=0 Y=1"}
+    static = {c: k for c, k in r["failures"].items() if c.startswith(mc.STATIC)}
+    assert static == {c: 2 * (c in lost) for c in static} and len(static) == 4
+    assert r["static_failing_samples"] == 2
+    v = mc.corners_for(C2S, _spec_with(["tt"]))[0].vdd
+    sw = MC["hold_swing_frac"] * v
+    for s in r["per_sample"]:
+        for vec, level in (("A=0 B=1", v), ("A=1 B=0", 0.0)):
+            rel0 = sw - s[f"static hold {vec} Y=0 margin_v"]
+            rel1 = s[f"static hold {vec} Y=1 margin_v"] + v - sw
+            assert rel0 == pytest.approx(rel1, abs=1e-3)
+            assert rel0 == pytest.approx(level, abs=sw)
+
+
+def test_the_nodesets_leave_the_transient_as_it_was(tmp_path, monkeypatch):
+    """The same session with and without the nodeset lines (schematic of c2s_1, tt_mm, three
+    samples): the same time points and the same waveforms to rounding (the transient's .ic
+    overrides the nodesets in its operating point; the largest difference was 1e-11 V on this
+    schematic and 1e-14 V and 1e-12 V on the extractions of c2w_1 and c2r_1 at ss, runs of
+    2026-12-18 11:00 UTC), so that the transient's checks judge what they judged before."""
+    cell, corner = CELLS[C2S], CORNER
+    lib = mc.model_subset(cell.schematic, corner.lib_section, SPEC, tmp_path)
+    t1, ys1, st1, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 5, tmp_path / "with", SPEC)
+    orig = mc.deck
+
+    def without(*a, **k):
+        text, vectors = orig(*a, **k)
+        return "".join(ln + "\n" for ln in text.splitlines() if not ln.startswith(".nodeset")), vectors
+    monkeypatch.setattr(mc, "deck", without)
+    t2, ys2, _, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 5, tmp_path / "without", SPEC)
+    assert (tmp_path / "with" / "deck.cir").read_text().count(".nodeset") == 3
+    assert ".nodeset" not in (tmp_path / "without" / "deck.cir").read_text()
+    assert np.array_equal(t1, t2)
+    assert max(float(np.abs(a - b).max()) for a, b in zip(ys1, ys2)) <= 1e-9
+    assert mc.judge_static(st1, 3, cell, corner, SPEC)[0]["failed"] == []
+
+
+# ------------------------------------------------------------------------------ the issue's case
+CASE = Path(__file__).resolve().parents[1] / "fixtures" / "c-mc-static-hold"
+CASE_TOML, CASE_SPICE = CASE / "c2w_keeper_off_node.toml", CASE / "dicelo_hd__c2w_1_keeper_off_node.spice"
+
+
+def test_the_case_files_differ_from_the_cell_in_the_keeper_alone():
+    """The planted definition and schematic: the Martin cell's own files with MN4 and MP4
+    driving kx instead of Yb, and the deliberate-test-bug lines at the top."""
+    from dicelo import ROOT
+    for planted, real in ((CASE_TOML, ROOT / "cells" / "c2w" / "c2w.toml"),
+                          (CASE_SPICE, CELLS[C2W].schematic)):
+        p, r = planted.read_text().splitlines(), real.read_text().splitlines()
+        assert "Deliberate test bug" in p[0]
+        body = [ln for ln in p if "eliberate test bug" not in ln and not ln.startswith(
+            ("# node kx", "# the definition of"))]
+        changed = [(a, b) for a, b in zip(body, r) if a != b]
+        assert len(body) == len(r) and len(changed) == 2, changed
+        assert all(a.replace("kx", "Yb", 1) == b for a, b in changed)
+
+
+@pytest.fixture(scope="module")
+def planted_pex(tmp_path_factory):
+    """A copy of the project (its dicelo/ and cells/; rules/ and spec/ linked) with the case's
+    definition and schematic in place of cells/c2w's, laid out by the copy's own layout step
+    (dicelo.layout.bench.run_layout, a fresh process) and extracted with parasitic C
+    (dicelo.signoff.magic.extract): the planted cell and its extraction."""
+    import shutil
+    from dicelo import ROOT
+    from dicelo.layout import bench
+    from dicelo.signoff.magic import extract
+    from dicelo.spec import load_cell
+    d = tmp_path_factory.mktemp("mc_static_case")
+    dest = d / "copy"
+    shutil.copytree(ROOT / "dicelo", dest / "dicelo", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "cells", dest / "cells")
+    for name in ("rules", "spec"):
+        (dest / name).symlink_to(ROOT / name)
+    shutil.copy(CASE_TOML, dest / "cells" / "c2w" / "c2w.toml")
+    shutil.copy(CASE_SPICE, dest / "cells" / "c2w" / f"{C2W}.spice")
+    mp = pytest.MonkeyPatch()
+    try:
+        mp.setattr(bench, "ROOT", dest)
+        mp.setattr(bench, "run_info", lambda: {"commit": "copy", "utc": "-", "host": "-", "cpu": "-"})
+        bench.run_layout(C2W, d / "layout", SPEC)
+    finally:
+        mp.undo()
+    assert str(dest) in (d / "layout" / "cmd.txt").read_text()
+    pex = extract(d / "layout" / f"{C2W}.mag", C2W, d / "pex", True)
+    cell = load_cell("c2w", 1, SPEC, dest / "cells" / "c2w")
+    return cell, pex, d
+
+
+def _keeper_and_inverter_nodes(pex: Path) -> tuple[set[str], set[str]]:
+    """The non-rail channel nodes of the long keeper devices (L 1.5 and 0.5 um) and the gate
+    nodes of the devices that drive Y, from an extracted netlist."""
+    keep, gates = set(), set()
+    for ln in pex.read_text().splitlines():
+        tok = ln.split()
+        if not tok or tok[0][0] not in "Xx":
+            continue
+        d, g, s = tok[1:4]
+        ll = next(float(t[2:]) for t in tok if t.startswith("l="))
+        if ll in (1.5, 0.5):
+            keep |= {d, s} - {"VPWR", "VGND"}
+        elif "Y" in (d, s):
+            gates.add(g)
+    return keep, gates
+
+
+@pytest.mark.xdist_group("mc_static_case")
+def test_the_issue_case_fails_the_static_hold_at_ss_naming_the_state(planted_pex, tmp_path, capsys):
+    """The planted cell, the specification's sample count at ss_mm: every sample loses Y = 1
+    with A and B apart at DC (the keeper drives kx, nothing keeps Yb) and the run is below
+    target on the static hold, naming the states; the transient's four checks pass it, as in
+    the issue."""
+    cell, pex, _ = planted_pex
+    keep, gates = _keeper_and_inverter_nodes(pex)
+    assert keep and gates and not keep & gates        # the extraction is the planted design
+    spec = _spec_with(["ss"])
+    n = mc.sample_count(MC["yield_target"], MC["confidence"])
+    r = mc.check_cell(cell, spec, tmp_path, netlist=pex)["ss"]
+    assert r["samples"] == n
+    lost = ("static hold A=0 B=1 Y=1", "static hold A=1 B=0 Y=1")
+    assert all(r["failures"][c] == n for c in lost)
+    assert all(r["failures"][c] == 0 for c in mc.CHECKS)
+    assert r["static_failing_samples"] == n and r["yield"] == 0
+    rows = mc.verdict_rows({"ss": r}, spec)
+    assert len(rows) == 1 and all(f"{c} {n}" in rows[0] for c in lost)
+    assert f"sample 0 at ss (ss_mm) failed {lost[0]}" in capsys.readouterr().out
+
+
+@pytest.mark.xdist_group("mc_static_case")
+def test_the_issue_case_fails_the_static_hold_at_every_corner_of_the_cell(planted_pex, tmp_path):
+    """The planted cell at tt, sf and fs (ss above), four samples each: every corner has
+    samples that fail a static hold state."""
+    cell, pex, _ = planted_pex
+    corners = [c.name for c in mc.corners_for(C2W, SPEC) if c.name != "ss"]
+    assert corners == ["tt", "sf", "fs"]
+    spec = copy.deepcopy(SPEC)
+    spec["mc"]["corners"] = {k: v for k, v in MC["corners"].items() if k in corners}
+    res = mc.check_cell(cell, spec, tmp_path, netlist=pex, n=4)
+    for k in corners:
+        assert res[k]["static_failing_samples"] > 0, k
+        assert res[k]["failures"]["static hold A=0 B=1 Y=1"] == 4, k

@@ -1,5 +1,5 @@
 * DELIBERATE TEST BUG: a weak design for tests/char/test_mc.py, never a cell of the library.
-* dicelo_hd__c2w_1's hand-written schematic with its keeper NMOS MN4 shortened from 1.5 um to
+* dicelo_hd__c2w_1's LVS schematic with its keeper NMOS MN4 shortened from 1.5 um to
 * 1.2 um: the keeper holds Yb low harder, so that at the fast-N / slow-P mismatch corner (sf_mm)
 * the series PMOS of A and B cannot pull Yb up within the overwrite limit in some samples, while
 * at tt_mm, ss_mm and fs_mm every sample of the test's draw overwrites it (runs of 2026-12-17,
