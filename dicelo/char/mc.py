@@ -35,18 +35,21 @@ keeper on a node of its own lost Y = 1 at DC and held it over every window).  So
 also judged on every state in which next_state holds Y with either value (hold_states: the
 input vectors v with f(v, 0) = 0 and f(v, 1) = 1, each with Y = 0 and Y = 1; dicelo.logic): one
 DC operating point per state in the same session, after the transient, on the same copies (the
-same draw), each sample's inputs at the state (ngspice `alter` of the sources' DC values).  Y is
+same draw), each sample's inputs at the state (the input sources' DC values, set in the deck for
+the first state and changed by ngspice `alter` where a later state's differ).  Y is
 started at the state by `.nodeset v(y_<s>)` = VDD: ngspice solves first with the node held at
 that value (every inner node then takes the value this Y and the inputs imply, for a cell
 whose feedback loops all pass through Y: inner_loops), then releases it and iterates to the
 cell's own DC solution, so a state that no device keeps moves off its rail there.  One
 nodeset value serves both states: for Y = 0 every source is raised by VDD (VGND at VDD, VPWR at
-2 VDD, each input VDD above its level), so that the node set at VDD starts at the ground rail;
+2 VDD, each input VDD above its level: the input sources stand on VGND), so that the node set
+at VDD starts at the ground rail;
 a DC point is unchanged by one constant added to every source (each device sees differences of
 its terminal voltages; at DC nothing else ties a node to ngspice's ground).  The `.ic` of the
-transient holds Y at 0 in the transient's own operating point and overrides the nodeset there:
-the transient's waveforms are those of a deck without the nodesets to rounding (1e-11 V at
-most in the runs of tests/char/test_mc.py).
+transient holds Y at 0 in the transient's own operating point and overrides the nodeset there;
+VGND is 0 V throughout the transient: its waveforms are those of the deck without the static
+points (input sources from ngspice's ground, no DC values, no nodesets) within ngspice's
+convergence tolerances (1.5e-7 V at most in the run of tests/char/test_mc.py).
 Each sample must end within [mc] hold_swing_frac * VDD of the state's rail (measured from the
 rails the point itself reports).  Each point writes its rails and every sample's inputs beside
 Y; a point whose rails or inputs are not those of its state (within [mc] static_source_tol_v),
@@ -334,6 +337,8 @@ def deck(netlist: Path, cell: Cell, corner: McCorner, n: int, spec: dict,
     ramp = mc["input_ramp_ns"] * 1e-9
     stop = len(ph) * P
     v = corner.vdd
+    states = hold_states(cell)
+    first = states[0][0]                      # the inputs of the first static point
     lines = [f"* dicelo.char.mc {cell.name} at {corner.name} ({corner.lib_section}), {n} samples",
              f".lib {lib or model_lib(spec)} {corner.lib_section}",
              f".include {Path(netlist).resolve()}",
@@ -349,7 +354,10 @@ def deck(netlist: Path, cell: Cell, corner: McCorner, n: int, spec: dict,
                     pts += [(j * P, lvl), (j * P + ramp, new)]
                     lvl = new
             pts.append((stop, lvl))
-            lines.append(f"V{pin}_{s} {pin.lower()}_{s} 0 {_pwl(pts)}")
+            # from VGND, so that raising VGND raises the input (static points); DC: the
+            # level of the first static point (a DC value serves ngspice's `op` only; the
+            # transient starts from the PWL's value at 0)
+            lines.append(f"V{pin}_{s} {pin.lower()}_{s} vgnd DC {v * first[k]:.15g} {_pwl(pts)}")
         conn = {p: f"{p.lower()}_{s}" for p in cell.inputs}
         conn.update({cell.outputs[0]: f"y_{s}", cell.supply: "vpwr", cell.ground: "vgnd",
                      cell.nwell: "vpwr", cell.pwell: "vgnd"})
@@ -363,12 +371,16 @@ def deck(netlist: Path, cell: Cell, corner: McCorner, n: int, spec: dict,
         vectors.append(f"v(y_{s})")
     lines += [f".option {mc['solver']}", ".control", f"tran {mc['max_step_ps']}p {stop:.6g}",
               "wrdata mc.data " + " ".join(vectors)]
-    for k, (vec, y) in enumerate(hold_states(cell)):
+    held = first
+    for k, (vec, y) in enumerate(states):
         off = 0.0 if y else v               # Y = 0: every source VDD up, the nodeset at ground
         lines += [f"echo dicelo.char.mc {state_name(cell, vec, y)}",
-                  f"alter VPWR dc = {off + v:.6g}", f"alter VGND dc = {off:.6g}"]
-        lines += [f"alter V{pin}_{s} dc = {off + v * vec[i]:.6g}"
-                  for s in range(n) for i, pin in enumerate(cell.inputs)]
+                  f"alter VPWR dc = {off + v:.15g}", f"alter VGND dc = {off:.15g}"]
+        # only the inputs whose level changes (each `alter` took about 4 ms of a session of
+        # 115 copies of c2r_1, run of 2026-12-18 11:25 UTC)
+        lines += [f"alter V{pin}_{s} dc = {v * vec[i]:.15g}"
+                  for s in range(n) for i, pin in enumerate(cell.inputs) if vec[i] != held[i]]
+        held = vec
         lines += ["op", f"wrdata {STATIC_DATA.format(k=k)} " + " ".join(static_vectors(cell, n))]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors

@@ -17,6 +17,7 @@ which must fail the static hold at ss with the specification's sample count, nam
 and at every other corner of the cell."""
 import copy
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -748,26 +749,30 @@ def test_the_nodeset_does_not_hold_a_state_that_no_device_keeps(tmp_path):
             assert rel0 == pytest.approx(level, abs=sw)
 
 
-def test_the_nodesets_leave_the_transient_as_it_was(tmp_path, monkeypatch):
-    """The same session with and without the nodeset lines (schematic of c2s_1, tt_mm, three
-    samples): the same time points and the same waveforms to rounding (the transient's .ic
-    overrides the nodesets in its operating point; the largest difference was 1e-11 V on this
-    schematic and 1e-14 V and 1e-12 V on the extractions of c2w_1 and c2r_1 at ss, runs of
-    2026-12-18 11:00 UTC), so that the transient's checks judge what they judged before."""
+def test_the_static_points_leave_the_transient_as_it_was(tmp_path, monkeypatch):
+    """The same session with its deck and with the deck as it was before the static points
+    (input sources from ngspice's ground, no DC values, no nodesets; schematic of c2s_1,
+    tt_mm, three samples): the same time points and the same waveforms to rounding (the
+    transient's .ic overrides the nodesets in its operating point and VGND is 0 V; the
+    largest difference was 1.5e-7 V here, run of 2026-12-18 11:35 UTC: ngspice's convergence
+    tolerances, 1e-6 V allowed), so that the transient's checks judge what they judged before."""
     cell, corner = CELLS[C2S], CORNER
     lib = mc.model_subset(cell.schematic, corner.lib_section, SPEC, tmp_path)
     t1, ys1, st1, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 5, tmp_path / "with", SPEC)
     orig = mc.deck
 
-    def without(*a, **k):
+    def before(*a, **k):
         text, vectors = orig(*a, **k)
+        text = re.sub(r"^(V[AB]_\d+ \S+) vgnd DC \S+ PWL", r"\1 0 PWL", text, flags=re.M)
         return "".join(ln + "\n" for ln in text.splitlines() if not ln.startswith(".nodeset")), vectors
-    monkeypatch.setattr(mc, "deck", without)
+    monkeypatch.setattr(mc, "deck", before)
+    monkeypatch.setattr(mc, "read_static", lambda *a: [])     # the old deck's points are not read
     t2, ys2, _, _ = mc.run_session(cell.schematic, lib, cell, corner, 3, 5, tmp_path / "without", SPEC)
-    assert (tmp_path / "with" / "deck.cir").read_text().count(".nodeset") == 3
-    assert ".nodeset" not in (tmp_path / "without" / "deck.cir").read_text()
+    new, old = ((tmp_path / d / "deck.cir").read_text() for d in ("with", "without"))
+    assert new.count(".nodeset") == 3 and new.count(" vgnd DC ") == 6
+    assert ".nodeset" not in old and " vgnd DC " not in old and old.count(" 0 PWL(") == 6
     assert np.array_equal(t1, t2)
-    assert max(float(np.abs(a - b).max()) for a, b in zip(ys1, ys2)) <= 1e-9
+    assert max(float(np.abs(a - b).max()) for a, b in zip(ys1, ys2)) <= 1e-6
     assert mc.judge_static(st1, 3, cell, corner, SPEC)[0]["failed"] == []
 
 
