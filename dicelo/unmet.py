@@ -112,8 +112,8 @@ NOT_BUILT = [
      "not met: 96.7 s against 7ae667f's 235.4 s (41 %; 53.8 s, 23 %, without the Monte Carlo "
      "step, which 7ae667f did not run), the side-by-side 2-core runs of a1d5a4d and the "
      "measurement copy of 7ae667f, 2026-12-18 07:24 to 07:47 UTC (README)"),
-    ("check", "Monte Carlo figures (worst hold margin, slowest overwrite) against an "
-     "independent simulation",
+    ("check", "Monte Carlo figures (worst hold margin, worst static margin, slowest overwrite) "
+     "against an independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.char.mc's one bench; no second bench "
      "re-simulates a sample to catch a factor of 2 or a swapped edge in them"),
     ("block", "dense stress block (issue 16) signed off: its merged GDS fails the kit's KLayout "
