@@ -172,7 +172,7 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    and so is one whose abutment box was enlarged, removed or replaced. A cell equal to a kit
    cell on diff and poly alone, both metals differing, passes: the same devices wired another
    way are another circuit; the result names that kit cell as the nearest.
-10. **Monte Carlo hold and overwrite** (`dicelo/char/mc.py`, below) on the extraction with
+10. **Monte Carlo hold, overwrite and static hold** (`dicelo/char/mc.py`, below) on the extraction with
    parasitic C, at every mismatch corner of `[mc]` for the cell; a views run runs it too.
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
 figures within 1 % or 0.5 ps of the regenerated ones), with a `statetable` for each
@@ -242,7 +242,23 @@ before its deck is read, each sample indexed over the whole corner; each session
 what the netlist needs of the kit's section (its parameter lines and the two FET
 subcircuits: the same figures, sample for sample, as the whole section) and solves with KLU.
 Each sample must keep Y within 10 % of VDD of its rail over both hold phases and reach the new
-rail within the corner's `overwrite_ns_max`; every failing sample is printed.
+rail within the corner's `overwrite_ns_max`; every failing sample is printed. A hold phase is
+1.25 ns, so a cell that keeps a state only on a node's charge would pass it (issue 30). Each
+sample is therefore also judged on static hold: for every state in which `next_state` holds Y
+whichever its value (A != B for the symmetric C2s and for c2r_1 with RESET_B=1, A=1 B=0 for
+c2bp_1), with Y=0 and with Y=1, one DC operating point per state runs in the same session
+after the transient, on the same copies: each sample's inputs are set to the state, Y is
+started at the state's rail by `.nodeset` and then released, and Y must end within `[mc]
+hold_swing_frac` of VDD of that rail (for the Y=0 states every source is raised by VDD, so that
+one nodeset value starts Y at the ground rail). Each point reports its rails and inputs; a
+missing or garbled point fails the step, and a cell with a feedback loop that does not pass
+through Y is refused (Y alone could not start its state). `tests/char/test_mc.py` lays out and
+extracts issue 30's planted cell (`tests/fixtures/c-mc-static-hold`) in a copy of the project
+and runs its Monte Carlo at ss with 230 samples: it must fail A=0 B=1 Y=1 and A=1 B=0 Y=1 in
+every sample (in a run of the helper branch it failed at tt, sf and fs too). The static points
+made a 115-sample session 20 % (c2bp_1), 42 % (c2w_1) and 85 % (c2r_1) longer (side-by-side
+runs of 2026-12-18 11:36 UTC, one core each), so the Monte Carlo CPU figures below predate
+this check.
 `reports/mc_step.md` gives where a session's time went and the settings compared (a step set
 by accuracy did not match the 20 ps step on the Martin cell; it stays). The whole Monte Carlo
 (12 corners, 24 sessions) took 265 CPU seconds and 145 s of wall time on 2 cores (run of
