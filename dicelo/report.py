@@ -229,7 +229,8 @@ def library_report(results: dict, spec: dict) -> str:
              f"Each cell and {ref_name} (output X fed back to input C) on the same benches: input "
              "slew and load at the middle of the Liberty axes, from Magic extractions with "
              "parasitic C. Worst edge: the greater of the worst rise and worst fall over the "
-             "cell's arcs that exist. Per-cell reports: reports/<cell>.md.", "",
+             "cell's arcs that exist, each arc's figure the greatest over the states it fires "
+             "from. Per-cell reports: reports/<cell>.md.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
 
     def row(name: str, sites, f: dict) -> str:

@@ -116,9 +116,12 @@ NOT_BUILT = [
      "the block router used another li1 crossing of the pin without room for its via1 landing"),
     ("figure", "CPU seconds per cell with the Monte Carlo step at most a quarter of 7ae667f's "
      "(issue 14)",
-     "not met: 96.7 s against 7ae667f's 235.4 s (41 %; 53.8 s, 23 %, without the Monte Carlo "
-     "step, which 7ae667f did not run), the side-by-side 2-core runs of a1d5a4d and the "
-     "measurement copy of 7ae667f, 2026-12-18 07:24 to 07:47 UTC (README)"),
+     "not met: 181.3 s against 7ae667f's 235.4 s (77 %; 86.4 s, 37 %, without the Monte Carlo "
+     "step, which 7ae667f did not run), the 2-core clean-clone CI of 568b526, 2026-12-18 "
+     "11:49 UTC (README): the Monte Carlo's static hold points (issue 30) cost about 1.4 s of "
+     "CPU per operating point of a 115-sample session, the five Monte Carlo steps 475 CPU s "
+     "against 214 s at a1d5a4d (96.7 s per cell, 41 %, in the side-by-side runs of 2026-12-18 "
+     "07:24 to 07:47 UTC)"),
     ("check", "Monte Carlo figures (worst hold margin, worst static margin, slowest overwrite) "
      "against an independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.char.mc's one bench; no second bench "

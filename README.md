@@ -37,7 +37,19 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME) of commit a1d5a4d under `taskset -c 0,1`
+CI (`.ci/run` on a clean clone with an empty HOME) of commit 568b526 (issues 26 to 32) under
+`taskset -c 0,1` (2026-12-18 11:49 UTC, on an 8-core host, beside a second clean-clone run of
+the same commit on cores 2 to 7) was green in 841 s, 1561 CPU seconds in all (user + system,
+/usr/bin/time): every step of the build passed, and 6161 tests passed with 34 expected
+failures that are rows of the unmet list; `reports/library.md`, `reports/<cell>.md` and
+`reports/mc.md` are its reports. The run on cores 2 to 7 was green in 472 s (1692 CPU
+seconds). In the 2-core run the five Monte Carlo steps took 475 CPU seconds (214 in the run of
+a1d5a4d below: the static hold points of issue 30), and `python -m dicelo.cost` gave 181.3 CPU
+seconds per cell with the Monte Carlo step and 86.4 s without it (96.7 s and 53.8 s at
+a1d5a4d: more tests, the diagonal DRC contexts, every firing state and the static hold
+points), 77 % and 37 % of 7ae667f's 235.4 s; not measured side by side with 7ae667f.
+
+Before those changes: CI of commit a1d5a4d under `taskset -c 0,1`
 (2026-12-18 07:39 UTC, on an 8-core host, beside the 7ae667f run below on cores 2 and 3) was
 green in 484 s (`.ci/run`'s own wall time; 8 min 4 s with the environment's set-up), 867 CPU
 seconds in all (user + system of the whole run, /usr/bin/time): every step of the build

@@ -1,6 +1,6 @@
 # dicelo_hd__c2bp_1
 
-Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable).
+Made by the build run 2026-12-18T11:49:12Z commit 568b526 on vm (2 cores usable).
 
 ## Layout
 
@@ -12,7 +12,7 @@ Made by the build run 2026-12-18T11:09:22Z commit 83ae727 on vm (2 cores usable)
 - pin A: met1 0.1024 um2, 0 li1 access point(s)
 - pin B: met1 0.1024 um2, 1 li1 access point(s): (1.15, 1.53)
 - pin Y: met1 0.2686 um2, 1 li1 access point(s): (1.61, 1.19)
-- layout benchmark (place, route, draw on one core): 3.59 s, limit 30.0 s (met); run of 2026-12-18T11:09:27Z, commit 83ae727d3252, host vm, AMD EPYC, core 6
+- layout benchmark (place, route, draw on one core): 3.16 s, limit 30.0 s (met); run of 2026-12-18T11:49:17Z, commit 568b52655916, host vm, AMD EPYC, core 0
 
 ## Beside sky130_fd_sc_hd__maj3_1 (output X fed back to input C)
 
@@ -24,32 +24,32 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 | rise delay (ns), worst arc | tt | 0.1538 | 0.1982 |
 | fall delay (ns), worst arc | tt | 0.1573 | 0.3809 |
 | energy, output rise (fJ), worst arc | tt | 26.7655 | 31.9442 |
-| energy, output fall (fJ), worst arc | tt | 16.6807 | 25.0218 |
+| energy, output fall (fJ), worst arc | tt | 16.6807 | 25.0219 |
 | leakage, mean of states (nW) | tt | 0.1412 | 0.0063 |
 | rise delay (ns), worst arc | ss | 0.2258 | 0.3186 |
 | fall delay (ns), worst arc | ss | 0.2323 | 0.6475 |
-| energy, output rise (fJ), worst arc | ss | 21.4439 | 25.3876 |
+| energy, output rise (fJ), worst arc | ss | 21.4438 | 25.3876 |
 | energy, output fall (fJ), worst arc | ss | 13.3971 | 19.6696 |
 | leakage, mean of states (nW) | ss | 1.1247 | 0.0103 |
 
 ## Liberty against the independent bench
 
-- tt: 93 entries compared (81 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y rise_transition[1][1] at 0.04 of it; bench 27.5 s
-- ss: 93 entries compared (81 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: A->Y fall_transition[2][2] at 0.05 of it; bench 29.4 s
+- tt: 93 entries compared (81 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y rise_transition[0][1] at 0.04 of it; bench 34.9 s
+- ss: 93 entries compared (81 table entries: delay, transition and internal power of each arc at every slew and load; the rest capacitances and leakage), every one within its limit; closest to its limit: B->Y rise_transition[0][0] at 0.05 of it; bench 33.7 s
 
 ## Sign-off
 
-- Magic DRC, full style (between taps; abutment array): pass
-- kit KLayout deck (feol, beol, offgrid): pass
+- Magic DRC, full style (between taps; abutment array; the diagonal contexts of issue 27): pass
+- kit KLayout deck (feol, beol, offgrid; between taps; abutment array; the diagonal contexts fail it: unmet list): pass
 - Magic extraction + netgen LVS, port order held: pass
 - ngspice on the extraction against the Verilog model: pass
-- XOR of diff, poly, li1, met1 against every kit cell: pass
+- XOR of diff, poly and first metal (li1 or met1) against every kit cell: pass
 - OpenROAD pin access beside itself and kit cells (dicelo.block.pin_access): pass; access points per signal pin, fewest over the R0 and MX rows: A 13, B 3, Y 5
   - kit cells compared: 446; equal: 0
 
 ## Routed block
 
-- flow (OpenROAD, sky130hd): 53.8 s; route DRC 0, antenna violations 0
+- flow (OpenROAD, sky130hd): 54.7 s; route DRC 0, antenna violations 0
 - Magic DRC (full) on the merged GDS: 0 errors
 - kit KLayout deck: 0 items over 236 rules
 - Magic extraction + netgen LVS against the routed netlist: match
@@ -57,7 +57,7 @@ Same benches: input slew 0.050 ns (20-80 %), load 5.0 fF; ours from dicelo_hd__c
 - OpenSTA: internal state pins read from our Liberty: tt dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1; ss dicelo_hd__c2r_1, dicelo_hd__c2s_1, dicelo_hd__c2bp_1, dicelo_hd__c2w_1, dicelo_hd__c2v_1
 - OpenSTA tt: setup slack 7.550 ns, hold slack 1.192 ns
 - OpenSTA ss: setup slack 6.959 ns, hold slack 1.295 ns
-- sign-off wall: 10.5 s (cells 0.1 s, magic_drc 1.7 s, klayout_drc 5.4 s, lvs 1.8 s, sta 1.3 s)
+- sign-off wall: 8.8 s (cells 0.0 s, magic_drc 1.2 s, klayout_drc 4.3 s, lvs 1.8 s, sta 1.4 s)
 
 ## Steps, wall time and CPU time
 
@@ -65,22 +65,22 @@ CPU: user + system seconds of the step's tool runs and Python threads (dicelo.to
 
 | step | result | wall (s) | CPU (s) |
 |---|---|---|---|
-| dicelo_hd__c2bp_1: layout (place, route, draw) | pass | 4.6 | 4.4 |
-| dicelo_hd__c2bp_1: GDS | pass | 0.6 | 0.5 |
-| dicelo_hd__c2bp_1: Magic DRC (full) | pass | 2.5 | 2.5 |
-| dicelo_hd__c2bp_1: KLayout DRC (kit deck) | pass | 5.8 | 5.5 |
-| dicelo_hd__c2bp_1: extraction and LVS | pass | 0.4 | 0.4 |
-| dicelo_hd__c2bp_1: extraction with parasitic C | pass | 0.5 | 0.5 |
-| dicelo_hd__c2bp_1: LEF | pass | 0.5 | 0.5 |
-| dicelo_hd__c2bp_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 6.3 | 6.1 |
-| dicelo_hd__c2bp_1: function after extraction (tt, ss) | pass | 0.8 | 0.7 |
-| dicelo_hd__c2bp_1: XOR against the kit's cells | pass | 0.4 | 0.4 |
-| dicelo_hd__c2bp_1: Monte Carlo hold and overwrite | pass | 23.3 | 23.2 |
-| Liberty (tt, ss) from extraction | pass | 31.8 | 62.5 |
+| dicelo_hd__c2bp_1: layout (place, route, draw) | pass | 4.1 | 4.1 |
+| dicelo_hd__c2bp_1: GDS | pass | 0.4 | 0.4 |
+| dicelo_hd__c2bp_1: Magic DRC (full) | pass | 4.8 | 4.8 |
+| dicelo_hd__c2bp_1: KLayout DRC (kit deck) | pass | 7.0 | 6.8 |
+| dicelo_hd__c2bp_1: extraction and LVS | pass | 0.6 | 0.6 |
+| dicelo_hd__c2bp_1: extraction with parasitic C | pass | 0.6 | 0.6 |
+| dicelo_hd__c2bp_1: LEF | pass | 0.6 | 0.6 |
+| dicelo_hd__c2bp_1: pin access (OpenROAD pin_access beside itself and kit cells) | pass | 8.0 | 7.9 |
+| dicelo_hd__c2bp_1: function after extraction (tt, ss) | pass | 0.6 | 0.5 |
+| dicelo_hd__c2bp_1: XOR against the kit's cells | pass | 0.3 | 0.3 |
+| dicelo_hd__c2bp_1: Monte Carlo hold and overwrite | pass | 46.4 | 46.3 |
+| Liberty (tt, ss) from extraction | pass | 34.3 | 67.1 |
 | dicelo_hd__c2bp_1: Verilog model from Liberty | pass | 0.0 | 0.0 |
-| independent bench against Liberty | pass | 29.4 | 57.9 |
-| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 5.6 | 10.3 |
+| independent bench against Liberty | pass | 35.0 | 69.2 |
+| sky130_fd_sc_hd__maj3_1: figures on our benches | pass | 9.1 | 17.0 |
 | dicelo_hd__c2bp_1: figures beside sky130_fd_sc_hd__maj3_1 | pass | 0.0 | 0.0 |
-| block: place and route, sign-off, STA | pass | 64.2 | 68.0 |
+| block: place and route, sign-off, STA | pass | 63.6 | 67.3 |
 
-The build's whole process tree: 580.2 s CPU.
+The build's whole process tree: 831.4 s CPU.
