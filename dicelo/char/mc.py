@@ -59,7 +59,6 @@ McError.
 from __future__ import annotations
 
 import argparse
-import itertools
 import json
 import math
 import re
@@ -232,13 +231,19 @@ def model_subset(netlist: Path, section: str, spec: dict, out_dir: Path) -> Path
 
 
 # ------------------------------------------------------------------------------ hold states
+def hold_vectors(cell: Cell) -> list[tuple[int, ...]]:
+    """The input vectors at which the cell's next_state holds Y whichever its value
+    (f(v, 0) = 0 and f(v, 1) = 1), in binary order: the transient's hold phases and the static
+    check's states both come from here."""
+    f = next_state_fn(cell)
+    return [v for v in input_rows(len(cell.inputs)) if f(v, 0) == 0 and f(v, 1) == 1]
+
+
 def hold_states(cell: Cell) -> list[tuple[tuple[int, ...], int]]:
     """(input vector, Y) for every state in which the cell's next_state holds Y whichever its
-    value: the vectors v with f(v, 0) = 0 and f(v, 1) = 1 in binary order, each with Y = 0 then
-    Y = 1.  Raises McError for a cell that holds no state."""
-    f = next_state_fn(cell)
-    out = [(v, y) for v in input_rows(len(cell.inputs)) if f(v, 0) == 0 and f(v, 1) == 1
-           for y in (0, 1)]
+    value: each vector of hold_vectors with Y = 0 then Y = 1.  Raises McError for a cell that
+    holds no state."""
+    out = [(v, y) for v in hold_vectors(cell) for y in (0, 1)]
     if not out:
         raise McError(f"{cell.name}: next_state holds Y at no input vector")
     return out
@@ -304,9 +309,9 @@ def phases(cell: Cell) -> list[tuple[str, tuple[int, ...], int]]:
     overwrite to 1, hold 1, overwrite to 0.  The holding vector is the first (in binary order)
     that keeps both values of Y; each overwrite vector is the nearest (fewest inputs changed,
     then binary order) that sets or clears Y.  Raises McError for a cell without them."""
-    f, n = next_state_fn(cell), len(cell.inputs)
-    vecs = list(itertools.product((0, 1), repeat=n))
-    hold = [v for v in vecs if f(v, 0) == 0 and f(v, 1) == 1]
+    f = next_state_fn(cell)
+    vecs = input_rows(len(cell.inputs))
+    hold = hold_vectors(cell)
     if f(vecs[0], 0) != 0 or not hold:
         raise McError(f"{cell.name}: no start at every input 0 with Y = 0, or no vector that "
                       "holds both values of Y")
