@@ -267,7 +267,7 @@ missing or garbled point fails the step, and a cell with a feedback loop that do
 through Y is refused (Y alone could not start its state). `tests/char/test_mc.py` lays out and
 extracts issue 30's planted cell (`tests/fixtures/c-mc-static-hold`) in a copy of the project
 and runs its Monte Carlo at ss with 230 samples: it must fail A=0 B=1 Y=1 and A=1 B=0 Y=1 in
-every sample (in a run of the helper branch it failed at tt, sf and fs too). The static points
+every sample, and at tt, sf and fs, four samples each, A=0 B=1 Y=1 must fail in every sample. The static points
 made a 115-sample session 20 % (c2bp_1), 42 % (c2w_1) and 85 % (c2r_1) longer (side-by-side
 runs of 2026-12-18 11:36 UTC, one core each), so the Monte Carlo CPU figures below predate
 this check.
