@@ -10,7 +10,7 @@ arcs by edge) is the base module logic, which characterisation, the Liberty writ
 model and the function gate all read. tests/test_imports.py reads the two lines below and each
 package's `May import` line, and fails on an import against them or on any import circle.
 
-Base: spec, paths, tools, ngspice, kit, logic
+Base: spec, paths, tools, ngspice, kit, logic, listed
 Above: build, report, unmet, cost
 """
 from pathlib import Path

@@ -108,16 +108,18 @@ def step_magic_drc(cell: Cell, mag: Path, spec: dict) -> dict:
 # among them: every cell of the library fails them (hvtp.1 and hvtp.2 where the kit cells of
 # two rows meet corner to corner beside ours) and no layout within the row template mends it
 # (dicelo/unmet.py); tests/signoff/test_hvtp_diagonal.py runs this step on them for every cell
-# as a strict expected failure, so that a cell passing them fails the tests until they are
-# added here.  The Magic DRC gate runs every context of dicelo.signoff.contexts.
+# as a strict expected failure that stands for the listed miss alone (dicelo.listed): another
+# failure fails the tests, and a cell passing them fails the tests until they are added here.  The Magic DRC gate runs every context of dicelo.signoff.contexts.
 KLAYOUT_CONTEXTS = ("taps", "array")
 
 
 def step_klayout_drc(cell: Cell, mag: Path, spec: dict,
                      keys: tuple[str, ...] = KLAYOUT_CONTEXTS) -> dict:
     """The contexts' GDS (`keys`) in one run of the kit's deck (klayout_drc_batch: each
-    context's items from its own cells and region), each judged on its own."""
-    from .signoff.klayout_drc import check_cell_layers, check_klayout_drc, klayout_drc_batch
+    context's items from its own cells and region), each judged on its own; a DrcError names
+    every context that failed and carries their results (`results`)."""
+    from .signoff.klayout_drc import (DrcError, check_cell_layers, check_klayout_drc,
+                                      klayout_drc_batch)
     ctx = contexts(cell.name, mag, paths.step_dir(cell.name, "contexts"), spec)
     out, jobs = {}, []
     for k in keys:
@@ -128,11 +130,21 @@ def step_klayout_drc(cell: Cell, mag: Path, spec: dict,
         out[k] = {"shapes": check_cell_layers(gds, cell.name, spec)}
         jobs.append((gds, ctx[k].stem))
     res = klayout_drc_batch(jobs, paths.step_dir(cell.name, "drc_klayout"), spec)
+    failed = {}
     for k, r in zip(keys, res):
         if isinstance(r, Exception):
             raise r
-        check_klayout_drc(r, spec)
+        try:
+            check_klayout_drc(r, spec)
+        except DrcError as e:
+            failed[k] = (str(e).splitlines()[0], r)
+            continue
         out[k].update(rules_run=r["rules_run"], total=r["total"])
+    if failed:
+        # every context judged; the error names each that failed and carries its result
+        err = DrcError("; ".join(f"context {k}: {m}" for k, (m, _) in failed.items()))
+        err.results = {k: r for k, (_, r) in failed.items()}
+        raise err
     return out
 
 

@@ -159,12 +159,16 @@ NOT_BUILT = [
      "not built. The kit's way, hvt pull-ups inside the hvtp, is the standby-variant row; "
      "the pull-ups here stay pfet_01v8. Magic's gate holds the diagonal contexts; the kit deck's is "
      "tests/signoff/test_hvtp_diagonal.py's strict expected failure. The same cause makes the "
-     "dense stress block (issue 16) fail the deck: hvtp.1 and hvtp.2, 2 items each, at "
-     "(7.82, 10.88) um, where c2r_1 below and c2s_1, fill_1 and c2w_1 above leave two kit fill "
-     "cells (fill_4 N, fill_1 FS) meeting corner to corner; it routes with 0 violations and "
-     "passes Magic DRC and LVS, and its maj3_1 twin passes the deck (reports/stress.md, run of "
-     "2026-12-18 10:31 UTC, branch fix27; tests/block/test_stress.py keeps it as a strict "
-     "expected failure)"),
+     "dense stress block (issue 16) fail the deck: hvtp.1 and hvtp.2, 2 items each, at the "
+     "one point where two kit fill cells meet corner to corner beside ours, (7.82, 10.88) um "
+     "in the run of 2026-12-18 10:31 UTC (branch fix27: c2r_1 below, c2s_1, fill_1 and c2w_1 "
+     "above, fill_4 N and fill_1 FS meeting) and (20.24, 21.76) um in the run of 14:06 UTC of "
+     "commit 8728cd3 on 4 cores (the flow's placement differs between runs); it routes with 0 "
+     "violations and passes Magic DRC and LVS, and its maj3_1 twin passes the deck "
+     "(reports/stress.md). The listed miss is that finding alone (dicelo/listed.py: hvtp.1 and "
+     "hvtp.2, two items of each at each point where two kit cells' hvtp meet corner to "
+     "corner): tests/block/test_stress.py and tests/signoff/test_hvtp_diagonal.py keep it as a "
+     "strict expected failure that fails CI on any other result (issue 35)"),
     ("layout", "one solver model for placement and in-cell routing",
      "not built: placement is a CP-SAT model and each placement is routed by a second model "
      "(CP-SAT with flow connectivity, then the same routing in z3 when CP-SAT is undecided "

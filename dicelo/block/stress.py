@@ -262,7 +262,7 @@ def run_stress(num_cores: int, run_dir: Path, spec: dict | None = None, twin: bo
         out["twin_misses"] = judge(out["twin"], ss)
     if signoff and not out["misses"]:
         out["signoff"] = signoff_stress(out["stress"]["work_home"], run_dir / "signoff", spec)
-        out["misses"] += [f"sign-off {k}: {m}" for k, m in out["signoff"]["misses"].items()]
+        out["misses"] += signoff_miss_lines(out["signoff"])
     return out
 
 
@@ -270,9 +270,14 @@ def signoff_stress(work_home: Path, run_dir: Path, spec: dict | None = None) -> 
     """The stress block's flow outputs judged as the block's (flow.check_flow_outputs: route
     counts, cells kept) and its merged GDS through the block's DRC and LVS gates
     (dicelo.block.block_signoff: every cell's GDS in the merge, Magic DRC, the kit's KLayout
-    deck, LVS). Every gate runs; returns {'gates': {gate: result}, 'misses': {gate: message}}.
+    deck, LVS). Every gate runs; returns {'gates': {gate: result}, 'misses': {gate: message},
+    'listed': {gate: problems}, 'results': {gate: result}}: for a gate that missed and has an
+    entry in dicelo.listed, how its result differs from the listed miss ([] = exactly it;
+    dicelo.signoff.klayout_drc.listed_miss_problems) and the result judged.
     STA is not run: the stress block's 30 stages in series are not timed against the block's
     virtual clock (spec [sdc]); the block's STA gate stays on the block."""
+    from ..listed import listed_miss
+    from ..signoff import klayout_drc as kd
     from . import block_signoff as bs
     spec = spec or load_spec()
     ss = stress_spec(spec)
@@ -281,7 +286,7 @@ def signoff_stress(work_home: Path, run_dir: Path, spec: dict | None = None) -> 
     res.update({"work_home": Path(work_home), "source_sdc": flow.design_files(ss)["sdc"],
                 "design": ss["block"]["design"]})
     top = res["design"]
-    out: dict = {"gates": {}, "misses": {}}
+    out: dict = {"gates": {}, "misses": {}, "listed": {}, "results": {}}
     for key, gate, args in (("cells", bs.cells_gate, (res["gds"], ss)),
                             ("magic_drc", bs.magic_drc_gate, (res["gds"], top, run_dir / "magic_drc", ss)),
                             ("klayout_drc", bs.klayout_gate, (res["gds"], top, run_dir / "klayout_drc", ss)),
@@ -290,7 +295,41 @@ def signoff_stress(work_home: Path, run_dir: Path, spec: dict | None = None) -> 
             out["gates"][key] = gate(*args)
         except (ToolError, bs.SignoffError) as e:
             out["misses"][key] = str(e).splitlines()[0]
+            entry = listed_miss(top, key)
+            if entry is None:
+                continue
+            # a gate with a listed miss: its result against the entry ([] = exactly it)
+            found = getattr(e.__cause__, "result", None)
+            if found is None:
+                out["listed"][key] = [f"no result of the gate to judge against the listed "
+                                      f"miss: {str(e).splitlines()[0]}"]
+                continue
+            out["results"][key] = found
+            try:
+                out["listed"][key] = kd.listed_miss_problems(found, entry, ss)
+            except ToolError as e2:
+                out["listed"][key] = [f"the listed miss could not be judged: {e2}"]
     return out
+
+
+def signoff_miss_lines(so: dict) -> list[str]:
+    """One line per gate that missed: a miss that is exactly its listed miss says so; any
+    other (a gate without an entry in dicelo.listed, or a result that differs from it) says
+    that it is not on the unmet list, with how it differs."""
+    out = []
+    for k, m in so["misses"].items():
+        if k in so["listed"] and not so["listed"][k]:
+            out.append(f"sign-off {k} (the listed miss of the unmet list, dicelo.listed): {m}")
+        elif k in so["listed"]:
+            out.append(f"sign-off {k}, NOT the listed miss ({'; '.join(so['listed'][k])}): {m}")
+        else:
+            out.append(f"sign-off {k}: {m}")
+    return out
+
+
+def new_faults(so: dict) -> list[str]:
+    """The gates that missed otherwise than as their listed miss."""
+    return [k for k in so["misses"] if k not in so["listed"] or so["listed"][k]]
 
 
 def run_text() -> str:
@@ -340,7 +379,16 @@ def report_text(res: dict, run: str, wall_s: float, cpu_s: float) -> str:
     lines += ["", "## Sign-off of the stress block (DRC and LVS as the block's)", ""]
     if so:
         for k in ("cells", "magic_drc", "klayout_drc", "lvs"):
-            lines.append(f"- {k}: " + ("pass" if k in so["gates"] else f"miss: {so['misses'][k]}"))
+            if k in so["gates"]:
+                lines.append(f"- {k}: pass")
+            elif k in so["listed"] and not so["listed"][k]:
+                lines.append(f"- {k}: miss, exactly the listed miss of the unmet list "
+                             f"(dicelo.listed): {so['misses'][k]}")
+            elif k in so["listed"]:
+                lines.append(f"- {k}: miss, NOT the listed miss ({'; '.join(so['listed'][k])}): "
+                             f"{so['misses'][k]}")
+            else:
+                lines.append(f"- {k}: miss: {so['misses'][k]}")
     else:
         lines.append("- not run (the route missed its limits)")
     lines += ["", "## Misses", ""] + ([f"- {m}" for m in res["misses"]] or ["- none"])
@@ -389,6 +437,8 @@ def main(argv: list[str] | None = None) -> int:
         print("stress block sign-off: " + "; ".join(
             f"{k} {'pass' if k in so['gates'] else 'miss'}" for k in
             ("cells", "magic_drc", "klayout_drc", "lvs")))
+        for k in new_faults(so):
+            print(f"stress block sign-off {k}: a miss that is not on the unmet list")
     return 1 if res["misses"] else 0
 
 

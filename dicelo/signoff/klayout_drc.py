@@ -210,10 +210,11 @@ def klayout_drc(gds: Path, top: str, run_dir: Path, spec: dict | None = None,
     return res
 
 
-def check_klayout_drc(result: dict, spec: dict | None = None,
-                      required_categories: list[str] | None = None) -> None:
-    """Gate: raises DrcError on any violation, when no rule or fewer rules than
-    [klayout_drc] min_rules_run ran, or when a category in `required_categories` did not run."""
+def check_deck_ran(result: dict, spec: dict | None = None,
+                   required_categories: list[str] | None = None) -> None:
+    """Raises DrcError when the result cannot stand for a run of the deck: a key missing, no
+    rule or fewer rules than [klayout_drc] min_rules_run ran, a category of
+    `required_categories` did not run, or the items do not add up to the total."""
     spec = spec or load_spec()
     cfg = spec["klayout_drc"]
     for key in ("rules_run", "violations", "total", "categories"):
@@ -230,10 +231,22 @@ def check_klayout_drc(result: dict, spec: dict | None = None,
     total = sum(result["violations"].values())
     if total != result["total"]:
         raise DrcError(f"KLayout DRC result inconsistent: total {result['total']} != sum {total}")
+
+
+def check_klayout_drc(result: dict, spec: dict | None = None,
+                      required_categories: list[str] | None = None) -> None:
+    """Gate: raises DrcError on any violation, when no rule or fewer rules than
+    [klayout_drc] min_rules_run ran, or when a category in `required_categories` did not run."""
+    spec = spec or load_spec()
+    cfg = spec["klayout_drc"]
+    check_deck_ran(result, spec, required_categories)
+    total = result["total"]
     if total > cfg["max_violations"]:
         worst = sorted(result["violations"].items(), key=lambda kv: (-kv[1], kv[0]))
         listing = ", ".join(f"{k}: {v}" for k, v in worst)
-        raise DrcError(f"KLayout DRC: {total} violations (limit {cfg['max_violations']}): {listing}")
+        err = DrcError(f"KLayout DRC: {total} violations (limit {cfg['max_violations']}): {listing}")
+        err.result = result         # the parsed report, for a judge of a listed miss
+        raise err
 
 
 # ------------------------------------------------------------------ several layouts, one run
@@ -343,7 +356,9 @@ def klayout_drc_batch(jobs: list[tuple[Path, str]], run_dir: Path, spec: dict | 
             else:
                 raise ToolError(f"lyrdb: item of {it['category']} in cell {it['cell']!r}, "
                                 f"which belongs to no job of the batch: {report}")
-            per[i].append(dict(it, cell=cell))
+            # an item of the batch's top cell is in the batch's coordinates (batch_top), one
+            # of a job's cell in that cell's own
+            per[i].append(dict(it, cell=cell, batch_top=it["cell"] == BATCH_TOP))
     except ToolError as e:
         return [e if i in ok else placed[i] for i in range(len(jobs))]
     out: list[dict | Exception] = []
@@ -368,3 +383,165 @@ def klayout_drc_batch(jobs: list[tuple[Path, str]], run_dir: Path, spec: dict | 
 
 def _within(b, region) -> bool:
     return b[0] >= region[0] and b[1] >= region[1] and b[2] <= region[2] and b[3] <= region[3]
+
+
+# ------------------------------------------------------------------ a listed miss (dicelo.listed)
+
+# The four quadrants around a point, as the signs of a step from it.
+_QUADRANTS = {"NE": (1, 1), "NW": (-1, 1), "SW": (-1, -1), "SE": (1, -1)}
+
+
+def kit_shape_boxes(gds: Path, top: str, kit_library: str, layer: str) -> list[tuple]:
+    """(instance, box in dbu) of each shape on `layer` that the kit's cells (names beginning
+    `kit_library` + "__") placed directly in `top` draw, in `top`'s coordinates, merged per
+    instance; and the layout's database unit.  Raises ToolError when `top` is not in the GDS."""
+    import klayout.db as kdb
+
+    from ..kit import layer_datatype, read_gds
+    ly = read_gds(require_file(Path(gds), "GDS"))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ToolError(f"cell {top!r} is not in {gds}")
+    idx = ly.find_layer(*layer_datatype(layer))
+    out = []
+    if idx is None:
+        return out, ly.dbu
+    n = 0
+    for inst in cell.each_inst():
+        child = ly.cell(inst.cell_index)
+        if not child.name.startswith(f"{kit_library}__"):
+            continue
+        own = kdb.Region(child.begin_shapes_rec(idx)).merged()
+        for t in inst.cell_inst.each_cplx_trans():
+            n += 1
+            for poly in own.transformed(t).merged().each():
+                out.append((n, poly.bbox()))
+    return out, ly.dbu
+
+
+def pinch_points(gds: Path, top: str, kit_library: str, layer: str) -> list[tuple[float, float]]:
+    """The points (um, in `top`'s coordinates) where the kit cells' shapes on `layer` meet
+    corner to corner: at the point, of the four quadrants around it exactly two opposite ones
+    are covered (north-east and south-west, or north-west and south-east), each by a shape of
+    another kit cell.  Shapes of our cells are not looked at: they draw none on hvtp."""
+    boxes, dbu = kit_shape_boxes(gds, top, kit_library, layer)
+    corners = set()
+    for _, b in boxes:
+        corners |= {(b.left, b.bottom), (b.left, b.top), (b.right, b.bottom), (b.right, b.top)}
+    out = []
+    for x, y in sorted(corners):
+        covered: dict[str, set] = {}
+        for inst, b in boxes:
+            for q, (sx, sy) in _QUADRANTS.items():
+                # a unit step into the quadrant lies inside the box
+                px, py = 2 * x + sx, 2 * y + sy
+                if 2 * b.left < px < 2 * b.right and 2 * b.bottom < py < 2 * b.top:
+                    covered.setdefault(q, set()).add(inst)
+        qs = set(covered)
+        if qs in ({"NE", "SW"}, {"NW", "SE"}):
+            a, c = (covered[q] for q in sorted(qs))
+            if any(i != j for i in a for j in c):
+                out.append((x * dbu, y * dbu))
+    return out
+
+
+class _Placement:
+    """One placement of a cell in the top: maps a box (um) of the cell's own coordinates into
+    the top's."""
+
+    def __init__(self, trans):
+        self.t = trans
+
+    def trans(self, b):
+        import klayout.db as kdb
+        bb = kdb.DBox(b[0], b[1], b[2], b[3]).transformed(self.t)
+        return (bb.left, bb.bottom, bb.right, bb.top)
+
+
+def _direct_placements(gds: Path, top: str) -> dict[str, list[_Placement]]:
+    """cell name -> its placements directly in `top` (every element of an array)."""
+    from ..kit import read_gds
+    ly = read_gds(require_file(gds, "GDS"))
+    cell = ly.cell(top)
+    if cell is None:
+        raise ToolError(f"cell {top!r} is not in {gds}")
+    out: dict[str, list] = {}
+    for inst in cell.each_inst():
+        name = ly.cell(inst.cell_index).name
+        for t in inst.cell_inst.each_cplx_trans():
+            out.setdefault(name, []).append(_Placement(t.to_itrans(ly.dbu)))
+    return out
+
+
+def _holds(bbox, point, tol: float) -> bool:
+    return (bbox[0] - tol <= point[0] <= bbox[2] + tol and
+            bbox[1] - tol <= point[1] <= bbox[3] + tol)
+
+
+def listed_miss_problems(result: dict, listed: dict, spec: dict | None = None) -> list[str]:
+    """How a kit-deck result differs from a listed miss of dicelo.listed (an entry with
+    'layer', 'per_point' {rule: items at each point} and 'kit_library'): [] when it is exactly
+    that miss.  The points are where the kit cells' shapes on the entry's layer meet corner to
+    corner in the result's GDS (pinch_points).  A difference is: a rule the entry does not
+    list; a listed rule whose count is not per_point times the number of points; an item of a
+    listed rule whose box holds no such point (an item in a cell other than the top: under none
+    of that cell's placements directly in the top); no such point at all.  Raises DrcError when
+    the result cannot stand for a run of the deck (check_deck_ran); ToolError when its GDS
+    cannot be read.  A batch result (klayout_drc_batch) is read in its job's own GDS: an item
+    of the batch's top cell (batch_top) is moved back by the job's offset in the batch."""
+    spec = spec or load_spec()
+    check_deck_ran(result, spec)
+    for key in ("gds", "top", "items"):
+        if key not in result:
+            raise DrcError(f"KLayout DRC result lacks '{key}': the listed miss cannot be judged")
+    for key in ("layer", "per_point", "kit_library"):
+        if key not in listed:
+            raise ToolError(f"listed miss lacks '{key}': {listed}")
+    per = dict(listed["per_point"])
+    pts = pinch_points(Path(result["gds"]), result["top"], listed["kit_library"], listed["layer"])
+    problems = []
+    if not pts:
+        problems.append(f"no point where the {listed['kit_library']} cells' {listed['layer']} "
+                        f"shapes meet corner to corner: the listed miss does not apply")
+    for rule, n in sorted(result["violations"].items()):
+        if rule not in per:
+            problems.append(f"{rule}: {n} item(s), a rule the listed miss does not hold")
+    for rule, k in sorted(per.items()):
+        got = result["violations"].get(rule, 0)
+        if got != k * len(pts):
+            problems.append(f"{rule}: {got} item(s) where the listed miss has {k} at each of "
+                            f"{len(pts)} point(s) ({k * len(pts)})")
+    shift = (0.0, 0.0)
+    if "batch" in result:
+        from ..kit import read_gds
+        own_ly = read_gds(require_file(Path(result["gds"]), "GDS"))
+        own = own_ly.cell(result["top"]).dbbox()
+        gap = float(spec["klayout_drc"]["batch_gap_um"])
+        shift = (result["batch"]["region_um"][0] + gap / 4 - own.left, 0.0)
+    tol = float(spec["klayout_drc"]["listed_point_tol_um"])
+    placements = None
+    for it in result["items"]:
+        if it["category"] not in per:
+            continue
+        b = it["bbox_um"]
+        if b is None:
+            problems.append(f"{it['category']} item in cell {it['cell']!r} without a place")
+            continue
+        if it["cell"] != result["top"]:
+            # an item in a cell's own coordinates: at a point under one of that cell's
+            # placements directly in the top
+            if placements is None:
+                placements = _direct_placements(Path(result["gds"]), result["top"])
+            boxes = [t_.trans(b) for t_ in placements.get(it["cell"], [])]
+            if not any(_holds(bb, p, tol) for bb in boxes for p in pts):
+                problems.append(f"{it['category']} item in cell {it['cell']!r} at {b} um holds "
+                                f"no point where kit cells' {listed['layer']} meet corner to "
+                                f"corner under any of its {len(boxes)} placement(s) in the top")
+            continue
+        if it.get("batch_top"):
+            b = (b[0] - shift[0], b[1] - shift[1], b[2] - shift[0], b[3] - shift[1])
+        if not any(_holds(b, p, tol) for p in pts):
+            problems.append(f"{it['category']} item at {tuple(round(v, 3) for v in b)} um holds "
+                            f"no point where kit cells' {listed['layer']} meet corner to corner "
+                            f"({[tuple(round(v, 3) for v in p) for p in pts]})")
+    return problems

@@ -13,6 +13,7 @@ from pathlib import Path
 
 import pytest
 
+from _listed import expect_listed, listed
 from dicelo.block import flow
 from dicelo.block import pin_access as pa
 from dicelo.spec import load_spec
@@ -25,14 +26,16 @@ from plant_pin_obs import plant  # noqa: E402
 
 CELLS = list(flow.library_cells(SPEC))
 LIM = SPEC["pin_access"]["min_access_points"]
-# Cells of the library that miss the gate today: each stays listed here (a strict expected
-# failure, so that a pass fails the test until the entry goes) and on the unmet list.
-KNOWN_MISSES: dict[str, str] = {}
+# Cells of the library that miss the gate today: each stays listed here with the reason and
+# the exact misses that stand for it ({"reason": ..., "misses": [...]}: a strict expected
+# failure for those misses alone, tests/_listed.py; another miss fails the test, a pass fails
+# it until the entry goes) and on the unmet list.
+KNOWN_MISSES: dict[str, dict] = {}
 
 
 def _param(c):
     if c in KNOWN_MISSES:
-        return pytest.param(c, marks=pytest.mark.xfail(strict=True, reason=KNOWN_MISSES[c]))
+        return pytest.param(c, marks=listed(KNOWN_MISSES[c]["reason"]))
     return c
 
 
@@ -47,6 +50,10 @@ def _build_result(cell: str) -> dict:
 @pytest.mark.parametrize("cell", [_param(c) for c in CELLS])
 def test_every_cell_reaches_every_pin(cell):
     r = _build_result(cell)
+    if cell in KNOWN_MISSES and r["misses"]:
+        want = KNOWN_MISSES[cell]["misses"]
+        expect_listed([] if sorted(r["misses"]) == sorted(want) else
+                      [f"misses {r['misses']} are not the listed {want}"], f"pin access of {cell}")
     assert r["misses"] == [], r["misses"]
     want = pa.lef_signal_pins(pa.cell_lef(cell, SPEC).read_text(), cell)
     assert sorted(r["min_access_points"]) == sorted(want)

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from _listed import expect_listed, listed
 from dicelo import ROOT, paths
 from dicelo import logic
 from dicelo.char import charlib, liberty
@@ -966,9 +967,9 @@ def _swap_cases():
         for t in ["every table"] + _shared(cell):
             for c in CORNERS:
                 if (cell, t, c) in UNCAUGHT_ALONE_SWAPPED:
-                    out.append(pytest.param(cell, t, c, marks=pytest.mark.xfail(
-                        strict=True, reason="listed miss on the unmet list: A and B differ by "
-                                            "less than the limit")))
+                    out.append(pytest.param(cell, t, c, marks=listed(
+                        "listed miss on the unmet list: A and B differ by less than the "
+                        "limit")))
                 else:
                     out.append((cell, t, c))
     return out
@@ -983,6 +984,8 @@ def _shared(cell: str) -> list[str]:
 @pytest.mark.parametrize("cell,table,corner", _swap_cases())
 def test_plant_arcs_or_one_table_swapped(cell, corner, table):
     miss = _swap_plant(cell, table, corner)
+    if (cell, table, corner) in UNCAUGHT_ALONE_SWAPPED and not miss:
+        expect_listed([], f"{table} swapped in {cell} at {corner} uncaught")
     if table == "every table":
         assert any("A->Y" in m for m in miss) and any("B->Y" in m for m in miss), miss
     else:

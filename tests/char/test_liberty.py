@@ -15,6 +15,7 @@ from pathlib import Path
 
 import pytest
 
+from _listed import expect_listed, listed
 from dicelo import ROOT, logic, paths
 from dicelo.char import charlib, liberty, liberty_step
 from dicelo.char.charlib import cell_by_name
@@ -904,11 +905,12 @@ UNCAUGHT_PLANTS: set[tuple[str, str, str]] = set()
 
 
 def uncaught_param(cell: str, what: str, corner: str, *rest):
-    """The test parameters, marked as an expected failure when listed above."""
+    """The test parameters, marked as an expected failure when listed above (tests/_listed.py:
+    it stands for the plant going uncaught alone)."""
     if (cell, what, corner) in UNCAUGHT_PLANTS:
-        return pytest.param(cell, what, corner, *rest, marks=pytest.mark.xfail(
-            strict=True, reason="listed miss on the unmet list: the planted value differs from "
-                                "the true one by less than the limit"))
+        return pytest.param(cell, what, corner, *rest, marks=listed(
+            "listed miss on the unmet list: the planted value differs from the true one by "
+            "less than the limit"))
     return pytest.param(cell, what, corner, *rest)
 
 
@@ -916,7 +918,10 @@ def uncaught_param(cell: str, what: str, corner: str, *rest):
                          [uncaught_param(c, w, k, e, s) for w, e, s in DAMAGE for c in CELLS
                           for k in CORNERS])
 def test_damaged_copy_fails(tmp_path, corner, cell, what, edit, scoped):
-    assert _miss(tmp_path, corner, what, edit, cell if scoped else None) != []
+    miss = _miss(tmp_path, corner, what, edit, cell if scoped else None)
+    if (cell, what, corner) in UNCAUGHT_PLANTS and not miss:
+        expect_listed([], f"{what} in {cell} at {corner} uncaught")
+    assert miss != []
 
 
 def test_each_uncaught_plant_is_on_the_unmet_list():

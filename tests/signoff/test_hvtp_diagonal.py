@@ -11,13 +11,16 @@ point: the kit's deck (sky130A_mr.drc) flags hvtp.1 and hvtp.2 there.
   kit's deck, for every cell of the library in both mirror images (dicelo.signoff.contexts
   .diagonal_rows, the rows the gates' contexts use; the fixture's rows are checked to be their
   left half), with fill_1 and with the kit's inv_1 and nand2_1 meeting at the corner.  Every
-  cell fails today: a strict expected failure per cell (dicelo/unmet.py says why), and a test
-  that the failure is hvtp.1 and hvtp.2 only, 2 items each at each of the two corners.
+  cell fails today: a strict expected failure per cell (dicelo/unmet.py says why) that counts
+  only when the deck's result is exactly the listed miss of dicelo.listed (tests/_listed.py;
+  any other result fails), and a test that the failure is hvtp.1 and hvtp.2 only, 2 items
+  each at each of the two corners.
 - The control: the kit's maj3_1 in our cell's place passes; a COPY of maj3_1 with its hvtp
   deleted (a deliberate test bug, tests/cases/damage/gds_drop_layer.py) fails.
 - The gate: the build's KLayout step (dicelo.build.step_klayout_drc) on the diagonal contexts
-  of every cell, Magic writing their GDS as in the build: a strict expected failure per cell
-  (the build's Magic DRC step runs them and passes, tests/signoff/test_magic_drc.py).
+  of every cell, Magic writing their GDS as in the build: a strict expected failure per cell,
+  each failing context judged against the listed miss as above (the build's Magic DRC step
+  runs them and passes, tests/signoff/test_magic_drc.py).
 - Why no drawing within the row template mends it, with the rule table's figures: hvtp in the
   top corners of our cell (a trial drawing on a COPY of its GDS, tests/cases/hvtp_diagonal/
   corner_hvtp.py) passes the case but fails with two of our cells one and two sites closer;
@@ -36,7 +39,10 @@ import _layout_fixtures as lf
 from _layout_fixtures import cell, cell_products  # noqa: F401  (session fixtures)
 from dicelo.kit import KIT_FILL, KIT_NEIGHBOURS, kit_gds_path, layer_datatype
 from dicelo.signoff.contexts import diagonal_rows
-from dicelo.signoff.klayout_drc import DrcError, check_klayout_drc, klayout_drc_batch
+from _listed import expect_listed, listed
+from dicelo.listed import KIT_HVTP_DIAGONAL
+from dicelo.signoff.klayout_drc import (DrcError, check_klayout_drc, klayout_drc_batch,
+                                        listed_miss_problems)
 from dicelo.tools import ToolError
 
 SPEC = lf.SPEC
@@ -256,12 +262,21 @@ def _corner_points(n: int) -> list[tuple[float, float]]:
 
 # ------------------------------------------------------------------ the case, every cell
 
+def _judge_listed(result: dict, what: str) -> None:
+    """The kit deck's gate on one layout: a pass, or exactly the listed miss (ListedMiss), or
+    a failure naming how the result differs from it."""
+    try:
+        check_klayout_drc(result, SPEC)
+    except DrcError as e:
+        expect_listed(listed_miss_problems(result, KIT_HVTP_DIAGONAL, SPEC), f"{what}: {e}")
+
+
 @GROUP
-@pytest.mark.xfail(strict=True, raises=DrcError, reason=REASON)
+@listed(REASON)
 @pytest.mark.parametrize("kind", KINDS)
 @pytest.mark.parametrize("name", lf.CELL_IDS)
 def test_the_case_passes_the_kit_deck(deck, name, kind):
-    _judge(deck, ("case", name, kind))
+    _judge_listed(_result(deck, ("case", name, kind)), f"the case, {name}, {kind}")
 
 
 @GROUP
@@ -312,13 +327,22 @@ def test_a_missing_or_foreign_gds_fails(tmp_path):
 
 # ------------------------------------------------------------------ the gate's contexts
 
-@pytest.mark.xfail(strict=True, raises=DrcError, reason=REASON)
+@listed(REASON)
 def test_the_klayout_step_on_the_diagonal_contexts(cell, cell_products, tmp_path, monkeypatch):
     """dicelo.build.step_klayout_drc on the contexts "diagonal" and "diagonal_kit" (Magic
-    writes their GDS from the cell's .mag, the kit's cells copied from its GDS)."""
+    writes their GDS from the cell's .mag, the kit's cells copied from its GDS): a pass, or
+    each failing context exactly the listed miss."""
     from dicelo import build
     lf.step_dirs_under(tmp_path, monkeypatch)
-    build.step_klayout_drc(cell, cell_products["mag"], SPEC, keys=("diagonal", "diagonal_kit"))
+    keys = ("diagonal", "diagonal_kit")
+    try:
+        build.step_klayout_drc(cell, cell_products["mag"], SPEC, keys=keys)
+    except DrcError as e:
+        results = getattr(e, "results", None)
+        assert results, f"the step's error carries no results: {e}"
+        expect_listed([f"context {k}: {p}" for k, r in results.items()
+                       for p in listed_miss_problems(r, KIT_HVTP_DIAGONAL, SPEC)],
+                      f"{cell.name} diagonal contexts: {e}")
 
 
 # ------------------------------------------------------------------ why no mend in the template

@@ -163,7 +163,7 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    array contexts; it also fails when fewer rules ran than the specification's minimum. The
    diagonal contexts fail it for every cell (hvtp.1 and hvtp.2, below: not mended, on the
    unmet list), so the deck's gate does not judge them; tests/signoff/test_hvtp_diagonal.py
-   holds them as strict expected failures.
+   holds them as strict expected failures that stand for that listed miss alone (below).
 5. **Magic extraction and netgen LVS** against the schematic written for the cell in its folder,
    with the kit's netgen setup. A pass needs netgen's match line, no property or pin errors,
    and the same port order in both subcircuit lines and the cell definition.
@@ -304,6 +304,28 @@ tests/signoff/test_hvtp_diagonal.py holds them on the kit's deck for every cell 
 expected failures, with maj3_1 as the control and a copy of maj3_1 without hvtp that must
 fail. The rule table holds hvtp.1, hvtp.2 and hvtp.4, each tested against the kit's
 checkers. The unmet list carries the row (stress block run of 2026-12-18 10:31 UTC).
+
+A listed miss covers that finding and nothing else (issue 35): `dicelo/listed.py` states it as
+data (hvtp.1 and hvtp.2, two items of each at each point where two kit cells' hvtp meet corner
+to corner), and `dicelo.signoff.klayout_drc.listed_miss_problems` compares a deck result with
+it: the points are found in the judged GDS itself (the kit cells' hvtp boxes, two opposite
+quadrants covered at a point), every item of hvtp.1 and hvtp.2 must hold one of them (an item
+the deck reports in a kit cell's own coordinates, under one of that cell's placements), the
+counts must be two per point, and any other rule is a new fault. The stress block's sign-off
+(`make stress`, reports/stress.md) says for its deck gate whether the miss is exactly the listed
+one or "NOT the listed miss" with the difference; in the tests, the stress block's deck gate,
+the case compositions and the build's KLayout step on the diagonal contexts are strict expected
+failures that count only when the result is exactly the listed miss (tests/_listed.py: the test
+raises `ListedMiss` then, and an assertion naming the difference otherwise, which fails CI; a
+crash or a pass fails too). Issue 35's case (`tests/fixtures/c-stress-new-violation`): input B
+(a deck result of hvtp.1: 2, hvtp.2: 2, nsdm.2: 2 on a layout of two kit fill cells meeting
+corner to corner) fails naming nsdm.2, with one item more, fewer or a site away of each listed
+rule; input A (one nsdm square planted in a copy of the routed stress block's GDS, its sign-off
+run again on the copy) fails naming nsdm.2 while Magic DRC and LVS pass. The place of the
+stress block's meeting point moves between runs of the flow: (7.82, 10.88) um in the run of
+10:31 UTC on 8 cores, (20.24, 21.76) um in the run of 14:06 UTC of commit 8728cd3 on 4 cores (routed
+wirelength 394 and 403 um), one such point each time, so the listed miss names no coordinates.
+`tests/test_listed.py` fails on an expected failure marked any other way in the tests.
 
 ## Layout of the repository
 
