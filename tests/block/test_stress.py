@@ -219,6 +219,24 @@ def test_a_listed_rule_one_site_from_the_point_fails(diagonal_gds, rule):
     assert len(problems) == 1 and problems[0].startswith(f"{rule} item at"), problems
 
 
+@pytest.mark.parametrize("side", [1, -1])
+def test_an_item_just_past_the_point_tolerance_fails(diagonal_gds, side):
+    """[klayout_drc] listed_point_tol_um: an item whose box ends that far short of the point
+    (left of it, or right of it) holds it; one database unit further it does not."""
+    tol = SPEC["klayout_drc"]["listed_point_tol_um"]
+    res = deck_result(diagonal_gds, LISTED_COUNTS)
+    x, y = MEET
+
+    def edge_at(d):
+        ex = x - side * d           # the box's near edge, d short of the point
+        return (ex - 0.38, y, ex, y) if side == 1 else (ex, y, ex + 0.38, y)
+    res["items"][0] = dict(res["items"][0], bbox_um=edge_at(tol))
+    assert kd.listed_miss_problems(res, KIT_HVTP_DIAGONAL, SPEC) == []
+    res["items"][0] = dict(res["items"][0], bbox_um=edge_at(tol + 0.001))
+    problems = kd.listed_miss_problems(res, KIT_HVTP_DIAGONAL, SPEC)
+    assert len(problems) == 1 and "holds no point" in problems[0], problems
+
+
 def test_an_item_in_a_kit_cells_own_coordinates(diagonal_gds):
     """The deck reports some items in a kit cell's own coordinates: such an item stands at the
     point when one of the cell's placements in the top carries it there (fill_1's top-right
