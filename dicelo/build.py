@@ -236,7 +236,10 @@ def step_xor(cell: Cell, spec: dict) -> dict:
     from .signoff.xor import check_xor, xor_against_kit
     x = xor_against_kit(paths.gds_path(cell.name), cell.name, paths.step_dir(cell.name, "xor"))
     check_xor(x, spec)
-    return {"compared": x["compared"], "equal": x["equal_cells"]}
+    c = x["circuit"]
+    return {"compared": x["compared"], "equal": x["equal_cells"],
+            "circuits_compared": len(c["compared"]), "same_circuit": c["same_cells"],
+            "netgen_s": c["netgen_s"]}
 
 
 def step_reference(spec: dict, jobs: int) -> dict:

@@ -65,7 +65,8 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
                                        "list)"),
                        ("lvs", "Magic extraction + netgen LVS, port order held"),
                        ("funcsim", "ngspice on the extraction against the Verilog model"),
-                       ("xor", "XOR of diff, poly and first metal (li1 or met1) against every kit cell")):
+                       ("xor", "XOR of diff, poly and first metal (li1 or met1) against every kit cell, "
+                               "and the circuit against every kit cell's")):
         lines.append(f"- {label}: {'pass' if key in res else 'not passed in this run'}")
     pa = res.get("pin_access")
     lines.append("- OpenROAD pin access beside itself and kit cells (dicelo.block.pin_access): "
@@ -75,6 +76,10 @@ def cell_report(name: str, res: dict, results: dict, spec: dict) -> str:
     x = res.get("xor")
     if x:
         lines.append(f"  - kit cells compared: {x['compared']}; equal: {len(x['equal'])}")
+        if "circuits_compared" in x:
+            lines.append(f"  - kit circuits compared (netgen, sizes aside): "
+                         f"{x['circuits_compared']}; the same circuit: "
+                         f"{len(x['same_circuit'])}; netgen {x['netgen_s']} s")
     lines += block_lines(results.get("block"))
     lines += ["", "## Steps, wall time and CPU time", "",
               "CPU: user + system seconds of the step's tool runs and Python threads "

@@ -564,7 +564,8 @@ BUILD_STEPS = {
                               "dicelo/signoff/xor.py"] + _TAIL),
     "lvs": ("extraction and LVS", _MAGIC + ["dicelo/signoff/lvs.py"] + _TAIL),
     "lef": ("LEF", _MAGIC + ["dicelo/signoff/lefcheck.py"] + _TAIL),
-    "xor": ("XOR against the kit's cells", _MAGIC + ["dicelo/signoff/xor.py"] + _TAIL),
+    "xor": ("XOR against the kit's cells", _MAGIC + ["dicelo/signoff/xor.py",
+                                                     "dicelo/signoff/lvs.py"] + _TAIL),
     # on the committed LEF (the LEF step holds it equal to the layout's)
     "pin_access": ("pin access (OpenROAD pin_access beside itself and kit cells)",
                    ["dicelo/block/pin_access.py", "dicelo/block/flow.py"] + _TAIL),

@@ -1,5 +1,5 @@
-"""XOR of our cell against every cell of the kit's standard-cell GDS (sign-off: no kit cell
-copied or renamed).
+"""XOR of our cell against every cell of the kit's standard-cell GDS, and its circuit against
+every kit cell's (sign-off: no kit cell copied or renamed).
 
 The mission's test: "a KLayout XOR of diffusion, poly and first metal finds no cell equal to a
 kit cell".  Both cells are flattened and the layers of [xor] equal_sets (diff 65/20, poly 66/20,
@@ -25,21 +25,41 @@ The gate's message names each equal kit cell, the orientation, the layers that a
 the alignments that found it.  The kit's aligned regions are built once per process
 (kit_aligned).
 
-The XOR runs in-process with the klayout.db module (no external tool is started); the result is
-also written to <run_dir>/xor_report.json.
+The XOR runs in-process with the klayout.db module (no external tool is started).
+
+The circuit part of the gate (issue 36): a kit cell copied with a floating square added on li1
+and another on met1 equals the kit cell on diff and poly alone, so the XOR passes it, yet it is
+the kit cell's circuit.  Our cell is therefore also extracted by Magic (the kit's magicrc) from
+the same GDS, flat (a subcell's devices are our cell's), and compared by netgen (the kit's
+setup) with the netlist of every kit cell of [xor] kit_spice; every cell of the kit GDS must
+have one.  Both netlists are normalised first by the data of [xor] circuit_fold,
+circuit_terminals, circuit_drop_shorted and circuit_drop_off: every device model folded into
+the model it is compared as (the Vt and "special" variants of a MOSFET are one class, so a copy
+with its hvtp deleted is still found), and devices that conduct nothing dropped on both sides
+(a MOSFET with source and drain on one net, or its gate on the rail that keeps it off), so a
+tied-off dummy device does not hide a copy.  A device of an unknown model, or a netlist line
+the reader does not know, fails the comparison.  Kit cells left without a device (fills, taps,
+decaps) are not compared, and listed so.  A kit cell that netgen says matches ours ("Netlists
+match", with or without property errors: sizes aside) has our cell's circuit; an output that
+says neither match nor mismatch is undecided and fails the gate.  One netgen run per cell
+compares every kit cell, each after `reinitialize` (netgen alters the cells it compares).
+
+The result of both parts is written to <run_dir>/xor_report.json (the circuit part under
+'circuit', its files under <run_dir>/circuit/).
 
 Interface:
     result = xor_against_kit(gds, top, run_dir)
-    check_xor(result, spec)          # raises XorError
+    check_xor(result, spec)          # raises XorError (check_shapes, then check_circuit)
 """
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 from ..kit import kit_gds_path, layer_datatype, read_gds   # noqa: F401  (xor's names before the move)
 from ..spec import load_spec
-from ..tools import ToolError, require_file
+from ..tools import FATAL, ToolError, require_file
 
 
 class XorError(RuntimeError):
@@ -208,10 +228,11 @@ def _same(a, b) -> bool:
     return (a ^ b).is_empty()
 
 
-def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None,
-                    kit_gds: Path | None = None) -> dict:
-    """Compare `top` in `gds` with every cell of the kit's GDS, under both alignments of
-    ALIGNMENTS (see the module's docstring).
+def xor_shapes(gds: Path, top: str, spec: dict | None = None,
+               kit_gds: Path | None = None) -> dict:
+    """The XOR part of the gate: compare `top` in `gds` with every cell of the kit's GDS, under
+    both alignments of ALIGNMENTS (see the module's docstring).  Writes nothing; the gate's
+    result (xor_against_kit) adds the circuit part.
 
     Returns: gds, top, kit_gds, equal_sets ([xor] equal_sets), layers (their union, each XORed),
     orientations, alignments (ALIGNMENTS), abutment (our cell's: layer, box um; None when it has
@@ -233,8 +254,6 @@ def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None
     kit_gds = Path(kit_gds) if kit_gds is not None else kit_gds_path(spec)
     if not kit_gds.is_file() or kit_gds.stat().st_size == 0:
         raise ToolError(f"kit GDS missing or empty: {kit_gds}")
-    run_dir = Path(run_dir)
-    run_dir.mkdir(parents=True, exist_ok=True)
 
     ours_ly = read_gds(gds)
     ours_cell = ours_ly.cell(top)
@@ -287,18 +306,16 @@ def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None
               "kit_cells_total": len(kit), "compared": compared, "equal": equal,
               "equal_cells": sorted({e["cell"] for e in equal}),
               "equal_layers_max": {"n": best_n, "cells": best[:20]}}
-    report = run_dir / "xor_report.json"
-    report.write_text(json.dumps(result, indent=1) + "\n")
-    require_file(report, "XOR report")
     return result
 
 
-def check_xor(result: dict, spec: dict | None = None) -> None:
-    """Gate: raises XorError when more kit cells than [xor] max_equal equal ours on every layer
-    of one of [xor] equal_sets (naming each, its orientation and the equal layers), when fewer
-    kit cells than [xor] min_cells_compared were compared, when not every cell of the kit GDS
-    was, or when the result was made with other sets than the spec's or without both
-    alignments of ALIGNMENTS (a result of another verdict is not judged by this one)."""
+def check_shapes(result: dict, spec: dict | None = None) -> None:
+    """The XOR part of the gate (check_xor): raises XorError when more kit cells than [xor]
+    max_equal equal ours on every layer of one of [xor] equal_sets (naming each, its orientation
+    and the equal layers), when fewer kit cells than [xor] min_cells_compared were compared,
+    when not every cell of the kit GDS was, or when the result was made with other sets than
+    the spec's or without both alignments of ALIGNMENTS (a result of another verdict is not
+    judged by this one)."""
     spec = spec or load_spec()
     cfg = spec["xor"]
     for key in ("compared", "kit_cells_total", "equal", "equal_cells", "equal_sets",
@@ -334,3 +351,495 @@ def check_xor(result: dict, spec: dict | None = None) -> None:
             for e in result["equal"])
         raise XorError(f"our cell equals {len(cells)} kit cell(s) on every layer "
                        f"of one of [xor] equal_sets (max_equal {cfg['max_equal']}): {listing}")
+
+
+# ------------------------------------------------------------------ the circuit comparison
+# Issue 36: a kit cell copied with a floating square added on li1 and one on met1 is equal to
+# the kit cell on diff and poly alone, so the XOR passes it, yet it is the kit cell's circuit.
+# The gate therefore also compares circuits: our cell, extracted flat by Magic from the GDS the
+# XOR reads, against the netlist of every kit cell, with netgen and the kit's setup.  Both
+# netlists are normalised first by the rules of [xor] (circuit_rules): each device model folded
+# into the model it is compared as (Vt and "special" variants are one class), and devices that
+# conduct nothing dropped (a tied-off dummy device does not hide a copy).  A kit cell that
+# netgen says matches ours ("Netlists match", with or without property errors: sizes aside) has
+# our cell's circuit.
+
+CIRCUIT_DIR = "circuit"             # the circuit part's files, under the gate's run folder
+KIT_DIR = "kit"                     # the kit's netlists, normalised, one file per kit cell
+OURS_NETLIST = "ours_circuit.spice"  # our cell's extraction, normalised
+# netgen's lines in a comparison's output file: a match (the netlists are one circuit; a
+# property error is a size that differs) or a mismatch; a file with neither is undecided
+SAME_LINES = (re.compile(r"^Netlists match\b", re.M),
+              re.compile(r"^Final result: Circuits match\b", re.M))
+OTHER_LINE = re.compile(r"^Netlists do not match", re.M)
+SIZE_LINES = re.compile(r"with property errors|Property errors were found|had property errors")
+NO_DEVICE = "no device left after [xor] circuit_drop_shorted and circuit_drop_off"
+
+
+def circuit_rules(spec: dict) -> dict:
+    """[xor] circuit_fold, circuit_terminals, circuit_drop_shorted and circuit_drop_off, checked:
+    each model folds into a model that has its terminals, and each drop rule names a compared
+    model and terminals of it.  Raises ToolError on anything missing or malformed (rules that
+    cannot be read must not let every netlist through)."""
+    cfg = spec["xor"]
+    out = {}
+    for key in ("circuit_fold", "circuit_terminals", "circuit_drop_shorted", "circuit_drop_off"):
+        v = cfg.get(key)
+        if not isinstance(v, dict) or not v:
+            raise ToolError(f"spec [xor] {key} is missing or empty: {v!r}")
+        out[key.removeprefix("circuit_")] = {str(k): v[k] for k in sorted(v)}
+    fold, terms = out["fold"], out["terminals"]
+    for model, into in fold.items():
+        if into not in terms:
+            raise ToolError(f"spec [xor] circuit_fold: {model} folds into {into!r}, which has no "
+                            f"[xor] circuit_terminals")
+    for model, names in terms.items():
+        if (not isinstance(names, list) or not names or len(set(names)) != len(names)
+                or not all(isinstance(n, str) and n for n in names)):
+            raise ToolError(f"spec [xor] circuit_terminals: {model}: {names!r}")
+    for model, names in out["drop_shorted"].items():
+        if model not in terms or not isinstance(names, list) or len(names) < 2 \
+                or not set(names) <= set(terms[model]):
+            raise ToolError(f"spec [xor] circuit_drop_shorted: {model}: {names!r} are not two or "
+                            f"more terminals of a compared model")
+    for model, rule in out["drop_off"].items():
+        if model not in terms or not isinstance(rule, list) or len(rule) != 2 \
+                or rule[0] not in terms[model] or not isinstance(rule[1], str) or not rule[1]:
+            raise ToolError(f"spec [xor] circuit_drop_off: {model}: {rule!r} is not [terminal "
+                            f"of a compared model, net]")
+    return out
+
+
+def _logical_lines(path: Path):
+    """(line number, text) of a SPICE file, continuation lines ('+') joined to the line above."""
+    out: list[list] = []
+    for n, ln in enumerate(Path(path).read_text(errors="replace").splitlines(), 1):
+        if ln.startswith("+"):
+            if not out:
+                raise ToolError(f"{path}:{n}: a continuation line opens the file")
+            out[-1][1] += " " + ln[1:]
+        else:
+            out.append([n, ln])
+    return [(n, s.strip()) for n, s in out]
+
+
+def read_spice(path: Path) -> dict:
+    """The subcircuits of a SPICE file: name -> {'ports': [...], 'elements': [(line, name,
+    [nodes], model, [parameters])], 'file': path}.  Comments, blank lines and `.end` are read;
+    any other line outside a subcircuit, and inside one any line that is not an X element with
+    a model, fails (ToolError naming file and line): a line this reader does not know could
+    hold a device, and a device it skipped would change the circuit."""
+    path = require_file(Path(path), "netlist")
+    subs: dict = {}
+    cur = None
+    for n, s in _logical_lines(path):
+        where = f"{path}:{n}"
+        if not s or s.startswith("*"):
+            continue
+        w = s.split()
+        head = w[0].lower()
+        if head == ".subckt":
+            if cur is not None:
+                raise ToolError(f"{where}: .subckt inside .subckt {cur}")
+            if len(w) < 2:
+                raise ToolError(f"{where}: .subckt without a name")
+            cur = w[1]
+            if cur in subs:
+                raise ToolError(f"{where}: .subckt {cur} defined twice")
+            if any("=" in x for x in w[2:]):
+                raise ToolError(f"{where}: .subckt {cur} has parameters, which are not read")
+            subs[cur] = {"ports": w[2:], "elements": [], "file": str(path)}
+        elif head == ".ends":
+            if cur is None:
+                raise ToolError(f"{where}: .ends outside a subcircuit")
+            cur = None
+        elif head == ".end" and cur is None:
+            continue
+        elif cur is not None and head.startswith("x"):
+            pos = [x for x in w[1:] if "=" not in x]
+            par = [x for x in w[1:] if "=" in x]
+            if len(pos) < 2:
+                raise ToolError(f"{where}: element without nodes and model: {s!r}")
+            if w[1:1 + len(pos)] != pos:
+                raise ToolError(f"{where}: parameters before the model: {s!r}")
+            subs[cur]["elements"].append((n, w[0], pos[:-1], pos[-1], par))
+        else:
+            raise ToolError(f"{where}: unparsed line{' in .subckt ' + cur if cur else ''}: {s!r}")
+    if cur is not None:
+        raise ToolError(f"{path}: .subckt {cur} has no .ends (the file is cut short)")
+    return subs
+
+
+def normalise(subs: dict, rules: dict, instances: bool = True) -> dict:
+    """Each subcircuit of `subs` (read_spice) by the rules (circuit_rules): every device's model
+    folded, devices that conduct nothing dropped.  An element whose model is a subcircuit of
+    `subs` is an instance (kept; refused when `instances` is False: a flat extraction has none).
+    A device of a model not in [xor] circuit_fold, or with another number of terminals than
+    its model's, fails (ToolError).  Returns name -> {'ports', 'lines' (the normalised element
+    lines), 'kept', 'dropped' (devices of the subcircuit itself), 'devices' (kept devices, its
+    instances' counted in, recursively)}."""
+    fold, terms = rules["fold"], rules["terminals"]
+    shorted, off = rules["drop_shorted"], rules["drop_off"]
+    out: dict = {}
+    for name, sc in subs.items():
+        lines, kept, dropped = [], 0, 0
+        for n, ename, nodes, model, par in sc["elements"]:
+            where = f"{sc['file']}:{n}"
+            if model in fold:
+                cls = fold[model]
+                if len(nodes) != len(terms[cls]):
+                    raise ToolError(f"{where}: {ename} of {model} has {len(nodes)} terminals, "
+                                    f"not {len(terms[cls])} ({terms[cls]})")
+                t = dict(zip(terms[cls], nodes))
+                if cls in shorted and len({t[x] for x in shorted[cls]}) == 1:
+                    dropped += 1
+                    continue
+                if cls in off and t[off[cls][0]] == off[cls][1]:
+                    dropped += 1
+                    continue
+                kept += 1
+                lines.append(" ".join([ename, *nodes, cls, *par]))
+            elif model in subs:
+                if not instances:
+                    raise ToolError(f"{where}: {ename} is an instance of {model}: the netlist "
+                                    f"is not flat")
+                if len(nodes) != len(subs[model]["ports"]):
+                    raise ToolError(f"{where}: {ename} has {len(nodes)} nodes, {model} "
+                                    f"{len(subs[model]['ports'])} ports")
+                lines.append(" ".join([ename, *nodes, model, *par]))
+            else:
+                raise ToolError(f"{where}: {ename} is of the model {model!r}, which is neither "
+                                f"in [xor] circuit_fold nor a subcircuit of the netlist")
+        out[name] = {"ports": sc["ports"], "lines": lines, "kept": kept, "dropped": dropped}
+
+    def devices(name, stack=()):
+        if name in stack:
+            raise ToolError(f"subcircuit {name} instances itself")
+        if "devices" not in out[name]:
+            inst = [sc_model for (_, _, _, sc_model, _) in subs[name]["elements"]
+                    if sc_model not in fold]
+            out[name]["devices"] = out[name]["kept"] + sum(devices(m, stack + (name,))
+                                                           for m in inst)
+        return out[name]["devices"]
+    for name in out:
+        devices(name)
+    return out
+
+
+def spice_text(norm: dict, title: str) -> str:
+    body = [f"* {title}"]
+    for name, sc in norm.items():
+        body += [f".subckt {name} {' '.join(sc['ports'])}".rstrip(), *sc["lines"], ".ends", ""]
+    return "\n".join(body) + "\n"
+
+
+def kit_spice_files(spec: dict) -> list[Path]:
+    """The kit's netlists, [xor] kit_spice (globs under $PDK_ROOT/<pdk>); a pattern that names
+    no file fails."""
+    from ..spec import pdk_dir
+    pats = spec["xor"].get("kit_spice")
+    if not isinstance(pats, list) or not pats:
+        raise ToolError(f"spec [xor] kit_spice is missing or empty: {pats!r}")
+    base = pdk_dir(spec)
+    files = []
+    for p in pats:
+        hit = sorted(base.glob(p))
+        if not hit:
+            raise ToolError(f"spec [xor] kit_spice {p!r} names no file under {base}")
+        files += [require_file(h, "kit netlist") for h in hit]
+    return files
+
+
+# the kit's normalised netlists, once per process for each set of files and rules
+_KIT_CIRCUITS: dict = {}
+
+
+def kit_circuits(spec: dict) -> dict:
+    """The kit's netlists (kit_spice_files) read and normalised by the spec's rules, once per
+    process: {'files', 'cells': name -> {'devices', 'dropped'}, 'texts': name -> the normalised
+    netlist of the cell and of every cell it instances}."""
+    rules = circuit_rules(spec)
+    files = kit_spice_files(spec)
+    key = (json.dumps(rules, sort_keys=True),
+           tuple((str(f), f.stat().st_size, f.stat().st_mtime_ns) for f in files))
+    if key not in _KIT_CIRCUITS:
+        subs: dict = {}
+        for f in files:
+            for name, sc in read_spice(f).items():
+                if name in subs:
+                    raise ToolError(f"kit netlists define {name} twice ({subs[name]['file']}, {f})")
+                subs[name] = sc
+        norm = normalise(subs, rules)
+
+        def tree(name, seen):
+            # the cell and every cell it instances, those first
+            for _, _, _, model, _ in subs[name]["elements"]:
+                if model in subs and model not in seen:
+                    tree(model, seen)
+            seen.setdefault(name, norm[name])
+            return seen
+        _KIT_CIRCUITS[key] = {
+            "files": [str(f) for f in files],
+            "cells": {n: {"devices": s["devices"], "dropped": s["dropped"]} for n, s in norm.items()},
+            "texts": {n: spice_text(tree(n, {}), f"{n} of the kit's netlists, normalised by [xor] "
+                                                 f"circuit_* (dicelo/signoff/xor.py)")
+                      for n in norm}}
+    return _KIT_CIRCUITS[key]
+
+
+EXTRACT_TCL = """gds read {gds}
+load {top}
+select top cell
+extract path {out_dir}
+extract no capacitance
+extract no coupling
+extract no resistance
+extract all
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice -p {out_dir} -o {out}
+puts "DICELO-CIRCUIT-EXTRACT-DONE"
+"""
+
+
+def _tcl_word(s: str) -> str:
+    """A Tcl word in braces (no substitution); a string that braces cannot hold fails."""
+    s = str(s)
+    if any(c in s for c in "{}\\\n") or not s:
+        raise ToolError(f"cannot quote {s!r} for Tcl")
+    return "{" + s + "}"
+
+
+def extract_flat(gds: Path, top: str, run_dir: Path, spec: dict) -> Path:
+    """`top` of `gds` extracted by Magic (the kit's magicrc; devices only, every subcell
+    flattened into one .subckt) to run_dir/<top>.spice.  Fails when Magic did not finish or
+    the netlist has no .subckt top."""
+    from .magic import run_magic
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    for p in list(run_dir.glob("*.ext")) + list(run_dir.glob("*.spice")):
+        p.unlink()
+    gds = require_file(Path(gds).resolve(), "GDS")
+    out = run_dir / f"{top}.spice"
+    log = run_magic("circuit_extract", EXTRACT_TCL.format(
+        gds=_tcl_word(gds), top=_tcl_word(top), out_dir=_tcl_word(run_dir), out=_tcl_word(out)),
+        run_dir, spec=spec)
+    if "DICELO-CIRCUIT-EXTRACT-DONE" not in log:
+        raise ToolError(f"extraction of {top} from {gds} did not finish; see {run_dir}")
+    text = require_file(out, "extracted netlist").read_text()
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}(\s|$)", text, re.M):
+        raise ToolError(f"extracted netlist {out} has no .subckt {top}")
+    return out
+
+
+COMPARE_TCL_HEAD = "# one netgen session: our cell against each kit cell (dicelo/signoff/xor.py)\n"
+
+
+def compare_tcl(ours: Path, top: str, kit_dir: Path, cells: list[str], setup: Path,
+                out_dir: Path) -> str:
+    """One lvs per kit cell of `cells` (its netlist kit_dir/<cell>.spice), each after netgen's
+    `reinitialize`: netgen alters the cells it compares (pins added to match, parallel devices
+    merged), so every comparison reads both netlists afresh."""
+    lines = [COMPARE_TCL_HEAD]
+    for c in cells:
+        lines.append("reinitialize")
+        lines.append(f"lvs [list {_tcl_word(ours)} {_tcl_word(top)}] "
+                     f"[list {_tcl_word(Path(kit_dir) / (c + '.spice'))} {_tcl_word(c)}] "
+                     f"{_tcl_word(setup)} {_tcl_word(Path(out_dir) / (c + '.out'))}")
+        lines.append(f'puts "DICELO-CIRCUIT-COMPARED {c}"')
+    lines.append('puts "DICELO-CIRCUIT-DONE"')
+    return "\n".join(lines) + "\n"
+
+
+# netgen's lines of a comparison that did not run (it prints them and goes on, exit code 0)
+NETGEN_FATAL = [r"^Cannot find cell", r"Cannot compare", r"does not exist", r"^Warning:  There "
+                r"were errors reading the setup file"]
+
+
+def circuit_verdict(path: Path) -> dict:
+    """The verdict of one comparison's output file: {'verdict': 'same' (netgen's "Netlists
+    match" or "Final result: Circuits match"; 'sizes': 'equal', or 'differ' with property
+    errors) | 'other' ("Netlists do not match") | 'undecided' (both, neither, or no file),
+    'why'}."""
+    path = Path(path)
+    if not path.is_file():
+        return {"verdict": "undecided", "why": f"no output file {path.name}"}
+    text = path.read_text(errors="replace")
+    same = any(p.search(text) for p in SAME_LINES)
+    other = bool(OTHER_LINE.search(text))
+    if same and other:
+        return {"verdict": "undecided", "why": "netgen says both match and do not match"}
+    if same:
+        return {"verdict": "same", "sizes": "differ" if SIZE_LINES.search(text) else "equal"}
+    if other:
+        return {"verdict": "other"}
+    return {"verdict": "undecided", "why": f"{path.name} holds neither netgen's match nor its "
+                                           f"mismatch line"}
+
+
+def judge_outputs(out_dir: Path, cells: list[str]) -> tuple[list, list]:
+    """The verdicts (circuit_verdict) of the output files out_dir/<cell>.out of `cells`:
+    (same: [{cell, sizes}], undecided: [{cell, why}])."""
+    same, undecided = [], []
+    for c in cells:
+        v = circuit_verdict(Path(out_dir) / f"{c}.out")
+        if v["verdict"] == "same":
+            same.append({"cell": c, "sizes": v["sizes"]})
+        elif v["verdict"] == "undecided":
+            undecided.append({"cell": c, "why": v["why"]})
+    return same, undecided
+
+
+def circuit_against_kit(gds: Path, top: str, run_dir: Path, spec: dict,
+                        kit_cell_names: list[str]) -> dict:
+    """The circuit part of the gate: `top` of `gds` extracted flat (extract_flat), normalised,
+    and compared by one netgen run with every kit cell that has a device after the rules
+    (kit_circuits); every cell of the kit GDS (`kit_cell_names`) must have a netlist.
+    Returns: netlist (the extraction), devices and dropped (ours), rules, kit_spice (files),
+    compared (kit cells compared), not_compared ({cells, reason}: kit cells without a device),
+    same (list of {cell, sizes}), same_cells, undecided (list of {cell, why}), netgen_s."""
+    import time
+    from .lvs import netgen_setup
+    from ..tools import run
+    rules = circuit_rules(spec)
+    kit = kit_circuits(spec)
+    missing = [c for c in kit_cell_names if c not in kit["cells"]]
+    if missing:
+        raise ToolError(f"kit GDS cells without a netlist in [xor] kit_spice: {missing}")
+    d = Path(run_dir).resolve() / CIRCUIT_DIR
+    if d.exists():
+        import shutil
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    extracted = extract_flat(gds, top, d / "extract", spec)
+    subs = read_spice(extracted)
+    if top not in subs:
+        raise ToolError(f"{extracted} has no .subckt {top}")
+    norm = normalise({top: subs[top]}, rules, instances=False)[top]
+    if norm["devices"] == 0:
+        raise ToolError(f"{top}: no device left in its extraction ({norm['dropped']} dropped by "
+                        f"[xor] circuit_drop_*): there is no circuit to compare")
+    compared = sorted(c for c, v in kit["cells"].items() if v["devices"] > 0)
+    not_compared = sorted(c for c, v in kit["cells"].items() if v["devices"] == 0)
+    ours = d / OURS_NETLIST
+    ours.write_text(spice_text({top: norm}, f"{top} extracted from {Path(gds).resolve()}, "
+                                            f"normalised by [xor] circuit_*"))
+    kit_dir = d / KIT_DIR
+    kit_dir.mkdir()
+    for c in compared:
+        (kit_dir / f"{c}.spice").write_text(kit["texts"][c])
+    outs = d / "netgen"
+    outs.mkdir()
+    tcl = d / "compare.tcl"
+    tcl.write_text(compare_tcl(ours, top, kit_dir, compared, netgen_setup(d, spec=spec), outs))
+    t0 = time.monotonic()
+    log = run("netgen_circuits", ["netgen", "-batch", "source", str(tcl)], d, kind="netgen",
+              timeout=float(spec["xor"]["circuit_timeout_s"]),
+              fatal=FATAL["netgen"] + NETGEN_FATAL)
+    netgen_s = round(time.monotonic() - t0, 1)
+    if "DICELO-CIRCUIT-DONE" not in log:
+        raise ToolError(f"netgen's comparisons of {top} did not finish; see {d}")
+    same, undecided = judge_outputs(outs, compared)
+    return {"netlist": str(extracted), "top": top, "devices": norm["devices"],
+            "dropped": norm["dropped"], "rules": rules, "kit_spice": kit["files"],
+            "compared": compared, "not_compared": {"cells": not_compared, "reason": NO_DEVICE},
+            "same": same, "same_cells": [s["cell"] for s in same], "undecided": undecided,
+            "netgen_s": netgen_s}
+
+
+def xor_against_kit(gds: Path, top: str, run_dir: Path, spec: dict | None = None,
+                    kit_gds: Path | None = None) -> dict:
+    """The gate's comparison: the XOR part (xor_shapes) and, under the key 'circuit', the
+    circuit part (circuit_against_kit) against every cell of the kit GDS; written to
+    <run_dir>/xor_report.json."""
+    spec = spec or load_spec()
+    run_dir = Path(run_dir)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    report = run_dir / "xor_report.json"
+    if report.exists():
+        report.unlink()
+    result = xor_shapes(gds, top, spec, kit_gds)
+    result["circuit"] = circuit_against_kit(gds, top, run_dir, spec,
+                                            kit_gds_cell_names(Path(result["kit_gds"])))
+    report.write_text(json.dumps(result, indent=1) + "\n")
+    require_file(report, "XOR report")
+    return result
+
+
+_GDS_NAMES: dict = {}
+
+
+def kit_gds_cell_names(kit_gds: Path) -> list[str]:
+    """The names of the cells of the kit's GDS, read once per process."""
+    st = kit_gds.stat()
+    key = (str(kit_gds.resolve()), st.st_size, st.st_mtime_ns)
+    if key not in _GDS_NAMES:
+        _GDS_NAMES[key] = sorted(c.name for c in read_gds(kit_gds).each_cell())
+    return _GDS_NAMES[key]
+
+
+def check_circuit(result: dict, spec: dict | None = None) -> None:
+    """The circuit part of the gate (check_xor): raises XorError when more kit cells than [xor]
+    max_same_circuit have our cell's circuit (sizes aside; naming each and whether its sizes
+    are ours), when a comparison was undecided, when the part is missing or garbled, when it
+    compared other kit cells than those of the kit's netlists with a device after the rules
+    (kit_circuits), or when it was made with other rules than the spec's."""
+    spec = spec or load_spec()
+    c = result.get("circuit")
+    if not isinstance(c, dict):
+        raise XorError("XOR result lacks 'circuit': the circuit comparison did not run")
+    for key in ("rules", "compared", "not_compared", "same", "same_cells", "undecided",
+                "devices"):
+        if key not in c:
+            raise XorError(f"XOR result's circuit part lacks '{key}': the comparison did not "
+                           f"complete")
+    rules = circuit_rules(spec)
+    if c["rules"] != rules:
+        raise XorError(f"the circuit comparison was made with the rules {c['rules']}, not the "
+                       f"spec's [xor] circuit_* {rules}")
+    kit = kit_circuits(spec)["cells"]
+    want = sorted(n for n, v in kit.items() if v["devices"] > 0)
+    want_not = sorted(n for n, v in kit.items() if v["devices"] == 0)
+    if sorted(c["compared"]) != want:
+        miss = sorted(set(want) - set(c["compared"]))
+        extra = sorted(set(c["compared"]) - set(want))
+        raise XorError(f"the circuit comparison compared {len(c['compared'])} kit cells, not the "
+                       f"{len(want)} with a device (missing {miss[:10]}, not expected "
+                       f"{extra[:10]})")
+    nc = c["not_compared"]
+    if not isinstance(nc, dict) or sorted(nc.get("cells") or []) != want_not \
+            or nc.get("reason") != NO_DEVICE:
+        raise XorError(f"the circuit comparison's kit cells not compared {nc} are not the kit "
+                       f"cells without a device {want_not}")
+    if not isinstance(c["devices"], int) or c["devices"] <= 0:
+        raise XorError(f"the circuit comparison's cell has {c['devices']!r} devices: it did not run")
+    cells = [s.get("cell") for s in c["same"]]
+    if cells != list(c["same_cells"]) or not set(cells) <= set(want) \
+            or any(s.get("sizes") not in ("equal", "differ") for s in c["same"]):
+        raise XorError(f"the circuit comparison's same {c['same']} and same_cells "
+                       f"{c['same_cells']} disagree: the result is garbled")
+    if c["undecided"]:
+        raise XorError(f"the circuit comparison is undecided for {len(c['undecided'])} kit "
+                       f"cell(s): " + "; ".join(f"{u.get('cell')}: {u.get('why')}"
+                                                for u in c["undecided"][:10]))
+    lim = spec["xor"]["max_same_circuit"]
+    if len(cells) > lim:
+        listing = "; ".join(f"{s['cell']} ({'its sizes' if s['sizes'] == 'equal' else 'other sizes'})"
+                            for s in c["same"])
+        raise XorError(f"our cell is the circuit of {len(cells)} kit cell(s) (netgen, sizes "
+                       f"aside, [xor] max_same_circuit {lim}): {listing}")
+
+
+def check_xor(result: dict, spec: dict | None = None) -> None:
+    """Gate: the XOR part (check_shapes) and the circuit part (check_circuit); raises XorError
+    on either, with the messages of both when both fail."""
+    spec = spec or load_spec()
+    msgs = []
+    for part in (check_shapes, check_circuit):
+        try:
+            part(result, spec)
+        except XorError as e:
+            msgs.append(str(e))
+    if msgs:
+        raise XorError("; and ".join(msgs))

@@ -1,5 +1,9 @@
 """XOR of our cell against every cell of the kit's GDS (dicelo/signoff/xor.py).
 
+The XOR part of the gate (xor_shapes, check_shapes) is judged here on its own where a test is
+about the shapes alone; a few copies go through the whole gate (xor_against_kit then
+check_xor, with the circuit part of issue 36, tests/signoff/test_xor_circuit.py).
+
 Planted cases copy a kit cell into a temporary GDS under build/tests/ (gitignored), never into
 the repository; the copies are renamed so that only the XOR, not the name, can find them.  The
 kit's GDS is read once per session for them (the fixture `kit_src`).  Issue 28's case
@@ -22,8 +26,9 @@ from _layout_fixtures import cell, cell_gds, cell_products  # noqa: F401  (sessi
 from dicelo.paths import BUILD
 from dicelo.spec import load_spec
 from dicelo.tools import ToolError
-from dicelo.signoff.xor import (ALIGNMENTS, XorError, anchor_layers, check_xor, compared_layers,
-                                equal_sets, kit_gds_path, xor_against_kit)
+from dicelo.signoff.xor import (ALIGNMENTS, NO_DEVICE, XorError, anchor_layers, check_shapes,
+                                check_xor, circuit_rules, compared_layers, equal_sets,
+                                kit_circuits, kit_gds_path, xor_against_kit, xor_shapes)
 
 SPEC = load_spec()
 KIT_CELL = "sky130_fd_sc_hd__maj3_1"
@@ -97,13 +102,26 @@ def own_cell(path: Path, name: str = "own_cell", layers=LAYERS, abut=True) -> Pa
     return path
 
 
+def fake_circuit(same: list[str] = (), sizes: str = "equal") -> dict:
+    """A circuit part (dicelo.signoff.xor.circuit_against_kit) as the gate wants it: every kit
+    cell with a device compared, the others listed, `same` the kit cells of our circuit."""
+    kit = kit_circuits(SPEC)["cells"]
+    return {"rules": circuit_rules(SPEC), "devices": 12, "dropped": 0,
+            "compared": sorted(n for n, v in kit.items() if v["devices"] > 0),
+            "not_compared": {"cells": sorted(n for n, v in kit.items() if v["devices"] == 0),
+                             "reason": NO_DEVICE},
+            "same": [{"cell": c, "sizes": sizes} for c in same], "same_cells": list(same),
+            "undecided": []}
+
+
 def fake(compared: int, total: int | None = None, equal: list[str] | None = None) -> dict:
     eq = [{"cell": c, "orientation": "R0", "equal_layers": SETS[0], "equal_sets": SETS[:1],
            "found_by": ["shapes"]} for c in (equal or [])]
     return {"compared": compared, "kit_cells_total": compared if total is None else total,
             "equal": eq, "equal_cells": sorted({e["cell"] for e in eq}), "layers": LAYERS,
             "equal_sets": SETS, "alignments": list(ALIGNMENTS),
-            "shape_anchor": {"layers": ANCHOR, "box_um": [0.1, 0.1, 1.0, 2.0]}}
+            "shape_anchor": {"layers": ANCHOR, "box_um": [0.1, 0.1, 1.0, 2.0]},
+            "circuit": fake_circuit()}
 
 
 def move_one_polygon(layer: str, step: int = 1):
@@ -243,7 +261,7 @@ def test_case_copy_edited_on_one_metal_fails(kit_src, work, variant, orientation
     the orientation and those layers, in each orientation of the copy."""
     edited, other = (LI1, MET1) if variant == "li1" else (MET1, LI1)
     gds, name = case_copy(kit_src, work / f"copy_{variant}_{orientation}.gds", variant, orientation)
-    r = xor_against_kit(gds, name, work)
+    r = xor_shapes(gds, name)
     assert r["orientations"] == ORIENTATIONS and r["compared"] == r["kit_cells_total"] > 400
     hits = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == orientation]
     assert len(hits) == 1, r["equal"]
@@ -251,7 +269,7 @@ def test_case_copy_edited_on_one_metal_fails(kit_src, work, variant, orientation
     assert hits[0]["equal_sets"] == [s for s in SETS if other in s]
     assert hits[0]["found_by"] == list(ALIGNMENTS)     # box and shapes both in place
     with pytest.raises(XorError) as e:
-        check_xor(r, SPEC)
+        check_shapes(r, SPEC)
     msg = str(e.value)
     assert f"{KIT_CELL} in {orientation}, equal on diff {DIFF}, poly {POLY}" in msg
     assert f"{'met1' if other == MET1 else 'li1'} {other}" in msg
@@ -263,16 +281,17 @@ def test_case_copy_fails_with_the_sets_in_either_order(kit_src, work, variant):
     spec = copy.deepcopy(SPEC)
     spec["xor"]["equal_sets"] = list(reversed(SETS))
     gds, name = case_copy(kit_src, work / f"copy_{variant}.gds", variant)
-    r = xor_against_kit(gds, name, work, spec)
+    r = xor_shapes(gds, name, spec)
     assert KIT_CELL in r["equal_cells"]
     with pytest.raises(XorError, match=KIT_CELL):
-        check_xor(r, spec)
+        check_shapes(r, spec)
 
 
 def test_case_passes_the_four_layer_verdict_of_the_issue(kit_src, work):
     """The case reproduces issue 28: under the verdict of ad14a2e (tests/cases/xor/
     four_layer_verdict.patch, a deliberate test bug applied to a copy of xor.py) the li1 copy
-    equals no kit cell and its gate passes; the product's gate fails it."""
+    equals no kit cell and the XOR part of its gate passes; the product's XOR part fails it
+    (the circuit part, issue 36, would fail it too: tests/signoff/test_xor_circuit.py)."""
     import importlib.util
     patch = Path(__file__).resolve().parents[1] / "cases" / "xor" / "four_layer_verdict.patch"
     src = Path(lf.ROOT) / "dicelo" / "signoff" / "xor.py"
@@ -282,11 +301,11 @@ def test_case_passes_the_four_layer_verdict_of_the_issue(kit_src, work):
     mod = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(mod)
     gds, name = case_copy(kit_src, work / "copy_li1.gds", "li1")
-    old = mod.xor_against_kit(gds, name, work / "planted")
+    old = mod.xor_shapes(gds, name)
     assert old["equal"] == [] and old["equal_layers_max"]["n"] == 3
-    mod.check_xor(old, SPEC)
+    mod.check_shapes(old, SPEC)
     with pytest.raises(XorError, match=KIT_CELL):
-        check_xor(xor_against_kit(gds, name, work / "product"), SPEC)
+        check_shapes(xor_shapes(gds, name), SPEC)
 
 
 def test_case_copy_garbled_or_missing_fails(kit_src, work):
@@ -328,7 +347,7 @@ def test_case_copy_with_its_box_changed_fails(kit_src, work, damage, orientation
     the alignment that found it."""
     gds, name = case_copy(kit_src, work / f"copy_{damage}_{orientation}.gds", "li1",
                           orientation, damage)
-    r = xor_against_kit(gds, name, work)
+    r = xor_shapes(gds, name)
     assert r["alignments"] == list(ALIGNMENTS) and r["compared"] == r["kit_cells_total"] > 400
     assert r["shape_anchor"]["layers"] == ANCHOR == [DIFF, POLY]
     if damage == "removed":
@@ -343,7 +362,7 @@ def test_case_copy_with_its_box_changed_fails(kit_src, work, damage, orientation
     assert hits[0]["found_by"] == ["shapes"]
     assert hits[0]["equal_layers"] == [DIFF, POLY, MET1]
     with pytest.raises(XorError) as e:
-        check_xor(r, SPEC)
+        check_shapes(r, SPEC)
     assert (f"{KIT_CELL} in {orientation}, equal on diff {DIFF}, poly {POLY}, met1 {MET1} "
             f"(found aligned on the shapes)") in str(e.value)
 
@@ -354,12 +373,12 @@ def test_case_copy_with_its_box_changed_passes_the_box_alignment_alone(
         kit_src, work, one_alignment, damage, orientation):
     """The same copies under the alignment on the abutment box alone (tests/cases/xor/
     one_alignment.patch, a deliberate test bug applied to a copy of xor.py) equal no kit cell
-    and pass the gate: the tests above fail without the shape alignment."""
+    and pass the XOR part of the gate: the tests above fail without the shape alignment."""
     gds, name = case_copy(kit_src, work / f"copy_{damage}_{orientation}.gds", "li1",
                           orientation, damage)
-    old = one_alignment.xor_against_kit(gds, name, work / "planted")
+    old = one_alignment.xor_shapes(gds, name)
     assert old["equal"] == [] and old["compared"] == old["kit_cells_total"]
-    one_alignment.check_xor(old, SPEC)
+    one_alignment.check_shapes(old, SPEC)
 
 
 def test_copy_whole_moved_with_its_box_is_found_by_both(kit_src, work):
@@ -367,7 +386,7 @@ def test_copy_whole_moved_with_its_box_is_found_by_both(kit_src, work):
     import klayout.db as kdb
     step = kdb.Trans(round(MOVE_UM[0] * 1000), round(MOVE_UM[1] * 1000))
     gds = kit_copy(kit_src, work / "copy_moved.gds", transform=lambda ly, c: c.transform(step))
-    r = xor_against_kit(gds, "planted_copy", work)
+    r = xor_shapes(gds, "planted_copy")
     hit = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == "R0"]
     assert hit and hit[0]["found_by"] == list(ALIGNMENTS)
 
@@ -378,7 +397,7 @@ def test_sets_without_a_common_layer_fail(work):
     spec = copy.deepcopy(SPEC)
     spec["xor"]["equal_sets"] = [[DIFF, LI1], [POLY, MET1]]
     with pytest.raises(ToolError, match="share no layer"):
-        xor_against_kit(gds, "own_cell", work, spec)
+        xor_shapes(gds, "own_cell", spec)
     with pytest.raises(ToolError, match="share no layer"):
         check_xor(fake(446), spec)
 
@@ -386,15 +405,19 @@ def test_sets_without_a_common_layer_fail(work):
 # ------------------------------------------------------------------ planted kit copies
 
 def test_kit_cell_copy_is_found_equal(kit_src, work):
+    """A flat copy of maj3_1 under another name, through the whole gate: both parts find it
+    (equal on every layer; maj3_1's circuit with its sizes), and the message names both."""
     gds = kit_copy(kit_src, work / "copy.gds")
     r = xor_against_kit(gds, "planted_copy", work)
     assert r["equal_cells"] == [KIT_CELL]
     assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": LAYERS, "equal_sets": SETS,
             "found_by": list(ALIGNMENTS)} in r["equal"]
     assert r["compared"] == r["kit_cells_total"] > 400
+    assert {"cell": KIT_CELL, "sizes": "equal"} in r["circuit"]["same"]
     assert (work / "xor_report.json").is_file()
-    with pytest.raises(XorError, match=KIT_CELL):
+    with pytest.raises(XorError, match=KIT_CELL) as e:
         check_xor(r, SPEC)
+    assert "equal_sets" in str(e.value) and f"{KIT_CELL} (its sizes)" in str(e.value)
 
 
 def test_mirrored_kit_cell_copy_is_found_equal(kit_src, work):
@@ -404,32 +427,33 @@ def test_mirrored_kit_cell_copy_is_found_equal(kit_src, work):
         w = c.bbox_per_layer(ly.layer(81, 4)).width()
         c.transform(kdb.Trans(kdb.Trans.M90, w, 0))
     gds = kit_copy(kit_src, work / "copy_my.gds", transform=mirror)
-    r = xor_against_kit(gds, "planted_copy", work)
+    r = xor_shapes(gds, "planted_copy")
     assert any(e["cell"] == KIT_CELL and e["orientation"] == "MY" for e in r["equal"])
     with pytest.raises(XorError):
-        check_xor(r, SPEC)
+        check_shapes(r, SPEC)
 
 
 def test_kit_cell_copy_moved_off_origin_is_found_equal(kit_src, work):
     """Origins are aligned on the abutment box, not on the cell's (0, 0)."""
     import klayout.db as kdb
     gds = kit_copy(kit_src, work / "copy_moved.gds", transform=lambda ly, c: c.transform(kdb.Trans(7000, -3000)))
-    r = xor_against_kit(gds, "planted_copy", work)
+    r = xor_shapes(gds, "planted_copy")
     assert KIT_CELL in r["equal_cells"]
 
 
 @pytest.mark.parametrize("layer", [DIFF, POLY])
 def test_copy_with_one_diff_or_poly_polygon_moved_passes(kit_src, work, layer):
     """A copy with one polygon of diffusion (or of poly) moved by one database unit, just past
-    equality: that layer is in every set, so no set is equal and the gate passes; the most
-    layers equal (3, maj3_1 in R0) say what is left."""
+    equality: that layer is in every set, so no set is equal and the XOR part of the gate
+    passes; the most layers equal (3, maj3_1 in R0) say what is left.  (Such a copy is still
+    maj3_1's circuit, which the circuit part judges: tests/signoff/test_xor_circuit.py.)"""
     gds = kit_copy(kit_src, work / "copy_moved_one.gds", transform=move_one_polygon(layer))
-    r = xor_against_kit(gds, "planted_copy", work)
+    r = xor_shapes(gds, "planted_copy")
     assert r["equal"] == []
     assert r["equal_layers_max"]["n"] == len(LAYERS) - 1
     best = [b for b in r["equal_layers_max"]["cells"] if b["cell"] == KIT_CELL]
     assert best and best[0]["orientation"] == "R0" and layer not in best[0]["equal_layers"]
-    check_xor(r, SPEC)
+    check_shapes(r, SPEC)
 
 
 @pytest.mark.parametrize("layer", [LI1, MET1])
@@ -437,18 +461,18 @@ def test_copy_with_one_metal_polygon_moved_fails(kit_src, work, layer):
     """The same one-unit move on li1 (or on met1) leaves the set of the other metal equal: the
     copy is still found."""
     gds = kit_copy(kit_src, work / "copy_moved_one.gds", transform=move_one_polygon(layer))
-    r = xor_against_kit(gds, "planted_copy", work)
+    r = xor_shapes(gds, "planted_copy")
     hit = [e for e in r["equal"] if e["cell"] == KIT_CELL and e["orientation"] == "R0"]
     assert hit and hit[0]["equal_layers"] == [x for x in LAYERS if x != layer]
     with pytest.raises(XorError, match=f"{KIT_CELL} in R0"):
-        check_xor(r, SPEC)
+        check_shapes(r, SPEC)
 
 
-def test_copy_with_both_metals_changed_passes(kit_src, work):
-    """A copy with one polygon moved on li1 AND one on met1 matches on no whole set (diff and
-    poly alone are not the mission's test: the same devices wired differently are not a copy
-    of the kit cell), so the gate passes; its result still names maj3_1 as the nearest (diff
-    and poly equal)."""
+def test_copy_with_both_metals_changed_passes_the_xor_alone(kit_src, work):
+    """A copy with one polygon moved by 1 nm on li1 AND one on met1 matches on no whole set, so
+    the XOR part of the gate passes it, naming maj3_1 as the nearest (diff and poly equal);
+    the moves join or cut no net, so it is still maj3_1's circuit and the whole gate fails it
+    on the circuit part (issue 36: before it, this copy passed the gate)."""
     def both(ly, c):
         move_one_polygon(LI1)(ly, c)
         move_one_polygon(MET1)(ly, c)
@@ -457,7 +481,10 @@ def test_copy_with_both_metals_changed_passes(kit_src, work):
     assert r["equal"] == []
     assert r["equal_layers_max"]["n"] == 2
     assert {"cell": KIT_CELL, "orientation": "R0", "equal_layers": [DIFF, POLY]} in r["equal_layers_max"]["cells"]
-    check_xor(r, SPEC)
+    check_shapes(r, SPEC)
+    assert {"cell": KIT_CELL, "sizes": "equal"} in r["circuit"]["same"]
+    with pytest.raises(XorError, match=f"circuit of .*{KIT_CELL} \\(its sizes\\)"):
+        check_xor(r, SPEC)
 
 
 def test_cell_without_diff_or_poly_fails(work):
@@ -472,10 +499,10 @@ def test_cell_without_diff_or_poly_fails(work):
 
 def test_own_cell_equals_no_kit_cell(work):
     gds = own_cell(work / "own.gds")
-    r = xor_against_kit(gds, "own_cell", work)
+    r = xor_shapes(gds, "own_cell")
     assert r["equal"] == [] and r["compared"] == r["kit_cells_total"] > 0
     assert r["abutment"][0] == "81/4"
-    check_xor(r, SPEC)
+    check_shapes(r, SPEC)
 
 
 def test_greatest_layer_match_is_reported_in_both_orders(kit_src, work):
@@ -496,7 +523,7 @@ def test_greatest_layer_match_is_reported_in_both_orders(kit_src, work):
                 c.shapes(ly.layer(*_ld(l))).transform(kdb.Trans(5, 0))
         kit = work / f"kit_{order[0]}.gds"
         ly.write(str(kit))
-        r = xor_against_kit(ours, "ours", work / order[0], kit_gds=kit)
+        r = xor_shapes(ours, "ours", kit_gds=kit)
         assert r["compared"] == 2 and r["equal"] == []
         assert r["equal_layers_max"]["n"] == 3
         assert {b["cell"] for b in r["equal_layers_max"]["cells"]} == {"three"}
@@ -544,14 +571,14 @@ def test_absent_top_cell_fails(work):
 
 def test_cell_without_abutment_box_is_judged_on_its_shapes(work):
     """Our cell without an abutment box: the shape alignment still runs on its diff and poly,
-    the result says the box is absent, and the gate passes (it equals no kit cell)."""
+    the result says the box is absent, and the XOR part passes (it equals no kit cell)."""
     gds = own_cell(work / "own.gds", abut=False)
-    r = xor_against_kit(gds, "own_cell", work)
+    r = xor_shapes(gds, "own_cell")
     assert r["abutment"] is None and r["equal"] == []
     assert r["shape_anchor"]["layers"] == ANCHOR
     assert r["shape_anchor"]["box_um"] == pytest.approx([0.2, 0.3, 0.6, 1.1])   # diff and poly
     assert r["compared"] == r["kit_cells_total"] > 400
-    check_xor(r, SPEC)
+    check_shapes(r, SPEC)
 
 
 def test_cell_without_compared_layers_fails(work):
@@ -649,4 +676,8 @@ def test_our_cell_against_the_kit(cell, cell_products, cell_gds):
     check_xor(r, SPEC)
     assert r["equal_sets"] == SETS and r["layers"] == LAYERS and r["orientations"] == ORIENTATIONS
     assert r["equal"] == [] and r["compared"] == r["kit_cells_total"]
+    c = r["circuit"]                    # the circuit part (issue 36): no kit cell's circuit
+    assert c["same"] == [] and c["undecided"] == [] and c["top"] == cell.name
+    assert c["compared"] == fake_circuit()["compared"]
     assert step["ok"], step["detail"]
+    assert step["result"]["same_circuit"] == [] and step["result"]["circuits_compared"] > 400

@@ -182,8 +182,36 @@ steps 1 to 10 beside the other cells', one chain per usable core:
    kit cell, the orientation, the equal layers and the alignment that found it. A copy edited
    on li1 alone or on met1 alone is found (issue 28's case, `tests/fixtures/c-xor-kit-copy`),
    and so is one whose abutment box was enlarged, removed or replaced. A cell equal to a kit
-   cell on diff and poly alone, both metals differing, passes: the same devices wired another
-   way are another circuit; the result names that kit cell as the nearest.
+   cell on diff and poly alone, both metals differing, passes the XOR (the result names that
+   kit cell as the nearest), so the same gate also compares **circuits** (issue 36's case,
+   `tests/fixtures/c-xor-dummy-metals`: maj3_1 copied with a floating square added on li1 and
+   one on met1 passed the XOR, yet it is maj3_1's circuit). Magic (the kit's magicrc) extracts
+   our cell flat from the GDS the XOR reads, and netgen (the kit's setup) compares it with the
+   netlist of every cell of the kit GDS (`[xor] kit_spice`: the sky130_fd_sc_hd netlist and the
+   nine sky130_ef_sc_hd files). Both netlists are normalised first by data of `[xor]`: the Vt
+   and "special" variants of a MOSFET are compared as one model (`circuit_fold`: a copy with its
+   hvtp deleted, or with devices narrowed into the special models, is found), and devices that
+   conduct nothing are dropped on both sides (`circuit_drop_shorted`: source and drain on one
+   net; `circuit_drop_off`: an nfet's gate on VGND, a pfet's on VPWR), so a tied-off dummy
+   device does not hide a copy; a device of another model, or a netlist line the reader does
+   not know, fails the gate. The 28 kit cells left without a device (fills, taps, decaps) are
+   not compared, and the result lists them. A kit cell that netgen matches with ours, sizes
+   aside (a match with property errors counts), fails the gate (`[xor] max_same_circuit` 0),
+   named with whether its sizes are ours; a comparison whose output has neither netgen's match
+   nor its mismatch line fails as undecided. A cell equal to a kit cell on diff and poly with
+   both metals differing therefore passes only when it is wired as another circuit. What still
+   passes: a kit cell with a device added that conducts (another circuit to both checks), a kit
+   cell edited on diff or poly into another circuit, and a dummy device whose gate is tied off
+   through a net not named VGND or VPWR with its source and drain on two nets (the off rule
+   goes by net name). The tests (`tests/signoff/test_xor_circuit.py`) build the case, the case
+   with its hvtp deleted, with a tied-off dummy nfet, with every diff 10 nm narrower on each
+   long side, and nand2_1 as a mirrored subcell with the two squares: the gate fails each,
+   naming the kit cell. The circuit part is one Magic extraction and one netgen run per cell
+   (418 comparisons, each after netgen's `reinitialize`, since netgen alters the cells it
+   compares): in the build of 2026-12-18 14:26 UTC (`make build CORES=4`, branch fix36: commit
+   8728cd3 with this change) the XOR step took 6.0 to 6.3 s wall and 6.0 to 6.3 s CPU per
+   cell (netgen 5.4 to 5.5 s of it), against 0.1 to 0.4 s for the XOR alone in the build of
+   2026-12-18 13:51 UTC on 8728cd3.
 10. **Monte Carlo hold, overwrite and static hold** (`dicelo/char/mc.py`, below) on the extraction with
    parasitic C, at every mismatch corner of `[mc]` for the cell; a views run runs it too.
 Then for the library: **Liberty** at tt and ss characterised from the extraction (committed
