@@ -116,12 +116,13 @@ NOT_BUILT = [
      "the block router used another li1 crossing of the pin without room for its via1 landing"),
     ("figure", "CPU seconds per cell with the Monte Carlo step at most a quarter of 7ae667f's "
      "(issue 14)",
-     "not met: 181.3 s against 7ae667f's 235.4 s (77 %; 86.4 s, 37 %, without the Monte Carlo "
-     "step, which 7ae667f did not run), the 2-core clean-clone CI of 568b526, 2026-12-18 "
-     "11:49 UTC (README): the Monte Carlo's static hold points (issue 30) cost about 1.4 s of "
-     "CPU per operating point of a 115-sample session, the five Monte Carlo steps 475 CPU s "
-     "against 214 s at a1d5a4d (96.7 s per cell, 41 %, in the side-by-side runs of 2026-12-18 "
-     "07:24 to 07:47 UTC)"),
+     "not met: 128.4 s against 7ae667f's 235.4 s (55 %; 63.0 s, 27 %, without the Monte Carlo "
+     "step, which 7ae667f did not run), the 2-core clean-clone CI of 60bb2bb, 2026-12-18 "
+     "14:41 UTC (README; the 2-core CI of 568b526 at 11:49 UTC, with other work on the host, "
+     "gave 181.3 s and 86.4 s): the Monte Carlo's static hold points (issue 30) cost about "
+     "1.4 s of CPU per operating point of a 115-sample session, the five Monte Carlo steps 327 "
+     "CPU s in the run of 60bb2bb (475 in that of 568b526) against 214 s at a1d5a4d (96.7 s "
+     "per cell, 41 %, in the side-by-side runs of 2026-12-18 07:24 to 07:47 UTC)"),
     ("check", "Monte Carlo figures (worst hold margin, worst static margin, slowest overwrite) "
      "against an independent simulation",
      "not built: the figures of reports/mc.md come from dicelo.char.mc's one bench; no second bench "

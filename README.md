@@ -37,7 +37,19 @@ after a change to a cell, then commit what it wrote). Such a run compares each r
 with itself: its report says it is a views run and those rows do not say "pass"; a plain
 `make build` judges them.
 
-CI (`.ci/run` on a clean clone with an empty HOME) of commit 568b526 (issues 26 to 32) under
+CI (`.ci/run` on a clean clone with an empty HOME) of commit 60bb2bb (issues 35 and 36) under
+`taskset -c 0,1` (2026-12-18 14:41 UTC, on an 8-core host, `make stress` of the same commit on
+cores 4 to 7 for its first two minutes) was green in 616 s, 1151 CPU seconds in all (user +
+system, /usr/bin/time): every step of the build passed, and 6275 tests passed with 34 expected
+failures that are rows of the unmet list, each counting only as its listed miss. The five
+Monte Carlo steps took 327 CPU seconds, the XOR step (now with its circuit comparison) 6.0 to
+6.3 s a cell, and `python -m dicelo.cost` gave 128.4 CPU seconds per cell with the Monte Carlo
+step and 63.0 s without it (55 % and 27 % of 7ae667f's 235.4 s). The same commit on all 8
+cores, nothing else running (14:34 UTC): green in 319 s, the same test counts. The run of
+568b526 below gave 181.3 s a cell, its Monte Carlo 475 CPU s, on the same code for those
+steps: the host's load moves these figures by that much.
+
+Before: CI of commit 568b526 (issues 26 to 32) under
 `taskset -c 0,1` (2026-12-18 11:49 UTC, on an 8-core host, beside a second clean-clone run of
 the same commit on cores 2 to 7) was green in 841 s, 1561 CPU seconds in all (user + system,
 /usr/bin/time): every step of the build passed, and 6161 tests passed with 34 expected
