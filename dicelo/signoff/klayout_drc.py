@@ -391,14 +391,22 @@ def _within(b, region) -> bool:
 _QUADRANTS = {"NE": (1, 1), "NW": (-1, 1), "SW": (-1, -1), "SE": (1, -1)}
 
 
-def kit_shape_boxes(gds: Path, top: str, kit_library: str, layer: str) -> list[tuple]:
+def _layout(gds):
+    """`gds` read (a path), or as it is (a layout already read by the caller)."""
+    if hasattr(gds, "each_cell"):
+        return gds
+    from ..kit import read_gds
+    return read_gds(require_file(Path(gds), "GDS"))
+
+
+def kit_shape_boxes(gds, top: str, kit_library: str, layer: str) -> list[tuple]:
     """(instance, box in dbu) of each shape on `layer` that the kit's cells (names beginning
     `kit_library` + "__") placed directly in `top` draw, in `top`'s coordinates, merged per
     instance; and the layout's database unit.  Raises ToolError when `top` is not in the GDS."""
     import klayout.db as kdb
 
-    from ..kit import layer_datatype, read_gds
-    ly = read_gds(require_file(Path(gds), "GDS"))
+    from ..kit import layer_datatype
+    ly = _layout(gds)
     cell = ly.cell(top)
     if cell is None:
         raise ToolError(f"cell {top!r} is not in {gds}")
@@ -419,7 +427,7 @@ def kit_shape_boxes(gds: Path, top: str, kit_library: str, layer: str) -> list[t
     return out, ly.dbu
 
 
-def pinch_points(gds: Path, top: str, kit_library: str, layer: str) -> list[tuple[float, float]]:
+def pinch_points(gds, top: str, kit_library: str, layer: str) -> list[tuple[float, float]]:
     """The points (um, in `top`'s coordinates) where the kit cells' shapes on `layer` meet
     corner to corner: at the point, of the four quadrants around it exactly two opposite ones
     are covered (north-east and south-west, or north-west and south-east), each by a shape of
@@ -458,10 +466,9 @@ class _Placement:
         return (bb.left, bb.bottom, bb.right, bb.top)
 
 
-def _direct_placements(gds: Path, top: str) -> dict[str, list[_Placement]]:
+def _direct_placements(gds, top: str) -> dict[str, list[_Placement]]:
     """cell name -> its placements directly in `top` (every element of an array)."""
-    from ..kit import read_gds
-    ly = read_gds(require_file(gds, "GDS"))
+    ly = _layout(gds)
     cell = ly.cell(top)
     if cell is None:
         raise ToolError(f"cell {top!r} is not in {gds}")
@@ -498,7 +505,8 @@ def listed_miss_problems(result: dict, listed: dict, spec: dict | None = None) -
         if key not in listed:
             raise ToolError(f"listed miss lacks '{key}': {listed}")
     per = dict(listed["per_point"])
-    pts = pinch_points(Path(result["gds"]), result["top"], listed["kit_library"], listed["layer"])
+    ly = _layout(result["gds"])        # read once for the points, the offset and the placements
+    pts = pinch_points(ly, result["top"], listed["kit_library"], listed["layer"])
     problems = []
     if not pts:
         problems.append(f"no point where the {listed['kit_library']} cells' {listed['layer']} "
@@ -513,9 +521,7 @@ def listed_miss_problems(result: dict, listed: dict, spec: dict | None = None) -
                             f"{len(pts)} point(s) ({k * len(pts)})")
     shift = (0.0, 0.0)
     if "batch" in result:
-        from ..kit import read_gds
-        own_ly = read_gds(require_file(Path(result["gds"]), "GDS"))
-        own = own_ly.cell(result["top"]).dbbox()
+        own = ly.cell(result["top"]).dbbox()
         gap = float(spec["klayout_drc"]["batch_gap_um"])
         shift = (result["batch"]["region_um"][0] + gap / 4 - own.left, 0.0)
     tol = float(spec["klayout_drc"]["listed_point_tol_um"])
@@ -531,7 +537,7 @@ def listed_miss_problems(result: dict, listed: dict, spec: dict | None = None) -
             # an item in a cell's own coordinates: at a point under one of that cell's
             # placements directly in the top
             if placements is None:
-                placements = _direct_placements(Path(result["gds"]), result["top"])
+                placements = _direct_placements(ly, result["top"])
             boxes = [t_.trans(b) for t_ in placements.get(it["cell"], [])]
             if not any(_holds(bb, p, tol) for bb in boxes for p in pts):
                 problems.append(f"{it['category']} item in cell {it['cell']!r} at {b} um holds "
